@@ -197,6 +197,49 @@ TEST(run_ngspice_flags_broken_decks)
         CHECK(spiceinit.find(std::string("/libs.tech/ngspice/osdi/") + module) != std::string::npos);
 }
 
+TEST(bench_deck_points_includes_and_sets_parameters)
+{
+    Corner corner = test_corner();
+    std::string cells = std::string(std::getenv("PDK_ROOT")) +
+                        "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+    const std::string deck = "* bench title\n"
+                             ".include header.spice\n"
+                             ".include cells.spice\n"
+                             ".include sg13g2_stdcell.spice\n"
+                             ".include levels/hbt_pair.sp\n"
+                             ".include inc/drive.cir\n"
+                             ".include table.inc\n"
+                             ".param code=7 vc=0.6 stop={2*tstep}\n"
+                             ".csparam vc={vc}\n"
+                             ".end\n";
+    std::string ready = bench_deck(corner, deck, {{"vc", "0.45"}, {"CODE", "12"}});
+    std::string expected = "* bench title\n"
+                           ".include " + corner.header + "\n"
+                           ".include " + corner.netlist + "\n"
+                           ".include " + cells + "\n"
+                           ".include " + corner.root + "/circuits/levels/hbt_pair.sp\n"
+                           ".include " + corner.root + "/benches/inc/drive.cir\n"
+                           ".include table.inc\n"
+                           ".param code=12 vc=0.45 stop={2*tstep}\n"
+                           ".csparam vc=0.45\n"
+                           ".end\n";
+    CHECK(ready == expected);
+
+    // Unchanged without parameters
+    CHECK(bench_deck(corner, deck, {}).find(".param code=7 vc=0.6 stop={2*tstep}\n") != std::string::npos);
+}
+
+TEST(bench_deck_rejects_unknown_parameters_and_broken_decks)
+{
+    Corner corner = test_corner();
+    const std::string deck = "* title\n.param code=7\n.end\n";
+    CHECK_THROWS(std::runtime_error, bench_deck(corner, deck, {{"codes", "3"}}));
+    CHECK_THROWS(std::runtime_error, bench_deck(corner, "* title\n.param code=7\n.param code=8\n.end\n", {{"code", "3"}}));
+    CHECK_THROWS(std::runtime_error, bench_deck(corner, "* title\n.param code=7\n", {}));
+    CHECK_THROWS(std::runtime_error, bench_deck(corner, "", {}));
+    CHECK_THROWS(std::runtime_error, run_bench_deck(corner, "no_such_deck", "missing", {}));
+}
+
 TEST(list_hbts_finds_both_and_reads_vce)
 {
     Corner corner = test_corner();

@@ -277,24 +277,11 @@ std::string run_path(const Corner& corner, const std::string& file)
     return corner.dir + "/" + file;
 }
 
-void run_ngspice(const Corner& corner, const std::string& name, const std::string& body)
-{
-    ::mkdir(corner.dir.c_str(), 0755);
-    ensure_spiceinit(corner);
+namespace {
 
-    // Write the deck, closing it when the body does not
-    std::string deck = deck_preamble(corner, name) + body;
-    if (!deck.empty() && deck.back() != '\n')
-        deck += "\n";
-    bool ended = false;
-    for (const auto& line : log_lines(deck)) {
-        std::string word = line.substr(0, line.find_first_of(" \t"));
-        std::transform(word.begin(), word.end(), word.begin(), ::tolower);
-        if (word == ".end")
-            ended = true;
-    }
-    if (!ended)
-        deck += ".end\n";
+// Write DIR/NAME.cir, run it and check its log
+void run_deck_text(const Corner& corner, const std::string& name, const std::string& deck)
+{
     std::string cir = name + ".cir";
     std::string log = name + ".log";
     write_text(run_path(corner, cir), deck);
@@ -315,6 +302,112 @@ void run_ngspice(const Corner& corner, const std::string& name, const std::strin
                                  run_path(corner, log));
     }
     check_log(run_path(corner, log), name);
+}
+
+std::string lower(std::string text)
+{
+    std::transform(text.begin(), text.end(), text.begin(), ::tolower);
+    return text;
+}
+
+std::string first_word(const std::string& line)
+{
+    std::size_t start = line.find_first_not_of(" \t");
+    if (start == std::string::npos)
+        return "";
+    return lower(line.substr(start, line.find_first_of(" \t", start) - start));
+}
+
+}  // namespace
+
+void run_ngspice(const Corner& corner, const std::string& name, const std::string& body)
+{
+    ::mkdir(corner.dir.c_str(), 0755);
+    ensure_spiceinit(corner);
+
+    // Write the deck, closing it when the body does not
+    std::string deck = deck_preamble(corner, name) + body;
+    if (!deck.empty() && deck.back() != '\n')
+        deck += "\n";
+    bool ended = false;
+    for (const auto& line : log_lines(deck))
+        if (first_word(line) == ".end")
+            ended = true;
+    if (!ended)
+        deck += ".end\n";
+    run_deck_text(corner, name, deck);
+}
+
+std::string bench_deck(const Corner& corner, const std::string& deck_text, const Params& params)
+{
+    std::vector<int> used(params.size(), 0);
+    std::ostringstream out;
+    std::vector<std::string> lines = log_lines(deck_text);
+    if (lines.empty() || lines.front().empty())
+        throw std::runtime_error("bench: a bench deck needs a title line");
+    bool ended = false;
+    for (std::size_t index = 0; index < lines.size(); ++index) {
+        std::string line = lines[index];
+        std::string word = first_word(line);
+        if (index > 0 && word == ".include") {
+            std::istringstream fields(line);
+            std::string card, file;
+            fields >> card >> file;
+            if (file.size() > 1 && (file.front() == '"' || file.front() == '\''))
+                file = file.substr(1, file.size() - 2);
+            std::string kit_cells = pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+            if (file == "header.spice")
+                file = corner.header;
+            else if (file == "cells.spice")
+                file = corner.netlist;
+            else if (file == "sg13g2_stdcell.spice")
+                file = kit_cells;
+            else if (file.rfind("levels/", 0) == 0)
+                file = corner.root + "/circuits/" + file;
+            else if (file.rfind("inc/", 0) == 0 || file.rfind("models/", 0) == 0)
+                file = corner.root + "/benches/" + file;
+            line = ".include " + file;
+        } else if (index > 0 && (word == ".param" || word == ".csparam")) {
+            // Replace the value of each given name, keeping the rest of the line
+            std::istringstream fields(line);
+            std::string token;
+            std::string rebuilt;
+            while (fields >> token) {
+                std::size_t equals = token.find('=');
+                if (equals != std::string::npos) {
+                    std::string key = lower(token.substr(0, equals));
+                    for (std::size_t k = 0; k < params.size(); ++k)
+                        if (lower(params[k].first) == key) {
+                            token = token.substr(0, equals + 1) + params[k].second;
+                            if (word == ".param")
+                                ++used[k];
+                        }
+                }
+                rebuilt += (rebuilt.empty() ? "" : " ") + token;
+            }
+            line = rebuilt;
+        } else if (word == ".end") {
+            ended = true;
+        }
+        out << line << "\n";
+    }
+    for (std::size_t k = 0; k < params.size(); ++k)
+        if (used[k] != 1)
+            throw std::runtime_error("bench: parameter " + params[k].first + " is set by " + std::to_string(used[k]) +
+                                     " .param lines of the deck, not one");
+    if (!ended)
+        throw std::runtime_error("bench: the bench deck has no .end line");
+    return out.str();
+}
+
+void run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params)
+{
+    ::mkdir(corner.dir.c_str(), 0755);
+    ensure_spiceinit(corner);
+    std::string path = corner.root + "/benches/" + deck + ".cir";
+    if (!file_exists(path))
+        throw std::runtime_error("bench: missing bench deck " + path);
+    run_deck_text(corner, name, bench_deck(corner, read_text(path), params));
 }
 
 std::string spice_number(double value)

@@ -2,6 +2,7 @@
 #pragma once
 #include <cstdio>
 #include <map>
+#include <utility>
 #include <string>
 #include <vector>
 
@@ -29,6 +30,19 @@ std::string deck_preamble(const Corner& corner, const std::string& title);
 // Write DIR/NAME.cir (preamble + body), run ngspice -b on it in DIR with one thread, log to DIR/NAME.log.
 // Throws std::runtime_error on a non-zero exit, a missing log, or an error line in the log.
 void run_ngspice(const Corner& corner, const std::string& name, const std::string& body);
+
+// Parameters of a plain bench deck, by name
+using Params = std::vector<std::pair<std::string, std::string>>;
+
+// A plain deck of benches/ made ready for one corner: its includes of header.spice, cells.spice and
+// sg13g2_stdcell.spice point at the corner's header, its cells and the kit's standard cells, levels/X and inc/X
+// at circuits/levels and benches/inc, and each parameter replaces the value in the one .param line that names
+// it (and in a .csparam line of the same name). Throws when a parameter is not set by exactly one .param line,
+// or when the deck has no title or no .end line.
+std::string bench_deck(const Corner& corner, const std::string& deck_text, const Params& params);
+
+// Run benches/DECK.cir, made ready as above, as DIR/NAME.cir; checked like run_ngspice
+void run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params);
 
 // Number as deck text, with nine significant digits
 std::string spice_number(double value);

@@ -256,6 +256,7 @@ std::string control_lines(double stop_s, double max_step_s, const std::string& s
     deck << ".control\n";
     deck << "set num_threads=1\n";
     deck << "option method=trap\n";
+    deck << "option trtol=1\n";
     deck << "option itl4=100\n";
     deck << "option reltol=" << reltol << "\n";
     deck << "tran 5p " << spice_number(stop_s) << " 0 " << spice_number(max_step_s) << "\n";
@@ -271,7 +272,7 @@ struct StepSetting {
     double max_step_s;
     const char* reltol;
 };
-const StepSetting step_settings[] = {{1e-9, "1e-3"}, {0.7e-9, "1e-4"}, {0.4e-9, "2e-4"}};
+const StepSetting step_settings[] = {{50e-12, "1e-3"}};
 
 // Run a settling deck, returning the number of attempts it took
 int run_settling_deck(const Corner& corner, const std::string& name, const std::string& netlist, double stop_s,

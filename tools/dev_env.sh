@@ -32,3 +32,11 @@ cat "$root"/circuits/*.sp > "$dir/cells.spice"
 export SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$proc SIGNOFF_VDD=$vdd SIGNOFF_VDD25=$vdd25 SIGNOFF_TEMP=$temp
 export SIGNOFF_SEED= SIGNOFF_DIR=$(cd "$dir" && pwd)
 export SIGNOFF_HEADER=$SIGNOFF_DIR/header.spice SIGNOFF_NETLIST=$SIGNOFF_DIR/cells.spice
+
+# Links that the plain decks of benches/ include, for runs by hand in this folder
+ln -sfn "$root/circuits/levels" "$dir/levels"
+ln -sfn "$root/benches/inc" "$dir/inc"
+ln -sfn "$root/benches/models" "$dir/models"
+ln -sfn "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" "$dir/sg13g2_stdcell.spice"
+[ -f "$dir/.spiceinit" ] || cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/.spiceinit"
+export PDK=ihp-sg13g2
