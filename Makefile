@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cpp unit rtl-test test signoff pending logic-reset flow lock-typical clean
+.PHONY: all cpp unit rtl-test test signoff pending logic-reset flow lock-typical loop-step-check loop-tencycle-check clean
 
 all: cpp
 
@@ -59,8 +59,18 @@ test: unit rtl-test signoff
 # Locked loop at one corner, with the lock transient plotted
 lock-typical: cpp
 	rm -rf $(BUILD)/lock_$(CORNER)
-	source tools/dev_env.sh $(CORNER) $(BUILD)/lock_$(CORNER) && $(BIN)/characterise loop | tee $(BUILD)/lock_$(CORNER)/figures.txt
+	set -o pipefail; source tools/dev_env.sh $(CORNER) $(BUILD)/lock_$(CORNER) && $(BIN)/characterise loop | tee $(BUILD)/lock_$(CORNER)/figures.txt
 	tools/plot_lock.sh $(BUILD)/lock_$(CORNER) doc/img/lock_transient_$(CORNER).png
+
+# Settling run against a run at half its step ceiling, at one corner; exits non-zero when they differ
+loop-step-check: cpp
+	rm -rf $(BUILD)/step_check_$(CORNER)
+	set -o pipefail; source tools/dev_env.sh $(CORNER) $(BUILD)/step_check_$(CORNER) && $(BIN)/characterise loop-step-check | tee $(BUILD)/step_check_$(CORNER)/figures.txt
+
+# Ten transistor cycles against a run at half their step ceiling, at one corner
+loop-tencycle-check: cpp
+	rm -rf $(BUILD)/tencycle_check_$(CORNER)
+	set -o pipefail; source tools/dev_env.sh $(CORNER) $(BUILD)/tencycle_check_$(CORNER) && $(BIN)/characterise loop-tencycle-check | tee $(BUILD)/tencycle_check_$(CORNER)/figures.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -1,5 +1,5 @@
 * Detector, pump and filter in integer lock around a behavioural oscillator
-* Run in a folder made by tools/dev_env.sh, with the kit's .spiceinit and PDK=ihp-sg13g2 set.
+* Run in a folder made by tools/dev_env.sh.
 * The bench program places time points through every edge window instead of the fine step
 * ceiling used here, which makes this deck several times slower.
 .include header.spice

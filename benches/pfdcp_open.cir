@@ -1,5 +1,5 @@
 * Detector and pump, open-loop charge at one phase
-* Run in a folder made by tools/dev_env.sh, with the kit's .spiceinit and PDK=ihp-sg13g2 set.
+* Run in a folder made by tools/dev_env.sh.
 .include header.spice
 .include cells.spice
 .include sg13g2_stdcell.spice

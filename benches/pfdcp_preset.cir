@@ -1,5 +1,5 @@
 * Pump and filter under preset and across its release
-* Run in a folder made by tools/dev_env.sh, with the kit's .spiceinit and PDK=ihp-sg13g2 set.
+* Run in a folder made by tools/dev_env.sh.
 * Change the nodeset of dmy (0, 0.6 or 1.2 V) and drop the method option to check that every
 * start finds the same point, with dmy and vctrl at vpreset. Set vpre to 0.3, 0.6 or 0.9 V.
 .include header.spice

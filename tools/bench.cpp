@@ -432,10 +432,14 @@ std::vector<Hbt> list_hbts(const Corner& corner, const std::string& name, const 
     std::string listing = list_name + ".txt";
     body += ".control\nset num_threads=1\nlisting e > " + listing + "\nquit\n.endc\n.end\n";
     run_ngspice(corner, list_name, body);
+    return read_hbt_listing(run_path(corner, listing));
+}
 
+std::vector<Hbt> read_hbt_listing(const std::string& path)
+{
     // Pick the kit's Q element: "  1373 : q.x1.xq1.qnpn13g2 c b e s t model ..."
     std::vector<Hbt> hbts;
-    for (const auto& line : log_lines(read_text(run_path(corner, listing)))) {
+    for (const auto& line : log_lines(read_text(path))) {
         std::istringstream fields(line);
         std::string number, colon, device, collector, base, emitter;
         if (!(fields >> number >> colon >> device))
@@ -451,7 +455,7 @@ std::vector<Hbt> list_hbts(const Corner& corner, const std::string& name, const 
         hbts.push_back({device, collector, emitter});
     }
     if (hbts.empty())
-        throw std::runtime_error("bench: no npn13G2 in the listing of " + list_name);
+        throw std::runtime_error("bench: no npn13G2 in the listing " + path);
     return hbts;
 }
 

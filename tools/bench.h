@@ -64,6 +64,9 @@ struct Hbt {
 // short run DIR/NAME.list.cir; throws when ngspice fails or none is found
 std::vector<Hbt> list_hbts(const Corner& corner, const std::string& name, const std::string& netlist_body);
 
+// Every npn13G2 in a file written by ngspice's `listing e`; throws when it is missing or holds none
+std::vector<Hbt> read_hbt_listing(const std::string& path);
+
 // Control-block lines, placed after an analysis, that write v(collector) - v(emitter) of each HBT to DIR/FILE
 std::string vce_save_lines(const std::vector<Hbt>& hbts, const std::string& file);
 

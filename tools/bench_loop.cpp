@@ -16,6 +16,8 @@
 #include "../meas/meas.h"
 #include "bench_bias.h"
 #include "bench_divider.h"
+#include "bench_loop_divider.h"
+#include "bench_loop_osc.h"
 #include "bench_pump.h"
 #include "bench_vco.h"
 
@@ -32,11 +34,23 @@ constexpr int pump_code = 20;
 constexpr double start_offset_v = 0.05;
 constexpr double start_phase_s = 0.5e-9;          // reference edge after the divider edge
 constexpr int warm_edges = 12;                    // divider edges under preset before release
-constexpr double warm_settle_s = 30e-9;           // behavioural run: modulator filled
+constexpr double warm_settle_s = 30e-9;           // settling run: modulator filled
 constexpr double place_transistor_s = 46.5e-9;    // transistor run: modulator filled, first reference low
 constexpr int settle_cycles = 256;
 constexpr int window_cycles = 64;
 constexpr int counted_cycles = 10;
+
+// Step ceiling of the settling run, and the tolerances of its check against half the ceiling
+constexpr double settle_ceiling_s = 50e-12;
+constexpr double step_check_edge_s = 10e-12;
+constexpr double step_check_vctrl_v = 1e-3;
+constexpr double step_check_offset_s = 2e-12;
+
+// Step ceiling of the transistor run, 50 steps an oscillator cycle, and the tolerances of its check
+constexpr double tencycle_ceiling_s = 1.0 / (50 * channel_n * reference_hz);
+constexpr double tencycle_check_edge_s = 5e-12;
+constexpr double tencycle_check_correction_v = 2e-3;
+constexpr double tencycle_check_power_w = 0.5e-3;
 
 // The divider registers P on its output edge, so the value present at an edge sets the period that edge starts
 constexpr int modulus_latency = 0;
@@ -49,253 +63,6 @@ double child_cpu_s()
     return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
-
-
-// Oscillator table of the chosen band, as the fit measured it
-struct Band {
-    int code = -1;
-    std::vector<double> vctrl_v;
-    std::vector<double> freq_hz;
-    double lock_v = 0;
-    double cvctrl_f = 0;
-};
-
-double table_frequency(const Band& band, double vctrl)
-{
-    const auto& v = band.vctrl_v;
-    const auto& f = band.freq_hz;
-    if (vctrl <= v.front()) return f.front();
-    if (vctrl >= v.back()) return f.back();
-    std::size_t k = 1;
-    while (v[k] < vctrl) ++k;
-    double share = (vctrl - v[k - 1]) / (v[k] - v[k - 1]);
-    return f[k - 1] + share * (f[k] - f[k - 1]);
-}
-
-// Pick the high-mode code whose middle sits nearest the channel, as the band search aims
-Band choose_band(const VcoFit& fit, double target_hz)
-{
-    if (fit.vctrl_v.size() < 3 || fit.high_hz.empty())
-        throw std::runtime_error("loop: the oscillator fit has no high-mode table");
-    Band band;
-    band.vctrl_v = fit.vctrl_v;
-    double best = 1e300;
-    for (std::size_t code = 0; code < fit.high_hz.size(); ++code) {
-        Band trial;
-        trial.vctrl_v = fit.vctrl_v;
-        trial.freq_hz = fit.high_hz[code];
-        double miss = std::fabs(table_frequency(trial, 0.6) - target_hz);
-        if (miss < best) {
-            best = miss;
-            band.code = static_cast<int>(code);
-            band.freq_hz = fit.high_hz[code];
-        }
-    }
-
-    // Solve the table for the lock voltage on a rising segment; the varactor flattens past about 0.9 V, where the
-    // table may fall by a few kHz, and the loop never goes there
-    const auto& v = band.vctrl_v;
-    const auto& f = band.freq_hz;
-    for (std::size_t k = 1; k < v.size() && band.lock_v <= 0; ++k)
-        if (f[k - 1] <= target_hz && target_hz <= f[k] && f[k] > f[k - 1])
-            band.lock_v = v[k - 1] + (target_hz - f[k - 1]) / (f[k] - f[k - 1]) * (v[k] - v[k - 1]);
-    if (band.lock_v <= 0)
-        throw std::runtime_error("loop: the high mode's code " + std::to_string(band.code) + " does not reach " +
-                                 spice_number(target_hz) + " Hz on a rising part of its table");
-
-    // Take the vctrl capacitance nearest the lock voltage
-    double nearest = 1e300;
-    for (std::size_t k = 0; k < fit.cvctrl_v.size(); ++k) {
-        double distance = std::fabs(fit.cvctrl_v[k] - band.lock_v);
-        if (distance < nearest) {
-            nearest = distance;
-            band.cvctrl_f = fit.cvctrl_high_f.at(k);
-        }
-    }
-    if (band.cvctrl_f <= 0)
-        throw std::runtime_error("loop: the oscillator fit has no vctrl capacitance");
-    return band;
-}
-
-// Supplies, reference and the pump side shared by both runs
-struct Stimulus {
-    double ref_first_s = -1;    // first reference edge at the source, negative for none
-    double release_s = 1;       // preset released
-    double preset_v = 0.6;
-    double stop_s = 0;
-};
-
-std::string common_lines(const Corner& corner, const Stimulus& stimulus, bool smooth_reference = false)
-{
-    std::ostringstream deck;
-    deck << "* Supplies\n";
-    deck << "Vvdd vdd 0 " << spice_number(corner.vdd) << "\n";
-    deck << "Vvdd25 vdd25 0 " << spice_number(corner.vdd25) << "\n";
-    deck << "* Bench drivers run on their own supply, outside the IP's power\n";
-    deck << "Vbench vbench 0 " << spice_number(corner.vdd) << "\n";
-
-    deck << "* Reference, 50 ps edges through 100 ohm and kit inverters\n";
-    if (stimulus.ref_first_s > 0 && smooth_reference) {
-        // A smooth source sets no breakpoints. The pulse source's corners stopped the long runs with "timestep
-        // too small" about once a microsecond. tanh(56 sin) rises 10 to 90% in 50 ps, and the gate opens where
-        // the sine is at its low peak, so the source starts without a step.
-        deck << "Bref refdrive 0 v = " << spice_number(corner.vdd / 2) << " * (1 + tanh(56 * sin(2 * pi * "
-             << spice_number(reference_hz) << " * (time - " << spice_number(stimulus.ref_first_s + 25e-12) << ")))) * (time > "
-             << spice_number(stimulus.ref_first_s + 25e-12 - reference_period_s / 4) << " ? 1 : 0)\n";
-    } else if (stimulus.ref_first_s > 0) {
-        double high = reference_period_s / 2 - 50e-12;
-        deck << "Vref refdrive 0 pulse(0 " << spice_number(corner.vdd) << " " << spice_number(stimulus.ref_first_s)
-             << " 50p 50p " << spice_number(high) << " " << spice_number(reference_period_s) << ")\n";
-    } else {
-        deck << "Vref refdrive 0 0\n";
-    }
-    deck << "Rref refdrive refsrc 100\n";
-    deck << "Xrefa refb refsrc vbench 0 sg13g2_inv_2\n";
-    deck << "Xrefb ref refb vbench 0 sg13g2_inv_4\n";
-
-    deck << "* Reset and preset from the bench sequence\n";
-    deck << "Vrst rstdrive 0 pwl(0 " << spice_number(corner.vdd) << " 0.2n " << spice_number(corner.vdd) << " 0.25n 0 1n 0 1.05n "
-         << spice_number(corner.vdd) << ")\n";
-    deck << "Rrst rstdrive rstsrc 100\n";
-    deck << "Xrstbuf rstn rstsrc vbench 0 sg13g2_buf_2\n";
-    deck << "Vpre presetdrive 0 pwl(0 " << spice_number(corner.vdd) << " " << spice_number(stimulus.release_s) << " "
-         << spice_number(corner.vdd) << " " << spice_number(stimulus.release_s + 50e-12) << " 0)\n";
-    deck << "Rpre presetdrive presetsrc 100\n";
-    deck << "Xprebuf preset presetsrc vbench 0 sg13g2_buf_2\n";
-    deck << "Vpreset vpreset 0 " << spice_number(stimulus.preset_v) << "\n";
-    deck << "* The transient's operating point can settle with the preset buffer at a rail, so start it at the preset\n";
-    deck << ".nodeset v(vctrl)=" << spice_number(stimulus.preset_v) << "\n";
-
-    return deck.str();
-}
-
-// Bias, phase detector, pump and filter of the settling run
-std::string pump_side_lines()
-{
-    std::ostringstream deck;
-    deck << "* Bias, phase detector, pump and filter\n";
-    deck << "Xbias vdd vdd25 0 vdd ibias_cp ibias_vco ibias_cml ibias_out vpreset_ref bias\n";
-    deck << "Xpfd ref div up upb dn dnb qwin early vdd 0 pfd\n";
-    deck << "Xcp up upb dn dnb qwin cpout";
-    for (int bit = 0; bit < 5; ++bit) deck << " " << bit_node(pump_code, bit);
-    deck << " 0 0 0 0 0 0 preset vpreset ibias_cp vdd 0 cp\n";
-    deck << "Xlf cpout vctrl 0 lf\n";
-    return deck.str();
-}
-
-// Behavioural oscillator and divider of the settling run
-// The oscillator is its measured table integrated into a phase in cycles. The divider stand-in places its
-// edges where that phase passes the running sum of the modulator's moduli, shifted by the fitted delay.
-std::string settling_lines(const Corner& corner, const Band& band, const std::vector<int>& moduli,
-                           double delay_cycles, double high_cycles)
-{
-    std::ostringstream deck;
-    deck << "* Oscillator stand-in: the chosen code's table and its vctrl capacitance\n";
-    deck << "Bfreq freq 0 v = 1e-9 * pwl(v(vctrl)";
-    for (std::size_t k = 0; k < band.vctrl_v.size(); ++k)
-        deck << ", " << spice_number(band.vctrl_v[k]) << ", " << spice_number(band.freq_hz[k]);
-    deck << ")\n";
-    // Integrate on a capacitor: the XSPICE int model stopped the run with "timestep too small" at the reference
-    // edges. The shunt only gives the operating point a path and leaks 2e-12 of the phase over the run.
-    deck << "Bphase 0 phase i = v(freq)\n";
-    deck << "Cphase phase 0 1n\n";
-    deck << "Rphase phase 0 1e15\n";
-    deck << ".ic v(phase)=0\n";
-    deck << "Cvar vctrl 0 " << spice_number(band.cvctrl_f) << "\n";
-
-    deck << "* Divider stand-in: the modulus sequence over the oscillator phase\n";
-    deck << "Bdivider divsrc 0 v = pwl(v(phase), -1e9, 0";
-    // The divider registers P on its own edge, so the period that an edge starts has the modulus present
-    // before that edge. The first period, from reset, divides by 16.
-    double boundary = delay_cycles + 16;
-    const double edge = 0.05;
-    for (int modulus : moduli) {
-        double high = high_cycles;
-        deck << "\n+ , " << spice_number(boundary - edge) << ", 0, " << spice_number(boundary) << ", " << spice_number(corner.vdd) << ", "
-             << spice_number(boundary + high - edge) << ", " << spice_number(corner.vdd) << ", " << spice_number(boundary + high) << ", 0";
-        boundary += modulus;
-    }
-    deck << ", 1e9, 0)\n";
-    deck << "Xdivbuf divb divsrc vbench 0 sg13g2_inv_2\n";
-    deck << "Xdivdrv div divb vbench 0 sg13g2_inv_4\n";
-
-    deck << "* Bias outputs that only the transistor oscillator, divider and buffer use\n";
-    deck << "Vload_vco ibias_vco 0 0.8\n";
-    deck << "Vload_cml ibias_cml 0 0.8\n";
-    deck << "Vload_out ibias_out 0 0.8\n";
-    return deck.str();
-}
-
-// Every transistor block of the loop, in the pll level or a copy of it
-std::string transistor_lines(int band_code, const std::string& cosim_include, const std::string& level = "pll")
-{
-    std::ostringstream deck;
-    deck << "* Whole loop: high mode, full tail, preset codes\n";
-    deck << "Xpll ref div p0 p1 p2 p3";
-    for (int bit = 0; bit < 4; ++bit) deck << " " << bit_node(band_code, bit);
-    deck << " 0 vdd vdd vdd vdd";
-    for (int bit = 0; bit < 5; ++bit) deck << " " << bit_node(pump_code, bit);
-    deck << " 0 0 0 0 0 0 preset vpreset vpreset_ref vdd clk_outp clk_outn vctrl t1p t1n t2p t2n vdd vdd25 0 "
-         << level << "\n";
-    deck << "Cloadp clk_outp 0 150f\n";
-    deck << "Cloadn clk_outn 0 150f\n";
-
-    deck << "* Start the tanks in the high mode's phase\n";
-    deck << "Ik1 t1n t1p pulse(0 10m 20p 10p 10p 150p 1)\n";
-    deck << "Ik2 t2p t2n pulse(0 10m 20p 10p 10p 150p 1)\n";
-
-    deck << "* Modulator on the bench supply\n";
-    deck << ".include " << cosim_include << "\n";
-    deck << "Xmash div rstn p0 p1 p2 p3 vbench 0 mash_cosim\n";
-    return deck.str();
-}
-
-std::string control_lines(double stop_s, double max_step_s, const std::string& save, const std::string& reltol)
-{
-    std::ostringstream deck;
-    deck << ".control\n";
-    deck << "set num_threads=1\n";
-    deck << "option method=trap\n";
-    deck << "option trtol=1\n";
-    deck << "option itl4=100\n";
-    deck << "option reltol=" << reltol << "\n";
-    deck << "tran 5p " << spice_number(stop_s) << " 0 " << spice_number(max_step_s) << "\n";
-    deck << save;
-    deck << ".endc\n";
-    return deck.str();
-}
-
-// Step settings of the settling runs, tried in turn
-// With the reference from a pulse source, ngspice stopped these runs about once a microsecond with "timestep too
-// small". The smooth reference removed that, and a run that still stops is repeated with a finer setting.
-struct StepSetting {
-    double max_step_s;
-    const char* reltol;
-};
-const StepSetting step_settings[] = {{50e-12, "1e-3"}};
-
-// Run a settling deck, returning the number of attempts it took
-int run_settling_deck(const Corner& corner, const std::string& name, const std::string& netlist, double stop_s,
-                      double max_step_s, const std::string& save)
-{
-    const int attempts = static_cast<int>(sizeof step_settings / sizeof step_settings[0]);
-    for (int attempt = 0; attempt < attempts; ++attempt) {
-        const StepSetting& setting = step_settings[attempt];
-        try {
-            run_ngspice(corner, name,
-                        netlist + control_lines(stop_s, std::min(max_step_s, setting.max_step_s), save, setting.reltol));
-            return attempt + 1;
-        } catch (const std::runtime_error& error) {
-            bool step_stop = std::string(error.what()).find("Timestep too small") != std::string::npos;
-            if (!step_stop || attempt + 1 == attempts) throw;
-            std::fprintf(stderr, "loop: %s stopped on its time step; repeating it with max step %s and reltol %s\n",
-                         name.c_str(), spice_number(step_settings[attempt + 1].max_step_s).c_str(),
-                         step_settings[attempt + 1].reltol);
-        }
-    }
-    throw std::runtime_error("loop: no step setting left for " + name);
-}
-
 void run_command(const std::string& command)
 {
     std::fprintf(stderr, "loop: %s\n", command.c_str());
@@ -306,6 +73,15 @@ void run_command(const std::string& command)
 std::string quote(const std::string& text)
 {
     return "'" + text + "'";
+}
+
+void write_run_file(const Corner& corner, const std::string& file, const std::string& text)
+{
+    std::ofstream out(run_path(corner, file), std::ios::trunc);
+    out << text;
+    out.flush();
+    if (!out)
+        throw std::runtime_error("loop: cannot write " + run_path(corner, file));
 }
 
 // Modulus sequence of the modulator for the channel, from its RTL in Icarus
@@ -375,98 +151,200 @@ double reference_buffer_delay(const Trace& source, const Trace& ref, double leve
     return at_pfd.front() - at_source.front();
 }
 
+// Oscillator stand-in: the chosen code's table as a function of vctrl
+std::string oscillator_include(const LoopBand& band)
+{
+    if (band.vctrl_v.size() < 2 || band.vctrl_v.size() != band.freq_hz.size())
+        throw std::runtime_error("loop: the oscillator table is empty or ragged");
+    std::ostringstream text;
+    text << "* High-mode code " << band.code << ", tuned every 0.05 V; written by the loop bench\n";
+    text << ".func oscillator_hz(x) = pwl(x";
+    for (std::size_t k = 0; k < band.vctrl_v.size(); ++k)
+        text << "\n+ , " << spice_number(band.vctrl_v[k]) << ", " << spice_number(band.freq_hz[k]);
+    text << ")\n";
+    return text.str();
+}
+
+// Divider stand-in: high between the phase where each period starts and high_cycles later
+// The divider registers P on its own edge, so the period that an edge starts has the modulus present before that
+// edge. The first period, from reset, divides by 16.
+std::string divider_include(const std::vector<int>& moduli, double delay_cycles, double high_cycles)
+{
+    std::ostringstream text;
+    text << "* Divider edges over the oscillator phase in cycles, the modulator's moduli from reset; written by the"
+            " loop bench\n";
+    text << ".func divider_level(x) = pwl(x, -1e9, 0";
+    double boundary = delay_cycles + 16;
+    const double edge = 0.05;
+    for (int modulus : moduli) {
+        text << "\n+ , " << spice_number(boundary - edge) << ", 0, " << spice_number(boundary) << ", 1, "
+             << spice_number(boundary + high_cycles - edge) << ", 1, " << spice_number(boundary + high_cycles) << ", 0";
+        boundary += modulus;
+    }
+    text << ", 1e9, 0)\n";
+    return text.str();
+}
+
 // Settling run on the behavioural oscillator and divider
+struct SettleRun {
+    std::vector<double> ref;      // reference edges at the detector from the release on
+    std::vector<double> div;      // divider edges
+    std::vector<double> div_all;  // divider edges from the start, under preset too
+    double buffer_delay_s = 0;    // reference source to the detector
+    Trace vctrl;
+    Trace pump;
+    Trace phase;
+    double cpu_s = 0;
+};
+
 struct SettleResult {
-    double lock_v = 0;         // mean vctrl of the last window
+    double lock_v = 0;            // mean vctrl of the last window
     double freq_ppm = 0;
     double phase_drift_ps = 0;
     double start_error_ps = 0;
     double pump_ripple_mv = 0;
     double vctrl_ripple_mv = 0;
     double cpu_s = 0;
-    int attempts = 0;
 };
 
-SettleResult run_settling(const Corner& corner, const Band& band, double divider_delay_s, double high_cycles)
+struct SettleStart {
+    double ref_first_s = 0;
+    double release_s = 0;
+    double preset_v = 0;
+    double stop_s = 0;
+};
+
+SettleRun run_settle_deck(const Corner& corner, const std::string& name, const LoopBand& band,
+                          const SettleStart& start, double ceiling_s)
 {
-    if (!(high_cycles > 1 && high_cycles < 15))
-        throw std::runtime_error("loop: the divider's high time of " + spice_number(high_cycles) + " cycles is out of range");
-    double target_hz = channel_n * reference_hz;
-    std::vector<int> moduli = modulus_sequence(corner, warm_edges + settle_cycles + 16);
-    double delay_cycles = divider_delay_s * target_hz;
+    double begin = child_cpu_s();
+    run_bench_deck(corner, "loop_settle", name,
+                   {{"tref", spice_number(start.ref_first_s)},
+                    {"trelease", spice_number(start.release_s)},
+                    {"vpre", spice_number(start.preset_v)},
+                    {"cvar", spice_number(band.cvctrl_f)},
+                    {"pumpcode", std::to_string(pump_code)},
+                    {"tstop", spice_number(start.stop_s)},
+                    {"tmax", spice_number(ceiling_s)}});
     double level = corner.vdd / 2;
+    SettleRun run;
+    run.cpu_s = child_cpu_s() - begin;
+    auto edges = read_wrdata(run_path(corner, "loop_settle_edges.txt"), 3);
+    auto filter = read_wrdata(run_path(corner, "loop_settle_filter.txt"), 3);
+    run.ref = rising_edges(edges[1], level, start.release_s);
+    run.div = rising_edges(edges[2], level, start.release_s - reference_period_s / 2);
+    run.vctrl = filter[0];
+    run.pump = filter[1];
+    run.phase = filter[2];
+    run.div_all = rising_edges(edges[2], level);
+    run.buffer_delay_s = reference_buffer_delay(edges[0], edges[1], level);
+    return run;
+}
 
-    // Probe the divider edges under preset, with a reference burst for the buffer delay
-    Stimulus probe;
-    probe.ref_first_s = 2e-9;
-    probe.release_s = 1e-6;
-    probe.preset_v = band.lock_v + start_offset_v;
-    probe.stop_s = warm_settle_s + (warm_edges + 3) * reference_period_s;
-    std::string probe_body = common_lines(corner, probe, true) + pump_side_lines() +
-                             settling_lines(corner, band, moduli, delay_cycles, high_cycles);
-    run_settling_deck(corner, "settle_probe", probe_body, probe.stop_s, 100e-12,
-                      "wrdata settle_probe.txt v(refsrc) v(ref) v(div)\n");
-    auto probe_traces = read_wrdata(run_path(corner, "settle_probe.txt"), 3);
-    double buffer_delay = reference_buffer_delay(probe_traces[0], probe_traces[1], level);
-    Alignment alignment = align(rising_edges(probe_traces[2], level), buffer_delay, warm_settle_s);
-
-    // Release the loop and let it settle
-    Stimulus settle;
-    settle.ref_first_s = alignment.ref_first_s;
-    settle.release_s = alignment.release_s;
-    settle.preset_v = probe.preset_v;
-    settle.stop_s = alignment.divider_edge_s + settle_cycles * reference_period_s + 1e-9;
-    std::string body = common_lines(corner, settle, true) + pump_side_lines() +
-                       settling_lines(corner, band, moduli, delay_cycles, high_cycles);
-    double start = child_cpu_s();
+SettleResult settle_figures(const SettleRun& run, double target_hz)
+{
+    if (run.ref.size() < static_cast<std::size_t>(2 * window_cycles + 1))
+        throw std::runtime_error("loop: the settling run gave only " + std::to_string(run.ref.size()) +
+                                 " reference edges");
     SettleResult result;
-    result.attempts = run_settling_deck(corner, "settle", body, settle.stop_s, 1e-9,
-                                        "wrdata settle_edges.txt v(ref) v(div)\n"
-                                        "wrdata settle_filter.txt v(vctrl) v(cpout) v(phase)\n");
-    result.cpu_s = child_cpu_s() - start;
-
-    auto edges = read_wrdata(run_path(corner, "settle_edges.txt"), 2);
-    auto filter = read_wrdata(run_path(corner, "settle_filter.txt"), 3);
-    auto ref = rising_edges(edges[0], level, settle.release_s);
-    auto div = rising_edges(edges[1], level, settle.release_s - reference_period_s / 2);
-    if (ref.size() < static_cast<std::size_t>(2 * window_cycles + 1))
-        throw std::runtime_error("loop: the settling run gave only " + std::to_string(ref.size()) + " reference edges");
-    auto offsets = edge_offsets(ref, div);
+    auto offsets = edge_offsets(run.ref, run.div);
     result.start_error_ps = offsets.front() * 1e12;
 
     // Compare the last two windows
-    std::size_t last = ref.size() - 1;
+    std::size_t last = run.ref.size() - 1;
     std::size_t middle = last - window_cycles;
     std::size_t first = middle - window_cycles;
     std::vector<double> window1(offsets.begin() + first, offsets.begin() + middle);
     std::vector<double> window2(offsets.begin() + middle, offsets.begin() + last);
     result.phase_drift_ps = std::fabs(mean(window2) - mean(window1)) * 1e12;
-    const Trace& phase = filter[2];
-    double f1 = (value_at(phase, ref[middle]) - value_at(phase, ref[first])) / (ref[middle] - ref[first]);
-    double f2 = (value_at(phase, ref[last]) - value_at(phase, ref[middle])) / (ref[last] - ref[middle]);
+    const auto& ref = run.ref;
+    double f1 = (value_at(run.phase, ref[middle]) - value_at(run.phase, ref[first])) / (ref[middle] - ref[first]);
+    double f2 = (value_at(run.phase, ref[last]) - value_at(run.phase, ref[middle])) / (ref[last] - ref[middle]);
     result.freq_ppm = std::max(std::fabs(ppm(f1, target_hz)), std::fabs(ppm(f2, target_hz)));
-    result.lock_v = mean_over(filter[0], ref[middle], ref[last]);
-    result.pump_ripple_mv = peak_to_peak(filter[1], ref[middle], ref[last]) * 1e3;
-    result.vctrl_ripple_mv = peak_to_peak(filter[0], ref[middle], ref[last]) * 1e3;
+    result.lock_v = mean_over(run.vctrl, ref[middle], ref[last]);
+    result.pump_ripple_mv = peak_to_peak(run.pump, ref[middle], ref[last]) * 1e3;
+    result.vctrl_ripple_mv = peak_to_peak(run.vctrl, ref[middle], ref[last]) * 1e3;
+    result.cpu_s = run.cpu_s;
     return result;
 }
 
-// Ten reference cycles on transistors, started in lock
-struct TenCycleResult {
-    int count_errors = 0;
-    double correction_mv = 0;
-    double start_error_ps = 0;
-    double power_mw = 0;
-    double vce_max_v = 0;
-    double cpu_s = 0;
+// Largest time difference of matching edges, the first count of them
+double edge_difference(const std::vector<double>& a, const std::vector<double>& b, std::size_t count)
+{
+    if (a.size() < count || b.size() < count)
+        throw std::runtime_error("loop: the step check has " + std::to_string(std::min(a.size(), b.size())) +
+                                 " edges, not " + std::to_string(count));
+    double worst = 0;
+    for (std::size_t k = 0; k < count; ++k)
+        worst = std::max(worst, std::fabs(a[k] - b[k]));
+    return worst;
+}
+
+// The settling run against the same run at half its step ceiling, over the edges both have
+struct StepCheck {
+    int cycles = 0;
+    double edge_ps = 0;
+    double vctrl_mv = 0;
+    double offset_ps = 0;
+    bool pass = false;
 };
 
-int sampled_modulus(const std::vector<Trace>& bits, double t, double level)
+StepCheck step_check(const SettleRun& run, const SettleRun& fine)
 {
-    int p = 0;
-    for (std::size_t bit = 0; bit < 4; ++bit)
-        if (value_at(bits[bit], t) > level) p |= 1 << bit;
-    return 16 + p;
+    std::size_t count = std::min(run.ref.size(), fine.ref.size());
+    if (count < static_cast<std::size_t>(window_cycles) + 1)
+        throw std::runtime_error("loop: the step check has only " + std::to_string(count) + " reference edges");
+    StepCheck check;
+    check.cycles = static_cast<int>(count) - 1;
+    check.edge_ps = std::max(edge_difference(run.ref, fine.ref, count), edge_difference(run.div, fine.div, count)) * 1e12;
+
+    // Compare the last window's means
+    std::size_t from = count - 1 - window_cycles;
+    double t0 = fine.ref[from];
+    double t1 = fine.ref[count - 1];
+    check.vctrl_mv = std::fabs(mean_over(run.vctrl, t0, t1) - mean_over(fine.vctrl, t0, t1)) * 1e3;
+    auto offsets = edge_offsets(run.ref, run.div);
+    auto fine_offsets = edge_offsets(fine.ref, fine.div);
+    double coarse_mean = mean(std::vector<double>(offsets.begin() + from, offsets.begin() + count - 1));
+    double fine_mean = mean(std::vector<double>(fine_offsets.begin() + from, fine_offsets.begin() + count - 1));
+    check.offset_ps = std::fabs(coarse_mean - fine_mean) * 1e12;
+    check.pass = check.edge_ps <= step_check_edge_s * 1e12 && check.vctrl_mv <= step_check_vctrl_v * 1e3 &&
+                 check.offset_ps <= step_check_offset_s * 1e12;
+    std::fprintf(stderr, "loop: step check over %d cycles: edges within %.2f ps, last-window vctrl within %.3f mV and "
+                 "mean offset within %.2f ps (tolerances %.0f ps, %.1f mV, %.0f ps): %s\n", check.cycles, check.edge_ps,
+                 check.vctrl_mv, check.offset_ps, step_check_edge_s * 1e12, step_check_vctrl_v * 1e3,
+                 step_check_offset_s * 1e12, check.pass ? "agree" : "DIFFER");
+    return check;
+}
+
+// Probe the divider edges under preset, then release the loop in step with them
+SettleStart settle_start(const Corner& corner, const LoopBand& band)
+{
+    SettleStart probe;
+    probe.ref_first_s = 2e-9;
+    probe.release_s = 1e-6;
+    probe.preset_v = band.lock_v + start_offset_v;
+    probe.stop_s = warm_settle_s + (warm_edges + 3) * reference_period_s;
+    SettleRun probed = run_settle_deck(corner, "loop_settle_probe", band, probe, settle_ceiling_s);
+    Alignment alignment = align(probed.div_all, probed.buffer_delay_s, warm_settle_s);
+
+    SettleStart start;
+    start.ref_first_s = alignment.ref_first_s;
+    start.release_s = alignment.release_s;
+    start.preset_v = probe.preset_v;
+    start.stop_s = alignment.divider_edge_s + settle_cycles * reference_period_s + 1e-9;
+    return start;
+}
+
+void write_stand_ins(const Corner& corner, const LoopBand& band, const LoopDividerFit& divider)
+{
+    if (!(divider.high_cycles > 1 && divider.high_cycles < 15))
+        throw std::runtime_error("loop: the divider's high time of " + spice_number(divider.high_cycles) +
+                                 " cycles is out of range");
+    double target_hz = channel_n * reference_hz;
+    std::vector<int> moduli = modulus_sequence(corner, warm_edges + settle_cycles + 16);
+    write_run_file(corner, "loop_oscillator.inc", oscillator_include(band));
+    write_run_file(corner, "loop_divider.inc", divider_include(moduli, divider.delay_s * target_hz, divider.high_cycles));
 }
 
 // Node voltages at the last point of an ASCII raw file, without the devices' internal nodes
@@ -493,7 +371,7 @@ std::vector<std::pair<std::string, double>> last_node_voltages(const std::string
             break;
     }
 
-    // Each point is its index and one value a variable; keep the last
+    // Keep the last point, whose index and values follow the others
     std::vector<double> values;
     std::string word;
     while (in >> word)
@@ -524,40 +402,15 @@ std::string node_lines(const std::string& card, const std::vector<std::pair<std:
     return deck.str();
 }
 
-// Divider state for the start of the transistor runs
-// The divider has no operating point: with the tank at rest its clock inputs are balanced and the CML
-// stages oscillate on their own. A short run of the divider alone, clocked and then left with a balanced
-// clock, gives a state for every node of the divider, which the loop's operating point then holds.
+// Divider state as .ic lines on the loop's divider
+// Leave the coupling capacitors' inner nodes free, because they sit on the tank, whose common mode differs from the
+// drive of the divider run; holding them would feed the tank a large current through its coil.
 std::string divider_state_lines(const Corner& corner)
 {
-    double clock_hz = channel_n * reference_hz;
-    std::ostringstream deck;
-    deck << "* Supplies ramped from zero, as the divider bench starts\n";
-    deck << "Vvdd25 vdd25 0 pwl(0 0 0.5n " << spice_number(corner.vdd25) << ")\n";
-    deck << "Vvdd vdd 0 pwl(0 0 0.5n " << spice_number(corner.vdd) << ")\n";
-    deck << "Ib vdd25 ib 600u\n";
-    deck << "* Tank drive for 6 ns, then balanced as in the loop at rest\n";
-    deck << "Vcm cm 0 1.8\n";
-    deck << "Bclock ip0 cm v = 0.5 * sin(2 * pi * " << spice_number(clock_hz) << " * time) * (time < 6n ? 1 : 0)\n";
-    deck << "Eclock in0 cm cm ip0 1\n";
-    deck << "R1 ip0 inp 100\n";
-    deck << "R2 in0 inn 100\n";
-    for (int bit = 0; bit < 4; ++bit) deck << "Vp" << bit << " p" << bit << " 0 0\n";
-    deck << "Xdiv inp inn p0 p1 p2 p3 out ib vdd25 vdd 0 divider\n";
-    deck << "Cout out 0 10f\n";
-    deck << ".control\n";
-    deck << "set num_threads=1\n";
-    deck << "option method=trap\n";
-    deck << "tran 5p 10n 9.95n 5p uic\n";
-    deck << "set filetype=ascii\n";
-    deck << "write tencycle_divider.raw\n";
-    deck << ".endc\n";
-    run_ngspice(corner, "tencycle_divider", deck.str());
-
-    // Leave the coupling capacitors' inner nodes free, because they sit on the tank, whose common mode
-    // differs from the drive above; holding them would feed the tank a large current through its coil.
+    run_bench_deck(corner, "loop_divider_state", "loop_divider_state",
+                   {{"fclock", spice_number(channel_n * reference_hz)}});
     std::vector<std::pair<std::string, double>> held;
-    for (const auto& node : last_node_voltages(run_path(corner, "tencycle_divider.raw"))) {
+    for (const auto& node : last_node_voltages(run_path(corner, "loop_divider_state.raw"))) {
         const std::string& name = node.first;
         if (name.rfind("xdiv.", 0) != 0 || name.rfind("xdiv.xcc1.", 0) == 0 || name.rfind("xdiv.xcc2.", 0) == 0)
             continue;
@@ -569,16 +422,17 @@ std::string divider_state_lines(const Corner& corner)
     return node_lines(".ic", held);
 }
 
-// First guess for the loop's operating point, from the loop without its divider
-// Without it ngspice needs gmin and source stepping and about three minutes for the operating point at typical.
-std::string loop_guess_lines(const Corner& corner, const Stimulus& stimulus, int band_code, const std::string& cosim)
+// The pll level without its divider, for the guess
+void write_level_without_divider(const Corner& corner)
 {
     std::ifstream in(corner.root + "/circuits/levels/pll.sp");
     if (!in)
         throw std::runtime_error("loop: missing " + corner.root + "/circuits/levels/pll.sp");
     std::ostringstream copy;
+    copy << "* pll level without its divider line, written by the loop bench from circuits/levels/pll.sp\n";
     std::string line;
     bool dropping = false;
+    bool renamed = false;
     while (std::getline(in, line)) {
         std::string word = line.substr(0, line.find_first_of(" \t"));
         std::transform(word.begin(), word.end(), word.begin(), ::tolower);
@@ -589,93 +443,57 @@ std::string loop_guess_lines(const Corner& corner, const Stimulus& stimulus, int
         dropping = word == "xdiv";
         if (dropping) continue;
         std::size_t name = line.find(" pll");
-        if ((word == ".subckt" || word == ".ends") && name != std::string::npos)
+        if ((word == ".subckt" || word == ".ends") && name != std::string::npos) {
             line.insert(name + 4, "_nodiv");
+            renamed = true;
+        }
         copy << line << "\n";
     }
-    std::string level = run_path(corner, "pll_nodiv.sp");
-    std::ofstream(level) << copy.str();
+    if (!renamed)
+        throw std::runtime_error("loop: no pll subcircuit in circuits/levels/pll.sp");
+    write_run_file(corner, "loop_pll_nodiv.sp", copy.str());
+}
 
-    std::string body = ".include " + level + "\n" + common_lines(corner, stimulus) +
-                       transistor_lines(band_code, cosim, "pll_nodiv") +
-                       "* Hold the missing divider's output low, so that no gate floats\nVguess div 0 0\n" +
-                       "* Solve the guess at 27 C, because at 125 C its own operating point fails\n.temp 27\n" +
-                       ".control\nset num_threads=1\nop\nset filetype=ascii\nwrite tencycle_guess.raw\n.endc\n";
-
-    // Go on without the guess when its own operating point fails
+// First guess for the loop's operating point, as .nodeset lines
+std::string guess_lines(const Corner& corner, const Params& params)
+{
+    write_level_without_divider(corner);
     try {
-        run_ngspice(corner, "tencycle_guess", body);
+        run_bench_deck(corner, "loop_guess", "loop_guess", params);
     } catch (const std::runtime_error& error) {
+        // Go on without the guess when its own operating point fails
         std::fprintf(stderr, "loop: no first guess (%s)\n", error.what());
         return "";
     }
-
     std::vector<std::pair<std::string, double>> guess;
-    for (const auto& node : last_node_voltages(run_path(corner, "tencycle_guess.raw")))
+    for (const auto& node : last_node_voltages(run_path(corner, "loop_guess.raw")))
         if (node.first.rfind("xpll.", 0) == 0) guess.push_back(node);
     return node_lines(".nodeset", guess);
 }
 
-// Control block of the ten-cycle run
-// The run pauses once the modulator sends its sequence, predicts the time of the second divider edge
-// from the last period and the moduli in flight, moves the reference and the release to it and resumes,
-// so that the start-up is simulated once. The old reference is low at the pause and the new one starts
-// later, so the move adds no edge.
-std::string ten_cycle_control_lines(const Corner& corner, const std::string& save)
+// Ten reference cycles on transistors, started in lock
+struct TenCycleResult {
+    std::vector<double> ref;
+    std::vector<double> div;
+    int count_errors = 0;
+    double correction_mv = 0;
+    double start_error_ps = 0;
+    double power_mw = 0;
+    double vce_max_v = 0;
+    double cpu_s = 0;
+};
+
+int sampled_modulus(const std::vector<Trace>& bits, double t, double level)
 {
-    double level = corner.vdd / 2;
-    double high = reference_period_s / 2 - 50e-12;
-    double latest_s = place_transistor_s + 2 * 31 / (channel_n * reference_hz) + (counted_cycles + 2) * reference_period_s;
-    std::ostringstream deck;
-    deck << ".control\n";
-    deck << "set num_threads=1\n";
-    deck << "option method=trap\n";
-    deck << "stop when time > " << spice_number(place_transistor_s) << "\n";
-    deck << "tran 5p " << spice_number(latest_s) << " 0 5p\n";
-
-    deck << "meas tran ref_source when v(refsrc)=" << spice_number(level) << " rise=1\n";
-    deck << "meas tran ref_pfd when v(ref)=" << spice_number(level) << " rise=1\n";
-    deck << "meas tran div_last when v(div)=" << spice_number(level) << " rise=last\n";
-    deck << "let div_cut = div_last - 1n\n";
-    deck << "meas tran div_prev when v(div)=" << spice_number(level) << " rise=last to=$&div_cut\n";
-    deck << "let at_prev = div_prev - 0.1n\n";
-    deck << "let at_last = div_last - 0.1n\n";
-    deck << "let at_next = " << spice_number(place_transistor_s - 50e-12) << "\n";
-    for (const char* when : {"prev", "last", "next"}) {
-        for (int bit = 0; bit < 4; ++bit)
-            deck << "meas tran p" << bit << "_" << when << " find v(p" << bit << ") at=$&at_" << when << "\n";
-        deck << "let modulus_" << when << " = 16";
-        for (int bit = 0; bit < 4; ++bit)
-            deck << " + " << (1 << bit) << " * (p" << bit << "_" << when << " gt " << spice_number(level) << ")";
-        deck << "\n";
-    }
-
-    deck << "let cycle = (div_last - div_prev) / modulus_prev\n";
-    deck << "let div_edge = div_last + (modulus_last + modulus_next) * cycle\n";
-    deck << "let ref_first = div_edge - " << spice_number(reference_period_s - start_phase_s) << " - (ref_pfd - ref_source)\n";
-    deck << "let release = div_edge - " << spice_number(reference_period_s - start_phase_s - 3e-9) << "\n";
-    deck << "let release_end = release + 50p\n";
-    deck << "let run_end = div_edge + " << spice_number((counted_cycles + 1) * reference_period_s) << "\n";
-    deck << "let placed = (ref_first gt " << spice_number(place_transistor_s + 0.1e-9) << ") * (div_last lt "
-         << spice_number(place_transistor_s - 0.3e-9) << ")\n";
-    deck << "echo $&div_edge $&release $&ref_first $&placed > tencycle_place.txt\n";
-    deck << "if placed < 0.5\n";
-    deck << "  quit\n";
-    deck << "end\n";
-
-    deck << "alter @vref[pulse] = [ 0 " << spice_number(corner.vdd) << " $&ref_first 50p 50p " << spice_number(high) << " "
-         << spice_number(reference_period_s) << " ]\n";
-    deck << "alter @vpre[pwl] = [ 0 " << spice_number(corner.vdd) << " $&release " << spice_number(corner.vdd)
-         << " $&release_end 0 ]\n";
-    deck << "delete all\n";
-    deck << "stop when time > $&run_end\n";
-    deck << "resume\n";
-    deck << save;
-    deck << ".endc\n";
-    return deck.str();
+    int p = 0;
+    for (std::size_t bit = 0; bit < 4; ++bit)
+        if (value_at(bits[bit], t) > level) p |= 1 << bit;
+    return 16 + p;
 }
 
-TenCycleResult run_ten_cycles(const Corner& corner, const Band& band, double preset_v)
+
+TenCycleResult run_ten_cycles(const Corner& corner, int band_code, double preset_v, double ceiling_s,
+                              const std::string& name = "loop_tencycle")
 {
     double level = corner.vdd / 2;
     double start_cpu = child_cpu_s();
@@ -684,53 +502,62 @@ TenCycleResult run_ten_cycles(const Corner& corner, const Band& band, double pre
     char word[32];
     std::snprintf(word, sizeof word, "%.7f", channel_n);
     run_command(quote(corner.root + "/tools/build_cosim.sh") + " " + quote(corner.dir) + " " + word + " >&2");
-    std::string cosim = corner.root + "/benches/inc/mash_cosim.cir";
 
     // Start from an operating point with the divider's state held
-    Stimulus start;
-    start.ref_first_s = 2e-9;
-    start.release_s = 1e-6;
-    start.preset_v = preset_v;
-    std::string held = divider_state_lines(corner);
-    std::string guess = loop_guess_lines(corner, start, band.code, cosim);
-    std::string body = common_lines(corner, start) + transistor_lines(band.code, cosim) + held + guess;
+    Params params = {{"vpre", spice_number(preset_v)},
+                     {"bandcode", std::to_string(band_code)},
+                     {"pumpcode", std::to_string(pump_code)}};
+    std::string held = divider_state_lines(corner) + guess_lines(corner, params);
+
+    // List the HBTs
+    write_run_file(corner, "loop_hold.inc", "* no holds for the listing\n");
+    write_run_file(corner, "loop_vce.inc", "* no Vce lines for the listing\n");
+    Params listing = params;
+    listing.push_back({"listonly", "1"});
+    run_bench_deck(corner, "loop_tencycle", "loop_tencycle_list", listing);
+    std::vector<Hbt> hbts = read_hbt_listing(run_path(corner, "loop_tencycle_hbts.txt"));
 
     // Run under preset, place the reference, release and run ten reference cycles
-    auto hbts = list_hbts(corner, "tencycle", body);
-    std::string save = "wrdata tencycle_edges.txt v(refsrc) v(ref) v(div) v(t1p)-v(t1n) v(vctrl)\n"
-                       "wrdata tencycle_bits.txt v(p0) v(p1) v(p2) v(p3)\n"
-                       "wrdata tencycle_supply.txt i(vvdd) i(vvdd25)\n" +
-                       vce_save_lines(hbts, "tencycle_vce.txt");
+    write_run_file(corner, "loop_hold.inc", "* Divider state and first guess, written by the loop bench\n" + held);
+    write_run_file(corner, "loop_vce.inc", "* Vce of every npn13G2, written by the loop bench\n.control\n" +
+                                               vce_save_lines(hbts, "loop_tencycle_vce.txt") + ".endc\n");
     std::fprintf(stderr, "loop: ten-cycle run, placing the reference at %.1f ns\n", place_transistor_s * 1e9);
-    run_ngspice(corner, "tencycle", body + ten_cycle_control_lines(corner, save));
+    Params run_params = params;
+    run_params.push_back({"tplace", spice_number(place_transistor_s)});
+    run_params.push_back({"tphase", spice_number(start_phase_s)});
+    run_params.push_back({"cycles", std::to_string(counted_cycles)});
+    run_params.push_back({"nchannel", spice_number(channel_n)});
+    run_params.push_back({"tmax", spice_number(ceiling_s)});
+    run_bench_deck(corner, "loop_tencycle", name, run_params);
     TenCycleResult result;
     result.cpu_s = child_cpu_s() - start_cpu;
 
     // Read the placement
-    std::ifstream placement(run_path(corner, "tencycle_place.txt"));
+    std::ifstream placement(run_path(corner, "loop_tencycle_place.txt"));
     double divider_edge = 0, release = 0, ref_first = 0, placed = 0;
     if (!(placement >> divider_edge >> release >> ref_first >> placed))
-        throw std::runtime_error("loop: no placement in " + run_path(corner, "tencycle_place.txt"));
+        throw std::runtime_error("loop: no placement in " + run_path(corner, "loop_tencycle_place.txt"));
     if (placed < 0.5)
         throw std::runtime_error("loop: the divider edge at " + spice_number(divider_edge) + " s is too near the pause at " +
                                  spice_number(place_transistor_s) + " s to place the reference");
     std::fprintf(stderr, "loop: divider edge %.4f ns, release %.4f ns, reference from %.4f ns\n", divider_edge * 1e9,
                  release * 1e9, ref_first * 1e9);
-    Stimulus run = start;
-    run.release_s = release;
 
     // Judge Vce from the release on, so that the held divider state does not count
-    result.vce_max_v = max_vce(corner, "tencycle_vce.txt", hbts.size(), run.release_s);
+    result.vce_max_v = max_vce(corner, "loop_tencycle_vce.txt", hbts.size(), release);
 
-    auto edges = read_wrdata(run_path(corner, "tencycle_edges.txt"), 5);
-    auto bits = read_wrdata(run_path(corner, "tencycle_bits.txt"), 4);
-    auto supply = read_wrdata(run_path(corner, "tencycle_supply.txt"), 2);
-    auto ref = rising_edges(edges[1], level, run.release_s);
-    auto div = rising_edges(edges[2], level, run.release_s - reference_period_s / 2);
+    auto edges = read_wrdata(run_path(corner, "loop_tencycle_edges.txt"), 5);
+    auto bits = read_wrdata(run_path(corner, "loop_tencycle_bits.txt"), 4);
+    auto supply = read_wrdata(run_path(corner, "loop_tencycle_supply.txt"), 2);
+    auto ref = rising_edges(edges[1], level, release);
+    auto div = rising_edges(edges[2], level, release - reference_period_s / 2);
     auto oscillator = rising_edges(edges[3], 0.0);
     if (ref.size() < static_cast<std::size_t>(counted_cycles + 1) || div.size() < static_cast<std::size_t>(counted_cycles + 2))
         throw std::runtime_error("loop: the ten-cycle run gave " + std::to_string(ref.size()) + " reference and " +
                                  std::to_string(div.size()) + " divider edges");
+
+    result.ref = ref;
+    result.div = div;
 
     // Count oscillator cycles in each divider period against the modulus sent
     for (int k = 0; k < counted_cycles; ++k) {
@@ -744,16 +571,41 @@ TenCycleResult run_ten_cycles(const Corner& corner, const Band& band, double pre
     // Signed correction over the ten cycles
     auto offsets = edge_offsets(ref, div);
     result.start_error_ps = offsets.front() * 1e12;
-    double before = preset_v;
     double after = mean_over(edges[4], ref[counted_cycles - 1], ref[counted_cycles]);
     double sign = offsets.front() < 0 ? -1.0 : 1.0;
-    result.correction_mv = (after - before) * sign * 1e3;
+    result.correction_mv = (after - preset_v) * sign * 1e3;
 
     // Power of both supplies over the last five cycles
     double t1 = ref[counted_cycles];
     double t0 = t1 - 5 * reference_period_s;
     result.power_mw = -(mean_over(supply[0], t0, t1) * corner.vdd + mean_over(supply[1], t0, t1) * corner.vdd25) * 1e3;
     return result;
+}
+
+// Oscillator and divider stand-ins of this corner
+struct StandIns {
+    LoopBand band;
+    LoopDividerFit divider;
+};
+
+StandIns fit_stand_ins(const Corner& corner, Figures& figures)
+{
+    double target_hz = channel_n * reference_hz;
+    StandIns fits;
+    fits.band = fit_loop_band(corner, target_hz);
+    figures.set("loop_band_code", fits.band.code);
+    figures.set("loop_lock_table_v", fits.band.lock_v);
+    figures.set("loop_cvctrl_pf", fits.band.cvctrl_f * 1e12);
+    figures.set("loop_kvco_lock_mhz_per_v", fits.band.kvco_lock_hz_per_v / 1e6);
+    figures.set("loop_kvco_wide_mhz_per_v", fits.band.kvco_wide_hz_per_v / 1e6);
+    figures.set("loop_tank_swing_v", fits.band.swing_v);
+
+    // Drive the divider at the tank's own swing, a quarter of the differential peak-to-peak a side
+    fits.divider = fit_loop_divider(corner, target_hz, fits.band.swing_v / 4, channel_integer);
+    figures.set("loop_div_delay_ps", fits.divider.delay_s * 1e12);
+    figures.set("loop_div_high_cycles", fits.divider.high_cycles);
+    write_stand_ins(corner, fits.band, fits.divider);
+    return fits;
 }
 
 }  // namespace
@@ -783,23 +635,15 @@ void run_pfdcp(const Corner& corner, Figures& figures)
     PumpFit pump_fit;
     bench_pump(corner, figures, pump_fit);
 }
-
 void run_loop(const Corner& corner, Figures& figures)
 {
-    // Fit the stand-ins at this corner
-    Figures vco_figures;
-    VcoFit vco_fit;
-    bench_vco(corner, vco_figures, vco_fit);
-    Figures divider_figures;
-    DividerFit divider_fit;
-    bench_divider(corner, divider_figures, divider_fit);
-    Band band = choose_band(vco_fit, channel_n * reference_hz);
-    figures.set("loop_band_code", band.code);
-    figures.set("loop_lock_table_v", band.lock_v);
-    figures.set("loop_cvctrl_pf", band.cvctrl_f * 1e12);
+    StandIns fits = fit_stand_ins(corner, figures);
+    double target_hz = channel_n * reference_hz;
 
     // Settle on the fitted stand-ins
-    SettleResult settle = run_settling(corner, band, divider_fit.delay_s, divider_fit.high_cycles);
+    SettleStart start = settle_start(corner, fits.band);
+    SettleRun run = run_settle_deck(corner, "loop_settle", fits.band, start, settle_ceiling_s);
+    SettleResult settle = settle_figures(run, target_hz);
     figures.set("settle_freq_ppm", settle.freq_ppm);
     figures.set("settle_phase_drift_ps", settle.phase_drift_ps);
     figures.set("settle_start_error_ps", settle.start_error_ps);
@@ -807,16 +651,71 @@ void run_loop(const Corner& corner, Figures& figures)
     figures.set("settle_pump_ripple_mv", settle.pump_ripple_mv);
     figures.set("settle_vctrl_ripple_mv", settle.vctrl_ripple_mv);
     figures.set("settle_cpu_s", settle.cpu_s);
-    figures.set("settle_attempts", settle.attempts);
+    figures.set("settle_ceiling_ps", settle_ceiling_s * 1e12);
 
     // Ten cycles on transistors from the settled state
-    TenCycleResult ten = run_ten_cycles(corner, band, settle.lock_v);
+    TenCycleResult ten = run_ten_cycles(corner, fits.band.code, settle.lock_v, tencycle_ceiling_s);
     figures.set("tencycle_count_errors", ten.count_errors);
     figures.set("tencycle_correction_mv", ten.correction_mv);
     figures.set("tencycle_start_error_ps", ten.start_error_ps);
     figures.set("tencycle_cpu_s", ten.cpu_s);
     figures.set("power_mw", ten.power_mw);
     figures.set("hbt_vce_max_v", ten.vce_max_v);
+}
+
+void run_loop_step_check(const Corner& corner, Figures& figures)
+{
+    StandIns fits = fit_stand_ins(corner, figures);
+    double target_hz = channel_n * reference_hz;
+    SettleStart start = settle_start(corner, fits.band);
+    std::vector<SettleRun> runs;
+    for (double ceiling : {settle_ceiling_s, settle_ceiling_s / 2}) {
+        std::string name = ceiling < settle_ceiling_s ? "loop_settle_half" : "loop_settle";
+        runs.push_back(run_settle_deck(corner, name, fits.band, start, ceiling));
+        SettleResult settle = settle_figures(runs.back(), target_hz);
+        std::string tag = ceiling < settle_ceiling_s ? "half_" : "";
+        figures.set(tag + "settle_freq_ppm", settle.freq_ppm);
+        figures.set(tag + "settle_phase_drift_ps", settle.phase_drift_ps);
+        figures.set(tag + "settle_lock_v", settle.lock_v);
+        figures.set(tag + "settle_cpu_s", settle.cpu_s);
+    }
+    StepCheck check = step_check(runs[0], runs[1]);
+    figures.set("step_check_cycles", check.cycles);
+    figures.set("step_check_edge_ps", check.edge_ps);
+    figures.set("step_check_vctrl_mv", check.vctrl_mv);
+    figures.set("step_check_offset_ps", check.offset_ps);
+    figures.set("step_check_pass", check.pass ? 1 : 0);
+}
+
+void run_loop_tencycle_check(const Corner& corner, Figures& figures)
+{
+    StandIns fits = fit_stand_ins(corner, figures);
+    std::vector<TenCycleResult> runs;
+    for (double ceiling : {tencycle_ceiling_s, tencycle_ceiling_s / 2}) {
+        bool half = ceiling < tencycle_ceiling_s;
+        runs.push_back(run_ten_cycles(corner, fits.band.code, fits.band.lock_v, ceiling,
+                                      half ? "loop_tencycle_half" : "loop_tencycle"));
+        std::string tag = half ? "half_" : "";
+        figures.set(tag + "tencycle_count_errors", runs.back().count_errors);
+        figures.set(tag + "tencycle_correction_mv", runs.back().correction_mv);
+        figures.set(tag + "power_mw", runs.back().power_mw);
+        figures.set(tag + "tencycle_cpu_s", runs.back().cpu_s);
+    }
+    std::size_t count = static_cast<std::size_t>(counted_cycles) + 1;
+    double edges = std::max(edge_difference(runs[0].ref, runs[1].ref, count),
+                            edge_difference(runs[0].div, runs[1].div, count));
+    double correction = std::fabs(runs[0].correction_mv - runs[1].correction_mv) * 1e-3;
+    double power = std::fabs(runs[0].power_mw - runs[1].power_mw) * 1e-3;
+    bool pass = runs[0].count_errors == runs[1].count_errors && edges <= tencycle_check_edge_s &&
+                correction <= tencycle_check_correction_v && power <= tencycle_check_power_w;
+    std::fprintf(stderr, "loop: ten-cycle step check: edges within %.2f ps, correction within %.2f mV, power within "
+                 "%.3f mW (tolerances %.0f ps, %.0f mV, %.1f mW), count errors %d and %d: %s\n", edges * 1e12,
+                 correction * 1e3, power * 1e3, tencycle_check_edge_s * 1e12, tencycle_check_correction_v * 1e3,
+                 tencycle_check_power_w * 1e3, runs[0].count_errors, runs[1].count_errors, pass ? "agree" : "DIFFER");
+    figures.set("step_check_edge_ps", edges * 1e12);
+    figures.set("step_check_correction_mv", correction * 1e3);
+    figures.set("step_check_power_mw", power * 1e3);
+    figures.set("step_check_pass", pass ? 1 : 0);
 }
 
 }  // namespace thudra

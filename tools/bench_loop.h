@@ -13,4 +13,10 @@ void run_pfdcp(const Corner& corner, Figures& figures);
 // Settling run and ten transistor cycles at channel N = 27.2
 void run_loop(const Corner& corner, Figures& figures);
 
+// Settling run against a run at half its step ceiling; figure step_check_pass is 1 when they agree
+void run_loop_step_check(const Corner& corner, Figures& figures);
+
+// Ten transistor cycles from the table's lock voltage against the same at half the step ceiling
+void run_loop_tencycle_check(const Corner& corner, Figures& figures);
+
 }  // namespace thudra

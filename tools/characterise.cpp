@@ -9,7 +9,7 @@
 namespace {
 
 int usage() {
-    std::fprintf(stderr, "usage: characterise blocks|pfdcp|loop\n");
+    std::fprintf(stderr, "usage: characterise blocks|pfdcp|loop|loop-step-check|loop-tencycle-check\n");
     return 2;
 }
 
@@ -28,9 +28,17 @@ int main(int argc, char** argv) {
             thudra::run_pfdcp(corner, figures);
         else if (what == "loop")
             thudra::run_loop(corner, figures);
+        else if (what == "loop-step-check")
+            thudra::run_loop_step_check(corner, figures);
+        else if (what == "loop-tencycle-check")
+            thudra::run_loop_tencycle_check(corner, figures);
         else
             return usage();
         figures.print();
+        if (figures.has("step_check_pass") && figures.get("step_check_pass") < 0.5) {
+            std::fprintf(stderr, "characterise: the run differs from the run at half its step ceiling\n");
+            return 1;
+        }
         return 0;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "characterise: %s\n", error.what());

@@ -38,5 +38,7 @@ ln -sfn "$root/circuits/levels" "$dir/levels"
 ln -sfn "$root/benches/inc" "$dir/inc"
 ln -sfn "$root/benches/models" "$dir/models"
 ln -sfn "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice" "$dir/sg13g2_stdcell.spice"
-[ -f "$dir/.spiceinit" ] || cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$dir/.spiceinit"
-export PDK=ihp-sg13g2
+
+# Load the kit's OSDI modules once, with the lines that the bench program writes
+osdi=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi
+printf 'osdi %s\n' "$osdi/psp103.osdi" "$osdi/psp103_nqs.osdi" "$osdi/r3_cmc.osdi" "$osdi/mosvar.osdi" > "$dir/.spiceinit"

@@ -4,7 +4,7 @@
 set -euo pipefail
 dir=${1:?usage: plot_lock.sh RUN_DIR OUT.png}
 out=${2:?usage: plot_lock.sh RUN_DIR OUT.png}
-data=$dir/settle_filter.txt
+data=$dir/loop_settle_filter.txt
 [ -s "$data" ] || { echo "plot_lock: $data is missing" >&2; exit 1; }
 command -v gnuplot > /dev/null || { echo "plot_lock: gnuplot is missing" >&2; exit 1; }
 

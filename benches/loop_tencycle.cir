@@ -1,0 +1,95 @@
+* Ten reference cycles of the whole loop on transistors, started in lock
+* The bench writes loop_hold.inc (the divider state as .ic, the guess as .nodeset) and loop_vce.inc (the Vce
+* lines) into its run folder, and builds mash_cosim.vvp there with tools/build_cosim.sh.
+.include header.spice
+.include cells.spice
+.include sg13g2_stdcell.spice
+.include levels/vco.sp
+.include levels/divider.sp
+.include levels/pll.sp
+
+* tplace is the pause at which the reference is placed, tphase the reference edge after the divider edge, and tmax
+* the step ceiling, 50 steps an oscillator cycle
+.param fref=125e6 tref=2e-9 trelease=1e-6 vpre=0.617 bandcode=7 pumpcode=20
+.param tplace=46.5e-9 tphase=0.5e-9 cycles=10 nchannel=27.2 tmax=5.88e-12 listonly=0
+.csparam fref={fref} tplace={tplace} tphase={tphase} cycles={cycles} nchannel={nchannel} tmax={tmax}
+.csparam listonly={listonly}
+.csparam vsupply={vdd}
+.include inc/loop_stimulus.cir
+.include inc/mash_cosim.cir
+Xmash div rstn p0 p1 p2 p3 vbench 0 mash_cosim
+
+* Whole loop: high mode, full tail, preset codes
+Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 0 vdd vdd vdd vdd pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0
++ preset vpreset vpreset_ref vdd clk_outp clk_outn vctrl t1p t1n t2p t2n vdd vdd25 0 pll
+
+.include loop_hold.inc
+
+* The run pauses once the modulator sends its sequence, predicts the time of the second divider edge from the
+* last period and the moduli in flight, moves the reference and the release to it and resumes, so that the
+* start-up is simulated once. The old reference is low at the pause and the new one starts later, so the move
+* adds no edge.
+.control
+set num_threads=1
+if listonly > 0.5
+  listing e > loop_tencycle_hbts.txt
+  quit
+end
+option method=trap
+let level = vsupply / 2
+let period = 1 / fref
+let high = period / 2 - 50e-12
+let latest = tplace + 2 * 31 / (nchannel * fref) + (cycles + 2) * period
+stop when time > $&tplace
+tran $&tmax $&latest 0 $&tmax
+
+* Read the last two divider edges and the moduli around them
+meas tran ref_source when v(refsrc)=$&level rise=1
+meas tran ref_pfd when v(ref)=$&level rise=1
+meas tran div_last when v(div)=$&level rise=last
+let div_cut = div_last - 1n
+meas tran div_prev when v(div)=$&level rise=last to=$&div_cut
+let at_prev = div_prev - 0.1n
+let at_last = div_last - 0.1n
+let at_next = tplace - 50p
+meas tran p0_prev find v(p0) at=$&at_prev
+meas tran p1_prev find v(p1) at=$&at_prev
+meas tran p2_prev find v(p2) at=$&at_prev
+meas tran p3_prev find v(p3) at=$&at_prev
+meas tran p0_last find v(p0) at=$&at_last
+meas tran p1_last find v(p1) at=$&at_last
+meas tran p2_last find v(p2) at=$&at_last
+meas tran p3_last find v(p3) at=$&at_last
+meas tran p0_next find v(p0) at=$&at_next
+meas tran p1_next find v(p1) at=$&at_next
+meas tran p2_next find v(p2) at=$&at_next
+meas tran p3_next find v(p3) at=$&at_next
+let modulus_prev = 16 + (p0_prev gt level) + 2 * (p1_prev gt level) + 4 * (p2_prev gt level) + 8 * (p3_prev gt level)
+let modulus_last = 16 + (p0_last gt level) + 2 * (p1_last gt level) + 4 * (p2_last gt level) + 8 * (p3_last gt level)
+let modulus_next = 16 + (p0_next gt level) + 2 * (p1_next gt level) + 4 * (p2_next gt level) + 8 * (p3_next gt level)
+
+* Predict the divider edge and place the reference and the release
+let cycle = (div_last - div_prev) / modulus_prev
+let div_edge = div_last + (modulus_last + modulus_next) * cycle
+let ref_first = div_edge - (period - tphase) - (ref_pfd - ref_source)
+let release = div_edge - (period - tphase - 3n)
+let release_end = release + 50p
+let run_end = div_edge + (cycles + 1) * period
+let placed = (ref_first gt (tplace + 0.1n)) * (div_last lt (tplace - 0.3n))
+echo $&div_edge $&release $&ref_first $&placed > loop_tencycle_place.txt
+if placed < 0.5
+  quit
+end
+alter @vref[pulse] = [ 0 $&vsupply $&ref_first 50p 50p $&high $&period ]
+alter @vpre[pwl] = [ 0 $&vsupply $&release $&vsupply $&release_end 0 ]
+delete all
+stop when time > $&run_end
+resume
+
+wrdata loop_tencycle_edges.txt v(refsrc) v(ref) v(div) v(t1p)-v(t1n) v(vctrl)
+wrdata loop_tencycle_bits.txt v(p0) v(p1) v(p2) v(p3)
+wrdata loop_tencycle_supply.txt i(vvdd) i(vvdd25)
+.endc
+
+.include loop_vce.inc
+.end
