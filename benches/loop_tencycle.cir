@@ -9,9 +9,9 @@
 .include levels/pll.sp
 
 * tplace is the pause at which the reference is placed, tphase the reference edge after the divider edge, and tmax
-* the step ceiling, 50 steps an oscillator cycle
+* the step ceiling, 59 steps an oscillator cycle
 .param fref=125e6 tref=2e-9 trelease=1e-6 vpre=0.617 bandcode=7 pumpcode=20
-.param tplace=46.5e-9 tphase=0.5e-9 cycles=10 nchannel=27.2 tmax=5.88e-12 listonly=0
+.param tplace=46.5e-9 tphase=0.5e-9 cycles=10 nchannel=27.2 tmax=5e-12 listonly=0
 .csparam fref={fref} tplace={tplace} tphase={tphase} cycles={cycles} nchannel={nchannel} tmax={tmax}
 .csparam listonly={listonly}
 .csparam vsupply={vdd}
@@ -27,8 +27,8 @@ Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 0 vdd vdd vdd vdd pc0 pc1 pc2 pc3 pc4 0
 
 * The run pauses once the modulator sends its sequence, predicts the time of the second divider edge from the
 * last period and the moduli in flight, moves the reference and the release to it and resumes, so that the
-* start-up is simulated once. The old reference is low at the pause and the new one starts later, so the move
-* adds no edge.
+* start-up is simulated once. The old reference is low at the pause and the new one is low or gated off there, so
+* the move adds no edge.
 .control
 set num_threads=1
 if listonly > 0.5
@@ -38,7 +38,6 @@ end
 option method=trap
 let level = vsupply / 2
 let period = 1 / fref
-let high = period / 2 - 50e-12
 let latest = tplace + 2 * 31 / (nchannel * fref) + (cycles + 2) * period
 stop when time > $&tplace
 tran $&tmax $&latest 0 $&tmax
@@ -80,7 +79,10 @@ echo $&div_edge $&release $&ref_first $&placed > loop_tencycle_place.txt
 if placed < 0.5
   quit
 end
-alter @vref[pulse] = [ 0 $&vsupply $&ref_first 50p 50p $&high $&period ]
+let shift = ref_first + 25p
+let gate = shift - period / 4
+alter vrefshift dc = $&shift
+alter vrefgate dc = $&gate
 alter @vpre[pwl] = [ 0 $&vsupply $&release $&vsupply $&release_end 0 ]
 delete all
 stop when time > $&run_end

@@ -46,8 +46,8 @@ constexpr double step_check_edge_s = 10e-12;
 constexpr double step_check_vctrl_v = 1e-3;
 constexpr double step_check_offset_s = 2e-12;
 
-// Step ceiling of the transistor run, 50 steps an oscillator cycle, and the tolerances of its check
-constexpr double tencycle_ceiling_s = 1.0 / (50 * channel_n * reference_hz);
+// Step ceiling of the transistor run, 59 steps an oscillator cycle, and the tolerances of its check
+constexpr double tencycle_ceiling_s = 5e-12;
 constexpr double tencycle_check_edge_s = 5e-12;
 constexpr double tencycle_check_correction_v = 2e-3;
 constexpr double tencycle_check_power_w = 0.5e-3;

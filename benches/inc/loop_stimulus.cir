@@ -8,7 +8,14 @@ Vvdd25 vdd25 0 {vdd25}
 Vbench vbench 0 {vdd}
 
 * Reference, 50 ps edges through 100 ohm and kit inverters
-Vref refdrive 0 pulse(0 {vdd} {tref} 50p 50p {0.5/fref-50e-12} {1/fref})
+* A smooth source sets no breakpoints. The corner of a pulse source's edge stopped the transistor run with
+* "timestep too small" at a quiet node of the bias. tanh(56 sin) rises 10 to 90% in 50 ps, its edges lie at
+* v(refshift) plus whole periods, and the gate opens at the sine's low peak, so that the run moves the reference by
+* altering the two sources while the reference is low.
+Vrefshift refshift 0 {tref+25e-12}
+Vrefgate refgate 0 {tref+25e-12-0.25/fref}
+Bref refdrive 0 v = {vdd/2} * (1 + tanh(56 * sin(2 * pi * {fref} * (time - v(refshift))))) *
++ (time > v(refgate) ? 1 : 0)
 Rref refdrive refsrc 100
 Xrefa refb refsrc vbench 0 sg13g2_inv_2
 Xrefb ref refb vbench 0 sg13g2_inv_4
