@@ -149,3 +149,106 @@ Cases from the second review
      - Launch res0..res5 on the falling edge of clk_div and constrain them to be stable through qwin.
      - A timing check of res0..res5 against qwin.
      - no: the cancellation is not built; the rule is in ``doc/logic.md`` and the case is pending
+
+Findings on the first loop
+--------------------------
+
+The landed first loop was reviewed from its netlists, benches, notes and waveforms. The table below gives each
+finding with its fix and the run that covers it, and says which of those exist in this tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 11
+     - The varactor tunes almost entirely within 0.3 V of its C-V edge. Local Kvco at lock is 2 to 3 times the
+       0.3 to 0.9 V average that the filter was sized for, so the loop runs well above 2.5 MHz with less margin.
+     - serious
+     - Split each varactor into at least four slices with stepped, threshold-tracking gate biases, then size the
+       filter from the local slope at lock.
+     - Blocks bench: least and largest local Kvco in both modes; model bandwidth and margin rows.
+     - no: the oscillator is not changed yet. The loop bench now prints the local slope at lock
+       (``loop_kvco_lock_mhz_per_v``, 440 MHz/V at typical against 132 MHz/V over 0.3 to 0.9 V)
+   * - 12
+     - The settling run's oscillator table had points 0.3 V apart, so its slope at lock was a segment average and
+       hid finding 11.
+     - serious
+     - Tune the chosen code every 0.05 V for the stand-in and print its slope at lock beside the oscillator
+       bench's.
+     - Loop bench figures ``loop_kvco_lock_mhz_per_v`` and ``loop_kvco_wide_mhz_per_v``.
+     - yes (``benches/loop_tune.cir``)
+   * - 13
+     - With a 1 ns step ceiling the settling run stepped across the detector's edges, so its lock figures were
+       numerical.
+     - serious
+     - Trap with trtol 1 and a 50 ps ceiling, and a check against a run at half the ceiling.
+     - ``make loop-step-check`` and ``make loop-tencycle-check`` (results in ``doc/loop.md``).
+     - yes
+   * - 14
+     - The pump node moves about 0.17 V at the modulator's largest phase error, and at slow with vctrl 0.9 V the up
+       source leaves saturation, so the charge is curved and folds modulator noise in-band.
+     - serious
+     - Keep the charge linear within 1% over the modulator's range at 0.3 to 0.9 V at every corner, and model the
+       measured curve.
+     - pfdcp charge against phase over ±0.7 ns at 0.3, 0.6 and 0.9 V.
+     - no
+   * - 15
+     - The dummy-node trim drives the DAC's sink gates, so the DAC's sink and source differ by the pump's own
+       up/down error.
+     - serious
+     - A trim leg of its own into the dummy node.
+     - DAC sink/source ratio from pfdcp at every corner and in the mismatch samples.
+     - no
+   * - 16
+     - The detector's overlap is 496 ps at typical and 706 ps at slow, and the static-error runs are shorter than
+       R2·C2.
+     - moderate
+     - Shorten the reset path; run the static-error cases for at least five R2·C2 or from the settled state.
+     - pfdcp static phase error with overlap printed, at every corner and in 8 mismatch samples.
+     - no
+   * - 17
+     - Tank 1 swings 0.28 V peak-to-peak differential in the high mode at typical, and the divider bench drove
+       1 V a side.
+     - moderate
+     - Raise the high mode's swing; drive the divider from the oscillator's own swing.
+     - Blocks bench: smallest swing at which the divider counts every ratio, against the oscillator's swing.
+     - partly: the loop bench's divider stand-in is now measured at the tank's own swing at lock (a quarter of
+       the differential peak-to-peak a side); the swing itself is not raised
+   * - 18
+     - outbuf sits on tank 1 at vdd25, which lifts its lv drains to about 1.4 V at fast.
+     - minor
+     - AC-couple the buffer.
+     - Blocks bench list of sg13_lv terminal pairs above the rating.
+     - no
+   * - 19
+     - Finding 1 integrated L(f) once; rms jitter is the square root of 2∫L(f)df.
+     - minor
+     - The model's known-answer test uses 2∫L.
+     - Model known-answer test.
+     - no: the model is not built
+   * - 20
+     - The oscillator bench tells the modes apart by a 3.0 GHz split, which fails at ff transistors with wcs
+       passives at -40 °C.
+     - moderate
+     - Tell the modes apart by the tanks' relative phase.
+     - Blocks bench at that crossing.
+     - partly: the loop's oscillator stand-in tells them apart by the tanks' correlation; the blocks bench still
+       uses the split
+   * - 21
+     - With ff transistors at 125 °C and 1.14 V the pump's up/down mismatch is 3.8% at code 31 with out at 0.9 V.
+     - moderate
+     - Keep the servo in control over the whole out range at every code.
+     - pfdcp at that crossing and at 0.9 V at every corner.
+     - no
+   * - 22
+     - High-mode coverage at the crossings with bcs passives ends inside 3320 MHz by less than half a step.
+     - minor
+     - Keep half a step of coverage margin at every corner and crossing.
+     - Blocks bench at the crossings.
+     - no

@@ -36,7 +36,7 @@ constexpr double start_phase_s = 0.5e-9;          // reference edge after the di
 constexpr int warm_edges = 12;                    // divider edges under preset before release
 constexpr double warm_settle_s = 30e-9;           // settling run: modulator filled
 constexpr double place_transistor_s = 46.5e-9;    // transistor run: modulator filled, first reference low
-constexpr int settle_cycles = 256;
+constexpr int settle_cycles = 192;
 constexpr int window_cycles = 64;
 constexpr int counted_cycles = 10;
 
@@ -116,39 +116,30 @@ std::vector<double> rising_edges(const Trace& trace, double level, double t_from
     return crossings(trace, level, Edge::rising, t_from);
 }
 
-// Reference source time that puts the reference edge at the phase detector a given time after divider edge
-// warm_edges, from a probe run with the reference held low and the pump preset
-struct Alignment {
-    double ref_first_s = 0;   // at the source
-    double release_s = 0;
-    double divider_edge_s = 0;
-};
-
-Alignment align(const std::vector<double>& divider_edges, double buffer_delay_s, double warm_s)
+// Oscillator frequency of the stand-in's table at one control voltage
+double table_frequency(const LoopBand& band, double vctrl)
 {
-    std::size_t index = warm_edges;
-    while (index < divider_edges.size() && divider_edges[index] < warm_s) ++index;
-    if (index >= divider_edges.size())
-        throw std::runtime_error("loop: the probe run gave " + std::to_string(divider_edges.size()) +
-                                 " divider edges, none after edge " + std::to_string(warm_edges) + " and " +
-                                 spice_number(warm_s) + " s");
-    Alignment alignment;
-    alignment.divider_edge_s = divider_edges[index];
-    double first = alignment.divider_edge_s + start_phase_s - buffer_delay_s;
-    while (first - reference_period_s > 2e-9) first -= reference_period_s;
-    alignment.ref_first_s = first;
-    alignment.release_s = alignment.divider_edge_s + start_phase_s - reference_period_s + 3e-9;
-    return alignment;
+    const auto& v = band.vctrl_v;
+    const auto& f = band.freq_hz;
+    if (v.size() < 2 || v.size() != f.size())
+        throw std::runtime_error("loop: the oscillator table is empty or ragged");
+    if (vctrl <= v.front()) return f.front();
+    if (vctrl >= v.back()) return f.back();
+    std::size_t k = 1;
+    while (v[k] < vctrl) ++k;
+    return f[k - 1] + (vctrl - v[k - 1]) / (v[k] - v[k - 1]) * (f[k] - f[k - 1]);
 }
 
-// Source-to-phase-detector delay of the reference inverters
-double reference_buffer_delay(const Trace& source, const Trace& ref, double level)
+// Phase of each divider stand-in edge, in oscillator cycles from the start
+std::vector<double> divider_edge_phases(const std::vector<int>& moduli, double delay_cycles)
 {
-    auto at_source = rising_edges(source, level);
-    auto at_pfd = rising_edges(ref, level);
-    if (at_source.empty() || at_pfd.empty())
-        throw std::runtime_error("loop: no reference edge in the probe run");
-    return at_pfd.front() - at_source.front();
+    std::vector<double> phases;
+    double boundary = delay_cycles + 16;
+    for (int modulus : moduli) {
+        phases.push_back(boundary);
+        boundary += modulus;
+    }
+    return phases;
 }
 
 // Oscillator stand-in: the chosen code's table as a function of vctrl
@@ -174,13 +165,10 @@ std::string divider_include(const std::vector<int>& moduli, double delay_cycles,
     text << "* Divider edges over the oscillator phase in cycles, the modulator's moduli from reset; written by the"
             " loop bench\n";
     text << ".func divider_level(x) = pwl(x, -1e9, 0";
-    double boundary = delay_cycles + 16;
     const double edge = 0.05;
-    for (int modulus : moduli) {
+    for (double boundary : divider_edge_phases(moduli, delay_cycles))
         text << "\n+ , " << spice_number(boundary - edge) << ", 0, " << spice_number(boundary) << ", 1, "
              << spice_number(boundary + high_cycles - edge) << ", 1, " << spice_number(boundary + high_cycles) << ", 0";
-        boundary += modulus;
-    }
     text << ", 1e9, 0)\n";
     return text.str();
 }
@@ -189,8 +177,6 @@ std::string divider_include(const std::vector<int>& moduli, double delay_cycles,
 struct SettleRun {
     std::vector<double> ref;      // reference edges at the detector from the release on
     std::vector<double> div;      // divider edges
-    std::vector<double> div_all;  // divider edges from the start, under preset too
-    double buffer_delay_s = 0;    // reference source to the detector
     Trace vctrl;
     Trace pump;
     Trace phase;
@@ -236,8 +222,6 @@ SettleRun run_settle_deck(const Corner& corner, const std::string& name, const L
     run.vctrl = filter[0];
     run.pump = filter[1];
     run.phase = filter[2];
-    run.div_all = rising_edges(edges[2], level);
-    run.buffer_delay_s = reference_buffer_delay(edges[0], edges[1], level);
     return run;
 }
 
@@ -317,34 +301,42 @@ StepCheck step_check(const SettleRun& run, const SettleRun& fine)
     return check;
 }
 
-// Probe the divider edges under preset, then release the loop in step with them
-SettleStart settle_start(const Corner& corner, const LoopBand& band)
+// Reference and release in step with a divider edge under preset
+// Under preset vctrl sits at the preset voltage, so the stand-in's phase grows at the table's frequency there and
+// its edges can be placed without a probe run. The reference and divider buffers are alike and their delays cancel.
+SettleStart settle_start(const LoopBand& band, const std::vector<double>& edge_phases)
 {
-    SettleStart probe;
-    probe.ref_first_s = 2e-9;
-    probe.release_s = 1e-6;
-    probe.preset_v = band.lock_v + start_offset_v;
-    probe.stop_s = warm_settle_s + (warm_edges + 3) * reference_period_s;
-    SettleRun probed = run_settle_deck(corner, "loop_settle_probe", band, probe, settle_ceiling_s);
-    Alignment alignment = align(probed.div_all, probed.buffer_delay_s, warm_settle_s);
-
     SettleStart start;
-    start.ref_first_s = alignment.ref_first_s;
-    start.release_s = alignment.release_s;
-    start.preset_v = probe.preset_v;
-    start.stop_s = alignment.divider_edge_s + settle_cycles * reference_period_s + 1e-9;
+    start.preset_v = band.lock_v + start_offset_v;
+    double preset_hz = table_frequency(band, start.preset_v);
+    std::size_t index = warm_edges;
+    while (index < edge_phases.size() && edge_phases[index] / preset_hz < warm_settle_s) ++index;
+    if (index >= edge_phases.size())
+        throw std::runtime_error("loop: no divider edge after edge " + std::to_string(warm_edges) + " and " +
+                                 spice_number(warm_settle_s) + " s");
+    double divider_edge = edge_phases[index] / preset_hz;
+    double first = divider_edge + start_phase_s;
+    while (first - reference_period_s > 2e-9) first -= reference_period_s;
+    start.ref_first_s = first;
+    start.release_s = divider_edge + start_phase_s - reference_period_s + 3e-9;
+    start.stop_s = divider_edge + settle_cycles * reference_period_s + 1e-9;
+    std::fprintf(stderr, "loop: divider edge %zu expected at %.4f ns under preset (%.2f MHz at %.4f V), reference "
+                 "from %.4f ns, release at %.4f ns\n", index, divider_edge * 1e9, preset_hz / 1e6, start.preset_v,
+                 start.ref_first_s * 1e9, start.release_s * 1e9);
     return start;
 }
 
-void write_stand_ins(const Corner& corner, const LoopBand& band, const LoopDividerFit& divider)
+std::vector<double> write_stand_ins(const Corner& corner, const LoopBand& band, const LoopDividerFit& divider)
 {
     if (!(divider.high_cycles > 1 && divider.high_cycles < 15))
         throw std::runtime_error("loop: the divider's high time of " + spice_number(divider.high_cycles) +
                                  " cycles is out of range");
     double target_hz = channel_n * reference_hz;
+    double delay_cycles = divider.delay_s * target_hz;
     std::vector<int> moduli = modulus_sequence(corner, warm_edges + settle_cycles + 16);
     write_run_file(corner, "loop_oscillator.inc", oscillator_include(band));
-    write_run_file(corner, "loop_divider.inc", divider_include(moduli, divider.delay_s * target_hz, divider.high_cycles));
+    write_run_file(corner, "loop_divider.inc", divider_include(moduli, delay_cycles, divider.high_cycles));
+    return divider_edge_phases(moduli, delay_cycles);
 }
 
 // Node voltages at the last point of an ASCII raw file, without the devices' internal nodes
@@ -586,6 +578,7 @@ TenCycleResult run_ten_cycles(const Corner& corner, int band_code, double preset
 struct StandIns {
     LoopBand band;
     LoopDividerFit divider;
+    std::vector<double> edge_phases;
 };
 
 StandIns fit_stand_ins(const Corner& corner, Figures& figures)
@@ -604,7 +597,7 @@ StandIns fit_stand_ins(const Corner& corner, Figures& figures)
     fits.divider = fit_loop_divider(corner, target_hz, fits.band.swing_v / 4, channel_integer);
     figures.set("loop_div_delay_ps", fits.divider.delay_s * 1e12);
     figures.set("loop_div_high_cycles", fits.divider.high_cycles);
-    write_stand_ins(corner, fits.band, fits.divider);
+    fits.edge_phases = write_stand_ins(corner, fits.band, fits.divider);
     return fits;
 }
 
@@ -641,7 +634,7 @@ void run_loop(const Corner& corner, Figures& figures)
     double target_hz = channel_n * reference_hz;
 
     // Settle on the fitted stand-ins
-    SettleStart start = settle_start(corner, fits.band);
+    SettleStart start = settle_start(fits.band, fits.edge_phases);
     SettleRun run = run_settle_deck(corner, "loop_settle", fits.band, start, settle_ceiling_s);
     SettleResult settle = settle_figures(run, target_hz);
     figures.set("settle_freq_ppm", settle.freq_ppm);
@@ -667,7 +660,7 @@ void run_loop_step_check(const Corner& corner, Figures& figures)
 {
     StandIns fits = fit_stand_ins(corner, figures);
     double target_hz = channel_n * reference_hz;
-    SettleStart start = settle_start(corner, fits.band);
+    SettleStart start = settle_start(fits.band, fits.edge_phases);
     std::vector<SettleRun> runs;
     for (double ceiling : {settle_ceiling_s, settle_ceiling_s / 2}) {
         std::string name = ceiling < settle_ceiling_s ? "loop_settle_half" : "loop_settle";
