@@ -1,0 +1,113 @@
+// Residue cancellation DAC code and gain adaptation
+
+`timescale 1ns / 1ps
+
+module thudra_cancel (
+    input  logic              clk_div,
+    input  logic              rst_n,
+    input  logic              run,
+    input  logic              adapt,
+    input  logic              hold,
+    input  logic signed [8:0] residue,
+    input  logic [12:0]       gain_start,
+    input  logic [2:0]        adapt_step,
+    input  logic              charge_up,
+    output logic [5:0]        res,
+    output logic [12:0]       gain
+);
+
+    // residue has 6 fraction bits and gain (DAC units per oscillator period) has 8, so the
+    // product has 14. It is limited to 30 units so that the error feedback never needs the
+    // 31st code.
+    localparam logic signed [22:0] PRODUCT_LIMIT = 23'sd491520;
+    localparam logic signed [22:0] HALF_UNIT = 23'sd8192;
+    localparam logic [12:0]        GAIN_MAX = 13'h1FFF;
+
+    logic signed [22:0] product;
+    logic signed [22:0] product_limited;
+    logic signed [22:0] value;
+    logic signed [22:0] rounded;
+    logic signed [14:0] carried;
+    logic [5:0]         code_next;
+
+    // Scale and round with first-order error feedback
+    // The path from residue to code_next is a two-cycle path at the 4 ns clk_div budget. It
+    // only runs after the band search, while the divider output stays near 125 MHz.
+    assign product = residue * $signed({1'b0, gain});
+    assign product_limited = product > PRODUCT_LIMIT ? PRODUCT_LIMIT
+                           : product < -PRODUCT_LIMIT ? -PRODUCT_LIMIT : product;
+    assign value = product_limited + 23'(carried);
+    assign rounded = (value + HALF_UNIT) >>> 14;
+
+    // Keep the DAC's own sign-magnitude form, res5 high to sink, for a positive residue
+    // (a late divider edge gives an up pulse, so the DAC must take charge away)
+    logic [5:0] code_rounded;
+    assign code_rounded = rounded > 0 ? {1'b1, 5'(rounded)}
+                        : rounded < 0 ? {1'b0, 5'(-rounded)} : 6'd0;
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            carried   <= '0;
+            code_next <= '0;
+        end else if (!run || hold) begin
+            carried   <= '0;
+            code_next <= '0;
+        end else begin
+            carried   <= 15'(value - (rounded <<< 14));
+            code_next <= code_rounded;
+        end
+    end
+
+    // Launch on the falling edge
+    // The residue shown after rising edge k belongs to the divider edge k + 2. Launching it on
+    // the falling edge between k + 1 and k + 2 holds it from before that edge's window until
+    // the next falling edge.
+    always_ff @(negedge clk_div or negedge rst_n) begin
+        if (!rst_n) res <= '0;
+        else        res <= code_next;
+    end
+
+    // Align the comparator with the code it judged
+    // The comparator decides after each window and holds until the next one closes, so the
+    // decision for the window at edge m is in charge_sync from edge m + 2. The launched code is
+    // sampled at edge m and delayed to meet it at edge m + 3.
+    logic       charge_meta;
+    logic       charge_sync;
+    logic [1:0] judged [3];
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            charge_meta <= 1'b0;
+            charge_sync <= 1'b0;
+            for (int i = 0; i < 3; i++) judged[i] <= '0;
+        end else begin
+            charge_meta <= charge_up;
+            charge_sync <= charge_meta;
+            judged[0]   <= {res[4:0] != 0, res[5]};
+            judged[1]   <= judged[0];
+            judged[2]   <= judged[1];
+        end
+    end
+
+    // Adapt the gain by sign-LMS on the net charge left after the window
+    // Under-cancellation leaves charge of the residue's own sign, so agreement raises the gain.
+    logic [13:0] gain_raised;
+    logic [13:0] gain_lowered;
+    logic [12:0] increment;
+
+    assign increment = 13'd1 << adapt_step;
+    assign gain_raised = {1'b0, gain} + {1'b0, increment};
+    assign gain_lowered = {1'b0, gain} - {1'b0, increment};
+
+    always_ff @(posedge clk_div or negedge rst_n) begin
+        if (!rst_n) begin
+            gain <= '0;
+        end else if (!run) begin
+            gain <= gain_start;
+        end else if (adapt && !hold && judged[2][1]) begin
+            if (charge_sync == judged[2][0]) gain <= gain_raised[13] ? GAIN_MAX : gain_raised[12:0];
+            else                             gain <= gain_lowered[13] ? '0 : gain_lowered[12:0];
+        end
+    end
+
+endmodule

@@ -1,0 +1,282 @@
+// Cancellation testbench
+
+`timescale 1ns / 1ps
+
+module tb_thudra_cancel;
+
+    localparam real PERIOD = 8.0;
+    localparam real WINDOW = 3.5;
+    localparam real DECISION = 4.6;
+    localparam int  FIRST_VALID = 8;
+    localparam real WORD = 27.2;
+    localparam real IDEAL_GAIN = 9.3;
+
+    logic              clk_div = 1'b0;
+    logic              rst_n = 1'bx;
+    logic              run = 1'b0;
+    logic              adapt = 1'b0;
+    logic              hold = 1'b0;
+    logic [12:0]       gain_start = 13'd2381;
+    logic [2:0]        adapt_step = 3'd2;
+    logic              charge_up = 1'b0;
+    logic [5:0]        res;
+    logic [12:0]       gain;
+    logic [3:0]        p;
+    logic signed [8:0] residue;
+    logic [24:0]       word = 25'($rtoi(WORD * 1048576.0 + 0.5));
+
+    int  passed = 0;
+    int  failed = 0;
+    int  random_state = 17;
+
+    // Divider output, rising with the reference edge in lock, high for half the period
+    real high_time = PERIOD / 2.0;
+    always begin
+        clk_div = 1'b1;
+        #(high_time);
+        clk_div = 1'b0;
+        #(PERIOD - high_time);
+    end
+
+    mash111 modulator (.clk_div(clk_div), .rst_n(rst_n), .word(word), .p(p), .residue(residue));
+
+    thudra_cancel dut (
+        .clk_div(clk_div), .rst_n(rst_n), .run(run), .adapt(adapt), .hold(hold), .residue(residue),
+        .gain_start(gain_start), .adapt_step(adapt_step), .charge_up(charge_up), .res(res), .gain(gain)
+    );
+
+    task automatic check(input string name, input bit ok, input string detail);
+        if (ok) begin
+            passed++;
+            $display("  pass  %s", name);
+        end else begin
+            failed++;
+            $display("  FAIL  %s (%s)", name, detail);
+        end
+    endtask
+
+    function automatic int code_value(input logic [5:0] code);
+        return code[5] ? int'(code[4:0]) : -int'(code[4:0]);
+    endfunction
+
+    // Track the phase error of each divider edge from the moduli, apart from the residue output.
+    // The modulus shown after edge k sets the interval from edge k + 1 to edge k + 2.
+    real phase_sum [4];
+    int  residue_seen [4];
+    int  edge_index = 0;
+    real fraction;
+    initial fraction = real'(word[19:0]) / 1048576.0 + real'(word[24:20]);
+
+    always @(posedge clk_div) begin
+        #0.01;
+        if (rst_n === 1'b1) begin
+            edge_index++;
+            residue_seen[edge_index % 4] = residue;
+            phase_sum[edge_index % 4] = edge_index < FIRST_VALID ? 0.0
+                                      : phase_sum[(edge_index - 1) % 4] + real'(p) + 16.0 - fraction;
+        end
+    end
+
+    function automatic real phase_at(input int index);
+        return index >= 2 ? phase_sum[(index - 2) % 4] : 0.0;
+    endfunction
+
+    // Watch the DAC code: it may change only on a falling edge, never inside a window
+    bit  in_window = 1'b0;
+    int  window_changes = 0;
+    int  off_edge_changes = 0;
+    real last_fall = -1.0;
+
+    always @(negedge clk_div) last_fall = $realtime;
+
+    always @(res) begin
+        if (in_window) window_changes++;
+        if ($realtime != last_fall) off_edge_changes++;
+    end
+
+    // Sample the code at each window and decide the comparator after it
+    int  window_code;
+    real window_phase;
+    real net_charge;
+    real uncancelled;
+    bit  feed_early = 1'b0;
+    bit  collecting = 1'b0;
+    real sum_net_squared, sum_uncancelled_squared, sum_gain;
+    int  samples;
+    real worst_code_gap, code_gap;
+    real sum_codes, sum_products;
+    int  noise;
+
+    always @(posedge clk_div) begin
+        #0.02;
+        in_window = 1'b1;
+        window_code = code_value(res);
+        window_phase = phase_at(edge_index);
+        #(WINDOW - 0.02);
+        in_window = 1'b0;
+        #(DECISION - WINDOW);
+
+        // Net charge in DAC units, with comparator noise of up to 0.4 units
+        noise = $random(random_state) % 400;
+        uncancelled = IDEAL_GAIN * window_phase;
+        net_charge = uncancelled - window_code + real'(noise) / 1000.0;
+        charge_up = feed_early ? window_phase < 0.0 : net_charge > 0.0;
+
+        if (collecting) begin
+            samples++;
+            sum_net_squared += (uncancelled - window_code) * (uncancelled - window_code);
+            sum_uncancelled_squared += uncancelled * uncancelled;
+            sum_gain += real'(gain) / 256.0;
+            code_gap = real'(window_code) - real'(gain) / 256.0 * window_phase;
+            if (code_gap < 0.0) code_gap = -code_gap;
+            if (code_gap > worst_code_gap) worst_code_gap = code_gap;
+        end
+    end
+
+    // Compare the codes with the exact product from the residue that made them
+    always @(posedge clk_div) begin
+        #0.03;
+        if (collecting && edge_index > 2) begin
+            real product;
+            product = real'(residue_seen[(edge_index - 2) % 4]) / 64.0 * real'(gain) / 256.0;
+            if (product > 30.0) product = 30.0;
+            if (product < -30.0) product = -30.0;
+            sum_codes += real'(code_value(res));
+            sum_products += product;
+        end
+    end
+
+    task automatic start_collecting();
+        samples = 0;
+        sum_net_squared = 0.0;
+        sum_uncancelled_squared = 0.0;
+        sum_gain = 0.0;
+        worst_code_gap = 0.0;
+        sum_codes = 0.0;
+        sum_products = 0.0;
+        collecting = 1'b1;
+    endtask
+
+    task automatic restart(input real start_gain, input bit adapting, input bit early_fed);
+        @(negedge clk_div);
+        run = 1'b0;
+        gain_start = 13'($rtoi(start_gain * 256.0 + 0.5));
+        adapt = adapting;
+        feed_early = early_fed;
+        repeat (4) @(negedge clk_div);
+        run = 1'b1;
+    endtask
+
+    // Adapt from a start value and report the mean gain over the last 2000 cycles
+    task automatic adapt_from(input string name, input real start_gain, input bit early_fed, output real final_gain,
+                              output real cancellation_db);
+        $display("case %s", name);
+        restart(start_gain, 1'b1, early_fed);
+        collecting = 1'b0;
+        repeat (8000) @(posedge clk_div);
+        start_collecting();
+        repeat (2000) @(posedge clk_div);
+        collecting = 1'b0;
+        final_gain = sum_gain / samples;
+        cancellation_db = 10.0 * $log10(sum_uncancelled_squared / sum_net_squared);
+        $display("  gain from %.2f to %.3f (right value %.2f), cancellation %.1f dB", start_gain, final_gain,
+                 IDEAL_GAIN, cancellation_db);
+    endtask
+
+    initial begin
+        real final_gain, cancellation_db, drift;
+
+        $display("case reset");
+        #1 rst_n = 1'b0;
+        #1 check("code 0 and gain 0 in reset", res === 6'd0 && gain === 13'd0, $sformatf("res %b, gain %0d", res, gain));
+        @(negedge clk_div);
+        #1 rst_n = 1'b1;
+        repeat (20) @(posedge clk_div);
+        check("code 0 while not running", res === 6'd0 && gain == gain_start, $sformatf("res %b", res));
+
+        // Fixed gain: timing, alignment and error feedback
+        $display("case fixed gain 9.3, 50%% duty, 3.5 ns window");
+        restart(9.3, 1'b0, 1'b0);
+        repeat (50) @(posedge clk_div);
+        window_changes = 0;
+        off_edge_changes = 0;
+        start_collecting();
+        repeat (4000) @(posedge clk_div);
+        collecting = 1'b0;
+        drift = sum_codes - sum_products;
+        $display("  worst |code - gain x phase| %.3f, sum of codes less sum of products %.3f", worst_code_gap, drift);
+        check("code changes only on falling edges", off_edge_changes == 0, $sformatf("%0d changes", off_edge_changes));
+        check("code stable through every window", window_changes == 0, $sformatf("%0d changes", window_changes));
+        check("code in each window matches its own edge's phase within 1.1 units", worst_code_gap < 1.1,
+              $sformatf("%.3f", worst_code_gap));
+        check("error feedback keeps the summed rounding error within one unit", drift < 1.0 && drift > -1.0,
+              $sformatf("%.3f", drift));
+
+        $display("case largest gain, codes limited");
+        restart(31.99, 1'b0, 1'b0);
+        window_changes = 0;
+        begin
+            int largest;
+            largest = 0;
+            repeat (4000) begin
+                @(posedge clk_div);
+                #0.5 if (res[4:0] > largest) largest = res[4:0];
+            end
+            check("magnitude reaches 30 or 31 and never wraps", largest == 30 || largest == 31,
+                  $sformatf("largest %0d", largest));
+        end
+
+        // Adaptation from wrong starts, below and above
+        adapt_from("adapt from 3.0 with the net-charge comparator", 3.0, 1'b0, final_gain, cancellation_db);
+        check("gain settles within 0.25 of the right value", final_gain > IDEAL_GAIN - 0.25 && final_gain < IDEAL_GAIN + 0.25,
+              $sformatf("%.3f", final_gain));
+        check("cancellation of at least 15 dB", cancellation_db >= 15.0, $sformatf("%.1f dB", cancellation_db));
+        check("code stable through every window while adapting", window_changes == 0,
+              $sformatf("%0d changes", window_changes));
+
+        adapt_from("adapt from 20.0 with the net-charge comparator", 20.0, 1'b0, final_gain, cancellation_db);
+        check("gain settles within 0.25 of the right value", final_gain > IDEAL_GAIN - 0.25 && final_gain < IDEAL_GAIN + 0.25,
+              $sformatf("%.3f", final_gain));
+
+        // The detector's edge order has the residue's sign whatever the gain
+        adapt_from("adapt from 9.3 fed with early", 9.3, 1'b1, final_gain, cancellation_db);
+        check("gain runs away from the right value", final_gain < IDEAL_GAIN - 3.0 || final_gain > IDEAL_GAIN + 3.0,
+              $sformatf("%.3f", final_gain));
+        check("cancellation is lost", cancellation_db < 6.0, $sformatf("%.1f dB", cancellation_db));
+
+        // The present divider output is high for about 8 oscillator cycles, 2.35 ns at 3.4 GHz, so its
+        // falling edge lands inside a 3.5 ns window. The watch must see that.
+        $display("case falling edge inside the window (high time 2.35 ns)");
+        restart(9.3, 1'b0, 1'b0);
+        high_time = 2.35;
+        window_changes = 0;
+        repeat (1000) @(posedge clk_div);
+        $display("  %0d code changes inside 1000 windows", window_changes);
+        check("code changes inside the window are seen", window_changes > 0, "none seen");
+        high_time = PERIOD / 2.0;
+
+        $display("case hold while the reference is lost");
+        restart(5.0, 1'b1, 1'b0);
+        repeat (100) @(posedge clk_div);
+        @(negedge clk_div) hold = 1'b1;
+        begin
+            logic [12:0] held_gain;
+            int          nonzero;
+            repeat (3) @(posedge clk_div);
+            held_gain = gain;
+            nonzero = 0;
+            repeat (200) begin
+                @(posedge clk_div);
+                #0.5 if (res !== 6'd0) nonzero++;
+            end
+            check("code 0 and gain frozen in hold", nonzero == 0 && gain == held_gain,
+                  $sformatf("%0d nonzero codes, gain %0d to %0d", nonzero, held_gain, gain));
+        end
+        hold = 1'b0;
+
+        $display("%0d passed, %0d failed", passed, failed);
+        if (failed != 0) $fatal(1);
+        $finish(0);
+    end
+
+endmodule

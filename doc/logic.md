@@ -1,37 +1,293 @@
 # Logic
 
-The logic is SystemVerilog in `rtl/`. Only the modulator is written so far. `doc/notes/logic_mash.md` describes
-it in full.
+The control logic is SystemVerilog in `rtl/`, one module a file, with `thudra_ctrl` as its top. It runs on two
+clocks. The 125 MHz reference (clk_ref) runs the registers, the sequencer, the band search, the pump trim and the
+lock detector. The divider output (clk_div) runs the MASH 1-1-1, the spread profile, the cancellation DAC code and
+the reference watchdog. After reset the logic starts by itself with the register defaults, so the IP brings up
+3.40 GHz in the high mode with a 0.5% spread and no software.
 
-## Modulator
+Every register has an asynchronous active-low reset, and reset is released in each clock domain through its own
+two-flop synchroniser. If clk_div is not running when reset is released, the clk_div side stays in reset until
+the oscillator starts, and its outputs stay at their reset values.
 
-`rtl/mash111.sv` is a MASH 1-1-1 with 20-bit accumulators, each split into two registered 10-bit halves so that
-every path is one 10-bit adder long, and a seeded LFSR dither on the first accumulator's LSB. It takes the whole
-channel word N_int.F (5.20) as one input, because the spread profile will be subtracted from the whole word. It
-is clocked by the divider output on its rising edge, and P[3:0] = N - 16 changes just after that edge. The divider
-registers P on its next rising edge, so a word reaches the count one divider period later.
+## Ports
 
-| Port | Width | Direction | Function |
-|---|---|---|---|
-| clk_div | 1 | in | divider output |
-| rst_n | 1 | in | asynchronous reset, released through a two-flop synchroniser |
-| word | 25 | in | N_int.F |
-| p | 4 | out | N - 16, 0 (divide by 16) until the pipeline is full |
-| residue | 9 | out | accumulated quantisation error in oscillator periods, 6 fractional bits |
+| Port | Direction | Width | Clock | Function |
+|---|---|---|---|---|
+| rst_n | in | 1 | none | reset, active low |
+| clk_ref | in | 1 | | 125 MHz reference |
+| clk_div | in | 1 | | divider output, up to 246 MHz during the band search |
+| addr | in | 5 | clk_ref | register address |
+| wdata | in | 16 | clk_ref | write data |
+| we | in | 1 | clk_ref | write enable, one cycle a write |
+| rdata | out | 16 | clk_ref | read data of the address given one cycle earlier |
+| lock | out | 1 | clk_ref | loop locked, cleared at once by the watchdog |
+| cal_done | out | 1 | clk_ref | band search and pump trim finished |
+| cal_fail | out | 1 | clk_ref | the mode did not start in three tries, or no code reaches the target |
+| ref_lost | out | 1 | clk_div | the reference stopped for 31 clk_div cycles |
+| p | out | 4 | clk_div | N - 16 to the divider, 0 (divide by 16) while the modulator is held |
+| band | out | 4 | clk_ref | bank code, a higher code lowers the frequency |
+| mode_a, mode_b | out | 1 each | clk_ref | steer the tail to pair A (low mode) or pair B (high mode), never both |
+| tail | out | 3 | clk_ref | tail code, 0.64 mA a step, 0 is off |
+| code | out | 5 | mixed | pump code, Icp = 100 µA × code, 8 to 31, 0 while the pump is held off |
+| res | out | 6 | clk_div, falling edge | cancellation DAC, res[4:0] magnitude in 25 µA units, res[5] high to sink |
+| preset | out | 1 | clk_ref | holds the filter at the preset voltage |
+| en | out | 1 | clk_ref | bias enable |
+| early | in | 1 | async | the detector's edge order, 1 when the divider edge came first, read back only |
+| charge_up | in | 1 | async | net-charge comparator at the pump node, 1 when the charge left after qwin is positive |
+| phase_error | in | 1 | async | 1 when the detector's pulse was longer than about 2.5 ns |
 
-The testbench `tests/rtl/tb_mash111.sv` checks the output range, the mean ratio over 4096 cycles, the residue and
-the dither's repeatability. `tests/rtl/reset_mash111.sv` checks that no output is unknown after reset.
+charge_up must hold its decision from the end of its window until the next window closes. phase_error must stay
+high for at least one reference cycle. Each of the three analog inputs goes through a two-flop synchroniser.
+`code` combines the sequencer's pump enable on clk_ref with the watchdog flag on clk_div, so it drops to 0 even
+while clk_ref is stopped.
 
-## Rules for the parts not built yet
+## Registers
 
-These rules come from the design review and from runs made so far. Each case is on the pending list until its
-part and its test exist.
+A write takes effect on the clock edge that samples `we`. A value outside a field's range is never stored as
+written. It is clamped to the nearest end of the range and the sticky `clamped` flag in STATUS is set. You clear
+the flag by writing 1 to STATUS bit 6. A value wider than its field counts as out of range, so 33 written to a
+5-bit pump base is stored as 31, not as 1.
 
-| Part | Rule |
+| Address | Name | Access | Bits | Reset | Range |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | read/write | 0 enable, 1 spread_on, 2 cancel_on, 3 adapt_on, 4 restart (write only, reads 0) | 0x000F | |
+| 0x01 | CHANNEL_FRACTION | read/write | F[15:0], held until CHANNEL is written, reads back the committed word | 0x3333 | |
+| 0x02 | CHANNEL | read/write | 3:0 F[19:16], 8:4 N_int, 12 mode (0 low, 1 high) | 0x11B3 (27.2, high) | low 19.52 to 20.48, high 26.56 to 27.84 |
+| 0x03 | SPREAD_DEPTH | read/write | 9:0 depth in units of 2^-16 | 328 (0.50%) | 0 to 655 (1.0%) |
+| 0x04 | SPREAD_HALF_PERIOD | read/write | 15:0 clk_div cycles | 2000 (31.25 kHz) | 250 to 65535 |
+| 0x05 | PUMP_BASE_LOW | read/write | 4:0 pump code at N0 = 20.0 | 20 | 8 to 31 |
+| 0x06 | PUMP_BASE_HIGH | read/write | 4:0 pump code at N0 = 27.2 | 20 | 8 to 31 |
+| 0x07 | TAIL_START | read/write | 2:0 low-mode start code | 3 | 1 to 7 |
+| 0x08 | GAIN_START | read/write | 12:0 cancellation gain in DAC units per oscillator period, 8 fraction bits | 1728 (6.75) | 0 to 8191 |
+| 0x09 | ADAPT_STEP | read/write | 2:0 LMS step of 2^k gain LSBs | 2 | 0 to 7 |
+| 0x10 | STATUS | read, write 1 to clear bit 6 | 0 lock, 1 cal_done, 2 cal_fail, 3 ref_lost, 4 unreachable, 5 mode_fail, 6 clamped, 7 early, 8 arithmetic busy, 15:12 sequencer state | 0 | |
+| 0x11 | CALIBRATION | read | 3:0 band, 8:4 pump trim, 10:9 failed mode tries | 0 | |
+| 0x12 | GAIN | read | 12:0 adapted gain, 15 valid | 0 | |
+| 0x13 | LAST_COUNT | read | 11:0 last clk_div count | 0 | |
+
+To change the channel you write CHANNEL_FRACTION first and then CHANNEL. The write to CHANNEL commits the whole
+word N_int.F with its mode, clamps it to that mode's window, and restarts the calibration from zero tail with the
+bias left on. The windows are those of the frequency plan, and each edge is the 5.20 word nearest the plan's
+figure. A write of 1 to CONTROL bit 4 restarts the calibration in the same way. Clearing CONTROL bit 0 switches
+everything off, bias included.
+
+A write to CHANNEL, SPREAD_DEPTH, SPREAD_HALF_PERIOD, a pump base or the spread_on bit starts the channel
+arithmetic again. It takes about 95 reference cycles and publishes the search target, the profile step and the
+pump trim together. A new pump base therefore changes the pump code in lock. A new depth or half-period reaches
+the profile at the top of its next triangle, while the search target changes only at the next calibration.
+
+The sequencer states read in STATUS are 0 idle, 1 bias, 2 mode off, 3 mode start, 4 mode check, 5 search,
+6 compare, 7 settle, 8 run and 9 fail.
+
+## Start-up sequence
+
+The sequencer leaves idle as soon as CONTROL bit 0 is set, which is the reset value.
+
+| Step | Outputs | Time |
+|---|---|---|
+| Bias | en and preset on, divider held at 16 | 250 cycles (2 µs) |
+| Mode off | tail 0, both pairs off, band 8, pump code loaded | 8 cycles |
+| Mode start | mode_a with the tail at TAIL_START (3) and then one code up every 6 cycles to 7 in the low mode, mode_b with tail 7 in the high mode | 8 cycles, plus 24 in the low mode |
+| Mode check | count clk_div over 125 cycles at band 8, after 16 cycles of run-in | about 147 cycles |
+| Search | four 1 µs counts, then two 4 µs counts | about 1560 cycles (12.5 µs) |
+| Settle | preset off, modulator, profile and cancellation started | 500 cycles (4 µs) |
+| Run | lock detector on | |
+
+The pump code is loaded at the mode-off step, long before the preset is released, so that the pump's groups and
+bias lines settle into the dummy node while the preset holds the filter. The tail always passes through code 0
+with both pairs off before a pair is steered, so a retry and a mode change start from zero tail.
+
+The mode check counts clk_div at band 8 with the divider at 16, where a count c means c × 16 MHz at the
+oscillator. The low mode passes from 125 to 183 counts (2.00 to 2.94 GHz) and the high mode from 184 to 257
+(2.94 to 4.11 GHz). In the oscillator's start runs at band 8 the low mode lies at 2.34 to 2.54 GHz and the high
+mode at 3.23 to 3.51 GHz over the three corners, so the split tells them apart there even though counting cannot
+at the ends of the bank. A failed check returns to the mode-off step. After
+the third failure the sequencer sets cal_fail and mode_fail, turns the tail and both pairs off and holds the
+pump off until a restart.
+
+The cold start in the top-level testbench, at 27.2 in the high mode with spread on, reaches lock 24.0 µs after
+reset is released. One mode retry adds 1.5 µs and the low mode adds 0.2 µs.
+
+## Band search
+
+The search aims at the middle of the spread, N_t = N × (1 - depth/2) with N the channel word, or N itself with
+spread off. A 1 µs window at divide-by-16 gives 125 × N_t / 16 counts at the target. Each count is compared with
+the target in units of 2^-12 of a count, from N_t rounded to 8 fraction bits.
+
+The binary part keeps bit k of the code when the trial code counts above the target, from bit 3 down to bit 0,
+so it ends on the highest code c whose frequency is above the target. Codes c and c + 1 (14 and 15 when c is 15)
+are then counted over 4 µs each and the one nearer the target is kept. Its distance from the target must be at
+most 1/128 of the target count (0.78%), which is half a bank step plus the counting error of one count in the
+4 µs window (0.16%, 0.14 step). A larger distance means that no code reaches the channel, and the sequencer sets
+cal_fail and unreachable and turns the oscillator and the pump off.
+
+The rule that each code be compared at the middle of its own range (counts at vctrl 0.3 V and 0.9 V, averaged) is
+not met. The logic holds vctrl only through `preset`, and the preset drives a single voltage from the bias block,
+so the search compares codes at the preset voltage. Meeting the rule needs a preset that the logic can switch
+between two levels near 0.3 V and 0.9 V. With it, the compare step would count each candidate at both levels,
+which adds two more 4 µs windows. Until such a preset exists, the code picked at the preset voltage can miss the
+channel at the fast corner, as the note on bank code drift over temperature shows.
+
+## Pump trim
+
+The pump code is base(mode) × (N0/N)² rounded to the nearest code and limited to 8 to 31, with N0 = 20.0 in the
+low mode and 27.2 in the high mode. It is computed from the channel word as written, without the spread. The
+arithmetic rounds N to 8 fraction bits and forms floor(2 base N0² / N²) by shift-and-add and a restoring divider,
+so the code is off by one only where the formula lies within about 0.01 of a half. The trim follows the channel
+word alone. Whether it holds the bandwidth over the 5:1 change of Kvco with temperature is a question for the
+loop model.
+
+## Lock detection
+
+The lock detector runs once the settle step is over. It counts clk_div over back-to-back 256-cycle reference
+windows through the same counter as the search. A window is good when the count is 255 to 257 and phase_error
+was low from the request to the result. Lock is declared after two good windows in a row and cleared after any
+window that is not good. A loop with a dead pump 0.3% from its target passes the count but not the flag, so it
+never reports lock.
+
+## Reference watchdog
+
+A flop on clk_ref toggles every cycle, and the watchdog watches the toggle on clk_div through two flops. When it
+has not moved for 27 cycles, ref_lost is set 31 clk_div cycles after the last reference edge (32 if that edge
+missed the first flop's setup time). ref_lost clears lock and forces the pump code to 0 at once, without
+clk_ref, and holds the cancellation code at 0 with the gain frozen.
+
+When the reference returns, the clk_ref side sees the flag through two flops, puts the sequencer back to the
+start of the settle step with the band and pump trim kept, and echoes the flag back as the acknowledge. The
+watchdog clears ref_lost only on that acknowledge, so a short return of the reference always restarts the settle
+step. If the reference stops during the search, the calibration restarts from the mode-off step instead.
+
+## Modulator and spread profile
+
+`mash111` is the MASH 1-1-1 described in the note on the MASH 1-1-1 modulator. It is held in reset, which gives
+P = 0 and divide-by-16, until the settle step starts. It then takes the word from the spread profile.
+
+The profile subtracts the triangle from the whole word N_int.F, never from F alone. Its accumulator holds the word
+with 4 more fraction bits and moves by the step for SPREAD_HALF_PERIOD clk_div cycles down and as many up, so it
+returns exactly to N. The step is 16 × N × depth / SPREAD_HALF_PERIOD in units of 2^-24, rounded down. The accumulator
+is split at bit 16 and its upper part takes the carry a cycle later, which keeps every adder within 16 bits at
+the 4 ns clk_div budget. In lock clk_div averages 125 MHz, so 2000 cycles give 31.25 kHz.
+
+Clearing spread_on lets the current triangle finish and stops the profile at N. A new depth or half-period is taken
+at the top of the triangle. While the modulator is held, the profile sits at the top with the latest settings.
+
+## Cancellation
+
+The residue from the MASH (oscillator periods, 6 fraction bits) is multiplied by the gain (DAC units per period,
+8 fraction bits) and limited to ±30 units. It is then rounded with first-order error feedback, which keeps the
+summed rounding error within one unit and leaves the 31st code for the feedback. The result goes out in the
+pump's sign-magnitude form, with res[5] high to sink for a positive residue, because a late divider edge gives an
+up pulse.
+
+The residue shown after rising edge k belongs to divider edge k + 2. Its code is registered on edge k + 1 and
+launched on the falling edge between k + 1 and k + 2, so it holds from before that edge's window until the next
+falling edge. The code is therefore stable through the window only when the window closes before clk_div falls
+again, that is when the divider's high time exceeds the qwin width plus the modulator's phase error (up to
+0.8 ns), and the low time exceeds that phase error. The present divider output is high for about 8 oscillator cycles (2.35 ns at 3.4 GHz, 3.3 ns at
+2.44 GHz), while qwin is 2.76 to 4.43 ns wide. The code therefore changes inside qwin with the present blocks.
+The cancellation testbench shows this, with 990 code changes in 1000 windows at a 2.35 ns high time and a 3.5 ns
+window. A divider output high for 5.3 to 7.2 ns, or a register in the pump clocked by the end of qwin, is
+needed before the DAC can run.
+
+The gain adapts by sign-LMS. The comparator's decision for the window at divider edge m is taken on edges m + 1
+and m + 2 through two flops and meets the code launched for that window, delayed to edge m + 3. Agreement of the
+comparator with the code's sign means that the DAC took too little, so the gain rises by the step, otherwise it
+falls. Windows with a zero code are skipped. The error is the net-charge comparator and never `early`, whose sign
+is the residue's whatever the gain, so it would drive the gain to a limit.
+
+The path from the residue through the product and the rounding to the code register is longer than one 4 ns
+clk_div cycle. It must be given a two-cycle exception in the flow, which holds because the cancellation starts
+only after the search, when clk_div stays within a few percent of 125 MHz.
+
+## Rules from the design review
+
+| Rule | Status in the logic |
 |---|---|
-| Band search | Compare each code at the middle of its own range (count at vctrl 0.3 and 0.9 V and take the mean), not at 0.6 V. The varactor's tuning sits in about 0.3 V around its C-V edge, so a code compared at 0.6 V can miss the channel at the fast corner (`doc/notes/vco_code_drift.md`). |
-| Pump trim | Icp = base(mode) × (N0/N)² from the channel word. Kvco at the lock point moves up to 5:1 over temperature, so the trim must be checked against the drift, not only against the process corner. |
-| Lock detection | Besides the count of two 256-cycle windows, require the PFD phase error below about 2.5 ns throughout both windows, and clear lock when it is not. A loop with a dead pump within 0.39% of its target must not report lock. |
-| Cancellation gain | Take the sign-LMS error from the sign of the net charge left on the filter after qwin (a clocked comparator at the pump node), not from `early`, whose sign is the residue's whatever the gain. |
-| Residue rounding | Round the scaled residue to the DAC with first-order error feedback, keep one code of DAC range for it, and count the rounding in the jitter estimate. |
-| DAC timing | Launch res0..res5 on the falling edge of clk_div, say which divider edge each value belongs to, and constrain them to be stable throughout qwin. |
+| The search aims at N × (1 - depth/2) | met |
+| Each code is compared at the middle of its own range | not met, needs a two-level preset (see Band search) |
+| Icp = base(mode) × (N0/N)² from the channel word, in 100 µA steps | met, though the check against the Kvco drift over temperature needs the loop model |
+| The triangle is subtracted from the whole N_int.F word | met |
+| A watchdog on clk_div clears lock, holds the pump off and sets ref_lost, and the sequence resumes at the settle step | met |
+| The low mode starts pair A at the PTAT start code and ramps the tail, a mode change restarts from zero tail, three tries, then cal_fail | met |
+| Lock also needs the phase-error flag low throughout both windows | met, though the flag has no source in the detector yet |
+| The LMS error is the net-charge comparator after qwin, never `early` | met, though the comparator is not in the pump yet |
+| The scaled residue is rounded with first-order error feedback, with one code of range kept for it | met, and its share of the jitter is left to the model |
+| res0..res5 are launched on the falling clk_div edge and held through qwin | launched on the falling edge, but held through qwin only with a longer divider high time (see Cancellation) |
+
+## Clock-domain crossings
+
+| Signal | From | To | Method |
+|---|---|---|---|
+| Reset release | rst_n | clk_ref, clk_div | two-flop reset synchroniser each |
+| Modulator run, cancellation run, spread_on, adapt_on | clk_ref | clk_div | two flops each |
+| Channel word, profile step, half-period, gain start, LMS step (73 bits) | clk_ref | clk_div | toggle handshake |
+| Adapted gain (13 bits) | clk_div | clk_ref | toggle handshake |
+| Count gate | clk_ref | clk_div | two flops |
+| Count held flag | clk_div | clk_ref | two flops, and the count bus is read only while it is held |
+| Reference toggle | clk_ref | clk_div | two flops |
+| ref_lost | clk_div | clk_ref | two flops |
+| Acknowledge of ref_lost | clk_ref | clk_div | two flops |
+| early, phase_error | analog | clk_ref | two flops each |
+| charge_up | analog | clk_div | two flops |
+
+The flow needs these constraints: a false path into the first flop of every synchroniser, a maximum delay of one
+destination period on the handshake buses and the count bus, and the two-cycle path in the cancellation.
+
+## Modules
+
+| Module | Clock | Function |
+|---|---|---|
+| `thudra_ctrl` | both | top, reset synchronisers, counter sharing, output gating |
+| `thudra_regs` | clk_ref | register block with clamping |
+| `thudra_channel_math` | clk_ref | search target, profile step and pump trim |
+| `thudra_sequencer` | clk_ref | bias, mode start and check, band search, settle |
+| `thudra_cycle_counter` | both | clk_div count over a window of reference cycles |
+| `thudra_lock_detect` | clk_ref | lock and loss of lock |
+| `thudra_ref_watchdog` | both | reference watchdog |
+| `thudra_spread_profile` | clk_div | triangle on the whole word |
+| `mash111` | clk_div | MASH 1-1-1 |
+| `thudra_cancel` | clk_div | DAC code with error feedback, sign-LMS gain |
+| `thudra_handshake` | both | toggle handshake for a bus |
+| `thudra_sync` | either | two-flop synchroniser |
+
+`rtl/mash_cosim.sv` wraps `mash111` for co-simulation in ngspice and is not part of the control logic.
+
+## Verification
+
+`make rtl-test` compiles every file in `rtl/` except the co-simulation wrapper with each testbench and reset test
+in `tests/rtl/` and runs them in Icarus. `make logic-reset` runs the reset test of `thudra_ctrl` and prints the
+number of unknown output samples. Every testbench is deterministic, with fixed seeds and run lengths counted in
+cycles.
+
+| Testbench | What it checks | Result |
+|---|---|---|
+| tb_thudra_sync | reset values, two-edge latency, asynchronous reset | 6 passed, 0 failed |
+| tb_thudra_handshake | no mixed word and the last value delivered, at 246, 125.3 and 40 MHz | 11 passed, 0 failed |
+| tb_thudra_cycle_counter | count within one of the ratio from 62.5 to 246 MHz, saturation, stopped and restarted divider, aborted window | 20 passed, 0 failed |
+| tb_thudra_ref_watchdog | no false flag in 2000 cycles, flag within 32 clk_div cycles at 100 to 246 MHz, held for 5 µs, cleared by the acknowledge | 25 passed, 0 failed |
+| tb_thudra_lock_detect | lock after the second good window and not the first, loss after one bad window, 257 and 258 counts, dead pump 0.3% off with the flag | 14 passed, 0 failed |
+| tb_thudra_regs | reset values, read-back, channel windows in both modes, every clamp and the sticky flag | 98 passed, 0 failed |
+| tb_thudra_channel_math | pump trim at N = 19.52, 20.0, 20.48, 26.56, 27.2 and 27.84 for five bases against the formula, target and step | 48 passed, 0 failed |
+| tb_thudra_sequencer | search on a behavioural oscillator at three corners in each mode, mode start order, a wrong first start, three failed tries, start at full tail, unreachable targets, settle, ref_lost, restart and mode change | 112 passed, 0 failed |
+| tb_thudra_spread_profile | exact triangle on the whole word at N = 20.000, 20.05 and 27.05, mean ratio of each eighth and of the period with the MASH, no wrap, stop and new depth at the top | 29 passed, 0 failed |
+| tb_thudra_cancel | code changes only on falling edges and never in a 3.5 ns window at 50% duty, code against each edge's own phase, error feedback, limit, LMS from 3.0 and 20.0 to 9.25 (9.3 expected) with 24 dB of cancellation, runaway to 0.02 when fed `early`, hold | 15 passed, 0 failed |
+| tb_thudra_ctrl | cold start to lock in 24.0 µs, divide-by-16 during the preset, reference stopped for 5 µs and relock 8.3 µs after its return, low-mode channel, gain adaptation in lock, dead pump, unreachable channel, clamped channel | 29 passed, 0 failed |
+| tb_mash111 | the MASH alone | 40 passed, 0 failed |
+| reset_mash111 | the MASH reset | 10 passed, 0 failed |
+| reset_thudra_ctrl | no unknown output through power-up, release between edges, on an edge, with clk_div stopped and with both clocks stopped, mid-cycle reset, stopped reference | 14 passed, 0 failed, 0 unknown output samples |
+
+Synthesis was checked with `yosys -p "read_slang <every rtl file but the wrapper>; hierarchy -top thudra_ctrl;
+proc; check -assert; synth -top thudra_ctrl"`. It passes with no latch and gives 5921 generic cells, 1148 of
+them flip-flops. `verilator --lint-only -Wall` gives no warning. The logic has not been mapped to the kit's
+cells or timed, because the flow is not set up yet.
+
+## Open items
+
+- The band search compares codes at the preset voltage, not at the middle of each code's range (see Band search).
+- The present divider's high time puts its falling edge inside qwin, so the DAC code changes in the window (see
+  Cancellation).
+- The pump has no net-charge comparator and the detector has no phase-error flag yet, so charge_up and
+  phase_error have no source in the circuits.
+- The self-checking logic bench around the C++ model, with the cold start, the spread rows and the code held over
+  temperature, is not built. The testbenches above use behavioural models written in SystemVerilog.
