@@ -25,14 +25,14 @@ rtl-test:
 	@mkdir -p $(BUILD)/rtl
 	@for tb in tests/rtl/tb_*.sv tests/rtl/reset_*.sv; do \
 	  name=$$(basename $$tb .sv); echo "== $$name"; \
-	  iverilog -g2012 -o $(BUILD)/rtl/$$name.vvp -s $$name $(filter-out rtl/mash_cosim.sv,$(wildcard rtl/*.sv)) $$tb || exit 1; \
+	  iverilog -g2012 -I tests/rtl -o $(BUILD)/rtl/$$name.vvp -s $$name $(filter-out rtl/mash_cosim.sv,$(wildcard rtl/*.sv)) $$tb || exit 1; \
 	  vvp -n $(BUILD)/rtl/$$name.vvp || exit 1; \
 	done
 
 # Reset test of the whole control logic, printed as a sign-off figure
 logic-reset:
 	@mkdir -p $(BUILD)/rtl
-	@iverilog -g2012 -o $(BUILD)/rtl/reset.vvp -s reset_thudra_ctrl $(filter-out rtl/mash_cosim.sv,$(wildcard rtl/*.sv)) tests/rtl/reset_thudra_ctrl.sv
+	@iverilog -g2012 -I tests/rtl -o $(BUILD)/rtl/reset.vvp -s reset_thudra_ctrl $(filter-out rtl/mash_cosim.sv,$(wildcard rtl/*.sv)) tests/rtl/reset_thudra_ctrl.sv
 	@vvp -n $(BUILD)/rtl/reset.vvp > $(BUILD)/rtl/reset.log; cat $(BUILD)/rtl/reset.log >&2
 	@grep -q '^[0-9]* passed, [0-9]* failed$$' $(BUILD)/rtl/reset.log || { echo "logic-reset: no closing line" >&2; exit 1; }
 	@n=$$(sed -n 's/^unknown output samples: \([0-9]*\)$$/\1/p' $(BUILD)/rtl/reset.log); \

@@ -115,6 +115,28 @@ module thudra_sequencer #(
     logic measure_now;
     assign measure_now = timer_done && !measuring && !count_busy && !count_start;
 
+    // Restart the mode on request, or when the reference drops out before the band is chosen
+    logic restart_now;
+    assign restart_now = (restart && state != IDLE && state != BIAS)
+                         || (ref_lost && state >= MODE_OFF && state <= COMPARE);
+
+    // Start a counting window
+    task automatic start_window(input logic [9:0] length);
+        count_start  <= 1'b1;
+        count_window <= length;
+        measuring    <= 1'b1;
+    endtask
+
+    // Stop the oscillator and the pump and hold the failure
+    task automatic fail_calibration();
+        state    <= FAIL;
+        cal_fail <= 1'b1;
+        mode_a   <= 1'b0;
+        mode_b   <= 1'b0;
+        tail     <= '0;
+        pump_on  <= 1'b0;
+    endtask
+
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
             state            <= IDLE;
@@ -145,17 +167,13 @@ module thudra_sequencer #(
             count_start <= 1'b0;
             if (!timer_done) timer <= timer - 1'b1;
 
-            if (!enable) begin
-                // Switch everything off
-                state         <= IDLE;
+            if (!enable || restart_now) begin
+                // Clear the search and its results
                 measuring     <= 1'b0;
-                en            <= 1'b0;
-                preset        <= 1'b0;
                 band          <= MIDDLE_CODE;
                 mode_a        <= 1'b0;
                 mode_b        <= 1'b0;
                 tail          <= '0;
-                pump_on       <= 1'b0;
                 modulator_run <= 1'b0;
                 lock_enable   <= 1'b0;
                 cal_done      <= 1'b0;
@@ -163,25 +181,20 @@ module thudra_sequencer #(
                 unreachable   <= 1'b0;
                 mode_fail     <= 1'b0;
                 tries         <= '0;
-            end else if ((restart && state != IDLE && state != BIAS)
-                         || (ref_lost && state >= MODE_OFF && state <= COMPARE)) begin
-                // Start the mode again from zero tail, keeping the bias
-                state         <= MODE_OFF;
-                timer         <= 10'(OFF_CYCLES - 1);
-                measuring     <= 1'b0;
-                preset        <= 1'b1;
-                band          <= MIDDLE_CODE;
-                mode_a        <= 1'b0;
-                mode_b        <= 1'b0;
-                tail          <= '0;
-                pump_on       <= 1'b1;
-                modulator_run <= 1'b0;
-                lock_enable   <= 1'b0;
-                cal_done      <= 1'b0;
-                cal_fail      <= 1'b0;
-                unreachable   <= 1'b0;
-                mode_fail     <= 1'b0;
-                tries         <= '0;
+
+                if (!enable) begin
+                    // Switch everything off
+                    state   <= IDLE;
+                    en      <= 1'b0;
+                    preset  <= 1'b0;
+                    pump_on <= 1'b0;
+                end else begin
+                    // Start the mode again from zero tail, keeping the bias
+                    state   <= MODE_OFF;
+                    timer   <= 10'(OFF_CYCLES - 1);
+                    preset  <= 1'b1;
+                    pump_on <= 1'b1;
+                end
             end else if (ref_lost && (state == SETTLE || state == RUN)) begin
                 // Resume at the settle step after the reference returns
                 state       <= SETTLE;
@@ -233,9 +246,7 @@ module thudra_sequencer #(
                     // Count at the middle code, where the two modes lie far apart
                     MODE_CHECK: begin
                         if (measure_now) begin
-                            count_start  <= 1'b1;
-                            count_window <= 10'(SHORT_WINDOW);
-                            measuring    <= 1'b1;
+                            start_window(10'(SHORT_WINDOW));
                         end else if (measuring && count_done) begin
                             measuring <= 1'b0;
                             if (mode_counted) begin
@@ -244,14 +255,9 @@ module thudra_sequencer #(
                                 bit_index <= 2'd3;
                                 band      <= MIDDLE_CODE;
                             end else if (tries == 2'd2) begin
-                                state     <= FAIL;
+                                fail_calibration();
                                 tries     <= 2'd3;
                                 mode_fail <= 1'b1;
-                                cal_fail  <= 1'b1;
-                                mode_a    <= 1'b0;
-                                mode_b    <= 1'b0;
-                                tail      <= '0;
-                                pump_on   <= 1'b0;
                             end else begin
                                 state  <= MODE_OFF;
                                 timer  <= 10'(OFF_CYCLES - 1);
@@ -266,9 +272,7 @@ module thudra_sequencer #(
                     // Decide one bit a window, keeping it while the code counts above the target
                     SEARCH: begin
                         if (measure_now && !math_busy) begin
-                            count_start  <= 1'b1;
-                            count_window <= 10'(SHORT_WINDOW);
-                            measuring    <= 1'b1;
+                            start_window(10'(SHORT_WINDOW));
                             target_short <= target_product;
                         end else if (measuring && count_done) begin
                             measuring <= 1'b0;
@@ -287,9 +291,7 @@ module thudra_sequencer #(
                     // Count the two neighbours over the long window and keep the nearer
                     COMPARE: begin
                         if (measure_now) begin
-                            count_start  <= 1'b1;
-                            count_window <= 10'(LONG_WINDOW);
-                            measuring    <= 1'b1;
+                            start_window(10'(LONG_WINDOW));
                         end else if (measuring && count_done) begin
                             measuring <= 1'b0;
                             if (!second_neighbour) begin
@@ -300,13 +302,8 @@ module thudra_sequencer #(
                             end else begin
                                 if (lower_nearer) band <= band - 1'b1;
                                 if (nearer_magnitude > 25'(reach_limit)) begin
-                                    state       <= FAIL;
+                                    fail_calibration();
                                     unreachable <= 1'b1;
-                                    cal_fail    <= 1'b1;
-                                    mode_a      <= 1'b0;
-                                    mode_b      <= 1'b0;
-                                    tail        <= '0;
-                                    pump_on     <= 1'b0;
                                 end else begin
                                     state         <= SETTLE;
                                     timer         <= 10'(SETTLE_CYCLES - 1);

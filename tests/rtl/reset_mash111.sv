@@ -11,33 +11,17 @@ module reset_mash111;
     logic [3:0]        p;
     logic signed [8:0] residue;
 
-    int  passed = 0;
-    int  failed = 0;
-    bit  watching = 1'b0;
-    int  unknown_count = 0;
-    int  unknown_total = 0;
-    int  random_state = 11;
+    int random_state = 11;
 
     always #2 if (clock_on) clk_div = ~clk_div;
 
     mash111 dut (.clk_div(clk_div), .rst_n(rst_n), .word(word), .p(p), .residue(residue));
 
     // Count every unknown output while watching, on any change and on both clock edges
-    always @(p or residue or clk_div)
-        if (watching && ($isunknown(p) || $isunknown(residue))) begin
-            unknown_count++;
-            unknown_total++;
-        end
+    always @(p or residue or clk_div) count_unknown($isunknown(p) || $isunknown(residue));
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `define UNKNOWN_WATCH
+    `include "testbench.svh"
 
     task automatic check_reset_values(input string name);
         check(name, p === 4'd0 && residue === 9'sd0, $sformatf("p %b, residue %b", p, residue));
@@ -48,11 +32,6 @@ module reset_mash111;
             @(negedge clk_div);
             word = {5'(19 + ($unsigned($random(random_state)) % 9)), 20'($random(random_state))};
         end
-    endtask
-
-    task automatic check_watch(input string name);
-        check(name, unknown_count == 0, $sformatf("%0d unknown samples", unknown_count));
-        unknown_count = 0;
     endtask
 
     initial begin
@@ -100,11 +79,7 @@ module reset_mash111;
         run_words(1000);
         check_watch("no unknown output for 1000 cycles");
 
-        watching = 1'b0;
-        $display("unknown output samples: %0d", unknown_total);
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_reset_test();
     end
 
 endmodule

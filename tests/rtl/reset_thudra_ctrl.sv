@@ -24,12 +24,7 @@ module reset_thudra_ctrl;
     logic [4:0]  code;
     logic [5:0]  res;
 
-    int  passed = 0;
-    int  failed = 0;
-    bit  watching = 1'b0;
-    int  unknown_count = 0;
-    int  unknown_total = 0;
-    int  random_state = 23;
+    int random_state = 23;
 
     always #4 if (ref_on) clk_ref = ~clk_ref;
     always #3.05 if (div_on) clk_div = ~clk_div;
@@ -47,31 +42,15 @@ module reset_thudra_ctrl;
                       preset, en};
 
     // Count every unknown output while watching, on any change and on both edges of both clocks
-    always @(outputs or clk_ref or clk_div)
-        if (watching && $isunknown(outputs)) begin
-            unknown_count++;
-            unknown_total++;
-        end
+    always @(outputs or clk_ref or clk_div) count_unknown($isunknown(outputs));
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `define UNKNOWN_WATCH
+    `include "testbench.svh"
 
     task automatic check_reset_values(input string name);
         check(name, rdata === '0 && !lock && !cal_done && !cal_fail && !ref_lost && p === '0 && band === 4'd8
               && !mode_a && !mode_b && tail === '0 && code === '0 && res === '0 && !preset && !en,
               $sformatf("outputs %b", outputs));
-    endtask
-
-    task automatic check_watch(input string name);
-        check(name, unknown_count == 0, $sformatf("%0d unknown samples", unknown_count));
-        unknown_count = 0;
     endtask
 
     // Drive register traffic and analog inputs for a number of reference cycles
@@ -155,11 +134,7 @@ module reset_thudra_ctrl;
         run_traffic(1000);
         check_watch("no unknown output around a stopped reference");
 
-        watching = 1'b0;
-        $display("unknown output samples: %0d", unknown_total);
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_reset_test();
     end
 
 endmodule

@@ -28,8 +28,6 @@ module tb_mash111;
     logic [3:0]                         p, p_other;
     logic signed [RESIDUE_FRACTION+2:0] residue, residue_other;
 
-    int passed = 0;
-    int failed = 0;
     int random_state;
 
     logic [FRACTION_BITS+4:0] history [CYCLES + FIRST_VALID + 8];
@@ -55,15 +53,7 @@ module tb_mash111;
         return real'(value[FRACTION_BITS+4:FRACTION_BITS]) + real'(value[FRACTION_BITS-1:0]) / ONE;
     endfunction
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `include "testbench.svh"
 
     function automatic logic [FRACTION_BITS+4:0] next_random_word();
         int integer_part;
@@ -182,9 +172,7 @@ module tb_mash111;
             if (sequence_first[i] !== sequence_now[i]) differences++;
         check("same seed gives the same sequence", differences == 0, $sformatf("%0d cycles differ", differences));
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

@@ -25,9 +25,7 @@ module tb_thudra_cancel;
     logic signed [8:0] residue;
     logic [24:0]       word = 25'($rtoi(WORD * 1048576.0 + 0.5));
 
-    int  passed = 0;
-    int  failed = 0;
-    int  random_state = 17;
+    int random_state = 17;
 
     // Divider output, rising with the reference edge in lock, high for half the period
     real high_time = PERIOD / 2.0;
@@ -45,15 +43,7 @@ module tb_thudra_cancel;
         .gain_start(gain_start), .adapt_step(adapt_step), .charge_up(charge_up), .res(res), .gain(gain)
     );
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `include "testbench.svh"
 
     function automatic int code_value(input logic [5:0] code);
         return code[5] ? int'(code[4:0]) : -int'(code[4:0]);
@@ -274,9 +264,7 @@ module tb_thudra_cancel;
         end
         hold = 1'b0;
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

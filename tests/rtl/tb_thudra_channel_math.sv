@@ -19,8 +19,6 @@ module tb_thudra_channel_math;
     logic [15:0] step;
     logic [4:0]  pump_code;
 
-    int passed = 0;
-    int failed = 0;
     int changes_while_busy = 0;
 
     always #4 clk_ref = ~clk_ref;
@@ -39,19 +37,7 @@ module tb_thudra_channel_math;
         results_last <= {target, step, pump_code};
     end
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
-
-    function automatic logic [24:0] channel(input real n);
-        return 25'($rtoi(n * 1048576.0 + 0.5));
-    endfunction
+    `include "testbench.svh"
 
     // Run the arithmetic once and return the cycles it took
     task automatic run(output int cycles);
@@ -151,9 +137,7 @@ module tb_thudra_channel_math;
         run(cycles);
         check("target is the channel itself", target == word, $sformatf("target %.6f", real'(target) / 1048576.0));
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

@@ -26,9 +26,6 @@ module tb_thudra_ctrl;
     logic        charge_up = 1'b0;
     logic        phase_error = 1'b0;
 
-    int passed = 0;
-    int failed = 0;
-
     thudra_ctrl dut (
         .rst_n(rst_n), .clk_ref(clk_ref), .clk_div(clk_div),
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
@@ -37,15 +34,8 @@ module tb_thudra_ctrl;
         .preset(preset), .en(en), .early(early), .charge_up(charge_up), .phase_error(phase_error)
     );
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `define REGISTER_PORT
+    `include "testbench.svh"
 
     // Reference, which a case can stop
     bit  ref_running = 1'b1;
@@ -134,15 +124,6 @@ module tb_thudra_ctrl;
     int modulus_errors = 0;
     always @(posedge clk_div) if (preset && p !== 4'd0) modulus_errors++;
 
-    task automatic write(input logic [4:0] address, input logic [15:0] value);
-        @(negedge clk_ref);
-        addr = address;
-        wdata = value;
-        we = 1'b1;
-        @(negedge clk_ref);
-        we = 1'b0;
-    endtask
-
     task automatic read(input logic [4:0] address, output logic [15:0] value);
         @(negedge clk_ref);
         addr = address;
@@ -150,10 +131,6 @@ module tb_thudra_ctrl;
         @(negedge clk_ref);
         value = rdata;
     endtask
-
-    function automatic logic [24:0] channel(input real n);
-        return 25'($rtoi(n * 1048576.0 + 0.5));
-    endfunction
 
     task automatic set_channel(input real n, input bit high);
         logic [24:0] value;
@@ -313,9 +290,7 @@ module tb_thudra_ctrl;
         wait_lock(start, 40.0, took);
         check("lock at the clamped channel", lock, $sformatf("after %.2f us", took));
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

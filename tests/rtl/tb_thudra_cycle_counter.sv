@@ -15,39 +15,18 @@ module tb_thudra_cycle_counter;
 
     real div_period = 4.0;
     bit  div_running = 1'b1;
-    int  passed = 0;
-    int  failed = 0;
 
     always #4 clk_ref = ~clk_ref;
 
-    initial begin
-        #0.37;
-        forever begin
-            if (div_running) begin
-                clk_div = 1'b1;
-                #(div_period / 2.0);
-                clk_div = 1'b0;
-                #(div_period / 2.0);
-            end else begin
-                #1;
-            end
-        end
-    end
+    initial run_divider(0.37);
 
     thudra_cycle_counter dut (
         .clk_ref(clk_ref), .rst_ref_n(rst_n), .clk_div(clk_div), .rst_div_n(rst_n),
         .start(start), .abort(abort), .window(window), .busy(busy), .done(done), .count(count), .stalled(stalled)
     );
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `define STOPPABLE_DIVIDER
+    `include "testbench.svh"
 
     // Start one window and wait for its result, returning the cycles it took
     task automatic measure(input int cycles, output int result, output bit result_stalled, output int took);
@@ -167,9 +146,7 @@ module tb_thudra_cycle_counter;
         $display("  counts %0d..%0d", low, high);
         check("every count 255..257", low >= 255 && high <= 257, $sformatf("%0d..%0d", low, high));
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

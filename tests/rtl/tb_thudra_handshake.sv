@@ -12,8 +12,6 @@ module tb_thudra_handshake;
     logic        dst_valid;
 
     real dst_half = 2.0;
-    int  passed = 0;
-    int  failed = 0;
     int  torn = 0;
     int  random_state = 5;
 
@@ -33,15 +31,7 @@ module tb_thudra_handshake;
     always @(posedge dst_clk)
         if (rst_n && dst_data[31:16] !== ~dst_data[15:0]) torn++;
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `include "testbench.svh"
 
     // Change the source every cycle for a while, then hold it and wait for the copy
     task automatic run_case(input string name, input real half_period);
@@ -85,9 +75,7 @@ module tb_thudra_handshake;
         run_case("destination at 125.3 MHz", 3.99);
         run_case("destination at 40 MHz", 12.5);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

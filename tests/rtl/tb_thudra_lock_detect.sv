@@ -16,24 +16,10 @@ module tb_thudra_lock_detect;
     real div_period = 8.0;
     bit  div_running = 1'b1;
     int  flag_every = 0;
-    int  passed = 0;
-    int  failed = 0;
 
     always #4 clk_ref = ~clk_ref;
 
-    initial begin
-        #0.45;
-        forever begin
-            if (div_running) begin
-                clk_div = 1'b1;
-                #(div_period / 2.0);
-                clk_div = 1'b0;
-                #(div_period / 2.0);
-            end else begin
-                #1;
-            end
-        end
-    end
+    initial run_divider(0.45);
 
     // Raise the phase-error flag for one reference cycle in every flag_every
     int ref_cycle = 0;
@@ -54,15 +40,8 @@ module tb_thudra_lock_detect;
         .count_done(count_done), .count(count), .count_stalled(count_stalled), .lock(lock)
     );
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `define STOPPABLE_DIVIDER
+    `include "testbench.svh"
 
     // Wait for the next window result and report the lock flag just after it
     task automatic next_window(output int result, output bit locked);
@@ -166,9 +145,7 @@ module tb_thudra_lock_detect;
         check("no lock with a stopped divider", !locked[0] && !locked[1] && !locked[2], "locked");
         div_running = 1'b1;
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

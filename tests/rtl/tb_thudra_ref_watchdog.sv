@@ -12,8 +12,6 @@ module tb_thudra_ref_watchdog;
     real div_period = 8.0;
     bit  ref_running = 1'b1;
     bit  ref_stuck_high = 1'b0;
-    int  passed = 0;
-    int  failed = 0;
     int  false_alarms = 0;
     bit  watching_alarms = 1'b0;
 
@@ -46,15 +44,7 @@ module tb_thudra_ref_watchdog;
 
     always @(posedge lost) if (watching_alarms) false_alarms++;
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `include "testbench.svh"
 
     // Stop the reference just after a rising edge and count divider edges until the flag
     task automatic stop_and_return(input string name, input real period, input bit stuck_high);
@@ -116,9 +106,7 @@ module tb_thudra_ref_watchdog;
         stop_and_return("spread, 124.4 MHz divider, reference stuck high", 8.04, 1'b1);
         stop_and_return("slow divider at 100 MHz", 10.0, 1'b0);
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

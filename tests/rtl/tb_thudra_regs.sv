@@ -22,8 +22,6 @@ module tb_thudra_regs;
     logic        math_busy = 1'b0;
     int          restarts = 0;
     int          math_starts = 0;
-    int          passed = 0;
-    int          failed = 0;
 
     always #4 clk_ref = ~clk_ref;
 
@@ -43,24 +41,8 @@ module tb_thudra_regs;
         if (math_start) math_starts++;
     end
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
-
-    task automatic write(input logic [4:0] address, input logic [15:0] value);
-        @(negedge clk_ref);
-        addr = address;
-        wdata = value;
-        we = 1'b1;
-        @(negedge clk_ref);
-        we = 1'b0;
-    endtask
+    `define REGISTER_PORT
+    `include "testbench.svh"
 
     task automatic read(input logic [4:0] address, output logic [15:0] value);
         @(negedge clk_ref);
@@ -68,10 +50,6 @@ module tb_thudra_regs;
         @(negedge clk_ref);
         value = rdata;
     endtask
-
-    function automatic logic [24:0] channel(input real n);
-        return 25'($rtoi(n * 1048576.0 + 0.5));
-    endfunction
 
     task automatic clear_clamped();
         write(5'h10, 16'h0040);
@@ -217,9 +195,7 @@ module tb_thudra_regs;
         read(5'h11, value);
         check("read-only register keeps its source", value == {5'd0, 2'd2, 5'd21, 4'd11}, $sformatf("%h", value));
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

@@ -28,9 +28,6 @@ module tb_thudra_sequencer;
     logic [2:0]  tail;
     logic [1:0]  tries;
 
-    int passed = 0;
-    int failed = 0;
-
     always #4 clk_ref = ~clk_ref;
 
     thudra_cycle_counter counter (
@@ -113,19 +110,7 @@ module tb_thudra_sequencer;
     int windows [$];
     always @(posedge clk_ref) if (count_start) windows.push_back(count_window);
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
-
-    function automatic logic [24:0] channel(input real n);
-        return 25'($rtoi(n * 1048576.0 + 0.5));
-    endfunction
+    `include "testbench.svh"
 
     // Run from disabled until the sequencer settles or fails, and return the time taken
     task automatic calibrate(input bit high, input real n, output real took);
@@ -337,9 +322,7 @@ module tb_thudra_sequencer;
         check("everything off", !en && !preset && tail == 0 && !mode_a && !mode_b && !pump_on && !modulator_run
               && !cal_done && state == 4'd0, $sformatf("state %0d", state));
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

@@ -22,9 +22,6 @@ module tb_thudra_spread_profile;
     logic [3:0]        p;
     logic signed [8:0] residue;
 
-    int passed = 0;
-    int failed = 0;
-
     always #4 clk_div = ~clk_div;
 
     thudra_spread_profile dut (
@@ -34,19 +31,7 @@ module tb_thudra_spread_profile;
 
     mash111 modulator (.clk_div(clk_div), .rst_n(rst_n && !clear), .word(profile_word), .p(p), .residue(residue));
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
-
-    function automatic logic [24:0] channel(input real n);
-        return 25'($rtoi(n * ONE + 0.5));
-    endfunction
+    `include "testbench.svh"
 
     // Steps taken into the triangle after k steps from the top
     function automatic longint triangle(input longint k, input int half);
@@ -226,9 +211,7 @@ module tb_thudra_spread_profile;
         @(posedge clk_div);
         #1 check("word returns to N at once", profile_word == word, $sformatf("%.6f", real'(profile_word) / ONE));
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule

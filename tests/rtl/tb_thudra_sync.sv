@@ -10,23 +10,12 @@ module tb_thudra_sync;
     logic [2:0] q_zero;
     logic [2:0] q_preset;
 
-    int passed = 0;
-    int failed = 0;
-
     always #4 clk = ~clk;
 
     thudra_sync #(.WIDTH(3)) dut_zero (.clk(clk), .rst_n(rst_n), .d(d), .q(q_zero));
     thudra_sync #(.WIDTH(3), .RESET_VALUE(3'b101)) dut_preset (.clk(clk), .rst_n(rst_n), .d(d), .q(q_preset));
 
-    task automatic check(input string name, input bit ok, input string detail);
-        if (ok) begin
-            passed++;
-            $display("  pass  %s", name);
-        end else begin
-            failed++;
-            $display("  FAIL  %s (%s)", name, detail);
-        end
-    endtask
+    `include "testbench.svh"
 
     initial begin
         int edges;
@@ -56,9 +45,7 @@ module tb_thudra_sync;
         repeat (2) @(posedge clk);
         #0.1 check("outputs stay reset with the clock running", q_zero === 3'b000, $sformatf("q %b", q_zero));
 
-        $display("%0d passed, %0d failed", passed, failed);
-        if (failed != 0) $fatal(1);
-        $finish(0);
+        finish_test();
     end
 
 endmodule
