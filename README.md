@@ -6,10 +6,13 @@ oscillator is a pair of transformer-coupled LC tanks with npn13G2 cross-coupled 
 between the pair on tank 1 and the pair across the tanks selects the low or the high resonance of the coupled
 tanks. A MASH 1-1-1 modulator dithers the divide ratio, and a 31.25 kHz triangle profile gives a 0.5% down-spread.
 
-This is a first cut. Every analog block of the loop exists as transistors and the loop locks at typical in
-ngspice. The spread profile, the calibration logic, the cancellation of the modulator's error, the output divider
-and the event-driven loop model are not built yet. Each unmet row and each part not built is listed in
-`signoff/pending`, which CI prints.
+This is a first cut. Every analog block of the loop exists as transistors, and the loop locks in ngspice at
+typical, slow and fast. The control logic (registers, start-up sequencer, band search, pump trim, lock detection,
+reference watchdog, spread profile and cancellation) exists in SystemVerilog with its own Icarus testbenches, but
+it does not run in the loop yet. The event-driven loop model, the logic bench around it, the output divider, the
+stock flow on the logic and the drawn bank are not built. The oscillator's gain at the lock point is about three
+times the average that the filter was sized for, so the loop is not yet the one the bandwidth rows need. Each unmet
+row and each part not built is listed in `signoff/pending`, which CI prints.
 
 ## Block diagram
 
@@ -36,34 +39,47 @@ and the event-driven loop model are not built yet. Each unmet row and each part 
 | Bandgap-referenced bias | `circuits/bias.sp` | 1.2 V and 2.5 V |
 | CML output buffer | `circuits/outbuf.sp` | 2.5 V |
 | MASH 1-1-1 modulator | `rtl/mash111.sv` | logic |
+| Control logic, top `thudra_ctrl` | `rtl/thudra_*.sv` (`doc/logic.md`) | logic |
 
 The levels `vco`, `divider` and `pll` in `circuits/levels/` join the blocks and are included by the decks.
 
 ## Results
 
 Every figure below is from the schematic (estimated wire loads, no extracted layout) and from ngspice, unless
-the row says "model". Runs: **S1** is `make test` on a clean clone of commit 9fdd5ec (blocks and pfdcp benches);
-**S2** is `signoff sim signoff/thudra.toml loop` at commit e9f6b0f (the loop bench, all three corners). Corners
-are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1.14/2.375 V) and fast (ff, -40 °C, 1.26/2.625 V).
+the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1.14/2.375 V) and fast (ff, -40 °C,
+1.26/2.625 V). Runs:
+
+- **S3** is `.ci/run` on a clean clone of commit f932829 with an empty HOME (`make test`: the C++ and logic tests,
+  then `signoff run` on every configuration). Other bench runs shared the 8 cores during it.
+- **C1** is `make loop-step-check CORNER=tt` at commit b8cdeb5, whose settling run started from a probe run and
+  lasted 256 cycles. **C2** is `make loop-tencycle-check CORNER=tt` at commit 6673d31.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Low mode, lowest / highest frequency (MHz) | ≤ 2440 / ≥ 2560 | 2265 / 2704 | 2169 / 2584 | 2377 / 2841 | S1 blocks | met |
-| High mode, lowest / highest frequency (MHz) | ≤ 3320 / ≥ 3480 | 3140 / 3730 | 3006 / 3563 | 3297 / 3921 | S1 blocks | met |
-| Least overlap of adjacent codes (% of step) | ≥ 30 | 110 | 96 | 126 | S1 blocks | met |
-| Largest HBT Vce, block benches (V) | ≤ 1.4 | 1.17 | 1.09 | 1.19 | S1 blocks | met |
-| Static phase error (ps) | ≤ 50 | 19.2 | 10.3 | 23.6 | S1 pfdcp | met |
-| Static phase error, 8 mismatch samples at tt (ps) | ≤ 50 | 18.8 to 51.9 | | | S1 pfdcp | unmet (sample 6) |
-| Reference spur (dBc) | ≤ -42 | -68.5 | -63.8 | -69.7 | S1 pfdcp | met |
-| Lock at typical and at every corner, ten transistor cycles, loop power and Vce | see the specification | stopped | settled (see below) | stopped | S2 | pending |
-| Bandwidth, phase margin, jitter, spread, cold start | see the specification | | | | | model not built |
+| Low mode, lowest / highest frequency (MHz) | ≤ 2440 / ≥ 2560 | 2265 / 2704 | 2169 / 2584 | 2377 / 2841 | S3 blocks | met |
+| High mode, lowest / highest frequency (MHz) | ≤ 3320 / ≥ 3480 | 3140 / 3730 | 3006 / 3563 | 3297 / 3921 | S3 blocks | met |
+| Least overlap of adjacent codes (% of step) | ≥ 30 | 110 | 96 | 126 | S3 blocks | met |
+| Largest HBT Vce, block benches (V) | ≤ 1.4 | 1.17 | 1.09 | 1.19 | S3 blocks | met |
+| Static phase error (ps) | ≤ 50 | 19.2 | 10.3 | 23.6 | S3 pfdcp | met |
+| Static phase error, 8 mismatch samples at tt (ps) | ≤ 50 | 18.8 to 51.9 | | | S3 pfdcp | unmet (sample 6) |
+| Reference spur (dBc) | ≤ -42 | -68.5 | -63.8 | -69.7 | S3 pfdcp | met |
+| Lock: frequency error of the last two 64-cycle windows (ppm) | ≤ 50 | 17.7 | 1.6 | 29.6 | S3 loop, settling run | met |
+| Lock: phase drift between those windows (ps) | ≤ 50 | 2.4 | 6.0 | 0.4 | S3 loop, settling run | met |
+| Ten transistor cycles: count errors | 0 | 0 | 0 | 0 | S3 loop, transistor run | met |
+| Ten transistor cycles: correction, signed (mV) | ≥ 1 | 64.3 | 35.8 | 86.2 | S3 loop, transistor run | met |
+| Power in lock, both supplies, no output divider (mW) | ≤ 60 | 40.3 | | | S3 loop, transistor run | met |
+| Largest HBT Vce, whole loop (V) | ≤ 1.4 | 1.19 | 1.06 | 1.21 | S3 loop, transistor run | met |
+| Bandwidth, phase margin, jitter, spread, cold start, model agreement | see the specification | | | | | model not built |
 | Output windows | 6 | | | | | output divider not built |
 
-Block figures behind those rows (S1, schematic):
+The power row is measured without the output divider, which is not built, with the divide-by-one buffer on tank 1.
+
+Block figures behind those rows (S3, schematic):
 
 | Block | tt | slow | fast |
 |---|---|---|---|
-| Oscillator Kvco near 3.40 / 2.50 GHz (MHz/V) | 132 / 124 | 131 / 116 | 132 / 128 |
+| Oscillator Kvco over 0.3 to 0.9 V near 3.40 / 2.50 GHz (MHz/V) | 132 / 124 | 131 / 116 | 132 / 128 |
+| Oscillator local Kvco at the loop's lock point, high mode (MHz/V) | 440 | 320 | 369 |
 | Oscillator vctrl capacitance at the high-mode code, 0.6 V (pF) | 2.26 | 1.77 | 2.83 |
 | Varactor span, least over codes, low / high (steps) | 2.56 / 2.12 | 2.26 / 1.97 | 2.93 / 2.29 |
 | Start from rest, low sequence / high mode (MHz) | 2433 / 3360 | 2338 / 3231 | 2535 / 3514 |
@@ -74,26 +90,38 @@ Block figures behind those rows (S1, schematic):
 | Pump: Iup / Idn at code 16 (µA), worst mismatch (%) | 1624 / 1619, 0.43 | 1566 / 1562, 0.49 | 1700 / 1695, 0.44 |
 | Detector up/down overlap (ps) | 496 | 706 | 361 |
 
-The closed loop uses the two-run form. The whole transistor loop runs at about 3.8 s of CPU per simulated
-nanosecond at typical (measured in the transistor run), so a 2.1 µs settling run on transistors would take about
-two hours; that figure is extrapolated from the measured rate, not from a run. The settling run therefore keeps
-the bias, detector, pump and filter on transistors around the oscillator and divider fitted at the same corner
-(`doc/loop.md`), and ten reference cycles on transistors alone follow from its settled vctrl.
+The closed loop uses the two-run form (`doc/loop.md`). A 2 µs settling run with every block on transistors would
+take about two hours of CPU at typical, extrapolated from the transistor run's rate, not run. The settling run
+keeps the bias, detector, pump and filter on transistors around an oscillator and a divider fitted at the same
+corner, and ten reference cycles with every block on transistors follow from its settled vctrl. The oscillator
+stand-in is the chosen code's table tuned every 0.05 V, and its slope at the lock point is 2.4 to 3.3 times the
+0.3 to 0.9 V average that the filter was sized for, so the loop runs at a wider bandwidth than planned.
 
-In S2 ngspice stopped the settling run with "timestep too small" at typical and at fast, in each of the three
-step settings the bench tries, so the loop rows have no figure there and stand on the pending list. The cause is
-not found yet (`doc/notes/loop_settling_run.md`). At slow the settling run finished (on its third setting) and
-the loop acquired lock, as the plot shows: vctrl starts 50 mV above its lock value with the reference 0.5 ns late,
-settles near 0.58 V within about 0.5 µs, and then carries the modulator's uncancelled phase error as 60 mV spikes
-every 40 ns. In S1 (pulse reference) the slow corner settled to 85.5 ppm with 74.5 ps of drift between the last two windows,
-above the 50 ppm and 50 ps rows, and its ten transistor cycles counted every divider period right, with a 24.9 mV
-correction, 35.9 mW and a largest HBT Vce of 1.06 V. An earlier run of the transistor run alone, from each
-corner's oscillator table (not part of S1 or S2), counted every period right at all three corners, with
-corrections of 71, 28 and 80 mV (tt, slow, fast), 40.3 mW at typical and a largest HBT Vce of 1.19 V.
+The plot shows the settling run at typical (S3): vctrl starts 50 mV above the table's lock voltage with the divider
+edge 0.5 ns ahead of the reference, settles within about 0.3 µs, and then carries the modulator's uncancelled
+phase error as spikes every 40 ns, since the cancellation is not in the loop.
 
-![Lock transient at slow](doc/img/lock_transient_slow.png)
+![Lock transient at typical](doc/img/lock_transient_tt.png)
 
-S1 took about 30 minutes on this machine (8 cores), most of it in the loop bench.
+Each run with logic edges was checked once against a run at half its step ceiling. The settling run (C1) agreed
+within the bench's tolerances: every reference and divider edge within 7.2 ps (tolerance 10 ps), and the last
+window's mean vctrl within 0.005 mV and mean edge offset within 0.02 ps. The transistor run (C2) did not: its
+edges moved by up to 82 ps and its correction by 13 mV (64.8 against 77.9 mV), against tolerances of 5 ps and
+2 mV, because trap's frequency error at 59 steps an oscillator cycle shifts the free-running oscillator before the
+release. Its counts, the sign of its correction and its power agreed, and the miss is on the pending list.
+
+### Run times
+
+| Bench | Wall time in S3 | Time-out |
+|---|---|---|
+| loop, each corner | 78 to 90 min | 180 min |
+| blocks, each corner | 25 to 30 min | 60 min |
+| pfdcp, each corner or sample | 12 to 15 min | 30 min |
+| logic testbenches and reset test (Icarus) | under 1 min | none |
+
+S3 took 90 minutes in all. The loop bench sets CI's length: its settling run took 31 to 37 minutes of CPU
+and its transistor run 28 to 35 minutes. Each time-out is twice the time the bench took in S3, which ran with
+other jobs on the machine, so the loop's is above the 120 minutes that CI may take at most.
 
 ## Running it
 
@@ -102,9 +130,10 @@ and a C++17 compiler, and the sign-off command `signoff`, which this project nee
 last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
-To run the loop bench at one corner and plot its lock transient to `doc/img/lock_transient_CORNER.png`:
+To run the loop bench at one corner and plot its lock transient to `doc/img/lock_transient_CORNER.png` (this
+needs gnuplot, and takes about an hour at typical):
 
-    make lock-typical CORNER=slow
+    make lock-typical CORNER=tt
 
 To run the whole test suite as CI does (the C++ tests, the logic testbenches, `signoff run` on every
 configuration in `signoff/`, then the pending list):

@@ -3,12 +3,13 @@
 The loop runs channel N = 27.2 (3.40 GHz, high mode, spread off). The modulator is `rtl/mash111.sv`, clocked by
 the divider output. The pump runs at code 20 (2.0 mA). The band code is the high-mode code whose frequency at
 vctrl 0.6 V lies nearest the channel, as the band search will choose it. The filter in `circuits/lf.sp` was sized
-around the oscillator as it was measured, not around the plan's estimates.
+around the oscillator as it was first measured.
 
 ## Filter sizing
 
-The oscillator bench at typical gave Kvco = 132 MHz/V near 3.40 GHz and a vctrl capacitance of 2.26 pF at 0.6 V
-(an .ac at 1 MHz on the biased core). The loop model designs the filter around that capacitance as C3:
+The oscillator bench at typical gave Kvco = 132 MHz/V near 3.40 GHz over 0.3 to 0.9 V and a vctrl capacitance of
+2.26 pF at 0.6 V (an .ac at 1 MHz on the biased core). The loop model designs the filter around that capacitance
+as C3:
 
     build/bin/lfdesign --kvco 132e6 --icp 2.0e-3 --n 27.2 --c3 2.26e-12
 
@@ -20,33 +21,44 @@ The oscillator bench at typical gave Kvco = 132 MHz/V near 3.40 GHz and a vctrl 
 | R3 | 1.04 kΩ | rppd, 2 µm by 7.74 µm |
 | C3 | 2.26 pF | the varactors |
 
-This gives fc = 2.50 MHz and a phase margin of 60.0°, with 59.5° at a loop gain 20% low or high (model). C1 is
-held at 3 C3, the least the design rules allow. A higher pump current would need a smaller C1 ratio, so 2.0 mA is
-used although the pump reaches 3.1 mA. The pump-node step is 0.1475 V/pC, so the largest modulator phase error
-(two oscillator periods, 0.59 ns at 3.40 GHz) moves the pump node by about 0.17 V with the cancellation DAC off.
-That is above the 0.1 V that the pump's headroom allows, and it stays so until the cancellation is built.
-
-The vctrl capacitance swings from 3.19 pF at 0.3 V to 0.70 pF at 0.9 V, and Kvco is far from constant over a code
-(see the oscillator notes). The filter is therefore right near 0.6 V only.
+This gives fc = 2.50 MHz and a phase margin of 60.0° at 132 MHz/V (model). The oscillator's gain at the lock
+point is far higher than that average, because the varactor tunes within about 0.3 V of its C-V edge. The loop
+bench's table of the chosen code, tuned every 0.05 V, puts lock at 0.608 V at typical on a segment of 440 MHz/V,
+between segments of 199 and 448 MHz/V (run L1 below). The filter is therefore not right for the loop as it stands.
+It is re-sized once the oscillator's varactor is split into slices with an even gain.
 
 ## The loop bench
 
 A settling run of the whole loop on transistors would take about two hours of CPU at typical, so the loop bench
-uses two runs, each printing its own figures.
+uses two runs, each printing its own figures. Every deck is a plain deck in `benches/`, and
+`tools/bench_loop.cpp` sets its parameters and writes its data files.
 
-1. The settling run keeps the bias, detector, pump and filter on transistors. The oscillator is replaced by its
-   tuning table from the oscillator bench of the same corner, integrated into a phase, with the measured vctrl
-   capacitance at vctrl. The divider is replaced by edges placed where that phase passes the running sum of the
-   modulator's moduli, shifted by the divider delay that the divider bench measured at the same corner. The
-   moduli come from `rtl/mash111.sv` run in Icarus, so they are the modulator's own sequence. The run starts with
-   the filter preset 50 mV above its lock voltage and the reference edge 0.5 ns after a divider edge, then runs
-   256 reference cycles.
+| Deck | Run |
+|---|---|
+| `loop_tune.cir`, `loop_cvctrl.cir` | High-mode codes at 0.6 V, then the chosen code from 0.1 to 1.1 V every 0.05 V, and its vctrl capacitance at the lock voltage |
+| `loop_divider.cir` | Divider at 3.40 GHz and modulus 27, driven at a quarter of the tank's differential swing a side, for its delay and output high time |
+| `loop_settle.cir` | Settling run |
+| `loop_divider_state.cir`, `loop_guess.cir`, `loop_tencycle.cir` | Ten transistor cycles from the settled state |
+
+1. The settling run keeps the bias, detector, pump and filter on transistors. The oscillator is the chosen code's
+   table (`loop_oscillator.inc`), integrated into a phase, with the measured vctrl capacitance at vctrl. The
+   divider is a set of edges placed where that phase passes the running sum of the modulator's moduli, shifted by
+   the measured divider delay (`loop_divider.inc`). The moduli come from `rtl/mash111.sv` in Icarus, so they are
+   the modulator's own sequence. Under preset vctrl sits at the preset voltage, so the bench places the reference
+   0.5 ns after a divider edge from the table's frequency there. The filter starts 50 mV above the table's lock
+   voltage, and the run lasts 192 reference cycles after release, on trap with trtol 1 and a 50 ps step ceiling.
 2. The transistor run starts from the settled vctrl and runs ten reference cycles with every block on
-   transistors and the modulator in d_cosim. It checks the count of every divider period and the sign of the
-   correction, and gives the power and the HBT Vce.
+   transistors and the modulator in d_cosim, at a 5 ps ceiling. It checks the count of every divider period and
+   the sign of the correction, and gives the power and the HBT Vce. `doc/notes/loop_transistor_start.md`
+   describes how it starts.
 
 | Figure | Run | Meaning |
 |---|---|---|
+| loop_band_code, loop_lock_table_v | fit | chosen code and the table's lock voltage |
+| loop_kvco_lock_mhz_per_v | fit | slope of the table's segment at lock |
+| loop_kvco_wide_mhz_per_v | fit | (f(0.9 V) − f(0.3 V)) / 0.6 V, as the oscillator bench gives it |
+| loop_cvctrl_pf, loop_tank_swing_v | fit | vctrl capacitance at lock, tank 1 differential peak-to-peak |
+| loop_div_delay_ps, loop_div_high_cycles | fit | divider stand-in |
 | settle_freq_ppm | settling | largest mean oscillator frequency error of the last two 64-cycle windows |
 | settle_phase_drift_ps | settling | change of the mean reference-to-divider offset between those windows |
 | settle_start_error_ps | settling | divider minus reference edge time at release |
@@ -62,3 +74,66 @@ the transistor oscillator.
 To run the loop at one corner and plot its lock transient to `doc/img/lock_transient_CORNER.png`:
 
     make lock-typical CORNER=tt
+
+## Step checks
+
+Each run with logic edges was checked once against a run at half its step ceiling, at typical:
+
+    make loop-step-check CORNER=tt
+    make loop-tencycle-check CORNER=tt
+
+The tolerances are in `tools/bench_loop.cpp`. Run C1 (commit b8cdeb5, whose settling run started from a probe run
+and lasted 256 cycles) and run C2 (commit 6673d31) gave:
+
+| Check | Figure | 50 ps or 5 ps | 25 ps or 2.5 ps | Difference | Tolerance | Result |
+|---|---|---|---|---|---|---|
+| Settling (C1) | every reference and divider edge | | | 7.21 ps | 10 ps | agree |
+| Settling (C1) | mean vctrl, last 64 cycles (V) | 0.60677 | 0.606775 | 0.005 mV | 1 mV | agree |
+| Settling (C1) | mean edge offset, last 64 cycles | | | 0.018 ps | 2 ps | agree |
+| Settling (C1) | settle_freq_ppm / settle_phase_drift_ps | 11.6 / 4.61 | 13.5 / 4.89 | | | |
+| Settling (C1) | CPU (s) | 2640 | 3120 | | | |
+| Transistor (C2) | the eleven reference and divider edges | | | 81.6 ps | 5 ps | differ |
+| Transistor (C2) | tencycle_correction_mv | 64.8 | 77.9 | 13.2 mV | 2 mV | differ |
+| Transistor (C2) | power_mw | 40.34 | 40.28 | 0.06 mW | 0.5 mW | agree |
+| Transistor (C2) | tencycle_count_errors | 0 | 0 | | equal | agree |
+| Transistor (C2) | CPU (s) | 1811 | 3239 | | | |
+
+The transistor run misses its check. Trap's frequency error for an oscillator at 59 steps a cycle is about
+(ωh)²/12, 950 ppm at 5 ps and 240 ppm at 2.5 ps, so the coarser run's oscillator runs about 700 ppm slower. Before
+the release the oscillator runs free for about 55 ns, and the predicted divider edge already differs by 39 ps
+(55.679 against 55.640 ns), which the loop then corrects differently. The count of every period, the sign of the
+correction and the power do not depend on it. A run at 2.5 ps would take about 54 minutes of CPU a corner, which CI
+cannot hold, so the miss stays on the pending list. By the same estimate the error moves the oscillator tables of the loop bench
+and of the blocks bench, which also run at 5 ps, by about 0.1% (3 MHz at 3.40 GHz).
+
+## Results
+
+Run S3 is `.ci/run` on a clean clone of commit f932829 (schematic, estimated wire loads).
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| loop_band_code | 7 | 3 | 12 |
+| loop_lock_table_v (V) | 0.6078 | 0.5948 | 0.6709 |
+| loop_kvco_lock_mhz_per_v | 440 | 320 | 369 |
+| loop_kvco_wide_mhz_per_v | 132 | 131 | 132 |
+| loop_cvctrl_pf | 2.17 | 1.83 | 2.34 |
+| loop_tank_swing_v | 0.286 | 0.354 | 0.230 |
+| loop_div_delay_ps | 837 | 1120 | 639 |
+| settle_freq_ppm | 17.7 | 1.6 | 29.6 |
+| settle_phase_drift_ps | 2.35 | 5.95 | 0.43 |
+| settle_start_error_ps | −497 | −511 | −485 |
+| settle_lock_v (V) | 0.6070 | 0.5942 | 0.6703 |
+| settle_pump_ripple_mv | 146 | 119 | 181 |
+| settle_vctrl_ripple_mv | 67 | 59 | 79 |
+| tencycle_count_errors | 0 | 0 | 0 |
+| tencycle_correction_mv | 64.3 | 35.8 | 86.2 |
+| power_mw | 40.3 | 35.9 | 46.3 |
+| hbt_vce_max_v | 1.185 | 1.055 | 1.213 |
+| settling run, CPU (s) | 1978 | 1850 | 2250 |
+| transistor run, CPU (s) | 1696 | 1816 | 2081 |
+
+Every corner settles: the 128 ns means of vctrl stay within 3 mV of their final value from about 0.3 µs on, and
+the last two windows agree within
+30 ppm and 6 ps. The pump node ripples 119 to 181 mV peak-to-peak in the last window, above the 0.1 V that the
+pump's headroom allows, because the cancellation is not in the loop. Every counted divider period holds the modulus
+sent at every corner, and vctrl moves the way that cancels the 0.5 ns starting error.

@@ -23,15 +23,14 @@ tolerance to 1 when any XSPICE device is present, which had doubled the number o
 ## Stops on the time step
 
 Even with every XSPICE model gone, ngspice stopped the settling run now and then with "timestep too small", at
-points that moved with the step settings (30 ns, 414 ns, 478 ns, 743 ns, 2.0 us in different runs), and a retry
-with finer step settings stopped too, near the end of the run at typical and fast. Gear, a shunt on every node
-(rshunt) and a tighter reltol did not cure it. A deck that stopped at 21.5 ns ran through once the reference's
-pulse source was replaced by a smooth source (a tanh of a sine with the same 50 ps edges), so the pulse source's
-breakpoints were the cause. The settling run now uses the smooth source. It keeps trap with up to 100 Newton
-iterations a time point, and still repeats a stopped run with a finer setting (a 0.7 ns step ceiling at reltol
-1e-4, then 0.4 ns at 2e-4), printing the number of attempts (settle_attempts). The transistor run keeps the
-pulse source, because it moves the reference edge with `alter` during the run. The reference, reset and preset
-drivers see 100 ohm source resistors.
+points that moved with the step settings (30 ns, 414 ns, 478 ns, 743 ns, 2.0 us in different runs). Gear, a shunt
+on every node (rshunt) and a tighter reltol did not cure it. A deck that stopped at 21.5 ns ran through once the
+reference's pulse source was replaced by a smooth source (a tanh of a sine with the same 50 ps edges), so the pulse
+source's breakpoints were the cause. The reference, reset and preset drivers see 100 ohm source resistors.
+
+Those runs used a 1 ns step ceiling, which stepped across the detector's edges, so their figures were numerical.
+The settling run now uses a 50 ps ceiling with trtol 1 and is never repeated with another setting
+(`loop_step_ceiling.md`).
 
 ## Preset operating point
 

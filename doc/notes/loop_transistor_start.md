@@ -1,6 +1,6 @@
 # Start of the ten-cycle transistor run
 
-The ten-cycle run in tools/bench_loop.cpp starts the whole transistor loop from an operating point in which
+The ten-cycle run (`benches/loop_tencycle.cir`) starts the whole transistor loop from an operating point in which
 the divider's nodes are held at a state taken from a short run of the divider alone. The loop then runs
 under preset until the modulator sends its sequence, pauses, moves the reference and the preset release to a
 predicted divider edge, and resumes for the ten reference cycles. The start-up is simulated once, in one
@@ -10,9 +10,9 @@ ngspice run.
 
 | Deck | Contents | Result |
 |---|---|---|
-| tencycle_divider | divider alone, supplies ramped over 0.5 ns with `uic`, tank drive at 3.4 GHz for 6 ns, then balanced | node voltages at 10 ns |
-| tencycle_guess | whole loop from a copy of the pll level without its divider line (pll_nodiv.sp in the run folder), `op` | node voltages as a first guess |
-| tencycle | whole loop, `.ic` on the divider's nodes, `.nodeset` on the rest, transient without `uic` | the ten-cycle run |
+| loop_divider_state | divider alone, supplies ramped over 0.5 ns with `uic`, tank drive at 3.4 GHz for 6 ns, then balanced | node voltages at 10 ns |
+| loop_guess | whole loop from a copy of the pll level without its divider line (loop_pll_nodiv.sp in the run folder), `op` | node voltages as a first guess |
+| loop_tencycle | whole loop, `.ic` on the divider's nodes, `.nodeset` on the rest, transient without `uic` | the ten-cycle run |
 
 The `.ic` values hold the divider's nodes only while ngspice solves the operating point. The transient
 therefore starts from a solution of the whole circuit, device-internal nodes included, and no element is added
@@ -36,11 +36,11 @@ The modulator holds P at 0 (divide by 16) for the first 8 divider edges while it
 the first period with a modulus from the sequence starts at about 40 ns. The run pauses at 46.5 ns, while the
 first reference pulse is low. From the last divider edge, the edge before it, and the moduli present before
 these edges and at the pause, the control block predicts the time of the divider edge two edges on. It then
-alters the reference source so that its edge reaches the phase detector 0.5 ns after that divider edge, with
+alters the reference (the two level sources that set its edge time and gate) so that its edge reaches the phase detector 0.5 ns after that divider edge, with
 one reference edge a period earlier, and alters the preset source to release 3 ns after that earlier edge. A
 second pause ends the run 11 reference periods after the predicted edge.
 
-You find the predicted edge, the release and the first moved reference edge in tencycle_place.txt in the run
+You find the predicted edge, the release and the first moved reference edge in loop_tencycle_place.txt in the run
 folder. When the last divider edge before the pause is too close to read its modulus, or the moved reference
 would start before the pause, ngspice quits and the bench stops with a message. The start error
 (tencycle_start_error_ps) shows how well the prediction held.
@@ -74,7 +74,9 @@ HBT listing and 559 s for the ten-cycle run (12 s of it for the operating point,
 nanosecond of the transient). At fast the transient costs about 5.2 s a nanosecond, and the step takes 788 s.
 The power-up start with a separate probe run took about 30 minutes at typical.
 
-Results with the corner's high-mode table from the oscillator fit and the table's lock voltage as vpreset:
+The runs below came from an earlier form of the bench, with a pulse reference and an oscillator table 0.3 V apart,
+on a busier or quieter machine than later runs. The current figures and run times are in `doc/loop.md`. Results
+with the corner's high-mode table from the oscillator fit and the table's lock voltage as vpreset:
 
 | Corner | Code | vpreset (V) | tencycle_count_errors | tencycle_correction_mv | tencycle_start_error_ps | power_mw | hbt_vce_max_v | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
