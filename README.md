@@ -135,6 +135,12 @@ needs gnuplot, and takes about an hour at typical):
 
     make lock-typical CORNER=tt
 
+To check the loop's settling run or its ten transistor cycles against a run at half the step ceiling (about two
+hours each at typical):
+
+    make loop-step-check CORNER=tt
+    make loop-tencycle-check CORNER=tt
+
 To run the whole test suite as CI does (the C++ tests, the logic testbenches, `signoff run` on every
 configuration in `signoff/`, then the pending list):
 
