@@ -75,7 +75,7 @@ option method=trap
 option trtol=1
 option itl4=100
 tran 5p $&tstop 0 $&tmax
-wrdata loop_settle_edges.txt v(refsrc) v(ref) v(div)
+wrdata loop_settle_edges.txt v(ref) v(div)
 wrdata loop_settle_filter.txt v(vctrl) v(cpout) v(phase)
 .endc
 .end

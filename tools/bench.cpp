@@ -108,6 +108,11 @@ std::string pdk_root()
     return required_env("PDK_ROOT");
 }
 
+std::string kit_cells_path()
+{
+    return pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+}
+
 // Split on newlines and carriage returns, since ngspice redraws progress with \r
 std::vector<std::string> log_lines(const std::string& text)
 {
@@ -250,7 +255,7 @@ std::string deck_preamble(const Corner& corner, const std::string& title)
     deck << ".include " << corner.netlist << "\n";
 
     // Add the kit's standard cells
-    std::string cells = pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
+    std::string cells = kit_cells_path();
     if (!file_exists(cells))
         throw std::runtime_error("bench: missing " + cells);
     deck << ".include " << cells << "\n";
@@ -355,13 +360,12 @@ std::string bench_deck(const Corner& corner, const std::string& deck_text, const
             fields >> card >> file;
             if (file.size() > 1 && (file.front() == '"' || file.front() == '\''))
                 file = file.substr(1, file.size() - 2);
-            std::string kit_cells = pdk_root() + "/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice";
             if (file == "header.spice")
                 file = corner.header;
             else if (file == "cells.spice")
                 file = corner.netlist;
             else if (file == "sg13g2_stdcell.spice")
-                file = kit_cells;
+                file = kit_cells_path();
             else if (file.rfind("levels/", 0) == 0)
                 file = corner.root + "/circuits/" + file;
             else if (file.rfind("inc/", 0) == 0 || file.rfind("models/", 0) == 0)
@@ -408,6 +412,19 @@ void run_bench_deck(const Corner& corner, const std::string& deck, const std::st
     if (!file_exists(path))
         throw std::runtime_error("bench: missing bench deck " + path);
     run_deck_text(corner, name, bench_deck(corner, read_text(path), params));
+}
+
+void write_run_file(const Corner& corner, const std::string& file, const std::string& text)
+{
+    write_text(run_path(corner, file), text);
+}
+
+double child_cpu_seconds()
+{
+    struct rusage usage;
+    if (::getrusage(RUSAGE_CHILDREN, &usage) != 0)
+        throw std::runtime_error(std::string("bench: getrusage failed: ") + std::strerror(errno));
+    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
 std::string spice_number(double value)

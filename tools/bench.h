@@ -44,6 +44,12 @@ std::string bench_deck(const Corner& corner, const std::string& deck_text, const
 // Run benches/DECK.cir, made ready as above, as DIR/NAME.cir; checked like run_ngspice
 void run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params);
 
+// Write a file into the run folder; throws when it cannot
+void write_run_file(const Corner& corner, const std::string& file, const std::string& text);
+
+// CPU seconds of every finished child process, so ngspice's own time
+double child_cpu_seconds();
+
 // Number as deck text, with nine significant digits
 std::string spice_number(double value);
 

@@ -11,8 +11,6 @@
 #include <string>
 #include <vector>
 
-#include <sys/resource.h>
-
 #include "../meas/meas.h"
 #include "bench_bias.h"
 #include "bench_divider.h"
@@ -55,14 +53,6 @@ constexpr double tencycle_check_power_w = 0.5e-3;
 // The divider registers P on its output edge, so the value present at an edge sets the period that edge starts
 constexpr int modulus_latency = 0;
 
-// CPU seconds of finished child processes, so ngspice's own time
-double child_cpu_s()
-{
-    struct rusage usage;
-    getrusage(RUSAGE_CHILDREN, &usage);
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec + 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-}
-
 void run_command(const std::string& command)
 {
     std::fprintf(stderr, "loop: %s\n", command.c_str());
@@ -73,15 +63,6 @@ void run_command(const std::string& command)
 std::string quote(const std::string& text)
 {
     return "'" + text + "'";
-}
-
-void write_run_file(const Corner& corner, const std::string& file, const std::string& text)
-{
-    std::ofstream out(run_path(corner, file), std::ios::trunc);
-    out << text;
-    out.flush();
-    if (!out)
-        throw std::runtime_error("loop: cannot write " + run_path(corner, file));
 }
 
 // Modulus sequence of the modulator for the channel, from its RTL in Icarus
@@ -116,18 +97,11 @@ std::vector<double> rising_edges(const Trace& trace, double level, double t_from
     return crossings(trace, level, Edge::rising, t_from);
 }
 
-// Oscillator frequency of the stand-in's table at one control voltage
+// Oscillator frequency of the stand-in's table at one control voltage, held at the table's ends as the deck's pwl is
 double table_frequency(const LoopBand& band, double vctrl)
 {
-    const auto& v = band.vctrl_v;
-    const auto& f = band.freq_hz;
-    if (v.size() < 2 || v.size() != f.size())
-        throw std::runtime_error("loop: the oscillator table is empty or ragged");
-    if (vctrl <= v.front()) return f.front();
-    if (vctrl >= v.back()) return f.back();
-    std::size_t k = 1;
-    while (v[k] < vctrl) ++k;
-    return f[k - 1] + (vctrl - v[k - 1]) / (v[k] - v[k - 1]) * (f[k] - f[k - 1]);
+    Trace table{band.vctrl_v, band.freq_hz};
+    return value_at(table, std::clamp(vctrl, table.t.front(), table.t.back()));
 }
 
 // Phase of each divider stand-in edge, in oscillator cycles from the start
@@ -203,7 +177,7 @@ struct SettleStart {
 SettleRun run_settle_deck(const Corner& corner, const std::string& name, const LoopBand& band,
                           const SettleStart& start, double ceiling_s)
 {
-    double begin = child_cpu_s();
+    double begin = child_cpu_seconds();
     run_bench_deck(corner, "loop_settle", name,
                    {{"tref", spice_number(start.ref_first_s)},
                     {"trelease", spice_number(start.release_s)},
@@ -214,11 +188,11 @@ SettleRun run_settle_deck(const Corner& corner, const std::string& name, const L
                     {"tmax", spice_number(ceiling_s)}});
     double level = corner.vdd / 2;
     SettleRun run;
-    run.cpu_s = child_cpu_s() - begin;
-    auto edges = read_wrdata(run_path(corner, "loop_settle_edges.txt"), 3);
+    run.cpu_s = child_cpu_seconds() - begin;
+    auto edges = read_wrdata(run_path(corner, "loop_settle_edges.txt"), 2);
     auto filter = read_wrdata(run_path(corner, "loop_settle_filter.txt"), 3);
-    run.ref = rising_edges(edges[1], level, start.release_s);
-    run.div = rising_edges(edges[2], level, start.release_s - reference_period_s / 2);
+    run.ref = rising_edges(edges[0], level, start.release_s);
+    run.div = rising_edges(edges[1], level, start.release_s - reference_period_s / 2);
     run.vctrl = filter[0];
     run.pump = filter[1];
     run.phase = filter[2];
@@ -488,7 +462,7 @@ TenCycleResult run_ten_cycles(const Corner& corner, int band_code, double preset
                               const std::string& name = "loop_tencycle")
 {
     double level = corner.vdd / 2;
-    double start_cpu = child_cpu_s();
+    double start_cpu = child_cpu_seconds();
 
     // Compile the modulator for the channel
     char word[32];
@@ -522,7 +496,7 @@ TenCycleResult run_ten_cycles(const Corner& corner, int band_code, double preset
     run_params.push_back({"tmax", spice_number(ceiling_s)});
     run_bench_deck(corner, "loop_tencycle", name, run_params);
     TenCycleResult result;
-    result.cpu_s = child_cpu_s() - start_cpu;
+    result.cpu_s = child_cpu_seconds() - start_cpu;
 
     // Read the placement
     std::ifstream placement(run_path(corner, "loop_tencycle_place.txt"));

@@ -5,7 +5,6 @@
 #include <cmath>
 #include <cstdio>
 #include <stdexcept>
-#include <sys/resource.h>
 
 namespace thudra {
 namespace {
@@ -17,19 +16,6 @@ constexpr int least_periods = 4;
 // Columns of the deck's wrdata line
 enum Column { input_column, out_column, cell1_column, cell2_column, cml2cmos_column, cell3_column, cell4_column,
               column_count };
-
-double cpu_seconds()
-{
-    double total = 0;
-    for (int who : {RUSAGE_SELF, RUSAGE_CHILDREN}) {
-        struct rusage usage;
-        if (::getrusage(who, &usage) != 0)
-            throw std::runtime_error("loop_divider: getrusage failed");
-        total += usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
-                 1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
-    }
-    return total;
-}
 
 }  // namespace
 
@@ -151,7 +137,7 @@ LoopDividerFit fit_loop_divider(const Corner& corner, double input_hz, double am
     if (!(input_hz > 0) || !(amplitude_v > 0))
         throw std::runtime_error("loop_divider: input frequency and amplitude must be positive");
 
-    double cpu_start = cpu_seconds();
+    double cpu_start = child_cpu_seconds();
     std::fprintf(stderr, "loop_divider: %s, %.3f GHz, %.3f V a side, modulus %d\n", corner.name.c_str(),
                  input_hz / 1e9, amplitude_v, modulus);
     run_bench_deck(corner, "loop_divider", "loop_divider",
@@ -162,7 +148,7 @@ LoopDividerFit fit_loop_divider(const Corner& corner, double input_hz, double am
 
     LoopDividerFit fit = measure_loop_divider(run_path(corner, "loop_divider.dat"), input_hz, modulus, corner.vdd);
     std::fprintf(stderr, "loop_divider: delay %.1f ps, high %.3f cycles, %.1f s CPU\n", fit.delay_s * 1e12,
-                 fit.high_cycles, cpu_seconds() - cpu_start);
+                 fit.high_cycles, child_cpu_seconds() - cpu_start);
     return fit;
 }
 

@@ -10,7 +10,6 @@
 #include <limits>
 #include <sstream>
 #include <stdexcept>
-#include <sys/resource.h>
 
 namespace thudra {
 
@@ -53,15 +52,6 @@ int millivolts(double vctrl_v)
 std::string tune_file(int code, double vctrl_v)
 {
     return "loop_tune_c" + std::to_string(code) + "_v" + std::to_string(millivolts(vctrl_v)) + ".txt";
-}
-
-double children_cpu_seconds()
-{
-    struct rusage usage;
-    if (::getrusage(RUSAGE_CHILDREN, &usage) != 0)
-        return 0;
-    return usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
-           1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec);
 }
 
 // Trapezoidal integral of a * b over [t0, t1] on a's time points, b interpolated
@@ -292,7 +282,7 @@ double read_echo_value(const std::string& log_path, const std::string& tag)
 
 LoopBand fit_loop_band(const Corner& corner, double target_hz)
 {
-    double cpu_start = children_cpu_seconds();
+    double cpu_start = child_cpu_seconds();
     std::fprintf(stderr, "loop_osc: corner %s, target %.2f MHz\n", corner.name.c_str(), target_hz / 1e6);
 
     // Scan every code at 0.6 V
@@ -386,7 +376,7 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz)
         throw std::runtime_error("loop_osc: vctrl capacitance " + format("%.6g", band.cvctrl_f) + " F is not positive");
     std::fprintf(stderr, "loop_osc: vctrl capacitance %.3f pF at %.4f V\n", band.cvctrl_f * 1e12, band.lock_v);
 
-    std::fprintf(stderr, "loop_osc: %.1f s CPU in ngspice\n", children_cpu_seconds() - cpu_start);
+    std::fprintf(stderr, "loop_osc: %.1f s CPU in ngspice\n", child_cpu_seconds() - cpu_start);
     return band;
 }
 
