@@ -174,7 +174,8 @@ finding with its fix and the run that covers it, and says which of those exist i
        filter from the local slope at lock.
      - Blocks bench: least and largest local Kvco in both modes; model bandwidth and margin rows.
      - no: the oscillator is not changed yet. The loop bench now prints the local slope at lock
-       (``loop_kvco_lock_mhz_per_v``, 440 MHz/V at typical against 132 MHz/V over 0.3 to 0.9 V)
+       (``loop_kvco_lock_mhz_per_v``, 440 MHz/V at typical against 132 MHz/V over 0.3 to 0.9 V, schematic, in the
+       clean-clone run S3 of the README)
    * - 12
      - The settling run's oscillator table had points 0.3 V apart, so its slope at lock was a segment average and
        hid finding 11.

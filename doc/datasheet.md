@@ -42,4 +42,4 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
   fitted oscillator and divider, and ten reference cycles then run with every block on transistors
   (`doc/loop.md`).
 - The loop with an even oscillator gain. The varactor's gain at lock is about 3.3 times the average the filter
-  was sized for (440 against 132 MHz/V at typical), so the loop's bandwidth and margin are not the planned ones.
+  was sized for (440 against 132 MHz/V at typical, schematic, run S3 in the README), so the loop's bandwidth and margin are not the planned ones.

@@ -8,7 +8,7 @@ around the oscillator as it was first measured.
 ## Filter sizing
 
 The oscillator bench at typical gave Kvco = 132 MHz/V near 3.40 GHz over 0.3 to 0.9 V and a vctrl capacitance of
-2.26 pF at 0.6 V (an .ac at 1 MHz on the biased core). The loop model designs the filter around that capacitance
+2.26 pF at 0.6 V (an .ac at 1 MHz on the biased core; schematic, run S1 of the first loop and again in run S3 below). The loop model designs the filter around that capacitance
 as C3:
 
     build/bin/lfdesign --kvco 132e6 --icp 2.0e-3 --n 27.2 --c3 2.26e-12
@@ -21,10 +21,10 @@ as C3:
 | R3 | 1.04 kΩ | rppd, 2 µm by 7.74 µm |
 | C3 | 2.26 pF | the varactors |
 
-This gives fc = 2.50 MHz and a phase margin of 60.0° at 132 MHz/V (model). The oscillator's gain at the lock
+This gives fc = 2.50 MHz and a phase margin of 60.0° at 132 MHz/V (linear loop model, `lfdesign`). The oscillator's gain at the lock
 point is far higher than that average, because the varactor tunes within about 0.3 V of its C-V edge. The loop
 bench's table of the chosen code, tuned every 0.05 V, puts lock at 0.608 V at typical on a segment of 440 MHz/V,
-between segments of 199 and 448 MHz/V (run L1 below). The filter is therefore not right for the loop as it stands.
+between segments of 199 and 448 MHz/V (schematic, the points that the loop bench logged in run S3 below). The filter is therefore not right for the loop as it stands.
 It is re-sized once the oscillator's varactor is split into slices with an even gain.
 
 ## The loop bench

@@ -5,8 +5,9 @@
 The first loop's settling run used trap with reltol 1e-3 and a 1 ns step ceiling, and repeated a run that ngspice
 stopped with "timestep too small" at a 0.7 ns and then a 0.4 ns ceiling. None of its sources sets a breakpoint, so
 only the truncation test limited the step, and that test accepted 0.7 ns steps straight across the detector's
-edges. vctrl then swung from 0.02 to 1.10 V, where the same deck with a 10 ps ceiling stayed within 0.52 to
-0.67 V. The lock figures of those runs, the slow corner's included, were numerical and not the circuit's.
+edges. In a reproduction of that run at typical, made for the review of the first loop (transistor pump side,
+fitted oscillator and divider, schematic), vctrl swung from 0.02 to 1.10 V, where the same deck with a 10 ps ceiling
+stayed within 0.52 to 0.67 V. The lock figures of those runs, the slow corner's included, were numerical and not the circuit's.
 
 The settling run now uses trap with trtol 1 and a 50 ps ceiling, which resolves every reference, divider and
 detector edge, and it is never repeated with another setting: a stop on the time step fails the bench.
@@ -20,7 +21,14 @@ The ten transistor cycles run at a fixed 5 ps ceiling (59 steps an oscillator cy
 `make loop-tencycle-check CORNER=tt` runs them again at 2.5 ps, from the oscillator table's lock voltage, and
 compares edges (5 ps), correction (2 mV), power (0.5 mW) and the count errors.
 
-A first try at 5.88 ps (50 steps a cycle) stopped with "timestep too small" at 38.05 ns, on the bias block's
+A first try at 5.88 ps (50 steps a cycle, `make loop-tencycle-check CORNER=tt` at commit b8cdeb5) stopped with "timestep too small" at 38.05 ns, on the bias block's
 start-up sense transistor. That is the end of a falling edge of the reference's pulse source, whose corner is a
 breakpoint. The transistor run's reference is now the same smooth source as the settling run's, and the run moves
 it at its pause by altering two level sources (its edge time and the time its gate opens) instead of the pulse.
+
+The check at commit 6673d31 failed its own tolerances: the eleven edges moved by up to 81.6 ps and the correction
+by 13.2 mV (64.8 against 77.9 mV), while the counts (0 and 0) and the power (40.34 against 40.28 mW) agreed. The
+cause is trap's frequency error for an oscillator, about (ωh)²/12, which is 950 ppm at 5 ps and 240 ppm at 2.5 ps.
+The oscillator runs free for about 55 ns before the release, so the predicted divider edge already differs by 39 ps
+between the two runs. It is not fixed: a 2.5 ps ceiling would take about 54 minutes of CPU a corner, and shortening
+the run before the release needs the modulator to start past its pipeline fill. The miss stands on the pending list.
