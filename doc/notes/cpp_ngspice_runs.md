@@ -30,3 +30,10 @@ when you meet one.
   to FILE, the next to FILE.1 and so on, and `max_vce` reads the same split.
 - A deck whose operating point fails to converge (gmin and source stepping both failing) ran for over a
   minute without ending. `run_ngspice` has no time-out of its own and waits for ngspice.
+- Hand runs in a folder from `tools/dev_env.sh` first copied the kit's `.spiceinit`, whose `osdi` lines name the
+  modules through `$PDK_ROOT/$PDK`, and the bench program then added its own lines with the full paths. ngspice
+  loaded every module twice, and a divider run took about 14% longer (25.7 s against 22.4 s). `dev_env.sh` now
+  writes the same four `osdi` lines that the bench program writes, so each module loads once.
+- Under a full machine (eight bench runs, plus other jobs) the blocks bench took 25 to 30 minutes and the pump
+  bench 12 to 15, against time-outs of 12 and 8 minutes, so both ended as failures without a figure. Each
+  time-out is now twice the time measured in the clean-clone run named S3 in the README.
