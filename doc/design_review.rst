@@ -182,15 +182,18 @@ finding with its fix and the run that covers it, and says which of those exist i
      - serious
      - Tune the chosen code every 0.05 V for the stand-in and print its slope at lock beside the oscillator
        bench's.
-     - Loop bench figures ``loop_kvco_lock_mhz_per_v`` and ``loop_kvco_wide_mhz_per_v``.
+     - Loop bench figures ``loop_kvco_lock_mhz_per_v`` and ``loop_kvco_wide_mhz_per_v`` at every corner (run S3 of
+       the README: 440, 320 and 369 MHz/V against 132, 131 and 132 MHz/V).
      - yes (``benches/loop_tune.cir``)
    * - 13
      - With a 1 ns step ceiling the settling run stepped across the detector's edges, so its lock figures were
        numerical.
      - serious
      - Trap with trtol 1 and a 50 ps ceiling, and a check against a run at half the ceiling.
-     - ``make loop-step-check`` and ``make loop-tencycle-check`` (results in ``doc/loop.md``).
-     - yes
+     - ``make loop-step-check`` (run C1) and ``make loop-tencycle-check`` (run C2) at typical, results in
+       ``doc/loop.md``; the loop rows at all three corners in run S3.
+     - yes: the settling run agrees with its half-ceiling run (edges within 7.2 ps); the transistor run does not
+       (82 ps, 13 mV) and stands on the pending list
    * - 14
      - The pump node moves about 0.17 V at the modulator's largest phase error, and at slow with vctrl 0.9 V the up
        source leaves saturation, so the charge is curved and folds modulator noise in-band.
@@ -220,7 +223,7 @@ finding with its fix and the run that covers it, and says which of those exist i
      - Raise the high mode's swing; drive the divider from the oscillator's own swing.
      - Blocks bench: smallest swing at which the divider counts every ratio, against the oscillator's swing.
      - partly: the loop bench's divider stand-in is now measured at the tank's own swing at lock (a quarter of
-       the differential peak-to-peak a side); the swing itself is not raised
+       the differential peak-to-peak a side, 0.23 to 0.35 V in run S3); the swing itself is not raised
    * - 18
      - outbuf sits on tank 1 at vdd25, which lifts its lv drains to about 1.4 V at fast.
      - minor
