@@ -50,7 +50,8 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 1.26/2.625 V). Runs:
 
 - **S3** is `.ci/run` on a clean clone of commit f932829 with an empty HOME (`make test`: the C++ and logic tests,
-  then `signoff run` on every configuration). Other bench runs shared the 8 cores during it.
+  then `signoff run` on every configuration). Other bench runs shared the 8 cores during it. **S4**, the same on
+  commit cec2861 on an otherwise idle machine, gave the same figures in 80 minutes.
 - **C1** is `make loop-step-check CORNER=tt` at commit b8cdeb5, whose settling run started from a probe run and
   lasted 256 cycles. **C2** is `make loop-tencycle-check CORNER=tt` at commit 6673d31.
 
