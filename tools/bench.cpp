@@ -285,7 +285,7 @@ std::string run_path(const Corner& corner, const std::string& file)
 namespace {
 
 // Write DIR/NAME.cir, run it and check its log
-void run_deck_text(const Corner& corner, const std::string& name, const std::string& deck)
+double run_deck_text(const Corner& corner, const std::string& name, const std::string& deck)
 {
     std::string cir = name + ".cir";
     std::string log = name + ".log";
@@ -307,6 +307,7 @@ void run_deck_text(const Corner& corner, const std::string& name, const std::str
                                  run_path(corner, log));
     }
     check_log(run_path(corner, log), name);
+    return result.cpu_seconds;
 }
 
 std::string lower(std::string text)
@@ -404,14 +405,14 @@ std::string bench_deck(const Corner& corner, const std::string& deck_text, const
     return out.str();
 }
 
-void run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params)
+double run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params)
 {
     ::mkdir(corner.dir.c_str(), 0755);
     ensure_spiceinit(corner);
     std::string path = corner.root + "/benches/" + deck + ".cir";
     if (!file_exists(path))
         throw std::runtime_error("bench: missing bench deck " + path);
-    run_deck_text(corner, name, bench_deck(corner, read_text(path), params));
+    return run_deck_text(corner, name, bench_deck(corner, read_text(path), params));
 }
 
 void write_run_file(const Corner& corner, const std::string& file, const std::string& text)

@@ -41,8 +41,8 @@ using Params = std::vector<std::pair<std::string, std::string>>;
 // or when the deck has no title or no .end line.
 std::string bench_deck(const Corner& corner, const std::string& deck_text, const Params& params);
 
-// Run benches/DECK.cir, made ready as above, as DIR/NAME.cir; checked like run_ngspice
-void run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params);
+// Run benches/DECK.cir, made ready as above, as DIR/NAME.cir; checked like run_ngspice, giving ngspice's CPU seconds
+double run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params);
 
 // Write a file into the run folder; throws when it cannot
 void write_run_file(const Corner& corner, const std::string& file, const std::string& text);

@@ -5,10 +5,12 @@
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
+#include <exception>
 #include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
+#include <thread>
 #include <vector>
 
 #include "../meas/meas.h"
@@ -177,8 +179,7 @@ struct SettleStart {
 SettleRun run_settle_deck(const Corner& corner, const std::string& name, const LoopBand& band,
                           const SettleStart& start, double ceiling_s)
 {
-    double begin = child_cpu_seconds();
-    run_bench_deck(corner, "loop_settle", name,
+    double cpu_s = run_bench_deck(corner, "loop_settle", name,
                    {{"tref", spice_number(start.ref_first_s)},
                     {"trelease", spice_number(start.release_s)},
                     {"vpre", spice_number(start.preset_v)},
@@ -188,7 +189,7 @@ SettleRun run_settle_deck(const Corner& corner, const std::string& name, const L
                     {"tmax", spice_number(ceiling_s)}});
     double level = corner.vdd / 2;
     SettleRun run;
-    run.cpu_s = child_cpu_seconds() - begin;
+    run.cpu_s = cpu_s;
     auto edges = read_wrdata(run_path(corner, "loop_settle_edges.txt"), 2);
     auto filter = read_wrdata(run_path(corner, "loop_settle_filter.txt"), 3);
     run.ref = rising_edges(edges[0], level, start.release_s);
@@ -371,9 +372,9 @@ std::string node_lines(const std::string& card, const std::vector<std::pair<std:
 // Divider state as .ic lines on the loop's divider
 // Leave the coupling capacitors' inner nodes free, because they sit on the tank, whose common mode differs from the
 // drive of the divider run; holding them would feed the tank a large current through its coil.
-std::string divider_state_lines(const Corner& corner)
+std::string divider_state_lines(const Corner& corner, double& cpu_s)
 {
-    run_bench_deck(corner, "loop_divider_state", "loop_divider_state",
+    cpu_s += run_bench_deck(corner, "loop_divider_state", "loop_divider_state",
                    {{"fclock", spice_number(channel_n * reference_hz)}});
     std::vector<std::pair<std::string, double>> held;
     for (const auto& node : last_node_voltages(run_path(corner, "loop_divider_state.raw"))) {
@@ -421,11 +422,11 @@ void write_level_without_divider(const Corner& corner)
 }
 
 // First guess for the loop's operating point, as .nodeset lines
-std::string guess_lines(const Corner& corner, const Params& params)
+std::string guess_lines(const Corner& corner, const Params& params, double& cpu_s)
 {
     write_level_without_divider(corner);
     try {
-        run_bench_deck(corner, "loop_guess", "loop_guess", params);
+        cpu_s += run_bench_deck(corner, "loop_guess", "loop_guess", params);
     } catch (const std::runtime_error& error) {
         // Go on without the guess when its own operating point fails
         std::fprintf(stderr, "loop: no first guess (%s)\n", error.what());
@@ -462,7 +463,7 @@ TenCycleResult run_ten_cycles(const Corner& corner, int band_code, double preset
                               const std::string& name = "loop_tencycle")
 {
     double level = corner.vdd / 2;
-    double start_cpu = child_cpu_seconds();
+    double cpu_s = 0;
 
     // Compile the modulator for the channel
     char word[32];
@@ -473,14 +474,14 @@ TenCycleResult run_ten_cycles(const Corner& corner, int band_code, double preset
     Params params = {{"vpre", spice_number(preset_v)},
                      {"bandcode", std::to_string(band_code)},
                      {"pumpcode", std::to_string(pump_code)}};
-    std::string held = divider_state_lines(corner) + guess_lines(corner, params);
+    std::string held = divider_state_lines(corner, cpu_s) + guess_lines(corner, params, cpu_s);
 
     // List the HBTs
     write_run_file(corner, "loop_hold.inc", "* no holds for the listing\n");
     write_run_file(corner, "loop_vce.inc", "* no Vce lines for the listing\n");
     Params listing = params;
     listing.push_back({"listonly", "1"});
-    run_bench_deck(corner, "loop_tencycle", "loop_tencycle_list", listing);
+    cpu_s += run_bench_deck(corner, "loop_tencycle", "loop_tencycle_list", listing);
     std::vector<Hbt> hbts = read_hbt_listing(run_path(corner, "loop_tencycle_hbts.txt"));
 
     // Run under preset, place the reference, release and run ten reference cycles
@@ -494,9 +495,9 @@ TenCycleResult run_ten_cycles(const Corner& corner, int band_code, double preset
     run_params.push_back({"cycles", std::to_string(counted_cycles)});
     run_params.push_back({"nchannel", spice_number(channel_n)});
     run_params.push_back({"tmax", spice_number(ceiling_s)});
-    run_bench_deck(corner, "loop_tencycle", name, run_params);
+    cpu_s += run_bench_deck(corner, "loop_tencycle", name, run_params);
     TenCycleResult result;
-    result.cpu_s = child_cpu_seconds() - start_cpu;
+    result.cpu_s = cpu_s;
 
     // Read the placement
     std::ifstream placement(run_path(corner, "loop_tencycle_place.txt"));
@@ -607,9 +608,28 @@ void run_loop(const Corner& corner, Figures& figures)
     StandIns fits = fit_stand_ins(corner, figures);
     double target_hz = channel_n * reference_hz;
 
-    // Settle on the fitted stand-ins
+    // Settle on the fitted stand-ins while ten cycles run on transistors
+    // The two runs share no file, and the transistor run starts from the table's lock voltage, so neither waits.
     SettleStart start = settle_start(fits.band, fits.edge_phases);
-    SettleRun run = run_settle_deck(corner, "loop_settle", fits.band, start, settle_ceiling_s);
+    TenCycleResult ten;
+    std::exception_ptr ten_error;
+    std::thread transistors([&] {
+        try {
+            ten = run_ten_cycles(corner, fits.band.code, fits.band.lock_v, tencycle_ceiling_s);
+        } catch (...) {
+            ten_error = std::current_exception();
+        }
+    });
+    SettleRun run;
+    std::exception_ptr settle_error;
+    try {
+        run = run_settle_deck(corner, "loop_settle", fits.band, start, settle_ceiling_s);
+    } catch (...) {
+        settle_error = std::current_exception();
+    }
+    transistors.join();
+    if (settle_error) std::rethrow_exception(settle_error);
+    if (ten_error) std::rethrow_exception(ten_error);
     SettleResult settle = settle_figures(run, target_hz);
     figures.set("settle_freq_ppm", settle.freq_ppm);
     figures.set("settle_phase_drift_ps", settle.phase_drift_ps);
@@ -620,8 +640,6 @@ void run_loop(const Corner& corner, Figures& figures)
     figures.set("settle_cpu_s", settle.cpu_s);
     figures.set("settle_ceiling_ps", settle_ceiling_s * 1e12);
 
-    // Ten cycles on transistors from the settled state
-    TenCycleResult ten = run_ten_cycles(corner, fits.band.code, settle.lock_v, tencycle_ceiling_s);
     figures.set("tencycle_count_errors", ten.count_errors);
     figures.set("tencycle_correction_mv", ten.correction_mv);
     figures.set("tencycle_start_error_ps", ten.start_error_ps);
