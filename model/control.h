@@ -1,0 +1,87 @@
+// Control logic as the loop sees it
+#pragma once
+#include <cstdint>
+#include <deque>
+#include <memory>
+
+namespace thudra {
+
+struct ControlOutputs {
+    int p = 0;
+    int band = 8;
+    bool mode_a = false;
+    bool mode_b = false;
+    int tail = 0;
+    int code = 0;
+    int res = 0;
+    bool preset = false;
+    bool en = false;
+    bool lock = false;
+    bool cal_done = false;
+    bool cal_fail = false;
+    bool ref_lost = false;
+
+    bool oscillating() const { return en && tail != 0 && (mode_a != mode_b); }
+    // Signed DAC code, positive to source
+    int dac() const { return (res & 32) ? -(res & 31) : (res & 31); }
+};
+
+struct ControlInputs {
+    bool early = false;
+    bool charge_up = false;
+    bool phase_error = false;
+};
+
+class LoopControl {
+public:
+    virtual ~LoopControl() = default;
+    virtual void reference_edge(bool level, const ControlInputs& inputs) = 0;
+    virtual void divider_edge(bool level, const ControlInputs& inputs) = 0;
+    virtual const ControlOutputs& outputs() const = 0;
+};
+
+// Settings held constant, for runs of the loop without the logic
+class FixedControl : public LoopControl {
+public:
+    explicit FixedControl(const ControlOutputs& outputs) : outputs_(outputs) {}
+    void reference_edge(bool, const ControlInputs&) override {}
+    void divider_edge(bool, const ControlInputs&) override {}
+    const ControlOutputs& outputs() const override { return outputs_; }
+
+private:
+    ControlOutputs outputs_;
+};
+
+// thudra_ctrl, Verilated, held in reset until release()
+class ControlLogic : public LoopControl {
+public:
+    ControlLogic();
+    ~ControlLogic() override;
+
+    void release();
+    void write(int address, uint16_t data);
+
+    void reference_edge(bool level, const ControlInputs& inputs) override;
+    void divider_edge(bool level, const ControlInputs& inputs) override;
+    const ControlOutputs& outputs() const override { return outputs_; }
+
+
+private:
+    struct Model;
+    std::unique_ptr<Model> model_;
+    ControlOutputs outputs_;
+    std::deque<std::pair<int, uint16_t>> writes_;
+    bool writing_ = false;
+    int edges_since_release_ = -1;
+
+    void settle(const ControlInputs& inputs);
+};
+
+// Channel word N_int.F in the 5.20 form of CHANNEL_FRACTION and CHANNEL, with the mode bit
+struct ChannelWords {
+    uint16_t fraction = 0;
+    uint16_t channel = 0;
+};
+ChannelWords channel_words(double n, bool high_mode);
+
+}  // namespace thudra

@@ -1,0 +1,153 @@
+// Loop figures from the model
+#include "model/figures.h"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+#include "model/control.h"
+#include "model/loop_simulation.h"
+#include "model/modulator_noise.h"
+#include "model/oscillator.h"
+
+namespace thudra {
+
+namespace {
+
+const double jitter_low = 10e3;
+const double jitter_high = 60e6;
+
+}  // namespace
+
+std::vector<double> window_channels(Mode mode)
+{
+    if (mode == Mode::low)
+        return {19.52, 20.0, 20.48};
+    return {26.56, 27.2, 27.84};
+}
+
+int trimmed_pump_code(const ModelParameters& parameters, Mode mode, double n)
+{
+    const double n0 = mode == Mode::low ? 20.0 : 27.2;
+    const int base = mode == Mode::low ? parameters.pump_base_low : parameters.pump_base_high;
+    int code = static_cast<int>(std::floor(base * (n0 / n) * (n0 / n) + 0.5));
+    return std::clamp(code, 8, 31);
+}
+
+LockPoint lock_point(const ModelParameters& parameters, Mode mode, double n, double depth)
+{
+    const OscillatorTable& table = parameters.oscillator(mode);
+    LockPoint point;
+    point.n_locked = n * (1 - depth / 2);
+    const double f_locked = point.n_locked * parameters.reference_frequency;
+    point.band = nearest_code(table, parameters.preset_voltage, f_locked);
+    point.pump_code = trimmed_pump_code(parameters, mode, n);
+    point.vctrl = lock_voltage(table, point.band, f_locked);
+    point.gains.kvco = local_kvco(table, point.band, point.vctrl);
+    point.gains.icp = point.pump_code * parameters.pump_unit;
+    point.gains.n = point.n_locked;
+    if (!(point.gains.kvco > 0))
+        throw ParameterError("loop figures: the table is flat at the lock point of N = " + std::to_string(n));
+    return point;
+}
+
+Extremes extremes(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw std::invalid_argument("extremes: no values");
+    Extremes result{values.front(), values.front()};
+    for (double value : values) {
+        if (!std::isfinite(value))
+            throw std::invalid_argument("extremes: a value is not finite");
+        result.least = std::min(result.least, value);
+        result.largest = std::max(result.largest, value);
+    }
+    return result;
+}
+
+BandwidthFigures bandwidth_figures(const ModelParameters& parameters, Mode mode, const std::vector<double>& channels,
+                                   double depth)
+{
+    std::vector<double> bandwidths;
+    std::vector<double> margins;
+    for (double n : channels) {
+        LockPoint point = lock_point(parameters, mode, n, depth);
+        bandwidths.push_back(unity_gain_frequency(point.gains, parameters.filter));
+        margins.push_back(phase_margin(point.gains, parameters.filter));
+    }
+    BandwidthFigures figures;
+    figures.bandwidth = extremes(bandwidths);
+    figures.least_margin = extremes(margins).least;
+    return figures;
+}
+
+double modulator_jitter(const ModelParameters& parameters, Mode mode, const std::vector<double>& channels)
+{
+    // 2^17 moduli give 8 overlapped segments of 7.6 kHz bins
+    const int count = 1 << 17;
+    std::vector<double> jitters;
+    for (double n : channels) {
+        LockPoint point = lock_point(parameters, mode, n, 0.0);
+        jitters.push_back(mash_jitter_from_sequence(mash_moduli(n, count), n, point.gains, parameters.filter,
+                                                    parameters.reference_frequency, jitter_low, jitter_high));
+    }
+    return extremes(jitters).largest;
+}
+
+double peak_down_spread(const std::vector<double>& times, const std::vector<double>& phases, double channel_frequency,
+                        int window)
+{
+    if (times.size() != phases.size() || window < 1 || times.size() <= static_cast<size_t>(window))
+        throw std::invalid_argument("spread: record shorter than one window");
+    double peak = -1;
+    for (size_t k = 0; k + window < times.size(); ++k) {
+        double average = (phases[k + window] - phases[k]) / (times[k + window] - times[k]);
+        peak = std::max(peak, 1 - average / channel_frequency);
+    }
+    return peak;
+}
+
+ColdStart cold_start(const ModelParameters& parameters, Mode mode, double n, double observe, double limit)
+{
+    ControlLogic logic;
+    logic.release();
+
+    // Write the channel during the bias step, which the sequencer does not restart for
+    const double default_channel = 27.2;
+    if (mode == Mode::low || n != default_channel) {
+        ChannelWords words = channel_words(n, mode == Mode::high);
+        logic.write(0x01, words.fraction);
+        logic.write(0x02, words.channel);
+    }
+
+    RunOptions options;
+    options.record_phase = true;
+    LoopSimulation loop(parameters, logic, options);
+    loop.run_until(limit, true);
+    if (std::isnan(loop.lock_time()))
+        throw std::runtime_error("cold start: no lock within " + std::to_string(limit * 1e6) + " us at N = " +
+                                 std::to_string(n));
+    if (logic.outputs().cal_fail)
+        throw std::runtime_error("cold start: calibration failed at N = " + std::to_string(n));
+
+    ColdStart result;
+    result.lock_time = loop.lock_time();
+    loop.run_until(result.lock_time + observe);
+    if (!logic.outputs().lock)
+        throw std::runtime_error("cold start: lock lost while the spread was watched at N = " + std::to_string(n));
+
+    // Average over 64 reference cycles, which hides the modulator and keeps the triangle's tip
+    std::vector<double> times;
+    std::vector<double> phases;
+    for (const auto& sample : loop.phase_record())
+        if (sample.time >= result.lock_time) {
+            times.push_back(sample.time);
+            phases.push_back(sample.phase);
+        }
+    result.peak_spread = peak_down_spread(times, phases, n * parameters.reference_frequency, 64);
+    result.observed = times.back() - times.front();
+    result.events = loop.events();
+    return result;
+}
+
+}  // namespace thudra

@@ -1,0 +1,92 @@
+// Event-driven loop around the control logic
+#pragma once
+#include <deque>
+#include <limits>
+#include <vector>
+
+#include "model/control.h"
+#include "model/detector.h"
+#include "model/filter_state.h"
+#include "model/oscillator.h"
+#include "model/parameters.h"
+
+namespace thudra {
+
+struct RunOptions {
+    double reference_offset = 4e-9;  // s, first reference edge after the start
+    double step_time = std::numeric_limits<double>::infinity();  // reference edges from here on come late
+    double step = 0;                 // s, by this much
+    LoopState start;                 // filter nodes and oscillator phase at the start
+    bool record_detector = false;
+    bool record_phase = false;
+};
+
+struct PhaseSample {
+    double time = 0;   // reference edge
+    double phase = 0;  // oscillator cycles
+};
+
+class LoopSimulation {
+public:
+    LoopSimulation(const ModelParameters& parameters, LoopControl& control, const RunOptions& options);
+
+    // Run to the given time, or to the first lock when asked
+    void run_until(double end, bool stop_at_lock = false);
+
+    double time() const { return time_; }
+    const LoopState& state() const { return state_; }
+    double lock_time() const { return lock_time_; }
+    long events() const { return events_; }
+    const std::vector<DetectorCycle>& detector_record() const { return detector_record_; }
+    const std::vector<PhaseSample>& phase_record() const { return phase_record_; }
+
+private:
+    const ModelParameters& parameters_;
+    LoopControl& control_;
+    RunOptions options_;
+    StatePropagator propagator_;
+    PhaseDetector detector_;
+    ControlOutputs outputs_;
+
+    double time_ = 0;
+    LoopState state_;
+    double reference_period_;
+    long reference_index_ = 0;
+    double next_reference_rise_;
+    double next_reference_fall_;
+    double window_end_ = std::numeric_limits<double>::infinity();
+    bool window_open_ = false;
+    double correction_current_ = 0;
+    double correction_end_ = std::numeric_limits<double>::infinity();
+    double window_charge_ = 0;
+    bool charge_up_ = false;
+
+    bool oscillating_ = false;
+    bool divider_level_ = false;
+    double counted_phase_ = 0;  // phase of the last rising divider count
+    double rise_target_;
+    double fall_target_;
+    std::deque<std::pair<double, bool>> divider_edges_;
+    TuningSegment segment_;
+
+    double lock_time_;
+    long events_ = 0;
+    std::vector<DetectorCycle> detector_record_;
+    std::vector<PhaseSample> phase_record_;
+
+    double reference_time(long index) const;
+    double pump_current() const;
+    const OscillatorTable& table() const;
+    void update_drive();
+    void take_outputs();
+    ControlInputs inputs() const;
+    double crossing_time(double target, double low, double high) const;
+    double segment_exit_time(double low, double high) const;
+    void step(double end);
+    void phase_crossing();
+    void detector_reset();
+    void divider_edge(bool level);
+    void reference_rise();
+};
+
+}  // namespace thudra

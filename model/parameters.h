@@ -1,0 +1,71 @@
+// Loop model parameters
+#pragma once
+#include <array>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "model/loop_filter.h"
+
+namespace thudra {
+
+struct ParameterError : std::runtime_error {
+    using std::runtime_error::runtime_error;
+};
+
+enum class Mode { low, high };
+
+const int band_codes = 16;
+
+// Oscillator frequency (Hz) against vctrl (V) for every bank code of one mode
+struct OscillatorTable {
+    std::vector<double> vctrl;
+    std::array<std::vector<double>, band_codes> frequency;
+};
+
+// Net charge of one detector cycle (C) against the divider's lag behind the reference (s)
+struct ChargeCurve {
+    std::vector<double> phase;
+    std::vector<double> charge;
+    bool empty() const { return phase.empty(); }
+};
+
+// Device noise referred to one point of the loop, as a one-sided PSD against frequency
+// Kinds: pump_current (A^2/Hz into the pump node), vctrl_voltage (V^2/Hz), oscillator_phase (rad^2/Hz free
+// running), divider_timing (s^2/Hz on the divider edge)
+struct NoiseSource {
+    std::string name;
+    std::string kind;
+    std::vector<double> frequency;
+    std::vector<double> density;
+};
+
+struct ModelParameters {
+    LoopFilter filter;
+    double reference_frequency = 0;    // Hz
+    double pump_unit = 0;              // A per code step
+    double pump_mismatch = 0;          // (Iup - Idn) / Icp
+    double overlap = 0;                // s, both pump outputs on after the later edge
+    double dac_unit = 0;               // A per DAC code
+    double dac_window = 0;             // s, qwin after each reference edge
+    double preset_voltage = 0;         // V
+    double divider_delay = 0;          // s, from the oscillator's edge to clk_div
+    double divider_high_cycles = 0;    // oscillator cycles that clk_div stays high
+    double phase_error_threshold = 0;  // s, detector pulse that raises phase_error
+    int pump_base_low = 20;            // register defaults of PUMP_BASE_LOW and PUMP_BASE_HIGH
+    int pump_base_high = 20;
+    OscillatorTable low;
+    OscillatorTable high;
+    ChargeCurve charge_curve;
+    std::vector<NoiseSource> noise;
+
+    const OscillatorTable& oscillator(Mode mode) const { return mode == Mode::low ? low : high; }
+};
+
+// Read a parameter file of `key value...` lines; throws ParameterError naming the file and line
+ModelParameters read_parameters(const std::string& path);
+
+// Check ranges and table shapes; throws ParameterError
+void check_parameters(const ModelParameters& parameters);
+
+}  // namespace thudra
