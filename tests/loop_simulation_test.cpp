@@ -1,0 +1,231 @@
+// Event-driven loop model tests
+#include <cmath>
+#include <complex>
+
+#include "model/control.h"
+#include "model/detector.h"
+#include "model/figures.h"
+#include "model/filter_state.h"
+#include "model/loop_simulation.h"
+#include "model/oscillator.h"
+#include "tests/test_main.h"
+
+using namespace thudra;
+
+namespace {
+
+const double pi = 3.14159265358979323846;
+const std::string good_case = std::string(THUDRA_SOURCE_DIR) + "/tests/cases/loop_model_synthetic.txt";
+
+// The test case with a straight 130 MHz/V tuning law in every code, so the linear loop is exact
+ModelParameters linear_parameters()
+{
+    ModelParameters p = read_parameters(good_case);
+    p.pump_mismatch = 0;
+    for (OscillatorTable* table : {&p.low, &p.high}) {
+        table->vctrl = {-10.0, 10.0};
+        for (int code = 0; code < band_codes; ++code) {
+            double centre = (table == &p.low ? 2.5e9 : 3.4e9) * (1 + 0.0115 * (7.5 - code));
+            table->frequency[code] = {centre - 130e6 * 10.6, centre + 130e6 * 9.4};
+        }
+    }
+    return p;
+}
+
+}  // namespace
+
+TEST(matrix_exponential_known)
+{
+    // exp of a nilpotent block is 1 + M, and exp(diag(-1, 2)) is diag(e^-1, e^2)
+    Matrix m{};
+    m[0][1] = 3.0;
+    m[2][2] = -1.0;
+    m[3][3] = 2.0;
+    Matrix e = matrix_exponential(m);
+    CHECK_NEAR(e[0][0], 1.0, 1e-14);
+    CHECK_NEAR(e[0][1], 3.0, 1e-13);
+    CHECK_NEAR(e[2][2], std::exp(-1.0), 1e-14);
+    CHECK_NEAR(e[3][3], std::exp(2.0), 1e-12);
+    CHECK_NEAR(e[4][4], 1.0, 1e-14);
+    CHECK_NEAR(e[1][0], 0.0, 1e-14);
+}
+
+TEST(filter_update_against_impedance)
+{
+    // Drive a staircase sine of 1 MHz, 256 steps a period, and take vctrl's fundamental over the last period
+    LoopFilter filter{6.78e-12, 1710, 138e-12, 1040, 2.26e-12};
+    StatePropagator propagator(filter);
+    const double f = 1e6;
+    const double amplitude = 1e-3;
+    const int steps = 256;
+    const double step = 1 / (f * steps);
+    LoopState state;
+    std::complex<double> fundamental = 0;
+    const int periods = 40;
+    for (int k = 0; k < periods * steps; ++k) {
+        double t = k * step;
+        if (k >= (periods - 1) * steps)
+            fundamental += state.vctrl * std::polar(2.0 / steps, -2 * pi * f * t);
+        LoopDrive drive;
+        drive.current = amplitude * std::sin(2 * pi * f * (t + step / 2));
+        propagator.set_drive(drive);
+        state = propagator.advance(state, step);
+    }
+
+    // A staircase held over each step has the sine's phase and sinc(f step) of its amplitude
+    const double sinc = std::sin(pi * f * step) / (pi * f * step);
+    std::complex<double> measured = fundamental * std::complex<double>(0, 1) / (amplitude * sinc);
+    std::complex<double> expected = filter_impedance(filter, f);
+    std::printf("  Z(1 MHz) %.4f %+.4fj ohm from the update, %.4f %+.4fj from the impedance\n", measured.real(),
+                measured.imag(), expected.real(), expected.imag());
+    CHECK(std::abs(measured - expected) < 1e-3 * std::abs(expected));
+}
+
+TEST(detector_edges_and_flags)
+{
+    PhaseDetector detector(0.5e-9, 2.5e-9, 8e-9);
+
+    // Reference first: up, then both, then reset after the overlap
+    detector.reference_edge(10e-9);
+    CHECK(detector.up() && !detector.down());
+    detector.divider_edge(10.4e-9);
+    CHECK(detector.up() && detector.down());
+    CHECK_NEAR(detector.reset_time(), 10.9e-9, 1e-18);
+    detector.reset();
+    CHECK(!detector.up() && !detector.down() && !detector.early() && !detector.phase_error());
+    CHECK_NEAR(detector.last_cycle().lag(), 0.4e-9, 1e-18);
+
+    // Divider first by 3 ns: early, and a pulse long enough to raise phase_error
+    detector.divider_edge(15e-9);
+    CHECK(detector.down() && !detector.up());
+    detector.reference_edge(18e-9);
+    detector.reset();
+    CHECK(detector.early() && detector.phase_error());
+    CHECK_NEAR(detector.last_cycle().lag(), -3e-9, 1e-18);
+
+    // The flag holds for a reference cycle, then clears on a short pulse
+    detector.reference_edge(20e-9);
+    detector.divider_edge(20.1e-9);
+    detector.reset();
+    CHECK(detector.phase_error() && !detector.early());
+    detector.reference_edge(28e-9);
+    detector.divider_edge(28.1e-9);
+    detector.reset();
+    CHECK(!detector.phase_error());
+}
+
+TEST(phase_step_against_linear_loop)
+{
+    ModelParameters p = linear_parameters();
+    const double t_ref = 1 / p.reference_frequency;
+    const int code = 20;
+    const int band = 8;
+    const double n = 27;
+    const double f0 = n * p.reference_frequency;
+    const double kvco = 130e6;
+    const double v_lock = lock_voltage(p.high, band, f0);
+    const double icp = code * p.pump_unit;
+    const double step = 100e-12;
+    const double step_time = 200 * t_ref;
+
+    // Event run in lock, with the reference late by 100 ps from cycle 200 on
+    ControlOutputs outputs;
+    outputs.p = 11;
+    outputs.band = band;
+    outputs.mode_b = true;
+    outputs.tail = 7;
+    outputs.en = true;
+    outputs.code = code;
+    FixedControl fixed(outputs);
+    RunOptions options;
+    options.start.pump = options.start.zero = options.start.vctrl = v_lock;
+    options.reference_offset = t_ref + p.divider_delay;
+    options.step_time = step_time;
+    options.step = step;
+    options.record_detector = true;
+    LoopSimulation loop(p, fixed, options);
+    const int cycles = 400;
+    loop.run_until(step_time + cycles * t_ref);
+
+    // Continuous loop: states v1, v2, v3 less v_lock, excess phase in cycles and the constant
+    const LoopFilter& fl = p.filter;
+    Matrix m{};
+    m[0][0] = -(1 / fl.r2 + 1 / fl.r3) / fl.c1;
+    m[0][1] = 1 / (fl.r2 * fl.c1);
+    m[0][2] = 1 / (fl.r3 * fl.c1);
+    m[0][3] = -icp / (t_ref * f0 * fl.c1);
+    m[0][4] = -icp * step / (t_ref * fl.c1);
+    m[1][0] = 1 / (fl.r2 * fl.c2);
+    m[1][1] = -1 / (fl.r2 * fl.c2);
+    m[2][0] = 1 / (fl.r3 * fl.c3);
+    m[2][2] = -1 / (fl.r3 * fl.c3);
+    m[3][2] = kvco;
+
+    // Compare the lag at each reference edge after the step
+    std::vector<double> event_lag;
+    std::vector<double> linear_lag;
+    for (const auto& cycle : loop.detector_record()) {
+        if (cycle.reference_time < step_time)
+            continue;
+        double t = cycle.reference_time - step_time;
+        Matrix scaled{};
+        for (int i = 0; i < 5; ++i)
+            for (int j = 0; j < 5; ++j)
+                scaled[i][j] = m[i][j] * t;
+        Matrix e = matrix_exponential(scaled);
+        double excess = e[3][4];
+        event_lag.push_back(cycle.lag());
+        linear_lag.push_back(-excess / f0 - step);
+    }
+    CHECK(event_lag.size() >= static_cast<size_t>(cycles - 2));
+    CHECK_NEAR(event_lag.front(), -step, 2e-12);
+
+    // First zero crossing and the overshoot that follows, which set the bandwidth
+    auto first_crossing = [](const std::vector<double>& lag) {
+        for (size_t k = 1; k < lag.size(); ++k)
+            if (lag[k] >= 0)
+                return k - 1 + (-lag[k - 1]) / (lag[k] - lag[k - 1]);
+        return -1.0;
+    };
+    auto overshoot = [](const std::vector<double>& lag) {
+        double peak = 0;
+        for (double value : lag)
+            peak = std::fmax(peak, value);
+        return peak;
+    };
+    double event_crossing = first_crossing(event_lag);
+    double linear_crossing = first_crossing(linear_lag);
+    std::printf("  zero crossing after %.2f cycles (event) and %.2f (linear), overshoot %.2f and %.2f ps\n",
+                event_crossing, linear_crossing, overshoot(event_lag) * 1e12, overshoot(linear_lag) * 1e12);
+    CHECK(linear_crossing > 0);
+    CHECK_REL(event_crossing, linear_crossing, 0.04);
+    CHECK_REL(overshoot(event_lag), overshoot(linear_lag), 0.1);
+
+    double difference = 0;
+    for (size_t k = 0; k < event_lag.size(); ++k)
+        difference = std::fmax(difference, std::fabs(event_lag[k] - linear_lag[k]));
+    std::printf("  largest difference %.2f ps of a %.0f ps step\n", difference * 1e12, step * 1e12);
+    CHECK(difference < 0.08 * step);
+}
+
+TEST(cold_start_locks_through_the_logic)
+{
+    // Register defaults: 27.2 in the high mode, spread on
+    ModelParameters p = read_parameters(good_case);
+    ColdStart run = cold_start(p, Mode::high, 27.2, 2e-6, 40e-6);
+    std::printf("  lock at %.3f us after reset release, %ld events\n", run.lock_time * 1e6, run.events);
+    CHECK(run.lock_time > 20e-6 && run.lock_time < 30e-6);
+    CHECK(run.events > 10000 && run.events < 100000);
+}
+
+TEST(cold_start_fails_on_an_unreachable_table)
+{
+    // Every code 10% high, so no code reaches the target and the logic fails the calibration
+    ModelParameters p = read_parameters(good_case);
+    for (auto& row : p.high.frequency)
+        for (double& f : row)
+            f *= 1.10;
+    CHECK_THROWS(std::runtime_error, cold_start(p, Mode::high, 27.2, 2e-6, 40e-6));
+}
+
+TEST_MAIN
