@@ -32,6 +32,42 @@ ModelParameters linear_parameters()
     return p;
 }
 
+// Lag at each reference edge after a 100 ps reference step from lock at N = 27, code 20, band 8
+std::vector<double> step_lags(const ModelParameters& p, int cycles)
+{
+    const double t_ref = 1 / p.reference_frequency;
+    ControlOutputs outputs;
+    outputs.p = 11;
+    outputs.band = 8;
+    outputs.mode_b = true;
+    outputs.tail = 7;
+    outputs.en = true;
+    outputs.code = 20;
+    FixedControl fixed(outputs);
+    RunOptions options;
+    const double v_lock = lock_voltage(p.high, 8, 27 * p.reference_frequency);
+    options.start.pump = options.start.zero = options.start.vctrl = v_lock;
+    options.reference_offset = t_ref + p.divider_delay;
+    options.step_time = 200 * t_ref;
+    options.step = 100e-12;
+    options.record_detector = true;
+    LoopSimulation loop(p, fixed, options);
+    loop.run_until(options.step_time + cycles * t_ref);
+    std::vector<double> lags;
+    for (const auto& cycle : loop.detector_record())
+        if (cycle.reference_time >= options.step_time)
+            lags.push_back(cycle.lag());
+    return lags;
+}
+
+double first_crossing(const std::vector<double>& lag)
+{
+    for (size_t k = 1; k < lag.size(); ++k)
+        if (lag[k] >= 0)
+            return k - 1 + (-lag[k - 1]) / (lag[k] - lag[k - 1]);
+    return -1.0;
+}
+
 }  // namespace
 
 TEST(matrix_exponential_known)
@@ -181,12 +217,6 @@ TEST(phase_step_against_linear_loop)
     CHECK_NEAR(event_lag.front(), -step, 2e-12);
 
     // First zero crossing and the overshoot that follows, which set the bandwidth
-    auto first_crossing = [](const std::vector<double>& lag) {
-        for (size_t k = 1; k < lag.size(); ++k)
-            if (lag[k] >= 0)
-                return k - 1 + (-lag[k - 1]) / (lag[k] - lag[k - 1]);
-        return -1.0;
-    };
     auto overshoot = [](const std::vector<double>& lag) {
         double peak = 0;
         for (double value : lag)
@@ -206,6 +236,31 @@ TEST(phase_step_against_linear_loop)
         difference = std::fmax(difference, std::fabs(event_lag[k] - linear_lag[k]));
     std::printf("  largest difference %.2f ps of a %.0f ps step\n", difference * 1e12, step * 1e12);
     CHECK(difference < 0.08 * step);
+}
+
+TEST(charge_curve_sets_the_cycle_charge)
+{
+    ModelParameters p = linear_parameters();
+    std::vector<double> ideal = step_lags(p, 100);
+
+    // A curve on the ideal line changes nothing
+    p.charge_curve.phase = {-2e-9, 2e-9};
+    p.charge_curve.charge = {-2e-9 * p.pump_unit, 2e-9 * p.pump_unit};
+    std::vector<double> same = step_lags(p, 100);
+    double difference = 0;
+    for (size_t k = 0; k < ideal.size() && k < same.size(); ++k)
+        difference = std::fmax(difference, std::fabs(ideal[k] - same[k]));
+    CHECK(same.size() == ideal.size());
+    CHECK(difference < 1e-14);
+
+    // Twice the charge doubles the loop gain, so the lag crosses zero about 1/sqrt(2) as late
+    p.charge_curve.charge = {-4e-9 * p.pump_unit, 4e-9 * p.pump_unit};
+    std::vector<double> doubled = step_lags(p, 100);
+    std::printf("  zero crossing after %.2f cycles, %.2f with twice the charge\n", first_crossing(ideal),
+                first_crossing(doubled));
+    CHECK(first_crossing(doubled) > 0);
+    CHECK(first_crossing(doubled) < 0.85 * first_crossing(ideal));
+    CHECK(first_crossing(doubled) > 0.5 * first_crossing(ideal));
 }
 
 TEST(cold_start_locks_through_the_logic)
