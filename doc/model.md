@@ -1,0 +1,154 @@
+# Loop model
+
+The loop model in `model/` runs the PLL as a sequence of events around the control logic, which is
+`rtl/thudra_ctrl.sv` Verilated into the build. Reference edges come every 8 ns. Divider edges come where the
+oscillator's phase reaches the running sum of the moduli that the logic sends on `p`. Between two events every
+input to the filter is constant, so the filter's node voltages and the oscillator's phase are solved exactly, and
+the oscillator is never stepped at its own rate. The logic sees the model's clk_ref and clk_div edges and the
+detector's outputs, and drives the band, mode, tail, pump code, DAC code and preset back into the model.
+
+The figures it gives are the bandwidth and phase margin after trim, the peak down-spread, the cold-start lock
+time and the modulator's share of the jitter. Every figure is a model figure.
+
+## Running it
+
+You build the model with the rest of the C++ (`make cpp`). The build needs Verilator on the PATH and stops at the
+configure step without it. You then run the command on a parameter file:
+
+    build/bin/loop_model tests/cases/loop_model_synthetic.txt
+
+It prints one `name = value` line a figure on standard output and its progress on standard error, and exits
+non-zero with a message when the file is missing or wrong, a lock point cannot be found or a run does not lock.
+
+| Figure | Meaning |
+|---|---|
+| model_bw_low_min_mhz, model_bw_low_max_mhz | least and largest unity-gain frequency of the open loop at 19.52, 20.0 and 20.48 |
+| model_bw_high_min_mhz, model_bw_high_max_mhz | the same at 26.56, 27.2 and 27.84 |
+| model_pm_low_min_deg, model_pm_high_min_deg | least phase margin over the same channels |
+| model_spread_low_pct, model_spread_high_pct | peak down-spread at 20.0 (low) and 27.2 (high), spread at its register defaults |
+| model_lock_time_us | cold start from reset release to lock at the register defaults (27.2, high mode, spread on) |
+| model_jitter_mash_low_ps, model_jitter_mash_high_ps | estimate of the uncancelled modulator's jitter at the oscillator, 10 kHz to 60 MHz, spread off, largest over the mode's three channels |
+
+A run of the command takes about 4.3 s of CPU, most of it in the two cold starts of about 64 µs of loop time each, so a cold start of 30 µs takes about 1 s.
+
+## Parameter file
+
+The file holds one `key value...` line a setting, in SI units, with `#` starting a comment. Every key below is
+required except the pump bases, which default to the register reset values, and a key given twice, an unknown key
+or a value that does not parse stops the read with the file name and line.
+
+| Key | Unit | Meaning |
+|---|---|---|
+| c1, r2, c2, r3, c3 | F, Ω | filter: C1 pump node to ground, R2 + C2 pump node to ground, R3 pump node to vctrl, C3 vctrl to ground |
+| reference_frequency | Hz | reference |
+| pump_unit | A | pump current a code step (Icp = pump_unit × code) |
+| pump_mismatch | | (Iup − Idn)/Icp; up is Icp(1 + m/2) and down Icp(1 − m/2) |
+| overlap | s | time both pump outputs stay on after the later edge |
+| dac_unit, dac_window | A, s | DAC current a code step, and the qwin width after each reference edge |
+| preset_voltage | V | filter voltage while preset is high |
+| divider_delay | s | oscillator edge to clk_div edge |
+| divider_high_cycles | cycles | oscillator cycles that clk_div stays high |
+| phase_error_threshold | s | detector pulse that raises phase_error |
+| pump_base_low, pump_base_high | code | optional, 20 each |
+| vctrl MODE v0 v1 ... | V | vctrl points of the mode's table, increasing |
+| frequency MODE CODE f0 f1 ... | Hz | frequency of the bank code at each vctrl point, every code 0 to 15 of both modes |
+| charge LAG Q | s, C | optional, measured net charge of one detector cycle per pump code step against the divider's lag |
+| noise NAME KIND f1 S1 f2 S2 ... | Hz, unit²/Hz | optional device noise source (see Random jitter) |
+
+`tests/cases/loop_model_synthetic.txt` is a test case, not a corner. It has the filter of `circuits/lf.sp` and
+tables from a smooth tuning law that gives 101 and 137 MHz/V at 0.6 V, the gains the sliced varactor is meant to
+reach. The bench drivers fill the same structure (`ModelParameters`) from the benches of a corner.
+
+## Equations
+
+The filter's state is the pump node v1, the C2 voltage v2 and vctrl v3. With a constant pump current i,
+
+    C1 dv1/dt = i − (v1 − v2)/R2 − (v1 − v3)/R3
+    C2 dv2/dt = (v1 − v2)/R2
+    C3 dv3/dt = (v1 − v3)/R3
+
+and the oscillator's phase φ in cycles follows dφ/dt = f(v3). The tables are interpolated linearly in vctrl, so on
+one segment f = a + k·v3 and the four states with a constant fifth form a linear system dz/dt = M z. Each step
+uses z(t + h) = exp(M h) z(t), with the exponential by scaling and squaring. When vctrl leaves a table segment the
+step is cut there by bisection, so the phase stays exact. Beyond the table's ends the frequency is held at the end
+value. While preset is high the three nodes are held at the preset voltage.
+
+The pump current is the sum of Icp(1 + m/2) while up is on, −Icp(1 − m/2) while down is on, the DAC current
+(res magnitude × dac_unit, negative when res[5] is high) while qwin is open, and the correction for a measured
+charge curve. With a curve, the detector cycle's charge is made equal to code × Q(lag) by a current over the
+overlap time after the reset, so the curve's shape is kept while the bulk of the charge lands where the ideal
+currents put it. Outside the curve's range it is extended along its end segments.
+
+The detector is tri-state. The first edge turns its output on, the second turns the other on, and both fall
+`overlap` after the second edge. An edge that comes while both are on is lost. The logic's inputs come from it:
+
+| Input | Model |
+|---|---|
+| early | 1 when the last cycle's divider edge came before its reference edge |
+| charge_up | sign of the net charge into the pump node from the end of one qwin to the end of the next, set when qwin closes |
+| phase_error | set when a pulse from the first edge to the reset is longer than phase_error_threshold, held for at least one reference cycle |
+
+The divider counts oscillator cycles from the moment the oscillator starts. When the phase reaches the count,
+clk_div rises `divider_delay` later. The logic is clocked on that edge, and the `p` it shows then sets the next
+count to 16 + p cycles. clk_div falls after divider_high_cycles more cycles, and the logic is clocked again, which
+launches `res`. The oscillator runs when en is high, the tail code is not 0 and exactly one of mode_a and mode_b is
+high. mode_b selects the high table, and band selects the code.
+
+The bandwidth and margin use the linear loop of `model/loop_filter.h` at each channel's lock point. The pump code
+is base(mode)·(N0/N)² rounded and limited to 8 to 31, as the channel arithmetic forms it. The band is the code
+whose frequency at the preset voltage lies nearest N(1 − depth/2)·fref, the search target, and Kvco is the slope
+of that code's table segment at the vctrl where it reaches the target. N in the loop gain is the target ratio.
+
+The peak down-spread is taken from a cold start that is watched for 40 µs after lock, more than one 32 µs triangle.
+The oscillator's frequency is averaged over 64 reference cycles at every reference edge, and the figure is the
+largest fall of that average below N·fref. The average cuts 0.8% of the depth off the triangle's tip.
+
+The modulator's jitter is estimated from 2^17 moduli of the Verilated `mash111` at the channel word. Their running
+sum less N is the divider's phase error x in oscillator cycles. Its one-sided spectrum (Welch, Hann, 16384-point
+segments) is multiplied by the closed loop's low-pass |G/(1 + G)|² at the lock point and summed over 10 kHz to
+60 MHz, which gives the rms jitter as x_rms/f0. For an ideal MASH 1-1-1 the same figure is
+sqrt(2∫L(f)|H(f)|²df)/(2π f0), with L(f) = (2π)²/(12 fref)·(2 sin(πf/fref))⁴ the single-sideband phase noise of
+the quantisation error. The modulus noise is shaped by the sixth power of the sine, and taking it as phase removes
+two powers. The figure leaves out the cancellation DAC, so it is the uncancelled share.
+
+## Random jitter
+
+Random jitter needs device noise from .noise runs of the pump, filter, divider and detector and the oscillator's
+ISF, and none of these runs exist yet. The parameter file takes such sources as `noise` lines, each a named PSD
+of one kind: pump_current (A²/Hz into the pump node), vctrl_voltage (V²/Hz), oscillator_phase (rad²/Hz of the free
+running oscillator) or divider_timing (s²/Hz on the divider edge). They are read into `ModelParameters::noise`,
+and nothing in the model integrates them yet, so `loop_model` prints no random jitter.
+
+## What is not modelled
+
+- The oscillator starts at once at the table's frequency when it is switched on. Its start-up time, its amplitude
+  and the tail code beyond off and on are not modelled, so a mode never fails to start unless the tables make the
+  mode check miss.
+- The frequency depends on vctrl, band and mode alone, with no drift, pulling or noise.
+- The pump's currents do not depend on the pump node's voltage except through a measured charge curve.
+- The DAC's sink and source are equal, and qwin starts at the reference edge.
+- The divider delay is the same for every modulus, and the reference is noiseless.
+- The cancellation's effect on the jitter is not estimated.
+
+## Tests
+
+| Test | What it checks |
+|---|---|
+| test_model_parameters | the test case reads, a missing, empty or garbled file fails (missing key, bad number, unknown or repeated key, negative part, short or missing table row, bad mode or noise kind, one-point curve), table interpolation, slope, lock voltage and nearest code by hand |
+| test_loop_simulation | matrix exponential by hand, the state update against Z(1 MHz) within 0.1%, detector edges, early and phase_error, a 100 ps reference step on a straight tuning law against the continuous closed loop (zero crossing within 4%, overshoot within 10%, largest difference under 8 ps), a charge curve on the ideal line changing nothing and one of twice its slope moving the zero crossing earlier, cold start through the logic to lock within 20 to 30 µs, and a table that no code reaches, which must fail |
+| test_loop_figures | least and largest picked in both orders and over channels in both orders, pump trim by hand, lock point at the local slope, Welch scaling against the variance, L(f) by hand, the uncancelled MASH jitter from the Verilated sequence against the closed form within 8% at 27.2 and 20.48, peak down-spread of a known triangle |
+
+## Results on the test case
+
+These are model figures on `tests/cases/loop_model_synthetic.txt`, which is not a corner, from
+`build/bin/loop_model tests/cases/loop_model_synthetic.txt` at commit 083a8ab. They show that the model runs, not
+that the design meets its rows.
+
+| Figure | Value |
+|---|---|
+| model_bw_low_min_mhz, model_bw_low_max_mhz | 2.1145, 2.5442 |
+| model_bw_high_min_mhz, model_bw_high_max_mhz | 2.3247, 2.5432 |
+| model_pm_low_min_deg, model_pm_high_min_deg | 59.656, 59.944 |
+| model_spread_low_pct, model_spread_high_pct | 0.5000, 0.4992 |
+| model_lock_time_us | 24.036 |
+| model_jitter_mash_low_ps, model_jitter_mash_high_ps | 4.624, 3.382 (estimate, uncancelled) |
