@@ -16,6 +16,7 @@
 #include "../meas/meas.h"
 #include "bench_bias.h"
 #include "bench_divider.h"
+#include "bench_filter.h"
 #include "bench_loop_divider.h"
 #include "bench_loop_osc.h"
 #include "bench_pump.h"
@@ -592,7 +593,10 @@ void run_blocks(const Corner& corner, Figures& figures)
     BiasFit bias_fit;
     bench_bias(corner, bias_figures, bias_fit);
 
-    for (const Figures* from : {&vco_figures, &divider_figures, &bias_figures})
+    Figures filter_figures;
+    bench_filter(corner, filter_figures);
+
+    for (const Figures* from : {&vco_figures, &divider_figures, &bias_figures, &filter_figures})
         from->print();
     double vce = std::max(vco_figures.get("hbt_vce_vco_v"), divider_figures.get("hbt_vce_div_v"));
     figures.set("hbt_vce_max_v", vce);
