@@ -60,10 +60,10 @@ XRX23 x23 bn3 vss rppd w=0.5u l=38u
 XRY23 y23 bn3 vss rppd w=0.5u l=38u
 
 * Mode steering, tail to pair A or pair B
-* 200 um keeps the drop near 0.4 V at 4.5 mA with the source at 1.2 V.
+* 480 um keeps the drop near 0.4 V at 11.2 mA with the source at 1.2 V.
 * Only the selected pair is switched. The other pair's emitters float, so its Vce stays below 1.4 V.
-XMSA tail_a ma tail vss sg13_hv_nmos w=200u l=0.45u ng=20 as=35.7p ad=35.7p ps=227u pd=227u
-XMSB tail_b mb tail vss sg13_hv_nmos w=200u l=0.45u ng=20 as=35.7p ad=35.7p ps=227u pd=227u
+XMSA tail_a ma tail vss sg13_hv_nmos w=480u l=0.45u ng=48 as=85.7p ad=85.7p ps=545u pd=545u
+XMSB tail_b mb tail vss sg13_hv_nmos w=480u l=0.45u ng=48 as=85.7p ad=85.7p ps=545u pd=545u
 
 * Estimated wire loads
 CWx10 x10 vss 5f
