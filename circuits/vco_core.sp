@@ -19,55 +19,59 @@ XRHB tail_b vdd25 vss rppd w=0.5u l=190u
 * Fixed tank capacitance, differential
 * Sized with the bank, varactor and device loads for f0 = 2.85 GHz at the middle code. Tank 2 is smaller
 * because pair B's bases load it less than the collectors load tank 1.
-XCF1 t1p t1n cap_cmim w=40.4u l=40.4u
-XCF2 t2p t2n cap_cmim w=38.9u l=38.9u
+XCF1 t1p t1n cap_cmim w=40u l=40u
+XCF2 t2p t2n cap_cmim w=38.5u l=38.5u
 
 * Varactors, four slices a tank node, AC-coupled, source and drain on vctrl
-* Each slice has its own gate bias, so the four C-V edges lie about 0.15 V apart in vctrl and their sum tunes
-* evenly over 0.3 to 0.9 V. 41.6 um x 1 um a slice (166 um a node in all) and a 0.5 pF coupler each keep the
-* old varactor's capacitance at mid-range.
-XCC1p1 t1p g1p1 cap_cmim w=18.25u l=18.25u
-XCC1p2 t1p g1p2 cap_cmim w=18.25u l=18.25u
-XCC1p3 t1p g1p3 cap_cmim w=18.25u l=18.25u
-XCC1p4 t1p g1p4 cap_cmim w=18.25u l=18.25u
-XMV1p1 vctrl g1p1 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV1p2 vctrl g1p2 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV1p3 vctrl g1p3 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV1p4 vctrl g1p4 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XCC1n1 t1n g1n1 cap_cmim w=18.25u l=18.25u
-XCC1n2 t1n g1n2 cap_cmim w=18.25u l=18.25u
-XCC1n3 t1n g1n3 cap_cmim w=18.25u l=18.25u
-XCC1n4 t1n g1n4 cap_cmim w=18.25u l=18.25u
-XMV1n1 vctrl g1n1 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV1n2 vctrl g1n2 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV1n3 vctrl g1n3 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV1n4 vctrl g1n4 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XCC2p1 t2p g2p1 cap_cmim w=18.25u l=18.25u
-XCC2p2 t2p g2p2 cap_cmim w=18.25u l=18.25u
-XCC2p3 t2p g2p3 cap_cmim w=18.25u l=18.25u
-XCC2p4 t2p g2p4 cap_cmim w=18.25u l=18.25u
-XMV2p1 vctrl g2p1 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV2p2 vctrl g2p2 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV2p3 vctrl g2p3 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV2p4 vctrl g2p4 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XCC2n1 t2n g2n1 cap_cmim w=18.25u l=18.25u
-XCC2n2 t2n g2n2 cap_cmim w=18.25u l=18.25u
-XCC2n3 t2n g2n3 cap_cmim w=18.25u l=18.25u
-XCC2n4 t2n g2n4 cap_cmim w=18.25u l=18.25u
-XMV2n1 vctrl g2n1 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV2n2 vctrl g2n2 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV2n3 vctrl g2n3 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
-XMV2n4 vctrl g2n4 vctrl vss sg13_hv_nmos w=41.6u l=1u ng=8 as=14.1p ad=14.1p ps=50.5u pd=50.5u
+* Each slice has its own gate bias, so the C-V edges are spread over vctrl and their sum tunes evenly from 0.3
+* to 0.9 V. The outer slices are larger (67.6 um against 40.8 um, L = 1 um) because part of their edge lies
+* outside that range. 217 um a node keeps 1.8 bank steps over 0.3 to 0.9 V at the slow corner, and each
+* coupler (0.81 or 0.49 pF) is six times its slice's gate capacitance.
+XCC1p1 t1p g1p1 cap_cmim w=23.3u l=23.3u
+XCC1p2 t1p g1p2 cap_cmim w=18u l=18u
+XCC1p3 t1p g1p3 cap_cmim w=18u l=18u
+XCC1p4 t1p g1p4 cap_cmim w=23.3u l=23.3u
+XMV1p1 vctrl g1p1 vctrl vss sg13_hv_nmos w=67.6u l=1u ng=13 as=23p ad=23p ps=82u pd=82u
+XMV1p2 vctrl g1p2 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
+XMV1p3 vctrl g1p3 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
+XMV1p4 vctrl g1p4 vctrl vss sg13_hv_nmos w=67.6u l=1u ng=13 as=23p ad=23p ps=82u pd=82u
+XCC1n1 t1n g1n1 cap_cmim w=23.3u l=23.3u
+XCC1n2 t1n g1n2 cap_cmim w=18u l=18u
+XCC1n3 t1n g1n3 cap_cmim w=18u l=18u
+XCC1n4 t1n g1n4 cap_cmim w=23.3u l=23.3u
+XMV1n1 vctrl g1n1 vctrl vss sg13_hv_nmos w=67.6u l=1u ng=13 as=23p ad=23p ps=82u pd=82u
+XMV1n2 vctrl g1n2 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
+XMV1n3 vctrl g1n3 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
+XMV1n4 vctrl g1n4 vctrl vss sg13_hv_nmos w=67.6u l=1u ng=13 as=23p ad=23p ps=82u pd=82u
+XCC2p1 t2p g2p1 cap_cmim w=23.3u l=23.3u
+XCC2p2 t2p g2p2 cap_cmim w=18u l=18u
+XCC2p3 t2p g2p3 cap_cmim w=18u l=18u
+XCC2p4 t2p g2p4 cap_cmim w=23.3u l=23.3u
+XMV2p1 vctrl g2p1 vctrl vss sg13_hv_nmos w=67.6u l=1u ng=13 as=23p ad=23p ps=82u pd=82u
+XMV2p2 vctrl g2p2 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
+XMV2p3 vctrl g2p3 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
+XMV2p4 vctrl g2p4 vctrl vss sg13_hv_nmos w=67.6u l=1u ng=13 as=23p ad=23p ps=82u pd=82u
+XCC2n1 t2n g2n1 cap_cmim w=23.3u l=23.3u
+XCC2n2 t2n g2n2 cap_cmim w=18u l=18u
+XCC2n3 t2n g2n3 cap_cmim w=18u l=18u
+XCC2n4 t2n g2n4 cap_cmim w=23.3u l=23.3u
+XMV2n1 vctrl g2n1 vctrl vss sg13_hv_nmos w=67.6u l=1u ng=13 as=23p ad=23p ps=82u pd=82u
+XMV2n2 vctrl g2n2 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
+XMV2n3 vctrl g2n3 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
+XMV2n4 vctrl g2n4 vctrl vss sg13_hv_nmos w=67.6u l=1u ng=13 as=23p ad=23p ps=82u pd=82u
 
-* Slice gate biases, a diode-connected hv device under an rppd ladder
-* The diode puts the ladder on the hv threshold, so the C-V edges stay put in vctrl over process and
-* temperature. The ladder current, about 20 uA, is set by the ratio of like resistors, so the steps hold
-* with the sheet resistance.
-XRBF vdd25 vb4 vss rppd w=0.5u l=79.8u
-XRB43 vb4 vb3 vss rppd w=0.5u l=19u
+* Slice gate biases, a diode-connected hv device under an rppd ladder fed from the tail reference
+* The diode puts the ladder on the hv threshold. Taps are 0.27, 0.25, 0.20 and 0.25 V apart from the diode up,
+* the outer steps wider because the swing spreads the outer edges. The ladder current, 20 uA at 27 C, follows
+* the reference and not vdd25, since a ladder fed from vdd25 moved the upper edges by 0.07 to 0.09 V at the
+* fast and slow corners.
+XMM nref ibias vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD nref nref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPL vb4 nref vdd25 vdd25 sg13_hv_pmos w=3.6u l=1u ng=1 as=1.22p ad=1.22p ps=7.88u pd=7.88u
+XRB43 vb4 vb3 vss rppd w=0.5u l=23.8u
 XRB32 vb3 vb2 vss rppd w=0.5u l=19u
-XRB21 vb2 vb1 vss rppd w=0.5u l=19u
-XRB10 vb1 vdiode vss rppd w=0.5u l=30.4u
+XRB21 vb2 vb1 vss rppd w=0.5u l=23.8u
+XRB10 vb1 vdiode vss rppd w=0.5u l=25.7u
 XMD vdiode vdiode vss vss sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=26.8u pd=26.8u
 XCB1 vb1 vss cap_cmim w=20u l=20u
 XCB2 vb2 vss cap_cmim w=20u l=20u
@@ -92,27 +96,29 @@ XRG2n2 g2n2 vb2 vss rppd w=0.5u l=38u
 XRG2n3 g2n3 vb3 vss rppd w=0.5u l=38u
 XRG2n4 g2n4 vb4 vss rppd w=0.5u l=38u
 
-* Tail mirror reference, about 150 uA at 27 C, L = 1 um for output resistance
-* 22.5 kOhm from vdd25 adds about 55 uA that rises when cold. The hot slow corner needs the most current for
-* its tank loss and the cold fast corner the least, so the mix of PTAT and resistor current gives the tail
-* about the same margin on swing at both.
-XMR ibias ibias vss vss sg13_hv_nmos w=5.7u l=1u ng=4 as=1.9p ad=1.9p ps=11.1u pd=11.1u
+* Tail mirror reference, about 155 uA at 27 C, L = 1 um for output resistance
+* 22.5 kOhm from vdd25 adds about 55 uA at typical, more at the fast corner and less at the slow one. The PTAT
+* input alone would leave the cold fast corner 22% short of current, and the mix gives the tail about the same
+* margin on swing at every corner.
+XMR ibias ibias vss vss sg13_hv_nmos w=5.5u l=1u ng=4 as=1.9p ad=1.9p ps=10.9u pd=10.9u
 XRR vdd25 ibias vss rppd w=0.5u l=42.8u
 XCR ibias vss cap_cmim w=20u l=20u
 
-* Tail legs, 1.65 mA per unit (ratio 11.2), binary weighted
-* Full code gives 11.5 mA, the least that swings tank 1 by 0.8 V in the high mode, whose tank 1 impedance is
-* half the low mode's. Leg switches keep Vds above 0.2 V at full current.
-XML0 n0 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
-XMS0 tail tail0 n0 vss sg13_hv_nmos w=25u l=0.45u ng=5 as=8.5p ad=8.5p ps=33.4u pd=33.4u
-XML1a n1 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
-XML1b n1 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
-XMS1 tail tail1 n1 vss sg13_hv_nmos w=50u l=0.45u ng=10 as=17p ad=17p ps=66.8u pd=66.8u
+* Tail legs: tail0 and tail1 binary, tail2 the full-current leg
+* Codes 1 to 3 give 0.6, 1.2 and 1.8 mA at 27 C, so the low mode still starts at code 3 inside its gm window.
+* tail2 adds 10.2 mA, so code 7 gives 12 mA, the least that swings tank 1 by 0.8 V in the high mode at every
+* corner. Tank 1 sees only half the odd-mode resistance. Leg switches keep Vds above 0.2 V at full current.
+XML0 n0 ibias vss vss sg13_hv_nmos w=22.4u l=1u ng=7 as=7.6p ad=7.6p ps=30.8u pd=30.8u
+XMS0 tail tail0 n0 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=3.4p ps=13.4u pd=13.4u
+XML1 n1 ibias vss vss sg13_hv_nmos w=44.8u l=1u ng=14 as=15.2p ad=15.2p ps=60.6u pd=60.6u
+XMS1 tail tail1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=4 as=6.8p ad=6.8p ps=26.8u pd=26.8u
 XML2a n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
 XML2b n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
 XML2c n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
 XML2d n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
-XMS2 tail tail2 n2 vss sg13_hv_nmos w=100u l=0.45u ng=20 as=34p ad=34p ps=133.6u pd=133.6u
+XML2e n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
+XML2f n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
+XMS2 tail tail2 n2 vss sg13_hv_nmos w=160u l=0.45u ng=32 as=54.4p ad=54.4p ps=213.8u pd=213.8u
 
 * Estimated wire loads
 CW1p t1p vss 20f

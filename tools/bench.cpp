@@ -404,6 +404,12 @@ std::string bench_deck(const Corner& corner, const std::string& deck_text, const
     return out.str();
 }
 
+void prepare_run_folder(const Corner& corner)
+{
+    ::mkdir(corner.dir.c_str(), 0755);
+    ensure_spiceinit(corner);
+}
+
 void run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params)
 {
     ::mkdir(corner.dir.c_str(), 0755);

@@ -41,6 +41,10 @@ using Params = std::vector<std::pair<std::string, std::string>>;
 // or when the deck has no title or no .end line.
 std::string bench_deck(const Corner& corner, const std::string& deck_text, const Params& params);
 
+// Make the run folder and its .spiceinit ready, as every run does on its own; call it before runs on
+// several threads, which would otherwise race to write the .spiceinit
+void prepare_run_folder(const Corner& corner);
+
 // Run benches/DECK.cir, made ready as above, as DIR/NAME.cir; checked like run_ngspice
 void run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params);
 
