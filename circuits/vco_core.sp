@@ -19,8 +19,14 @@ XRHB tail_b vdd25 vss rppd w=0.5u l=190u
 * Fixed tank capacitance, differential
 * Sized with the bank, varactor and device loads for f0 = 2.85 GHz at the middle code. Tank 2 is smaller
 * because pair B's bases load it less than the collectors load tank 1.
-XCF1 t1p t1n cap_cmim w=40u l=40u
-XCF2 t2p t2n cap_cmim w=38.5u l=38.5u
+XCF1 t1p t1n cap_cmim w=38.94u l=38.94u
+XCF2 t2p t2n cap_cmim w=37.48u l=37.48u
+
+* Mode split trim, 0.14 pF between like tank nodes
+* The tanks swing in phase in the low mode, so these carry current only in the high mode. They pull the high mode
+* down by 2.2% against the low mode, which the coverage at the slow and fast corners needs.
+XCM1 t1p t2p cap_cmim w=9.5u l=9.5u
+XCM2 t1n t2n cap_cmim w=9.5u l=9.5u
 
 * Varactors, four slices a tank node, AC-coupled, source and drain on vctrl
 * Each slice has its own gate bias, so the C-V edges are spread over vctrl and their sum tunes evenly from 0.3

@@ -5,6 +5,7 @@
 #include <atomic>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <exception>
 #include <limits>
 #include <mutex>
@@ -105,7 +106,7 @@ using thudra::Params;
 using thudra::VcoMode;
 
 constexpr int code_count = 16;
-constexpr int worker_count = 3;
+constexpr int workers_most = 3;
 const double not_measured = std::numeric_limits<double>::quiet_NaN();
 
 // Coverage rows, and the local gain of the search code every 0.05 V between them
@@ -122,12 +123,14 @@ struct ModeRun {
     double search_hz;       // the band search aims 0.25% below the channel
     double stop_s;          // transient length
     double step_s;          // largest step, 1/50 of the shortest period at the fast corner
-    double measure_s;       // window before the stop time, about 20 cycles
+    double measure_s;       // window before the stop time, about 10 cycles
 };
 
+// Runs of 8 ns (low) and 7 ns (high) agree with 12 ns and 10 ns runs within 0.3 MHz at typical and cost 30%
+// less
 const ModeRun mode_runs[2] = {
-    {VcoMode::low, 0, "low", 2.50e9 * 0.9975, 12e-9, 6.8e-12, 7e-9},
-    {VcoMode::high, 1, "high", 3.40e9 * 0.9975, 10e-9, 5e-12, 5.5e-9},
+    {VcoMode::low, 0, "low", 2.50e9 * 0.9975, 8e-9, 6.8e-12, 4e-9},
+    {VcoMode::high, 1, "high", 3.40e9 * 0.9975, 7e-9, 5e-12, 3.5e-9},
 };
 
 // Mode-start runs at code 8 and vctrl 0.6 V. Each starts from the operating point at its rest code, which
@@ -186,7 +189,20 @@ struct DeckRun {
     Params params;
 };
 
-// Run independent decks on up to worker_count threads; the first failure is thrown once all have ended
+// Threads for the ngspice runs: THUDRA_VCO_THREADS (1 to 3), 3 without it
+int worker_count()
+{
+    const char* text = std::getenv("THUDRA_VCO_THREADS");
+    if (text == nullptr || *text == '\0')
+        return workers_most;
+    char* end = nullptr;
+    long count = std::strtol(text, &end, 10);
+    if (*end != '\0' || count < 1 || count > workers_most)
+        throw std::runtime_error(std::string("bench_vco: THUDRA_VCO_THREADS must be 1 to 3, not '") + text + "'");
+    return static_cast<int>(count);
+}
+
+// Run independent decks on worker_count() threads; the first failure is thrown once all have ended
 void run_decks(const Corner& corner, const std::vector<DeckRun>& runs)
 {
     thudra::prepare_run_folder(corner);
@@ -205,7 +221,7 @@ void run_decks(const Corner& corner, const std::vector<DeckRun>& runs)
         }
     };
     std::vector<std::thread> workers;
-    for (int i = 0; i < worker_count; ++i)
+    for (int i = 0, count = worker_count(); i < count; ++i)
         workers.emplace_back(work);
     for (auto& worker : workers)
         worker.join();

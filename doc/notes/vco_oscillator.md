@@ -1,9 +1,10 @@
 # Dual-resonance oscillator
 
 The oscillator is two 1.0 nH centre-tapped coils with k = 0.30 (coil_pi), each tuned by a fixed cap_cmim, a 4-bit
-switched bank and AC-coupled MOS varactors. Pair A is cross-coupled on tank 1 and supports both modes. Pair B takes
+switched bank and AC-coupled MOS varactors in four slices a node (vco_varactor_slices.md). Pair A is cross-coupled on tank 1 and supports both modes. Pair B takes
 its bases from tank 2 and drives tank 1 without inversion, so it gives gain only to the odd (high) mode. A 3-bit
-tail DAC mirrored from ibias feeds one pair at a time through the steering switches in vco_bank. You instantiate
+tail DAC mirrored from ibias feeds one pair at a time through the steering switches in vco_bank. Two 0.14 pF
+capacitors between like nodes of the tanks lower the high mode against the low mode. You instantiate
 the oscillator as `vco` from circuits/levels/vco.sp. The centre taps go to vdd25 inside the level.
 
 ## Ports
@@ -16,7 +17,7 @@ the oscillator as `vco` from circuits/levels/vco.sp. The centre taps go to vdd25
 | ibias | sinks into a mirror | 100 uA at 27 °C, PTAT |
 | b0..b3 | 2.5 V logic | bank code; a higher code adds capacitance and lowers the frequency |
 | ma, mb | 2.5 V logic | steer the tail to pair A (low mode) or pair B (high mode); never both high |
-| tail0..tail2 | 2.5 V logic | tail current, 0.64 mA per LSB at 27 °C; code 0 is no current |
+| tail0..tail2 | 2.5 V logic | tail current at 27 °C: 0.6, 1.2 and 1.8 mA for codes 1 to 3, 10.2 mA more with tail2, 12 mA at code 7; code 0 is no current |
 | vdd25, vss | 2.5 V supply | |
 
 The ports differ from the block plan as follows. vco_core has no en_a and en_b, since the steering switches and
@@ -27,13 +28,15 @@ vco_bank. The level `vco` therefore carries ma and mb as its mode and enable inp
 
 1. Set tail code 0, then set ma (low mode) or mb (high mode). A mode change always passes through tail code 0.
 2. For the high mode, set tail code 7. Pair B cannot sustain the low mode.
-3. For the low mode, set tail code 3 (1.92 mA at 27 °C, PTAT) and wait at least 20 ns, then step the code up to 7.
+3. For the low mode, set tail code 3 (1.8 mA at 27 °C) and wait at least 20 ns, then step the code up to 7.
 
-Code 3 puts the pair's small-signal gm/2 at 15.4 mS, inside the low mode's start-up window from the reduced
-second-order network. The merged tank resistance seen by pair A is 101.5 Ω in the low mode and 53.5 Ω in the high
-mode (benches/vco_tank.cir), so the window is gm/2 from 9.85 to 18.7 mS. Code 2 (10.8 mS) is too close to the
-lower edge and builds only 0.04 V at the slow corner. Because the reference is PTAT, gm and the window hold over
-temperature.
+Scaled from the 15.4 mS that 1.92 mA gave, code 3 puts the pair's small-signal gm/2 near 14 mS at typical, inside the low mode's start-up window from the
+reduced second-order network. The merged tank resistance seen by pair A is 101.5 Ω in the low mode and 53.5 Ω in
+the high mode (benches/vco_tank.cir), so the window is gm/2 from 9.85 to 18.7 mS. The tail reference mixes the
+PTAT ibias with a current from vdd25 (vco_high_swing.md), so by the same scaling gm/2 at code 3 rises to about 17 mS at the
+cold fast corner and falls to about 11 mS at the hot slow corner, both inside the window. The start runs below
+check it at every corner. The code 3 to 4 step is large,
+because tail2 carries most of the full current.
 
 ### Measured starts
 

@@ -1,0 +1,36 @@
+# Varactor slices for an even Kvco
+
+Each tank node carries four AC-coupled sg13_hv_nmos varactors (slices) instead of one. Every slice has its own
+gate bias, so the C-V edges of the four slices are spread over vctrl and their sum tunes evenly from 0.3 to 0.9 V.
+The gate biases come from an rppd ladder on top of a diode-connected sg13_hv_nmos, so the whole ladder moves with
+the hv threshold. The ladder current (20 µA at 27 °C) is mirrored from the tail reference through a pair of
+sg13_hv_pmos devices.
+
+| Slice | Gate bias at typical (V) | Varactor (W x L) | Coupler |
+|---|---|---|---|
+| 1 | 1.02 | 67.6 µm x 1 µm | 0.81 pF |
+| 2 | 1.28 | 40.8 µm x 1 µm | 0.49 pF |
+| 3 | 1.48 | 40.8 µm x 1 µm | 0.49 pF |
+| 4 | 1.74 | 67.6 µm x 1 µm | 0.81 pF |
+
+The diode sits at 0.74 V. The bench figures (local Kvco, its spread and the span in bank steps) are listed in
+vco_oscillator.md with the run that made them.
+
+## Failures on the way
+
+**Ladder fed from vdd25.** The first ladder took its current from vdd25 through an rppd resistor. Its current then
+followed vdd25 - 1.7 V, so the taps rose by 0.02 V (bottom) to 0.07 V (top) at the fast corner and fell by 0.05 to
+0.09 V at the slow one. At the fast corner the low-mode local Kvco dropped to 57.5 MHz/V over 0.30 to 0.35 V
+against a mean of 84.9 MHz/V (32% spread). The ladder current is now mirrored from the tail reference, which does
+not follow vdd25.
+
+**Equal slices and equal steps.** With four equal slices and taps 0.20 V apart the local Kvco fell off at both ends
+of the range. At typical and code 5 it was 65 MHz/V over 0.30 to 0.35 V and 94 MHz/V in the middle of the low
+mode, because the 1.7 V low-mode swing spreads every edge and the outer edges lie partly outside 0.3 to 0.9 V.
+The outer steps were widened to 0.25 V and the outer slices made 1.67 times the inner ones, which brought the
+spread below 17% at typical.
+
+**Span at the slow corner.** With 166 µm of varactor a node, as before the split, the low mode spanned only 41 MHz
+over 0.3 to 0.9 V at the slow corner, about 1.5 bank steps. The outer slices tune partly outside the range, so the
+split costs span. The varactor is now 217 µm a node, and the fixed capacitors were trimmed to bring the 0.6 V
+frequencies back.
