@@ -13,7 +13,9 @@ than typical.
 
 ## Fix
 
-The tail at code 7 is now about 12 mA (29.5 mW at typical). tail0 and tail1 keep their former currents, so code 3
+The tail at code 7 is now about 12 mA (29.7 mW at typical). The whole loop took 40.3 mW with the former 11.4 mW
+oscillator, so it should come to about 58.6 mW, under the 60 mW limit. The loop bench has not been rerun to
+confirm it. tail0 and tail1 keep their former currents, so code 3
 still starts the low mode inside its gm window, and tail2 carries the rest. The mirror reference mixes the PTAT
 ibias with about 55 µA from vdd25 through 22.5 kΩ. A first mix with 13.5 kΩ favoured the fast corner too much and
 left the slow corner at 0.74 V, because the hot tank loses most. The present mix gives each corner about the same

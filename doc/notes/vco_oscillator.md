@@ -40,8 +40,8 @@ because tail2 carries most of the full current.
 
 ### Measured starts
 
-bench_vco starts the oscillator at bank code 8 and vctrl 0.6 V, with the reference from a current source of 100 uA
-at 27 °C scaled with absolute temperature. The three runs share one ngspice process with a `reset` between them.
+bench_vco starts the oscillator at bank code 8 and vctrl 0.6 V, with the reference from a current source of 100 µA
+at 27 °C scaled with absolute temperature. Each run is one ngspice process of benches/vco_start.cir.
 
 | Run | Steering, tail code | Start | Length (ns) | Window (ns) |
 |---|---|---|---|---|
@@ -56,54 +56,72 @@ round-off, and the low mode builds only 2 mV in 20 ns at code 3. The mode is the
 case the sequence avoids, and pair B needs 45 ns to start. The third run starts pair A at full tail from a state in
 the high mode, with the kick of the tuning runs. This is the fast-cold case of finding 8 in doc/design_review.rst.
 
-The frequency comes from the rising zero crossings of the tank 1 differential voltage in the window, about 20
-cycles. A start counts as good (`_ok` = 1) when it ends between 2.0 and 2.9 GHz in the low mode or between 2.95 and
-4.1 GHz in the high mode, with more than 0.1 V peak-to-peak differential swing. A run with no oscillation, or with
-periods that differ by more than 10% in the window, gives 0 and no frequency figure. A failed ngspice run stops the
-bench.
+The mode is told by the tanks' relative phase, never by frequency. The normalized correlation of the tank 1 and
+tank 2 differential voltages over whole cycles of the window is above +0.5 in the low mode (tanks in phase) and
+below -0.5 in the high mode (tanks opposed). The frequency comes from the rising zero crossings of the tank 1
+differential voltage in the window. A start counts as good (`_ok` = 1) when it ends in the wanted mode with more
+than 0.1 V peak-to-peak differential swing. A run with no oscillation, an unclear phase, or periods that differ by
+more than 10% in the window gives 0 and no frequency figure. A failed ngspice run stops the bench.
 
-The figures come from bench_vco on the schematic. The swings are taken from the bench's log.
+The figures come from `characterise blocks` on the schematic at commit deb52c8 (run folders build/final_tt, final_slow
+and final_fast).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| vco_start_low_mhz | 2433.2 | 2338.0 | 2535.2 |
+| vco_start_low_mhz | 2475.3 | 2363.2 | 2605.0 |
 | vco_start_low_ok | 1 | 1 | 1 |
-| vco_start_high_mhz | 3360.3 | 3230.8 | 3513.9 |
+| vco_start_high_mhz | 3360.4 | 3213.8 | 3527.4 |
 | vco_start_high_ok | 1 | 1 | 1 |
-| vco_start_pair_a_from_high_mhz | 2433.1 | 2338.0 | 2535.2 |
-| swing, low / high / pair A from high (V) | 0.61 / 0.27 / 0.60 | 0.71 / 0.29 / 0.70 | 0.48 / 0.23 / 0.48 |
+| vco_start_pair_a_from_high_mhz | 2476.2 | 2364.0 | 2605.4 |
 
-Pair A at full tail ends in the low mode at every corner. At the fast corner (-40 °C) it leaves the high mode within
-5 ns of the kick.
+Pair A at full tail ends in the low mode at every corner.
 
 ## Measured tuning
 
-Figures come from tools/bench_vco.cpp on the schematic, with a 10 mA, 150 ps current kick in the wanted mode and
-the frequency taken from crossings of the tank 1 differential voltage over the last 20 cycles or so.
+bench_vco tunes every bank code of both modes at vctrl 0.3, 0.6 and 0.9 V from a 10 mA, 150 ps kick in the wanted
+mode's phase (benches/vco_tune.cir). Low-mode points run 8 ns at a 6.8 ps ceiling and are measured over the last
+4 ns, high-mode points 7 ns at 5 ps over the last 3.5 ns. These agree with 12 ns and 10 ns runs within 0.3 MHz at
+typical. A point that is not a settled oscillation in the wanted mode (by the phase test above) counts as missing,
+and a missing point fails every coverage figure of its mode.
+
+The search code of each mode is the code whose 0.6 V frequency is nearest 2.50 GHz x 0.9975 (low) or
+3.40 GHz x 0.9975 (high). It is tuned from 0.3 to 0.9 V every 0.05 V, and the local Kvco is the slope of each
+0.05 V segment. The spread is the larger distance of the least or largest local Kvco from the mean
+(f(0.9 V) - f(0.3 V)) / 0.6 V, in percent of the mean, and must stay within 30%. The least swing is the smallest
+tank 1 differential peak-to-peak over every code and vctrl point the bench runs in that mode.
+
+The figures come from the same runs as the starts (schematic, commit deb52c8).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| low mode, lowest and highest frequency over codes, vctrl 0.3 to 0.9 V (MHz) | 2264.9 to 2704.1 | 2169.2 to 2583.9 | 2376.9 to 2841.3 |
-| high mode (MHz) | 3139.8 to 3730.4 | 3006.1 to 3563.3 | 3296.8 to 3921.5 |
-| least overlap of adjacent codes (% of step) | 110 | 96 | 126 |
-| varactor span, least over codes (steps), low / high | 2.56 / 2.12 | 2.26 / 1.97 | 2.93 / 2.29 |
-| Kvco near 2.50 GHz / 3.40 GHz (MHz/V) | 124 / 132 | 116 / 131 | 128 / 132 |
-| vctrl capacitance at 0.3 / 0.6 / 0.9 V (pF) | 3.19 / 2.26 / 0.70 | 3.13 / 1.77 / 0.72 | 3.23 / 2.83 / 0.69 |
-| power at code 8, vctrl 0.6 V (mW) | 11.4 | 13.4 | 9.6 |
-| largest HBT Vce (V) | 0.92 | 0.87 | 0.95 |
+| low mode, lowest / highest frequency (MHz) | 2299.4 / 2715.5 | 2199.0 / 2595.2 | 2413.7 / 2870.0 |
+| high mode, lowest / highest frequency (MHz) | 3120.9 / 3707.7 | 2991.2 / 3530.7 | 3272.9 / 3898.2 |
+| least overlap of adjacent codes (% of step), vco_overlap_min_pct | 137 | 95 | 166 |
+| varactor span, least over codes (steps), low / high | 2.38 / 2.41 | 1.95 / 2.03 | 2.66 / 2.70 |
+| local Kvco at the search code, low mode, least / largest (MHz/V) | 87.3 / 109.1 | 77.1 / 99.4 | 93.7 / 121.1 |
+| the same, mean (MHz/V) and spread (%) | 102.2 / 14.6 | 92.8 / 16.9 | 108.1 / 13.3 |
+| local Kvco at the search code, high mode, least / largest (MHz/V) | 129.3 / 164.7 | 119.2 / 144.7 | 127.6 / 180.9 |
+| the same, mean (MHz/V) and spread (%) | 147.8 / 12.6 | 131.6 / 10.0 | 154.1 / 17.4 |
+| Kvco over 0.3 to 0.9 V near 2.50 / 3.40 GHz (MHz/V) | 102.2 / 147.8 | 95.3 / 135.7 | 110.8 / 154.1 |
+| least tank 1 swing, low / high (V), vco_swing_min_* | 1.511 / 0.772 | 1.396 / 0.695 | 1.516 / 0.787 |
+| tank 1 swing at the search code, high mode, over 0.3 to 0.9 V (V) | 0.852 to 0.882 | 0.867 to 0.894 | 0.806 to 0.837 |
+| search code, low / high | 7 / 7 | 3 / 3 | 13 / 12 |
+| vctrl capacitance at 0.6 V (pF) | 2.53 | 2.74 | 2.51 |
+| power at code 8, vctrl 0.6 V (mW) | 29.7 | 29.4 | 28.8 |
+| largest HBT Vce (V) | 1.10 | 1.02 | 1.14 |
 
-The vctrl capacitance is a small-signal .ac at 1 MHz on the biased core without oscillation, so it is the same in
-both modes. In oscillation the tank swing spreads the varactor's C-V edge, and the loop will see a smoother curve
-than the table.
+Every coverage limit is met by more than one bank step at every corner. The tightest ends are the top of the low
+mode at slow (35.1 MHz above 2560 MHz, 1.31 steps of 26.9 MHz) and its bottom at fast (26.3 MHz below 2440 MHz,
+1.26 steps of 20.9 MHz), with the step taken between the two codes at that end of the bank from the bench's
+tuning files. The high-mode swing at the search code has the least margin at fast, where it is 0.806 V at 0.3 V.
 
-The varactor's C-V edge moves with the corner, mostly with vdd25 (the gate bias is a divider) and the hv
-threshold. At the fast corner nearly all of the tuning lies between 0.6 and 0.9 V: at code 8 in the low mode Kvco is
-27 MHz/V from 0.3 to 0.6 V and 236 MHz/V from 0.6 to 0.9 V. At slow the edge sits lower and the two halves are
-96 and 97 MHz/V. The Kvco in the table is the average over 0.3 to 0.9 V, so take the local slope at the lock point
-from the fitted curves when you set up the loop.
+The bench feeds ibias from an ideal PTAT source, 132.6 µA at the slow corner, while the bias block gives 118.5 µA
+there (bias_ivco_ua). A hand run of benches/vco_tune.cir at slow, code 3 in the high mode, with tc = 82.4 so that
+the source gives 118.5 µA, still swung tank 1 by 0.814 to 0.841 V over 0.3 to 0.9 V.
 
-The tank 1 swing is about 0.6 V peak-to-peak differential in the low mode and 0.28 V in the high mode at typical.
-The high-mode swing is limited by the 53.5 Ω merged tank resistance and falls to about 0.23 V at the fast corner.
+The vctrl capacitance is a small-signal .ac at 1 MHz on the biased core without oscillation
+(benches/vco_cvctrl.cir), so it is the same in both modes. In oscillation the tank swing spreads the varactor's
+C-V edges further.
 
 ## Benches
 
@@ -111,8 +129,25 @@ The high-mode swing is limited by the 53.5 Ω merged tank resistance and falls t
 |---|---|
 | benches/vco_coil.cir | coil Q and inductance (.ac); Q = 11.00 at 2.5 and 3.4 GHz, L = 1.02 nH |
 | benches/vco_tank.cir | merged tank resistance in both modes, for the start-up window |
-| benches/vco_tune.cir | one tuning point from a kick, for quick checks |
+| benches/vco_tune.cir | tuning points over a range of codes and vctrl from a kick, with both tanks, the supply current and the Vce of pairs A and B |
 | benches/vco_start.cir | start from rest with the low-mode sequence or pair B, and pair A from a high-mode state |
+| benches/vco_cvctrl.cir | small-signal capacitance at vctrl over a range of vctrl |
 
-bench_vco takes about 3.3 minutes of one core a corner, of which the start runs take 12 s. Each tuning process
-runs the 16 codes of one mode and vctrl point with a `reset` between codes (see vco_ngspice_state.md).
+bench_vco only sets deck parameters and measures. Each tuning process runs the 16 codes of one mode and vctrl
+point with a `reset` between points (see vco_ngspice_state.md). The rows, then the search-code tables, the start
+and the capacitance runs are independent, so the bench runs them on three threads. You can set
+THUDRA_VCO_THREADS to 1 or 2 to share the machine with other benches.
+
+The figures were made with `source tools/dev_env.sh CORNER build/final_CORNER` and `build/bin/characterise blocks`,
+the typical corner with three threads and the slow and fast corners with THUDRA_VCO_THREADS=1, all three at once.
+
+| Corner | Oscillator part, ngspice CPU (s) | Oscillator part, wall (s) | characterise blocks, wall (s) | characterise blocks, CPU (s) |
+|---|---|---|---|---|
+| tt (3 threads) | 545 | 188 | 658 | 1011 |
+| slow (1 thread) | 549 | 518 | 1012 | 1008 |
+| fast (1 thread) | 576 | 544 | 1206 | 1201 |
+
+The split varactor doubled the cost of a tuning point (about 6.5 s of CPU for a 12 ns low-mode point), so the
+first version of the bench took 802 s of CPU at typical. The fit-only points at 0 and 1.2 V are gone and the runs
+are shorter, which brought it to about 550 s. That is still above the 430 s of the former bench, but the three
+threads bring the wall time of the oscillator part to about 3 minutes.
