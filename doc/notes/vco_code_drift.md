@@ -9,6 +9,31 @@ step on counting and 0.215 step on half the spread, so 0.045 step is left for th
 All figures are from the schematic (no extracted parasitics) and come from tools/vco_drift.sh with
 benches/vco_drift.cir.
 
+## Rerun with the split varactor (typical only)
+
+The varactor is now split into four slices on a threshold-tracking bias (vco_varactor_slices.md) and the tail is
+about 12 mA at code 7. The check was rerun at typical only, with `tools/vco_drift.sh build/drift_tt tt` at commit
+90a6f65 (schematic). It took 18 minutes of CPU on two processes. The tables further down are from the former
+varactor and are kept for comparison.
+
+| Mode | Code | Step (MHz) | vctrl (V) | -40 °C (MHz) | 27 °C (MHz) | 125 °C (MHz) | Drift (MHz) | Drift (steps) | Local Kvco at 27 °C (MHz/V) |
+|---|---|---|---|---|---|---|---|---|---|
+| low | 7 | 24.71 | 0.3 | 2481.0 | 2470.3 | 2442.1 | -38.9 | -1.574 | 91.5 |
+| | | | 0.6 | 2515.9 | 2500.8 | 2467.9 | -48.0 | -1.943 | 106.6 |
+| | | | 0.9 | 2550.4 | 2531.9 | 2495.3 | -55.1 | -2.231 | 97.2 |
+| high | 7 | 34.62 | 0.3 | 3352.0 | 3351.7 | 3348.4 | -3.6 | -0.103 | 158.1 |
+| | | | 0.6 | 3399.2 | 3396.6 | 3389.3 | -9.9 | -0.285 | 139.0 |
+| | | | 0.9 | 3446.5 | 3440.4 | 3426.4 | -20.1 | -0.580 | 162.9 |
+
+In the high mode the code picked at either extreme still reaches 3.40 GHz at the other, with the lock point at
+0.605 V when cold and 0.686 V when hot. The local Kvco at lock is 147 MHz/V cold and 124 MHz/V hot, a ratio of 1.2
+against 5 with the former varactor.
+
+The low mode now drifts by 1.6 to 2.2 steps at fixed vctrl, so neither extreme's pick holds the channel at the
+other. Code 8, picked at -40 °C, ends 29.5 MHz short at 0.9 V when hot, and code 6, picked at 125 °C, is 5.6 MHz
+too high at 0.3 V when cold. The cause is the low-mode swing of about 1.65 V at the full tail, which drives pair A
+into saturation (vco_low_mode_saturation.md). This has not been fixed.
+
 ## Running the check
 
 You run `tools/vco_drift.sh RUN_DIR [CORNER...]` with CORNER one or more of tt, slow and fast (tt if you give
