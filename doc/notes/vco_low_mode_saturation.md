@@ -11,7 +11,8 @@ The coverage, the local Kvco and the starts of the low mode still pass at all th
 does not show it. The loop would lose lock in the low mode over a full temperature swing without a new band
 search.
 
-This is not fixed. The fix must lower the low-mode tail without the logic's help, since the sequencer sets code 7
-in both modes. One way is a low-mode branch in vco_bank, switched by ma, that takes part of the tail current past
-pair A; another is a larger low-mode tank impedance match through the tank ratio, which the mode selection of
-pair A limits (vco_high_swing.md).
+This is not fixed. The fix must lower pair A's current at code 7 without the logic's help, since the sequencer sets
+code 7 in both modes, and must leave code 3 alone for the start. One candidate is an rppd resistor from vdd25 with
+a switch on tail2 into tail_a. In the low mode it supplies part of the tail current, so pair A carries less. In the
+high mode tail_a is cut off from the tail and the branch carries nothing. Unequal tanks also lower the low-mode
+swing, but they cost pair A its preference for the low mode (vco_high_swing.md).
