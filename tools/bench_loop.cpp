@@ -615,6 +615,7 @@ void run_loop(const Corner& corner, Figures& figures)
     // Settle on the fitted stand-ins while ten cycles run on transistors
     // The two runs share no file, and the transistor run starts from the table's lock voltage, so neither waits.
     SettleStart start = settle_start(fits.band, fits.edge_phases);
+    prepare_run_folder(corner);
     TenCycleResult ten;
     std::exception_ptr ten_error;
     std::thread transistors([&] {
