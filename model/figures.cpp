@@ -34,10 +34,10 @@ int trimmed_pump_code(const ModelParameters& parameters, Mode mode, double n)
     return std::clamp(code, 8, 31);
 }
 
-LockPoint lock_point(const ModelParameters& parameters, Mode mode, double n, double depth)
+ChannelLock lock_point(const ModelParameters& parameters, Mode mode, double n, double depth)
 {
     const OscillatorTable& table = parameters.oscillator(mode);
-    LockPoint point;
+    ChannelLock point;
     point.n_locked = n * (1 - depth / 2);
     const double f_locked = point.n_locked * parameters.reference_frequency;
     point.band = nearest_code(table, parameters.preset_voltage, f_locked);
@@ -71,7 +71,7 @@ BandwidthFigures bandwidth_figures(const ModelParameters& parameters, Mode mode,
     std::vector<double> bandwidths;
     std::vector<double> margins;
     for (double n : channels) {
-        LockPoint point = lock_point(parameters, mode, n, depth);
+        ChannelLock point = lock_point(parameters, mode, n, depth);
         bandwidths.push_back(unity_gain_frequency(point.gains, parameters.filter));
         margins.push_back(phase_margin(point.gains, parameters.filter));
     }
@@ -87,7 +87,7 @@ double modulator_jitter(const ModelParameters& parameters, Mode mode, const std:
     const int count = 1 << 17;
     std::vector<double> jitters;
     for (double n : channels) {
-        LockPoint point = lock_point(parameters, mode, n, 0.0);
+        ChannelLock point = lock_point(parameters, mode, n, 0.0);
         jitters.push_back(mash_jitter_from_sequence(mash_moduli(n, count), n, point.gains, parameters.filter,
                                                     parameters.reference_frequency, jitter_low, jitter_high));
     }

@@ -18,14 +18,14 @@ int trimmed_pump_code(const ModelParameters& parameters, Mode mode, double n);
 
 // Where the loop locks on a channel: the code the search settles on at the preset voltage, the vctrl that
 // brings it to the middle of the spread, and the table's slope there
-struct LockPoint {
+struct ChannelLock {
     int band = 0;
     int pump_code = 0;
     double n_locked = 0;
     double vctrl = 0;
     LoopGains gains;
 };
-LockPoint lock_point(const ModelParameters& parameters, Mode mode, double n, double depth);
+ChannelLock lock_point(const ModelParameters& parameters, Mode mode, double n, double depth);
 
 struct Extremes {
     double least = 0;

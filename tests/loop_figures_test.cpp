@@ -50,7 +50,7 @@ TEST(lock_point_uses_local_slope)
 {
     // At 27.2 the middle of the spread is 27.132; the slope there is the table segment's, not the mean
     ModelParameters p = read_parameters(good_case);
-    LockPoint point = lock_point(p, Mode::high, 27.2, default_spread_depth);
+    ChannelLock point = lock_point(p, Mode::high, 27.2, default_spread_depth);
     CHECK_NEAR(point.n_locked, 27.2 * (1 - 164.0 / 65536.0), 1e-12);
     double f = point.n_locked * p.reference_frequency;
     CHECK_NEAR(oscillator_frequency(p.high, point.band, point.vctrl), f, 1.0);
@@ -88,7 +88,7 @@ TEST(uncancelled_mash_jitter_known_answer)
     // The Verilated MASH through the landed filter against sqrt(2 integral L |H|^2) / (2 pi f0)
     ModelParameters p = read_parameters(good_case);
     for (auto channel : {std::make_pair(Mode::high, 27.2), std::make_pair(Mode::low, 20.48)}) {
-        LockPoint point = lock_point(p, channel.first, channel.second, 0.0);
+        ChannelLock point = lock_point(p, channel.first, channel.second, 0.0);
         double expected = mash_jitter_closed_form(point.gains, p.filter, 125e6, 10e3, 60e6);
         double estimated = mash_jitter_from_sequence(mash_moduli(channel.second, 1 << 17), channel.second,
                                                      point.gains, p.filter, 125e6, 10e3, 60e6);

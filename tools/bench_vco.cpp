@@ -621,3 +621,34 @@ VcoGain measure_vco_gain(const thudra::Corner& corner, double target_hz)
                  gain.kvco_hz_per_v / 1e6);
     return gain;
 }
+
+namespace thudra {
+
+std::vector<std::vector<double>> tune_codes_fine(const Corner& corner, VcoMode mode, const std::vector<int>& codes)
+{
+    const ModeRun& run = mode_runs[mode == VcoMode::low ? 0 : 1];
+    std::vector<DeckRun> runs;
+    for (int code : codes) {
+        if (code < 0 || code >= code_count)
+            throw std::runtime_error("bench_vco: no bank code " + std::to_string(code));
+        std::string name = std::string("vco_fine_") + run.tag + "_c" + std::to_string(code);
+        runs.push_back(tune_run(corner, run, code, code, kvco_first_v, 0.6, name + "_lower"));
+        runs.push_back(tune_run(corner, run, code, code, 0.6 + kvco_step_v, kvco_last_v, name + "_upper"));
+    }
+    run_decks(corner, runs);
+
+    int points = static_cast<int>(std::floor((kvco_last_v - kvco_first_v) / kvco_step_v + 0.5)) + 1;
+    std::vector<std::vector<double>> tables;
+    for (int code : codes) {
+        std::vector<double> table;
+        for (int k = 0; k < points; ++k) {
+            double vctrl = kvco_first_v + k * kvco_step_v;
+            LoopPoint point = read_point(corner, tune_file(mode, code, vctrl), run.measure_s);
+            table.push_back(mode_frequency(point, mode, code, vctrl));
+        }
+        tables.push_back(table);
+    }
+    return tables;
+}
+
+}  // namespace thudra

@@ -67,4 +67,8 @@ struct LocalKvco {
 LocalKvco local_kvco(const std::vector<double>& vctrl_v, const std::vector<double>& freq_hz, double first_v,
                      double last_v);
 
+// Frequencies of some codes of one mode at the fine tuning points (0.3 to 0.9 V every 0.05 V), by code, with NaN
+// where a point is not in the mode; the runs share the bench's threads
+std::vector<std::vector<double>> tune_codes_fine(const Corner& corner, VcoMode mode, const std::vector<int>& codes);
+
 }  // namespace thudra

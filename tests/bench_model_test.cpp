@@ -1,0 +1,96 @@
+// Model parameters from the benches
+#include "meas/meas.h"
+#include "tests/test_main.h"
+#include "tools/bench_model.h"
+
+using namespace thudra;
+
+namespace {
+
+const std::vector<double> grid = {0.3, 0.35, 0.4, 0.45, 0.5, 0.55, 0.6, 0.65, 0.7, 0.75, 0.8, 0.85, 0.9};
+const std::vector<double> row_v = {0.3, 0.6, 0.9};
+
+// Code c at 3.4 GHz - 30 MHz c, rising 100 MHz/V below 0.6 V and 200 MHz/V above
+std::vector<std::vector<double>> rows()
+{
+    std::vector<std::vector<double>> all;
+    for (int code = 0; code < band_codes; ++code) {
+        double f = 3.4e9 - 30e6 * code;
+        all.push_back({f - 30e6, f, f + 60e6});
+    }
+    return all;
+}
+
+VcoFit vco_fit()
+{
+    VcoFit fit;
+    fit.cvctrl_low_f = {2.6e-12, 2.5e-12, 2.4e-12};
+    fit.cvctrl_high_f = {2.6e-12, 2.7e-12, 2.4e-12};
+    return fit;
+}
+
+}  // namespace
+
+TEST(rows_are_interpolated_on_the_grid)
+{
+    OscillatorTable table = oscillator_table(grid, row_v, rows(), {});
+    CHECK(table.vctrl.size() == grid.size());
+    CHECK_NEAR(table.frequency[2].front(), 3.4e9 - 60e6 - 30e6, 1);
+    CHECK_NEAR(table.frequency[2][2], 3.4e9 - 60e6 - 20e6, 1);      // 0.4 V, 100 MHz/V below 0.6 V
+    CHECK_NEAR(table.frequency[2][10], 3.4e9 - 60e6 + 40e6, 1);     // 0.8 V, 200 MHz/V above
+    CHECK_NEAR(table.frequency[2].back(), 3.4e9 - 60e6 + 60e6, 1);
+}
+
+TEST(fine_table_replaces_its_code_only)
+{
+    std::vector<double> fine(grid.size(), 1e9);
+    OscillatorTable table = oscillator_table(grid, row_v, rows(), {{5, fine}});
+    CHECK(table.frequency[5][3] == 1e9);
+    CHECK_NEAR(table.frequency[4][6], 3.4e9 - 120e6, 1);
+    CHECK_NEAR(table.frequency[6][6], 3.4e9 - 180e6, 1);
+}
+
+TEST(bad_tables_fail)
+{
+    CHECK_THROWS(MeasError, oscillator_table(grid, row_v, rows(), {{5, {1e9, 2e9}}}));
+    auto short_rows = rows();
+    short_rows.pop_back();
+    CHECK_THROWS(MeasError, oscillator_table(grid, row_v, short_rows, {}));
+    CHECK_THROWS(MeasError, oscillator_table({0.2, 0.3}, row_v, rows(), {}));
+}
+
+TEST(pump_and_filter_values)
+{
+    PumpFit pump;
+    pump.up_a[20] = 2.02e-3;
+    pump.down_a[20] = 1.98e-3;
+    pump.overlap_s = 150e-12;
+    pump.qwin_s = 2e-9;
+    FilterFit filter;
+    filter.filter = LoopFilter{6e-12, 1700, 140e-12, 1000, 0.03e-12};
+    BiasFit bias;
+    bias.vpreset_v = 0.61;
+    DividerFit divider;
+    divider.delay_s = 800e-12;
+    divider.high_cycles = 8;
+    ModelParameters p = model_parameters(vco_fit(), divider, bias, filter, pump);
+    CHECK_NEAR(p.pump_unit, 100e-6, 1e-12);
+    CHECK_NEAR(p.pump_mismatch, 0.02, 1e-12);
+    CHECK_NEAR(p.filter.c3, 0.03e-12 + 2.6e-12, 1e-18);
+    CHECK_NEAR(p.preset_voltage, 0.61, 1e-12);
+    CHECK_NEAR(p.divider_delay, 800e-12, 1e-18);
+
+    // Down above up gives a mismatch of the other sign
+    std::swap(pump.up_a[20], pump.down_a[20]);
+    CHECK_NEAR(model_parameters(vco_fit(), divider, bias, filter, pump).pump_mismatch, -0.02, 1e-12);
+}
+
+TEST(missing_bench_values_fail)
+{
+    PumpFit pump;
+    CHECK_THROWS(MeasError, model_parameters(vco_fit(), DividerFit(), BiasFit(), FilterFit(), pump));
+    pump.up_a[20] = pump.down_a[20] = 2e-3;
+    CHECK_THROWS(MeasError, model_parameters(VcoFit(), DividerFit(), BiasFit(), FilterFit(), pump));
+}
+
+TEST_MAIN

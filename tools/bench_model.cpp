@@ -1,0 +1,140 @@
+// Loop model at one corner
+#include "tools/bench_model.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <set>
+
+#include "meas/meas.h"
+#include "model/figures.h"
+#include "model/report.h"
+
+namespace thudra {
+namespace {
+
+constexpr double reference_hz = 125e6;
+constexpr int pump_reference_code = 20;
+
+// Linear interpolation of a row at v, inside the row's points
+double interpolate(const std::vector<double>& row_v, const std::vector<double>& row, double v)
+{
+    for (std::size_t k = 0; k + 1 < row_v.size(); ++k)
+        if (v >= row_v[k] - 1e-9 && v <= row_v[k + 1] + 1e-9)
+            return row[k] + (row[k + 1] - row[k]) * (v - row_v[k]) / (row_v[k + 1] - row_v[k]);
+    throw MeasError("model: vctrl " + std::to_string(v) + " V is outside the tuning rows");
+}
+
+// Codes whose lock point the model's figures use, in one mode
+std::set<int> lock_codes(const ModelParameters& parameters, Mode mode)
+{
+    std::set<int> codes;
+    for (double n : window_channels(mode)) {
+        codes.insert(lock_point(parameters, mode, n, default_spread_depth).band);
+        codes.insert(lock_point(parameters, mode, n, 0.0).band);
+    }
+    return codes;
+}
+
+}  // namespace
+
+OscillatorTable oscillator_table(const std::vector<double>& grid_v, const std::vector<double>& row_v,
+                                 const std::vector<std::vector<double>>& rows,
+                                 const std::map<int, std::vector<double>>& fine)
+{
+    if (rows.size() != static_cast<std::size_t>(band_codes) || row_v.size() < 2 || grid_v.empty())
+        throw MeasError("model: the tuning rows need every code and two or more points");
+    OscillatorTable table;
+    table.vctrl = grid_v;
+    for (int code = 0; code < band_codes; ++code) {
+        auto found = fine.find(code);
+        if (found != fine.end()) {
+            if (found->second.size() != grid_v.size())
+                throw MeasError("model: the fine table of code " + std::to_string(code) + " is not on the grid");
+            table.frequency[code] = found->second;
+            continue;
+        }
+        if (rows[code].size() != row_v.size())
+            throw MeasError("model: code " + std::to_string(code) + " has the wrong number of row points");
+        for (double v : grid_v)
+            table.frequency[code].push_back(interpolate(row_v, rows[code], v));
+    }
+    return table;
+}
+
+ModelParameters model_parameters(const VcoFit& vco, const DividerFit& divider, const BiasFit& bias,
+                                 const FilterFit& filter, const PumpFit& pump)
+{
+    ModelParameters p;
+
+    // Filter, with the varactors' capacitance at 0.6 V on vctrl
+    p.filter = filter.filter;
+    std::size_t middle = 1;
+    if (vco.cvctrl_low_f.size() <= middle || vco.cvctrl_high_f.size() <= middle)
+        throw MeasError("model: the oscillator bench gave no vctrl capacitance at 0.6 V");
+    p.filter.c3 += 0.5 * (vco.cvctrl_low_f[middle] + vco.cvctrl_high_f[middle]);
+
+    // Pump and detector at the reference code
+    double up = pump.up_a[pump_reference_code];
+    double down = pump.down_a[pump_reference_code];
+    if (!(up > 0 && down > 0))
+        throw MeasError("model: the pump bench gave no current at code 20");
+    p.pump_unit = 0.5 * (up + down) / pump_reference_code;
+    p.pump_mismatch = (up - down) / (0.5 * (up + down));
+    p.overlap = pump.overlap_s;
+    p.dac_unit = pump.dac_unit_a;
+    p.dac_window = pump.qwin_s;
+
+    // Bias, divider and reference
+    p.preset_voltage = bias.vpreset_v;
+    p.divider_delay = divider.delay_s;
+    p.divider_high_cycles = divider.high_cycles;
+    p.reference_frequency = reference_hz;
+    p.phase_error_threshold = phase_error_threshold_s;
+    return p;
+}
+
+void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parameters, Figures& figures)
+{
+    // Start from the rows with each search code tuned finely
+    std::map<int, std::vector<double>> fine_low = {{vco.low_search_code, vco.low_search_hz}};
+    std::map<int, std::vector<double>> fine_high = {{vco.high_search_code, vco.high_search_hz}};
+    parameters.low = oscillator_table(vco.kvco_vctrl_v, vco.vctrl_v, vco.low_hz, fine_low);
+    parameters.high = oscillator_table(vco.kvco_vctrl_v, vco.vctrl_v, vco.high_hz, fine_high);
+
+    // Tune every other code that a lock point picks, so that its slope is local
+    for (Mode mode : {Mode::low, Mode::high}) {
+        auto& fine = mode == Mode::low ? fine_low : fine_high;
+        std::vector<int> codes;
+        for (int code : lock_codes(parameters, mode))
+            if (!fine.count(code)) codes.push_back(code);
+        if (codes.empty()) continue;
+        VcoMode vco_mode = mode == Mode::low ? VcoMode::low : VcoMode::high;
+        std::fprintf(stderr, "bench_model: tuning %zu more %s-mode codes every 0.05 V\n", codes.size(),
+                     mode == Mode::low ? "low" : "high");
+        auto tables = tune_codes_fine(corner, vco_mode, codes);
+        for (std::size_t i = 0; i < codes.size(); ++i) fine[codes[i]] = tables[i];
+        const auto& rows = mode == Mode::low ? vco.low_hz : vco.high_hz;
+        (mode == Mode::low ? parameters.low : parameters.high) =
+            oscillator_table(vco.kvco_vctrl_v, vco.vctrl_v, rows, fine);
+    }
+    check_parameters(parameters);
+
+    // Print the parameters, then every model row
+    const LoopFilter& f = parameters.filter;
+    std::fprintf(stderr, "bench_model: C1 %.4g pF, R2 %.5g ohm, C2 %.4g pF, R3 %.5g ohm, C3 %.4g pF; pump %.2f uA a "
+                 "code, mismatch %.2f%%, overlap %.0f ps; preset %.3f V; divider delay %.0f ps, high %.2f cycles\n",
+                 f.c1 * 1e12, f.r2, f.c2 * 1e12, f.r3, f.c3 * 1e12, parameters.pump_unit * 1e6,
+                 parameters.pump_mismatch * 100, parameters.overlap * 1e12, parameters.preset_voltage,
+                 parameters.divider_delay * 1e12, parameters.divider_high_cycles);
+    for (Mode mode : {Mode::low, Mode::high})
+        for (double n : window_channels(mode)) {
+            ChannelLock point = lock_point(parameters, mode, n, default_spread_depth);
+            std::fprintf(stderr, "bench_model: N %.2f: code %d, pump code %d, lock at %.3f V, Kvco %.1f MHz/V\n", n,
+                         point.band, point.pump_code, point.vctrl, point.gains.kvco / 1e6);
+        }
+    for (const auto& figure : model_figures(parameters))
+        figures.set(figure.first, figure.second);
+}
+
+}  // namespace thudra
