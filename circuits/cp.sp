@@ -188,13 +188,18 @@ XCS1 vgp vdd cap_cmim w=57.7u l=57.7u
 XCS2 vgp vdd cap_cmim w=57.7u l=57.7u
 
 * dummy-node trim
-* Integrates the dummy node's error against out onto the DAC's sink gates, so the buffer
-* carries no DC current and the dummy node sits at out. Charge sharing at every switch
-* change would otherwise turn a 20 mV buffer error into tens of ps of static phase error.
+* Integrates the dummy node's error against out onto its own sink leg, so the buffer carries
+* no DC current and the dummy node sits at out. Charge sharing at every switch change would
+* otherwise turn a 20 mV buffer error into tens of ps of static phase error. The leg takes
+* the pump's own up/down error, which must not reach the DAC's sinks and unbalance the DAC.
 * Like the servo it takes out through bin, so it keeps working while preset ties dmy to out.
 Xtrim dmy bin vbd ibias vbn vdd vss cp_ota_servo
 XCT1 vbd vss cap_cmim w=57.7u l=57.7u
 XCT2 vbd vss cap_cmim w=57.7u l=57.7u
+* trim leg, 200 uA fixed source against a sink of 0 to about 400 uA, for +-200 uA of
+* imbalance (6% of code 31)
+XTLP dmy ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u
+XTLN dmy vbd vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 
 * dummy-node buffer, also the preset driver
 XIN1 bin presetb out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -219,47 +224,51 @@ XDP1 dp1 vgp vdd vdd sg13_lv_pmos w=40u l=1u ng=2 as=13.6p ad=13.6p ps=81.36u pd
 XDP2 dp2 vgp vdd vdd sg13_lv_pmos w=80u l=1u ng=4 as=27.2p ad=27.2p ps=162.7u pd=162.7u
 XDP3 dp3 vgp vdd vdd sg13_lv_pmos w=160u l=1u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u
 XDP4 dp4 vgp vdd vdd sg13_lv_pmos w=320u l=1u ng=16 as=108.8p ad=108.8p ps=650.9u pd=650.9u
-XDN0 dn0 vbd vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XDN1 dn1 vbd vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XDN2 dn2 vbd vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
-XDN3 dn3 vbd vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
-XDN4 dn4 vbd vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
+XDN0 dn0 vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XDN1 dn1 vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XDN2 dn2 vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
+XDN3 dn3 vbn vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
+XDN4 dn4 vbn vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
 * bit steering
+* A DAC unit passes two switches, so each runs at half a pump switch's current density and
+* the DAC's sources and sinks see the drain voltage of the replica. Switches at the pump's
+* density left the sinks 3% short at out 0.6 V and the sources 7% short at 0.9 V.
 Xri0 rb0 res0 vdd vss sg13g2_inv_1
-XBPA0 ap rb0 dp0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBPD0 dmy res0 dp0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBNA0 an res0 dn0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XBND0 dmy rb0 dn0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBPA0 ap rb0 dp0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBPD0 dmy res0 dp0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBNA0 an res0 dn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBND0 dmy rb0 dn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xri1 rb1 res1 vdd vss sg13g2_inv_1
-XBPA1 ap rb1 dp1 vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XBPD1 dmy res1 dp1 vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XBNA1 an res1 dn1 vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
-XBND1 dmy rb1 dn1 vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+XBPA1 ap rb1 dp1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XBPD1 dmy res1 dp1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XBNA1 an res1 dn1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XBND1 dmy rb1 dn1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 Xri2 rb2 res2 vdd vss sg13g2_inv_1
-XBPA2 ap rb2 dp2 vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-XBPD2 dmy res2 dp2 vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-XBNA2 an res2 dn2 vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
-XBND2 dmy rb2 dn2 vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
+XBPA2 ap rb2 dp2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XBPD2 dmy res2 dp2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XBNA2 an res2 dn2 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XBND2 dmy rb2 dn2 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 Xri3 rb3 res3 vdd vss sg13g2_inv_1
-XBPA3 ap rb3 dp3 vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-XBPD3 dmy res3 dp3 vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-XBNA3 an res3 dn3 vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
-XBND3 dmy rb3 dn3 vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
+XBPA3 ap rb3 dp3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XBPD3 dmy res3 dp3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XBNA3 an res3 dn3 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XBND3 dmy rb3 dn3 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
 Xri4 rb4 res4 vdd vss sg13g2_inv_1
-XBPA4 ap rb4 dp4 vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-XBPD4 dmy res4 dp4 vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-XBNA4 an res4 dn4 vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
-XBND4 dmy rb4 dn4 vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+XBPA4 ap rb4 dp4 vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+XBPD4 dmy res4 dp4 vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+XBNA4 an res4 dn4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XBND4 dmy rb4 dn4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 * window steering, res5 picks the sign
+* _2 gates, since each drives a 64 um PMOS or 32 um NMOS window switch
 Xri5 rb5 res5 vdd vss sg13g2_inv_1
-Xwpb wpb qwin rb5 vdd vss sg13g2_nand2_1
-Xwp wp wpb vdd vss sg13g2_inv_1
-Xwnb wnb qwin res5 vdd vss sg13g2_nand2_1
-Xwn wn wnb vdd vss sg13g2_inv_1
-XWPO out wpb ap vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-XWPD dmy wp ap vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-XWNO out wn an vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XWND dmy wnb an vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+Xwpb wpb qwin rb5 vdd vss sg13g2_nand2_2
+Xwp wp wpb vdd vss sg13g2_inv_2
+Xwnb wnb qwin res5 vdd vss sg13g2_nand2_2
+Xwn wn wnb vdd vss sg13g2_inv_2
+XWPO out wpb ap vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
+XWPD dmy wp ap vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
+XWNO out wn an vss sg13_lv_nmos w=32u l=0.13u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u
+XWND dmy wnb an vss sg13_lv_nmos w=32u l=0.13u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u
 
 * gate-load dummies
 * The PMOS switches hold twice the NMOS gate area, so dng and dnbg carry the difference as

@@ -14,10 +14,11 @@ Xfup qu qub refc vdd rstb vdd vss sg13g2_dfrbp_1
 Xfdn qd qdb divc vdd rstb vdd vss sg13g2_dfrbp_1
 
 * reset path
-* One delay cell keeps both outputs high long enough for the pump switches to settle,
-* so narrow phase errors still reach the filter as charge.
-Xrn rstn qu qd vdd vss sg13g2_nand2_1
-Xrd rstb rstn vdd vss sg13g2_dlygate4sd1_1
+* The nand2 drives the flops' resets directly. Their reset-to-Q delay and the drivers alone
+* keep both outputs high for about 0.4 ns, long enough for the pump switches to turn fully
+* on, so narrow phase errors still reach the filter as charge. A delay cell here added
+* 0.08 ns, and a dfrbp_2 pair gave no shorter overlap.
+Xrn rstb qu qd vdd vss sg13g2_nand2_1
 
 * pump drivers
 * buf_8 for short edges, since the static offset grows with the edge time (each is four
@@ -29,12 +30,13 @@ Xddb dnb qdb vdd vss sg13g2_buf_8
 
 * early flag
 * Clocked by the up flop and sampling the down flop, so both paths carry one clock-to-Q delay.
-* High when the divider edge came first. The delay cell on the clock covers the flop's setup
-* time, which would otherwise move the decision 0.1 to 0.2 ns towards a leading divider. The
-* reset delay holds dn past the sampling edge, which gives the flop its hold time.
+* High when the divider edge came first. The extra buf_1 on the clock covers part of the
+* flop's setup time, which would otherwise move the decision 0.1 to 0.2 ns towards a leading
+* divider. It must stay shorter than the reset path, which holds dn past the sampling edge
+* and so gives the flop its hold time. A delay cell here no longer fits inside that path.
 Xse dsamp qd vdd vss sg13g2_buf_1
 Xsu usamp qu vdd vss sg13g2_buf_1
-Xsd uclk usamp vdd vss sg13g2_dlygate4sd1_1
+Xsd uclk usamp vdd vss sg13g2_buf_1
 Xfe early earlyb uclk dsamp vdd vdd vss sg13g2_dfrbp_1
 
 * cancellation window

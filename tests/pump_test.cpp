@@ -2,7 +2,10 @@
 #include "tools/bench_pump.h"
 #include "tests/test_main.h"
 
+#include <algorithm>
+#include <cmath>
 #include <cstdint>
+#include <vector>
 
 using namespace thudra;
 
@@ -83,6 +86,113 @@ TEST(empty_or_short_input_throws)
     Trace trace = tone_on_ramp(tone_v, tone_hz);
     CHECK_THROWS(MeasError, fourier_magnitude(trace, tone_hz, 0, 0.5 / tone_hz));
     CHECK_THROWS(MeasError, fourier_magnitude(trace, tone_hz, 0, 2 * window_s));
+}
+
+// Phases of the bench's charge cases, symmetric about zero
+const std::vector<double> case_phases_s = {0, 50e-12, -50e-12, 100e-12, -100e-12, 200e-12, -200e-12,
+                                           350e-12, -350e-12, 500e-12, -500e-12, 700e-12, -700e-12};
+const double gain_c_per_s = 2e-3;  // 2 fC/ps
+const double range_s = 700e-12;
+
+// Charge of a straight line through zero at zero_s, with bump_c added at zero phase
+std::vector<double> line_charges(double zero_s, double bump_c)
+{
+    std::vector<double> charges;
+    for (double phase : case_phases_s)
+        charges.push_back(gain_c_per_s * (phase - zero_s) + (phase == 0 ? bump_c : 0));
+    return charges;
+}
+
+TEST(charge_line_reads_a_known_bump)
+{
+    // A bump b at zero phase leaves the slope of a symmetric set alone and lifts the line by b/n, so its residual
+    // is b(n-1)/n; size it for 1.5% of the 1.4 pC end charge
+    double n = case_phases_s.size();
+    double bump = 0.015 * gain_c_per_s * range_s * n / (n - 1);
+    ChargeLine line = charge_line(case_phases_s, line_charges(0, bump), range_s);
+    std::printf("     slope %.4f fC/ps, departure %.4f%% for 1.5%%\n", line.slope_c_per_s * 1e3, line.departure_pct);
+    CHECK_REL(line.slope_c_per_s, gain_c_per_s, 1e-9);
+    CHECK_REL(line.departure_pct, 1.5, 1e-6);
+
+    ChargeLine straight = charge_line(case_phases_s, line_charges(0, 0), range_s);
+    std::printf("     straight line: departure %.2e%%\n", straight.departure_pct);
+    CHECK(straight.departure_pct < 1e-9);
+}
+
+TEST(charge_line_finds_the_zero_on_either_side)
+{
+    for (double zero : {20e-12, -20e-12}) {
+        ChargeLine line = charge_line(case_phases_s, line_charges(zero, 0), range_s);
+        std::printf("     zero at %+.1f ps read as %+.3f ps\n", zero * 1e12, line.zero_phase_s * 1e12);
+        CHECK_NEAR(line.zero_phase_s, zero, 1e-15);
+    }
+}
+
+TEST(charge_line_takes_the_cases_in_any_order)
+{
+    std::vector<double> phases = case_phases_s, charges = line_charges(-30e-12, 40e-15);
+    ChargeLine forward = charge_line(phases, charges, range_s);
+    std::reverse(phases.begin(), phases.end());
+    std::reverse(charges.begin(), charges.end());
+    ChargeLine backward = charge_line(phases, charges, range_s);
+    std::printf("     departure %.4f%% and %.4f%%, zero %+.3f and %+.3f ps\n", forward.departure_pct,
+                backward.departure_pct, forward.zero_phase_s * 1e12, backward.zero_phase_s * 1e12);
+    CHECK_NEAR(forward.departure_pct, backward.departure_pct, 1e-9);
+    CHECK_NEAR(forward.zero_phase_s, backward.zero_phase_s, 1e-18);
+}
+
+TEST(charge_line_rejects_bad_input)
+{
+    std::vector<double> charges = line_charges(0, 0);
+
+    // A charge that falls with phase is a swapped sign
+    std::vector<double> falling;
+    for (double charge : charges)
+        falling.push_back(-charge);
+    CHECK_THROWS(MeasError, charge_line(case_phases_s, falling, range_s));
+
+    std::vector<double> short_charges(charges.begin(), charges.end() - 1);
+    CHECK_THROWS(MeasError, charge_line(case_phases_s, short_charges, range_s));
+    CHECK_THROWS(MeasError, charge_line({0, 1e-10}, {0, 1e-13}, range_s));
+
+    std::vector<double> garbled = charges;
+    garbled[3] = std::nan("");
+    CHECK_THROWS(MeasError, charge_line(case_phases_s, garbled, range_s));
+
+    std::vector<double> lifted;
+    for (double charge : charges)
+        lifted.push_back(charge + 2 * gain_c_per_s * range_s);
+    CHECK_THROWS(MeasError, charge_line(case_phases_s, lifted, range_s));
+    CHECK_THROWS(MeasError, charge_line(case_phases_s, charges, 0));
+}
+
+TEST(mismatch_and_dac_ratio_known_answers)
+{
+    std::printf("     mismatch %+.3f%% and %+.3f%%, DAC ratio %+.3f%% and %+.3f%%\n", mismatch_pct(1.02e-3, 0.98e-3),
+                mismatch_pct(0.98e-3, 1.02e-3), dac_ratio_pct(101e-6, 100e-6), dac_ratio_pct(100e-6, 101e-6));
+    CHECK_REL(mismatch_pct(1.02e-3, 0.98e-3), 4.0, 1e-9);
+    CHECK_REL(mismatch_pct(0.98e-3, 1.02e-3), -4.0, 1e-9);
+    CHECK_REL(dac_ratio_pct(101e-6, 100e-6), 1.0, 1e-9);
+    CHECK_REL(dac_ratio_pct(100e-6, 101e-6), -100.0 / 101, 1e-9);
+}
+
+TEST(worst_mismatch_is_picked_in_either_order)
+{
+    std::vector<double> small_first = {mismatch_pct(1.01e-3, 1.0e-3), mismatch_pct(1.0e-3, 1.03e-3)};
+    std::vector<double> large_first = {small_first[1], small_first[0]};
+    std::printf("     worst %.3f%% and %.3f%%\n", worst_abs(small_first), worst_abs(large_first));
+    CHECK_NEAR(worst_abs(small_first), std::fabs(small_first[1]), 1e-12);
+    CHECK_NEAR(worst_abs(large_first), std::fabs(small_first[1]), 1e-12);
+}
+
+TEST(missing_or_reversed_currents_throw)
+{
+    CHECK_THROWS(MeasError, mismatch_pct(0, 1e-3));
+    CHECK_THROWS(MeasError, mismatch_pct(1e-3, -1e-3));
+    CHECK_THROWS(MeasError, mismatch_pct(std::nan(""), 1e-3));
+    CHECK_THROWS(MeasError, dac_ratio_pct(-25e-6, 25e-6));
+    CHECK_THROWS(MeasError, dac_ratio_pct(25e-6, 0));
+    CHECK_THROWS(MeasError, dac_ratio_pct(25e-6, std::nan("")));
 }
 
 TEST_MAIN

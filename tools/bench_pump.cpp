@@ -26,18 +26,29 @@ constexpr double preset_v = 0.6;
 constexpr double edge_sharpness = 56;
 
 const double out_levels_v[] = {0.3, 0.6, 0.9};
+const double dc_out_v[] = {0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9};
+constexpr int dc_point_count = sizeof dc_out_v / sizeof dc_out_v[0];
+constexpr int dc_middle = 3;
 const int dc_codes[] = {8, 16, 20, 31};
 constexpr int dc_code_count = sizeof dc_codes / sizeof dc_codes[0];
 
-// Detector cases, divider edge minus reference edge; the first cycle only warms up
-const double case_offsets_s[] = {0, 0, 100e-12, -100e-12, 1e-9, -1e-9};
-constexpr int case_count = sizeof case_offsets_s / sizeof case_offsets_s[0];
+// Charge cases, divider edge minus reference edge, in the order run; signs alternate so that vctrl stays near
+// its start. A first cycle at zero phase only warms up.
+const double charge_phases_s[] = {0, 0, 100e-12, -100e-12, 250e-12, -250e-12, 450e-12, -450e-12, 700e-12, -700e-12};
+constexpr int charge_case_count = sizeof charge_phases_s / sizeof charge_phases_s[0];
+constexpr double charge_period_s = 16e-9;
+constexpr double linearity_range_s = 700e-12;
 
-// Lock run length and the cycles it is judged on
-constexpr int lock_cycles = 20;
-constexpr int judged_cycles = 6;
+// Time points forced every guide spacing through each edge window, and the step ceilings elsewhere; the step check
+// halves all three
+constexpr double guide_spacing_s = 15e-12;
+constexpr double charge_ceiling_s = 200e-12;
+constexpr double lock_ceiling_s = 100e-12;
 
-
+// Lock run length and the cycles it is judged on; the run starts at the zero-charge phase with the filter at
+// vlock, so it starts settled and the window before the judged one shows what drift is left
+constexpr int lock_cycles = 10;
+constexpr int judged_cycles = 4;
 
 // One pump with the DAC held at zero and preset low
 std::string pump_line(const std::string& name, const std::string& switches, const std::string& out, int code,
@@ -53,14 +64,14 @@ std::string pump_line(const std::string& name, const std::string& switches, cons
 
 // Unloaded zig-zag source whose corners force time points through each edge window. Without it
 // ngspice steps straight over a 50 ps source edge at the step ceiling.
-std::string step_guide(const std::vector<double>& edges, double before, double after, double spacing)
+std::string step_guide(const std::vector<std::pair<double, double>>& windows, double spacing)
 {
     std::ostringstream source;
     source << "vguide guide 0 pwl(0 0";
     int count = 0;
     double last = 0;
-    for (double edge : edges) {
-        for (double t = std::max(edge - before, last + spacing); t <= edge + after; t += spacing) {
+    for (const auto& window : windows) {
+        for (double t = std::max(window.first, last + spacing); t <= window.second; t += spacing) {
             source << ((count % 8 == 0) ? "\n+ " : " ") << spice_number(t) << " " << (count % 2);
             last = t;
             ++count;
@@ -116,9 +127,10 @@ Trace window(const Trace& trace, double t0, double t1)
 
 struct DcResult {
     double mismatch_max_pct = 0;
+    double dac_ratio_pct = 0;
 };
 
-// Up and down currents with out held, one pump instance for each code
+// Up and down currents with out held, one pump instance for each code, and the DAC's source and sink on one more
 DcResult run_dc(const Corner& corner, PumpFit& fit, Figures& figures)
 {
     std::ostringstream deck;
@@ -136,47 +148,68 @@ DcResult run_dc(const Corner& corner, PumpFit& fit, Figures& figures)
         deck << pump_line("xcp" + tag, "su sub sd sdb 0", "o" + tag, code, "ib" + tag, "vdd");
         deck << "iref" << tag << " ib" << tag << " 0 " << spice_number(ibias_a) << "\n";
     }
+
+    // Add a pump whose switches idle, its DAC at full scale and its window open; the sign line sources in the
+    // first sweep and sinks in the second
+    deck << "vsign sign 0 0\nvmdac vo odac 0\n";
+    deck << "xdac 0 vdd 0 vdd vdd odac " << bit_node(lock_code, 0) << " " << bit_node(lock_code, 1) << " "
+         << bit_node(lock_code, 2) << " " << bit_node(lock_code, 3) << " " << bit_node(lock_code, 4)
+         << " vdd vdd vdd vdd vdd sign 0 vpre ibdac vdd 0 cp\n";
+    deck << "irefdac ibdac 0 " << spice_number(ibias_a) << "\n";
+
     std::string currents;
     for (int i = 0; i < index; ++i)
         currents += " i(vm" + std::to_string(i) + ")";
-    deck << ".control\nset num_threads=1\ndc vout 0.3 0.9 0.3\nwrdata pump_dc_up.dat" << currents << "\n";
+    currents += " i(vmdac)";
+    deck << ".control\nset num_threads=1\ndc vout 0.3 0.9 0.1\nwrdata pump_dc_up.dat" << currents << "\n";
     deck << "alter vsu dc = 0\nalter vsub dc = " << spice_number(corner.vdd) << "\nalter vsd dc = " << spice_number(corner.vdd)
-         << "\nalter vsdb dc = 0\n";
-    deck << "dc vout 0.3 0.9 0.3\nwrdata pump_dc_down.dat" << currents << "\n.endc\n";
+         << "\nalter vsdb dc = 0\nalter vsign dc = " << spice_number(corner.vdd) << "\n";
+    deck << "dc vout 0.3 0.9 0.1\nwrdata pump_dc_down.dat" << currents << "\n.endc\n";
     run_ngspice(corner, "pump_dc", deck.str());
 
     // Read the currents, up sourced and down sunk
-    std::vector<Trace> up_current = read_wrdata(run_path(corner, "pump_dc_up.dat"), index);
-    std::vector<Trace> down_current = read_wrdata(run_path(corner, "pump_dc_down.dat"), index);
+    std::vector<Trace> up_current = read_wrdata(run_path(corner, "pump_dc_up.dat"), index + 1);
+    std::vector<Trace> down_current = read_wrdata(run_path(corner, "pump_dc_down.dat"), index + 1);
+    for (int c = 0; c <= index; ++c)
+        if (up_current[c].t.size() != dc_point_count || down_current[c].t.size() != dc_point_count)
+            throw MeasError("pump_dc: expected " + std::to_string(dc_point_count) + " sweep points");
+    for (int j = 0; j < dc_point_count; ++j)
+        if (std::fabs(up_current[0].t[j] - dc_out_v[j]) > 1e-6)
+            throw MeasError("pump_dc: unexpected sweep point");
+
     DcResult result;
+    std::vector<double> mismatches, ratios;
     std::fprintf(stderr, "pump: code  out(V)  up(uA)  down(uA)  mismatch(%%)\n");
     for (int c = 0; c < dc_code_count; ++c) {
-        const Trace& up_trace = up_current[c];
-        const Trace& down_trace = down_current[c];
-        if (up_trace.t.size() != 3 || down_trace.t.size() != 3)
-            throw MeasError("pump_dc: expected 3 sweep points");
-        for (int j = 0; j < 3; ++j) {
-            if (std::fabs(up_trace.t[j] - out_levels_v[j]) > 1e-6)
-                throw MeasError("pump_dc: unexpected sweep point");
-            double up = -up_trace.v[j];
-            double down = down_trace.v[j];
-            if (!(up > 0) || !(down > 0))
-                throw MeasError("pump_dc: a current has the wrong sign");
-            double mismatch = 100.0 * (up - down) / (0.5 * (up + down));
-            std::fprintf(stderr, "pump: %4d  %6.2f  %7.1f  %8.1f  %+7.2f\n", dc_codes[c], out_levels_v[j],
-                         up * 1e6, down * 1e6, mismatch);
-            if (dc_codes[c] != 8)
-                result.mismatch_max_pct = std::max(result.mismatch_max_pct, std::fabs(mismatch));
-            if (j == 1) {
+        for (int j = 0; j < dc_point_count; ++j) {
+            double up = -up_current[c].v[j];
+            double down = down_current[c].v[j];
+            double mismatch = mismatch_pct(up, down);
+            std::fprintf(stderr, "pump: %4d  %6.2f  %7.1f  %8.1f  %+7.2f\n", dc_codes[c], dc_out_v[j], up * 1e6,
+                         down * 1e6, mismatch);
+            mismatches.push_back(mismatch);
+            if (j == dc_middle) {
                 fit.up_a[dc_codes[c]] = up;
                 fit.down_a[dc_codes[c]] = down;
             }
-            if (dc_codes[c] == 16 && j == 1) {
+            if (dc_codes[c] == 16 && j == dc_middle) {
                 figures.set("cp_iup_ua", up * 1e6);
                 figures.set("cp_idn_ua", down * 1e6);
             }
         }
     }
+    result.mismatch_max_pct = worst_abs(mismatches);
+
+    // DAC at full scale, sourced and sunk, with the pump's own current in the dummy node
+    std::fprintf(stderr, "pump: out(V)  DAC source(uA)  DAC sink(uA)  ratio-1(%%)\n");
+    for (int j = 0; j < dc_point_count; ++j) {
+        double source = -up_current[index].v[j];
+        double sink = down_current[index].v[j];
+        double ratio = dac_ratio_pct(source, sink);
+        std::fprintf(stderr, "pump: %6.2f  %14.1f  %12.1f  %+10.2f\n", dc_out_v[j], source * 1e6, sink * 1e6, ratio);
+        ratios.push_back(ratio);
+    }
+    result.dac_ratio_pct = worst_abs(ratios);
 
     // Interpolate the codes between the measured ones
     for (int k = 0; k + 1 < dc_code_count; ++k) {
@@ -190,90 +223,85 @@ DcResult run_dc(const Corner& corner, PumpFit& fit, Figures& figures)
     return result;
 }
 
-struct DetectorResult {
-    double lock_offset_guess_s = 0;
+struct ChargeRun {
+    std::vector<double> phase_s;
+    std::vector<double> charge_c;
+    ChargeLine line;
+    double overlap_s = 0;
+    double qwin_s = 0;
+    int early_errors = 0;
 };
 
-// Detector cases on one detector loaded by the pump, out held at 0.6 V
-DetectorResult run_detector(const Corner& corner, PumpFit& fit, Figures& figures)
+// Detector and pump at code 20 into the filter, settled at vlock, one phase case a cycle
+ChargeRun run_charge(const Corner& corner, double vlock, const std::string& name, double spacing, double ceiling)
 {
     const double vdd = corner.vdd;
     const double rise = 50e-12;
 
-    // Divider source, low-true like the reference source, one edge pair a cycle
+    // Write the divider source, low-true like the reference source, and the step guide through every case
     std::ostringstream pwl;
+    std::vector<std::pair<double, double>> windows;
     pwl << "0 " << spice_number(vdd);
-    for (int k = 0; k < case_count; ++k) {
-        double edge = (k + 1) * period_s + case_offsets_s[k] - rise / 2;
-        pwl << " " << spice_number(edge) << " " << spice_number(vdd) << " " << spice_number(edge + rise) << " 0";
-        pwl << " " << spice_number(edge + period_s / 2) << " 0 " << spice_number(edge + period_s / 2 + rise) << " "
-            << spice_number(vdd);
+    for (int k = 0; k < charge_case_count; ++k) {
+        double reference = (k + 1) * charge_period_s;
+        double phase = charge_phases_s[k];
+        double edge = reference + phase - rise / 2;
+        pwl << "\n+ " << spice_number(edge) << " " << spice_number(vdd) << " " << spice_number(edge + rise) << " 0";
+        pwl << " " << spice_number(edge + charge_period_s / 2) << " 0 " << spice_number(edge + charge_period_s / 2 + rise)
+            << " " << spice_number(vdd);
+        windows.push_back({reference + std::min(phase, 0.0) - 150e-12, reference + std::max(phase, 0.0) + 700e-12});
     }
-    double stop = (case_count + 1) * period_s;
+    std::ostringstream cases;
+    cases << "* Divider and step guide, written by the pump bench\n";
+    cases << "vds divs 0 pwl(" << pwl.str() << ")\n";
+    cases << step_guide(windows, spacing);
+    write_run_file(corner, "pfdcp_charge_cases.inc", cases.str());
 
-    std::ostringstream deck;
-    deck << supplies(corner);
-    deck << "* reference and divider through kit inverters\n";
-    deck << "vrs refs 0 pulse(" << spice_number(vdd) << " 0 " << spice_number(period_s - rise / 2) << " " << spice_number(rise)
-         << " " << spice_number(rise) << " " << spice_number(period_s / 2 - rise) << " " << spice_number(period_s) << ")\n";
-    deck << "xir ref refs vdd 0 sg13g2_inv_2\n";
-    deck << "vds divs 0 pwl(" << pwl.str() << ")\n";
-    deck << "xid div divs vdd 0 sg13g2_inv_2\n";
-    deck << "xpfd ref div up upb dn dnb qwin early vdd 0 pfd\n";
-    deck << pump_line("xcp", "up upb dn dnb qwin", "out", lock_code, "ib", "vdd");
-    deck << "iref ib 0 " << spice_number(ibias_a) << "\n";
-    deck << "vm vo out 0\nvout vo 0 0.6\n";
-    deck << "xel earlyload early vdd 0 sg13g2_buf_1\n";
-    // Force time points through every case's edges and reset
-    std::vector<double> windows;
-    for (int k = 0; k < case_count; ++k)
-        windows.push_back((k + 1) * period_s + std::min(case_offsets_s[k], 0.0));
-    deck << step_guide(windows, 150e-12, 1.8e-9, 15e-12);
-    deck << ".control\nset num_threads=1\ntran 10p " << spice_number(stop) << " 0 100p\n";
-    deck << "wrdata pump_pfd.dat v(ref) v(div) v(up) v(dn) v(qwin) v(early) i(vm)\n.endc\n";
-    run_ngspice(corner, "pump_pfd", deck.str());
+    double stop = (charge_case_count + 1) * charge_period_s;
+    run_bench_deck(corner, "pfdcp_charge", name,
+                   {{"vlock", spice_number(vlock)}, {"tmax", spice_number(ceiling)}, {"tstop", spice_number(stop)}});
 
-    std::vector<Trace> trace = read_wrdata(run_path(corner, "pump_pfd.dat"), 7);
+    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_charge.dat"), 8);
     const Trace& up = trace[2];
     const Trace& down = trace[3];
     const Trace& qwin = trace[4];
     const Trace& early = trace[5];
     const Trace& current = trace[6];
+    const Trace& out = trace[7];
 
-    // Measure each case after the warm-up cycle
-    std::vector<double> charge(case_count, 0.0);
-    std::fprintf(stderr, "pump: offset(ps)  up(ps)  down(ps)  early  charge(fC)\n");
-    for (int k = 1; k < case_count; ++k) {
-        double edge = (k + 1) * period_s;
-        double t0 = edge - 2e-9, t1 = edge + 5e-9;
+    // Integrate each case over its own reference period, after the warm-up cycle
+    ChargeRun run;
+    std::fprintf(stderr, "pump: vctrl %.1f V: phase(ps)  up(ps)  down(ps)  early  charge(fC)  out step(mV)\n", vlock);
+    for (int k = 1; k < charge_case_count; ++k) {
+        double reference = (k + 1) * charge_period_s;
+        double phase = charge_phases_s[k];
+        double t0 = reference - 1.5e-9, t1 = reference + charge_period_s - 1.5e-9;
         double up_width = pulse_width(up, vdd / 2, t0, t1, "up");
         double down_width = pulse_width(down, vdd / 2, t0, t1, "dn");
-        int early_bit = value_at(early, edge + 6e-9) > vdd / 2 ? 1 : 0;
-        charge[k] = -mean_over(current, edge - 2e-9, edge + 6e-9) * period_s;
-        std::fprintf(stderr, "pump: %+10.0f  %6.0f  %8.0f  %5d  %+9.1f\n", case_offsets_s[k] * 1e12,
-                     up_width * 1e12, down_width * 1e12, early_bit, charge[k] * 1e15);
+        int early_bit = value_at(early, reference + 6e-9) > vdd / 2 ? 1 : 0;
+        double charge = mean_over(current, t0, t1) * (t1 - t0);
+        double before = value_at(out, reference + std::min(phase, 0.0) - 0.1e-9);
+        double after = value_at(out, reference + std::max(phase, 0.0) + 0.6e-9);
+        std::fprintf(stderr, "pump: %+27.0f  %6.0f  %8.0f  %5d  %+10.1f  %+12.1f\n", phase * 1e12, up_width * 1e12,
+                     down_width * 1e12, early_bit, charge * 1e15, (after - before) * 1e3);
+        run.phase_s.push_back(phase);
+        run.charge_c.push_back(charge);
         if (k == 1) {
-            fit.overlap_s = 0.5 * (up_width + down_width);
-            fit.qwin_s = pulse_width(qwin, vdd / 2, edge - 1e-9, edge + 7e-9, "qwin");
+            run.overlap_s = 0.5 * (up_width + down_width);
+            run.qwin_s = pulse_width(qwin, vdd / 2, reference - 1e-9, reference + 7e-9, "qwin");
         }
-        if (k == 3 && early_bit != 1)
-            std::fprintf(stderr, "pump: early did not flag a divider edge 100 ps ahead\n");
-        if (k == 4 && early_bit != 0)
-            std::fprintf(stderr, "pump: early flagged a divider edge 1 ns late\n");
+        if (std::fabs(phase) >= 100e-12 && early_bit != (phase < 0 ? 1 : 0)) {
+            std::fprintf(stderr, "pump: early wrong for a divider edge %+.0f ps from the reference\n", phase * 1e12);
+            ++run.early_errors;
+        }
     }
-    figures.set("pfd_overlap_ps", fit.overlap_s * 1e12);
-    figures.set("pfd_qwin_ps", fit.qwin_s * 1e12);
 
-    // Offset where the net charge crosses zero, from the cases at 0 and +100 ps
-    DetectorResult result;
-    double slope = (charge[2] - charge[1]) / (case_offsets_s[2] - case_offsets_s[1]);
-    if (slope > 0) {
-        double guess = -charge[1] / slope;
-        if (std::fabs(guess) < 300e-12)
-            result.lock_offset_guess_s = guess;
-    }
-    std::fprintf(stderr, "pump: zero-charge offset estimate %.1f ps\n", result.lock_offset_guess_s * 1e12);
-    return result;
+    run.line = charge_line(run.phase_s, run.charge_c, linearity_range_s);
+    std::fprintf(stderr,
+                 "pump: vctrl %.1f V: %.3f fC/ps, largest departure from the line %.2f%% of full scale, "
+                 "zero charge at %+.1f ps\n",
+                 vlock, run.line.slope_c_per_s * 1e3, run.line.departure_pct, run.line.zero_phase_s * 1e12);
+    return run;
 }
 
 struct LockResult {
@@ -285,13 +313,14 @@ struct LockResult {
 };
 
 // Integer lock around a behavioural oscillator whose free-running point puts lock at vlock
-LockResult run_lock(const Corner& corner, double vlock, double start_offset_s, double kvco_hz_per_v)
+LockResult run_lock(const Corner& corner, double vlock, double start_offset_s, double kvco_hz_per_v,
+                    const std::string& suffix, double spacing, double ceiling)
 {
     const double vdd = corner.vdd;
     const double quarter = 0.25;
     char tag[16];
     std::snprintf(tag, sizeof tag, "%02d", int(std::lround(vlock * 10)));
-    std::string name = std::string("pump_lock_") + tag;
+    std::string name = std::string("pump_lock_") + tag + suffix;
 
     // Oscillator phase deviation in cycles; the divider edge moves by -phase / (N fref)
     double start_phase = -start_offset_s * divide_ratio * reference_hz;
@@ -321,11 +350,11 @@ LockResult run_lock(const Corner& corner, double vlock, double start_offset_s, d
          << " v(xlf.zero)=" << spice_number(vlock) << "\n";
     double stop = (lock_cycles + 0.5) * period_s;
     // Force time points through every reference edge and the pulses after it
-    std::vector<double> windows;
+    std::vector<std::pair<double, double>> windows;
     for (double t = quarter * period_s; t < stop; t += period_s)
-        windows.push_back(t);
-    deck << step_guide(windows, 150e-12, 700e-12, 15e-12);
-    deck << ".control\nset num_threads=1\ntran 20p " << spice_number(stop) << " 0 100p\n";
+        windows.push_back({t - 150e-12, t + 700e-12});
+    deck << step_guide(windows, spacing);
+    deck << ".control\nset num_threads=1\ntran 20p " << spice_number(stop) << " 0 " << spice_number(ceiling) << "\n";
     deck << "wrdata " << name << ".dat v(ref) v(div) v(vctrl) i(vddp)\n.endc\n";
     run_ngspice(corner, name, deck.str());
 
@@ -423,6 +452,72 @@ double fourier_magnitude(const Trace& trace, double f, double t0, double t1)
     return std::hypot(cosine, sine);
 }
 
+ChargeLine charge_line(const std::vector<double>& phase_s, const std::vector<double>& charge_c, double range_s)
+{
+    // Check the input
+    std::size_t n = phase_s.size();
+    if (n < 3 || charge_c.size() != n)
+        throw MeasError("charge_line: need at least 3 phase and charge pairs of equal count");
+    if (!(range_s > 0))
+        throw MeasError("charge_line: the range must be positive");
+    for (std::size_t i = 0; i < n; ++i)
+        if (!std::isfinite(phase_s[i]) || !std::isfinite(charge_c[i]))
+            throw MeasError("charge_line: a phase or charge is not a number");
+
+    // Fit the line by least squares
+    double phase_mean = mean(phase_s), charge_mean = mean(charge_c);
+    double sxx = 0, sxy = 0;
+    for (std::size_t i = 0; i < n; ++i) {
+        sxx += (phase_s[i] - phase_mean) * (phase_s[i] - phase_mean);
+        sxy += (phase_s[i] - phase_mean) * (charge_c[i] - charge_mean);
+    }
+    if (!(sxx > 0))
+        throw MeasError("charge_line: every phase is the same");
+    ChargeLine line;
+    line.slope_c_per_s = sxy / sxx;
+    line.intercept_c = charge_mean - line.slope_c_per_s * phase_mean;
+    if (!(line.slope_c_per_s > 0))
+        throw MeasError("charge_line: the charge does not rise with the phase");
+
+    // Largest residual against the line's charge at the end of the range
+    double worst = 0;
+    for (std::size_t i = 0; i < n; ++i)
+        worst = std::max(worst, std::fabs(charge_c[i] - line.intercept_c - line.slope_c_per_s * phase_s[i]));
+    line.departure_pct = 100 * worst / (line.slope_c_per_s * range_s);
+
+    // Interpolate the zero crossing between the neighbouring phases that bracket it
+    std::vector<std::size_t> order(n);
+    for (std::size_t i = 0; i < n; ++i)
+        order[i] = i;
+    std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return phase_s[a] < phase_s[b]; });
+    bool found = false;
+    for (std::size_t k = 0; k + 1 < n && !found; ++k) {
+        double x0 = phase_s[order[k]], x1 = phase_s[order[k + 1]];
+        double y0 = charge_c[order[k]], y1 = charge_c[order[k + 1]];
+        if (y0 <= 0 && y1 > 0) {
+            line.zero_phase_s = x0 + (x1 - x0) * (-y0) / (y1 - y0);
+            found = true;
+        }
+    }
+    if (!found)
+        throw MeasError("charge_line: the charge does not cross zero");
+    return line;
+}
+
+double mismatch_pct(double up_a, double down_a)
+{
+    if (!std::isfinite(up_a) || !std::isfinite(down_a) || !(up_a > 0) || !(down_a > 0))
+        throw MeasError("mismatch_pct: a current is missing or has the wrong sign");
+    return 100.0 * (up_a - down_a) / (0.5 * (up_a + down_a));
+}
+
+double dac_ratio_pct(double source_a, double sink_a)
+{
+    if (!std::isfinite(source_a) || !std::isfinite(sink_a) || !(source_a > 0) || !(sink_a > 0))
+        throw MeasError("dac_ratio_pct: a current is missing or has the wrong sign");
+    return 100.0 * (source_a / sink_a - 1);
+}
+
 void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
 {
     if (corner.seed.empty())
@@ -435,26 +530,89 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
         throw MeasError("pump: the oscillator's gain is not positive");
     figures.set("pfdcp_kvco_mhz_per_v", gain.kvco_hz_per_v * 1e-6);
 
+    // DC currents
     std::fprintf(stderr, "pump: DC currents\n");
     DcResult dc = run_dc(corner, fit, figures);
     figures.set("cp_mismatch_max_pct", dc.mismatch_max_pct);
+    figures.set("cp_dac_ratio_pct", dc.dac_ratio_pct);
 
-    std::fprintf(stderr, "pump: detector cases\n");
-    DetectorResult detector = run_detector(corner, fit, figures);
-
-    std::vector<double> offsets_ps, spurs_dbc;
+    // Charge against phase into the filter at each lock point
+    std::vector<double> departures, zero_phases;
+    int early_errors = 0;
     for (double vlock : out_levels_v) {
-        std::fprintf(stderr, "pump: integer lock at vctrl %.1f V\n", vlock);
-        LockResult lock = run_lock(corner, vlock, detector.lock_offset_guess_s, gain.kvco_hz_per_v);
+        std::fprintf(stderr, "pump: charge against phase at vctrl %.1f V\n", vlock);
+        char tag[16];
+        std::snprintf(tag, sizeof tag, "%02d", int(std::lround(vlock * 10)));
+        ChargeRun run = run_charge(corner, vlock, std::string("pump_charge_") + tag, guide_spacing_s, charge_ceiling_s);
+        departures.push_back(run.line.departure_pct);
+        zero_phases.push_back(run.line.zero_phase_s);
+        early_errors += run.early_errors;
+        figures.set(std::string("cp_linearity_") + tag + "_pct", run.line.departure_pct);
+        if (vlock == 0.6) {
+            fit.overlap_s = run.overlap_s;
+            fit.qwin_s = run.qwin_s;
+            figures.set("pfd_overlap_ps", run.overlap_s * 1e12);
+            figures.set("pfd_qwin_ps", run.qwin_s * 1e12);
+            figures.set("cp_charge_gain_fc_per_ps", run.line.slope_c_per_s * 1e3);
+        }
+    }
+    figures.set("cp_linearity_pct", worst_max(departures));
+    figures.set("pfd_early_errors", early_errors);
+
+    // Integer lock from the zero-charge phase at each lock point
+    std::vector<double> offsets_ps, drifts_ps, spurs_dbc;
+    for (std::size_t i = 0; i < sizeof out_levels_v / sizeof out_levels_v[0]; ++i) {
+        double vlock = out_levels_v[i];
+        std::fprintf(stderr, "pump: integer lock at vctrl %.1f V from %+.1f ps\n", vlock, zero_phases[i] * 1e12);
+        LockResult lock =
+            run_lock(corner, vlock, zero_phases[i], gain.kvco_hz_per_v, "", guide_spacing_s, lock_ceiling_s);
         offsets_ps.push_back(lock.offset_s * 1e12);
+        drifts_ps.push_back((lock.offset_s - lock.offset_before_s) * 1e12);
         spurs_dbc.push_back(lock.spur_dbc);
         if (vlock == 0.6) {
             fit.static_phase_s = lock.offset_s;
             figures.set("pump_power_mw", lock.pump_power_w * 1e3);
         }
     }
-    figures.set("static_phase_error_ps", std::fabs(worst_abs(offsets_ps)));
+    figures.set("static_phase_error_ps", worst_abs(offsets_ps));
+    figures.set("static_phase_drift_ps", worst_abs(drifts_ps));
     figures.set("ref_spur_dbc", worst_max(spurs_dbc));
+    std::fprintf(stderr, "pump: %.1f s of ngspice CPU\n", child_cpu_seconds());
+}
+
+void bench_pump_step_check(const Corner& corner, Figures& figures)
+{
+    // Tolerances against the run at half the guide spacing and step ceiling
+    const double charge_tolerance_pct = 0.2;
+    const double overlap_tolerance_s = 2e-12;
+    const double offset_tolerance_s = 1e-12;
+
+    VcoGain gain = measure_vco_gain(corner);
+    std::vector<ChargeRun> charges;
+    std::vector<LockResult> locks;
+    for (double scale : {1.0, 0.5}) {
+        std::string suffix = scale < 1 ? "_half" : "";
+        charges.push_back(run_charge(corner, 0.6, "pump_charge_06" + suffix, scale * guide_spacing_s,
+                                     scale * charge_ceiling_s));
+        locks.push_back(run_lock(corner, 0.6, charges.front().line.zero_phase_s, gain.kvco_hz_per_v, suffix,
+                                 scale * guide_spacing_s, scale * lock_ceiling_s));
+    }
+
+    // Compare every case's charge in percent of full scale, the overlap and the lock offset
+    double full_scale = charges[0].line.slope_c_per_s * linearity_range_s;
+    double charge_pct = 0;
+    for (std::size_t k = 0; k < charges[0].charge_c.size(); ++k)
+        charge_pct = std::max(charge_pct, 100 * std::fabs(charges[0].charge_c[k] - charges[1].charge_c[k]) / full_scale);
+    double overlap_s = std::fabs(charges[0].overlap_s - charges[1].overlap_s);
+    double offset_s = std::fabs(locks[0].offset_s - locks[1].offset_s);
+    bool pass = charge_pct <= charge_tolerance_pct && overlap_s <= overlap_tolerance_s && offset_s <= offset_tolerance_s;
+    std::fprintf(stderr, "pump: step check: charge %.3f%% (at most %.1f%%), overlap %.2f ps (%.0f), offset %.2f ps (%.0f)\n",
+                 charge_pct, charge_tolerance_pct, overlap_s * 1e12, overlap_tolerance_s * 1e12, offset_s * 1e12,
+                 offset_tolerance_s * 1e12);
+    figures.set("step_check_charge_pct", charge_pct);
+    figures.set("step_check_overlap_ps", overlap_s * 1e12);
+    figures.set("step_check_offset_ps", offset_s * 1e12);
+    figures.set("step_check_pass", pass ? 1 : 0);
 }
 
 }  // namespace thudra

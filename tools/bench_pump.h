@@ -3,6 +3,8 @@
 #include "bench.h"
 #include "../meas/meas.h"
 
+#include <vector>
+
 namespace thudra {
 
 // Pump and detector figures of one corner that the loop model takes
@@ -22,7 +24,28 @@ struct PumpFit {
 // The window should hold whole periods. Throws MeasError for an empty or short trace or window.
 double fourier_magnitude(const Trace& trace, double f, double t0, double t1);
 
-// DC currents, detector cases and integer lock at vctrl 0.3, 0.6 and 0.9 V around a behavioural oscillator
+// Straight line fitted by least squares to charge against phase
+struct ChargeLine {
+    double slope_c_per_s = 0;
+    double intercept_c = 0;
+    double departure_pct = 0;  // largest residual in percent of the line's charge at the end of the range
+    double zero_phase_s = 0;   // phase where the measured charge crosses zero, interpolated between neighbours
+};
+
+// Fit phase and charge pairs (any order) over +-range_s. Throws MeasError for fewer than 3 pairs, unequal counts,
+// a value that is not a number, a charge that does not rise with phase or never crosses zero.
+ChargeLine charge_line(const std::vector<double>& phase_s, const std::vector<double>& charge_c, double range_s);
+
+// Up/down mismatch in percent of the mean, and the DAC's source over sink less 1 in percent. Both throw MeasError
+// for a current that is not a positive number.
+double mismatch_pct(double up_a, double down_a);
+double dac_ratio_pct(double source_a, double sink_a);
+
+// DC currents, charge against phase into the filter and integer lock at vctrl 0.3, 0.6 and 0.9 V around a
+// behavioural oscillator
 void bench_pump(const thudra::Corner& corner, thudra::Figures& figures, PumpFit& fit);
+
+// The charge and lock runs at vctrl 0.6 V against runs at half their guide spacing and step ceiling
+void bench_pump_step_check(const thudra::Corner& corner, thudra::Figures& figures);
 
 }  // namespace thudra

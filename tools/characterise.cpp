@@ -5,11 +5,12 @@
 
 #include "bench.h"
 #include "bench_loop.h"
+#include "bench_pump.h"
 
 namespace {
 
 int usage() {
-    std::fprintf(stderr, "usage: characterise blocks|pfdcp|loop|loop-step-check|loop-tencycle-check\n");
+    std::fprintf(stderr, "usage: characterise blocks|pfdcp|pfdcp-step-check|loop|loop-step-check|loop-tencycle-check\n");
     return 2;
 }
 
@@ -26,6 +27,8 @@ int main(int argc, char** argv) {
             thudra::run_blocks(corner, figures);
         else if (what == "pfdcp")
             thudra::run_pfdcp(corner, figures);
+        else if (what == "pfdcp-step-check")
+            thudra::bench_pump_step_check(corner, figures);
         else if (what == "loop")
             thudra::run_loop(corner, figures);
         else if (what == "loop-step-check")
