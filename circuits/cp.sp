@@ -13,11 +13,14 @@ XP2 dc inm tp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 * fold the inverting halves across
 XDC dc dc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC da dc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD dd dd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD db dd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS loads four times wide, so their drop leaves the NMOS pair in saturation with the inputs at
+* 0.9 V and vdd at 1.14 V. At 2 um the pair fell into triode there, and the servo let the replica
+* midpoint sit 18 mV above out.
+XDD dd dd vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMD db dd vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * output mirrors, so o swings clear of the input common mode
-XDA da da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XOP o da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDA da da vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XOP o da vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XDB db db vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XON o db vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends cp_ota_servo
@@ -165,11 +168,10 @@ XGND4 gn4 enb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * replica branch, one unit with its switches on
 XRP rp vgp vdd vdd sg13_lv_pmos w=80u l=1u ng=4 as=27.2p ad=27.2p ps=162.7u pd=162.7u
-* 10% wider than a unit's switch, so its drop is about 5 mV less. That cancels the servo's
-* systematic offset (rm sits 4 to 7 mV above out), and the replica source sees the group
-* sources' drain voltage. Matters most at slow with out at 0.9 V, where the up sources have
-* 0.14 V and 5 mV moved the up current by 2%.
-XRSP rm vss rp vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.5p ad=1.5p ps=9.48u pd=9.48u
+* Same as a unit's switch, so the replica source sees the group sources' drain voltage as long
+* as the servo holds rm within a few mV of out. Near the top of the out range the up sources
+* have 0.14 V, and 5 mV there moves the up current by about 2%.
+XRSP rm vss rp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRSN rm vdd rn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRN rn vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 * The load to out lowers the replica node's gain to about 20, so the servo
