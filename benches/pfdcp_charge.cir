@@ -6,7 +6,7 @@
 .include cells.spice
 .include sg13g2_stdcell.spice
 .option klu
-.param vlock=0.6 tmax=200p tstop=160n
+.param vlock=0.6 tmax=100p tstop=144n
 .csparam tmax={tmax} tstop={tstop}
 
 * supplies and bias

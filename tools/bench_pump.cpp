@@ -34,20 +34,20 @@ constexpr int dc_code_count = sizeof dc_codes / sizeof dc_codes[0];
 
 // Charge cases, divider edge minus reference edge, in the order run; signs alternate so that vctrl stays near
 // its start. A first cycle at zero phase only warms up.
-const double charge_phases_s[] = {0, 0, 100e-12, -100e-12, 250e-12, -250e-12, 450e-12, -450e-12, 700e-12, -700e-12};
+const double charge_phases_s[] = {0, 0, 100e-12, -100e-12, 400e-12, -400e-12, 700e-12, -700e-12};
 constexpr int charge_case_count = sizeof charge_phases_s / sizeof charge_phases_s[0];
 constexpr double charge_period_s = 16e-9;
 constexpr double linearity_range_s = 700e-12;
 
-// Time points forced every guide spacing through each edge window, and the step ceilings elsewhere; the step check
-// halves all three
+// Time points forced every guide spacing through each edge window, and the step ceiling elsewhere; the step check
+// halves both. A 200 ps ceiling stopped the charge run at vctrl 0.3 V with a time step too small as the window
+// closed.
 constexpr double guide_spacing_s = 15e-12;
-constexpr double charge_ceiling_s = 200e-12;
-constexpr double lock_ceiling_s = 100e-12;
+constexpr double step_ceiling_s = 100e-12;
 
 // Lock run length and the cycles it is judged on; the run starts at the zero-charge phase with the filter at
 // vlock, so it starts settled and the window before the judged one shows what drift is left
-constexpr int lock_cycles = 10;
+constexpr int lock_cycles = 9;
 constexpr int judged_cycles = 4;
 
 // One pump with the DAC held at zero and preset low
@@ -543,7 +543,7 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
         std::fprintf(stderr, "pump: charge against phase at vctrl %.1f V\n", vlock);
         char tag[16];
         std::snprintf(tag, sizeof tag, "%02d", int(std::lround(vlock * 10)));
-        ChargeRun run = run_charge(corner, vlock, std::string("pump_charge_") + tag, guide_spacing_s, charge_ceiling_s);
+        ChargeRun run = run_charge(corner, vlock, std::string("pump_charge_") + tag, guide_spacing_s, step_ceiling_s);
         departures.push_back(run.line.departure_pct);
         zero_phases.push_back(run.line.zero_phase_s);
         early_errors += run.early_errors;
@@ -565,7 +565,7 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
         double vlock = out_levels_v[i];
         std::fprintf(stderr, "pump: integer lock at vctrl %.1f V from %+.1f ps\n", vlock, zero_phases[i] * 1e12);
         LockResult lock =
-            run_lock(corner, vlock, zero_phases[i], gain.kvco_hz_per_v, "", guide_spacing_s, lock_ceiling_s);
+            run_lock(corner, vlock, zero_phases[i], gain.kvco_hz_per_v, "", guide_spacing_s, step_ceiling_s);
         offsets_ps.push_back(lock.offset_s * 1e12);
         drifts_ps.push_back((lock.offset_s - lock.offset_before_s) * 1e12);
         spurs_dbc.push_back(lock.spur_dbc);
@@ -593,9 +593,9 @@ void bench_pump_step_check(const Corner& corner, Figures& figures)
     for (double scale : {1.0, 0.5}) {
         std::string suffix = scale < 1 ? "_half" : "";
         charges.push_back(run_charge(corner, 0.6, "pump_charge_06" + suffix, scale * guide_spacing_s,
-                                     scale * charge_ceiling_s));
+                                     scale * step_ceiling_s));
         locks.push_back(run_lock(corner, 0.6, charges.front().line.zero_phase_s, gain.kvco_hz_per_v, suffix,
-                                 scale * guide_spacing_s, scale * lock_ceiling_s));
+                                 scale * guide_spacing_s, scale * step_ceiling_s));
     }
 
     // Compare every case's charge in percent of full scale, the overlap and the lock offset

@@ -3,9 +3,9 @@
 ## Phase detector (circuits/pfd.sp)
 
 The detector is the usual tri-state pair of sg13g2_dfrbp_1 flops with D tied high, clocked by ref and div
-through matched buf_1 cells. A nand2 of both outputs, delayed by one sg13g2_dlygate4sd1_1, resets them, so
-up and dn overlap for about 0.5 ns at typical (0.36 ns fast, 0.71 ns slow) and narrow phase errors still
-reach the pump as full pulses. Each of up, upb, dn and dnb has its own buf_8 driver. upb and dnb come from
+through matched buf_1 cells. A nand2 of both outputs resets them directly, so up and dn overlap for about
+0.4 ns at typical (the flops' reset-to-Q delay and the drivers) and narrow phase errors still reach the pump as
+full pulses (see pump_reset_overlap.md). Each of up, upb, dn and dnb has its own buf_8 driver. upb and dnb come from
 the flops' Q_N outputs, which lead Q by one inverter.
 
 qwin is a self-resetting flop started by ref. An RC of rppd and cap_cmim from its output to its reset sets the
@@ -36,8 +36,9 @@ Three amplifiers keep the currents matched:
   It takes out through the buffer's input (bin), which is vpreset while preset is high (see pump_preset_state.md).
 - The dummy-node buffer follows out (or vpreset while preset is high, when it also drives out through a
   transmission gate).
-- The dummy-node trim integrates the dummy node's remaining error against bin onto the DAC sinks' gates, so
-  the buffer carries no DC current.
+- The dummy-node trim integrates the dummy node's remaining error against bin onto its own sink leg, which
+  works against a fixed 200 µA source, so the buffer carries no DC current and the DAC's units stay on the
+  replica's bias lines (see pump_dac_ratio.md).
 
 The cancellation DAC has a sign bit (res5) and five binary bits of 25 µA units. Its units steer into out only
 while qwin is high. The largest modulator charge is two periods at 2.44 GHz times 3.1 mA, 2.5 pC, and one
@@ -67,18 +68,42 @@ tools/bench_pump.cpp runs these decks at the corner it is given, one ngspice pro
 
 | Deck | What it measures |
 |---|---|
-| gain_high_v2, gain_high_code | the oscillator's high-mode code nearest 3.40 GHz at vctrl 0.6 V, and that code at 0.3 and 0.9 V (measure_vco_gain in tools/bench_vco.cpp, about 25 s) |
-| pump_dc | Iup and Idn with out held at 0.3, 0.6 and 0.9 V, codes 8, 16, 20 and 31, up and down on the same instance |
-| pump_pfd | up and dn widths, early and net charge for ref leading div by 0, ±100 ps and ±1 ns, with the pump at code 20 as load and out held at 0.6 V; the overlap and the qwin width at zero phase |
-| pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at the zero-charge phase from pump_pfd; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
+| gain_high_v2, gain_high_code | the oscillator's high-mode code nearest 3.40 GHz at vctrl 0.6 V, and that code at 0.3 and 0.9 V (measure_vco_gain in tools/bench_vco.cpp) |
+| pump_dc | Iup and Idn with out held at 0.3 to 0.9 V in 0.1 V steps, codes 8, 16, 20 and 31, up and down on the same instance; on a fifth instance the DAC at full scale with its window held open, sourcing and then sinking |
+| pump_charge_03, _06, _09 | benches/pfdcp_charge.cir: detector and pump at code 20 into the filter, settled at vctrl 0.3, 0.6 or 0.9 V, with one phase case a 16 ns cycle (0, ±100, ±400 and ±700 ps, signs alternating); the charge of each case, up and dn widths, early and the qwin width |
+| pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at that point's zero-charge phase with the filter at vctrl; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
 
-The figures are pfdcp_kvco_mhz_per_v ((f(0.9 V) − f(0.3 V)) / 0.6 V of the chosen code), cp_mismatch_max_pct
-(codes 16, 20 and 31), cp_iup_ua and cp_idn_ua (code 16, 0.6 V), pfd_overlap_ps, pfd_qwin_ps,
-static_phase_error_ps (worst magnitude of the three lock points), ref_spur_dbc (worst of
-20 log10(Kvco V1 / (2 fref))) and pump_power_mw (pump supply at vctrl 0.6 V). V1 is fitted together with a
-straight line over the last 6 reference periods, so a control voltage still settling does not leak into it.
-The lock runs last 20 reference cycles and are judged on the last 6. Each lock line in the log also gives the
-mean of the 6 cycles before, and the difference shows how far the loop still was from settling.
+The charge deck leaves the pump node free, so each pulse moves it through C1 as in the loop. The bench writes
+the divider source and the step guide into pfdcp_charge_cases.inc in the run folder before each run. The
+charge of a case is the current from the pump into the filter, integrated over the case's own 16 ns. A line is
+fitted to charge against phase by least squares, and its largest residual is given in percent of the line's
+charge at 0.7 ns.
+
+| Figure | Meaning |
+|---|---|
+| pfdcp_kvco_mhz_per_v | (f(0.9 V) − f(0.3 V)) / 0.6 V of the chosen code |
+| cp_iup_ua, cp_idn_ua | code 16, out 0.6 V |
+| cp_mismatch_max_pct | largest up/down difference in percent of their mean, over codes 8, 16, 20 and 31 and out 0.3 to 0.9 V |
+| cp_dac_ratio_pct | DAC source over sink less one, in percent, largest magnitude over out 0.3 to 0.9 V |
+| cp_linearity_03_pct, _06_pct, _09_pct | largest departure of charge against phase from its line at each vctrl |
+| cp_linearity_pct | the worst of the three |
+| cp_charge_gain_fc_per_ps | slope of that line at vctrl 0.6 V |
+| pfd_overlap_ps | mean of the up and dn widths at zero phase, vctrl 0.6 V |
+| pfd_qwin_ps | cancellation window width at zero phase |
+| pfd_early_errors | early readings that are wrong at 100 ps and more, over the three charge runs |
+| static_phase_error_ps | worst magnitude of the three lock offsets |
+| static_phase_drift_ps | worst change between the last two 4-cycle windows of a lock run |
+| ref_spur_dbc | worst of 20 log10(Kvco V1 / (2 fref)) |
+| pump_power_mw | pump supply at vctrl 0.6 V |
+
+V1 is fitted together with a straight line over the last 4 reference periods, so a control voltage still
+settling does not leak into it. The lock runs last 9 reference cycles and are judged on the last 4. Because
+each starts at the zero-charge phase of its own vctrl with the filter at that voltage, it starts settled, and
+static_phase_drift_ps shows what settling is left. The lock runs of 20 cycles from one common start phase moved
+by up to 10 ps between their last two windows, because R2·C2 is 236 ns and the runs lasted 160 ns.
+
+`characterise pfdcp-step-check` repeats the charge and lock runs at vctrl 0.6 V with half the guide spacing and
+half the step ceilings, and compares them (see pump_step_check.md).
 
 For a mismatch sample, signoff gives the same command a header that loads the kit's mismatch libraries
 (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch) with `.option seed=N`, and sets

@@ -25,8 +25,10 @@ switch was kept, because the static phase error is the binding row and the misma
 The mismatch at slow and 0.9 V came from the servo rather than the switches. The servo's amplifier leaves the
 replica midpoint 4 to 7 mV above out (7.3 mV at slow and 0.9 V, where only its NMOS pair conducts), so the
 replica source works with less drain voltage than the group sources. With 0.14 V across the up sources, 5 mV
-moves their current by about 2%. The replica's PMOS switch is now 4.4 µm, 10% wider than a unit's, so it
-drops about 5 mV less and the replica source sees the group sources' drain voltage. The up current at 0.9 V
+moves their current by about 2%. The replica's PMOS switch was then drawn 4.4 µm, 10% wider than a unit's, so
+it dropped about 5 mV less and the replica source saw the group sources' drain voltage. The servo amplifier
+has since been fixed to hold the midpoint within a few mV of out, and the switch is back to 4 µm (see
+pump_servo_range.md). The up current at 0.9 V
 falls by 1.9% at slow and by less than 0.3% everywhere else.
 
 | Corner | Mismatch at code 31 before (0.3 / 0.6 / 0.9 V) | After |
