@@ -232,9 +232,10 @@ XDN2 dn2 vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=4
 XDN3 dn3 vbn vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 XDN4 dn4 vbn vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
 * bit steering
-* A DAC unit passes two switches, so each runs at half a pump switch's current density and
-* the DAC's sources and sinks see the drain voltage of the replica. Switches at the pump's
-* density left the sinks 3% short at out 0.6 V and the sources 7% short at 0.9 V.
+* A DAC unit passes two switches, so each bit switch runs at half a pump switch's current
+* density, which brings its sources and sinks closer to the replica's drain voltage. The
+* window switches stay small, because four times wider ones put their channel charge on out
+* at every window and moved the static phase error at vctrl 0.9 V from -26 to -46 ps.
 Xri0 rb0 res0 vdd vss sg13g2_inv_1
 XBPA0 ap rb0 dp0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XBPD0 dmy res0 dp0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -261,16 +262,15 @@ XBPD4 dmy res4 dp4 vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=7
 XBNA4 an res4 dn4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 XBND4 dmy rb4 dn4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 * window steering, res5 picks the sign
-* _2 gates, since each drives a 64 um PMOS or 32 um NMOS window switch
 Xri5 rb5 res5 vdd vss sg13g2_inv_1
-Xwpb wpb qwin rb5 vdd vss sg13g2_nand2_2
-Xwp wp wpb vdd vss sg13g2_inv_2
-Xwnb wnb qwin res5 vdd vss sg13g2_nand2_2
-Xwn wn wnb vdd vss sg13g2_inv_2
-XWPO out wpb ap vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
-XWPD dmy wp ap vdd sg13_lv_pmos w=64u l=0.13u ng=16 as=21.76p ad=21.76p ps=138.9u pd=138.9u
-XWNO out wn an vss sg13_lv_nmos w=32u l=0.13u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u
-XWND dmy wnb an vss sg13_lv_nmos w=32u l=0.13u ng=8 as=10.88p ad=10.88p ps=69.44u pd=69.44u
+Xwpb wpb qwin rb5 vdd vss sg13g2_nand2_1
+Xwp wp wpb vdd vss sg13g2_inv_1
+Xwnb wnb qwin res5 vdd vss sg13g2_nand2_1
+Xwn wn wnb vdd vss sg13g2_inv_1
+XWPO out wpb ap vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XWPD dmy wp ap vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XWNO out wn an vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XWND dmy wnb an vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 
 * gate-load dummies
 * The PMOS switches hold twice the NMOS gate area, so dng and dnbg carry the difference as
