@@ -195,4 +195,42 @@ TEST(missing_or_reversed_currents_throw)
     CHECK_THROWS(MeasError, dac_ratio_pct(25e-6, std::nan("")));
 }
 
+TEST(step_check_reads_the_largest_difference_either_way)
+{
+    // 2.2 fC on a 1.4 pC full scale is 0.157%, inside 0.2%; 4.4 fC is 0.314%, outside
+    std::vector<double> charges = {100e-15, -150e-15, 700e-15};
+    for (double extra : {2.2e-15, -2.2e-15}) {
+        std::vector<double> half = charges;
+        half[1] += extra;
+        PumpStepCheck forward = compare_step_runs(charges, half, 1.4e-12, 420e-12, 421e-12, -15e-12, -15.5e-12);
+        PumpStepCheck backward = compare_step_runs(half, charges, 1.4e-12, 421e-12, 420e-12, -15.5e-12, -15e-12);
+        std::printf("     %+.1f fC: %.4f%% and %.4f%%, overlap %.2f ps, offset %.2f ps\n", extra * 1e15,
+                    forward.charge_pct, backward.charge_pct, forward.overlap_s * 1e12, forward.offset_s * 1e12);
+        CHECK_REL(forward.charge_pct, 100 * 2.2 / 1400, 1e-9);
+        CHECK_REL(backward.charge_pct, 100 * 2.2 / 1400, 1e-9);
+        CHECK_REL(forward.overlap_s, 1e-12, 1e-6);
+        CHECK_REL(backward.offset_s, 0.5e-12, 1e-6);
+        CHECK(forward.pass && backward.pass);
+    }
+
+    std::vector<double> far = charges;
+    far[2] += 4.4e-15;
+    CHECK(!compare_step_runs(charges, far, 1.4e-12, 420e-12, 420e-12, 0, 0).pass);
+    CHECK(!compare_step_runs(charges, charges, 1.4e-12, 420e-12, 423e-12, 0, 0).pass);
+    CHECK(!compare_step_runs(charges, charges, 1.4e-12, 420e-12, 420e-12, 0, 1.5e-12).pass);
+}
+
+TEST(step_check_rejects_unmatched_or_garbled_runs)
+{
+    std::vector<double> charges = {100e-15, -150e-15, 700e-15};
+    std::vector<double> fewer = {100e-15, -150e-15};
+    CHECK_THROWS(MeasError, compare_step_runs(charges, fewer, 1.4e-12, 0, 0, 0, 0));
+    CHECK_THROWS(MeasError, compare_step_runs({}, {}, 1.4e-12, 0, 0, 0, 0));
+    CHECK_THROWS(MeasError, compare_step_runs(charges, charges, 0, 0, 0, 0, 0));
+    std::vector<double> garbled = charges;
+    garbled[0] = std::nan("");
+    CHECK_THROWS(MeasError, compare_step_runs(charges, garbled, 1.4e-12, 0, 0, 0, 0));
+    CHECK_THROWS(MeasError, compare_step_runs(charges, charges, 1.4e-12, std::nan(""), 0, 0, 0));
+}
+
 TEST_MAIN

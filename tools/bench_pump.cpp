@@ -580,13 +580,38 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
     std::fprintf(stderr, "pump: %.1f s of ngspice CPU\n", child_cpu_seconds());
 }
 
-void bench_pump_step_check(const Corner& corner, Figures& figures)
+PumpStepCheck compare_step_runs(const std::vector<double>& charge_c, const std::vector<double>& half_charge_c,
+                            double full_scale_c, double overlap_s, double half_overlap_s, double offset_s,
+                            double half_offset_s)
 {
+    if (charge_c.empty() || charge_c.size() != half_charge_c.size())
+        throw MeasError("compare_step_runs: the runs have different phase cases");
+    if (!(full_scale_c > 0))
+        throw MeasError("compare_step_runs: the full scale must be positive");
+    for (double value : {overlap_s, half_overlap_s, offset_s, half_offset_s})
+        if (!std::isfinite(value))
+            throw MeasError("compare_step_runs: an overlap or offset is not a number");
+
     // Tolerances against the run at half the guide spacing and step ceiling
     const double charge_tolerance_pct = 0.2;
     const double overlap_tolerance_s = 2e-12;
     const double offset_tolerance_s = 1e-12;
 
+    PumpStepCheck check;
+    for (std::size_t k = 0; k < charge_c.size(); ++k) {
+        if (!std::isfinite(charge_c[k]) || !std::isfinite(half_charge_c[k]))
+            throw MeasError("compare_step_runs: a charge is not a number");
+        check.charge_pct = std::max(check.charge_pct, 100 * std::fabs(charge_c[k] - half_charge_c[k]) / full_scale_c);
+    }
+    check.overlap_s = std::fabs(overlap_s - half_overlap_s);
+    check.offset_s = std::fabs(offset_s - half_offset_s);
+    check.pass = check.charge_pct <= charge_tolerance_pct && check.overlap_s <= overlap_tolerance_s &&
+                 check.offset_s <= offset_tolerance_s;
+    return check;
+}
+
+void bench_pump_step_check(const Corner& corner, Figures& figures)
+{
     VcoGain gain = measure_vco_gain(corner);
     std::vector<ChargeRun> charges;
     std::vector<LockResult> locks;
@@ -599,20 +624,15 @@ void bench_pump_step_check(const Corner& corner, Figures& figures)
     }
 
     // Compare every case's charge in percent of full scale, the overlap and the lock offset
-    double full_scale = charges[0].line.slope_c_per_s * linearity_range_s;
-    double charge_pct = 0;
-    for (std::size_t k = 0; k < charges[0].charge_c.size(); ++k)
-        charge_pct = std::max(charge_pct, 100 * std::fabs(charges[0].charge_c[k] - charges[1].charge_c[k]) / full_scale);
-    double overlap_s = std::fabs(charges[0].overlap_s - charges[1].overlap_s);
-    double offset_s = std::fabs(locks[0].offset_s - locks[1].offset_s);
-    bool pass = charge_pct <= charge_tolerance_pct && overlap_s <= overlap_tolerance_s && offset_s <= offset_tolerance_s;
-    std::fprintf(stderr, "pump: step check: charge %.3f%% (at most %.1f%%), overlap %.2f ps (%.0f), offset %.2f ps (%.0f)\n",
-                 charge_pct, charge_tolerance_pct, overlap_s * 1e12, overlap_tolerance_s * 1e12, offset_s * 1e12,
-                 offset_tolerance_s * 1e12);
-    figures.set("step_check_charge_pct", charge_pct);
-    figures.set("step_check_overlap_ps", overlap_s * 1e12);
-    figures.set("step_check_offset_ps", offset_s * 1e12);
-    figures.set("step_check_pass", pass ? 1 : 0);
+    PumpStepCheck check = compare_step_runs(charges[0].charge_c, charges[1].charge_c,
+                                        charges[0].line.slope_c_per_s * linearity_range_s, charges[0].overlap_s,
+                                        charges[1].overlap_s, locks[0].offset_s, locks[1].offset_s);
+    std::fprintf(stderr, "pump: step check: charge %.3f%% (at most 0.2%%), overlap %.2f ps (2), offset %.2f ps (1)\n",
+                 check.charge_pct, check.overlap_s * 1e12, check.offset_s * 1e12);
+    figures.set("step_check_charge_pct", check.charge_pct);
+    figures.set("step_check_overlap_ps", check.overlap_s * 1e12);
+    figures.set("step_check_offset_ps", check.offset_s * 1e12);
+    figures.set("step_check_pass", check.pass ? 1 : 0);
 }
 
 }  // namespace thudra

@@ -45,6 +45,20 @@ double dac_ratio_pct(double source_a, double sink_a);
 // behavioural oscillator
 void bench_pump(const thudra::Corner& corner, thudra::Figures& figures, PumpFit& fit);
 
+// Differences between a charge and lock run and the same runs at half their guide spacing and step ceiling: the
+// largest charge difference of a phase case in percent of full_scale_c, and the overlap and lock offset
+// differences. pass is false when one exceeds 0.2%, 2 ps or 1 ps. Throws MeasError for runs with different case
+// counts, no cases, a full scale that is not positive or a value that is not a number.
+struct PumpStepCheck {
+    double charge_pct = 0;
+    double overlap_s = 0;
+    double offset_s = 0;
+    bool pass = false;
+};
+PumpStepCheck compare_step_runs(const std::vector<double>& charge_c, const std::vector<double>& half_charge_c,
+                            double full_scale_c, double overlap_s, double half_overlap_s, double offset_s,
+                            double half_offset_s);
+
 // The charge and lock runs at vctrl 0.6 V against runs at half their guide spacing and step ceiling
 void bench_pump_step_check(const thudra::Corner& corner, thudra::Figures& figures);
 

@@ -12,18 +12,28 @@ pump's sinks, and its sources take vgp, so both follow the replica.
 With the trim moved, the DC deck showed the DAC's own error. At typical the sinks delivered 3.3% less than the
 sources at out 0.6 V, and the sources fell 7.2% below the sinks at 0.9 V. A DAC unit passes two switches in
 series (the bit switch and the window switch), and both ran at the current density of a pump switch, so the DAC's
-sources and sinks saw about twice the replica's switch drop. Every DAC switch is now twice as wide, so each runs
-at half a pump switch's density and the pair drops about what the replica's one switch drops. The window gates
-became nand2_2 and inv_2 for the larger switches.
+sources and sinks saw about twice the replica's switch drop.
+
+Every switch of the DAC was then made wider, the bit switches twice and the window switches four times, with
+nand2_2 and inv_2 window gates. That held the ratio within 0.85% over out 0.3 to 0.9 V at typical. The wide
+window switches, however, put their channel charge on out at the end of every window, whatever the DAC code.
+The static phase error at vctrl 0.9 V moved from −26 to −46 ps at typical and the reference spur rose from −71 to
+−59 dBc. The window switches and their gates are back to their first size, and only the bit switches stay twice
+as wide.
 
 The pump bench measures the ratio in its DC deck on a fifth pump instance, with the switches idle, the window
 held open and the DAC at full scale (31 units), sourcing in the first sweep and sinking in the second. The
 figure cp_dac_ratio_pct is the source over the sink less one, in percent, with the largest magnitude over out
 0.3 to 0.9 V.
 
-| Run | Out 0.3 V | 0.6 V | 0.9 V |
+| DAC switches, typical corner | Out 0.3 V | 0.6 V | 0.9 V |
 |---|---|---|---|
-| Trim on its own leg, DAC switches at pump density (tt) | +4.29% | +3.26% | −7.24% |
-| DAC switches at half the density (ff, 125 °C, 1.14 V) | +0.85% | +0.73% | +3.99% |
+| all at a pump switch's density | +4.29% | +3.26% | −7.24% |
+| bit switches ×2, window switches ×4 | −0.15% | −0.08% | +0.85% |
+| bit switches ×2 (kept) | +2.15% | +2.22% | −3.88% |
+
+The remaining error is the window switch's drop. A window switch sized for the DAC's full current without
+adding charge to out (for example with half-size dummy switches on out that take back its channel charge) is
+left open.
 
 The figures at each corner are in pump_design.md.

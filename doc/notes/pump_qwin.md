@@ -12,7 +12,8 @@ the next reference edge, whatever the corner.
 | slow | 4431 ps | +26% | 0.000 V |
 | fast | 2764 ps | −21% | 0.000 V |
 
-The widths come from the detector deck of tools/bench_pump.cpp, at zero phase with the pump as load. The width stays
+The widths come from the detector deck that tools/bench_pump.cpp ran before its charge runs replaced it, at zero
+phase with the pump as load. The width stays
 within 45 ps over every phase case of that deck. The kit's rppd and cap_cmim corners each move by 10%,
 which gives most of the spread, and the flop's delays give the rest. The cancellation DAC's step scales with the
 width, so its gain adaptation has to cover 0.79 to 1.26 times the typical step.

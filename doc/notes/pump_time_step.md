@@ -9,3 +9,7 @@ The lock and detector decks now carry an unloaded zig-zag PWL source whose corne
 15 ps from 150 ps before each reference edge to 700 ps after it (1.8 ns in the detector deck). Outside these
 windows the step ceiling is 100 ps. The offsets then change smoothly from cycle to cycle, and KLU
 (`.option klu`) keeps the run time within the bench budget.
+
+The detector deck has since been replaced by the charge deck (benches/pfdcp_charge.cir), whose guide runs from
+150 ps before the earlier edge of each case to 700 ps after the later one. pump_step_check.md records the check of
+both decks against half their guide spacing and step ceiling.
