@@ -9,33 +9,31 @@ departure from the fitted line of at most 1% of the line's charge at 0.7 ns, at 
 
 ## Measured curve
 
-Schematic, typical corner. The run at 0.6 V is from `characterise pfdcp-step-check`, and the run at 0.3 V is the
-same bench's charge deck run by hand at a 100 ps step ceiling, both at commit 3d977bd (ten phase cases).
+Schematic, typical corner, `characterise pfdcp` at commit ccf6cc3. Charge in fC, and out's move from before the
+earlier edge to 0.6 ns after the later one in mV.
 
-| Phase (ps) | Charge at 0.3 V (fC) | Residual (fC) |
-|---|---|---|
-| −700 | −1064.8 | +27.4 |
-| −450 | −703.7 | −2.9 |
-| −250 | −403.2 | −15.6 |
-| −100 | −168.6 | −15.8 |
-| 0 | −8.2 | −12.0 |
-| +100 | +157.7 | −2.6 |
-| +250 | +397.3 | +2.2 |
-| +450 | +714.4 | +6.1 |
-| +700 | +1113.0 | +13.3 |
+| Phase (ps) | 0.3 V charge | out move | 0.6 V charge | out move | 0.9 V charge | out move |
+|---|---|---|---|---|---|---|
+| −700 | −1067.3 | −139.9 | −1123.9 | −162.8 | −997.6 | −148.1 |
+| −400 | −633.4 | −81.5 | −642.9 | −95.1 | −554.1 | −88.0 |
+| −100 | −170.6 | −16.3 | −155.3 | −21.4 | −112.2 | −22.9 |
+| 0 | −9.8 | +8.7 | +11.1 | +7.8 | +39.4 | +2.7 |
+| +100 | +156.5 | +39.2 | +182.7 | +38.3 | +188.8 | +25.8 |
+| +400 | +633.4 | +109.1 | +665.4 | +105.5 | +604.0 | +84.2 |
+| +700 | +1114.8 | +173.0 | +1144.5 | +167.5 | +977.5 | +133.8 |
+| Slope (fC/ps) | 1.566 | | 1.625 | | 1.421 | |
+| Departure | 2.32% | | 0.75% | | 3.83% | |
 
-The line's slope is 1.566 fC/ps, so the −700 ps case departs by 2.5%. The curve is flat at the top and bends
-at the bottom. The −700 ps pulse pulls out from 0.3 V to about 0.16 V, where the down sinks and their switches
-leave saturation. At 0.9 V the same happens on the up side. The pump node rises to about 1.04 V at typical and
-the up sources lose their headroom. At 0.6 V the node stays within 0.43 to 0.77 V, and the departure is about
-0.5%.
-
-The figures of the final runs at each corner are in pump_design.md.
+At 0.3 V the −700 ps pulse pulls out to about 0.16 V, where the down sinks and their switches leave saturation,
+and the down side bends. At 0.9 V the up side bends the same way as out rises towards 1.04 V. At 0.6 V out stays
+within 0.43 to 0.77 V and the curve is within 0.75%. At slow (1.14 V, 125 °C) the departures are 3.7, 1.9 and
+7.1%, and the figures at every corner are in pump_design.md.
 
 ## What was tried
 
 A filter with three times the C1 (20.3 pF, three of the present cap_cmim in parallel) was run by hand on the same
-deck at typical, with the pump as at commit d8cb667 and thirteen phase cases. It cut the step to about a third.
+deck at typical, with a pump between commits d8cb667 and 3d977bd (trim leg, wider DAC switches, the servo not yet
+changed) and thirteen phase cases. It cut the step to about a third.
 
 | vctrl | C1 6.78 pF | C1 20.3 pF |
 |---|---|---|
@@ -43,7 +41,10 @@ deck at typical, with the pump as at commit d8cb667 and thirteen phase cases. It
 | 0.9 V | 4.53% | 2.64% |
 
 At 0.9 V the larger C1 left the up charge 7.6% steeper than the down charge (1.72 against 1.60 fC/ps), so the step
-is not the whole cause there, and a smaller step alone does not reach 1%. The larger C1 also moves the filter's
+is not the whole cause there, and a smaller step alone does not reach 1%. The curve at 0.9 V also moved with the
+size of the DAC's window switches (1.8% with them four times wide, 3.8% at their first size, same deck, typical),
+although the DAC was at code zero, so part of the bend there comes from charge that those switches share with out
+as the pump node moves. The larger C1 also moves the filter's
 first pole down and costs phase margin at the present R2 and C2, so lf.sp was not changed.
 
 The up source at slow has 0.14 V left at vctrl 0.9 V before any pulse, so no pump sizing gives it room for a

@@ -113,45 +113,60 @@ different pump under mismatch, the DC deck measures up and down on one instance 
 
 ## Results
 
-Schematic figures from tools/bench_pump.cpp, one run at each corner.
+Schematic figures from `characterise pfdcp`, one run at each corner, tt and slow at commit ccf6cc3 and fast at
+commit 367c1a3 (same netlists and bench, the step check's comparison moved into a tested function).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| pfdcp_kvco_mhz_per_v (code) | 132.0 (7) | 130.6 (3) | 131.8 (12) |
-| cp_iup_ua / cp_idn_ua (code 16, 0.6 V) | 1624.4 / 1619.1 | 1566.0 / 1561.9 | 1700.4 / 1694.5 |
-| cp_mismatch_max_pct | 0.43 | 0.49 | 0.44 |
-| pfd_overlap_ps | 496 | 706 | 361 |
-| pfd_qwin_ps | 3511 | 4431 | 2764 |
-| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +15.8 / +2.1 / −19.2 | −10.2 / −7.0 / −8.4 | +23.6 / +5.2 / −18.3 |
-| ref_spur_dbc (worst) | −68.4 | −63.8 | −69.5 |
-| pump_power_mw (vctrl 0.6 V) | 4.00 | 3.65 | 4.41 |
-| CPU time of the whole bench | 3 min 12 s | 3 min 23 s | 3 min 33 s |
+| pfdcp_kvco_mhz_per_v | 132.0 | 130.6 | 131.8 |
+| cp_iup_ua / cp_idn_ua (code 16, 0.6 V) | 1621.0 / 1619.4 | 1562.5 / 1562.3 | 1697.1 / 1694.6 |
+| cp_mismatch_max_pct | 0.62 | 0.91 | 0.45 |
+| cp_dac_ratio_pct | 3.88 | 23.1 | 2.86 |
+| cp_linearity_03_pct / _06_pct / _09_pct | 2.32 / 0.75 / 3.83 | 3.73 / 1.92 / 7.10 | 2.27 / 1.32 / 0.90 |
+| cp_charge_gain_fc_per_ps | 1.625 | 1.626 | 1.631 |
+| pfd_overlap_ps | 423 | 618 | 309 |
+| pfd_qwin_ps | 3419 | 4396 | 2685 |
+| pfd_early_errors | 0 | 0 | 0 |
+| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +5.7 / −7.7 / −27.0 | −13.4 / −13.2 / −1.1 | +21.8 / +5.0 / −18.3 |
+| static_phase_error_ps | 27.0 | 13.4 | 21.8 |
+| static_phase_drift_ps | 0.21 | 1.08 | 0.48 |
+| ref_spur_dbc (worst) | −70.3 | −66.5 | −69.6 |
+| pump_power_mw (vctrl 0.6 V) | 4.24 | 3.87 | 4.66 |
+| ngspice CPU of the whole bench | 521 s | 520 s | 532 s |
+| wall time on the shared machine | 8 min 44 s | 8 min 42 s | 8 min 54 s |
 
-Two mismatch samples at typical, run with signoff's sample headers (seeds 1 and 2):
+The bench before these changes took 600 s of ngspice CPU and 10 min 7 s at typical (commit d6dfadd, same
+machine). The static phase error is positive when the divider edge comes after the reference edge.
 
-| Figure | Sample 1 | Sample 2 |
-|---|---|---|
-| pfdcp_kvco_mhz_per_v | 132.1 | 132.0 |
-| cp_mismatch_max_pct | 2.05 | 1.28 |
-| pfd_qwin_ps | 3397 | 3595 |
-| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +13.4 / +0.5 / −27.0 | +13.6 / −0.4 / −14.2 |
-| ref_spur_dbc (worst) | −69.5 | −70.4 |
+Mismatch sample 6 at typical was run by hand with a header made like signoff's sample headers (mos_tt_mismatch,
+res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch, `.option seed=6`, SIGNOFF_SEED=6), at commit 367c1a3.
+The first loop's netlists gave 51.9 ps of static phase error in this sample.
 
-With mismatch the up/down difference reaches 2% at code 20 in sample 1 and 1.9% at code 8 in sample 2, because
-each binary group's sources and switches mismatch against the replica. The preset drives added devices ahead of
-the groups in the netlist, so each seed now draws a different pump than before (sample 1 had +1.96% at code 20,
-now −2.05%).
+| Figure | Sample 6 |
+|---|---|
+| cp_mismatch_max_pct | 2.63 (code 8, out 0.9 V) |
+| cp_dac_ratio_pct | 3.92 |
+| cp_linearity_03_pct / _06_pct / _09_pct | 1.69 / 1.11 / 4.31 |
+| pfd_overlap_ps | 424 |
+| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | −3.0 / −15.8 / −28.1 |
+| static_phase_error_ps | 28.1 |
+| static_phase_drift_ps | 0.83 |
+| ref_spur_dbc | −72.0 |
 
-The static phase error is positive when the divider edge comes after the reference edge. The 20-cycle lock
-runs still move by up to 10 ps between their last two 6-cycle windows. A 60-cycle lock at slow with lock at
-vctrl 0.6 V settled at +38.6 ps (+38.9 ps in the 6 cycles before), which agreed with the 20-cycle figure of the
-pump before its switch drives were gated for preset.
+The other seven samples were not run.
+
+The DAC ratio at slow is set by headroom. At out 0.9 V and 1.14 V the DAC's sources sit behind two PMOS switches
+and deliver 555 µA against 722 µA of sink (−23.1%), and at 0.3 V the sinks fall short by the same mechanism
+(+9.4%). Between 0.5 and 0.6 V the ratio is within 1.4% at every corner.
 
 ## Open points
 
-- The DAC is only run at code zero.
-- The preset deck (benches/pfdcp_preset.cir) runs the release with the detector idle. The loop's settling
-  deck, where the detector runs during preset, has not been rerun with the gated switch drives.
-- The up/down difference of a mismatch sample can exceed 2% (2.05% at code 20 in sample 1).
-- The pfdcp bench now runs the oscillator, so its entry in signoff/thudra.toml must list coil_pi, vco_core and
+- The DAC is only run at code zero in the charge and lock runs. Its source/sink ratio leaves the 1% range
+  near the ends of the out range, most at slow (see pump_dac_ratio.md).
+- The charge against phase departs from a line by more than 1% at vctrl 0.3 and 0.9 V at every corner (see
+  pump_charge_linearity.md).
+- The step check of the charge run fails its 0.2% charge tolerance (see pump_step_check.md).
+- The preset deck (benches/pfdcp_preset.cir) was not rerun after the servo amplifier's loads and the trim leg
+  changed.
+- The pfdcp bench runs the oscillator, so its entry in signoff/thudra.toml must list coil_pi, vco_core and
   vco_bank among its cells, or the gain decks find no vco subcircuits under signoff.

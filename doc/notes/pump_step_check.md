@@ -19,13 +19,28 @@ The command fails when any difference is larger.
 | Commit | Charge | Overlap | Lock offset | Result |
 |---|---|---|---|---|
 | 23da9cc (window switches four times wide) | 0.53% | 2.34 ps | 0.06 ps | fail |
+| 367c1a3 (final netlists) | 0.48% | 2.34 ps | 0.02 ps | fail |
 
 In the failed check every case agreed within 2.5 fC except zero phase (24.3 against 30.2 fC), and the
 zero-charge phase moved from −15.0 to −18.3 ps. The lock offset (−15.3 and −15.2 ps) and its 125 MHz ripple
-(1.282 and 1.272 mV) agreed. The difference came from the closing edge of the cancellation window, which no guide
-covers. The four times wider window switches of that commit put about 30 fC of channel charge on out at that
-edge, and its share depended on the step there. The window switches are back to their first size (see
-pump_dac_ratio.md).
+(1.282 and 1.272 mV) agreed. The closing edge of the cancellation window, which no guide covers, was suspected at first, since the four
+times wider window switches of that commit put about 30 fC of channel charge on out there. The window switches
+are back to their first size for another reason (see pump_dac_ratio.md), and the check below shows that the
+difference lies elsewhere.
+
+With the final netlists the check still fails. The cases differ by 5.5 fC at zero phase (11.1 against 16.6 fC),
+3.1 fC at −100 ps and 2.1 fC at −700 ps, and by less than 1.3 fC elsewhere. The overlap differs by 2.3 ps, while
+the up and dn widths of every other case agree within 1 ps. The zero-charge phase moves from −6.7 to −9.8 ps. The
+lock offset (−7.7 ps in both) and its ripple agree, so static_phase_error_ps and ref_spur_dbc hold, but
+pfd_overlap_ps and the charge figures carry up to 0.5% of full scale of step error, and the linearity figures
+must be read with that.
+
+The full-step charge run was repeated by hand (benches/pfdcp_charge.cir at vctrl 0.6 V, same folder and
+settings) and its charges split by time against the half-step run. Of the 5.5 fC at zero phase, 5.5 fC falls
+between 1.5 ns before and 2.4 ns after the reference edge, inside the guided pulse, and less than 0.2 fC at the
+window's close (2.4 to 4.8 ns) or after it. The 15 ps guide therefore resolves the pulse edges to about 2.5 ps of
+a 2 mA pulse. A 7.5 ps guide in the charge runs would pass this tolerance on the evidence of the half-step run
+but costs about 55 s more a run, which the bench's CPU limit does not leave. That trade is left open.
 
 A 200 ps ceiling outside the guides was tried first for the charge runs, to save time. The charge run at
 vctrl 0.3 V then stopped with "timestep too small" at the window's closing edge (node ib, 147 ns, typical), and the
