@@ -32,21 +32,21 @@ constexpr int dc_middle = 3;
 const int dc_codes[] = {8, 16, 20, 31};
 constexpr int dc_code_count = sizeof dc_codes / sizeof dc_codes[0];
 
-// Charge cases, divider edge minus reference edge, in the order run; signs alternate so that vctrl stays near
-// its start. A first cycle at zero phase only warms up.
+// Charge cases, divider edge minus reference edge, in the order run. Signs alternate so that vctrl stays near
+// its start, and a first cycle at zero phase only warms up.
 const double charge_phases_s[] = {0, 0, 100e-12, -100e-12, 400e-12, -400e-12, 700e-12, -700e-12};
 constexpr int charge_case_count = sizeof charge_phases_s / sizeof charge_phases_s[0];
 constexpr double charge_period_s = 16e-9;
 constexpr double linearity_range_s = 700e-12;
 
-// Time points forced every guide spacing through each edge window, and the step ceiling elsewhere; the step check
+// Time points forced every guide spacing through each edge window, and the step ceiling elsewhere. The step check
 // halves both. A 200 ps ceiling stopped the charge run at vctrl 0.3 V with a time step too small as the window
 // closed.
 constexpr double guide_spacing_s = 15e-12;
 constexpr double step_ceiling_s = 100e-12;
 
-// Lock run length and the cycles it is judged on; the run starts at the zero-charge phase with the filter at
-// vlock, so it starts settled and the window before the judged one shows what drift is left
+// Lock run length and the cycles it is judged on. The run starts settled, at the zero-charge phase with the filter
+// at vlock, and the window before the judged one shows what drift is left.
 constexpr int lock_cycles = 9;
 constexpr int judged_cycles = 4;
 
@@ -149,8 +149,8 @@ DcResult run_dc(const Corner& corner, PumpFit& fit, Figures& figures)
         deck << "iref" << tag << " ib" << tag << " 0 " << spice_number(ibias_a) << "\n";
     }
 
-    // Add a pump whose switches idle, its DAC at full scale and its window open; the sign line sources in the
-    // first sweep and sinks in the second
+    // Add a pump with idle switches, its DAC at full scale and its window open, sourcing in the first sweep and
+    // sinking in the second
     deck << "vsign sign 0 0\nvmdac vo odac 0\n";
     deck << "xdac 0 vdd 0 vdd vdd odac " << bit_node(lock_code, 0) << " " << bit_node(lock_code, 1) << " "
          << bit_node(lock_code, 2) << " " << bit_node(lock_code, 3) << " " << bit_node(lock_code, 4)

@@ -10,8 +10,8 @@ the flops' Q_N outputs, which lead Q by one inverter.
 
 qwin is a self-resetting flop started by ref. An RC of rppd and cap_cmim from its output to its reset sets the
 width to 3.51 ns at typical (2.76 ns fast, 4.43 ns slow), see pump_qwin.md. early is a
-flop clocked by the up flop (through one delay cell that covers its setup time) and sampling the down flop,
-so it is high when the divider edge came first.
+flop clocked by the up flop (through two buf_1 cells that cover part of its setup time) and sampling the down
+flop, so it is high when the divider edge came first.
 
 | Port | Direction | Meaning |
 |---|---|---|
