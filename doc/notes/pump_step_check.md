@@ -39,8 +39,11 @@ The full-step charge run was repeated by hand (benches/pfdcp_charge.cir at vctrl
 settings) and its charges split by time against the half-step run. Of the 5.5 fC at zero phase, 5.5 fC falls
 between 1.5 ns before and 2.4 ns after the reference edge, inside the guided pulse, and less than 0.2 fC at the
 window's close (2.4 to 4.8 ns) or after it. The 15 ps guide therefore resolves the pulse edges to about 2.5 ps of
-a 2 mA pulse. A 7.5 ps guide in the charge runs would pass this tolerance on the evidence of the half-step run
-but costs about 55 s more a run, which the bench's CPU limit does not leave. That trade is left open.
+a 2 mA pulse. A third hand run at a 3.75 ps guide and a 25 ps ceiling differed from the 7.5 ps run by up to 3.0 fC
+(0.26% of full scale), so halving the guide once more would not pass the 0.2% tolerance either, and each halving
+costs about 55 s more a run. The charge per case converges only slowly with the step, by about 3 fC between
+settings, and that sets how finely the charge runs can judge the 1% linearity target. The trade between a finer
+guide, the bench's CPU time and this tolerance is left open.
 
 A 200 ps ceiling outside the guides was tried first for the charge runs, to save time. The charge run at
 vctrl 0.3 V then stopped with "timestep too small" at the window's closing edge (node ib, 147 ns, typical), and the
