@@ -13,11 +13,14 @@ XP2 dc inm tp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.
 * fold the inverting halves across
 XDC dc dc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMC da dc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XDD dd dd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMD db dd vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* PMOS loads four times wide, so their drop leaves the NMOS pair in saturation with the inputs at
+* 0.9 V and vdd at 1.14 V. At 2 um the pair fell into triode there, and the servo let the replica
+* midpoint sit 18 mV above out.
+XDD dd dd vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XMD db dd vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * output mirrors, so o swings clear of the input common mode
-XDA da da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XOP o da vdd vdd sg13_lv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XDA da da vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XOP o da vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XDB db db vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XON o db vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 .ends cp_ota_servo
@@ -165,11 +168,10 @@ XGND4 gn4 enb4 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.6
 
 * replica branch, one unit with its switches on
 XRP rp vgp vdd vdd sg13_lv_pmos w=80u l=1u ng=4 as=27.2p ad=27.2p ps=162.7u pd=162.7u
-* 10% wider than a unit's switch, so its drop is about 5 mV less. That cancels the servo's
-* systematic offset (rm sits 4 to 7 mV above out), and the replica source sees the group
-* sources' drain voltage. Matters most at slow with out at 0.9 V, where the up sources have
-* 0.14 V and 5 mV moved the up current by 2%.
-XRSP rm vss rp vdd sg13_lv_pmos w=4.4u l=0.13u ng=1 as=1.5p ad=1.5p ps=9.48u pd=9.48u
+* Same as a unit's switch, so the replica source sees the group sources' drain voltage as long
+* as the servo holds rm within a few mV of out. Near the top of the out range the up sources
+* have 0.14 V, and 5 mV there moves the up current by about 2%.
+XRSP rm vss rp vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XRSN rm vdd rn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XRN rn vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
 * The load to out lowers the replica node's gain to about 20, so the servo
@@ -188,13 +190,18 @@ XCS1 vgp vdd cap_cmim w=57.7u l=57.7u
 XCS2 vgp vdd cap_cmim w=57.7u l=57.7u
 
 * dummy-node trim
-* Integrates the dummy node's error against out onto the DAC's sink gates, so the buffer
-* carries no DC current and the dummy node sits at out. Charge sharing at every switch
-* change would otherwise turn a 20 mV buffer error into tens of ps of static phase error.
+* Integrates the dummy node's error against out onto its own sink leg, so the buffer carries
+* no DC current and the dummy node sits at out. Charge sharing at every switch change would
+* otherwise turn a 20 mV buffer error into tens of ps of static phase error. The leg takes
+* the pump's own up/down error, which must not reach the DAC's sinks and unbalance the DAC.
 * Like the servo it takes out through bin, so it keeps working while preset ties dmy to out.
 Xtrim dmy bin vbd ibias vbn vdd vss cp_ota_servo
 XCT1 vbd vss cap_cmim w=57.7u l=57.7u
 XCT2 vbd vss cap_cmim w=57.7u l=57.7u
+* trim leg, 200 uA fixed source against a sink of 0 to about 400 uA, for +-200 uA of
+* imbalance (6% of code 31)
+XTLP dmy ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u
+XTLN dmy vbd vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 
 * dummy-node buffer, also the preset driver
 XIN1 bin presetb out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -219,37 +226,41 @@ XDP1 dp1 vgp vdd vdd sg13_lv_pmos w=40u l=1u ng=2 as=13.6p ad=13.6p ps=81.36u pd
 XDP2 dp2 vgp vdd vdd sg13_lv_pmos w=80u l=1u ng=4 as=27.2p ad=27.2p ps=162.7u pd=162.7u
 XDP3 dp3 vgp vdd vdd sg13_lv_pmos w=160u l=1u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u
 XDP4 dp4 vgp vdd vdd sg13_lv_pmos w=320u l=1u ng=16 as=108.8p ad=108.8p ps=650.9u pd=650.9u
-XDN0 dn0 vbd vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XDN1 dn1 vbd vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XDN2 dn2 vbd vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
-XDN3 dn3 vbd vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
-XDN4 dn4 vbd vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
+XDN0 dn0 vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XDN1 dn1 vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
+XDN2 dn2 vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
+XDN3 dn3 vbn vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
+XDN4 dn4 vbn vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
 * bit steering
+* A DAC unit passes two switches, so each bit switch runs at half a pump switch's current
+* density, which brings its sources and sinks closer to the replica's drain voltage. The
+* window switches stay small, because four times wider ones put their channel charge on out
+* at every window and moved the static phase error at vctrl 0.9 V from -26 to -46 ps.
 Xri0 rb0 res0 vdd vss sg13g2_inv_1
-XBPA0 ap rb0 dp0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBPD0 dmy res0 dp0 vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBNA0 an res0 dn0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XBND0 dmy rb0 dn0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XBPA0 ap rb0 dp0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBPD0 dmy res0 dp0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XBNA0 an res0 dn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XBND0 dmy rb0 dn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 Xri1 rb1 res1 vdd vss sg13g2_inv_1
-XBPA1 ap rb1 dp1 vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XBPD1 dmy res1 dp1 vdd sg13_lv_pmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XBNA1 an res1 dn1 vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
-XBND1 dmy rb1 dn1 vss sg13_lv_nmos w=1u l=0.13u ng=2 as=0.34p ad=0.34p ps=3.36u pd=3.36u
+XBPA1 ap rb1 dp1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XBPD1 dmy res1 dp1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
+XBNA1 an res1 dn1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
+XBND1 dmy rb1 dn1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
 Xri2 rb2 res2 vdd vss sg13g2_inv_1
-XBPA2 ap rb2 dp2 vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-XBPD2 dmy res2 dp2 vdd sg13_lv_pmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-XBNA2 an res2 dn2 vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
-XBND2 dmy rb2 dn2 vss sg13_lv_nmos w=2u l=0.13u ng=4 as=0.68p ad=0.68p ps=6.72u pd=6.72u
+XBPA2 ap rb2 dp2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XBPD2 dmy res2 dp2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
+XBNA2 an res2 dn2 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
+XBND2 dmy rb2 dn2 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
 Xri3 rb3 res3 vdd vss sg13g2_inv_1
-XBPA3 ap rb3 dp3 vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-XBPD3 dmy res3 dp3 vdd sg13_lv_pmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-XBNA3 an res3 dn3 vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
-XBND3 dmy rb3 dn3 vss sg13_lv_nmos w=4u l=0.13u ng=8 as=1.36p ad=1.36p ps=13.44u pd=13.44u
+XBPA3 ap rb3 dp3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XBPD3 dmy res3 dp3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
+XBNA3 an res3 dn3 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
+XBND3 dmy rb3 dn3 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
 Xri4 rb4 res4 vdd vss sg13g2_inv_1
-XBPA4 ap rb4 dp4 vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-XBPD4 dmy res4 dp4 vdd sg13_lv_pmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-XBNA4 an res4 dn4 vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
-XBND4 dmy rb4 dn4 vss sg13_lv_nmos w=8u l=0.13u ng=16 as=2.72p ad=2.72p ps=26.88u pd=26.88u
+XBPA4 ap rb4 dp4 vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+XBPD4 dmy res4 dp4 vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
+XBNA4 an res4 dn4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
+XBND4 dmy rb4 dn4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
 * window steering, res5 picks the sign
 Xri5 rb5 res5 vdd vss sg13g2_inv_1
 Xwpb wpb qwin rb5 vdd vss sg13g2_nand2_1

@@ -3,6 +3,8 @@
 #include "bench.h"
 #include "../meas/meas.h"
 
+#include <vector>
+
 namespace thudra {
 
 // Pump and detector figures of one corner that the loop model takes
@@ -22,7 +24,42 @@ struct PumpFit {
 // The window should hold whole periods. Throws MeasError for an empty or short trace or window.
 double fourier_magnitude(const Trace& trace, double f, double t0, double t1);
 
-// DC currents, detector cases and integer lock at vctrl 0.3, 0.6 and 0.9 V around a behavioural oscillator
+// Straight line fitted by least squares to charge against phase
+struct ChargeLine {
+    double slope_c_per_s = 0;
+    double intercept_c = 0;
+    double departure_pct = 0;  // largest residual in percent of the line's charge at the end of the range
+    double zero_phase_s = 0;   // phase where the measured charge crosses zero, interpolated between neighbours
+};
+
+// Fit phase and charge pairs (any order) over +-range_s. Throws MeasError for fewer than 3 pairs, unequal counts,
+// a value that is not a number, a charge that does not rise with phase or never crosses zero.
+ChargeLine charge_line(const std::vector<double>& phase_s, const std::vector<double>& charge_c, double range_s);
+
+// Up/down mismatch in percent of the mean, and the DAC's source over sink less 1 in percent. Both throw MeasError
+// for a current that is not a positive number.
+double mismatch_pct(double up_a, double down_a);
+double dac_ratio_pct(double source_a, double sink_a);
+
+// DC currents, charge against phase into the filter and integer lock at vctrl 0.3, 0.6 and 0.9 V around a
+// behavioural oscillator
 void bench_pump(const thudra::Corner& corner, thudra::Figures& figures, PumpFit& fit);
+
+// Differences between a charge and lock run and the same runs at half their guide spacing and step ceiling: the
+// largest charge difference of a phase case in percent of full_scale_c, and the overlap and lock offset
+// differences. pass is false when one exceeds 0.2%, 2 ps or 1 ps. Throws MeasError for runs with different case
+// counts, no cases, a full scale that is not positive or a value that is not a number.
+struct PumpStepCheck {
+    double charge_pct = 0;
+    double overlap_s = 0;
+    double offset_s = 0;
+    bool pass = false;
+};
+PumpStepCheck compare_step_runs(const std::vector<double>& charge_c, const std::vector<double>& half_charge_c,
+                            double full_scale_c, double overlap_s, double half_overlap_s, double offset_s,
+                            double half_offset_s);
+
+// The charge and lock runs at vctrl 0.6 V against runs at half their guide spacing and step ceiling
+void bench_pump_step_check(const thudra::Corner& corner, thudra::Figures& figures);
 
 }  // namespace thudra

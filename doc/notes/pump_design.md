@@ -3,15 +3,15 @@
 ## Phase detector (circuits/pfd.sp)
 
 The detector is the usual tri-state pair of sg13g2_dfrbp_1 flops with D tied high, clocked by ref and div
-through matched buf_1 cells. A nand2 of both outputs, delayed by one sg13g2_dlygate4sd1_1, resets them, so
-up and dn overlap for about 0.5 ns at typical (0.36 ns fast, 0.71 ns slow) and narrow phase errors still
-reach the pump as full pulses. Each of up, upb, dn and dnb has its own buf_8 driver. upb and dnb come from
+through matched buf_1 cells. A nand2 of both outputs resets them directly, so up and dn overlap for about
+0.4 ns at typical (the flops' reset-to-Q delay and the drivers) and narrow phase errors still reach the pump as
+full pulses (see pump_reset_overlap.md). Each of up, upb, dn and dnb has its own buf_8 driver. upb and dnb come from
 the flops' Q_N outputs, which lead Q by one inverter.
 
 qwin is a self-resetting flop started by ref. An RC of rppd and cap_cmim from its output to its reset sets the
 width to 3.51 ns at typical (2.76 ns fast, 4.43 ns slow), see pump_qwin.md. early is a
-flop clocked by the up flop (through one delay cell that covers its setup time) and sampling the down flop,
-so it is high when the divider edge came first.
+flop clocked by the up flop (through two buf_1 cells that cover part of its setup time) and sampling the down
+flop, so it is high when the divider edge came first.
 
 | Port | Direction | Meaning |
 |---|---|---|
@@ -36,8 +36,9 @@ Three amplifiers keep the currents matched:
   It takes out through the buffer's input (bin), which is vpreset while preset is high (see pump_preset_state.md).
 - The dummy-node buffer follows out (or vpreset while preset is high, when it also drives out through a
   transmission gate).
-- The dummy-node trim integrates the dummy node's remaining error against bin onto the DAC sinks' gates, so
-  the buffer carries no DC current.
+- The dummy-node trim integrates the dummy node's remaining error against bin onto its own sink leg, which
+  works against a fixed 200 µA source, so the buffer carries no DC current and the DAC's units stay on the
+  replica's bias lines (see pump_dac_ratio.md).
 
 The cancellation DAC has a sign bit (res5) and five binary bits of 25 µA units. Its units steer into out only
 while qwin is high. The largest modulator charge is two periods at 2.44 GHz times 3.1 mA, 2.5 pC, and one
@@ -67,18 +68,42 @@ tools/bench_pump.cpp runs these decks at the corner it is given, one ngspice pro
 
 | Deck | What it measures |
 |---|---|
-| gain_high_v2, gain_high_code | the oscillator's high-mode code nearest 3.40 GHz at vctrl 0.6 V, and that code at 0.3 and 0.9 V (measure_vco_gain in tools/bench_vco.cpp, about 25 s) |
-| pump_dc | Iup and Idn with out held at 0.3, 0.6 and 0.9 V, codes 8, 16, 20 and 31, up and down on the same instance |
-| pump_pfd | up and dn widths, early and net charge for ref leading div by 0, ±100 ps and ±1 ns, with the pump at code 20 as load and out held at 0.6 V; the overlap and the qwin width at zero phase |
-| pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at the zero-charge phase from pump_pfd; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
+| gain_high_v2, gain_high_code | the oscillator's high-mode code nearest 3.40 GHz at vctrl 0.6 V, and that code at 0.3 and 0.9 V (measure_vco_gain in tools/bench_vco.cpp) |
+| pump_dc | Iup and Idn with out held at 0.3 to 0.9 V in 0.1 V steps, codes 8, 16, 20 and 31, up and down on the same instance; on a fifth instance the DAC at full scale with its window held open, sourcing and then sinking |
+| pump_charge_03, _06, _09 | benches/pfdcp_charge.cir: detector and pump at code 20 into the filter, settled at vctrl 0.3, 0.6 or 0.9 V, with one phase case a 16 ns cycle (0, ±100, ±400 and ±700 ps, signs alternating); the charge of each case, up and dn widths, early and the qwin width |
+| pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at that point's zero-charge phase with the filter at vctrl; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
 
-The figures are pfdcp_kvco_mhz_per_v ((f(0.9 V) − f(0.3 V)) / 0.6 V of the chosen code), cp_mismatch_max_pct
-(codes 16, 20 and 31), cp_iup_ua and cp_idn_ua (code 16, 0.6 V), pfd_overlap_ps, pfd_qwin_ps,
-static_phase_error_ps (worst magnitude of the three lock points), ref_spur_dbc (worst of
-20 log10(Kvco V1 / (2 fref))) and pump_power_mw (pump supply at vctrl 0.6 V). V1 is fitted together with a
-straight line over the last 6 reference periods, so a control voltage still settling does not leak into it.
-The lock runs last 20 reference cycles and are judged on the last 6. Each lock line in the log also gives the
-mean of the 6 cycles before, and the difference shows how far the loop still was from settling.
+The charge deck leaves the pump node free, so each pulse moves it through C1 as in the loop. The bench writes
+the divider source and the step guide into pfdcp_charge_cases.inc in the run folder before each run. The
+charge of a case is the current from the pump into the filter, integrated over the case's own 16 ns. A line is
+fitted to charge against phase by least squares, and its largest residual is given in percent of the line's
+charge at 0.7 ns.
+
+| Figure | Meaning |
+|---|---|
+| pfdcp_kvco_mhz_per_v | (f(0.9 V) − f(0.3 V)) / 0.6 V of the chosen code |
+| cp_iup_ua, cp_idn_ua | code 16, out 0.6 V |
+| cp_mismatch_max_pct | largest up/down difference in percent of their mean, over codes 8, 16, 20 and 31 and out 0.3 to 0.9 V |
+| cp_dac_ratio_pct | DAC source over sink less one, in percent, largest magnitude over out 0.3 to 0.9 V |
+| cp_linearity_03_pct, _06_pct, _09_pct | largest departure of charge against phase from its line at each vctrl |
+| cp_linearity_pct | the worst of the three |
+| cp_charge_gain_fc_per_ps | slope of that line at vctrl 0.6 V |
+| pfd_overlap_ps | mean of the up and dn widths at zero phase, vctrl 0.6 V |
+| pfd_qwin_ps | cancellation window width at zero phase |
+| pfd_early_errors | early readings that are wrong at 100 ps and more, over the three charge runs |
+| static_phase_error_ps | worst magnitude of the three lock offsets |
+| static_phase_drift_ps | worst change between the last two 4-cycle windows of a lock run |
+| ref_spur_dbc | worst of 20 log10(Kvco V1 / (2 fref)) |
+| pump_power_mw | pump supply at vctrl 0.6 V |
+
+V1 is fitted together with a straight line over the last 4 reference periods, so a control voltage still
+settling does not leak into it. The lock runs last 9 reference cycles and are judged on the last 4. Because
+each starts at the zero-charge phase of its own vctrl with the filter at that voltage, it starts settled, and
+static_phase_drift_ps shows what settling is left. The lock runs of 20 cycles from one common start phase moved
+by up to 10 ps between their last two windows, because R2·C2 is 236 ns and the runs lasted 160 ns.
+
+`characterise pfdcp-step-check` repeats the charge and lock runs at vctrl 0.6 V with half the guide spacing and
+half the step ceilings, and compares them (see pump_step_check.md).
 
 For a mismatch sample, signoff gives the same command a header that loads the kit's mismatch libraries
 (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch) with `.option seed=N`, and sets
@@ -88,45 +113,60 @@ different pump under mismatch, the DC deck measures up and down on one instance 
 
 ## Results
 
-Schematic figures from tools/bench_pump.cpp, one run at each corner.
+Schematic figures from `characterise pfdcp`, one run at each corner, tt and slow at commit ccf6cc3 and fast at
+commit 367c1a3 (same netlists and bench, the step check's comparison moved into a tested function).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| pfdcp_kvco_mhz_per_v (code) | 132.0 (7) | 130.6 (3) | 131.8 (12) |
-| cp_iup_ua / cp_idn_ua (code 16, 0.6 V) | 1624.4 / 1619.1 | 1566.0 / 1561.9 | 1700.4 / 1694.5 |
-| cp_mismatch_max_pct | 0.43 | 0.49 | 0.44 |
-| pfd_overlap_ps | 496 | 706 | 361 |
-| pfd_qwin_ps | 3511 | 4431 | 2764 |
-| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +15.8 / +2.1 / −19.2 | −10.2 / −7.0 / −8.4 | +23.6 / +5.2 / −18.3 |
-| ref_spur_dbc (worst) | −68.4 | −63.8 | −69.5 |
-| pump_power_mw (vctrl 0.6 V) | 4.00 | 3.65 | 4.41 |
-| CPU time of the whole bench | 3 min 12 s | 3 min 23 s | 3 min 33 s |
+| pfdcp_kvco_mhz_per_v | 132.0 | 130.6 | 131.8 |
+| cp_iup_ua / cp_idn_ua (code 16, 0.6 V) | 1621.0 / 1619.4 | 1562.5 / 1562.3 | 1697.1 / 1694.6 |
+| cp_mismatch_max_pct | 0.62 | 0.91 | 0.45 |
+| cp_dac_ratio_pct | 3.88 | 23.1 | 2.86 |
+| cp_linearity_03_pct / _06_pct / _09_pct | 2.32 / 0.75 / 3.83 | 3.73 / 1.92 / 7.10 | 2.27 / 1.32 / 0.90 |
+| cp_charge_gain_fc_per_ps | 1.625 | 1.626 | 1.631 |
+| pfd_overlap_ps | 423 | 618 | 309 |
+| pfd_qwin_ps | 3419 | 4396 | 2685 |
+| pfd_early_errors | 0 | 0 | 0 |
+| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +5.7 / −7.7 / −27.0 | −13.4 / −13.2 / −1.1 | +21.8 / +5.0 / −18.3 |
+| static_phase_error_ps | 27.0 | 13.4 | 21.8 |
+| static_phase_drift_ps | 0.21 | 1.08 | 0.48 |
+| ref_spur_dbc (worst) | −70.3 | −66.5 | −69.6 |
+| pump_power_mw (vctrl 0.6 V) | 4.24 | 3.87 | 4.66 |
+| ngspice CPU of the whole bench | 521 s | 520 s | 532 s |
+| wall time on the shared machine | 8 min 44 s | 8 min 42 s | 8 min 54 s |
 
-Two mismatch samples at typical, run with signoff's sample headers (seeds 1 and 2):
+The bench before these changes took 600 s of ngspice CPU and 10 min 7 s at typical (commit d6dfadd, same
+machine). The static phase error is positive when the divider edge comes after the reference edge.
 
-| Figure | Sample 1 | Sample 2 |
-|---|---|---|
-| pfdcp_kvco_mhz_per_v | 132.1 | 132.0 |
-| cp_mismatch_max_pct | 2.05 | 1.28 |
-| pfd_qwin_ps | 3397 | 3595 |
-| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +13.4 / +0.5 / −27.0 | +13.6 / −0.4 / −14.2 |
-| ref_spur_dbc (worst) | −69.5 | −70.4 |
+Mismatch sample 6 at typical was run by hand with a header made like signoff's sample headers (mos_tt_mismatch,
+res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch, `.option seed=6`, SIGNOFF_SEED=6), at commit 367c1a3.
+The first loop's netlists gave 51.9 ps of static phase error in this sample.
 
-With mismatch the up/down difference reaches 2% at code 20 in sample 1 and 1.9% at code 8 in sample 2, because
-each binary group's sources and switches mismatch against the replica. The preset drives added devices ahead of
-the groups in the netlist, so each seed now draws a different pump than before (sample 1 had +1.96% at code 20,
-now −2.05%).
+| Figure | Sample 6 |
+|---|---|
+| cp_mismatch_max_pct | 2.63 (code 8, out 0.9 V) |
+| cp_dac_ratio_pct | 3.92 |
+| cp_linearity_03_pct / _06_pct / _09_pct | 1.69 / 1.11 / 4.31 |
+| pfd_overlap_ps | 424 |
+| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | −3.0 / −15.8 / −28.1 |
+| static_phase_error_ps | 28.1 |
+| static_phase_drift_ps | 0.83 |
+| ref_spur_dbc | −72.0 |
 
-The static phase error is positive when the divider edge comes after the reference edge. The 20-cycle lock
-runs still move by up to 10 ps between their last two 6-cycle windows. A 60-cycle lock at slow with lock at
-vctrl 0.6 V settled at +38.6 ps (+38.9 ps in the 6 cycles before), which agreed with the 20-cycle figure of the
-pump before its switch drives were gated for preset.
+The other seven samples were not run.
+
+The DAC ratio at slow is set by headroom. At out 0.9 V and 1.14 V the DAC's sources sit behind two PMOS switches
+and deliver 555 µA against 722 µA of sink (−23.1%), and at 0.3 V the sinks fall short by the same mechanism
+(+9.4%). Between 0.5 and 0.6 V the ratio is within 1.4% at every corner.
 
 ## Open points
 
-- The DAC is only run at code zero.
-- The preset deck (benches/pfdcp_preset.cir) runs the release with the detector idle. The loop's settling
-  deck, where the detector runs during preset, has not been rerun with the gated switch drives.
-- The up/down difference of a mismatch sample can exceed 2% (2.05% at code 20 in sample 1).
-- The pfdcp bench now runs the oscillator, so its entry in signoff/thudra.toml must list coil_pi, vco_core and
+- The DAC is only run at code zero in the charge and lock runs. Its source/sink ratio leaves the 1% range
+  near the ends of the out range, most at slow (see pump_dac_ratio.md).
+- The charge against phase departs from a line by more than 1% at vctrl 0.3 and 0.9 V at every corner (see
+  pump_charge_linearity.md).
+- The step check of the charge run fails its 0.2% charge tolerance (see pump_step_check.md).
+- The preset deck (benches/pfdcp_preset.cir) was not rerun after the servo amplifier's loads and the trim leg
+  changed.
+- The pfdcp bench runs the oscillator, so its entry in signoff/thudra.toml must list coil_pi, vco_core and
   vco_bank among its cells, or the gain decks find no vco subcircuits under signoff.
