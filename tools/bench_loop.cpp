@@ -19,6 +19,7 @@
 #include "bench_filter.h"
 #include "bench_loop_divider.h"
 #include "bench_loop_osc.h"
+#include "bench_model.h"
 #include "bench_pump.h"
 #include "bench_vco.h"
 
@@ -594,10 +595,21 @@ void run_blocks(const Corner& corner, Figures& figures)
     bench_bias(corner, bias_figures, bias_fit);
 
     Figures filter_figures;
-    bench_filter(corner, filter_figures);
+    FilterFit filter_fit = bench_filter(corner, filter_figures);
 
     for (const Figures* from : {&vco_figures, &divider_figures, &bias_figures, &filter_figures})
         from->print();
+
+    // Run the loop model on this corner's blocks
+    // A model that cannot run leaves its rows without figures, so they fail, while the block rows still count.
+    try {
+        PumpFit pump_fit;
+        measure_pump_for_model(corner, pump_fit);
+        ModelParameters parameters = model_parameters(vco_fit, divider_fit, bias_fit, filter_fit, pump_fit);
+        bench_model(corner, vco_fit, parameters, figures);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "blocks: the loop model did not run, so its rows have no figures: %s\n", error.what());
+    }
     double vce = std::max(vco_figures.get("hbt_vce_vco_v"), divider_figures.get("hbt_vce_div_v"));
     figures.set("hbt_vce_max_v", vce);
 }

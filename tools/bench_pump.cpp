@@ -580,6 +580,17 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
     std::fprintf(stderr, "pump: %.1f s of ngspice CPU\n", child_cpu_seconds());
 }
 
+void measure_pump_for_model(const Corner& corner, PumpFit& fit)
+{
+    // Take the currents at out 0.6 V, and the overlap and window from the 0.6 V charge run
+    std::fprintf(stderr, "pump: DC currents and the charge run at 0.6 V for the loop model\n");
+    Figures unused;
+    run_dc(corner, fit, unused);
+    ChargeRun run = run_charge(corner, 0.6, "pump_charge_06", guide_spacing_s, step_ceiling_s);
+    fit.overlap_s = run.overlap_s;
+    fit.qwin_s = run.qwin_s;
+}
+
 PumpStepCheck compare_step_runs(const std::vector<double>& charge_c, const std::vector<double>& half_charge_c,
                             double full_scale_c, double overlap_s, double half_overlap_s, double offset_s,
                             double half_offset_s)

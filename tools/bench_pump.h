@@ -45,6 +45,9 @@ double dac_ratio_pct(double source_a, double sink_a);
 // behavioural oscillator
 void bench_pump(const thudra::Corner& corner, thudra::Figures& figures, PumpFit& fit);
 
+// The pump currents, overlap and window alone, for the loop model of the blocks bench
+void measure_pump_for_model(const thudra::Corner& corner, PumpFit& fit);
+
 // Differences between a charge and lock run and the same runs at half their guide spacing and step ceiling: the
 // largest charge difference of a phase case in percent of full_scale_c, and the overlap and lock offset
 // differences. pass is false when one exceeds 0.2%, 2 ps or 1 ps. Throws MeasError for runs with different case
