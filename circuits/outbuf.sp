@@ -4,12 +4,22 @@
 * Bias mirror, 100 uA into ibias
 XM0 ibias ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
+* Couple the tank in on 150 fF
+XCC1 inp ip cap_cmim w=10u l=10u
+XCC2 inn in cap_cmim w=10u l=10u
+* Bases biased at 0.94 vdd25 through 10 kOhm, since the tank's own common mode sits at vdd25 and lifts the lv drains
+XRB1 vb ip vss rppd w=0.5u l=19u
+XRB2 vb in vss rppd w=0.5u l=19u
+XRT vdd25 vb vss rppd w=1u l=11.6u
+XRD vb vss vss rppd w=0.5u l=90u
+XC1 vb vss cap_cmim w=15u l=15u
+
 * Followers shift the input one Vbe down
-XQ1 vdd25 inp bp vss npn13G2 Nx=1
-XQ2 vdd25 inn bn vss npn13G2 Nx=1
-* 300 uA sinks behind 1.7 kOhm, so the lv drains stay below 1.25 V
-XR3 bp dp vss rppd w=1u l=6.4u
-XR4 bn dn vss rppd w=1u l=6.4u
+XQ1 vdd25 ip bp vss npn13G2 Nx=1
+XQ2 vdd25 in bn vss npn13G2 Nx=1
+* 300 uA sinks behind 2.4 kOhm keep the lv drains near 1 V with the tank at full swing
+XR3 bp dp vss rppd w=1u l=9.2u
+XR4 bn dn vss rppd w=1u l=9.2u
 XM1 dp ibias vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=1.14p ad=1.14p ps=9.14u pd=9.14u
 XM2 dn ibias vss vss sg13_lv_nmos w=6u l=0.5u ng=2 as=1.14p ad=1.14p ps=9.14u pd=9.14u
 
