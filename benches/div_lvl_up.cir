@@ -1,7 +1,11 @@
 lvl_up switching testbench
-* Run in a folder prepared by tools/dev_env.sh, which holds header.spice and cells.spice
+* Run in a folder prepared by tools/dev_env.sh, which holds header.spice and cells.spice. The blocks bench writes
+* div_lvl_up_check.inc (lv terminal lines); for a run by hand an empty file will do.
 .include header.spice
 .include cells.spice
+
+.param listonly=0
+.csparam listonly={listonly}
 
 Vdd vdd 0 {vdd}
 Vdd25 vdd25 0 {vdd25}
@@ -24,6 +28,12 @@ CL2 outb 0 10f
 
 .control
 set num_threads=1
+if listonly > 0.5
+  listing e > div_lvl_up_list.txt
+  quit
+end
 tran 5p 14n
 .endc
+
+.include div_lvl_up_check.inc
 .end

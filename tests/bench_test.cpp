@@ -1,5 +1,6 @@
 // Bench helper tests
 #include "meas/meas.h"
+#include "meas/lv.h"
 #include "tests/test_main.h"
 #include "tools/bench.h"
 
@@ -306,6 +307,86 @@ TEST(vce_lines_split_long_lists)
     while (std::getline(stream, line))
         CHECK(line.size() < 1000);
     CHECK_THROWS(std::runtime_error, vce_save_lines({}, "vce.txt"));
+}
+
+TEST(lv_maxima_of_held_terminals)
+{
+    // Gate swings -0.3 to 0.7 V against a 1.0 V drain, 0.1 V source and -0.2 V bulk; the source spikes to 1.5 V
+    // before the window opens
+    Corner corner = test_corner();
+    std::string body =
+        "VD d 0 1.0\n"
+        "VG g 0 sin(0.2 0.5 1e9)\n"
+        "VS s 0 pwl(0 0.1 0.1n 0.1 0.2n 1.5 0.3n 0.1)\n"
+        "VB b 0 -0.2\n"
+        "XM1 d g s b sg13_lv_nmos w=1u l=0.13u\n"
+        "XM2 s g d b sg13_lv_pmos w=1u l=0.13u\n"
+        "R1 d 0 1k\n";
+    run_ngspice(corner, "lv_list", body + ".control\nset num_threads=1\nlisting e > lv_list.txt\nquit\n.endc\n");
+    auto devices = read_lv_listing(corner.dir + "/lv_list.txt");
+    CHECK(devices.size() == 2);
+    CHECK(devices[0].device == "xm1" && devices[0].drain == "d" && devices[0].gate == "g");
+    CHECK(devices[1].device == "xm2" && devices[1].drain == "s" && devices[1].source == "d");
+
+    run_ngspice(corner, "lv_run", body + ".control\nset num_threads=1\ntran 5p 2n\n" +
+                                      lv_maxima_lines(devices, "lv_max.txt", 0.5e-9) + ".endc\n");
+    auto pairs = read_lv_maxima(corner.dir + "/lv_max.txt", devices);
+    CHECK(pairs.size() == 12);
+    const double expected[] = {0.6, 1.3, 0.9, 0.9, 1.2, 0.3, 1.3, 0.6, 0.9, 0.9, 0.3, 1.2};
+    for (std::size_t k = 0; k < pairs.size(); ++k) {
+        std::printf("  %s %s %.4f\n", pairs[k].device.c_str(), pairs[k].pair.c_str(), pairs[k].volts);
+        CHECK_NEAR(pairs[k].volts, expected[k], 2e-3);
+    }
+
+    // Take the largest first over the rating
+    auto over = pairs_over(pairs, 1.0);
+    CHECK(over.size() == 4);
+    CHECK(over[0].volts > 1.29 && over[3].volts < 1.21);
+    CHECK(over[0].device == "xm1" && over[0].pair == "gd");
+    CHECK(over[2].device == "xm1" && over[2].pair == "db");
+}
+
+TEST(lv_worst_pair_in_both_orders)
+{
+    std::vector<PairVoltage> a = {{"m1", "gs", 0.6}, {"m1", "gd", 1.3}};
+    std::vector<PairVoltage> b = {{"m1", "gs", 0.9}, {"m2", "ds", 0.4}, {"m1", "gd", 1.1}};
+    for (const auto& merged : {worst_pairs(a, b), worst_pairs(b, a)}) {
+        CHECK(merged.size() == 3);
+        for (const auto& item : merged) {
+            if (item.device == "m1" && item.pair == "gs")
+                CHECK_NEAR(item.volts, 0.9, 1e-12);
+            else if (item.device == "m1" && item.pair == "gd")
+                CHECK_NEAR(item.volts, 1.3, 1e-12);
+            else
+                CHECK(item.device == "m2" && item.pair == "ds" && item.volts == 0.4);
+        }
+    }
+    CHECK(pairs_over(a, 1.3).empty());
+    CHECK(pairs_over(b, 0.5).size() == 2 && pairs_over(b, 0.5)[0].volts == 1.1);
+}
+
+TEST(lv_listing_and_maxima_files)
+{
+    std::string cases = std::string(THUDRA_SOURCE_DIR) + "/tests/cases/";
+    auto all = read_lv_listing(cases + "lv_listing.txt");
+    CHECK(all.size() == 3);
+    auto inside = read_lv_listing(cases + "lv_listing.txt", "xd.");
+    CHECK(inside.size() == 2);
+    CHECK(inside[0].device == "xd.x1.xm0" && inside[0].drain == "xd.ib" && inside[0].source == "0");
+    CHECK(inside[1].device == "xd.x2.xm5" && inside[1].bulk == "vdd");
+    CHECK_THROWS(MeasError, read_lv_listing(cases + "lv_listing.txt", "xq."));
+    CHECK_THROWS(MeasError, read_lv_listing(cases + "no_such_listing.txt"));
+
+    std::vector<LvMos> one = {inside[0]};
+    auto good = read_lv_maxima(cases + "lv_maxima_good.txt", one);
+    CHECK(good.size() == 6 && good[1].pair == "gd" && good[1].volts == 1.3);
+    CHECK_THROWS(MeasError, read_lv_maxima(cases + "lv_maxima_good.txt", inside));
+    CHECK_THROWS(MeasError, read_lv_maxima(cases + "lv_maxima_garbled.txt", one));
+    CHECK_THROWS(MeasError, read_lv_maxima(cases + "lv_maxima_missing.txt", one));
+    CHECK_THROWS(MeasError, read_lv_maxima(cases + "lv_maxima_nan.txt", one));
+    CHECK_THROWS(MeasError, read_lv_maxima(cases + "lv_maxima_twice.txt", one));
+    CHECK_THROWS(MeasError, read_lv_maxima(cases + "no_such_maxima.txt", one));
+    CHECK_THROWS(MeasError, read_lv_maxima(cases + "wrdata_empty.txt", one));
 }
 
 TEST_MAIN

@@ -1,7 +1,9 @@
 // Feedback divider bench
 #include "bench_divider.h"
 
+#include "../meas/lv.h"
 #include "../meas/meas.h"
+#include "bench_loop_divider.h"
 
 #include <algorithm>
 #include <cmath>
@@ -23,6 +25,29 @@ const double startup_s = 4e-9;
 const double p_lag_cycles = 12;
 const double tank_amplitude = 1.0;
 const double tank_resistance = 100;
+
+// Swing search: a start-up entry, then the end ratios and a middle one
+const std::vector<int> swing_sequence = {16, 16, 31, 23};
+const int swing_steps = 5;
+const double swing_top_v = 1.2;
+const double swing_ceiling_s = 10e-12;
+const double swing_check_delay_s = 3e-12;
+
+// Top of each mode, driven through the tank's merged resistance (differential) from benches/vco_tank.cir at tt
+struct TankMode {
+    const char* name;
+    double input_hz;
+    double tank_ohm;
+};
+const TankMode tank_modes[] = {{"high", 3.48e9, 53.5}, {"low", 2.56e9, 101.5}};
+
+// lv maxima are taken after the input coupling has settled from the zero start
+const double lv_settle_s = 8e-9;
+
+// Outbuf drives: the bench's own level, and a full tank for the terminal voltages
+const double outbuf_swing_v = 0.6;
+const double outbuf_full_swing_v = 1.2;
+const double outbuf_window_s = 3e-9;
 
 // Chirp of the cell 1 run
 const double chirp_start_hz = 2e9;
@@ -88,13 +113,13 @@ std::string hbt_nodes(const std::vector<Hbt>& hbts)
     return list;
 }
 
-void write_state_file(const Corner& corner, const std::string& file)
+void write_state_file(const Corner& corner, const std::string& file, const std::vector<int>& moduli = sequence)
 {
     std::ostringstream text;
     text << "* p3 p2 p1 p0, one state per out edge\n";
-    for (std::size_t state = 0; state < sequence.size(); ++state) {
-        int p = sequence[state] - 16;
-        std::size_t next = state + 1 < sequence.size() ? state + 1 : 1;
+    for (std::size_t state = 0; state < moduli.size(); ++state) {
+        int p = moduli[state] - 16;
+        std::size_t next = state + 1 < moduli.size() ? state + 1 : 1;
         text << state;
         for (int bit = 3; bit >= 0; --bit)
             text << ((p >> bit) & 1 ? " 1s" : " 0s");
@@ -112,6 +137,7 @@ struct RatioResult {
     double high_cycles = 0;
     double power_w = 0;
     double vce = 0;
+    std::vector<PairVoltage> lv;
 };
 
 RatioResult run_ratio(const Corner& corner, double fin)
@@ -162,6 +188,7 @@ RatioResult run_ratio(const Corner& corner, double fin)
 
     std::fprintf(stderr, "bench_divider: listing HBTs of the ratio run\n");
     std::vector<Hbt> hbts = list_hbts(corner, "div_ratio", circuit.str());
+    std::vector<LvMos> lv_devices = read_lv_listing(run_path(corner, "div_ratio.list.txt"), "xd.");
 
     std::ostringstream deck;
     deck << circuit.str() << ".control\nset num_threads=1\n"
@@ -170,7 +197,8 @@ RatioResult run_ratio(const Corner& corner, double fin)
          << "tran " << num(step) << " " << num(stop) << " 0 " << num(step) << " uic\n"
          << "wrdata div_ratio.dat v(inp)-v(inn) v(out) v(p0) v(p1) v(p2) v(p3) v(xd.o1p)-v(xd.o1n) "
             "v(xd.o2p)-v(xd.o2n) v(xd.ck3) v(xd.ck4) v(xd.mo4) i(vdd25) i(vdd)\n"
-         << vce_save_lines(hbts, "div_ratio_vce.txt") << ".endc\n";
+         << vce_save_lines(hbts, "div_ratio_vce.txt")
+         << lv_maxima_lines(lv_devices, "div_ratio_lv.txt", lv_settle_s) << ".endc\n";
     std::fprintf(stderr, "bench_divider: ratio run, %zu periods at %.3f GHz\n", sequence.size(), fin / 1e9);
     run_ngspice(corner, "div_ratio", deck.str());
 
@@ -248,12 +276,14 @@ RatioResult run_ratio(const Corner& corner, double fin)
     // Take Vce from the first checked edge, because the deck starts from zero node voltages with a 0.5 ns
     // supply ramp, and the input bias network takes about 5 ns to settle from that
     result.vce = max_vce(corner, "div_ratio_vce.txt", hbts.size(), t0);
+    result.lv = read_lv_maxima(run_path(corner, "div_ratio_lv.txt"), lv_devices);
     return result;
 }
 
 struct CellResult {
     double fmax_hz = 0;
     double vce = 0;
+    std::vector<PairVoltage> lv;
 };
 
 CellResult run_cell(const Corner& corner)
@@ -280,12 +310,14 @@ CellResult run_cell(const Corner& corner)
 
     std::fprintf(stderr, "bench_divider: listing HBTs of the cell 1 run\n");
     std::vector<Hbt> hbts = list_hbts(corner, "div_cell1", circuit.str());
+    std::vector<LvMos> lv_devices = read_lv_listing(run_path(corner, "div_cell1.list.txt"));
 
     std::ostringstream deck;
     deck << circuit.str() << ".control\nset num_threads=1\n"
          << "tran " << num(step) << " " << num(chirp_time_s) << " 0 " << num(step) << " uic\n"
          << "wrdata div_cell1.dat v(inp)-v(inn) v(o1p)-v(o1n)\n"
-         << vce_save_lines(hbts, "div_cell1_vce.txt") << ".endc\n";
+         << vce_save_lines(hbts, "div_cell1_vce.txt")
+         << lv_maxima_lines(lv_devices, "div_cell1_lv.txt", cell_settle_s) << ".endc\n";
     std::fprintf(stderr, "bench_divider: cell 1 chirp %.1f to %.1f GHz\n", chirp_start_hz / 1e9, chirp_stop_hz / 1e9);
     run_ngspice(corner, "div_cell1", deck.str());
 
@@ -310,14 +342,229 @@ CellResult run_cell(const Corner& corner)
     if (result.fmax_hz >= chirp_start_hz + slope * out_edges.back() - 1e6)
         std::fprintf(stderr, "bench_divider: cell 1 divided to the end of the chirp\n");
     result.vce = max_vce(corner, "div_cell1_vce.txt", hbts.size(), cell_settle_s);
+    result.lv = read_lv_maxima(run_path(corner, "div_cell1_lv.txt"), lv_devices);
     return result;
+}
+
+
+// One count run of the chain from the tank
+struct SwingRun {
+    bool counts = false;
+    double tank_pp_v = 0;
+    double delay_s = 0;
+};
+
+SwingRun run_swing(const Corner& corner, const TankMode& mode, double swing_v, double ceiling_s,
+                   const std::string& name)
+{
+    const double fin = mode.input_hz;
+    int cycles = 0;
+    for (std::size_t state = 1; state < swing_sequence.size(); ++state)
+        cycles += swing_sequence[state];
+    // Stop after the first out edge past the start-up (up to 16 cycles), one period from reset and the sequence
+    const double stop = startup_s + (16 + 16 + cycles + 1) / fin + 0.2e-9;
+
+    write_state_file(corner, "div_swing_pseq.txt", swing_sequence);
+    run_bench_deck(corner, "div_swing", name,
+                   {{"fin", spice_number(fin)},
+                    {"swing", spice_number(swing_v)},
+                    {"rtank", spice_number(mode.tank_ohm)},
+                    {"lag", spice_number(p_lag_cycles)},
+                    {"tmax", spice_number(ceiling_s)},
+                    {"tstop", spice_number(stop)}});
+
+    SwingRun run;
+    auto traces = read_wrdata(run_path(corner, "div_swing.dat"), 11);
+    const double half = corner.vdd / 2;
+    try {
+        // Find the chain's edges and its delay
+        auto in_edges = crossings(traces[0], 0, Edge::rising);
+        auto out_edges = crossings(traces[1], half, Edge::rising, startup_s);
+        if (out_edges.size() < swing_sequence.size() + 1)
+            throw MeasError("only " + std::to_string(out_edges.size()) + " out edges");
+        const double t0 = out_edges[1];
+        const double t1 = out_edges.back();
+        run.delay_s = mean_edge_hop(in_edges, crossings(traces[6], 0, Edge::rising), t0, t1, "input to cell 1") +
+                      mean_edge_hop(crossings(traces[6], 0, Edge::rising), crossings(traces[7], 0, Edge::rising),
+                                    t0, t1, "cell 1 to cell 2") +
+                      mean_edge_hop(crossings(traces[7], 0, Edge::rising), crossings(traces[8], half, Edge::rising),
+                                    t0, t1, "cell 2 to cml2cmos") +
+                      mean_edge_hop(crossings(traces[8], half, Edge::rising), crossings(traces[9], half, Edge::falling),
+                                    t0, t1, "cml2cmos to cell 3") +
+                      mean_edge_hop(crossings(traces[9], half, Edge::falling), crossings(traces[10], half, Edge::rising),
+                                    t0, t1, "cell 3 to cell 4") +
+                      mean_edge_hop(crossings(traces[10], half, Edge::rising), out_edges, t0, t1, "out buffer");
+        run.tank_pp_v = peak_to_peak(traces[0], t0, t1);
+
+        // Compare each interval after the first with the N registered at its first edge
+        auto counts = input_counts(in_edges, out_edges, run.delay_s, fin);
+        std::set<int> seen;
+        int errors = 0;
+        for (std::size_t k = 1; k < counts.size(); ++k) {
+            int p = 0;
+            for (int bit = 0; bit < 4; ++bit)
+                if (value_at(traces[2 + bit], out_edges[k] - 20e-12) > half)
+                    p |= 1 << bit;
+            seen.insert(16 + p);
+            if (counts[k] != 16 + p)
+                ++errors;
+        }
+        bool every = true;
+        for (std::size_t state = 1; state < swing_sequence.size(); ++state)
+            every = every && seen.count(swing_sequence[state]) > 0;
+        run.counts = errors == 0 && every;
+        std::fprintf(stderr, "bench_divider: %s mode, %.4f V swing (%.4f V at the tank): %zu intervals, %d miscounted%s\n",
+                     mode.name, swing_v, run.tank_pp_v, counts.size() - 1, errors,
+                     every ? "" : ", some N not reached");
+    } catch (const MeasError& error) {
+        // A chain that stops or stutters does not count
+        std::fprintf(stderr, "bench_divider: %s mode, %.4f V swing: no count (%s)\n", mode.name, swing_v, error.what());
+        run.counts = false;
+    }
+    return run;
+}
+
+// Least tank swing at which every ratio of the sequence counts, by halving from 0 to the top swing
+struct SwingSearch {
+    double least_v = 0;
+    SwingRun at_least;
+    double failing_v = 0;    // largest swing tried that did not count, 0 when none
+};
+
+SwingSearch least_swing(const Corner& corner, const TankMode& mode, double ceiling_s, const std::string& name)
+{
+    double failing = 0;
+    double passing = swing_top_v;
+    bool tested = false;
+    SwingSearch search;
+    for (int step = 0; step < swing_steps; ++step) {
+        double swing = (failing + passing) / 2;
+        SwingRun run = run_swing(corner, mode, swing, ceiling_s, name);
+        if (run.counts) {
+            passing = swing;
+            search.at_least = run;
+            tested = true;
+        } else {
+            failing = swing;
+        }
+    }
+    search.failing_v = failing;
+
+    // Confirm the top when no tried swing counted
+    if (!tested) {
+        search.at_least = run_swing(corner, mode, swing_top_v, ceiling_s, name);
+        if (!search.at_least.counts)
+            throw MeasError("bench_divider: the chain does not count at " + spice_number(swing_top_v) +
+                            " V tank swing in the " + mode.name + " mode");
+    }
+    search.least_v = passing;
+    return search;
+}
+
+// Terminal maxima of a plain div deck, from its listing run and a checked run
+std::vector<LvMos> list_deck_devices(const Corner& corner, const std::string& deck, const Params& params)
+{
+    write_run_file(corner, deck + "_check.inc", "* no lines for the listing\n");
+    Params listing = params;
+    listing.push_back({"listonly", "1"});
+    run_bench_deck(corner, deck, deck + "_list", listing);
+    return read_lv_listing(run_path(corner, deck + "_list.txt"));
 }
 
 }  // namespace
 
-void bench_divider(const Corner& corner, Figures& figures, DividerFit& fit)
+std::vector<thudra::PairVoltage> bench_outbuf(const Corner& corner, Figures& figures)
+{
+    Params params = {{"swing", spice_number(outbuf_swing_v)}};
+    std::vector<LvMos> lv_devices = list_deck_devices(corner, "div_outbuf", params);
+    std::vector<Hbt> hbts = read_hbt_listing(run_path(corner, "div_outbuf_list.txt"));
+
+    std::vector<PairVoltage> lv;
+    double vce = 0;
+    for (double swing : {outbuf_swing_v, outbuf_full_swing_v}) {
+        std::string name = swing == outbuf_swing_v ? "div_outbuf" : "div_outbuf_full";
+        write_run_file(corner, "div_outbuf_check.inc",
+                       "* Vce and lv terminal lines, written by the blocks bench\n.control\n" +
+                           vce_save_lines(hbts, name + "_vce.txt") +
+                           lv_maxima_lines(lv_devices, name + "_lv.txt", outbuf_window_s) + ".endc\n");
+        run_bench_deck(corner, "div_outbuf", name, {{"swing", spice_number(swing)}});
+        lv = worst_pairs(lv, read_lv_maxima(run_path(corner, name + "_lv.txt"), lv_devices));
+        vce = std::max(vce, max_vce(corner, name + "_vce.txt", hbts.size(), outbuf_window_s));
+
+        // Take the swing and power at the bench's own level
+        if (swing != outbuf_swing_v)
+            continue;
+        auto traces = read_wrdata(run_path(corner, "div_outbuf.dat"), 4);
+        const double t1 = traces[1].t.back();
+        double side = std::max(peak_to_peak(traces[1], outbuf_window_s, t1), peak_to_peak(traces[2], outbuf_window_s, t1));
+        double differential = peak_to_peak(difference(traces[1], traces[2]), outbuf_window_s, t1);
+        figures.set("outbuf_swing_v", side);
+        figures.set("outbuf_swing_diff_v", differential);
+        figures.set("outbuf_power_mw", -mean_over(traces[3], outbuf_window_s, t1) * corner.vdd25 * 1e3);
+        std::fprintf(stderr, "bench_outbuf: %.3f V a side, %.3f V differential into 150 fF\n", side, differential);
+    }
+    figures.set("hbt_vce_outbuf_v", vce);
+    return lv;
+}
+
+std::vector<thudra::PairVoltage> bench_lvl_up(const Corner& corner)
+{
+    std::vector<LvMos> lv_devices = list_deck_devices(corner, "div_lvl_up", {});
+    write_run_file(corner, "div_lvl_up_check.inc", "* lv terminal lines, written by the blocks bench\n.control\n" +
+                                                       lv_maxima_lines(lv_devices, "div_lvl_up_lv.txt", 0) +
+                                                       ".endc\n");
+    run_bench_deck(corner, "div_lvl_up", "div_lvl_up", {});
+    return read_lv_maxima(run_path(corner, "div_lvl_up_lv.txt"), lv_devices);
+}
+
+void run_divider_swing_check(const Corner& corner, Figures& figures)
+{
+    // Search the high mode at the bench's ceiling
+    const TankMode& mode = tank_modes[0];
+    double start = child_cpu_seconds();
+    SwingSearch search = least_swing(corner, mode, swing_ceiling_s, "div_swing_check");
+    double search_cpu = child_cpu_seconds() - start;
+
+    // Repeat the two swings that bracket the result at half the ceiling
+    start = child_cpu_seconds();
+    SwingRun passing = run_swing(corner, mode, search.least_v, swing_ceiling_s / 2, "div_swing_check_half");
+    bool failing_agrees = true;
+    if (search.failing_v > 0)
+        failing_agrees = !run_swing(corner, mode, search.failing_v, swing_ceiling_s / 2, "div_swing_check_half").counts;
+    double half_cpu = child_cpu_seconds() - start;
+
+    double delay_difference = std::fabs(search.at_least.delay_s - passing.delay_s);
+    bool pass = passing.counts && failing_agrees && delay_difference <= swing_check_delay_s;
+    std::fprintf(stderr, "bench_divider: swing step check at %.1f and %.1f ps: %.4f V %s, %.4f V %s; chain delay "
+                 "%.2f and %.2f ps (tolerance %.0f ps): %s\n", swing_ceiling_s * 1e12, swing_ceiling_s * 0.5e12,
+                 search.least_v, passing.counts ? "counts" : "DOES NOT COUNT", search.failing_v,
+                 failing_agrees ? "fails" : "COUNTS", search.at_least.delay_s * 1e12, passing.delay_s * 1e12,
+                 swing_check_delay_s * 1e12, pass ? "agree" : "DIFFER");
+    figures.set("div_swing_least_high_v", search.least_v);
+    figures.set("div_swing_failing_high_v", search.failing_v);
+    figures.set("div_swing_delay_ps", search.at_least.delay_s * 1e12);
+    figures.set("half_div_swing_delay_ps", passing.delay_s * 1e12);
+    figures.set("div_swing_cpu_s", search_cpu);
+    figures.set("half_div_swing_cpu_s", half_cpu);
+    figures.set("step_check_pass", pass ? 1 : 0);
+}
+
+std::vector<thudra::PairVoltage> bench_divider(const Corner& corner, Figures& figures, DividerFit& fit)
 {
     const double fin = top_frequency(corner);
+
+    // Least tank swing of each mode's top frequency
+    double least = 0;
+    for (const auto& mode : tank_modes) {
+        double start = child_cpu_seconds();
+        SwingSearch search = least_swing(corner, mode, swing_ceiling_s, std::string("div_swing_") + mode.name);
+        std::fprintf(stderr, "bench_divider: %s mode at %.2f GHz counts from %.4f V tank swing (%.4f V at the "
+                     "tank nodes), %.0f s CPU\n", mode.name, mode.input_hz / 1e9, search.least_v,
+                     search.at_least.tank_pp_v, child_cpu_seconds() - start);
+        figures.set(std::string("div_swing_least_") + mode.name + "_v", search.least_v);
+        least = std::max(least, search.least_v);
+    }
+    figures.set("div_swing_least_v", least);
 
     CellResult cell = run_cell(corner);
     std::fprintf(stderr, "bench_divider: cell 1 divides up to %.2f GHz\n", cell.fmax_hz / 1e9);
@@ -337,4 +584,5 @@ void bench_divider(const Corner& corner, Figures& figures, DividerFit& fit)
     fit.p_lag_cycles = p_lag_cycles;
     fit.n_min = 16;
     fit.n_max = 31;
+    return worst_pairs(cell.lv, ratio.lv);
 }

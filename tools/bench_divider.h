@@ -1,6 +1,9 @@
 // Feedback divider bench
 #pragma once
 #include "bench.h"
+#include "../meas/lv.h"
+
+#include <vector>
 
 // What a behavioural divider needs to stand in for the transistor chain at one corner
 struct DividerFit {
@@ -13,5 +16,16 @@ struct DividerFit {
     int n_max = 31;
 };
 
-// Divider ratio for every N, cell 1 top frequency, delay, power and HBT Vce at one corner
-void bench_divider(const thudra::Corner& corner, thudra::Figures& figures, DividerFit& fit);
+// Divider ratio for every N, least tank swing, cell 1 top frequency, delay, power and HBT Vce at one corner;
+// returns the largest voltage of every sg13_lv terminal pair in its runs
+std::vector<thudra::PairVoltage> bench_divider(const thudra::Corner& corner, thudra::Figures& figures,
+                                               DividerFit& fit);
+
+// The high mode's swing search at the bench's step ceiling against half of it
+void run_divider_swing_check(const thudra::Corner& corner, thudra::Figures& figures);
+
+// Output buffer swing, power and Vce from the tank; returns its lv terminal maxima
+std::vector<thudra::PairVoltage> bench_outbuf(const thudra::Corner& corner, thudra::Figures& figures);
+
+// Level shifter lv terminal maxima
+std::vector<thudra::PairVoltage> bench_lvl_up(const thudra::Corner& corner);

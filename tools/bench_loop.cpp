@@ -11,6 +11,7 @@
 #include <string>
 #include <vector>
 
+#include "../meas/lv.h"
 #include "../meas/meas.h"
 #include "bench_bias.h"
 #include "bench_divider.h"
@@ -49,6 +50,14 @@ constexpr double tencycle_ceiling_s = 5e-12;
 constexpr double tencycle_check_edge_s = 5e-12;
 constexpr double tencycle_check_correction_v = 2e-3;
 constexpr double tencycle_check_power_w = 0.5e-3;
+
+// sg13_lv ratings on every terminal pair. The operating limit is the thin oxide's 1.2 V supply plus 10%: the
+// SG13G2 Process Specification (section 1, General Information) gives the thin oxide for 1.2 V logic, and the
+// kit's standard cells are characterised up to 1.32 V at their fast corner (sg13g2_stdcell_fast_1p32V_m40C.lib).
+// The model card's safe-operating-area limits (VGS_MAX to VSB_MAX in sg13g2_moslv_parm.lib) are 1.6 V, and the
+// Process Specification (sections 2.1 and 2.2) states V_GS at most 1.65 V at 125 C. The limits hold at every corner.
+constexpr double lv_rating_v = 1.32;
+constexpr double lv_soa_v = 1.6;
 
 // The divider registers P on its output edge, so the value present at an edge sets the period that edge starts
 constexpr int modulus_latency = 0;
@@ -585,7 +594,9 @@ void run_blocks(const Corner& corner, Figures& figures)
 
     Figures divider_figures;
     DividerFit divider_fit;
-    bench_divider(corner, divider_figures, divider_fit);
+    std::vector<PairVoltage> lv = bench_divider(corner, divider_figures, divider_fit);
+    lv = worst_pairs(lv, bench_outbuf(corner, divider_figures));
+    lv = worst_pairs(lv, bench_lvl_up(corner));
 
     Figures bias_figures;
     BiasFit bias_fit;
@@ -593,8 +604,26 @@ void run_blocks(const Corner& corner, Figures& figures)
 
     for (const Figures* from : {&vco_figures, &divider_figures, &bias_figures})
         from->print();
-    double vce = std::max(vco_figures.get("hbt_vce_vco_v"), divider_figures.get("hbt_vce_div_v"));
+    double vce = std::max({vco_figures.get("hbt_vce_vco_v"), divider_figures.get("hbt_vce_div_v"),
+                           divider_figures.get("hbt_vce_outbuf_v")});
     figures.set("hbt_vce_max_v", vce);
+
+    // Compare the oscillator's least tank swing with the divider's
+    double tank_least_v = std::min(vco_fit.swing_low_v, vco_fit.swing_high_v);
+    figures.set("div_swing_margin", tank_least_v / divider_figures.get("div_swing_least_v"));
+
+    // List the lv terminal pairs over their rating
+    auto over = pairs_over(lv, lv_rating_v);
+    for (const auto& item : over)
+        std::fprintf(stderr, "blocks: sg13_lv over %.2f V: %s %s %.3f V\n", lv_rating_v, item.device.c_str(),
+                     item.pair.c_str(), item.volts);
+    double lv_max = 0;
+    for (const auto& item : lv)
+        lv_max = std::max(lv_max, item.volts);
+    std::fprintf(stderr, "blocks: %zu sg13_lv terminal pairs checked, largest %.3f V\n", lv.size(), lv_max);
+    figures.set("lv_over_rating_count", static_cast<double>(over.size()));
+    figures.set("lv_over_soa_count", static_cast<double>(pairs_over(lv, lv_soa_v).size()));
+    figures.set("lv_pair_max_v", lv_max);
 }
 
 void run_pfdcp(const Corner& corner, Figures& figures)

@@ -4,12 +4,13 @@
 #include <string>
 
 #include "bench.h"
+#include "bench_divider.h"
 #include "bench_loop.h"
 
 namespace {
 
 int usage() {
-    std::fprintf(stderr, "usage: characterise blocks|pfdcp|loop|loop-step-check|loop-tencycle-check\n");
+    std::fprintf(stderr, "usage: characterise blocks|pfdcp|loop|loop-step-check|loop-tencycle-check|div-swing-check\n");
     return 2;
 }
 
@@ -32,6 +33,8 @@ int main(int argc, char** argv) {
             thudra::run_loop_step_check(corner, figures);
         else if (what == "loop-tencycle-check")
             thudra::run_loop_tencycle_check(corner, figures);
+        else if (what == "div-swing-check")
+            run_divider_swing_check(corner, figures);
         else
             return usage();
         figures.print();
