@@ -29,7 +29,8 @@ const double tank_resistance = 100;
 // Swing search: a start-up entry, then the end ratios and a middle one
 const std::vector<int> swing_sequence = {16, 16, 31, 23};
 const int swing_steps = 5;
-const double swing_top_v = 1.2;
+const double swing_bottom_v = 0.05;
+const double swing_top_v = 1.6;
 const double swing_ceiling_s = 10e-12;
 const double swing_check_delay_s = 3e-12;
 
@@ -424,7 +425,8 @@ SwingRun run_swing(const Corner& corner, const TankMode& mode, double swing_v, d
     return run;
 }
 
-// Least tank swing at which every ratio of the sequence counts, by halving from 0 to the top swing
+// Least tank swing at which every ratio of the sequence counts, by halving the ratio of the bracket from the
+// bottom to the top swing, so the result is within 11% whatever its size
 struct SwingSearch {
     double least_v = 0;
     SwingRun at_least;
@@ -433,12 +435,12 @@ struct SwingSearch {
 
 SwingSearch least_swing(const Corner& corner, const TankMode& mode, double ceiling_s, const std::string& name)
 {
-    double failing = 0;
+    double failing = swing_bottom_v;
     double passing = swing_top_v;
     bool tested = false;
     SwingSearch search;
     for (int step = 0; step < swing_steps; ++step) {
-        double swing = (failing + passing) / 2;
+        double swing = std::sqrt(failing * passing);
         SwingRun run = run_swing(corner, mode, swing, ceiling_s, name);
         if (run.counts) {
             passing = swing;
@@ -448,7 +450,7 @@ SwingSearch least_swing(const Corner& corner, const TankMode& mode, double ceili
             failing = swing;
         }
     }
-    search.failing_v = failing;
+    search.failing_v = failing > swing_bottom_v ? failing : 0;
 
     // Confirm the top when no tried swing counted
     if (!tested) {
