@@ -586,6 +586,35 @@ StandIns fit_stand_ins(const Corner& corner, Figures& figures)
 
 }  // namespace
 
+namespace {
+
+// Divider, outbuf and lvl_up runs, with the lv terminal pairs of all of them
+std::vector<PairVoltage> divider_benches(const Corner& corner, Figures& divider_figures)
+{
+    DividerFit divider_fit;
+    std::vector<PairVoltage> lv = bench_divider(corner, divider_figures, divider_fit);
+    lv = worst_pairs(lv, bench_outbuf(corner, divider_figures));
+    return worst_pairs(lv, bench_lvl_up(corner));
+}
+
+// List the lv terminal pairs over their rating
+void report_lv(const std::vector<PairVoltage>& lv, Figures& figures)
+{
+    auto over = pairs_over(lv, lv_rating_v);
+    for (const auto& item : over)
+        std::fprintf(stderr, "blocks: sg13_lv over %.2f V: %s %s %.3f V\n", lv_rating_v, item.device.c_str(),
+                     item.pair.c_str(), item.volts);
+    double lv_max = 0;
+    for (const auto& item : lv)
+        lv_max = std::max(lv_max, item.volts);
+    std::fprintf(stderr, "blocks: %zu sg13_lv terminal pairs checked, largest %.3f V\n", lv.size(), lv_max);
+    figures.set("lv_over_rating_count", static_cast<double>(over.size()));
+    figures.set("lv_over_soa_count", static_cast<double>(pairs_over(lv, lv_soa_v).size()));
+    figures.set("lv_pair_max_v", lv_max);
+}
+
+}  // namespace
+
 void run_blocks(const Corner& corner, Figures& figures)
 {
     Figures vco_figures;
@@ -593,10 +622,7 @@ void run_blocks(const Corner& corner, Figures& figures)
     bench_vco(corner, vco_figures, vco_fit);
 
     Figures divider_figures;
-    DividerFit divider_fit;
-    std::vector<PairVoltage> lv = bench_divider(corner, divider_figures, divider_fit);
-    lv = worst_pairs(lv, bench_outbuf(corner, divider_figures));
-    lv = worst_pairs(lv, bench_lvl_up(corner));
+    std::vector<PairVoltage> lv = divider_benches(corner, divider_figures);
 
     Figures bias_figures;
     BiasFit bias_fit;
@@ -611,19 +637,15 @@ void run_blocks(const Corner& corner, Figures& figures)
     // Compare the oscillator's least tank swing with the divider's
     double tank_least_v = std::min(vco_fit.swing_low_v, vco_fit.swing_high_v);
     figures.set("div_swing_margin", tank_least_v / divider_figures.get("div_swing_least_v"));
+    report_lv(lv, figures);
+}
 
-    // List the lv terminal pairs over their rating
-    auto over = pairs_over(lv, lv_rating_v);
-    for (const auto& item : over)
-        std::fprintf(stderr, "blocks: sg13_lv over %.2f V: %s %s %.3f V\n", lv_rating_v, item.device.c_str(),
-                     item.pair.c_str(), item.volts);
-    double lv_max = 0;
-    for (const auto& item : lv)
-        lv_max = std::max(lv_max, item.volts);
-    std::fprintf(stderr, "blocks: %zu sg13_lv terminal pairs checked, largest %.3f V\n", lv.size(), lv_max);
-    figures.set("lv_over_rating_count", static_cast<double>(over.size()));
-    figures.set("lv_over_soa_count", static_cast<double>(pairs_over(lv, lv_soa_v).size()));
-    figures.set("lv_pair_max_v", lv_max);
+void run_divider_blocks(const Corner& corner, Figures& figures)
+{
+    Figures divider_figures;
+    std::vector<PairVoltage> lv = divider_benches(corner, divider_figures);
+    divider_figures.print();
+    report_lv(lv, figures);
 }
 
 void run_pfdcp(const Corner& corner, Figures& figures)

@@ -7,6 +7,9 @@ namespace thudra {
 // Oscillator, divider and bias benches; the blocks configuration's figures
 void run_blocks(const Corner& corner, Figures& figures);
 
+// The divider part of the blocks bench alone: divider, outbuf and lvl_up, with the lv list
+void run_divider_blocks(const Corner& corner, Figures& figures);
+
 // Phase detector, pump and filter around the measured oscillator gain
 void run_pfdcp(const Corner& corner, Figures& figures);
 

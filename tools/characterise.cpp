@@ -10,7 +10,7 @@
 namespace {
 
 int usage() {
-    std::fprintf(stderr, "usage: characterise blocks|pfdcp|loop|loop-step-check|loop-tencycle-check|div-swing-check\n");
+    std::fprintf(stderr, "usage: characterise blocks|divider|pfdcp|loop|loop-step-check|loop-tencycle-check|div-swing-check\n");
     return 2;
 }
 
@@ -25,6 +25,8 @@ int main(int argc, char** argv) {
         thudra::Figures figures;
         if (what == "blocks")
             thudra::run_blocks(corner, figures);
+        else if (what == "divider")
+            thudra::run_divider_blocks(corner, figures);
         else if (what == "pfdcp")
             thudra::run_pfdcp(corner, figures);
         else if (what == "loop")
