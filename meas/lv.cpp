@@ -71,6 +71,23 @@ std::vector<LvMos> read_lv_listing(const std::string& path, const std::string& p
     return devices;
 }
 
+std::string lv_save_lines(const std::vector<LvMos>& devices)
+{
+    std::vector<std::string> nodes;
+    for (const auto& mos : devices)
+        for (const auto* node : {&mos.drain, &mos.gate, &mos.source, &mos.bulk})
+            if (*node != "0" && *node != "gnd" && std::find(nodes.begin(), nodes.end(), *node) == nodes.end())
+                nodes.push_back(*node);
+    std::ostringstream lines;
+    for (std::size_t start = 0; start < nodes.size(); start += names_per_print) {
+        lines << "save";
+        for (std::size_t k = start; k < std::min(nodes.size(), start + names_per_print); ++k)
+            lines << " " << nodes[k];
+        lines << "\n";
+    }
+    return lines.str();
+}
+
 std::string lv_maxima_lines(const std::vector<LvMos>& devices, const std::string& file, double t_from)
 {
     if (devices.empty())

@@ -28,6 +28,9 @@ const std::vector<std::string>& lv_pair_names();
 // when the file is missing or holds none
 std::vector<LvMos> read_lv_listing(const std::string& path, const std::string& prefix = "");
 
+// Control-block save lines for every terminal node of the devices, for decks that save a short list
+std::string lv_save_lines(const std::vector<LvMos>& devices);
+
 // Control-block lines, placed after a transient, that print the largest |v(a) - v(b)| of every pair of every
 // device from t_from on into file, as lines "lv_<index>_<pair> = <volts>"
 std::string lv_maxima_lines(const std::vector<LvMos>& devices, const std::string& file, double t_from);

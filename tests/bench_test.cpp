@@ -328,8 +328,10 @@ TEST(lv_maxima_of_held_terminals)
     CHECK(devices[0].device == "xm1" && devices[0].drain == "d" && devices[0].gate == "g");
     CHECK(devices[1].device == "xm2" && devices[1].drain == "s" && devices[1].source == "d");
 
-    run_ngspice(corner, "lv_run", body + ".control\nset num_threads=1\ntran 5p 2n\n" +
+    // Save only the terminals, as a deck with a short save list does
+    run_ngspice(corner, "lv_run", body + ".control\nset num_threads=1\n" + lv_save_lines(devices) + "tran 5p 2n\n" +
                                       lv_maxima_lines(devices, "lv_max.txt", 0.5e-9) + ".endc\n");
+    CHECK(lv_save_lines(devices) == "save d g s b\n");
     auto pairs = read_lv_maxima(corner.dir + "/lv_max.txt", devices);
     CHECK(pairs.size() == 12);
     const double expected[] = {0.6, 1.3, 0.9, 0.9, 1.2, 0.3, 1.3, 0.6, 0.9, 0.9, 0.3, 1.2};

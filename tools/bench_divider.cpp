@@ -194,7 +194,7 @@ RatioResult run_ratio(const Corner& corner, double fin)
     std::ostringstream deck;
     deck << circuit.str() << ".control\nset num_threads=1\n"
          << "save inp inn out p0 p1 p2 p3 xd.o1p xd.o1n xd.o2p xd.o2n xd.ck3 xd.ck4 xd.mo4 vdd25#branch vdd#branch"
-         << hbt_nodes(hbts) << "\n"
+         << hbt_nodes(hbts) << "\n" << lv_save_lines(lv_devices)
          << "tran " << num(step) << " " << num(stop) << " 0 " << num(step) << " uic\n"
          << "wrdata div_ratio.dat v(inp)-v(inn) v(out) v(p0) v(p1) v(p2) v(p3) v(xd.o1p)-v(xd.o1n) "
             "v(xd.o2p)-v(xd.o2n) v(xd.ck3) v(xd.ck4) v(xd.mo4) i(vdd25) i(vdd)\n"
