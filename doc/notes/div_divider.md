@@ -23,7 +23,7 @@ pairs are fed by followers, and the modulus gate has a cascode so that its lv ta
 
 | Port | Level | Notes |
 |---|---|---|
-| inp, inn | tank, 0.5 to 1 V peak a side | AC coupled on cap_cmim through a 0.30 capacitive divider and biased at 0.98 vdd25, so any tank common mode works |
+| inp, inn | tank, at least div_swing_least_v differential peak-to-peak | AC coupled on cap_cmim through a 0.30 capacitive divider and biased at 0.98 vdd25, so any tank common mode works |
 | p0 to p3 | 1.2 V CMOS | registered on the rising edge of `out` |
 | out | 1.2 V CMOS | modulus output of cell 4 after a kit buffer, high for about 8 input cycles |
 | ibias | current into the pin | 600 uA for the level (six mirror inputs of 100 uA); 100 uA for a single leaf |
@@ -56,11 +56,13 @@ the converter, converter to cell 3, cell 3 to cell 4 and the output buffer.
 |---|---|---|
 | div_ratio | bench_divider | the level at the corner's top input frequency with P stepped on every edge through every N from 16 to 31 and 27, 28, 27, 28; counts, delay, power and Vce |
 | div_cell1 | bench_divider | cell 1 in divide-by-3 loaded by a second cell, driven by a 2 to 14 GHz chirp; highest frequency with correct counts |
-| benches/div_lvl_up.cir | by hand | lvl_up switching both ways with a 10 fF load |
-| benches/div_outbuf.cir | by hand | outbuf swing at 3.48 GHz into 150 fF a side |
+| benches/div_swing.cir | bench_divider | the level from the tank at the top of each mode, for the least swing that counts 16, 31 and 23 (see div_tank_swing.md) |
+| benches/div_lvl_up.cir | blocks bench | lvl_up switching both ways with a 10 fF load; lv terminal voltages |
+| benches/div_outbuf.cir | blocks bench | outbuf from the tank at 3.48 GHz into 150 fF a side; swing, power, Vce and lv terminal voltages |
 
-Run the hand-written decks in a folder prepared by `source tools/dev_env.sh CORNER DIR` with the kit's OSDI lines
-in its .spiceinit.
+You can run the plain decks by hand in a folder prepared by `source tools/dev_env.sh CORNER DIR`, which holds the
+kit's OSDI lines in its .spiceinit. div_swing.cir needs the P sequence file that the bench writes, and
+div_outbuf.cir and div_lvl_up.cir include a file of check lines (`*_check.inc`), for which an empty file will do.
 
 ## Results
 
@@ -89,4 +91,40 @@ A 0.5 V peak drive was also run once at slow and fast over the first eight perio
 | Block | Figure at tt | Deck |
 |---|---|---|
 | lvl_up | in to out 1.02 ns rising, 0.28 ns falling; out 2.50 V and 0 V; 25 nA static (slow: 1.76 ns, 0.53 ns) | benches/div_lvl_up.cir |
-| outbuf | 0.47 V peak to peak a side, 0.93 V differential, at 3.48 GHz into 150 fF a side; 3.81 mA (9.5 mW); Vce at most 1.13 V (fast: 0.46 V, 3.95 mA, 1.18 V) | benches/div_outbuf.cir |
+| outbuf | 0.47 V peak to peak a side, 0.93 V differential, at 3.48 GHz into 150 fF a side from a 0.6 V tank swing; 9.6 mW; Vce at most 1.28 V with a 1.2 V tank swing (see div_outbuf_coupling.md) | benches/div_outbuf.cir |
+
+The lvl_up figures are from the deck before it moved into the blocks bench. The outbuf figures are from the blocks
+bench's divider part (`characterise divider`, commit d3cf06a).
+
+## Tank swing and terminal voltages
+
+These figures come from the divider part of the blocks bench, `source tools/dev_env.sh CORNER DIR` and then
+`build/bin/characterise divider` at commit d3cf06a, on the schematic. The slow corner was not run with these
+benches. The swing figures are differential peak-to-peak at the tank (see div_tank_swing.md), and the lv figures
+are described in div_lv_ratings.md.
+
+| Figure | tt | fast |
+|---|---|---|
+| least tank swing that counts, 3.48 GHz (V) | 0.1325 | FAST_HIGH |
+| least tank swing that counts, 2.56 GHz (V) | 0.1646 | FAST_LOW |
+| div_swing_least_v (V) | 0.1646 | FAST_LEAST |
+| outbuf swing a side and differential (V) | 0.472, 0.932 | FAST_OUTBUF |
+| outbuf power (mW) | 9.59 | FAST_OUTPOWER |
+| outbuf largest HBT Vce, 0.6 and 1.2 V tank swing (V) | 1.28 | FAST_OUTVCE |
+| lv pairs checked | 1992 | FAST_PAIRS |
+| lv pairs over 1.32 V (lv_over_rating_count) | 33 | FAST_OVER |
+| lv pairs over 1.6 V (lv_over_soa_count) | 0 | FAST_SOA |
+| largest lv pair voltage (V) | 1.414 | FAST_MAX |
+| ngspice CPU, swing search high / low (s) | 345 / 472 | FAST_SEARCH |
+| ngspice CPU, ratio run (s) | 477 | FAST_RATIO |
+| whole divider part, CPU (s) | 1323 | FAST_CPU |
+
+The ratio run took 477 s of CPU at typical on a loaded machine, where it took 150 s before the lv maxima were
+added. The search and the ratio run without those lines (a blocks run at commit 38ed3c6 that stopped on the
+unsaved nodes) took 375 s, 460 s and 423 s on the same machine, so most of the rise is the load.
+
+At typical every pair over 1.32 V lies in the 1.2 V part of the divider: the drain-source pairs of stacked
+transistors in the kit flip-flops of the P register (xd.xr0 to xd.xr3, up to 1.414 V) and of the dynamic flops of
+div_cmos23 (xd.x3, xd.x4, up to 1.392 V), and a few gate pairs at 1.32 to 1.33 V. Their inner stack nodes are pushed
+beyond the rails by the clock edges. This was found at the end of the work and was not investigated further.
+outbuf stays under 0.98 V and lvl_up under 1.26 V at typical.
