@@ -347,7 +347,6 @@ CellResult run_cell(const Corner& corner)
     return result;
 }
 
-
 // One count run of the chain from the tank
 struct SwingRun {
     bool counts = false;

@@ -105,19 +105,19 @@ are described in div_lv_ratings.md.
 
 | Figure | tt | fast |
 |---|---|---|
-| least tank swing that counts, 3.48 GHz (V) | 0.1325 | FAST_HIGH |
-| least tank swing that counts, 2.56 GHz (V) | 0.1646 | FAST_LOW |
-| div_swing_least_v (V) | 0.1646 | FAST_LEAST |
-| outbuf swing a side and differential (V) | 0.472, 0.932 | FAST_OUTBUF |
-| outbuf power (mW) | 9.59 | FAST_OUTPOWER |
-| outbuf largest HBT Vce, 0.6 and 1.2 V tank swing (V) | 1.28 | FAST_OUTVCE |
-| lv pairs checked | 1992 | FAST_PAIRS |
-| lv pairs over 1.32 V (lv_over_rating_count) | 33 | FAST_OVER |
-| lv pairs over 1.6 V (lv_over_soa_count) | 0 | FAST_SOA |
-| largest lv pair voltage (V) | 1.414 | FAST_MAX |
-| ngspice CPU, swing search high / low (s) | 345 / 472 | FAST_SEARCH |
-| ngspice CPU, ratio run (s) | 477 | FAST_RATIO |
-| whole divider part, CPU (s) | 1323 | FAST_CPU |
+| least tank swing that counts, 3.48 GHz (V) | 0.1325 | 0.1067 |
+| least tank swing that counts, 2.56 GHz (V) | 0.1646 | 0.1189 |
+| div_swing_least_v (V) | 0.1646 | 0.1189 |
+| outbuf swing a side and differential (V) | 0.472, 0.932 | 0.454, 0.896 |
+| outbuf power (mW) | 9.59 | 10.44 |
+| outbuf largest HBT Vce, 0.6 and 1.2 V tank swing (V) | 1.28 | 1.33 |
+| lv pairs checked | 1992 | 1992 |
+| lv pairs over 1.32 V (lv_over_rating_count) | 33 | 492 |
+| lv pairs over 1.6 V (lv_over_soa_count) | 0 | 0 |
+| largest lv pair voltage (V) | 1.414 | 1.495 |
+| ngspice CPU, swing search high / low (s) | 345 / 472 | 450 / 570 |
+| ngspice CPU, ratio run (s) | 477 | 620 |
+| whole divider part, CPU (s) | 1323 | 1672 |
 
 The ratio run took 477 s of CPU at typical on a loaded machine, where it took 150 s before the lv maxima were
 added. The search and the ratio run without those lines (a blocks run at commit 38ed3c6 that stopped on the
@@ -128,3 +128,9 @@ transistors in the kit flip-flops of the P register (xd.xr0 to xd.xr3, up to 1.4
 div_cmos23 (xd.x3, xd.x4, up to 1.392 V), and a few gate pairs at 1.32 to 1.33 V. Their inner stack nodes are pushed
 beyond the rails by the clock edges. This was found at the end of the work and was not investigated further.
 outbuf stays under 0.98 V and lvl_up under 1.26 V at typical.
+
+At the fast corner (vdd 1.26 V) 492 pairs exceed 1.32 V, nearly all in the same 1.2 V flops and in cmos2cml's lv
+inverters (xd.xp0, xd.xp1, up to 1.34 V), where a swing from rail to rail plus a small overshoot is enough. The lv
+sinks under cell 1's clock followers (xd.x1.xfp.xm1 and xd.x1.xfn.xm1) reach 1.435 V drain-source, so the
+resistors of div_lv_sinks.md are too small at that corner. No pair reaches the 1.6 V model limit. outbuf and lvl_up
+have no pair over 1.32 V at fast.

@@ -28,3 +28,9 @@ blocks: sg13_lv over 1.32 V: DEVICE PAIR VOLTS V
 
 The bias block's own runs are not covered, because its bench is outside this change, and the pump and detector
 run in the pfdcp bench.
+
+## Findings
+
+The pairs over 1.32 V at typical and at the fast corner are listed in div_divider.md (section Tank swing and
+terminal voltages). They lie in the divider's 1.2 V flops, in cmos2cml's inverters and, at fast, under cell 1's
+clock followers. None is fixed yet, and no pair reaches 1.6 V.
