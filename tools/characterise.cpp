@@ -4,13 +4,16 @@
 #include <string>
 
 #include "bench.h"
+#include "bench_divider.h"
 #include "bench_loop.h"
 #include "bench_pump.h"
 
 namespace {
 
 int usage() {
-    std::fprintf(stderr, "usage: characterise blocks|pfdcp|pfdcp-step-check|loop|loop-step-check|loop-tencycle-check\n");
+    std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pfdcp-step-check|loop|loop-step-check|"
+                 "loop-tencycle-check
+");
     return 2;
 }
 
@@ -25,6 +28,8 @@ int main(int argc, char** argv) {
         thudra::Figures figures;
         if (what == "blocks")
             thudra::run_blocks(corner, figures);
+        else if (what == "divider")
+            thudra::run_divider_blocks(corner, figures);
         else if (what == "pfdcp")
             thudra::run_pfdcp(corner, figures);
         else if (what == "pfdcp-step-check")
@@ -35,6 +40,8 @@ int main(int argc, char** argv) {
             thudra::run_loop_step_check(corner, figures);
         else if (what == "loop-tencycle-check")
             thudra::run_loop_tencycle_check(corner, figures);
+        else if (what == "div-swing-check")
+            run_divider_swing_check(corner, figures);
         else
             return usage();
         figures.print();
