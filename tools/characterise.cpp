@@ -12,8 +12,7 @@ namespace {
 
 int usage() {
     std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pfdcp-step-check|loop|loop-step-check|"
-                 "loop-tencycle-check
-");
+                 "loop-tencycle-check\n");
     return 2;
 }
 
