@@ -1,5 +1,5 @@
 * Oscillator core, pairs A and B
-.subckt vco_core t1p t1n t2p t2n vctrl ibias tail0 tail1 tail2 tail_a tail_b tail vdd25 vss
+.subckt vco_core t1p t1n t2p t2n vctrl ibias tail0 tail1 tail2 mb tail_a tail_b tail vdd25 vss
 
 * Pair A, cross-coupled on tank 1
 * Nx=8 because the emitter and base resistances of a smaller device cut gm below half of Ic/Vt.
@@ -112,19 +112,23 @@ XCR ibias vss cap_cmim w=20u l=20u
 
 * Tail legs: tail0 and tail1 binary, tail2 the full-current leg
 * Codes 1 to 3 give 0.6, 1.2 and 1.8 mA at 27 C, so the low mode still starts at code 3 inside its gm window.
-* tail2 adds 10.2 mA, so code 7 gives 12 mA, the least that swings tank 1 by 0.8 V in the high mode at every
-* corner. Tank 1 sees only half the odd-mode resistance. Leg switches keep Vds above 0.2 V at full current.
+* tail2 adds 3.6 mA, so the low mode ends at 5.4 mA at code 7. Pair A's Vce then stays above 0.3 V at the
+* slow corner, where 6.9 mA took it down to 0.24 V in every cycle.
 XML0 n0 ibias vss vss sg13_hv_nmos w=22.4u l=1u ng=7 as=7.6p ad=7.6p ps=30.8u pd=30.8u
 XMS0 tail tail0 n0 vss sg13_hv_nmos w=10u l=0.45u ng=2 as=3.4p ad=3.4p ps=13.4u pd=13.4u
 XML1 n1 ibias vss vss sg13_hv_nmos w=44.8u l=1u ng=14 as=15.2p ad=15.2p ps=60.6u pd=60.6u
 XMS1 tail tail1 n1 vss sg13_hv_nmos w=20u l=0.45u ng=4 as=6.8p ad=6.8p ps=26.8u pd=26.8u
 XML2a n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
 XML2b n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
-XML2c n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
-XML2d n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
-XML2e n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
-XML2f n2 ibias vss vss sg13_hv_nmos w=64u l=1u ng=32 as=21.8p ad=21.8p ps=86u pd=86u
-XMS2 tail tail2 n2 vss sg13_hv_nmos w=160u l=0.45u ng=32 as=54.4p ad=54.4p ps=213.8u pd=213.8u
+XML2c n2 ibias vss vss sg13_hv_nmos w=8u l=1u ng=4 as=2.7p ad=2.7p ps=10.7u pd=10.7u
+XMS2 tail tail2 n2 vss sg13_hv_nmos w=80u l=0.45u ng=16 as=27.2p ad=27.2p ps=106.9u pd=106.9u
+
+* High-mode boost, 1.5 mA straight into pair B's emitters with tail2 and mb
+* Pair B sees half the low mode's tank resistance, so the high mode gets 6.9 mA at code 7 for its swing while
+* the low mode keeps 5.4 mA. Code 0 still turns both off.
+XML3 n3 ibias vss vss sg13_hv_nmos w=56u l=1u ng=28 as=19p ad=19p ps=75.3u pd=75.3u
+XMS3 n3b tail2 n3 vss sg13_hv_nmos w=40u l=0.45u ng=8 as=13.6p ad=13.6p ps=53.4u pd=53.4u
+XMS4 tail_b mb n3b vss sg13_hv_nmos w=40u l=0.45u ng=8 as=13.6p ad=13.6p ps=53.4u pd=53.4u
 
 * Estimated wire loads
 CW1p t1p vss 20f
@@ -134,4 +138,5 @@ CW2n t2n vss 20f
 CWa tail_a vss 10f
 CWb tail_b vss 10f
 CWt tail vss 10f
+CW3 n3b vss 5f
 .ends vco_core
