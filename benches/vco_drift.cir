@@ -51,10 +51,11 @@ while code <= clast
     tran 5p 10n 0 5p
   end
 
-  * Save the tank 1 differential voltage
+  * Save both tank differential voltages
   let vd = v(t1p) - v(t1n)
+  let vd2 = v(t2p) - v(t2n)
   set tag = "$&code"
-  wrdata code{$tag}.txt vd
+  wrdata code{$tag}.txt vd vd2
 
   * Reset between codes, since the next operating point otherwise starts from this run's state
   destroy all

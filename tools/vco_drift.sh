@@ -34,26 +34,33 @@ make_deck() {
 }
 
 # Frequency in MHz of one code from crossings over the last window, or nan
+# The mode is told by the tanks' relative phase, as in bench_vco: the correlation of the two tank voltages over
+# whole cycles must be above +0.5 in the low mode (in phase) and below -0.5 in the high mode (opposed).
 frequency() {
   local file=$1 mode=$2
   [ -s "$file" ] || { echo nan; return; }
   awk -v t0="$(awk -v s="${stop[$mode]}" -v w="${window[$mode]}" 'BEGIN { print s - w }')" -v mode="$mode" '
     $1 >= t0 {
+      time[points] = $1; tank1[points] = $2; tank2[points] = $4
       if (points++ == 0) { high = $2; low = $2 }
       if ($2 > high) high = $2
       if ($2 < low) low = $2
       if (inside && previous < 0 && $2 >= 0) {
         crossing = previous_time - previous * ($1 - previous_time) / ($2 - previous)
-        if (count++ == 0) first = crossing
-        last = crossing
+        if (count++ == 0) { first = crossing; first_index = points - 1 }
+        last = crossing; last_index = points - 1
       }
     }
     { previous = $2; previous_time = $1; inside = ($1 >= t0) }
     END {
       if (high - low < 0.05 || count < 3) { print "nan"; exit }
-      f = (count - 1) / (last - first) / 1e6
-      if ((mode == "low" && f > 3000) || (mode == "high" && f < 3000)) { print "nan"; exit }
-      printf "%.2f\n", f
+      for (i = first_index + 1; i <= last_index; i++) {
+        dt = time[i] - time[i - 1]
+        cross += tank1[i] * tank2[i] * dt; square1 += tank1[i]^2 * dt; square2 += tank2[i]^2 * dt
+      }
+      correlation = (square1 > 0 && square2 > 0) ? cross / sqrt(square1 * square2) : 0
+      if ((mode == "low" && correlation <= 0.5) || (mode == "high" && correlation >= -0.5)) { print "nan"; exit }
+      printf "%.2f\n", (count - 1) / (last - first) / 1e6
     }' "$file"
 }
 
