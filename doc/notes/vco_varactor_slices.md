@@ -8,12 +8,12 @@ sg13_hv_pmos devices.
 
 | Slice | Gate bias at typical (V) | Varactor (W x L) | Coupler |
 |---|---|---|---|
-| 1 | 1.02 | 67.6 µm x 1 µm | 0.81 pF |
-| 2 | 1.28 | 40.8 µm x 1 µm | 0.49 pF |
-| 3 | 1.48 | 40.8 µm x 1 µm | 0.49 pF |
-| 4 | 1.74 | 67.6 µm x 1 µm | 0.81 pF |
+| 1 | 1.03 | 46.8 µm x 1 µm | 0.56 pF |
+| 2 | 1.26 | 40.8 µm x 1 µm | 0.49 pF |
+| 3 | 1.46 | 40.8 µm x 1 µm | 0.49 pF |
+| 4 | 1.67 | 46.8 µm x 1 µm | 0.56 pF |
 
-The diode sits at 0.74 V. The bench figures (local Kvco, its spread and the span in bank steps) are listed in
+The diode sits at 0.74 V. The tap voltages are computed from the ladder's resistor lengths and its 20 µA. The bench figures (local Kvco, its spread and the span in bank steps) are listed in
 vco_oscillator.md with the run that made them.
 
 ## Failures on the way
@@ -34,3 +34,12 @@ spread below 17% at typical.
 over 0.3 to 0.9 V at the slow corner, about 1.5 bank steps. The outer slices tune partly outside the range, so the
 split costs span. The varactor is now 217 µm a node, and the fixed capacitors were trimmed to bring the 0.6 V
 frequencies back.
+
+**Outer slices too large for the smaller swing.** The slices above were first sized for the 12 mA tail, when the
+high mode swung tank 1 by about 0.8 V and the low mode by 1.65 V, with 67.6 µm outer slices and taps 0.27, 0.25,
+0.20 and 0.25 V apart. With the tail cut to 6.9 mA (high mode) and 5.4 mA (low mode) the edges spread less, so the
+outer slices put their whole edge inside the range. The high-mode local Kvco at the search code then peaked at
+0.30 to 0.35 V and 0.85 to 0.90 V and dipped between the slices, a spread of 36.7% at typical, 33.2% at slow and
+48.5% at fast (`characterise blocks` at commit 51bbbfa, build/tail_CORNER). The outer slices are now 46.8 µm and
+the outer steps narrower, so the node carries 175 µm of varactor. Hand runs of the search code every 0.05 V in the
+high mode then gave spreads of 11%, 22% and 18% at typical, slow and fast.
