@@ -19,8 +19,8 @@ XRHB tail_b vdd25 vss rppd w=0.5u l=190u
 * Fixed tank capacitance, differential
 * Sized with the bank, varactor and device loads for f0 = 2.85 GHz at the middle code. Tank 2 is smaller
 * because pair B's bases load it less than the collectors load tank 1.
-XCF1 t1p t1n cap_cmim w=38.94u l=38.94u
-XCF2 t2p t2n cap_cmim w=37.48u l=37.48u
+XCF1 t1p t1n cap_cmim w=39.25u l=39.25u
+XCF2 t2p t2n cap_cmim w=37.78u l=37.78u
 
 * Mode split trim, 0.14 pF between like tank nodes
 * The tanks swing in phase in the low mode, so these carry current only in the high mode. They pull the high mode
