@@ -21,12 +21,13 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
 
 | Block | Power at typical (schematic) |
 |---|---|
-| Oscillator, high mode, full tail | 11.4 mW |
+| Oscillator, high mode, full tail | 17.3 mW |
+| Oscillator, low mode, full tail | 13.6 mW |
 | Feedback divider | 13.0 mW |
 | Pump and detector | 4.0 mW |
 | Bias (own) | 0.25 mW, plus 2.0 mW sourced into the 2.5 V users |
 | Output buffer, 150 fF a side | 9.5 mW |
-| Whole loop in lock, both supplies, no output divider (run S3 in the README) | 40.3 mW |
+| Whole loop in lock, both supplies, no output divider (run S3 in the README, with the former 11.4 mW oscillator) | 40.3 mW |
 
 ## What was not simulated
 

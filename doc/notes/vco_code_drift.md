@@ -45,8 +45,9 @@ all three temperatures. A corner takes about 1.7 minutes with two ngspice proces
 
 Each point starts from a 10 mA, 150 ps kick as in tools/bench_vco.cpp, runs 12 ns (low mode) or 10 ns (high mode)
 with trap integration at about 50 steps a cycle, and takes the frequency from rising zero crossings of the tank 1
-differential voltage over the last 7 ns or 5.5 ns. A point with less than 0.05 V of swing or in the wrong mode
-prints nan. A 24 ns run of the same code agrees with the standard run within 0.02 MHz. The bank step is the mean
+differential voltage over the last 7 ns or 5.5 ns. The mode is told by the tanks' relative phase, as in the blocks
+bench, from the correlation of the two tank differential voltages over whole cycles of that window (above +0.5 in
+the low mode, below -0.5 in the high mode). A point with less than 0.05 V of swing or in the wrong mode prints nan. A 24 ns run of the same code agrees with the standard run within 0.02 MHz. The bank step is the mean
 step to the two neighbouring codes at 27 °C and 0.6 V. The local Kvco is the slope of the 27 °C curve over the
 0.1 V segment at the end points and over 0.5 to 0.7 V at 0.6 V.
 

@@ -3,7 +3,8 @@
 The oscillator is two 1.0 nH centre-tapped coils with k = 0.30 (coil_pi), each tuned by a fixed cap_cmim, a 4-bit
 switched bank and AC-coupled MOS varactors in four slices a node (vco_varactor_slices.md). Pair A is cross-coupled on tank 1 and supports both modes. Pair B takes
 its bases from tank 2 and drives tank 1 without inversion, so it gives gain only to the odd (high) mode. A 3-bit
-tail DAC mirrored from ibias feeds one pair at a time through the steering switches in vco_bank. Two 0.14 pF
+tail DAC mirrored from ibias feeds one pair at a time through the steering switches in vco_bank, and a boost leg
+adds current to pair B alone in the high mode. Two 0.14 pF
 capacitors between like nodes of the tanks lower the high mode against the low mode. You instantiate
 the oscillator as `vco` from circuits/levels/vco.sp. The centre taps go to vdd25 inside the level.
 
@@ -17,12 +18,12 @@ the oscillator as `vco` from circuits/levels/vco.sp. The centre taps go to vdd25
 | ibias | sinks into a mirror | 100 uA at 27 °C, PTAT |
 | b0..b3 | 2.5 V logic | bank code; a higher code adds capacitance and lowers the frequency |
 | ma, mb | 2.5 V logic | steer the tail to pair A (low mode) or pair B (high mode); never both high |
-| tail0..tail2 | 2.5 V logic | tail current at 27 °C: 0.6, 1.2 and 1.8 mA for codes 1 to 3, 10.2 mA more with tail2, 12 mA at code 7; code 0 is no current |
+| tail0..tail2 | 2.5 V logic | tail current at 27 °C: 0.6, 1.2 and 1.8 mA for codes 1 to 3, 3.6 mA more with tail2, so 5.4 mA at code 7 in the low mode. With mb, tail2 also switches a 1.5 mA boost into pair B, so 6.9 mA at code 7 in the high mode. Code 0 is no current |
 | vdd25, vss | 2.5 V supply | |
 
 The ports differ from the block plan as follows. vco_core has no en_a and en_b, since the steering switches and
 tail code 0 already turn the oscillator off, and it gains tail_a, tail_b and tail to reach the steering switches in
-vco_bank. The level `vco` therefore carries ma and mb as its mode and enable inputs.
+vco_bank, and mb for the boost leg. The level `vco` therefore carries ma and mb as its mode and enable inputs.
 
 ## Mode start
 
@@ -35,8 +36,7 @@ reduced second-order network. The merged tank resistance seen by pair A is 101.5
 the high mode (benches/vco_tank.cir), so the window is gm/2 from 9.85 to 18.7 mS. The tail reference mixes the
 PTAT ibias with a current from vdd25 (vco_high_swing.md), so by the same scaling gm/2 at code 3 rises to about 17 mS at the
 cold fast corner and falls to about 11 mS at the hot slow corner, both inside the window. The start runs below
-check it at every corner. The code 3 to 4 step is large,
-because tail2 carries most of the full current.
+check it at every corner. Code 4 gives 3.6 mA, twice code 3, because tail2 carries most of the full current.
 
 ### Measured starts
 
@@ -63,8 +63,8 @@ differential voltage in the window. A start counts as good (`_ok` = 1) when it e
 than 0.1 V peak-to-peak differential swing. A run with no oscillation, an unclear phase, or periods that differ by
 more than 10% in the window gives 0 and no frequency figure. A failed ngspice run stops the bench.
 
-The figures come from `characterise blocks` on the schematic at commit deb52c8 (run folders build/final_tt, final_slow
-and final_fast).
+The figures come from `characterise blocks` on the schematic at commit adfe91e (run folders build/osc_tt, osc_slow
+and osc_fast).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -90,7 +90,7 @@ The search code of each mode is the code whose 0.6 V frequency is nearest 2.50 G
 (f(0.9 V) - f(0.3 V)) / 0.6 V, in percent of the mean, and must stay within 30%. The least swing is the smallest
 tank 1 differential peak-to-peak over every code and vctrl point the bench runs in that mode.
 
-The figures come from the same runs as the starts (schematic, commit deb52c8).
+The figures come from the same runs as the starts (schematic, commit adfe91e).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -138,8 +138,8 @@ point with a `reset` between points (see vco_ngspice_state.md). The rows, then t
 and the capacitance runs are independent, so the bench runs them on three threads. You can set
 THUDRA_VCO_THREADS to 1 or 2 to share the machine with other benches.
 
-The figures were made with `source tools/dev_env.sh CORNER build/final_CORNER` and `build/bin/characterise blocks`,
-the typical corner with three threads and the slow and fast corners with THUDRA_VCO_THREADS=1, all three at once.
+The figures were made with `source tools/dev_env.sh CORNER build/osc_CORNER` and `build/bin/characterise blocks`,
+all three corners at once, each with THUDRA_VCO_THREADS=1, so that at most three ngspice processes ran.
 
 | Corner | Oscillator part, ngspice CPU (s) | Oscillator part, wall (s) | characterise blocks, wall (s) | characterise blocks, CPU (s) |
 |---|---|---|---|---|
