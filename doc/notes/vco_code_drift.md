@@ -9,30 +9,34 @@ step on counting and 0.215 step on half the spread, so 0.045 step is left for th
 All figures are from the schematic (no extracted parasitics) and come from tools/vco_drift.sh with
 benches/vco_drift.cir.
 
-## Rerun with the split varactor (typical only)
+## Drift with the present tail (typical only)
 
-The varactor is now split into four slices on a threshold-tracking bias (vco_varactor_slices.md) and the tail is
-about 12 mA at code 7. The check was rerun at typical only, with `tools/vco_drift.sh build/drift_tt tt` at commit
-90a6f65 (schematic). It took 18 minutes of CPU on two processes. The tables further down are from the former
-varactor and are kept for comparison.
+With the tail at 5.4 mA (low mode) and 6.9 mA (high mode) at code 7 and the trimmed varactor slices, the low mode
+no longer saturates (vco_low_mode_saturation.md). The search code of each mode at typical was tuned at -40, 27 and
+125 °C and vctrl 0.3, 0.6 and 0.9 V with benches/vco_drift.cir, in folders set up as tools/vco_drift.sh sets them
+(schematic, commit adfe91e, run folder build/drift_hand_tt). The full script with its code pick and 0.1 V curves was
+not rerun. The step is the mean step to the neighbouring codes at 27 °C and 0.6 V from the blocks run at typical.
 
-| Mode | Code | Step (MHz) | vctrl (V) | -40 °C (MHz) | 27 °C (MHz) | 125 °C (MHz) | Drift (MHz) | Drift (steps) | Local Kvco at 27 °C (MHz/V) |
-|---|---|---|---|---|---|---|---|---|---|
-| low | 7 | 24.71 | 0.3 | 2481.0 | 2470.3 | 2442.1 | -38.9 | -1.574 | 91.5 |
-| | | | 0.6 | 2515.9 | 2500.8 | 2467.9 | -48.0 | -1.943 | 106.6 |
-| | | | 0.9 | 2550.4 | 2531.9 | 2495.3 | -55.1 | -2.231 | 97.2 |
-| high | 7 | 34.62 | 0.3 | 3352.0 | 3351.7 | 3348.4 | -3.6 | -0.103 | 158.1 |
-| | | | 0.6 | 3399.2 | 3396.6 | 3389.3 | -9.9 | -0.285 | 139.0 |
-| | | | 0.9 | 3446.5 | 3440.4 | 3426.4 | -20.1 | -0.580 | 162.9 |
+| Mode | Code | Step (MHz) | vctrl (V) | -40 °C (MHz) | 27 °C (MHz) | 125 °C (MHz) | Drift (MHz) | Drift (steps) |
+|---|---|---|---|---|---|---|---|---|
+| low | 8 | 26.25 | 0.3 | 2455.8 | 2455.4 | 2453.2 | -2.7 | -0.102 |
+|  |  |  | 0.6 | 2487.1 | 2484.2 | 2477.8 | -9.3 | -0.354 |
+|  |  |  | 0.9 | 2518.4 | 2514.1 | 2504.2 | -14.3 | -0.543 |
+| high | 7 | 34.45 | 0.3 | 3351.4 | 3351.9 | 3351.0 | -0.4 | -0.012 |
+|  |  |  | 0.6 | 3395.6 | 3393.0 | 3385.8 | -9.8 | -0.286 |
+|  |  |  | 0.9 | 3440.3 | 3434.7 | 3422.8 | -17.4 | -0.506 |
 
-In the high mode the code picked at either extreme still reaches 3.40 GHz at the other, with the lock point at
-0.605 V when cold and 0.686 V when hot. The local Kvco at lock is 147 MHz/V cold and 124 MHz/V hot, a ratio of 1.2
-against 5 with the former varactor.
+The low mode now drifts by 0.10 to 0.54 step at fixed vctrl, against 1.6 to 2.2 steps at the 12 mA tail, and
+about as much as the high mode (0.01 to 0.51 step). Code 8 reaches 2.50 GHz over 0.3 to 0.9 V at both -40 and
+125 °C, so the code picked at typical holds the channel over the full temperature swing. The drift of the range
+ends still exceeds the 0.045 step the span budget leaves, as at the former tail (see below).
 
-The low mode now drifts by 1.6 to 2.2 steps at fixed vctrl, so neither extreme's pick holds the channel at the
-other. Code 8, picked at -40 °C, ends 29.5 MHz short at 0.9 V when hot, and code 6, picked at 125 °C, is 5.6 MHz
-too high at 0.3 V when cold. The cause is the low-mode swing of about 1.65 V at the full tail, which drives pair A
-into saturation (vco_low_mode_saturation.md). This has not been fixed.
+## At the 12 mA tail
+
+With about 12 mA at code 7 the low mode swung 1.65 V and pair A saturated. In `tools/vco_drift.sh build/drift_tt
+tt` at commit 90a6f65 (schematic) the low mode's code 7 then fell by 38.9, 48.0 and 55.1 MHz (1.57 to 2.23 steps)
+from -40 to 125 °C at vctrl 0.3, 0.6 and 0.9 V, while the high mode's code 7 fell by 3.6 to 20.1 MHz (0.10 to 0.58
+step). The tables further down are from the former single varactor and are kept for comparison.
 
 ## Running the check
 
