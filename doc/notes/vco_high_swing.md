@@ -35,8 +35,7 @@ rerun with this tail.
 
 The bench feeds ibias from an ideal PTAT source, 132.6 µA at the slow corner, while the bias block gives 118.5 µA
 there. A hand run of benches/vco_tune.cir at slow, code 15 and vctrl 0.3 V in the high mode, with tc = 82.4 so that
-the source gives 118.5 µA, swung tank 1 by 0.339 V, a margin of 2.6. That run was made at commit 51bbbfa, before
-the varactor and fixed-capacitor trims, where the bench's own least swing at slow was 0.371 V.
+the source gives 118.5 µA, swung tank 1 by 0.352 V at commit adfe91e, a margin of 2.7.
 
 ## Rejected: 12 mA at code 7
 
