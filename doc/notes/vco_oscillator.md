@@ -68,13 +68,13 @@ and osc_fast).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| vco_start_low_mhz | 2475.3 | 2363.2 | 2605.0 |
+| vco_start_low_mhz | 2485.3 | 2373.5 | 2610.7 |
 | vco_start_low_ok | 1 | 1 | 1 |
-| vco_start_high_mhz | 3360.4 | 3213.8 | 3527.4 |
+| vco_start_high_mhz | 3357.2 | 3208.8 | 3525.9 |
 | vco_start_high_ok | 1 | 1 | 1 |
-| vco_start_pair_a_from_high_mhz | 2476.2 | 2364.0 | 2605.4 |
+| vco_start_pair_a_from_high_mhz | 2485.3 | 2373.5 | 2610.8 |
 
-Pair A at full tail ends in the low mode at every corner.
+Pair A at code 7 ends in the low mode at every corner.
 
 ## Measured tuning
 
@@ -94,30 +94,33 @@ The figures come from the same runs as the starts (schematic, commit adfe91e).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| low mode, lowest / highest frequency (MHz) | 2299.4 / 2715.5 | 2199.0 / 2595.2 | 2413.7 / 2870.0 |
-| high mode, lowest / highest frequency (MHz) | 3120.9 / 3707.7 | 2991.2 / 3530.7 | 3272.9 / 3898.2 |
-| least overlap of adjacent codes (% of step), vco_overlap_min_pct | 137 | 95 | 166 |
-| varactor span, least over codes (steps), low / high | 2.38 / 2.41 | 1.95 / 2.03 | 2.66 / 2.70 |
-| local Kvco at the search code, low mode, least / largest (MHz/V) | 87.3 / 109.1 | 77.1 / 99.4 | 93.7 / 121.1 |
-| the same, mean (MHz/V) and spread (%) | 102.2 / 14.6 | 92.8 / 16.9 | 108.1 / 13.3 |
-| local Kvco at the search code, high mode, least / largest (MHz/V) | 129.3 / 164.7 | 119.2 / 144.7 | 127.6 / 180.9 |
-| the same, mean (MHz/V) and spread (%) | 147.8 / 12.6 | 131.6 / 10.0 | 154.1 / 17.4 |
-| Kvco over 0.3 to 0.9 V near 2.50 / 3.40 GHz (MHz/V) | 102.2 / 147.8 | 95.3 / 135.7 | 110.8 / 154.1 |
-| least tank 1 swing, low / high (V), vco_swing_min_* | 1.511 / 0.772 | 1.396 / 0.695 | 1.516 / 0.787 |
-| tank 1 swing at the search code, high mode, over 0.3 to 0.9 V (V) | 0.852 to 0.882 | 0.867 to 0.894 | 0.806 to 0.837 |
-| search code, low / high | 7 / 7 | 3 / 3 | 13 / 12 |
-| vctrl capacitance at 0.6 V (pF) | 2.53 | 2.74 | 2.51 |
-| power at code 8, vctrl 0.6 V (mW) | 29.7 | 29.4 | 28.8 |
-| largest HBT Vce (V) | 1.10 | 1.02 | 1.14 |
+| low mode, lowest / highest frequency (MHz) | 2303.8 / 2752.6 | 2204.2 / 2622.8 | 2418.1 / 2894.3 |
+| high mode, lowest / highest frequency (MHz) | 3120.8 / 3701.2 | 2990.5 / 3524.5 | 3274.2 / 3893.3 |
+| least overlap of adjacent codes (% of step), vco_overlap_min_pct | 108 | 69 | 141 |
+| varactor span, least over codes (steps), low / high | 2.08 / 2.26 | 1.69 / 1.85 | 2.41 / 2.58 |
+| local Kvco at the search code, low mode, least / largest (MHz/V) | 90.1 / 104.9 | 72.6 / 95.2 | 89.9 / 112.2 |
+| the same, mean (MHz/V) and spread (%) | 97.6 / 7.6 | 88.7 / 18.1 | 102.6 / 12.4 |
+| local Kvco at the search code, high mode, least / largest (MHz/V) | 123.0 / 149.1 | 94.6 / 130.2 | 119.0 / 161.4 |
+| the same, mean (MHz/V) and spread (%) | 137.9 / 10.8 | 120.7 / 21.7 | 144.8 / 17.9 |
+| Kvco over 0.3 to 0.9 V near 2.50 / 3.40 GHz (MHz/V) | 101.0 / 137.9 | 88.7 / 124.6 | 102.6 / 144.8 |
+| least tank 1 swing, low / high (V), vco_swing_min_* | 0.709 / 0.446 | 0.672 / 0.386 | 0.713 / 0.461 |
+| tank 1 swing at the search code, high mode, over 0.3 to 0.9 V (V) | 0.500 to 0.512 | 0.516 to 0.527 | 0.474 to 0.486 |
+| search code, low / high | 8 / 7 | 3 / 3 | 13 / 12 |
+| vctrl capacitance at 0.6 V (pF) | 2.06 | 2.27 | 2.04 |
+| power at code 8, vctrl 0.6 V, high mode (mW), vco_power_mw | 17.3 | 17.7 | 16.6 |
+| power at code 8, vctrl 0.6 V, low mode (mW) | 13.6 | 14.0 | 13.1 |
+| pair A Vce in the low mode, least (V) | 0.41 | 0.33 | 0.47 |
+| largest HBT Vce (V) | 0.99 | 0.92 | 1.04 |
 
-Every coverage limit is met by more than one bank step at every corner. The tightest ends are the top of the low
-mode at slow (35.1 MHz above 2560 MHz, 1.31 steps of 26.9 MHz) and its bottom at fast (26.3 MHz below 2440 MHz,
-1.26 steps of 20.9 MHz), with the step taken between the two codes at that end of the bank from the bench's
-tuning files. The high-mode swing at the search code has the least margin at fast, where it is 0.806 V at 0.3 V.
+Every coverage limit is met by more than one bank step at every corner. The tightest ends are the top of the high
+mode at slow (44.5 MHz above 3480 MHz, 1.15 steps of 38.6 MHz) and the bottom of the low mode at fast (21.8 MHz
+below 2440 MHz, 1.08 steps of 20.2 MHz), with the step taken between the two codes at that end of the bank from the
+bench's tuning files. The least high-mode swing is at code 15 and vctrl 0.3 V at every corner, and it is 3.0 to 3.5
+times the divider's 0.13 V. The low-mode power and pair A's least Vce are read from the same tuning files.
 
 The bench feeds ibias from an ideal PTAT source, 132.6 µA at the slow corner, while the bias block gives 118.5 µA
-there (bias_ivco_ua). A hand run of benches/vco_tune.cir at slow, code 3 in the high mode, with tc = 82.4 so that
-the source gives 118.5 µA, still swung tank 1 by 0.814 to 0.841 V over 0.3 to 0.9 V.
+there (bias_ivco_ua). A hand run of benches/vco_tune.cir at slow, code 15 and vctrl 0.3 V in the high mode, with
+tc = 82.4 so that the source gives 118.5 µA, swung tank 1 by 0.352 V.
 
 The vctrl capacitance is a small-signal .ac at 1 MHz on the biased core without oscillation
 (benches/vco_cvctrl.cir), so it is the same in both modes. In oscillation the tank swing spreads the varactor's
@@ -143,11 +146,12 @@ all three corners at once, each with THUDRA_VCO_THREADS=1, so that at most three
 
 | Corner | Oscillator part, ngspice CPU (s) | Oscillator part, wall (s) | characterise blocks, wall (s) | characterise blocks, CPU (s) |
 |---|---|---|---|---|
-| tt (3 threads) | 545 | 188 | 658 | 1011 |
-| slow (1 thread) | 549 | 518 | 1012 | 1008 |
-| fast (1 thread) | 576 | 544 | 1206 | 1201 |
+| tt | 526 | 611 | 1186 | 1043 |
+| slow | 557 | 644 | 1188 | 1055 |
+| fast | 575 | 668 | 1385 | 1241 |
 
 The split varactor doubled the cost of a tuning point (about 6.5 s of CPU for a 12 ns low-mode point), so the
 first version of the bench took 802 s of CPU at typical. The fit-only points at 0 and 1.2 V are gone and the runs
 are shorter, which brought it to about 550 s. That is still above the 430 s of the former bench, but the three
-threads bring the wall time of the oscillator part to about 3 minutes.
+threads bring the wall time of the oscillator part to about 3 minutes. With one thread on a shared machine, as in
+the runs above, it takes 10 to 11 minutes.
