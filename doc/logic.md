@@ -28,7 +28,7 @@ the oscillator starts, and its outputs stay at their reset values.
 | p | out | 4 | clk_div | N - 16 to the divider, 0 (divide by 16) while the modulator is held |
 | band | out | 4 | clk_ref | bank code, a higher code lowers the frequency |
 | mode_a, mode_b | out | 1 each | clk_ref | steer the tail to pair A (low mode) or pair B (high mode), never both |
-| tail | out | 3 | clk_ref | tail code, 0.64 mA a step, 0 is off |
+| tail | out | 3 | clk_ref | tail code, 0 is off; at 27 °C tail0 and tail1 give 0.6 and 1.2 mA and tail2 3.6 mA, so code 3 gives 1.8 mA and code 7 5.4 mA, with 1.5 mA more into pair B when tail2 and mode_b are high |
 | code | out | 5 | mixed | pump code, Icp = 100 µA × code, 8 to 31, 0 while the pump is held off |
 | res | out | 6 | clk_div, falling edge | cancellation DAC, res[4:0] magnitude in 25 µA units, res[5] high to sink |
 | preset | out | 1 | clk_ref | holds the filter at the preset voltage |
