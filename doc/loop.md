@@ -2,30 +2,38 @@
 
 The loop runs channel N = 27.2 (3.40 GHz, high mode, spread off). The modulator is `rtl/mash111.sv`, clocked by
 the divider output. The pump runs at code 20 (2.0 mA). The band code is the high-mode code whose frequency at
-vctrl 0.6 V lies nearest the channel, as the band search will choose it. The filter in `circuits/lf.sp` was sized
-around the oscillator as it was first measured.
+vctrl 0.6 V lies nearest the channel, as the band search will choose it.
 
 ## Filter sizing
 
-The oscillator bench at typical gave Kvco = 132 MHz/V near 3.40 GHz over 0.3 to 0.9 V and a vctrl capacitance of
-2.26 pF at 0.6 V (an .ac at 1 MHz on the biased core; schematic, run S1 of the first loop and again in run S3 below). The loop model designs the filter around that capacitance
-as C3:
+The filter is sized from the oscillator's local gain at the lock point, because that is the gain the loop sees.
+With the varactor split into four slices on stepped gate biases, the high mode's search code at typical (code 7)
+tunes from 3351.7 MHz at 0.3 V to 3434.5 MHz at 0.9 V with local slopes of 123 to 149 MHz/V (0.05 V segments).
+The lock point of N = 27.2 with the spread's half depth taken off (N = 27.13, 3391.5 MHz) lies near 0.59 V on the
+0.55 to 0.60 V segment of 141.6 MHz/V. The varactors load vctrl with 2.06 pF at 0.6 V (.ac at 1 MHz on the biased
+core). These figures are from the schematic, `characterise blocks` at typical on the oscillator of commit adfe91e.
+The sizing run is:
 
-    build/bin/lfdesign --kvco 132e6 --icp 2.0e-3 --n 27.2 --c3 2.26e-12
+    build/bin/lfdesign --kvco 141.6e6 --icp 2.0e-3 --n 27.13 --c3 2.10e-12
+
+with C3 taken as the varactors plus the filter's own 35 fF at vctrl.
 
 | Part | Value | Device |
 |---|---|---|
-| C1 | 6.78 pF | one cap_cmim, 67.2 µm square |
-| R2 | 1.71 kΩ | rppd, 2 µm by 13 µm |
-| C2 | 138 pF | 18 cap_cmim, 71.5 µm square |
-| R3 | 1.04 kΩ | rppd, 2 µm by 7.74 µm |
-| C3 | 2.26 pF | the varactors |
+| C1 | 6.30 pF | one cap_cmim, 64.5 µm square |
+| R2 | 1.57 kΩ | rppd, 2 µm by 11.89 µm |
+| C2 | 149 pF | 20 cap_cmim, 70.5 µm square |
+| R3 | 2.03 kΩ | rppd, 2 µm by 15.45 µm |
+| C3 | 2.10 pF | the varactors and the wire at vctrl |
 
-This gives fc = 2.50 MHz and a phase margin of 60.0° at 132 MHz/V (linear loop model, `lfdesign`). The oscillator's gain at the lock
-point is far higher than that average, because the varactor tunes within about 0.3 V of its C-V edge. The loop
-bench's table of the chosen code, tuned every 0.05 V, puts lock at 0.608 V at typical on a segment of 440 MHz/V,
-between segments of 199 and 448 MHz/V (schematic, the points that the loop bench logged in run S3 below). The filter is therefore not right for the loop as it stands.
-It is re-sized once the oscillator's varactor is split into slices with an even gain.
+This gives fc = 2.50 MHz and a phase margin of 60.0° (linear loop model), and 59.5° at ±20% loop gain. The third
+pole lies at 15 fc. The filter bench (`benches/lf_ac.cir`, run in the blocks bench) fits the five elements to the
+filter's small-signal response at each corner, and at typical it gave C1 6.30 pF, R2 1571 Ω, C2 149.4 pF and
+R3 2031 Ω. The loop model then takes the fitted filter with the measured varactor capacitance, and its bandwidth and
+margin rows use the local slope at each channel's lock point (`doc/model.md`).
+
+The first filter was sized at 132 MHz/V, the 0.3 to 0.9 V average of the unsliced varactor. Its local gain at lock
+was 440 MHz/V at typical, because that varactor tuned within about 0.3 V of its C-V edge.
 
 ## The loop bench
 
