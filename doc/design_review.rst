@@ -26,7 +26,9 @@ Findings on the plan
        reference edge, with a sign-LMS gain.
      - Known-answer model jitter with the DAC off, the jitter rows with it on, and the cancellation figure at every
        corner.
-     - no (model not built; the DAC is in the pump netlist with its code held at zero)
+     - partly: the model's known-answer test of the uncancelled jitter exists (finding 19), and the model
+       prints the modulator's uncancelled share. The DAC is in the pump netlist and in the model, but its code
+       is held at zero in the benches and the jitter rows need device noise that is not simulated yet
    * - 2
      - Kit flip-flops give 0.35 to 0.7 ns of up/down overlap, so 15% pump mismatch gives 65 to 120 ps of static
        phase error and folds modulator noise in-band.
@@ -35,7 +37,7 @@ Findings on the plan
        currents apart.
      - The pfdcp bench at vctrl 0.3, 0.6 and 0.9 V with overlap, Iup/Idn and static phase error, plus 8 mismatch
        samples.
-     - yes (pfdcp bench); the model's separate up and down currents wait for the model
+     - yes (pfdcp bench); the model takes the up and down currents apart from the pump's DC run
    * - 3
      - The varactors put 1.5 to 3 pF on vctrl. With that as C3 the planned filter loses phase margin and bandwidth.
      - serious
@@ -43,21 +45,23 @@ Findings on the plan
        3 C3.
      - The oscillator bench prints the vctrl capacitance in both modes. The filter is sized from it by the loop
        model (``doc/loop.md``).
-     - yes for the capacitance and the filter; the model's bandwidth and margin rows are not built
+     - yes: the filter is re-sized around 2.06 pF (``doc/loop.md``), and the model adds the measured
+       capacitance to the fitted filter at every corner (run S5)
    * - 4
      - A channel half a step from its code's centre needs 0.5 + 0.14 + 0.43 step of varactor span. A narrow
        varactor misses the spread and lock detection does not see it.
      - serious
      - The search aims at the middle of the spread, and the varactor spans at least 1.8 steps at every corner.
      - Model spread runs at the worst-placed channel of each mode. The blocks bench prints the span in steps.
-     - partly (span printed; spread model runs not built)
+     - partly: span printed (1.69 steps least, high mode at slow, commit adfe91e); the model's spread runs are at
+       the middle of each window, not yet at its worst-placed channel
    * - 5
      - A pump trim indexed by band code follows the process corner, not Kvco, so the bandwidth leaves 2.5 MHz
        ±25% at the fast and slow corners.
      - serious
      - Icp = base(mode) × (N0/N)², taken from the channel word, in 100 µA steps.
      - Model bandwidth rows at slow and fast over both windows, with trim defaults from typical.
-     - no
+     - yes: the model trims as the logic does at each window's ends and middle (run S5)
    * - 6
      - Subtracting the triangle from the fraction alone wraps at small F, so N = 20.000 jumps to 20.9.
      - serious
@@ -173,86 +177,104 @@ finding with its fix and the run that covers it, and says which of those exist i
      - Split each varactor into at least four slices with stepped, threshold-tracking gate biases, then size the
        filter from the local slope at lock.
      - Blocks bench: least and largest local Kvco in both modes; model bandwidth and margin rows.
-     - no: the oscillator is not changed yet. The loop bench now prints the local slope at lock
-       (``loop_kvco_lock_mhz_per_v``, 440 MHz/V at typical against 132 MHz/V over 0.3 to 0.9 V, schematic, in the
-       clean-clone run S3 of the README)
+     - yes: four slices a tank node on an rppd ladder above a diode-connected sg13_hv device
+       (``circuits/vco_core.sp``). The local Kvco at the search code stays within 7.6 to 21.7% of its mean over
+       0.3 to 0.9 V in both modes at every corner (``doc/notes/vco_oscillator.md``, commit adfe91e). The filter is
+       re-sized from 141.6 MHz/V at lock (``doc/loop.md``), and the model's bandwidth and margin rows use the
+       local slope at each channel's lock point, with every picked code tuned every 0.05 V (run S5)
    * - 12
      - The settling run's oscillator table had points 0.3 V apart, so its slope at lock was a segment average and
        hid finding 11.
      - serious
      - Tune the chosen code every 0.05 V for the stand-in and print its slope at lock beside the oscillator
        bench's.
-     - Loop bench figures ``loop_kvco_lock_mhz_per_v`` and ``loop_kvco_wide_mhz_per_v`` at every corner (run S3 of
-       the README: 440, 320 and 369 MHz/V against 132, 131 and 132 MHz/V).
-     - yes (``benches/loop_tune.cir``)
+     - Loop bench figures ``loop_kvco_lock_mhz_per_v`` and ``loop_kvco_wide_mhz_per_v`` at every corner.
+     - yes (``benches/loop_tune.cir``); figures of run S5 in the README
    * - 13
      - With a 1 ns step ceiling the settling run stepped across the detector's edges, so its lock figures were
        numerical.
      - serious
      - Trap with trtol 1 and a 50 ps ceiling, and a check against a run at half the ceiling.
      - ``make loop-step-check`` (run C1) and ``make loop-tencycle-check`` (run C2) at typical, results in
-       ``doc/loop.md``; the loop rows at all three corners in run S3.
-     - yes: the settling run agrees with its half-ceiling run (edges within 7.2 ps); the transistor run does not
-       (82 ps, 13 mV) and stands on the pending list
+       ``doc/loop.md``; the loop rows at all three corners.
+     - partly: C1 agreed and C2 did not, both on the first loop's circuits. Neither check has been repeated on
+       the repaired oscillator, pump and filter, which is listed on the pending list
    * - 14
      - The pump node moves about 0.17 V at the modulator's largest phase error, and at slow with vctrl 0.9 V the up
        source leaves saturation, so the charge is curved and folds modulator noise in-band.
      - serious
      - Keep the charge linear within 1% over the modulator's range at 0.3 to 0.9 V at every corner, and model the
        measured curve.
-     - pfdcp charge against phase over ±0.7 ns at 0.3, 0.6 and 0.9 V.
-     - no
+     - pfdcp charge against phase over ±0.7 ns at 0.3, 0.6 and 0.9 V (``benches/pfdcp_charge.cir``).
+     - measured, not met: largest departure 3.83% at typical, 7.10% at slow and 2.27% at fast, worst at 0.9 V
+       (``doc/notes/pump_charge_linearity.md``, commit ccf6cc3). The up source has 0.14 V left at 0.9 V at slow
+       before any pulse, so pump sizing alone cannot meet 1% there. The model does not take the curve yet. Pending
    * - 15
      - The dummy-node trim drives the DAC's sink gates, so the DAC's sink and source differ by the pump's own
        up/down error.
      - serious
      - A trim leg of its own into the dummy node.
      - DAC sink/source ratio from pfdcp at every corner and in the mismatch samples.
-     - no
+     - yes: the trim has its own leg and the DAC's sinks share the pump's bias line. The ratio is 3.9% at
+       typical and 2.9% at fast, and 23.1% at slow, where the DAC's sources run out of headroom at out 0.9 V; it is
+       within 1.4% between 0.5 and 0.6 V at every corner (``doc/notes/pump_dac_ratio.md``). The slow figure is
+       pending
    * - 16
      - The detector's overlap is 496 ps at typical and 706 ps at slow, and the static-error runs are shorter than
        R2·C2.
      - moderate
      - Shorten the reset path; run the static-error cases for at least five R2·C2 or from the settled state.
      - pfdcp static phase error with overlap printed, at every corner and in 8 mismatch samples.
-     - no
+     - yes: the reset delay cell is gone (overlap 423, 618 and 309 ps) and each lock run starts from its own
+       zero-charge phase with the filter at vctrl. Mismatch sample 6 now gives 28.1 ps; other samples still miss
+       50 ps (run S5)
    * - 17
      - Tank 1 swings 0.28 V peak-to-peak differential in the high mode at typical, and the divider bench drove
        1 V a side.
      - moderate
      - Raise the high mode's swing; drive the divider from the oscillator's own swing.
      - Blocks bench: smallest swing at which the divider counts every ratio, against the oscillator's swing.
-     - partly: the loop bench's divider stand-in is now measured at the tank's own swing at lock (a quarter of
-       the differential peak-to-peak a side, 0.23 to 0.35 V in run S3); the swing itself is not raised
+     - yes: the divider's least swing through its own coupler, from a source of the tank's resistance, is 0.165 V
+       at typical (``benches/div_swing.cir``), and ``div_swing_margin`` divides the oscillator's least tank swing
+       by it (run S5). The high mode's tail is raised to 6.9 mA for a least swing of 0.39 to 0.46 V. The 0.8 V
+       aim took 12 mA (30 mW), which the power budget cannot carry, so it was not kept
+       (``doc/notes/vco_high_swing.md``)
    * - 18
      - outbuf sits on tank 1 at vdd25, which lifts its lv drains to about 1.4 V at fast.
      - minor
      - AC-couple the buffer.
      - Blocks bench list of sg13_lv terminal pairs above the rating.
-     - no
+     - yes for the buffer (cap_cmim couplers, bases at 0.94 vdd25). The list counts pairs above 1.32 V and finds
+       others in the divider's 1.2 V logic and kit flip-flops, 33 at typical and 492 at fast, none above the
+       model card's 1.6 V limit (``doc/notes/div_lv_ratings.md``). Pending
    * - 19
      - Finding 1 integrated L(f) once; rms jitter is the square root of 2∫L(f)df.
      - minor
      - The model's known-answer test uses 2∫L.
      - Model known-answer test.
-     - no: the model is not built
+     - yes: ``test_loop_figures``, case ``uncancelled_mash_jitter_known_answer`` (2.715 against 2.709 ps at
+       N = 27.2)
    * - 20
      - The oscillator bench tells the modes apart by a 3.0 GHz split, which fails at ff transistors with wcs
        passives at -40 °C.
      - moderate
      - Tell the modes apart by the tanks' relative phase.
      - Blocks bench at that crossing.
-     - partly: the loop's oscillator stand-in tells them apart by the tanks' correlation; the blocks bench still
-       uses the split
+     - partly: the blocks bench, the loop bench and ``tools/vco_drift.sh`` tell the modes apart by the
+       correlation of the two tanks. The crossing has not been run yet
    * - 21
      - With ff transistors at 125 °C and 1.14 V the pump's up/down mismatch is 3.8% at code 31 with out at 0.9 V.
      - moderate
      - Keep the servo in control over the whole out range at every code.
      - pfdcp at that crossing and at 0.9 V at every corner.
-     - no
+     - yes at the three corners: the servo's loads are four times wider, and the worst mismatch over codes 8 to
+       31 and out 0.3 to 0.9 V is 0.62, 0.91 and 0.45%. At the crossing code 31 falls from 3.80 to 0.58% and
+       code 8 sits at 1.7 to 2.0% (``doc/notes/pump_servo_range.md``). Mismatch sample 6 reaches 2.63% at code 8
+       and 0.9 V, over the 2% budget. Pending
    * - 22
      - High-mode coverage at the crossings with bcs passives ends inside 3320 MHz by less than half a step.
      - minor
      - Keep half a step of coverage margin at every corner and crossing.
      - Blocks bench at the crossings.
-     - no
+     - partly: every coverage end has at least 1.08 bank steps of margin at tt, slow and fast (commit adfe91e).
+       The crossings have not been run yet
