@@ -53,7 +53,8 @@ Findings on the plan
      - serious
      - The search aims at the middle of the spread, and the varactor spans at least 1.8 steps at every corner.
      - Model spread runs at the worst-placed channel of each mode. The blocks bench prints the span in steps.
-     - partly: span printed (1.69 steps least, high mode at slow, commit adfe91e); the model's spread runs are at
+     - partly: span printed, least 1.69 steps (low mode at slow, commit adfe91e), under the 1.8 asked for and
+       pending; the model's spread runs are at
        the middle of each window, not yet at its worst-placed channel
    * - 5
      - A pump trim indexed by band code follows the process corner, not Kvco, so the bandwidth leaves 2.5 MHz
