@@ -651,9 +651,12 @@ void run_blocks(const Corner& corner, Figures& figures)
                            divider_figures.get("hbt_vce_outbuf_v")});
     figures.set("hbt_vce_max_v", vce);
 
-    // Compare the oscillator's least tank swing with the divider's
-    double tank_least_v = std::min(vco_fit.swing_min_low_v, vco_fit.swing_min_high_v);
-    figures.set("div_swing_margin", tank_least_v / divider_figures.get("div_swing_least_v"));
+    // Compare each mode's least tank swing with what the divider needs at the top of that mode
+    double margin_low = vco_fit.swing_min_low_v / divider_figures.get("div_swing_least_low_v");
+    double margin_high = vco_fit.swing_min_high_v / divider_figures.get("div_swing_least_high_v");
+    figures.set("div_swing_margin_low", margin_low);
+    figures.set("div_swing_margin_high", margin_high);
+    figures.set("div_swing_margin", std::min(margin_low, margin_high));
     report_lv(lv, figures);
 }
 

@@ -15,6 +15,6 @@ the likely reason.
 
 ## Fix
 
-None in the divider. The high mode's swing is being raised to at least 0.8 V in the oscillator, which would give a
-margin near 4.9 against 0.1646 V. The figure must be rerun when the oscillator bench reports its least swing over
-every code and vctrl point.
+None in the divider. The oscillator's high-mode tail was raised to 6.9 mA, for a least high-mode swing of 0.446 V
+at typical and 0.386 V at slow (schematic, commit adfe91e). Each mode is now held against the divider's need at
+that mode's own top frequency (`div_tank_swing.md`).

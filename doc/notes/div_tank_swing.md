@@ -24,9 +24,11 @@ the geometric mean each step, so the result is the least passing swing within 11
 (`div_swing_least_high_v`, `div_swing_least_low_v`) and as the worse of the two (`div_swing_least_v`). The swing is
 the source's open-circuit value. The swing at the tank nodes is within 0.1% of it and is printed in the log.
 
-`div_swing_margin` in the blocks bench is the oscillator's least tank 1 swing over the divider's least. Until the
-oscillator bench reports its least swing over every code and vctrl point, the blocks bench takes the smaller of
-its swings at code 8 and vctrl 0.6 V in each mode.
+The blocks bench divides each mode's least tank 1 swing over every code and vctrl point by the divider's least
+swing at the top of that mode (`div_swing_margin_low`, `div_swing_margin_high`), and prints the smaller of the two
+as `div_swing_margin`. A first version divided the smaller of the two modes' swings by the larger of the two
+needs. That compared the high mode's swing with the low mode's 2.56 GHz, a case the chain never meets, and gave
+1.69 at slow where the per-mode figures are 2.95 (low) and 2.34 (high).
 
 ## Step ceiling
 
