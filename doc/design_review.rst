@@ -227,7 +227,7 @@ finding with its fix and the run that covers it, and says which of those exist i
      - Shorten the reset path; run the static-error cases for at least five R2·C2 or from the settled state.
      - pfdcp static phase error with overlap printed, at every corner and in 8 mismatch samples.
      - yes: the reset delay cell is gone (overlap 423, 618 and 309 ps) and each lock run starts from its own
-       zero-charge phase with the filter at vctrl. Mismatch sample 6 now gives 28.1 ps; other samples still miss
+       zero-charge phase with the filter at vctrl. Mismatch sample 6 now gives 28.6 ps, but sample 1 gives 59.1 ps and misses
        50 ps (run S5)
    * - 17
      - Tank 1 swings 0.28 V peak-to-peak differential in the high mode at typical, and the divider bench drove

@@ -37,7 +37,7 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 | Least overlap of adjacent codes (% of step) | ≥ 30 | 108 | 69 | 141 | S5 blocks | met |
 | Largest HBT Vce, block benches (V) | ≤ 1.4 | 1.28 | 1.20 | 1.33 | S5 blocks | met |
 | Static phase error (ps) | ≤ 50 | 27.5 | 12.7 | 22.1 | S5 pfdcp | met |
-| Static phase error, 8 mismatch samples at tt (ps) | ≤ 50 | 16.9 to 59.1 | | | S5 pfdcp | unmet (sample 1) |
+| Static phase error, 8 mismatch samples at tt (ps) | ≤ 50 | 16.5 to 59.1 | | | S5 pfdcp | unmet (sample 1) |
 | Reference spur (dBc) | ≤ -42 | -73.7 | -70.9 | -72.4 | S5 pfdcp | met |
 | Bandwidth, low mode, least / largest (MHz) | 1.875 to 3.125 | 2.40 / 2.53 | 2.33 / 2.39 | 2.34 / 2.60 | S5 blocks, model | met |
 | Bandwidth, high mode, least / largest (MHz) | 1.875 to 3.125 | 2.25 / 2.54 | 2.27 / 2.47 | 2.45 / 2.65 | S5 blocks, model | met |

@@ -2,8 +2,9 @@
 
 Thudra makes a 2.44 to 2.56 GHz or 3.32 to 3.48 GHz clock from a 125 MHz reference on IHP SG13G2. This sheet
 gives what has been simulated so far. Every figure is from the schematic, with estimated wire loads and no
-extracted parasitics, unless a row says otherwise. Nothing here comes from the loop model, which is not built.
-The control logic exists in SystemVerilog and is simulated in Icarus on its own, not in the loop.
+extracted parasitics, unless a row says otherwise. The bandwidth, margin, spread and cold-start figures come from
+the event-driven loop model, which runs the Verilated control logic around parameters measured on the blocks of
+each corner (`doc/model.md`).
 
 ## Operating conditions
 
@@ -24,17 +25,26 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
 | Oscillator, high mode, full tail | 17.3 mW |
 | Oscillator, low mode, full tail | 13.6 mW |
 | Feedback divider | 13.0 mW |
-| Pump and detector | 4.0 mW |
 | Bias (own) | 0.25 mW, plus 2.0 mW sourced into the 2.5 V users |
 | Output buffer, 150 fF a side | 9.5 mW |
-| Whole loop in lock, both supplies, no output divider (run S3 in the README, with the former 11.4 mW oscillator) | 40.3 mW |
+| Pump and detector (pfdcp bench, run S5) | 4.2 mW |
+| Whole loop in lock, both supplies, no output divider (run S5 in the README) | 46.3 mW |
+
+| Loop figure (run S5, model) | tt | slow | fast |
+|---|---|---|---|
+| Bandwidth over both windows (MHz) | 2.25 to 2.54 | 2.27 to 2.47 | 2.34 to 2.65 |
+| Least phase margin (°) | 59.9 | 59.5 | 58.5 |
+| Peak down-spread (%) | 0.499 to 0.500 | 0.498 to 0.499 | 0.499 to 0.500 |
+| Cold-start lock, later mode (µs) | 24.3 | 24.2 | 24.2 |
 
 ## What was not simulated
 
-- Phase noise and random jitter. ngspice's devices are silent in transient, and the ISF runs and the loop model
-  that would turn device noise into jitter are not built.
+- Phase noise and random jitter. ngspice's devices are silent in transient, and the .noise and ISF runs that
+  would give the loop model its device noise are not built. The model gives only the uncancelled modulator's share
+  as an estimate (5.2 ps low mode and 3.8 ps high mode at typical, run S5).
 - The spread profile, the band search, the calibration and lock detection, and the cancellation DAC at any code
-  other than zero, in the loop. The logic that does them is simulated in its own Icarus testbenches only.
+  other than zero, in the transistor loop. The logic that does them runs in its Icarus testbenches and, Verilated,
+  in the loop model, and the model's DAC runs at code zero.
 - The output divider (divide by 1, 2 and 4) and its six clock windows.
 - The drawn bank, so no bank Q over the tuning range from an extracted layout. The bank switches are simulated
   from the schematic only.
@@ -42,5 +52,5 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
 - The whole loop's settling on transistors. It is estimated at about two hours of CPU, so the loop settles with a
   fitted oscillator and divider, and ten reference cycles then run with every block on transistors
   (`doc/loop.md`).
-- The loop with an even oscillator gain. The varactor's gain at lock is about 3.3 times the average the filter
-  was sized for (440 against 132 MHz/V at typical, schematic, run S3 in the README), so the loop's bandwidth and margin are not the planned ones.
+- The crossings of the corners (slow and cold, fast and hot at low supplies, transistors against passives) on the
+  repaired oscillator, pump and filter.
