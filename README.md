@@ -45,12 +45,12 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 | Peak down-spread, low / high mode (%) | 0.45 to 0.55 | 0.500 / 0.499 | 0.499 / 0.498 | 0.500 / 0.499 | S5 blocks, model | met |
 | Cold-start lock, later of the two modes (µs) | ≤ 30 | 24.3 | 24.2 | 24.2 | S5 blocks, model | met |
 | Random jitter, low / high mode (ps) | ≤ 1.8 | | | | | device noise not simulated |
-| Lock: frequency error of the last two 64-cycle windows (ppm) | ≤ 50 | 29.0 | 31.0 | FAST_PPM | S5 loop, settling run | met |
-| Lock: phase drift between those windows (ps) | ≤ 50 | 0.95 | 7.2 | FAST_DRIFT | S5 loop, settling run | met |
-| Ten transistor cycles: count errors | 0 | 0 | 0 | FAST_COUNT | S5 loop, transistor run | met |
-| Ten transistor cycles: correction, signed (mV) | ≥ 1 | 69.7 | 85.0 | FAST_CORR | S5 loop, transistor run | met |
+| Lock: frequency error of the last two 64-cycle windows (ppm) | ≤ 50 | 29.0 | 31.0 | 16.8 | S5 loop, settling run | met |
+| Lock: phase drift between those windows (ps) | ≤ 50 | 0.95 | 7.2 | 4.6 | S5 loop, settling run | met |
+| Ten transistor cycles: count errors | 0 | 0 | 0 | 0 | S5 loop, transistor run | met |
+| Ten transistor cycles: correction, signed (mV) | ≥ 1 | 69.7 | 85.0 | 53.6 | S5 loop, transistor run | met |
 | Power in lock, both supplies, no output divider (mW) | ≤ 60 | 46.3 | | | S5 loop, transistor run | met |
-| Largest HBT Vce, whole loop (V) | ≤ 1.4 | 1.18 | 1.06 | FAST_VCE | S5 loop, transistor run | met |
+| Largest HBT Vce, whole loop (V) | ≤ 1.4 | 1.18 | 1.06 | 1.21 | S5 loop, transistor run | met |
 | Model against transistor loop on a phase step | ≤ 20% | | | | | not built |
 | Output windows | 6 | | | | | output divider not built |
 
@@ -70,7 +70,7 @@ Block figures behind those rows (S5, schematic):
 | Oscillator local Kvco at the search code over 0.3 to 0.9 V, low mode, least / largest (MHz/V) | 90 / 105 | 73 / 95 | 90 / 112 |
 | The same, high mode (MHz/V) | 123 / 149 | 95 / 130 | 119 / 161 |
 | Local Kvco spread about its mean, low / high (%) | 7.6 / 10.8 | 18.1 / 21.7 | 12.4 / 17.9 |
-| Loop stand-in: slope at lock / over 0.3 to 0.9 V, high mode (MHz/V) | 143 / 138 | 118 / 125 | FAST_KVCO |
+| Loop stand-in: slope at lock / over 0.3 to 0.9 V, high mode (MHz/V) | 143 / 138 | 118 / 125 | 137 / 145 |
 | Oscillator vctrl capacitance at 0.6 V (pF) | 2.06 | 2.27 | 2.04 |
 | Varactor span, least over codes, low / high (steps) | 2.08 / 2.26 | 1.69 / 1.85 | 2.41 / 2.58 |
 | Least tank 1 swing over every code and vctrl point, low / high (V, differential peak-to-peak) | 0.709 / 0.446 | 0.672 / 0.386 | 0.713 / 0.461 |

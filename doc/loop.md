@@ -46,7 +46,7 @@ uses two runs, each printing its own figures. Every deck is a plain deck in `ben
 | `loop_tune.cir`, `loop_cvctrl.cir` | High-mode codes at 0.6 V, then the chosen code from 0.1 to 1.1 V every 0.05 V, and its vctrl capacitance at the lock voltage |
 | `loop_divider.cir` | Divider at 3.40 GHz and modulus 27, driven at a quarter of the tank's differential swing a side, for its delay and output high time |
 | `loop_settle.cir` | Settling run |
-| `loop_divider_state.cir`, `loop_guess.cir`, `loop_tencycle.cir` | Ten transistor cycles from the settled state |
+| `loop_divider_state.cir`, `loop_guess.cir`, `loop_tencycle.cir` | Ten transistor cycles from the table's lock voltage |
 
 1. The settling run keeps the bias, detector, pump and filter on transistors. The oscillator is the chosen code's
    table (`loop_oscillator.inc`), integrated into a phase, with the measured vctrl capacitance at vctrl. The
@@ -55,8 +55,9 @@ uses two runs, each printing its own figures. Every deck is a plain deck in `ben
    the modulator's own sequence. Under preset vctrl sits at the preset voltage, so the bench places the reference
    0.5 ns after a divider edge from the table's frequency there. The filter starts 50 mV above the table's lock
    voltage, and the run lasts 192 reference cycles after release, on trap with trtol 1 and a 50 ps step ceiling.
-2. The transistor run starts from the settled vctrl and runs ten reference cycles with every block on
-   transistors and the modulator in d_cosim, at a 5 ps ceiling. It checks the count of every divider period and
+2. The transistor run starts from the table's lock voltage and runs ten reference cycles with every block on
+   transistors and the modulator in d_cosim, at a 5 ps ceiling. It shares no file with the settling run, so the
+   bench runs the two side by side. It checks the count of every divider period and
    the sign of the correction, and gives the power and the HBT Vce. `doc/notes/loop_transistor_start.md`
    describes how it starts.
 
@@ -85,7 +86,8 @@ To run the loop at one corner and plot its lock transient to `doc/img/lock_trans
 
 ## Step checks
 
-Each run with logic edges was checked once against a run at half its step ceiling, at typical:
+Each run with logic edges was checked once against a run at half its step ceiling, at typical, on the first
+loop's oscillator, pump and filter. Neither check has been repeated on the repaired circuits:
 
     make loop-step-check CORNER=tt
     make loop-tencycle-check CORNER=tt
@@ -116,32 +118,28 @@ and of the blocks bench, which also run at 5 ps, by about 0.1% (3 MHz at 3.40 GH
 
 ## Results
 
-Run S3 is `.ci/run` on a clean clone of commit f932829 (schematic, estimated wire loads).
+Run S5 is `.ci/run` on a clean clone of commit c342c64 (schematic, estimated wire loads), on the sliced varactor,
+the re-sized filter and the repaired pump and detector.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| loop_band_code | 7 | 3 | 12 |
-| loop_lock_table_v (V) | 0.6078 | 0.5948 | 0.6709 |
-| loop_kvco_lock_mhz_per_v | 440 | 320 | 369 |
-| loop_kvco_wide_mhz_per_v | 132 | 131 | 132 |
-| loop_cvctrl_pf | 2.17 | 1.83 | 2.34 |
-| loop_tank_swing_v | 0.286 | 0.354 | 0.230 |
-| loop_div_delay_ps | 837 | 1120 | 639 |
-| settle_freq_ppm | 17.7 | 1.6 | 29.6 |
-| settle_phase_drift_ps | 2.35 | 5.95 | 0.43 |
-| settle_start_error_ps | −497 | −511 | −485 |
-| settle_lock_v (V) | 0.6070 | 0.5942 | 0.6703 |
-| settle_pump_ripple_mv | 146 | 119 | 181 |
-| settle_vctrl_ripple_mv | 67 | 59 | 79 |
+| loop_band_code | 7 | 2 | 12 |
+| loop_lock_table_v (V) | 0.6514 | 0.5229 | 0.6040 |
+| loop_kvco_lock_mhz_per_v | 143.2 | 118.0 | 136.9 |
+| loop_kvco_wide_mhz_per_v | 137.9 | 124.6 | 144.9 |
+| settle_freq_ppm | 29.0 | 31.0 | 16.8 |
+| settle_phase_drift_ps | 0.95 | 7.16 | 4.57 |
+| settle_start_error_ps | −488 | −489 | −481 |
+| settle_lock_v (V) | 0.6513 | 0.5231 | 0.6045 |
+| settle_pump_ripple_mv | 151 | 128 | 195 |
+| settle_vctrl_ripple_mv | 58 | 43 | 69 |
 | tencycle_count_errors | 0 | 0 | 0 |
-| tencycle_correction_mv | 64.3 | 35.8 | 86.2 |
-| power_mw | 40.3 | 35.9 | 46.3 |
-| hbt_vce_max_v | 1.185 | 1.055 | 1.213 |
-| settling run, CPU (s) | 1978 | 1850 | 2250 |
-| transistor run, CPU (s) | 1696 | 1816 | 2081 |
+| tencycle_correction_mv | 69.7 | 85.0 | 53.6 |
+| power_mw | 46.3 | 40.3 | 53.3 |
+| hbt_vce_max_v | 1.185 | 1.056 | 1.211 |
+| settling run, CPU (s) | 1654 | 1523 | 1839 |
+| transistor run, CPU (s) | 1802 | 1832 | 2325 |
 
-Every corner settles: the 128 ns means of vctrl stay within 3 mV of their final value from about 0.3 µs on, and
-the last two windows agree within
-30 ppm and 6 ps. The pump node ripples 119 to 181 mV peak-to-peak in the last window, above the 0.1 V that the
-pump's headroom allows, because the cancellation is not in the loop. Every counted divider period holds the modulus
-sent at every corner, and vctrl moves the way that cancels the 0.5 ns starting error.
+The stand-in's slope at lock now lies within 6% of the 0.3 to 0.9 V average at typical and fast and 5% below it
+at slow, where the first loop's was 2.4 to 3.3 times that average. The pump node still ripples 128 to 195 mV
+peak-to-peak with the cancellation DAC at code zero.
