@@ -140,6 +140,6 @@ the re-sized filter and the repaired pump and detector.
 | settling run, CPU (s) | 1654 | 1523 | 1839 |
 | transistor run, CPU (s) | 1802 | 1832 | 2325 |
 
-The stand-in's slope at lock now lies within 6% of the 0.3 to 0.9 V average at typical and fast and 5% below it
-at slow, where the first loop's was 2.4 to 3.3 times that average. The pump node still ripples 128 to 195 mV
+The stand-in's slope at lock now lies within 6% of its 0.3 to 0.9 V average at every corner, where the first
+loop's was 2.4 to 3.3 times that average. The pump node still ripples 128 to 195 mV
 peak-to-peak with the cancellation DAC at code zero.
