@@ -117,13 +117,15 @@ agreed with its half-ceiling run (`doc/notes/div_tank_swing.md`). The misses are
 
 | Bench | Wall time in S5 | Time-out |
 |---|---|---|
-| loop, each corner | LOOP_WALL | 100 min |
-| blocks, each corner | BLOCKS_WALL | 60 min |
-| pfdcp, each corner or sample | PFDCP_WALL | 30 min |
+| loop, each corner | 49 to 61 min | 100 min |
+| blocks, each corner | 35 to 44 min | 60 min |
+| pfdcp, each corner or sample | 9 to 12 min | 30 min |
 | logic testbenches and reset test (Icarus) | under 1 min | none |
 
-S5 took S5_TOTAL minutes in all, on 8 cores with no other work. Its settling runs took 25 to 31 minutes of CPU and
-its transistor runs 30 to 31 minutes, side by side. The benches together need more processes than the machine has
+S5 took 76 minutes in all: 61 minutes for the benches, then 14 minutes for the pump fault (`signoff`'s faults
+check runs the static phase error row again on a patched copy). Another clean-clone run shared the 8 cores for
+its last 20 minutes, which is when the fast corner's loop bench ran its longest. Its settling runs took 25 to 31
+minutes of CPU and its transistor runs 30 to 39 minutes, side by side. The benches together need more processes than the machine has
 cores, so each bench's wall time in S5 is longer than it would be alone. CI does not reach the 30 minutes that the
 specification aims at.
 
