@@ -98,8 +98,8 @@ corner, and the ten reference cycles with every block on transistors start from 
 voltage. The two runs share no file, so the bench runs them side by side. The oscillator stand-in is the chosen
 code's table tuned every 0.05 V, and its slope at the lock point now lies within 6% of its 0.3 to 0.9 V average.
 
-The plot shows the settling run of the first loop at typical (S3 of an earlier version of this document). It has
-not been redrawn for the repaired loop.
+The plot shows the first loop's settling run at typical, from a clean-clone run on commit f932829, before the
+varactor, pump and filter were repaired. It has not been redrawn for the repaired loop.
 
 ![Lock transient at typical](doc/img/lock_transient_tt.png)
 
