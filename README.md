@@ -26,7 +26,8 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 
 - **S5** is `.ci/run` on a clean clone of commit c342c64 with an empty HOME (`make test`: the C++ and logic tests,
   then `signoff run` on every configuration). The commits after it change the documents, the pending list and
-  the way the divider's swing margin is formed, not the circuits or the other benches.
+  the way the divider's swing margin is formed, not the circuits or the other benches. **S6**, the same on commit
+  24b89ea, ended `SIGNOFF OPEN` in 72 minutes with every other figure equal to S5's.
 - **C1** is `make loop-step-check CORNER=tt` at commit b8cdeb5 and **C2** is `make loop-tencycle-check CORNER=tt`
   at commit 6673d31, both on the first loop's oscillator, pump and filter.
 
