@@ -328,8 +328,7 @@ std::string first_word(const std::string& line)
 
 void run_ngspice(const Corner& corner, const std::string& name, const std::string& body)
 {
-    ::mkdir(corner.dir.c_str(), 0755);
-    ensure_spiceinit(corner);
+    prepare_run_folder(corner);
 
     // Write the deck, closing it when the body does not
     std::string deck = deck_preamble(corner, name) + body;
@@ -413,8 +412,7 @@ void prepare_run_folder(const Corner& corner)
 
 double run_bench_deck(const Corner& corner, const std::string& deck, const std::string& name, const Params& params)
 {
-    ::mkdir(corner.dir.c_str(), 0755);
-    ensure_spiceinit(corner);
+    prepare_run_folder(corner);
     std::string path = corner.root + "/benches/" + deck + ".cir";
     if (!file_exists(path))
         throw std::runtime_error("bench: missing bench deck " + path);
