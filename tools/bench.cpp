@@ -294,6 +294,8 @@ double run_deck_text(const Corner& corner, const std::string& name, const std::s
 
     RunResult result = spawn_ngspice(corner.dir, cir, log);
     std::fprintf(stderr, "ngspice %s: %.1f s CPU\n", name.c_str(), result.cpu_seconds);
+    if (CpuTally* tally = CpuTally::current())
+        tally->add(result.cpu_seconds);
 
     if (WIFSIGNALED(result.status))
         throw std::runtime_error("bench: " + name + ": ngspice killed by signal " +
@@ -422,6 +424,51 @@ double run_bench_deck(const Corner& corner, const std::string& deck, const std::
 void write_run_file(const Corner& corner, const std::string& file, const std::string& text)
 {
     write_text(run_path(corner, file), text);
+}
+
+namespace {
+thread_local CpuTally* open_tally = nullptr;
+}
+
+CpuTally::CpuTally() : outer_(open_tally)
+{
+    open_tally = this;
+}
+
+CpuTally::~CpuTally()
+{
+    open_tally = outer_;
+}
+
+double CpuTally::seconds() const
+{
+    std::lock_guard<std::mutex> lock(guard_);
+    return seconds_;
+}
+
+void CpuTally::add(double seconds)
+{
+    {
+        std::lock_guard<std::mutex> lock(guard_);
+        seconds_ += seconds;
+    }
+    if (outer_ != nullptr)
+        outer_->add(seconds);
+}
+
+CpuTally* CpuTally::current()
+{
+    return open_tally;
+}
+
+CpuTally::Adopt::Adopt(CpuTally* tally) : previous_(open_tally)
+{
+    open_tally = tally;
+}
+
+CpuTally::Adopt::~Adopt()
+{
+    open_tally = previous_;
 }
 
 double child_cpu_seconds()

@@ -1,9 +1,12 @@
 // Bench runs on one corner
 #pragma once
 #include <cstdio>
+#include <exception>
 #include <map>
+#include <mutex>
 #include <utility>
 #include <string>
+#include <thread>
 #include <vector>
 
 namespace thudra {
@@ -53,6 +56,74 @@ void write_run_file(const Corner& corner, const std::string& file, const std::st
 
 // CPU seconds of every finished child process, so ngspice's own time
 double child_cpu_seconds();
+
+// ngspice CPU seconds of the runs made on this thread while the tally is open, and on threads that adopt it;
+// benches that run side by side keep their own counts this way
+class CpuTally {
+public:
+    CpuTally();
+    ~CpuTally();
+    CpuTally(const CpuTally&) = delete;
+    CpuTally& operator=(const CpuTally&) = delete;
+
+    double seconds() const;
+    void add(double seconds);
+    static CpuTally* current();
+
+    // Count this thread's runs into a tally opened on another thread, while the guard lives
+    class Adopt {
+    public:
+        explicit Adopt(CpuTally* tally);
+        ~Adopt();
+        Adopt(const Adopt&) = delete;
+        Adopt& operator=(const Adopt&) = delete;
+
+    private:
+        CpuTally* previous_;
+    };
+
+private:
+    mutable std::mutex guard_;
+    double seconds_ = 0;
+    CpuTally* outer_;
+};
+
+// Work on a thread of its own beside the caller's, counted in the caller's CPU tally. join() waits and throws
+// what the work threw; the destructor waits too, so an error on the caller's side never leaves it running.
+class SideRun {
+public:
+    template <class Work>
+    explicit SideRun(Work work)
+        : tally_(CpuTally::current()), thread_([this, work] {
+              CpuTally::Adopt counted(tally_);
+              try {
+                  work();
+              } catch (...) {
+                  error_ = std::current_exception();
+              }
+          })
+    {
+    }
+    ~SideRun()
+    {
+        if (thread_.joinable())
+            thread_.join();
+    }
+    SideRun(const SideRun&) = delete;
+    SideRun& operator=(const SideRun&) = delete;
+
+    void join()
+    {
+        thread_.join();
+        if (error_)
+            std::rethrow_exception(error_);
+    }
+
+private:
+    CpuTally* tally_;
+    std::exception_ptr error_;
+    std::thread thread_;
+};
 
 // Number as deck text, with nine significant digits
 std::string spice_number(double value);

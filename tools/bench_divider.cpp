@@ -554,23 +554,29 @@ std::vector<thudra::PairVoltage> bench_divider(const Corner& corner, Figures& fi
 {
     const double fin = top_frequency(corner);
 
+    // Count every ratio beside the swing searches, whose decks share no file with these
+    CellResult cell;
+    RatioResult ratio;
+    SideRun counting([&] {
+        cell = run_cell(corner);
+        ratio = run_ratio(corner, fin);
+    });
+
     // Least tank swing of each mode's top frequency
     double least = 0;
     for (const auto& mode : tank_modes) {
-        double start = child_cpu_seconds();
+        CpuTally cpu;
         SwingSearch search = least_swing(corner, mode, swing_ceiling_s, std::string("div_swing_") + mode.name);
         std::fprintf(stderr, "bench_divider: %s mode at %.2f GHz counts from %.4f V tank swing (%.4f V at the "
                      "tank nodes), %.0f s CPU\n", mode.name, mode.input_hz / 1e9, search.least_v,
-                     search.at_least.tank_pp_v, child_cpu_seconds() - start);
+                     search.at_least.tank_pp_v, cpu.seconds());
         figures.set(std::string("div_swing_least_") + mode.name + "_v", search.least_v);
         least = std::max(least, search.least_v);
     }
     figures.set("div_swing_least_v", least);
 
-    CellResult cell = run_cell(corner);
+    counting.join();
     std::fprintf(stderr, "bench_divider: cell 1 divides up to %.2f GHz\n", cell.fmax_hz / 1e9);
-
-    RatioResult ratio = run_ratio(corner, fin);
 
     figures.set("div_count_errors", ratio.errors);
     figures.set("div_cell1_fmax_ghz", cell.fmax_hz / 1e9);

@@ -619,13 +619,16 @@ void report_lv(const std::vector<PairVoltage>& lv, Figures& figures)
 
 void run_blocks(const Corner& corner, Figures& figures)
 {
+    // Run the divider benches beside the others, because their searches take the longest
+    prepare_run_folder(corner);
+    Figures divider_figures;
+    DividerFit divider_fit;
+    std::vector<PairVoltage> lv;
+    SideRun divider([&] { lv = divider_benches(corner, divider_figures, divider_fit); });
+
     Figures vco_figures;
     VcoFit vco_fit;
     bench_vco(corner, vco_figures, vco_fit);
-
-    Figures divider_figures;
-    DividerFit divider_fit;
-    std::vector<PairVoltage> lv = divider_benches(corner, divider_figures, divider_fit);
 
     Figures bias_figures;
     BiasFit bias_fit;
@@ -634,14 +637,24 @@ void run_blocks(const Corner& corner, Figures& figures)
     Figures filter_figures;
     FilterFit filter_fit = bench_filter(corner, filter_figures);
 
+    // Measure the pump for the model; a failure here only takes the model's rows
+    PumpFit pump_fit;
+    std::string pump_error;
+    try {
+        measure_pump_for_model(corner, pump_fit);
+    } catch (const std::exception& error) {
+        pump_error = error.what();
+    }
+
+    divider.join();
     for (const Figures* from : {&vco_figures, &divider_figures, &bias_figures, &filter_figures})
         from->print();
 
     // Run the loop model on this corner's blocks
     // A model that cannot run leaves its rows without figures, so they fail, while the block rows still count.
     try {
-        PumpFit pump_fit;
-        measure_pump_for_model(corner, pump_fit);
+        if (!pump_error.empty())
+            throw std::runtime_error(pump_error);
         ModelParameters parameters = model_parameters(vco_fit, divider_fit, bias_fit, filter_fit, pump_fit);
         bench_model(corner, vco_fit, parameters, figures);
     } catch (const std::exception& error) {

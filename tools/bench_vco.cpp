@@ -209,7 +209,9 @@ void run_decks(const Corner& corner, const std::vector<DeckRun>& runs)
     std::atomic<std::size_t> next{0};
     std::mutex guard;
     std::exception_ptr failure;
+    thudra::CpuTally* tally = thudra::CpuTally::current();
     auto work = [&]() {
+        thudra::CpuTally::Adopt counted(tally);
         for (std::size_t i = next++; i < runs.size(); i = next++) {
             try {
                 thudra::run_bench_deck(corner, runs[i].deck, runs[i].name, runs[i].params);
@@ -416,7 +418,7 @@ double common_mode(const Corner& corner, const std::string& file, double measure
 void bench_vco(const thudra::Corner& corner, thudra::Figures& figures, VcoFit& fit)
 {
     std::fprintf(stderr, "bench_vco: corner %s\n", corner.name.c_str());
-    double cpu_start = thudra::child_cpu_seconds();
+    thudra::CpuTally cpu;
 
     fit = VcoFit();
     fit.vctrl_v = row_vctrl;
@@ -579,7 +581,7 @@ void bench_vco(const thudra::Corner& corner, thudra::Figures& figures, VcoFit& f
         if (i < 2)
             figures.set(i == 0 ? "vco_start_low_ok" : "vco_start_high_ok", start_ok(point, run.mode));
     }
-    std::fprintf(stderr, "bench_vco: %.1f s CPU in ngspice\n", thudra::child_cpu_seconds() - cpu_start);
+    std::fprintf(stderr, "bench_vco: %.1f s CPU in ngspice\n", cpu.seconds());
 }
 
 VcoGain measure_vco_gain(const thudra::Corner& corner, double target_hz)
