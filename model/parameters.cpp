@@ -3,6 +3,7 @@
 
 #include <cerrno>
 #include <cmath>
+#include <cstdio>
 #include <cstdlib>
 #include <fstream>
 #include <map>
@@ -237,6 +238,76 @@ ModelParameters read_parameters(const std::string& path)
         throw ParameterError(path + ": " + e.what());
     }
     return p;
+}
+
+void write_parameters(const std::string& path, const ModelParameters& p, const std::vector<std::string>& header)
+{
+    check_parameters(p);
+    std::ostringstream out;
+    char text[64];
+    auto value = [&](double x) {
+        std::snprintf(text, sizeof text, " %.17g", x);
+        return std::string(text);
+    };
+
+    for (const auto& line : header)
+        out << (line.empty() ? "#" : "# " + line) << "\n";
+
+    // Scalars
+    out << "\n# Filter (F, ohm)\n";
+    out << "c1" << value(p.filter.c1) << "\nr2" << value(p.filter.r2) << "\nc2" << value(p.filter.c2) << "\nr3"
+        << value(p.filter.r3) << "\nc3" << value(p.filter.c3) << "\n";
+    out << "\n# Reference, pump, detector and divider (Hz, A, s, V)\n";
+    out << "reference_frequency" << value(p.reference_frequency) << "\n";
+    out << "pump_unit" << value(p.pump_unit) << "\n";
+    out << "pump_mismatch" << value(p.pump_mismatch) << "\n";
+    out << "overlap" << value(p.overlap) << "\n";
+    out << "dac_unit" << value(p.dac_unit) << "\n";
+    out << "dac_window" << value(p.dac_window) << "\n";
+    out << "preset_voltage" << value(p.preset_voltage) << "\n";
+    out << "divider_delay" << value(p.divider_delay) << "\n";
+    out << "divider_high_cycles" << value(p.divider_high_cycles) << "\n";
+    out << "phase_error_threshold" << value(p.phase_error_threshold) << "\n";
+    out << "pump_base_low " << p.pump_base_low << "\npump_base_high " << p.pump_base_high << "\n";
+
+    // Oscillator tables
+    for (Mode mode : {Mode::low, Mode::high}) {
+        const char* name = mode == Mode::low ? "low" : "high";
+        const OscillatorTable& table = p.oscillator(mode);
+        out << "\n# Oscillator, " << name << " mode (V, Hz)\nvctrl " << name;
+        for (double v : table.vctrl)
+            out << value(v);
+        out << "\n";
+        for (int code = 0; code < band_codes; ++code) {
+            out << "frequency " << name << " " << code;
+            for (double f : table.frequency[code])
+                out << value(f);
+            out << "\n";
+        }
+    }
+
+    // Charge curve and noise, when there are any
+    if (!p.charge_curve.empty()) {
+        out << "\n# Net charge against divider lag (s, C)\n";
+        for (size_t i = 0; i < p.charge_curve.phase.size(); ++i)
+            out << "charge" << value(p.charge_curve.phase[i]) << value(p.charge_curve.charge[i]) << "\n";
+    }
+    if (!p.noise.empty())
+        out << "\n# Device noise (Hz, PSD)\n";
+    for (const auto& source : p.noise) {
+        if (source.name.empty() || source.name.find_first_of(" \t#") != std::string::npos)
+            throw ParameterError("parameters: noise source name '" + source.name + "' is not one word");
+        out << "noise " << source.name << " " << source.kind;
+        for (size_t i = 0; i < source.frequency.size(); ++i)
+            out << value(source.frequency[i]) << value(source.density[i]);
+        out << "\n";
+    }
+
+    std::ofstream file(path);
+    file << out.str();
+    file.close();
+    if (!file)
+        throw ParameterError("parameters: cannot write " + path);
 }
 
 }  // namespace thudra

@@ -68,4 +68,8 @@ ModelParameters read_parameters(const std::string& path);
 // Check ranges and table shapes; throws ParameterError
 void check_parameters(const ModelParameters& parameters);
 
+// Write a file that read_parameters takes back unchanged, after the header lines as comments; throws ParameterError
+void write_parameters(const std::string& path, const ModelParameters& parameters,
+                      const std::vector<std::string>& header);
+
 }  // namespace thudra

@@ -1,4 +1,5 @@
 // Loop model parameter file and oscillator table tests
+#include <cstdio>
 #include <fstream>
 #include <sstream>
 #include <sys/stat.h>
@@ -70,6 +71,54 @@ TEST(missing_and_garbled_files_fail)
         "with_extras", "r2 1710", "r2 1710\nnoise pump pump_current 1e3 4e-24 1e7 1e-24\ncharge -1e-9 -2e-13\ncharge 1e-9 2e-13"));
     CHECK(p.noise.size() == 1 && p.noise[0].density.size() == 2);
     CHECK(p.charge_curve.phase.size() == 2);
+}
+
+TEST(written_file_reads_back_unchanged)
+{
+    ModelParameters p = read_parameters(good_case);
+    p.filter.r2 = 1234.5678901234567;
+    p.pump_mismatch = -0.0123;
+    p.pump_base_high = 17;
+    p.high.frequency[9][4] = 3.3123456789e9;
+    p.charge_curve.phase = {-1e-9, 0, 1e-9};
+    p.charge_curve.charge = {-2e-13, 1e-16, 2.1e-13};
+    p.noise.push_back(NoiseSource{"pump", "pump_current", {1e3, 1e7}, {4e-24, 1e-24}});
+    mkdir(THUDRA_TEST_DIR, 0755);
+    const std::string path = std::string(THUDRA_TEST_DIR) + "/written.txt";
+    write_parameters(path, p, {"Test case", "", "commit 0000000"});
+    ModelParameters q = read_parameters(path);
+
+    CHECK(q.filter.c1 == p.filter.c1 && q.filter.r2 == p.filter.r2 && q.filter.c3 == p.filter.c3);
+    CHECK(q.pump_mismatch == p.pump_mismatch && q.overlap == p.overlap && q.divider_delay == p.divider_delay);
+    CHECK(q.preset_voltage == p.preset_voltage && q.phase_error_threshold == p.phase_error_threshold);
+    CHECK(q.pump_base_low == 20 && q.pump_base_high == 17);
+    CHECK(q.low.vctrl == p.low.vctrl && q.high.vctrl == p.high.vctrl);
+    for (int code = 0; code < band_codes; ++code)
+        CHECK(q.low.frequency[code] == p.low.frequency[code] && q.high.frequency[code] == p.high.frequency[code]);
+    CHECK(q.charge_curve.phase == p.charge_curve.phase && q.charge_curve.charge == p.charge_curve.charge);
+    CHECK(q.noise.size() == 1 && q.noise[0].density == p.noise[0].density && q.noise[0].kind == "pump_current");
+
+    // The header comes first, as comments
+    std::ifstream file(path);
+    std::string first;
+    std::getline(file, first);
+    CHECK(first == "# Test case");
+}
+
+TEST(bad_parameters_are_not_written)
+{
+    ModelParameters p = read_parameters(good_case);
+    mkdir(THUDRA_TEST_DIR, 0755);
+    const std::string path = std::string(THUDRA_TEST_DIR) + "/not_written.txt";
+    std::remove(path.c_str());
+    ModelParameters bad = p;
+    bad.filter.c2 = -1e-12;
+    CHECK_THROWS(ParameterError, write_parameters(path, bad, {}));
+    CHECK(!std::ifstream(path));
+    bad = p;
+    bad.noise.push_back(NoiseSource{"two words", "pump_current", {1e3, 1e7}, {1e-24, 1e-24}});
+    CHECK_THROWS(ParameterError, write_parameters(path, bad, {}));
+    CHECK_THROWS(ParameterError, write_parameters(std::string(THUDRA_TEST_DIR) + "/no/such/folder.txt", p, {}));
 }
 
 TEST(table_lookup)

@@ -5,6 +5,7 @@
 #include <cmath>
 #include <cstdio>
 #include <set>
+#include <string>
 
 #include "meas/meas.h"
 #include "model/figures.h"
@@ -23,6 +24,23 @@ double interpolate(const std::vector<double>& row_v, const std::vector<double>& 
         if (v >= row_v[k] - 1e-9 && v <= row_v[k + 1] + 1e-9)
             return row[k] + (row[k + 1] - row[k]) * (v - row_v[k]) / (row_v[k + 1] - row_v[k]);
     throw MeasError("model: vctrl " + std::to_string(v) + " V is outside the tuning rows");
+}
+
+// Commit of the tree the bench runs from, marked when it has changes
+std::string source_commit(const std::string& root)
+{
+    std::string command = "git -C '" + root + "' describe --always --dirty --abbrev=7 2>/dev/null";
+    std::string text;
+    if (FILE* pipe = popen(command.c_str(), "r")) {
+        char buffer[128];
+        while (std::fgets(buffer, sizeof buffer, pipe))
+            text += buffer;
+        if (pclose(pipe) != 0)
+            text.clear();
+    }
+    while (!text.empty() && (text.back() == '\n' || text.back() == ' '))
+        text.pop_back();
+    return text.empty() ? "unknown (not a git tree)" : text;
 }
 
 // Codes whose lock point the model's figures use, in one mode
@@ -119,6 +137,23 @@ void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parame
             oscillator_table(vco.kvco_vctrl_v, vco.vctrl_v, rows, fine);
     }
     check_parameters(parameters);
+
+    // Keep the parameters with the run, for the logic bench and for runs of loop_model by hand
+    char corner_text[160];
+    std::snprintf(corner_text, sizeof corner_text, "Corner: %s (process %s, %.3g V and %.4g V, %.0f degC)",
+                  corner.name.c_str(), corner.process.c_str(), corner.vdd, corner.vdd25, corner.temp);
+    const std::string written = corner.dir + "/model_parameters.txt";
+    write_parameters(written, parameters,
+                     {"Loop model parameters from the block benches of one corner",
+                      "",
+                      "Generator: tools/bench_model.cpp in characterise blocks",
+                      "Command: source tools/dev_env.sh " + corner.name + " RUN_DIR; build/bin/characterise blocks",
+                      corner_text,
+                      "Commit: " + source_commit(corner.root),
+                      "Source: schematic simulation in ngspice, no extracted parasitics",
+                      "The oscillator tables hold the search codes and every code a lock point picks tuned every",
+                      "0.05 V, and the other codes interpolated from their 0.3, 0.6 and 0.9 V points."});
+    std::fprintf(stderr, "bench_model: parameters written to %s\n", written.c_str());
 
     // Print the parameters, then every model row
     const LoopFilter& f = parameters.filter;
