@@ -51,7 +51,12 @@ void ControlLogic::release()
 
 void ControlLogic::write(int address, uint16_t data)
 {
-    writes_.emplace_back(address, data);
+    writes_.push_back(Access{address, data, false});
+}
+
+void ControlLogic::read(int address)
+{
+    writes_.push_back(Access{address, 0, true});
 }
 
 void ControlLogic::settle(const ControlInputs& inputs)
@@ -91,9 +96,9 @@ void ControlLogic::reference_edge(bool level, const ControlInputs& inputs)
             writing_ = false;
         }
         if (!writes_.empty()) {
-            top.addr = static_cast<uint8_t>(writes_.front().first);
-            top.wdata = writes_.front().second;
-            top.we = 1;
+            top.addr = static_cast<uint8_t>(writes_.front().address);
+            top.wdata = writes_.front().data;
+            top.we = !writes_.front().read;
             writing_ = true;
         } else {
             top.we = 0;
@@ -101,6 +106,10 @@ void ControlLogic::reference_edge(bool level, const ControlInputs& inputs)
     }
     top.clk_ref = level;
     settle(inputs);
+
+    // rdata holds the address presented for this rising edge
+    if (level && writing_ && writes_.front().read)
+        reads_.emplace_back(writes_.front().address, top.rdata);
 }
 
 void ControlLogic::divider_edge(bool level, const ControlInputs& inputs)

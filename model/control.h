@@ -3,6 +3,8 @@
 #include <cstdint>
 #include <deque>
 #include <memory>
+#include <utility>
+#include <vector>
 
 namespace thudra {
 
@@ -61,6 +63,10 @@ public:
     void release();
     void write(int address, uint16_t data);
 
+    // Queue a read behind the writes; each result lands in reads() as (address, data)
+    void read(int address);
+    const std::vector<std::pair<int, uint16_t>>& reads() const { return reads_; }
+
     void reference_edge(bool level, const ControlInputs& inputs) override;
     void divider_edge(bool level, const ControlInputs& inputs) override;
     const ControlOutputs& outputs() const override { return outputs_; }
@@ -70,7 +76,13 @@ private:
     struct Model;
     std::unique_ptr<Model> model_;
     ControlOutputs outputs_;
-    std::deque<std::pair<int, uint16_t>> writes_;
+    struct Access {
+        int address;
+        uint16_t data;
+        bool read;
+    };
+    std::deque<Access> writes_;
+    std::vector<std::pair<int, uint16_t>> reads_;
     bool writing_ = false;
     int edges_since_release_ = -1;
 

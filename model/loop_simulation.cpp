@@ -55,6 +55,11 @@ double LoopSimulation::reference_time(long index) const
     return time;
 }
 
+bool LoopSimulation::reference_stopped(double time) const
+{
+    return time >= options_.reference_stop && time < options_.reference_stop + options_.reference_stop_length;
+}
+
 const OscillatorTable& LoopSimulation::table() const
 {
     return outputs_.mode_b ? parameters_.high : parameters_.low;
@@ -221,8 +226,10 @@ void LoopSimulation::step(double end)
     }
     if (time_ >= next_reference_fall_) {
         next_reference_fall_ += reference_period_;
-        control_.reference_edge(false, inputs());
-        take_outputs();
+        if (!reference_stopped(time_)) {
+            control_.reference_edge(false, inputs());
+            take_outputs();
+        }
     }
     if (time_ >= next_reference_rise_)
         reference_rise();
@@ -282,6 +289,11 @@ void LoopSimulation::detector_reset()
 
 void LoopSimulation::reference_rise()
 {
+    if (reference_stopped(time_)) {
+        ++reference_index_;
+        next_reference_rise_ = reference_time(reference_index_);
+        return;
+    }
     detector_.reference_edge(time_);
     window_open_ = true;
     window_end_ = time_ + parameters_.dac_window;

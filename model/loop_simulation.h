@@ -16,6 +16,8 @@ struct RunOptions {
     double reference_offset = 4e-9;  // s, first reference edge after the start
     double step_time = std::numeric_limits<double>::infinity();  // reference edges from here on come late
     double step = 0;                 // s, by this much
+    double reference_stop = std::numeric_limits<double>::infinity();  // s, no reference edges from here
+    double reference_stop_length = 0;                                 // s, for this long
     LoopState start;                 // filter nodes and oscillator phase at the start
     bool record_detector = false;
     bool record_phase = false;
@@ -26,6 +28,8 @@ struct PhaseSample {
     double phase = 0;  // oscillator cycles
 };
 
+// The parameters are held by reference, so a change to them between runs (an oscillator table that drifts)
+// takes effect from the next event
 class LoopSimulation {
 public:
     LoopSimulation(const ModelParameters& parameters, LoopControl& control, const RunOptions& options);
@@ -75,6 +79,7 @@ private:
     std::vector<PhaseSample> phase_record_;
 
     double reference_time(long index) const;
+    bool reference_stopped(double time) const;
     double pump_current() const;
     const OscillatorTable& table() const;
     void update_drive();
