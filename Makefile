@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cpp unit rtl-test test signoff pending logic-reset flow lock-typical loop-step-check loop-tencycle-check clean
+.PHONY: all cpp unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical loop-step-check loop-tencycle-check clean
 
 all: cpp
 
@@ -38,6 +38,10 @@ logic-reset:
 	@n=$$(sed -n 's/^unknown output samples: \([0-9]*\)$$/\1/p' $(BUILD)/rtl/reset.log); \
 	 [ -n "$$n" ] || { echo "logic-reset: no unknown-output count" >&2; exit 1; }; \
 	 echo "unknown_outputs = $$n"
+
+# Logic closed around the loop model, on the committed typical parameter set
+logic-bench: cpp
+	$(BIN)/logic_bench
 
 # The stock flow on the logic is not set up yet, so this bench cannot run
 flow:

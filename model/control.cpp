@@ -107,7 +107,7 @@ void ControlLogic::reference_edge(bool level, const ControlInputs& inputs)
     top.clk_ref = level;
     settle(inputs);
 
-    // rdata holds the address presented for this rising edge
+    // Take the read data of the address sampled on this edge
     if (level && writing_ && writes_.front().read)
         reads_.emplace_back(writes_.front().address, top.rdata);
 }

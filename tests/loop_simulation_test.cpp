@@ -283,4 +283,50 @@ TEST(cold_start_fails_on_an_unreachable_table)
     CHECK_THROWS(std::runtime_error, cold_start(p, Mode::high, 27.2, 2e-6, 40e-6));
 }
 
+TEST(reference_stop_drops_its_edges)
+{
+    // Count the reference edges the logic sees, with 1 us of them missing from 2 us on
+    struct Counter : FixedControl {
+        using FixedControl::FixedControl;
+        int rising = 0;
+        int falling = 0;
+        void reference_edge(bool level, const ControlInputs&) override { ++(level ? rising : falling); }
+    };
+    ModelParameters p = read_parameters(good_case);
+    Counter counter{ControlOutputs()};
+    RunOptions options;
+    options.reference_stop = 2.002e-6;
+    options.reference_stop_length = 1e-6;
+    LoopSimulation loop(p, counter, options);
+    loop.run_until(4e-6 - 1e-9);
+    std::printf("  %d rising and %d falling edges in 4 us with 1 us stopped\n", counter.rising, counter.falling);
+    CHECK(counter.rising == 375);
+    CHECK(counter.falling == 375);
+}
+
+TEST(register_reads_return_the_stored_values)
+{
+    // Reset values, then a write and a clamped write read back
+    ControlLogic logic;
+    logic.release();
+    logic.read(0x02);
+    logic.read(0x03);
+    logic.write(0x03, 100);
+    logic.read(0x03);
+    logic.write(0x03, 2000);
+    logic.read(0x03);
+    logic.read(0x10);
+    for (int k = 0; k < 40; ++k) {
+        logic.reference_edge(false, ControlInputs());
+        logic.reference_edge(true, ControlInputs());
+    }
+    const auto& reads = logic.reads();
+    CHECK(reads.size() == 5);
+    CHECK(reads[0].first == 0x02 && reads[0].second == 0x11B3);
+    CHECK(reads[1].second == 328);
+    CHECK(reads[2].second == 100);
+    CHECK(reads[3].second == 655);
+    CHECK(reads[4].first == 0x10 && (reads[4].second & 0x40) != 0);
+}
+
 TEST_MAIN
