@@ -8,6 +8,7 @@
 #include <memory>
 #include <stdexcept>
 #include <string>
+#include <utility>
 #include <vector>
 
 #include "model/control.h"
@@ -35,6 +36,7 @@ const int tail_start_register = 0x07;
 const int gain_start_register = 0x08;
 const int adapt_step_register = 0x09;
 const int status_register = 0x10;
+const int calibration_register = 0x11;
 const unsigned status_unreachable = 1u << 4;
 const unsigned status_mode_fail = 1u << 5;
 const unsigned status_clamped = 1u << 6;
@@ -100,7 +102,8 @@ private:
 
 // The logic as the loop sees it, with what its outputs did since the last clear
 // With pump_off_after_search the pump code and the DAC code are held at 0 once cal_done rises, which opens
-// the loop right after the search.
+// the loop right after the search. With high_on_first_try the first start of pair A runs the oscillator in the
+// high mode, as pair A can at fast and cold, until the logic turns the tail off for its next try.
 class Probe : public LoopControl {
 public:
     struct Seen {
@@ -125,11 +128,14 @@ public:
     const ControlOutputs& outputs() const override { return outputs_; }
 
     bool pump_off_after_search = false;
+    bool high_on_first_try = false;
     Seen seen;
 
 private:
     ControlLogic& logic_;
     ControlOutputs outputs_;
+    bool first_try_started_ = false;
+    bool first_try_over_ = false;
 
     void take()
     {
@@ -137,6 +143,14 @@ private:
         if (pump_off_after_search && next.cal_done) {
             next.code = 0;
             next.res = 0;
+        }
+        if (high_on_first_try && !first_try_over_) {
+            if (next.mode_a && next.tail != 0)
+                first_try_started_ = true;
+            if (first_try_started_ && next.tail == 0)
+                first_try_over_ = true;
+            else if (first_try_started_)
+                std::swap(next.mode_a, next.mode_b);
         }
         seen.lock_rises += next.lock && !outputs_.lock;
         seen.lock_falls += !next.lock && outputs_.lock;
@@ -409,6 +423,21 @@ void temperature_case(Checks& checks, const ModelParameters& parameters, Mode mo
                         table.vctrl.back()));
 }
 
+void mode_retry_case(Checks& checks, const ModelParameters& parameters)
+{
+    Run run(parameters);
+    run.probe.high_on_first_try = true;
+    run.channel(Mode::low, 20.0);
+    run.start();
+    double lock_time = run.lock(cold_start_limit + 10e-6);
+    check_cold_start(checks, run, Mode::low, 20.0, default_spread_depth, lock_time);
+    unsigned calibration = run.read(calibration_register);
+    unsigned status = run.read(status_register);
+    checks.check(((calibration >> 9) & 3) == 1 && !(status & status_mode_fail),
+                 format("one failed mode try in CALIBRATION 0x%04x (1), mode_fail clear in STATUS 0x%04x", calibration,
+                        status));
+}
+
 void phase_error_case(Checks& checks, const ModelParameters& parameters)
 {
     // A channel 0.2% below the code's frequency at the preset voltage, where the open loop counts 256.5
@@ -602,6 +631,7 @@ int main(int argc, char** argv)
     cases.push_back({"unreachable_low_below", [&](Checks& c) {
                          unreachable_flagged += unreachable_case(c, parameters, Mode::low, 20.0, false);
                      }});
+    cases.push_back({"mode_retry_low", [&](Checks& c) { mode_retry_case(c, parameters); }});
     cases.push_back({"reference_stopped", [&](Checks& c) { reference_stop_case(c, parameters); }});
     for (Mode mode : {Mode::low, Mode::high}) {
         double n = mode == Mode::low ? 20.0 : 27.2;
