@@ -282,6 +282,73 @@ proc; check -assert; synth -top thudra_ctrl"`. It passes with no latch and gives
 them flip-flops. `verilator --lint-only -Wall` gives no warning. The logic has not been mapped to the kit's
 cells or timed, because the flow is not set up yet.
 
+## Logic bench
+
+The logic bench closes `thudra_ctrl`, Verilated, around the event-driven loop model of `doc/model.md` and checks
+what the logic does with a loop that answers it. You run it from the top of the tree:
+
+    make logic-bench
+    build/bin/logic_bench [PARAMETER_FILE]
+
+Without an argument it reads `tests/cases/model_parameters_tt.txt`, the parameter set that the blocks bench wrote
+at typical (see Parameter set). It prints each case and each check with its bound on standard error as it runs,
+then `failures = N` and `unreachable_flagged = M` on standard output. N counts failed checks, and a case that
+throws (no lock where one is needed, a register read that does not return, a table that does not fit the case)
+counts as a failure. M counts the unreachable cases in which the logic set cal_fail and the unreachable flag and
+never asserted lock. A missing or garbled parameter file stops the bench with a message and exit status 1, with
+no figures.
+
+Every case starts from reset with the logic's register defaults (spread on at 0.50%, cancellation and adaptation
+on) and writes its channel during the bias step. The reference edge is at 4 ns, and times are from reset release.
+
+| Case | Setting | Checks and bounds |
+|---|---|---|
+| cold_start (6) | 19.52, 20.0 and 20.48 in the low mode, 26.56, 27.2 and 27.84 in the high mode | lock within 30 µs; cal_done 1 and cal_fail 0; mode_a alone in the low mode, mode_b alone in the high mode; the picked code's frequencies over the table's vctrl range include the search target N × (1 − depth/2); lock held for 5 µs after it is declared |
+| spread (3) | 20.000 and 20.05 low, 27.05 high | the cold-start checks; lock held for 40 µs; peak down-spread of 64-cycle means 0.45 to 0.55% below N × 125 MHz; mean over 4000 reference cycles (one triangle) 0.23 to 0.27% below it |
+| unreachable_high_above | 27.2 high, every high-mode code scaled so that the lowest frequency of any code is 2% above the target | cal_fail within 30 µs; STATUS unreachable set and mode_fail clear; no lock and cal_done 0; tail 0, both pairs off and pump code 0 |
+| unreachable_low_below | 20.0 low, every low-mode code scaled so that the highest frequency of any code is 2% below the target | as above |
+| mode_retry_low | 20.0 low, the first start of pair A runs in the high mode | the cold-start checks; CALIBRATION shows one failed try; mode_fail clear |
+| reference_stopped | 27.2 high, the reference stopped for 5 µs at 40 µs | lock before the stop; 0.5 µs into it ref_lost 1, lock 0 and pump code 0; at its end ref_lost still 1 and no lock since; relock within 12 µs of the return; ref_lost clear, the same code and no new search |
+| code_held_over_temperature (4) | 20.0 low and 27.2 high, each picked at −40 °C and swept to 125 °C, and picked at 125 °C and swept to −40 °C | the cold-start checks at the pick temperature; through a 40 µs sweep and 10 µs after it, lock never drops, the code and cal_done hold and the sequencer stays in run (8); vctrl inside the table's range at the end |
+| lock_needs_phase_error | high mode, spread off, N placed 0.2% below the frequency of the 27.2 code at the preset voltage | with the pump on, the cold-start checks; with the pump and DAC codes held at 0 from cal_done on, the same code is picked, every 256-cycle window counts 255 to 257 (the lock detector's count window), and lock is never asserted over 40 µs |
+| register_clamps | out-of-range writes to CHANNEL (18.0 low, 31.0 high), SPREAD_DEPTH, SPREAD_HALF_PERIOD, both pump bases, TAIL_START (0 and 9), GAIN_START and ADAPT_STEP during the bias step, each with an in-range write after it | each out-of-range value reads back at the nearest end of its range, and both halves of the channel word at the window's edge; each such write sets the clamped flag, an in-range write leaves it clear, and writing 1 to STATUS bit 6 clears it; the loop then runs at 27.84 with the depth clamped to 1.0%, with the cold-start checks and a peak down-spread of 0.90 to 1.10% |
+
+The 30 µs bound is the specification's cold-start row. The spread bounds are its 0.50% ±0.05% row, and the
+mean is half the depth with the same relative margin. The 0.5 µs and the relock bound follow the review's case
+for a stopped reference (the Icarus testbench relocks in 8.3 µs).
+
+### How the cases are built
+
+The unreachable and temperature cases derive their tables from the parameter set in code. The temperature cases
+scale every code of a mode by the drift that the note on bank code drift over temperature gives for the search
+code at typical with the present tail (low mode code 8, high mode code 7), as a fraction of the 27 °C frequency at
+vctrl 0.3, 0.6 and 0.9 V, linear between those points and held beyond them. Every code is taken to drift like
+the search code, because only that code was simulated over temperature. The sweep blends the two tables in 200
+steps. It is far faster than a die can change temperature, so it is harder on the loop than the real drift.
+
+The loop is held open for `lock_needs_phase_error` by the bench, which passes the logic's outputs to the model and
+holds the pump and DAC codes at 0 once cal_done rises. The filter then stays at the preset voltage and the
+oscillator runs 0.2% above the channel. That is close enough for the count to pass, while the phase slips by
+16 ps a reference cycle and raises phase_error. The `mode_retry_low` case uses the same wrapper to show the
+high mode to the model while pair A is started the first time, and `reference_stopped` uses the model's
+reference stop.
+
+A check that cannot be evaluated is a failure, never a pass. Logic slips are caught by at least these cases:
+the profile taken from the fraction alone (planted as `fault_spread_fraction`) fails every spread case and the
+cold start at 20.0, and a lock detector that ignores phase_error fails `lock_needs_phase_error`.
+
+### Parameter set
+
+The bench has no transistor corner, so it reads a committed parameter file. `tests/cases/model_parameters_tt.txt`
+was written by `characterise blocks` at typical, and its header names the command, the corner and the commit. Its
+figures come from the schematic, with no extracted parasitics. To refresh it, you run the blocks bench at typical
+and copy `model_parameters.txt` from its run folder:
+
+    source tools/dev_env.sh tt build/blocks_tt && build/bin/characterise blocks
+    cp build/blocks_tt/model_parameters.txt tests/cases/model_parameters_tt.txt
+
+RESULTS_PLACEHOLDER
+
 ## Open items
 
 - The band search compares codes at the preset voltage, not at the middle of each code's range (see Band search).
@@ -289,5 +356,3 @@ cells or timed, because the flow is not set up yet.
   Cancellation).
 - The pump has no net-charge comparator and the detector has no phase-error flag yet, so charge_up and
   phase_error have no source in the circuits.
-- The self-checking logic bench around the C++ model, with the cold start, the spread rows and the code held over
-  temperature, is not built. The testbenches above use behavioural models written in SystemVerilog.

@@ -59,6 +59,11 @@ or a value that does not parse stops the read with the file name and line.
 tables from a smooth tuning law that gives 101 and 137 MHz/V at 0.6 V, the gains the sliced varactor is meant to
 reach. The bench drivers fill the same structure (`ModelParameters`) from the benches of a corner.
 
+`write_parameters` writes the structure back in this form, with every value to 17 digits so that a read gives the
+same numbers, after a header of comment lines. The blocks bench (`characterise blocks`) uses it to leave
+`model_parameters.txt` in its run folder, with the corner, the command and the commit in the header, so you can
+run `loop_model` or the logic bench on a corner's blocks without running them again.
+
 ## Equations
 
 The filter's state is the pump node v1, the C2 voltage v2 and vctrl v3. With a constant pump current i,
@@ -119,6 +124,15 @@ of one kind: pump_current (A²/Hz into the pump node), vctrl_voltage (V²/Hz), o
 running oscillator) or divider_timing (s²/Hz on the divider edge). They are read into `ModelParameters::noise`,
 and nothing in the model integrates them yet, so `loop_model` prints no random jitter.
 
+## Driving the logic
+
+`ControlLogic` queues register writes and reads and presents one a reference cycle, from the fourth reference edge
+after release. A read lands in `reads()` with its address once the register block has returned it. `RunOptions`
+can stop the reference for a time (`reference_stop`, `reference_stop_length`). Neither the detector nor the logic
+sees a reference edge in that time, while the oscillator and the divider run on. The run holds its parameters by
+reference, so a bench can change an oscillator table between two calls of `run_until`, and the change takes
+effect from the next event.
+
 ## What is not modelled
 
 - The oscillator starts at once at the table's frequency when it is switched on. Its start-up time, its amplitude
@@ -134,8 +148,8 @@ and nothing in the model integrates them yet, so `loop_model` prints no random j
 
 | Test | What it checks |
 |---|---|
-| test_model_parameters | the test case reads, a missing, empty or garbled file fails (missing key, bad number, unknown or repeated key, negative part, short or missing table row, bad mode or noise kind, one-point curve), table interpolation, slope, lock voltage and nearest code by hand |
-| test_loop_simulation | matrix exponential by hand, the state update against Z(1 MHz) within 0.1%, detector edges, early and phase_error, a 100 ps reference step on a straight tuning law against the continuous closed loop (zero crossing within 4%, overshoot within 10%, largest difference under 8 ps), a charge curve on the ideal line changing nothing and one of twice its slope moving the zero crossing earlier, cold start through the logic to lock within 20 to 30 µs, and a table that no code reaches, which must fail |
+| test_model_parameters | the test case reads, a missing, empty or garbled file fails (missing key, bad number, unknown or repeated key, negative part, short or missing table row, bad mode or noise kind, one-point curve), a written file reads back to the same numbers with its header first, a bad set or folder is not written, table interpolation, slope, lock voltage and nearest code by hand |
+| test_loop_simulation | matrix exponential by hand, the state update against Z(1 MHz) within 0.1%, detector edges, early and phase_error, a 100 ps reference step on a straight tuning law against the continuous closed loop (zero crossing within 4%, overshoot within 10%, largest difference under 8 ps), a charge curve on the ideal line changing nothing and one of twice its slope moving the zero crossing earlier, cold start through the logic to lock within 20 to 30 µs, a table that no code reaches, which must fail, exactly 375 of 500 reference edges of each kind in 4 µs with 1 µs stopped, and register reads of the reset values, a write and a clamped write |
 | test_loop_figures | least and largest picked in both orders and over channels in both orders, pump trim by hand, lock point at the local slope, Welch scaling against the variance, L(f) by hand, the uncancelled MASH jitter from the Verilated sequence against the closed form within 8% at 27.2 and 20.48, peak down-spread of a known triangle |
 
 ## Results on the test case
