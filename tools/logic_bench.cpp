@@ -245,7 +245,7 @@ void cold_start_case(Checks& checks, const ModelParameters& parameters, Mode mod
     double lock_time = run.lock(cold_start_limit + 10e-6);
     check_cold_start(checks, run, mode, n, default_spread_depth, lock_time);
 
-    // Lock must hold once declared
+    // Watch lock for 5 us more
     run.probe.seen = Probe::Seen();
     run.loop->run_until(run.loop->time() + 5e-6);
     checks.check(run.out().lock && run.probe.seen.lock_falls == 0,
@@ -348,7 +348,7 @@ void reference_stop_case(Checks& checks, const ModelParameters& parameters)
     checks.check(run.out().lock, "lock asserted when the reference stops");
     const int band = run.out().band;
 
-    // Reference stopped
+    // Stop the reference
     run.probe.seen = Probe::Seen();
     run.loop->run_until(stop + ref_lost_delay);
     const ControlOutputs& out = run.out();
@@ -360,7 +360,7 @@ void reference_stop_case(Checks& checks, const ModelParameters& parameters)
                  format("at the end of the 5 us stop: ref_lost %d, %d lock rises", run.out().ref_lost,
                         run.probe.seen.lock_rises));
 
-    // Reference back
+    // Wait for relock after the return
     double relock = std::nan("");
     while (run.loop->time() < stop + length + relock_limit + 5e-6) {
         run.loop->run_until(run.loop->time() + 50e-9);
@@ -452,7 +452,7 @@ void phase_error_case(Checks& checks, const ModelParameters& parameters)
     // Spread off (CONTROL with enable, cancel_on and adapt_on)
     const uint16_t spread_off = 0x000D;
 
-    // Closed loop, as a control
+    // Run the closed loop first, as a control
     {
         Run run(parameters);
         run.logic.write(control_register, spread_off);
@@ -462,7 +462,7 @@ void phase_error_case(Checks& checks, const ModelParameters& parameters)
         check_cold_start(checks, run, Mode::high, n, 0, lock_time);
     }
 
-    // Pump held off once the search is over
+    // Hold the pump off once the search is over
     Run run(parameters);
     run.probe.pump_off_after_search = true;
     run.logic.write(control_register, spread_off);
@@ -525,7 +525,7 @@ void register_case(Checks& checks, const ModelParameters& parameters)
         {"SPREAD_DEPTH", depth_register, 700, 655, true},
     };
 
-    // Each write is read back, then STATUS before and after clearing the clamped flag
+    // Read each write back, then STATUS before and after clearing the clamped flag
     Run run(parameters);
     auto queue = [&](int address, uint16_t value) {
         run.logic.write(address, value);
@@ -574,7 +574,7 @@ void register_case(Checks& checks, const ModelParameters& parameters)
                  format("CHANNEL_FRACTION reads 0x%04x after the high-mode clamp (0x%04x)", reads[at].second,
                         top_high.fraction));
 
-    // The loop runs on the clamped channel and depth, 27.84 with a 1% spread
+    // Check the loop on the clamped channel and depth, 27.84 with a 1% spread
     const double depth = 655.0 / 65536.0;
     check_cold_start(checks, run, Mode::high, 27.84, depth, lock_time);
     if (std::isnan(lock_time))
@@ -605,7 +605,7 @@ int main(int argc, char** argv)
     const std::string path = argc == 2 ? argv[1] : default_parameters;
     const std::clock_t start = std::clock();
 
-    // A missing or garbled parameter file stops the bench
+    // Stop on a missing or garbled parameter file
     ModelParameters parameters;
     try {
         parameters = read_parameters(path);
@@ -643,7 +643,7 @@ int main(int argc, char** argv)
     cases.push_back({"lock_needs_phase_error", [&](Checks& c) { phase_error_case(c, parameters); }});
     cases.push_back({"register_clamps", [&](Checks& c) { register_case(c, parameters); }});
 
-    // Run every case; one that cannot run counts as a failure
+    // Run every case, counting one that cannot run as a failure
     Checks checks;
     int failed_cases = 0;
     for (const Case& one : cases) {
