@@ -299,19 +299,19 @@ never asserted lock. A missing or garbled parameter file stops the bench with a 
 no figures.
 
 Every case starts from reset with the logic's register defaults (spread on at 0.50%, cancellation and adaptation
-on) and writes its channel during the bias step. The reference edge is at 4 ns, and times are from reset release.
+on) and writes its channel during the bias step. The first reference edge comes 4 ns after reset release, and times are counted from the release.
 
 | Case | Setting | Checks and bounds |
 |---|---|---|
 | cold_start (6) | 19.52, 20.0 and 20.48 in the low mode, 26.56, 27.2 and 27.84 in the high mode | lock within 30 µs; cal_done 1 and cal_fail 0; mode_a alone in the low mode, mode_b alone in the high mode; the picked code's frequencies over the table's vctrl range include the search target N × (1 − depth/2); lock held for 5 µs after it is declared |
-| spread (3) | 20.000 and 20.05 low, 27.05 high | the cold-start checks; lock held for 40 µs; peak down-spread of 64-cycle means 0.45 to 0.55% below N × 125 MHz; mean over 4000 reference cycles (one triangle) 0.23 to 0.27% below it |
+| spread (3) | 20.000 and 20.05 low, 27.05 high | the cold-start checks; lock held for 40 µs; peak down-spread of 64-cycle means 0.45 to 0.55% below N × 125 MHz; mean over 4000 reference cycles (about one triangle) 0.23 to 0.27% below it |
 | unreachable_high_above | 27.2 high, every high-mode code scaled so that the lowest frequency of any code is 2% above the target | cal_fail within 30 µs; STATUS unreachable set and mode_fail clear; no lock and cal_done 0; tail 0, both pairs off and pump code 0 |
 | unreachable_low_below | 20.0 low, every low-mode code scaled so that the highest frequency of any code is 2% below the target | as above |
 | mode_retry_low | 20.0 low, the first start of pair A runs in the high mode | the cold-start checks; CALIBRATION shows one failed try; mode_fail clear |
 | reference_stopped | 27.2 high, the reference stopped for 5 µs at 40 µs | lock before the stop; 0.5 µs into it ref_lost 1, lock 0 and pump code 0; at its end ref_lost still 1 and no lock since; relock within 12 µs of the return; ref_lost clear, the same code and no new search |
 | code_held_over_temperature (4) | 20.0 low and 27.2 high, each picked at −40 °C and swept to 125 °C, and picked at 125 °C and swept to −40 °C | the cold-start checks at the pick temperature; through a 40 µs sweep and 10 µs after it, lock never drops, the code and cal_done hold and the sequencer stays in run (8); vctrl inside the table's range at the end |
 | lock_needs_phase_error | high mode, spread off, N placed 0.2% below the frequency of the 27.2 code at the preset voltage | with the pump on, the cold-start checks; with the pump and DAC codes held at 0 from cal_done on, the same code is picked, every 256-cycle window counts 255 to 257 (the lock detector's count window), and lock is never asserted over 40 µs |
-| register_clamps | out-of-range writes to CHANNEL (18.0 low, 31.0 high), SPREAD_DEPTH, SPREAD_HALF_PERIOD, both pump bases, TAIL_START (0 and 9), GAIN_START and ADAPT_STEP during the bias step, each with an in-range write after it | each out-of-range value reads back at the nearest end of its range, and both halves of the channel word at the window's edge; each such write sets the clamped flag, an in-range write leaves it clear, and writing 1 to STATUS bit 6 clears it; the loop then runs at 27.84 with the depth clamped to 1.0%, with the cold-start checks and a peak down-spread of 0.90 to 1.10% |
+| register_clamps | out-of-range writes to CHANNEL (18.0 low, 31.0 high), SPREAD_DEPTH, SPREAD_HALF_PERIOD, both pump bases, TAIL_START (0 and 9), GAIN_START and ADAPT_STEP during the bias step, and an in-range write after each of them but the depth | each out-of-range value reads back at the nearest end of its range, and both halves of the channel word at the window's edge; each such write sets the clamped flag, an in-range write leaves it clear, and writing 1 to STATUS bit 6 clears it; the loop then runs at 27.84 with the depth clamped to 1.0%, with the cold-start checks and a peak down-spread of 0.90 to 1.10% |
 
 The 30 µs bound is the specification's cold-start row. The spread bounds are its 0.50% ±0.05% row, and the
 mean is half the depth with the same relative margin. The 0.5 µs and the relock bound follow the review's case
