@@ -210,7 +210,7 @@ only after the search, when clk_div stays within a few percent of 125 MHz.
 | The triangle is subtracted from the whole N_int.F word | met |
 | A watchdog on clk_div clears lock, holds the pump off and sets ref_lost, and the sequence resumes at the settle step | met |
 | The low mode starts pair A at the PTAT start code and ramps the tail, a mode change restarts from zero tail, three tries, then cal_fail | met |
-| Lock also needs the phase-error flag low throughout both windows | met, though the flag has no source in the detector yet |
+| Lock also needs the phase-error flag low throughout both windows | met, and the logic bench shows that an open loop whose count passes never locks, though the flag has no source in the detector yet |
 | The LMS error is the net-charge comparator after qwin, never `early` | met, though the comparator is not in the pump yet |
 | The scaled residue is rounded with first-order error feedback, with one code of range kept for it | met, and its share of the jitter is left to the model |
 | res0..res5 are launched on the falling clk_div edge and held through qwin | launched on the falling edge, but held through qwin only with a longer divider high time (see Cancellation) |
@@ -334,8 +334,8 @@ high mode to the model while pair A is started the first time, and `reference_st
 reference stop.
 
 A check that cannot be evaluated is a failure, never a pass. Logic slips are caught by at least these cases:
-the profile taken from the fraction alone (planted as `fault_spread_fraction`) fails every spread case and the
-cold start at 20.0, and a lock detector that ignores phase_error fails `lock_needs_phase_error`.
+the profile taken from the fraction alone (planted as `fault_spread_fraction`) fails every spread case and every
+case at 20.0, and a lock detector that ignores phase_error fails `lock_needs_phase_error` (see Results).
 
 ### Parameter set
 
@@ -347,7 +347,34 @@ and copy `model_parameters.txt` from its run folder:
     source tools/dev_env.sh tt build/blocks_tt && build/bin/characterise blocks
     cp build/blocks_tt/model_parameters.txt tests/cases/model_parameters_tt.txt
 
-RESULTS_PLACEHOLDER
+### Results
+
+These are model figures from `build/bin/logic_bench` at commit 792c1e0, on `tests/cases/model_parameters_tt.txt`
+as written by `characterise blocks` at typical at commit d38c958 (schematic). Every check passed, so the bench
+printed `failures = 0` and `unreachable_flagged = 2`. The run took 17.3 s of CPU.
+
+| Case | Result |
+|---|---|
+| cold_start, low mode at 19.52, 20.0 and 20.48 | lock at 24.25, 24.25 and 24.24 µs on codes 10, 8 and 5 |
+| cold_start, high mode at 26.56, 27.2 and 27.84 | lock at 24.04 µs on codes 9, 7 and 5 |
+| spread at 20.000, 20.05 and 27.05 | peak down-spread 0.4998, 0.4997 and 0.4999%, mean 0.2500, 0.2500 and 0.2501% |
+| unreachable_high_above, unreachable_low_below | cal_fail with the unreachable flag at 15.9 and 16.1 µs, no lock |
+| mode_retry_low | lock at 25.75 µs after one failed try |
+| reference_stopped | ref_lost set, lock and pump code cleared within 0.5 µs, relock 8.30 µs after the return on the same code 7 |
+| code_held_over_temperature, low mode | code 8 picked at −40 °C, vctrl 0.628 V there and 0.869 V at 125 °C; code 7 picked at 125 °C, 0.412 V there and 0.477 V at −40 °C |
+| code_held_over_temperature, high mode | code 7 picked at −40 °C, 0.526 V there and 0.716 V at 125 °C; code 7 picked at 125 °C, 0.591 V there and 0.632 V at −40 °C |
+| lock_needs_phase_error | N = 27.090034; closed, lock at 24.04 µs; open, code 7 at 3393.03 MHz counts 256.51 a window and lock never rises |
+| register_clamps | every read-back and flag as expected; peak down-spread 0.9954% at 27.84 with the depth clamped to 1.0% |
+
+The tightest result is the low mode's code 8 picked at −40 °C, which holds the channel at 125 °C with vctrl at
+0.869 V, 31 mV inside the end of the table. It rests on the drift of the search code applied to every code, at
+typical only.
+
+With `fault_spread_fraction` applied to a copy of the tree, the same command on the same parameter set printed
+`failures = 8`, from seven cases that never locked: the cold start, the spread case, the mode retry and both
+temperature cases at 20.0 in the low mode, and the spread cases at 20.05 and 27.05. In another copy
+with the lock detector's phase-error condition removed by hand, it printed `failures = 1`, from
+`lock_needs_phase_error`.
 
 ## Open items
 
