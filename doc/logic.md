@@ -210,7 +210,7 @@ only after the search, when clk_div stays within a few percent of 125 MHz.
 | The triangle is subtracted from the whole N_int.F word | met |
 | A watchdog on clk_div clears lock, holds the pump off and sets ref_lost, and the sequence resumes at the settle step | met |
 | The low mode starts pair A at the PTAT start code and ramps the tail, a mode change restarts from zero tail, three tries, then cal_fail | met |
-| Lock also needs the phase-error flag low throughout both windows | met, though the flag has no source in the detector yet |
+| Lock also needs the phase-error flag low throughout both windows | met, and the logic bench shows that an open loop whose count passes never locks, though the flag has no source in the detector yet |
 | The LMS error is the net-charge comparator after qwin, never `early` | met, though the comparator is not in the pump yet |
 | The scaled residue is rounded with first-order error feedback, with one code of range kept for it | met, and its share of the jitter is left to the model |
 | res0..res5 are launched on the falling clk_div edge and held through qwin | launched on the falling edge, but held through qwin only with a longer divider high time (see Cancellation) |
@@ -282,6 +282,100 @@ proc; check -assert; synth -top thudra_ctrl"`. It passes with no latch and gives
 them flip-flops. `verilator --lint-only -Wall` gives no warning. The logic has not been mapped to the kit's
 cells or timed, because the flow is not set up yet.
 
+## Logic bench
+
+The logic bench closes `thudra_ctrl`, Verilated, around the event-driven loop model of `doc/model.md` and checks
+what the logic does with a loop that answers it. You run it from the top of the tree:
+
+    make logic-bench
+    build/bin/logic_bench [PARAMETER_FILE]
+
+Without an argument it reads `tests/cases/model_parameters_tt.txt`, the parameter set that the blocks bench wrote
+at typical (see Parameter set). It prints each case and each check with its bound on standard error as it runs,
+then `failures = N` and `unreachable_flagged = M` on standard output. N counts failed checks, and a case that
+throws (no lock where one is needed, a register read that does not return, a table that does not fit the case)
+counts as a failure. M counts the unreachable cases in which the logic set cal_fail and the unreachable flag and
+never asserted lock. A missing or garbled parameter file stops the bench with a message and exit status 1, with
+no figures.
+
+Every case starts from reset with the logic's register defaults (spread on at 0.50%, cancellation and adaptation
+on) and writes its channel during the bias step. The first reference edge comes 4 ns after reset release, and times are counted from the release.
+
+| Case | Setting | Checks and bounds |
+|---|---|---|
+| cold_start (6) | 19.52, 20.0 and 20.48 in the low mode, 26.56, 27.2 and 27.84 in the high mode | lock within 30 µs; cal_done 1 and cal_fail 0; mode_a alone in the low mode, mode_b alone in the high mode; the picked code's frequencies over the table's vctrl range include the search target N × (1 − depth/2); lock held for 5 µs after it is declared |
+| spread (3) | 20.000 and 20.05 low, 27.05 high | the cold-start checks; lock held for 40 µs; peak down-spread of 64-cycle means 0.45 to 0.55% below N × 125 MHz; mean over 4000 reference cycles (about one triangle) 0.23 to 0.27% below it |
+| unreachable_high_above | 27.2 high, every high-mode code scaled so that the lowest frequency of any code is 2% above the target | cal_fail within 30 µs; STATUS unreachable set and mode_fail clear; no lock and cal_done 0; tail 0, both pairs off and pump code 0 |
+| unreachable_low_below | 20.0 low, every low-mode code scaled so that the highest frequency of any code is 2% below the target | as above |
+| mode_retry_low | 20.0 low, the first start of pair A runs in the high mode | the cold-start checks; CALIBRATION shows one failed try; mode_fail clear |
+| reference_stopped | 27.2 high, the reference stopped for 5 µs at 40 µs | lock before the stop; 0.5 µs into it ref_lost 1, lock 0 and pump code 0; at its end ref_lost still 1 and no lock since; relock within 12 µs of the return; ref_lost clear, the same code and no new search |
+| code_held_over_temperature (4) | 20.0 low and 27.2 high, each picked at −40 °C and swept to 125 °C, and picked at 125 °C and swept to −40 °C | the cold-start checks at the pick temperature; through a 40 µs sweep and 10 µs after it, lock never drops, the code and cal_done hold and the sequencer stays in run (8); vctrl inside the table's range at the end |
+| lock_needs_phase_error | high mode, spread off, N placed 0.2% below the frequency of the 27.2 code at the preset voltage | with the pump on, the cold-start checks; with the pump and DAC codes held at 0 from cal_done on, the same code is picked, every 256-cycle window counts 255 to 257 (the lock detector's count window), and lock is never asserted over 40 µs |
+| register_clamps | out-of-range writes to CHANNEL (18.0 low, 31.0 high), SPREAD_DEPTH, SPREAD_HALF_PERIOD, both pump bases, TAIL_START (0 and 9), GAIN_START and ADAPT_STEP during the bias step, and an in-range write after each of them but the depth | each out-of-range value reads back at the nearest end of its range, and both halves of the channel word at the window's edge; each such write sets the clamped flag, an in-range write leaves it clear, and writing 1 to STATUS bit 6 clears it; the loop then runs at 27.84 with the depth clamped to 1.0%, with the cold-start checks and a peak down-spread of 0.90 to 1.10% |
+
+The 30 µs bound is the specification's cold-start row. The spread bounds are its 0.50% ±0.05% row, and the
+mean is half the depth with the same relative margin. The 0.5 µs and the relock bound follow the review's case
+for a stopped reference (the Icarus testbench relocks in 8.3 µs).
+
+### How the cases are built
+
+The unreachable and temperature cases derive their tables from the parameter set in code. The temperature cases
+scale every code of a mode by the drift that the note on bank code drift over temperature gives for the search
+code at typical with the present tail (low mode code 8, high mode code 7), as a fraction of the 27 °C frequency at
+vctrl 0.3, 0.6 and 0.9 V, linear between those points and held beyond them. Every code is taken to drift like
+the search code, because only that code was simulated over temperature. The sweep blends the two tables in 200
+steps. It is far faster than a die can change temperature, so it is harder on the loop than the real drift.
+
+The loop is held open for `lock_needs_phase_error` by the bench, which passes the logic's outputs to the model and
+holds the pump and DAC codes at 0 once cal_done rises. The filter then stays at the preset voltage and the
+oscillator runs 0.2% above the channel. That is close enough for the count to pass, while the phase slips by
+16 ps a reference cycle and raises phase_error. The `mode_retry_low` case uses the same wrapper to show the
+high mode to the model while pair A is started the first time, and `reference_stopped` uses the model's
+reference stop.
+
+A check that cannot be evaluated is a failure, never a pass. Logic slips are caught by at least these cases:
+the profile taken from the fraction alone (planted as `fault_spread_fraction`) fails every spread case and every
+case at 20.0, and a lock detector that ignores phase_error fails `lock_needs_phase_error` (see Results).
+
+### Parameter set
+
+The bench has no transistor corner, so it reads a committed parameter file. `tests/cases/model_parameters_tt.txt`
+was written by `characterise blocks` at typical, and its header names the command, the corner and the commit. Its
+figures come from the schematic, with no extracted parasitics. To refresh it, you run the blocks bench at typical
+and copy `model_parameters.txt` from its run folder:
+
+    source tools/dev_env.sh tt build/blocks_tt && build/bin/characterise blocks
+    cp build/blocks_tt/model_parameters.txt tests/cases/model_parameters_tt.txt
+
+### Results
+
+These are model figures from `build/bin/logic_bench` at commit 792c1e0, on `tests/cases/model_parameters_tt.txt`
+as written by `characterise blocks` at typical at commit d38c958 (schematic). Every check passed, so the bench
+printed `failures = 0` and `unreachable_flagged = 2`. The run took 17.3 s of CPU.
+
+| Case | Result |
+|---|---|
+| cold_start, low mode at 19.52, 20.0 and 20.48 | lock at 24.25, 24.25 and 24.24 µs on codes 10, 8 and 5 |
+| cold_start, high mode at 26.56, 27.2 and 27.84 | lock at 24.04 µs on codes 9, 7 and 5 |
+| spread at 20.000, 20.05 and 27.05 | peak down-spread 0.4998, 0.4997 and 0.4999%, mean 0.2500, 0.2500 and 0.2501% |
+| unreachable_high_above, unreachable_low_below | cal_fail with the unreachable flag at 15.9 and 16.1 µs, no lock |
+| mode_retry_low | lock at 25.75 µs after one failed try |
+| reference_stopped | ref_lost set, lock and pump code cleared within 0.5 µs, relock 8.30 µs after the return on the same code 7 |
+| code_held_over_temperature, low mode | code 8 picked at −40 °C, vctrl 0.628 V there and 0.869 V at 125 °C; code 7 picked at 125 °C, 0.412 V there and 0.477 V at −40 °C |
+| code_held_over_temperature, high mode | code 7 picked at −40 °C, 0.526 V there and 0.716 V at 125 °C; code 7 picked at 125 °C, 0.591 V there and 0.632 V at −40 °C |
+| lock_needs_phase_error | N = 27.090034; closed, lock at 24.04 µs; open, code 7 at 3393.03 MHz counts 256.51 a window and lock never rises |
+| register_clamps | every read-back and flag as expected; peak down-spread 0.9954% at 27.84 with the depth clamped to 1.0% |
+
+The tightest result is the low mode's code 8 picked at −40 °C, which holds the channel at 125 °C with vctrl at
+0.869 V, 31 mV inside the end of the table. It rests on the drift of the search code applied to every code, at
+typical only.
+
+With `fault_spread_fraction` applied to a copy of the tree, the same command on the same parameter set printed
+`failures = 8`, from seven cases that never locked: the cold start, the spread case, the mode retry and both
+temperature cases at 20.0 in the low mode, and the spread cases at 20.05 and 27.05. In another copy
+with the lock detector's phase-error condition removed by hand, it printed `failures = 1`, from
+`lock_needs_phase_error`.
+
 ## Open items
 
 - The band search compares codes at the preset voltage, not at the middle of each code's range (see Band search).
@@ -289,5 +383,3 @@ cells or timed, because the flow is not set up yet.
   Cancellation).
 - The pump has no net-charge comparator and the detector has no phase-error flag yet, so charge_up and
   phase_error have no source in the circuits.
-- The self-checking logic bench around the C++ model, with the cold start, the spread rows and the code held over
-  temperature, is not built. The testbenches above use behavioural models written in SystemVerilog.
