@@ -87,13 +87,15 @@ To run the loop at one corner and plot its lock transient to `doc/img/lock_trans
 ## Step checks
 
 Each run with logic edges was checked once against a run at half its step ceiling, at typical, on the first
-loop's oscillator, pump and filter. Neither check has been repeated on the repaired circuits:
+loop's oscillator, pump and filter (runs C1 and C2). The settling check was repeated on the repaired oscillator
+and filter (run C3). The transistor check has not been repeated on the repaired circuits:
 
     make loop-step-check CORNER=tt
     make loop-tencycle-check CORNER=tt
 
 The tolerances are in `tools/bench_loop.cpp`. Run C1 (commit b8cdeb5, whose settling run started from a probe run
-and lasted 256 cycles) and run C2 (commit 6673d31) gave:
+and lasted 256 cycles), run C2 (commit 6673d31) and run C3 (`make loop-step-check CORNER=tt` at commit 3d4cf4d,
+with the pump and detector of run S5) gave:
 
 | Check | Figure | 50 ps or 5 ps | 25 ps or 2.5 ps | Difference | Tolerance | Result |
 |---|---|---|---|---|---|---|
@@ -102,6 +104,11 @@ and lasted 256 cycles) and run C2 (commit 6673d31) gave:
 | Settling (C1) | mean edge offset, last 64 cycles | | | 0.018 ps | 2 ps | agree |
 | Settling (C1) | settle_freq_ppm / settle_phase_drift_ps | 11.6 / 4.61 | 13.5 / 4.89 | | | |
 | Settling (C1) | CPU (s) | 2640 | 3120 | | | |
+| Settling (C3) | every reference and divider edge, 192 cycles | | | 6.29 ps | 10 ps | agree |
+| Settling (C3) | mean vctrl, last 64 cycles | | | 0.052 mV | 1 mV | agree |
+| Settling (C3) | mean edge offset, last 64 cycles | | | 0.27 ps | 2 ps | agree |
+| Settling (C3) | settle_freq_ppm / settle_phase_drift_ps | 29.0 / 0.95 | 25.1 / 0.98 | | | |
+| Settling (C3) | CPU (s) | 1485 | 1793 | | | |
 | Transistor (C2) | the eleven reference and divider edges | | | 81.6 ps | 5 ps | differ |
 | Transistor (C2) | tencycle_correction_mv | 64.8 | 77.9 | 13.2 mV | 2 mV | differ |
 | Transistor (C2) | power_mw | 40.34 | 40.28 | 0.06 mW | 0.5 mW | agree |
