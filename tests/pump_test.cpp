@@ -234,3 +234,19 @@ TEST(step_check_rejects_unmatched_or_garbled_runs)
 }
 
 TEST_MAIN
+
+TEST(header_seed_reads_the_first_seed)
+{
+    const std::string cases = std::string(THUDRA_SOURCE_DIR) + "/tests/cases/";
+    std::string seed = header_seed(cases + "header_seed_sample.spice");
+    std::printf("     seed %s\n", seed.c_str());
+    CHECK(seed == "4");
+    CHECK(header_seed(cases + "header_seed_none.spice").empty());
+}
+
+TEST(header_seed_fails_on_a_missing_or_empty_seed)
+{
+    const std::string cases = std::string(THUDRA_SOURCE_DIR) + "/tests/cases/";
+    CHECK_THROWS(MeasError, header_seed(cases + "header_seed_missing.spice"));
+    CHECK_THROWS(MeasError, header_seed(cases + "header_seed_empty.spice"));
+}

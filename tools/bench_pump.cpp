@@ -2,8 +2,10 @@
 #include "bench_pump.h"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -29,6 +31,7 @@ const double out_levels_v[] = {0.3, 0.6, 0.9};
 const double dc_out_v[] = {0.3, 0.4, 0.5, 0.6, 0.7, 0.8, 0.9};
 constexpr int dc_point_count = sizeof dc_out_v / sizeof dc_out_v[0];
 constexpr int dc_middle = 3;
+// Codes of the DC deck's pump instances, in its order, the DAC's instance after them
 const int dc_codes[] = {8, 16, 20, 31};
 constexpr int dc_code_count = sizeof dc_codes / sizeof dc_codes[0];
 
@@ -36,6 +39,10 @@ constexpr int dc_code_count = sizeof dc_codes / sizeof dc_codes[0];
 // its start, and a first cycle at zero phase only warms up.
 const double charge_phases_s[] = {0, 0, 100e-12, -100e-12, 400e-12, -400e-12, 700e-12, -700e-12};
 constexpr int charge_case_count = sizeof charge_phases_s / sizeof charge_phases_s[0];
+
+// Cases a mismatch sample runs: the warm-up, zero and +-100 ps cases, which bracket the zero-charge phase that
+// starts its lock runs. The cases are causal, so these give the same charges as in the full run.
+constexpr int start_case_count = 4;
 constexpr double charge_period_s = 16e-9;
 constexpr double linearity_range_s = 700e-12;
 
@@ -79,6 +86,13 @@ std::string step_guide(const std::vector<std::pair<double, double>>& windows, do
     }
     source << ")\nrguide guide 0 1k\n";
     return source.str();
+}
+
+std::string lower_case(std::string text)
+{
+    for (char& c : text)
+        c = char(std::tolower(static_cast<unsigned char>(c)));
+    return text;
 }
 
 std::string supplies(const Corner& corner)
@@ -125,6 +139,19 @@ Trace window(const Trace& trace, double t0, double t1)
     return part;
 }
 
+// Fail a mismatch sample whose header sets no seed or another one. The plain decks take their seed from the
+// header alone, and without one ngspice would draw the sample from a seed of its own choosing.
+void require_header_seed(const Corner& corner)
+{
+    if (corner.seed.empty())
+        return;
+    std::string seed = header_seed(corner.header);
+    if (seed.empty())
+        throw MeasError("pump: mismatch seed " + corner.seed + " but the header sets no seed");
+    if (seed != corner.seed)
+        throw MeasError("pump: the header's seed " + seed + " is not SIGNOFF_SEED " + corner.seed);
+}
+
 struct DcResult {
     double mismatch_max_pct = 0;
     double dac_ratio_pct = 0;
@@ -133,44 +160,17 @@ struct DcResult {
 // Up and down currents with out held, one pump instance for each code, and the DAC's source and sink on one more
 DcResult run_dc(const Corner& corner, PumpFit& fit, Figures& figures)
 {
-    std::ostringstream deck;
-    deck << supplies(corner);
-    deck << "vout vo 0 0.6\n";
-
-    // Add one pump for each code, its switches on shared drive lines. Up and down are swept on the same
-    // instance, because under mismatch every instance is a different pump.
-    deck << "vsu su 0 " << spice_number(corner.vdd) << "\nvsub sub 0 0\n";
-    deck << "vsd sd 0 0\nvsdb sdb 0 " << spice_number(corner.vdd) << "\n";
-    int index = 0;
-    for (int code : dc_codes) {
-        std::string tag = std::to_string(index++);
-        deck << "vm" << tag << " vo o" << tag << " 0\n";
-        deck << pump_line("xcp" + tag, "su sub sd sdb 0", "o" + tag, code, "ib" + tag, "vdd");
-        deck << "iref" << tag << " ib" << tag << " 0 " << spice_number(ibias_a) << "\n";
-    }
-
-    // Add a pump with idle switches, its DAC at full scale and its window open, sourcing in the first sweep and
-    // sinking in the second
-    deck << "vsign sign 0 0\nvmdac vo odac 0\n";
-    deck << "xdac 0 vdd 0 vdd vdd odac " << bit_node(lock_code, 0) << " " << bit_node(lock_code, 1) << " "
-         << bit_node(lock_code, 2) << " " << bit_node(lock_code, 3) << " " << bit_node(lock_code, 4)
-         << " vdd vdd vdd vdd vdd sign 0 vpre ibdac vdd 0 cp\n";
-    deck << "irefdac ibdac 0 " << spice_number(ibias_a) << "\n";
-
-    std::string currents;
-    for (int i = 0; i < index; ++i)
-        currents += " i(vm" + std::to_string(i) + ")";
-    currents += " i(vmdac)";
-    deck << ".control\nset num_threads=1\ndc vout 0.3 0.9 0.1\nwrdata pump_dc_up.dat" << currents << "\n";
-    deck << "alter vsu dc = 0\nalter vsub dc = " << spice_number(corner.vdd) << "\nalter vsd dc = " << spice_number(corner.vdd)
-         << "\nalter vsdb dc = 0\nalter vsign dc = " << spice_number(corner.vdd) << "\n";
-    deck << "dc vout 0.3 0.9 0.1\nwrdata pump_dc_down.dat" << currents << "\n.endc\n";
-    run_ngspice(corner, "pump_dc", deck.str());
+    require_header_seed(corner);
+    const int dac_column = dc_code_count;
+    run_bench_deck(corner, "pfdcp_dc", "pump_dc",
+                   {{"vout_lo", spice_number(dc_out_v[0])},
+                    {"vout_hi", spice_number(dc_out_v[dc_point_count - 1])},
+                    {"vout_step", spice_number(dc_out_v[1] - dc_out_v[0])}});
 
     // Read the currents, up sourced and down sunk
-    std::vector<Trace> up_current = read_wrdata(run_path(corner, "pump_dc_up.dat"), index + 1);
-    std::vector<Trace> down_current = read_wrdata(run_path(corner, "pump_dc_down.dat"), index + 1);
-    for (int c = 0; c <= index; ++c)
+    std::vector<Trace> up_current = read_wrdata(run_path(corner, "pump_dc_up.dat"), dac_column + 1);
+    std::vector<Trace> down_current = read_wrdata(run_path(corner, "pump_dc_down.dat"), dac_column + 1);
+    for (int c = 0; c <= dac_column; ++c)
         if (up_current[c].t.size() != dc_point_count || down_current[c].t.size() != dc_point_count)
             throw MeasError("pump_dc: expected " + std::to_string(dc_point_count) + " sweep points");
     for (int j = 0; j < dc_point_count; ++j)
@@ -203,8 +203,8 @@ DcResult run_dc(const Corner& corner, PumpFit& fit, Figures& figures)
     // DAC at full scale, sourced and sunk, with the pump's own current in the dummy node
     std::fprintf(stderr, "pump: out(V)  DAC source(uA)  DAC sink(uA)  ratio-1(%%)\n");
     for (int j = 0; j < dc_point_count; ++j) {
-        double source = -up_current[index].v[j];
-        double sink = down_current[index].v[j];
+        double source = -up_current[dac_column].v[j];
+        double sink = down_current[dac_column].v[j];
         double ratio = dac_ratio_pct(source, sink);
         std::fprintf(stderr, "pump: %6.2f  %14.1f  %12.1f  %+10.2f\n", dc_out_v[j], source * 1e6, sink * 1e6, ratio);
         ratios.push_back(ratio);
@@ -233,7 +233,8 @@ struct ChargeRun {
 };
 
 // Detector and pump at code 20 into the filter, settled at vlock, one phase case a cycle
-ChargeRun run_charge(const Corner& corner, double vlock, const std::string& name, double spacing, double ceiling)
+ChargeRun run_charge(const Corner& corner, double vlock, const std::string& name, double spacing, double ceiling,
+                     int case_count = charge_case_count)
 {
     const double vdd = corner.vdd;
     const double rise = 50e-12;
@@ -242,7 +243,7 @@ ChargeRun run_charge(const Corner& corner, double vlock, const std::string& name
     std::ostringstream pwl;
     std::vector<std::pair<double, double>> windows;
     pwl << "0 " << spice_number(vdd);
-    for (int k = 0; k < charge_case_count; ++k) {
+    for (int k = 0; k < case_count; ++k) {
         double reference = (k + 1) * charge_period_s;
         double phase = charge_phases_s[k];
         double edge = reference + phase - rise / 2;
@@ -257,7 +258,7 @@ ChargeRun run_charge(const Corner& corner, double vlock, const std::string& name
     cases << step_guide(windows, spacing);
     write_run_file(corner, "pfdcp_charge_cases.inc", cases.str());
 
-    double stop = (charge_case_count + 1) * charge_period_s;
+    double stop = (case_count + 1) * charge_period_s;
     run_bench_deck(corner, "pfdcp_charge", name,
                    {{"vlock", spice_number(vlock)}, {"tmax", spice_number(ceiling)}, {"tstop", spice_number(stop)}});
 
@@ -272,7 +273,7 @@ ChargeRun run_charge(const Corner& corner, double vlock, const std::string& name
     // Integrate each case over its own reference period, after the warm-up cycle
     ChargeRun run;
     std::fprintf(stderr, "pump: vctrl %.1f V: phase(ps)  up(ps)  down(ps)  early  charge(fC)  out step(mV)\n", vlock);
-    for (int k = 1; k < charge_case_count; ++k) {
+    for (int k = 1; k < case_count; ++k) {
         double reference = (k + 1) * charge_period_s;
         double phase = charge_phases_s[k];
         double t0 = reference - 1.5e-9, t1 = reference + charge_period_s - 1.5e-9;
@@ -297,10 +298,13 @@ ChargeRun run_charge(const Corner& corner, double vlock, const std::string& name
     }
 
     run.line = charge_line(run.phase_s, run.charge_c, linearity_range_s);
-    std::fprintf(stderr,
-                 "pump: vctrl %.1f V: %.3f fC/ps, largest departure from the line %.2f%% of full scale, "
-                 "zero charge at %+.1f ps\n",
-                 vlock, run.line.slope_c_per_s * 1e3, run.line.departure_pct, run.line.zero_phase_s * 1e12);
+    if (case_count < charge_case_count)
+        std::fprintf(stderr, "pump: vctrl %.1f V: zero charge at %+.1f ps\n", vlock, run.line.zero_phase_s * 1e12);
+    else
+        std::fprintf(stderr,
+                     "pump: vctrl %.1f V: %.3f fC/ps, largest departure from the line %.2f%% of full scale, "
+                     "zero charge at %+.1f ps\n",
+                     vlock, run.line.slope_c_per_s * 1e3, run.line.departure_pct, run.line.zero_phase_s * 1e12);
     return run;
 }
 
@@ -536,6 +540,15 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
     figures.set("cp_mismatch_max_pct", dc.mismatch_max_pct);
     figures.set("cp_dac_ratio_pct", dc.dac_ratio_pct);
 
+    // Cut a mismatch sample's charge runs to the cases that start its lock runs, since signoff judges only the
+    // static phase error there
+    const bool sample = !corner.seed.empty();
+    const int case_count = sample ? start_case_count : charge_case_count;
+    if (sample)
+        std::fprintf(stderr,
+                     "pump: mismatch sample: charge runs cut to the zero and +-100 ps cases, left out: the +-400 and "
+                     "+-700 ps cases, so no cp_linearity_*, cp_charge_gain_fc_per_ps\n");
+
     // Charge against phase into the filter at each lock point
     std::vector<double> departures, zero_phases;
     int early_errors = 0;
@@ -543,20 +556,24 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
         std::fprintf(stderr, "pump: charge against phase at vctrl %.1f V\n", vlock);
         char tag[16];
         std::snprintf(tag, sizeof tag, "%02d", int(std::lround(vlock * 10)));
-        ChargeRun run = run_charge(corner, vlock, std::string("pump_charge_") + tag, guide_spacing_s, step_ceiling_s);
+        ChargeRun run = run_charge(corner, vlock, std::string("pump_charge_") + tag, guide_spacing_s, step_ceiling_s,
+                                   case_count);
         departures.push_back(run.line.departure_pct);
         zero_phases.push_back(run.line.zero_phase_s);
         early_errors += run.early_errors;
-        figures.set(std::string("cp_linearity_") + tag + "_pct", run.line.departure_pct);
+        if (!sample)
+            figures.set(std::string("cp_linearity_") + tag + "_pct", run.line.departure_pct);
         if (vlock == 0.6) {
             fit.overlap_s = run.overlap_s;
             fit.qwin_s = run.qwin_s;
             figures.set("pfd_overlap_ps", run.overlap_s * 1e12);
             figures.set("pfd_qwin_ps", run.qwin_s * 1e12);
-            figures.set("cp_charge_gain_fc_per_ps", run.line.slope_c_per_s * 1e3);
+            if (!sample)
+                figures.set("cp_charge_gain_fc_per_ps", run.line.slope_c_per_s * 1e3);
         }
     }
-    figures.set("cp_linearity_pct", worst_max(departures));
+    if (!sample)
+        figures.set("cp_linearity_pct", worst_max(departures));
     figures.set("pfd_early_errors", early_errors);
 
     // Integer lock from the zero-charge phase at each lock point
@@ -589,6 +606,29 @@ void measure_pump_for_model(const Corner& corner, PumpFit& fit)
     ChargeRun run = run_charge(corner, 0.6, "pump_charge_06", guide_spacing_s, step_ceiling_s);
     fit.overlap_s = run.overlap_s;
     fit.qwin_s = run.qwin_s;
+}
+
+std::string header_seed(const std::string& path)
+{
+    std::ifstream header(path);
+    if (!header)
+        throw MeasError("header_seed: cannot read " + path);
+    std::string line;
+    while (std::getline(header, line)) {
+        std::istringstream fields(line);
+        std::string card, token;
+        fields >> card;
+        card = lower_case(card);
+        if (card != ".option" && card != ".options")
+            continue;
+        while (fields >> token)
+            if (lower_case(token).rfind("seed=", 0) == 0) {
+                if (token.size() == 5)
+                    throw MeasError("header_seed: a seed option without a value in " + path);
+                return token.substr(5);
+            }
+    }
+    return "";
 }
 
 PumpStepCheck compare_step_runs(const std::vector<double>& charge_c, const std::vector<double>& half_charge_c,

@@ -3,6 +3,7 @@
 #include "bench.h"
 #include "../meas/meas.h"
 
+#include <string>
 #include <vector>
 
 namespace thudra {
@@ -47,6 +48,10 @@ void bench_pump(const thudra::Corner& corner, thudra::Figures& figures, PumpFit&
 
 // The pump currents, overlap and window alone, for the loop model of the blocks bench
 void measure_pump_for_model(const thudra::Corner& corner, PumpFit& fit);
+
+// The seed that the first seed option of an ngspice header sets, as written, or empty when it sets none.
+// Throws MeasError for a file it cannot read or a seed option without a value.
+std::string header_seed(const std::string& path);
 
 // Differences between a charge and lock run and the same runs at half their guide spacing and step ceiling: the
 // largest charge difference of a phase case in percent of full_scale_c, and the overlap and lock offset

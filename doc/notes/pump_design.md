@@ -69,7 +69,7 @@ tools/bench_pump.cpp runs these decks at the corner it is given, one ngspice pro
 | Deck | What it measures |
 |---|---|
 | gain_high_v2, gain_high_code | the oscillator's high-mode code nearest 3.40 GHz at vctrl 0.6 V, and that code at 0.3 and 0.9 V (measure_vco_gain in tools/bench_vco.cpp) |
-| pump_dc | Iup and Idn with out held at 0.3 to 0.9 V in 0.1 V steps, codes 8, 16, 20 and 31, up and down on the same instance; on a fifth instance the DAC at full scale with its window held open, sourcing and then sinking |
+| pump_dc | benches/pfdcp_dc.cir: Iup and Idn with out held at 0.3 to 0.9 V in 0.1 V steps, codes 8, 16, 20 and 31, up and down on the same instance; on a fifth instance the DAC at full scale with its window held open, sourcing and then sinking |
 | pump_charge_03, _06, _09 | benches/pfdcp_charge.cir: detector and pump at code 20 into the filter, settled at vctrl 0.3, 0.6 or 0.9 V, with one phase case a 16 ns cycle (0, ±100, ±400 and ±700 ps, signs alternating); the charge of each case, up and dn widths, early and the qwin width |
 | pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at that point's zero-charge phase with the filter at vctrl; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
 
@@ -108,8 +108,24 @@ half the step ceilings, and compares them (see pump_step_check.md).
 For a mismatch sample, signoff gives the same command a header that loads the kit's mismatch libraries
 (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch) with `.option seed=N`, and sets
 SIGNOFF_SEED to N. ngspice keeps the first seed option it reads, so the header's seed holds in every deck. The
-bench repeats the seed in its decks in case a header has none, and logs it. Because every instance is a
+DC and charge decks take the seed from the header alone, and the bench stops with an error when SIGNOFF_SEED is
+set and the header sets no seed or a different one. The lock deck repeats the seed. Because every instance is a
 different pump under mismatch, the DC deck measures up and down on one instance for each code.
+
+The draws follow the order of the kit instances in a deck, so a change of a device's size keeps a sample's draws,
+while an added or removed device moves every draw after it. The charge and lock decks place the reference and
+divider inverters, pfd, cp and lf in the same order, so both see the same detector and pump. The DC deck's
+instances are other pumps.
+
+In a mismatch sample signoff judges only static_phase_error_ps. The bench then cuts each charge run to its
+first four cases (the warm-up, zero and ±100 ps) and prints a line that names what it left out. Those cases
+bracket the zero-charge phase that starts the lock run, and a case's charge does not depend on the cases after
+it, so the lock runs start from the same phase as with the full charge runs and give the same offsets. The
+linearity figures and cp_charge_gain_fc_per_ps are not printed for a sample. The lock runs cannot simply start
+from the typical corner's zero-charge phase. The samples' zero-charge phases at vctrl 0.9 V spread over 47 ps in
+the clean-clone run S6, and with the loop's crossover near 2.8 MHz a start that far off has not settled within
+the run's 9 cycles. The DC deck cannot supply the start either, since its pumps are other instances than the
+lock deck's.
 
 ## Results
 
