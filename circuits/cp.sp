@@ -3,16 +3,22 @@
 * Rail-to-rail input transconductor with 5 uA tails and mirrored output
 .subckt cp_ota_servo inp inm o vbp vbn vdd vss
 * NMOS pair, works with inputs above about 0.5 V
+* Both pairs are 16 times the area of their first size at the same W/L, for about a quarter of the
+* input offset. The servo's offset sets the up current near the top of the out range, and the
+* trim's offset the charge shared at every switch change, so together they moved a mismatch
+* sample's static phase error by about 13 ps.
 XT1 tn vbn vss vss sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XN1 da inp tn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XN2 dd inm tn vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XN1 da inp tn vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
+XN2 dd inm tn vss sg13_lv_nmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 * PMOS pair, works with inputs below about 0.6 V
 XT2 tp vbp vdd vdd sg13_lv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XP1 db inp tp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XP2 dc inm tp vdd sg13_lv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XP1 db inp tp vdd sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XP2 dc inm tp vdd sg13_lv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
 * fold the inverting halves across
-XDC dc dc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMC da dc vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* NMOS mirrors four times their first area, kept small because their gates load the
+* amplifier's internal nodes
+XDC dc dc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMC da dc vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * PMOS loads four times wide, so their drop leaves the NMOS pair in saturation with the inputs at
 * 0.9 V and vdd at 1.14 V. At 2 um the pair fell into triode there, and the servo let the replica
 * midpoint sit 18 mV above out.
@@ -21,8 +27,8 @@ XMD db dd vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.
 * output mirrors, so o swings clear of the input common mode
 XDA da da vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
 XOP o da vdd vdd sg13_lv_pmos w=8u l=2u ng=1 as=2.72p ad=2.72p ps=16.68u pd=16.68u
-XDB db db vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XON o db vss vss sg13_lv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XDB db db vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XON o db vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends cp_ota_servo
 
 * The same with 200 uA tails, for the dummy-node buffer
