@@ -280,9 +280,12 @@ XWND dmy wnb an vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u p
 
 * gate-load dummies
 * The PMOS switches hold twice the NMOS gate area, so dng and dnbg carry the difference as
-* dummy NMOS gates. Equal loads give equal detector driver delays, which sets the static offset.
-* They sit behind the pass gates with the switches, so every drive path has the same RC.
-XLDN vss dng vss vss sg13_lv_nmos w=62u l=0.13u ng=31 as=21.08p ad=21.08p ps=145.1u pd=145.1u
+* dummy NMOS gates. They sit behind the pass gates with the switches, so every drive path has
+* the same RC. The dummy on dng is lighter than the difference (36 instead of 62 um), because
+* the up switch to out is driven from the flop's Q_N, whose pulse is about 45 ps wider than Q's.
+* With equal loads the zero-charge phase sat at -27 ps at vctrl 0.9 V, and the lighter dummy
+* moves it by about +10 ps at every vctrl.
+XLDN vss dng vss vss sg13_lv_nmos w=36u l=0.13u ng=18 as=12.24p ad=12.24p ps=84.25u pd=84.25u
 XLDNB vss dnbg vss vss sg13_lv_nmos w=62u l=0.13u ng=31 as=21.08p ad=21.08p ps=145.1u pd=145.1u
 
 * estimated wire loads
