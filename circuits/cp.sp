@@ -282,7 +282,7 @@ XWND dmy wnb an vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u p
 * The PMOS switches hold twice the NMOS gate area, so dng and dnbg carry the difference as
 * dummy NMOS gates. They sit behind the pass gates with the switches, so every drive path has
 * the same RC. The dummy on dng is lighter than the difference (36 instead of 62 um), because
-* the up switch to out is driven from the flop's Q_N, whose pulse is about 45 ps wider than Q's.
+* the up switch to out is driven from the flop's Q_N, whose pulse is about 48 ps wider than Q's.
 * With equal loads the zero-charge phase sat at -27 ps at vctrl 0.9 V, and the lighter dummy
 * moves it by about +10 ps at every vctrl.
 XLDN vss dng vss vss sg13_lv_nmos w=36u l=0.13u ng=18 as=12.24p ad=12.24p ps=84.25u pd=84.25u

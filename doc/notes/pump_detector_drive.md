@@ -2,7 +2,9 @@
 
 The PMOS steering switches have twice the gate area of the NMOS ones. With the same buf_4 on every detector
 output the up edge reached the pump 105 ps after the dn edge at zero phase, so the loop would have locked with
-that offset. Dummy NMOS gates on dn and dnb inside the pump now give all four lines the same load.
+that offset. Dummy NMOS gates on dn and dnb inside the pump now give all four lines the same load. The
+dummy on dng was later made lighter to centre the static phase error over vctrl (see
+pump_static_phase_mismatch.md).
 
 With equal loads the net charge at zero phase still grew with the control voltage, from 12 fC of up charge at
 0.3 V to 90 fC at 0.9 V at typical (open loop, out held, 1.6 mA). A steering switch conducts only when its
