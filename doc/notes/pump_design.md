@@ -73,6 +73,10 @@ tools/bench_pump.cpp runs these decks at the corner it is given, one ngspice pro
 | pump_charge_03, _06, _09 | benches/pfdcp_charge.cir: detector and pump at code 20 into the filter, settled at vctrl 0.3, 0.6 or 0.9 V, with one phase case a 16 ns cycle (0, ±100, ±400 and ±700 ps, signs alternating); the charge of each case, up and dn widths, early and the qwin width |
 | pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at that point's zero-charge phase with the filter at vctrl; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
 
+The DC deck used to be written by the bench program. As a plain deck it gives the same currents, within
+6·10⁻⁷ of their value at typical and 10⁻⁸ in mismatch sample 1, run by hand against the decks that S6 wrote at
+commit 24b89ea.
+
 The charge deck leaves the pump node free, so each pulse moves it through C1 as in the loop. The bench writes
 the divider source and the step guide into pfdcp_charge_cases.inc in the run folder before each run. The
 charge of a case is the current from the pump into the filter, integrated over the case's own 16 ns. A line is
@@ -175,6 +179,9 @@ The DAC ratio at slow is set by headroom. At out 0.9 V and 1.14 V the DAC's sour
 and deliver 555 µA against 722 µA of sink (−23.1%), and at 0.3 V the sinks fall short by the same mechanism
 (+9.4%). Between 0.5 and 0.6 V the ratio is within 1.4% at every corner.
 
+The figures above predate the larger servo and trim amplifiers. The bench's figures with them are in
+pump_static_phase_mismatch.md.
+
 ## Open points
 
 - The DAC is only run at code zero in the charge and lock runs. Its source/sink ratio leaves the 1% range
@@ -182,6 +189,9 @@ and deliver 555 µA against 722 µA of sink (−23.1%), and at 0.3 V the sinks f
 - The charge against phase departs from a line by more than 1% at vctrl 0.3 and 0.9 V at every corner (see
   pump_charge_linearity.md).
 - The step check of the charge run fails its 0.2% charge tolerance (see pump_step_check.md).
+- Mismatch sample 1 at typical meets the 50 ps static phase error with little margin after the servo and trim
+  amplifiers were enlarged (see pump_static_phase_mismatch.md). The 2% up/down mismatch that is left in its pump
+  has not been traced.
 - The preset deck (benches/pfdcp_preset.cir) was not rerun after the servo amplifier's loads and the trim leg
   changed.
 - The pfdcp bench runs the oscillator, so its entry in signoff/thudra.toml must list coil_pi, vco_core and
