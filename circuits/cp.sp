@@ -212,7 +212,7 @@ XTLN dmy vbd vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd
 * dummy-node buffer, also the preset driver
 * The gate from out to bin is eight times the vpreset gate, because bin carries the inputs of the
 * buffer, the servo and the trim (about 2 pF), and dmy must follow out during a long pulse. At
-* 1 and 2 um the charge of a 700 ps pulse at vctrl 0.9 V fell by about 4%.
+* 1 and 2 um the +-700 ps charges at vctrl 0.9 V came out 2 to 4% smaller.
 XIN1 bin presetb out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
 XIP1 bin preset out vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
 XIN2 bin preset vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
