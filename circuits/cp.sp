@@ -210,11 +210,8 @@ XTLP dmy ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=165.4u 
 XTLN dmy vbd vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
 
 * dummy-node buffer, also the preset driver
-* The gate from out to bin is eight times the vpreset gate, because bin carries the inputs of the
-* buffer, the servo and the trim (about 2 pF), and dmy must follow out during a long pulse. At
-* 1 and 2 um the +-700 ps charges at vctrl 0.9 V came out 2 to 4% smaller.
-XIN1 bin presetb out vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XIP1 bin preset out vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
+XIN1 bin presetb out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIP1 bin preset out vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIN2 bin preset vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIP2 bin presetb vpreset vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xbuf bin dmy dmy ibias vbn vdd vss cp_ota_buffer

@@ -54,24 +54,18 @@ narrower vctrl range would remove the cause. That choice belongs to the loop and
 ## Dummy-node tracking
 
 The dummy node follows out through bin, which reaches the buffer, the servo and the trim through the preset
-transmission gate from out (XIN1 and XIP1). With that gate at 1 and 2 µm, dmy lagged out during a long pulse,
-so each switch change shared charge with a node some mV away from out, more so at the end of a long pulse than
-at its start. The gate is now 8 and 16 µm. Schematic, typical corner, `characterise pfdcp`:
+transmission gate from out (XIN1 and XIP1, 1 and 2 µm). dmy therefore lags out during a long pulse, and each
+switch change shares charge with a node some mV away from out, more at the end of a long pulse than at its
+start. The larger input pairs of the servo and trim amplifiers (see pump_static_phase_mismatch.md) added to
+that lag. A gate of 8 and 16 µm was tried (commit 5ca7069). Schematic, typical corner, `characterise pfdcp`:
 
 | Commit | cp_linearity_03_pct | _06_pct | _09_pct | cp_charge_gain_fc_per_ps |
 |---|---|---|---|---|
-| 59f3aa9 (gate 1 and 2 µm) | 3.35 | 0.87 | 4.81 | 1.602 |
-| 5e13c51 (larger servo and trim input pairs, gate 1 and 2 µm) | 3.43 | 0.74 | 4.53 | 1.564 |
-| 5ca7069 (gate 8 and 16 µm) | 2.98 | 0.73 | 3.77 | 1.597 |
+| 59f3aa9 (before the amplifier change) | 3.35 | 0.87 | 4.81 | 1.602 |
+| 5e13c51 (larger amplifier input pairs, kept) | 3.43 | 0.74 | 4.53 | 1.564 |
+| 5ca7069 (and the wider gate, not kept) | 2.98 | 0.73 | 3.77 | 1.597 |
 
-At slow and fast, S6 (commit 24b89ea) against 5ca7069:
-
-| Corner | cp_linearity_03_pct | _06_pct | _09_pct | cp_charge_gain_fc_per_ps |
-|---|---|---|---|---|
-| slow, before | 4.94 | 2.04 | 8.20 | 1.599 |
-| slow, after | 4.44 | 2.33 | 7.83 | 1.577 |
-| fast, before | 3.20 | 1.42 | 1.24 | 1.606 |
-| fast, after | 2.76 | 1.43 | 1.15 | 1.616 |
-
-The departure at vctrl 0.9 V is still far above 1% at typical and slow, where the up source runs out of headroom
-as described above. The tracking of dmy only removes the part that the lag added.
+At slow the wider gate gave 4.44, 2.33 and 7.83% (S6 at commit 24b89ea: 4.94, 2.04 and 8.20%) and at fast 2.76,
+1.43 and 1.15% (3.20, 1.42 and 1.24%). The DC deck of the pump bench, however, found no operating point in
+mismatch sample 6 with it, so the gate is back at 1 and 2 µm. The part of the departure at vctrl 0.9 V that the
+lag does not explain, the up source's headroom, is as described above.

@@ -179,7 +179,7 @@ The DAC ratio at slow is set by headroom. At out 0.9 V and 1.14 V the DAC's sour
 and deliver 555 µA against 722 µA of sink (−23.1%), and at 0.3 V the sinks fall short by the same mechanism
 (+9.4%). Between 0.5 and 0.6 V the ratio is within 1.4% at every corner.
 
-The figures above predate the larger servo and trim amplifiers. The bench's figures with them are in
+The figures above predate the circuit changes for the mismatch samples. The bench's figures with them are in
 pump_static_phase_mismatch.md.
 
 ## Open points

@@ -63,7 +63,7 @@ currents, so a replica error passes to every code.
 
 ## What was changed
 
-Three changes, all of device sizes only, so every sample keeps its draws and sample 1 is still the same pump.
+Two changes, both of device sizes only, so every sample keeps its draws and sample 1 is still the same pump.
 
 Both input pairs of cp_ota_servo are now 16 times their first area at the same W/L (NMOS 8 by 2 µm, PMOS 16 by
 2 µm), and its four NMOS mirror devices 4 times (2 by 4 µm). The currents, and with them the amplifier's
@@ -93,55 +93,58 @@ A heavier dummy on dnbg (124 and 186 µm) moved the charge the wrong way (+52.6 
 at +13.3 and −18.1 ps at vctrl 0.3 and 0.9 V at typical. In S6 the samples reached about 10 ps above typical at
 0.3 V and, with the larger amplifiers, about 21 ps below it at 0.9 V, so both sides keep about the same room.
 
-With these two changes the typical spur at vctrl 0.9 V rose by 0.85 dB (−72.82 against −73.67 dBc), and the
-charge of the long pulses was about 2% lower than before at every corner (1.564 against 1.602 fC/ps at
-typical), although the DC currents had not changed. Both came from bin, the node that carries out to the inputs
-of the buffer, the servo and the trim through the preset transmission gate (XIN1 and XIP1, 1 and 2 µm). The
-larger input pairs add about 0.7 pF to it, so dmy followed out more slowly during a pulse and more of the
-switches' charge was shared with a dummy node that lagged. That gate is now 8 and 16 µm. In a hand run of the
-charge deck at vctrl 0.9 V (typical, the bench's cases) the slope rose from 1.363 to 1.405 fC/ps and the
-departure fell from 4.53 to 3.77%, with the zero-phase charge unchanged (+26.0 and +25.7 fC). Sizes only
-changed again, so the samples keep their draws.
-
 ## Results
 
 Schematic figures from `characterise pfdcp`, run by hand in folders made with tools/dev_env.sh. A sample's run
 uses the header that signoff wrote for that sample in S6 and sets SIGNOFF_SEED to its number. Lock offsets at
-vctrl 0.3 / 0.6 / 0.9 V, in ps. 77ec09d has the larger amplifiers, 5e13c51 and fa2ecd6 (comments only apart)
-also the lighter dummy, and 5ca7069 also the wider gate to bin. The runs at 59f3aa9 carry the bench's new DC deck
-and the cut charge runs in samples and give S6's figures.
+vctrl 0.3 / 0.6 / 0.9 V, in ps. 77ec09d has the larger amplifiers, and 5e13c51 also the lighter dummy. fa2ecd6
+and be66cdd differ from 5e13c51 in comments and notes only. The runs at 59f3aa9 carry the bench's new DC deck
+and the cut charge runs in samples, and give S6's figures.
 
 | Run | Commit | Offsets | static_phase_error_ps | ref_spur_dbc | pump_power_mw | ngspice CPU |
 |---|---|---|---|---|---|---|
 | tt | 59f3aa9 (before) | +6.1 / −7.4 / −27.5 | 27.5 | −73.67 | 4.242 | 545 s |
 | tt | 77ec09d | +5.4 / −7.6 / −26.7 | 26.7 | −73.69 | 4.242 | 483 s |
-| tt | 5e13c51 | +13.8 / +3.2 / −18.6 | 18.6 | −72.82 | 4.242 | 474 s |
-| tt | 5ca7069 (after) | +13.3 / +3.1 / −18.0 | 18.0 | −73.80 | 4.242 | 372 s |
+| tt | 5e13c51 (after) | +13.8 / +3.2 / −18.6 | 18.6 | −72.82 | 4.242 | 474 s |
 | sample 1 | 59f3aa9 (before) | −10.9 / −25.3 / −59.1 | 59.1 | −70.72 | 4.270 | 395 s |
 | sample 1 | 77ec09d | −9.7 / −22.8 / −47.4 | 47.4 | −71.74 | 4.262 | 356 s |
-| sample 1 | 5e13c51 | −1.4 / −13.4 / −39.9 | 39.9 | −70.99 | 4.262 | 338 s |
-| sample 1 | 5ca7069 (after) | −1.8 / −13.4 / −38.9 | 38.9 | −72.01 | 4.262 | 298 s |
+| sample 1 | 5e13c51 (after) | −1.4 / −13.4 / −39.9 | 39.9 | −70.99 | 4.262 | 338 s |
 | sample 4 | S6, 24b89ea (before) | +13.0 / +1.5 / −25.5 | 25.5 | −73.24 | 4.230 | 499 s |
 | sample 4 | 77ec09d | +15.8 / +5.0 / −16.1 | 16.1 | −74.20 | 4.221 | 393 s |
-| sample 4 | fa2ecd6 | +23.0 / +14.1 / −8.5 | 23.0 | −73.78 | 4.221 | 362 s |
-| sample 4 | 5ca7069 (after) | +22.4 / +14.0 / −8.2 | 22.4 | −74.85 | 4.221 | 351 s |
+| sample 4 | fa2ecd6 (after) | +23.0 / +14.1 / −8.5 | 23.0 | −73.78 | 4.221 | 362 s |
 | slow | S6, 24b89ea (before) | −12.7 / −12.6 / −0.7 | 12.7 | −70.87 | 3.869 | 500 s |
-| slow | 5ca7069 (after) | −0.8 / −0.3 / +4.6 | 4.6 | −72.94 | 3.871 | 448 s |
+| slow | fa2ecd6 (after) | −0.1 / −0.1 / +4.7 | 4.7 | −72.46 | 3.871 | 432 s |
 | fast | S6, 24b89ea (before) | +22.1 / +5.2 / −18.7 | 22.1 | −72.38 | 4.663 | 532 s |
-| fast | 5ca7069 (after) | +24.5 / +10.4 / −11.6 | 24.5 | −73.06 | 4.662 | 462 s |
+| fast | fa2ecd6 (after) | +25.0 / +10.5 / −12.1 | 25.0 | −71.98 | 4.662 | 458 s |
 
 The CPU times are from a shared machine and vary by about 20% between runs of the same deck. A sample's run is
 shorter because its charge runs stop after the ±100 ps cases.
 
-SAMPLES
+All eight samples at typical, static_phase_error_ps in ps, after both changes (sample 1 at 5e13c51, 2 to 4 at
+fa2ecd6, 5 to 8 at be66cdd):
 
-At typical the static phase error fell from 27.5 to 18.0 ps and the spur from −73.67 to −73.80 dBc, at the same
-power. Only the fast corner's static phase error rose, from 22.1 to 24.5 ps at vctrl 0.3 V, because the lighter
-dummy moves every offset the same way. The other figures at typical (5ca7069 against 59f3aa9) are
-cp_mismatch_max_pct 0.48 against 0.62%, cp_dac_ratio_pct 3.98 against 3.88%, cp_linearity_pct 3.77 against 4.81%
-and cp_charge_gain_fc_per_ps 1.597 against 1.602. At slow the up/down mismatch at out 0.9 V rose from 0.91 to
-1.12% (code 31) with the larger amplifiers, while the linearity improved from 8.20 to 7.83% and the charge gain
-is 1.577 against 1.599 fC/ps. At fast the linearity is 2.76 against 3.20%.
+| Sample | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 |
+|---|---|---|---|---|---|---|---|---|
+| S6, 24b89ea (before) | 59.1 | 34.3 | 46.8 | 25.5 | 31.0 | 28.6 | 16.9 | 16.5 |
+| after | 39.9 | 25.5 | 31.3 | 23.0 | 17.9 | 27.2 | 21.8 | 24.4 |
+| worst vctrl, after | 0.9 V | 0.9 V | 0.9 V | 0.3 V | 0.3 V | 0.9 V | 0.3 V | 0.3 V |
+
+The worst sample now has 10 ps to the 50 ps limit. Samples 7 and 8, whose offsets are positive, rose by 5 and
+8 ps at vctrl 0.3 V, as the lighter dummy moves every offset the same way. The samples' spur is −70.99 dBc at
+worst (sample 1) and their pump power 4.12 to 4.26 mW.
+
+The enlarged amplifiers leave the typical figures as they were. The lighter dummy lowers the typical static phase
+error from 27.5 to 18.6 ps at the same power, but it raises the typical spur at vctrl 0.9 V by 0.85 dB (V1
+0.414 against 0.376 mV) and sample 1's by 0.7 dB, while the spur at 0.3 and 0.6 V falls by about 1 dB. The spur
+stays about 31 dB inside its −42 dBc limit. It also raises the fast corner's static phase error from 22.1 to
+25.0 ps, at vctrl 0.3 V. If the spur must not move at all, reverting the dummy commit alone leaves sample 1 at
+47.4 ps.
+
+Other figures at typical (5e13c51 against 59f3aa9): cp_mismatch_max_pct 0.48 against 0.62%, cp_dac_ratio_pct 3.98
+against 3.88%, cp_linearity_pct 4.53 against 4.81%, cp_charge_gain_fc_per_ps 1.564 against 1.602. The charge of
+the long pulses fell by about 2% with the larger amplifiers (1.563 against 1.599 fC/ps at slow), although the DC
+currents are unchanged. At slow the up/down mismatch at out 0.9 V rose from 0.91 to 1.12% (code 31), and the
+linearity at vctrl 0.9 V from 8.20 to 8.70%.
 
 ## What was tried
 
@@ -154,6 +157,16 @@ is 1.577 against 1.599 fC/ps. At fast the linearity is 2.76 against 3.20%.
   at typical, although the DAC is at code zero. With the dummy the deck's operating point failed (gmin and source
   stepping) and the transient advanced about 20 times slower, so it was stopped unevaluated.
 
+- A wider gate from out to bin (XIN1 and XIP1 at 8 and 16 µm instead of 1 and 2 µm, commit 5ca7069). bin
+  carries out to the inputs of the buffer, the servo and the trim, and the larger input pairs add about 0.7 pF
+  to it, so dmy follows out more slowly during a long pulse. With the wider gate the typical run gave a static
+  phase error of 18.0 ps, a spur of −73.80 dBc (the 0.85 dB rise gone), cp_linearity_pct 3.77% and a charge
+  gain of 1.597 fC/ps, sample 1 38.9 ps, slow 4.6 ps and 7.83%, fast 24.5 ps and 2.76%, and samples 2 to 5 and
+  7 gave 24.9, 30.7, 22.4, 17.5 and 21.2 ps. In sample 6, however, the DC deck found no operating point (gmin and
+  source stepping failed, then "Transient op failed, timestep too small" after 489 s of CPU), so the bench
+  cannot run that sample, and the gate is back at 1 and 2 µm. The step check at 5ca7069 gave 0.50%, 2.82 ps and
+  0.83 ps.
+
 ## Open
 
 - The replica's sink (XRN) sets most of the up/down mismatch that is left in a sample. Only more area helps it
@@ -162,6 +175,10 @@ is 1.577 against 1.599 fC/ps. At fast the linearity is 2.76 against 3.20%.
 - The window switch puts about 11 fC on out at the window's close at vctrl 0.9 V even with the DAC at code zero.
   Taking it back would lower both the static phase error and the spur at 0.9 V, because that charge arrives
   about 3 ns after the pulse that balances it.
+- The larger input pairs slow bin, which costs about 2% of the long pulses' charge and, through the lighter
+  dummy's timing, 0.85 dB of spur at vctrl 0.9 V. A wider gate to bin removed both but stopped the DC deck's
+  operating point in sample 6. A gate between the two sizes, or a separate follower for the amplifiers' inputs,
+  has not been tried.
 - With the larger amplifiers the up/down mismatch at slow and out 0.9 V is 0.2% higher (1.12% at code 31). The
   longer input pairs need more gate voltage, which leaves the NMOS pair less drain room at that crossing (see
   pump_servo_range.md), but this has not been checked.

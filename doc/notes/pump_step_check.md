@@ -21,7 +21,7 @@ The command fails when any difference is larger.
 | 23da9cc (window switches four times wide) | 0.53% | 2.34 ps | 0.06 ps | fail |
 | 367c1a3 (final netlists) | 0.48% | 2.34 ps | 0.02 ps | fail |
 | fa2ecd6 (larger servo and trim amplifiers, lighter dng dummy) | 0.50% | 2.80 ps | 0.79 ps | fail |
-| 5ca7069 (and the wider gate from out to bin) | 0.50% | 2.82 ps | 0.83 ps | fail |
+| 5ca7069 (and a wider gate from out to bin, not kept) | 0.50% | 2.82 ps | 0.83 ps | fail |
 
 In the failed check every case agreed within 2.5 fC except zero phase (24.3 against 30.2 fC), and the
 zero-charge phase moved from −15.0 to −18.3 ps. The lock offset (−15.3 and −15.2 ps) and its 125 MHz ripple
@@ -48,11 +48,11 @@ settings, and that sets how finely the charge runs can judge the 1% linearity ta
 guide, the bench's CPU time and this tolerance is left open.
 
 The check was repeated at typical after each of the circuit changes of pump_static_phase_mismatch.md
-(`characterise pfdcp-step-check`, 391 s of ngspice CPU at fa2ecd6 and 432 s at 5ca7069). It fails in the same
-way. At 5ca7069 the zero-phase case differs by 5.5 fC (−5.6 against −0.1 fC), every other case by at most
-2.3 fC, and the overlap by 2.8 ps. The lock offsets (+3.1 and +2.3 ps) now differ by 0.8 ps, within the 1 ps
-tolerance, and both runs start from the full-step run's zero-charge phase. The half-step run still moved by
-0.3 ps over its last 4 cycles, so part of that difference is settling.
+(`characterise pfdcp-step-check`, 391 s of ngspice CPU at fa2ecd6, the netlists as kept). It fails in the
+same way. The zero-phase case differs by 5.5 fC (−5.7 against −0.2 fC), every other case by at most 2.8 fC, and
+the overlap by 2.8 ps. The lock offsets (+3.2 and +2.4 ps) now differ by 0.8 ps, within the 1 ps tolerance, and
+both runs start from the full-step run's zero-charge phase. The half-step run still moved by 0.3 ps over its
+last 4 cycles, so part of that difference is settling.
 
 A 200 ps ceiling outside the guides was tried first for the charge runs, to save time. The charge run at
 vctrl 0.3 V then stopped with "timestep too small" at the window's closing edge (node ib, 147 ns, typical), and the
