@@ -19,7 +19,9 @@ the same detector and pump. Ideal sources and probes draw nothing. Sample 1's lo
 from its signoff header and gave −59.07 ps, as in S6. Copies of it were then changed in their ideal parts only:
 out held at 0.9 V with the divider at zero phase, and a DC deck with the pump's switches driven from sources.
 An ideal source in series with the inverting input of the servo or the trim amplifier cancels that amplifier's
-offset without changing a draw.
+offset without changing a draw. These hand runs used the netlists of commit 88b6ad6 (schematic, typical), and
+the tables with the larger amplifiers or other dummy sizes used copies of them with only those sizes changed.
+The decks are not kept in benches/.
 
 Charge per reference cycle into out held at 0.9 V, divider at zero phase, mean of three cycles (positive is up
 charge), with the replica midpoint (rm) and the dummy node (dmy) against out:
