@@ -16,6 +16,7 @@
 #include "../meas/lv.h"
 #include "../meas/meas.h"
 #include "bench_bias.h"
+#include "bench_agreement.h"
 #include "bench_divider.h"
 #include "bench_filter.h"
 #include "bench_loop_divider.h"
@@ -718,6 +719,21 @@ void run_loop(const Corner& corner, Figures& figures)
     figures.set("tencycle_cpu_s", ten.cpu_s);
     figures.set("power_mw", ten.power_mw);
     figures.set("hbt_vce_max_v", ten.vce_max_v);
+
+    // Run the model on the settling run's conditions
+    // A comparison that cannot run leaves model_error_pct without a figure, so its row fails, while the rows of
+    // both runs still count.
+    try {
+        loop_agreement(corner, target_hz, figures);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "loop: the model comparison did not run, so model_error_pct has no figure: %s\n",
+                     error.what());
+    }
+}
+
+void run_loop_agreement(const Corner& corner, Figures& figures)
+{
+    loop_agreement(corner, channel_n * reference_hz, figures);
 }
 
 void run_loop_step_check(const Corner& corner, Figures& figures)

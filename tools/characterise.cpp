@@ -11,8 +11,8 @@
 namespace {
 
 int usage() {
-    std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pfdcp-step-check|loop|loop-step-check|"
-                 "loop-tencycle-check\n");
+    std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pfdcp-step-check|loop|loop-agreement|"
+                 "loop-step-check|loop-tencycle-check\n");
     return 2;
 }
 
@@ -35,6 +35,8 @@ int main(int argc, char** argv) {
             thudra::bench_pump_step_check(corner, figures);
         else if (what == "loop")
             thudra::run_loop(corner, figures);
+        else if (what == "loop-agreement")
+            thudra::run_loop_agreement(corner, figures);
         else if (what == "loop-step-check")
             thudra::run_loop_step_check(corner, figures);
         else if (what == "loop-tencycle-check")
