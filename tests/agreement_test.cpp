@@ -111,4 +111,42 @@ TEST(a_missing_garbled_or_empty_edge_file_fails)
     CHECK_THROWS(MeasError, cycle_offsets(cases + "loop_edges_good.txt", 0.6, 30e-9, 8e-9));
 }
 
+TEST(pwl_points_of_a_written_include)
+{
+    auto points = read_pwl_function(cases + "loop_oscillator_good.inc");
+    CHECK(points.size() == 3);
+    CHECK_NEAR(points[0].first, 0.1, 1e-12);
+    CHECK_NEAR(points[0].second, 3.34280983e9, 1);
+    CHECK_NEAR(points[2].first, 0.2, 1e-12);
+    CHECK_NEAR(points[2].second, 3.3481e9, 1);
+}
+
+TEST(a_missing_garbled_or_odd_include_fails)
+{
+    CHECK_THROWS(MeasError, read_pwl_function(cases + "loop_oscillator_missing.inc"));
+    CHECK_THROWS(MeasError, read_pwl_function(cases + "loop_oscillator_garbled.inc"));
+    CHECK_THROWS(MeasError, read_pwl_function(cases + "loop_oscillator_odd.inc"));
+    CHECK_THROWS(MeasError, read_pwl_function(cases + "wrdata_good.txt"));
+}
+
+TEST(charge_curve_of_known_pulses)
+{
+    // Cases after the warm-up: lag 0, +200 ps with +1 mA over the lag, -300 ps with -1 mA; pump code 20
+    ChargeCurve curve = read_charge_curve(cases + "pump_charge_cases.txt", 0.6, 20, 16e-9);
+    CHECK(curve.phase.size() == 3);
+    CHECK_NEAR(curve.phase[0], -300e-12, 1e-15);
+    CHECK_NEAR(curve.phase[1], 0, 1e-15);
+    CHECK_NEAR(curve.phase[2], 200e-12, 1e-15);
+    CHECK_NEAR(curve.charge[0], -299e-12 * 1e-3 / 20, 1e-18);
+    CHECK_NEAR(curve.charge[1], 0, 1e-18);
+    CHECK_NEAR(curve.charge[2], 199e-12 * 1e-3 / 20, 1e-18);
+}
+
+TEST(a_missing_or_wrong_charge_file_fails)
+{
+    CHECK_THROWS(MeasError, read_charge_curve(cases + "pump_charge_missing.txt", 0.6, 20, 16e-9));
+    CHECK_THROWS(MeasError, read_charge_curve(cases + "wrdata_good.txt", 0.6, 20, 16e-9));
+    CHECK_THROWS(MeasError, read_charge_curve(cases + "pump_charge_cases.txt", 0.6, 20, 40e-9));
+}
+
 TEST_MAIN

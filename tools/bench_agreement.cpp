@@ -11,6 +11,7 @@
 #include "meas/meas.h"
 #include "model/control.h"
 #include "model/loop_simulation.h"
+#include "tools/bench_bias.h"
 #include "tools/bench_filter.h"
 #include "tools/bench_model.h"
 #include "tools/bench_pump.h"
@@ -21,6 +22,7 @@ namespace {
 constexpr double reference_hz = 125e6;
 constexpr double reference_period_s = 1.0 / reference_hz;
 constexpr int charge_run_pump_code = 20;     // benches/pfdcp_charge.cir
+constexpr double pump_bench_bias_a = 50e-6;  // the pump decks' ideal ibias_cp
 constexpr std::size_t span_cycles = 64;      // the settling figures' windows begin here
 constexpr double vctrl_sample_s = 4e-9;      // after each reference edge, once the pump pulses are over
 
@@ -258,11 +260,13 @@ void loop_agreement(const Corner& corner, double target_hz, Figures& figures)
     double level = corner.vdd / 2;
     double cpu_before = child_cpu_seconds();
 
-    // Filter and pump of this corner, measured as the blocks bench measures them for the model
+    // Filter, pump and bias of this corner, measured as the blocks bench measures them
     Figures unused;
     FilterFit filter = bench_filter(corner, unused);
     PumpFit pump;
     measure_pump_for_model(corner, pump);
+    BiasFit bias;
+    bench_bias(corner, unused, bias);
 
     // Transistor response, and the filter voltage that the preset holds at the release
     std::vector<double> transistor =
@@ -281,7 +285,12 @@ void loop_agreement(const Corner& corner, double target_hz, Figures& figures)
     double down = pump.down_a[run.pump_code];
     if (!(up > 0 && down > 0))
         throw MeasError("agreement: the pump bench gave no current at code " + std::to_string(run.pump_code));
-    parameters.pump_unit = 0.5 * (up + down) / run.pump_code;
+    // Scale the pump to the bias block's ibias_cp, because the pump benches feed it an ideal 50 uA and the
+    // settling run feeds it from the bias block, which gives 12% less at slow and 16% more at fast
+    double bias_scale = bias.icp_ua * 1e-6 / pump_bench_bias_a;
+    if (!(bias_scale > 0.5 && bias_scale < 2))
+        throw MeasError("agreement: the bias bench gave ibias_cp " + std::to_string(bias.icp_ua) + " uA");
+    parameters.pump_unit = bias_scale * 0.5 * (up + down) / run.pump_code;
     parameters.pump_mismatch = (up - down) / (0.5 * (up + down));
     parameters.overlap = pump.overlap_s;
     parameters.dac_unit = pump.dac_unit_a;
@@ -295,6 +304,7 @@ void loop_agreement(const Corner& corner, double target_hz, Figures& figures)
     // Take the pump's charge from its charge run, whose slope lies about a fifth below the DC current's
     parameters.charge_curve = read_charge_curve(run_path(corner, "pfdcp_charge.dat"), level, charge_run_pump_code,
                                                 2 * reference_period_s);
+    for (double& charge : parameters.charge_curve.charge) charge *= bias_scale;
 
     // Only the held code runs, so every row of both tables is the settling run's table
     for (OscillatorTable* table : {&parameters.low, &parameters.high}) {
@@ -303,10 +313,10 @@ void loop_agreement(const Corner& corner, double target_hz, Figures& figures)
     }
     check_parameters(parameters);
     std::fprintf(stderr, "agreement: C1 %.4g pF, R2 %.5g ohm, C2 %.4g pF, R3 %.5g ohm, C3 %.4g pF; pump %.2f uA a code, "
-                 "mismatch %.2f%%, overlap %.0f ps; preset held at %.4f V (deck %.4f V); divider delay %.1f ps; "
+                 "mismatch %.2f%%, overlap %.0f ps, ibias_cp %.2f uA; preset held at %.4f V (deck %.4f V); divider delay %.1f ps; "
                  "%zu charge points\n", parameters.filter.c1 * 1e12, parameters.filter.r2, parameters.filter.c2 * 1e12,
                  parameters.filter.r3, parameters.filter.c3 * 1e12, parameters.pump_unit * 1e6,
-                 parameters.pump_mismatch * 100, parameters.overlap * 1e12, held_v, run.preset_v,
+                 parameters.pump_mismatch * 100, parameters.overlap * 1e12, bias.icp_ua, held_v, run.preset_v,
                  parameters.divider_delay * 1e12, parameters.charge_curve.phase.size());
 
     // Shift the reference so that the model starts from the transistor run's phase error, then run
