@@ -76,6 +76,9 @@ uses two runs, each printing its own figures. Every deck is a plain deck in `ben
 | tencycle_correction_mv | transistor | vctrl change over the ten cycles, positive when it cancels the starting error |
 | power_mw | transistor | both supplies over the last five cycles |
 | hbt_vce_max_v | transistor | largest Vce of every npn13G2 from the release on |
+| model_error_pct | model and settling | largest difference of the edge offsets, in percent of the settling run's peak |
+| model_error_cycle, model_start_shift_ps | model and settling | cycle of that difference, and the model's reference shift |
+| agreement_cpu_s | model and settling | ngspice CPU of the bias, filter and pump runs that the comparison makes |
 
 Note that the settling run's frequency is measured from the stand-in's phase, which is the fitted table and not
 the transistor oscillator.
@@ -83,6 +86,58 @@ the transistor oscillator.
 To run the loop at one corner and plot its lock transient to `doc/img/lock_transient_CORNER.png`:
 
     make lock-typical CORNER=tt
+
+## Model against the settling run
+
+After its two runs the loop bench runs the loop model (`doc/model.md`) on the settling run's own conditions and
+compares the two. The model reads the conditions back from the files that the settling deck ran on, so it sees
+exactly what the deck saw:
+
+| Model input | Source |
+|---|---|
+| oscillator table, one code | `loop_oscillator.inc` |
+| divider delay, high time and the moduli | `loop_divider.inc` (its edge phases) |
+| vctrl capacitance, reference start, release, pump code | the `.param` line of `loop_settle.cir` |
+| filter | `benches/lf_ac.cir`, fitted as in the blocks bench, plus the vctrl capacitance |
+| pump currents, overlap and qwin | the pump's DC run and its charge run at vctrl 0.6 V |
+| pump charge against lag | the same charge run, divided by the code |
+| pump scale | the bias block's ibias_cp (`bench_bias`) over the pump benches' ideal 50 µA |
+| preset voltage | vctrl of the settling run at the release |
+
+The code, pump code and DAC code are held, and the divider follows the moduli of the deck. The model starts at time
+zero under preset, as the deck does, and is released at the same time. The preset voltage is taken from the
+settling run because the pump's preset path holds the filter 2.4 to 3.8 mV below the deck's vpre, which moves the
+oscillator by about 0.5 MHz. The model's reference is then shifted by a few picoseconds so that its first offset
+after the release equals the settling run's (the stand-in's buffers are not in the model). The starting error of
+about −490 ps is the phase step, and no later step is added.
+
+The response is the divider-minus-reference edge offset at each reference edge from the release, measured at the
+detector's inputs. It is preferred to vctrl because it is sampled once a cycle at a defined instant, while vctrl
+carries the pump ripple (58 mV peak-to-peak at typical, as large as the 50 mV start offset) and its value depends
+on where in the cycle it is read. In lock the offset swings between about −240 and +430 ps over every five cycles
+with the modulator's sequence. The model gets the same sequence, so the swings cancel in the difference, but they
+count in the peak. The span is the first 64 reference cycles after the release, up to the first window of the
+settling figures, and
+
+    model_error_pct = 100 · max |model − transistor| / max |transistor|
+
+over that span. `loop_agreement.txt` in the run folder lists both offsets and vctrl 4 ns after each reference edge
+for the whole run. The comparison adds about 2 to 3 minutes of ngspice CPU a corner (bias, filter and pump runs),
+and the model itself takes well under a second. You can repeat it in the folder of a finished loop run, for example
+after a change to the model:
+
+    source tools/dev_env.sh tt RUNDIR; build/bin/characterise loop-agreement
+
+| Corner | model_error_pct | Largest difference | At cycle | Run |
+|---|---|---|---|---|
+| tt | 5.51 | 26.9 ps | 36 | A1 |
+| slow | 5.60 | 27.4 ps | 15 | A1 |
+| fast | 7.12 | 34.2 ps | 23 | A1 |
+
+Run A1 is `characterise loop-agreement` at commit 41bb2d0 on copies of the S6 loop folders (settling runs of
+commit 24b89ea, schematic, estimated wire loads). These are figures of the model against the schematic's settling
+run. The difference swings slowly within about ±35 ps and stays within 13 ps from cycle 72 on at every corner. The pump
+figures behind an earlier miss are in `doc/notes/loop_model_pump_gain.md`.
 
 ## Step checks
 
