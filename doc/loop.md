@@ -123,7 +123,8 @@ settling figures, and
 
 over that span. `loop_agreement.txt` in the run folder lists both offsets and vctrl 4 ns after each reference edge
 for the whole run. The comparison adds about 2 to 3 minutes of ngspice CPU a corner (bias, filter and pump runs),
-and the model itself takes well under a second. You can repeat it in the folder of a finished loop run, for example
+and the model itself takes well under a second. It adds no transient with logic edges of its own, since the charge
+run is the pump bench's, which `characterise pfdcp-step-check` checks at half its step ceiling. You can repeat it in the folder of a finished loop run, for example
 after a change to the model:
 
     source tools/dev_env.sh tt RUNDIR; build/bin/characterise loop-agreement
@@ -136,8 +137,8 @@ after a change to the model:
 
 Run A1 is `characterise loop-agreement` at commit 41bb2d0 on copies of the S6 loop folders (settling runs of
 commit 24b89ea, schematic, estimated wire loads). These are figures of the model against the schematic's settling
-run. The difference swings slowly within about ±35 ps and stays within 13 ps from cycle 72 on at every corner. The pump
-figures behind an earlier miss are in `doc/notes/loop_model_pump_gain.md`.
+run. The difference swings slowly within about ±35 ps and stays within 13 ps from cycle 72 on at every corner. The two pump
+figures that the first comparison had wrong, and its figures, are in `doc/notes/loop_model_pump_gain.md`.
 
 ## Step checks
 
