@@ -123,22 +123,25 @@ settling figures, and
 
 over that span. `loop_agreement.txt` in the run folder lists both offsets and vctrl 4 ns after each reference edge
 for the whole run. The comparison adds about 2 to 3 minutes of ngspice CPU a corner (bias, filter and pump runs),
-and the model itself takes well under a second. It adds no transient with logic edges of its own, since the charge
-run is the pump bench's, which `characterise pfdcp-step-check` checks at half its step ceiling. You can repeat it in the folder of a finished loop run, for example
-after a change to the model:
+and the model itself takes well under a second. It adds no transient with logic edges of its own, since the
+charge run is the pump bench's, which `characterise pfdcp-step-check` checks at half its step ceiling. You can
+repeat the comparison in the folder of a finished loop run, for example after a change to the model:
 
     source tools/dev_env.sh tt RUNDIR; build/bin/characterise loop-agreement
 
-| Corner | model_error_pct | Largest difference | At cycle | Run |
-|---|---|---|---|---|
-| tt | 5.51 | 26.9 ps | 36 | A1 |
-| slow | 5.60 | 27.4 ps | 15 | A1 |
-| fast | 7.12 | 34.2 ps | 23 | A1 |
+| Corner | model_error_pct | Largest difference | At cycle | Transistor peak | Run |
+|---|---|---|---|---|---|
+| tt | 5.51 | 26.9 ps | 36 | 487.9 ps | B1, A1 |
+| slow | 5.60 | 27.4 ps | 15 | 489.3 ps | A1 |
+| fast | 7.12 | 34.2 ps | 23 | 480.8 ps | A1 |
 
-Run A1 is `characterise loop-agreement` at commit 41bb2d0 on copies of the S6 loop folders (settling runs of
-commit 24b89ea, schematic, estimated wire loads). These are figures of the model against the schematic's settling
-run. The difference swings slowly within about ±35 ps and stays within 13 ps from cycle 72 on at every corner. The two pump
-figures that the first comparison had wrong, and its figures, are in `doc/notes/loop_model_pump_gain.md`.
+Run B1 is the whole loop bench at typical on commit 41bb2d0 (`source tools/dev_env.sh tt RUNDIR;
+build/bin/characterise loop`, schematic, estimated wire loads). Its settling and transistor runs gave the same
+figures as S6, and the comparison took 124 s of ngspice CPU. Run A1 is `characterise loop-agreement` at
+commit 41bb2d0 on copies of the S6 loop folders (settling runs of commit 24b89ea). Every figure is the model
+against the schematic's settling run. The difference swings slowly within about ±35 ps and stays within 13 ps
+from cycle 72 on at every corner. The two pump figures that the first comparison had wrong, and its figures, are
+in `doc/notes/loop_model_pump_gain.md`.
 
 ## Step checks
 
