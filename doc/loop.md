@@ -133,11 +133,12 @@ repeat the comparison in the folder of a finished loop run, for example after a 
 |---|---|---|---|---|---|
 | tt | 5.51 | 26.9 ps | 36 | 487.9 ps | B1, A1 |
 | slow | 5.60 | 27.4 ps | 15 | 489.3 ps | B2, A1 |
-| fast | 7.12 | 34.2 ps | 23 | 480.8 ps | A1 |
+| fast | 7.12 | 34.2 ps | 23 | 480.8 ps | B3, A1 |
 
-Runs B1 (typical, commit 41bb2d0) and B2 (slow, commit 62b3dcd, the same code) are the whole loop bench
-(`source tools/dev_env.sh CORNER RUNDIR; build/bin/characterise loop`, schematic, estimated wire loads). Their
-settling and transistor runs gave the same figures as S6, and the comparison took 124 s and 85 s of ngspice CPU. Run A1 is `characterise loop-agreement` at
+Runs B1 (typical, commit 41bb2d0), B2 (slow, commit 62b3dcd) and B3 (fast, commit 8c704e2), all on the same
+code, are the whole loop bench (`source tools/dev_env.sh CORNER RUNDIR; build/bin/characterise loop`, schematic,
+estimated wire loads). Their settling and transistor runs gave the same figures as S6, and the comparison took
+124 s, 85 s and 155 s of ngspice CPU. Run A1 is `characterise loop-agreement` at
 commit 41bb2d0 on copies of the S6 loop folders (settling runs of commit 24b89ea). Every figure is the model
 against the schematic's settling run. The difference swings slowly within about ±35 ps and stays within 13 ps
 from cycle 72 on at every corner. The two pump figures that the first comparison had wrong, and its figures, are
