@@ -69,7 +69,7 @@ double LoopSimulation::pump_current() const
     if (detector_.down())
         current -= icp * (1 - 0.5 * parameters_.pump_mismatch);
     if (window_open_)
-        current += outputs_.dac() * parameters_.dac_unit;
+        current += (options_.hold_code_in_window ? window_code_ : outputs_.dac()) * parameters_.dac_unit;
     return current;
 }
 
@@ -249,12 +249,14 @@ void LoopSimulation::divider_edge(bool level)
     divider_level_ = level;
     if (level)
         detector_.divider_edge(time_);
+    const int registered = outputs_.p;
     control_.divider_edge(level, inputs());
     take_outputs();
 
-    // The modulus for the next divider cycle is the one the logic shows after this edge
+    // The modulus for the next divider cycle is the one the logic shows after this edge, or with the divider's
+    // own register the one it showed before
     if (level && oscillating_) {
-        rise_target_ = counted_phase_ + 16 + outputs_.p;
+        rise_target_ = counted_phase_ + 16 + (options_.registered_modulus ? registered : outputs_.p);
         if (state_.phase >= rise_target_)
             throw std::runtime_error("loop model: divider delay longer than a whole divider cycle");
     }
@@ -284,6 +286,7 @@ void LoopSimulation::reference_rise()
 {
     detector_.reference_edge(time_);
     window_open_ = true;
+    window_code_ = outputs_.dac();
     window_end_ = time_ + parameters_.dac_window;
     control_.reference_edge(true, inputs());
     take_outputs();

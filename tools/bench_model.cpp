@@ -4,11 +4,14 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <set>
+#include <stdexcept>
 
 #include "meas/meas.h"
 #include "model/figures.h"
 #include "model/report.h"
+#include "tools/bench_noise.h"
 
 namespace thudra {
 namespace {
@@ -94,6 +97,52 @@ ModelParameters model_parameters(const VcoFit& vco, const DividerFit& divider, c
     return p;
 }
 
+void write_parameters(const ModelParameters& parameters, const std::string& path)
+{
+    std::ofstream out(path);
+    if (!out)
+        throw std::runtime_error("model: cannot write " + path);
+    out.precision(10);
+
+    // Scalars
+    const LoopFilter& f = parameters.filter;
+    out << "c1 " << f.c1 << "\nr2 " << f.r2 << "\nc2 " << f.c2 << "\nr3 " << f.r3 << "\nc3 " << f.c3 << "\n";
+    out << "reference_frequency " << parameters.reference_frequency << "\n";
+    out << "pump_unit " << parameters.pump_unit << "\npump_mismatch " << parameters.pump_mismatch << "\n";
+    out << "overlap " << parameters.overlap << "\ndac_unit " << parameters.dac_unit << "\n";
+    out << "dac_window " << parameters.dac_window << "\npreset_voltage " << parameters.preset_voltage << "\n";
+    out << "divider_delay " << parameters.divider_delay << "\n";
+    out << "divider_high_cycles " << parameters.divider_high_cycles << "\n";
+    out << "phase_error_threshold " << parameters.phase_error_threshold << "\n";
+    out << "pump_base_low " << parameters.pump_base_low << "\npump_base_high " << parameters.pump_base_high << "\n";
+
+    // Tables, curve and noise
+    for (Mode mode : {Mode::low, Mode::high}) {
+        const char* name = mode == Mode::low ? "low" : "high";
+        const OscillatorTable& table = parameters.oscillator(mode);
+        out << "vctrl " << name;
+        for (double v : table.vctrl)
+            out << " " << v;
+        out << "\n";
+        for (int code = 0; code < band_codes; ++code) {
+            out << "frequency " << name << " " << code;
+            for (double hz : table.frequency[code])
+                out << " " << hz;
+            out << "\n";
+        }
+    }
+    for (std::size_t k = 0; k < parameters.charge_curve.phase.size(); ++k)
+        out << "charge " << parameters.charge_curve.phase[k] << " " << parameters.charge_curve.charge[k] << "\n";
+    for (const NoiseSource& source : parameters.noise) {
+        out << "noise " << source.name << " " << source.kind;
+        for (std::size_t k = 0; k < source.frequency.size(); ++k)
+            out << " " << source.frequency[k] << " " << source.density[k];
+        out << "\n";
+    }
+    if (!out)
+        throw std::runtime_error("model: write error on " + path);
+}
+
 void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parameters, Figures& figures)
 {
     // Start from the rows with each search code tuned finely
@@ -119,6 +168,8 @@ void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parame
             oscillator_table(vco.kvco_vctrl_v, vco.vctrl_v, rows, fine);
     }
     check_parameters(parameters);
+    prepare_run_folder(corner);
+    write_parameters(parameters, run_path(corner, "model_parameters.txt"));
 
     // Print the parameters, then every model row
     const LoopFilter& f = parameters.filter;
@@ -135,6 +186,13 @@ void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parame
         }
     for (const auto& figure : model_figures(parameters))
         figures.set(figure.first, figure.second);
+
+    // Estimate random jitter at typical only, where its rows are
+    if (corner.name == "tt")
+        bench_jitter(corner, parameters, figures);
+    else
+        std::fprintf(stderr, "bench_model: no random jitter estimate at %s, whose rows are at typical only\n",
+                     corner.name.c_str());
 }
 
 }  // namespace thudra

@@ -1,6 +1,7 @@
 // Loop model at one corner
 #pragma once
 #include <map>
+#include <string>
 #include <vector>
 
 #include "model/parameters.h"
@@ -26,6 +27,9 @@ OscillatorTable oscillator_table(const std::vector<double>& grid_v, const std::v
 // Parameters from the benches of this corner; the oscillator tables are filled in by bench_model
 ModelParameters model_parameters(const VcoFit& vco, const DividerFit& divider, const BiasFit& bias,
                                  const FilterFit& filter, const PumpFit& pump);
+
+// Write parameters in the form read_parameters takes; throws std::runtime_error when the file cannot be written
+void write_parameters(const ModelParameters& parameters, const std::string& path);
 
 // Model rows of this corner: tables from the oscillator bench, every code the lock points pick tuned finely
 void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parameters, Figures& figures);

@@ -6,13 +6,15 @@
 #include "bench.h"
 #include "bench_divider.h"
 #include "bench_loop.h"
+#include "bench_model.h"
+#include "bench_noise.h"
 #include "bench_pump.h"
 
 namespace {
 
 int usage() {
     std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pfdcp-step-check|loop|loop-step-check|"
-                 "loop-tencycle-check\n");
+                 "loop-tencycle-check|jitter\n");
     return 2;
 }
 
@@ -39,6 +41,9 @@ int main(int argc, char** argv) {
             thudra::run_loop_step_check(corner, figures);
         else if (what == "loop-tencycle-check")
             thudra::run_loop_tencycle_check(corner, figures);
+        else if (what == "jitter")
+            thudra::bench_jitter(corner, thudra::read_parameters(thudra::run_path(corner, "model_parameters.txt")),
+                                 figures);
         else if (what == "div-swing-check")
             run_divider_swing_check(corner, figures);
         else
