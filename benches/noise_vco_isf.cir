@@ -5,17 +5,16 @@
 
 * mode 0 is low (pair A), 1 is high (pair B), at bank code `code` and vctrl vc. f0 is the expected frequency,
 * which only places the kicks. After tsettle, kicks pulses of ik into tank 1 (differential) come every
-* spacing + 1/kicks cycles, so their phases walk once round the cycle; then as many into tank 2, then
-* bkicks pulses of ib into the ibias line, bspacing cycles apart. Each pulse carries ik times 8 ps.
-* tc must equal the header's .temp, since it sets the PTAT reference.
-.param mode=1 code=7 vc=0.6 f0=3.4e9 kicks=16 spacing=10 bkicks=3 bspacing=30 ik=10m ib=1m
-.param tsettle=25n tc=27
+* spacing + 1/kicks cycles, so their phases walk once round the cycle, and then as many into tank 2. Each
+* pulse carries ik times 8 ps. A kick also rings the other mode, which beats with the running one for some
+* 15 cycles, so the spacing must leave the phase that long to settle. tc must equal the header's .temp, since it
+* sets the PTAT reference.
+.param mode=1 code=7 vc=0.6 f0=3.4e9 kicks=10 spacing=24 ik=10m
+.param tsettle=20n tc=27
 .param tstep={1/(200*f0)}
 .param period={(spacing+1/kicks)/f0}
-.param bperiod={(bspacing+0.25)/f0}
 .param t2={tsettle+kicks*period}
-.param tb={t2+kicks*period}
-.param tend={tb+bkicks*bperiod+2*spacing/f0}
+.param tend={t2+kicks*period+2/f0}
 .param b0v={vdd25*(code-2*floor(code/2))}
 .param b1v={vdd25*(floor(code/2)-2*floor(code/4))}
 .param b2v={vdd25*(floor(code/4)-2*floor(code/8))}
@@ -23,7 +22,7 @@
 .csparam mode={mode}
 .csparam tstep={tstep}
 .csparam tend={tend}
-.csparam tsave={tsettle-2n}
+.csparam tsave={tsettle-4n}
 
 * Supplies and controls
 Vdd vdd25 0 {vdd25}
@@ -47,7 +46,6 @@ Is2 t2n t2p pulse(0 {10m*(1-2*mode)} 20p 10p 10p 150p 1)
 * Measurement kicks, 2 ps edges and 6 ps flat
 Ik1 t1n t1p pulse(0 {ik} {tsettle} 2p 2p 6p {period} {kicks})
 Ik2 t2n t2p pulse(0 {ik} {t2} 2p 2p 6p {period} {kicks})
-Ikb 0 ibias pulse(0 {ib} {tb} 2p 2p 6p {bperiod} {bkicks})
 
 .control
 set num_threads=1

@@ -5,13 +5,14 @@
 
 * The four tank nodes are held at v1p, v1n, v2p and v2n, the node voltages at one phase of the running cycle,
 * each through a 10 ohm sense resistor that adds no noise. The differential noise current into each tank is
-* then 1/20 of the sense voltage across its pair, read at f0.
+* then 1/20 of the sense voltage across its pair, read at f0 (and 1% above it, which wrdata needs).
 .param mode=1 code=7 vc=0.6 f0=3.4e9 v1p=2.4 v1n=2.4 v2p=2.4 v2n=2.4 point=0 tc=27
 .param b0v={vdd25*(code-2*floor(code/2))}
 .param b1v={vdd25*(floor(code/2)-2*floor(code/4))}
 .param b2v={vdd25*(floor(code/4)-2*floor(code/8))}
 .param b3v={vdd25*floor(code/8)}
 .csparam f0={f0}
+.csparam f1={1.01*f0}
 .csparam mode={mode}
 .csparam point={point}
 
@@ -44,9 +45,11 @@ R2n f2n t2n 10 noisy=0
 set num_threads=1
 set modetag = "$&mode"
 set pointtag = "$&point"
-noise v(t1p,t1n) v1p lin 1 $&f0 $&f0
+noise v(t1p,t1n) v1p lin 2 $&f0 $&f1
+setplot previous
 wrdata noise_vco_point_m{$modetag}_p{$pointtag}_1.txt onoise_spectrum
-noise v(t2p,t2n) v1p lin 1 $&f0 $&f0
+noise v(t2p,t2n) v1p lin 2 $&f0 $&f1
+setplot previous
 wrdata noise_vco_point_m{$modetag}_p{$pointtag}_2.txt onoise_spectrum
 .endc
 .end

@@ -21,16 +21,16 @@ const double band_low = 10e3;
 const double band_high = 60e6;
 
 // Kicks of the ISF run, as benches/noise_vco_isf.cir places them
-const int kicks = 16;
-const int kick_spacing = 10;
-const int bias_kicks = 3;
-const int bias_spacing = 30;
+const int kicks = 10;
+const int kick_spacing = 24;
+const int kick_fit = 6;
+const int kick_settle = 14;
 const double kick_current = 10e-3;
-const double bias_kick_current = 1e-3;
 const double kick_area = 8e-12;     // s, 2 ps edges and 6 ps flat
 const double kick_middle = 5e-12;   // s after the pulse starts
-const double settle_time = 25e-9;
+const double settle_time = 20e-9;
 const int bias_points = 8;
+const double bias_step = 0.01;      // the bias run's current steps, each side
 
 // Sense resistors of the noise decks
 const double vco_sense = 10;
@@ -99,7 +99,7 @@ NoiseSource power_law_source(const std::string& name, const std::string& kind, d
 
 struct OscillatorNoise {
     NoiseSource tanks;              // oscillator_phase
-    double bias_sensitivity = 0;    // rad/C of charge into the oscillator's ibias line
+    double bias_gain = 0;           // Hz/A of current into the oscillator's ibias line
     double least_h = 0;             // rad/C, range of tank 1's ISF, for the log
     double largest_h = 0;
     double frequency = 0;           // Hz, measured before the kicks
@@ -118,13 +118,27 @@ void run_isf(const Corner& corner, Mode mode, const ChannelLock& point, double f
                      {"f0", spice_number(f0)},
                      {"kicks", std::to_string(kicks)},
                      {"spacing", std::to_string(kick_spacing)},
-                     {"bkicks", std::to_string(bias_kicks)},
-                     {"bspacing", std::to_string(bias_spacing)},
                      {"ik", spice_number(kick_current)},
-                     {"ib", spice_number(bias_kick_current)},
                      {"tsettle", spice_number(settle_time)},
                      {"tc", spice_number(corner.temp)}};
     run_bench_deck(corner, "noise_vco_isf", "noise_vco_isf_" + tag(mode), params);
+    Params bias = {{"mode", std::to_string(steering(mode))},
+                   {"code", std::to_string(point.band)},
+                   {"vc", spice_number(point.vctrl)},
+                   {"f0", spice_number(f0)},
+                   {"tc", spice_number(corner.temp)}};
+    run_bench_deck(corner, "noise_vco_bias", "noise_vco_bias_" + tag(mode), bias);
+}
+
+// Frequency from the rising zero crossings of tank 1 in a bias run
+double bias_run_frequency(const Corner& corner, Mode mode, const std::string& side)
+{
+    std::string file = "noise_vco_bias_m" + std::to_string(steering(mode)) + "_" + side + ".txt";
+    std::vector<Trace> nodes = read_wrdata(run_path(corner, file), 2);
+    std::vector<double> rising = crossings(difference(nodes[0], nodes[1]), 0.0, Edge::rising);
+    if (rising.size() < 10)
+        throw MeasError("jitter: " + file + " holds fewer than ten cycles");
+    return (rising.size() - 1) / (rising.back() - rising.front());
 }
 
 OscillatorNoise oscillator_noise(const Corner& corner, Mode mode, const ChannelLock& point, double f0)
@@ -136,15 +150,10 @@ OscillatorNoise oscillator_noise(const Corner& corner, Mode mode, const ChannelL
 
     // Kick times as the deck sets them from f0
     const double period = (kick_spacing + 1.0 / kicks) / f0;
-    const double bias_period = (bias_spacing + 0.25) / f0;
     const double tank2_start = settle_time + kicks * period;
-    const double bias_start = tank2_start + kicks * period;
     const double charge = kick_current * kick_area;
-    const double bias_charge = bias_kick_current * kick_area;
-    std::vector<KickShift> shifts1 = kick_shifts(tank1, kick_train(settle_time, period, kicks), 3, 6);
-    std::vector<KickShift> shifts2 = kick_shifts(tank1, kick_train(tank2_start, period, kicks), 3, 6);
-    std::vector<KickShift> shifts_bias =
-        kick_shifts(tank1, kick_train(bias_start, bias_period, bias_kicks), 4, bias_spacing - 6);
+    std::vector<KickShift> shifts1 = kick_shifts(tank1, kick_train(settle_time, period, kicks), kick_fit, kick_settle);
+    std::vector<KickShift> shifts2 = kick_shifts(tank1, kick_train(tank2_start, period, kicks), kick_fit, kick_settle);
 
     OscillatorNoise result;
     result.least_h = 1e300;
@@ -153,8 +162,11 @@ OscillatorNoise oscillator_noise(const Corner& corner, Mode mode, const ChannelL
         result.least_h = std::min(result.least_h, kick.shift / charge);
         result.largest_h = std::max(result.largest_h, kick.shift / charge);
     }
-    for (const auto& kick : shifts_bias)
-        result.bias_sensitivity += kick.shift / bias_charge / bias_kicks;
+
+    // Gain from the bias line, 2% of the reference current apart
+    const double reference = 100e-6 * (corner.temp + 273.15) / 300.15;
+    result.bias_gain = (bias_run_frequency(corner, mode, "high") - bias_run_frequency(corner, mode, "low")) /
+                       (2 * bias_step * reference);
 
     // Bias points: the last whole cycle before the first kick
     std::size_t last = 0;
@@ -490,13 +502,11 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
         NoiseSource bias_into_vco = bias_vco;
         bias_into_vco.name = "bias";
         bias_into_vco.kind = "oscillator_phase";
-        for (std::size_t k = 0; k < bias_vco.frequency.size(); ++k) {
-            double w = 2 * pi * bias_vco.frequency[k];
-            bias_into_vco.density[k] = std::pow(oscillator.bias_sensitivity / w, 2) * bias_vco.density[k];
-        }
-        std::fprintf(stderr, "jitter: %s mode oscillator at %.2f MHz: tank 1 ISF %.4g to %.4g rad/pC, bias line "
-                     "%.4g rad/pC\n", tag(mode).c_str(), oscillator.frequency * 1e-6, oscillator.least_h * 1e-12,
-                     oscillator.largest_h * 1e-12, oscillator.bias_sensitivity * 1e-12);
+        for (std::size_t k = 0; k < bias_vco.frequency.size(); ++k)
+            bias_into_vco.density[k] = std::pow(oscillator.bias_gain / bias_vco.frequency[k], 2) * bias_vco.density[k];
+        std::fprintf(stderr, "jitter: %s mode oscillator at %.2f MHz: tank 1 ISF %.4g to %.4g rad/pC, %.4g MHz/uA "
+                     "from its bias line\n", tag(mode).c_str(), oscillator.frequency * 1e-6, oscillator.least_h * 1e-12,
+                     oscillator.largest_h * 1e-12, oscillator.bias_gain * 1e-12);
 
         // Divider edge
         double edge = divider_edge_jitter(corner, mode, f0[m]);
