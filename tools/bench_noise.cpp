@@ -265,29 +265,35 @@ NoiseSource product(const std::string& name, const std::string& kind, const Nois
     return result;
 }
 
-// Divider edge jitter from the converter's output noise at its switching point over its output slope
+// Divider edge jitter from the converter's noise at its switching point
+// The small-signal gain there is in the thousands, far above what a passing edge sees, so the output noise is
+// referred to the input through the gain at the lowest frequency, which keeps the stage's own roll-off, and
+// divided by the input's slope.
 double divider_edge_jitter(const Corner& corner, Mode mode, double f0)
 {
     const double input = f0 / 4;
-    run_bench_deck(corner, "noise_div", "noise_div_" + tag(mode), {{"fin", spice_number(input)}});
-    NoiseSource output = read_noise_file(run_path(corner, "noise_div.txt"), 1, 0, 1.0, "divider", "voltage");
+    const double amplitude = 0.15;
+    run_bench_deck(corner, "noise_div", "noise_div_" + tag(mode),
+                   {{"fin", spice_number(input)}, {"a", spice_number(amplitude)}});
+    const std::string path = run_path(corner, "noise_div.txt");
+    NoiseSource output = read_noise_file(path, 2, 0, 1.0, "divider", "voltage");
+    NoiseSource referred = read_noise_file(path, 2, 1, 1.0, "divider", "voltage");
+    if (!(referred.density[0] > 0))
+        throw MeasError("jitter: the converter's input-referred noise is zero");
+    const double gain = output.density[0] / referred.density[0];
     double variance = 0;
     for (std::size_t k = 1; k < output.frequency.size(); ++k)
         variance += 0.5 * (output.density[k] + output.density[k - 1]) * (output.frequency[k] - output.frequency[k - 1]);
+    variance /= gain;
 
-    // Slope of the last two rising output edges
+    // The output must switch on every cycle of the sine
     Trace out = read_wrdata(run_path(corner, "noise_div_tran.txt"), 1)[0];
-    std::vector<double> edges = crossings(out, corner.vdd / 2, Edge::rising);
-    if (edges.size() < 3)
-        throw MeasError("jitter: the converter run has fewer than three rising output edges");
-    double slope = 0;
-    const double step = 1e-12;
-    for (std::size_t k = edges.size() - 2; k < edges.size(); ++k)
-        slope += (value_at(out, edges[k] + step) - value_at(out, edges[k] - step)) / (2 * step) / 2;
-    if (!(slope > 0))
-        throw MeasError("jitter: the converter's output slope is not positive");
-    std::fprintf(stderr, "jitter: %s mode divider: %.3g mV rms at the switching point, slope %.3g V/ns\n",
-                 tag(mode).c_str(), std::sqrt(variance) * 1e3, slope * 1e-9);
+    if (crossings(out, corner.vdd / 2, Edge::rising).size() < 4)
+        throw MeasError("jitter: the converter does not switch on the CML cell's swing");
+
+    const double slope = 2 * amplitude * 2 * pi * input;
+    std::fprintf(stderr, "jitter: %s mode divider: %.3g mV rms at the converter's input, gain %.0f, slope %.3g V/ns\n",
+                 tag(mode).c_str(), std::sqrt(variance) * 1e3, std::sqrt(gain), slope * 1e-9);
     return std::sqrt(variance) / slope;
 }
 
