@@ -110,26 +110,6 @@ std::string isf_file(Mode mode)
     return "noise_vco_isf_m" + std::to_string(steering(mode)) + ".txt";
 }
 
-void run_isf(const Corner& corner, Mode mode, const ChannelLock& point, double f0)
-{
-    Params params = {{"mode", std::to_string(steering(mode))},
-                     {"code", std::to_string(point.band)},
-                     {"vc", spice_number(point.vctrl)},
-                     {"f0", spice_number(f0)},
-                     {"kicks", std::to_string(kicks)},
-                     {"spacing", std::to_string(kick_spacing)},
-                     {"ik", spice_number(kick_current)},
-                     {"tsettle", spice_number(settle_time)},
-                     {"tc", spice_number(corner.temp)}};
-    run_bench_deck(corner, "noise_vco_isf", "noise_vco_isf_" + tag(mode), params);
-    Params bias = {{"mode", std::to_string(steering(mode))},
-                   {"code", std::to_string(point.band)},
-                   {"vc", spice_number(point.vctrl)},
-                   {"f0", spice_number(f0)},
-                   {"tc", spice_number(corner.temp)}};
-    run_bench_deck(corner, "noise_vco_bias", "noise_vco_bias_" + tag(mode), bias);
-}
-
 // Frequency from the rising zero crossings of tank 1 in a bias run
 double bias_run_frequency(const Corner& corner, Mode mode, const std::string& side)
 {
@@ -139,6 +119,30 @@ double bias_run_frequency(const Corner& corner, Mode mode, const std::string& si
     if (rising.size() < 10)
         throw MeasError("jitter: " + file + " holds fewer than ten cycles");
     return (rising.size() - 1) / (rising.back() - rising.front());
+}
+
+// Bias runs, then the kicks placed from the frequency they measure; gives that frequency
+double run_isf(const Corner& corner, Mode mode, const ChannelLock& point, double f0)
+{
+    Params bias = {{"mode", std::to_string(steering(mode))},
+                   {"code", std::to_string(point.band)},
+                   {"vc", spice_number(point.vctrl)},
+                   {"f0", spice_number(f0)},
+                   {"tc", spice_number(corner.temp)}};
+    run_bench_deck(corner, "noise_vco_bias", "noise_vco_bias_" + tag(mode), bias);
+    const double running = 0.5 * (bias_run_frequency(corner, mode, "low") + bias_run_frequency(corner, mode, "high"));
+
+    Params params = {{"mode", std::to_string(steering(mode))},
+                     {"code", std::to_string(point.band)},
+                     {"vc", spice_number(point.vctrl)},
+                     {"f0", spice_number(running)},
+                     {"kicks", std::to_string(kicks)},
+                     {"spacing", std::to_string(kick_spacing)},
+                     {"ik", spice_number(kick_current)},
+                     {"tsettle", spice_number(settle_time)},
+                     {"tc", spice_number(corner.temp)}};
+    run_bench_deck(corner, "noise_vco_isf", "noise_vco_isf_" + tag(mode), params);
+    return running;
 }
 
 OscillatorNoise oscillator_noise(const Corner& corner, Mode mode, const ChannelLock& point, double f0)
@@ -431,10 +435,11 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
     prepare_run_folder(corner);
     std::exception_ptr failures[2];
     std::vector<std::thread> runs;
+    double running[2] = {0, 0};
     for (int m = 0; m < 2; ++m)
         runs.emplace_back([&, m] {
             try {
-                run_isf(corner, modes[m], points[m], f0[m]);
+                running[m] = run_isf(corner, modes[m], points[m], f0[m]);
             } catch (...) {
                 failures[m] = std::current_exception();
             }
@@ -504,7 +509,7 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
                      tag(mode).c_str(), point.pump_code, point.vctrl, duty_on, duty_dac, res);
 
         // Oscillator tanks and its bias line
-        OscillatorNoise oscillator = oscillator_noise(corner, mode, point, f0[m]);
+        OscillatorNoise oscillator = oscillator_noise(corner, mode, point, running[m]);
         NoiseSource bias_into_vco = bias_vco;
         bias_into_vco.name = "bias";
         bias_into_vco.kind = "oscillator_phase";
