@@ -146,6 +146,17 @@ TEST(sampled_timing_density_keeps_the_variance)
     CHECK_REL(sampled_timing_density(0.2e-12, fref) * fref / 2, 0.04e-24, 1e-12);
 }
 
+TEST(spread_keeps_the_band_power)
+{
+    // A density rising as f averages to its value at the middle of the band
+    NoiseSource rising{"dac", "pump_current", {1e3, 1e6, 62.5e6, 1e9}, {1e-24, 1e-21, 62.5e-21, 1e-18}};
+    NoiseSource flat = spread(rising, 62.5e6);
+    CHECK(flat.frequency == rising.frequency);
+    for (double value : flat.density)
+        CHECK_REL(value, 1e-27 * (62.5e6 + 1e3) / 2, 1e-9);
+    CHECK_THROWS(MeasError, spread(rising, 1e3));
+}
+
 TEST(noise_file_read_and_refused)
 {
     NoiseSource output = read_noise_file(cases + "noise_good.txt", 2, 0, 1e-4, "pump", "pump_current");
@@ -214,10 +225,11 @@ TEST(isf_between_kicks)
 
 TEST(cancellation_lowers_the_modulator_residue)
 {
-    // One Welch segment at 27.2 on the test case, with and without the DAC
+    // One Welch segment at 27.2 on the test case, with and without the DAC, the code held through qwin
     ModelParameters parameters = read_parameters(cases + "loop_model_synthetic.txt");
     ModulatorOptions on;
     on.cycles = 1 << 14;
+    on.hold_code_in_window = true;
     ModulatorOptions off = on;
     off.cancel = false;
     off.adapt = false;
@@ -226,7 +238,7 @@ TEST(cancellation_lowers_the_modulator_residue)
     std::printf("  %.3f ps without the DAC, %.3f ps with it, rms code %.2f, lock at %.2f us\n",
                 uncancelled.jitter * 1e12, cancelled.jitter * 1e12, cancelled.rms_code, cancelled.lock_time * 1e6);
     CHECK(uncancelled.rms_code == 0);
-    CHECK(cancelled.rms_code > 1);
+    CHECK(cancelled.rms_code > 1 && cancelled.rms_code < 10);
     CHECK(cancelled.jitter < uncancelled.jitter);
     CHECK(uncancelled.jitter > 1e-12 && uncancelled.jitter < 10e-12);
 }

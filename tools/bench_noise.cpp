@@ -259,6 +259,25 @@ NoiseSource weighted_sum(const std::string& name, const std::string& kind,
     return sum;
 }
 
+}  // namespace
+
+NoiseSource spread(const NoiseSource& source, double top)
+{
+    if (source.frequency.size() < 2 || !(top > source.frequency.front()))
+        throw MeasError("jitter: nothing to spread below " + std::to_string(top) + " Hz in " + source.name);
+    double sum = 0;
+    const auto& f = source.frequency;
+    for (std::size_t k = 1; k < f.size() && f[k] <= top; ++k)
+        sum += 0.5 * (source.density[k] + source.density[k - 1]) * (f[k] - f[k - 1]);
+    NoiseSource flat = source;
+    const double level = sum / (top - f.front());
+    for (double& value : flat.density)
+        value = level;
+    return flat;
+}
+
+namespace {
+
 NoiseSource product(const std::string& name, const std::string& kind, const NoiseSource& a, const NoiseSource& b)
 {
     NoiseSource result = a;
@@ -499,10 +518,13 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
         double duty_on = (parameters.overlap + cancelled[m].mean_lag) / period;
         double duty_dac = parameters.dac_window / period;
         double duty_idle = std::max(0.0, 1 - duty_on - duty_dac);
+        const double half_reference = parameters.reference_frequency / 2;
+        NoiseSource dac_spread = spread(dac.output, half_reference);
         NoiseSource pump = weighted_sum("pump", "pump_current",
-                                        {{duty_on, &on.output}, {duty_dac, &dac.output}, {duty_idle, &idle.output}});
+                                        {{duty_on, &on.output}, {duty_dac, &dac_spread}, {duty_idle, &idle.output}});
         NoiseSource bias_into_pump_on = product("bias", "pump_current", on.transfer, bias_pump);
-        NoiseSource bias_into_pump_dac = product("bias", "pump_current", dac.transfer, bias_pump);
+        NoiseSource bias_into_pump_dac =
+            spread(product("bias", "pump_current", dac.transfer, bias_pump), half_reference);
         NoiseSource bias_into_pump = weighted_sum("bias", "pump_current",
                                                   {{duty_on, &bias_into_pump_on}, {duty_dac, &bias_into_pump_dac}});
         std::fprintf(stderr, "jitter: %s mode pump: code %d at %.3f V, duty %.4f on, %.4f DAC at %d units\n",
@@ -535,6 +557,11 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
         double divider_share = jitter(divider);
         double osc_share = jitter(oscillator.tanks);
         double modulator_share = cancelled[m].jitter;
+        std::fprintf(stderr, "jitter: %s mode shares (ps): pump %.3f (both on %.3f, DAC %.3f, idle %.3f), bias %.3f "
+                     "(into the pump %.3f, into the oscillator %.3f)\n", tag(mode).c_str(), pump_share * 1e12,
+                     std::sqrt(duty_on) * jitter(on.output) * 1e12, std::sqrt(duty_dac) * jitter(dac_spread) * 1e12,
+                     std::sqrt(duty_idle) * jitter(idle.output) * 1e12, bias_share * 1e12,
+                     jitter(bias_into_pump) * 1e12, jitter(bias_into_vco) * 1e12);
         double total = std::sqrt(pump_share * pump_share + filter_share * filter_share + bias_share * bias_share +
                                  divider_share * divider_share + osc_share * osc_share +
                                  modulator_share * modulator_share);

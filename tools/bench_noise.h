@@ -32,6 +32,11 @@ double isf_at(const std::vector<KickShift>& kicks, double charge, double phase);
 NoiseSource read_noise_file(const std::string& path, std::size_t pairs, std::size_t column, double scale,
                             const std::string& name, const std::string& kind);
 
+// A flat source at the trapezoidal average of another over [its first point, top]. The DAC's code changes sign
+// from one window to the next, which spreads its noise, flicker included, evenly over the band up to half the
+// reference. Throws MeasError for fewer than two points or a top at or below the first point.
+NoiseSource spread(const NoiseSource& source, double top);
+
 // Edge jitter (s rms) of a white timing noise sampled once a reference period, as a one-sided PSD (s^2/Hz)
 double sampled_timing_density(double rms, double reference_frequency);
 
