@@ -327,18 +327,23 @@ double output_density(const NoiseSource& source, const ChannelLock& point, const
            phase_transfer(source.kind, point.gains, parameters.filter, parameters.reference_frequency, f);
 }
 
-// Modulator share on the table's grid, from the Welch bins in each grid interval (rad^2/Hz)
+// Modulator share on the table's grid (rad^2/Hz): the mean of the Welch bins in [f_low, f_high), or the nearest
+// bin where the interval is narrower than a bin
 double modulator_density(const Spectrum& spectrum, double f_low, double f_high)
 {
     double sum = 0;
     int count = 0;
-    for (std::size_t i = 0; i < spectrum.frequency.size(); ++i)
+    std::size_t nearest = 0;
+    for (std::size_t i = 0; i < spectrum.frequency.size(); ++i) {
         if (spectrum.frequency[i] >= f_low && spectrum.frequency[i] < f_high) {
             sum += spectrum.density[i];
             ++count;
         }
+        if (std::fabs(spectrum.frequency[i] - f_low) < std::fabs(spectrum.frequency[nearest] - f_low))
+            nearest = i;
+    }
     if (count == 0)
-        return std::nan("");
+        return 4 * pi * pi * spectrum.density[nearest];
     return 4 * pi * pi * sum / count;
 }
 

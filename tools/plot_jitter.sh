@@ -12,12 +12,12 @@ command -v gnuplot > /dev/null || { echo "plot_jitter: gnuplot is missing" >&2; 
 echo "plot_jitter: $data -> $out"
 mkdir -p "$(dirname "$out")"
 gnuplot <<GP
-set terminal pngcairo size 900,420 font ",9"
+set terminal pngcairo size 800,360 font ",8"
 set output "$out"
 set datafile missing "nan"
 set logscale x
 set xrange [1e4:6e7]
-set yrange [-170:-80]
+set yrange [-170:-50]
 set format x "10^{%L}"
 set xlabel "offset (Hz)"
 set ylabel "L(f) (dBc/Hz)"
