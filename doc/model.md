@@ -8,7 +8,8 @@ the oscillator is never stepped at its own rate. The logic sees the model's clk_
 detector's outputs, and drives the band, mode, tail, pump code, DAC code and preset back into the model.
 
 The figures it gives are the bandwidth and phase margin after trim, the peak down-spread, the cold-start lock
-time and the modulator's share of the jitter. Every figure is a model figure.
+time, the modulator's share of the jitter and, in the blocks bench at typical, an estimate of the random jitter.
+Every figure is a model figure.
 
 ## Running it
 
@@ -113,11 +114,64 @@ two powers. The figure leaves out the cancellation DAC, so it is the uncancelled
 
 ## Random jitter
 
-Random jitter needs device noise from .noise runs of the pump, filter, divider and detector and the oscillator's
-ISF, and none of these runs exist yet. The parameter file takes such sources as `noise` lines, each a named PSD
-of one kind: pump_current (A²/Hz into the pump node), vctrl_voltage (V²/Hz), oscillator_phase (rad²/Hz of the free
-running oscillator) or divider_timing (s²/Hz on the divider edge). They are read into `ModelParameters::noise`,
-and nothing in the model integrates them yet, so `loop_model` prints no random jitter.
+The random jitter rows are a model estimate built from simulated sensitivities and device noise. ngspice's
+devices make no noise in a transient, so no figure here comes from a noisy run of the loop, and the jitter of a
+noiseless run is never taken as random jitter. Each block's noise comes from a `.noise` run at its operating
+point, the oscillator's from its impulse sensitivity function (ISF), and the modulator's from the event model
+running the logic. Each is turned into a phase noise density at the oscillator through the closed loop at the
+lock point, and integrated from 10 kHz to 60 MHz, both sidebands, as sqrt(2∫L(f)df)/(2π f0). The shares are
+added as uncorrelated, root sum of squares. The reference is taken as noiseless.
+
+The blocks bench makes the estimate at typical only, where the rows are, after its other model rows and with the
+same parameters. It works at the middle channel of each mode (N = 20.0 low, 27.2 high) with the spread off, at
+the band, vctrl and pump code of that channel's lock point. At the slow and fast corners it prints no jitter
+figures. To repeat the estimate without the rest of the bench, run it in the folder of a blocks run, which keeps
+the parameters it used in `model_parameters.txt`:
+
+    source tools/dev_env.sh tt RUNDIR
+    build/bin/characterise jitter
+
+### Sources
+
+| Source | Deck | Taken as |
+|---|---|---|
+| pump | `benches/noise_pump.cir` | output noise current of `cp` with out held at the lock vctrl, in three states: up and down both on, weighted by (overlap + mean divider lag)/Tref; the DAC alone at the rms code of the modulator run, weighted by qwin/Tref and spread evenly up to fref/2, since the code changes sign from one window to the next; all off for the rest of the period |
+| filter | `benches/noise_filter.cir` | noise voltage at vctrl from `lf`, with the varactors as a noiseless capacitor of the model's C3 |
+| bias | `benches/noise_bias.cir`, `benches/noise_vco_bias.cir` | output noise current of `bias` into copies of the pump's and the oscillator's input diodes. Into the pump, it goes through the pump's own transfer from its bias input in the same three states. Into the oscillator, it goes through the oscillator's gain from its bias line (Hz/A), which two runs at 1% below and above the reference current give |
+| divider | `benches/noise_div.cir` | edge jitter of the CML-to-CMOS converter, driven by a 0.3 V differential sine at f0/4: its output noise at the switching point, referred to the input through the gain at 1 MHz, over the input's slope; white and sampled once a reference period |
+| oscillator | `benches/noise_vco_isf.cir`, `benches/noise_vco_point.cir` | ISF of each tank from 10 differential kicks of 80 fC each (20 in one transient), 24.1 cycles apart so that their phases walk once round the cycle; each kick's phase step is read from lines through 6 zero crossings before it and 6 from 14 periods after it. The differential noise current of each tank comes from `.noise` at f0 with the four tank nodes held at 8 points of the running cycle. The free-running phase density is Σ⟨Γ²S⟩/(2πf)² |
+| modulator | event model | the oscillator's phase at each reference edge over 2^16 cycles, from 40 µs after lock, with CONTROL at enable, cancel_on and adapt_on and the spread off; its trend is removed and its Welch spectrum (16384-point segments, 7.6 kHz bins) is summed over the band |
+
+| Kind | Phase at the oscillator per unit of source |
+|---|---|
+| pump_current (A) | Z(f)·Kvco/(jf)/(1 + G) |
+| vctrl_voltage (V) | Kvco/(jf)/(1 + G) |
+| oscillator_phase (rad) | 1/(1 + G) |
+| divider_timing (s) | 2π f0·G/(1 + G) |
+
+The parameter file's `noise` lines are read but not used here, since the sources come from the runs above.
+G is the open-loop gain of `model/loop_filter.h` at the lock point, with the local Kvco and the trimmed pump code.
+`model/jitter.h` holds the transfers and integrals and `tools/bench_noise.cpp` the runs. The ISF transient runs
+at 200 time steps a cycle with trap integration. Its charge kicks are placed from the frequency that the two bias
+runs measure, so that they cover the cycle evenly.
+
+The oscillator's share takes only the white noise at f0 through ⟨Γ²⟩. Its flicker upconversion, the correlation
+between the two tanks' noise and noise at the harmonics are left out. The loop suppresses the oscillator's
+noise below its bandwidth, where these would matter most. The detector's own noise is not included.
+
+### Figures
+
+| Figure | Meaning |
+|---|---|
+| model_jitter_low_ps, model_jitter_high_ps | every share together |
+| model_jitter_MODE_pump_ps, _filter_ps, _bias_ps, _divider_ps, _osc_ps | each device source's share |
+| model_jitter_MODE_modulator_ps | the modulator's residue with the cancellation as the logic and the pump time it |
+| model_jitter_MODE_uncancelled_ps | the same run with cancel_on and adapt_on clear |
+| model_cancellation_MODE_db | 20 log of the uncancelled over the cancelled modulator share |
+| model_cancellation_held_MODE_db | the same with the DAC holding the code it had when qwin opened |
+
+model_jitter_mash_low_ps and model_jitter_mash_high_ps stay beside these. They are the uncancelled share from the
+modulus sequence alone, the largest over each mode's three channels.
 
 ## What is not modelled
 
@@ -128,7 +182,9 @@ and nothing in the model integrates them yet, so `loop_model` prints no random j
 - The pump's currents do not depend on the pump node's voltage except through a measured charge curve.
 - The DAC's sink and source are equal, and qwin starts at the reference edge.
 - The divider delay is the same for every modulus, and the reference is noiseless.
-- The cancellation's effect on the jitter is not estimated.
+- The divider takes the modulus shown after an edge for the period that starts at that edge, one period earlier
+  than the transistor divider, unless `RunOptions::registered_modulus` is set. The jitter runs set it
+  (`doc/notes/model_modulus_latency.md`).
 
 ## Tests
 
@@ -136,6 +192,7 @@ and nothing in the model integrates them yet, so `loop_model` prints no random j
 |---|---|
 | test_model_parameters | the test case reads, a missing, empty or garbled file fails (missing key, bad number, unknown or repeated key, negative part, short or missing table row, bad mode or noise kind, one-point curve), table interpolation, slope, lock voltage and nearest code by hand |
 | test_loop_simulation | matrix exponential by hand, the state update against Z(1 MHz) within 0.1%, detector edges, early and phase_error, a 100 ps reference step on a straight tuning law against the continuous closed loop (zero crossing within 4%, overshoot within 10%, largest difference under 8 ps), a charge curve on the ideal line changing nothing and one of twice its slope moving the zero crossing earlier, cold start through the logic to lock within 20 to 30 µs, and a table that no code reaches, which must fail |
+| test_jitter | a white density through a first-order low-pass against its closed form within 1e-4, the jitter of that density, log-log interpolation of a source and refusal of a backwards, negative or one-point source, each loop transfer far inside and outside the loop (2πN/Icp, 2π f0, Kvco/f, 1), a tone in the phase record against A/√2/f0 within 1%, white phase against its band share within 3%, the sampled timing density, the DAC spread against a known average, a noise file read and a missing, garbled, NaN or backwards file refused, phase steps of a sine with known steps at known phases found within 2e-5 rad, ISF interpolation round the cycle, and the held-code cancellation lowering the modulator's residue on the test case |
 | test_loop_figures | least and largest picked in both orders and over channels in both orders, pump trim by hand, lock point at the local slope, Welch scaling against the variance, L(f) by hand, the uncancelled MASH jitter from the Verilated sequence against the closed form within 8% at 27.2 and 20.48, peak down-spread of a known triangle |
 
 ## Results on the test case
