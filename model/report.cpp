@@ -28,8 +28,8 @@ ModelFigures model_figures(const ModelParameters& parameters)
     std::fprintf(stderr, "loop_model: modulator jitter\n");
     double jitter_low = modulator_jitter(parameters, Mode::low, window_channels(Mode::low));
     double jitter_high = modulator_jitter(parameters, Mode::high, window_channels(Mode::high));
-    std::fprintf(stderr, "loop_model: the jitter figures are estimates of the uncancelled modulator alone; device "
-                 "noise has %zu sources here and is not included\n", parameters.noise.size());
+    std::fprintf(stderr, "loop_model: these jitter figures are the uncancelled modulator alone; the random jitter "
+                 "estimate with device noise and the cancellation is made by the blocks bench at typical\n");
 
     return {
         {"model_bw_low_min_mhz", low.bandwidth.least * 1e-6},

@@ -157,6 +157,17 @@ TEST(spread_keeps_the_band_power)
     CHECK_THROWS(MeasError, spread(rising, 1e3));
 }
 
+TEST(window_keeps_the_floor_by_duty_and_flicker_by_its_square)
+{
+    // 1e-22 white plus 1e-17/f: at 1 kHz the flicker is 1e-20
+    NoiseSource source{"pump", "pump_current", {1e3, 1e5, 62.5e6}, {1e-20 + 1e-22, 1e-22 + 1e-22, 1e-22}};
+    NoiseSource part = windowed(source, 0.1, 62.5e6);
+    CHECK_REL(part.density[0], 0.1 * 1e-22 + 0.01 * 1e-20, 1e-9);
+    CHECK_REL(part.density[1], 0.1 * 1e-22 + 0.01 * 1e-22, 1e-9);
+    CHECK_REL(part.density[2], 0.1 * 1e-22, 1e-9);
+    CHECK_THROWS(MeasError, windowed(source, 1.5, 62.5e6));
+}
+
 TEST(noise_file_read_and_refused)
 {
     NoiseSource output = read_noise_file(cases + "noise_good.txt", 2, 0, 1e-4, "pump", "pump_current");

@@ -261,6 +261,17 @@ NoiseSource weighted_sum(const std::string& name, const std::string& kind,
 
 }  // namespace
 
+NoiseSource windowed(const NoiseSource& source, double duty, double white_at)
+{
+    if (!(duty >= 0 && duty <= 1))
+        throw MeasError("jitter: duty " + std::to_string(duty) + " of " + source.name + " is outside 0 to 1");
+    const double white = source_density(source, white_at);
+    NoiseSource result = source;
+    for (double& value : result.density)
+        value = duty * std::min(value, white) + duty * duty * std::max(0.0, value - white);
+    return result;
+}
+
 NoiseSource spread(const NoiseSource& source, double top)
 {
     if (source.frequency.size() < 2 || !(top > source.frequency.front()))
@@ -525,13 +536,16 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
         double duty_idle = std::max(0.0, 1 - duty_on - duty_dac);
         const double half_reference = parameters.reference_frequency / 2;
         NoiseSource dac_spread = spread(dac.output, half_reference);
+        NoiseSource on_part = windowed(on.output, duty_on, half_reference);
+        NoiseSource idle_part = windowed(idle.output, duty_idle, half_reference);
         NoiseSource pump = weighted_sum("pump", "pump_current",
-                                        {{duty_on, &on.output}, {duty_dac, &dac_spread}, {duty_idle, &idle.output}});
-        NoiseSource bias_into_pump_on = product("bias", "pump_current", on.transfer, bias_pump);
+                                        {{1.0, &on_part}, {duty_dac, &dac_spread}, {1.0, &idle_part}});
+        NoiseSource bias_into_pump_on =
+            windowed(product("bias", "pump_current", on.transfer, bias_pump), duty_on, half_reference);
         NoiseSource bias_into_pump_dac =
             spread(product("bias", "pump_current", dac.transfer, bias_pump), half_reference);
         NoiseSource bias_into_pump = weighted_sum("bias", "pump_current",
-                                                  {{duty_on, &bias_into_pump_on}, {duty_dac, &bias_into_pump_dac}});
+                                                  {{1.0, &bias_into_pump_on}, {duty_dac, &bias_into_pump_dac}});
         std::fprintf(stderr, "jitter: %s mode pump: code %d at %.3f V, duty %.4f on, %.4f DAC at %d units\n",
                      tag(mode).c_str(), point.pump_code, point.vctrl, duty_on, duty_dac, res);
 
@@ -564,8 +578,8 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
         double modulator_share = cancelled[m].jitter;
         std::fprintf(stderr, "jitter: %s mode shares (ps): pump %.3f (both on %.3f, DAC %.3f, idle %.3f), bias %.3f "
                      "(into the pump %.3f, into the oscillator %.3f)\n", tag(mode).c_str(), pump_share * 1e12,
-                     std::sqrt(duty_on) * jitter(on.output) * 1e12, std::sqrt(duty_dac) * jitter(dac_spread) * 1e12,
-                     std::sqrt(duty_idle) * jitter(idle.output) * 1e12, bias_share * 1e12,
+                     jitter(on_part) * 1e12, std::sqrt(duty_dac) * jitter(dac_spread) * 1e12,
+                     jitter(idle_part) * 1e12, bias_share * 1e12,
                      jitter(bias_into_pump) * 1e12, jitter(bias_into_vco) * 1e12);
         double total = std::sqrt(pump_share * pump_share + filter_share * filter_share + bias_share * bias_share +
                                  divider_share * divider_share + osc_share * osc_share +

@@ -37,6 +37,11 @@ NoiseSource read_noise_file(const std::string& path, std::size_t pairs, std::siz
 // reference. Throws MeasError for fewer than two points or a top at or below the first point.
 NoiseSource spread(const NoiseSource& source, double top);
 
+// A source switched on for a share `duty` of every reference period: its white floor, taken as its density at
+// white_at, keeps duty of its power, since the window's harmonics fold the floor back, while the excess over the
+// floor (flicker) keeps duty^2, as only the window's mean passes it. Throws MeasError for a duty outside 0 to 1.
+NoiseSource windowed(const NoiseSource& source, double duty, double white_at);
+
 // Edge jitter (s rms) of a white timing noise sampled once a reference period, as a one-sided PSD (s^2/Hz)
 double sampled_timing_density(double rms, double reference_frequency);
 
