@@ -173,6 +173,25 @@ noise below its bandwidth, where these would matter most. The detector's own noi
 model_jitter_mash_low_ps and model_jitter_mash_high_ps stay beside these. They are the uncancelled share from the
 modulus sequence alone, the largest over each mode's three channels.
 
+### Cancellation
+
+The modulator's share is the one that misses. With the cancellation as the logic and the pump time it, the DAC
+makes the modulator's jitter several times larger instead of 15 dB smaller (results below). The code for divider
+edge m is launched on the falling clk_div edge after edge m - 1. The divider's output stays high for 8 oscillator
+cycles (3.2 ns at 2.5 GHz, 2.35 ns at 3.4 GHz) while qwin is 3.4 ns wide at typical, so in most windows clk_div
+falls again before qwin closes and the DAC delivers the next residue's code for the rest of the window (second
+review, case 5). The LMS comparator then sees charge that follows the wrong residue, and the gain climbs, which
+makes it worse.
+
+`build/bin/cancel_study PARAMETERS N` runs the same channel with the cancellation changed one step at a time, each
+over 2^16 reference cycles. Holding the code through qwin gives about 7 dB. The gain is then not what limits it:
+the LMS settles where a fixed ideal gain (Icp·T0/(unit·qwin)) lands. A window one seventh as wide with the same
+charge a code gains another 5 dB, because the DAC's charge then lands close to the detector's pulse and the
+phase at the next reference edge sees less of their difference. The rest is mostly the DAC's rounding (second
+review, case 4). The error feedback shapes it to first order, but one 25 µA unit is 0.1 to 0.15 oscillator
+periods at 2 mA, and halving the unit on top of the narrow window gives 16.7 dB in the high mode. In the low mode
+the product then reaches the ±30 unit limit, so halving does not help there.
+
 ## What is not modelled
 
 - The oscillator starts at once at the table's frequency when it is switched on. Its start-up time, its amplitude
