@@ -29,3 +29,11 @@ loads hang from vdd25, so its output sits at vdd25 less half its 0.3 V swing. At
 converter's small-signal gain is about 2000, so its output noise integrated to 100 GHz came to volts. The output
 noise is therefore referred to the input through the gain at 1 MHz, which keeps the stage's own roll-off, and
 divided by the input's slope.
+
+## Step checks
+
+`benches/noise_div.cir` has logic edges in its transient, which only shows that the converter switches on the
+CML cell's swing. Run by hand at tt with fin = 850 MHz, its six rising output edges at the deck's ceiling
+(1/(400 fin), 2.9 ps) and at half of it agreed within 0.10 ps, against a tolerance of 1 ps (commit 9845155).
+The ISF transient has no logic edges and runs at 200 steps a cycle, as the kit notes give for jitter work. It has
+not been checked at a finer step.
