@@ -135,7 +135,7 @@ the parameters it used in `model_parameters.txt`:
 
 | Source | Deck | Taken as |
 |---|---|---|
-| pump | `benches/noise_pump.cir` | output noise current of `cp` with out held at the lock vctrl, in three states: up and down both on, weighted by (overlap + mean divider lag)/Tref; the DAC alone at the rms code of the modulator run, weighted by qwin/Tref and spread evenly up to fref/2, since the code changes sign from one window to the next; all off for the rest of the period |
+| pump | `benches/noise_pump.cir` | output noise current of `cp` with out held at the lock vctrl, in three states. Up and down both on holds for a share d = (overlap + mean divider lag)/Tref of each period, and all off for the rest less qwin; such a state keeps d of its white floor (its density at fref/2), which the window's harmonics fold back, and d² of its flicker, which only the window's mean passes. The DAC alone, at the rms code of the modulator run, keeps qwin/Tref of its noise spread evenly up to fref/2, since its code changes sign from one window to the next |
 | filter | `benches/noise_filter.cir` | noise voltage at vctrl from `lf`, with the varactors as a noiseless capacitor of the model's C3 |
 | bias | `benches/noise_bias.cir`, `benches/noise_vco_bias.cir` | output noise current of `bias` into copies of the pump's and the oscillator's input diodes. Into the pump, it goes through the pump's own transfer from its bias input in the same three states. Into the oscillator, it goes through the oscillator's gain from its bias line (Hz/A), which two runs at 1% below and above the reference current give |
 | divider | `benches/noise_div.cir` | edge jitter of the CML-to-CMOS converter, driven by a 0.3 V differential sine at f0/4: its output noise at the switching point, referred to the input through the gain at 1 MHz, over the input's slope; white and sampled once a reference period |
@@ -157,7 +157,8 @@ runs measure, so that they cover the cycle evenly.
 
 The oscillator's share takes only the white noise at f0 through ⟨Γ²⟩. Its flicker upconversion, the correlation
 between the two tanks' noise and noise at the harmonics are left out. The loop suppresses the oscillator's
-noise below its bandwidth, where these would matter most. The detector's own noise is not included.
+noise below its bandwidth, where these would matter most. The low-frequency noise of the oscillator's own bias
+mirror (inside `vco_core`) and the detector's own noise are not included.
 
 ### Figures
 
