@@ -24,10 +24,11 @@ set ylabel "L(f) (dBc/Hz)"
 set grid
 set key bottom left font ",8"
 set multiplot layout 1,2 title "Phase noise by source at typical (model estimate from .noise and the ISF)"
-names = "pump filter bias divider oscillator modulator total"
+names = "pump filter bias divider oscillator modulator"
 do for [mode=0:1] {
   set title (mode == 0 ? "low mode, N = 20.0" : "high mode, N = 27.2")
-  plot for [k=1:7] "$data" using 1:(column(1 + 7*mode + k)) with lines lw (k == 7 ? 2 : 1) title word(names, k)
+  plot for [k=1:6] "$data" using 1:(column(1 + 7*mode + k)) with lines lw 1 lc k title word(names, k), \
+       "$data" using 1:(column(8 + 7*mode)) with lines lw 2 dt 2 lc rgb "black" title "total"
 }
 unset multiplot
 GP
