@@ -193,6 +193,44 @@ review, case 4). The error feedback shapes it to first order, but one 25 µA uni
 periods at 2 mA, and halving the unit on top of the narrow window gives 16.7 dB in the high mode. In the low mode
 the product then reaches the ±30 unit limit, so halving does not help there.
 
+### Results at typical
+
+These are model estimates from `.noise` and the ISF at typical, from `build/bin/characterise blocks` with
+`source tools/dev_env.sh tt RUNDIR` at commit 9845155 (schematic, with estimated wire loads), in 37 minutes
+with THUDRA_VCO_THREADS=2. The cancellation study is `build/bin/cancel_study RUNDIR/model_parameters.txt N` on
+the parameters of the same run, at commit 6169fcd.
+
+| Figure (ps) | Low mode, N = 20.0 | High mode, N = 27.2 |
+|---|---|---|
+| model_jitter_MODE_ps | 21.00 | 24.61 |
+| pump | 0.246 | 0.246 |
+| filter | 0.042 | 0.043 |
+| bias | 1.179 | 1.503 |
+| divider | 0.083 | 0.062 |
+| oscillator | 0.158 | 0.104 |
+| modulator, as timed | 20.96 | 24.56 |
+| modulator, uncancelled | 4.85 | 3.83 |
+| model_jitter_mash_MODE_ps | 5.19 | 3.85 |
+
+The rows ask for at most 1.8 ps (1.4 ps stretch) and miss, on the modulator's share. The device sources alone
+come to 1.22 ps and 1.53 ps. Of these the bias line into the oscillator's tail is the largest: the oscillator moves
+by 0.24 and 0.44 MHz for each µA of its reference current, and the bias block's output noise below the
+line's 8 MHz filter corner reaches the tail unfiltered.
+
+| Cancellation variant (ps) | Low mode | High mode |
+|---|---|---|
+| uncancelled | 4.851 | 3.828 |
+| as timed, code launched on the falling divider edge | 20.965 (-12.7 dB) | 24.559 (-16.1 dB) |
+| as timed, model divider without its modulus latency | 4.851 (the gain adapts to zero) | 3.828 (the same) |
+| code held through qwin | 2.129 (7.2 dB) | 1.647 (7.3 dB) |
+| code held, ideal gain, no adaptation | 2.095 | 1.644 |
+| code held, qwin one seventh as wide | 1.204 (12.1 dB) | 0.904 (12.5 dB) |
+| the same with half the DAC unit | 1.145 (12.5 dB, code limited) | 0.560 (16.7 dB) |
+
+![Phase noise by source at typical](img/jitter_sources_tt.png)
+
+`tools/plot_jitter.sh RUNDIR doc/img/jitter_sources_tt.png` draws the plot from the run's `jitter_sources.txt`.
+
 ## What is not modelled
 
 - The oscillator starts at once at the table's frequency when it is switched on. Its start-up time, its amplitude
