@@ -4,12 +4,15 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <fstream>
 #include <set>
+#include <stdexcept>
 #include <string>
 
 #include "meas/meas.h"
 #include "model/figures.h"
 #include "model/report.h"
+#include "tools/bench_noise.h"
 
 namespace thudra {
 namespace {
@@ -137,6 +140,7 @@ void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parame
             oscillator_table(vco.kvco_vctrl_v, vco.vctrl_v, rows, fine);
     }
     check_parameters(parameters);
+    prepare_run_folder(corner);
 
     // Keep the parameters with the run, for the logic bench and for runs of loop_model by hand
     char corner_text[160];
@@ -170,6 +174,13 @@ void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parame
         }
     for (const auto& figure : model_figures(parameters))
         figures.set(figure.first, figure.second);
+
+    // Estimate random jitter at typical only, where its rows are
+    if (corner.name == "tt")
+        bench_jitter(corner, parameters, figures);
+    else
+        std::fprintf(stderr, "bench_model: no random jitter estimate at %s, whose rows are at typical only\n",
+                     corner.name.c_str());
 }
 
 }  // namespace thudra

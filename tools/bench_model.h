@@ -1,6 +1,7 @@
 // Loop model at one corner
 #pragma once
 #include <map>
+#include <string>
 #include <vector>
 
 #include "model/parameters.h"
