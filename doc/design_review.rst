@@ -26,9 +26,10 @@ Findings on the plan
        reference edge, with a sign-LMS gain.
      - Known-answer model jitter with the DAC off, the jitter rows with it on, and the cancellation figure at every
        corner.
-     - partly: the model's known-answer test of the uncancelled jitter exists (finding 19), and the model
-       prints the modulator's uncancelled share. The DAC is in the pump netlist and in the model, but its code
-       is held at zero in the benches and the jitter rows need device noise that is not simulated yet
+     - partly: the known-answer test exists (finding 19), and the blocks bench gives the jitter estimate at
+       typical by source (``doc/model.md``). With the DAC timed as the logic and pump time it, the cancellation
+       adds jitter instead of removing it (21.0 and 24.6 ps against 4.85 and 3.83 ps uncancelled, commit
+       9845155), because of second-review case 5. The jitter rows are pending
    * - 2
      - Kit flip-flops give 0.35 to 0.7 ns of up/down overlap, so 15% pump mismatch gives 65 to 120 ps of static
        phase error and folds modulator noise in-band.
@@ -68,7 +69,8 @@ Findings on the plan
      - serious
      - The triangle is subtracted from the whole N_int.F word. The modulator takes one 5.20 word for this reason.
      - Logic bench with spread at N = 20.000, 20.05 and 27.05.
-     - no (profile not built)
+     - yes: ``build/bin/logic_bench`` (peak 0.4998, 0.4997 and 0.4999%), and the planted fault
+       ``fault_spread_fraction``, which takes the profile from the fraction alone, fails eight of its checks
    * - 7
      - If the reference stops in lock, the tri-state PFD holds DN and pulls vctrl to ground while lock stays
        asserted.
@@ -76,15 +78,17 @@ Findings on the plan
      - A watchdog on clk_div clears lock, holds the pump off and sets ref_lost. The sequence resumes at the settle
        step.
      - Logic bench with the reference stopped for 5 µs, and an Icarus case with clk_ref held.
-     - no
+     - yes: the logic bench's case ``reference_stop`` (ref_lost and loss of lock, relock 8.3 µs after the
+       reference returns, same code), and ``tb_thudra_ref_watchdog``
    * - 8
      - At fast-cold, pair A starts both modes, and a retry through pair B can only give the high mode.
      - serious
      - The low mode starts on pair A at a PTAT current inside its start-up window, then the tail ramps. A mode
        change restarts from zero.
      - Oscillator bench at fast-cold from a high-mode initial condition, and a logic-bench case.
-     - partly: the blocks bench starts both modes from rest and pair A from a high-mode kick at every corner
-       (pair A ends in the low mode at all three); the logic-bench case is not built
+     - yes: the blocks bench starts both modes from rest and pair A from a high-mode kick at every corner
+       (pair A ends in the low mode at all three), and the logic bench's case ``mode_retry_low`` starts the
+       first low-mode try in the high mode and locks in the low mode at 25.8 µs
    * - 9
      - The pump node slews at Icp/C1, so the modulator's phase errors swing it by about 0.3 V and push the sources
        out of saturation.
@@ -120,7 +124,8 @@ Cases from the second review
      - Take the LMS error from the sign of the net charge left on the filter after qwin, with a clocked comparator
        at the pump node, and run the adaptation in the model.
      - A model run that adapts the gain from a wrong start and must settle within one step of the right gain.
-     - no: the cancellation is not built; the rule is in ``doc/logic.md`` and the case is pending
+     - partly: ``rtl/thudra_cancel.sv`` adapts from ``charge_up`` and ``tb_thudra_cancel`` runs the gain from 3.0
+       and 20.0 to 9.25, but the pump has no net-charge comparator, so no transistor run exists. Pending
    * - 2
      - A bank code chosen at -40 °C may not hold lock at 125 °C, because the varactor leaves only 0.045 step after
        search, counting and spread.
@@ -132,34 +137,42 @@ Cases from the second review
        aim at the middle of each code's range (count at 0.3 and 0.9 V). From that middle every code keeps at
        least 1.01 step each side over -40 to 125 °C, so no re-search is needed in lock. Kvco at the lock point
        moves up to 5:1 over temperature, which the pump trim must absorb.
-     - The drift run exists (``doc/notes/vco_code_drift.md``). The hold-lock case needs the search logic and the
-       model, and is listed as pending.
-     - partly
+     - The drift run exists (``doc/notes/vco_code_drift.md``), and the logic bench holds lock with a code picked
+       at -40 °C taken to 125 °C and the reverse in both modes, without a new search.
+     - yes: the tightest case ends at 0.869 V, 31 mV inside its table. The drift of the search code, the only
+       code run over temperature, is applied to every code
    * - 3
      - Lock is declared from cycle counts alone, so an open loop within 0.39% of its target reports lock.
      - serious
      - Also require the PFD phase error below about 2.5 ns throughout both windows, and clear lock when it is not.
      - Logic bench with the pump disabled.
-     - no: the lock detector is not built; the rule is in ``doc/logic.md`` and the case is pending
+     - partly: the logic bench's case ``lock_needs_phase_error`` counts 256.51 per window with the loop open and
+       never indicates lock, on the model's phase-error flag. The transistor detector has no phase-error output
+       yet. Pending
    * - 4
      - Rounding the scaled residue to the 6-bit DAC adds about 1.9 ps of white error at the PFD.
      - serious
      - Round with first-order error feedback in the logic, keep one code of DAC range for it, and include the
        rounding in the jitter estimate.
      - Model jitter with the rounding.
-     - no: the cancellation is not built; the rule is in ``doc/logic.md`` and the case is pending
+     - partly: the model's jitter runs go through the Verilated rounding. With the code held through qwin the
+       cancellation reaches 7.2 and 7.3 dB, and 12.5 and 16.7 dB with a narrower qwin and half the DAC unit
+       (``build/bin/cancel_study``, commit 9845155), against the 15 dB the budget takes. Pending
    * - 5
      - The DAC code comes from clk_div registers and changes inside qwin, so the DAC delivers part of two residues.
      - serious
      - Launch res0..res5 on the falling edge of clk_div and constrain them to be stable through qwin.
      - A timing check of res0..res5 against qwin.
-     - no: the cancellation is not built; the rule is in ``doc/logic.md`` and the case is pending
+     - measured, not met: the codes are launched on the falling edge, but the divider output is high for only
+       about 8 oscillator cycles, so the edge falls inside qwin in 74% (low mode) and 100% (high mode) of the
+       model's windows (``cancel_study``). A longer high time or a register in the pump is needed. Pending
 
 Findings on the first loop
 --------------------------
 
 The landed first loop was reviewed from its netlists, benches, notes and waveforms. The table below gives each
-finding with its fix and the run that covers it, and says which of those exist in this tree.
+finding with its fix and the run that covers it, and says which of those exist in this tree. Finding 23 came later,
+from the loop bench's comparison of the model with the settling run.
 
 .. list-table::
    :header-rows: 1
@@ -198,8 +211,9 @@ finding with its fix and the run that covers it, and says which of those exist i
      - Trap with trtol 1 and a 50 ps ceiling, and a check against a run at half the ceiling.
      - ``make loop-step-check`` (run C1) and ``make loop-tencycle-check`` (run C2) at typical, results in
        ``doc/loop.md``; the loop rows at all three corners.
-     - partly: C1 agreed and C2 did not, both on the first loop's circuits. Neither check has been repeated on
-       the repaired oscillator, pump and filter, which is listed on the pending list
+     - partly: C1 agreed and C2 did not, both on the first loop's circuits. The settling check was repeated on
+       the repaired oscillator and filter and agreed (run C3, edges within 6.29 ps). The transistor check has not
+       been repeated, which is listed on the pending list
    * - 14
      - The pump node moves about 0.17 V at the modulator's largest phase error, and at slow with vctrl 0.9 V the up
        source leaves saturation, so the charge is curved and folds modulator noise in-band.
@@ -227,8 +241,9 @@ finding with its fix and the run that covers it, and says which of those exist i
      - Shorten the reset path; run the static-error cases for at least five R2·C2 or from the settled state.
      - pfdcp static phase error with overlap printed, at every corner and in 8 mismatch samples.
      - yes: the reset delay cell is gone (overlap 423, 618 and 309 ps) and each lock run starts from its own
-       zero-charge phase with the filter at vctrl. Mismatch sample 6 now gives 28.6 ps, but sample 1 gives 59.1 ps and misses
-       50 ps (run S5)
+       zero-charge phase with the filter at vctrl. Sample 1, which gave 59.1 ps in run S5, gives 39.9 ps after
+       the servo and trim amplifiers were given a quarter of their offset and the dummy on dng was made lighter
+       (``doc/notes/pump_static_phase_mismatch.md``), and every sample meets 50 ps
    * - 17
      - Tank 1 swings 0.28 V peak-to-peak differential in the high mode at typical, and the divider bench drove
        1 V a side.
@@ -279,3 +294,14 @@ finding with its fix and the run that covers it, and says which of those exist i
      - Blocks bench at the crossings.
      - partly: every coverage end has at least 1.08 bank steps of margin at tt, slow and fast (commit adfe91e).
        The crossings have not been run yet
+   * - 23
+     - The blocks bench gives the loop model the pump's DC current at an ideal 50 µA bias. The charge run gives
+       1.60 fC/ps against 2.03 mA of DC current, and the bias block gives 50.2, 44.0 and 57.9 µA, so the model's
+       pump gain is 26, 39 and 14% high at typical, slow and fast.
+     - serious
+     - Take the model's pump gain from the charge run at the bias block's current, and re-set the pump base codes
+       from it.
+     - The loop bench's comparison of the model with the settling run (``model_error_pct``).
+     - partly: the loop bench's model takes the charge run's gain at the bias block's current and agrees within
+       5.5, 5.6 and 7.1% (``doc/loop.md``). The blocks bench's model and the base codes are not changed yet, so
+       its bandwidth rows are optimistic. Pending

@@ -12,9 +12,11 @@ of its mean over the control range, and the loop filter is sized from that local
 control logic (registers, start-up sequencer, band search, pump trim, lock detection, reference watchdog, spread
 profile and cancellation) is SystemVerilog with its own Icarus testbenches. It runs, Verilated, inside the
 event-driven loop model, which takes its parameters from the block benches of each corner and gives the bandwidth,
-margin, spread and cold-start rows. The model's random jitter, its comparison with the transistor loop, the logic
-bench around it, the output divider, the stock flow on the logic and the drawn bank are not built yet. Each unmet
-row and each part not built is listed in `signoff/pending`, which CI prints.
+margin, spread and cold-start rows, and a random jitter estimate by source from .noise runs and the oscillator's
+impulse sensitivity. The loop bench runs the same model on its settling run's conditions and compares the two, and
+a self-checking logic bench closes the logic around the model. The output divider, the stock flow on the logic and
+the drawn bank are not built yet. Each unmet row and each part not built is listed in `signoff/pending`, which CI
+prints.
 
 The levels `vco`, `divider` and `pll` in `circuits/levels/` join the blocks and are included by the decks.
 
