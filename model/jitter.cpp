@@ -115,22 +115,7 @@ Spectrum record_spectrum(const std::vector<double>& phase, double sample_rate, i
         throw std::invalid_argument("jitter: phase record too short");
 
     // Remove the mean frequency with a least-squares line
-    const double count = static_cast<double>(phase.size());
-    const double mean_k = (count - 1) / 2;
-    double mean_x = 0;
-    for (double x : phase)
-        mean_x += x;
-    mean_x /= count;
-    double covariance = 0;
-    double variance = 0;
-    for (size_t k = 0; k < phase.size(); ++k) {
-        covariance += (k - mean_k) * (phase[k] - mean_x);
-        variance += (k - mean_k) * (k - mean_k);
-    }
-    std::vector<double> deviation(phase.size());
-    for (size_t k = 0; k < phase.size(); ++k)
-        deviation[k] = phase[k] - mean_x - covariance / variance * (k - mean_k);
-    return power_spectrum(deviation, sample_rate, segment);
+    return power_spectrum(remove_trend(phase), sample_rate, segment);
 }
 
 double record_jitter(const std::vector<double>& phase, double sample_rate, double f0, double f_low, double f_high,

@@ -88,22 +88,27 @@ std::vector<double> quantisation_phase(const std::vector<int>& moduli, double n)
     }
 
     // Remove the least-squares line, which the word's rounding to 20 bits and the dither's mean leave
-    const double count = static_cast<double>(phase.size());
-    double mean_k = (count - 1) / 2;
+    return remove_trend(phase);
+}
+
+std::vector<double> remove_trend(std::vector<double> samples)
+{
+    const double count = static_cast<double>(samples.size());
+    const double mean_k = (count - 1) / 2;
     double mean_x = 0;
-    for (double x : phase)
+    for (double x : samples)
         mean_x += x;
     mean_x /= count;
     double covariance = 0;
     double variance = 0;
-    for (size_t k = 0; k < phase.size(); ++k) {
-        covariance += (k - mean_k) * (phase[k] - mean_x);
+    for (size_t k = 0; k < samples.size(); ++k) {
+        covariance += (k - mean_k) * (samples[k] - mean_x);
         variance += (k - mean_k) * (k - mean_k);
     }
-    const double slope = covariance / variance;
-    for (size_t k = 0; k < phase.size(); ++k)
-        phase[k] -= mean_x + slope * (k - mean_k);
-    return phase;
+    const double slope = variance > 0 ? covariance / variance : 0;
+    for (size_t k = 0; k < samples.size(); ++k)
+        samples[k] -= mean_x + slope * (k - mean_k);
+    return samples;
 }
 
 Spectrum power_spectrum(const std::vector<double>& samples, double sample_rate, int segment_length)

@@ -12,6 +12,9 @@ std::vector<int> mash_moduli(double n, int count);
 // Divider phase error in oscillator cycles, the running sum of N_k - n with its trend removed
 std::vector<double> quantisation_phase(const std::vector<int>& moduli, double n);
 
+// Samples less their least-squares line over the sample index
+std::vector<double> remove_trend(std::vector<double> samples);
+
 // One-sided PSD by Welch's method with a Hann window and half-overlapped segments
 struct Spectrum {
     std::vector<double> frequency;
