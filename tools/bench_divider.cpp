@@ -9,6 +9,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <memory>
 #include <set>
 #include <sstream>
 #include <stdexcept>
@@ -562,14 +563,33 @@ std::vector<thudra::PairVoltage> bench_divider(const Corner& corner, Figures& fi
         ratio = run_ratio(corner, fin);
     });
 
-    // Least tank swing of each mode's top frequency
+    // Search the least tank swing of both modes side by side, each in a folder of its own, because the two
+    // searches write files of the same names
+    const std::size_t mode_count = sizeof tank_modes / sizeof tank_modes[0];
+    std::vector<SwingSearch> searches(mode_count);
+    std::vector<double> search_cpu(mode_count);
+    {
+        std::vector<std::unique_ptr<SideRun>> runs;
+        for (std::size_t i = 0; i < mode_count; ++i)
+            runs.push_back(std::make_unique<SideRun>([&, i] {
+                const TankMode& mode = tank_modes[i];
+                Corner folder = corner;
+                folder.dir = corner.dir + "/div_swing_" + mode.name;
+                prepare_run_folder(folder);
+                CpuTally cpu;
+                searches[i] = least_swing(folder, mode, swing_ceiling_s, std::string("div_swing_") + mode.name);
+                search_cpu[i] = cpu.seconds();
+            }));
+        for (auto& run : runs)
+            run->join();
+    }
     double least = 0;
-    for (const auto& mode : tank_modes) {
-        CpuTally cpu;
-        SwingSearch search = least_swing(corner, mode, swing_ceiling_s, std::string("div_swing_") + mode.name);
+    for (std::size_t i = 0; i < mode_count; ++i) {
+        const TankMode& mode = tank_modes[i];
+        const SwingSearch& search = searches[i];
         std::fprintf(stderr, "bench_divider: %s mode at %.2f GHz counts from %.4f V tank swing (%.4f V at the "
                      "tank nodes), %.0f s CPU\n", mode.name, mode.input_hz / 1e9, search.least_v,
-                     search.at_least.tank_pp_v, cpu.seconds());
+                     search.at_least.tank_pp_v, search_cpu[i]);
         figures.set(std::string("div_swing_least_") + mode.name + "_v", search.least_v);
         least = std::max(least, search.least_v);
     }

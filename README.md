@@ -26,47 +26,62 @@ Every figure below is from the schematic (estimated wire loads, no extracted lay
 the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1.14/2.375 V) and fast (ff, -40 °C,
 1.26/2.625 V). Runs:
 
-- **S5** is `.ci/run` on a clean clone of commit c342c64 with an empty HOME (`make test`: the C++ and logic tests,
-  then `signoff run` on every configuration). The commits after it change the documents, the pending list and
-  the way the divider's swing margin is formed, not the circuits or the other benches. **S6**, the same on commit
-  24b89ea, ended `SIGNOFF OPEN` in 72 minutes with every other figure equal to S5's.
+- **S7** is `.ci/run` on a clean clone of commit 1d8f463 with an empty HOME (`make test`: the C++ and logic tests,
+  then `signoff run` on every configuration). It ended `SIGNOFF OPEN` after 109 minutes, with 31 of 40 specification
+  items passed, every failing item on the pending list, and all three planted faults caught. The commits after it change documents, the pending list and
+  one shared detrend in the model, and run the divider's two swing searches side by side. The unit tests pass, and
+  the blocks bench at typical on the final tree gave the same 93 figures as S7's, in 16.4 minutes alone.
 - **C1** is `make loop-step-check CORNER=tt` at commit b8cdeb5 and **C2** is `make loop-tencycle-check CORNER=tt`
-  at commit 6673d31, both on the first loop's oscillator, pump and filter.
+  at commit 6673d31, both on the first loop's oscillator, pump and filter. **C3** is `make loop-step-check
+  CORNER=tt` at commit 3d4cf4d, on the repaired oscillator and filter.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Low mode, lowest / highest frequency (MHz) | ≤ 2440 / ≥ 2560 | 2304 / 2753 | 2204 / 2623 | 2418 / 2894 | S5 blocks | met |
-| High mode, lowest / highest frequency (MHz) | ≤ 3320 / ≥ 3480 | 3121 / 3701 | 2990 / 3525 | 3274 / 3893 | S5 blocks | met |
-| Least overlap of adjacent codes (% of step) | ≥ 30 | 108 | 69 | 141 | S5 blocks | met |
-| Largest HBT Vce, block benches (V) | ≤ 1.4 | 1.28 | 1.20 | 1.33 | S5 blocks | met |
-| Static phase error (ps) | ≤ 50 | 27.5 | 12.7 | 22.1 | S5 pfdcp | met |
-| Static phase error, 8 mismatch samples at tt (ps) | ≤ 50 | 16.5 to 59.1 | | | S5 pfdcp | unmet (sample 1) |
-| Reference spur (dBc) | ≤ -42 | -73.7 | -70.9 | -72.4 | S5 pfdcp | met |
-| Bandwidth, low mode, least / largest (MHz) | 1.875 to 3.125 | 2.40 / 2.53 | 2.33 / 2.39 | 2.34 / 2.60 | S5 blocks, model | met |
-| Bandwidth, high mode, least / largest (MHz) | 1.875 to 3.125 | 2.25 / 2.54 | 2.27 / 2.47 | 2.45 / 2.65 | S5 blocks, model | met |
-| Phase margin, low / high mode, least (°) | ≥ 55 | 60.0 / 59.9 | 59.7 / 59.5 | 58.5 / 58.8 | S5 blocks, model | met |
-| Peak down-spread, low / high mode (%) | 0.45 to 0.55 | 0.500 / 0.499 | 0.499 / 0.498 | 0.500 / 0.499 | S5 blocks, model | met |
-| Cold-start lock, later of the two modes (µs) | ≤ 30 | 24.3 | 24.2 | 24.2 | S5 blocks, model | met |
-| Random jitter, low / high mode (ps) | ≤ 1.8 | | | | | device noise not simulated |
-| Lock: frequency error of the last two 64-cycle windows (ppm) | ≤ 50 | 29.0 | 31.0 | 16.8 | S5 loop, settling run | met |
-| Lock: phase drift between those windows (ps) | ≤ 50 | 0.95 | 7.2 | 4.6 | S5 loop, settling run | met |
-| Ten transistor cycles: count errors | 0 | 0 | 0 | 0 | S5 loop, transistor run | met |
-| Ten transistor cycles: correction, signed (mV) | ≥ 1 | 69.7 | 85.0 | 53.6 | S5 loop, transistor run | met |
-| Power in lock, both supplies, no output divider (mW) | ≤ 60 | 46.3 | | | S5 loop, transistor run | met |
-| Largest HBT Vce, whole loop (V) | ≤ 1.4 | 1.18 | 1.06 | 1.21 | S5 loop, transistor run | met |
-| Model against transistor loop on a phase step | ≤ 20% | | | | | not built |
+| Low mode, lowest / highest frequency (MHz) | ≤ 2440 / ≥ 2560 | 2304 / 2753 | 2204 / 2623 | 2418 / 2894 | S7 blocks | met |
+| High mode, lowest / highest frequency (MHz) | ≤ 3320 / ≥ 3480 | 3121 / 3701 | 2990 / 3525 | 3274 / 3893 | S7 blocks | met |
+| Least overlap of adjacent codes (% of step) | ≥ 30 | 108 | 69 | 141 | S7 blocks | met |
+| Largest HBT Vce, block benches (V) | ≤ 1.4 | 1.28 | 1.20 | 1.33 | S7 blocks | met |
+| Static phase error (ps) | ≤ 50 | 18.6 | 4.7 | 25.0 | S7 pfdcp | met |
+| Static phase error, 8 mismatch samples at tt (ps) | ≤ 50 | 17.9 to 39.9 | | | S7 pfdcp | met |
+| Reference spur (dBc) | ≤ -42 | -72.8 | -72.5 | -72.0 | S7 pfdcp | met |
+| Bandwidth, low mode, least / largest (MHz) | 1.875 to 3.125 | 2.40 / 2.52 | 2.33 / 2.39 | 2.34 / 2.60 | S7 blocks, model | met, see finding 23 |
+| Bandwidth, high mode, least / largest (MHz) | 1.875 to 3.125 | 2.24 / 2.54 | 2.27 / 2.47 | 2.45 / 2.65 | S7 blocks, model | met, see finding 23 |
+| Phase margin, low / high mode, least (°) | ≥ 55 | 60.0 / 59.9 | 59.7 / 59.5 | 58.5 / 58.8 | S7 blocks, model | met |
+| Peak down-spread, low / high mode (%) | 0.45 to 0.55 | 0.500 / 0.499 | 0.499 / 0.498 | 0.500 / 0.499 | S7 blocks, model | met |
+| Cold-start lock, later of the two modes (µs) | ≤ 30 | 24.3 | 24.2 | 24.2 | S7 blocks, model | met |
+| Random jitter, low / high mode (ps) | ≤ 1.8 | 21.3 / 24.7 | | | S7 blocks, model estimate | unmet |
+| Lock: frequency error of the last two 64-cycle windows (ppm) | ≤ 50 | 25.1 | 36.0 | 16.3 | S7 loop, settling run | met |
+| Lock: phase drift between those windows (ps) | ≤ 50 | 0.01 | 7.7 | 4.1 | S7 loop, settling run | met |
+| Ten transistor cycles: count errors | 0 | 0 | 0 | 0 | S7 loop, transistor run | met |
+| Ten transistor cycles: correction, signed (mV) | ≥ 1 | 71.4 | 86.8 | 55.8 | S7 loop, transistor run | met |
+| Power in lock, both supplies, no output divider (mW) | ≤ 60 | 46.3 | | | S7 loop, transistor run | met |
+| Largest HBT Vce, whole loop (V) | ≤ 1.4 | 1.19 | 1.06 | 1.21 | S7 loop, transistor run | met |
+| Model against transistor loop on a phase step (%) | ≤ 20 | 6.2 | 5.0 | 7.5 | S7 loop, model and settling run | met |
+| Logic bench: failed checks / unreachable targets flagged | 0 / ≥ 1 | 0 / 2 | | | S7 logic, model | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | | S7 logic_reset | met |
 | Output windows | 6 | | | | | output divider not built |
 
 The model rows come from the event-driven loop model (`doc/model.md`) with every parameter from the benches of
 the same corner in the same blocks run: the filter fitted to its small-signal response, the varactors'
 capacitance, the pump's currents at code 20 and the detector's overlap and window, the bias block's preset
 voltage, the divider's delay and high time, and each mode's tuning table with every code that a lock point picks
-tuned every 0.05 V. The model prints the uncancelled modulator's share of the jitter as an estimate (5.19 and
-3.85 ps at typical, low and high mode). It is not the random jitter of the row, which needs device noise.
+tuned every 0.05 V. The loop bench's comparison showed that the pump's charge gain is about a fifth below its DC
+current and that the bias block's pump current moves by -12 and +16% at slow and fast. The blocks bench's model
+does not take either yet, so its bandwidth rows are optimistic by roughly the same shares (finding 23 in
+`doc/design_review.rst`, on the pending list as `model_pump_gain`).
+
+The random jitter is a model estimate from .noise runs of the pump, filter, bias and divider and from the
+oscillator's impulse sensitivity, plus the modulator's residue from an event-driven run through the logic
+(`doc/model.md`). In S7 the device sources give 1.22 ps (low mode) and 1.53 ps (high mode), most of it noise on
+the oscillator's bias line. The cancellation DAC, timed as the logic and pump time it, makes the modulator's share
+worse (21.2 and 24.6 ps against 4.85 and 3.83 ps uncancelled), because its code changes inside qwin. With the
+code held through qwin the model gives 7.1 and 7.3 dB of cancellation, short of the 15 dB that the budget takes.
+
+![Phase noise by source at typical](doc/img/jitter_sources_tt.png)
 
 The power row is measured without the output divider, which is not built, with the divide-by-one buffer on tank 1.
 
-Block figures behind those rows (S5, schematic):
+Block figures behind those rows (S7, schematic):
 
 | Block | tt | slow | fast |
 |---|---|---|---|
@@ -78,59 +93,62 @@ Block figures behind those rows (S5, schematic):
 | Varactor span, least over codes, low / high (steps) | 2.08 / 2.26 | 1.69 / 1.85 | 2.41 / 2.58 |
 | Least tank 1 swing over every code and vctrl point, low / high (V, differential peak-to-peak) | 0.709 / 0.446 | 0.672 / 0.386 | 0.713 / 0.461 |
 | Divider's least tank swing at 2.56 / 3.48 GHz (V) | 0.165 / 0.133 | 0.228 / 0.165 | 0.119 / 0.107 |
+| Divider swing margin, low / high mode | 4.31 / 3.36 | 2.95 / 2.34 | 6.00 / 4.32 |
 | Start from rest, low sequence / high mode (MHz) | 2485 / 3357 | 2374 / 3209 | 2611 / 3526 |
 | Oscillator power, high mode (mW) | 17.3 | 17.7 | 16.6 |
 | Divider: count errors over N = 16..31 / cell 1 top frequency (GHz) | 0 / 11.0 | 0 / 8.9 | 0 / 13.4 |
 | Divider power (mW) | 13.0 | 11.8 | 14.2 |
 | Bias: V_BG (V) / ibias_cp (µA) / PTAT ibias_vco (µA) | 0.802 / 50.2 / 100.3 | 0.804 / 44.0 / 118.5 | 0.800 / 57.9 / 87.0 |
 | Filter fit: C1 (pF) / R2 (Ω) / C2 (pF) / R3 (Ω) | 6.30 / 1571 / 149.4 / 2031 | 6.93 / 1757 / 164.4 / 2272 | 5.68 / 1407 / 134.5 / 1816 |
-| Pump: Iup / Idn at code 16 (µA), worst mismatch over codes and out 0.3 to 0.9 V (%) | 1621 / 1619, 0.62 | 1563 / 1562, 0.91 | 1697 / 1695, 0.45 |
-| Pump: charge against phase, largest departure from a line over ±0.7 ns (%) | 4.8 | 8.2 | 3.2 |
-| Detector up/down overlap (ps) | 423 | 618 | 309 |
+| Pump: Iup / Idn at code 16 (µA), worst mismatch over codes and out 0.3 to 0.9 V (%) | 1621 / 1619, 0.48 | 1562 / 1562, 1.12 | 1697 / 1695, 0.34 |
+| Pump: worst mismatch in the 8 mismatch samples (%) | 1.22 to 2.46 | | |
+| Pump: charge against phase, largest departure from a line over ±0.7 ns (%) | 4.5 | 8.7 | 3.1 |
+| Pump: charge gain at 0.6 V (fC/ps) | 1.564 | 1.563 | 1.575 |
+| Detector up/down overlap (ps) | 423 | 619 | 309 |
 | sg13_lv terminal pairs above 1.32 V | 33 | 8 | 492 |
-
-The divider's swing margin (`div_swing_margin`) in S5 divided the smaller of the two modes' swings by the larger
-of the two needs, which gave 2.71, 1.69 and 3.88. It now holds each mode against the need at its own top
-frequency, which from the same S5 figures gives 4.31 / 3.36 (low / high) at typical, 2.95 / 2.34 at slow and
-6.00 / 4.32 at fast.
 
 The closed loop uses the two-run form (`doc/loop.md`). A 2 µs settling run with every block on transistors would
 take about two hours of CPU at typical, extrapolated from the transistor run's rate, not run. The settling run
 keeps the bias, detector, pump and filter on transistors around an oscillator and a divider fitted at the same
 corner, and the ten reference cycles with every block on transistors start from the stand-in table's lock
 voltage. The two runs share no file, so the bench runs them side by side. The oscillator stand-in is the chosen
-code's table tuned every 0.05 V, and its slope at the lock point now lies within 6% of its 0.3 to 0.9 V average.
+code's table tuned every 0.05 V, and its slope at the lock point lies within 6% of its 0.3 to 0.9 V average.
+After both runs the bench runs the loop model on the settling run's own conditions and compares the divider
+edge's offset from the reference over the first 64 cycles after the release (`model_error_pct`).
 
 The plot shows the first loop's settling run at typical, from a clean-clone run on commit f932829, before the
 varactor, pump and filter were repaired. It has not been redrawn for the repaired loop.
 
 ![Lock transient at typical](doc/img/lock_transient_tt.png)
 
-Each run with logic edges was checked once against a run at half its step ceiling, on the first loop's circuits.
-The settling run (C1) agreed within the bench's tolerances: every reference and divider edge within 7.2 ps
-(tolerance 10 ps), and the last window's mean vctrl within 0.005 mV and mean edge offset within 0.02 ps. The
-transistor run (C2) did not: its edges moved by up to 82 ps and its correction by 13 mV (64.8 against 77.9 mV),
-against tolerances of 5 ps and 2 mV, because trap's frequency error at 59 steps an oscillator cycle shifts the
-free-running oscillator before the release. Its counts, the sign of its correction and its power agreed. Neither
-check has been repeated on the repaired circuits. The pump bench's charge runs differ from their half-ceiling runs
-by 0.48% of full scale against the bench's 0.2% (`doc/notes/pump_step_check.md`), and the divider's swing search
-agreed with its half-ceiling run (`doc/notes/div_tank_swing.md`). The misses are on the pending list.
+Each run with logic edges was checked once against a run at half its step ceiling. On the first loop's circuits
+the settling run (C1) agreed within the bench's tolerances, and the transistor run (C2) did not: its edges moved
+by up to 82 ps and its correction by 13 mV, against tolerances of 5 ps and 2 mV, because trap's frequency error
+at 59 steps an oscillator cycle shifts the free-running oscillator before the release. Its counts, the sign of
+its correction and its power agreed. On the repaired oscillator and filter the settling run agreed again (C3:
+every edge within 6.29 ps, the last window's mean vctrl within 0.052 mV and mean edge offset within 0.27 ps). The
+transistor run's check has not been repeated. The pump bench's charge runs differ from their half-ceiling runs by
+0.50% of full scale against the bench's 0.2% (`doc/notes/pump_step_check.md`), the divider's swing search agreed
+with its half-ceiling run (`doc/notes/div_tank_swing.md`), and the jitter estimate's divider run agreed within
+0.10 ps (`doc/notes/jitter_benches.md`). The misses are on the pending list.
 
 ### Run times
 
-| Bench | Wall time in S5 | Time-out |
+| Bench | Wall time in S7 | Time-out |
 |---|---|---|
-| loop, each corner | 49 to 61 min | 100 min |
-| blocks, each corner | 35 to 44 min | 60 min |
-| pfdcp, each corner or sample | 9 to 12 min | 30 min |
+| loop, each corner | 64 to 75 min | 100 min |
+| blocks, each corner | 30 to 42 min | 80 min |
+| pfdcp, each corner / each mismatch sample | 15 to 20 / 8 to 12 min | 30 min |
+| logic bench | under 1 min | none |
 | logic testbenches and reset test (Icarus) | under 1 min | none |
 
-S5 took 76 minutes in all: 61 minutes for the benches, then 14 minutes for the pump fault (`signoff`'s faults
-check runs the static phase error row again on a patched copy). Another clean-clone run shared the 8 cores for
-its last 20 minutes, which is when the fast corner's loop bench ran its longest. Its settling runs took 25 to 31
-minutes of CPU and its transistor runs 30 to 39 minutes, side by side. The benches together need more processes than the machine has
-cores, so each bench's wall time in S5 is longer than it would be alone. CI does not reach the 30 minutes that the
-specification aims at.
+S7 took 109 minutes in all: 75 minutes for the benches, then 33 minutes for the three faults (`signoff`'s
+faults check runs each fault's row again on a patched copy, at every corner of the row). The varactor fault
+reruns the blocks bench at three corners, and the pump fault the pfdcp bench. The benches together need more
+processes than the machine has cores, so each bench's wall time in S7 is longer than it would be alone (the
+blocks bench takes about 16 minutes alone at typical, the loop bench about 36). CI is well above the 30 minutes
+that the specification aims at and closer to the 120-minute limit than it should be, and the next work on the
+benches must shorten it.
 
 ## Running it
 
@@ -149,6 +167,17 @@ hours each at typical):
 
     make loop-step-check CORNER=tt
     make loop-tencycle-check CORNER=tt
+
+To run the logic bench, which closes the control logic around the loop model on the typical parameter set in
+`tests/cases/model_parameters_tt.txt` and prints each case (under a minute):
+
+    make logic-bench
+
+To repeat the random jitter estimate on a finished blocks run at typical, or to compare cancellation variants on
+its parameters:
+
+    build/bin/characterise jitter        # in the run's environment, from tools/dev_env.sh
+    build/bin/cancel_study RUN_DIR/model_parameters.txt 27.2
 
 To run the whole test suite as CI does (the C++ tests, the logic testbenches, `signoff run` on every
 configuration in `signoff/`, then the pending list):

@@ -27,24 +27,31 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
 | Feedback divider | 13.0 mW |
 | Bias (own) | 0.25 mW, plus 2.0 mW sourced into the 2.5 V users |
 | Output buffer, 150 fF a side | 9.5 mW |
-| Pump and detector (pfdcp bench, run S5) | 4.2 mW |
-| Whole loop in lock, both supplies, no output divider (run S5 in the README) | 46.3 mW |
+| Pump and detector (pfdcp bench, run S7) | 4.2 mW |
+| Whole loop in lock, both supplies, no output divider (run S7 in the README) | 46.3 mW |
 
-| Loop figure (run S5, model) | tt | slow | fast |
+| Loop figure (run S7, model) | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth over both windows (MHz) | 2.25 to 2.54 | 2.27 to 2.47 | 2.34 to 2.65 |
+| Bandwidth over both windows (MHz) | 2.24 to 2.54 | 2.27 to 2.47 | 2.34 to 2.65 |
 | Least phase margin (°) | 59.9 | 59.5 | 58.5 |
 | Peak down-spread (%) | 0.499 to 0.500 | 0.498 to 0.499 | 0.499 to 0.500 |
 | Cold-start lock, later mode (µs) | 24.3 | 24.2 | 24.2 |
+| Random jitter, low / high mode (ps, estimate) | 21.3 / 24.7 | | |
+| Model against the settling run on its phase step (%) | 6.2 | 5.0 | 7.5 |
+
+The bandwidths take the pump's DC current at an ideal bias, which is about a quarter above its gain on short
+pulses, so they read high (finding 23 in `doc/design_review.rst`). The jitter is a model estimate from .noise and
+the oscillator's impulse sensitivity. Device noise gives 1.22 and 1.53 ps. The rest is the modulator's residue,
+which the cancellation DAC makes larger, not smaller, while its code changes inside qwin.
 
 ## What was not simulated
 
-- Phase noise and random jitter. ngspice's devices are silent in transient, and the .noise and ISF runs that
-  would give the loop model its device noise are not built. The model gives only the uncancelled modulator's share
-  as an estimate (5.2 ps low mode and 3.8 ps high mode at typical, run S5).
+- Phase noise and random jitter in a transient. ngspice's devices are silent there, so the jitter is a model
+  estimate from .noise runs and the oscillator's impulse sensitivity, at typical only. Flicker upconversion in the
+  oscillator and the detector's own noise are left out.
 - The spread profile, the band search, the calibration and lock detection, and the cancellation DAC at any code
   other than zero, in the transistor loop. The logic that does them runs in its Icarus testbenches and, Verilated,
-  in the loop model, and the model's DAC runs at code zero.
+  in the loop model and the logic bench.
 - The output divider (divide by 1, 2 and 4) and its six clock windows.
 - The drawn bank, so no bank Q over the tuning range from an extracted layout. The bank switches are simulated
   from the schematic only.

@@ -185,8 +185,8 @@ and of the blocks bench, which also run at 5 ps, by about 0.1% (3 MHz at 3.40 GH
 
 ## Results
 
-Run S5 is `.ci/run` on a clean clone of commit c342c64 (schematic, estimated wire loads), on the sliced varactor,
-the re-sized filter and the repaired pump and detector.
+Run S7 is `.ci/run` on a clean clone of commit 1d8f463 (schematic, estimated wire loads), on the sliced varactor,
+the re-sized filter and the pump with its enlarged servo and trim amplifiers.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -194,19 +194,20 @@ the re-sized filter and the repaired pump and detector.
 | loop_lock_table_v (V) | 0.6514 | 0.5229 | 0.6040 |
 | loop_kvco_lock_mhz_per_v | 143.2 | 118.0 | 136.9 |
 | loop_kvco_wide_mhz_per_v | 137.9 | 124.6 | 144.9 |
-| settle_freq_ppm | 29.0 | 31.0 | 16.8 |
-| settle_phase_drift_ps | 0.95 | 7.16 | 4.57 |
-| settle_start_error_ps | −488 | −489 | −481 |
-| settle_lock_v (V) | 0.6513 | 0.5231 | 0.6045 |
-| settle_pump_ripple_mv | 151 | 128 | 195 |
-| settle_vctrl_ripple_mv | 58 | 43 | 69 |
+| settle_freq_ppm | 25.1 | 36.0 | 16.3 |
+| settle_phase_drift_ps | 0.01 | 7.71 | 4.15 |
+| settle_start_error_ps | −490 | −490 | −485 |
+| settle_lock_v (V) | 0.6513 | 0.5231 | 0.6044 |
+| settle_pump_ripple_mv | 154 | 130 | 197 |
+| settle_vctrl_ripple_mv | 57 | 41 | 67 |
 | tencycle_count_errors | 0 | 0 | 0 |
-| tencycle_correction_mv | 69.7 | 85.0 | 53.6 |
+| tencycle_correction_mv | 71.4 | 86.8 | 55.8 |
 | power_mw | 46.3 | 40.3 | 53.3 |
 | hbt_vce_max_v | 1.185 | 1.056 | 1.211 |
-| settling run, CPU (s) | 1654 | 1523 | 1839 |
-| transistor run, CPU (s) | 1802 | 1832 | 2325 |
+| model_error_pct | 6.17 | 5.05 | 7.49 |
+| settling run, CPU (s) | 1915 | 1737 | 2080 |
+| transistor run, CPU (s) | 2017 | 2092 | 2579 |
 
 The stand-in's slope at lock now lies within 6% of its 0.3 to 0.9 V average at every corner, where the first
-loop's was 2.4 to 3.3 times that average. The pump node still ripples 128 to 195 mV
+loop's was 2.4 to 3.3 times that average. The pump node still ripples 130 to 197 mV
 peak-to-peak with the cancellation DAC at code zero.
