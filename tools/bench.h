@@ -11,6 +11,9 @@
 
 namespace thudra {
 
+// Reference clock of every bench
+constexpr double reference_hz = 125e6;
+
 struct Corner {
     std::string name;      // SIGNOFF_CORNER
     std::string process;   // SIGNOFF_PROCESS

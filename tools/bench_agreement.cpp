@@ -19,10 +19,8 @@
 namespace thudra {
 namespace {
 
-constexpr double reference_hz = 125e6;
 constexpr double reference_period_s = 1.0 / reference_hz;
 constexpr int charge_run_pump_code = 20;     // benches/pfdcp_charge.cir
-constexpr double pump_bench_bias_a = 50e-6;  // the pump decks' ideal ibias_cp
 constexpr std::size_t span_cycles = 64;      // the settling figures' windows begin here
 constexpr double vctrl_sample_s = 4e-9;      // after each reference edge, once the pump pulses are over
 
@@ -287,7 +285,7 @@ void loop_agreement(const Corner& corner, double target_hz, Figures& figures)
         throw MeasError("agreement: the pump bench gave no current at code " + std::to_string(run.pump_code));
     // Scale the pump to the bias block's ibias_cp, because the pump benches feed it an ideal 50 uA and the
     // settling run feeds it from the bias block, which gives 12% less at slow and 16% more at fast
-    double bias_scale = bias.icp_ua * 1e-6 / pump_bench_bias_a;
+    double bias_scale = bias.icp_ua * 1e-6 / pump_bench_ibias_a;
     if (!(bias_scale > 0.5 && bias_scale < 2))
         throw MeasError("agreement: the bias bench gave ibias_cp " + std::to_string(bias.icp_ua) + " uA");
     parameters.pump_unit = bias_scale * 0.5 * (up + down) / run.pump_code;

@@ -29,7 +29,6 @@ namespace thudra {
 namespace {
 
 // Channel and start of the loop run
-constexpr double reference_hz = 125e6;
 constexpr double reference_period_s = 1.0 / reference_hz;
 constexpr int channel_integer = 27;
 constexpr int channel_fraction = 209715;          // 0.2 in 20 bits

@@ -17,7 +17,6 @@
 namespace thudra {
 namespace {
 
-constexpr double reference_hz = 125e6;
 constexpr int pump_reference_code = 20;
 
 // Linear interpolation of a row at v, inside the row's points

@@ -17,11 +17,9 @@
 namespace thudra {
 namespace {
 
-constexpr double reference_hz = 125e6;
 constexpr double period_s = 1.0 / reference_hz;
 constexpr int divide_ratio = 27;
 constexpr int lock_code = 20;
-constexpr double ibias_a = 50e-6;
 constexpr double preset_v = 0.6;
 
 // Source edge of 50 ps (10 to 90%) for tanh(k sin(2 pi f t))
@@ -347,7 +345,7 @@ LockResult run_lock(const Corner& corner, double vlock, double start_offset_s, d
     deck << "c3 vctrl 0 2p\n";
     deck << "xpfd ref div up upb dn dnb qwin early vdd 0 pfd\n";
     deck << pump_line("xcp", "up upb dn dnb qwin", "out", lock_code, "ib", "vddp");
-    deck << "iref ib 0 " << spice_number(ibias_a) << "\n";
+    deck << "iref ib 0 " << spice_number(pump_bench_ibias_a) << "\n";
     deck << "xlf out vctrl 0 lf\n";
     deck << "xel earlyload early vdd 0 sg13g2_buf_1\n";
     deck << ".ic v(ph)=" << spice_number(start_phase) << " v(out)=" << spice_number(vlock) << " v(vctrl)=" << spice_number(vlock)

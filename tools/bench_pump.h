@@ -8,6 +8,9 @@
 
 namespace thudra {
 
+// ibias_cp that the pump decks feed from an ideal source
+constexpr double pump_bench_ibias_a = 50e-6;
+
 // Pump and detector figures of one corner that the loop model takes
 struct PumpFit {
     // Output currents at out = 0.6 V for every code, amperes; codes below 8 are left at zero.
