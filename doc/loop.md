@@ -147,15 +147,16 @@ in `doc/notes/loop_model_pump_gain.md`.
 ## Step checks
 
 Each run with logic edges was checked once against a run at half its step ceiling, at typical, on the first
-loop's oscillator, pump and filter (runs C1 and C2). The settling check was repeated on the repaired oscillator
-and filter (run C3). The transistor check has not been repeated on the repaired circuits:
+loop's oscillator, pump and filter (runs C1 and C2). Both checks were repeated on the repaired oscillator and
+filter, the settling check before the pump changes (run C3) and both after them (runs C4 and C5):
 
     make loop-step-check CORNER=tt
     make loop-tencycle-check CORNER=tt
 
 The tolerances are in `tools/bench_loop.cpp`. Run C1 (commit b8cdeb5, whose settling run started from a probe run
-and lasted 256 cycles), run C2 (commit 6673d31) and run C3 (`make loop-step-check CORNER=tt` at commit 3d4cf4d,
-with the pump and detector of run S5) gave:
+and lasted 256 cycles), run C2 (commit 6673d31), run C3 (`make loop-step-check CORNER=tt` at commit 3d4cf4d,
+with the pump and detector of run S5), run C4 (`make loop-step-check CORNER=tt` at commit bbca946) and run C5
+(`make loop-tencycle-check CORNER=tt` at commit bbca946) gave, all on the schematic:
 
 | Check | Figure | 50 ps or 5 ps | 25 ps or 2.5 ps | Difference | Tolerance | Result |
 |---|---|---|---|---|---|---|
@@ -169,18 +170,30 @@ with the pump and detector of run S5) gave:
 | Settling (C3) | mean edge offset, last 64 cycles | | | 0.27 ps | 2 ps | agree |
 | Settling (C3) | settle_freq_ppm / settle_phase_drift_ps | 29.0 / 0.95 | 25.1 / 0.98 | | | |
 | Settling (C3) | CPU (s) | 1485 | 1793 | | | |
+| Settling (C4) | every reference and divider edge, 192 cycles | | | 6.16 ps | 10 ps | agree |
+| Settling (C4) | mean vctrl, last 64 cycles | | | 0.012 mV | 1 mV | agree |
+| Settling (C4) | mean edge offset, last 64 cycles | | | 0.09 ps | 2 ps | agree |
+| Settling (C4) | settle_freq_ppm / settle_phase_drift_ps | 25.1 / 0.01 | 23.8 / 0.42 | | | |
+| Settling (C4) | CPU (s) | 951 | 938 | | | |
 | Transistor (C2) | the eleven reference and divider edges | | | 81.6 ps | 5 ps | differ |
 | Transistor (C2) | tencycle_correction_mv | 64.8 | 77.9 | 13.2 mV | 2 mV | differ |
 | Transistor (C2) | power_mw | 40.34 | 40.28 | 0.06 mW | 0.5 mW | agree |
 | Transistor (C2) | tencycle_count_errors | 0 | 0 | | equal | agree |
 | Transistor (C2) | CPU (s) | 1811 | 3239 | | | |
+| Transistor (C5) | the eleven reference and divider edges | | | 78.9 ps | 5 ps | differ |
+| Transistor (C5) | tencycle_correction_mv | 71.4 | 82.7 | 11.3 mV | 2 mV | differ |
+| Transistor (C5) | power_mw | 46.33 | 46.27 | 0.06 mW | 0.5 mW | agree |
+| Transistor (C5) | tencycle_count_errors | 0 | 0 | | equal | agree |
+| Transistor (C5) | CPU (s) | 1045 | 1550 | | | |
 
 The transistor run misses its check. Trap's frequency error for an oscillator at 59 steps a cycle is about
 (ωh)²/12, 950 ppm at 5 ps and 240 ppm at 2.5 ps, so the coarser run's oscillator runs about 700 ppm slower. Before
 the release the oscillator runs free for about 55 ns, and the predicted divider edge already differs by 39 ps
-(55.679 against 55.640 ns), which the loop then corrects differently. The count of every period, the sign of the
-correction and the power do not depend on it. A run at 2.5 ps would take about 54 minutes of CPU a corner, which CI
-cannot hold, so the miss stays on the pending list. By the same estimate the error moves the oscillator tables of the loop bench
+(55.679 against 55.640 ns in C2, 55.693 against 55.654 ns in C5), which the loop then corrects differently. The count of every period, the sign of the
+correction and the power do not depend on it. On the repaired circuits (C5) the run at 2.5 ps took 1550 s of CPU against 1045 s, because the
+edges rather than the ceiling set most of the steps. By the same estimate a 2.5 ps run against a 1.25 ps one
+would still differ by about a quarter as much (some 20 ps and 3 mV), so the check's tolerances call for a ceiling
+near 1.3 ps, about 200 steps a cycle, which CI cannot hold at three corners. The miss stays on the pending list. By the same estimate the error moves the oscillator tables of the loop bench
 and of the blocks bench, which also run at 5 ps, by about 0.1% (3 MHz at 3.40 GHz).
 
 ## Results

@@ -32,3 +32,10 @@ cause is trap's frequency error for an oscillator, about (ωh)²/12, which is 95
 The oscillator runs free for about 55 ns before the release, so the predicted divider edge already differs by 39 ps
 between the two runs. It is not fixed: a 2.5 ps ceiling would take about 54 minutes of CPU a corner, and shortening
 the run before the release needs the modulator to start past its pipeline fill. The miss stands on the pending list.
+
+On the repaired oscillator, filter and pump the check was run again (`make loop-tencycle-check CORNER=tt` at
+commit bbca946, run C5). It failed in the same way: the edges moved by up to 78.9 ps and the correction by 11.3 mV
+(71.4 against 82.7 mV), while the counts (0 and 0) and the power (46.33 against 46.27 mW) agreed. The predicted
+divider edge differed by 39 ps before the release, as before. The settling run's check on the same commit agreed
+(run C4: edges within 6.16 ps, mean vctrl within 0.012 mV, mean edge offset within 0.09 ps).
+
