@@ -10,7 +10,6 @@
 #include <sstream>
 #include <stdexcept>
 #include <string>
-#include <thread>
 #include <vector>
 
 #include "../meas/lv.h"
@@ -470,11 +469,18 @@ int sampled_modulus(const std::vector<Trace>& bits, double t, double level)
 }
 
 
-TenCycleResult run_ten_cycles(const Corner& corner, int band_code, double preset_v, double ceiling_s,
-                              const std::string& name = "loop_tencycle")
-{
-    double level = corner.vdd / 2;
+// First guess, HBT list and hold files of the ten-cycle run at one code and preset
+struct TenCyclePlan {
+    double preset_v = 0;
+    Params params;
+    std::vector<Hbt> hbts;
     double cpu_s = 0;
+};
+
+TenCyclePlan prepare_ten_cycles(const Corner& corner, int band_code, double preset_v)
+{
+    TenCyclePlan plan;
+    plan.preset_v = preset_v;
 
     // Compile the modulator for the channel
     char word[32];
@@ -482,31 +488,42 @@ TenCycleResult run_ten_cycles(const Corner& corner, int band_code, double preset
     run_command(quote(corner.root + "/tools/build_cosim.sh") + " " + quote(corner.dir) + " " + word + " >&2");
 
     // Start from an operating point with the divider's state held
-    Params params = {{"vpre", spice_number(preset_v)},
-                     {"bandcode", std::to_string(band_code)},
-                     {"pumpcode", std::to_string(pump_code)}};
-    std::string held = divider_state_lines(corner, cpu_s) + guess_lines(corner, params, cpu_s);
+    plan.params = {{"vpre", spice_number(preset_v)},
+                   {"bandcode", std::to_string(band_code)},
+                   {"pumpcode", std::to_string(pump_code)}};
+    std::string held = divider_state_lines(corner, plan.cpu_s) + guess_lines(corner, plan.params, plan.cpu_s);
 
     // List the HBTs
     write_run_file(corner, "loop_hold.inc", "* no holds for the listing\n");
     write_run_file(corner, "loop_vce.inc", "* no Vce lines for the listing\n");
-    Params listing = params;
+    Params listing = plan.params;
     listing.push_back({"listonly", "1"});
-    cpu_s += run_bench_deck(corner, "loop_tencycle", "loop_tencycle_list", listing);
-    std::vector<Hbt> hbts = read_hbt_listing(run_path(corner, "loop_tencycle_hbts.txt"));
+    plan.cpu_s += run_bench_deck(corner, "loop_tencycle", "loop_tencycle_list", listing);
+    plan.hbts = read_hbt_listing(run_path(corner, "loop_tencycle_hbts.txt"));
 
-    // Run under preset, place the reference, release and run ten reference cycles
+    // Write the holds and the Vce lines
     write_run_file(corner, "loop_hold.inc", "* Divider state and first guess, written by the loop bench\n" + held);
     write_run_file(corner, "loop_vce.inc", "* Vce of every npn13G2, written by the loop bench\n.control\n" +
-                                               vce_save_lines(hbts, "loop_tencycle_vce.txt") + ".endc\n");
+                                               vce_save_lines(plan.hbts, "loop_tencycle_vce.txt") + ".endc\n");
+    return plan;
+}
+
+TenCycleResult run_ten_cycles(const Corner& corner, const TenCyclePlan& plan, double ceiling_s,
+                              const std::string& name = "loop_tencycle")
+{
+    double level = corner.vdd / 2;
+    double preset_v = plan.preset_v;
+    const std::vector<Hbt>& hbts = plan.hbts;
+
+    // Run under preset, place the reference, release and run ten reference cycles
     std::fprintf(stderr, "loop: ten-cycle run, placing the reference at %.1f ns\n", place_transistor_s * 1e9);
-    Params run_params = params;
+    Params run_params = plan.params;
     run_params.push_back({"tplace", spice_number(place_transistor_s)});
     run_params.push_back({"tphase", spice_number(start_phase_s)});
     run_params.push_back({"cycles", std::to_string(counted_cycles)});
     run_params.push_back({"nchannel", spice_number(channel_n)});
     run_params.push_back({"tmax", spice_number(ceiling_s)});
-    cpu_s += run_bench_deck(corner, "loop_tencycle", name, run_params);
+    double cpu_s = plan.cpu_s + run_bench_deck(corner, "loop_tencycle", name, run_params);
     TenCycleResult result;
     result.cpu_s = cpu_s;
 
@@ -567,23 +584,34 @@ struct StandIns {
     std::vector<double> edge_phases;
 };
 
-StandIns fit_stand_ins(const Corner& corner, Figures& figures)
+// Oscillator stand-in: the chosen code tuned every 0.05 V
+LoopBand fit_oscillator(const Corner& corner, Figures& figures)
 {
-    double target_hz = channel_n * reference_hz;
-    StandIns fits;
-    fits.band = fit_loop_band(corner, target_hz);
-    figures.set("loop_band_code", fits.band.code);
-    figures.set("loop_lock_table_v", fits.band.lock_v);
-    figures.set("loop_cvctrl_pf", fits.band.cvctrl_f * 1e12);
-    figures.set("loop_kvco_lock_mhz_per_v", fits.band.kvco_lock_hz_per_v / 1e6);
-    figures.set("loop_kvco_wide_mhz_per_v", fits.band.kvco_wide_hz_per_v / 1e6);
-    figures.set("loop_tank_swing_v", fits.band.swing_v);
+    LoopBand band = fit_loop_band(corner, channel_n * reference_hz);
+    figures.set("loop_band_code", band.code);
+    figures.set("loop_lock_table_v", band.lock_v);
+    figures.set("loop_cvctrl_pf", band.cvctrl_f * 1e12);
+    figures.set("loop_kvco_lock_mhz_per_v", band.kvco_lock_hz_per_v / 1e6);
+    figures.set("loop_kvco_wide_mhz_per_v", band.kvco_wide_hz_per_v / 1e6);
+    figures.set("loop_tank_swing_v", band.swing_v);
+    return band;
+}
 
-    // Drive the divider at the tank's own swing, a quarter of the differential peak-to-peak a side
-    fits.divider = fit_loop_divider(corner, target_hz, fits.band.swing_v / 4, channel_integer);
+// Divider stand-in at the tank's own swing, and both include files
+void fit_divider(const Corner& corner, StandIns& fits, Figures& figures)
+{
+    // Drive the divider at a quarter of the tank's differential peak-to-peak a side
+    fits.divider = fit_loop_divider(corner, channel_n * reference_hz, fits.band.swing_v / 4, channel_integer);
     figures.set("loop_div_delay_ps", fits.divider.delay_s * 1e12);
     figures.set("loop_div_high_cycles", fits.divider.high_cycles);
     fits.edge_phases = write_stand_ins(corner, fits.band, fits.divider);
+}
+
+StandIns fit_stand_ins(const Corner& corner, Figures& figures)
+{
+    StandIns fits;
+    fits.band = fit_oscillator(corner, figures);
+    fit_divider(corner, fits, figures);
     return fits;
 }
 
@@ -689,32 +717,23 @@ void run_pfdcp(const Corner& corner, Figures& figures)
 }
 void run_loop(const Corner& corner, Figures& figures)
 {
-    StandIns fits = fit_stand_ins(corner, figures);
     double target_hz = channel_n * reference_hz;
-
-    // Settle on the fitted stand-ins while ten cycles run on transistors
-    // The two runs share no file, and the transistor run starts from the table's lock voltage, so neither waits.
-    SettleStart start = settle_start(fits.band, fits.edge_phases);
     prepare_run_folder(corner);
+    StandIns fits;
+    fits.band = fit_oscillator(corner, figures);
+
+    // Start the ten transistor cycles once the code and its lock point are known
+    // They need neither the divider stand-in nor the settling run's files, so they run beside both.
     TenCycleResult ten;
-    std::exception_ptr ten_error;
-    std::thread transistors([&] {
-        try {
-            ten = run_ten_cycles(corner, fits.band.code, fits.band.lock_v, tencycle_ceiling_s);
-        } catch (...) {
-            ten_error = std::current_exception();
-        }
+    SideRun transistors([&] {
+        ten = run_ten_cycles(corner, prepare_ten_cycles(corner, fits.band.code, fits.band.lock_v), tencycle_ceiling_s);
     });
-    SettleRun run;
-    std::exception_ptr settle_error;
-    try {
-        run = run_settle_deck(corner, "loop_settle", fits.band, start, settle_ceiling_s);
-    } catch (...) {
-        settle_error = std::current_exception();
-    }
+
+    // Fit the divider, then settle on the stand-ins
+    fit_divider(corner, fits, figures);
+    SettleStart start = settle_start(fits.band, fits.edge_phases);
+    SettleRun run = run_settle_deck(corner, "loop_settle", fits.band, start, settle_ceiling_s);
     transistors.join();
-    if (settle_error) std::rethrow_exception(settle_error);
-    if (ten_error) std::rethrow_exception(ten_error);
     SettleResult settle = settle_figures(run, target_hz);
     figures.set("settle_freq_ppm", settle.freq_ppm);
     figures.set("settle_phase_drift_ps", settle.phase_drift_ps);
@@ -741,6 +760,20 @@ void run_loop(const Corner& corner, Figures& figures)
         std::fprintf(stderr, "loop: the model comparison did not run, so model_error_pct has no figure: %s\n",
                      error.what());
     }
+}
+
+void run_loop_fits(const Corner& corner, Figures& figures)
+{
+    CpuTally cpu;
+    prepare_run_folder(corner);
+    StandIns fits;
+    fits.band = fit_oscillator(corner, figures);
+    TenCyclePlan plan;
+    SideRun transistors([&] { plan = prepare_ten_cycles(corner, fits.band.code, fits.band.lock_v); });
+    fit_divider(corner, fits, figures);
+    settle_start(fits.band, fits.edge_phases);
+    transistors.join();
+    std::fprintf(stderr, "loop: stand-ins and the ten-cycle run's start, %.1f s CPU in ngspice\n", cpu.seconds());
 }
 
 void run_loop_agreement(const Corner& corner, Figures& figures)
@@ -778,7 +811,7 @@ void run_loop_tencycle_check(const Corner& corner, Figures& figures)
     std::vector<TenCycleResult> runs;
     for (double ceiling : {tencycle_ceiling_s, tencycle_ceiling_s / 2}) {
         bool half = ceiling < tencycle_ceiling_s;
-        runs.push_back(run_ten_cycles(corner, fits.band.code, fits.band.lock_v, ceiling,
+        runs.push_back(run_ten_cycles(corner, prepare_ten_cycles(corner, fits.band.code, fits.band.lock_v), ceiling,
                                       half ? "loop_tencycle_half" : "loop_tencycle"));
         std::string tag = half ? "half_" : "";
         figures.set(tag + "tencycle_count_errors", runs.back().count_errors);

@@ -16,6 +16,9 @@ void run_pfdcp(const Corner& corner, Figures& figures);
 // Settling run and ten transistor cycles at channel N = 27.2
 void run_loop(const Corner& corner, Figures& figures);
 
+// Stand-ins and the ten-cycle run's start without the two long runs, to compare the stand-ins between versions
+void run_loop_fits(const Corner& corner, Figures& figures);
+
 // The loop model on the settling run's conditions, in the folder of a finished loop run, against that run
 void run_loop_agreement(const Corner& corner, Figures& figures);
 

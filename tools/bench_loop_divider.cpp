@@ -137,18 +137,17 @@ LoopDividerFit fit_loop_divider(const Corner& corner, double input_hz, double am
     if (!(input_hz > 0) || !(amplitude_v > 0))
         throw std::runtime_error("loop_divider: input frequency and amplitude must be positive");
 
-    double cpu_start = child_cpu_seconds();
     std::fprintf(stderr, "loop_divider: %s, %.3f GHz, %.3f V a side, modulus %d\n", corner.name.c_str(),
                  input_hz / 1e9, amplitude_v, modulus);
-    run_bench_deck(corner, "loop_divider", "loop_divider",
-                   {{"fin", spice_number(input_hz)},
-                    {"amp", spice_number(amplitude_v)},
-                    {"modulus", std::to_string(modulus)},
-                    {"periods", std::to_string(least_periods)}});
+    double cpu_s = run_bench_deck(corner, "loop_divider", "loop_divider",
+                                  {{"fin", spice_number(input_hz)},
+                                   {"amp", spice_number(amplitude_v)},
+                                   {"modulus", std::to_string(modulus)},
+                                   {"periods", std::to_string(least_periods)}});
 
     LoopDividerFit fit = measure_loop_divider(run_path(corner, "loop_divider.dat"), input_hz, modulus, corner.vdd);
     std::fprintf(stderr, "loop_divider: delay %.1f ps, high %.3f cycles, %.1f s CPU\n", fit.delay_s * 1e12,
-                 fit.high_cycles, child_cpu_seconds() - cpu_start);
+                 fit.high_cycles, cpu_s);
     return fit;
 }
 

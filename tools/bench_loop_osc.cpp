@@ -73,25 +73,63 @@ double product_integral(const Trace& a, const Trace& b, double t0, double t1)
     return area;
 }
 
-// Run the tuning deck over codes and vctrl points, removing old files first so that a point ngspice did not
-// write cannot be read from an earlier run
-void run_tuning(const Corner& corner, const std::string& name, int first_code, int last_code,
-                const std::vector<double>& vctrl_v, double stop_s)
+// Run the tuning deck over codes and vctrl points, two processes side by side, split by code when there are
+// several and by vctrl otherwise; gives the ngspice CPU seconds
+// Old files are removed first, so that a point ngspice did not write cannot be read from an earlier run. Every
+// point starts from its own operating point, so the split changes no point.
+double run_tuning(const Corner& corner, const std::string& name, int first_code, int last_code,
+                  const std::vector<double>& vctrl_v, double stop_s)
 {
     for (int code = first_code; code <= last_code; ++code)
         for (double vctrl : vctrl_v)
             std::remove(run_path(corner, tune_file(code, vctrl)).c_str());
 
-    double step = vctrl_v.size() > 1 ? vctrl_v[1] - vctrl_v[0] : table_step_v;
-    run_bench_deck(corner, "loop_tune", name,
-                   {{"code", std::to_string(first_code)},
-                    {"cfirst", std::to_string(first_code)},
-                    {"clast", std::to_string(last_code)},
-                    {"vfirst", spice_number(vctrl_v.front())},
-                    {"vlast", spice_number(vctrl_v.back())},
-                    {"vstep", spice_number(step)},
-                    {"tstop", spice_number(stop_s)},
-                    {"tc", spice_number(corner.temp)}});
+    // Split the points in two
+    struct Part {
+        int first_code;
+        int last_code;
+        std::size_t first_point;
+        std::size_t last_point;
+    };
+    if (vctrl_v.empty() || last_code < first_code)
+        throw std::logic_error("loop_osc: no tuning points for " + name);
+    std::size_t last_point = vctrl_v.size() - 1;
+    std::vector<Part> parts;
+    if (last_code > first_code) {
+        int middle = (first_code + last_code) / 2;
+        parts.push_back({first_code, middle, 0, last_point});
+        parts.push_back({middle + 1, last_code, 0, last_point});
+    } else if (last_point > 0) {
+        std::size_t middle = last_point / 2;
+        parts.push_back({first_code, last_code, 0, middle});
+        parts.push_back({first_code, last_code, middle + 1, last_point});
+    } else {
+        parts.push_back({first_code, last_code, 0, 0});
+    }
+
+    auto run_part = [&](std::size_t index) {
+        const Part& part = parts[index];
+        std::string part_name = parts.size() > 1 ? name + std::to_string(index + 1) : name;
+        return run_bench_deck(corner, "loop_tune", part_name,
+                              {{"code", std::to_string(part.first_code)},
+                               {"cfirst", std::to_string(part.first_code)},
+                               {"clast", std::to_string(part.last_code)},
+                               {"vfirst", spice_number(vctrl_v[part.first_point])},
+                               {"vlast", spice_number(vctrl_v[part.last_point])},
+                               {"vstep", spice_number(table_step_v)},
+                               {"tstop", spice_number(stop_s)},
+                               {"tc", spice_number(corner.temp)}});
+    };
+
+    // Run the second part beside the first
+    prepare_run_folder(corner);
+    std::vector<double> cpu_s(parts.size(), 0.0);
+    if (parts.size() == 1)
+        return run_part(0);
+    SideRun second([&] { cpu_s[1] = run_part(1); });
+    cpu_s[0] = run_part(0);
+    second.join();
+    return cpu_s[0] + cpu_s[1];
 }
 
 // Read one point, naming its code and vctrl when the file is missing or garbled
@@ -282,12 +320,12 @@ double read_echo_value(const std::string& log_path, const std::string& tag)
 
 LoopBand fit_loop_band(const Corner& corner, double target_hz)
 {
-    double cpu_start = child_cpu_seconds();
+    double cpu_s = 0;
     std::fprintf(stderr, "loop_osc: corner %s, target %.2f MHz\n", corner.name.c_str(), target_hz / 1e6);
 
     // Scan every code at 0.6 V
     std::fprintf(stderr, "loop_osc: codes 0 to %d at %.2f V\n", code_count - 1, scan_vctrl_v);
-    run_tuning(corner, "loop_tune_codes", 0, code_count - 1, {scan_vctrl_v}, scan_stop_s);
+    cpu_s += run_tuning(corner, "loop_tune_codes", 0, code_count - 1, {scan_vctrl_v}, scan_stop_s);
     std::vector<double> scan_hz(code_count, not_measured);
     for (int code = 0; code < code_count; ++code) {
         LoopPoint point = read_point(corner, code, scan_vctrl_v, scan_window_s);
@@ -312,7 +350,7 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz)
     for (int k = 0; k < count; ++k)
         band.vctrl_v.push_back(table_first_v + k * table_step_v);
     std::fprintf(stderr, "loop_osc: code %d from %.2f to %.2f V\n", band.code, table_first_v, table_last_v);
-    run_tuning(corner, "loop_tune_table", band.code, band.code, band.vctrl_v, table_stop_s);
+    cpu_s += run_tuning(corner, "loop_tune_table", band.code, band.code, band.vctrl_v, table_stop_s);
 
     // Reject any point outside the high mode
     std::vector<LoopPoint> points;
@@ -367,7 +405,7 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz)
                  band.lock_v, band.kvco_lock_hz_per_v / 1e6, band.kvco_wide_hz_per_v / 1e6);
 
     // Measure the vctrl capacitance at lock
-    run_bench_deck(corner, "loop_cvctrl", "loop_cvctrl",
+    cpu_s += run_bench_deck(corner, "loop_cvctrl", "loop_cvctrl",
                    {{"code", std::to_string(band.code)},
                     {"vc", spice_number(band.lock_v)},
                     {"tc", spice_number(corner.temp)}});
@@ -376,7 +414,7 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz)
         throw std::runtime_error("loop_osc: vctrl capacitance " + format("%.6g", band.cvctrl_f) + " F is not positive");
     std::fprintf(stderr, "loop_osc: vctrl capacitance %.3f pF at %.4f V\n", band.cvctrl_f * 1e12, band.lock_v);
 
-    std::fprintf(stderr, "loop_osc: %.1f s CPU in ngspice\n", child_cpu_seconds() - cpu_start);
+    std::fprintf(stderr, "loop_osc: %.1f s CPU in ngspice\n", cpu_s);
     return band;
 }
 

@@ -13,8 +13,8 @@
 namespace {
 
 int usage() {
-    std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pfdcp-step-check|loop|loop-agreement|"
-                 "loop-step-check|loop-tencycle-check|jitter\n");
+    std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pfdcp-step-check|loop|loop-fits|"
+                 "loop-agreement|loop-step-check|loop-tencycle-check|jitter\n");
     return 2;
 }
 
@@ -37,6 +37,8 @@ int main(int argc, char** argv) {
             thudra::bench_pump_step_check(corner, figures);
         else if (what == "loop")
             thudra::run_loop(corner, figures);
+        else if (what == "loop-fits")
+            thudra::run_loop_fits(corner, figures);
         else if (what == "loop-agreement")
             thudra::run_loop_agreement(corner, figures);
         else if (what == "loop-step-check")
