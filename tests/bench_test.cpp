@@ -161,6 +161,33 @@ TEST(figures_reject_bad_values)
     CHECK(std::string(text, length) == "vce_max = 1.25\nfc = 2.5e+06\n");
 }
 
+TEST(figures_read_back_what_print_wrote)
+{
+    Figures figures = Figures::parse("model_error_pct = 6.17\nmodel_error_cycle = 36\nmodel_start_shift_ps = -2.5e-01\n");
+    CHECK(figures.get("model_error_pct") == 6.17);
+    CHECK(figures.get("model_error_cycle") == 36);
+    CHECK(figures.get("model_start_shift_ps") == -0.25);
+
+    std::FILE* out = std::tmpfile();
+    CHECK(out != nullptr);
+    figures.print(out);
+    std::rewind(out);
+    char text[256] = {};
+    std::size_t length = std::fread(text, 1, sizeof text - 1, out);
+    std::fclose(out);
+    CHECK(std::string(text, length) == "model_error_pct = 6.17\nmodel_error_cycle = 36\nmodel_start_shift_ps = -0.25\n");
+
+    CHECK(Figures::parse("").has("model_error_pct") == false);
+    CHECK_THROWS(std::runtime_error, Figures::parse("model_error_pct 6.17\n"));
+    CHECK_THROWS(std::runtime_error, Figures::parse("model_error_pct = 6.17 %\n"));
+    CHECK_THROWS(std::runtime_error, Figures::parse("model_error_pct = \n"));
+    CHECK_THROWS(std::runtime_error, Figures::parse(" = 6.17\n"));
+    CHECK_THROWS(std::runtime_error, Figures::parse("model error = 6.17\n"));
+    CHECK_THROWS(std::runtime_error, Figures::parse("model_error_pct = nan\n"));
+    CHECK_THROWS(std::runtime_error, Figures::parse("model_error_pct = 1\nmodel_error_pct = 2\n"));
+    CHECK_THROWS(std::runtime_error, Figures::parse("characterise: the comparison failed\n"));
+}
+
 TEST(deck_preamble_includes_in_order)
 {
     Corner corner = test_corner();

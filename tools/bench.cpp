@@ -598,4 +598,31 @@ void Figures::print(std::FILE* out) const
     std::fflush(out);
 }
 
+void Figures::merge(const Figures& other)
+{
+    for (const auto& entry : other.values_)
+        set(entry.first, entry.second);
+}
+
+Figures Figures::parse(const std::string& text)
+{
+    Figures figures;
+    for (const auto& line : log_lines(text)) {
+        if (line.empty())
+            continue;
+        std::size_t equals = line.find(" = ");
+        std::string name = line.substr(0, equals);
+        if (equals == std::string::npos || name.empty() || name.find_first_of(" \t") != std::string::npos)
+            throw std::runtime_error("figures: not a figure line: '" + line + "'");
+        std::string number = line.substr(equals + 3);
+        errno = 0;
+        char* end = nullptr;
+        double value = std::strtod(number.c_str(), &end);
+        if (number.empty() || *end != '\0' || errno == ERANGE)
+            throw std::runtime_error("figures: not a number in '" + line + "'");
+        figures.set(name, value);
+    }
+    return figures;
+}
+
 }  // namespace thudra

@@ -165,6 +165,14 @@ public:
     double get(const std::string& name) const;
     bool has(const std::string& name) const;
     void print(std::FILE* out = stdout) const;
+
+    // Figures from text that print wrote; throws std::runtime_error on a line that is not "name = value" with a
+    // finite number, or on a name given twice
+    static Figures parse(const std::string& text);
+
+    // Set every figure of another collection, in its order
+    void merge(const Figures& other);
+
 private:
     std::vector<std::pair<std::string, double>> values_;
 };

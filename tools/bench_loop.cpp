@@ -12,6 +12,9 @@
 #include <string>
 #include <vector>
 
+#include <limits.h>
+#include <unistd.h>
+
 #include "../meas/lv.h"
 #include "../meas/meas.h"
 #include "bench_bias.h"
@@ -584,6 +587,35 @@ struct StandIns {
     std::vector<double> edge_phases;
 };
 
+// Model comparison as `characterise loop-agreement` in a process of its own, beside the ten-cycle run
+// The comparison's CPU figure counts every finished child of the process that makes it, so in this process it
+// would take in the ten-cycle run whenever that ends first.
+Figures agreement_process()
+{
+    char program[PATH_MAX];
+    ssize_t length = ::readlink("/proc/self/exe", program, sizeof program - 1);
+    if (length <= 0)
+        throw std::runtime_error("loop: cannot find this program for the model comparison");
+    program[length] = '\0';
+    std::string command = quote(program) + " loop-agreement";
+    std::fprintf(stderr, "loop: %s\n", command.c_str());
+    std::FILE* pipe = ::popen(command.c_str(), "r");
+    if (pipe == nullptr)
+        throw std::runtime_error("loop: cannot start " + command);
+    std::string text;
+    char buffer[4096];
+    std::size_t count;
+    while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
+        text.append(buffer, count);
+    int status = ::pclose(pipe);
+    if (status != 0)
+        throw std::runtime_error(command + " failed with status " + std::to_string(status));
+    Figures figures = Figures::parse(text);
+    if (!figures.has("model_error_pct"))
+        throw std::runtime_error(command + " printed no model_error_pct");
+    return figures;
+}
+
 // Oscillator stand-in: the chosen code tuned every 0.05 V
 LoopBand fit_oscillator(const Corner& corner, Figures& figures)
 {
@@ -733,7 +765,19 @@ void run_loop(const Corner& corner, Figures& figures)
     fit_divider(corner, fits, figures);
     SettleStart start = settle_start(fits.band, fits.edge_phases);
     SettleRun run = run_settle_deck(corner, "loop_settle", fits.band, start, settle_ceiling_s);
+
+    // Run the model on the settling run's conditions while the ten cycles end
+    // A comparison that cannot run leaves model_error_pct without a figure, so its row fails, while the rows of
+    // both runs still count.
+    Figures agreement;
+    try {
+        agreement = agreement_process();
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "loop: the model comparison did not run, so model_error_pct has no figure: %s\n",
+                     error.what());
+    }
     transistors.join();
+
     SettleResult settle = settle_figures(run, target_hz);
     figures.set("settle_freq_ppm", settle.freq_ppm);
     figures.set("settle_phase_drift_ps", settle.phase_drift_ps);
@@ -750,16 +794,7 @@ void run_loop(const Corner& corner, Figures& figures)
     figures.set("tencycle_cpu_s", ten.cpu_s);
     figures.set("power_mw", ten.power_mw);
     figures.set("hbt_vce_max_v", ten.vce_max_v);
-
-    // Run the model on the settling run's conditions
-    // A comparison that cannot run leaves model_error_pct without a figure, so its row fails, while the rows of
-    // both runs still count.
-    try {
-        loop_agreement(corner, target_hz, figures);
-    } catch (const std::exception& error) {
-        std::fprintf(stderr, "loop: the model comparison did not run, so model_error_pct has no figure: %s\n",
-                     error.what());
-    }
+    figures.merge(agreement);
 }
 
 void run_loop_fits(const Corner& corner, Figures& figures)
