@@ -317,4 +317,31 @@ TEST(echo_value_from_log)
     CHECK_THROWS(MeasError, read_echo_value(test_path("no_such.log"), "cvctrl_f"));
 }
 
+TEST(tuning_splits_by_code_then_by_vctrl)
+{
+    // Split the code scan by code
+    auto scan = tuning_parts(0, 15, 1);
+    CHECK(scan.size() == 2);
+    CHECK(scan[0].first_code == 0 && scan[0].last_code == 7 && scan[0].first_point == 0 && scan[0].last_point == 0);
+    CHECK(scan[1].first_code == 8 && scan[1].last_code == 15 && scan[1].first_point == 0 && scan[1].last_point == 0);
+
+    // Split one code's table by vctrl, 0.10 to 0.60 V and 0.65 to 1.10 V
+    auto table = tuning_parts(7, 7, 21);
+    CHECK(table.size() == 2);
+    CHECK(table[0].first_code == 7 && table[0].last_code == 7 && table[0].first_point == 0 && table[0].last_point == 10);
+    CHECK(table[1].first_code == 7 && table[1].last_code == 7 && table[1].first_point == 11 && table[1].last_point == 20);
+
+    // Keep an odd code range and several points whole in each part
+    auto codes = tuning_parts(3, 5, 4);
+    CHECK(codes.size() == 2);
+    CHECK(codes[0].first_code == 3 && codes[0].last_code == 4 && codes[0].last_point == 3);
+    CHECK(codes[1].first_code == 5 && codes[1].last_code == 5 && codes[1].last_point == 3);
+
+    // Leave a single point whole, and refuse an empty run
+    auto single = tuning_parts(12, 12, 1);
+    CHECK(single.size() == 1 && single[0].first_code == 12 && single[0].last_point == 0);
+    CHECK_THROWS(std::logic_error, tuning_parts(7, 7, 0));
+    CHECK_THROWS(std::logic_error, tuning_parts(8, 7, 3));
+}
+
 TEST_MAIN

@@ -84,31 +84,9 @@ double run_tuning(const Corner& corner, const std::string& name, int first_code,
         for (double vctrl : vctrl_v)
             std::remove(run_path(corner, tune_file(code, vctrl)).c_str());
 
-    // Split the points in two
-    struct Part {
-        int first_code;
-        int last_code;
-        std::size_t first_point;
-        std::size_t last_point;
-    };
-    if (vctrl_v.empty() || last_code < first_code)
-        throw std::logic_error("loop_osc: no tuning points for " + name);
-    std::size_t last_point = vctrl_v.size() - 1;
-    std::vector<Part> parts;
-    if (last_code > first_code) {
-        int middle = (first_code + last_code) / 2;
-        parts.push_back({first_code, middle, 0, last_point});
-        parts.push_back({middle + 1, last_code, 0, last_point});
-    } else if (last_point > 0) {
-        std::size_t middle = last_point / 2;
-        parts.push_back({first_code, last_code, 0, middle});
-        parts.push_back({first_code, last_code, middle + 1, last_point});
-    } else {
-        parts.push_back({first_code, last_code, 0, 0});
-    }
-
+    std::vector<TuningPart> parts = tuning_parts(first_code, last_code, vctrl_v.size());
     auto run_part = [&](std::size_t index) {
-        const Part& part = parts[index];
+        const TuningPart& part = parts[index];
         std::string part_name = parts.size() > 1 ? name + std::to_string(index + 1) : name;
         return run_bench_deck(corner, "loop_tune", part_name,
                               {{"code", std::to_string(part.first_code)},
@@ -144,6 +122,26 @@ LoopPoint read_point(const Corner& corner, int code, double vctrl_v, double meas
 }
 
 }  // namespace
+
+std::vector<TuningPart> tuning_parts(int first_code, int last_code, std::size_t point_count)
+{
+    if (point_count == 0 || last_code < first_code)
+        throw std::logic_error("loop_osc: a tuning run needs at least one code and one point");
+    std::size_t last_point = point_count - 1;
+    std::vector<TuningPart> parts;
+    if (last_code > first_code) {
+        int middle = first_code + (last_code - first_code) / 2;
+        parts.push_back({first_code, middle, 0, last_point});
+        parts.push_back({middle + 1, last_code, 0, last_point});
+    } else if (last_point > 0) {
+        std::size_t middle = last_point / 2;
+        parts.push_back({first_code, last_code, 0, middle});
+        parts.push_back({first_code, last_code, middle + 1, last_point});
+    } else {
+        parts.push_back({first_code, last_code, 0, 0});
+    }
+    return parts;
+}
 
 LockPoint solve_lock(const std::vector<double>& vctrl_v, const std::vector<double>& freq_hz, double target_hz)
 {

@@ -25,6 +25,18 @@ struct LoopBand {
 // target.
 LoopBand fit_loop_band(const Corner& corner, double target_hz);
 
+// Codes first_code to last_code of a tuning run, each at the vctrl points first_point to last_point
+struct TuningPart {
+    int first_code = 0;
+    int last_code = 0;
+    std::size_t first_point = 0;
+    std::size_t last_point = 0;
+};
+
+// Split a tuning run into two parts that run side by side, by code when it has several codes and by vctrl
+// otherwise, or leave it whole when it has a single point. Throws std::logic_error for no code or no point.
+std::vector<TuningPart> tuning_parts(int first_code, int last_code, std::size_t point_count);
+
 // Lock point on a tuning table
 struct LockPoint {
     double vctrl_v = 0;
