@@ -106,6 +106,10 @@ run 43 s sooner (at 1465 s), from the split tuning, so the settling run and the 
 longer path. Where the ten-cycle run is the longer one, as at every corner of CI run S7, the comparison is hidden
 behind it as well. The CPU is the same, because no run was dropped.
 
+Run N4 is `characterise loop-fits` at typical on commit a308f21, after the split was moved into a function of its
+own. Its include, hold and data files were again those of B1, byte for byte, and it took 143.3 s of ngspice CPU and
+91 s of wall time for the fits and the ten-cycle run's preparation.
+
 ## Other corners
 
 Runs B2 and B3 are `characterise loop` at slow and fast on commit bbca946, stopped once both long runs had
