@@ -6,8 +6,10 @@ BIN := $(BUILD)/bin
 JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+CROSSINGS := slow_cold fast_hot_low fast_mos_slow_passives slow_mos_fast_passives
+CROSSING_LANES ?= 2
 
-.PHONY: all cpp unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical loop-step-check loop-tencycle-check clean
+.PHONY: all cpp unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical loop-step-check loop-tencycle-check crossings clean
 
 all: cpp
 
@@ -75,6 +77,30 @@ loop-step-check: cpp
 loop-tencycle-check: cpp
 	rm -rf $(BUILD)/tencycle_check_$(CORNER)
 	set -o pipefail; source tools/dev_env.sh $(CORNER) $(BUILD)/tencycle_check_$(CORNER) && $(BIN)/characterise loop-tencycle-check | tee $(BUILD)/tencycle_check_$(CORNER)/figures.txt
+
+# Shortest benches at every crossing of the corners, outside CI
+# Blocks runs go one after another with the pfdcp runs beside them (CROSSING_LANES=1 runs everything in turn),
+# which keeps to about 5 ngspice processes. A failed run is recorded and the sweep goes on.
+crossings: cpp
+	@rm -rf $(BUILD)/crossings; mkdir -p $(BUILD)/crossings
+	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')" | tee $(BUILD)/crossings/commit
+	@run() { \
+	  dir=$(BUILD)/crossings/$$1-$$2; mkdir -p $$dir; \
+	  echo "== crossings: $$2 at $$1, started $$(date -u +%H:%M:%S)"; \
+	  ( source tools/dev_env.sh $$1 $$dir && exec $(BIN)/characterise $$2 ) > $$dir/figures.txt 2> $$dir/log.txt; \
+	  status=$$?; echo $$status > $$dir/status; \
+	  echo "== crossings: $$2 at $$1, status $$status, ended $$(date -u +%H:%M:%S)"; \
+	}; \
+	lane() { for crossing in $(CROSSINGS); do run $$crossing $$1; done; }; \
+	if [ $(CROSSING_LANES) -ge 2 ]; then lane blocks & lane pfdcp & wait; else lane blocks; lane pfdcp; fi
+	@for dir in $(BUILD)/crossings/*-*/; do \
+	  run=$$(basename $$dir); status=$$(cat $$dir/status 2>/dev/null || echo missing); \
+	  cpu=$$(awk '/^ngspice .*: [0-9.]+ s CPU$$/ { total += $$(NF - 2) } END { printf "%.0f", total }' $$dir/log.txt); \
+	  figures=$$(grep -c . $$dir/figures.txt); \
+	  printf '%-32s status %-7s %4s figures %6s s ngspice CPU\n' $$run $$status $$figures $$cpu; \
+	  [ "$$status" = 0 ] && [ $$figures -gt 0 ] || echo "   $$(tail -n 1 $$dir/log.txt)"; \
+	done | tee $(BUILD)/crossings/summary.txt; \
+	! grep -q '^   ' $(BUILD)/crossings/summary.txt
 
 clean:
 	rm -rf $(BUILD)

@@ -1,18 +1,26 @@
 #!/usr/bin/env bash
 # Corner environment for bench work outside signoff
-# Usage: source tools/dev_env.sh CORNER DIR   (CORNER: tt, slow or fast)
+# Usage: source tools/dev_env.sh CORNER DIR   (CORNER: tt, slow, fast or a crossing below)
 corner=${1:?corner}
 dir=${2:?run folder}
 mkdir -p "$dir"
+name=$corner rc=
 case $corner in
   tt)   mos=mos_tt; rc=typ; hbt=hbt_typ; dio=dio_tt; vdd=1.2;  vdd25=2.5;   temp=27;  proc=tt ;;
   slow) mos=mos_ss; rc=wcs; hbt=hbt_wcs; dio=dio_ss; vdd=1.14; vdd25=2.375; temp=125; proc=ss ;;
   fast) mos=mos_ff; rc=bcs; hbt=hbt_bcs; dio=dio_ff; vdd=1.26; vdd25=2.625; temp=-40; proc=ff ;;
+
+  # Crossings, which pass the transistor corner's name to the benches because some settings are keyed on it
+  slow_cold)              name=slow; mos=mos_ss; res=res_wcs; cap=cap_wcs; hbt=hbt_wcs; dio=dio_ss; vdd=1.14; vdd25=2.375; temp=-40; proc=ss ;;
+  fast_hot_low)           name=fast; mos=mos_ff; res=res_bcs; cap=cap_bcs; hbt=hbt_bcs; dio=dio_ff; vdd=1.14; vdd25=2.375; temp=125; proc=ff ;;
+  fast_mos_slow_passives) name=fast; mos=mos_ff; res=res_wcs; cap=cap_wcs; hbt=hbt_bcs; dio=dio_ff; vdd=1.26; vdd25=2.625; temp=-40; proc=ff ;;
+  slow_mos_fast_passives) name=slow; mos=mos_ss; res=res_bcs; cap=cap_bcs; hbt=hbt_wcs; dio=dio_ss; vdd=1.14; vdd25=2.375; temp=125; proc=ss ;;
   *) echo "dev_env: unknown corner $corner" >&2; return 1 ;;
 esac
 models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
-res=$rc; [ "$rc" = typ ] && res=res_typ || res=res_$rc
-cap=$rc; [ "$rc" = typ ] && cap=cap_typ || cap=cap_$rc
+if [ -n "$rc" ]; then
+  res=res_$rc; cap=cap_$rc
+fi
 cat > "$dir/header.spice" <<HDR
 * $corner
 .lib $models/cornerMOSlv.lib $mos
@@ -29,7 +37,7 @@ cat > "$dir/header.spice" <<HDR
 HDR
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 cat "$root"/circuits/*.sp > "$dir/cells.spice"
-export SIGNOFF_CORNER=$corner SIGNOFF_PROCESS=$proc SIGNOFF_VDD=$vdd SIGNOFF_VDD25=$vdd25 SIGNOFF_TEMP=$temp
+export SIGNOFF_CORNER=$name SIGNOFF_PROCESS=$proc SIGNOFF_VDD=$vdd SIGNOFF_VDD25=$vdd25 SIGNOFF_TEMP=$temp
 export SIGNOFF_SEED= SIGNOFF_DIR=$(cd "$dir" && pwd)
 export SIGNOFF_HEADER=$SIGNOFF_DIR/header.spice SIGNOFF_NETLIST=$SIGNOFF_DIR/cells.spice
 
