@@ -8,6 +8,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 CROSSINGS := slow_cold fast_hot_low fast_mos_slow_passives slow_mos_fast_passives
 CROSSING_LANES ?= 2
+CROSSING_VCO_THREADS ?= 1
 
 .PHONY: all cpp unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical loop-step-check loop-tencycle-check crossings clean
 
@@ -79,15 +80,16 @@ loop-tencycle-check: cpp
 	set -o pipefail; source tools/dev_env.sh $(CORNER) $(BUILD)/tencycle_check_$(CORNER) && $(BIN)/characterise loop-tencycle-check | tee $(BUILD)/tencycle_check_$(CORNER)/figures.txt
 
 # Shortest benches at every crossing of the corners, outside CI
-# Blocks runs go one after another with the pfdcp runs beside them (CROSSING_LANES=1 runs everything in turn),
-# which keeps to about 5 ngspice processes. A failed run is recorded and the sweep goes on.
+# Blocks runs go one after another with the pfdcp runs beside them (CROSSING_LANES=1 runs everything in turn).
+# A blocks run holds three ngspice processes for its divider and CROSSING_VCO_THREADS for the oscillator, so the
+# defaults keep the sweep to five. A failed run is recorded and the sweep goes on.
 crossings: cpp
 	@rm -rf $(BUILD)/crossings; mkdir -p $(BUILD)/crossings
 	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')" | tee $(BUILD)/crossings/commit
 	@run() { \
 	  dir=$(BUILD)/crossings/$$1-$$2; mkdir -p $$dir; \
 	  echo "== crossings: $$2 at $$1, started $$(date -u +%H:%M:%S)"; \
-	  ( source tools/dev_env.sh $$1 $$dir && exec $(BIN)/characterise $$2 ) > $$dir/figures.txt 2> $$dir/log.txt; \
+	  ( source tools/dev_env.sh $$1 $$dir && THUDRA_VCO_THREADS=$(CROSSING_VCO_THREADS) exec $(BIN)/characterise $$2 ) > $$dir/figures.txt 2> $$dir/log.txt; \
 	  status=$$?; echo $$status > $$dir/status; \
 	  echo "== crossings: $$2 at $$1, status $$status, ended $$(date -u +%H:%M:%S)"; \
 	}; \
