@@ -82,12 +82,12 @@ loop-tencycle-check: cpp
 # Shortest benches at every crossing of the corners, outside CI
 # Blocks runs go one after another with the pfdcp runs beside them (CROSSING_LANES=1 runs everything in turn).
 # A blocks run holds three ngspice processes for its divider and CROSSING_VCO_THREADS for the oscillator, so the
-# defaults keep the sweep to five. A failed run is recorded and the sweep goes on.
+# defaults keep the sweep to five. A failed run is recorded and the sweep goes on. Each run replaces only its own
+# folder, so CROSSINGS=NAME reruns one crossing beside the others.
 crossings: cpp
-	@rm -rf $(BUILD)/crossings; mkdir -p $(BUILD)/crossings
-	@echo "commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo ' with local changes')" | tee $(BUILD)/crossings/commit
-	@run() { \
-	  dir=$(BUILD)/crossings/$$1-$$2; mkdir -p $$dir; \
+	@commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo '+changes')"; \
+	run() { \
+	  dir=$(BUILD)/crossings/$$1-$$2; rm -rf $$dir; mkdir -p $$dir; echo $$commit > $$dir/commit; \
 	  echo "== crossings: $$2 at $$1, started $$(date -u +%H:%M:%S)"; \
 	  ( source tools/dev_env.sh $$1 $$dir && THUDRA_VCO_THREADS=$(CROSSING_VCO_THREADS) exec $(BIN)/characterise $$2 ) > $$dir/figures.txt 2> $$dir/log.txt; \
 	  status=$$?; echo $$status > $$dir/status; \
@@ -99,7 +99,7 @@ crossings: cpp
 	  run=$$(basename $$dir); status=$$(cat $$dir/status 2>/dev/null || echo missing); \
 	  cpu=$$(awk '/^ngspice .*: [0-9.]+ s CPU$$/ { total += $$(NF - 2) } END { printf "%.0f", total }' $$dir/log.txt); \
 	  figures=$$(grep -c . $$dir/figures.txt); \
-	  printf '%-32s status %-7s %4s figures %6s s ngspice CPU\n' $$run $$status $$figures $$cpu; \
+	  printf '%-32s commit %-16s status %-7s %4s figures %6s s ngspice CPU\n' $$run $$(cat $$dir/commit 2>/dev/null || echo unknown) $$status $$figures $$cpu; \
 	  [ "$$status" = 0 ] && [ $$figures -gt 0 ] || echo "   $$(tail -n 1 $$dir/log.txt)"; \
 	done | tee $(BUILD)/crossings/summary.txt; \
 	! grep -q '^   ' $(BUILD)/crossings/summary.txt
