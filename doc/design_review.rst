@@ -276,8 +276,10 @@ from the loop bench's comparison of the model with the settling run.
      - moderate
      - Tell the modes apart by the tanks' relative phase.
      - Blocks bench at that crossing.
-     - partly: the blocks bench, the loop bench and ``tools/vco_drift.sh`` tell the modes apart by the
-       correlation of the two tanks. The crossing has not been run yet
+     - yes: the blocks bench, the loop bench and ``tools/vco_drift.sh`` tell the modes apart by the
+       correlation of the two tanks. At that crossing (``fast_mos_slow_passives``) every code read in its own
+       mode, and the least overlap is 92.3% (run X1, ``make crossings`` at commit 363a295, in Corner
+       crossings, Results)
    * - 21
      - With ff transistors at 125 °C and 1.14 V the pump's up/down mismatch is 3.8% at code 31 with out at 0.9 V.
      - moderate
@@ -286,14 +288,17 @@ from the loop bench's comparison of the model with the settling run.
      - yes at the three corners: the servo's loads are four times wider, and the worst mismatch over codes 8 to
        31 and out 0.3 to 0.9 V is 0.62, 0.91 and 0.45%. At the crossing code 31 falls from 3.80 to 0.58% and
        code 8 sits at 1.7 to 2.0% (``doc/notes/pump_servo_range.md``). Mismatch sample 6 reaches 2.63% at code 8
-       and 0.9 V, over the 2% budget. Pending
+       and 0.9 V, over the 2% budget. The pfdcp bench at the crossing (run X1 in Corner crossings) gives
+       2.05% at code 8 with out at 0.8 V and 0.83% at code 31 with out at 0.9 V. Pending
    * - 22
      - High-mode coverage at the crossings with bcs passives ends inside 3320 MHz by less than half a step.
      - minor
      - Keep half a step of coverage margin at every corner and crossing.
      - Blocks bench at the crossings.
-     - partly: every coverage end has at least 1.08 bank steps of margin at tt, slow and fast (commit adfe91e).
-       The crossings have not been run yet
+     - yes: every coverage end has at least 1.08 bank steps of margin at tt, slow and fast (commit adfe91e).
+       At the two crossings with bcs passives the high mode now reaches 40.1 and 38.3 MHz (1.49 and 1.43
+       steps) below 3320 MHz, and the least margin at any end of any crossing is 0.96 steps (run X1 in Corner
+       crossings)
    * - 23
      - The blocks bench gives the loop model the pump's DC current at an ideal 50 µA bias. The charge run gives
        1.60 fC/ps against 2.03 mA of DC current, and the bias block gives 50.2, 44.0 and 57.9 µA, so the model's

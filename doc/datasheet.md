@@ -59,5 +59,8 @@ which the cancellation DAC makes larger, not smaller, while its code changes ins
 - The whole loop's settling on transistors. It is estimated at about two hours of CPU, so the loop settles with a
   fitted oscillator and divider, and ten reference cycles then run with every block on transistors
   (`doc/loop.md`).
-- The crossings of the corners (slow and cold, fast and hot at low supplies, transistors against passives) on the
-  repaired oscillator, pump and filter.
+- The loop bench at the crossings of the corners. The blocks and pfdcp benches ran once at four crossings (slow
+  and cold, fast and hot at low supplies, and transistors against passives both ways, run X1 in Corner
+  crossings). Every specification row that they print is met there, and the review aims that they miss (local
+  Kvco spread, high-mode swing, sg13_lv ratings, pump linearity, DAC ratio and, at ff and 125 °C, pump
+  mismatch) are on the pending list.
