@@ -26,6 +26,30 @@ std::vector<double> window_channels(Mode mode)
     return {26.56, 27.2, 27.84};
 }
 
+double pump_gain(const ModelParameters& parameters)
+{
+    const ChargeCurve& curve = parameters.charge_curve;
+    if (curve.empty())
+        return parameters.pump_unit;
+
+    // Fit every point, because the modulator's phase excursions in lock reach the curve's outer cases
+    const double count = static_cast<double>(curve.phase.size());
+    double phase_mean = 0, charge_mean = 0;
+    for (std::size_t k = 0; k < curve.phase.size(); ++k) {
+        phase_mean += curve.phase[k] / count;
+        charge_mean += curve.charge[k] / count;
+    }
+    double sxx = 0, sxy = 0;
+    for (std::size_t k = 0; k < curve.phase.size(); ++k) {
+        sxx += (curve.phase[k] - phase_mean) * (curve.phase[k] - phase_mean);
+        sxy += (curve.phase[k] - phase_mean) * (curve.charge[k] - charge_mean);
+    }
+    const double slope = sxy / sxx;
+    if (!(slope > 0) || !std::isfinite(slope))
+        throw ParameterError("loop figures: the charge curve does not rise with lag");
+    return slope;
+}
+
 int trimmed_pump_code(const ModelParameters& parameters, Mode mode, double n)
 {
     const double n0 = mode == Mode::low ? 20.0 : 27.2;
@@ -44,7 +68,7 @@ ChannelLock lock_point(const ModelParameters& parameters, Mode mode, double n, d
     point.pump_code = trimmed_pump_code(parameters, mode, n);
     point.vctrl = lock_voltage(table, point.band, f_locked);
     point.gains.kvco = local_kvco(table, point.band, point.vctrl);
-    point.gains.icp = point.pump_code * parameters.pump_unit;
+    point.gains.icp = point.pump_code * pump_gain(parameters);
     point.gains.n = point.n_locked;
     if (!(point.gains.kvco > 0))
         throw ParameterError("loop figures: the table is flat at the lock point of N = " + std::to_string(n));

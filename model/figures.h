@@ -13,6 +13,11 @@ const double default_spread_depth = 328.0 / 65536.0;
 // Window ends and middle of a mode
 std::vector<double> window_channels(Mode mode);
 
+// Pump current a code step that the linear loop takes (A): the least-squares slope of the charge curve's net
+// charge against lag when there is a curve, else pump_unit. Throws ParameterError for a curve whose charge does
+// not rise with lag.
+double pump_gain(const ModelParameters& parameters);
+
 // base(mode) (N0/N)^2 rounded to a code and limited to 8 to 31, as the channel arithmetic gives it
 int trimmed_pump_code(const ModelParameters& parameters, Mode mode, double n);
 

@@ -52,8 +52,8 @@ struct ModelParameters {
     double divider_delay = 0;          // s, from the oscillator's edge to clk_div
     double divider_high_cycles = 0;    // oscillator cycles that clk_div stays high
     double phase_error_threshold = 0;  // s, detector pulse that raises phase_error
-    int pump_base_low = 20;            // register defaults of PUMP_BASE_LOW and PUMP_BASE_HIGH
-    int pump_base_high = 20;
+    int pump_base_low = 25;            // register defaults of PUMP_BASE_LOW and PUMP_BASE_HIGH
+    int pump_base_high = 25;
     OscillatorTable low;
     OscillatorTable high;
     ChargeCurve charge_curve;

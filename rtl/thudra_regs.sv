@@ -120,8 +120,8 @@ module thudra_regs (
             mode            <= 1'b1;
             depth           <= 10'd328;
             half_period     <= 16'd2000;
-            base_low        <= 5'd20;
-            base_high       <= 5'd20;
+            base_low        <= 5'd25;
+            base_high       <= 5'd25;
             tail_start      <= 3'd3;
             gain_start      <= 13'd1728;
             adapt_step      <= 3'd2;

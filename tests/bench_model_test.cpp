@@ -64,33 +64,57 @@ TEST(pump_and_filter_values)
     PumpFit pump;
     pump.up_a[20] = 2.02e-3;
     pump.down_a[20] = 1.98e-3;
+    pump.up_a[24] = 2.4e-3;
+    pump.down_a[24] = 2.4e-3;
     pump.overlap_s = 150e-12;
     pump.qwin_s = 2e-9;
     FilterFit filter;
     filter.filter = LoopFilter{6e-12, 1700, 140e-12, 1000, 0.03e-12};
     BiasFit bias;
     bias.vpreset_v = 0.61;
+    bias.icp_ua = 50;
     DividerFit divider;
     divider.delay_s = 800e-12;
     divider.high_cycles = 8;
-    ModelParameters p = model_parameters(vco_fit(), divider, bias, filter, pump);
+    ChargeCurve charge{{-100e-12, 0, 100e-12}, {-8e-15, 0, 8e-15}};
+    ModelParameters p = model_parameters(filter, pump, bias, charge, blocks_setting(vco_fit(), divider, bias));
     CHECK_NEAR(p.pump_unit, 100e-6, 1e-12);
     CHECK_NEAR(p.pump_mismatch, 0.02, 1e-12);
     CHECK_NEAR(p.filter.c3, 0.03e-12 + 2.6e-12, 1e-18);
     CHECK_NEAR(p.preset_voltage, 0.61, 1e-12);
     CHECK_NEAR(p.divider_delay, 800e-12, 1e-18);
+    CHECK_NEAR(p.divider_high_cycles, 8, 1e-12);
+    CHECK_NEAR(p.charge_curve.charge.back(), 8e-15, 1e-24);
 
     // Down above up gives a mismatch of the other sign
     std::swap(pump.up_a[20], pump.down_a[20]);
-    CHECK_NEAR(model_parameters(vco_fit(), divider, bias, filter, pump).pump_mismatch, -0.02, 1e-12);
+    CHECK_NEAR(model_parameters(filter, pump, bias, charge, blocks_setting(vco_fit(), divider, bias)).pump_mismatch,
+               -0.02, 1e-12);
+
+    // The bias block's 44 uA scales the currents and the charge by 0.88, at the setting's own code
+    bias.icp_ua = 44;
+    ModelSetting setting = blocks_setting(vco_fit(), divider, bias);
+    setting.pump_code = 24;
+    setting.preset_v = 0.65;
+    p = model_parameters(filter, pump, bias, charge, setting);
+    CHECK_NEAR(p.pump_unit, 0.88 * 100e-6, 1e-12);
+    CHECK_NEAR(p.pump_mismatch, 0, 1e-12);
+    CHECK_NEAR(p.charge_curve.charge.front(), -0.88 * 8e-15, 1e-24);
+    CHECK_NEAR(p.preset_voltage, 0.65, 1e-12);
 }
 
 TEST(missing_bench_values_fail)
 {
     PumpFit pump;
-    CHECK_THROWS(MeasError, model_parameters(vco_fit(), DividerFit(), BiasFit(), FilterFit(), pump));
+    BiasFit bias;
+    bias.icp_ua = 50;
+    ModelSetting setting = blocks_setting(vco_fit(), DividerFit(), bias);
+    CHECK_THROWS(MeasError, model_parameters(FilterFit(), pump, bias, ChargeCurve(), setting));
     pump.up_a[20] = pump.down_a[20] = 2e-3;
-    CHECK_THROWS(MeasError, model_parameters(VcoFit(), DividerFit(), BiasFit(), FilterFit(), pump));
+    CHECK_THROWS(MeasError, blocks_setting(VcoFit(), DividerFit(), bias));
+    CHECK_THROWS(MeasError, model_parameters(FilterFit(), pump, BiasFit(), ChargeCurve(), setting));
+    bias.icp_ua = 120;
+    CHECK_THROWS(MeasError, model_parameters(FilterFit(), pump, bias, ChargeCurve(), setting));
 }
 
 TEST_MAIN

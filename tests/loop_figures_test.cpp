@@ -38,10 +38,14 @@ TEST(worst_picked_in_both_orders)
 TEST(pump_trim_as_the_logic)
 {
     ModelParameters p = read_parameters(good_case);
-    CHECK(trimmed_pump_code(p, Mode::high, 27.2) == 20);
+    CHECK(trimmed_pump_code(p, Mode::high, 27.2) == 25);
+    CHECK(trimmed_pump_code(p, Mode::high, 26.56) == 26);  // 26.22
+    CHECK(trimmed_pump_code(p, Mode::high, 27.84) == 24);  // 23.86
+    CHECK(trimmed_pump_code(p, Mode::low, 19.52) == 26);   // 26.24
+    CHECK(trimmed_pump_code(p, Mode::low, 20.48) == 24);   // 23.84
+    p.pump_base_high = 20;
     CHECK(trimmed_pump_code(p, Mode::high, 26.56) == 21);  // 20.98
     CHECK(trimmed_pump_code(p, Mode::high, 27.84) == 19);  // 19.09
-    CHECK(trimmed_pump_code(p, Mode::low, 19.52) == 21);   // 20.99
     p.pump_base_low = 31;
     CHECK(trimmed_pump_code(p, Mode::low, 19.52) == 31);   // 32.5, limited
 }
@@ -55,8 +59,34 @@ TEST(lock_point_uses_local_slope)
     double f = point.n_locked * p.reference_frequency;
     CHECK_NEAR(oscillator_frequency(p.high, point.band, point.vctrl), f, 1.0);
     CHECK_NEAR(point.gains.kvco, local_kvco(p.high, point.band, point.vctrl), 1e-6);
-    CHECK(point.gains.icp == 20 * 100e-6);
+    CHECK(point.gains.icp == 25 * 100e-6);
     std::printf("  band %d, vctrl %.4f V, Kvco %.2f MHz/V\n", point.band, point.vctrl, point.gains.kvco * 1e-6);
+}
+
+TEST(pump_gain_from_the_charge_curve)
+{
+    // Without a curve the linear loop takes pump_unit
+    ModelParameters p = read_parameters(good_case);
+    CHECK(pump_gain(p) == 100e-6);
+
+    // 80 uA a code with a kink at 400 ps, unevenly spaced: the least-squares slope of all seven points
+    p.charge_curve.phase = {-700e-12, -400e-12, -100e-12, 10e-12, 100e-12, 400e-12, 700e-12};
+    for (double lag : p.charge_curve.phase)
+        p.charge_curve.charge.push_back(80e-6 * lag + (lag > 350e-12 ? -4e-18 * (lag * 1e12 - 350) : 0));
+    double mean_phase = 10e-12 / 7, sxx = 0, sxy = 0;
+    for (std::size_t k = 0; k < 7; ++k) {
+        sxx += (p.charge_curve.phase[k] - mean_phase) * (p.charge_curve.phase[k] - mean_phase);
+        sxy += (p.charge_curve.phase[k] - mean_phase) * p.charge_curve.charge[k];
+    }
+    std::printf("  pump gain %.3f uA a code\n", pump_gain(p) * 1e6);
+    CHECK_REL(pump_gain(p), sxy / sxx, 1e-9);
+    CHECK(pump_gain(p) < 80e-6 && pump_gain(p) > 70e-6);
+    ChannelLock point = lock_point(p, Mode::high, 27.2, default_spread_depth);
+    CHECK_REL(point.gains.icp, 25 * pump_gain(p), 1e-12);
+
+    // A curve that falls with lag, the pump's sign swapped, fails
+    for (double& charge : p.charge_curve.charge) charge = -charge;
+    CHECK_THROWS(ParameterError, pump_gain(p));
 }
 
 TEST(spectrum_keeps_the_variance)

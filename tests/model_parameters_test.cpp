@@ -46,7 +46,7 @@ TEST(good_case_reads)
     CHECK_NEAR(p.filter.c3, 2.26e-12, 1e-20);
     CHECK_NEAR(p.reference_frequency, 125e6, 1e-3);
     CHECK_NEAR(p.overlap, 0.5e-9, 1e-18);
-    CHECK(p.pump_base_low == 20 && p.pump_base_high == 20);
+    CHECK(p.pump_base_low == 25 && p.pump_base_high == 25);
     CHECK(p.low.vctrl.size() == 25 && p.high.frequency[15].size() == 25);
     CHECK(p.charge_curve.empty() && p.noise.empty());
 }
@@ -91,7 +91,7 @@ TEST(written_file_reads_back_unchanged)
     CHECK(q.filter.c1 == p.filter.c1 && q.filter.r2 == p.filter.r2 && q.filter.c3 == p.filter.c3);
     CHECK(q.pump_mismatch == p.pump_mismatch && q.overlap == p.overlap && q.divider_delay == p.divider_delay);
     CHECK(q.preset_voltage == p.preset_voltage && q.phase_error_threshold == p.phase_error_threshold);
-    CHECK(q.pump_base_low == 20 && q.pump_base_high == 17);
+    CHECK(q.pump_base_low == 25 && q.pump_base_high == 17);
     CHECK(q.low.vctrl == p.low.vctrl && q.high.vctrl == p.high.vctrl);
     for (int code = 0; code < band_codes; ++code)
         CHECK(q.low.frequency[code] == p.low.frequency[code] && q.high.frequency[code] == p.high.frequency[code]);

@@ -20,7 +20,6 @@ namespace thudra {
 namespace {
 
 constexpr double reference_period_s = 1.0 / reference_hz;
-constexpr int charge_run_pump_code = 20;     // benches/pfdcp_charge.cir
 constexpr std::size_t span_cycles = 64;      // the settling figures' windows begin here
 constexpr double vctrl_sample_s = 4e-9;      // after each reference edge, once the pump pulses are over
 
@@ -275,34 +274,14 @@ void loop_agreement(const Corner& corner, double target_hz, Figures& figures)
     Trace transistor_vctrl = read_wrdata(run_path(corner, "loop_settle_filter.txt"), 3)[0];
     double held_v = value_at(transistor_vctrl, run.release_s);
 
-    // Model parameters
-    ModelParameters parameters;
-    parameters.filter = filter.filter;
-    parameters.filter.c3 += run.cvctrl_f;
-    double up = pump.up_a[run.pump_code];
-    double down = pump.down_a[run.pump_code];
-    if (!(up > 0 && down > 0))
-        throw MeasError("agreement: the pump bench gave no current at code " + std::to_string(run.pump_code));
-    // Scale the pump to the bias block's ibias_cp, because the pump benches feed it an ideal 50 uA and the
-    // settling run feeds it from the bias block, which gives 12% less at slow and 16% more at fast
-    double bias_scale = bias.icp_ua * 1e-6 / pump_bench_ibias_a;
-    if (!(bias_scale > 0.5 && bias_scale < 2))
-        throw MeasError("agreement: the bias bench gave ibias_cp " + std::to_string(bias.icp_ua) + " uA");
-    parameters.pump_unit = bias_scale * 0.5 * (up + down) / run.pump_code;
-    parameters.pump_mismatch = (up - down) / (0.5 * (up + down));
-    parameters.overlap = pump.overlap_s;
-    parameters.dac_unit = pump.dac_unit_a;
-    parameters.dac_window = pump.qwin_s;
-    parameters.preset_voltage = held_v;
-    parameters.divider_delay = run.divider_delay_s;
-    parameters.divider_high_cycles = run.divider_high_cycles;
-    parameters.reference_frequency = reference_hz;
-    parameters.phase_error_threshold = phase_error_threshold_s;
-
-    // Take the pump's charge from its charge run, whose slope lies about a fifth below the DC current's
-    parameters.charge_curve = read_charge_curve(run_path(corner, "pfdcp_charge.dat"), level, charge_run_pump_code,
-                                                2 * reference_period_s);
-    for (double& charge : parameters.charge_curve.charge) charge *= bias_scale;
+    // Model parameters at the settling run's code, preset and divider, with the charge run's curve
+    ModelSetting setting;
+    setting.pump_code = run.pump_code;
+    setting.cvctrl_f = run.cvctrl_f;
+    setting.preset_v = held_v;
+    setting.divider_delay_s = run.divider_delay_s;
+    setting.divider_high_cycles = run.divider_high_cycles;
+    ModelParameters parameters = model_parameters(filter, pump, bias, pump_charge_curve(corner), setting);
 
     // Only the held code runs, so every row of both tables is the settling run's table
     for (OscillatorTable* table : {&parameters.low, &parameters.high}) {

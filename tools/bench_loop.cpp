@@ -655,7 +655,8 @@ void run_blocks(const Corner& corner, Figures& figures)
     try {
         if (!pump_error.empty())
             throw std::runtime_error(pump_error);
-        ModelParameters parameters = model_parameters(vco_fit, divider_fit, bias_fit, filter_fit, pump_fit);
+        ModelParameters parameters = model_parameters(filter_fit, pump_fit, bias_fit, pump_charge_curve(corner),
+                                                      blocks_setting(vco_fit, divider_fit, bias_fit));
         bench_model(corner, vco_fit, parameters, figures);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "blocks: the loop model did not run, so its rows have no figures: %s\n", error.what());

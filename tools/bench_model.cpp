@@ -12,12 +12,16 @@
 #include "meas/meas.h"
 #include "model/figures.h"
 #include "model/report.h"
+#include "tools/bench_agreement.h"
 #include "tools/bench_noise.h"
 
 namespace thudra {
 namespace {
 
+// Pump code of the DC currents the model takes, and that of the charge deck (benches/pfdcp_charge.cir), whose
+// cases each last two reference periods
 constexpr int pump_reference_code = 20;
+constexpr double charge_cycle_periods = 2;
 
 // Linear interpolation of a row at v, inside the row's points
 double interpolate(const std::vector<double>& row_v, const std::vector<double>& row, double v)
@@ -82,33 +86,55 @@ OscillatorTable oscillator_table(const std::vector<double>& grid_v, const std::v
     return table;
 }
 
-ModelParameters model_parameters(const VcoFit& vco, const DividerFit& divider, const BiasFit& bias,
-                                 const FilterFit& filter, const PumpFit& pump)
+ModelSetting blocks_setting(const VcoFit& vco, const DividerFit& divider, const BiasFit& bias)
 {
-    ModelParameters p;
-
-    // Filter, with the varactors' capacitance at 0.6 V on vctrl
-    p.filter = filter.filter;
     std::size_t middle = 1;
     if (vco.cvctrl_low_f.size() <= middle || vco.cvctrl_high_f.size() <= middle)
         throw MeasError("model: the oscillator bench gave no vctrl capacitance at 0.6 V");
-    p.filter.c3 += 0.5 * (vco.cvctrl_low_f[middle] + vco.cvctrl_high_f[middle]);
+    ModelSetting setting;
+    setting.pump_code = pump_reference_code;
+    setting.cvctrl_f = 0.5 * (vco.cvctrl_low_f[middle] + vco.cvctrl_high_f[middle]);
+    setting.preset_v = bias.vpreset_v;
+    setting.divider_delay_s = divider.delay_s;
+    setting.divider_high_cycles = divider.high_cycles;
+    return setting;
+}
 
-    // Pump and detector at the reference code
-    double up = pump.up_a[pump_reference_code];
-    double down = pump.down_a[pump_reference_code];
-    if (!(up > 0 && down > 0))
-        throw MeasError("model: the pump bench gave no current at code 20");
-    p.pump_unit = 0.5 * (up + down) / pump_reference_code;
+ChargeCurve pump_charge_curve(const Corner& corner)
+{
+    return read_charge_curve(run_path(corner, "pfdcp_charge.dat"), corner.vdd / 2, pump_reference_code,
+                             charge_cycle_periods / reference_hz);
+}
+
+ModelParameters model_parameters(const FilterFit& filter, const PumpFit& pump, const BiasFit& bias,
+                                 const ChargeCurve& charge, const ModelSetting& setting)
+{
+    ModelParameters p;
+    p.filter = filter.filter;
+    p.filter.c3 += setting.cvctrl_f;
+
+    // Scale the pump to the bias block's ibias_cp, because the pump decks feed it an ideal 50 uA and the pump
+    // mirrors it
+    const int code = setting.pump_code;
+    if (code < 8 || code > 31 || !(pump.up_a[code] > 0 && pump.down_a[code] > 0))
+        throw MeasError("model: the pump bench gave no current at code " + std::to_string(code));
+    double bias_scale = bias.icp_ua * 1e-6 / pump_bench_ibias_a;
+    if (!(bias_scale > 0.5 && bias_scale < 2))
+        throw MeasError("model: the bias bench gave ibias_cp " + std::to_string(bias.icp_ua) + " uA");
+    double up = pump.up_a[code];
+    double down = pump.down_a[code];
+    p.pump_unit = bias_scale * 0.5 * (up + down) / code;
     p.pump_mismatch = (up - down) / (0.5 * (up + down));
+    p.charge_curve = charge;
+    for (double& value : p.charge_curve.charge) value *= bias_scale;
+
+    // Detector, DAC, preset, divider and reference
     p.overlap = pump.overlap_s;
     p.dac_unit = pump.dac_unit_a;
     p.dac_window = pump.qwin_s;
-
-    // Bias, divider and reference
-    p.preset_voltage = bias.vpreset_v;
-    p.divider_delay = divider.delay_s;
-    p.divider_high_cycles = divider.high_cycles;
+    p.preset_voltage = setting.preset_v;
+    p.divider_delay = setting.divider_delay_s;
+    p.divider_high_cycles = setting.divider_high_cycles;
     p.reference_frequency = reference_hz;
     p.phase_error_threshold = phase_error_threshold_s;
     return p;
@@ -155,14 +181,15 @@ void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parame
                       "Commit: " + source_commit(corner.root),
                       "Source: schematic simulation in ngspice, no extracted parasitics",
                       "The oscillator tables hold the search codes and every code a lock point picks tuned every",
-                      "0.05 V, and the other codes interpolated from their 0.3, 0.6 and 0.9 V points."});
+                      "0.05 V, and the other codes interpolated from their 0.3, 0.6 and 0.9 V points. The pump's",
+                      "currents at code 20 and its charge curve at vctrl 0.6 V are scaled by the bias block's ibias_cp."});
     std::fprintf(stderr, "bench_model: parameters written to %s\n", written.c_str());
 
     // Print the parameters, then every model row
     const LoopFilter& f = parameters.filter;
     std::fprintf(stderr, "bench_model: C1 %.4g pF, R2 %.5g ohm, C2 %.4g pF, R3 %.5g ohm, C3 %.4g pF; pump %.2f uA a "
-                 "code, mismatch %.2f%%, overlap %.0f ps; preset %.3f V; divider delay %.0f ps, high %.2f cycles\n",
-                 f.c1 * 1e12, f.r2, f.c2 * 1e12, f.r3, f.c3 * 1e12, parameters.pump_unit * 1e6,
+                 "code DC and %.2f uA in charge, mismatch %.2f%%, overlap %.0f ps; preset %.3f V; divider delay %.0f ps, high %.2f cycles\n",
+                 f.c1 * 1e12, f.r2, f.c2 * 1e12, f.r3, f.c3 * 1e12, parameters.pump_unit * 1e6, pump_gain(parameters) * 1e6,
                  parameters.pump_mismatch * 100, parameters.overlap * 1e12, parameters.preset_voltage,
                  parameters.divider_delay * 1e12, parameters.divider_high_cycles);
     for (Mode mode : {Mode::low, Mode::high})

@@ -24,9 +24,27 @@ OscillatorTable oscillator_table(const std::vector<double>& grid_v, const std::v
                                  const std::vector<std::vector<double>>& rows,
                                  const std::map<int, std::vector<double>>& fine);
 
-// Parameters from the benches of this corner; the oscillator tables are filled in by bench_model
-ModelParameters model_parameters(const VcoFit& vco, const DividerFit& divider, const BiasFit& bias,
-                                 const FilterFit& filter, const PumpFit& pump);
+// What the blocks bench and the settling run set apart in the model
+struct ModelSetting {
+    int pump_code = 0;               // code whose DC currents give pump_unit and the mismatch
+    double cvctrl_f = 0;             // oscillator's vctrl capacitance, added to C3
+    double preset_v = 0;
+    double divider_delay_s = 0;
+    double divider_high_cycles = 0;
+};
+
+// Setting of the blocks bench: code 20, the varactors at 0.6 V, the bias block's preset and the divider bench's
+// timing. Throws MeasError when the oscillator bench gave no vctrl capacitance at 0.6 V.
+ModelSetting blocks_setting(const VcoFit& vco, const DividerFit& divider, const BiasFit& bias);
+
+// Charge curve per code step of the pump's charge run in the run folder (pfdcp_charge.dat, code 20, ideal bias)
+ChargeCurve pump_charge_curve(const Corner& corner);
+
+// Parameters from the filter, pump and bias fits of one corner; the oscillator tables are left to bench_model.
+// The pump's DC currents and the charge curve are scaled by the bias block's ibias_cp over the pump decks' ideal
+// one. Throws MeasError for a pump with no current at the code or an ibias_cp outside half to twice the ideal.
+ModelParameters model_parameters(const FilterFit& filter, const PumpFit& pump, const BiasFit& bias,
+                                 const ChargeCurve& charge, const ModelSetting& setting);
 
 // Model rows of this corner: tables from the oscillator bench, every code the lock points pick tuned finely
 void bench_model(const Corner& corner, const VcoFit& vco, ModelParameters parameters, Figures& figures);

@@ -178,7 +178,7 @@ module tb_thudra_ctrl;
         check("calibration done, no failure", cal_done && !cal_fail && !ref_lost, "status");
         check("band is the nearest code", band == nearest_code(1'b1, 27.2), $sformatf("band %0d", band));
         check("pair B at full tail", mode_b && !mode_a && tail == 3'd7, "steering");
-        check("pump code from the trim, 20 at 27.2", code == 5'd20, $sformatf("code %0d", code));
+        check("pump code from the trim, 25 at 27.2", code == 5'd25, $sformatf("code %0d", code));
         check("divide by 16 throughout the preset", modulus_errors == 0, $sformatf("%0d edges", modulus_errors));
         read(5'h10, value);
         check("status reads lock and cal_done", value[0] && value[1] && !value[2], $sformatf("%h", value));
@@ -223,7 +223,7 @@ module tb_thudra_ctrl;
             ref_edges++;
         end
         check("ref_lost clears within 10 reference cycles", !ref_lost && ref_edges <= 10, $sformatf("%0d", ref_edges));
-        check("pump back on", code == 5'd20, $sformatf("code %0d", code));
+        check("pump back on", code == 5'd25, $sformatf("code %0d", code));
         wait_lock(start, 20.0, took);
         $display("  relock %.2f us after the reference returned", took);
         check("relock from the settle step within 10 us", lock && took < 10.0, $sformatf("%.2f us", took));
@@ -237,7 +237,7 @@ module tb_thudra_ctrl;
         $display("  lock at %.2f us, band %0d, pump code %0d", took, band, code);
         check("lock in the low mode", lock && mode_a && !mode_b, "no lock");
         check("band is the nearest code", band == nearest_code(1'b0, 20.0), $sformatf("band %0d", band));
-        check("pump code 20 at 20.0", code == 5'd20, $sformatf("code %0d", code));
+        check("pump code 25 at 20.0", code == 5'd25, $sformatf("code %0d", code));
 
         // Adapt the gain from a low start
         $display("case gain adaptation in lock");

@@ -114,7 +114,7 @@ module tb_thudra_regs;
         check("spread depth 328 (0.50%)", value == 16'd328, $sformatf("%0d", value));
         read(5'h04, value);
         check("half-period 2000 cycles", value == 16'd2000, $sformatf("%0d", value));
-        check("pump bases 20", base_low == 5'd20 && base_high == 5'd20, "bases differ");
+        check("pump bases 25", base_low == 5'd25 && base_high == 5'd25, "bases differ");
         check("tail start code 3", tail_start == 3'd3, "tail start differs");
         check("arithmetic started after reset", math_starts == 1, $sformatf("%0d starts", math_starts));
 
