@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 
-.PHONY: all cpp unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical loop-step-check loop-tencycle-check clean
+.PHONY: all cpp quick unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical loop-step-check loop-tencycle-check clean
 
 all: cpp
 
@@ -15,6 +15,13 @@ all: cpp
 cpp:
 	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
 	cmake --build $(BUILD)/cmake -j $(JOBS)
+
+# Loop model's cold start at typical through the Verilated logic, plotted; builds only what the trace needs
+quick:
+	cmake -S . -B $(BUILD)/cmake -DCMAKE_BUILD_TYPE=Release > /dev/null
+	cmake --build $(BUILD)/cmake -j $(JOBS) --target start_trace
+	$(BIN)/start_trace tests/cases/model_parameters_tt.txt $(BUILD)/quick
+	tools/plot_start.sh $(BUILD)/quick $(BUILD)/quick/cold_start_tt.png
 
 # Measurement and model tests
 unit: cpp
