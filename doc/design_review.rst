@@ -302,6 +302,8 @@ from the loop bench's comparison of the model with the settling run.
      - Take the model's pump gain from the charge run at the bias block's current, and re-set the pump base codes
        from it.
      - The loop bench's comparison of the model with the settling run (``model_error_pct``).
-     - partly: the loop bench's model takes the charge run's gain at the bias block's current and agrees within
-       5.5, 5.6 and 7.1% (``doc/loop.md``). The blocks bench's model and the base codes are not changed yet, so
-       its bandwidth rows are optimistic. Pending
+     - yes: both benches fill the model through one function that scales the pump's DC currents and the charge
+       run's curve by the bias block's ibias_cp. The loop bench's model agrees within 5.5, 5.6 and 7.1% (runs
+       before this change). The blocks bench's linear loop takes the charge gain (78.5, 68.8 and 91.1 µA a code),
+       and both pump bases reset to 25. The bandwidth is 2.04 to 2.82 MHz over both modes and the least margin
+       58.9° (run G1, blocks at tt, slow and fast, commit 4509e9e)

@@ -34,6 +34,10 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 - **C1** is `make loop-step-check CORNER=tt` at commit b8cdeb5 and **C2** is `make loop-tencycle-check CORNER=tt`
   at commit 6673d31, both on the first loop's oscillator, pump and filter. **C3** is `make loop-step-check
   CORNER=tt` at commit 3d4cf4d, on the repaired oscillator and filter.
+- **G1** is `source tools/dev_env.sh CORNER RUN_DIR; build/bin/characterise blocks` at tt, slow and fast on commit
+  4509e9e, after the model took the pump's charge gain and both pump bases moved from 20 to 25. It took 1342, 979
+  and 1081 s of CPU. Its model rows replace S7's. Its block figures were read against the block table below
+  (Kvco spread, ibias_cp, HBT Vce, divider swing margins, sg13_lv count) and agree with S7's to the digits shown.
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
@@ -44,12 +48,12 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 | Static phase error (ps) | ≤ 50 | 18.6 | 4.7 | 25.0 | S7 pfdcp | met |
 | Static phase error, 8 mismatch samples at tt (ps) | ≤ 50 | 17.9 to 39.9 | | | S7 pfdcp | met |
 | Reference spur (dBc) | ≤ -42 | -72.8 | -72.5 | -72.0 | S7 pfdcp | met |
-| Bandwidth, low mode, least / largest (MHz) | 1.875 to 3.125 | 2.40 / 2.52 | 2.33 / 2.39 | 2.34 / 2.60 | S7 blocks, model | met, see finding 23 |
-| Bandwidth, high mode, least / largest (MHz) | 1.875 to 3.125 | 2.24 / 2.54 | 2.27 / 2.47 | 2.45 / 2.65 | S7 blocks, model | met, see finding 23 |
-| Phase margin, low / high mode, least (°) | ≥ 55 | 60.0 / 59.9 | 59.7 / 59.5 | 58.5 / 58.8 | S7 blocks, model | met |
-| Peak down-spread, low / high mode (%) | 0.45 to 0.55 | 0.500 / 0.499 | 0.499 / 0.498 | 0.500 / 0.499 | S7 blocks, model | met |
-| Cold-start lock, later of the two modes (µs) | ≤ 30 | 24.3 | 24.2 | 24.2 | S7 blocks, model | met |
-| Random jitter, low / high mode (ps) | ≤ 1.8 | 21.3 / 24.7 | | | S7 blocks, model estimate | unmet |
+| Bandwidth, low mode, least / largest (MHz) | 1.875 to 3.125 | 2.32 / 2.48 | 2.08 / 2.16 | 2.52 / 2.78 | G1 blocks, model | met |
+| Bandwidth, high mode, least / largest (MHz) | 1.875 to 3.125 | 2.17 / 2.49 | 2.04 / 2.18 | 2.59 / 2.82 | G1 blocks, model | met |
+| Phase margin, low / high mode, least (°) | ≥ 55 | 59.9 / 59.7 | 60.0 / 59.9 | 58.9 / 59.1 | G1 blocks, model | met |
+| Peak down-spread, low / high mode (%) | 0.45 to 0.55 | 0.500 / 0.499 | 0.499 / 0.499 | 0.501 / 0.499 | G1 blocks, model | met |
+| Cold-start lock, later of the two modes (µs) | ≤ 30 | 24.3 | 24.2 | 24.2 | G1 blocks, model | met |
+| Random jitter, low / high mode (ps) | ≤ 1.8 | 21.2 / 25.0 | | | G1 blocks, model estimate | unmet |
 | Lock: frequency error of the last two 64-cycle windows (ppm) | ≤ 50 | 25.1 | 36.0 | 16.3 | S7 loop, settling run | met |
 | Lock: phase drift between those windows (ps) | ≤ 50 | 0.01 | 7.7 | 4.1 | S7 loop, settling run | met |
 | Ten transistor cycles: count errors | 0 | 0 | 0 | 0 | S7 loop, transistor run | met |
@@ -63,19 +67,20 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 
 The model rows come from the event-driven loop model (`doc/model.md`) with every parameter from the benches of
 the same corner in the same blocks run: the filter fitted to its small-signal response, the varactors'
-capacitance, the pump's currents at code 20 and the detector's overlap and window, the bias block's preset
-voltage, the divider's delay and high time, and each mode's tuning table with every code that a lock point picks
-tuned every 0.05 V. The loop bench's comparison showed that the pump's charge gain is about a fifth below its DC
-current and that the bias block's pump current moves by -12 and +16% at slow and fast. The blocks bench's model
-does not take either yet, so its bandwidth rows are optimistic by roughly the same shares (finding 23 in
-`doc/design_review.rst`, on the pending list as `model_pump_gain`).
+capacitance, the pump's currents at code 20 and its charge run at vctrl 0.6 V, both scaled to the bias block's
+ibias_cp, the detector's overlap and window, the bias block's preset voltage, the divider's delay and high time,
+and each mode's tuning table with every code that a lock point picks tuned every 0.05 V. The bandwidth and margin
+take the pump's charge gain, which lies about a fifth below its DC current. On that gain both pump bases reset to
+25, which keeps the bandwidth at least 9% inside its limits at every corner (finding 23 of the design review, and
+the note on the loop model's pump gain).
 
 The random jitter is a model estimate from .noise runs of the pump, filter, bias and divider and from the
 oscillator's impulse sensitivity, plus the modulator's residue from an event-driven run through the logic
-(`doc/model.md`). In S7 the device sources give 1.22 ps (low mode) and 1.53 ps (high mode), most of it noise on
+(`doc/model.md`). In G1 the device sources give 1.26 ps (low mode) and 1.57 ps (high mode), most of it noise on
 the oscillator's bias line. The cancellation DAC, timed as the logic and pump time it, makes the modulator's share
-worse (21.2 and 24.6 ps against 4.85 and 3.83 ps uncancelled), because its code changes inside qwin. With the
-code held through qwin the model gives 7.1 and 7.3 dB of cancellation, short of the 15 dB that the budget takes.
+worse (21.2 and 25.0 ps against 4.87 and 3.91 ps uncancelled), because its code changes inside qwin. With the
+code held through qwin the model gives 6.5 and 6.6 dB of cancellation, short of the 15 dB that the budget takes.
+The plot below is from S7, with the pump bases at 20, and has not been redrawn.
 
 ![Phase noise by source at typical](doc/img/jitter_sources_tt.png)
 
@@ -152,15 +157,40 @@ benches must shorten it.
 
 ## Running it
 
+### First run
+
+Your first command can be the loop model's cold start at typical, which needs CMake, a C++17 compiler, Verilator
+and gnuplot, but neither ngspice nor the PDK:
+
+    make quick
+
+It builds the model and the Verilated logic, runs a cold start at the register defaults (27.2 in the high mode,
+spread on) on the committed typical parameter set, and plots the oscillator frequency against time to
+`build/quick/cold_start_tt.png`. The plot marks the mode check, the band search, the release and lock, and shows
+one 32 µs spread triangle after lock. From a fresh clone of commit 2e764a1 it took 42 s on one core (`make quick
+JOBS=1`), 35 s of CPU with the build, and the trace itself under 1 s of CPU.
+
+![Loop model cold start at typical](doc/img/cold_start_tt.png)
+
+The picture is a model figure, from `make quick` at commit 3aac0f1 on the typical parameter set that run G1 wrote
+(lock at 24.04 µs, peak down-spread 0.499%).
+
+To run the whole test suite as CI does (the C++ tests, the logic testbenches, `signoff run` on every
+configuration in `signoff/`, then the pending list), which takes about two hours:
+
+    make test
+
+To lock the loop on transistors at one corner and plot its lock transient to `doc/img/lock_transient_CORNER.png`
+(about an hour at typical):
+
+    make lock-typical CORNER=tt
+
+### Tools and the sign-off
+
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and Icarus Verilog, CMake
 and a C++17 compiler, and the sign-off command `signoff`, which this project needs and does not contain. Only a
 last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
-
-To run the loop bench at one corner and plot its lock transient to `doc/img/lock_transient_CORNER.png` (this
-needs gnuplot, and takes about an hour at typical):
-
-    make lock-typical CORNER=tt
 
 To check the loop's settling run or its ten transistor cycles against a run at half the step ceiling (about two
 hours each at typical):
@@ -178,10 +208,5 @@ its parameters:
 
     build/bin/characterise jitter        # in the run's environment, from tools/dev_env.sh
     build/bin/cancel_study RUN_DIR/model_parameters.txt 27.2
-
-To run the whole test suite as CI does (the C++ tests, the logic testbenches, `signoff run` on every
-configuration in `signoff/`, then the pending list):
-
-    make test
 
 `.ci/run` installs what is missing and then runs `make test`.

@@ -30,18 +30,17 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
 | Pump and detector (pfdcp bench, run S7) | 4.2 mW |
 | Whole loop in lock, both supplies, no output divider (run S7 in the README) | 46.3 mW |
 
-| Loop figure (run S7, model) | tt | slow | fast |
+| Loop figure (model) | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth over both windows (MHz) | 2.24 to 2.54 | 2.27 to 2.47 | 2.34 to 2.65 |
-| Least phase margin (°) | 59.9 | 59.5 | 58.5 |
-| Peak down-spread (%) | 0.499 to 0.500 | 0.498 to 0.499 | 0.499 to 0.500 |
-| Cold-start lock, later mode (µs) | 24.3 | 24.2 | 24.2 |
-| Random jitter, low / high mode (ps, estimate) | 21.3 / 24.7 | | |
-| Model against the settling run on its phase step (%) | 6.2 | 5.0 | 7.5 |
+| Bandwidth over both windows (MHz, run G1) | 2.17 to 2.49 | 2.04 to 2.18 | 2.52 to 2.82 |
+| Least phase margin (°, run G1) | 59.7 | 59.9 | 58.9 |
+| Peak down-spread (%, run G1) | 0.499 to 0.500 | 0.499 | 0.499 to 0.501 |
+| Cold-start lock, later mode (µs, run G1) | 24.3 | 24.2 | 24.2 |
+| Random jitter, low / high mode (ps, estimate, run G1) | 21.2 / 25.0 | | |
+| Model against the settling run on its phase step (%, run S7) | 6.2 | 5.0 | 7.5 |
 
-The bandwidths take the pump's DC current at an ideal bias, which is about a quarter above its gain on short
-pulses, so they read high (finding 23 in `doc/design_review.rst`). The jitter is a model estimate from .noise and
-the oscillator's impulse sensitivity. Device noise gives 1.22 and 1.53 ps. The rest is the modulator's residue,
+The bandwidths take the pump's charge gain at the bias block's current, with both pump bases at 25. The jitter
+is a model estimate from .noise and the oscillator's impulse sensitivity. Device noise gives 1.26 and 1.57 ps. The rest is the modulator's residue,
 which the cancellation DAC makes larger, not smaller, while its code changes inside qwin.
 
 ## What was not simulated

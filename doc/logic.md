@@ -56,8 +56,8 @@ the flag by writing 1 to STATUS bit 6. A value wider than its field counts as ou
 | 0x02 | CHANNEL | read/write | 3:0 F[19:16], 8:4 N_int, 12 mode (0 low, 1 high) | 0x11B3 (27.2, high) | low 19.52 to 20.48, high 26.56 to 27.84 |
 | 0x03 | SPREAD_DEPTH | read/write | 9:0 depth in units of 2^-16 | 328 (0.50%) | 0 to 655 (1.0%) |
 | 0x04 | SPREAD_HALF_PERIOD | read/write | 15:0 clk_div cycles | 2000 (31.25 kHz) | 250 to 65535 |
-| 0x05 | PUMP_BASE_LOW | read/write | 4:0 pump code at N0 = 20.0 | 20 | 8 to 31 |
-| 0x06 | PUMP_BASE_HIGH | read/write | 4:0 pump code at N0 = 27.2 | 20 | 8 to 31 |
+| 0x05 | PUMP_BASE_LOW | read/write | 4:0 pump code at N0 = 20.0 | 25 | 8 to 31 |
+| 0x06 | PUMP_BASE_HIGH | read/write | 4:0 pump code at N0 = 27.2 | 25 | 8 to 31 |
 | 0x07 | TAIL_START | read/write | 2:0 low-mode start code | 3 | 1 to 7 |
 | 0x08 | GAIN_START | read/write | 12:0 cancellation gain in DAC units per oscillator period, 8 fraction bits | 1728 (6.75) | 0 to 8191 |
 | 0x09 | ADAPT_STEP | read/write | 2:0 LMS step of 2^k gain LSBs | 2 | 0 to 7 |
@@ -134,7 +134,9 @@ channel at the fast corner, as the note on bank code drift over temperature show
 The pump code is base(mode) × (N0/N)² rounded to the nearest code and limited to 8 to 31, with N0 = 20.0 in the
 low mode and 27.2 in the high mode. It is computed from the channel word as written, without the spread. The
 arithmetic rounds N to 8 fraction bits and forms floor(2 base N0² / N²) by shift-and-add and a restoring divider,
-so the code is off by one only where the formula lies within about 0.01 of a half. The trim follows the channel
+so the code is off by one only where the formula lies within about 0.01 of a half. Both bases reset to 25, which
+puts the model's bandwidth near the middle of 1.875 to 3.125 MHz in both modes at every corner on the pump's
+charge gain at the bias block's current (the note on the loop model's pump gain). The trim follows the channel
 word alone. Whether it holds the bandwidth over the 5:1 change of Kvco with temperature is a question for the
 loop model.
 
@@ -349,32 +351,33 @@ and copy `model_parameters.txt` from its run folder:
 
 ### Results
 
-These are model figures from `build/bin/logic_bench` at commit 792c1e0, on `tests/cases/model_parameters_tt.txt`
-as written by `characterise blocks` at typical at commit d38c958 (schematic). Every check passed, so the bench
-printed `failures = 0` and `unreachable_flagged = 2`. The run took 17.3 s of CPU.
+These are model figures from `build/bin/logic_bench` at commit 3aac0f1, on `tests/cases/model_parameters_tt.txt`
+as written by `characterise blocks` at typical at commit 4509e9e (schematic, run G1 of the README), with both pump
+bases at 25. Every check passed, so the bench printed `failures = 0` and `unreachable_flagged = 2`. The run took
+9.9 s of CPU.
 
 | Case | Result |
 |---|---|
 | cold_start, low mode at 19.52, 20.0 and 20.48 | lock at 24.25, 24.25 and 24.24 µs on codes 10, 8 and 5 |
 | cold_start, high mode at 26.56, 27.2 and 27.84 | lock at 24.04 µs on codes 9, 7 and 5 |
-| spread at 20.000, 20.05 and 27.05 | peak down-spread 0.4998, 0.4997 and 0.4999%, mean 0.2500, 0.2500 and 0.2501% |
+| spread at 20.000, 20.05 and 27.05 | peak down-spread 0.4995, 0.4997 and 0.5001%, mean 0.2500, 0.2500 and 0.2501% |
 | unreachable_high_above, unreachable_low_below | cal_fail with the unreachable flag at 15.9 and 16.1 µs, no lock |
 | mode_retry_low | lock at 25.75 µs after one failed try |
 | reference_stopped | ref_lost set, lock and pump code cleared within 0.5 µs, relock 8.30 µs after the return on the same code 7 |
-| code_held_over_temperature, low mode | code 8 picked at −40 °C, vctrl 0.628 V there and 0.869 V at 125 °C; code 7 picked at 125 °C, 0.412 V there and 0.477 V at −40 °C |
-| code_held_over_temperature, high mode | code 7 picked at −40 °C, 0.526 V there and 0.716 V at 125 °C; code 7 picked at 125 °C, 0.591 V there and 0.632 V at −40 °C |
+| code_held_over_temperature, low mode | code 8 picked at −40 °C, vctrl 0.628 V there and 0.866 V at 125 °C; code 7 picked at 125 °C, 0.413 V there and 0.474 V at −40 °C |
+| code_held_over_temperature, high mode | code 7 picked at −40 °C, 0.525 V there and 0.716 V at 125 °C; code 7 picked at 125 °C, 0.591 V there and 0.633 V at −40 °C |
 | lock_needs_phase_error | N = 27.090034; closed, lock at 24.04 µs; open, code 7 at 3393.03 MHz counts 256.51 a window and lock never rises |
-| register_clamps | every read-back and flag as expected; peak down-spread 0.9954% at 27.84 with the depth clamped to 1.0% |
+| register_clamps | every read-back and flag as expected; peak down-spread 0.9959% at 27.84 with the depth clamped to 1.0% |
 
 The tightest result is the low mode's code 8 picked at −40 °C, which holds the channel at 125 °C with vctrl at
-0.869 V, 31 mV inside the end of the table. It rests on the drift of the search code applied to every code, at
+0.866 V, 34 mV inside the end of the table. It rests on the drift of the search code applied to every code, at
 typical only.
 
-With `fault_spread_fraction` applied to a copy of the tree, the same command on the same parameter set printed
-`failures = 8`, from seven cases that never locked: the cold start, the spread case, the mode retry and both
-temperature cases at 20.0 in the low mode, and the spread cases at 20.05 and 27.05. In another copy
-with the lock detector's phase-error condition removed by hand, it printed `failures = 1`, from
-`lock_needs_phase_error`.
+With `fault_spread_fraction` applied to a copy of the tree, the same command on the parameter set of commit
+d38c958 (pump bases 20) printed `failures = 8`, from seven cases that never locked: the cold start, the spread
+case, the mode retry and both temperature cases at 20.0 in the low mode, and the spread cases at 20.05 and 27.05.
+In another copy with the lock detector's phase-error condition removed by hand, it printed `failures = 1`, from
+`lock_needs_phase_error`. Neither copy has been run on the present parameter set.
 
 ## Open items
 

@@ -32,6 +32,21 @@ non-zero with a message when the file is missing or wrong, a lock point cannot b
 
 A run of the command takes about 4.3 s of CPU, most of it in the two cold starts of about 64 µs of loop time each, so a cold start of 30 µs takes about 1 s.
 
+To watch one cold start instead of taking its figures, you run the trace on a parameter file and plot it:
+
+    build/bin/start_trace tests/cases/model_parameters_tt.txt build/quick
+    tools/plot_start.sh build/quick build/quick/cold_start_tt.png
+
+`make quick` runs the two. The trace runs from reset release at the register defaults to 32 µs after lock and
+samples the loop once a reference period. It keeps a read of STATUS queued on the register port, so its
+sequencer state lags by a reference cycle or two. It exits non-zero when the file is missing or wrong or the loop
+does not lock within 40 µs.
+
+| File | Columns |
+|---|---|
+| cold_start_trace.txt | time (s), frequency over the last period and over the last 64 (Hz, 0 before there are that many), vctrl (V), band, mode (0 off, 1 low, 2 high), pump code, preset, lock, sequencer state |
+| cold_start_events.txt | time (s) and name of the first mode check, band search, release and lock, and of the trace's end |
+
 ## Parameter file
 
 The file holds one `key value...` line a setting, in SI units, with `#` starting a comment. Every key below is
@@ -42,7 +57,7 @@ or a value that does not parse stops the read with the file name and line.
 |---|---|---|
 | c1, r2, c2, r3, c3 | F, Ω | filter: C1 pump node to ground, R2 + C2 pump node to ground, R3 pump node to vctrl, C3 vctrl to ground |
 | reference_frequency | Hz | reference |
-| pump_unit | A | pump current a code step (Icp = pump_unit × code) |
+| pump_unit | A | pump's DC current a code step (Icp = pump_unit × code) |
 | pump_mismatch | | (Iup − Idn)/Icp; up is Icp(1 + m/2) and down Icp(1 − m/2) |
 | overlap | s | time both pump outputs stay on after the later edge |
 | dac_unit, dac_window | A, s | DAC current a code step, and the qwin width after each reference edge |
@@ -50,7 +65,7 @@ or a value that does not parse stops the read with the file name and line.
 | divider_delay | s | oscillator edge to clk_div edge |
 | divider_high_cycles | cycles | oscillator cycles that clk_div stays high |
 | phase_error_threshold | s | detector pulse that raises phase_error |
-| pump_base_low, pump_base_high | code | optional, 20 each |
+| pump_base_low, pump_base_high | code | optional, 25 each |
 | vctrl MODE v0 v1 ... | V | vctrl points of the mode's table, increasing |
 | frequency MODE CODE f0 f1 ... | Hz | frequency of the bank code at each vctrl point, every code 0 to 15 of both modes |
 | charge LAG Q | s, C | optional, measured net charge of one detector cycle per pump code step against the divider's lag |
@@ -59,6 +74,12 @@ or a value that does not parse stops the read with the file name and line.
 `tests/cases/loop_model_synthetic.txt` is a test case, not a corner. It has the filter of `circuits/lf.sp` and
 tables from a smooth tuning law that gives 101 and 137 MHz/V at 0.6 V, the gains the sliced varactor is meant to
 reach. The bench drivers fill the same structure (`ModelParameters`) from the benches of a corner.
+
+The blocks bench and the loop bench's comparison fill the structure through one function. It takes the pump's DC
+currents at one code and the charge run's curve at vctrl 0.6 V, and scales both by the bias block's ibias_cp over
+the 50 µA that the pump decks feed from an ideal source, because the pump mirrors that current. The blocks bench
+gives it code 20, the varactors' capacitance at 0.6 V, the bias block's preset and the divider bench's timing, and
+the comparison gives it the settling run's own code, capacitance, held preset and divider timing.
 
 `write_parameters` writes the structure back in this form, with every value to 17 digits so that a read gives the
 same numbers, after a header of comment lines. The blocks bench (`characterise blocks`) uses it to leave
@@ -101,7 +122,9 @@ launches `res`. The oscillator runs when en is high, the tail code is not 0 and 
 high. mode_b selects the high table, and band selects the code.
 
 The bandwidth and margin use the linear loop of `model/loop_filter.h` at each channel's lock point. The pump code
-is base(mode)·(N0/N)² rounded and limited to 8 to 31, as the channel arithmetic forms it. The band is the code
+is base(mode)·(N0/N)² rounded and limited to 8 to 31, as the channel arithmetic forms it. The pump current a code
+step is the least-squares slope of the whole charge curve when the file has one, and pump_unit when it has none.
+The whole curve is fitted because the modulator's phase steps in lock reach its outer points. The band is the code
 whose frequency at the preset voltage lies nearest N(1 − depth/2)·fref, the search target, and Kvco is the slope
 of that code's table segment at the vctrl where it reaches the target. N in the loop gain is the target ratio.
 
