@@ -55,7 +55,8 @@ logic testbenches. The corner spread of the bandwidth is set by the pump's curre
 not by the base, so the base only moves the whole spread. A base of 25 keeps the bandwidth furthest from both
 limits in each mode. In the high mode it lies 9.0% above 1.875 MHz at slow and 10.7% below 3.125 MHz at fast,
 where 24 leaves 4.9% and 26 leaves 6.9%. In the low mode the least distance is 10.8% at 25, 6.8% at 24 and 8.7%
-at 26 (`loop_model` on the G1 parameters with the bases edited).
+at 26 (`loop_model` on the G1 parameters with the bases edited). At 27.2 in the high mode at typical, code 25 on
+the charge gain gives 1.96 mA, close to the 2.0 mA that the filter was sized for.
 
 | Corner | Base | Bandwidth, low mode (MHz) | Bandwidth, high mode (MHz) | Least margin, low / high (°) |
 |---|---|---|---|---|
@@ -73,7 +74,7 @@ tables and lock codes unchanged because the search does not depend on the pump. 
 down-spread of 0.4986 to 0.5007% and a cold-start lock of 24.04 to 24.25 µs at every corner. The runs took 1342,
 979 and 1081 s of CPU at tt, slow and fast, the jitter estimate at typical included.
 
-The charge curve is taken at vctrl 0.6 V only, while the lock points lie between 0.47 and 0.74 V. The pump's
+The charge curve is taken at vctrl 0.6 V only, while the lock points lie between 0.46 and 0.74 V. The pump's
 charge against phase departs from a line most at 0.9 V (the note on the pump's charge linearity), which no lock
 point reaches.
 
