@@ -187,10 +187,36 @@ XRv pgv pcv vss rppd w=1u l=93u
 Xdv pgv pgv pcv vdd25 bias_source25
 
 * ibias_vco, PTAT, 100 uA at typical sourced into the oscillator
-Xvco1 ibias_vco pgv pcv vdd25 bias_source25
-Xvco2 ibias_vco pgv pcv vdd25 bias_source25
-Xvco3 ibias_vco pgv pcv vdd25 bias_source25
-Xvco4 ibias_vco pgv pcv vdd25 bias_source25
+Xvco1 ibias_vco pgf pcv vdd25 bias_source25
+Xvco2 ibias_vco pgf pcv vdd25 bias_source25
+Xvco3 ibias_vco pgf pcv vdd25 bias_source25
+Xvco4 ibias_vco pgf pcv vdd25 bias_source25
+
+* ibias_vco noise filter, 1 MOhm into 10 pF, about 17 kHz
+* The oscillator moves by 0.24 to 0.44 MHz a uA of this line, so the PTAT reference's noise must be cut well
+* below the loop's 2.4 MHz bandwidth. The filter sits on the output gates rather than the oscillator's tail mirror
+* gate, because every tail code change kicks that gate through the legs' drains and a 1 MOhm node would hold the
+* kick for tens of us. The gates draw no current, so the resistor sets no offset, and its own noise into 10 pF
+* stays under 1 pA/rtHz of output above 1 MHz.
+* rppd at 0.5 um, about 1.9 mm folded (some 2000 um2)
+XRf pgv pgf vss rppd w=0.5u l=1900u
+* hv PMOS capacitor to vdd25 in inversion at the mirror's Vsg, three times denser than cap_cmim (about 2200 um2);
+* 10.8 um fingers keep its channel resistance well below the resistor's
+XCf vdd25 pgf vdd25 vdd25 sg13_hv_pmos w=200u l=10.8u ng=20 as=34p ad=34p ps=240u pd=240u
+
+* Fast start, the filter shorted for 1.3 to 2 us after en
+* A 1/64 copy of the 2.5 V reference charges 0.5 pF, so the window follows the bias core's own start and ends
+* inside the sequencer's 2 us bias step. en low discharges it, so the filter is shorted again for the next start.
+XMt1 tmr pgn vdd25 vdd25 sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XCt tmr vss cap_cmim w=18u l=18u
+XMt2 tmr enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long first stage, to limit the shoot-through while tmr ramps
+XMt3 tsw1 tmr vdd25 vdd25 sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt4 tsw1 tmr vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMt5 tsw tsw1 vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt6 tsw tsw1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* switch, gate at vdd25 when off, so it stays off with pgv at 1.4 to 1.7 V
+XMf pgv tsw pgf vdd25 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * estimated wire load
 Cw1 vg vss 20f
@@ -220,6 +246,10 @@ Cw15 pcn vss 20f
 Cw16 pgv vss 10f
 * estimated wire load
 Cw17 pcv vss 10f
+* estimated wire load
+Cw18 pgf vss 20f
+* estimated wire load
+Cw19 tmr vss 5f
 * estimated wire load
 Cw10 vpreset vss 10f
 * estimated wire load

@@ -44,6 +44,12 @@ LoopSimulation::LoopSimulation(const ModelParameters& parameters, LoopControl& c
     next_reference_fall_ = next_reference_rise_ - 0.5 * reference_period_;
     if (next_reference_fall_ < 0)
         next_reference_fall_ += reference_period_;
+
+    // A run that starts with en already high starts from its given state, with the tail settled
+    if (control_.outputs().en) {
+        outputs_.en = true;
+        tail_ready_ = time_;
+    }
     take_outputs();
 }
 
@@ -112,10 +118,19 @@ void LoopSimulation::take_outputs()
         state_.zero = parameters_.preset_voltage;
         state_.vctrl = parameters_.preset_voltage;
     }
+
+    // Hold the oscillator until its tail current has settled after en
+    if (next.en && !outputs_.en) {
+        tail_ready_ = time_ + parameters_.tail_settle;
+        tail_waiting_ = true;
+    } else if (!next.en) {
+        tail_ready_ = infinity;
+        tail_waiting_ = false;
+    }
     outputs_ = next;
 
     // Start the divider count with the oscillator, and stop both together
-    bool running = outputs_.oscillating();
+    bool running = outputs_.oscillating() && time_ >= tail_ready_;
     if (running && !oscillating_) {
         counted_phase_ = state_.phase;
         rise_target_ = counted_phase_ + 16 + outputs_.p;
@@ -177,6 +192,8 @@ void LoopSimulation::step(double end)
                             correction_end_, end});
     if (!divider_edges_.empty())
         next = std::min(next, divider_edges_.front().first);
+    if (tail_waiting_)
+        next = std::min(next, tail_ready_);
 
     LoopState moved = propagator_.advance(state_, next - time_);
     bool crossing = false;
@@ -233,6 +250,10 @@ void LoopSimulation::step(double end)
     }
     if (time_ >= next_reference_rise_)
         reference_rise();
+    if (tail_waiting_ && time_ >= tail_ready_) {
+        tail_waiting_ = false;
+        take_outputs();
+    }
     update_drive();
 }
 

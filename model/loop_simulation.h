@@ -69,6 +69,8 @@ private:
     bool charge_up_ = false;
 
     bool oscillating_ = false;
+    double tail_ready_ = std::numeric_limits<double>::infinity();  // en plus the tail's settling time
+    bool tail_waiting_ = false;
     bool divider_level_ = false;
     double counted_phase_ = 0;  // phase of the last rising divider count
     double rise_target_;

@@ -87,6 +87,8 @@ void check_parameters(const ModelParameters& p)
         throw ParameterError("parameters: divider_delay must not be negative and divider_high_cycles lie in 1 to 15");
     if (!(p.phase_error_threshold > 0))
         throw ParameterError("parameters: phase_error_threshold must be positive");
+    if (!(p.tail_settle >= 0 && p.tail_settle < 1e-3))
+        throw ParameterError("parameters: tail_settle must lie in 0 to 1 ms");
     if (p.pump_base_low < 8 || p.pump_base_low > 31 || p.pump_base_high < 8 || p.pump_base_high > 31)
         throw ParameterError("parameters: pump bases must lie in 8 to 31");
     check_table(p.low, "low");
@@ -149,6 +151,7 @@ ModelParameters read_parameters(const std::string& path)
         {"divider_delay", &p.divider_delay},
         {"divider_high_cycles", &p.divider_high_cycles},
         {"phase_error_threshold", &p.phase_error_threshold},
+        {"tail_settle", &p.tail_settle},
     };
     std::set<std::string> seen;
     double base_low = p.pump_base_low;
@@ -268,6 +271,7 @@ void write_parameters(const std::string& path, const ModelParameters& p, const s
     out << "divider_delay" << value(p.divider_delay) << "\n";
     out << "divider_high_cycles" << value(p.divider_high_cycles) << "\n";
     out << "phase_error_threshold" << value(p.phase_error_threshold) << "\n";
+    out << "tail_settle" << value(p.tail_settle) << "\n";
     out << "pump_base_low " << p.pump_base_low << "\npump_base_high " << p.pump_base_high << "\n";
 
     // Oscillator tables

@@ -52,6 +52,7 @@ struct ModelParameters {
     double divider_delay = 0;          // s, from the oscillator's edge to clk_div
     double divider_high_cycles = 0;    // oscillator cycles that clk_div stays high
     double phase_error_threshold = 0;  // s, detector pulse that raises phase_error
+    double tail_settle = 0;            // s, from en to the oscillator's tail current within 1%
     int pump_base_low = 20;            // register defaults of PUMP_BASE_LOW and PUMP_BASE_HIGH
     int pump_base_high = 20;
     OscillatorTable low;

@@ -3,7 +3,9 @@
 #include "meas/lv.h"
 #include "tests/test_main.h"
 #include "tools/bench.h"
+#include "tools/bench_bias.h"
 
+#include <cmath>
 #include <cstdlib>
 #include <fstream>
 #include <sstream>
@@ -266,6 +268,35 @@ TEST(list_hbts_finds_both_and_reads_vce)
     CHECK_THROWS(std::runtime_error, max_vce(corner, "vce.txt", 3));
     CHECK_THROWS(std::runtime_error, max_vce(corner, "no_such_vce.txt", 2));
     CHECK_THROWS(std::runtime_error, list_hbts(corner, "empty", "V1 a 0 1\nR1 a 0 1k\n"));
+}
+
+TEST(settle_time_of_known_traces)
+{
+    // A rise to 2 with a 100 ns time constant enters 1% of 2 at 100 ns x ln(100)
+    Trace rise;
+    for (int i = 0; i <= 2000; ++i) {
+        rise.t.push_back(i * 1e-9);
+        rise.v.push_back(2 * (1 - std::exp(-i * 1e-9 / 100e-9)));
+    }
+    CHECK_NEAR(bias_settle_time(rise, 2, 0.01), 100e-9 * std::log(100.0), 1e-9);
+    CHECK_NEAR(bias_settle_time(rise, 2, 0.02), 100e-9 * std::log(50.0), 1e-9);
+
+    // The same from above, and a late 3% dip at 1.5 us that the settling time must wait for
+    Trace fall = rise;
+    for (double& v : fall.v)
+        v = 4 - v;
+    CHECK_NEAR(bias_settle_time(fall, 2, 0.01), 100e-9 * std::log(100.0), 1e-9);
+    Trace dip = rise;
+    dip.v[1500] = 0.97 * 2;
+    CHECK(bias_settle_time(dip, 2, 0.01) > 1.5e-6 && bias_settle_time(dip, 2, 0.01) <= 1.501e-6);
+
+    // A trace still outside at its end, a zero final value and a short trace fail
+    CHECK_THROWS(std::exception, bias_settle_time(rise, 2.2, 0.01));
+    CHECK_THROWS(std::exception, bias_settle_time(rise, 0, 0.01));
+    Trace one;
+    one.t = {0};
+    one.v = {1};
+    CHECK_THROWS(std::exception, bias_settle_time(one, 1, 0.01));
 }
 
 TEST(max_vce_window_skips_an_early_spike)

@@ -273,6 +273,23 @@ TEST(cold_start_locks_through_the_logic)
     CHECK(run.events > 10000 && run.events < 100000);
 }
 
+TEST(cold_start_waits_for_the_tail_current)
+{
+    // A tail that settles inside the 2 us bias step moves nothing; one that settles after the tail is turned on
+    // holds the oscillator through the first mode check, which fails and retries
+    ModelParameters p = read_parameters(good_case);
+    p.tail_settle = 0;
+    double immediate = cold_start(p, Mode::high, 27.2, 2e-6, 40e-6).lock_time;
+    p.tail_settle = 1.5e-6;
+    double inside = cold_start(p, Mode::high, 27.2, 2e-6, 40e-6).lock_time;
+    p.tail_settle = 2.5e-6;
+    double after = cold_start(p, Mode::high, 27.2, 2e-6, 40e-6).lock_time;
+    std::printf("  lock at %.3f, %.3f and %.3f us with the tail settled 0, 1.5 and 2.5 us after en\n",
+                immediate * 1e6, inside * 1e6, after * 1e6);
+    CHECK(inside == immediate);
+    CHECK(after > immediate + 1e-6);
+}
+
 TEST(cold_start_fails_on_an_unreachable_table)
 {
     // Every code 10% high, so no code reaches the target and the logic fails the calibration

@@ -46,6 +46,7 @@ TEST(good_case_reads)
     CHECK_NEAR(p.filter.c3, 2.26e-12, 1e-20);
     CHECK_NEAR(p.reference_frequency, 125e6, 1e-3);
     CHECK_NEAR(p.overlap, 0.5e-9, 1e-18);
+    CHECK_NEAR(p.tail_settle, 0.7e-6, 1e-18);
     CHECK(p.pump_base_low == 20 && p.pump_base_high == 20);
     CHECK(p.low.vctrl.size() == 25 && p.high.frequency[15].size() == 25);
     CHECK(p.charge_curve.empty() && p.noise.empty());
@@ -56,6 +57,8 @@ TEST(missing_and_garbled_files_fail)
     CHECK_THROWS(ParameterError, read_parameters(std::string(THUDRA_SOURCE_DIR) + "/tests/cases/no_such_file.txt"));
     CHECK_THROWS(ParameterError, read_parameters(std::string(THUDRA_SOURCE_DIR) + "/tests/cases/loop_model_empty.txt"));
     CHECK_THROWS(ParameterError, read_parameters(variant("missing_c3", "c3 2.26e-12", "")));
+    CHECK_THROWS(ParameterError, read_parameters(variant("missing_tail", "tail_settle 0.7e-6", "")));
+    CHECK_THROWS(ParameterError, read_parameters(variant("negative_tail", "tail_settle 0.7e-6", "tail_settle -1e-6")));
     CHECK_THROWS(ParameterError, read_parameters(variant("not_number", "r2 1710", "r2 1.7k")));
     CHECK_THROWS(ParameterError, read_parameters(variant("unknown_key", "r2 1710", "r2 1710\nr4 100")));
     CHECK_THROWS(ParameterError, read_parameters(variant("twice", "r2 1710", "r2 1710\nr2 1800")));
@@ -91,6 +94,7 @@ TEST(written_file_reads_back_unchanged)
     CHECK(q.filter.c1 == p.filter.c1 && q.filter.r2 == p.filter.r2 && q.filter.c3 == p.filter.c3);
     CHECK(q.pump_mismatch == p.pump_mismatch && q.overlap == p.overlap && q.divider_delay == p.divider_delay);
     CHECK(q.preset_voltage == p.preset_voltage && q.phase_error_threshold == p.phase_error_threshold);
+    CHECK(q.tail_settle == p.tail_settle);
     CHECK(q.pump_base_low == 20 && q.pump_base_high == 17);
     CHECK(q.low.vctrl == p.low.vctrl && q.high.vctrl == p.high.vctrl);
     for (int code = 0; code < band_codes; ++code)

@@ -19,6 +19,7 @@ constexpr double ramp_s = 1e-6;
 constexpr double start_stop_s = 10e-6;
 constexpr double final_window_s = 1e-6;
 constexpr double settle_band = 0.01;
+constexpr double tail_enable_s = 1e-6;  // en edge of benches/bias_tail_start.cir
 constexpr double vce_limit_v = 1.4;
 constexpr double compliance_band = 0.02;
 constexpr double compliance_margin_v = 0.05;
@@ -242,6 +243,16 @@ void bench_bias(const Corner& corner, Figures& figures, BiasFit& fit)
     if (vce > vce_limit_v)
         throw std::runtime_error("bench_bias: an HBT reaches Vce " + spice_number(vce) + " V");
 
+    // Settle the oscillator's tail current from en, against its operating point with en high
+    run_bench_deck(corner, "bias_tail_start", "bias_tail_start", {});
+    std::vector<Trace> tail = read_wrdata(run_path(corner, "bias_tail_start.txt"), 4);
+    double tail_final = tail[1].v.front();
+    double tail_settle = bias_settle_time(tail[0], tail_final, settle_band) - tail_enable_s;
+    if (!(tail_settle > 0))
+        throw MeasError("bench_bias: the tail current is within 1% before en rises");
+    std::fprintf(stderr, "bench_bias %s: tail current %.3f mA, within 1%% %.3f us after en\n", corner.name.c_str(),
+                 tail_final, 1e6 * tail_settle);
+
     fit.vbg_v = vbg;
     fit.icp_ua = 1e6 * current[0];
     fit.ivco_ua = 1e6 * current[1];
@@ -249,6 +260,7 @@ void bench_bias(const Corner& corner, Figures& figures, BiasFit& fit)
     fit.iout_ua = 1e6 * current[3];
     fit.vpreset_v = vpreset;
     fit.start_us = 1e6 * start_time;
+    fit.tail_settle_us = 1e6 * tail_settle;
     fit.power_mw = 1e3 * power;
 
     figures.set("bias_vbg_v", fit.vbg_v);
@@ -258,6 +270,7 @@ void bench_bias(const Corner& corner, Figures& figures, BiasFit& fit)
     figures.set("bias_iout_ua", fit.iout_ua);
     figures.set("bias_vpreset_v", fit.vpreset_v);
     figures.set("bias_start_us", fit.start_us);
+    figures.set("bias_tail_settle_us", fit.tail_settle_us);
     figures.set("bias_power_mw", fit.power_mw);
 }
 

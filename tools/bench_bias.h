@@ -14,6 +14,7 @@ struct BiasFit {
     double iout_ua = 0;    // sourced into a copy of the output buffer's input diode
     double vpreset_v = 0;  // filter preset voltage
     double start_us = 0;   // from the start of a 1 us supply ramp to within 1% on every output
+    double tail_settle_us = 0;  // from en to the oscillator's tail current within 1%, through the fast start
     double power_mw = 0;   // own vdd and vdd25 pins, output currents excluded
 };
 

@@ -107,6 +107,7 @@ ModelParameters model_parameters(const VcoFit& vco, const DividerFit& divider, c
 
     // Bias, divider and reference
     p.preset_voltage = bias.vpreset_v;
+    p.tail_settle = 1e-6 * bias.tail_settle_us;
     p.divider_delay = divider.delay_s;
     p.divider_high_cycles = divider.high_cycles;
     p.reference_frequency = reference_hz;
