@@ -305,3 +305,32 @@ from the loop bench's comparison of the model with the settling run.
      - partly: the loop bench's model takes the charge run's gain at the bias block's current and agrees within
        5.5, 5.6 and 7.1% (``doc/loop.md``). The blocks bench's model and the base codes are not changed yet, so
        its bandwidth rows are optimistic. Pending
+
+Findings on the calibrated loop
+-------------------------------
+
+The calibrated loop (logic, model, lock rows at three corners) was read again as at a design review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 25
+     - The oscillator's tail reference line passes the bias block's noise up to about 8 MHz: 1.18 and 1.50 ps of
+       the 1.22 and 1.53 ps of device noise (0.24 and 0.44 MHz a µA).
+     - serious
+     - Low-pass the tail reference (corner well under 100 kHz) with a fast-start path, and count its settling in
+       the cold start.
+     - Model jitter by source: bias share at most 0.3 ps; cold-start row with the bias start.
+     - partly: ibias_vco is low-passed at about 17 kHz at the bias block's output gates, with a switch that
+       shorts the filter for 1.3 to 2 µs after en. Its share fell to 0.068 and 0.087 ps, but the bias share,
+       which also holds ibias_cp into the pump, is 0.312 and 0.314 ps (blocks bench at typical, commit c8df62f).
+       The tail current settles within 1% 0.62, 0.83 and 0.49 µs after en at typical, slow and fast, the model
+       holds the oscillator until then, and the cold start stays at 24.25, 24.24 and 24.24 µs
+       (``doc/notes/vco_bias_filter.md``). Pending

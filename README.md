@@ -64,7 +64,8 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 The model rows come from the event-driven loop model (`doc/model.md`) with every parameter from the benches of
 the same corner in the same blocks run: the filter fitted to its small-signal response, the varactors'
 capacitance, the pump's currents at code 20 and the detector's overlap and window, the bias block's preset
-voltage, the divider's delay and high time, and each mode's tuning table with every code that a lock point picks
+voltage and the time the oscillator's tail current takes to settle after en (the model holds the oscillator until
+then, so the cold-start row includes it), the divider's delay and high time, and each mode's tuning table with every code that a lock point picks
 tuned every 0.05 V. The loop bench's comparison showed that the pump's charge gain is about a fifth below its DC
 current and that the bias block's pump current moves by -12 and +16% at slow and fast. The blocks bench's model
 does not take either yet, so its bandwidth rows are optimistic by roughly the same shares (finding 23 in
@@ -72,8 +73,10 @@ does not take either yet, so its bandwidth rows are optimistic by roughly the sa
 
 The random jitter is a model estimate from .noise runs of the pump, filter, bias and divider and from the
 oscillator's impulse sensitivity, plus the modulator's residue from an event-driven run through the logic
-(`doc/model.md`). In S7 the device sources give 1.22 ps (low mode) and 1.53 ps (high mode), most of it noise on
-the oscillator's bias line. The cancellation DAC, timed as the logic and pump time it, makes the modulator's share
+(`doc/model.md`). In S7 the device sources gave 1.22 ps (low mode) and 1.53 ps (high mode), most of it noise on
+the oscillator's bias line. With that line low-passed in the bias block, the blocks bench at typical on commit
+c8df62f gives 0.44 and 0.42 ps of device noise, of which the bias lines give 0.31 ps, mostly ibias_cp into the
+pump (`doc/notes/vco_bias_filter.md`). The cancellation DAC, timed as the logic and pump time it, makes the modulator's share
 worse (21.2 and 24.6 ps against 4.85 and 3.83 ps uncancelled), because its code changes inside qwin. With the
 code held through qwin the model gives 7.1 and 7.3 dB of cancellation, short of the 15 dB that the budget takes.
 

@@ -41,7 +41,8 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
 
 The bandwidths take the pump's DC current at an ideal bias, which is about a quarter above its gain on short
 pulses, so they read high (finding 23 in `doc/design_review.rst`). The jitter is a model estimate from .noise and
-the oscillator's impulse sensitivity. Device noise gives 1.22 and 1.53 ps. The rest is the modulator's residue,
+the oscillator's impulse sensitivity. Device noise gives 0.44 and 0.42 ps with the oscillator's bias line
+filtered (commit c8df62f, 1.22 and 1.53 ps before). The rest is the modulator's residue,
 which the cancellation DAC makes larger, not smaller, while its code changes inside qwin.
 
 ## What was not simulated

@@ -50,6 +50,7 @@ or a value that does not parse stops the read with the file name and line.
 | divider_delay | s | oscillator edge to clk_div edge |
 | divider_high_cycles | cycles | oscillator cycles that clk_div stays high |
 | phase_error_threshold | s | detector pulse that raises phase_error |
+| tail_settle | s | from en rising to the oscillator's tail current within 1% (`bias_tail_settle_us` of the bias bench) |
 | pump_base_low, pump_base_high | code | optional, 20 each |
 | vctrl MODE v0 v1 ... | V | vctrl points of the mode's table, increasing |
 | frequency MODE CODE f0 f1 ... | Hz | frequency of the bank code at each vctrl point, every code 0 to 15 of both modes |
@@ -98,7 +99,9 @@ The divider counts oscillator cycles from the moment the oscillator starts. When
 clk_div rises `divider_delay` later. The logic is clocked on that edge, and the `p` it shows then sets the next
 count to 16 + p cycles. clk_div falls after divider_high_cycles more cycles, and the logic is clocked again, which
 launches `res`. The oscillator runs when en is high, the tail code is not 0 and exactly one of mode_a and mode_b is
-high. mode_b selects the high table, and band selects the code.
+high, but not before tail_settle has passed since en rose, so the cold start includes the bias line's settling.
+A run that starts with en already high starts with the tail settled. mode_b selects the high table, and band
+selects the code.
 
 The bandwidth and margin use the linear loop of `model/loop_filter.h` at each channel's lock point. The pump code
 is base(mode)·(N0/N)² rounded and limited to 8 to 31, as the channel arithmetic forms it. The band is the code
@@ -162,8 +165,10 @@ runs measure, so that they cover the cycle evenly.
 
 The oscillator's share takes only the white noise at f0 through ⟨Γ²⟩. Its flicker upconversion, the correlation
 between the two tanks' noise and noise at the harmonics are left out. The loop suppresses the oscillator's
-noise below its bandwidth, where these would matter most. The low-frequency noise of the oscillator's own bias
-mirror (inside `vco_core`) and the detector's own noise are not included.
+noise below its bandwidth, where these would matter most. The noise of the oscillator's own tail mirror
+reference (XMR and XRR inside `vco_core`) and the detector's own noise are not included. Referred to ibias, that
+mirror reference gives 4.4 pA/√Hz at 2 MHz at typical, about as much as the filtered bias line
+(`doc/notes/vco_bias_filter.md`).
 
 ### Figures
 
@@ -201,26 +206,31 @@ the product then reaches the ±30 unit limit, so halving does not help there.
 ### Results at typical
 
 These are model estimates from `.noise` and the ISF at typical, from `build/bin/characterise blocks` with
-`source tools/dev_env.sh tt RUNDIR` at commit 9845155 (schematic, with estimated wire loads), in 37 minutes
-with THUDRA_VCO_THREADS=2. The cancellation study is `build/bin/cancel_study RUNDIR/model_parameters.txt N` on
-the parameters of the same run, at commit 6169fcd.
+`source tools/dev_env.sh tt RUNDIR` (schematic, with estimated wire loads), at commit bbca946 before the bias
+line's filter and at commit c8df62f with it. The blocks bench took 1440 and 1150 s of CPU on a loaded machine.
+The cancellation study is `build/bin/cancel_study RUNDIR/model_parameters.txt N` on the parameters of a run at
+commit 9845155, at commit 6169fcd.
 
-| Figure (ps) | Low mode, N = 20.0 | High mode, N = 27.2 |
-|---|---|---|
-| model_jitter_MODE_ps | 21.00 | 24.61 |
-| pump | 0.246 | 0.246 |
-| filter | 0.042 | 0.043 |
-| bias | 1.179 | 1.503 |
-| divider | 0.083 | 0.062 |
-| oscillator | 0.158 | 0.104 |
-| modulator, as timed | 20.96 | 24.56 |
-| modulator, uncancelled | 4.85 | 3.83 |
-| model_jitter_mash_MODE_ps | 5.19 | 3.85 |
+| Figure (ps) | Low, bbca946 | Low, c8df62f | High, bbca946 | High, c8df62f |
+|---|---|---|---|---|
+| model_jitter_MODE_ps | 21.27 | 21.24 | 24.65 | 24.61 |
+| pump | 0.248 | 0.248 | 0.249 | 0.249 |
+| filter | 0.042 | 0.042 | 0.043 | 0.043 |
+| bias | 1.182 | 0.312 | 1.505 | 0.314 |
+| bias, into the pump | 0.304 | 0.304 | 0.302 | 0.302 |
+| bias, into the oscillator | 1.142 | 0.068 | 1.475 | 0.087 |
+| divider | 0.083 | 0.083 | 0.062 | 0.062 |
+| oscillator | 0.158 | 0.158 | 0.104 | 0.104 |
+| device sources together | 1.22 | 0.44 | 1.53 | 0.42 |
+| modulator, as timed | 21.23 | 21.23 | 24.61 | 24.61 |
+| modulator, uncancelled | 4.85 | 4.85 | 3.83 | 3.83 |
+| model_jitter_mash_MODE_ps | 5.19 | 5.19 | 3.84 | 3.84 |
 
-The rows ask for at most 1.8 ps (1.4 ps stretch) and miss, on the modulator's share. The device sources alone
-come to 1.22 ps and 1.53 ps. Of these the bias line into the oscillator's tail is the largest: the oscillator moves
-by 0.24 and 0.44 MHz for each µA of its reference current, and the bias block's output noise below the
-line's 8 MHz filter corner reaches the tail unfiltered.
+The rows ask for at most 1.8 ps (1.4 ps stretch) and miss, on the modulator's share. The bias line into the
+oscillator was the largest device source, because the oscillator moves by 0.24 and 0.44 MHz for each µA of
+ibias_vco. Its noise is now low-passed at about 17 kHz in the bias block, which leaves 0.07 and 0.09 ps. The
+printed bias share is the root sum of squares of both bias lines, and it is now set by ibias_cp into the pump
+(0.30 ps), which the loop passes in band. It stays just above 0.3 ps (0.312 and 0.314 ps).
 
 | Cancellation variant (ps) | Low mode | High mode |
 |---|---|---|
@@ -235,6 +245,7 @@ line's 8 MHz filter corner reaches the tail unfiltered.
 ![Phase noise by source at typical](img/jitter_sources_tt.png)
 
 `tools/plot_jitter.sh RUNDIR doc/img/jitter_sources_tt.png` draws the plot from the run's `jitter_sources.txt`.
+The plot is from the run at commit c8df62f.
 
 ## Driving the logic
 

@@ -33,6 +33,10 @@ at the same gate voltages, their drain voltages are equal, and each output stays
 0.2 V up to 1.9 V at every corner. The drop is the unit current times an rppd, so it follows V_BG rather than
 the sheet resistance.
 
+The ibias_vco units take their gate from pgf, which is pgv through a 1 MΩ, 10 pF low-pass (about 17 kHz), with a
+switch that shorts the resistor for 1.3 to 2 µs after en. The oscillator's frequency follows this current, and
+the filter keeps the PTAT reference's noise off it above the loop bandwidth (vco_bias_filter.md).
+
 ## Ports
 
 | Port | Domain | Function |
@@ -48,9 +52,10 @@ the sheet resistance.
 | vpreset | 1.2 V | 0.60 V from the R3 tap, a 6.5 kOhm source, so it must drive a gate only |
 
 To add a 2.5 V output, add a port and repeat bias_source25 on pgn and pcn (or on pgv and pcv for a PTAT
-current) as often as the current needs, in 25 uA steps and never with `m=`. To add a 1.2 V sink, repeat
-bias_sink on nref. No sg13_lv device may connect to a 2.5 V node, which the cascodes of bias_sink25 and
-bias_ptat25 ensure for the reference branches.
+current) as often as the current needs, in 25 uA steps and never with `m=`. A unit on pgv is unfiltered, and one
+on pgf adds its gate capacitance to the filter. To add a 1.2 V sink, repeat bias_sink on nref. No sg13_lv
+device may connect to a 2.5 V node, which the cascodes of bias_sink25 and bias_ptat25 ensure for the reference
+branches.
 
 ## Start-up and off state
 
