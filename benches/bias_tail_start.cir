@@ -5,7 +5,7 @@
 
 * The bias block drives the oscillator's tail reference, with the tail at code 7 in the high mode from the
 * start and the four tank nodes held at vdd25 through ammeters, so the tanks carry the whole tail current and
-* nothing oscillates. en rises at ten; the op run gives the settled current.
+* nothing oscillates. en rises at ten, and the op run with en high gives the settled current.
 .param ten=1u tstop=9u ceiling=2n
 .csparam tstop={tstop}
 .csparam ceiling={ceiling}
