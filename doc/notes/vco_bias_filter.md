@@ -129,6 +129,9 @@ instead (degenerated sinks or a larger reference), which this change does not ma
   moves ibias_vco by at most 0.05%.
 - `benches/bias_tail_start.cir` at tt against a run at half its 2 ns ceiling: the settling time agrees within
   1 ns, the switch time within 1 ns and the steps within 0.001% (tolerance 10 ns and 0.01%).
+- `benches/bias_enable.cir` at tt, by hand: the off state is unchanged (ibias_vco 0.06 nA, own supply 8 nA).
+  4 to 5 µs after en falls, ibias_vco still carries 0.24 µA against 0.014 µA before, because the 10 pF on pgf
+  discharges through the reference diode alone. ibias_cml, at 0.55 µA, is still the slowest output to turn off.
 - The loop bench's transistor run (`benches/loop_tencycle.cir`) starts from an operating point with en high, in
   which the switch is off and pgf equals pgv, so its start does not change. Its netlist does change, so its own
   step check stays on the pending list (`loop_step_checks_repaired`). The loop bench was not run on this change.
