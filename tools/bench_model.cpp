@@ -133,6 +133,7 @@ ModelParameters model_parameters(const FilterFit& filter, const PumpFit& pump, c
     p.dac_unit = pump.dac_unit_a;
     p.dac_window = pump.qwin_s;
     p.preset_voltage = setting.preset_v;
+    p.tail_settle = 1e-6 * bias.tail_settle_us;
     p.divider_delay = setting.divider_delay_s;
     p.divider_high_cycles = setting.divider_high_cycles;
     p.reference_frequency = reference_hz;

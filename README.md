@@ -68,19 +68,21 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 The model rows come from the event-driven loop model (`doc/model.md`) with every parameter from the benches of
 the same corner in the same blocks run: the filter fitted to its small-signal response, the varactors'
 capacitance, the pump's currents at code 20 and its charge run at vctrl 0.6 V, both scaled to the bias block's
-ibias_cp, the detector's overlap and window, the bias block's preset voltage, the divider's delay and high time,
-and each mode's tuning table with every code that a lock point picks tuned every 0.05 V. The bandwidth and margin
-take the pump's charge gain, which lies about a fifth below its DC current. On that gain both pump bases reset to
-25, which keeps the bandwidth at least 9% inside its limits at every corner (finding 23 of the design review, and
-the note on the loop model's pump gain).
+ibias_cp, the detector's overlap and window, the bias block's preset voltage and the time the oscillator's tail
+current takes to settle after en (the model holds the oscillator until then, so the cold-start row includes it),
+the divider's delay and high time, and each mode's tuning table with every code that a lock point picks tuned
+every 0.05 V. The bandwidth and margin take the pump's charge gain, which lies about a fifth below its DC current.
+On that gain both pump bases reset to 25, which keeps the bandwidth at least 9% inside its limits at every corner
+(finding 23 of the design review, and the note on the loop model's pump gain).
 
 The random jitter is a model estimate from .noise runs of the pump, filter, bias and divider and from the
 oscillator's impulse sensitivity, plus the modulator's residue from an event-driven run through the logic
-(`doc/model.md`). In G1 the device sources give 1.26 ps (low mode) and 1.57 ps (high mode), most of it noise on
-the oscillator's bias line. The cancellation DAC, timed as the logic and pump time it, makes the modulator's share
-worse (21.2 and 25.0 ps against 4.87 and 3.91 ps uncancelled), because its code changes inside qwin. With the
-code held through qwin the model gives 6.5 and 6.6 dB of cancellation, short of the 15 dB that the budget takes.
-The plot below is from S7, with the pump bases at 20, and has not been redrawn.
+(`doc/model.md`). In S7 the device sources gave 1.22 ps (low mode) and 1.53 ps (high mode), most of it noise on
+the oscillator's bias line. With that line low-passed in the bias block, the blocks bench at typical on commit
+c8df62f gives 0.44 and 0.42 ps of device noise, of which the bias lines give 0.31 ps, mostly ibias_cp into the
+pump (`doc/notes/vco_bias_filter.md`). The cancellation DAC, timed as the logic and pump time it, makes the
+modulator's share worse (21.2 and 25.0 ps against 4.87 and 3.91 ps uncancelled in run G1), because its code
+changes inside qwin.
 
 ![Phase noise by source at typical](doc/img/jitter_sources_tt.png)
 

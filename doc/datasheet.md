@@ -40,7 +40,8 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
 | Model against the settling run on its phase step (%, run S7) | 6.2 | 5.0 | 7.5 |
 
 The bandwidths take the pump's charge gain at the bias block's current, with both pump bases at 25. The jitter
-is a model estimate from .noise and the oscillator's impulse sensitivity. Device noise gives 1.26 and 1.57 ps. The rest is the modulator's residue,
+is a model estimate from .noise and the oscillator's impulse sensitivity. Device noise gives 0.44 and 0.42 ps with
+the oscillator's bias line filtered (commit c8df62f, 1.22 and 1.53 ps before). The rest is the modulator's residue,
 which the cancellation DAC makes larger, not smaller, while its code changes inside qwin.
 
 ## What was not simulated
