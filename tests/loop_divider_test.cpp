@@ -1,6 +1,7 @@
 // Divider stand-in tests
 #include "meas/meas.h"
 #include "tests/test_main.h"
+#include "tools/bench_divider.h"
 #include "tools/bench_loop_divider.h"
 
 #include <algorithm>
@@ -302,6 +303,47 @@ TEST(missing_or_garbled_file_throws)
         }
     }
     CHECK_THROWS(MeasError, measure_loop_divider(narrow, input_hz, modulus, vdd));
+}
+
+TEST(swing_walk_finds_the_least_passing_index)
+{
+    // Every answer on a 32-step grid from starts below, at and above it
+    for (int answer = 1; answer <= 32; ++answer)
+        for (int start : {1, 5, 16, 31, 32, answer - 1, answer, answer + 1}) {
+            int calls = 0;
+            std::vector<int> seen;
+            int found = least_passing_index(32, start, [&](int index) {
+                ++calls;
+                seen.push_back(index);
+                return index >= answer;
+            });
+            CHECK(found == answer);
+            CHECK(calls <= 10);
+            CHECK(std::find(seen.begin(), seen.end(), 0) == seen.end());
+            std::sort(seen.begin(), seen.end());
+            CHECK(std::adjacent_find(seen.begin(), seen.end()) == seen.end());
+            if (start == answer && answer > 1 && answer < 32)
+                CHECK(calls == 2);
+        }
+}
+
+TEST(swing_walk_leaves_the_top_untried)
+{
+    // Nothing passes: the top is taken as passing and never tried, as in a bisection
+    bool tried_top = false;
+    CHECK(least_passing_index(32, 9, [&](int index) {
+              tried_top = tried_top || index == 32;
+              return false;
+          }) == 32);
+    CHECK(!tried_top);
+
+    // Everything passes: the least index is the first
+    CHECK(least_passing_index(32, 9, [](int) { return true; }) == 1);
+
+    CHECK_THROWS(MeasError, least_passing_index(0, 1, [](int) { return true; }));
+    CHECK_THROWS(std::runtime_error, least_passing_index(32, 9, [](int) -> bool {
+        throw std::runtime_error("no run");
+    }));
 }
 
 TEST_MAIN

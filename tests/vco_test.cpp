@@ -171,4 +171,51 @@ TEST(missing_or_garbled_point_throws)
     CHECK_THROWS(MeasError, read_loop_point(path, 5.5e-9));
 }
 
+TEST(bisection_finds_the_scans_code)
+{
+    // Table falling 60 MHz a code from 3.70 GHz, as the high mode's bank does at 0.6 V
+    std::vector<double> table;
+    for (int code = 0; code < 16; ++code)
+        table.push_back(3.70e9 - 60e6 * code);
+
+    // Compare with the full scan for targets across and beyond the table, counting the runs
+    for (double target = 2.70e9; target <= 3.90e9; target += 7e6) {
+        int runs = 0;
+        int code = bisect_nearest_code(16, target, [&](int c) {
+            ++runs;
+            return table[c];
+        });
+        CHECK(code == nearest_code(table, target));
+        CHECK(runs <= 5);
+    }
+
+    // Pick the nearer neighbour in both orders, and the lower code on a tie
+    CHECK(bisect_nearest_code(16, 3.42e9, [&](int c) { return table[c]; }) == 5);
+    CHECK(bisect_nearest_code(16, 3.44e9, [&](int c) { return table[c]; }) == 4);
+    CHECK(bisect_nearest_code(16, 3.43e9, [&](int c) { return table[c]; }) == 4);
+    CHECK(bisect_nearest_code(16, 3.40e9, [&](int c) { return table[c]; }) == 5);
+}
+
+TEST(bisection_gives_up_on_gaps_and_rising_tables)
+{
+    std::vector<double> table;
+    for (int code = 0; code < 16; ++code)
+        table.push_back(3.70e9 - 60e6 * code);
+
+    // A tried code out of the mode leaves the choice to a full scan
+    auto gap = table;
+    gap[7] = nan_value;
+    CHECK(bisect_nearest_code(16, 3.40e9, [&](int c) { return gap[c]; }) == -1);
+
+    // So does a table that rises with the code, or one that turns back
+    std::vector<double> rising(table.rbegin(), table.rend());
+    CHECK(bisect_nearest_code(16, 3.40e9, [&](int c) { return rising[c]; }) == -1);
+    auto turned = table;
+    turned[3] = 3.20e9;
+    CHECK(bisect_nearest_code(16, 3.40e9, [&](int c) { return turned[c]; }) == -1);
+
+    CHECK_THROWS(MeasError, bisect_nearest_code(0, 3.40e9, [&](int c) { return table[c]; }));
+    CHECK_THROWS(MeasError, bisect_nearest_code(16, nan_value, [&](int c) { return table[c]; }));
+}
+
 TEST_MAIN

@@ -9,6 +9,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <map>
 #include <memory>
 #include <set>
 #include <sstream>
@@ -425,41 +426,53 @@ SwingRun run_swing(const Corner& corner, const TankMode& mode, double swing_v, d
     return run;
 }
 
-// Least tank swing at which every ratio of the sequence counts, by halving the ratio of the bracket from the
-// bottom to the top swing, so the result is within 11% whatever its size
+// Least tank swing at which every ratio of the sequence counts, on a grid of swing_steps halvings of the ratio
+// from the bottom to the top swing, so the result is within 11% whatever its size
 struct SwingSearch {
     double least_v = 0;
     SwingRun at_least;
     double failing_v = 0;    // largest swing tried that did not count, 0 when none
 };
 
+// Grid index where each search starts: where the searches of run S7 ended at that corner, (low, high). The start
+// sets only how many runs a search takes (two when it is right, against five for a bisection from the middle).
+int swing_start_index(const Corner& corner, const TankMode& mode)
+{
+    bool high = std::string(mode.name) == "high";
+    if (corner.name == "tt")
+        return high ? 9 : 11;
+    if (corner.name == "slow")
+        return high ? 11 : 14;
+    if (corner.name == "fast")
+        return high ? 7 : 8;
+    return 1 << (swing_steps - 1);
+}
+
 SwingSearch least_swing(const Corner& corner, const TankMode& mode, double ceiling_s, const std::string& name)
 {
-    double failing = swing_bottom_v;
-    double passing = swing_top_v;
-    bool tested = false;
-    SwingSearch search;
-    for (int step = 0; step < swing_steps; ++step) {
-        double swing = std::sqrt(failing * passing);
-        SwingRun run = run_swing(corner, mode, swing, ceiling_s, name);
-        if (run.counts) {
-            passing = swing;
-            search.at_least = run;
-            tested = true;
-        } else {
-            failing = swing;
-        }
-    }
-    search.failing_v = failing > swing_bottom_v ? failing : 0;
+    const int top = 1 << swing_steps;
+    auto swing_at = [&](int index) {
+        return swing_bottom_v * std::pow(swing_top_v / swing_bottom_v, static_cast<double>(index) / top);
+    };
+
+    // Walk the grid, keeping every run for the result
+    std::map<int, SwingRun> runs;
+    auto passes = [&](int index) {
+        SwingRun run = run_swing(corner, mode, swing_at(index), ceiling_s, name);
+        runs[index] = run;
+        return run.counts;
+    };
+    int least = least_passing_index(top, swing_start_index(corner, mode), passes);
 
     // Confirm the top when no tried swing counted
-    if (!tested) {
-        search.at_least = run_swing(corner, mode, swing_top_v, ceiling_s, name);
-        if (!search.at_least.counts)
-            throw MeasError("bench_divider: the chain does not count at " + spice_number(swing_top_v) +
-                            " V tank swing in the " + mode.name + " mode");
-    }
-    search.least_v = passing;
+    if (!runs.count(least) && !passes(least))
+        throw MeasError("bench_divider: the chain does not count at " + spice_number(swing_top_v) +
+                        " V tank swing in the " + mode.name + " mode");
+
+    SwingSearch search;
+    search.least_v = least == top ? swing_top_v : swing_at(least);
+    search.at_least = runs[least];
+    search.failing_v = least > 1 ? swing_at(least - 1) : 0;
     return search;
 }
 
@@ -612,4 +625,51 @@ std::vector<thudra::PairVoltage> bench_divider(const Corner& corner, Figures& fi
     fit.n_min = 16;
     fit.n_max = 31;
     return worst_pairs(cell.lv, ratio.lv);
+}
+
+int least_passing_index(int top, int start, const std::function<bool(int)>& passes)
+{
+    if (top < 1)
+        throw MeasError("least_passing_index: the grid has no index");
+    std::map<int, bool> tried;
+    auto at = [&](int index) {
+        auto found = tried.find(index);
+        if (found != tried.end())
+            return found->second;
+        return tried[index] = passes(index);
+    };
+
+    // Bracket the answer between a failing index and a passing one
+    int failing = 0;
+    int passing = top;
+    int from = std::clamp(start, 1, top);
+    if (from < top && !at(from)) {
+        failing = from;
+        for (int stride = 1; failing + stride < top; stride *= 2) {
+            if (at(failing + stride)) {
+                passing = failing + stride;
+                break;
+            }
+            failing += stride;
+        }
+    } else {
+        passing = from;
+        for (int stride = 1; passing - stride >= 1; stride *= 2) {
+            if (!at(passing - stride)) {
+                failing = passing - stride;
+                break;
+            }
+            passing -= stride;
+        }
+    }
+
+    // Bisect the bracket
+    while (passing - failing > 1) {
+        int middle = (failing + passing) / 2;
+        if (at(middle))
+            passing = middle;
+        else
+            failing = middle;
+    }
+    return passing;
 }

@@ -3,6 +3,7 @@
 #include "bench.h"
 #include "../meas/lv.h"
 
+#include <functional>
 #include <vector>
 
 // What a behavioural divider needs to stand in for the transistor chain at one corner
@@ -29,3 +30,10 @@ std::vector<thudra::PairVoltage> bench_outbuf(const thudra::Corner& corner, thud
 
 // Level shifter lv terminal maxima
 std::vector<thudra::PairVoltage> bench_lvl_up(const thudra::Corner& corner);
+
+// Least index of the grid 1 to top at which passes() holds, taking index 0 as failing and top as passing
+// untried, as a bisection over the grid does. The walk starts at start, steps away from it in doubling strides
+// until the answer is bracketed, then bisects, calling passes() once an index. Where passes() holds at every
+// index above the answer and at no index below it, the answer equals the bisection's, and a right start costs
+// two calls. Throws MeasError for a grid under one index.
+int least_passing_index(int top, int start, const std::function<bool(int)>& passes);

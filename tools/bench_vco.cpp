@@ -96,6 +96,45 @@ LocalKvco local_kvco(const std::vector<double>& vctrl_v, const std::vector<doubl
     return out;
 }
 
+int bisect_nearest_code(int count, double target_hz, const std::function<double(int)>& frequency_at)
+{
+    if (count < 1 || !std::isfinite(target_hz))
+        throw MeasError("bisect_nearest_code: no codes or no target");
+
+    // Keep f(below) >= target > f(above), with code -1 above every frequency and code count below
+    std::vector<std::pair<int, double>> tried;
+    int below = -1;
+    int above = count;
+    double below_hz = 0;
+    double above_hz = 0;
+    while (above - below > 1) {
+        int code = (below + above) / 2;
+        double f = frequency_at(code);
+        if (!std::isfinite(f))
+            return -1;
+        tried.emplace_back(code, f);
+        if (f >= target_hz) {
+            below = code;
+            below_hz = f;
+        } else {
+            above = code;
+            above_hz = f;
+        }
+    }
+
+    // Give up unless every tried code lies below the ones before it in frequency
+    std::sort(tried.begin(), tried.end());
+    for (std::size_t i = 1; i < tried.size(); ++i)
+        if (!(tried[i].second < tried[i - 1].second))
+            return -1;
+
+    if (below < 0)
+        return above;
+    if (above >= count)
+        return below;
+    return std::fabs(above_hz - target_hz) < std::fabs(below_hz - target_hz) ? above : below;
+}
+
 }  // namespace thudra
 
 namespace {
@@ -589,17 +628,32 @@ VcoGain measure_vco_gain(const thudra::Corner& corner, double target_hz)
     const ModeRun& run = mode_runs[1];
     VcoGain gain;
 
-    // Tune every high-mode code at 0.6 V
-    std::fprintf(stderr, "bench_vco: high-mode codes at 0.60 V for the gain\n");
-    run_decks(corner, {tune_run(corner, run, 0, code_count - 1, 0.6, 0.6, "vco_gain_codes")});
-    std::vector<double> middle_hz;
-    for (int code = 0; code < code_count; ++code)
-        middle_hz.push_back(mode_frequency(read_point(corner, tune_file(run.mode, code, 0.6), run.measure_s),
-                                           run.mode, code, 0.6));
-    try {
-        gain.code = thudra::nearest_code(middle_hz, target_hz);
-    } catch (const thudra::MeasError&) {
-        throw std::runtime_error("bench_vco: no high-mode code oscillates at 0.6 V");
+    // Bisect the high-mode codes at 0.6 V, one run a code tried
+    // Codes tried by bisection give the code that a run of all 16 gives whenever the frequency falls with every
+    // code, as the band overlap row requires at 0.6 V, and cost five runs of one point instead of 16.
+    std::fprintf(stderr, "bench_vco: high-mode codes at 0.60 V for the gain, by bisection\n");
+    std::vector<double> middle_hz(code_count, not_measured);
+    auto tune_code = [&](int code) {
+        run_decks(corner, {tune_run(corner, run, code, code, 0.6, 0.6, "vco_gain_c" + std::to_string(code))});
+        middle_hz[code] = mode_frequency(read_point(corner, tune_file(run.mode, code, 0.6), run.measure_s), run.mode,
+                                         code, 0.6);
+        std::fprintf(stderr, "bench_vco: high mode code %d at 0.60 V: %.2f MHz\n", code, middle_hz[code] / 1e6);
+        return middle_hz[code];
+    };
+    gain.code = thudra::bisect_nearest_code(code_count, target_hz, tune_code);
+
+    // Scan every code when the bisection met a code out of the mode or a table that does not fall
+    if (gain.code < 0) {
+        std::fprintf(stderr, "bench_vco: the bisection cannot decide, so every high-mode code is tuned at 0.60 V\n");
+        run_decks(corner, {tune_run(corner, run, 0, code_count - 1, 0.6, 0.6, "vco_gain_codes")});
+        for (int code = 0; code < code_count; ++code)
+            middle_hz[code] = mode_frequency(read_point(corner, tune_file(run.mode, code, 0.6), run.measure_s),
+                                             run.mode, code, 0.6);
+        try {
+            gain.code = thudra::nearest_code(middle_hz, target_hz);
+        } catch (const thudra::MeasError&) {
+            throw std::runtime_error("bench_vco: no high-mode code oscillates at 0.6 V");
+        }
     }
     gain.freq_hz[1] = middle_hz[gain.code];
 
@@ -633,9 +687,12 @@ std::vector<std::vector<double>> tune_codes_fine(const Corner& corner, VcoMode m
     for (int code : codes) {
         if (code < 0 || code >= code_count)
             throw std::runtime_error("bench_vco: no bank code " + std::to_string(code));
+        // Leave out the row points, which the coverage runs have tuned already
         std::string name = std::string("vco_fine_") + run.tag + "_c" + std::to_string(code);
-        runs.push_back(tune_run(corner, run, code, code, kvco_first_v, 0.6, name + "_lower"));
-        runs.push_back(tune_run(corner, run, code, code, 0.6 + kvco_step_v, kvco_last_v, name + "_upper"));
+        runs.push_back(tune_run(corner, run, code, code, row_vctrl[0] + kvco_step_v, row_vctrl[1] - kvco_step_v,
+                                name + "_lower"));
+        runs.push_back(tune_run(corner, run, code, code, row_vctrl[1] + kvco_step_v, row_vctrl[2] - kvco_step_v,
+                                name + "_upper"));
     }
     run_decks(corner, runs);
 

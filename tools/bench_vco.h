@@ -1,5 +1,6 @@
 // Oscillator bench
 #pragma once
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -68,7 +69,14 @@ LocalKvco local_kvco(const std::vector<double>& vctrl_v, const std::vector<doubl
                      double last_v);
 
 // Frequencies of some codes of one mode at the fine tuning points (0.3 to 0.9 V every 0.05 V), by code, with NaN
-// where a point is not in the mode; the runs share the bench's threads
+// where a point is not in the mode; the runs share the bench's threads. The 0.3, 0.6 and 0.9 V points are read
+// from the coverage rows that bench_vco wrote in the same run folder, so bench_vco must run first.
 std::vector<std::vector<double>> tune_codes_fine(const Corner& corner, VcoMode mode, const std::vector<int>& codes);
+
+// Code nearest the target in a table whose frequency falls with every code, by bisection over codes 0 to
+// count - 1, calling frequency_at once for each code it tries (five at most for 16 codes). On a falling table
+// it gives what nearest_code gives on the whole table, the lower code winning a tie. Returns -1 when a tried
+// code has no frequency (NaN) or the tried codes do not fall, so that the caller can scan every code instead.
+int bisect_nearest_code(int count, double target_hz, const std::function<double(int)>& frequency_at);
 
 }  // namespace thudra

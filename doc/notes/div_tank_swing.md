@@ -19,9 +19,15 @@ The P sequence is 16 from reset, then 16, 31 and 23, changed 12 input cycles aft
 run. A swing passes when the three intervals after the first each hold exactly their N. A run whose chain gives
 too few edges or no hop from the input to `out` counts as a failure, while an ngspice error stops the bench.
 
-The search starts from a bracket of 0.05 to 1.6 V differential peak-to-peak and halves its ratio five times, taking
-the geometric mean each step, so the result is the least passing swing within 11%. It is printed per mode
-(`div_swing_least_high_v`, `div_swing_least_low_v`) and as the worse of the two (`div_swing_least_v`). The swing is
+The swings lie on a grid of 32 steps of equal ratio from 0.05 to 1.6 V differential peak-to-peak (11% a step),
+and the result is the least grid swing that passes, with 0.05 V taken as failing and 1.6 V as passing until
+tried. The search starts at the grid swing where run S7 ended at that corner and mode, steps away from it in
+doubling strides until a failing and a passing swing bracket the result, and bisects the bracket. When the
+start is right it takes two runs (the start passes and the swing below it fails), against the five of a
+bisection from 0.28 V. Both give the same swing wherever the chain counts at every swing above its least one
+and at none below, which the bisection assumed too. Only the number of runs depends on the start.
+
+The least swing is printed per mode (`div_swing_least_high_v`, `div_swing_least_low_v`) and as the worse of the two (`div_swing_least_v`). The swing is
 the source's open-circuit value. The swing at the tank nodes is within 0.1% of it and is printed in the log.
 
 The blocks bench divides each mode's least tank 1 swing over every code and vctrl point by the divider's least
