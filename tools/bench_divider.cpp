@@ -434,8 +434,8 @@ struct SwingSearch {
     double failing_v = 0;    // largest swing tried that did not count, 0 when none
 };
 
-// Grid index where each search starts: where the searches of run S7 ended at that corner, (low, high). The start
-// sets only how many runs a search takes (two when it is right, against five for a bisection from the middle).
+// Grid index at which each search starts, the one where run S7's search ended at that corner and mode. The start
+// sets only how many runs a search takes (two when it is right, five for a bisection from the middle).
 int swing_start_index(const Corner& corner, const TankMode& mode)
 {
     bool high = std::string(mode.name) == "high";

@@ -150,6 +150,11 @@ blocks bench takes about 16 minutes alone at typical, the loop bench about 36). 
 that the specification aims at and closer to the 120-minute limit than it should be, and the next work on the
 benches must shorten it.
 
+The blocks and pump benches have since left out the runs that only repeated a result (`doc/notes/ci_time.md`).
+With the same figures at every corner, the blocks bench took 942, 775 and 859 s of ngspice CPU at tt, slow and
+fast (1408, 1097 and 1223 s before) and the pump bench 210 s at tt and 160 s for mismatch sample 1 (260 and 215 s
+before). A clean-clone CI run has not been repeated since.
+
 ## Running it
 
 You need the IHP SG13G2 PDK under `$PDK_ROOT`, ngspice 45 with its XSPICE code models and Icarus Verilog, CMake

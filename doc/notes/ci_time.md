@@ -1,0 +1,114 @@
+# CI time of the blocks and pump benches
+
+A clean-clone `.ci/run` at commit bbca946 took 63.5 minutes and 390 CPU minutes on an idle 8-core machine. The
+blocks bench runs six times in it (three corners, then three more for the varactor fault, whose row
+`bandwidth_low_min` is a model row at every corner), and the pump bench fourteen times (three corners, eight
+mismatch samples and three corners for the pump fault). Every run of either bench therefore counts twice or
+more, and the cuts below were made where they change no printed figure.
+
+## Where the CPU went
+
+The profile comes from the "ngspice NAME: X s CPU" lines of one run of each bench at typical, on this machine
+while other jobs ran (commit bbca946, schematic, `source tools/dev_env.sh tt DIR` then `build/bin/characterise
+blocks` or `pfdcp`). Under that load one run's CPU time moves by up to 30% from run to run (the same 0.3 V charge
+run took 48.2 s and 34.2 s), so each saving below is also given as the CPU that the left-out runs took in the
+baseline.
+
+| Part of the blocks bench at tt | Runs | CPU (s) |
+|---|---|---|
+| Oscillator rows, every code at 0.3, 0.6 and 0.9 V in both modes | 6 | 181 |
+| Search codes every 0.05 V | 4 | 43 |
+| Mode starts and vctrl capacitance | 5 | 59 |
+| Divider swing searches, both modes | 10 | 435 |
+| Divider ratio run | 1 | 229 |
+| Divider cell 1, listings, output buffer, level shifter | 8 | 22 |
+| Bias and filter | 5 | 13 |
+| Pump DC and 0.6 V charge run for the model | 2 | 41 |
+| Model: lock codes tuned every 0.05 V | 12 | 111 |
+| Jitter estimate: oscillator bias and ISF runs | 4 | 252 |
+| Jitter estimate: .noise runs | 26 | 23 |
+| Total | 83 | 1408 |
+
+| Part of the pump bench at tt | Corner run (s) | Mismatch sample 1 (s) |
+|---|---|---|
+| Oscillator gain (16 codes at 0.6 V, then one code at 0.3 and 0.9 V) | 41 | 42 |
+| DC currents | 17 | 26 |
+| Charge runs at 0.3, 0.6 and 0.9 V (8 cases, or 4 in a sample) | 127 | 63 |
+| Lock runs at 0.3, 0.6 and 0.9 V | 74 | 84 |
+| Total | 260 | 215 |
+
+## What was cut
+
+**Divider swing searches.** Each mode's search was a bisection of five runs from the middle of a 32-step grid
+between 0.05 and 1.6 V. It now starts at the grid swing where run S7 ended at that corner and mode, and walks
+from there (`least_passing_index` in tools/bench_divider.cpp, described in "Divider input swing from the tank"). With a right
+start it takes two runs a mode, the least passing swing and the one below it, which fails. Both searches give
+the same grid swing wherever the chain counts at every swing above its least one and at none below, which the
+bisection assumed as well, so the figure does not move. Six runs of 37 to 50 s are left out of each blocks run.
+
+**Model's fine tables.** The model tunes every code that a lock point picks every 0.05 V from 0.3 to 0.9 V. The
+0.3, 0.6 and 0.9 V points of those codes had been tuned already by the coverage rows of the same run, and a
+tuning point gives the same frequency in any run because each point is reset before it starts (see "Repeated transients in one ngspice run"). `tune_codes_fine` now reads them from the rows' files, which leaves 9 of the 39 points out
+at typical (about 26 s).
+
+**Pump bench's oscillator code.** The pump bench tuned all 16 high-mode codes at 0.6 V to find the one nearest
+3.40 GHz. It now bisects over the codes (`bisect_nearest_code` in tools/bench_vco.cpp), which takes four or five
+runs of one point. On a table whose frequency falls with every code, which the band overlap row requires at
+0.6 V, this is the code that the whole scan picks. A tried code out of the mode, or tried codes that do not fall,
+make the bench tune all 16 codes as before. The gain step went from 41 s to 12 s.
+
+Nothing else was left out. Every other run feeds a row, a model parameter, a review aim or a figure of the
+README's tables. The pump bench's charge run for the model keeps its eight cases, because the pending item on the
+model's pump gain needs the charge run's slope over the whole ±0.7 ns. No transient was made
+shorter or coarser, so no step check had to be repeated. The faults stay on the rows they had:
+`fault_varactor_half` must move a model row, and every model row but the jitter rows, which already fail, is at
+all three corners of the blocks bench, while `fault_pump_mirror` is already on the shortest bench with its row
+(`static_phase_error`, pfdcp).
+
+## Runs and figures
+
+Each bench ran before (commit bbca946) and after (commit 8949039) on the schematic, from `source
+tools/dev_env.sh CORNER DIR` then `build/bin/characterise blocks` or `pfdcp`, with at most two ngspice processes
+of these runs at a time until 22:00 UTC and three after, beside other jobs. The pump bench's runs at tt and of the
+sample were made on a build of the same oscillator and pump code before the divider's change was added, which
+the pump bench does not call. The mismatch sample ran with a header
+that selects the kit's mismatch libraries and `.option seed=1`, with SIGNOFF_SEED=1.
+
+| Run | ngspice CPU before (s) | after (s) | Runs left out, at their CPU before (s) |
+|---|---|---|---|
+| blocks, tt | 1408 | 942 | 287 (6 swing runs, 9 tuning points) |
+| blocks, slow | 1097 | 775 | 268 |
+| blocks, fast | 1223 | 859 | 305 |
+| pfdcp, tt | 260 | 210 | 29 (gain step 41 s, now 12 s) |
+| pfdcp, mismatch sample 1 | 215 | 160 | 29 (gain step 42 s, now 13 s) |
+| pfdcp, slow | not run | 260 | gain step now 25 s |
+| pfdcp, fast | not run | 247 | gain step now 17 s |
+
+The measured drop is larger than the CPU of the runs left out, because the load on the machine moved between
+the runs. The last column is the saving to count on.
+
+No figure moved. At tt, slow and fast the blocks bench printed the same 93, 73 and 73 figures as before, digit
+for digit, and wrote the same loop model parameters. At tt the pump bench printed the same 17 figures and the
+mismatch sample the same 12. At slow and fast the pump bench printed a static phase error of 4.75 and 25.00 ps and
+a reference spur of -72.46 and -71.98 dBc, the figures of run S7, and its bisection picked the codes that a scan
+gives (2 at slow, 12 at fast). The divider's searches ended at the swings of run S7 in both modes at every
+corner, after two runs each.
+
+| Least swing that counts (V) | tt | slow | fast |
+|---|---|---|---|
+| low mode, 2.56 GHz | 0.1646 | 0.2278 | 0.1189 |
+| high mode, 3.48 GHz | 0.1325 | 0.1646 | 0.1067 |
+
+## Expected CI time
+
+Counting each saving at its CPU before, the blocks bench's three corners save 860 s, and the varactor fault's
+rerun of them the same again. The pump bench saves about 25 s in each of its fourteen runs. CI then needs about
+390 - 29 - 6 = 355 CPU minutes, of which the loop bench takes 153 unchanged here, so the other benches and the
+faults come to about 200 CPU minutes. The blocks bench is still the largest of them (about 45 CPU minutes for
+three corners, run twice). Its divider ratio run, the oscillator rows and, at tt, the jitter estimate's ISF runs
+are each needed as they are.
+
+The faults' stage reruns the blocks bench at three corners beside the pump bench at three corners. Its CPU falls
+by about a quarter, from about 4500 s to about 3300 s of ngspice CPU (the blocks and pump runs of this note), so
+on eight cores its wall time should fall from 16 to about 12 minutes. That stage has not been
+rerun.
