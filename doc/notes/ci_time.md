@@ -90,8 +90,9 @@ the runs. The last column is the saving to count on.
 No figure moved. At tt, slow and fast the blocks bench printed the same 93, 73 and 73 figures as before, digit
 for digit, and wrote the same loop model parameters. At tt the pump bench printed the same 17 figures and the
 mismatch sample the same 12. At slow and fast the pump bench printed a static phase error of 4.75 and 25.00 ps and
-a reference spur of -72.46 and -71.98 dBc, the figures of run S7, and its bisection picked the codes that a scan
-gives (2 at slow, 12 at fast). The divider's searches ended at the swings of run S7 in both modes at every
+a reference spur of -72.46 and -71.98 dBc, the figures of run S7 to the README's digits. Its bisection picked
+code 2 at slow and 12 at fast, whose tried neighbours lie farther from 3.40 GHz, on tables that fall with every
+code (the band overlap row passed at both corners). The pump bench was not run at slow and fast before the change. The divider's searches ended at the swings of run S7 in both modes at every
 corner, after two runs each.
 
 | Least swing that counts (V) | tt | slow | fast |
