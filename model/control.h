@@ -25,7 +25,7 @@ struct ControlOutputs {
 
     bool oscillating() const { return en && tail != 0 && (mode_a != mode_b); }
     // Signed DAC code, positive to source
-    int dac() const { return (res & 32) ? -(res & 31) : (res & 31); }
+    int dac() const { return (res & 64) ? -(res & 63) : (res & 63); }
 };
 
 struct ControlInputs {

@@ -144,7 +144,7 @@ ModulatorRun modulator_residue(const ModelParameters& parameters, Mode mode, dou
     logic.release();
     logic.write(0x00, static_cast<uint16_t>(0x1 | (options.cancel ? 0x4 : 0) | (options.adapt ? 0x8 : 0)));
     if (options.gain_start >= 0)
-        logic.write(0x08, static_cast<uint16_t>(options.gain_start));
+        logic.write(mode == Mode::high ? 0x0A : 0x08, static_cast<uint16_t>(options.gain_start));
     ChannelWords words = channel_words(n, mode == Mode::high);
     logic.write(0x01, words.fraction);
     logic.write(0x02, words.channel);
@@ -166,6 +166,7 @@ ModulatorRun modulator_residue(const ModelParameters& parameters, Mode mode, dou
     loop.run_until(start);
     const size_t first_phase = loop.phase_record().size();
     const size_t first_cycle = loop.detector_record().size();
+    const long first_changes = loop.window_code_changes();
 
     // Record, sampling the DAC code at each reference edge
     const double period = 1.0 / parameters.reference_frequency;
@@ -184,6 +185,7 @@ ModulatorRun modulator_residue(const ModelParameters& parameters, Mode mode, dou
     for (size_t k = first_phase; k < first_phase + static_cast<size_t>(options.cycles); ++k)
         phase.push_back(loop.phase_record()[k].phase);
     result.cycles = options.cycles;
+    result.window_code_changes = loop.window_code_changes() - first_changes;
     result.rms_code = std::sqrt(code_square / codes);
     const double f0 = n * parameters.reference_frequency;
     result.jitter = record_jitter(phase, parameters.reference_frequency, f0, 10e3, 60e6, 16384);

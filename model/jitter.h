@@ -45,6 +45,7 @@ struct ModulatorRun {
     double mean_lag = 0;        // s, mean |divider - reference| of the detector cycles
     double rms_code = 0;        // rms DAC code over the record, sampled at each reference edge
     double falls_in_window = 0; // share of detector cycles whose divider falls again before qwin closes
+    long window_code_changes = 0; // DAC code changes while qwin was open, over the record
     long cycles = 0;
     Spectrum spectrum;          // of the phase record, cycles^2/Hz
 };
@@ -55,7 +56,7 @@ struct ModulatorOptions {
     bool registered_modulus = true;    // the divider's one-period modulus latency
     int cycles = 1 << 16;              // recorded reference cycles
     double adapt_time = 40e-6;         // s run after lock before the record starts
-    int gain_start = -1;               // GAIN_START register, the reset value when negative
+    int gain_start = -1;               // the mode's GAIN_START register (per pump code), the reset value when negative
 };
 ModulatorRun modulator_residue(const ModelParameters& parameters, Mode mode, double n,
                                const ModulatorOptions& options = ModulatorOptions());

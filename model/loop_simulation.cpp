@@ -112,6 +112,8 @@ void LoopSimulation::take_outputs()
         state_.zero = parameters_.preset_voltage;
         state_.vctrl = parameters_.preset_voltage;
     }
+    if (window_open_ && !options_.hold_code_in_window && next.dac() != outputs_.dac())
+        ++window_code_changes_;
     outputs_ = next;
 
     // Start the divider count with the oscillator, and stop both together

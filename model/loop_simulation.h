@@ -45,6 +45,7 @@ public:
     long events() const { return events_; }
     const std::vector<DetectorCycle>& detector_record() const { return detector_record_; }
     const std::vector<PhaseSample>& phase_record() const { return phase_record_; }
+    long window_code_changes() const { return window_code_changes_; }  // DAC code changes while qwin is open
 
 private:
     const ModelParameters& parameters_;
@@ -67,6 +68,7 @@ private:
     double correction_end_ = std::numeric_limits<double>::infinity();
     double window_charge_ = 0;
     bool charge_up_ = false;
+    long window_code_changes_ = 0;
 
     bool oscillating_ = false;
     bool divider_level_ = false;

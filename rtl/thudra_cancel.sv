@@ -2,33 +2,36 @@
 
 `timescale 1ns / 1ps
 
-module thudra_cancel (
+module thudra_cancel #(
+    parameter int RESIDUE_FRACTION = 9
+) (
     input  logic              clk_div,
     input  logic              rst_n,
     input  logic              run,
     input  logic              adapt,
     input  logic              hold,
-    input  logic signed [8:0] residue,
+    input  logic signed [RESIDUE_FRACTION+2:0] residue,
     input  logic [12:0]       gain_start,
     input  logic [2:0]        adapt_step,
     input  logic              charge_up,
-    output logic [5:0]        res,
+    output logic [6:0]        res,
     output logic [12:0]       gain
 );
 
-    // residue has 6 fraction bits and gain (DAC units per oscillator period) has 8, so the
-    // product has 14. It is limited to 30 units so that the error feedback never needs the
-    // 31st code.
-    localparam logic signed [22:0] PRODUCT_LIMIT = 23'sd491520;
-    localparam logic signed [22:0] HALF_UNIT = 23'sd8192;
+    // The product of residue and gain (DAC units per oscillator period, 8 fraction bits) is
+    // limited to 62 units so that the error feedback never needs the 63rd code.
+    localparam int                 SHIFT = RESIDUE_FRACTION + 8;
+    localparam int                 WIDTH = RESIDUE_FRACTION + 17;
+    localparam logic signed [WIDTH-1:0] PRODUCT_LIMIT = WIDTH'(62) <<< SHIFT;
+    localparam logic signed [WIDTH-1:0] HALF_UNIT = WIDTH'(1) <<< (SHIFT - 1);
     localparam logic [12:0]        GAIN_MAX = 13'h1FFF;
 
-    logic signed [22:0] product;
-    logic signed [22:0] product_limited;
-    logic signed [22:0] value;
-    logic signed [22:0] rounded;
-    logic signed [14:0] carried;
-    logic [5:0]         code_next;
+    logic signed [WIDTH-1:0] product;
+    logic signed [WIDTH-1:0] product_limited;
+    logic signed [WIDTH-1:0] value;
+    logic signed [WIDTH-1:0] rounded;
+    logic signed [SHIFT:0]   carried;
+    logic [6:0]         code_next;
 
     // Scale and round with first-order error feedback
     // The path from residue to code_next is a two-cycle path at the 4 ns clk_div budget. It
@@ -36,14 +39,14 @@ module thudra_cancel (
     assign product = residue * $signed({1'b0, gain});
     assign product_limited = product > PRODUCT_LIMIT ? PRODUCT_LIMIT
                            : product < -PRODUCT_LIMIT ? -PRODUCT_LIMIT : product;
-    assign value = product_limited + 23'(carried);
-    assign rounded = (value + HALF_UNIT) >>> 14;
+    assign value = product_limited + WIDTH'(carried);
+    assign rounded = (value + HALF_UNIT) >>> SHIFT;
 
-    // Keep the DAC's own sign-magnitude form, res5 high to sink, for a positive residue
+    // Keep the DAC's own sign-magnitude form, res6 high to sink, for a positive residue
     // (a late divider edge gives an up pulse, so the DAC must take charge away)
-    logic [5:0] code_rounded;
-    assign code_rounded = rounded > 0 ? {1'b1, 5'(rounded)}
-                        : rounded < 0 ? {1'b0, 5'(-rounded)} : 6'd0;
+    logic [6:0] code_rounded;
+    assign code_rounded = rounded > 0 ? {1'b1, 6'(rounded)}
+                        : rounded < 0 ? {1'b0, 6'(-rounded)} : 7'd0;
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
@@ -53,7 +56,7 @@ module thudra_cancel (
             carried   <= '0;
             code_next <= '0;
         end else begin
-            carried   <= 15'(value - (rounded <<< 14));
+            carried   <= (SHIFT+1)'(value - (rounded <<< SHIFT));
             code_next <= code_rounded;
         end
     end
@@ -83,7 +86,7 @@ module thudra_cancel (
         end else begin
             charge_meta <= charge_up;
             charge_sync <= charge_meta;
-            judged[0]   <= {res[4:0] != 0, res[5]};
+            judged[0]   <= {res[5:0] != 0, res[6]};
             judged[1]   <= judged[0];
             judged[2]   <= judged[1];
         end

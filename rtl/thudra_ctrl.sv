@@ -26,7 +26,7 @@ module thudra_ctrl (
     output logic        mode_b,
     output logic [2:0]  tail,
     output logic [4:0]  code,
-    output logic [5:0]  res,
+    output logic [6:0]  res,
     output logic        preset,
     output logic        en,
 
@@ -51,6 +51,7 @@ module thudra_ctrl (
     logic [15:0] half_period, step;
     logic [4:0]  base_low, base_high, pump_trim;
     logic [2:0]  tail_start, adapt_step;
+    logic [11:0] gain_start_low, gain_start_high;
     logic [12:0] gain_start, gain_div, gain_ref;
     logic        early_ref;
     logic        gain_valid;
@@ -66,7 +67,7 @@ module thudra_ctrl (
         .enable(enable), .spread_on(spread_on), .cancel_on(cancel_on), .adapt_on(adapt_on),
         .word(word), .mode(mode), .depth(depth), .half_period(half_period),
         .base_low(base_low), .base_high(base_high), .tail_start(tail_start),
-        .gain_start(gain_start), .adapt_step(adapt_step),
+        .gain_start_low(gain_start_low), .gain_start_high(gain_start_high), .adapt_step(adapt_step),
         .restart(restart), .math_start(math_start),
         .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail), .ref_lost(lost_ref),
         .unreachable(unreachable), .mode_fail(mode_fail), .early(early_ref),
@@ -80,6 +81,15 @@ module thudra_ctrl (
         .half_period(half_period), .base_low(base_low), .base_high(base_high),
         .busy(math_busy), .target(target), .step(step), .pump_code(pump_trim)
     );
+
+    // Scale the start gain by the pump code
+    // The gain the cancellation needs is the pump current times the oscillator period over the
+    // DAC's charge a code, so it follows the pump code. Each mode's register holds it per pump
+    // code step at the mode's centre channel, with 10 fraction bits.
+    logic [16:0] gain_start_product;
+
+    assign gain_start_product = (mode ? gain_start_high : gain_start_low) * pump_trim;
+    assign gain_start = gain_start_product[16:15] != 0 ? 13'h1FFF : gain_start_product[14:2];
 
     thudra_sync early_synchroniser (.clk(clk_ref), .rst_n(rst_ref_n), .d(early), .q(early_ref));
 
@@ -155,7 +165,10 @@ module thudra_ctrl (
     // Modulator with the spread profile
     // The modulator is held in reset, which gives divide-by-16, until the sequencer starts it.
     logic [24:0]       profile_word;
-    logic signed [8:0] residue;
+    // The residue carries 9 fraction bits, because its rounding error reaches the loop
+    // uncancelled and unshaped.
+    localparam int RESIDUE_FRACTION = 9;
+    logic signed [RESIDUE_FRACTION+2:0] residue;
     logic              mash_rst_n;
 
     assign mash_rst_n = rst_div_n && modulator_run_div && settings_valid;
@@ -166,12 +179,12 @@ module thudra_ctrl (
         .profile_word(profile_word)
     );
 
-    mash111 modulator (
+    mash111 #(.RESIDUE_FRACTION(RESIDUE_FRACTION)) modulator (
         .clk_div(clk_div), .rst_n(mash_rst_n), .word(profile_word), .p(p), .residue(residue)
     );
 
     // Cancellation
-    thudra_cancel cancel (
+    thudra_cancel #(.RESIDUE_FRACTION(RESIDUE_FRACTION)) cancel (
         .clk_div(clk_div), .rst_n(rst_div_n), .run(cancel_run_div), .adapt(adapt_on_div),
         .hold(lost_div), .residue(residue), .gain_start(gain_start_div),
         .adapt_step(adapt_step_div), .charge_up(charge_up), .res(res), .gain(gain_div)

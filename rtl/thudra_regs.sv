@@ -22,7 +22,8 @@ module thudra_regs (
     output logic [4:0]  base_low,
     output logic [4:0]  base_high,
     output logic [2:0]  tail_start,
-    output logic [12:0] gain_start,
+    output logic [11:0] gain_start_low,
+    output logic [11:0] gain_start_high,
     output logic [2:0]  adapt_step,
     output logic        restart,
     output logic        math_start,
@@ -53,8 +54,9 @@ module thudra_regs (
     localparam logic [4:0] PUMP_BASE_LOW = 5'h05;
     localparam logic [4:0] PUMP_BASE_HIGH = 5'h06;
     localparam logic [4:0] TAIL_START = 5'h07;
-    localparam logic [4:0] GAIN_START = 5'h08;
+    localparam logic [4:0] GAIN_START_LOW = 5'h08;
     localparam logic [4:0] ADAPT_STEP = 5'h09;
+    localparam logic [4:0] GAIN_START_HIGH = 5'h0A;
     localparam logic [4:0] STATUS = 5'h10;
     localparam logic [4:0] CALIBRATION = 5'h11;
     localparam logic [4:0] GAIN = 5'h12;
@@ -73,7 +75,11 @@ module thudra_regs (
     localparam logic [15:0] BASE_MAX = 16'd31;
     localparam logic [15:0] TAIL_MIN = 16'd1;
     localparam logic [15:0] TAIL_MAX = 16'd7;
-    localparam logic [15:0] GAIN_MAX = 16'd8191;
+    localparam logic [15:0] GAIN_START_MAX = 16'd4095;
+    // Start gains per pump code: 100 uA a code for one oscillator period at 20.0 and 27.2 over the
+    // DAC's 43.1 fC a code, with 10 fraction bits
+    localparam logic [11:0] GAIN_START_LOW_RESET = 12'd950;
+    localparam logic [11:0] GAIN_START_HIGH_RESET = 12'd699;
     localparam logic [15:0] STEP_MAX = 16'd7;
 
     logic [15:0] fraction_staged;
@@ -123,7 +129,8 @@ module thudra_regs (
             base_low        <= 5'd20;
             base_high       <= 5'd20;
             tail_start      <= 3'd3;
-            gain_start      <= 13'd1728;
+            gain_start_low  <= GAIN_START_LOW_RESET;
+            gain_start_high <= GAIN_START_HIGH_RESET;
             adapt_step      <= 3'd2;
             restart         <= 1'b0;
             clamped         <= 1'b0;
@@ -175,9 +182,13 @@ module thudra_regs (
                         tail_start <= 3'(limit(wdata, TAIL_MIN, TAIL_MAX));
                         if (outside(wdata, TAIL_MIN, TAIL_MAX)) clamped <= 1'b1;
                     end
-                    GAIN_START: begin
-                        gain_start <= 13'(limit(wdata, 16'd0, GAIN_MAX));
-                        if (outside(wdata, 16'd0, GAIN_MAX)) clamped <= 1'b1;
+                    GAIN_START_LOW: begin
+                        gain_start_low <= 12'(limit(wdata, 16'd0, GAIN_START_MAX));
+                        if (outside(wdata, 16'd0, GAIN_START_MAX)) clamped <= 1'b1;
+                    end
+                    GAIN_START_HIGH: begin
+                        gain_start_high <= 12'(limit(wdata, 16'd0, GAIN_START_MAX));
+                        if (outside(wdata, 16'd0, GAIN_START_MAX)) clamped <= 1'b1;
                     end
                     ADAPT_STEP: begin
                         adapt_step <= 3'(limit(wdata, 16'd0, STEP_MAX));
@@ -210,7 +221,8 @@ module thudra_regs (
                 PUMP_BASE_LOW:      rdata <= {11'd0, base_low};
                 PUMP_BASE_HIGH:     rdata <= {11'd0, base_high};
                 TAIL_START:         rdata <= {13'd0, tail_start};
-                GAIN_START:         rdata <= {3'd0, gain_start};
+                GAIN_START_LOW:     rdata <= {4'd0, gain_start_low};
+                GAIN_START_HIGH:    rdata <= {4'd0, gain_start_high};
                 ADAPT_STEP:         rdata <= {13'd0, adapt_step};
                 STATUS:             rdata <= {state, 3'd0, math_busy, early, clamped, mode_fail,
                                               unreachable, ref_lost, cal_fail, cal_done, lock};

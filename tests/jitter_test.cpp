@@ -254,4 +254,29 @@ TEST(cancellation_lowers_the_modulator_residue)
     CHECK(uncancelled.jitter > 1e-12 && uncancelled.jitter < 10e-12);
 }
 
+TEST(code_changes_inside_qwin_are_counted)
+{
+    // At 27.2 the divider is high for 8 cycles, 2.35 ns, so its falling edge lands inside a 3.5 ns window but
+    // after a 0.5 ns one; a held code never changes, however wide the window
+    ModelParameters wide = read_parameters(cases + "loop_model_synthetic.txt");
+    ModelParameters narrow = wide;
+    narrow.dac_window = 0.5e-9;
+    narrow.dac_unit = wide.dac_unit * 7;
+    ModulatorOptions options;
+    options.cycles = 1 << 14;
+    ModulatorOptions held = options;
+    held.hold_code_in_window = true;
+    ModulatorRun wide_run = modulator_residue(wide, Mode::high, 27.2, options);
+    ModulatorRun narrow_run = modulator_residue(narrow, Mode::high, 27.2, options);
+    ModulatorRun held_run = modulator_residue(wide, Mode::high, 27.2, held);
+    std::printf("  %ld changes in 3.5 ns windows, %ld in 0.5 ns windows, %ld with the code held, %ld cycles\n",
+                wide_run.window_code_changes, narrow_run.window_code_changes, held_run.window_code_changes,
+                wide_run.cycles);
+    CHECK(wide_run.window_code_changes > wide_run.cycles / 2);
+    // The record's span can hold one window more than its samples
+    CHECK(wide_run.window_code_changes <= wide_run.cycles + 1);
+    CHECK(narrow_run.window_code_changes == 0);
+    CHECK(held_run.window_code_changes == 0);
+}
+
 TEST_MAIN

@@ -521,6 +521,7 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
     table << "# offset (Hz), then L(f) at the oscillator (dBc/Hz) of pump filter bias divider osc modulator total, "
              "low mode then high mode\n";
     std::vector<std::vector<double>> columns;
+    long qwin_code_changes = 0;
     for (int m = 0; m < 2; ++m) {
         const Mode mode = modes[m];
         const ChannelLock& point = points[m];
@@ -588,10 +589,11 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
         double held_cancellation = 20 * std::log10(uncancelled[m].jitter / held[m].jitter);
         std::fprintf(stderr, "jitter: %s mode modulator: %.3f ps uncancelled, %.3f ps cancelled (%.1f dB), %.3f ps "
                      "with the code held through qwin (%.1f dB); rms DAC code %.2f and %.2f, mean lag %.0f ps, %.0f%% "
-                     "of windows see the divider fall\n",
+                     "of windows see the divider fall, %ld code changes inside qwin in %ld cycles\n",
                      tag(mode).c_str(), uncancelled[m].jitter * 1e12, cancelled[m].jitter * 1e12, cancellation,
                      held[m].jitter * 1e12, held_cancellation, cancelled[m].rms_code, held[m].rms_code,
-                     cancelled[m].mean_lag * 1e12, cancelled[m].falls_in_window * 100);
+                     cancelled[m].mean_lag * 1e12, cancelled[m].falls_in_window * 100,
+                     cancelled[m].window_code_changes, cancelled[m].cycles);
 
         const std::string prefix = "model_jitter_" + tag(mode);
         figures.set(prefix + "_ps", total * 1e12);
@@ -604,6 +606,7 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
         figures.set(prefix + "_uncancelled_ps", uncancelled[m].jitter * 1e12);
         figures.set("model_cancellation_" + tag(mode) + "_db", cancellation);
         figures.set("model_cancellation_held_" + tag(mode) + "_db", held_cancellation);
+        qwin_code_changes += cancelled[m].window_code_changes;
 
         // Phase noise by source for the plot, 20 points a decade
         std::vector<double> grid;
@@ -631,6 +634,7 @@ void bench_jitter(const Corner& corner, const ModelParameters& parameters, Figur
             columns.push_back(share);
         }
     }
+    figures.set("model_qwin_code_changes", static_cast<double>(qwin_code_changes));
     for (std::size_t k = 0; k < columns.front().size(); ++k) {
         for (std::size_t c = 0; c < columns.size(); ++c)
             table << (c ? " " : "") << columns[c][k];

@@ -33,7 +33,8 @@ const int half_period_register = 0x04;
 const int base_low_register = 0x05;
 const int base_high_register = 0x06;
 const int tail_start_register = 0x07;
-const int gain_start_register = 0x08;
+const int gain_start_low_register = 0x08;
+const int gain_start_high_register = 0x0A;
 const int adapt_step_register = 0x09;
 const int status_register = 0x10;
 const int calibration_register = 0x11;
@@ -518,8 +519,10 @@ void register_case(Checks& checks, const ModelParameters& parameters)
         {"TAIL_START", tail_start_register, 0, 1, true},
         {"TAIL_START", tail_start_register, 9, 7, true},
         {"TAIL_START", tail_start_register, 3, 3, false},
-        {"GAIN_START", gain_start_register, 9000, 8191, true},
-        {"GAIN_START", gain_start_register, 1728, 1728, false},
+        {"GAIN_START_LOW", gain_start_low_register, 9000, 4095, true},
+        {"GAIN_START_LOW", gain_start_low_register, 950, 950, false},
+        {"GAIN_START_HIGH", gain_start_high_register, 4096, 4095, true},
+        {"GAIN_START_HIGH", gain_start_high_register, 699, 699, false},
         {"ADAPT_STEP", adapt_step_register, 9, 7, true},
         {"ADAPT_STEP", adapt_step_register, 2, 2, false},
         {"SPREAD_DEPTH", depth_register, 700, 655, true},

@@ -7,7 +7,7 @@ module tb_thudra_ctrl;
     localparam real STEP = 0.0115;
     localparam real SPAN = 0.9;
     localparam real REF_PERIOD = 8.0;
-    localparam real UNIT_CHARGE = 87.5e-15;
+    localparam real UNIT_CHARGE = 43.1e-15;
 
     logic        rst_n = 1'bx;
     logic        clk_ref = 1'b0;
@@ -21,7 +21,7 @@ module tb_thudra_ctrl;
     logic        mode_a, mode_b, preset, en;
     logic [2:0]  tail;
     logic [4:0]  code;
-    logic [5:0]  res;
+    logic [6:0]  res;
     logic        early = 1'b0;
     logic        charge_up = 1'b0;
     logic        phase_error = 1'b0;
@@ -110,7 +110,7 @@ module tb_thudra_ctrl;
     always @(posedge clk_ref) begin
         int  dac;
         real units_per_period, net;
-        dac = res[5] ? int'(res[4:0]) : -int'(res[4:0]);
+        dac = res[6] ? int'(res[5:0]) : -int'(res[5:0]);
         #4.6;
         units_per_period = real'(code) * 100.0e-6 / (frequency * 1.0e9) / UNIT_CHARGE;
         gain_model = units_per_period;
@@ -192,7 +192,7 @@ module tb_thudra_ctrl;
             #0.1;
             if (int'(p) + 16 < modulus_low) modulus_low = int'(p) + 16;
             if (int'(p) + 16 > modulus_high) modulus_high = int'(p) + 16;
-            if (res[4:0] != 0) edges++;
+            if (res[5:0] != 0) edges++;
         end
         $display("  modulus %0d..%0d, %0d of 2000 DAC codes nonzero", modulus_low, modulus_high, edges);
         check("modulator running around 27", modulus_low >= 23 && modulus_high <= 31 && modulus_low < 27,
@@ -230,7 +230,8 @@ module tb_thudra_ctrl;
         check("calibration kept", cal_done && band == nearest_code(1'b1, 27.2), "calibration lost");
 
         // Move to the low mode by the register port
-        $display("case channel 20.0 in the low mode");
+        $display("case channel 20.0 in the low mode, adaptation off");
+        write(5'h00, 16'h0007);
         start = $realtime;
         set_channel(20.0, 1'b0);
         wait_lock(start, 40.0, took);
@@ -238,10 +239,15 @@ module tb_thudra_ctrl;
         check("lock in the low mode", lock && mode_a && !mode_b, "no lock");
         check("band is the nearest code", band == nearest_code(1'b0, 20.0), $sformatf("band %0d", band));
         check("pump code 20 at 20.0", code == 5'd20, $sformatf("code %0d", code));
+        read(5'h12, value);
+        $display("  gain %.3f at lock, from 950 x 20 / 1024 = 18.555", real'(value[12:0]) / 256.0);
+        check("gain starts from the low mode's register and the pump code", value[12:0] == 13'd4750,
+              $sformatf("%0d", value[12:0]));
+        write(5'h00, 16'h000F);
 
         // Adapt the gain from a low start
         $display("case gain adaptation in lock");
-        write(5'h08, 16'd768);
+        write(5'h0A, 16'd154);
         start = $realtime;
         set_channel(27.2, 1'b1);
         wait_lock(start, 40.0, took);
@@ -251,9 +257,9 @@ module tb_thudra_ctrl;
         read(5'h12, value);
         $display("  gain read back %.3f 40 us later", real'(value[12:0]) / 256.0);
         check("gain read-back valid", value[15], "not valid");
-        check("gain moves from 3.0 to within 1.0 of the model", real'(value[12:0]) / 256.0 > gain_model - 1.0
+        check("gain moves from 3.0 (154 x 20 / 1024) to within 1.0 of the model", real'(value[12:0]) / 256.0 > gain_model - 1.0
               && real'(value[12:0]) / 256.0 < gain_model + 1.0, $sformatf("%.3f", real'(value[12:0]) / 256.0));
-        write(5'h08, 16'd1728);
+        write(5'h0A, 16'd699);
 
         // A loop whose pump does nothing, 0.3% from its target, passes the count but not the flag
         $display("case dead pump 0.3%% from the target");

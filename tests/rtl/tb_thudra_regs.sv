@@ -17,7 +17,7 @@ module tb_thudra_regs;
     logic [15:0] half_period;
     logic [4:0]  base_low, base_high;
     logic [2:0]  tail_start, adapt_step;
-    logic [12:0] gain_start;
+    logic [11:0] gain_start_low, gain_start_high;
 
     logic        math_busy = 1'b0;
     int          restarts = 0;
@@ -30,7 +30,7 @@ module tb_thudra_regs;
         .enable(enable), .spread_on(spread_on), .cancel_on(cancel_on), .adapt_on(adapt_on),
         .word(word), .mode(mode), .depth(depth), .half_period(half_period),
         .base_low(base_low), .base_high(base_high), .tail_start(tail_start),
-        .gain_start(gain_start), .adapt_step(adapt_step), .restart(restart), .math_start(math_start),
+        .gain_start_low(gain_start_low), .gain_start_high(gain_start_high), .adapt_step(adapt_step), .restart(restart), .math_start(math_start),
         .lock(1'b1), .cal_done(1'b0), .cal_fail(1'b1), .ref_lost(1'b0), .unreachable(1'b1),
         .mode_fail(1'b0), .early(1'b1), .math_busy(math_busy), .state(4'd9), .tries(2'd2),
         .band(4'd11), .pump_code(5'd21), .gain_valid(1'b1), .gain(13'd1234), .last_count(12'd625)
@@ -116,6 +116,12 @@ module tb_thudra_regs;
         check("half-period 2000 cycles", value == 16'd2000, $sformatf("%0d", value));
         check("pump bases 20", base_low == 5'd20 && base_high == 5'd20, "bases differ");
         check("tail start code 3", tail_start == 3'd3, "tail start differs");
+        read(5'h08, value);
+        check("low-mode gain start 950 (0.928 a pump code)", value == 16'd950 && gain_start_low == 12'd950,
+              $sformatf("%0d", value));
+        read(5'h0A, value);
+        check("high-mode gain start 699 (0.683 a pump code)", value == 16'd699 && gain_start_high == 12'd699,
+              $sformatf("%0d", value));
         check("arithmetic started after reset", math_starts == 1, $sformatf("%0d starts", math_starts));
 
         $display("case status read-back");
@@ -153,8 +159,10 @@ module tb_thudra_regs;
         check_write("tail start 0", 5'h07, 16'd0, 16'd1, 1'b1);
         check_write("tail start 9", 5'h07, 16'd9, 16'd7, 1'b1);
         check_write("tail start 4", 5'h07, 16'd4, 16'd4, 1'b0);
-        check_write("gain start 8191", 5'h08, 16'd8191, 16'd8191, 1'b0);
-        check_write("gain start 9000", 5'h08, 16'd9000, 16'd8191, 1'b1);
+        check_write("low-mode gain start 4095", 5'h08, 16'd4095, 16'd4095, 1'b0);
+        check_write("low-mode gain start 9000", 5'h08, 16'd9000, 16'd4095, 1'b1);
+        check_write("high-mode gain start 4096", 5'h0A, 16'd4096, 16'd4095, 1'b1);
+        check_write("high-mode gain start 600", 5'h0A, 16'd600, 16'd600, 1'b0);
         check_write("adaptation step 8", 5'h09, 16'd8, 16'd7, 1'b1);
 
         $display("case flag is sticky until cleared");
