@@ -23,28 +23,28 @@ vsdb sdb 0 {vdd}
 
 * code 8
 vm0 vo o0 0
-xcp0 su sub sd sdb 0 o0 0 0 0 vdd 0 0 0 0 0 0 0 0 vpre ib0 vdd 0 cp
+xcp0 su sub sd sdb 0 o0 0 0 0 vdd 0 0 0 0 0 0 0 0 0 vpre ib0 vdd 0 cp
 iref0 ib0 0 50u
 
 * code 16
 vm1 vo o1 0
-xcp1 su sub sd sdb 0 o1 0 0 0 0 vdd 0 0 0 0 0 0 0 vpre ib1 vdd 0 cp
+xcp1 su sub sd sdb 0 o1 0 0 0 0 vdd 0 0 0 0 0 0 0 0 vpre ib1 vdd 0 cp
 iref1 ib1 0 50u
 
 * code 20
 vm2 vo o2 0
-xcp2 su sub sd sdb 0 o2 0 0 vdd 0 vdd 0 0 0 0 0 0 0 vpre ib2 vdd 0 cp
+xcp2 su sub sd sdb 0 o2 0 0 vdd 0 vdd 0 0 0 0 0 0 0 0 vpre ib2 vdd 0 cp
 iref2 ib2 0 50u
 
 * code 31
 vm3 vo o3 0
-xcp3 su sub sd sdb 0 o3 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 vpre ib3 vdd 0 cp
+xcp3 su sub sd sdb 0 o3 vdd vdd vdd vdd vdd 0 0 0 0 0 0 0 0 vpre ib3 vdd 0 cp
 iref3 ib3 0 50u
 
 * DAC at full scale with its window open, the pump idle at code 20
 vsign sign 0 0
 vmdac vo odac 0
-xdac 0 vdd 0 vdd vdd odac 0 0 vdd 0 vdd vdd vdd vdd vdd vdd sign 0 vpre ibdac vdd 0 cp
+xdac 0 vdd 0 vdd vdd odac 0 0 vdd 0 vdd vdd vdd vdd vdd vdd vdd sign 0 vpre ibdac vdd 0 cp
 irefdac ibdac 0 50u
 
 .control

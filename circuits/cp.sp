@@ -53,7 +53,7 @@ XDB db db vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80
 XON o db vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 .ends cp_ota_buffer
 
-.subckt cp up upb dn dnb qwin out code0 code1 code2 code3 code4 res0 res1 res2 res3 res4 res5
+.subckt cp up upb dn dnb qwin out code0 code1 code2 code3 code4 res0 res1 res2 res3 res4 res5 res6
 + preset vpreset ibias vdd vss
 * ibias: 50 uA sunk by the bias block through the PMOS diode below
 
@@ -204,10 +204,11 @@ XCS2 vgp vdd cap_cmim w=57.7u l=57.7u
 Xtrim dmy bin vbd ibias vbn vdd vss cp_ota_servo
 XCT1 vbd vss cap_cmim w=57.7u l=57.7u
 XCT2 vbd vss cap_cmim w=57.7u l=57.7u
-* trim leg, 200 uA fixed source against a sink of 0 to about 400 uA, for +-200 uA of
-* imbalance (6% of code 31)
-XTLP dmy ibias vdd vdd sg13_lv_pmos w=80u l=1u ng=8 as=27.2p ad=27.2p ps=165.4u pd=165.4u
-XTLN dmy vbd vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
+* trim leg, 1 mA fixed source against a sink of 0 to about 2 mA, for +-1 mA of imbalance
+* Every DAC unit that is not in its window runs into the dummy node, so the leg also takes the
+* DAC's source and sink difference, about 4% of its 4.7 mA at typical.
+XTLP dmy ibias vdd vdd sg13_lv_pmos w=400u l=1u ng=40 as=136p ad=136p ps=827.2u pd=827.2u
+XTLN dmy vbd vss vss sg13_lv_nmos w=200u l=1u ng=40 as=68p ad=68p ps=427.2u pd=427.2u
 
 * dummy-node buffer, also the preset driver
 XIN1 bin presetb out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -222,61 +223,79 @@ XPRP out presetb dmy vdd sg13_lv_pmos w=40u l=0.13u ng=8 as=13.6p ad=13.6p ps=85
 XCD1 dmy vss cap_cmim w=57.7u l=57.7u
 XCD2 dmy vss cap_cmim w=57.7u l=57.7u
 
-* cancellation DAC, 25 uA a unit
-* The largest modulator charge is 2 periods at 2.44 GHz times 3.1 mA, 2.5 pC. 25 uA in the
-* 3.5 ns window gives 88 fC, about 1/28 of it.
+* cancellation DAC, 75 uA a unit
+* A code carries half the charge of the 25 uA, 3.5 ns DAC that came before (43 fC in the 0.58 ns
+* window), since its rounding error limited the cancellation. The 63 codes then cover a gain of
+* about 19 units a period in the low mode with the residue's largest swing.
 * Every source is built from the replica's own fingers (20 um PMOS, 5 um NMOS) because
 * the PSP models scale current with finger width, not total width alone.
-XDP0 dp0 vgp vdd vdd sg13_lv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-XDP1 dp1 vgp vdd vdd sg13_lv_pmos w=40u l=1u ng=2 as=13.6p ad=13.6p ps=81.36u pd=81.36u
-XDP2 dp2 vgp vdd vdd sg13_lv_pmos w=80u l=1u ng=4 as=27.2p ad=27.2p ps=162.7u pd=162.7u
-XDP3 dp3 vgp vdd vdd sg13_lv_pmos w=160u l=1u ng=8 as=54.4p ad=54.4p ps=325.4u pd=325.4u
-XDP4 dp4 vgp vdd vdd sg13_lv_pmos w=320u l=1u ng=16 as=108.8p ad=108.8p ps=650.9u pd=650.9u
-XDN0 dn0 vbn vss vss sg13_lv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XDN1 dn1 vbn vss vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=3.4p ps=21.36u pd=21.36u
-XDN2 dn2 vbn vss vss sg13_lv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=42.72u pd=42.72u
-XDN3 dn3 vbn vss vss sg13_lv_nmos w=40u l=1u ng=8 as=13.6p ad=13.6p ps=85.44u pd=85.44u
-XDN4 dn4 vbn vss vss sg13_lv_nmos w=80u l=1u ng=16 as=27.2p ad=27.2p ps=170.9u pd=170.9u
+XDP0 dp0 vgp vdd vdd sg13_lv_pmos w=60u l=1u ng=3 as=20.4p ad=20.4p ps=122u pd=122u
+XDP1 dp1 vgp vdd vdd sg13_lv_pmos w=120u l=1u ng=6 as=40.8p ad=40.8p ps=244.1u pd=244.1u
+XDP2 dp2 vgp vdd vdd sg13_lv_pmos w=240u l=1u ng=12 as=81.6p ad=81.6p ps=488.2u pd=488.2u
+XDP3 dp3 vgp vdd vdd sg13_lv_pmos w=480u l=1u ng=24 as=163.2p ad=163.2p ps=976.3u pd=976.3u
+XDP4 dp4 vgp vdd vdd sg13_lv_pmos w=960u l=1u ng=48 as=326.4p ad=326.4p ps=1953u pd=1953u
+XDP5 dp5 vgp vdd vdd sg13_lv_pmos w=1920u l=1u ng=96 as=652.8p ad=652.8p ps=3905u pd=3905u
+XDN0 dn0 vbn vss vss sg13_lv_nmos w=15u l=1u ng=3 as=5.1p ad=5.1p ps=32.04u pd=32.04u
+XDN1 dn1 vbn vss vss sg13_lv_nmos w=30u l=1u ng=6 as=10.2p ad=10.2p ps=64.08u pd=64.08u
+XDN2 dn2 vbn vss vss sg13_lv_nmos w=60u l=1u ng=12 as=20.4p ad=20.4p ps=128.2u pd=128.2u
+XDN3 dn3 vbn vss vss sg13_lv_nmos w=120u l=1u ng=24 as=40.8p ad=40.8p ps=256.3u pd=256.3u
+XDN4 dn4 vbn vss vss sg13_lv_nmos w=240u l=1u ng=48 as=81.6p ad=81.6p ps=512.6u pd=512.6u
+XDN5 dn5 vbn vss vss sg13_lv_nmos w=480u l=1u ng=96 as=163.2p ad=163.2p ps=1025u pd=1025u
 * bit steering
 * A DAC unit passes two switches, so each bit switch runs at half a pump switch's current
-* density, which brings its sources and sinks closer to the replica's drain voltage. The
-* window switches stay small, because four times wider ones put their channel charge on out
-* at every window and moved the static phase error at vctrl 0.9 V from -26 to -46 ps.
-Xri0 rb0 res0 vdd vss sg13g2_inv_1
-XBPA0 ap rb0 dp0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBPD0 dmy res0 dp0 vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XBNA0 an res0 dn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XBND0 dmy rb0 dn0 vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-Xri1 rb1 res1 vdd vss sg13g2_inv_1
-XBPA1 ap rb1 dp1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XBPD1 dmy res1 dp1 vdd sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XBNA1 an res1 dn1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-XBND1 dmy rb1 dn1 vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=5.36u pd=5.36u
-Xri2 rb2 res2 vdd vss sg13g2_inv_1
-XBPA2 ap rb2 dp2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
-XBPD2 dmy res2 dp2 vdd sg13_lv_pmos w=8u l=0.13u ng=4 as=2.72p ad=2.72p ps=18.72u pd=18.72u
-XBNA2 an res2 dn2 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-XBND2 dmy rb2 dn2 vss sg13_lv_nmos w=4u l=0.13u ng=4 as=1.36p ad=1.36p ps=10.72u pd=10.72u
-Xri3 rb3 res3 vdd vss sg13g2_inv_1
-XBPA3 ap rb3 dp3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
-XBPD3 dmy res3 dp3 vdd sg13_lv_pmos w=16u l=0.13u ng=8 as=5.44p ad=5.44p ps=37.44u pd=37.44u
-XBNA3 an res3 dn3 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-XBND3 dmy rb3 dn3 vss sg13_lv_nmos w=8u l=0.13u ng=8 as=2.72p ad=2.72p ps=21.44u pd=21.44u
-Xri4 rb4 res4 vdd vss sg13g2_inv_1
-XBPA4 ap rb4 dp4 vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
-XBPD4 dmy res4 dp4 vdd sg13_lv_pmos w=32u l=0.13u ng=16 as=10.88p ad=10.88p ps=74.88u pd=74.88u
-XBNA4 an res4 dn4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-XBND4 dmy rb4 dn4 vss sg13_lv_nmos w=16u l=0.13u ng=16 as=5.44p ad=5.44p ps=42.88u pd=42.88u
-* window steering, res5 picks the sign
-Xri5 rb5 res5 vdd vss sg13g2_inv_1
-Xwpb wpb qwin rb5 vdd vss sg13g2_nand2_1
-Xwp wp wpb vdd vss sg13g2_inv_1
-Xwnb wnb qwin res5 vdd vss sg13g2_nand2_1
-Xwn wn wnb vdd vss sg13g2_inv_1
-XWPO out wpb ap vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-XWPD dmy wp ap vdd sg13_lv_pmos w=16u l=0.13u ng=4 as=5.44p ad=5.44p ps=34.72u pd=34.72u
-XWNO out wn an vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
-XWND dmy wnb an vss sg13_lv_nmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+* density, which brings its sources and sinks closer to the replica's drain voltage. Each bit is
+* buffered in the pump, so the logic's outputs see one cell input whatever the bit's size.
+Xrt0 rt0 res0 vdd vss sg13g2_buf_1
+Xri0 rb0 rt0 vdd vss sg13g2_inv_1
+XBPA0 ap rb0 dp0 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+XBPD0 dmy rt0 dp0 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+XBNA0 an rt0 dn0 vss sg13_lv_nmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
+XBND0 dmy rb0 dn0 vss sg13_lv_nmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
+Xrt1 rt1 res1 vdd vss sg13g2_buf_1
+Xri1 rb1 rt1 vdd vss sg13g2_inv_1
+XBPA1 ap rb1 dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u
+XBPD1 dmy rt1 dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u
+XBNA1 an rt1 dn1 vss sg13_lv_nmos w=6u l=0.13u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u
+XBND1 dmy rb1 dn1 vss sg13_lv_nmos w=6u l=0.13u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u
+Xrt2 rt2 res2 vdd vss sg13g2_buf_1
+Xri2 rb2 rt2 vdd vss sg13g2_inv_1
+XBPA2 ap rb2 dp2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
+XBPD2 dmy rt2 dp2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
+XBNA2 an rt2 dn2 vss sg13_lv_nmos w=12u l=0.13u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u
+XBND2 dmy rb2 dn2 vss sg13_lv_nmos w=12u l=0.13u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u
+Xrt3 rt3 res3 vdd vss sg13g2_buf_1
+Xri3 rb3 rt3 vdd vss sg13g2_inv_1
+XBPA3 ap rb3 dp3 vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=16.32p ad=16.32p ps=112.3u pd=112.3u
+XBPD3 dmy rt3 dp3 vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=16.32p ad=16.32p ps=112.3u pd=112.3u
+XBNA3 an rt3 dn3 vss sg13_lv_nmos w=24u l=0.13u ng=24 as=8.16p ad=8.16p ps=64.32u pd=64.32u
+XBND3 dmy rb3 dn3 vss sg13_lv_nmos w=24u l=0.13u ng=24 as=8.16p ad=8.16p ps=64.32u pd=64.32u
+Xrt4 rt4 res4 vdd vss sg13g2_buf_4
+Xri4 rb4 rt4 vdd vss sg13g2_inv_4
+XBPA4 ap rb4 dp4 vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=32.64p ad=32.64p ps=224.6u pd=224.6u
+XBPD4 dmy rt4 dp4 vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=32.64p ad=32.64p ps=224.6u pd=224.6u
+XBNA4 an rt4 dn4 vss sg13_lv_nmos w=48u l=0.13u ng=48 as=16.32p ad=16.32p ps=128.6u pd=128.6u
+XBND4 dmy rb4 dn4 vss sg13_lv_nmos w=48u l=0.13u ng=48 as=16.32p ad=16.32p ps=128.6u pd=128.6u
+Xrt5 rt5 res5 vdd vss sg13g2_buf_4
+Xri5 rb5 rt5 vdd vss sg13g2_inv_4
+XBPA5 ap rb5 dp5 vdd sg13_lv_pmos w=192u l=0.13u ng=96 as=65.28p ad=65.28p ps=449.3u pd=449.3u
+XBPD5 dmy rt5 dp5 vdd sg13_lv_pmos w=192u l=0.13u ng=96 as=65.28p ad=65.28p ps=449.3u pd=449.3u
+XBNA5 an rt5 dn5 vss sg13_lv_nmos w=96u l=0.13u ng=96 as=32.64p ad=32.64p ps=257.3u pd=257.3u
+XBND5 dmy rb5 dn5 vss sg13_lv_nmos w=96u l=0.13u ng=96 as=32.64p ad=32.64p ps=257.3u pd=257.3u
+* window steering, res6 picks the sign
+* Twice the earlier window switches for the DAC's larger current. Four times wider ones put their
+* channel charge on out at every window and moved the static phase error at vctrl 0.9 V from -26
+* to -46 ps.
+Xri6 rb6 res6 vdd vss sg13g2_inv_1
+Xwpa wpa qwin rb6 vdd vss sg13g2_nand2_2
+Xwp wp wpa vdd vss sg13g2_inv_8
+Xwpb wpb wp vdd vss sg13g2_inv_8
+Xwna wna qwin res6 vdd vss sg13g2_nand2_2
+Xwn wn wna vdd vss sg13g2_inv_8
+Xwnb wnb wn vdd vss sg13g2_inv_8
+XWPO out wpb ap vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=32.64p ad=32.64p ps=208.3u pd=208.3u
+XWPD dmy wp ap vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=32.64p ad=32.64p ps=208.3u pd=208.3u
+XWNO out wn an vss sg13_lv_nmos w=48u l=0.13u ng=12 as=16.32p ad=16.32p ps=104.2u pd=104.2u
+XWND dmy wnb an vss sg13_lv_nmos w=48u l=0.13u ng=12 as=16.32p ad=16.32p ps=104.2u pd=104.2u
 
 * gate-load dummies
 * The PMOS switches hold twice the NMOS gate area, so dng and dnbg carry the difference as
@@ -295,8 +314,8 @@ Cw3 vgp vss 60f
 Cw4 vbn vss 60f
 Cw5 vbd vss 20f
 Cw6 rm vss 5f
-Cw7 ap vss 20f
-Cw8 an vss 20f
+Cw7 ap vss 60f
+Cw8 an vss 60f
 Cw9 upg vss 15f
 Cw10 upbg vss 15f
 Cw11 dng vss 15f

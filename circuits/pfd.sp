@@ -45,11 +45,13 @@ Xfe early earlyb uclk dsamp vdd vdd vss sg13g2_dfrbp_1
 * corners spread less than gate delays and the RC costs a fraction of the simulation time.
 * Q_N empties the capacitor as soon as the window ends, so every edge finds it discharged.
 Xfw qwin qwb refa vdd wrstb vdd vss sg13g2_dfrbp_1
-* 62 squares of rppd, 16.1 kohm at typical, for 3.5 ns with the flop's delays
-XRW qwin wrc vss rppd w=0.5u l=31u
-* about 200 fF
-XCW wrc vss cap_cmim w=11.5u l=11.5u
-* empties the capacitor in about 0.3 ns
+* 10 squares of rppd, about 2.6 kohm at typical, for 0.58 ns with the flop's delays (0.43 ns fast,
+* 0.78 ns slow). The window must close before the divider output falls, which it does no sooner
+* than 1.7 ns after the reference edge, since the DAC code changes on that edge.
+XRW qwin wrc vss rppd w=0.5u l=5u
+* about 25 fF
+XCW wrc vss cap_cmim w=4u l=4u
+* empties the capacitor well within the window's own width
 XNW wrc qwb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Square the slow RC edge before the reset gate, so the flop's reset loop never idles half-way; with the
 * ramp on the gate directly, ngspice stopped the loop runs with "timestep too small" as the window ended

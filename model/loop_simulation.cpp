@@ -73,8 +73,10 @@ double LoopSimulation::pump_current() const
         current += icp * (1 + 0.5 * parameters_.pump_mismatch);
     if (detector_.down())
         current -= icp * (1 - 0.5 * parameters_.pump_mismatch);
-    if (window_open_)
-        current += (options_.hold_code_in_window ? window_code_ : outputs_.dac()) * parameters_.dac_unit;
+    if (window_open_) {
+        const int dac = options_.hold_code_in_window ? window_code_ : outputs_.dac();
+        current += dac * parameters_.dac_unit * (dac > 0 ? parameters_.dac_source_ratio : 1.0);
+    }
     return current;
 }
 

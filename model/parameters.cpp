@@ -83,6 +83,8 @@ void check_parameters(const ModelParameters& p)
         throw ParameterError("parameters: pump_unit must be positive and |pump_mismatch| below 1");
     if (!(p.overlap > 0) || !(p.dac_unit >= 0) || !(p.dac_window > 0))
         throw ParameterError("parameters: overlap and dac_window must be positive and dac_unit not negative");
+    if (!(p.dac_source_ratio > 0) || !std::isfinite(p.dac_source_ratio))
+        throw ParameterError("parameters: dac_source_ratio must be positive");
     if (!(p.divider_delay >= 0) || !(p.divider_high_cycles >= 1 && p.divider_high_cycles <= 15))
         throw ParameterError("parameters: divider_delay must not be negative and divider_high_cycles lie in 1 to 15");
     if (!(p.phase_error_threshold > 0))
@@ -168,7 +170,12 @@ ModelParameters read_parameters(const std::string& path)
         if (key != "charge" && !seen.insert(identity).second)
             throw ParameterError(where + ": '" + identity + "' given twice");
 
-        if (scalars.count(key) || key == "pump_base_low" || key == "pump_base_high") {
+        if (key == "dac_source_ratio") {
+            // Optional, so that files from before the DAC's charge run still read
+            if (line.words.size() != 2)
+                throw ParameterError(where + ": " + key + " takes one value");
+            p.dac_source_ratio = number(line.words[1], where);
+        } else if (scalars.count(key) || key == "pump_base_low" || key == "pump_base_high") {
             if (line.words.size() != 2)
                 throw ParameterError(where + ": " + key + " takes one value");
             double value = number(line.words[1], where);
@@ -264,6 +271,7 @@ void write_parameters(const std::string& path, const ModelParameters& p, const s
     out << "overlap" << value(p.overlap) << "\n";
     out << "dac_unit" << value(p.dac_unit) << "\n";
     out << "dac_window" << value(p.dac_window) << "\n";
+    out << "dac_source_ratio" << value(p.dac_source_ratio) << "\n";
     out << "preset_voltage" << value(p.preset_voltage) << "\n";
     out << "divider_delay" << value(p.divider_delay) << "\n";
     out << "divider_high_cycles" << value(p.divider_high_cycles) << "\n";

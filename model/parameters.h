@@ -46,7 +46,8 @@ struct ModelParameters {
     double pump_unit = 0;              // A per code step
     double pump_mismatch = 0;          // (Iup - Idn) / Icp
     double overlap = 0;                // s, both pump outputs on after the later edge
-    double dac_unit = 0;               // A per DAC code
+    double dac_unit = 0;               // A per DAC code, sinking
+    double dac_source_ratio = 1;       // the source's current a code over the sink's
     double dac_window = 0;             // s, qwin after each reference edge
     double preset_voltage = 0;         // V
     double divider_delay = 0;          // s, from the oscillator's edge to clk_div

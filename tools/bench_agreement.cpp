@@ -292,6 +292,7 @@ void loop_agreement(const Corner& corner, double target_hz, Figures& figures)
     parameters.pump_mismatch = (up - down) / (0.5 * (up + down));
     parameters.overlap = pump.overlap_s;
     parameters.dac_unit = pump.dac_unit_a;
+    parameters.dac_source_ratio = pump.dac_source_ratio;
     parameters.dac_window = pump.qwin_s;
     parameters.preset_voltage = held_v;
     parameters.divider_delay = run.divider_delay_s;

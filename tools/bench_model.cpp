@@ -103,6 +103,7 @@ ModelParameters model_parameters(const VcoFit& vco, const DividerFit& divider, c
     p.pump_mismatch = (up - down) / (0.5 * (up + down));
     p.overlap = pump.overlap_s;
     p.dac_unit = pump.dac_unit_a;
+    p.dac_source_ratio = pump.dac_source_ratio;
     p.dac_window = pump.qwin_s;
 
     // Bias, divider and reference

@@ -44,6 +44,11 @@ constexpr int start_case_count = 4;
 constexpr double charge_period_s = 16e-9;
 constexpr double linearity_range_s = 700e-12;
 
+// DAC codes of the charge-per-code run, one a reference cycle, after a warm-up cycle at zero. Positive codes
+// source. Signs alternate so that vctrl stays near its start.
+const int dac_run_codes[] = {0, 0, 16, -16, 48, -48, 4, -4};
+constexpr int dac_run_count = sizeof dac_run_codes / sizeof dac_run_codes[0];
+
 // Time points forced every guide spacing through each edge window, and the step ceiling elsewhere. The step check
 // halves both. A 200 ps ceiling stopped the charge run at vctrl 0.3 V with a time step too small as the window
 // closed.
@@ -63,7 +68,7 @@ std::string pump_line(const std::string& name, const std::string& switches, cons
     line << name << " " << switches << " " << out;
     for (int bit = 0; bit < 5; ++bit)
         line << " " << bit_node(code, bit);
-    line << " 0 0 0 0 0 0 0 vpre " << ibias << " " << supply << " 0 cp\n";
+    line << " 0 0 0 0 0 0 0 0 vpre " << ibias << " " << supply << " 0 cp\n";
     return line.str();
 }
 
@@ -306,6 +311,78 @@ ChargeRun run_charge(const Corner& corner, double vlock, const std::string& name
     return run;
 }
 
+struct DacRun {
+    DacCharge charge;
+    double qwin_s = 0;
+};
+
+// Detector and pump at code 20 into the filter with reference and divider edges together, one DAC code a cycle
+DacRun run_dac(const Corner& corner, double vlock, double spacing, double ceiling)
+{
+    const double vdd = corner.vdd;
+    const double rise = 50e-12;
+
+    // Write one source a DAC bit, each code set halfway between two windows, and the step guide
+    std::ostringstream cases;
+    std::vector<std::pair<double, double>> windows;
+    cases << "* DAC code sources and step guide, written by the pump bench\n";
+    for (int bit = 0; bit < 7; ++bit) {
+        auto level = [&](int code) {
+            bool high = bit == 6 ? code < 0 : ((std::abs(code) >> bit) & 1) != 0;
+            return high ? vdd : 0.0;
+        };
+        cases << "vr" << bit << " r" << bit << " 0 pwl(0 " << spice_number(level(dac_run_codes[0]));
+        for (int k = 1; k < dac_run_count; ++k) {
+            double change = (k + 1) * charge_period_s - charge_period_s / 2;
+            cases << "\n+ " << spice_number(change) << " " << spice_number(level(dac_run_codes[k - 1])) << " "
+                  << spice_number(change + rise) << " " << spice_number(level(dac_run_codes[k]));
+        }
+        cases << ")\n";
+    }
+    for (int k = 0; k < dac_run_count; ++k) {
+        double reference = (k + 1) * charge_period_s;
+        if (k > 0)
+            windows.push_back({reference - charge_period_s / 2 - 50e-12, reference - charge_period_s / 2 + 300e-12});
+        windows.push_back({reference - 150e-12, reference + 1.2e-9});
+    }
+    cases << step_guide(windows, spacing);
+    write_run_file(corner, "pfdcp_dac_codes.inc", cases.str());
+
+    double stop = (dac_run_count + 1) * charge_period_s;
+    run_bench_deck(corner, "pfdcp_dac", "pump_dac",
+                   {{"vlock", spice_number(vlock)}, {"tmax", spice_number(ceiling)}, {"tstop", spice_number(stop)}});
+
+    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_dac.dat"), 4);
+    const Trace& qwin = trace[1];
+    const Trace& current = trace[2];
+    const Trace& sign = trace[3];
+
+    // Integrate each cycle over its own reference period, after the warm-up cycle
+    DacRun run;
+    std::vector<int> codes;
+    std::vector<double> charges;
+    std::fprintf(stderr, "pump: DAC code  charge(fC)\n");
+    for (int k = 1; k < dac_run_count; ++k) {
+        double reference = (k + 1) * charge_period_s;
+        double t0 = reference - 1.5e-9, t1 = reference + charge_period_s - 1.5e-9;
+        bool sinking = value_at(sign, reference) > vdd / 2;
+        if (sinking != (dac_run_codes[k] < 0))
+            throw MeasError("pump: DAC sign bit wrong at the window of code " + std::to_string(dac_run_codes[k]));
+        double charge = mean_over(current, t0, t1) * (t1 - t0);
+        std::fprintf(stderr, "pump: %+8d  %+10.2f\n", dac_run_codes[k], charge * 1e15);
+        codes.push_back(dac_run_codes[k]);
+        charges.push_back(charge);
+        if (k == 1)
+            run.qwin_s = pulse_width(qwin, vdd / 2, reference - 1e-9, reference + 7e-9, "qwin");
+    }
+    run.charge = dac_charge(codes, charges);
+    std::fprintf(stderr,
+                 "pump: DAC source %.2f fC and sink %.2f fC a code in a %.0f ps window, largest departure of a "
+                 "code from its sign's mean %.2f%%\n",
+                 run.charge.source_c * 1e15, run.charge.sink_c * 1e15, run.qwin_s * 1e12, run.charge.departure_pct);
+    return run;
+}
+
 struct LockResult {
     double offset_s = 0;
     double offset_before_s = 0;
@@ -513,6 +590,42 @@ double mismatch_pct(double up_a, double down_a)
     return 100.0 * (up_a - down_a) / (0.5 * (up_a + down_a));
 }
 
+DacCharge dac_charge(const std::vector<int>& codes, const std::vector<double>& charge_c)
+{
+    if (codes.size() != charge_c.size())
+        throw MeasError("dac_charge: codes and charges differ in number");
+    for (double q : charge_c)
+        if (!std::isfinite(q))
+            throw MeasError("dac_charge: a charge is not a number");
+    auto zero = std::find(codes.begin(), codes.end(), 0);
+    if (zero == codes.end())
+        throw MeasError("dac_charge: no code 0");
+
+    // Charge a code of each sign after the code-0 charge
+    DacCharge result;
+    result.zero_c = charge_c[zero - codes.begin()];
+    std::vector<double> source, sink;
+    for (std::size_t i = 0; i < codes.size(); ++i) {
+        if (codes[i] > 0)
+            source.push_back((charge_c[i] - result.zero_c) / codes[i]);
+        else if (codes[i] < 0)
+            sink.push_back((charge_c[i] - result.zero_c) / codes[i]);
+    }
+    if (source.empty() || sink.empty())
+        throw MeasError("dac_charge: needs a positive and a negative code");
+    result.source_c = mean(source);
+    result.sink_c = mean(sink);
+    if (!(result.source_c > 0) || !(result.sink_c > 0))
+        throw MeasError("dac_charge: a source or sink charge does not follow the code's sign");
+
+    // Largest departure from the sign's mean
+    for (double q : source)
+        result.departure_pct = std::max(result.departure_pct, 100 * std::fabs(q / result.source_c - 1));
+    for (double q : sink)
+        result.departure_pct = std::max(result.departure_pct, 100 * std::fabs(q / result.sink_c - 1));
+    return result;
+}
+
 double dac_ratio_pct(double source_a, double sink_a)
 {
     if (!std::isfinite(source_a) || !std::isfinite(sink_a) || !(source_a > 0) || !(sink_a > 0))
@@ -574,6 +687,24 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
         figures.set("cp_linearity_pct", worst_max(departures));
     figures.set("pfd_early_errors", early_errors);
 
+    // DAC charge a code against the design value that the start gains assume, and the source against the sink
+    if (sample) {
+        std::fprintf(stderr, "pump: mismatch sample: DAC charge run left out, so no cp_dac_*\n");
+    } else {
+        std::fprintf(stderr, "pump: DAC charge against code at vctrl 0.6 V\n");
+        DacRun dac = run_dac(corner, 0.6, guide_spacing_s, step_ceiling_s);
+        const double design_c = dac_design_unit_a * fit.qwin_s;
+        const double measured_c = 0.5 * (dac.charge.source_c + dac.charge.sink_c);
+        fit.dac_unit_a = dac.charge.sink_c / fit.qwin_s;
+        fit.dac_source_ratio = dac.charge.source_c / dac.charge.sink_c;
+        figures.set("cp_dac_source_fc", dac.charge.source_c * 1e15);
+        figures.set("cp_dac_sink_fc", dac.charge.sink_c * 1e15);
+        figures.set("cp_dac_design_fc", design_c * 1e15);
+        figures.set("cp_dac_charge_error_pct", (measured_c / design_c - 1) * 100);
+        figures.set("cp_dac_source_sink_pct", (fit.dac_source_ratio - 1) * 100);
+        figures.set("cp_dac_linearity_pct", dac.charge.departure_pct);
+    }
+
     // Integer lock from the zero-charge phase at each lock point
     std::vector<double> offsets_ps, drifts_ps, spurs_dbc;
     for (std::size_t i = 0; i < sizeof out_levels_v / sizeof out_levels_v[0]; ++i) {
@@ -604,6 +735,11 @@ void measure_pump_for_model(const Corner& corner, PumpFit& fit)
     ChargeRun run = run_charge(corner, 0.6, "pump_charge_06", guide_spacing_s, step_ceiling_s);
     fit.overlap_s = run.overlap_s;
     fit.qwin_s = run.qwin_s;
+
+    // Take the DAC's sink current a code over the window and its source over sink
+    DacRun dac = run_dac(corner, 0.6, guide_spacing_s, step_ceiling_s);
+    fit.dac_unit_a = dac.charge.sink_c / fit.qwin_s;
+    fit.dac_source_ratio = dac.charge.source_c / dac.charge.sink_c;
 }
 
 std::string header_seed(const std::string& path)

@@ -11,6 +11,9 @@ namespace thudra {
 // ibias_cp that the pump decks feed from an ideal source
 constexpr double pump_bench_ibias_a = 50e-6;
 
+// Design current of one DAC step, which the start gains assume
+constexpr double dac_design_unit_a = 75e-6;
+
 // Pump and detector figures of one corner that the loop model takes
 struct PumpFit {
     // Output currents at out = 0.6 V for every code, amperes; codes below 8 are left at zero.
@@ -20,7 +23,8 @@ struct PumpFit {
 
     double overlap_s = 0;       // up and down both high at zero phase
     double qwin_s = 0;          // cancellation window width
-    double dac_unit_a = 25e-6;  // design value of one DAC step, not measured while its code is held at zero
+    double dac_unit_a = 0;         // sink current a DAC code over the window, from the DAC's charge run
+    double dac_source_ratio = 0;   // source's charge a code over the sink's
     double static_phase_s = 0;  // mean divider-minus-reference edge offset in lock at vctrl 0.6 V
 };
 
@@ -39,6 +43,19 @@ struct ChargeLine {
 // Fit phase and charge pairs (any order) over +-range_s. Throws MeasError for fewer than 3 pairs, unequal counts,
 // a value that is not a number, a charge that does not rise with phase or never crosses zero.
 ChargeLine charge_line(const std::vector<double>& phase_s, const std::vector<double>& charge_c, double range_s);
+
+// Charge a DAC code from one window's charge at each signed code, code 0 among them: the source's charge a
+// positive code and the sink's a negative one, each the mean over its codes after the code-0 charge is taken off
+struct DacCharge {
+    double zero_c = 0;
+    double source_c = 0;
+    double sink_c = 0;
+    double departure_pct = 0;  // largest departure of one code's charge a code from its sign's mean, in percent
+};
+
+// Throws MeasError for unequal counts, no code 0, no positive or no negative code, a charge that is not a number,
+// or a source or sink whose charge does not follow the code's sign.
+DacCharge dac_charge(const std::vector<int>& codes, const std::vector<double>& charge_c);
 
 // Up/down mismatch in percent of the mean, and the DAC's source over sink less 1 in percent. Both throw MeasError
 // for a current that is not a positive number.
