@@ -36,13 +36,7 @@ module thudra_cancel #(
     // Scale and round with first-order error feedback
     // The path from residue to code_next is a two-cycle path at the 4 ns clk_div budget. It
     // only runs after the band search, while the divider output stays near 125 MHz.
-    // The DAC's sources and sinks give different charges a code, so each sign has its own gain
-    logic [12:0] gain_sink;
-    logic [12:0] gain_source;
-    logic [12:0] gain_used;
-
-    assign gain_used = residue >= 0 ? gain_sink : gain_source;
-    assign product = residue * $signed({1'b0, gain_used});
+    assign product = residue * $signed({1'b0, gain});
     assign product_limited = product > PRODUCT_LIMIT ? PRODUCT_LIMIT
                            : product < -PRODUCT_LIMIT ? -PRODUCT_LIMIT : product;
     assign value = product_limited + WIDTH'(carried);
@@ -98,37 +92,25 @@ module thudra_cancel #(
         end
     end
 
-    // Adapt each sign's gain by sign-LMS on the net charge left after its windows
+    // Adapt the gain by sign-LMS on the net charge left after the window
     // Under-cancellation leaves charge of the residue's own sign, so agreement raises the gain.
-    logic [12:0] gain_judged;
     logic [13:0] gain_raised;
     logic [13:0] gain_lowered;
-    logic [12:0] gain_next;
     logic [12:0] increment;
 
-    assign gain_judged = judged[2][0] ? gain_sink : gain_source;
     assign increment = 13'd1 << adapt_step;
-    assign gain_raised = {1'b0, gain_judged} + {1'b0, increment};
-    assign gain_lowered = {1'b0, gain_judged} - {1'b0, increment};
-    assign gain_next = charge_sync == judged[2][0] ? (gain_raised[13] ? GAIN_MAX : gain_raised[12:0])
-                                                   : (gain_lowered[13] ? '0 : gain_lowered[12:0]);
+    assign gain_raised = {1'b0, gain} + {1'b0, increment};
+    assign gain_lowered = {1'b0, gain} - {1'b0, increment};
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
-            gain_sink   <= '0;
-            gain_source <= '0;
+            gain <= '0;
         end else if (!run) begin
-            gain_sink   <= gain_start;
-            gain_source <= gain_start;
+            gain <= gain_start;
         end else if (adapt && !hold && judged[2][1]) begin
-            if (judged[2][0]) gain_sink   <= gain_next;
-            else              gain_source <= gain_next;
+            if (charge_sync == judged[2][0]) gain <= gain_raised[13] ? GAIN_MAX : gain_raised[12:0];
+            else                             gain <= gain_lowered[13] ? '0 : gain_lowered[12:0];
         end
     end
-
-    // Report the mean of the two
-    logic [13:0] gain_sum;
-    assign gain_sum = {1'b0, gain_sink} + {1'b0, gain_source};
-    assign gain = gain_sum[13:1];
 
 endmodule

@@ -111,8 +111,6 @@ module tb_thudra_cancel;
     real sum_codes, sum_products, largest_product;
     int  noise;
     int  reference_index = 0;
-    real source_scale = 1.0;
-    real delivered;
 
     initial begin
         forever begin
@@ -127,15 +125,13 @@ module tb_thudra_cancel;
 
             // Net charge in DAC units, with comparator noise of up to 0.4 units
             noise = $random(random_state) % 400;
-            // Positive codes sink, and the sources give source_scale times a sink's charge
             uncancelled = IDEAL_GAIN * window_phase;
-            delivered = window_code < 0 ? real'(window_code) * source_scale : real'(window_code);
-            net_charge = uncancelled - delivered + real'(noise) / 1000.0;
+            net_charge = uncancelled - window_code + real'(noise) / 1000.0;
             charge_up = feed_early ? window_phase < 0.0 : net_charge > 0.0;
 
             if (collecting) begin
                 samples++;
-                sum_net_squared += (uncancelled - delivered) * (uncancelled - delivered);
+                sum_net_squared += (uncancelled - window_code) * (uncancelled - window_code);
                 sum_uncancelled_squared += uncancelled * uncancelled;
                 sum_gain += real'(gain) / 256.0;
                 code_gap = real'(window_code) - real'(gain) / 256.0 * window_phase;
@@ -306,20 +302,6 @@ module tb_thudra_cancel;
         adapt_from("adapt from 24.0 with the net-charge comparator", 24.0, 1'b0, final_gain, cancellation_db);
         check("gain settles within 0.25 of the right value", final_gain > IDEAL_GAIN - 0.25 && final_gain < IDEAL_GAIN + 0.25,
               $sformatf("%.3f", final_gain));
-
-        // Sources 15% stronger than sinks, so the source gain must settle 15% lower
-        source_scale = 1.15;
-        adapt_from("adapt with sources 15% stronger than sinks", IDEAL_GAIN, 1'b0, final_gain, cancellation_db);
-        $display("  sink gain %.3f, source gain %.3f (right values %.2f and %.2f)", real'(dut.gain_sink) / 256.0,
-                 real'(dut.gain_source) / 256.0, IDEAL_GAIN, IDEAL_GAIN / 1.15);
-        check("each sign's gain settles within 0.25 of its own right value",
-              real'(dut.gain_sink) / 256.0 > IDEAL_GAIN - 0.25 && real'(dut.gain_sink) / 256.0 < IDEAL_GAIN + 0.25
-              && real'(dut.gain_source) / 256.0 > IDEAL_GAIN / 1.15 - 0.25
-              && real'(dut.gain_source) / 256.0 < IDEAL_GAIN / 1.15 + 0.25,
-              $sformatf("%.3f and %.3f", real'(dut.gain_sink) / 256.0, real'(dut.gain_source) / 256.0));
-        check("cancellation of at least 15 dB with unequal sources and sinks", cancellation_db >= 15.0,
-              $sformatf("%.1f dB", cancellation_db));
-        source_scale = 1.0;
 
         // The detector's edge order has the residue's sign whatever the gain
         adapt_from("adapt from 13.9 fed with early", IDEAL_GAIN, 1'b1, final_gain, cancellation_db);
