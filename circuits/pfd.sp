@@ -45,8 +45,8 @@ Xfe early earlyb uclk dsamp vdd vdd vss sg13g2_dfrbp_1
 * corners spread less than gate delays and the RC costs a fraction of the simulation time.
 * Q_N empties the capacitor as soon as the window ends, so every edge finds it discharged.
 Xfw qwin qwb refa vdd wrstb vdd vss sg13g2_dfrbp_1
-* 10 squares of rppd, about 2.6 kohm at typical, for 0.58 ns with the flop's delays (0.43 ns fast,
-* 0.78 ns slow). The window must close before the divider output falls, which it does no sooner
+* 10 squares of rppd, about 2.6 kohm at typical, for 0.59 ns with the flop's delays (0.43 ns fast,
+* 0.83 ns slow). The window must close before the divider output falls, which it does no sooner
 * than 1.7 ns after the reference edge, since the DAC code changes on that edge.
 XRW qwin wrc vss rppd w=0.5u l=5u
 * about 25 fF

@@ -263,6 +263,29 @@ TEST(charge_curve_sets_the_cycle_charge)
     CHECK(first_crossing(doubled) > 0.5 * first_crossing(ideal));
 }
 
+TEST(dac_charge_follows_its_sign_and_ratio)
+{
+    // The oscillator off and the pump at code 0, so only the DAC moves charge: 10 codes a window for 40 windows,
+    // sourcing at 1.2 times the sink's current and sinking at dac_unit
+    ModelParameters p = read_parameters(good_case);
+    p.dac_source_ratio = 1.2;
+    const double t_ref = 1 / p.reference_frequency;
+    for (int sign : {1, -1}) {
+        ControlOutputs outputs;
+        outputs.res = sign > 0 ? 10 : 64 + 10;
+        FixedControl fixed(outputs);
+        RunOptions options;
+        LoopSimulation loop(p, fixed, options);
+        loop.run_until(options.reference_offset + 39.5 * t_ref);
+        const LoopState& state = loop.state();
+        const double charge = p.filter.c1 * state.pump + p.filter.c2 * state.zero + p.filter.c3 * state.vctrl;
+        const double expected = sign * 40 * 10 * p.dac_unit * p.dac_window * (sign > 0 ? 1.2 : 1.0);
+        std::printf("     %s: %.4f pC against %.4f pC\n", sign > 0 ? "sourcing" : "sinking", charge * 1e12,
+                    expected * 1e12);
+        CHECK_REL(charge, expected, 1e-6);
+    }
+}
+
 TEST(cold_start_locks_through_the_logic)
 {
     // Register defaults: 27.2 in the high mode, spread on

@@ -49,6 +49,20 @@ TEST(good_case_reads)
     CHECK(p.pump_base_low == 20 && p.pump_base_high == 20);
     CHECK(p.low.vctrl.size() == 25 && p.high.frequency[15].size() == 25);
     CHECK(p.charge_curve.empty() && p.noise.empty());
+    CHECK(p.dac_source_ratio == 1);
+}
+
+TEST(dac_source_ratio_reads_and_is_checked)
+{
+    // Optional, taken when given, refused when not positive or given twice
+    ModelParameters given = read_parameters(variant("ratio_given", "dac_window", "dac_source_ratio 1.109\ndac_window"));
+    std::printf("     dac_source_ratio %.3f\n", given.dac_source_ratio);
+    CHECK(given.dac_source_ratio == 1.109);
+    CHECK_THROWS(ParameterError, read_parameters(variant("ratio_negative", "dac_window", "dac_source_ratio -1\ndac_window")));
+    CHECK_THROWS(ParameterError, read_parameters(variant("ratio_zero", "dac_window", "dac_source_ratio 0\ndac_window")));
+    CHECK_THROWS(ParameterError,
+                 read_parameters(variant("ratio_twice", "dac_window", "dac_source_ratio 1.1\ndac_source_ratio 1.2\ndac_window")));
+    CHECK_THROWS(ParameterError, read_parameters(variant("ratio_garbled", "dac_window", "dac_source_ratio x\ndac_window")));
 }
 
 TEST(missing_and_garbled_files_fail)
@@ -79,6 +93,7 @@ TEST(written_file_reads_back_unchanged)
     p.filter.r2 = 1234.5678901234567;
     p.pump_mismatch = -0.0123;
     p.pump_base_high = 17;
+    p.dac_source_ratio = 1.1094;
     p.high.frequency[9][4] = 3.3123456789e9;
     p.charge_curve.phase = {-1e-9, 0, 1e-9};
     p.charge_curve.charge = {-2e-13, 1e-16, 2.1e-13};
@@ -92,6 +107,7 @@ TEST(written_file_reads_back_unchanged)
     CHECK(q.pump_mismatch == p.pump_mismatch && q.overlap == p.overlap && q.divider_delay == p.divider_delay);
     CHECK(q.preset_voltage == p.preset_voltage && q.phase_error_threshold == p.phase_error_threshold);
     CHECK(q.pump_base_low == 20 && q.pump_base_high == 17);
+    CHECK(q.dac_source_ratio == p.dac_source_ratio);
     CHECK(q.low.vctrl == p.low.vctrl && q.high.vctrl == p.high.vctrl);
     for (int code = 0; code < band_codes; ++code)
         CHECK(q.low.frequency[code] == p.low.frequency[code] && q.high.frequency[code] == p.high.frequency[code]);

@@ -5,7 +5,7 @@
 module tb_thudra_cancel;
 
     localparam real PERIOD = 8.0;
-    localparam real SLOW_WINDOW = 0.8;
+    localparam real SLOW_WINDOW = 0.9;
     localparam real DECISION = 4.6;
     localparam int  FIRST_VALID = 8;
     localparam real IDEAL_GAIN = 13.9;
@@ -195,6 +195,7 @@ module tb_thudra_cancel;
                               output real cancellation_db);
         $display("case %s", name);
         restart(start_gain, 1'b1, early_fed);
+        window_changes = 0;
         collecting = 1'b0;
         repeat (8000) @(posedge clk_div);
         start_collecting();
@@ -207,11 +208,12 @@ module tb_thudra_cancel;
     endtask
 
     // Run the divider with its phase error at its shortest high time and count code changes in the window
-    task automatic shortest_high_time(input string name, input real value);
+    task automatic shortest_high_time(input string name, input real value, input real width);
         real highest;
         highest = value * 0.125;
         $display("case %s mode at %.2f, high for 8 cycles at %.2f GHz (%.3f ns), %.2f ns window", name, value, highest,
-                 8.0 / highest, SLOW_WINDOW);
+                 8.0 / highest, width);
+        window_width = width;
         set_word(value);
         high_time = 8.0 / highest;
         restart(IDEAL_GAIN * 27.2 / value, 1'b0, 1'b0);
@@ -225,6 +227,13 @@ module tb_thudra_cancel;
         collecting = 1'b0;
         $display("  %0d code changes inside 4000 windows, worst |code - gain x phase| %.3f", window_changes,
                  worst_code_gap);
+        window_width = SLOW_WINDOW;
+        if (width > 1.5) begin
+            check("code changes inside a window this wide are seen", window_changes > 0, "none seen");
+            follow_phase = 1'b0;
+            high_time = PERIOD / 2.0;
+            return;
+        end
         check("code stable through every window", window_changes == 0, $sformatf("%0d changes", window_changes));
         check("code changes only on falling edges", off_edge_changes == 0, $sformatf("%0d changes", off_edge_changes));
         check("code in each window matches its own edge's phase within 1.1 units", worst_code_gap < 1.1,
@@ -287,8 +296,11 @@ module tb_thudra_cancel;
         end
 
         // Both modes' shortest divider high time, the divider edge moved by its phase error
-        shortest_high_time("low", 20.48);
-        shortest_high_time("high", 27.84);
+        shortest_high_time("low", 20.48, SLOW_WINDOW);
+        shortest_high_time("high", 27.84, SLOW_WINDOW);
+
+        // A window reaching past the earliest falling edge, 1.7 ns, must show changes
+        shortest_high_time("high", 27.84, 2.0);
         set_word(27.2);
 
         // Adaptation from wrong starts, below and above

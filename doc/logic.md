@@ -30,7 +30,7 @@ the oscillator starts, and its outputs stay at their reset values.
 | mode_a, mode_b | out | 1 each | clk_ref | steer the tail to pair A (low mode) or pair B (high mode), never both |
 | tail | out | 3 | clk_ref | tail code, 0 is off; at 27 °C tail0 and tail1 give 0.6 and 1.2 mA and tail2 3.6 mA, so code 3 gives 1.8 mA and code 7 5.4 mA, with 1.5 mA more into pair B when tail2 and mode_b are high |
 | code | out | 5 | mixed | pump code, Icp = 100 µA × code, 8 to 31, 0 while the pump is held off |
-| res | out | 6 | clk_div, falling edge | cancellation DAC, res[4:0] magnitude in 25 µA units, res[5] high to sink |
+| res | out | 7 | clk_div, falling edge | cancellation DAC, res[5:0] magnitude in 75 µA units, res[6] high to sink |
 | preset | out | 1 | clk_ref | holds the filter at the preset voltage |
 | en | out | 1 | clk_ref | bias enable |
 | early | in | 1 | async | the detector's edge order, 1 when the divider edge came first, read back only |
@@ -59,11 +59,12 @@ the flag by writing 1 to STATUS bit 6. A value wider than its field counts as ou
 | 0x05 | PUMP_BASE_LOW | read/write | 4:0 pump code at N0 = 20.0 | 20 | 8 to 31 |
 | 0x06 | PUMP_BASE_HIGH | read/write | 4:0 pump code at N0 = 27.2 | 20 | 8 to 31 |
 | 0x07 | TAIL_START | read/write | 2:0 low-mode start code | 3 | 1 to 7 |
-| 0x08 | GAIN_START | read/write | 12:0 cancellation gain in DAC units per oscillator period, 8 fraction bits | 1728 (6.75) | 0 to 8191 |
+| 0x08 | GAIN_START_LOW | read/write | 11:0 low-mode start gain a pump code step, DAC units per oscillator period, 10 fraction bits | 950 (0.928) | 0 to 4095 |
 | 0x09 | ADAPT_STEP | read/write | 2:0 LMS step of 2^k gain LSBs | 2 | 0 to 7 |
+| 0x0A | GAIN_START_HIGH | read/write | 11:0 the same for the high mode | 699 (0.683) | 0 to 4095 |
 | 0x10 | STATUS | read, write 1 to clear bit 6 | 0 lock, 1 cal_done, 2 cal_fail, 3 ref_lost, 4 unreachable, 5 mode_fail, 6 clamped, 7 early, 8 arithmetic busy, 15:12 sequencer state | 0 | |
 | 0x11 | CALIBRATION | read | 3:0 band, 8:4 pump trim, 10:9 failed mode tries | 0 | |
-| 0x12 | GAIN | read | 12:0 adapted gain, 15 valid | 0 | |
+| 0x12 | GAIN | read | 12:0 adapted gain, 8 fraction bits, 15 valid | 0 | |
 | 0x13 | LAST_COUNT | read | 11:0 last clk_div count | 0 | |
 
 To change the channel you write CHANNEL_FRACTION first and then CHANNEL. The write to CHANNEL commits the whole
@@ -174,27 +175,36 @@ at the top of the triangle. While the modulator is held, the profile sits at the
 
 ## Cancellation
 
-The residue from the MASH (oscillator periods, 6 fraction bits) is multiplied by the gain (DAC units per period,
-8 fraction bits) and limited to ±30 units. It is then rounded with first-order error feedback, which keeps the
-summed rounding error within one unit and leaves the 31st code for the feedback. The result goes out in the
-pump's sign-magnitude form, with res[5] high to sink for a positive residue, because a late divider edge gives an
-up pulse.
+The residue from the MASH (oscillator periods, 9 fraction bits) is multiplied by the gain (DAC units per period,
+8 fraction bits) and limited to ±62 units. It is then rounded with first-order error feedback, which keeps the
+summed rounding error within one unit and leaves the 63rd code for the feedback. The result goes out in the
+pump's sign-magnitude form, res[5:0] the magnitude and res[6] high to sink for a positive residue, because a late
+divider edge gives an up pulse. The residue carries 9 fraction bits rather than 6, because its own rounding error
+reaches the loop unshaped and uncancelled.
 
 The residue shown after rising edge k belongs to divider edge k + 2. Its code is registered on edge k + 1 and
 launched on the falling edge between k + 1 and k + 2, so it holds from before that edge's window until the next
-falling edge. The code is therefore stable through the window only when the window closes before clk_div falls
-again, that is when the divider's high time exceeds the qwin width plus the modulator's phase error (up to
-0.8 ns), and the low time exceeds that phase error. The present divider output is high for about 8 oscillator cycles (2.35 ns at 3.4 GHz, 3.3 ns at
-2.44 GHz), while qwin is 2.76 to 4.43 ns wide. The code therefore changes inside qwin with the present blocks.
-The cancellation testbench shows this, with 990 code changes in 1000 windows at a 2.35 ns high time and a 3.5 ns
-window. A divider output high for 5.3 to 7.2 ns, or a register in the pump clocked by the end of qwin, is
-needed before the DAC can run.
+falling edge. The code is stable through the window when qwin closes before clk_div falls again. The divider
+output is high for 8 oscillator cycles, at least 3.13 ns in the low mode and 2.30 ns in the high mode, and its
+rising edge can lead the reference edge by up to 2 oscillator periods (0.57 ns in the high mode), so clk_div
+falls no sooner than 1.7 ns after the reference edge. qwin is 0.59 ns wide at typical and 0.83 ns at slow, which
+leaves about 0.9 ns of margin. The cancellation testbench moves every divider edge by its own phase error and
+counts no code change in 4000 windows of 0.9 ns at either mode's shortest high time, and 322 changes with a
+2.0 ns window in the high mode. With the earlier 3.5 ns window and a 2.35 ns high time it counts 999 changes in
+1000 windows.
+
+The gain starts from the mode's GAIN_START register times the pump code when the modulator starts, since the
+right gain is the pump current times the oscillator period over the DAC's charge a code, and the pump code
+carries the current. The registers' reset values are the design values at each mode's centre channel (100 µA a
+pump code for 0.4 and 0.294 ns, over 43.1 fC a DAC code). One gain serves both signs of the code. A gain for each
+sign was tried in the loop model and wandered, because the loop's static phase takes up most of an imbalance
+between them (jitter_cancellation_timing.md), so the DAC's sources and sinks must match in the pump.
 
 The gain adapts by sign-LMS. The comparator's decision for the window at divider edge m is taken on edges m + 1
 and m + 2 through two flops and meets the code launched for that window, delayed to edge m + 3. Agreement of the
 comparator with the code's sign means that the DAC took too little, so the gain rises by the step, otherwise it
-falls. Windows with a zero code are skipped. The error is the net-charge comparator and never `early`, whose sign
-is the residue's whatever the gain, so it would drive the gain to a limit.
+falls. Windows with a zero code are skipped. The error is the net-charge comparator and never
+`early`, whose sign is the residue's whatever the gain, so it would drive the gain to a limit.
 
 The path from the residue through the product and the rounding to the code register is longer than one 4 ns
 clk_div cycle. It must be given a two-cycle exception in the flow, which holds because the cancellation starts
@@ -213,7 +223,8 @@ only after the search, when clk_div stays within a few percent of 125 MHz.
 | Lock also needs the phase-error flag low throughout both windows | met, and the logic bench shows that an open loop whose count passes never locks, though the flag has no source in the detector yet |
 | The LMS error is the net-charge comparator after qwin, never `early` | met, though the comparator is not in the pump yet |
 | The scaled residue is rounded with first-order error feedback, with one code of range kept for it | met, and its share of the jitter is left to the model |
-| res0..res5 are launched on the falling clk_div edge and held through qwin | launched on the falling edge, but held through qwin only with a longer divider high time (see Cancellation) |
+| The DAC code never changes while qwin is open | met by the 0.59 ns window (0.83 ns at slow) against a divider that falls at least 1.7 ns after the reference edge (tb_thudra_cancel and the model's count) |
+| res0..res6 are launched on the falling clk_div edge and held through qwin | met, see Cancellation |
 
 ## Clock-domain crossings
 
@@ -267,12 +278,12 @@ cycles.
 | tb_thudra_cycle_counter | count within one of the ratio from 62.5 to 246 MHz, saturation, stopped and restarted divider, aborted window | 20 passed, 0 failed |
 | tb_thudra_ref_watchdog | no false flag in 2000 cycles, flag within 32 clk_div cycles at 100 to 246 MHz, held for 5 µs, cleared by the acknowledge | 25 passed, 0 failed |
 | tb_thudra_lock_detect | lock after the second good window and not the first, loss after one bad window, 257 and 258 counts, dead pump 0.3% off with the flag | 14 passed, 0 failed |
-| tb_thudra_regs | reset values, read-back, channel windows in both modes, every clamp and the sticky flag | 98 passed, 0 failed |
+| tb_thudra_regs | reset values (both start gains among them), read-back, channel windows in both modes, every clamp and the sticky flag | 104 passed, 0 failed |
 | tb_thudra_channel_math | pump trim at N = 19.52, 20.0, 20.48, 26.56, 27.2 and 27.84 for five bases against the formula, target and step | 48 passed, 0 failed |
 | tb_thudra_sequencer | search on a behavioural oscillator at three corners in each mode, mode start order, a wrong first start, three failed tries, start at full tail, unreachable targets, settle, ref_lost, restart and mode change | 112 passed, 0 failed |
 | tb_thudra_spread_profile | exact triangle on the whole word at N = 20.000, 20.05 and 27.05, mean ratio of each eighth and of the period with the MASH, no wrap, stop and new depth at the top | 29 passed, 0 failed |
-| tb_thudra_cancel | code changes only on falling edges and never in a 3.5 ns window at 50% duty, code against each edge's own phase, error feedback, limit, LMS from 3.0 and 20.0 to 9.25 (9.3 expected) with 24 dB of cancellation, runaway to 0.02 when fed `early`, hold | 15 passed, 0 failed |
-| tb_thudra_ctrl | cold start to lock in 24.0 µs, divide-by-16 during the preset, reference stopped for 5 µs and relock 8.3 µs after its return, low-mode channel, gain adaptation in lock, dead pump, unreachable channel, clamped channel | 29 passed, 0 failed |
+| tb_thudra_cancel | code changes only on falling edges and never in a 0.9 ns window (above qwin at slow) at 50% duty and at each mode's shortest divider high time (3.13 ns at 20.48, 2.30 ns at 27.84) with every divider edge moved by its own phase error, and 322 changes in 4000 windows of 2.0 ns seen in the high mode, code against each edge's own phase, error feedback, limit at 62, LMS from 6.0 and 24.0 to 13.83 and 13.87 (13.9 expected) with 27.8 dB of cancellation, runaway to 0 when fed `early`, 999 changes in 1000 windows seen with the earlier 3.5 ns window, hold | 22 passed, 0 failed |
+| tb_thudra_ctrl | cold start to lock in 24.0 µs, divide-by-16 during the preset, reference stopped for 5 µs and relock 8.3 µs after its return, low-mode channel with the gain started at 950 × 20 / 1024 = 18.555, gain adaptation in lock from 3.0 to 14.09 against the testbench's 13.72, dead pump, unreachable channel, clamped channel | 30 passed, 0 failed |
 | tb_mash111 | the MASH alone | 40 passed, 0 failed |
 | reset_mash111 | the MASH reset | 10 passed, 0 failed |
 | reset_thudra_ctrl | no unknown output through power-up, release between edges, on an edge, with clk_div stopped and with both clocks stopped, mid-cycle reset, stopped reference | 14 passed, 0 failed, 0 unknown output samples |
@@ -311,7 +322,7 @@ on) and writes its channel during the bias step. The first reference edge comes 
 | reference_stopped | 27.2 high, the reference stopped for 5 µs at 40 µs | lock before the stop; 0.5 µs into it ref_lost 1, lock 0 and pump code 0; at its end ref_lost still 1 and no lock since; relock within 12 µs of the return; ref_lost clear, the same code and no new search |
 | code_held_over_temperature (4) | 20.0 low and 27.2 high, each picked at −40 °C and swept to 125 °C, and picked at 125 °C and swept to −40 °C | the cold-start checks at the pick temperature; through a 40 µs sweep and 10 µs after it, lock never drops, the code and cal_done hold and the sequencer stays in run (8); vctrl inside the table's range at the end |
 | lock_needs_phase_error | high mode, spread off, N placed 0.2% below the frequency of the 27.2 code at the preset voltage | with the pump on, the cold-start checks; with the pump and DAC codes held at 0 from cal_done on, the same code is picked, every 256-cycle window counts 255 to 257 (the lock detector's count window), and lock is never asserted over 40 µs |
-| register_clamps | out-of-range writes to CHANNEL (18.0 low, 31.0 high), SPREAD_DEPTH, SPREAD_HALF_PERIOD, both pump bases, TAIL_START (0 and 9), GAIN_START and ADAPT_STEP during the bias step, and an in-range write after each of them but the depth | each out-of-range value reads back at the nearest end of its range, and both halves of the channel word at the window's edge; each such write sets the clamped flag, an in-range write leaves it clear, and writing 1 to STATUS bit 6 clears it; the loop then runs at 27.84 with the depth clamped to 1.0%, with the cold-start checks and a peak down-spread of 0.90 to 1.10% |
+| register_clamps | out-of-range writes to CHANNEL (18.0 low, 31.0 high), SPREAD_DEPTH, SPREAD_HALF_PERIOD, both pump bases, TAIL_START (0 and 9), GAIN_START_LOW (9000), GAIN_START_HIGH (4096) and ADAPT_STEP during the bias step, and an in-range write after each of them but the depth | each out-of-range value reads back at the nearest end of its range, and both halves of the channel word at the window's edge; each such write sets the clamped flag, an in-range write leaves it clear, and writing 1 to STATUS bit 6 clears it; the loop then runs at 27.84 with the depth clamped to 1.0%, with the cold-start checks and a peak down-spread of 0.90 to 1.10% |
 
 The 30 µs bound is the specification's cold-start row. The spread bounds are its 0.50% ±0.05% row, and the
 mean is half the depth with the same relative margin. The 0.5 µs and the relock bound follow the review's case
@@ -379,7 +390,7 @@ with the lock detector's phase-error condition removed by hand, it printed `fail
 ## Open items
 
 - The band search compares codes at the preset voltage, not at the middle of each code's range (see Band search).
-- The present divider's high time puts its falling edge inside qwin, so the DAC code changes in the window (see
+- The DAC's sources and sinks differ by 11% at typical in their charge a code, which one gain cannot cancel (see
   Cancellation).
 - The pump has no net-charge comparator and the detector has no phase-error flag yet, so charge_up and
   phase_error have no source in the circuits.

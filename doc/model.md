@@ -45,7 +45,8 @@ or a value that does not parse stops the read with the file name and line.
 | pump_unit | A | pump current a code step (Icp = pump_unit × code) |
 | pump_mismatch | | (Iup − Idn)/Icp; up is Icp(1 + m/2) and down Icp(1 − m/2) |
 | overlap | s | time both pump outputs stay on after the later edge |
-| dac_unit, dac_window | A, s | DAC current a code step, and the qwin width after each reference edge |
+| dac_unit, dac_window | A, s | DAC sink current a code step, and the qwin width after each reference edge |
+| dac_source_ratio | | the DAC source's current a code over the sink's; optional, 1 when left out |
 | preset_voltage | V | filter voltage while preset is high |
 | divider_delay | s | oscillator edge to clk_div edge |
 | divider_high_cycles | cycles | oscillator cycles that clk_div stays high |
@@ -80,7 +81,8 @@ step is cut there by bisection, so the phase stays exact. Beyond the table's end
 value. While preset is high the three nodes are held at the preset voltage.
 
 The pump current is the sum of Icp(1 + m/2) while up is on, −Icp(1 − m/2) while down is on, the DAC current
-(res magnitude × dac_unit, negative when res[5] is high) while qwin is open, and the correction for a measured
+(res magnitude × dac_unit, times dac_source_ratio when sourcing, negative when res[6] is high) while qwin is
+open, and the correction for a measured
 charge curve. With a curve, the detector cycle's charge is made equal to code × Q(lag) by a current over the
 overlap time after the reset, so the curve's shape is kept while the bulk of the charge lands where the ideal
 currents put it. Outside the curve's range it is extended along its end segments.
@@ -175,6 +177,7 @@ mirror (inside `vco_core`) and the detector's own noise are not included.
 | model_jitter_MODE_uncancelled_ps | the same run with cancel_on and adapt_on clear |
 | model_cancellation_MODE_db | 20 log of the uncancelled over the cancelled modulator share |
 | model_cancellation_held_MODE_db | the same with the DAC holding the code it had when qwin opened |
+| model_qwin_code_changes | DAC code changes while qwin is open, over both modes' cancelled runs (2^16 cycles each) |
 
 model_jitter_mash_low_ps and model_jitter_mash_high_ps stay beside these. They are the uncancelled share from the
 modulus sequence alone, the largest over each mode's three channels.
@@ -252,7 +255,8 @@ effect from the next event.
   mode check miss.
 - The frequency depends on vctrl, band and mode alone, with no drift, pulling or noise.
 - The pump's currents do not depend on the pump node's voltage except through a measured charge curve.
-- The DAC's sink and source are equal, and qwin starts at the reference edge.
+- The DAC's charge a code is each sign's mean over the charge run's codes, so its departure from a line (9% at
+  typical) is left out, and so is the time its current lags qwin. qwin starts at the reference edge.
 - The divider delay is the same for every modulus, and the reference is noiseless.
 - The divider takes the modulus shown after an edge for the period that starts at that edge, one period earlier
   than the transistor divider, unless `RunOptions::registered_modulus` is set. The jitter runs set it
@@ -264,7 +268,7 @@ effect from the next event.
 |---|---|
 | test_model_parameters | the test case reads, a missing, empty or garbled file fails (missing key, bad number, unknown or repeated key, negative part, short or missing table row, bad mode or noise kind, one-point curve), a written file reads back to the same numbers with its header first, a bad set or folder is not written, table interpolation, slope, lock voltage and nearest code by hand |
 | test_loop_simulation | matrix exponential by hand, the state update against Z(1 MHz) within 0.1%, detector edges, early and phase_error, a 100 ps reference step on a straight tuning law against the continuous closed loop (zero crossing within 4%, overshoot within 10%, largest difference under 8 ps), a charge curve on the ideal line changing nothing and one of twice its slope moving the zero crossing earlier, cold start through the logic to lock within 20 to 30 µs, a table that no code reaches, which must fail, exactly 375 of 500 reference edges of each kind in 4 µs with 1 µs stopped, and register reads of the reset values, a write and a clamped write |
-| test_jitter | a white density through a first-order low-pass against its closed form within 1e-4, the jitter of that density, log-log interpolation of a source and refusal of a backwards, negative or one-point source, each loop transfer far inside and outside the loop (2πN/Icp, 2π f0, Kvco/f, 1), a tone in the phase record against A/√2/f0 within 1%, white phase against its band share within 3%, the sampled timing density, the DAC spread against a known average, a noise file read and a missing, garbled, NaN or backwards file refused, phase steps of a sine with known steps at known phases found within 2e-5 rad, ISF interpolation round the cycle, and the held-code cancellation lowering the modulator's residue on the test case |
+| test_jitter | a white density through a first-order low-pass against its closed form within 1e-4, the jitter of that density, log-log interpolation of a source and refusal of a backwards, negative or one-point source, each loop transfer far inside and outside the loop (2πN/Icp, 2π f0, Kvco/f, 1), a tone in the phase record against A/√2/f0 within 1%, white phase against its band share within 3%, the sampled timing density, the DAC spread against a known average, a noise file read and a missing, garbled, NaN or backwards file refused, phase steps of a sine with known steps at known phases found within 2e-5 rad, ISF interpolation round the cycle, and the held-code cancellation lowering the modulator's residue on the test case, and DAC code changes inside qwin counted (more than half the windows at 3.5 ns with a 2.35 ns high time, none at 0.5 ns or with the code held) |
 | test_loop_figures | least and largest picked in both orders and over channels in both orders, pump trim by hand, lock point at the local slope, Welch scaling against the variance, L(f) by hand, the uncancelled MASH jitter from the Verilated sequence against the closed form within 8% at 27.2 and 20.48, peak down-spread of a known triangle |
 
 ## Results on the test case

@@ -5,23 +5,119 @@ in the low mode and 24.7 ps in the high mode, against 1.8 ps. Device noise gave 
 was the modulator's residue, which the cancellation DAC made larger than without it (4.85 and 3.83 ps
 uncancelled), so the model printed -12.8 and -16.2 dB of cancellation.
 
-The cause is the DAC code's timing. The logic launches res0..res5 on the falling divider edge, and the divider
-output is high for only about 8 oscillator cycles (2.4 to 3.2 ns), while qwin is 3.4 ns wide at typical. The
-divider falls again inside the window in 74% of the low mode's windows and in every high-mode window, so the DAC
-delivers the next residue's code for the rest of the window. The sign-LMS then sees an error that does not belong
-to the code it adapts and drives the gain up (rms code 7.6 and 9.6, against 6.7 and 5.0 with the code held).
+The cause was the DAC code's timing. The logic launches the code on the falling divider edge, and the divider
+output is high for only about 8 oscillator cycles (2.4 to 3.2 ns), while qwin was 3.4 ns wide at typical. The
+divider fell again inside the window in 74% of the low mode's windows and in every high-mode window, so the DAC
+delivered the next residue's code for the rest of the window. The sign-LMS then saw an error that did not belong
+to the code it adapted and drove the gain up (rms code 7.6 and 9.6, against 6.7 and 5.0 with the code held).
 
 The first two rows below are from S7. The others are from `build/bin/cancel_study` on the parameters of a typical
 blocks run at commit 9845155, before the pump changes, where the first two rows came out within 0.2 dB of S7's:
 
 | Variant | Low mode (dB) | High mode (dB) |
 |---|---|---|
-| As timed now | -12.8 | -16.2 |
+| As timed then | -12.8 | -16.2 |
 | Code held through qwin | 7.1 | 7.3 |
 | Code held, qwin a seventh as wide with the same charge a code | 12.1 | 12.5 |
 | The same with half the DAC unit | 12.5 (gain at its ±30 unit limit) | 16.7 |
 
-The fix is not in the tree yet. The code must be held through qwin, either by a divider output that stays high
-longer than qwin plus the modulator's phase error, or by a register in the pump that the end of qwin clocks. The
-narrower window and the finer DAC unit are needed on top of that to reach the 15 dB that the jitter budget takes.
-Until then the jitter rows stay on the pending list.
+## Attempts
+
+Each attempt below names its commit and its runs. The study runs are `build/bin/cancel_study PARAMETERS N
+[WINDOW_SCALE CHARGE_SCALE]...` at N = 20.0 and 27.2, each variant over 2^16 reference cycles, on the committed
+typical parameter set `tests/cases/model_parameters_tt.txt` (from commit d38c958) unless said otherwise. A scale
+pair multiplies qwin and the DAC's charge a code, and the gain starts from its ideal value through the mode's
+GAIN_START register. All figures are model estimates.
+
+### 1. Narrow window, finer and wider DAC code, finer residue (logic and model)
+
+The window was made short enough to close before the divider falls, rather than adding a register in the pump.
+A register clocked by the end of qwin would need the next code ready before the window ends, which the falling
+edge gives only when the window is wider than the divider's high time, and such a window cancels poorly. With
+the code launched on the falling edge as before, the code stays put through any window that closes within
+1.7 ns of the reference edge (8 cycles at 3.48 GHz less two periods of modulator lead).
+
+The code grew to 7 bits (res[5:0] magnitude, res[6] sign, limit ±62), so that half the charge a code fits the
+low mode's gain. The MASH residue grew from 6 to 9 fraction bits, because its own rounding error is white at the
+detector and neither the error feedback nor the DAC removes it. The start gain became the mode's GAIN_START
+register (0x08 low, 0x0A high, per pump code step) times the pump code.
+
+Commit a976ef6, with the model counting DAC code changes while qwin is open:
+
+| Variant (low / high mode) | Residue 6 fraction bits (ps) | Residue 9 fraction bits (ps) | Code changes in qwin |
+|---|---|---|---|
+| uncancelled | 4.851 / 3.828 | 4.851 / 3.828 | 0 |
+| qwin 3.42 ns as timed | 20.950 / 24.570 | 20.935 / 24.553 | 35278 / 65536 |
+| code held through qwin | 2.126 / 1.644 | 1.939 / 1.629 (8.0 / 7.4 dB) | 0 (held) |
+| qwin × 0.25, charge × 1 | 1.261 / 0.940 | 0.981 / 0.907 (13.9 / 12.5 dB) | 0 |
+| qwin × 0.25, charge × 0.5 | 1.092 / 0.626 | 0.808 / 0.584 (15.6 / 16.3 dB) | 0 |
+| qwin × 0.143, charge × 0.5 | 1.104 / 0.559 | 0.719 / — (16.6 dB low) | 0 |
+| qwin 0.575 ns, 43.1 fC a code (× 0.168, × 0.504) | | 0.726 / 0.530 (16.5 / 17.2 dB) | 0 |
+
+The last row is the pump design that followed: 75 µA units in a 0.58 ns window. The Icarus test
+(tb_thudra_cancel) counts no code change in 4000 windows of 0.8 ns, qwin at slow, at each mode's shortest high
+time (3.13 ns at 20.48, 2.30 ns at 27.84) with every divider edge moved by its own phase error. `make rtl-test`,
+`make unit` and `make logic-bench` passed.
+
+### 2. The pump built to it, and the DAC measured (circuits)
+
+Commit c6bfe73 narrowed the window in circuits/pfd.sp to 10 squares of rppd and a 4 × 4 µm cap_cmim and gave
+circuits/cp.sp a 7-bit DAC of 75 µA units, bit buffers, window switches of 96/48 µm with inv_8 drivers, and a
+trim leg five times as large, because every DAC unit outside its window runs into the dummy node. A new DAC charge
+run (benches/pfdcp_dac.cir) in the pump bench sets one code a reference cycle, with reference and divider edges
+together, and takes the charge a code of each sign. `characterise pfdcp` one corner at a time (tt, slow and fast,
+281, 294 and 265 s of ngspice CPU) gave:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| pfd_qwin_ps | 586 | 829 | 427 |
+| cp_dac_source_fc (charge a code, sourcing) | 32.9 | 45.7 | 24.6 |
+| cp_dac_sink_fc | 29.7 | 40.0 | 22.7 |
+| cp_dac_design_fc (75 µA × qwin) | 43.9 | 62.2 | 32.0 |
+| cp_dac_source_sink_pct | +10.9 | +14.3 | +8.5 |
+| cp_dac_linearity_pct (one code's charge a code against its sign's mean, codes 4, 16, 48) | 9.1 | 20.4 | 9.9 |
+
+The DAC gives about 30% less charge than its design, because its current takes about 0.25 ns to follow qwin
+through the window drivers and the switches, and it gives it unevenly: the sources deliver 11% more than the
+sinks at typical, and the charge a code falls from code 16 to code 48 by 13% (source) and 7% (sink). Hand runs
+of the same deck at typical on the way there gave about 11 fC a code at +16 with nand2_1 and inv_1 window
+drivers and 32/16 µm window switches, and 33.5, 30.3, 23.5 and 28.0 fC a code at +16, -16, +48 and -48 with the
+inv_8 drivers on those switches.
+
+With one gain for both signs, the model on the committed parameter set with the measured window (0.58 ns), the
+sink's 49.1 µA a code and the source-over-sink ratio (`dac_source_ratio`) gives at N = 20.0 (commit 4753e95):
+
+| Source over sink | Modulator (ps) | Cancellation (dB) |
+|---|---|---|
+| 1.00 | 0.704 | 16.8 |
+| 1.03 | 1.907 | 8.1 |
+| 1.06 | 3.521 | 2.8 |
+| 1.15 | 8.301 | -4.7 |
+
+An unequal source and sink leaves charge in proportion to |residue|, which the loop sees at low frequency, so
+the DAC must match within about 1% for the 15 dB. Two ways of adapting the imbalance in the logic were tried in
+the model and dropped:
+
+- A gain for each sign (commit c6bfe73) gave 8.86 and 3.56 ps with the wide window (as timed and held, against
+  20.9 and 1.94 ps with one gain) and 11.66 ps with a matched narrow DAC, against 0.70 ps. The loop's own static
+  phase takes up most of a wrong imbalance, so the comparator sees it only through the difference between the
+  mean and the median of |residue|, and each sign's step noise makes the gains wander.
+- A common gain with an imbalance adapted at a sixteenth of its step (not committed) gave 3.59 ps at a ratio of
+  1.15 and 5.66 ps at 1.00.
+
+Static phase error (9.7, 13.8 and 22.3 ps), reference spur (-77.6, -78.3 and -76.9 dBc) and the pump's other
+figures stay within their limits. The pump's power rose from 4.2 to 10.1 mW at typical, because the DAC's
+4.7 mA of sources and sinks now run all the time through the dummy node, and the trim leg takes 1 mA more.
+
+### 3. The blocks bench on the final tree
+
+`characterise blocks` at tt on commit 4753e95, with the model taking the DAC's measured sink current a code and
+source-over-sink ratio from the new charge run. The figures are in the section below.
+
+## State
+
+The code no longer changes inside qwin (0 changes in the model's jitter runs and in the Icarus test), the LMS
+starts from the mode and pump code, and the rounding keeps its error feedback. The cancellation still misses the
+15 dB, now because the narrow-window DAC is neither balanced nor linear. A DAC whose sources and sinks match
+within about 1% at every corner (a trim of one against the other, or a window built so that both polarities
+switch alike) is the next step, and its nonlinearity must be measured again after that.

@@ -40,10 +40,12 @@ Three amplifiers keep the currents matched:
   works against a fixed 200 µA source, so the buffer carries no DC current and the DAC's units stay on the
   replica's bias lines (see pump_dac_ratio.md).
 
-The cancellation DAC has a sign bit (res5) and five binary bits of 25 µA units. Its units steer into out only
-while qwin is high. The largest modulator charge is two periods at 2.44 GHz times 3.1 mA, 2.5 pC, and one
-25 µA step in the 3.51 ns window at typical is 88 fC, about 1/28 of it. The window, and so the step, changes
-by −21% to +26% over the corners, which the gain adaptation absorbs.
+The cancellation DAC has a sign bit (res6) and six binary bits of 75 µA units. Its units steer into out only
+while qwin is high, and into the dummy node otherwise. qwin is 0.59 ns wide at typical, so that it closes before
+the divider output falls again and the code stays put through it. A 75 µA step in that window is 44 fC by
+design, and the charge run measures 32.9 fC sourcing and 29.7 fC sinking, because the DAC's current lags qwin
+by about 0.25 ns (jitter_cancellation_timing.md). The window, and so the step, changes by −27% to +41% over the
+corners, which the gain adaptation absorbs. The source and sink do not match, which it cannot absorb.
 
 | Port | Meaning |
 |---|---|
@@ -51,7 +53,7 @@ by −21% to +26% over the corners, which the gain adaptation absorbs.
 | qwin | DAC window from the detector |
 | out | pump output to the filter |
 | code0..code4 | pump current in 100 µA units, 8 to 31 |
-| res0..res5 | DAC magnitude (res0..res4) and sign (res5 high sinks) |
+| res0..res6 | DAC magnitude (res0..res5) and sign (res6 high sinks) |
 | preset, vpreset | filter preset and its target voltage |
 | ibias | 50 µA sunk by the bias block, into a PMOS diode from vdd |
 | vdd, vss | 1.2 V supply |
@@ -71,6 +73,7 @@ tools/bench_pump.cpp runs these decks at the corner it is given, one ngspice pro
 | gain_high_v2, gain_high_code | the oscillator's high-mode code nearest 3.40 GHz at vctrl 0.6 V, and that code at 0.3 and 0.9 V (measure_vco_gain in tools/bench_vco.cpp) |
 | pump_dc | benches/pfdcp_dc.cir: Iup and Idn with out held at 0.3 to 0.9 V in 0.1 V steps, codes 8, 16, 20 and 31, up and down on the same instance; on a fifth instance the DAC at full scale with its window held open, sourcing and then sinking |
 | pump_charge_03, _06, _09 | benches/pfdcp_charge.cir: detector and pump at code 20 into the filter, settled at vctrl 0.3, 0.6 or 0.9 V, with one phase case a 16 ns cycle (0, ±100, ±400 and ±700 ps, signs alternating); the charge of each case, up and dn widths, early and the qwin width |
+| pump_dac | benches/pfdcp_dac.cir: detector and pump at code 20 into the filter at vctrl 0.6 V with reference and divider edges together, one DAC code a 16 ns cycle (0, 0, +16, −16, +48, −48, +4, −4), each set halfway between two windows; the charge of each cycle, the qwin width, and the sign bit checked at every window (mismatch samples leave it out) |
 | pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at that point's zero-charge phase with the filter at vctrl; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
 
 The DC deck used to be written by the bench program. As a plain deck it gives the same currents, within
@@ -94,6 +97,11 @@ charge at 0.7 ns.
 | cp_charge_gain_fc_per_ps | slope of that line at vctrl 0.6 V |
 | pfd_overlap_ps | mean of the up and dn widths at zero phase, vctrl 0.6 V |
 | pfd_qwin_ps | cancellation window width at zero phase |
+| cp_dac_source_fc, cp_dac_sink_fc | DAC charge a code, sourcing and sinking, the mean over codes 4, 16 and 48 of each sign after the code-0 charge, from the DAC charge run at vctrl 0.6 V; the loop model takes the sink's over qwin as its DAC unit and the ratio of the two |
+| cp_dac_design_fc | 75 µA times pfd_qwin_ps, the charge a code that the start gains assume |
+| cp_dac_charge_error_pct | the mean of source and sink against cp_dac_design_fc, in percent |
+| cp_dac_source_sink_pct | source over sink less one, in percent |
+| cp_dac_linearity_pct | largest departure of one code's charge a code from its sign's mean, in percent |
 | pfd_early_errors | early readings that are wrong at 100 ps and more, over the three charge runs |
 | static_phase_error_ps | worst magnitude of the three lock offsets |
 | static_phase_drift_ps | worst change between the last two 4-cycle windows of a lock run |
@@ -156,7 +164,35 @@ commit 367c1a3 (same netlists and bench, the step check's comparison moved into 
 | wall time on the shared machine | 8 min 44 s | 8 min 42 s | 8 min 54 s |
 
 The bench before these changes took 600 s of ngspice CPU and 10 min 7 s at typical (commit d6dfadd, same
-machine). The static phase error is positive when the divider edge comes after the reference edge.
+machine).
+
+With the 0.59 ns window and the 7-bit DAC of 75 µA units (circuits at commit c6bfe73, the same bench with the
+DAC charge run), one run at each corner:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| pfdcp_kvco_mhz_per_v | 137.9 | 124.6 | 144.8 |
+| cp_mismatch_max_pct | 0.45 | 1.07 | 0.32 |
+| cp_dac_ratio_pct (DC, full scale) | 4.31 | 23.5 | 2.84 |
+| cp_linearity_03_pct / _06_pct / _09_pct | 3.32 / 0.85 / 5.32 | 3.74 / 2.35 / 8.56 | 3.05 / 1.00 / 0.45 |
+| cp_charge_gain_fc_per_ps | 1.496 | 1.474 | 1.526 |
+| pfd_overlap_ps | 421 | 605 | 309 |
+| pfd_qwin_ps | 586 | 829 | 427 |
+| cp_dac_source_fc / cp_dac_sink_fc | 32.9 / 29.7 | 45.7 / 40.0 | 24.6 / 22.7 |
+| cp_dac_design_fc | 43.9 | 62.2 | 32.0 |
+| cp_dac_charge_error_pct | −28.7 | −31.1 | −26.1 |
+| cp_dac_source_sink_pct | +10.9 | +14.3 | +8.5 |
+| cp_dac_linearity_pct | 9.1 | 20.4 | 9.9 |
+| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +9.7 / +3.7 / +1.2 | −13.8 / −8.6 / +10.2 | +22.3 / +12.5 / +7.3 |
+| static_phase_error_ps | 9.7 | 13.8 | 22.3 |
+| static_phase_drift_ps | 0.89 | 1.64 | 0.60 |
+| ref_spur_dbc (worst) | −77.6 | −78.3 | −76.9 |
+| pump_power_mw (vctrl 0.6 V) | 10.08 | 9.25 | 11.03 |
+| ngspice CPU of the whole bench | 281 s | 294 s | 265 s |
+
+The pump's power rose by about 6 mW, because the DAC's 4.7 mA of sources and sinks run all the time (into the
+dummy node outside the window) and its trim leg takes 1 mA more. The mismatch samples were not run on these
+circuits. The static phase error is positive when the divider edge comes after the reference edge.
 
 Mismatch sample 6 at typical was run by hand with a header made like signoff's sample headers (mos_tt_mismatch,
 res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch, `.option seed=6`, SIGNOFF_SEED=6), at commit 367c1a3.

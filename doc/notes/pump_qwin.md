@@ -1,8 +1,23 @@
 # Cancellation window
 
 The window is a flop started by ref and reset from its own output through an RC delay. While qwin is high it
-charges about 200 fF (cap_cmim, 11.5 × 11.5 µm) through 16.1 kΩ of rppd (0.5 × 31 µm), and a nand2 of the
-capacitor voltage and qwin resets the flop once the capacitor passes the gate's threshold. An NMOS on the flop's
+charges about 25 fF (cap_cmim, 4 × 4 µm) through about 2.6 kΩ of rppd (0.5 × 5 µm), and a nand2 of the
+capacitor voltage and qwin resets the flop once the capacitor passes the gate's threshold. The window must close
+before the divider output falls again, no sooner than 1.7 ns after the reference edge, because the DAC code
+changes on that edge (jitter_cancellation_timing.md). At this width the flop's and gates' own delays give most of
+it.
+
+| Corner | Width (pfd_qwin_ps) | Against typical |
+|---|---|---|
+| tt | 586 ps | |
+| slow | 829 ps | +41% |
+| fast | 427 ps | −27% |
+
+These come from the pump bench's charge run at vctrl 0.6 V (circuits at commit c6bfe73).
+
+## The 3.5 ns window
+
+The window before it charged about 200 fF (cap_cmim, 11.5 × 11.5 µm) through 16.1 kΩ of rppd (0.5 × 31 µm). An NMOS on the flop's
 Q_N empties the capacitor within about 0.3 ns of the window's end, so the generator is ready again long before
 the next reference edge, whatever the corner.
 
