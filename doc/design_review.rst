@@ -27,9 +27,9 @@ Findings on the plan
      - Known-answer model jitter with the DAC off, the jitter rows with it on, and the cancellation figure at every
        corner.
      - partly: the known-answer test exists (finding 19), and the blocks bench gives the jitter estimate at
-       typical by source (``doc/model.md``). With the DAC timed as the logic and pump time it, the cancellation
-       adds jitter instead of removing it (21.0 and 24.6 ps against 4.85 and 3.83 ps uncancelled, commit
-       9845155), because of second-review case 5. The jitter rows are pending
+       typical by source (``doc/model.md``). The DAC code now holds through qwin (finding 24), but the
+       narrow-window DAC's sources and sinks differ by 11%, so the cancellation gives only -2.0 and +2.1 dB
+       at typical (commit 4753e95). The jitter rows and the DAC's balance are pending
    * - 2
      - Kit flip-flops give 0.35 to 0.7 ns of up/down overlap, so 15% pump mismatch gives 65 to 120 ps of static
        phase error and folds modulator noise in-band.
@@ -155,17 +155,18 @@ Cases from the second review
      - Round with first-order error feedback in the logic, keep one code of DAC range for it, and include the
        rounding in the jitter estimate.
      - Model jitter with the rounding.
-     - partly: the model's jitter runs go through the Verilated rounding. With the code held through qwin the
-       cancellation reaches 7.2 and 7.3 dB, and 12.5 and 16.7 dB with a narrower qwin and half the DAC unit
-       (``build/bin/cancel_study``, commit 9845155), against the 15 dB the budget takes. Pending
+     - yes: the model's jitter runs go through the Verilated rounding, now on a 9-bit residue fraction and a
+       7-bit code. With a balanced DAC of the pump's window and charge a code the model cancels 16.5 and 17.2 dB
+       (``build/bin/cancel_study``, commit a976ef6). The DAC's imbalance that keeps the blocks bench's figure
+       lower is finding 24's, not the rounding's
    * - 5
      - The DAC code comes from clk_div registers and changes inside qwin, so the DAC delivers part of two residues.
      - serious
      - Launch res0..res5 on the falling edge of clk_div and constrain them to be stable through qwin.
      - A timing check of res0..res5 against qwin.
-     - measured, not met: the codes are launched on the falling edge, but the divider output is high for only
-       about 8 oscillator cycles, so the edge falls inside qwin in 74% (low mode) and 100% (high mode) of the
-       model's windows (``cancel_study``). A longer high time or a register in the pump is needed. Pending
+     - yes: qwin is 0.59 ns wide (0.83 ns at slow) and closes before the divider output falls, no sooner than
+       1.7 ns after the reference edge. ``tb_thudra_cancel`` counts no change in 0.9 ns windows at both modes'
+       shortest high time, and the model's jitter runs count none (finding 24, commit 4753e95)
 
 Findings on the first loop
 --------------------------
@@ -305,3 +306,20 @@ from the loop bench's comparison of the model with the settling run.
      - partly: the loop bench's model takes the charge run's gain at the bias block's current and agrees within
        5.5, 5.6 and 7.1% (``doc/loop.md``). The blocks bench's model and the base codes are not changed yet, so
        its bandwidth rows are optimistic. Pending
+   * - 24
+     - The cancellation adds jitter: 21.3 and 24.7 ps against 4.85 and 3.83 ps uncancelled, because res changes
+       inside qwin (the divider falls 2.35 to 3.2 ns after it rises, and qwin is 3.4 ns). Holding the code gives
+       7 dB and a seventh-wide window 12 dB, against the 15 dB budget. The LMS starts from one constant, which
+       fits only the high mode.
+     - serious
+     - Keep the DAC code stable through every window at every channel and corner, give the DAC the range and
+       resolution both modes need, round with error feedback, and start the gain from the mode and pump code.
+     - Model: code changes inside qwin counted (must be 0) and at least 15 dB in both modes. Icarus test of the
+       code against qwin. pfdcp: the DAC's charge a code against the model's at every corner.
+     - partly: qwin is 0.59 ns (0.83 ns at slow) and closes before clk_div falls, the code has 7 bits and the
+       residue 9 fraction bits, and the gain starts from GAIN_START_LOW or GAIN_START_HIGH times the pump code.
+       The model counts no code change inside qwin over 2^16 cycles a mode, and ``tb_thudra_cancel`` none at either mode's
+       shortest high time. pfdcp prints the DAC's charge a code of each sign at every corner (29.7 to 45.7 fC,
+       26 to 31% under the design's), and the model takes it. The sources and sinks differ by 9 to 14%, and the
+       model cancels -2.0 and +2.1 dB at typical (commit 4753e95), against 16.8 dB with them matched.
+       Pending (``doc/notes/jitter_cancellation_timing.md``)

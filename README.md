@@ -73,9 +73,12 @@ does not take either yet, so its bandwidth rows are optimistic by roughly the sa
 The random jitter is a model estimate from .noise runs of the pump, filter, bias and divider and from the
 oscillator's impulse sensitivity, plus the modulator's residue from an event-driven run through the logic
 (`doc/model.md`). In S7 the device sources give 1.22 ps (low mode) and 1.53 ps (high mode), most of it noise on
-the oscillator's bias line. The cancellation DAC, timed as the logic and pump time it, makes the modulator's share
-worse (21.2 and 24.6 ps against 4.85 and 3.83 ps uncancelled), because its code changes inside qwin. With the
-code held through qwin the model gives 7.1 and 7.3 dB of cancellation, short of the 15 dB that the budget takes.
+the oscillator's bias line. The cancellation DAC, timed as the logic and pump time it, made the modulator's share
+worse (21.2 and 24.6 ps against 4.85 and 3.83 ps uncancelled), because its code changed inside qwin. With qwin
+narrowed to 0.59 ns and a 7-bit DAC (`characterise blocks` at tt, commit 4753e95) the code no longer changes in
+the window, and the estimate is 6.25 and 3.38 ps. The modulator's share is 6.13 and 3.01 ps, because the DAC's
+sources give 11% more charge a code than its sinks, while a balanced DAC would cancel about 17 dB
+(`doc/notes/jitter_cancellation_timing.md`).
 
 ![Phase noise by source at typical](doc/img/jitter_sources_tt.png)
 
@@ -177,7 +180,7 @@ To repeat the random jitter estimate on a finished blocks run at typical, or to 
 its parameters:
 
     build/bin/characterise jitter        # in the run's environment, from tools/dev_env.sh
-    build/bin/cancel_study RUN_DIR/model_parameters.txt 27.2
+    build/bin/cancel_study RUN_DIR/model_parameters.txt 27.2 0.5 1   # then qwin and charge a code scale pairs
 
 To run the whole test suite as CI does (the C++ tests, the logic testbenches, `signoff run` on every
 configuration in `signoff/`, then the pending list):

@@ -184,60 +184,53 @@ modulus sequence alone, the largest over each mode's three channels.
 
 ### Cancellation
 
-The modulator's share is the one that misses. With the cancellation as the logic and the pump time it, the DAC
-makes the modulator's jitter several times larger instead of 15 dB smaller (results below). The code for divider
-edge m is launched on the falling clk_div edge after edge m - 1. The divider's output stays high for 8 oscillator
-cycles (3.2 ns at 2.5 GHz, 2.35 ns at 3.4 GHz) while qwin is 3.4 ns wide at typical, so in most windows clk_div
-falls again before qwin closes and the DAC delivers the next residue's code for the rest of the window (second
-review, case 5). The LMS comparator then sees charge that follows the wrong residue, and the gain climbs, which
-makes it worse.
+The DAC code for divider edge m is launched on the falling clk_div edge after edge m - 1, and qwin (0.59 ns at
+typical, 0.83 ns at slow) closes before clk_div falls again, no sooner than 1.7 ns after the reference edge. The
+model counts every change of the DAC's code while qwin is open (model_qwin_code_changes), which must be 0. The
+DAC's charge a code comes from the pump bench's DAC charge run at the same corner: dac_unit is the sink's charge
+a code over qwin and dac_source_ratio the source's over the sink's.
 
-`build/bin/cancel_study PARAMETERS N` runs the same channel with the cancellation changed one step at a time, each
-over 2^16 reference cycles. Holding the code through qwin gives about 7 dB. The gain is then not what limits it:
-the LMS settles where a fixed ideal gain (Icp·T0/(unit·qwin)) lands. A window one seventh as wide with the same
-charge a code gains another 5 dB, because the DAC's charge then lands close to the detector's pulse and the
-phase at the next reference edge sees less of their difference. The rest is mostly the DAC's rounding (second
-review, case 4). The error feedback shapes it to first order, but one 25 µA unit is 0.1 to 0.15 oscillator
-periods at 2 mA, and halving the unit on top of the narrow window gives 16.7 dB in the high mode. In the low mode
-the product then reaches the ±30 unit limit, so halving does not help there.
+`build/bin/cancel_study PARAMETERS N [WINDOW_SCALE CHARGE_SCALE]...` runs one channel with the cancellation
+changed one step at a time, each over 2^16 reference cycles, with the gain started at its ideal value. On the
+committed typical parameter set, a balanced DAC of the pump's window and design charge a code (0.575 ns,
+43.1 fC) cancels 16.5 dB at N = 20.0 and 17.2 dB at N = 27.2, where the code held through the earlier 3.4 ns
+window gave 8.0 and 7.4 dB. The narrow window puts the DAC's charge close to the detector's pulse, so the phase
+at the next reference edge sees less of their difference. Half the charge a code of the earlier DAC and a 9-bit
+residue fraction keep the rounding's share small. An imbalance between the DAC's sources and sinks leaves
+charge in proportion to |residue|, which reaches the loop at low frequency: on the same parameters with the
+measured window and charge a code, a source 3% stronger than the sink cuts 16.8 dB to 8.1 dB, and 6% to 2.8 dB.
+`doc/notes/jitter_cancellation_timing.md` has every variant.
 
 ### Results at typical
 
 These are model estimates from `.noise` and the ISF at typical, from `build/bin/characterise blocks` with
-`source tools/dev_env.sh tt RUNDIR` at commit 9845155 (schematic, with estimated wire loads), in 37 minutes
-with THUDRA_VCO_THREADS=2. The cancellation study is `build/bin/cancel_study RUNDIR/model_parameters.txt N` on
-the parameters of the same run, at commit 6169fcd.
+`source tools/dev_env.sh tt RUNDIR` at commit 4753e95 (schematic, with estimated wire loads), in 13.8 minutes and
+1160 s of ngspice CPU with THUDRA_VCO_THREADS=1 on the shared machine. The earlier figures, with the 3.4 ns window, are from commit 9845155.
 
-| Figure (ps) | Low mode, N = 20.0 | High mode, N = 27.2 |
-|---|---|---|
-| model_jitter_MODE_ps | 21.00 | 24.61 |
-| pump | 0.246 | 0.246 |
-| filter | 0.042 | 0.043 |
-| bias | 1.179 | 1.503 |
-| divider | 0.083 | 0.062 |
-| oscillator | 0.158 | 0.104 |
-| modulator, as timed | 20.96 | 24.56 |
-| modulator, uncancelled | 4.85 | 3.83 |
-| model_jitter_mash_MODE_ps | 5.19 | 3.85 |
+| Figure (ps) | Low mode, N = 20.0 | High mode, N = 27.2 | Low, commit 9845155 | High, commit 9845155 |
+|---|---|---|---|---|
+| model_jitter_MODE_ps | 6.25 | 3.38 | 21.00 | 24.61 |
+| pump | 0.276 | 0.253 | 0.246 | 0.246 |
+| filter | 0.042 | 0.043 | 0.042 | 0.043 |
+| bias | 1.197 | 1.508 | 1.179 | 1.503 |
+| divider | 0.083 | 0.062 | 0.083 | 0.062 |
+| oscillator | 0.158 | 0.104 | 0.158 | 0.104 |
+| modulator, as timed | 6.125 | 3.014 | 20.96 | 24.56 |
+| modulator, uncancelled | 4.850 | 3.827 | 4.85 | 3.83 |
+| model_jitter_mash_MODE_ps | 5.19 | 3.84 | 5.19 | 3.85 |
 
-The rows ask for at most 1.8 ps (1.4 ps stretch) and miss, on the modulator's share. The device sources alone
-come to 1.22 ps and 1.53 ps. Of these the bias line into the oscillator's tail is the largest: the oscillator moves
-by 0.24 and 0.44 MHz for each µA of its reference current, and the bias block's output noise below the
-line's 8 MHz filter corner reaches the tail unfiltered.
-
-| Cancellation variant (ps) | Low mode | High mode |
-|---|---|---|
-| uncancelled | 4.851 | 3.828 |
-| as timed, code launched on the falling divider edge | 20.965 (-12.7 dB) | 24.559 (-16.1 dB) |
-| as timed, model divider without its modulus latency | 4.851 (the gain adapts to zero) | 3.828 (the same) |
-| code held through qwin | 2.129 (7.2 dB) | 1.647 (7.3 dB) |
-| code held, ideal gain, no adaptation | 2.095 | 1.644 |
-| code held, qwin one seventh as wide | 1.204 (12.1 dB) | 0.904 (12.5 dB) |
-| the same with half the DAC unit | 1.145 (12.5 dB, code limited) | 0.560 (16.7 dB) |
-
+The rows ask for at most 1.8 ps (1.4 ps stretch) and miss, on the modulator's share. The code no longer changes
+inside qwin (model_qwin_code_changes 0 over both modes' 2^16 cycles), so the modulator's share falls from 20.96 and
+24.56 ps to 6.13 and 3.01 ps, but the cancellation gives only -2.0 and +2.1 dB (model_cancellation_MODE_db). The
+run's DAC charge run gives 32.9 fC a code sourcing and 29.7 fC sinking (dac_source_ratio 1.109), and the model
+shows that the sources and sinks must match within about 1% for the 15 dB. The device sources come to 1.24 and
+1.53 ps. Of these the bias line into the oscillator's tail is the largest: the oscillator moves by 0.24 and
+0.44 MHz for each µA of its reference current, and the bias block's output noise below the line's 8 MHz filter
+corner reaches the tail unfiltered. The DAC's own noise adds 0.14 and 0.11 ps to the pump's share.
 ![Phase noise by source at typical](img/jitter_sources_tt.png)
 
 `tools/plot_jitter.sh RUNDIR doc/img/jitter_sources_tt.png` draws the plot from the run's `jitter_sources.txt`.
+The plot is from the run at commit 4753e95.
 
 ## Driving the logic
 

@@ -109,10 +109,30 @@ Static phase error (9.7, 13.8 and 22.3 ps), reference spur (-77.6, -78.3 and -76
 figures stay within their limits. The pump's power rose from 4.2 to 10.1 mW at typical, because the DAC's
 4.7 mA of sources and sinks now run all the time through the dummy node, and the trim leg takes 1 mA more.
 
+The DAC charge run is a transient with logic edges, so it was checked once at typical against the same deck at
+half its step ceiling (50 ps) and half its guide spacing (7.5 ps), run by hand in the pfdcp run folder with the
+bench's sources and guide written again by a script. The full-step copy reproduced the bench's charges within
+0.03 fC. The half-step run moved no cycle's charge by more than 0.38 fC, the source's charge a code by 0.01% and
+the sink's by 0.06%, against a tolerance of 0.2% of the charge a code.
+
 ### 3. The blocks bench on the final tree
 
-`characterise blocks` at tt on commit 4753e95, with the model taking the DAC's measured sink current a code and
-source-over-sink ratio from the new charge run. The figures are in the section below.
+`characterise blocks` at tt on commit 4753e95 (THUDRA_VCO_THREADS=1, 13.8 minutes and 1160 s of ngspice CPU),
+with the model taking the DAC's measured sink current a code (50.7 µA over 0.586 ns) and source-over-sink ratio
+(1.109) from the new charge run:
+
+| Figure | Low mode, N = 20.0 | High mode, N = 27.2 | S7 low | S7 high |
+|---|---|---|---|---|
+| model_jitter_MODE_ps | 6.25 | 3.38 | 21.3 | 24.7 |
+| modulator, as timed (ps) | 6.13 | 3.01 | 21.2 | 24.6 |
+| modulator, uncancelled (ps) | 4.85 | 3.83 | 4.85 | 3.83 |
+| model_cancellation_MODE_db | -2.0 | +2.1 | -12.8 | -16.2 |
+| device sources together (ps) | 1.24 | 1.53 | 1.22 | 1.53 |
+| rms DAC code | 18.4 | 13.6 | 7.6 | 9.6 |
+
+model_qwin_code_changes is 0 over both modes' 2^16 cycles, and no window sees the divider fall. The modulator's
+share falls by 10.8 and 18.3 dB from S7, but the cancellation itself still takes little, because of the DAC's
+imbalance: the same model with the imbalance removed gives 16.8 dB (attempt 2).
 
 ## State
 

@@ -190,7 +190,9 @@ DAC charge run), one run at each corner:
 | pump_power_mw (vctrl 0.6 V) | 10.08 | 9.25 | 11.03 |
 | ngspice CPU of the whole bench | 281 s | 294 s | 265 s |
 
-The pump's power rose by about 6 mW, because the DAC's 4.7 mA of sources and sinks run all the time (into the
+The DAC charge run was checked once at typical against a run at half its step ceiling and guide spacing: the
+source's and sink's charge a code moved by 0.01% and 0.06%, against the 0.2% it is held to
+(jitter_cancellation_timing.md). The pump's power rose by about 6 mW, because the DAC's 4.7 mA of sources and sinks run all the time (into the
 dummy node outside the window) and its trim leg takes 1 mA more. The mismatch samples were not run on these
 circuits. The static phase error is positive when the divider edge comes after the reference edge.
 
