@@ -75,7 +75,12 @@ double LoopSimulation::pump_current() const
         current -= icp * (1 - 0.5 * parameters_.pump_mismatch);
     if (window_open_) {
         const int dac = options_.hold_code_in_window ? window_code_ : outputs_.dac();
-        current += dac * parameters_.dac_unit * (dac > 0 ? parameters_.dac_source_ratio : 1.0);
+        if (options_.complementary_dac) {
+            const int source = 31 + (dac + (dac > 0 ? 1 : 0)) / 2;
+            current += (source * parameters_.dac_source_ratio - (source - dac)) * parameters_.dac_unit;
+        } else {
+            current += dac * parameters_.dac_unit * (dac > 0 ? parameters_.dac_source_ratio : 1.0);
+        }
     }
     return current;
 }

@@ -22,6 +22,7 @@ struct RunOptions {
     bool record_detector = false;
     bool record_phase = false;
     bool hold_code_in_window = false;  // the DAC keeps the code it had when qwin opened
+    bool complementary_dac = false;    // a study DAC that sources 31 + ceil(c/2) units and sinks that less c
     bool registered_modulus = false;   // p shown after divider edge k sets the count from edge k + 1 on
 };
 
