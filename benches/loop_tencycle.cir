@@ -20,7 +20,7 @@
 Xmash div rstn p0 p1 p2 p3 vbench 0 mash_cosim
 
 * Whole loop: high mode, full tail, preset codes
-Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 0 vdd vdd vdd vdd pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0 0
+Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 0 vdd vdd vdd vdd pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0 0 0 0 0 0 0
 + preset vpreset vpreset_ref vdd clk_outp clk_outn vctrl t1p t1n t2p t2n vdd vdd25 0 pll
 
 .include loop_hold.inc

@@ -25,7 +25,7 @@ xid div refs vdd 0 sg13g2_inv_2
 
 * detector, pump at code 20, filter, varactor stand-in for C3
 xpfd ref div up upb dn dnb qwin early vdd 0 pfd
-xcp up upb dn dnb qwin out 0 0 vdd 0 vdd r0 r1 r2 r3 r4 r5 r6 0 vpre ib vdd 0 cp
+xcp up upb dn dnb qwin out 0 0 vdd 0 vdd s0 s1 s2 s3 s4 s5 k0 k1 k2 k3 k4 k5 0 vpre ib vdd 0 cp
 vm out lfin 0
 xlf lfin vctrl 0 lf
 c3 vctrl 0 2.26p
@@ -36,6 +36,6 @@ xel earlyload early vdd 0 sg13g2_buf_1
 set num_threads=1
 option method=trap
 tran 10p $&tstop 0 $&tmax
-wrdata pfdcp_dac.dat v(ref) v(qwin) i(vm) v(r6)
+wrdata pfdcp_dac.dat v(ref) v(qwin) i(vm) v(s2) v(s4) v(s5) v(k2) v(k4) v(k5)
 .endc
 .end

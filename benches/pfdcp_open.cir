@@ -19,7 +19,7 @@ xid div divs vdd 0 sg13g2_inv_2
 
 * detector, pump at code 20 with out held
 xpfd ref div up upb dn dnb qwin early vdd 0 pfd
-xcp up upb dn dnb qwin out 0 0 vdd 0 vdd 0 0 0 0 0 0 0 0 vpre ib vdd 0 cp
+xcp up upb dn dnb qwin out 0 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vpre ib vdd 0 cp
 vm vo out 0
 vo vo 0 {vout}
 xel earlyload early vdd 0 sg13g2_buf_1

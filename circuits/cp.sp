@@ -53,7 +53,8 @@ XDB db db vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80
 XON o db vss vss sg13_lv_nmos w=40u l=2u ng=1 as=13.6p ad=13.6p ps=80.68u pd=80.68u
 .ends cp_ota_buffer
 
-.subckt cp up upb dn dnb qwin out code0 code1 code2 code3 code4 res0 res1 res2 res3 res4 res5 res6
+.subckt cp up upb dn dnb qwin out code0 code1 code2 code3 code4 src0 src1 src2 src3 src4 src5
++ snk0 snk1 snk2 snk3 snk4 snk5
 + preset vpreset ibias vdd vss
 * ibias: 50 uA sunk by the bias block through the PMOS diode below
 
@@ -241,55 +242,68 @@ XDN2 dn2 vbn vss vss sg13_lv_nmos w=60u l=1u ng=12 as=20.4p ad=20.4p ps=128.2u p
 XDN3 dn3 vbn vss vss sg13_lv_nmos w=120u l=1u ng=24 as=40.8p ad=40.8p ps=256.3u pd=256.3u
 XDN4 dn4 vbn vss vss sg13_lv_nmos w=240u l=1u ng=48 as=81.6p ad=81.6p ps=512.6u pd=512.6u
 XDN5 dn5 vbn vss vss sg13_lv_nmos w=480u l=1u ng=96 as=163.2p ad=163.2p ps=1025u pd=1025u
-* bit steering
+* bit steering, src0..src5 for the sources and snk0..snk5 for the sinks
 * A DAC unit passes two switches, so each bit switch runs at half a pump switch's current
 * density, which brings its sources and sinks closer to the replica's drain voltage. Each bit is
 * buffered in the pump, so the logic's outputs see one cell input whatever the bit's size.
-Xrt0 rt0 res0 vdd vss sg13g2_buf_1
-Xri0 rb0 rt0 vdd vss sg13g2_inv_1
-XBPA0 ap rb0 dp0 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
-XBPD0 dmy rt0 dp0 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
-XBNA0 an rt0 dn0 vss sg13_lv_nmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
-XBND0 dmy rb0 dn0 vss sg13_lv_nmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
-Xrt1 rt1 res1 vdd vss sg13g2_buf_1
-Xri1 rb1 rt1 vdd vss sg13g2_inv_1
-XBPA1 ap rb1 dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u
-XBPD1 dmy rt1 dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u
-XBNA1 an rt1 dn1 vss sg13_lv_nmos w=6u l=0.13u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u
-XBND1 dmy rb1 dn1 vss sg13_lv_nmos w=6u l=0.13u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u
-Xrt2 rt2 res2 vdd vss sg13g2_buf_1
-Xri2 rb2 rt2 vdd vss sg13g2_inv_1
-XBPA2 ap rb2 dp2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
-XBPD2 dmy rt2 dp2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
-XBNA2 an rt2 dn2 vss sg13_lv_nmos w=12u l=0.13u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u
-XBND2 dmy rb2 dn2 vss sg13_lv_nmos w=12u l=0.13u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u
-Xrt3 rt3 res3 vdd vss sg13g2_buf_1
-Xri3 rb3 rt3 vdd vss sg13g2_inv_1
-XBPA3 ap rb3 dp3 vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=16.32p ad=16.32p ps=112.3u pd=112.3u
-XBPD3 dmy rt3 dp3 vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=16.32p ad=16.32p ps=112.3u pd=112.3u
-XBNA3 an rt3 dn3 vss sg13_lv_nmos w=24u l=0.13u ng=24 as=8.16p ad=8.16p ps=64.32u pd=64.32u
-XBND3 dmy rb3 dn3 vss sg13_lv_nmos w=24u l=0.13u ng=24 as=8.16p ad=8.16p ps=64.32u pd=64.32u
-Xrt4 rt4 res4 vdd vss sg13g2_buf_4
-Xri4 rb4 rt4 vdd vss sg13g2_inv_4
-XBPA4 ap rb4 dp4 vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=32.64p ad=32.64p ps=224.6u pd=224.6u
-XBPD4 dmy rt4 dp4 vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=32.64p ad=32.64p ps=224.6u pd=224.6u
-XBNA4 an rt4 dn4 vss sg13_lv_nmos w=48u l=0.13u ng=48 as=16.32p ad=16.32p ps=128.6u pd=128.6u
-XBND4 dmy rb4 dn4 vss sg13_lv_nmos w=48u l=0.13u ng=48 as=16.32p ad=16.32p ps=128.6u pd=128.6u
-Xrt5 rt5 res5 vdd vss sg13g2_buf_4
-Xri5 rb5 rt5 vdd vss sg13g2_inv_4
-XBPA5 ap rb5 dp5 vdd sg13_lv_pmos w=192u l=0.13u ng=96 as=65.28p ad=65.28p ps=449.3u pd=449.3u
-XBPD5 dmy rt5 dp5 vdd sg13_lv_pmos w=192u l=0.13u ng=96 as=65.28p ad=65.28p ps=449.3u pd=449.3u
-XBNA5 an rt5 dn5 vss sg13_lv_nmos w=96u l=0.13u ng=96 as=32.64p ad=32.64p ps=257.3u pd=257.3u
-XBND5 dmy rb5 dn5 vss sg13_lv_nmos w=96u l=0.13u ng=96 as=32.64p ad=32.64p ps=257.3u pd=257.3u
-* window steering, res6 picks the sign
-* Twice the earlier window switches for the DAC's larger current. Four times wider ones put their
-* channel charge on out at every window and moved the static phase error at vctrl 0.9 V from -26
-* to -46 ps.
-Xri6 rb6 res6 vdd vss sg13g2_inv_1
-Xwpa wpa qwin rb6 vdd vss sg13g2_nand2_2
+Xrs0 rs0 src0 vdd vss sg13g2_buf_1
+Xis0 is0 rs0 vdd vss sg13g2_inv_1
+Xrk0 rk0 snk0 vdd vss sg13g2_buf_1
+Xik0 ik0 rk0 vdd vss sg13g2_inv_1
+XBPA0 ap is0 dp0 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+XBPD0 dmy rs0 dp0 vdd sg13_lv_pmos w=6u l=0.13u ng=3 as=2.04p ad=2.04p ps=14.04u pd=14.04u
+XBNA0 an rk0 dn0 vss sg13_lv_nmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
+XBND0 dmy ik0 dn0 vss sg13_lv_nmos w=3u l=0.13u ng=3 as=1.02p ad=1.02p ps=8.04u pd=8.04u
+Xrs1 rs1 src1 vdd vss sg13g2_buf_1
+Xis1 is1 rs1 vdd vss sg13g2_inv_1
+Xrk1 rk1 snk1 vdd vss sg13g2_buf_1
+Xik1 ik1 rk1 vdd vss sg13g2_inv_1
+XBPA1 ap is1 dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u
+XBPD1 dmy rs1 dp1 vdd sg13_lv_pmos w=12u l=0.13u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u
+XBNA1 an rk1 dn1 vss sg13_lv_nmos w=6u l=0.13u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u
+XBND1 dmy ik1 dn1 vss sg13_lv_nmos w=6u l=0.13u ng=6 as=2.04p ad=2.04p ps=16.08u pd=16.08u
+Xrs2 rs2 src2 vdd vss sg13g2_buf_1
+Xis2 is2 rs2 vdd vss sg13g2_inv_1
+Xrk2 rk2 snk2 vdd vss sg13g2_buf_1
+Xik2 ik2 rk2 vdd vss sg13g2_inv_1
+XBPA2 ap is2 dp2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
+XBPD2 dmy rs2 dp2 vdd sg13_lv_pmos w=24u l=0.13u ng=12 as=8.16p ad=8.16p ps=56.16u pd=56.16u
+XBNA2 an rk2 dn2 vss sg13_lv_nmos w=12u l=0.13u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u
+XBND2 dmy ik2 dn2 vss sg13_lv_nmos w=12u l=0.13u ng=12 as=4.08p ad=4.08p ps=32.16u pd=32.16u
+Xrs3 rs3 src3 vdd vss sg13g2_buf_1
+Xis3 is3 rs3 vdd vss sg13g2_inv_1
+Xrk3 rk3 snk3 vdd vss sg13g2_buf_1
+Xik3 ik3 rk3 vdd vss sg13g2_inv_1
+XBPA3 ap is3 dp3 vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=16.32p ad=16.32p ps=112.3u pd=112.3u
+XBPD3 dmy rs3 dp3 vdd sg13_lv_pmos w=48u l=0.13u ng=24 as=16.32p ad=16.32p ps=112.3u pd=112.3u
+XBNA3 an rk3 dn3 vss sg13_lv_nmos w=24u l=0.13u ng=24 as=8.16p ad=8.16p ps=64.32u pd=64.32u
+XBND3 dmy ik3 dn3 vss sg13_lv_nmos w=24u l=0.13u ng=24 as=8.16p ad=8.16p ps=64.32u pd=64.32u
+Xrs4 rs4 src4 vdd vss sg13g2_buf_4
+Xis4 is4 rs4 vdd vss sg13g2_inv_4
+Xrk4 rk4 snk4 vdd vss sg13g2_buf_4
+Xik4 ik4 rk4 vdd vss sg13g2_inv_4
+XBPA4 ap is4 dp4 vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=32.64p ad=32.64p ps=224.6u pd=224.6u
+XBPD4 dmy rs4 dp4 vdd sg13_lv_pmos w=96u l=0.13u ng=48 as=32.64p ad=32.64p ps=224.6u pd=224.6u
+XBNA4 an rk4 dn4 vss sg13_lv_nmos w=48u l=0.13u ng=48 as=16.32p ad=16.32p ps=128.6u pd=128.6u
+XBND4 dmy ik4 dn4 vss sg13_lv_nmos w=48u l=0.13u ng=48 as=16.32p ad=16.32p ps=128.6u pd=128.6u
+Xrs5 rs5 src5 vdd vss sg13g2_buf_4
+Xis5 is5 rs5 vdd vss sg13g2_inv_4
+Xrk5 rk5 snk5 vdd vss sg13g2_buf_4
+Xik5 ik5 rk5 vdd vss sg13g2_inv_4
+XBPA5 ap is5 dp5 vdd sg13_lv_pmos w=192u l=0.13u ng=96 as=65.28p ad=65.28p ps=449.3u pd=449.3u
+XBPD5 dmy rs5 dp5 vdd sg13_lv_pmos w=192u l=0.13u ng=96 as=65.28p ad=65.28p ps=449.3u pd=449.3u
+XBNA5 an rk5 dn5 vss sg13_lv_nmos w=96u l=0.13u ng=96 as=32.64p ad=32.64p ps=257.3u pd=257.3u
+XBND5 dmy ik5 dn5 vss sg13_lv_nmos w=96u l=0.13u ng=96 as=32.64p ad=32.64p ps=257.3u pd=257.3u
+* window steering
+* Sources and sinks both reach out in every window, src and snk differing by the code, so a
+* source stronger than the sink adds a fixed charge, which the loop's static phase takes up,
+* rather than one in proportion to the code's magnitude. The same nand2_2 and inv_8 chain drives
+* each side. The switches carry up to 4.7 mA, and the static phase error stayed within 23 ps
+* with them at this size.
+Xwpa wpa qwin vdd vdd vss sg13g2_nand2_2
 Xwp wp wpa vdd vss sg13g2_inv_8
 Xwpb wpb wp vdd vss sg13g2_inv_8
-Xwna wna qwin res6 vdd vss sg13g2_nand2_2
+Xwna wna qwin vdd vdd vss sg13g2_nand2_2
 Xwn wn wna vdd vss sg13g2_inv_8
 Xwnb wnb wn vdd vss sg13g2_inv_8
 XWPO out wpb ap vdd sg13_lv_pmos w=96u l=0.13u ng=24 as=32.64p ad=32.64p ps=208.3u pd=208.3u

@@ -24,8 +24,10 @@ struct ControlOutputs {
     bool ref_lost = false;
 
     bool oscillating() const { return en && tail != 0 && (mode_a != mode_b); }
-    // Signed DAC code, positive to source
-    int dac() const { return (res & 64) ? -(res & 63) : (res & 63); }
+    // DAC source and sink units, and the signed code, positive to source
+    int dac_source() const { return res & 63; }
+    int dac_sink() const { return (res >> 6) & 63; }
+    int dac() const { return dac_source() - dac_sink(); }
 };
 
 struct ControlInputs {

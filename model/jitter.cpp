@@ -154,7 +154,6 @@ ModulatorRun modulator_residue(const ModelParameters& parameters, Mode mode, dou
     run.record_detector = true;
     run.hold_code_in_window = options.hold_code_in_window;
     run.registered_modulus = options.registered_modulus;
-    run.complementary_dac = options.complementary_dac;
     LoopSimulation loop(parameters, logic, run);
     const double limit = 100e-6;
     loop.run_until(limit, true);

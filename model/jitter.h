@@ -54,7 +54,6 @@ struct ModulatorOptions {
     bool adapt = true;
     bool hold_code_in_window = false;  // the DAC keeps the code it had when qwin opened
     bool registered_modulus = true;    // the divider's one-period modulus latency
-    bool complementary_dac = false;    // RunOptions::complementary_dac
     int cycles = 1 << 16;              // recorded reference cycles
     double adapt_time = 40e-6;         // s run after lock before the record starts
     int gain_start = -1;               // the mode's GAIN_START register (per pump code), the reset value when negative

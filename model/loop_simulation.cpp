@@ -74,13 +74,10 @@ double LoopSimulation::pump_current() const
     if (detector_.down())
         current -= icp * (1 - 0.5 * parameters_.pump_mismatch);
     if (window_open_) {
-        const int dac = options_.hold_code_in_window ? window_code_ : outputs_.dac();
-        if (options_.complementary_dac) {
-            const int source = 31 + (dac + (dac > 0 ? 1 : 0)) / 2;
-            current += (source * parameters_.dac_source_ratio - (source - dac)) * parameters_.dac_unit;
-        } else {
-            current += dac * parameters_.dac_unit * (dac > 0 ? parameters_.dac_source_ratio : 1.0);
-        }
+        ControlOutputs held;
+        held.res = window_res_;
+        const ControlOutputs& dac = options_.hold_code_in_window ? held : outputs_;
+        current += (dac.dac_source() * parameters_.dac_source_ratio - dac.dac_sink()) * parameters_.dac_unit;
     }
     return current;
 }
@@ -119,7 +116,7 @@ void LoopSimulation::take_outputs()
         state_.zero = parameters_.preset_voltage;
         state_.vctrl = parameters_.preset_voltage;
     }
-    if (window_open_ && !options_.hold_code_in_window && next.dac() != outputs_.dac())
+    if (window_open_ && !options_.hold_code_in_window && next.res != outputs_.res)
         ++window_code_changes_;
     outputs_ = next;
 
@@ -307,7 +304,7 @@ void LoopSimulation::reference_rise()
     }
     detector_.reference_edge(time_);
     window_open_ = true;
-    window_code_ = outputs_.dac();
+    window_res_ = outputs_.res;
     window_end_ = time_ + parameters_.dac_window;
     control_.reference_edge(true, inputs());
     take_outputs();

@@ -22,7 +22,6 @@ struct RunOptions {
     bool record_detector = false;
     bool record_phase = false;
     bool hold_code_in_window = false;  // the DAC keeps the code it had when qwin opened
-    bool complementary_dac = false;    // a study DAC that sources 31 + ceil(c/2) units and sinks that less c
     bool registered_modulus = false;   // p shown after divider edge k sets the count from edge k + 1 on
 };
 
@@ -64,7 +63,7 @@ private:
     double next_reference_fall_;
     double window_end_ = std::numeric_limits<double>::infinity();
     bool window_open_ = false;
-    int window_code_ = 0;
+    int window_res_ = 0;
     double correction_current_ = 0;
     double correction_end_ = std::numeric_limits<double>::infinity();
     double window_charge_ = 0;

@@ -14,7 +14,7 @@ module thudra_cancel #(
     input  logic [12:0]       gain_start,
     input  logic [2:0]        adapt_step,
     input  logic              charge_up,
-    output logic [6:0]        res,
+    output logic [11:0]       res,
     output logic [12:0]       gain
 );
 
@@ -31,7 +31,7 @@ module thudra_cancel #(
     logic signed [WIDTH-1:0] value;
     logic signed [WIDTH-1:0] rounded;
     logic signed [SHIFT:0]   carried;
-    logic [6:0]         code_next;
+    logic [11:0]        code_next;
 
     // Scale and round with first-order error feedback
     // The path from residue to code_next is a two-cycle path at the 4 ns clk_div budget. It
@@ -42,11 +42,17 @@ module thudra_cancel #(
     assign value = product_limited + WIDTH'(carried);
     assign rounded = (value + HALF_UNIT) >>> SHIFT;
 
-    // Keep the DAC's own sign-magnitude form, res6 high to sink, for a positive residue
-    // (a late divider edge gives an up pulse, so the DAC must take charge away)
-    logic [6:0] code_rounded;
-    assign code_rounded = rounded > 0 ? {1'b1, 6'(rounded)}
-                        : rounded < 0 ? {1'b0, 6'(-rounded)} : 7'd0;
+    // Split the code into the DAC's source (res[5:0]) and sink (res[11:6]) units
+    // Both carry about 31 units in every window and differ by the code, so a source stronger than
+    // the sink adds a fixed charge rather than one that follows |residue|. A positive residue
+    // (a late divider edge, an up pulse) needs the sink to take charge away.
+    logic signed [WIDTH-1:0] source_units;
+    logic signed [WIDTH-1:0] sink_units;
+    logic [11:0]             code_rounded;
+
+    assign source_units = WIDTH'(31) - (rounded >>> 1);
+    assign sink_units = WIDTH'(31) + ((rounded + WIDTH'(1)) >>> 1);
+    assign code_rounded = {6'(sink_units), 6'(source_units)};
 
     always_ff @(posedge clk_div or negedge rst_n) begin
         if (!rst_n) begin
@@ -70,6 +76,8 @@ module thudra_cancel #(
         else        res <= code_next;
     end
 
+    // While the cancellation is off both halves are 0, which is code 0 as well
+
     // Align the comparator with the code it judged
     // The comparator decides after each window and holds until the next one closes, so the
     // decision for the window at edge m is in charge_sync from edge m + 2. The launched code is
@@ -86,7 +94,7 @@ module thudra_cancel #(
         end else begin
             charge_meta <= charge_up;
             charge_sync <= charge_meta;
-            judged[0]   <= {res[5:0] != 0, res[6]};
+            judged[0]   <= {res[5:0] != res[11:6], res[11:6] > res[5:0]};
             judged[1]   <= judged[0];
             judged[2]   <= judged[1];
         end

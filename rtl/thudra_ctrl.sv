@@ -26,7 +26,7 @@ module thudra_ctrl (
     output logic        mode_b,
     output logic [2:0]  tail,
     output logic [4:0]  code,
-    output logic [6:0]  res,
+    output logic [11:0] res,
     output logic        preset,
     output logic        en,
 

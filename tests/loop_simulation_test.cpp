@@ -272,7 +272,7 @@ TEST(dac_charge_follows_its_sign_and_ratio)
     const double t_ref = 1 / p.reference_frequency;
     for (int sign : {1, -1}) {
         ControlOutputs outputs;
-        outputs.res = sign > 0 ? 10 : 64 + 10;
+        outputs.res = sign > 0 ? 10 : 10 << 6;
         FixedControl fixed(outputs);
         RunOptions options;
         LoopSimulation loop(p, fixed, options);
@@ -285,21 +285,20 @@ TEST(dac_charge_follows_its_sign_and_ratio)
         CHECK_REL(charge, expected, 1e-6);
     }
 
-    // The study's complementary DAC sources 31 + ceil(c/2) units and sinks that less c: +10 is 36 x 1.2 - 26, and
-    // -9 is 27 x 1.2 - 36 units
+    // Source and sink together, as the logic sets them: +10 is 36 x 1.2 - 26 units, and -9 is 27 x 1.2 - 36
     for (int code : {10, -9}) {
         ControlOutputs outputs;
-        outputs.res = code > 0 ? code : 64 - code;
+        outputs.res = code > 0 ? 36 | 26 << 6 : 27 | 36 << 6;
+        CHECK(outputs.dac() == code);
         FixedControl fixed(outputs);
         RunOptions options;
-        options.complementary_dac = true;
         LoopSimulation loop(p, fixed, options);
         loop.run_until(options.reference_offset + 39.5 * t_ref);
         const LoopState& state = loop.state();
         const double charge = p.filter.c1 * state.pump + p.filter.c2 * state.zero + p.filter.c3 * state.vctrl;
         const double units = code > 0 ? 36 * 1.2 - 26 : 27 * 1.2 - 36;
         const double expected = 40 * units * p.dac_unit * p.dac_window;
-        std::printf("     complementary, code %+d: %.4f pC against %.4f pC\n", code, charge * 1e12, expected * 1e12);
+        std::printf("     source and sink, code %+d: %.4f pC against %.4f pC\n", code, charge * 1e12, expected * 1e12);
         CHECK_REL(charge, expected, 1e-6);
     }
 }

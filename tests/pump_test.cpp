@@ -167,21 +167,21 @@ TEST(charge_line_rejects_bad_input)
 }
 
 
-// DAC run codes, 5 fC of the pump's own at code 0, a source of 45 fC and a sink of 40 fC a code
-const std::vector<int> dac_codes = {0, 16, -16, 48, -48};
+// DAC run pairs of source and sink units, 5 fC of the pump's own, a source of 45 fC and a sink of 40 fC a unit
+const std::vector<std::pair<int, int>> dac_units = {{0, 0}, {31, 31}, {39, 23}, {23, 39}, {55, 7}, {7, 55}};
 
 std::vector<double> dac_charges(double source_c, double sink_c, double bump_c)
 {
     std::vector<double> charges;
-    for (int code : dac_codes)
-        charges.push_back(5e-15 + (code > 0 ? source_c : sink_c) * code + (code == 48 ? bump_c : 0));
+    for (const auto& pair : dac_units)
+        charges.push_back(5e-15 + source_c * pair.first - sink_c * pair.second + (pair.first == 55 ? bump_c : 0));
     return charges;
 }
 
 TEST(dac_charge_reads_source_and_sink)
 {
-    DacCharge charge = dac_charge(dac_codes, dac_charges(45e-15, 40e-15, 0));
-    std::printf("     source %.3f fC, sink %.3f fC a code, zero %.3f fC, departure %.2e%%\n", charge.source_c * 1e15,
+    DacCharge charge = dac_charge(dac_units, dac_charges(45e-15, 40e-15, 0));
+    std::printf("     source %.3f fC, sink %.3f fC a unit, zero %.3f fC, departure %.2e%%\n", charge.source_c * 1e15,
                 charge.sink_c * 1e15, charge.zero_c * 1e15, charge.departure_pct);
     CHECK_REL(charge.source_c, 45e-15, 1e-9);
     CHECK_REL(charge.sink_c, 40e-15, 1e-9);
@@ -189,40 +189,41 @@ TEST(dac_charge_reads_source_and_sink)
     CHECK(charge.departure_pct < 1e-9);
 
     // Swapped strengths read swapped
-    DacCharge swapped = dac_charge(dac_codes, dac_charges(40e-15, 45e-15, 0));
+    DacCharge swapped = dac_charge(dac_units, dac_charges(40e-15, 45e-15, 0));
     CHECK_REL(swapped.source_c, 40e-15, 1e-9);
     CHECK_REL(swapped.sink_c, 45e-15, 1e-9);
 }
 
-TEST(dac_charge_sees_a_bent_code_in_any_order)
+TEST(dac_charge_sees_a_bent_pair_in_any_order)
 {
-    // 4% of the 48-code charge added at +48 lifts that code's charge a code by 4%, and the source's mean by 2%, so
-    // the departure is 2 / 1.02 %
-    std::vector<int> codes = dac_codes;
-    std::vector<double> charges = dac_charges(45e-15, 40e-15, 0.04 * 45e-15 * 48);
-    DacCharge forward = dac_charge(codes, charges);
-    std::reverse(codes.begin(), codes.end());
+    // 1 fC x 96 added to the (55, 7) window raises that pair's mean by 1 fC and the mean of the two pairs by 0.5 fC,
+    // so the departure is 0.5 / 43 of the new mean, 43 fC
+    std::vector<std::pair<int, int>> units = dac_units;
+    std::vector<double> charges = dac_charges(45e-15, 40e-15, 96e-15);
+    DacCharge forward = dac_charge(units, charges);
+    std::reverse(units.begin(), units.end());
     std::reverse(charges.begin(), charges.end());
-    DacCharge backward = dac_charge(codes, charges);
+    DacCharge backward = dac_charge(units, charges);
     std::printf("     departure %.4f%% and %.4f%%\n", forward.departure_pct, backward.departure_pct);
-    CHECK_REL(forward.departure_pct, 2 / 1.02, 1e-9);
+    CHECK_REL(forward.departure_pct, 100 * 0.5 / 43, 1e-9);
     CHECK_NEAR(forward.departure_pct, backward.departure_pct, 1e-9);
 }
 
 TEST(dac_charge_rejects_bad_input)
 {
-    // A charge that falls with the code is a swapped sign bit
+    // Charges that fall with the source's units are a swapped pair of bit groups
     std::vector<double> falling;
     for (double charge : dac_charges(45e-15, 40e-15, 0))
         falling.push_back(-charge);
-    CHECK_THROWS(MeasError, dac_charge(dac_codes, falling));
+    CHECK_THROWS(MeasError, dac_charge(dac_units, falling));
 
-    CHECK_THROWS(MeasError, dac_charge({16, -16}, {700e-15, -650e-15}));
-    CHECK_THROWS(MeasError, dac_charge({0, 16, 48}, {5e-15, 700e-15, 2100e-15}));
-    CHECK_THROWS(MeasError, dac_charge(dac_codes, {1e-15, 2e-15}));
+    CHECK_THROWS(MeasError, dac_charge({{31, 31}, {39, 23}, {23, 39}}, {160e-15, 1000e-15, -600e-15}));
+    CHECK_THROWS(MeasError, dac_charge({{0, 0}, {39, 23}, {23, 39}}, {5e-15, 1000e-15, -600e-15}));
+    CHECK_THROWS(MeasError, dac_charge({{0, 0}, {31, 31}, {39, 23}}, {5e-15, 160e-15, 1000e-15}));
+    CHECK_THROWS(MeasError, dac_charge(dac_units, {1e-15, 2e-15}));
     std::vector<double> garbled = dac_charges(45e-15, 40e-15, 0);
     garbled[2] = std::nan("");
-    CHECK_THROWS(MeasError, dac_charge(dac_codes, garbled));
+    CHECK_THROWS(MeasError, dac_charge(dac_units, garbled));
 }
 
 TEST(mismatch_and_dac_ratio_known_answers)

@@ -223,8 +223,12 @@ struct PumpState {
 PumpState pump_state(const Corner& corner, const ChannelLock& point, int res, bool on, bool window,
                      const std::string& name)
 {
+    // The DAC's source and sink units for a code, as the logic splits them
+    const int source = res > 0 ? 31 + (res + 1) / 2 : 0;
+    const int sink = res > 0 ? source - res : 0;
     Params params = {{"code", std::to_string(point.pump_code)},
-                     {"res", std::to_string(res)},
+                     {"src", std::to_string(source)},
+                     {"snk", std::to_string(sink)},
                      {"upon", on ? "1" : "0"},
                      {"dnon", on ? "1" : "0"},
                      {"win", window ? "1" : "0"},

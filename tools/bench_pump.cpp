@@ -44,10 +44,11 @@ constexpr int start_case_count = 4;
 constexpr double charge_period_s = 16e-9;
 constexpr double linearity_range_s = 700e-12;
 
-// DAC codes of the charge-per-code run, one a reference cycle, after a warm-up cycle at zero. Positive codes
-// source. Signs alternate so that vctrl stays near its start.
-const int dac_run_codes[] = {0, 0, 16, -16, 48, -48, 4, -4};
-constexpr int dac_run_count = sizeof dac_run_codes / sizeof dac_run_codes[0];
+// Source and sink units of the DAC charge run, one pair a reference cycle, after a warm-up cycle at zero: the
+// logic's split of codes 0, +-16, +-48 and +-4, and the DAC off. Signs alternate so that vctrl stays near its start.
+const std::pair<int, int> dac_run_units[] = {{0, 0},  {0, 0},  {31, 31}, {39, 23}, {23, 39},
+                                             {55, 7}, {7, 55}, {33, 29}, {29, 33}};
+constexpr int dac_run_count = sizeof dac_run_units / sizeof dac_run_units[0];
 
 // Time points forced every guide spacing through each edge window, and the step ceiling elsewhere. The step check
 // halves both. A 200 ps ceiling stopped the charge run at vctrl 0.3 V with a time step too small as the window
@@ -68,7 +69,7 @@ std::string pump_line(const std::string& name, const std::string& switches, cons
     line << name << " " << switches << " " << out;
     for (int bit = 0; bit < 5; ++bit)
         line << " " << bit_node(code, bit);
-    line << " 0 0 0 0 0 0 0 0 vpre " << ibias << " " << supply << " 0 cp\n";
+    line << " 0 0 0 0 0 0 0 0 0 0 0 0 0 vpre " << ibias << " " << supply << " 0 cp\n";
     return line.str();
 }
 
@@ -322,20 +323,22 @@ DacRun run_dac(const Corner& corner, double vlock, double spacing, double ceilin
     const double vdd = corner.vdd;
     const double rise = 50e-12;
 
-    // Write one source a DAC bit, each code set halfway between two windows, and the step guide
+    // Write one source a DAC bit, each pair of units set halfway between two windows, and the step guide
     std::ostringstream cases;
     std::vector<std::pair<double, double>> windows;
-    cases << "* DAC code sources and step guide, written by the pump bench\n";
-    for (int bit = 0; bit < 7; ++bit) {
-        auto level = [&](int code) {
-            bool high = bit == 6 ? code < 0 : ((std::abs(code) >> bit) & 1) != 0;
-            return high ? vdd : 0.0;
-        };
-        cases << "vr" << bit << " r" << bit << " 0 pwl(0 " << spice_number(level(dac_run_codes[0]));
+    cases << "* DAC unit sources and step guide, written by the pump bench\n";
+    auto level = [&](int line, int k) {
+        int units = line >= 6 ? dac_run_units[k].second : dac_run_units[k].first;
+        return ((units >> (line % 6)) & 1) != 0;
+    };
+    for (int line = 0; line < 12; ++line) {
+        const char* node = line >= 6 ? "k" : "s";
+        const int bit = line % 6;
+        cases << "v" << node << bit << " " << node << bit << " 0 pwl(0 " << spice_number(level(line, 0) ? vdd : 0.0);
         for (int k = 1; k < dac_run_count; ++k) {
             double change = (k + 1) * charge_period_s - charge_period_s / 2;
-            cases << "\n+ " << spice_number(change) << " " << spice_number(level(dac_run_codes[k - 1])) << " "
-                  << spice_number(change + rise) << " " << spice_number(level(dac_run_codes[k]));
+            cases << "\n+ " << spice_number(change) << " " << spice_number(level(line, k - 1) ? vdd : 0.0) << " "
+                  << spice_number(change + rise) << " " << spice_number(level(line, k) ? vdd : 0.0);
         }
         cases << ")\n";
     }
@@ -352,33 +355,35 @@ DacRun run_dac(const Corner& corner, double vlock, double spacing, double ceilin
     run_bench_deck(corner, "pfdcp_dac", "pump_dac",
                    {{"vlock", spice_number(vlock)}, {"tmax", spice_number(ceiling)}, {"tstop", spice_number(stop)}});
 
-    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_dac.dat"), 4);
+    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_dac.dat"), 9);
     const Trace& qwin = trace[1];
     const Trace& current = trace[2];
-    const Trace& sign = trace[3];
+    const int sensed_lines[6] = {2, 4, 5, 8, 10, 11};
 
-    // Integrate each cycle over its own reference period, after the warm-up cycle
+    // Integrate each cycle over its own reference period, after the warm-up cycle, with its bits checked
     DacRun run;
-    std::vector<int> codes;
+    std::vector<std::pair<int, int>> units;
     std::vector<double> charges;
-    std::fprintf(stderr, "pump: DAC code  charge(fC)\n");
+    std::fprintf(stderr, "pump: DAC source  sink  charge(fC)\n");
     for (int k = 1; k < dac_run_count; ++k) {
         double reference = (k + 1) * charge_period_s;
         double t0 = reference - 1.5e-9, t1 = reference + charge_period_s - 1.5e-9;
-        bool sinking = value_at(sign, reference) > vdd / 2;
-        if (sinking != (dac_run_codes[k] < 0))
-            throw MeasError("pump: DAC sign bit wrong at the window of code " + std::to_string(dac_run_codes[k]));
+        for (int i = 0; i < 6; ++i)
+            if ((value_at(trace[3 + i], reference) > vdd / 2) != level(sensed_lines[i], k))
+                throw MeasError("pump: DAC bits wrong at the window of " + std::to_string(dac_run_units[k].first) +
+                                " source and " + std::to_string(dac_run_units[k].second) + " sink units");
         double charge = mean_over(current, t0, t1) * (t1 - t0);
-        std::fprintf(stderr, "pump: %+8d  %+10.2f\n", dac_run_codes[k], charge * 1e15);
-        codes.push_back(dac_run_codes[k]);
+        std::fprintf(stderr, "pump: %10d  %4d  %+10.2f\n", dac_run_units[k].first, dac_run_units[k].second,
+                     charge * 1e15);
+        units.push_back(dac_run_units[k]);
         charges.push_back(charge);
         if (k == 1)
             run.qwin_s = pulse_width(qwin, vdd / 2, reference - 1e-9, reference + 7e-9, "qwin");
     }
-    run.charge = dac_charge(codes, charges);
+    run.charge = dac_charge(units, charges);
     std::fprintf(stderr,
-                 "pump: DAC source %.2f fC and sink %.2f fC a code in a %.0f ps window, largest departure of a "
-                 "code from its sign's mean %.2f%%\n",
+                 "pump: DAC source %.2f fC and sink %.2f fC a unit in a %.0f ps window, largest departure of a "
+                 "mirrored pair from their mean %.2f%%\n",
                  run.charge.source_c * 1e15, run.charge.sink_c * 1e15, run.qwin_s * 1e12, run.charge.departure_pct);
     return run;
 }
@@ -590,39 +595,56 @@ double mismatch_pct(double up_a, double down_a)
     return 100.0 * (up_a - down_a) / (0.5 * (up_a + down_a));
 }
 
-DacCharge dac_charge(const std::vector<int>& codes, const std::vector<double>& charge_c)
+DacCharge dac_charge(const std::vector<std::pair<int, int>>& units, const std::vector<double>& charge_c)
 {
-    if (codes.size() != charge_c.size())
-        throw MeasError("dac_charge: codes and charges differ in number");
+    if (units.size() != charge_c.size())
+        throw MeasError("dac_charge: unit pairs and charges differ in number");
     for (double q : charge_c)
         if (!std::isfinite(q))
             throw MeasError("dac_charge: a charge is not a number");
-    auto zero = std::find(codes.begin(), codes.end(), 0);
-    if (zero == codes.end())
-        throw MeasError("dac_charge: no code 0");
+    auto find = [&](int source, int sink) {
+        for (std::size_t i = 0; i < units.size(); ++i)
+            if (units[i].first == source && units[i].second == sink)
+                return static_cast<long>(i);
+        return -1L;
+    };
 
-    // Charge a code of each sign after the code-0 charge
+    // The pump's own charge, and the source's excess over the sink from equal units
     DacCharge result;
-    result.zero_c = charge_c[zero - codes.begin()];
-    std::vector<double> source, sink;
-    for (std::size_t i = 0; i < codes.size(); ++i) {
-        if (codes[i] > 0)
-            source.push_back((charge_c[i] - result.zero_c) / codes[i]);
-        else if (codes[i] < 0)
-            sink.push_back((charge_c[i] - result.zero_c) / codes[i]);
-    }
-    if (source.empty() || sink.empty())
-        throw MeasError("dac_charge: needs a positive and a negative code");
-    result.source_c = mean(source);
-    result.sink_c = mean(sink);
-    if (!(result.source_c > 0) || !(result.sink_c > 0))
-        throw MeasError("dac_charge: a source or sink charge does not follow the code's sign");
+    const long zero = find(0, 0);
+    if (zero < 0)
+        throw MeasError("dac_charge: no (0, 0) window");
+    result.zero_c = charge_c[zero];
+    long balanced = -1;
+    for (std::size_t i = 0; i < units.size() && balanced < 0; ++i)
+        if (units[i].first == units[i].second && units[i].first > 0)
+            balanced = static_cast<long>(i);
+    if (balanced < 0)
+        throw MeasError("dac_charge: no window of equal source and sink units");
+    const double excess = (charge_c[balanced] - result.zero_c) / units[balanced].first;
 
-    // Largest departure from the sign's mean
-    for (double q : source)
-        result.departure_pct = std::max(result.departure_pct, 100 * std::fabs(q / result.source_c - 1));
-    for (double q : sink)
-        result.departure_pct = std::max(result.departure_pct, 100 * std::fabs(q / result.sink_c - 1));
+    // The mean of a source and a sink unit from each mirrored pair
+    std::vector<double> means;
+    for (std::size_t i = 0; i < units.size(); ++i) {
+        const int source = units[i].first, sink = units[i].second;
+        if (source <= sink)
+            continue;
+        const long mirror = find(sink, source);
+        if (mirror < 0)
+            continue;
+        means.push_back((charge_c[i] - charge_c[mirror]) / (2.0 * (source - sink)));
+    }
+    if (means.empty())
+        throw MeasError("dac_charge: no mirrored pair of windows");
+    const double average = mean(means);
+    result.source_c = average + excess / 2;
+    result.sink_c = average - excess / 2;
+    if (!(result.source_c > 0) || !(result.sink_c > 0))
+        throw MeasError("dac_charge: a source or sink charge does not follow its units");
+
+    // Largest departure of a pair from the mean
+    for (double q : means)
+        result.departure_pct = std::max(result.departure_pct, 100 * std::fabs(q / average - 1));
     return result;
 }
 

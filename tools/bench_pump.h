@@ -44,18 +44,19 @@ struct ChargeLine {
 // a value that is not a number, a charge that does not rise with phase or never crosses zero.
 ChargeLine charge_line(const std::vector<double>& phase_s, const std::vector<double>& charge_c, double range_s);
 
-// Charge a DAC code from one window's charge at each signed code, code 0 among them: the source's charge a
-// positive code and the sink's a negative one, each the mean over its codes after the code-0 charge is taken off
+// Charge a DAC unit from one window's charge at each pair of source and sink units: (0, 0) for the pump's own
+// charge, one pair of equal units for the source's excess over the sink, and mirrored pairs (s, k) and (k, s), each
+// of which gives the mean of a source and a sink unit
 struct DacCharge {
     double zero_c = 0;
     double source_c = 0;
     double sink_c = 0;
-    double departure_pct = 0;  // largest departure of one code's charge a code from its sign's mean, in percent
+    double departure_pct = 0;  // largest departure of one mirrored pair's mean from the mean of them all, in percent
 };
 
-// Throws MeasError for unequal counts, no code 0, no positive or no negative code, a charge that is not a number,
-// or a source or sink whose charge does not follow the code's sign.
-DacCharge dac_charge(const std::vector<int>& codes, const std::vector<double>& charge_c);
+// Throws MeasError for unequal counts, no (0, 0), no pair of equal units, no mirrored pair, a charge that is not a
+// number, or a source or sink whose charge does not follow its units.
+DacCharge dac_charge(const std::vector<std::pair<int, int>>& units, const std::vector<double>& charge_c);
 
 // Up/down mismatch in percent of the mean, and the DAC's source over sink less 1 in percent. Both throw MeasError
 // for a current that is not a positive number.

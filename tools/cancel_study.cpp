@@ -20,7 +20,6 @@ struct Variant {
     bool hold;
     double window_scale;  // qwin times this
     double charge_scale;  // DAC charge a code times this
-    bool complementary = false;
 };
 
 }  // namespace
@@ -43,7 +42,6 @@ int main(int argc, char** argv)
             {"uncancelled", false, false, false, 1, 1},
             {"as timed", true, true, false, 1, 1},
             {"code held through qwin", true, true, true, 1, 1},
-            {"complementary DAC (source and sink in every window)", true, true, false, 1, 1, true},
         };
         for (int k = 3; k + 1 < argc; k += 2) {
             const double window = std::stod(argv[k]);
@@ -65,7 +63,6 @@ int main(int argc, char** argv)
             options.cancel = variant.cancel;
             options.adapt = variant.adapt;
             options.hold_code_in_window = variant.hold;
-            options.complementary_dac = variant.complementary;
             const double period = 1.0 / (n * parameters.reference_frequency);
             const double gain = icp * period / (parameters.dac_unit * parameters.dac_window);
             options.gain_start = static_cast<int>(std::lround(1024 * gain / pump_code));

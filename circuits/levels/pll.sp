@@ -3,7 +3,8 @@
 * vpreset to vpreset_ref. The loop bench drives vpreset itself to start the filter at a settled voltage, and
 * reaches the tanks (t1p..t2n) to start the oscillator.
 .subckt pll ref div p0 p1 p2 p3 b0 b1 b2 b3 mode_a mode_b tail0 tail1 tail2
-+ code0 code1 code2 code3 code4 res0 res1 res2 res3 res4 res5 res6 preset vpreset vpreset_ref en
++ code0 code1 code2 code3 code4 src0 src1 src2 src3 src4 src5
++ snk0 snk1 snk2 snk3 snk4 snk5 preset vpreset vpreset_ref en
 + clk_outp clk_outn vctrl t1p t1n t2p t2n vdd vdd25 vss
 
 * Bias
@@ -11,7 +12,8 @@ Xbias vdd vdd25 vss en ibias_cp ibias_vco ibias_cml ibias_out vpreset_ref bias
 
 * Detector, pump and filter
 Xpfd ref div up upb dn dnb qwin early vdd vss pfd
-Xcp up upb dn dnb qwin cpout code0 code1 code2 code3 code4 res0 res1 res2 res3 res4 res5 res6
+Xcp up upb dn dnb qwin cpout code0 code1 code2 code3 code4 src0 src1 src2 src3 src4 src5
++ snk0 snk1 snk2 snk3 snk4 snk5
 + preset vpreset ibias_cp vdd vss cp
 Xlf cpout vctrl vss lf
 

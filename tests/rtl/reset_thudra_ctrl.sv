@@ -22,7 +22,7 @@ module reset_thudra_ctrl;
     logic        mode_a, mode_b, preset, en;
     logic [2:0]  tail;
     logic [4:0]  code;
-    logic [6:0]  res;
+    logic [11:0] res;
 
     int random_state = 23;
 

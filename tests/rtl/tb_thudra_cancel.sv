@@ -19,7 +19,7 @@ module tb_thudra_cancel;
     logic [12:0]       gain_start = 13'd3558;
     logic [2:0]        adapt_step = 3'd2;
     logic              charge_up = 1'b0;
-    logic [6:0]        res;
+    logic [11:0]       res;
     logic [12:0]       gain;
     logic [3:0]        p;
     logic signed [RESIDUE_FRACTION+2:0] residue;
@@ -40,8 +40,9 @@ module tb_thudra_cancel;
 
     `include "testbench.svh"
 
-    function automatic int code_value(input logic [6:0] code);
-        return code[6] ? int'(code[5:0]) : -int'(code[5:0]);
+    // Sink units less source units, positive for a positive residue
+    function automatic int code_value(input logic [11:0] code);
+        return int'(code[11:6]) - int'(code[5:0]);
     endfunction
 
     // Track the phase error of each divider edge from the moduli, apart from the residue output.
@@ -111,6 +112,7 @@ module tb_thudra_cancel;
     real sum_codes, sum_products, largest_product;
     int  noise;
     int  reference_index = 0;
+    int  unbalanced = 0;
 
     initial begin
         forever begin
@@ -118,6 +120,9 @@ module tb_thudra_cancel;
             if (reference_index * PERIOD > $realtime) #(reference_index * PERIOD - $realtime);
             in_window = 1'b1;
             window_code = code_value(res);
+            if (collecting && run && (int'(res[11:6]) + int'(res[5:0]) < 62 || int'(res[11:6]) + int'(res[5:0]) > 63
+                || res[11:6] > 6'd62 || res[5:0] > 6'd62))
+                unbalanced++;
             window_phase = phase_at(reference_index);
             #(window_width);
             in_window = 1'b0;
@@ -250,12 +255,12 @@ module tb_thudra_cancel;
 
         $display("case reset");
         #1 rst_n = 1'b0;
-        #1 check("code 0 and gain 0 in reset", res === 7'd0 && gain === 13'd0, $sformatf("res %b, gain %0d", res, gain));
+        #1 check("code 0 and gain 0 in reset", res === 12'd0 && gain === 13'd0, $sformatf("res %b, gain %0d", res, gain));
         @(negedge clk_div);
         #1 rst_n = 1'b1;
         release_index = edge_index;
         repeat (20) @(posedge clk_div);
-        check("code 0 while not running", res === 7'd0 && gain == gain_start, $sformatf("res %b", res));
+        check("code 0 while not running", res === 12'd0 && gain == gain_start, $sformatf("res %b", res));
 
         // Fixed gain: timing, alignment and error feedback
         $display("case fixed gain %.1f, 50%% duty, %.2f ns window", IDEAL_GAIN, SLOW_WINDOW);
@@ -274,6 +279,8 @@ module tb_thudra_cancel;
               $sformatf("%.3f", worst_code_gap));
         check("error feedback keeps the summed rounding error within one unit", drift < 1.0 && drift > -1.0,
               $sformatf("%.3f", drift));
+        check("source and sink add up to 62 or 63 units in every window", unbalanced == 0,
+              $sformatf("%0d windows", unbalanced));
 
         // The residue stays within about 1.9 periods, so even the largest gain only reaches the
         // limit now and then
@@ -286,7 +293,8 @@ module tb_thudra_cancel;
             largest = 0;
             repeat (4000) begin
                 @(posedge clk_div);
-                #0.5 if (res[5:0] > largest) largest = res[5:0];
+                #0.5 if (code_value(res) > largest) largest = code_value(res);
+                if (-code_value(res) > largest) largest = -code_value(res);
             end
             collecting = 1'b0;
             $display("  largest magnitude %0d, largest product %.2f", largest, largest_product);
@@ -346,7 +354,7 @@ module tb_thudra_cancel;
             nonzero = 0;
             repeat (200) begin
                 @(posedge clk_div);
-                #0.5 if (res !== 7'd0) nonzero++;
+                #0.5 if (res !== 12'd0) nonzero++;
             end
             check("code 0 and gain frozen in hold", nonzero == 0 && gain == held_gain,
                   $sformatf("%0d nonzero codes, gain %0d to %0d", nonzero, held_gain, gain));

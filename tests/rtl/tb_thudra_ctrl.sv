@@ -21,7 +21,7 @@ module tb_thudra_ctrl;
     logic        mode_a, mode_b, preset, en;
     logic [2:0]  tail;
     logic [4:0]  code;
-    logic [6:0]  res;
+    logic [11:0] res;
     logic        early = 1'b0;
     logic        charge_up = 1'b0;
     logic        phase_error = 1'b0;
@@ -110,7 +110,7 @@ module tb_thudra_ctrl;
     always @(posedge clk_ref) begin
         int  dac;
         real units_per_period, net;
-        dac = res[6] ? int'(res[5:0]) : -int'(res[5:0]);
+        dac = int'(res[11:6]) - int'(res[5:0]);
         #4.6;
         units_per_period = real'(code) * 100.0e-6 / (frequency * 1.0e9) / UNIT_CHARGE;
         gain_model = units_per_period;
@@ -192,7 +192,7 @@ module tb_thudra_ctrl;
             #0.1;
             if (int'(p) + 16 < modulus_low) modulus_low = int'(p) + 16;
             if (int'(p) + 16 > modulus_high) modulus_high = int'(p) + 16;
-            if (res[5:0] != 0) edges++;
+            if (res[11:6] != res[5:0]) edges++;
         end
         $display("  modulus %0d..%0d, %0d of 2000 DAC codes nonzero", modulus_low, modulus_high, edges);
         check("modulator running around 27", modulus_low >= 23 && modulus_high <= 31 && modulus_low < 27,

@@ -30,7 +30,7 @@ the oscillator starts, and its outputs stay at their reset values.
 | mode_a, mode_b | out | 1 each | clk_ref | steer the tail to pair A (low mode) or pair B (high mode), never both |
 | tail | out | 3 | clk_ref | tail code, 0 is off; at 27 °C tail0 and tail1 give 0.6 and 1.2 mA and tail2 3.6 mA, so code 3 gives 1.8 mA and code 7 5.4 mA, with 1.5 mA more into pair B when tail2 and mode_b are high |
 | code | out | 5 | mixed | pump code, Icp = 100 µA × code, 8 to 31, 0 while the pump is held off |
-| res | out | 7 | clk_div, falling edge | cancellation DAC, res[5:0] magnitude in 75 µA units, res[6] high to sink |
+| res | out | 12 | clk_div, falling edge | cancellation DAC in 75 µA units, res[5:0] source and res[11:6] sink |
 | preset | out | 1 | clk_ref | holds the filter at the preset voltage |
 | en | out | 1 | clk_ref | bias enable |
 | early | in | 1 | async | the detector's edge order, 1 when the divider edge came first, read back only |
@@ -177,9 +177,12 @@ at the top of the triangle. While the modulator is held, the profile sits at the
 
 The residue from the MASH (oscillator periods, 9 fraction bits) is multiplied by the gain (DAC units per period,
 8 fraction bits) and limited to ±62 units. It is then rounded with first-order error feedback, which keeps the
-summed rounding error within one unit and leaves the 63rd code for the feedback. The result goes out in the
-pump's sign-magnitude form, res[5:0] the magnitude and res[6] high to sink for a positive residue, because a late
-divider edge gives an up pulse. The residue carries 9 fraction bits rather than 6, because its own rounding error
+summed rounding error within one unit and leaves the 63rd code for the feedback. The code c goes out as source
+units res[5:0] = 31 - floor(c/2) and sink units res[11:6] = 31 + ceil(c/2), so the sink takes c units more
+than the source for a positive residue, because a late divider edge gives an up pulse. Both halves run in every
+window and add up to 62 or 63 units, so a source stronger than the sink adds a fixed charge, which the loop's
+static phase takes up, rather than one that follows the residue's magnitude. While the cancellation is off both
+halves are 0. The residue carries 9 fraction bits rather than 6, because its own rounding error
 reaches the loop unshaped and uncancelled.
 
 The residue shown after rising edge k belongs to divider edge k + 2. Its code is registered on edge k + 1 and
@@ -198,7 +201,8 @@ right gain is the pump current times the oscillator period over the DAC's charge
 carries the current. The registers' reset values are the design values at each mode's centre channel (100 µA a
 pump code for 0.4 and 0.294 ns, over 43.1 fC a DAC code). One gain serves both signs of the code. A gain for each
 sign was tried in the loop model and wandered, because the loop's static phase takes up most of an imbalance
-between them (jitter_cancellation_timing.md), so the DAC's sources and sinks must match in the pump.
+between them (jitter_cancellation_timing.md). The split into source and sink units above is what removes the
+imbalance's effect instead.
 
 The gain adapts by sign-LMS. The comparator's decision for the window at divider edge m is taken on edges m + 1
 and m + 2 through two flops and meets the code launched for that window, delayed to edge m + 3. Agreement of the
@@ -224,7 +228,7 @@ only after the search, when clk_div stays within a few percent of 125 MHz.
 | The LMS error is the net-charge comparator after qwin, never `early` | met, though the comparator is not in the pump yet |
 | The scaled residue is rounded with first-order error feedback, with one code of range kept for it | met, and its share of the jitter is left to the model |
 | The DAC code never changes while qwin is open | met by the 0.59 ns window (0.83 ns at slow) against a divider that falls at least 1.7 ns after the reference edge (tb_thudra_cancel and the model's count) |
-| res0..res6 are launched on the falling clk_div edge and held through qwin | met, see Cancellation |
+| The DAC code is launched on the falling clk_div edge and held through qwin | met, see Cancellation |
 
 ## Clock-domain crossings
 
@@ -282,7 +286,7 @@ cycles.
 | tb_thudra_channel_math | pump trim at N = 19.52, 20.0, 20.48, 26.56, 27.2 and 27.84 for five bases against the formula, target and step | 48 passed, 0 failed |
 | tb_thudra_sequencer | search on a behavioural oscillator at three corners in each mode, mode start order, a wrong first start, three failed tries, start at full tail, unreachable targets, settle, ref_lost, restart and mode change | 112 passed, 0 failed |
 | tb_thudra_spread_profile | exact triangle on the whole word at N = 20.000, 20.05 and 27.05, mean ratio of each eighth and of the period with the MASH, no wrap, stop and new depth at the top | 29 passed, 0 failed |
-| tb_thudra_cancel | code changes only on falling edges and never in a 0.9 ns window (above qwin at slow) at 50% duty and at each mode's shortest divider high time (3.13 ns at 20.48, 2.30 ns at 27.84) with every divider edge moved by its own phase error, and 322 changes in 4000 windows of 2.0 ns seen in the high mode, code against each edge's own phase, error feedback, limit at 62, LMS from 6.0 and 24.0 to 13.83 and 13.87 (13.9 expected) with 27.8 dB of cancellation, runaway to 0 when fed `early`, 999 changes in 1000 windows seen with the earlier 3.5 ns window, hold | 22 passed, 0 failed |
+| tb_thudra_cancel | code changes only on falling edges and never in a 0.9 ns window (above qwin at slow) at 50% duty and at each mode's shortest divider high time (3.13 ns at 20.48, 2.30 ns at 27.84) with every divider edge moved by its own phase error, and 322 changes in 4000 windows of 2.0 ns seen in the high mode, code against each edge's own phase, error feedback, source and sink adding up to 62 or 63 units in every window, limit at 62, LMS from 6.0 and 24.0 to 13.85 and 13.84 (13.9 expected) with 27.5 dB of cancellation, runaway to 0.02 when fed `early`, 999 changes in 1000 windows seen with the earlier 3.5 ns window, hold | 23 passed, 0 failed |
 | tb_thudra_ctrl | cold start to lock in 24.0 µs, divide-by-16 during the preset, reference stopped for 5 µs and relock 8.3 µs after its return, low-mode channel with the gain started at 950 × 20 / 1024 = 18.555, gain adaptation in lock from 3.0 to 14.09 against the testbench's 13.72, dead pump, unreachable channel, clamped channel | 30 passed, 0 failed |
 | tb_mash111 | the MASH alone | 40 passed, 0 failed |
 | reset_mash111 | the MASH reset | 10 passed, 0 failed |
@@ -390,7 +394,6 @@ with the lock detector's phase-error condition removed by hand, it printed `fail
 ## Open items
 
 - The band search compares codes at the preset voltage, not at the middle of each code's range (see Band search).
-- The DAC's sources and sinks differ by 11% at typical in their charge a code, which one gain cannot cancel (see
-  Cancellation).
+- The DAC's charge a code departs from a line by 9% at typical, which the model leaves out.
 - The pump has no net-charge comparator and the detector has no phase-error flag yet, so charge_up and
   phase_error have no source in the circuits.

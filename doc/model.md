@@ -81,7 +81,7 @@ step is cut there by bisection, so the phase stays exact. Beyond the table's end
 value. While preset is high the three nodes are held at the preset voltage.
 
 The pump current is the sum of Icp(1 + m/2) while up is on, −Icp(1 − m/2) while down is on, the DAC current
-(res magnitude × dac_unit, times dac_source_ratio when sourcing, negative when res[6] is high) while qwin is
+(the source units res[5:0] × dac_unit × dac_source_ratio less the sink units res[11:6] × dac_unit) while qwin is
 open, and the correction for a measured
 charge curve. With a curve, the detector cycle's charge is made equal to code × Q(lag) by a current over the
 overlap time after the reset, so the curve's shape is kept while the bulk of the charge lands where the ideal

@@ -40,12 +40,14 @@ Three amplifiers keep the currents matched:
   works against a fixed 200 µA source, so the buffer carries no DC current and the DAC's units stay on the
   replica's bias lines (see pump_dac_ratio.md).
 
-The cancellation DAC has a sign bit (res6) and six binary bits of 75 µA units. Its units steer into out only
-while qwin is high, and into the dummy node otherwise. qwin is 0.59 ns wide at typical, so that it closes before
-the divider output falls again and the code stays put through it. A 75 µA step in that window is 44 fC by
-design, and the charge run measures 32.9 fC sourcing and 29.7 fC sinking, because the DAC's current lags qwin
-by about 0.25 ns (jitter_cancellation_timing.md). The window, and so the step, changes by −27% to +41% over the
-corners, which the gain adaptation absorbs. The source and sink do not match, which it cannot absorb.
+The cancellation DAC has six binary bits of 75 µA sources (src0..src5) and six of 75 µA sinks (snk0..snk5). Its
+units steer into out only while qwin is high, and into the dummy node otherwise. The logic sets the source and
+sink about 31 units each and differing by the code, so a source stronger than the sink adds a fixed charge,
+which the loop's static phase takes up, rather than one in proportion to the code's magnitude. qwin is 0.59 ns
+wide at typical, so that it closes before the divider output falls again and the code stays put through it. A
+75 µA step in that window is 44 fC by design, and the DAC charge run measures 32.9 fC sourcing and 29.7 fC
+sinking (one side alone), because the DAC's current lags qwin by about 0.25 ns (jitter_cancellation_timing.md).
+The window, and so the step, changes by −27% to +41% over the corners, which the gain adaptation absorbs.
 
 | Port | Meaning |
 |---|---|
@@ -53,7 +55,7 @@ corners, which the gain adaptation absorbs. The source and sink do not match, wh
 | qwin | DAC window from the detector |
 | out | pump output to the filter |
 | code0..code4 | pump current in 100 µA units, 8 to 31 |
-| res0..res6 | DAC magnitude (res0..res5) and sign (res6 high sinks) |
+| src0..src5, snk0..snk5 | DAC source and sink units |
 | preset, vpreset | filter preset and its target voltage |
 | ibias | 50 µA sunk by the bias block, into a PMOS diode from vdd |
 | vdd, vss | 1.2 V supply |
@@ -73,7 +75,7 @@ tools/bench_pump.cpp runs these decks at the corner it is given, one ngspice pro
 | gain_high_v2, gain_high_code | the oscillator's high-mode code nearest 3.40 GHz at vctrl 0.6 V, and that code at 0.3 and 0.9 V (measure_vco_gain in tools/bench_vco.cpp) |
 | pump_dc | benches/pfdcp_dc.cir: Iup and Idn with out held at 0.3 to 0.9 V in 0.1 V steps, codes 8, 16, 20 and 31, up and down on the same instance; on a fifth instance the DAC at full scale with its window held open, sourcing and then sinking |
 | pump_charge_03, _06, _09 | benches/pfdcp_charge.cir: detector and pump at code 20 into the filter, settled at vctrl 0.3, 0.6 or 0.9 V, with one phase case a 16 ns cycle (0, ±100, ±400 and ±700 ps, signs alternating); the charge of each case, up and dn widths, early and the qwin width |
-| pump_dac | benches/pfdcp_dac.cir: detector and pump at code 20 into the filter at vctrl 0.6 V with reference and divider edges together, one DAC code a 16 ns cycle (0, 0, +16, −16, +48, −48, +4, −4), each set halfway between two windows; the charge of each cycle, the qwin width, and the sign bit checked at every window (mismatch samples leave it out) |
+| pump_dac | benches/pfdcp_dac.cir: detector and pump at code 20 into the filter at vctrl 0.6 V with reference and divider edges together, one DAC code a 16 ns cycle (0, 0, +16, −16, +48, −48, +4, −4), a positive code on the sources alone and a negative one on the sinks alone, each set halfway between two windows; the charge of each cycle, the qwin width, and the source and sink bits checked at every window (mismatch samples leave it out) |
 | pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at that point's zero-charge phase with the filter at vctrl; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
 
 The DC deck used to be written by the bench program. As a plain deck it gives the same currents, within
