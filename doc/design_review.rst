@@ -27,9 +27,11 @@ Findings on the plan
      - Known-answer model jitter with the DAC off, the jitter rows with it on, and the cancellation figure at every
        corner.
      - partly: the known-answer test exists (finding 19), and the blocks bench gives the jitter estimate at
-       typical by source (``doc/model.md``). The DAC code now holds through qwin (finding 24), but the
-       narrow-window DAC's sources and sinks differ by 11%, so the cancellation gives only -2.0 and +2.1 dB
-       at typical (commit 4753e95). The jitter rows and the DAC's balance are pending
+       typical by source (``doc/model.md``). The DAC code now holds through qwin and the DAC's sources and
+       sinks run together in every window (finding 24), and the model gives 1.51 and 1.67 ps at typical
+       (commit 212958a). The jitter rows are met, not their 1.4 ps stretch. The cancellation
+       figure comes from the blocks bench at typical only, and the fixed charge of the running DAC and its spur are
+       pending (finding 24)
    * - 2
      - Kit flip-flops give 0.35 to 0.7 ns of up/down overlap, so 15% pump mismatch gives 65 to 120 ps of static
        phase error and folds modulator noise in-band.
@@ -157,8 +159,8 @@ Cases from the second review
      - Model jitter with the rounding.
      - yes: the model's jitter runs go through the Verilated rounding, now on a 9-bit residue fraction and a
        7-bit code. With a balanced DAC of the pump's window and charge a code the model cancels 16.5 and 17.2 dB
-       (``build/bin/cancel_study``, commit a976ef6). The DAC's imbalance that keeps the blocks bench's figure
-       lower is finding 24's, not the rounding's
+       (``build/bin/cancel_study``, commit a976ef6), and the blocks bench's model with the measured DAC 16.0
+       and 17.2 dB (commit 212958a)
    * - 5
      - The DAC code comes from clk_div registers and changes inside qwin, so the DAC delivers part of two residues.
      - serious
@@ -166,7 +168,7 @@ Cases from the second review
      - A timing check of res0..res5 against qwin.
      - yes: qwin is 0.59 ns wide (0.83 ns at slow) and closes before the divider output falls, no sooner than
        1.7 ns after the reference edge. ``tb_thudra_cancel`` counts no change in 0.9 ns windows at both modes'
-       shortest high time, and the model's jitter runs count none (finding 24, commit 4753e95)
+       shortest high time, and the model's jitter runs count none (finding 24, commits 4753e95 and 212958a)
 
 Findings on the first loop
 --------------------------
@@ -318,8 +320,10 @@ from the loop bench's comparison of the model with the settling run.
        code against qwin. pfdcp: the DAC's charge a code against the model's at every corner.
      - partly: qwin is 0.59 ns (0.83 ns at slow) and closes before clk_div falls, the code has 7 bits and the
        residue 9 fraction bits, and the gain starts from GAIN_START_LOW or GAIN_START_HIGH times the pump code.
-       The model counts no code change inside qwin over 2^16 cycles a mode, and ``tb_thudra_cancel`` none at either mode's
-       shortest high time. pfdcp prints the DAC's charge a code of each sign at every corner (29.7 to 45.7 fC,
-       26 to 31% under the design's), and the model takes it. The sources and sinks differ by 9 to 14%, and the
-       model cancels -2.0 and +2.1 dB at typical (commit 4753e95), against 16.8 dB with them matched.
-       Pending (``doc/notes/jitter_cancellation_timing.md``)
+       The model counts no code change inside qwin over 2^16 cycles a mode, and ``tb_thudra_cancel`` none at
+       either mode's shortest high time. pfdcp prints the DAC's charge a unit of source and sink at every corner,
+       and the model takes it. Because the sources give 27 to 32% more than the sinks, both now run in every
+       window with the code between them, and the model cancels 16.0 and 17.2 dB at typical (commit
+       212958a). The fixed charge that the imbalance leaves in every window (228 fC at typical) moves the loop's
+       static phase while the cancellation runs, which is not simulated yet. Pending
+       (``doc/notes/jitter_cancellation_timing.md``)

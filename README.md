@@ -75,10 +75,10 @@ oscillator's impulse sensitivity, plus the modulator's residue from an event-dri
 (`doc/model.md`). In S7 the device sources give 1.22 ps (low mode) and 1.53 ps (high mode), most of it noise on
 the oscillator's bias line. The cancellation DAC, timed as the logic and pump time it, made the modulator's share
 worse (21.2 and 24.6 ps against 4.85 and 3.83 ps uncancelled), because its code changed inside qwin. With qwin
-narrowed to 0.59 ns and a 7-bit DAC (`characterise blocks` at tt, commit 4753e95) the code no longer changes in
-the window, and the estimate is 6.25 and 3.38 ps. The modulator's share is 6.13 and 3.01 ps, because the DAC's
-sources give 11% more charge a code than its sinks, while a balanced DAC would cancel about 17 dB
-(`doc/notes/jitter_cancellation_timing.md`).
+narrowed to 0.59 ns, a 7-bit code and the DAC's sources and sinks running together in every window
+(`characterise blocks` at tt, commit 212958a), the code no longer changes in the window, the model cancels 16.0
+and 17.2 dB, and the estimate is 1.51 and 1.67 ps. The fixed charge that the running DAC adds to every window has
+not been simulated in lock (`doc/notes/jitter_cancellation_timing.md`).
 
 ![Phase noise by source at typical](doc/img/jitter_sources_tt.png)
 

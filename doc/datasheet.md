@@ -43,8 +43,8 @@ The bandwidths take the pump's DC current at an ideal bias, which is about a qua
 pulses, so they read high (finding 23 in `doc/design_review.rst`). The jitter is a model estimate from .noise and
 the oscillator's impulse sensitivity. Device noise gives 1.22 and 1.53 ps. The rest is the modulator's residue,
 which the cancellation DAC made larger, not smaller, while its code changed inside qwin. With the narrow qwin and
-the 7-bit DAC the model gives 6.25 and 3.38 ps at typical (commit 4753e95), still short of the limit because the
-DAC's sources and sinks do not match.
+the 7-bit DAC whose sources and sinks run together, the model gives 1.51 and 1.67 ps at typical (commit
+212958a).
 
 ## What was not simulated
 

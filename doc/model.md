@@ -186,9 +186,11 @@ modulus sequence alone, the largest over each mode's three channels.
 
 The DAC code for divider edge m is launched on the falling clk_div edge after edge m - 1, and qwin (0.59 ns at
 typical, 0.83 ns at slow) closes before clk_div falls again, no sooner than 1.7 ns after the reference edge. The
-model counts every change of the DAC's code while qwin is open (model_qwin_code_changes), which must be 0. The
-DAC's charge a code comes from the pump bench's DAC charge run at the same corner: dac_unit is the sink's charge
-a code over qwin and dac_source_ratio the source's over the sink's.
+model counts every change of the DAC's output while qwin is open (model_qwin_code_changes), which must be 0. The
+logic splits a code c into 31 - floor(c/2) source units and 31 + ceil(c/2) sink units, which both run in every
+window. The DAC's charge a unit comes from the pump bench's DAC charge run at the same corner, on the logic's own
+pairs of units: dac_unit is the sink's charge a unit over qwin and dac_source_ratio the source's over the
+sink's.
 
 `build/bin/cancel_study PARAMETERS N [WINDOW_SCALE CHARGE_SCALE]...` runs one channel with the cancellation
 changed one step at a time, each over 2^16 reference cycles, with the gain started at its ideal value. On the
@@ -196,41 +198,43 @@ committed typical parameter set, a balanced DAC of the pump's window and design 
 43.1 fC) cancels 16.5 dB at N = 20.0 and 17.2 dB at N = 27.2, where the code held through the earlier 3.4 ns
 window gave 8.0 and 7.4 dB. The narrow window puts the DAC's charge close to the detector's pulse, so the phase
 at the next reference edge sees less of their difference. Half the charge a code of the earlier DAC and a 9-bit
-residue fraction keep the rounding's share small. An imbalance between the DAC's sources and sinks leaves
-charge in proportion to |residue|, which reaches the loop at low frequency: on the same parameters with the
-measured window and charge a code, a source 3% stronger than the sink cuts 16.8 dB to 8.1 dB, and 6% to 2.8 dB.
-`doc/notes/jitter_cancellation_timing.md` has every variant.
+residue fraction keep the rounding's share small. With the sign and magnitude that came before, a source
+stronger than the sink left charge in proportion to |residue|, which reaches the loop at low frequency: a source
+3% stronger cut 16.8 dB to 8.1 dB. With both halves in every window it leaves a fixed charge instead, which the
+loop takes up with its static phase. `doc/notes/jitter_cancellation_timing.md` has every variant.
 
 ### Results at typical
 
 These are model estimates from `.noise` and the ISF at typical, from `build/bin/characterise blocks` with
-`source tools/dev_env.sh tt RUNDIR` at commit 4753e95 (schematic, with estimated wire loads), in 13.8 minutes and
-1160 s of ngspice CPU with THUDRA_VCO_THREADS=1 on the shared machine. The earlier figures, with the 3.4 ns window, are from commit 9845155.
+`source tools/dev_env.sh tt RUNDIR` at commit 212958a (schematic, with estimated wire loads), in 10.6 minutes and
+1301 s of ngspice CPU with THUDRA_VCO_THREADS=1 on the shared machine. The other columns are the run at commit
+4753e95, with the DAC's sign and magnitude, and the one at commit 9845155, with the 3.4 ns window.
 
-| Figure (ps) | Low mode, N = 20.0 | High mode, N = 27.2 | Low, commit 9845155 | High, commit 9845155 |
-|---|---|---|---|---|
-| model_jitter_MODE_ps | 6.25 | 3.38 | 21.00 | 24.61 |
-| pump | 0.276 | 0.253 | 0.246 | 0.246 |
-| filter | 0.042 | 0.043 | 0.042 | 0.043 |
-| bias | 1.197 | 1.508 | 1.179 | 1.503 |
-| divider | 0.083 | 0.062 | 0.083 | 0.062 |
-| oscillator | 0.158 | 0.104 | 0.158 | 0.104 |
-| modulator, as timed | 6.125 | 3.014 | 20.96 | 24.56 |
-| modulator, uncancelled | 4.850 | 3.827 | 4.85 | 3.83 |
-| model_jitter_mash_MODE_ps | 5.19 | 3.84 | 5.19 | 3.85 |
+| Figure (ps) | Low, 212958a | High, 212958a | Low, 4753e95 | High, 4753e95 | Low, 9845155 | High, 9845155 |
+|---|---|---|---|---|---|---|
+| model_jitter_MODE_ps | 1.51 | 1.67 | 6.25 | 3.38 | 21.00 | 24.61 |
+| pump | 0.368 | 0.341 | 0.276 | 0.253 | 0.246 | 0.246 |
+| filter | 0.042 | 0.043 | 0.042 | 0.043 | 0.042 | 0.043 |
+| bias | 1.234 | 1.540 | 1.197 | 1.508 | 1.179 | 1.503 |
+| divider | 0.083 | 0.062 | 0.083 | 0.062 | 0.083 | 0.062 |
+| oscillator | 0.158 | 0.104 | 0.158 | 0.104 | 0.158 | 0.104 |
+| modulator, as timed | 0.770 | 0.530 | 6.125 | 3.014 | 20.96 | 24.56 |
+| modulator, uncancelled | 4.850 | 3.827 | 4.850 | 3.827 | 4.85 | 3.83 |
+| model_cancellation_MODE_db (dB) | 16.0 | 17.2 | -2.0 | 2.1 | -12.7 | -16.1 |
+| model_jitter_mash_MODE_ps | 5.19 | 3.84 | 5.19 | 3.84 | 5.19 | 3.85 |
 
-The rows ask for at most 1.8 ps (1.4 ps stretch) and miss, on the modulator's share. The code no longer changes
-inside qwin (model_qwin_code_changes 0 over both modes' 2^16 cycles), so the modulator's share falls from 20.96 and
-24.56 ps to 6.13 and 3.01 ps, but the cancellation gives only -2.0 and +2.1 dB (model_cancellation_MODE_db). The
-run's DAC charge run gives 32.9 fC a code sourcing and 29.7 fC sinking (dac_source_ratio 1.109), and the model
-shows that the sources and sinks must match within about 1% for the 15 dB. The device sources come to 1.24 and
-1.53 ps. Of these the bias line into the oscillator's tail is the largest: the oscillator moves by 0.24 and
-0.44 MHz for each µA of its reference current, and the bias block's output noise below the line's 8 MHz filter
-corner reaches the tail unfiltered. The DAC's own noise adds 0.14 and 0.11 ps to the pump's share.
+Both rows now come within the 1.8 ps limit, not within the 1.4 ps stretch. model_qwin_code_changes is 0 in
+both newer runs. The device sources come to 1.30 and 1.58 ps. Of these the bias line into the oscillator's tail
+is the largest: the oscillator moves by 0.24 and 0.44 MHz for each µA of its reference current, and the bias
+block's output noise below the line's 8 MHz filter corner reaches the tail unfiltered. The DAC's own noise gives
+0.27 and 0.25 ps of the pump's share, because both of its halves run in every window. The estimate leaves out the
+DAC's departure from a line (8.7% at typical) and the reference spur of the fixed charge that its source's excess
+puts in every window.
+
 ![Phase noise by source at typical](img/jitter_sources_tt.png)
 
 `tools/plot_jitter.sh RUNDIR doc/img/jitter_sources_tt.png` draws the plot from the run's `jitter_sources.txt`.
-The plot is from the run at commit 4753e95.
+The plot is from the run at commit 212958a.
 
 ## Driving the logic
 

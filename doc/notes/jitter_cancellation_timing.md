@@ -134,10 +134,63 @@ model_qwin_code_changes is 0 over both modes' 2^16 cycles, and no window sees th
 share falls by 10.8 and 18.3 dB from S7, but the cancellation itself still takes little, because of the DAC's
 imbalance: the same model with the imbalance removed gives 16.8 dB (attempt 2).
 
+### 4. Source and sink in every window
+
+A study DAC (`cancel_study`, commit 2cf7b25) that sources 31 + ceil(c/2) units and sinks that less c in every
+window, on the parameters of attempt 3's run (measured ratio 1.109, with its charge curve), gave 0.832 ps
+(15.3 dB) at N = 20.0 and 0.491 ps (17.8 dB) at N = 27.2, against 6.13 and 3.01 ps with sign and magnitude. The
+source's excess then adds a fixed charge to every window, which the loop's static phase takes up, rather than one
+that follows |residue|.
+
+Commit 212958a builds it. The logic sends source units res[5:0] = 31 - floor(c/2) and sink units
+res[11:6] = 31 + ceil(c/2), so the two add up to 62 or 63 and differ by the code. The pump takes 6 source and 6
+sink bits (src0..src5, snk0..snk5) and opens both window switches in every window. The DAC charge run now sets
+the logic's own pairs of units ((31, 31), (39, 23) and (23, 39), (55, 7) and (7, 55), (33, 29) and (29, 33), and
+the DAC off), so that it measures the DAC as it runs. The model takes the source and sink charge a unit from it.
+On attempt 3's parameters the product gives 0.720 ps (16.6 dB) and 0.492 ps (17.8 dB) in `cancel_study`.
+
+`characterise pfdcp` (355 and 361 s of ngspice CPU):
+
+| Figure | tt | slow |
+|---|---|---|
+| cp_dac_source_fc / cp_dac_sink_fc (a unit, both running) | 30.3 / 23.0 | 39.2 / 30.7 |
+| cp_dac_source_sink_pct | +32.0 | +27.4 |
+| cp_dac_linearity_pct (mirrored pairs against their mean) | 8.7 | 11.9 |
+| charge of the (31, 31) window less the DAC off (fC) | 228 | 261 |
+| static_phase_error_ps (DAC off) | 24.7 | 16.1 |
+| ref_spur_dbc (DAC off) | -76.6 | -73.5 |
+
+With both halves running, the sources give a third more than the sinks, so the window carries a fixed 228 fC at
+typical. The loop takes that up with its static phase, about 150 ps at the charge run's 1.44 fC/ps, which the
+pfdcp lock runs (DAC off) do not see. Neither that offset nor the reference spur with the DAC running has been
+simulated.
+
+`characterise blocks` at tt on commit 212958a (THUDRA_VCO_THREADS=1, 10.6 minutes and 1301 s of ngspice CPU),
+with the model taking 38.8 µA a sink unit over the 0.592 ns window and a source-over-sink ratio of 1.320 from the
+run's own DAC charge run:
+
+| Figure | Low mode, N = 20.0 | High mode, N = 27.2 |
+|---|---|---|
+| model_jitter_MODE_ps | 1.51 | 1.67 |
+| modulator (ps) | 0.770 | 0.530 |
+| modulator, uncancelled (ps) | 4.85 | 3.83 |
+| model_cancellation_MODE_db | 16.0 | 17.2 |
+| device sources together (ps) | 1.30 | 1.58 |
+| pump share (ps), of it the DAC's own noise | 0.368, 0.269 | 0.341, 0.248 |
+| rms DAC code | 21.3 | 15.9 |
+| mean divider lag (ps) | 259 | 193 |
+
+model_qwin_code_changes is 0. Both rows come within the specification's 1.8 ps, not within the 1.4 ps stretch.
+The device sources are now the larger part, most of it the oscillator's bias line (finding 25). The DAC's own
+noise grew with its current, since both halves run in every window. The model leaves out the DAC's 8.7%
+departure from a line, and the pump's lock runs do not see the fixed charge of the running DAC.
+
 ## State
 
 The code no longer changes inside qwin (0 changes in the model's jitter runs and in the Icarus test), the LMS
-starts from the mode and pump code, and the rounding keeps its error feedback. The cancellation still misses the
-15 dB, now because the narrow-window DAC is neither balanced nor linear. A DAC whose sources and sinks match
-within about 1% at every corner (a trim of one against the other, or a window built so that both polarities
-switch alike) is the next step, and its nonlinearity must be measured again after that.
+starts from the mode and pump code, the rounding keeps its error feedback, and the model cancels 16.0 and 17.2 dB
+at typical, so the jitter estimate is 1.51 and 1.67 ps. The DAC's sources and sinks run together in every window,
+which turns their imbalance into a fixed charge. That charge (228 fC at typical, 261 fC at slow) moves the loop's
+static phase by about 150 ps while the cancellation runs, and neither that nor the reference spur it brings has
+been simulated. A trim of the source against the sink is the next step for it. The model leaves out the DAC's
+departure from a line (8.7% at typical, 11.9% at slow).

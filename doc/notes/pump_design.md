@@ -168,30 +168,33 @@ commit 367c1a3 (same netlists and bench, the step check's comparison moved into 
 The bench before these changes took 600 s of ngspice CPU and 10 min 7 s at typical (commit d6dfadd, same
 machine).
 
-With the 0.59 ns window and the 7-bit DAC of 75 µA units (circuits at commit c6bfe73, the same bench with the
-DAC charge run), one run at each corner:
+With the 0.59 ns window and the DAC of 6 source and 6 sink bits of 75 µA units (commit 212958a), one run at each
+corner. The fast corner's figures are from commit c6bfe73, the same circuits with the DAC signed by a sign bit,
+whose charge run set one side alone.
 
-| Figure | tt | slow | fast |
+| Figure | tt | slow | fast (c6bfe73) |
 |---|---|---|---|
 | pfdcp_kvco_mhz_per_v | 137.9 | 124.6 | 144.8 |
 | cp_mismatch_max_pct | 0.45 | 1.07 | 0.32 |
 | cp_dac_ratio_pct (DC, full scale) | 4.31 | 23.5 | 2.84 |
-| cp_linearity_03_pct / _06_pct / _09_pct | 3.32 / 0.85 / 5.32 | 3.74 / 2.35 / 8.56 | 3.05 / 1.00 / 0.45 |
-| cp_charge_gain_fc_per_ps | 1.496 | 1.474 | 1.526 |
+| cp_linearity_03_pct / _06_pct / _09_pct | 3.84 / 0.55 / 5.39 | 4.46 / 1.54 / 8.67 | 3.05 / 1.00 / 0.45 |
+| cp_charge_gain_fc_per_ps | 1.439 | 1.429 | 1.526 |
 | pfd_overlap_ps | 421 | 605 | 309 |
-| pfd_qwin_ps | 586 | 829 | 427 |
-| cp_dac_source_fc / cp_dac_sink_fc | 32.9 / 29.7 | 45.7 / 40.0 | 24.6 / 22.7 |
-| cp_dac_design_fc | 43.9 | 62.2 | 32.0 |
-| cp_dac_charge_error_pct | −28.7 | −31.1 | −26.1 |
-| cp_dac_source_sink_pct | +10.9 | +14.3 | +8.5 |
-| cp_dac_linearity_pct | 9.1 | 20.4 | 9.9 |
-| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +9.7 / +3.7 / +1.2 | −13.8 / −8.6 / +10.2 | +22.3 / +12.5 / +7.3 |
-| static_phase_error_ps | 9.7 | 13.8 | 22.3 |
-| static_phase_drift_ps | 0.89 | 1.64 | 0.60 |
-| ref_spur_dbc (worst) | −77.6 | −78.3 | −76.9 |
-| pump_power_mw (vctrl 0.6 V) | 10.08 | 9.25 | 11.03 |
-| ngspice CPU of the whole bench | 281 s | 294 s | 265 s |
+| pfd_qwin_ps | 592 | 833 | 427 |
+| cp_dac_source_fc / cp_dac_sink_fc | 30.3 / 23.0 | 39.2 / 30.7 | 24.6 / 22.7 (one side alone) |
+| cp_dac_design_fc | 44.4 | 62.5 | 32.0 |
+| cp_dac_charge_error_pct | −40.0 | −44.0 | −26.1 |
+| cp_dac_source_sink_pct | +32.0 | +27.4 | +8.5 (one side alone) |
+| cp_dac_linearity_pct | 8.7 | 11.9 | 9.9 |
+| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +24.7 / +9.7 / +3.0 | +0.7 / −2.8 / +16.1 | +22.3 / +12.5 / +7.3 |
+| static_phase_error_ps | 24.7 | 16.1 | 22.3 |
+| static_phase_drift_ps | 0.86 | 1.18 | 0.60 |
+| ref_spur_dbc (worst) | −76.6 | −73.5 | −76.9 |
+| pump_power_mw (vctrl 0.6 V) | 10.11 | 9.28 | 11.03 |
+| ngspice CPU of the whole bench | 355 s | 361 s | 265 s |
 
+The lock runs hold the DAC off, so their static phase error leaves out the fixed charge that the source's excess
+over the sink puts in every window while the cancellation runs (228 fC at typical).
 The DAC charge run was checked once at typical against a run at half its step ceiling and guide spacing: the
 source's and sink's charge a code moved by 0.01% and 0.06%, against the 0.2% it is held to
 (jitter_cancellation_timing.md). The pump's power rose by about 6 mW, because the DAC's 4.7 mA of sources and sinks run all the time (into the
