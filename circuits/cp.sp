@@ -225,9 +225,10 @@ XCD1 dmy vss cap_cmim w=57.7u l=57.7u
 XCD2 dmy vss cap_cmim w=57.7u l=57.7u
 
 * cancellation DAC, 75 uA a unit
-* A code carries half the charge of the 25 uA, 3.5 ns DAC that came before (43 fC in the 0.58 ns
-* window), since its rounding error limited the cancellation. The 63 codes then cover a gain of
-* about 19 units a period in the low mode with the residue's largest swing.
+* A unit carries half the charge of the 25 uA, 3.5 ns DAC that came before (44 fC by design in the
+* 0.59 ns window), since its rounding error limited the cancellation. The current lags qwin, so a
+* unit gives 23 to 30 fC, and codes up to 62 still cover the low mode's gain of about 27 units a
+* period with the residue's largest swing.
 * Every source is built from the replica's own fingers (20 um PMOS, 5 um NMOS) because
 * the PSP models scale current with finger width, not total width alone.
 XDP0 dp0 vgp vdd vdd sg13_lv_pmos w=60u l=1u ng=3 as=20.4p ad=20.4p ps=122u pd=122u
@@ -298,8 +299,8 @@ XBND5 dmy ik5 dn5 vss sg13_lv_nmos w=96u l=0.13u ng=96 as=32.64p ad=32.64p ps=25
 * Sources and sinks both reach out in every window, src and snk differing by the code, so a
 * source stronger than the sink adds a fixed charge, which the loop's static phase takes up,
 * rather than one in proportion to the code's magnitude. The same nand2_2 and inv_8 chain drives
-* each side. The switches carry up to 4.7 mA, and the static phase error stayed within 23 ps
-* with them at this size.
+* each side. The switches carry up to 4.7 mA. With both toggling in every window the static
+* phase error at fast rose from 22 to 40 ps, against 50 ps.
 Xwpa wpa qwin vdd vdd vss sg13g2_nand2_2
 Xwp wp wpa vdd vss sg13g2_inv_8
 Xwpb wpb wp vdd vss sg13g2_inv_8

@@ -322,7 +322,7 @@ from the loop bench's comparison of the model with the settling run.
        residue 9 fraction bits, and the gain starts from GAIN_START_LOW or GAIN_START_HIGH times the pump code.
        The model counts no code change inside qwin over 2^16 cycles a mode, and ``tb_thudra_cancel`` none at
        either mode's shortest high time. pfdcp prints the DAC's charge a unit of source and sink at every corner,
-       and the model takes it. Because the sources give 27 to 32% more than the sinks, both now run in every
+       and the model takes it. Because the sources give 27 to 34% more than the sinks, both now run in every
        window with the code between them, and the model cancels 16.0 and 17.2 dB at typical (commit
        212958a). The fixed charge that the imbalance leaves in every window (228 fC at typical) moves the loop's
        static phase while the cancellation runs, which is not simulated yet. Pending

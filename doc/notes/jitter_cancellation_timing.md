@@ -149,16 +149,23 @@ the logic's own pairs of units ((31, 31), (39, 23) and (23, 39), (55, 7) and (7,
 the DAC off), so that it measures the DAC as it runs. The model takes the source and sink charge a unit from it.
 On attempt 3's parameters the product gives 0.720 ps (16.6 dB) and 0.492 ps (17.8 dB) in `cancel_study`.
 
-`characterise pfdcp` (355 and 361 s of ngspice CPU):
+`characterise pfdcp` one corner at a time (355, 361 and 307 s of ngspice CPU):
 
-| Figure | tt | slow |
-|---|---|---|
-| cp_dac_source_fc / cp_dac_sink_fc (a unit, both running) | 30.3 / 23.0 | 39.2 / 30.7 |
-| cp_dac_source_sink_pct | +32.0 | +27.4 |
-| cp_dac_linearity_pct (mirrored pairs against their mean) | 8.7 | 11.9 |
-| charge of the (31, 31) window less the DAC off (fC) | 228 | 261 |
-| static_phase_error_ps (DAC off) | 24.7 | 16.1 |
-| ref_spur_dbc (DAC off) | -76.6 | -73.5 |
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| cp_dac_source_fc / cp_dac_sink_fc (a unit, both running) | 30.3 / 23.0 | 39.2 / 30.7 | 22.4 / 16.7 |
+| cp_dac_source_sink_pct | +32.0 | +27.4 | +33.8 |
+| cp_dac_linearity_pct (mirrored pairs against their mean) | 8.7 | 11.9 | 1.9 |
+| charge of the (31, 31) window less the DAC off (fC) | 228 | 261 | 175 |
+| static_phase_error_ps (DAC off) | 24.7 | 16.1 | 40.4 |
+| ref_spur_dbc (DAC off) | -76.6 | -73.5 | -80.9 |
+
+Both window switches now toggle in every window, and the static phase error at fast rose from 22.3 to 40.4 ps,
+still within the 50 ps limit.
+
+The changed charge run was checked again at typical against half its step ceiling and guide spacing, as in
+attempt 2: the full-step copy reproduced the bench's charges within 0.33 fC, and the half-step run moved the
+source's charge a unit by 0.04% and the sink's by 0.11%, against 0.2%.
 
 With both halves running, the sources give a third more than the sinks, so the window carries a fixed 228 fC at
 typical. The loop takes that up with its static phase, about 150 ps at the charge run's 1.44 fC/ps, which the

@@ -169,35 +169,35 @@ The bench before these changes took 600 s of ngspice CPU and 10 min 7 s at typic
 machine).
 
 With the 0.59 ns window and the DAC of 6 source and 6 sink bits of 75 µA units (commit 212958a), one run at each
-corner. The fast corner's figures are from commit c6bfe73, the same circuits with the DAC signed by a sign bit,
-whose charge run set one side alone.
+corner:
 
-| Figure | tt | slow | fast (c6bfe73) |
+| Figure | tt | slow | fast |
 |---|---|---|---|
 | pfdcp_kvco_mhz_per_v | 137.9 | 124.6 | 144.8 |
 | cp_mismatch_max_pct | 0.45 | 1.07 | 0.32 |
 | cp_dac_ratio_pct (DC, full scale) | 4.31 | 23.5 | 2.84 |
-| cp_linearity_03_pct / _06_pct / _09_pct | 3.84 / 0.55 / 5.39 | 4.46 / 1.54 / 8.67 | 3.05 / 1.00 / 0.45 |
-| cp_charge_gain_fc_per_ps | 1.439 | 1.429 | 1.526 |
+| cp_linearity_03_pct / _06_pct / _09_pct | 3.84 / 0.55 / 5.39 | 4.46 / 1.54 / 8.67 | 4.16 / 2.05 / 0.34 |
+| cp_charge_gain_fc_per_ps | 1.439 | 1.429 | 1.470 |
 | pfd_overlap_ps | 421 | 605 | 309 |
-| pfd_qwin_ps | 592 | 833 | 427 |
-| cp_dac_source_fc / cp_dac_sink_fc | 30.3 / 23.0 | 39.2 / 30.7 | 24.6 / 22.7 (one side alone) |
-| cp_dac_design_fc | 44.4 | 62.5 | 32.0 |
-| cp_dac_charge_error_pct | −40.0 | −44.0 | −26.1 |
-| cp_dac_source_sink_pct | +32.0 | +27.4 | +8.5 (one side alone) |
-| cp_dac_linearity_pct | 8.7 | 11.9 | 9.9 |
-| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +24.7 / +9.7 / +3.0 | +0.7 / −2.8 / +16.1 | +22.3 / +12.5 / +7.3 |
-| static_phase_error_ps | 24.7 | 16.1 | 22.3 |
-| static_phase_drift_ps | 0.86 | 1.18 | 0.60 |
-| ref_spur_dbc (worst) | −76.6 | −73.5 | −76.9 |
-| pump_power_mw (vctrl 0.6 V) | 10.11 | 9.28 | 11.03 |
-| ngspice CPU of the whole bench | 355 s | 361 s | 265 s |
+| pfd_qwin_ps | 592 | 833 | 431 |
+| cp_dac_source_fc / cp_dac_sink_fc | 30.3 / 23.0 | 39.2 / 30.7 | 22.4 / 16.7 |
+| cp_dac_design_fc | 44.4 | 62.5 | 32.3 |
+| cp_dac_charge_error_pct | −40.0 | −44.0 | −39.6 |
+| cp_dac_source_sink_pct | +32.0 | +27.4 | +33.8 |
+| cp_dac_linearity_pct | 8.7 | 11.9 | 1.9 |
+| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +24.7 / +9.7 / +3.0 | +0.7 / −2.8 / +16.1 | +40.4 / +21.3 / +9.2 |
+| static_phase_error_ps | 24.7 | 16.1 | 40.4 |
+| static_phase_drift_ps | 0.86 | 1.18 | 0.67 |
+| ref_spur_dbc (worst) | −76.6 | −73.5 | −80.9 |
+| pump_power_mw (vctrl 0.6 V) | 10.11 | 9.28 | 11.07 |
+| ngspice CPU of the whole bench | 355 s | 361 s | 307 s |
 
 The lock runs hold the DAC off, so their static phase error leaves out the fixed charge that the source's excess
-over the sink puts in every window while the cancellation runs (228 fC at typical).
-The DAC charge run was checked once at typical against a run at half its step ceiling and guide spacing: the
-source's and sink's charge a code moved by 0.01% and 0.06%, against the 0.2% it is held to
-(jitter_cancellation_timing.md). The pump's power rose by about 6 mW, because the DAC's 4.7 mA of sources and sinks run all the time (into the
+over the sink puts in every window while the cancellation runs (228, 261 and 175 fC). With both window
+switches toggling in every window the static phase error at fast rose from 22.3 ps (commit c6bfe73) to 40.4 ps.
+The DAC charge run was checked at typical against a run at half its step ceiling and guide spacing, on the
+logic's pairs of units at commit 212958a: the source's and sink's charge a unit moved by 0.04% and 0.11%,
+against the 0.2% it is held to (jitter_cancellation_timing.md). The pump's power rose by about 6 mW, because the DAC's 4.7 mA of sources and sinks run all the time (into the
 dummy node outside the window) and its trim leg takes 1 mA more. The mismatch samples were not run on these
 circuits. The static phase error is positive when the divider edge comes after the reference edge.
 
