@@ -115,7 +115,7 @@ bench's sources and guide written again by a script. The full-step copy reproduc
 0.03 fC. The half-step run moved no cycle's charge by more than 0.38 fC, the source's charge a code by 0.01% and
 the sink's by 0.06%, against a tolerance of 0.2% of the charge a code.
 
-### 3. The blocks bench on the final tree
+### 3. The blocks bench with sign and magnitude
 
 `characterise blocks` at tt on commit 4753e95 (THUDRA_VCO_THREADS=1, 13.8 minutes and 1160 s of ngspice CPU),
 with the model taking the DAC's measured sink current a code (50.7 µA over 0.586 ns) and source-over-sink ratio
@@ -168,7 +168,7 @@ attempt 2: the full-step copy reproduced the bench's charges within 0.33 fC, and
 source's charge a unit by 0.04% and the sink's by 0.11%, against 0.2%.
 
 With both halves running, the sources give a third more than the sinks, so the window carries a fixed 228 fC at
-typical. The loop takes that up with its static phase, about 150 ps at the charge run's 1.44 fC/ps, which the
+typical. The loop takes that up with its static phase, about 160 ps at the charge run's 1.44 fC/ps, which the
 pfdcp lock runs (DAC off) do not see. Neither that offset nor the reference spur with the DAC running has been
 simulated.
 
@@ -198,6 +198,6 @@ The code no longer changes inside qwin (0 changes in the model's jitter runs and
 starts from the mode and pump code, the rounding keeps its error feedback, and the model cancels 16.0 and 17.2 dB
 at typical, so the jitter estimate is 1.51 and 1.67 ps. The DAC's sources and sinks run together in every window,
 which turns their imbalance into a fixed charge. That charge (228 fC at typical, 261 fC at slow) moves the loop's
-static phase by about 150 ps while the cancellation runs, and neither that nor the reference spur it brings has
+static phase by about 160 ps while the cancellation runs, and neither that nor the reference spur it brings has
 been simulated. A trim of the source against the sink is the next step for it. The model leaves out the DAC's
 departure from a line (8.7% at typical, 11.9% at slow).
