@@ -79,8 +79,12 @@ double LoopSimulation::pump_current() const
         current += icp * (1 + 0.5 * parameters_.pump_mismatch);
     if (detector_.down())
         current -= icp * (1 - 0.5 * parameters_.pump_mismatch);
-    if (window_open_)
-        current += (options_.hold_code_in_window ? window_code_ : outputs_.dac()) * parameters_.dac_unit;
+    if (window_open_) {
+        ControlOutputs held;
+        held.res = window_res_;
+        const ControlOutputs& dac = options_.hold_code_in_window ? held : outputs_;
+        current += (dac.dac_source() * parameters_.dac_source_ratio - dac.dac_sink()) * parameters_.dac_unit;
+    }
     return current;
 }
 
@@ -118,6 +122,8 @@ void LoopSimulation::take_outputs()
         state_.zero = parameters_.preset_voltage;
         state_.vctrl = parameters_.preset_voltage;
     }
+    if (window_open_ && !options_.hold_code_in_window && next.res != outputs_.res)
+        ++window_code_changes_;
 
     // Hold the oscillator until its tail current has settled after en
     if (next.en && !outputs_.en) {
@@ -319,7 +325,7 @@ void LoopSimulation::reference_rise()
     }
     detector_.reference_edge(time_);
     window_open_ = true;
-    window_code_ = outputs_.dac();
+    window_res_ = outputs_.res;
     window_end_ = time_ + parameters_.dac_window;
     control_.reference_edge(true, inputs());
     take_outputs();

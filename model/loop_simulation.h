@@ -45,6 +45,7 @@ public:
     long events() const { return events_; }
     const std::vector<DetectorCycle>& detector_record() const { return detector_record_; }
     const std::vector<PhaseSample>& phase_record() const { return phase_record_; }
+    long window_code_changes() const { return window_code_changes_; }  // DAC code changes while qwin is open
 
 private:
     const ModelParameters& parameters_;
@@ -62,11 +63,12 @@ private:
     double next_reference_fall_;
     double window_end_ = std::numeric_limits<double>::infinity();
     bool window_open_ = false;
-    int window_code_ = 0;
+    int window_res_ = 0;
     double correction_current_ = 0;
     double correction_end_ = std::numeric_limits<double>::infinity();
     double window_charge_ = 0;
     bool charge_up_ = false;
+    long window_code_changes_ = 0;
 
     bool oscillating_ = false;
     double tail_ready_ = std::numeric_limits<double>::infinity();  // en plus the tail's settling time

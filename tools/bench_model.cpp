@@ -131,6 +131,7 @@ ModelParameters model_parameters(const FilterFit& filter, const PumpFit& pump, c
     // Detector, DAC, preset, divider and reference
     p.overlap = pump.overlap_s;
     p.dac_unit = pump.dac_unit_a;
+    p.dac_source_ratio = pump.dac_source_ratio;
     p.dac_window = pump.qwin_s;
     p.preset_voltage = setting.preset_v;
     p.tail_settle = 1e-6 * bias.tail_settle_us;

@@ -80,9 +80,12 @@ oscillator's impulse sensitivity, plus the modulator's residue from an event-dri
 (`doc/model.md`). In S7 the device sources gave 1.22 ps (low mode) and 1.53 ps (high mode), most of it noise on
 the oscillator's bias line. With that line low-passed in the bias block, the blocks bench at typical on commit
 c8df62f gives 0.44 and 0.42 ps of device noise, of which the bias lines give 0.31 ps, mostly ibias_cp into the
-pump (`doc/notes/vco_bias_filter.md`). The cancellation DAC, timed as the logic and pump time it, makes the
-modulator's share worse (21.2 and 25.0 ps against 4.87 and 3.91 ps uncancelled in run G1), because its code
-changes inside qwin.
+pump (`doc/notes/vco_bias_filter.md`). The cancellation DAC, timed as the logic and pump time it, made the
+modulator's share worse (21.2 and 24.6 ps against 4.85 and 3.83 ps uncancelled), because its code changed inside
+qwin. With qwin narrowed to 0.59 ns, a 7-bit code and the DAC's sources and sinks running together in every
+window (`characterise blocks` at tt, commit 212958a, before the bias line's filter), the code no longer changes in
+the window, the model cancels 16.0 and 17.2 dB, and the estimate is 1.51 and 1.67 ps. The fixed charge that the
+running DAC adds to every window has not been simulated in lock (`doc/notes/jitter_cancellation_timing.md`).
 
 ![Phase noise by source at typical](doc/img/jitter_sources_tt.png)
 
@@ -214,6 +217,6 @@ To repeat the random jitter estimate on a finished blocks run at typical, or to 
 its parameters:
 
     build/bin/characterise jitter        # in the run's environment, from tools/dev_env.sh
-    build/bin/cancel_study RUN_DIR/model_parameters.txt 27.2
+    build/bin/cancel_study RUN_DIR/model_parameters.txt 27.2 0.5 1   # then qwin and charge a code scale pairs
 
 `.ci/run` installs what is missing and then runs `make test`.

@@ -42,7 +42,9 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
 The bandwidths take the pump's charge gain at the bias block's current, with both pump bases at 25. The jitter
 is a model estimate from .noise and the oscillator's impulse sensitivity. Device noise gives 0.44 and 0.42 ps with
 the oscillator's bias line filtered (commit c8df62f, 1.22 and 1.53 ps before). The rest is the modulator's residue,
-which the cancellation DAC makes larger, not smaller, while its code changes inside qwin.
+which the cancellation DAC made larger, not smaller, while its code changed inside qwin. With the narrow qwin and
+the 7-bit DAC whose sources and sinks run together, the model gives 1.51 and 1.67 ps at typical (commit
+212958a, before the bias line's filter).
 
 ## What was not simulated
 

@@ -60,7 +60,8 @@ or a value that does not parse stops the read with the file name and line.
 | pump_unit | A | pump's DC current a code step (Icp = pump_unit × code) |
 | pump_mismatch | | (Iup − Idn)/Icp; up is Icp(1 + m/2) and down Icp(1 − m/2) |
 | overlap | s | time both pump outputs stay on after the later edge |
-| dac_unit, dac_window | A, s | DAC current a code step, and the qwin width after each reference edge |
+| dac_unit, dac_window | A, s | DAC sink current a code step, and the qwin width after each reference edge |
+| dac_source_ratio | | the DAC source's current a code over the sink's; optional, 1 when left out |
 | preset_voltage | V | filter voltage while preset is high |
 | divider_delay | s | oscillator edge to clk_div edge |
 | divider_high_cycles | cycles | oscillator cycles that clk_div stays high |
@@ -102,7 +103,8 @@ step is cut there by bisection, so the phase stays exact. Beyond the table's end
 value. While preset is high the three nodes are held at the preset voltage.
 
 The pump current is the sum of Icp(1 + m/2) while up is on, −Icp(1 − m/2) while down is on, the DAC current
-(res magnitude × dac_unit, negative when res[5] is high) while qwin is open, and the correction for a measured
+(the source units res[5:0] × dac_unit × dac_source_ratio less the sink units res[11:6] × dac_unit) while qwin is
+open, and the correction for a measured
 charge curve. With a curve, the detector cycle's charge is made equal to code × Q(lag) by a current over the
 overlap time after the reset, so the curve's shape is kept while the bulk of the charge lands where the ideal
 currents put it. Outside the curve's range it is extended along its end segments.
@@ -203,28 +205,31 @@ mirror reference gives 4.4 pA/√Hz at 2 MHz at typical, about as much as the fi
 | model_jitter_MODE_uncancelled_ps | the same run with cancel_on and adapt_on clear |
 | model_cancellation_MODE_db | 20 log of the uncancelled over the cancelled modulator share |
 | model_cancellation_held_MODE_db | the same with the DAC holding the code it had when qwin opened |
+| model_qwin_code_changes | DAC code changes while qwin is open, over both modes' cancelled runs (2^16 cycles each) |
 
 model_jitter_mash_low_ps and model_jitter_mash_high_ps stay beside these. They are the uncancelled share from the
 modulus sequence alone, the largest over each mode's three channels.
 
 ### Cancellation
 
-The modulator's share is the one that misses. With the cancellation as the logic and the pump time it, the DAC
-makes the modulator's jitter several times larger instead of 15 dB smaller (results below). The code for divider
-edge m is launched on the falling clk_div edge after edge m - 1. The divider's output stays high for 8 oscillator
-cycles (3.2 ns at 2.5 GHz, 2.35 ns at 3.4 GHz) while qwin is 3.4 ns wide at typical, so in most windows clk_div
-falls again before qwin closes and the DAC delivers the next residue's code for the rest of the window (second
-review, case 5). The LMS comparator then sees charge that follows the wrong residue, and the gain climbs, which
-makes it worse.
+The DAC code for divider edge m is launched on the falling clk_div edge after edge m - 1, and qwin (0.59 ns at
+typical, 0.83 ns at slow) closes before clk_div falls again, no sooner than 1.7 ns after the reference edge. The
+model counts every change of the DAC's output while qwin is open (model_qwin_code_changes), which must be 0. The
+logic splits a code c into 31 - floor(c/2) source units and 31 + ceil(c/2) sink units, which both run in every
+window. The DAC's charge a unit comes from the pump bench's DAC charge run at the same corner, on the logic's own
+pairs of units: dac_unit is the sink's charge a unit over qwin and dac_source_ratio the source's over the
+sink's.
 
-`build/bin/cancel_study PARAMETERS N` runs the same channel with the cancellation changed one step at a time, each
-over 2^16 reference cycles. Holding the code through qwin gives about 7 dB. The gain is then not what limits it:
-the LMS settles where a fixed ideal gain (Icp·T0/(unit·qwin)) lands. A window one seventh as wide with the same
-charge a code gains another 5 dB, because the DAC's charge then lands close to the detector's pulse and the
-phase at the next reference edge sees less of their difference. The rest is mostly the DAC's rounding (second
-review, case 4). The error feedback shapes it to first order, but one 25 µA unit is 0.1 to 0.15 oscillator
-periods at 2 mA, and halving the unit on top of the narrow window gives 16.7 dB in the high mode. In the low mode
-the product then reaches the ±30 unit limit, so halving does not help there.
+`build/bin/cancel_study PARAMETERS N [WINDOW_SCALE CHARGE_SCALE]...` runs one channel with the cancellation
+changed one step at a time, each over 2^16 reference cycles, with the gain started at its ideal value. On the
+committed typical parameter set, a balanced DAC of the pump's window and design charge a code (0.575 ns,
+43.1 fC) cancels 16.5 dB at N = 20.0 and 17.2 dB at N = 27.2, where the code held through the earlier 3.4 ns
+window gave 8.0 and 7.4 dB. The narrow window puts the DAC's charge close to the detector's pulse, so the phase
+at the next reference edge sees less of their difference. Half the charge a code of the earlier DAC and a 9-bit
+residue fraction keep the rounding's share small. With the sign and magnitude that came before, a source
+stronger than the sink left charge in proportion to |residue|, which reaches the loop at low frequency: a source
+3% stronger cut 16.8 dB to 8.1 dB. With both halves in every window it leaves a fixed charge instead, which the
+loop takes up with its static phase. `doc/notes/jitter_cancellation_timing.md` has every variant.
 
 ### Results at typical
 
@@ -265,10 +270,36 @@ printed bias share is the root sum of squares of both bias lines, and it is now 
 | code held, qwin one seventh as wide | 1.204 (12.1 dB) | 0.904 (12.5 dB) |
 | the same with half the DAC unit | 1.145 (12.5 dB, code limited) | 0.560 (16.7 dB) |
 
+The cancellation was then reworked. The runs below are `characterise blocks` in a folder made by
+`source tools/dev_env.sh tt RUNDIR` at commit 212958a (schematic, with estimated wire loads), in 10.6 minutes and
+1301 s of ngspice CPU with THUDRA_VCO_THREADS=1 on the shared machine. The other columns are the run at commit
+4753e95, with the DAC's sign and magnitude, and the one at commit 9845155, with the 3.4 ns window.
+
+| Figure (ps) | Low, 212958a | High, 212958a | Low, 4753e95 | High, 4753e95 | Low, 9845155 | High, 9845155 |
+|---|---|---|---|---|---|---|
+| model_jitter_MODE_ps | 1.51 | 1.67 | 6.25 | 3.38 | 21.00 | 24.61 |
+| pump | 0.368 | 0.341 | 0.276 | 0.253 | 0.246 | 0.246 |
+| filter | 0.042 | 0.043 | 0.042 | 0.043 | 0.042 | 0.043 |
+| bias | 1.234 | 1.540 | 1.197 | 1.508 | 1.179 | 1.503 |
+| divider | 0.083 | 0.062 | 0.083 | 0.062 | 0.083 | 0.062 |
+| oscillator | 0.158 | 0.104 | 0.158 | 0.104 | 0.158 | 0.104 |
+| modulator, as timed | 0.770 | 0.530 | 6.125 | 3.014 | 20.96 | 24.56 |
+| modulator, uncancelled | 4.850 | 3.827 | 4.850 | 3.827 | 4.85 | 3.83 |
+| model_cancellation_MODE_db (dB) | 16.0 | 17.2 | -2.0 | 2.1 | -12.7 | -16.1 |
+| model_jitter_mash_MODE_ps | 5.19 | 3.84 | 5.19 | 3.84 | 5.19 | 3.85 |
+
+Both rows now come within the 1.8 ps limit, not within the 1.4 ps stretch. model_qwin_code_changes is 0 in
+both newer runs. The device sources come to 1.30 and 1.58 ps. Of these the bias line into the oscillator's tail
+is the largest: the oscillator moves by 0.24 and 0.44 MHz for each µA of its reference current, and the bias
+block's output noise below the line's 8 MHz filter corner reaches the tail unfiltered. The DAC's own noise gives
+0.27 and 0.25 ps of the pump's share, because both of its halves run in every window. The estimate leaves out the
+DAC's departure from a line (8.7% at typical) and the reference spur of the fixed charge that its source's excess
+puts in every window.
+
 ![Phase noise by source at typical](img/jitter_sources_tt.png)
 
 `tools/plot_jitter.sh RUNDIR doc/img/jitter_sources_tt.png` draws the plot from the run's `jitter_sources.txt`.
-The plot is from the run at commit c8df62f.
+The plot is from the run at commit 212958a.
 
 ## Driving the logic
 
@@ -286,7 +317,8 @@ effect from the next event.
   mode check miss.
 - The frequency depends on vctrl, band and mode alone, with no drift, pulling or noise.
 - The pump's currents do not depend on the pump node's voltage except through a measured charge curve.
-- The DAC's sink and source are equal, and qwin starts at the reference edge.
+- The DAC's charge a code is each sign's mean over the charge run's codes, so its departure from a line (9% at
+  typical) is left out, and so is the time its current lags qwin. qwin starts at the reference edge.
 - The divider delay is the same for every modulus, and the reference is noiseless.
 - The divider takes the modulus shown after an edge for the period that starts at that edge, one period earlier
   than the transistor divider, unless `RunOptions::registered_modulus` is set. The jitter runs set it
@@ -298,7 +330,7 @@ effect from the next event.
 |---|---|
 | test_model_parameters | the test case reads, a missing, empty or garbled file fails (missing key, bad number, unknown or repeated key, negative part, short or missing table row, bad mode or noise kind, one-point curve), a written file reads back to the same numbers with its header first, a bad set or folder is not written, table interpolation, slope, lock voltage and nearest code by hand |
 | test_loop_simulation | matrix exponential by hand, the state update against Z(1 MHz) within 0.1%, detector edges, early and phase_error, a 100 ps reference step on a straight tuning law against the continuous closed loop (zero crossing within 4%, overshoot within 10%, largest difference under 8 ps), a charge curve on the ideal line changing nothing and one of twice its slope moving the zero crossing earlier, cold start through the logic to lock within 20 to 30 µs, a table that no code reaches, which must fail, exactly 375 of 500 reference edges of each kind in 4 µs with 1 µs stopped, and register reads of the reset values, a write and a clamped write |
-| test_jitter | a white density through a first-order low-pass against its closed form within 1e-4, the jitter of that density, log-log interpolation of a source and refusal of a backwards, negative or one-point source, each loop transfer far inside and outside the loop (2πN/Icp, 2π f0, Kvco/f, 1), a tone in the phase record against A/√2/f0 within 1%, white phase against its band share within 3%, the sampled timing density, the DAC spread against a known average, a noise file read and a missing, garbled, NaN or backwards file refused, phase steps of a sine with known steps at known phases found within 2e-5 rad, ISF interpolation round the cycle, and the held-code cancellation lowering the modulator's residue on the test case |
+| test_jitter | a white density through a first-order low-pass against its closed form within 1e-4, the jitter of that density, log-log interpolation of a source and refusal of a backwards, negative or one-point source, each loop transfer far inside and outside the loop (2πN/Icp, 2π f0, Kvco/f, 1), a tone in the phase record against A/√2/f0 within 1%, white phase against its band share within 3%, the sampled timing density, the DAC spread against a known average, a noise file read and a missing, garbled, NaN or backwards file refused, phase steps of a sine with known steps at known phases found within 2e-5 rad, ISF interpolation round the cycle, and the held-code cancellation lowering the modulator's residue on the test case, and DAC code changes inside qwin counted (more than half the windows at 3.5 ns with a 2.35 ns high time, none at 0.5 ns or with the code held) |
 | test_loop_figures | least and largest picked in both orders and over channels in both orders, pump trim by hand, lock point at the local slope, Welch scaling against the variance, L(f) by hand, the uncancelled MASH jitter from the Verilated sequence against the closed form within 8% at 27.2 and 20.48, peak down-spread of a known triangle |
 
 ## Results on the test case

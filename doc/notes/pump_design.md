@@ -40,10 +40,14 @@ Three amplifiers keep the currents matched:
   works against a fixed 200 µA source, so the buffer carries no DC current and the DAC's units stay on the
   replica's bias lines (see pump_dac_ratio.md).
 
-The cancellation DAC has a sign bit (res5) and five binary bits of 25 µA units. Its units steer into out only
-while qwin is high. The largest modulator charge is two periods at 2.44 GHz times 3.1 mA, 2.5 pC, and one
-25 µA step in the 3.51 ns window at typical is 88 fC, about 1/28 of it. The window, and so the step, changes
-by −21% to +26% over the corners, which the gain adaptation absorbs.
+The cancellation DAC has six binary bits of 75 µA sources (src0..src5) and six of 75 µA sinks (snk0..snk5). Its
+units steer into out only while qwin is high, and into the dummy node otherwise. The logic sets the source and
+sink about 31 units each and differing by the code, so a source stronger than the sink adds a fixed charge,
+which the loop's static phase takes up, rather than one in proportion to the code's magnitude. qwin is 0.59 ns
+wide at typical, so that it closes before the divider output falls again and the code stays put through it. A
+75 µA step in that window is 44 fC by design, and the DAC charge run measures 32.9 fC sourcing and 29.7 fC
+sinking (one side alone), because the DAC's current lags qwin by about 0.25 ns (jitter_cancellation_timing.md).
+The window, and so the step, changes by −27% to +41% over the corners, which the gain adaptation absorbs.
 
 | Port | Meaning |
 |---|---|
@@ -51,7 +55,7 @@ by −21% to +26% over the corners, which the gain adaptation absorbs.
 | qwin | DAC window from the detector |
 | out | pump output to the filter |
 | code0..code4 | pump current in 100 µA units, 8 to 31 |
-| res0..res5 | DAC magnitude (res0..res4) and sign (res5 high sinks) |
+| src0..src5, snk0..snk5 | DAC source and sink units |
 | preset, vpreset | filter preset and its target voltage |
 | ibias | 50 µA sunk by the bias block, into a PMOS diode from vdd |
 | vdd, vss | 1.2 V supply |
@@ -71,6 +75,7 @@ tools/bench_pump.cpp runs these decks at the corner it is given, one ngspice pro
 | gain_high_v2, gain_high_code | the oscillator's high-mode code nearest 3.40 GHz at vctrl 0.6 V, and that code at 0.3 and 0.9 V (measure_vco_gain in tools/bench_vco.cpp) |
 | pump_dc | benches/pfdcp_dc.cir: Iup and Idn with out held at 0.3 to 0.9 V in 0.1 V steps, codes 8, 16, 20 and 31, up and down on the same instance; on a fifth instance the DAC at full scale with its window held open, sourcing and then sinking |
 | pump_charge_03, _06, _09 | benches/pfdcp_charge.cir: detector and pump at code 20 into the filter, settled at vctrl 0.3, 0.6 or 0.9 V, with one phase case a 16 ns cycle (0, ±100, ±400 and ±700 ps, signs alternating); the charge of each case, up and dn widths, early and the qwin width |
+| pump_dac | benches/pfdcp_dac.cir: detector and pump at code 20 into the filter at vctrl 0.6 V with reference and divider edges together, one DAC code a 16 ns cycle (0, 0, +16, −16, +48, −48, +4, −4), a positive code on the sources alone and a negative one on the sinks alone, each set halfway between two windows; the charge of each cycle, the qwin width, and the source and sink bits checked at every window (mismatch samples leave it out) |
 | pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at that point's zero-charge phase with the filter at vctrl; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
 
 The DC deck used to be written by the bench program. As a plain deck it gives the same currents, within
@@ -94,6 +99,11 @@ charge at 0.7 ns.
 | cp_charge_gain_fc_per_ps | slope of that line at vctrl 0.6 V |
 | pfd_overlap_ps | mean of the up and dn widths at zero phase, vctrl 0.6 V |
 | pfd_qwin_ps | cancellation window width at zero phase |
+| cp_dac_source_fc, cp_dac_sink_fc | DAC charge a code, sourcing and sinking, the mean over codes 4, 16 and 48 of each sign after the code-0 charge, from the DAC charge run at vctrl 0.6 V; the loop model takes the sink's over qwin as its DAC unit and the ratio of the two |
+| cp_dac_design_fc | 75 µA times pfd_qwin_ps, the charge a code that the start gains assume |
+| cp_dac_charge_error_pct | the mean of source and sink against cp_dac_design_fc, in percent |
+| cp_dac_source_sink_pct | source over sink less one, in percent |
+| cp_dac_linearity_pct | largest departure of one code's charge a code from its sign's mean, in percent |
 | pfd_early_errors | early readings that are wrong at 100 ps and more, over the three charge runs |
 | static_phase_error_ps | worst magnitude of the three lock offsets |
 | static_phase_drift_ps | worst change between the last two 4-cycle windows of a lock run |
@@ -156,7 +166,40 @@ commit 367c1a3 (same netlists and bench, the step check's comparison moved into 
 | wall time on the shared machine | 8 min 44 s | 8 min 42 s | 8 min 54 s |
 
 The bench before these changes took 600 s of ngspice CPU and 10 min 7 s at typical (commit d6dfadd, same
-machine). The static phase error is positive when the divider edge comes after the reference edge.
+machine).
+
+With the 0.59 ns window and the DAC of 6 source and 6 sink bits of 75 µA units (commit 212958a), one run at each
+corner:
+
+| Figure | tt | slow | fast |
+|---|---|---|---|
+| pfdcp_kvco_mhz_per_v | 137.9 | 124.6 | 144.8 |
+| cp_mismatch_max_pct | 0.45 | 1.07 | 0.32 |
+| cp_dac_ratio_pct (DC, full scale) | 4.31 | 23.5 | 2.84 |
+| cp_linearity_03_pct / _06_pct / _09_pct | 3.84 / 0.55 / 5.39 | 4.46 / 1.54 / 8.67 | 4.16 / 2.05 / 0.34 |
+| cp_charge_gain_fc_per_ps | 1.439 | 1.429 | 1.470 |
+| pfd_overlap_ps | 421 | 605 | 309 |
+| pfd_qwin_ps | 592 | 833 | 431 |
+| cp_dac_source_fc / cp_dac_sink_fc | 30.3 / 23.0 | 39.2 / 30.7 | 22.4 / 16.7 |
+| cp_dac_design_fc | 44.4 | 62.5 | 32.3 |
+| cp_dac_charge_error_pct | −40.0 | −44.0 | −39.6 |
+| cp_dac_source_sink_pct | +32.0 | +27.4 | +33.8 |
+| cp_dac_linearity_pct | 8.7 | 11.9 | 1.9 |
+| static phase error at vctrl 0.3 / 0.6 / 0.9 V (ps) | +24.7 / +9.7 / +3.0 | +0.7 / −2.8 / +16.1 | +40.4 / +21.3 / +9.2 |
+| static_phase_error_ps | 24.7 | 16.1 | 40.4 |
+| static_phase_drift_ps | 0.86 | 1.18 | 0.67 |
+| ref_spur_dbc (worst) | −76.6 | −73.5 | −80.9 |
+| pump_power_mw (vctrl 0.6 V) | 10.11 | 9.28 | 11.07 |
+| ngspice CPU of the whole bench | 355 s | 361 s | 307 s |
+
+The lock runs hold the DAC off, so their static phase error leaves out the fixed charge that the source's excess
+over the sink puts in every window while the cancellation runs (228, 261 and 175 fC). With both window
+switches toggling in every window the static phase error at fast rose from 22.3 ps (commit c6bfe73) to 40.4 ps.
+The DAC charge run was checked at typical against a run at half its step ceiling and guide spacing, on the
+logic's pairs of units at commit 212958a: the source's and sink's charge a unit moved by 0.04% and 0.11%,
+against the 0.2% it is held to (jitter_cancellation_timing.md). The pump's power rose by about 6 mW, because the DAC's 4.7 mA of sources and sinks run all the time (into the
+dummy node outside the window) and its trim leg takes 1 mA more. The mismatch samples were not run on these
+circuits. The static phase error is positive when the divider edge comes after the reference edge.
 
 Mismatch sample 6 at typical was run by hand with a header made like signoff's sample headers (mos_tt_mismatch,
 res_typ_mismatch, cap_typ_mismatch and hbt_typ_mismatch, `.option seed=6`, SIGNOFF_SEED=6), at commit 367c1a3.
