@@ -202,6 +202,11 @@ with the pump and detector of run S5), run C4 (`make loop-step-check CORNER=tt` 
 | Transistor (C5) | power_mw | 46.33 | 46.27 | 0.06 mW | 0.5 mW | agree |
 | Transistor (C5) | tencycle_count_errors | 0 | 0 | | equal | agree |
 | Transistor (C5) | CPU (s) | 1045 | 1550 | | | |
+| Transistor (C6, 2.5 and 1.25 ps) | the eleven reference and divider edges | | | 20.5 ps | 5 ps | differ |
+| Transistor (C6, 2.5 and 1.25 ps) | tencycle_correction_mv | 82.7 | 85.3 | 2.7 mV | 2 mV | differ |
+| Transistor (C6, 2.5 and 1.25 ps) | power_mw | 46.27 | 46.16 | 0.11 mW | 0.5 mW | agree |
+| Transistor (C6, 2.5 and 1.25 ps) | tencycle_count_errors | 0 | 0 | | equal | agree |
+| Transistor (C6, 2.5 and 1.25 ps) | CPU (s) | 1715 | 3589 | | | |
 
 The transistor run misses its check. Trap's frequency error for an oscillator at 59 steps a cycle is about
 (ωh)²/12, 950 ppm at 5 ps and 240 ppm at 2.5 ps, so the coarser run's oscillator runs about 700 ppm slower. Before
@@ -209,8 +214,12 @@ the release the oscillator runs free for about 55 ns, and the predicted divider 
 (55.679 against 55.640 ns in C2, 55.693 against 55.654 ns in C5), which the loop then corrects differently. The count of every period, the sign of the
 correction and the power do not depend on it. On the repaired circuits (C5) the run at 2.5 ps took 1550 s of CPU against 1045 s, because the
 edges rather than the ceiling set most of the steps. By the same estimate a 2.5 ps run against a 1.25 ps one
-would still differ by about a quarter as much (some 20 ps and 3 mV), so the check's tolerances call for a ceiling
-near 1.3 ps, about 200 steps a cycle, which CI cannot hold at three corners. The miss stays on the pending list. By the same estimate the error moves the oscillator tables of the loop bench
+would still differ by about a quarter as much, and run C6 (the same check on a copy of commit bbca946 with the
+ceiling at 2.5 ps, so against 1.25 ps) gave 20.5 ps and 2.7 mV, as the estimate said. The correction converges
+as the square of the ceiling (71.4, 82.7 and 85.3 mV at 5, 2.5 and 1.25 ps), towards about 86 mV, so the CI run's
+figure is some 17% low and its sign is right. Meeting the check's tolerances takes a ceiling near 1.3 ps, about
+200 steps a cycle and some 3600 s of CPU a corner, which CI cannot hold at three corners. After these three
+attempts the miss stays on the pending list. By the same estimate the error moves the oscillator tables of the loop bench
 and of the blocks bench, which also run at 5 ps, by about 0.1% (3 MHz at 3.40 GHz).
 
 ## Results

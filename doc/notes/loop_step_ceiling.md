@@ -39,3 +39,10 @@ commit bbca946, run C5). It failed in the same way: the edges moved by up to 78.
 divider edge differed by 39 ps before the release, as before. The settling run's check on the same commit agreed
 (run C4: edges within 6.16 ps, mean vctrl within 0.012 mV, mean edge offset within 0.09 ps).
 
+A third attempt ran the same check one step finer (run C6: `make loop-tencycle-check CORNER=tt` on a copy of
+commit bbca946 with `tencycle_ceiling_s` at 2.5 ps, so against 1.25 ps). The edges moved by up to 20.5 ps and the
+correction by 2.7 mV (82.7 against 85.3 mV), a quarter of C5's differences, as trap's (ωh)²/12 predicts. The
+counts (0 and 0) and the power (46.27 against 46.16 mW) agreed. The two runs took 1715 and 3589 s of CPU. The
+check's 5 ps and 2 mV need a ceiling near 1.3 ps for the CI run itself, which is out of CI's reach, so the miss
+stays listed with these three attempts.
+
