@@ -348,7 +348,9 @@ The calibrated loop (logic, model, lock rows at three corners) was read again as
        and the model takes it. Because the sources give 27 to 34% more than the sinks, both now run in every
        window with the code between them, and the model cancels 16.0 and 17.2 dB at typical (commit
        212958a). The fixed charge that the imbalance leaves in every window (228 fC at typical) moves the loop's
-       static phase while the cancellation runs, which is not simulated yet. Pending
+       static phase while the cancellation runs, which is not simulated yet. In run S8 (``.ci/run`` on commit
+       e403f48, pump bases at 25) the jitter rows are met at 1.32 and 1.63 ps, with 12.2 and 7.5 dB of
+       cancellation and no code change inside qwin. Pending for the cancellation's depth and the fixed charge
        (``doc/notes/jitter_cancellation_timing.md``)
    * - 25
      - The oscillator's tail reference line passes the bias block's noise up to about 8 MHz: 1.18 and 1.50 ps of
@@ -362,4 +364,20 @@ The calibrated loop (logic, model, lock rows at three corners) was read again as
        which also holds ibias_cp into the pump, is 0.312 and 0.314 ps (blocks bench at typical, commit c8df62f).
        The tail current settles within 1% 0.62, 0.83 and 0.49 µs after en at typical, slow and fast, the model
        holds the oscillator until then, and the cold start stays at 24.25, 24.24 and 24.24 µs
-       (``doc/notes/vco_bias_filter.md``). Pending
+       (``doc/notes/vco_bias_filter.md``). In run S8, with the cancellation's pump at code 25, ibias_cp into the
+       pump gives 0.55 and 0.50 ps, so the bias share is still over 0.3 ps. Pending
+   * - 30
+     - CI took 109 minutes on a shared machine (S7) and 63.5 minutes and 390 CPU minutes on an idle one, with the
+       varactor fault rerunning the whole blocks bench at three corners.
+     - serious
+     - Aim each fault at the shortest bench whose row it trips, measure only what rows and the model need, and
+       shorten what does not change a figure, checked once against the longer run.
+     - Clean-clone ``.ci/run`` on an idle 8-core machine, at most 45 minutes, with each bench's CPU and wall time
+       in the README.
+     - partly: the divider's swing searches start where the corner's last search ended, the model's fine tables
+       reuse the coverage rows' points, the pump bench bisects for its oscillator code
+       (``doc/notes/ci_time.md``), and the loop bench fits in two processes and starts its transistor run beside
+       the divider fit (``doc/notes/loop_bench_time.md``), with every figure unchanged at the three corners. Both
+       faults are already on the shortest bench whose row they trip, since a model row lives only in the blocks
+       bench. Run S8 took 42 minutes and 259 CPU minutes, above the 240 that a machine with fewer cores needs.
+       Pending

@@ -7,8 +7,10 @@ between the pair on tank 1 and the pair across the tanks selects the low or the 
 tanks. A MASH 1-1-1 modulator dithers the divide ratio, and a 31.25 kHz triangle profile gives a 0.5% down-spread.
 
 Every analog block of the loop exists as transistors, and the loop locks in ngspice at typical, slow and fast. The
-oscillator's varactor is split into four slices on stepped gate biases, so its local gain stays within about 20%
-of its mean over the control range, and the loop filter is sized from that local gain at the lock point. The
+oscillator's varactor is split into four slices on stepped gate biases, so its local gain stays within 22% of its
+mean over the control range at the three corners, and the loop filter is sized from that local gain at the lock
+point. A signed current DAC in the pump cancels the modulator's accumulated phase in a 0.59 ns window after each
+reference edge, and the oscillator's tail reference is low-passed at about 17 kHz in the bias block. The
 control logic (registers, start-up sequencer, band search, pump trim, lock detection, reference watchdog, spread
 profile and cancellation) is SystemVerilog with its own Icarus testbenches. It runs, Verilated, inside the
 event-driven loop model, which takes its parameters from the block benches of each corner and gives the bandwidth,
@@ -26,72 +28,86 @@ Every figure below is from the schematic (estimated wire loads, no extracted lay
 the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1.14/2.375 V) and fast (ff, -40 °C,
 1.26/2.625 V). Runs:
 
-- **S7** is `.ci/run` on a clean clone of commit 1d8f463 with an empty HOME (`make test`: the C++ and logic tests,
-  then `signoff run` on every configuration). It ended `SIGNOFF OPEN` after 109 minutes, with 31 of 40 specification
-  items passed, every failing item on the pending list, and all three planted faults caught. The commits after it change documents, the pending list and
-  one shared detrend in the model, and run the divider's two swing searches side by side. The unit tests pass, and
-  the blocks bench at typical on the final tree gave the same 93 figures as S7's, in 16.4 minutes alone.
-- **C1** is `make loop-step-check CORNER=tt` at commit b8cdeb5 and **C2** is `make loop-tencycle-check CORNER=tt`
-  at commit 6673d31, both on the first loop's oscillator, pump and filter. **C3** is `make loop-step-check
-  CORNER=tt` at commit 3d4cf4d, on the repaired oscillator and filter.
-- **G1** is `source tools/dev_env.sh CORNER RUN_DIR; build/bin/characterise blocks` at tt, slow and fast on commit
-  4509e9e, after the model took the pump's charge gain and both pump bases moved from 20 to 25. It took 1342, 979
-  and 1081 s of CPU. Its model rows replace S7's. Its block figures were read against the block table below
-  (Kvco spread, ibias_cp, HBT Vce, divider swing margins, sg13_lv count) and agree with S7's to the digits shown.
+- **S8** is `.ci/run` on a clean clone of commit e403f48 with an empty HOME and a copy of the project's shared
+  folder beside it (`make test`: the C++ and logic tests, then `signoff run` on every configuration). It ended
+  `SIGNOFF OPEN` after 43 minutes on an idle 8-core machine, with 33 of 40 specification items passed, every
+  failing item on the pending list, and all three planted faults caught. The commits after it change documents
+  and the pending list only.
+- **S7** is the same on commit 1d8f463, before the cancellation, the bias line's filter and the pump's charge
+  gain in the model. It took 109 minutes on a shared machine.
+- **C1** to **C6** are the loop's step checks (`doc/loop.md`), **X1** is `make crossings` at commit 363a295
+  (`doc/crossings.md`), and **G1** is the blocks bench at the three corners on commit 4509e9e, when the model
+  took the pump's charge gain (`doc/notes/loop_model_pump_gain.md`).
 
 | Row | Limit | tt | slow | fast | Run | Status |
 |---|---|---|---|---|---|---|
-| Low mode, lowest / highest frequency (MHz) | ≤ 2440 / ≥ 2560 | 2304 / 2753 | 2204 / 2623 | 2418 / 2894 | S7 blocks | met |
-| High mode, lowest / highest frequency (MHz) | ≤ 3320 / ≥ 3480 | 3121 / 3701 | 2990 / 3525 | 3274 / 3893 | S7 blocks | met |
-| Least overlap of adjacent codes (% of step) | ≥ 30 | 108 | 69 | 141 | S7 blocks | met |
-| Largest HBT Vce, block benches (V) | ≤ 1.4 | 1.28 | 1.20 | 1.33 | S7 blocks | met |
-| Static phase error (ps) | ≤ 50 | 18.6 | 4.7 | 25.0 | S7 pfdcp | met |
-| Static phase error, 8 mismatch samples at tt (ps) | ≤ 50 | 17.9 to 39.9 | | | S7 pfdcp | met |
-| Reference spur (dBc) | ≤ -42 | -72.8 | -72.5 | -72.0 | S7 pfdcp | met |
-| Bandwidth, low mode, least / largest (MHz) | 1.875 to 3.125 | 2.32 / 2.48 | 2.08 / 2.16 | 2.52 / 2.78 | G1 blocks, model | met |
-| Bandwidth, high mode, least / largest (MHz) | 1.875 to 3.125 | 2.17 / 2.49 | 2.04 / 2.18 | 2.59 / 2.82 | G1 blocks, model | met |
-| Phase margin, low / high mode, least (°) | ≥ 55 | 59.9 / 59.7 | 60.0 / 59.9 | 58.9 / 59.1 | G1 blocks, model | met |
-| Peak down-spread, low / high mode (%) | 0.45 to 0.55 | 0.500 / 0.499 | 0.499 / 0.499 | 0.501 / 0.499 | G1 blocks, model | met |
-| Cold-start lock, later of the two modes (µs) | ≤ 30 | 24.3 | 24.2 | 24.2 | G1 blocks, model | met |
-| Random jitter, low / high mode (ps) | ≤ 1.8 | 21.2 / 25.0 | | | G1 blocks, model estimate | unmet |
-| Lock: frequency error of the last two 64-cycle windows (ppm) | ≤ 50 | 25.1 | 36.0 | 16.3 | S7 loop, settling run | met |
-| Lock: phase drift between those windows (ps) | ≤ 50 | 0.01 | 7.7 | 4.1 | S7 loop, settling run | met |
-| Ten transistor cycles: count errors | 0 | 0 | 0 | 0 | S7 loop, transistor run | met |
-| Ten transistor cycles: correction, signed (mV) | ≥ 1 | 71.4 | 86.8 | 55.8 | S7 loop, transistor run | met |
-| Power in lock, both supplies, no output divider (mW) | ≤ 60 | 46.3 | | | S7 loop, transistor run | met |
-| Largest HBT Vce, whole loop (V) | ≤ 1.4 | 1.19 | 1.06 | 1.21 | S7 loop, transistor run | met |
-| Model against transistor loop on a phase step (%) | ≤ 20 | 6.2 | 5.0 | 7.5 | S7 loop, model and settling run | met |
-| Logic bench: failed checks / unreachable targets flagged | 0 / ≥ 1 | 0 / 2 | | | S7 logic, model | met |
-| Unknown outputs after reset (Icarus) | 0 | 0 | | | S7 logic_reset | met |
+| Low mode, lowest / highest frequency (MHz) | ≤ 2440 / ≥ 2560 | 2304 / 2753 | 2204 / 2623 | 2418 / 2894 | S8 blocks | met |
+| High mode, lowest / highest frequency (MHz) | ≤ 3320 / ≥ 3480 | 3121 / 3701 | 2990 / 3525 | 3274 / 3893 | S8 blocks | met |
+| Least overlap of adjacent codes (% of step) | ≥ 30 | 108 | 69 | 141 | S8 blocks | met |
+| Largest HBT Vce, block benches (V) | ≤ 1.4 | 1.28 | 1.20 | 1.33 | S8 blocks | met |
+| Static phase error (ps) | ≤ 50 | 24.7 | 16.1 | 40.4 | S8 pfdcp | met |
+| Static phase error, 8 mismatch samples at tt (ps) | ≤ 50 | 13.1 to 36.9 | | | S8 pfdcp | met |
+| Reference spur (dBc) | ≤ -42 | -76.6 | -73.5 | -80.9 | S8 pfdcp | met |
+| Bandwidth, low mode, least / largest (MHz) | 1.875 to 3.125 | 2.15 / 2.30 | 1.92 / 1.99 | 2.37 / 2.61 | S8 blocks, model | met |
+| Bandwidth, high mode, least / largest (MHz) | 1.875 to 3.125 | 2.01 / 2.31 | 1.89 / 2.02 | 2.43 / 2.65 | S8 blocks, model | met, 0.6% inside at slow |
+| Phase margin, low / high mode, least (°) | ≥ 55 | 59.7 / 59.4 | 60.0 / 59.9 | 58.6 / 58.8 | S8 blocks, model | met |
+| Peak down-spread, low / high mode (%) | 0.45 to 0.55 | 0.501 / 0.499 | 0.500 / 0.499 | 0.501 / 0.499 | S8 blocks, model | met |
+| Cold-start lock, later of the two modes (µs) | ≤ 30 | 24.3 | 24.2 | 24.3 | S8 blocks, model | met |
+| Random jitter, low / high mode (ps) | ≤ 1.8 | 1.32 / 1.63 | | | S8 blocks, model estimate | met (1.4 ps stretch: low only) |
+| Lock: frequency error of the last two 64-cycle windows (ppm) | ≤ 50 | 22.3 | 38.1 | 17.6 | S8 loop, settling run | met |
+| Lock: phase drift between those windows (ps) | ≤ 50 | 0.69 | 5.7 | 3.1 | S8 loop, settling run | met |
+| Ten transistor cycles: count errors | 0 | 0 | 0 | 0 | S8 loop, transistor run | met |
+| Ten transistor cycles: correction, signed (mV) | ≥ 1 | 73.0 | 85.2 | 58.8 | S8 loop, transistor run | met |
+| Power in lock, both supplies, no output divider (mW) | ≤ 60 | 52.3 | | | S8 loop, transistor run | met |
+| Largest HBT Vce, whole loop (V) | ≤ 1.4 | 1.18 | 1.06 | 1.21 | S8 loop, transistor run | met |
+| Model against transistor loop on a phase step (%) | ≤ 20 | 6.7 | 8.6 | 7.3 | S8 loop, model and settling run | met |
+| Logic bench: failed checks / unreachable targets flagged | 0 / ≥ 1 | 0 / 2 | | | S8 logic, model | met |
+| Unknown outputs after reset (Icarus) | 0 | 0 | | | S8 logic_reset | met |
 | Output windows | 6 | | | | | output divider not built |
+| Stock flow on the logic: violations, slack, derate | | | | | | flow not set up |
 
 The model rows come from the event-driven loop model (`doc/model.md`) with every parameter from the benches of
 the same corner in the same blocks run: the filter fitted to its small-signal response, the varactors'
 capacitance, the pump's currents at code 20 and its charge run at vctrl 0.6 V, both scaled to the bias block's
-ibias_cp, the detector's overlap and window, the bias block's preset voltage and the time the oscillator's tail
-current takes to settle after en (the model holds the oscillator until then, so the cold-start row includes it),
-the divider's delay and high time, and each mode's tuning table with every code that a lock point picks tuned
-every 0.05 V. The bandwidth and margin take the pump's charge gain, which lies about a fifth below its DC current.
-On that gain both pump bases reset to 25, which keeps the bandwidth at least 9% inside its limits at every corner
-(finding 23 of the design review, and the note on the loop model's pump gain).
+ibias_cp, the detector's overlap and window, the DAC's charge a unit of source and sink, the bias block's preset
+voltage and the time the oscillator's tail current takes to settle after en (the model holds the oscillator until
+then, so the cold-start row includes it), the divider's delay and high time, and each mode's tuning table with
+every code that a lock point picks tuned every 0.05 V. The bandwidth and margin take the pump's charge gain, and
+both pump bases are 25. The cancellation's pump gives about 8% less charge a ps than the pump that the bases were
+set on (1.439 against 1.564 fC/ps at tt), so the least bandwidth at slow now sits only 0.6% inside its limit. A
+base of 27 would leave about 8% at both ends. It has not been set, and the slim margin is on the pending list.
 
 The random jitter is a model estimate from .noise runs of the pump, filter, bias and divider and from the
 oscillator's impulse sensitivity, plus the modulator's residue from an event-driven run through the logic
-(`doc/model.md`). In S7 the device sources gave 1.22 ps (low mode) and 1.53 ps (high mode), most of it noise on
-the oscillator's bias line. With that line low-passed in the bias block, the blocks bench at typical on commit
-c8df62f gives 0.44 and 0.42 ps of device noise, of which the bias lines give 0.31 ps, mostly ibias_cp into the
-pump (`doc/notes/vco_bias_filter.md`). The cancellation DAC, timed as the logic and pump time it, made the
-modulator's share worse (21.2 and 24.6 ps against 4.85 and 3.83 ps uncancelled), because its code changed inside
-qwin. With qwin narrowed to 0.59 ns, a 7-bit code and the DAC's sources and sinks running together in every
-window (`characterise blocks` at tt, commit 212958a, before the bias line's filter), the code no longer changes in
-the window, the model cancels 16.0 and 17.2 dB, and the estimate is 1.51 and 1.67 ps. The fixed charge that the
-running DAC adds to every window has not been simulated in lock (`doc/notes/jitter_cancellation_timing.md`).
+(`doc/model.md`). In S8 it is 1.32 ps in the low mode and 1.63 ps in the high mode:
+
+| Source at tt (ps, model estimate, S8) | Low mode | High mode |
+|---|---|---|
+| Modulator residue after cancellation | 1.11 | 1.49 |
+| Modulator residue without the DAC | 4.54 | 3.53 |
+| Cancellation (dB) | 12.2 | 7.5 |
+| Bias lines (almost all ibias_cp into the pump) | 0.55 | 0.50 |
+| Pump, with the DAC's own noise | 0.42 | 0.39 |
+| Oscillator / divider / filter | 0.17 / 0.08 / 0.04 | 0.11 / 0.06 / 0.05 |
+
+The DAC's code no longer changes inside qwin (model_qwin_code_changes is 0), because qwin is 0.59 ns wide and
+closes before the divider output falls. The DAC's sources give about 30% more charge a unit than its sinks, so
+both run in every window with the code between them, which leaves a fixed charge of 228 fC in every window. The
+loop's static phase with that charge, the reference spur with the DAC running and the DAC's departure from a line
+(8.7% at tt) are not in any run yet and stand on the pending list (`doc/notes/jitter_cancellation_timing.md`).
+The cancellation falls short of the 15 dB that the budget took, most in the high mode. It gave 16.0 and 17.2 dB
+in a run with the pump bases at 20 and the model's earlier pump gain (commit 212958a), and the cause of the drop
+has not been isolated. The filter on ibias_vco took the oscillator's bias share
+from 1.14 and 1.48 ps to 0.07 and 0.09 ps (`doc/notes/vco_bias_filter.md`).
 
 ![Phase noise by source at typical](doc/img/jitter_sources_tt.png)
 
-The power row is measured without the output divider, which is not built, with the divide-by-one buffer on tank 1.
+The plot is S8's blocks run at typical, drawn with `tools/plot_jitter.sh` from its run folder (model estimate).
 
-Block figures behind those rows (S7, schematic):
+The power row is measured without the output divider, which is not built, with the divide-by-one buffer on tank 1.
+The pump takes 10.1 mW of it, because the DAC's 4.7 mA runs in every cycle.
+
+Block figures behind those rows (S8, schematic):
 
 | Block | tt | slow | fast |
 |---|---|---|---|
@@ -110,12 +126,17 @@ Block figures behind those rows (S7, schematic):
 | Divider power (mW) | 13.0 | 11.8 | 14.2 |
 | Bias: V_BG (V) / ibias_cp (µA) / PTAT ibias_vco (µA) | 0.802 / 50.2 / 100.3 | 0.804 / 44.0 / 118.5 | 0.800 / 57.9 / 87.0 |
 | Filter fit: C1 (pF) / R2 (Ω) / C2 (pF) / R3 (Ω) | 6.30 / 1571 / 149.4 / 2031 | 6.93 / 1757 / 164.4 / 2272 | 5.68 / 1407 / 134.5 / 1816 |
-| Pump: Iup / Idn at code 16 (µA), worst mismatch over codes and out 0.3 to 0.9 V (%) | 1621 / 1619, 0.48 | 1562 / 1562, 1.12 | 1697 / 1695, 0.34 |
-| Pump: worst mismatch in the 8 mismatch samples (%) | 1.22 to 2.46 | | |
-| Pump: charge against phase, largest departure from a line over ±0.7 ns (%) | 4.5 | 8.7 | 3.1 |
-| Pump: charge gain at 0.6 V (fC/ps) | 1.564 | 1.563 | 1.575 |
-| Detector up/down overlap (ps) | 423 | 619 | 309 |
+| Pump: Iup / Idn at code 16 (µA), worst mismatch over codes and out 0.3 to 0.9 V (%) | 1620 / 1619, 0.45 | 1562 / 1562, 1.07 | 1697 / 1695, 0.32 |
+| Pump: worst mismatch in the 8 mismatch samples (%) | 1.22 to 2.94 | | |
+| Pump: charge against phase, largest departure from a line over ±0.7 ns (%) | 5.4 | 8.7 | 4.2 |
+| Pump: charge gain at 0.6 V (fC/ps) | 1.439 | 1.429 | 1.470 |
+| Pump: DAC charge a unit, source / sink (fC) | 30.3 / 23.0 | 39.2 / 30.7 | 22.4 / 16.7 |
+| Detector up/down overlap / qwin (ps) | 421 / 592 | 605 / 833 | 309 / 431 |
 | sg13_lv terminal pairs above 1.32 V | 33 | 8 | 492 |
+
+At the four crossings of the corners (X1, before the cancellation's pump) every specification row that the
+blocks and pump benches print stays met, and several review aims are missed there (`doc/crossings.md`, each on
+the pending list).
 
 The closed loop uses the two-run form (`doc/loop.md`). A 2 µs settling run with every block on transistors would
 take about two hours of CPU at typical, extrapolated from the transistor run's rate, not run. The settling run
@@ -124,46 +145,55 @@ corner, and the ten reference cycles with every block on transistors start from 
 voltage. The two runs share no file, so the bench runs them side by side. The oscillator stand-in is the chosen
 code's table tuned every 0.05 V, and its slope at the lock point lies within 6% of its 0.3 to 0.9 V average.
 After both runs the bench runs the loop model on the settling run's own conditions and compares the divider
-edge's offset from the reference over the first 64 cycles after the release (`model_error_pct`).
+edge's offset from the reference over the first 64 cycles after the release (`model_error_pct`). The DAC is
+held off in both runs.
 
-The plot shows the first loop's settling run at typical, from a clean-clone run on commit f932829, before the
-varactor, pump and filter were repaired. It has not been redrawn for the repaired loop.
+The plot shows S8's settling run at typical (schematic), drawn with `tools/plot_lock.sh` from its run folder. The
+spikes every 40 ns are the modulator's sequence at a fraction of 0.2, which repeats every five reference cycles.
 
 ![Lock transient at typical](doc/img/lock_transient_tt.png)
 
-Each run with logic edges was checked once against a run at half its step ceiling. On the first loop's circuits
-the settling run (C1) agreed within the bench's tolerances, and the transistor run (C2) did not: its edges moved
-by up to 82 ps and its correction by 13 mV, against tolerances of 5 ps and 2 mV, because trap's frequency error
-at 59 steps an oscillator cycle shifts the free-running oscillator before the release. Its counts, the sign of
-its correction and its power agreed. On the repaired oscillator and filter the settling run agreed again (C3:
-every edge within 6.29 ps, the last window's mean vctrl within 0.052 mV and mean edge offset within 0.27 ps). The
-transistor run's check has not been repeated. The pump bench's charge runs differ from their half-ceiling runs by
-0.50% of full scale against the bench's 0.2% (`doc/notes/pump_step_check.md`), the divider's swing search agreed
-with its half-ceiling run (`doc/notes/div_tank_swing.md`), and the jitter estimate's divider run agreed within
-0.10 ps (`doc/notes/jitter_benches.md`). The misses are on the pending list.
+Each run with logic edges was checked once against a run at half its step ceiling. The settling run agreed within
+the bench's tolerances on the first loop (C1), on the repaired oscillator and filter (C3), and after the pump's
+servo changes (C4: every edge within 6.16 ps, the last window's mean vctrl within 0.012 mV). The transistor run
+missed its tolerances (5 ps and 2 mV) in three attempts: by 81.6 ps and 13.2 mV on the first loop (C2), by 78.9 ps
+and 11.3 mV on the repaired circuits (C5), and by 20.5 ps and 2.7 mV at 2.5 against 1.25 ps (C6). Trap's
+frequency error for the oscillator, (ωh)²/12, sets it, so the correction converges as the square of the ceiling
+(71.4, 82.7 and 85.3 mV), and its counts, sign and power agree in every attempt. The loop's checks have not been
+repeated on the cancellation's pump. The pump bench's charge runs differ from their half-ceiling runs by 0.50% of
+full scale against the bench's 0.2% (`doc/notes/pump_step_check.md`), the divider's swing search agreed with its
+half-ceiling run (`doc/notes/div_tank_swing.md`), and the jitter estimate's divider run agreed within 0.10 ps
+(`doc/notes/jitter_benches.md`). The misses are on the pending list.
 
 ### Run times
 
-| Bench | Wall time in S7 | Time-out |
-|---|---|---|
-| loop, each corner | 64 to 75 min | 100 min |
-| blocks, each corner | 30 to 42 min | 80 min |
-| pfdcp, each corner / each mismatch sample | 15 to 20 / 8 to 12 min | 30 min |
-| logic bench | under 1 min | none |
-| logic testbenches and reset test (Icarus) | under 1 min | none |
+S8 took 42 minutes of wall time and 259 minutes of CPU (user and system time of the whole `.ci/run`) on an idle
+8-core machine, with one more process beside it at the lowest priority (a step check of the settling run, which
+took the cores that CI left idle). The build and the C++ and Icarus tests took about 1.5 minutes, the
+specification's benches 30.6 minutes, and the three faults 10.5 minutes. The table gives each bench run's wall
+time (from its log's start to its end) and the ngspice CPU that its log counts, both under CI's load, where
+`signoff` runs up to 8 bench runs at once.
 
-S7 took 109 minutes in all: 75 minutes for the benches, then 33 minutes for the three faults (`signoff`'s
-faults check runs each fault's row again on a patched copy, at every corner of the row). The varactor fault
-reruns the blocks bench at three corners, and the pump fault the pfdcp bench. The benches together need more
-processes than the machine has cores, so each bench's wall time in S7 is longer than it would be alone (the
-blocks bench takes about 16 minutes alone at typical, the loop bench about 36). CI is well above the 30 minutes
-that the specification aims at and closer to the 120-minute limit than it should be, and the next work on the
-benches must shorten it.
+| Bench | Wall time a run (min) | ngspice CPU a run (min) | Time-out |
+|---|---|---|---|
+| loop, tt / slow / fast | 27.3 / 26.5 / 30.6 | 36.9 / 35.5 / 42.4 | 100 min |
+| blocks, tt / slow / fast | 13.2 / 9.6 / 10.9 | 17.9 / 13.4 / 15.0 | 80 min |
+| pfdcp, tt / slow / fast | 11.4 / 11.5 / 7.3 | 5.3 / 5.4 / 5.1 | 30 min |
+| pfdcp, each of 8 mismatch samples | 3.6 to 4.9 | 2.9 to 3.4 | 30 min |
+| logic bench | 0.4 | none | none |
+| logic reset test (Icarus) | under 0.1 | none | none |
+| fault_varactor_half (blocks at tt / slow / fast) | 7.4 / 3.8 / 4.0 | 15.8 / 9.4 / 11.5 | 80 min |
+| fault_pump_mirror (pfdcp at tt / slow / fast) | 6.1 / 5.8 / 4.7 | 4.9 / 4.6 / 4.7 | 30 min |
+| fault_spread_fraction (logic bench) | 0.1 | none | none |
 
-The blocks and pump benches have since left out the runs that only repeated a result (`doc/notes/ci_time.md`).
-With the same figures at every corner, the blocks bench took 942, 775 and 859 s of ngspice CPU at tt, slow and
-fast (1408, 1097 and 1223 s before) and the pump bench 210 s at tt and 160 s for mismatch sample 1 (260 and 215 s
-before). A clean-clone CI run has not been repeated since.
+ngspice took 202 CPU minutes of the specification's benches and 51 of the faults. The loop bench is the longest
+path: its settling run and its ten transistor cycles (944 and 1013 s of CPU at tt) run side by side after about
+two minutes of stand-in fitting. The blocks bench runs up to six ngspice processes at once, which slows the loop
+runs while both run, and the faults' blocks runs are shorter at slow and fast, where the halved varactor leaves
+the model no code to lock on, so no code is tuned finely for it. The blocks and pump benches leave out runs that only repeated a result, and the loop
+bench runs its fitting in two processes and starts the transistor run beside the divider fit
+(`doc/notes/ci_time.md`, `doc/notes/loop_bench_time.md`). The CPU total is above the 240 minutes that a machine
+with fewer cores would need.
 
 ## Running it
 
@@ -186,7 +216,7 @@ The picture is a model figure, from `make quick` at commit 3aac0f1 on the typica
 (lock at 24.04 µs, peak down-spread 0.499%).
 
 To run the whole test suite as CI does (the C++ tests, the logic testbenches, `signoff run` on every
-configuration in `signoff/`, then the pending list), which takes about two hours:
+configuration in `signoff/`, then the pending list), which took 42 minutes on an idle 8-core machine (S8):
 
     make test
 
@@ -202,11 +232,16 @@ and a C++17 compiler, and the sign-off command `signoff`, which this project nee
 last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed
 is on the pending list.
 
-To check the loop's settling run or its ten transistor cycles against a run at half the step ceiling (about two
-hours each at typical):
+To check the loop's settling run or its ten transistor cycles against a run at half the step ceiling (about an
+hour each at typical):
 
     make loop-step-check CORNER=tt
     make loop-tencycle-check CORNER=tt
+
+To run the blocks and pump benches at the four crossings of the corners into `build/crossings/` (about an hour
+and a half, `doc/crossings.md`):
+
+    make crossings
 
 To run the logic bench, which closes the control logic around the loop model on the typical parameter set in
 `tests/cases/model_parameters_tt.txt` and prints each case (under a minute):

@@ -27,32 +27,32 @@ measured are in `doc/loop.md`, and each block's design notes are in `doc/notes/`
 | Feedback divider | 13.0 mW |
 | Bias (own) | 0.25 mW, plus 2.0 mW sourced into the 2.5 V users |
 | Output buffer, 150 fF a side | 9.5 mW |
-| Pump and detector (pfdcp bench, run S7) | 4.2 mW |
-| Whole loop in lock, both supplies, no output divider (run S7 in the README) | 46.3 mW |
+| Pump and detector, the cancellation DAC running (pfdcp bench, run S8) | 10.1 mW |
+| Whole loop in lock, both supplies, no output divider (run S8 in the README) | 52.3 mW |
 
 | Loop figure (model) | tt | slow | fast |
 |---|---|---|---|
-| Bandwidth over both windows (MHz, run G1) | 2.17 to 2.49 | 2.04 to 2.18 | 2.52 to 2.82 |
-| Least phase margin (°, run G1) | 59.7 | 59.9 | 58.9 |
-| Peak down-spread (%, run G1) | 0.499 to 0.500 | 0.499 | 0.499 to 0.501 |
-| Cold-start lock, later mode (µs, run G1) | 24.3 | 24.2 | 24.2 |
-| Random jitter, low / high mode (ps, estimate, run G1) | 21.2 / 25.0 | | |
-| Model against the settling run on its phase step (%, run S7) | 6.2 | 5.0 | 7.5 |
+| Bandwidth over both windows (MHz, run S8) | 2.01 to 2.31 | 1.89 to 2.02 | 2.37 to 2.65 |
+| Least phase margin (°, run S8) | 59.4 | 59.9 | 58.6 |
+| Peak down-spread (%, run S8) | 0.499 to 0.501 | 0.499 to 0.500 | 0.499 to 0.501 |
+| Cold-start lock, later mode (µs, run S8) | 24.3 | 24.2 | 24.3 |
+| Random jitter, low / high mode (ps, estimate, run S8) | 1.32 / 1.63 | | |
+| Model against the settling run on its phase step (%, run S8) | 6.7 | 8.6 | 7.3 |
 
-The bandwidths take the pump's charge gain at the bias block's current, with both pump bases at 25. The jitter
-is a model estimate from .noise and the oscillator's impulse sensitivity. Device noise gives 0.44 and 0.42 ps with
-the oscillator's bias line filtered (commit c8df62f, 1.22 and 1.53 ps before). The rest is the modulator's residue,
-which the cancellation DAC made larger, not smaller, while its code changed inside qwin. With the narrow qwin and
-the 7-bit DAC whose sources and sinks run together, the model gives 1.51 and 1.67 ps at typical (commit
-212958a, before the bias line's filter).
+The bandwidths take the pump's charge gain at the bias block's current, with both pump bases at 25, and the least
+of them at slow sits 0.6% inside its limit. The jitter is a model estimate from .noise and the oscillator's
+impulse sensitivity. In S8 the modulator's residue after cancellation gives 1.11 and 1.49 ps, the bias lines 0.55
+and 0.50 ps (almost all of it ibias_cp into the pump) and the pump 0.42 and 0.39 ps. The cancellation DAC holds its
+code through a 0.59 ns window and runs its sources and sinks together in every window. The fixed charge that this
+leaves in every window (228 fC at typical) has not been simulated in the loop.
 
 ## What was not simulated
 
 - Phase noise and random jitter in a transient. ngspice's devices are silent there, so the jitter is a model
   estimate from .noise runs and the oscillator's impulse sensitivity, at typical only. Flicker upconversion in the
   oscillator and the detector's own noise are left out.
-- The spread profile, the band search, the calibration and lock detection, and the cancellation DAC at any code
-  other than zero, in the transistor loop. The logic that does them runs in its Icarus testbenches and, Verilated,
+- The spread profile, the band search, the calibration and lock detection, and the cancellation DAC in the
+  transistor loop, where the DAC is held off. The logic that does them runs in its Icarus testbenches and, Verilated,
   in the loop model and the logic bench.
 - The output divider (divide by 1, 2 and 4) and its six clock windows.
 - The drawn bank, so no bank Q over the tuning range from an extracted layout. The bank switches are simulated

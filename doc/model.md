@@ -254,7 +254,7 @@ commit 9845155, at commit 6169fcd.
 | modulator, uncancelled | 4.85 | 4.85 | 3.83 | 3.83 |
 | model_jitter_mash_MODE_ps | 5.19 | 5.19 | 3.84 | 3.84 |
 
-The rows ask for at most 1.8 ps (1.4 ps stretch) and miss, on the modulator's share. The bias line into the
+With the DAC code changing inside qwin these runs missed the rows' 1.8 ps on the modulator's share. The bias line into the
 oscillator was the largest device source, because the oscillator moves by 0.24 and 0.44 MHz for each µA of
 ibias_vco. Its noise is now low-passed at about 17 kHz in the bias block, which leaves 0.07 and 0.09 ps. The
 printed bias share is the root sum of squares of both bias lines, and it is now set by ibias_cp into the pump
@@ -296,10 +296,30 @@ block's output noise below the line's 8 MHz filter corner reaches the tail unfil
 DAC's departure from a line (8.7% at typical) and the reference spur of the fixed charge that its source's excess
 puts in every window.
 
+The two changes come together in run S8 (`.ci/run` on commit e403f48, blocks bench at tt), with the pump bases
+at 25:
+
+| Figure (ps) | Low, S8 | High, S8 |
+|---|---|---|
+| model_jitter_MODE_ps | 1.32 | 1.63 |
+| pump (the DAC's own noise included) | 0.424 | 0.386 |
+| filter | 0.045 | 0.045 |
+| bias (into the pump / into the oscillator) | 0.553 (0.549 / 0.072) | 0.505 (0.496 / 0.093) |
+| divider | 0.079 | 0.059 |
+| oscillator | 0.165 | 0.109 |
+| modulator, as timed | 1.108 | 1.494 |
+| modulator, uncancelled | 4.538 | 3.531 |
+| model_cancellation_MODE_db (dB) | 12.2 | 7.5 |
+
+Both rows are met, and the low mode meets the 1.4 ps stretch as well. model_qwin_code_changes is 0. The
+cancellation is lower than in the run at commit 212958a, which had the pump bases at 20 and the model's earlier
+pump gain. The cause has not been isolated. The bias share into the pump grew from 0.30 ps to about 0.5 ps in the
+same step.
+
 ![Phase noise by source at typical](img/jitter_sources_tt.png)
 
 `tools/plot_jitter.sh RUNDIR doc/img/jitter_sources_tt.png` draws the plot from the run's `jitter_sources.txt`.
-The plot is from the run at commit 212958a.
+The plot is from S8's blocks run at typical.
 
 ## Driving the logic
 
