@@ -154,13 +154,14 @@ spikes every 40 ns are the modulator's sequence at a fraction of 0.2, which repe
 ![Lock transient at typical](doc/img/lock_transient_tt.png)
 
 Each run with logic edges was checked once against a run at half its step ceiling. The settling run agreed within
-the bench's tolerances on the first loop (C1), on the repaired oscillator and filter (C3), and after the pump's
-servo changes (C4: every edge within 6.16 ps, the last window's mean vctrl within 0.012 mV). The transistor run
+the bench's tolerances on the first loop (C1), on the repaired oscillator and filter (C3), after the pump's servo
+changes (C4: every edge within 6.16 ps, the last window's mean vctrl within 0.012 mV), and on the cancellation's
+pump (C7 at commit 8f19e46: every edge within 5.14 ps, mean vctrl within 0.066 mV). The transistor run
 missed its tolerances (5 ps and 2 mV) in three attempts: by 81.6 ps and 13.2 mV on the first loop (C2), by 78.9 ps
 and 11.3 mV on the repaired circuits (C5), and by 20.5 ps and 2.7 mV at 2.5 against 1.25 ps (C6). Trap's
 frequency error for the oscillator, (ωh)²/12, sets it, so the correction converges as the square of the ceiling
-(71.4, 82.7 and 85.3 mV), and its counts, sign and power agree in every attempt. The loop's checks have not been
-repeated on the cancellation's pump. The pump bench's charge runs differ from their half-ceiling runs by 0.50% of
+(71.4, 82.7 and 85.3 mV), and its counts, sign and power agree in every attempt. The transistor run's check has
+not been repeated on the cancellation's pump. The pump bench's charge runs differ from their half-ceiling runs by 0.50% of
 full scale against the bench's 0.2% (`doc/notes/pump_step_check.md`), the divider's swing search agreed with its
 half-ceiling run (`doc/notes/div_tank_swing.md`), and the jitter estimate's divider run agreed within 0.10 ps
 (`doc/notes/jitter_benches.md`). The misses are on the pending list.

@@ -165,7 +165,8 @@ in `doc/notes/loop_model_pump_gain.md`.
 
 Each run with logic edges was checked once against a run at half its step ceiling, at typical, on the first
 loop's oscillator, pump and filter (runs C1 and C2). Both checks were repeated on the repaired oscillator and
-filter, the settling check before the pump changes (run C3) and both after them (runs C4 and C5):
+filter, the settling check before the pump changes (run C3) and both after them (runs C4 and C5). The settling
+check was repeated on the cancellation's pump (run C7):
 
     make loop-step-check CORNER=tt
     make loop-tencycle-check CORNER=tt
@@ -173,7 +174,9 @@ filter, the settling check before the pump changes (run C3) and both after them 
 The tolerances are in `tools/bench_loop.cpp`. Run C1 (commit b8cdeb5, whose settling run started from a probe run
 and lasted 256 cycles), run C2 (commit 6673d31), run C3 (`make loop-step-check CORNER=tt` at commit 3d4cf4d,
 with the pump and detector of run S5), run C4 (`make loop-step-check CORNER=tt` at commit bbca946) and run C5
-(`make loop-tencycle-check CORNER=tt` at commit bbca946) gave, all on the schematic:
+(`make loop-tencycle-check CORNER=tt` at commit bbca946) and run C7 (`make loop-step-check CORNER=tt` at commit
+8f19e46, with the 0.59 ns qwin and the DAC that runs in every window, held at zero units) gave, all on the
+schematic:
 
 | Check | Figure | 50 ps or 5 ps | 25 ps or 2.5 ps | Difference | Tolerance | Result |
 |---|---|---|---|---|---|---|
@@ -192,6 +195,11 @@ with the pump and detector of run S5), run C4 (`make loop-step-check CORNER=tt` 
 | Settling (C4) | mean edge offset, last 64 cycles | | | 0.09 ps | 2 ps | agree |
 | Settling (C4) | settle_freq_ppm / settle_phase_drift_ps | 25.1 / 0.01 | 23.8 / 0.42 | | | |
 | Settling (C4) | CPU (s) | 951 | 938 | | | |
+| Settling (C7) | every reference and divider edge, 192 cycles | | | 5.14 ps | 10 ps | agree |
+| Settling (C7) | mean vctrl, last 64 cycles | | | 0.066 mV | 1 mV | agree |
+| Settling (C7) | mean edge offset, last 64 cycles | | | 0.03 ps | 2 ps | agree |
+| Settling (C7) | settle_freq_ppm / settle_phase_drift_ps | 22.3 / 0.69 | 21.4 / 0.79 | | | |
+| Settling (C7) | CPU (s) | 836 | 1073 | | | |
 | Transistor (C2) | the eleven reference and divider edges | | | 81.6 ps | 5 ps | differ |
 | Transistor (C2) | tencycle_correction_mv | 64.8 | 77.9 | 13.2 mV | 2 mV | differ |
 | Transistor (C2) | power_mw | 40.34 | 40.28 | 0.06 mW | 0.5 mW | agree |

@@ -46,3 +46,8 @@ counts (0 and 0) and the power (46.27 against 46.16 mW) agreed. The two runs too
 check's 5 ps and 2 mV need a ceiling near 1.3 ps for the CI run itself, which is out of CI's reach, so the miss
 stays listed with these three attempts.
 
+On the cancellation's pump (0.59 ns qwin, the DAC's sources and sinks switching in every window, held at zero
+units) the settling run's check agreed again (run C7, `make loop-step-check CORNER=tt` at commit 8f19e46: edges
+within 5.14 ps, mean vctrl within 0.066 mV, mean edge offset within 0.03 ps). The transistor run's check has not
+been repeated on that pump.
+
