@@ -32,10 +32,10 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
   folder beside it (`make test`: the C++ and logic tests, then `signoff run` on every configuration). It ended
   `SIGNOFF OPEN` after 43 minutes on an idle 8-core machine, with 33 of 40 specification items passed, every
   failing item on the pending list, and all three planted faults caught. The commits after it change documents
-  and the pending list only.
+  and the pending list only, and add the step check C7.
 - **S7** is the same on commit 1d8f463, before the cancellation, the bias line's filter and the pump's charge
   gain in the model. It took 109 minutes on a shared machine.
-- **C1** to **C6** are the loop's step checks (`doc/loop.md`), **X1** is `make crossings` at commit 363a295
+- **C1** to **C7** are the loop's step checks (`doc/loop.md`), **X1** is `make crossings` at commit 363a295
   (`doc/crossings.md`), and **G1** is the blocks bench at the three corners on commit 4509e9e, when the model
   took the pump's charge gain (`doc/notes/loop_model_pump_gain.md`).
 
