@@ -28,8 +28,8 @@ Every figure below is from the schematic (estimated wire loads, no extracted lay
 the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1.14/2.375 V) and fast (ff, -40 °C,
 1.26/2.625 V). Runs:
 
-- **S8** is `.ci/run` on a clean clone of commit e403f48 with an empty HOME and a copy of the project's shared
-  folder beside it (`make test`: the C++ and logic tests, then `signoff run` on every configuration). It ended
+- **S8** is `.ci/run` on a clean clone of commit e403f48 with an empty HOME and the locked limits beside
+  it, so that the lock check ran (`make test`: the C++ and logic tests, then `signoff run` on every configuration). It ended
   `SIGNOFF OPEN` after 42 minutes on an idle 8-core machine, with 33 of 40 specification items passed, every
   failing item on the pending list, and all three planted faults caught. The commits after it change documents
   and the pending list only, and add the step check C7.
