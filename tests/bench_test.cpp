@@ -140,6 +140,18 @@ TEST(corner_from_env_missing_variable_throws)
     CHECK_THROWS(std::runtime_error, corner_from_env());
 }
 
+// Text that print writes for the figures
+std::string printed(const Figures& figures)
+{
+    std::FILE* out = std::tmpfile();
+    CHECK(out != nullptr);
+    figures.print(out);
+    std::rewind(out);
+    char text[256] = {};
+    std::size_t length = std::fread(text, 1, sizeof text - 1, out);
+    std::fclose(out);
+    return std::string(text, length);
+}
 TEST(figures_reject_bad_values)
 {
     Figures figures;
@@ -153,14 +165,7 @@ TEST(figures_reject_bad_values)
     CHECK_THROWS(std::runtime_error, figures.get("fc"));
     figures.set("fc", 2.5e6);
 
-    std::FILE* out = std::tmpfile();
-    CHECK(out != nullptr);
-    figures.print(out);
-    std::rewind(out);
-    char text[256] = {};
-    std::size_t length = std::fread(text, 1, sizeof text - 1, out);
-    std::fclose(out);
-    CHECK(std::string(text, length) == "vce_max = 1.25\nfc = 2.5e+06\n");
+    CHECK(printed(figures) == "vce_max = 1.25\nfc = 2.5e+06\n");
 }
 
 TEST(figures_read_back_what_print_wrote)
@@ -170,14 +175,7 @@ TEST(figures_read_back_what_print_wrote)
     CHECK(figures.get("model_error_cycle") == 36);
     CHECK(figures.get("model_start_shift_ps") == -0.25);
 
-    std::FILE* out = std::tmpfile();
-    CHECK(out != nullptr);
-    figures.print(out);
-    std::rewind(out);
-    char text[256] = {};
-    std::size_t length = std::fread(text, 1, sizeof text - 1, out);
-    std::fclose(out);
-    CHECK(std::string(text, length) == "model_error_pct = 6.17\nmodel_error_cycle = 36\nmodel_start_shift_ps = -0.25\n");
+    CHECK(printed(figures) == "model_error_pct = 6.17\nmodel_error_cycle = 36\nmodel_start_shift_ps = -0.25\n");
 
     CHECK(Figures::parse("").has("model_error_pct") == false);
     CHECK_THROWS(std::runtime_error, Figures::parse("model_error_pct 6.17\n"));

@@ -270,15 +270,18 @@ TEST(dac_charge_follows_its_sign_and_ratio)
     ModelParameters p = read_parameters(good_case);
     p.dac_source_ratio = 1.2;
     const double t_ref = 1 / p.reference_frequency;
-    for (int sign : {1, -1}) {
-        ControlOutputs outputs;
-        outputs.res = sign > 0 ? 10 : 10 << 6;
+    auto charge_after_40_windows = [&](const ControlOutputs& outputs) {
         FixedControl fixed(outputs);
         RunOptions options;
         LoopSimulation loop(p, fixed, options);
         loop.run_until(options.reference_offset + 39.5 * t_ref);
         const LoopState& state = loop.state();
-        const double charge = p.filter.c1 * state.pump + p.filter.c2 * state.zero + p.filter.c3 * state.vctrl;
+        return p.filter.c1 * state.pump + p.filter.c2 * state.zero + p.filter.c3 * state.vctrl;
+    };
+    for (int sign : {1, -1}) {
+        ControlOutputs outputs;
+        outputs.res = sign > 0 ? 10 : 10 << 6;
+        const double charge = charge_after_40_windows(outputs);
         const double expected = sign * 40 * 10 * p.dac_unit * p.dac_window * (sign > 0 ? 1.2 : 1.0);
         std::printf("     %s: %.4f pC against %.4f pC\n", sign > 0 ? "sourcing" : "sinking", charge * 1e12,
                     expected * 1e12);
@@ -290,12 +293,7 @@ TEST(dac_charge_follows_its_sign_and_ratio)
         ControlOutputs outputs;
         outputs.res = code > 0 ? 36 | 26 << 6 : 27 | 36 << 6;
         CHECK(outputs.dac() == code);
-        FixedControl fixed(outputs);
-        RunOptions options;
-        LoopSimulation loop(p, fixed, options);
-        loop.run_until(options.reference_offset + 39.5 * t_ref);
-        const LoopState& state = loop.state();
-        const double charge = p.filter.c1 * state.pump + p.filter.c2 * state.zero + p.filter.c3 * state.vctrl;
+        const double charge = charge_after_40_windows(outputs);
         const double units = code > 0 ? 36 * 1.2 - 26 : 27 * 1.2 - 36;
         const double expected = 40 * units * p.dac_unit * p.dac_window;
         std::printf("     source and sink, code %+d: %.4f pC against %.4f pC\n", code, charge * 1e12, expected * 1e12);
