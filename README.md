@@ -32,7 +32,8 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
   it, so that the lock check ran (`make test`: the C++ and logic tests, then `signoff run` on every configuration). It ended
   `SIGNOFF OPEN` after 42 minutes on an idle 8-core machine, with 33 of 40 specification items passed, every
   failing item on the pending list, and all three planted faults caught. The commits after it change documents
-  and the pending list only, and add the step check C7.
+  and the pending list, add the step check C7, and fold two repeated blocks of the C++ unit tests into helpers
+  (`make unit` passes on them; no `.ci/run` was repeated).
 - **S7** is the same on commit 1d8f463, before the cancellation, the bias line's filter and the pump's charge
   gain in the model. It took 109 minutes on a shared machine.
 - **C1** to **C7** are the loop's step checks (`doc/loop.md`), **X1** is `make crossings` at commit 363a295
@@ -168,7 +169,8 @@ half-ceiling run (`doc/notes/div_tank_swing.md`), and the jitter estimate's divi
 
 ### Run times
 
-S8 took 42 minutes of wall time and 259 minutes of CPU (user and system time of the whole `.ci/run`) on an idle
+S8 took 42 minutes of wall time and 259 minutes of CPU (257.5 user and 1.5 system, from `time` on the whole
+`.ci/run`) on an idle
 8-core machine, with one more process beside it at the lowest priority (a step check of the settling run, which
 took the cores that CI left idle). The build and the C++ and Icarus tests took about 1.5 minutes, the
 specification's benches 30.6 minutes, and the three faults 10.5 minutes. The table gives each bench run's wall
