@@ -16,7 +16,12 @@ module thudra_channel_math (
     output logic        busy,
     output logic [24:0] target,
     output logic [15:0] step,
-    output logic [4:0]  pump_code
+    output logic [4:0]  pump_code,
+
+    // Profile settings, published with the step made from them
+    output logic [24:0] spread_word,
+    output logic [15:0] spread_half_period,
+    output logic        spread_enable
 );
 
     // 2 N0^2 in units of 2^-16, with N0 = 20.0 (low mode) and 27.2 (high mode)
@@ -92,6 +97,9 @@ module thudra_channel_math (
             target       <= '0;
             step         <= '0;
             pump_code    <= '0;
+            spread_word        <= '0;
+            spread_half_period <= '0;
+            spread_enable      <= 1'b0;
         end else begin
             case (phase)
                 // Take a copy of the inputs and start with the spread's peak, N x depth
@@ -163,8 +171,11 @@ module thudra_channel_math (
 
                 // Publish every result at once
                 FINISH: begin
-                    target <= target_next;
-                    step   <= step_next;
+                    target             <= target_next;
+                    step               <= step_next;
+                    spread_word        <= word_q;
+                    spread_half_period <= half_q;
+                    spread_enable      <= spread_q;
                     if (quotient >= 7'd63)                       pump_code <= CODE_MAX;
                     else if (5'((quotient + 7'd1) >> 1) < CODE_MIN) pump_code <= CODE_MIN;
                     else                                          pump_code <= 5'((quotient + 7'd1) >> 1);

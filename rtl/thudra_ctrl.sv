@@ -28,6 +28,8 @@ module thudra_ctrl (
     output logic [4:0]  code,
     output logic [11:0] res,
     output logic        preset,
+    output logic        preset_low,
+    output logic        preset_high,
     output logic        en,
 
     // From the analog blocks
@@ -44,11 +46,14 @@ module thudra_ctrl (
     thudra_sync reset_div_synchroniser (.clk(clk_div), .rst_n(rst_n), .d(1'b1), .q(rst_div_n));
 
     // Registers and channel arithmetic
-    logic        enable, spread_on, cancel_on, adapt_on, restart, math_start, math_busy;
+    logic        enable, spread_on, cancel_on, adapt_on, restart, research, math_start, math_busy;
     logic        mode;
     logic [24:0] word, target;
     logic [9:0]  depth;
     logic [15:0] half_period, step;
+    logic [24:0] spread_word;
+    logic [15:0] spread_half_period;
+    logic        spread_enable;
     logic [4:0]  base_low, base_high, pump_trim;
     logic [2:0]  tail_start, adapt_step;
     logic [11:0] gain_start_low, gain_start_high;
@@ -68,7 +73,7 @@ module thudra_ctrl (
         .word(word), .mode(mode), .depth(depth), .half_period(half_period),
         .base_low(base_low), .base_high(base_high), .tail_start(tail_start),
         .gain_start_low(gain_start_low), .gain_start_high(gain_start_high), .adapt_step(adapt_step),
-        .restart(restart), .math_start(math_start),
+        .restart(restart), .research(research), .math_start(math_start),
         .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail), .ref_lost(lost_ref),
         .unreachable(unreachable), .mode_fail(mode_fail), .early(early_ref),
         .math_busy(math_busy), .state(state), .tries(tries), .band(band),
@@ -79,7 +84,8 @@ module thudra_ctrl (
         .clk_ref(clk_ref), .rst_n(rst_ref_n), .start(math_start),
         .word(word), .mode(mode), .spread_on(spread_on), .depth(depth),
         .half_period(half_period), .base_low(base_low), .base_high(base_high),
-        .busy(math_busy), .target(target), .step(step), .pump_code(pump_trim)
+        .busy(math_busy), .target(target), .step(step), .pump_code(pump_trim),
+        .spread_word(spread_word), .spread_half_period(spread_half_period), .spread_enable(spread_enable)
     );
 
     // Scale the start gain by the pump code
@@ -101,10 +107,10 @@ module thudra_ctrl (
     thudra_sequencer sequencer (
         .clk_ref(clk_ref), .rst_n(rst_ref_n),
         .enable(enable), .restart(restart), .mode(mode), .tail_start(tail_start),
-        .math_busy(math_busy), .target(target), .ref_lost(lost_ref),
+        .math_busy(math_busy), .target(target), .ref_lost(lost_ref), .research(research),
         .count_start(sequencer_start), .count_window(sequencer_window),
         .count_busy(count_busy), .count_done(count_done), .count(count),
-        .en(en), .preset(preset), .band(band), .mode_a(mode_a), .mode_b(mode_b), .tail(tail),
+        .en(en), .preset(preset), .preset_low(preset_low), .preset_high(preset_high), .band(band), .mode_a(mode_a), .mode_b(mode_b), .tail(tail),
         .pump_on(pump_on), .modulator_run(modulator_run), .lock_enable(lock_enable),
         .cal_done(cal_done), .cal_fail(cal_fail), .unreachable(unreachable),
         .mode_fail(mode_fail), .state(state), .tries(tries)
@@ -139,8 +145,9 @@ module thudra_ctrl (
     );
 
     // Pass the run controls and the profile settings to clk_div
-    // The four controls are independent levels and go through two flops each. The settings
-    // change together and go through the handshake.
+    // The three controls are independent levels and go through two flops each. The profile's
+    // settings leave the channel arithmetic together with the step made from them and cross in
+    // one handshake, so the profile never pairs a new half-period with an old step.
     logic        modulator_run_div, cancel_run_div, spread_on_div, adapt_on_div;
     logic [24:0] word_div;
     logic [15:0] step_div, half_period_div;
@@ -148,23 +155,23 @@ module thudra_ctrl (
     logic [2:0]  adapt_step_div;
     logic        settings_valid;
 
-    thudra_sync #(.WIDTH(4)) control_synchroniser (
+    thudra_sync #(.WIDTH(3)) control_synchroniser (
         .clk(clk_div), .rst_n(rst_div_n),
-        .d({modulator_run, modulator_run && cancel_on, spread_on, adapt_on}),
-        .q({modulator_run_div, cancel_run_div, spread_on_div, adapt_on_div})
+        .d({modulator_run, modulator_run && cancel_on, adapt_on}),
+        .q({modulator_run_div, cancel_run_div, adapt_on_div})
     );
 
-    thudra_handshake #(.WIDTH(73)) settings_handshake (
+    thudra_handshake #(.WIDTH(74)) settings_handshake (
         .src_clk(clk_ref), .src_rst_n(rst_ref_n),
-        .src_data({word, step, half_period, gain_start, adapt_step}),
+        .src_data({spread_word, step, spread_half_period, spread_enable, gain_start, adapt_step}),
         .dst_clk(clk_div), .dst_rst_n(rst_div_n),
-        .dst_data({word_div, step_div, half_period_div, gain_start_div, adapt_step_div}),
+        .dst_data({word_div, step_div, half_period_div, spread_on_div, gain_start_div, adapt_step_div}),
         .dst_valid(settings_valid)
     );
 
     // Modulator with the spread profile
     // The modulator is held in reset, which gives divide-by-16, until the sequencer starts it.
-    logic [24:0]       profile_word;
+    logic [24:0]       profile_word /*verilator public_flat_rd*/;
     // The residue carries 9 fraction bits, because its rounding error reaches the loop
     // uncancelled and unshaped.
     localparam int RESIDUE_FRACTION = 9;

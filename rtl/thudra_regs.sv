@@ -26,6 +26,7 @@ module thudra_regs (
     output logic [11:0] gain_start_high,
     output logic [2:0]  adapt_step,
     output logic        restart,
+    output logic        research,
     output logic        math_start,
 
     // Read-back
@@ -133,11 +134,13 @@ module thudra_regs (
             gain_start_high <= GAIN_START_HIGH_RESET;
             adapt_step      <= 3'd2;
             restart         <= 1'b0;
+            research        <= 1'b0;
             clamped         <= 1'b0;
             math_pending    <= 1'b1;
             math_start      <= 1'b0;
         end else begin
             restart    <= 1'b0;
+            research   <= 1'b0;
             math_start <= 1'b0;
 
             if (we) begin
@@ -148,7 +151,10 @@ module thudra_regs (
                         cancel_on <= wdata[2];
                         adapt_on  <= wdata[3];
                         restart   <= wdata[4];
-                        if (wdata[1] != spread_on) math_pending <= 1'b1;
+                        if (wdata[1] != spread_on) begin
+                            math_pending <= 1'b1;
+                            research     <= 1'b1;
+                        end
                     end
                     CHANNEL_FRACTION: fraction_staged <= wdata;
                     CHANNEL: begin
@@ -161,6 +167,8 @@ module thudra_regs (
                     SPREAD_DEPTH: begin
                         depth        <= 10'(limit(wdata, 16'd0, DEPTH_MAX));
                         math_pending <= 1'b1;
+                        // A new depth moves the search target only while the spread is on
+                        if (spread_on && 10'(limit(wdata, 16'd0, DEPTH_MAX)) != depth) research <= 1'b1;
                         if (outside(wdata, 16'd0, DEPTH_MAX)) clamped <= 1'b1;
                     end
                     SPREAD_HALF_PERIOD: begin

@@ -9,9 +9,12 @@ module thudra_sequencer #(
     parameter int RAMP_CYCLES = 6,
     parameter int RUN_IN_CYCLES = 16,
     parameter int GUARD_CYCLES = 4,
+    // 1 us after each preset level change, twice the preset's 0.5 us settling to 2 mV
+    parameter int LEVEL_GUARD_CYCLES = 125,
+    parameter int LEAD_CYCLES = 12,
     parameter int SETTLE_CYCLES = 500,
     parameter int SHORT_WINDOW = 125,
-    parameter int LONG_WINDOW = 500,
+    parameter int LEVEL_WINDOW = 250,
     parameter int LOW_MODE_MIN = 125,
     parameter int MODE_SPLIT = 184,
     parameter int HIGH_MODE_MAX = 257
@@ -25,6 +28,7 @@ module thudra_sequencer #(
     input  logic        math_busy,
     input  logic [24:0] target,
     input  logic        ref_lost,
+    input  logic        research,
 
     output logic        count_start,
     output logic [9:0]  count_window,
@@ -34,6 +38,8 @@ module thudra_sequencer #(
 
     output logic        en,
     output logic        preset,
+    output logic        preset_low,
+    output logic        preset_high,
     output logic [3:0]  band,
     output logic        mode_a,
     output logic        mode_b,
@@ -67,8 +73,10 @@ module thudra_sequencer #(
     logic               measuring;
     logic               mode_q;
     logic [1:0]         bit_index;
-    logic               second_neighbour;
-    logic signed [24:0] error_lower;
+    logic [1:0]         compare_step;
+    logic [1:0]         release_step;
+    logic [11:0]        count_first;
+    logic signed [25:0] error_lower;
     logic [19:0]        target_short;
 
     // Scale the target to the 1 us count, 125 N / 16, in units of 2^-12 of a count
@@ -78,29 +86,31 @@ module thudra_sequencer #(
     assign target_rounded = 13'((target + 25'd2048) >> 12);
     assign target_product = 20'({target_rounded, 7'd0}) - 20'({target_rounded, 1'b0}) - 20'(target_rounded);
 
-    // Compare a count with the target, four times the 1 us target for a 4 us count
+    // Compare a count with the target, and a code's range sum (two 2 us counts) with four times it
     logic [3:0]         trial;
     logic [3:0]         code_kept;
     logic               count_above;
     logic [23:0]        count_scaled;
-    logic signed [24:0] error_now;
-    logic [24:0]        error_now_magnitude;
-    logic [24:0]        error_lower_magnitude;
+    logic [12:0]        range_sum;
+    logic signed [25:0] error_now;
+    logic [25:0]        error_now_magnitude;
+    logic [25:0]        error_lower_magnitude;
     logic [21:0]        reach_limit;
     logic               lower_nearer;
-    logic [24:0]        nearer_magnitude;
+    logic [25:0]        nearer_magnitude;
     logic               mode_counted;
 
     assign trial = band;
     assign count_scaled = {count, 12'd0};
     assign count_above = count_scaled > 24'(target_short);
     assign code_kept = count_above ? trial : trial & ~(4'd1 << bit_index);
-    assign error_now = $signed({1'b0, count_scaled}) - $signed({3'b000, target_short, 2'b00});
-    assign error_now_magnitude = error_now < 0 ? 25'(-error_now) : 25'(error_now);
-    assign error_lower_magnitude = error_lower < 0 ? 25'(-error_lower) : 25'(error_lower);
+    assign range_sum = 13'(count_first) + 13'(count);
+    assign error_now = $signed({1'b0, range_sum, 12'd0}) - $signed({4'b0000, target_short, 2'b00});
+    assign error_now_magnitude = error_now < 0 ? 26'(-error_now) : 26'(error_now);
+    assign error_lower_magnitude = error_lower < 0 ? 26'(-error_lower) : 26'(error_lower);
 
-    // The nearer code must lie within 1/128 of the 4 us target (0.78%), which is half a bank step
-    // and one count of the window with a little margin.
+    // The nearer code's range middle must lie within 1/128 of the target (0.78%), which is half a
+    // bank step and one count of the 4 us range sum with a little margin.
     assign reach_limit = 22'({target_short, 2'b00} >> 7);
     assign lower_nearer = error_lower_magnitude <= error_now_magnitude;
     assign nearer_magnitude = lower_nearer ? error_lower_magnitude : error_now_magnitude;
@@ -119,6 +129,10 @@ module thudra_sequencer #(
     logic restart_now;
     assign restart_now = (restart && state != IDLE && state != BIAS)
                          || (ref_lost && state >= MODE_OFF && state <= COMPARE);
+
+    // Search again, keeping the mode, when the target moves with the spread
+    logic research_now;
+    assign research_now = research && state >= SEARCH && state <= RUN;
 
     // Start a counting window
     task automatic start_window(input logic [9:0] length);
@@ -144,13 +158,17 @@ module thudra_sequencer #(
             measuring        <= 1'b0;
             mode_q           <= 1'b0;
             bit_index        <= '0;
-            second_neighbour <= 1'b0;
+            compare_step     <= '0;
+            release_step     <= '0;
+            count_first      <= '0;
             error_lower      <= '0;
             target_short     <= '0;
             count_start      <= 1'b0;
             count_window     <= '0;
             en               <= 1'b0;
             preset           <= 1'b0;
+            preset_low       <= 1'b0;
+            preset_high      <= 1'b0;
             band             <= MIDDLE_CODE;
             mode_a           <= 1'b0;
             mode_b           <= 1'b0;
@@ -171,6 +189,8 @@ module thudra_sequencer #(
                 // Clear the search and its results
                 measuring     <= 1'b0;
                 band          <= MIDDLE_CODE;
+                preset_low    <= 1'b0;
+                preset_high   <= 1'b0;
                 mode_a        <= 1'b0;
                 mode_b        <= 1'b0;
                 tail          <= '0;
@@ -196,10 +216,27 @@ module thudra_sequencer #(
                     pump_on <= 1'b1;
                 end
             end else if (ref_lost && (state == SETTLE || state == RUN)) begin
-                // Resume at the settle step after the reference returns
-                state       <= SETTLE;
-                timer       <= 10'(SETTLE_CYCLES - 1);
-                lock_enable <= 1'b0;
+                // Resume at the settle step after the reference returns, with the preset off
+                state        <= SETTLE;
+                release_step <= 2'd2;
+                timer        <= 10'(SETTLE_CYCLES - 1);
+                preset       <= 1'b0;
+                preset_low   <= 1'b0;
+                preset_high  <= 1'b0;
+                lock_enable  <= 1'b0;
+            end else if (research_now) begin
+                // Hold the filter at the middle level and search from the middle code
+                state         <= SEARCH;
+                timer         <= 10'(LEVEL_GUARD_CYCLES - 1);
+                measuring     <= 1'b0;
+                bit_index     <= 2'd3;
+                band          <= MIDDLE_CODE;
+                preset        <= 1'b1;
+                preset_low    <= 1'b0;
+                preset_high   <= 1'b0;
+                modulator_run <= 1'b0;
+                lock_enable   <= 1'b0;
+                cal_done      <= 1'b0;
             end else begin
                 case (state)
                     IDLE: begin
@@ -269,56 +306,90 @@ module thudra_sequencer #(
                         end
                     end
 
-                    // Decide one bit a window, keeping it while the code counts above the target
+                    // Decide one bit a window at the middle level, keeping it while the code counts
+                    // above the target
                     SEARCH: begin
                         if (measure_now && !math_busy) begin
                             start_window(10'(SHORT_WINDOW));
                             target_short <= target_product;
                         end else if (measuring && count_done) begin
                             measuring <= 1'b0;
-                            timer     <= 10'(GUARD_CYCLES - 1);
                             if (bit_index == 2'd0) begin
-                                state            <= COMPARE;
-                                second_neighbour <= 1'b0;
-                                band             <= (code_kept == 4'd15) ? 4'd14 : code_kept;
+                                state        <= COMPARE;
+                                compare_step <= 2'd0;
+                                timer        <= 10'(LEVEL_GUARD_CYCLES - 1);
+                                preset_low   <= 1'b1;
+                                band         <= (code_kept == 4'd15) ? 4'd14 : code_kept;
                             end else begin
+                                timer     <= 10'(GUARD_CYCLES - 1);
                                 bit_index <= bit_index - 1'b1;
                                 band      <= code_kept | (4'd1 << (bit_index - 1'b1));
                             end
                         end
                     end
 
-                    // Count the two neighbours over the long window and keep the nearer
+                    // Count both neighbours at the low and the high level, lower code low then high,
+                    // upper code high then low, and keep the code whose range middle is nearer
                     COMPARE: begin
                         if (measure_now) begin
-                            start_window(10'(LONG_WINDOW));
+                            start_window(10'(LEVEL_WINDOW));
                         end else if (measuring && count_done) begin
-                            measuring <= 1'b0;
-                            if (!second_neighbour) begin
-                                error_lower      <= error_now;
-                                second_neighbour <= 1'b1;
-                                band             <= band + 1'b1;
-                                timer            <= 10'(GUARD_CYCLES - 1);
-                            end else begin
-                                if (lower_nearer) band <= band - 1'b1;
-                                if (nearer_magnitude > 25'(reach_limit)) begin
-                                    fail_calibration();
-                                    unreachable <= 1'b1;
-                                end else begin
-                                    state         <= SETTLE;
-                                    timer         <= 10'(SETTLE_CYCLES - 1);
-                                    preset        <= 1'b0;
-                                    modulator_run <= 1'b1;
-                                    cal_done      <= 1'b1;
+                            measuring    <= 1'b0;
+                            compare_step <= compare_step + 1'b1;
+                            case (compare_step)
+                                2'd0: begin
+                                    count_first <= count;
+                                    preset_low  <= 1'b0;
+                                    preset_high <= 1'b1;
+                                    timer       <= 10'(LEVEL_GUARD_CYCLES - 1);
                                 end
-                            end
+                                2'd1: begin
+                                    error_lower <= error_now;
+                                    band        <= band + 1'b1;
+                                    timer       <= 10'(GUARD_CYCLES - 1);
+                                end
+                                2'd2: begin
+                                    count_first <= count;
+                                    preset_low  <= 1'b1;
+                                    preset_high <= 1'b0;
+                                    timer       <= 10'(LEVEL_GUARD_CYCLES - 1);
+                                end
+                                default: begin
+                                    if (lower_nearer) band <= band - 1'b1;
+                                    if (nearer_magnitude > 26'(reach_limit)) begin
+                                        fail_calibration();
+                                        unreachable <= 1'b1;
+                                        preset_low  <= 1'b0;
+                                    end else begin
+                                        state        <= SETTLE;
+                                        release_step <= 2'd0;
+                                        timer        <= 10'(LEVEL_GUARD_CYCLES - 1);
+                                        preset_low   <= 1'b0;
+                                        cal_done     <= 1'b1;
+                                    end
+                                end
+                            endcase
                         end
                     end
 
+                    // Back at the middle level, run the modulator before the preset lets go
                     SETTLE: begin
                         if (timer_done) begin
-                            state       <= RUN;
-                            lock_enable <= 1'b1;
+                            release_step <= release_step + 1'b1;
+                            case (release_step)
+                                2'd0: begin
+                                    modulator_run <= 1'b1;
+                                    timer         <= 10'(LEAD_CYCLES - 1);
+                                end
+                                2'd1: begin
+                                    preset <= 1'b0;
+                                    timer  <= 10'(SETTLE_CYCLES - 1);
+                                end
+                                default: begin
+                                    state       <= RUN;
+                                    lock_enable <= 1'b1;
+                                end
+                            endcase
                         end
                     end
 

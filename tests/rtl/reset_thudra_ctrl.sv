@@ -19,7 +19,7 @@ module reset_thudra_ctrl;
     logic [15:0] rdata;
     logic        lock, cal_done, cal_fail, ref_lost;
     logic [3:0]  p, band;
-    logic        mode_a, mode_b, preset, en;
+    logic        mode_a, mode_b, preset, preset_low, preset_high, en;
     logic [2:0]  tail;
     logic [4:0]  code;
     logic [11:0] res;
@@ -34,12 +34,12 @@ module reset_thudra_ctrl;
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail), .ref_lost(ref_lost),
         .p(p), .band(band), .mode_a(mode_a), .mode_b(mode_b), .tail(tail), .code(code), .res(res),
-        .preset(preset), .en(en), .early(early), .charge_up(charge_up), .phase_error(phase_error)
+        .preset(preset), .preset_low(preset_low), .preset_high(preset_high), .en(en), .early(early), .charge_up(charge_up), .phase_error(phase_error)
     );
 
-    logic [47:0] outputs;
+    logic [49:0] outputs;
     assign outputs = {rdata, lock, cal_done, cal_fail, ref_lost, p, band, mode_a, mode_b, tail, code, res,
-                      preset, en};
+                      preset, preset_low, preset_high, en};
 
     // Count every unknown output while watching, on any change and on both edges of both clocks
     always @(outputs or clk_ref or clk_div) count_unknown($isunknown(outputs));
@@ -49,7 +49,8 @@ module reset_thudra_ctrl;
 
     task automatic check_reset_values(input string name);
         check(name, rdata === '0 && !lock && !cal_done && !cal_fail && !ref_lost && p === '0 && band === 4'd8
-              && !mode_a && !mode_b && tail === '0 && code === '0 && res === '0 && !preset && !en,
+              && !mode_a && !mode_b && tail === '0 && code === '0 && res === '0 && !preset && !preset_low
+              && !preset_high && !en,
               $sformatf("outputs %b", outputs));
     endtask
 

@@ -18,7 +18,7 @@ module tb_thudra_ctrl;
     logic [15:0] rdata;
     logic        lock, cal_done, cal_fail, ref_lost;
     logic [3:0]  p, band;
-    logic        mode_a, mode_b, preset, en;
+    logic        mode_a, mode_b, preset, preset_low, preset_high, en;
     logic [2:0]  tail;
     logic [4:0]  code;
     logic [11:0] res;
@@ -31,7 +31,7 @@ module tb_thudra_ctrl;
         .addr(addr), .wdata(wdata), .we(we), .rdata(rdata),
         .lock(lock), .cal_done(cal_done), .cal_fail(cal_fail), .ref_lost(ref_lost),
         .p(p), .band(band), .mode_a(mode_a), .mode_b(mode_b), .tail(tail), .code(code), .res(res),
-        .preset(preset), .en(en), .early(early), .charge_up(charge_up), .phase_error(phase_error)
+        .preset(preset), .preset_low(preset_low), .preset_high(preset_high), .en(en), .early(early), .charge_up(charge_up), .phase_error(phase_error)
     );
 
     `define REGISTER_PORT
@@ -120,9 +120,27 @@ module tb_thudra_ctrl;
         early = phase_ns < 0.0;
     end
 
-    // The divider must run at 16 while the preset is on
-    int modulus_errors = 0;
-    always @(posedge clk_div) if (preset && p !== 4'd0) modulus_errors++;
+    // The divider must run at 16 through the search, and the modulator must run at the middle
+    // preset level for at least 8 reference cycles before the preset falls
+    int  modulus_errors = 0;
+    int  lead_cycles = -1;
+    int  middle_cycles = 0;
+    int  lead_at_release = -1;
+    int  middle_at_release = -1;
+    bit  level_at_release = 1'b0;
+    always @(posedge clk_div) if (preset && !dut.modulator_run && p !== 4'd0) modulus_errors++;
+
+    always @(posedge clk_ref) begin
+        middle_cycles = (preset_low || preset_high) ? 0 : middle_cycles + 1;
+        if (!dut.mash_rst_n) lead_cycles = 0;
+        else if (lead_cycles >= 0) lead_cycles++;
+    end
+
+    always @(negedge preset) begin
+        lead_at_release = lead_cycles;
+        middle_at_release = middle_cycles;
+        level_at_release = preset_low || preset_high;
+    end
 
     task automatic read(input logic [4:0] address, output logic [15:0] value);
         @(negedge clk_ref);
@@ -179,7 +197,13 @@ module tb_thudra_ctrl;
         check("band is the nearest code", band == nearest_code(1'b1, 27.2), $sformatf("band %0d", band));
         check("pair B at full tail", mode_b && !mode_a && tail == 3'd7, "steering");
         check("pump code from the trim, 25 at 27.2", code == 5'd25, $sformatf("code %0d", code));
-        check("divide by 16 throughout the preset", modulus_errors == 0, $sformatf("%0d edges", modulus_errors));
+        check("divide by 16 throughout the search", modulus_errors == 0, $sformatf("%0d edges", modulus_errors));
+        $display("  release order: modulator out of reset %0d reference cycles, middle level %0d cycles before the preset fell",
+                 lead_at_release, middle_at_release);
+        check("modulator running at least 8 reference cycles before the preset falls", lead_at_release >= 8,
+              $sformatf("%0d cycles", lead_at_release));
+        check("preset at the middle level for the 1 us guard and the lead before it falls",
+              !level_at_release && middle_at_release >= 125 + 8, $sformatf("%0d cycles", middle_at_release));
         read(5'h10, value);
         check("status reads lock and cal_done", value[0] && value[1] && !value[2], $sformatf("%h", value));
 

@@ -18,11 +18,12 @@ module tb_thudra_sequencer;
     logic        math_busy = 1'b0;
     logic [24:0] target = '0;
     logic        ref_lost = 1'b0;
+    logic        research = 1'b0;
 
     logic        count_start, count_busy, count_done, count_stalled;
     logic [9:0]  count_window;
     logic [11:0] count;
-    logic        en, preset, mode_a, mode_b, pump_on, modulator_run, lock_enable;
+    logic        en, preset, preset_low, preset_high, mode_a, mode_b, pump_on, modulator_run, lock_enable;
     logic        cal_done, cal_fail, unreachable, mode_fail;
     logic [3:0]  band, state;
     logic [2:0]  tail;
@@ -38,10 +39,10 @@ module tb_thudra_sequencer;
 
     thudra_sequencer dut (
         .clk_ref(clk_ref), .rst_n(rst_n), .enable(enable), .restart(restart), .mode(mode),
-        .tail_start(tail_start), .math_busy(math_busy), .target(target), .ref_lost(ref_lost),
+        .tail_start(tail_start), .math_busy(math_busy), .target(target), .ref_lost(ref_lost), .research(research),
         .count_start(count_start), .count_window(count_window), .count_busy(count_busy),
         .count_done(count_done), .count(count),
-        .en(en), .preset(preset), .band(band), .mode_a(mode_a), .mode_b(mode_b), .tail(tail),
+        .en(en), .preset(preset), .preset_low(preset_low), .preset_high(preset_high), .band(band), .mode_a(mode_a), .mode_b(mode_b), .tail(tail),
         .pump_on(pump_on), .modulator_run(modulator_run), .lock_enable(lock_enable),
         .cal_done(cal_done), .cal_fail(cal_fail), .unreachable(unreachable), .mode_fail(mode_fail),
         .state(state), .tries(tries)
@@ -58,8 +59,18 @@ module tb_thudra_sequencer;
     bit  in_high_mode = 1'b0;
     int  starts = 0;
 
+    // The preset's low and high levels move a code by rise and fall of a step
+    real rise = 0.5;
+    real fall = 0.5;
+
     function automatic real frequency(input bit high, input int code);
         return (high ? HIGH_MIDDLE : LOW_MIDDLE) * corner * (1.0 + STEP * (8 - code));
+    endfunction
+
+    function automatic real level_frequency(input bit high, input int code);
+        real level;
+        level = preset_high ? rise : preset_low ? -fall : 0.0;
+        return frequency(high, code) * (1.0 + STEP * level);
     endfunction
 
     always @(tail or mode_a or mode_b or en) begin
@@ -76,9 +87,9 @@ module tb_thudra_sequencer;
     always begin
         if (oscillating) begin
             clk_div = 1'b1;
-            #(8.0 / frequency(in_high_mode, band));
+            #(8.0 / level_frequency(in_high_mode, band));
             clk_div = 1'b0;
-            #(8.0 / frequency(in_high_mode, band));
+            #(8.0 / level_frequency(in_high_mode, band));
         end else begin
             clk_div = 1'b0;
             #1;
@@ -106,9 +117,36 @@ module tb_thudra_sequencer;
         steered_last = mode_a || mode_b;
     end
 
-    // Log the counting windows
+    // Log the counting windows, each with its preset level and the cycles since the level or the
+    // code last changed
     int windows [$];
-    always @(posedge clk_ref) if (count_start) windows.push_back(count_window);
+    int window_levels [$];
+    int window_guards [$];
+    int level_age = 0;
+    int code_age = 0;
+    logic [1:0] level_last = '0;
+    logic [3:0] band_last = '0;
+    always @(posedge clk_ref) begin
+        level_age = ({preset_high, preset_low} != level_last) ? 0 : level_age + 1;
+        code_age = (band != band_last) ? 0 : code_age + 1;
+        level_last = {preset_high, preset_low};
+        band_last = band;
+        if (count_start) begin
+            windows.push_back(count_window);
+            window_levels.push_back(int'({preset_high, preset_low}));
+            window_guards.push_back(level_age < code_age ? level_age : code_age);
+        end
+    end
+
+    // Release order: cycles the modulator ran, and the level, when the preset fell
+    int  lead_cycles = 0;
+    int  lead_at_release = -1;
+    int  level_guard_at_release = -1;
+    always @(posedge clk_ref) lead_cycles = modulator_run ? lead_cycles + 1 : 0;
+    always @(negedge preset) begin
+        lead_at_release = lead_cycles;
+        level_guard_at_release = (preset_low || preset_high) ? -1 : level_age;
+    end
 
     `include "testbench.svh"
 
@@ -126,6 +164,9 @@ module tb_thudra_sequencer;
         tail_jumps = 0;
         tail_starts.delete();
         windows.delete();
+        window_levels.delete();
+        window_guards.delete();
+        lead_at_release = -1;
         start_time = $realtime;
         enable = 1'b1;
         cycles = 0;
@@ -136,7 +177,7 @@ module tb_thudra_sequencer;
         took = ($realtime - start_time) / 1000.0;
     endtask
 
-    // The nearest code to the target by the model, and whether the runner-up is too close to call
+    // The code whose range middle is nearest the target, and whether the runner-up is too close to call
     task automatic nearest_code(input bit high, input real n, output int best, output bit close_call,
                                 output int second);
         real goal, distance, best_distance, second_distance;
@@ -146,7 +187,7 @@ module tb_thudra_sequencer;
         best = 0;
         second = 0;
         for (int code = 0; code < 16; code++) begin
-            distance = frequency(high, code) - goal;
+            distance = frequency(high, code) * (1.0 + STEP * (rise - fall) / 2.0) - goal;
             if (distance < 0.0) distance = -distance;
             if (distance < best_distance) begin
                 second_distance = best_distance;
@@ -176,16 +217,25 @@ module tb_thudra_sequencer;
               $sformatf("band %0d", band));
         check("steered in the requested mode", high ? (mode_b && !mode_a) : (mode_a && !mode_b), "steering differs");
         check("tail at full current", tail == 3'd7, $sformatf("tail %0d", tail));
-        check("preset released, modulator started", !preset && modulator_run, "preset or modulator");
-        check("four 1 us windows after the mode check, then two 4 us",
-              windows.size() == 7 && windows[1] == 125 && windows[4] == 125 && windows[5] == 500 && windows[6] == 500,
-              $sformatf("%0d windows", windows.size()));
+        check("four 1 us windows at the middle level after the mode check, then four 2 us at low, high, high, low",
+              windows.size() == 9 && windows[1] == 125 && windows[4] == 125 && window_levels[4] == 0
+              && windows[5] == 250 && windows[8] == 250 && window_levels[5] == 1 && window_levels[6] == 2
+              && window_levels[7] == 2 && window_levels[8] == 1, $sformatf("%0d windows", windows.size()));
+        check("1 us guard after each level change, 4 cycles after a code change",
+              windows.size() == 9 && window_guards[5] >= 124 && window_guards[6] >= 124 && window_guards[7] >= 3
+              && window_guards[8] >= 124, "guard short");
+        repeat (200) if (preset) @(negedge clk_ref);
+        $display("  preset fell after the modulator ran %0d cycles, %0d cycles at the middle level",
+                 lead_at_release, level_guard_at_release);
+        check("preset released after the modulator ran 12 cycles at the middle level, itself held 1 us",
+              !preset && modulator_run && lead_at_release == 12 && level_guard_at_release >= 124 + 12,
+              $sformatf("preset %b, lead %0d, middle %0d", preset, lead_at_release, level_guard_at_release));
         check("first try", tries == 2'd0, $sformatf("%0d tries", tries));
         check("mode start order", both_steered == 0 && steered_without_zero == 0 && tail_jumps == 0,
               $sformatf("both %0d, no zero %0d, jumps %0d", both_steered, steered_without_zero, tail_jumps));
         check("start code", tail_starts.size() == 1 && tail_starts[0] == (high ? 7 : int'(tail_start)),
               $sformatf("%0d starts", tail_starts.size()));
-        check("mode start and search within 16.5 us", took < 16.5, $sformatf("%.2f us", took));
+        check("mode start and search within 19.5 us", took < 19.5, $sformatf("%.2f us", took));
     endtask
 
     task automatic failing_case(input string name, input bit high, input real n, input real corner_factor,
@@ -235,7 +285,7 @@ module tb_thudra_sequencer;
               "steered without zero");
         check("each try at the start code", tail_starts.size() == 2 && tail_starts[0] == 3 && tail_starts[1] == 3,
               $sformatf("%0d starts", tail_starts.size()));
-        check("one mode retry within 18 us", took < 18.0, $sformatf("%.2f us", took));
+        check("one mode retry within 21 us", took < 21.0, $sformatf("%.2f us", took));
 
         failing_case("oscillator below the low-mode range", 1'b0, 20.0, 0.75, 1'b0);
         dead = 1'b1;
@@ -271,7 +321,8 @@ module tb_thudra_sequencer;
             @(negedge clk_ref);
             cycles++;
         end
-        check("lock detection after 500 settle cycles", lock_enable && cycles >= 498 && cycles <= 502,
+        check("lock detection 637 cycles after cal_done (1 us guard, 12 lead, 500 settle)",
+              lock_enable && cycles >= 635 && cycles <= 639,
               $sformatf("%0d cycles", cycles));
 
         $display("case reference lost in lock");
@@ -300,7 +351,7 @@ module tb_thudra_sequencer;
             @(negedge clk_ref);
             cycles++;
         end
-        check("calibrated again without the bias wait", cal_done && cycles < 1850, $sformatf("%0d cycles", cycles));
+        check("calibrated again without the bias wait", cal_done && cycles < 2200, $sformatf("%0d cycles", cycles));
 
         $display("case mode change by restart");
         mode = 1'b1;
@@ -315,6 +366,38 @@ module tb_thudra_sequencer;
         end
         check("high mode reached through zero tail", cal_done && mode_b && !mode_a && steered_without_zero == 0,
               $sformatf("done %b", cal_done));
+
+        $display("case range middle above the middle level");
+        rise = 0.9;
+        fall = 0.1;
+        search_case("low mode, N = 20.0, level rises 0.9 step and falls 0.1", 1'b0, 20.0, 1.0);
+        check("code 9 kept, whose range middle is nearer than code 8's middle-level count", band == 4'd9,
+              $sformatf("band %0d", band));
+        rise = 0.5;
+        fall = 0.5;
+
+        $display("case new search on a spread change");
+        cycles = 0;
+        while (!lock_enable && cycles < 1000) begin
+            @(negedge clk_ref);
+            cycles++;
+        end
+        starts = 0;
+        windows.delete();
+        window_levels.delete();
+        window_guards.delete();
+        @(negedge clk_ref) research = 1'b1;
+        @(negedge clk_ref) research = 1'b0;
+        check("back to the search at the middle level with the preset on and the modulator held",
+              state == 4'd5 && preset && !preset_low && !preset_high && !modulator_run && !lock_enable && !cal_done
+              && band == 4'd8 && tail == 3'd7, $sformatf("state %0d", state));
+        cycles = 0;
+        while (!cal_done && cycles < 3000) begin
+            @(negedge clk_ref);
+            cycles++;
+        end
+        check("searched again without a mode start", cal_done && starts == 0 && windows.size() == 8
+              && window_guards[0] >= 124, $sformatf("%0d windows, %0d starts", windows.size(), starts));
 
         $display("case disable");
         @(negedge clk_ref) enable = 1'b0;
