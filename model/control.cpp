@@ -5,6 +5,7 @@
 #include <stdexcept>
 
 #include "Vthudra_ctrl.h"
+#include "Vthudra_ctrl___024root.h"
 #include "verilated.h"
 
 namespace thudra {
@@ -75,6 +76,9 @@ void ControlLogic::settle(const ControlInputs& inputs)
     outputs_.code = top.code;
     outputs_.res = top.res;
     outputs_.preset = top.preset;
+    outputs_.preset_low = top.preset_low;
+    outputs_.preset_high = top.preset_high;
+    outputs_.ratio = top.rootp->thudra_ctrl__DOT__profile_word / 1048576.0;
     outputs_.en = top.en;
     outputs_.lock = top.lock;
     outputs_.cal_done = top.cal_done;

@@ -17,11 +17,14 @@ struct ControlOutputs {
     int code = 0;
     int res = 0;
     bool preset = false;
+    bool preset_low = false;
+    bool preset_high = false;
     bool en = false;
     bool lock = false;
     bool cal_done = false;
     bool cal_fail = false;
     bool ref_lost = false;
+    double ratio = 0;  // the modulator's word N_int.F after the profile, 0 where the logic does not show it
 
     bool oscillating() const { return en && tail != 0 && (mode_a != mode_b); }
     // DAC source and sink units, and the signed code, positive to source

@@ -22,12 +22,20 @@ public:
     double reset_time() const { return reset_time_; }
     void reset();
 
+    // A pulse still on at the check time raises phase_error, and a dn pulse alone is cut there and the
+    // detector held until the next rising reference edge
+    double check_time() const { return check_time_; }
+    void check();
+
     bool up() const { return up_; }
     bool down() const { return down_; }
+    bool held() const { return held_; }
     bool early() const { return early_; }
     bool phase_error() const { return phase_error_; }
     const DetectorCycle& last_cycle() const { return last_; }
     long cycles() const { return cycles_; }
+    long holds() const { return holds_; }
+    double last_hold() const { return last_hold_; }  // time the last dn pulse was cut
 
 private:
     double overlap_;
@@ -35,14 +43,18 @@ private:
     double reference_period_;
     bool up_ = false;
     bool down_ = false;
+    bool held_ = false;
     double up_time_ = 0;
     double down_time_ = 0;
     double reset_time_ = std::numeric_limits<double>::infinity();
+    double check_time_ = std::numeric_limits<double>::infinity();
     bool early_ = false;
     bool phase_error_ = false;
-    double flag_hold_ = -std::numeric_limits<double>::infinity();
+    int flag_edges_ = 0;
     DetectorCycle last_;
     long cycles_ = 0;
+    long holds_ = 0;
+    double last_hold_ = std::numeric_limits<double>::quiet_NaN();
 
     void arm(double time);
 };

@@ -3,6 +3,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <limits>
 #include <stdexcept>
 
 #include "model/control.h"
@@ -58,13 +59,29 @@ int trimmed_pump_code(const ModelParameters& parameters, Mode mode, double n)
     return std::clamp(code, 8, 31);
 }
 
+int search_code(const ModelParameters& parameters, Mode mode, double f)
+{
+    const OscillatorTable& table = parameters.oscillator(mode);
+    int best = 0;
+    double best_distance = std::numeric_limits<double>::infinity();
+    for (int code = 0; code < band_codes; ++code) {
+        const double middle = 0.5 * (oscillator_frequency(table, code, parameters.preset_low_voltage) +
+                                     oscillator_frequency(table, code, parameters.preset_high_voltage));
+        if (std::fabs(middle - f) < best_distance) {
+            best_distance = std::fabs(middle - f);
+            best = code;
+        }
+    }
+    return best;
+}
+
 ChannelLock lock_point(const ModelParameters& parameters, Mode mode, double n, double depth)
 {
     const OscillatorTable& table = parameters.oscillator(mode);
     ChannelLock point;
     point.n_locked = n * (1 - depth / 2);
     const double f_locked = point.n_locked * parameters.reference_frequency;
-    point.band = nearest_code(table, parameters.preset_voltage, f_locked);
+    point.band = search_code(parameters, mode, f_locked);
     point.pump_code = trimmed_pump_code(parameters, mode, n);
     point.vctrl = lock_voltage(table, point.band, f_locked);
     point.gains.kvco = local_kvco(table, point.band, point.vctrl);
@@ -131,6 +148,70 @@ double peak_down_spread(const std::vector<double>& times, const std::vector<doub
     return peak;
 }
 
+Settling settling(const std::vector<PhaseSample>& record, const std::vector<double>& divider_rises,
+                  double reference_frequency)
+{
+    const std::size_t windows = record.size() > 0 ? (record.size() - 1) / settle_window : 0;
+    if (windows < 2)
+        throw std::invalid_argument("settling: the record is shorter than two windows");
+    if (!(reference_frequency > 0))
+        throw std::invalid_argument("settling: the reference frequency must be positive");
+    const double period = 1 / reference_frequency;
+
+    // Mean frequency error and mean divider lag of each window; a window with no modulator word or an
+    // unpaired reference edge is never settled
+    std::vector<double> frequency_error(windows, std::numeric_limits<double>::infinity());
+    std::vector<double> lag(windows, std::numeric_limits<double>::quiet_NaN());
+    std::size_t rise = 0;
+    for (std::size_t w = 0; w < windows; ++w) {
+        const std::size_t first = w * settle_window;
+        const std::size_t last = first + settle_window;
+        double ratio = 0;
+        double lag_sum = 0;
+        bool paired = true;
+        for (std::size_t k = first; k < last; ++k) {
+            ratio += record[k].ratio / settle_window;
+            const double reference = record[k].time;
+            while (rise < divider_rises.size() && divider_rises[rise] < reference - 0.5 * period)
+                ++rise;
+            if (rise < divider_rises.size() && divider_rises[rise] < reference + 0.5 * period)
+                lag_sum += divider_rises[rise] - reference;
+            else
+                paired = false;
+        }
+        const double span = record[last].time - record[first].time;
+        if (!(span > 0))
+            throw std::invalid_argument("settling: the record's times do not rise");
+        if (ratio > 0)
+            frequency_error[w] = (record[last].phase - record[first].phase) / span / (ratio * reference_frequency) - 1;
+        if (paired)
+            lag[w] = lag_sum / settle_window;
+    }
+
+    // Final lag over the last eight windows
+    const std::size_t tail = std::min<std::size_t>(8, windows);
+    double final_lag = 0;
+    for (std::size_t w = windows - tail; w < windows; ++w)
+        final_lag += lag[w] / tail;
+
+    Settling result;
+    result.final_phase = final_lag;
+    result.end = record[windows * settle_window].time;
+    result.time = std::numeric_limits<double>::quiet_NaN();
+    if (std::isnan(final_lag))
+        return result;
+    for (std::size_t w = windows; w-- > 0;) {
+        const bool settled = std::fabs(frequency_error[w]) <= settle_frequency &&
+                             std::fabs(lag[w] - final_lag) <= settle_phase;
+        if (!settled)
+            break;
+        result.time = record[w * settle_window].time;
+        result.frequency_error = std::max(result.frequency_error, std::fabs(frequency_error[w]));
+        result.phase_deviation = std::max(result.phase_deviation, std::fabs(lag[w] - final_lag));
+    }
+    return result;
+}
+
 ColdStart cold_start(const ModelParameters& parameters, Mode mode, double n, double observe, double limit)
 {
     ControlLogic logic;
@@ -155,16 +236,28 @@ ColdStart cold_start(const ModelParameters& parameters, Mode mode, double n, dou
         throw std::runtime_error("cold start: calibration failed at N = " + std::to_string(n));
 
     ColdStart result;
-    result.lock_time = loop.lock_time();
-    loop.run_until(result.lock_time + observe);
+    result.lock_flag_time = loop.lock_time();
+    loop.run_until(result.lock_flag_time + observe);
     if (!logic.outputs().lock)
         throw std::runtime_error("cold start: lock lost while the spread was watched at N = " + std::to_string(n));
+
+    // Run on until the loop has stayed settled for 10 us
+    Settling settled = settling(loop.phase_record(), loop.divider_record(), parameters.reference_frequency);
+    for (int k = 0; k < 4 && !(settled.end - settled.time >= 10e-6); ++k) {
+        if (std::isnan(settled.time))
+            break;
+        loop.run_until(settled.time + 12e-6);
+        settled = settling(loop.phase_record(), loop.divider_record(), parameters.reference_frequency);
+    }
+    if (!(settled.end - settled.time >= 10e-6))
+        throw std::runtime_error("cold start: the loop does not stay settled for 10 us at N = " + std::to_string(n));
+    result.lock_time = settled.time;
 
     // Average over 64 reference cycles, which hides the modulator and keeps the triangle's tip
     std::vector<double> times;
     std::vector<double> phases;
     for (const auto& sample : loop.phase_record())
-        if (sample.time >= result.lock_time) {
+        if (sample.time >= result.lock_flag_time) {
             times.push_back(sample.time);
             phases.push_back(sample.phase);
         }

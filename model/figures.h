@@ -3,6 +3,7 @@
 #include <vector>
 
 #include "model/loop_filter.h"
+#include "model/loop_simulation.h"
 #include "model/parameters.h"
 
 namespace thudra {
@@ -21,8 +22,12 @@ double pump_gain(const ModelParameters& parameters);
 // base(mode) (N0/N)^2 rounded to a code and limited to 8 to 31, as the channel arithmetic gives it
 int trimmed_pump_code(const ModelParameters& parameters, Mode mode, double n);
 
-// Where the loop locks on a channel: the code the search settles on at the preset voltage, the vctrl that
-// brings it to the middle of the spread, and the table's slope there
+// The code whose range middle, the mean of its frequencies at the low and the high preset level, lies nearest f,
+// as the two-level search picks it
+int search_code(const ModelParameters& parameters, Mode mode, double f);
+
+// Where the loop locks on a channel: the code the search picks for the middle of the spread, the vctrl that
+// brings it there, and the table's slope there
 struct ChannelLock {
     int band = 0;
     int pump_code = 0;
@@ -49,11 +54,33 @@ BandwidthFigures bandwidth_figures(const ModelParameters& parameters, Mode mode,
 // Uncancelled modulator jitter at the oscillator, spread off, 10 kHz to 60 MHz; the largest over the channels (s)
 double modulator_jitter(const ModelParameters& parameters, Mode mode, const std::vector<double>& channels);
 
-// Cold start from reset release with the spread on, watched for a while after lock
+// Settling of a run from reset release, judged over back-to-back windows of 125 reference cycles. A window is
+// settled when the oscillator's mean frequency over it lies within 50 ppm of the modulator's mean word times the
+// reference, and the mean lag of the divider edges behind their reference edges within 20 ps of its final value
+// (the mean over the last eight windows). The result is the start of the first window from which every window
+// to the end is settled, or NaN when the last one is not. Throws std::invalid_argument for records of unequal
+// size or shorter than two windows.
+struct Settling {
+    double time = 0;                // s after reset release
+    double frequency_error = 0;     // largest over the settled windows, relative
+    double phase_deviation = 0;     // s, largest over the settled windows
+    double final_phase = 0;         // s
+    double end = 0;                 // s, the last window's end
+};
+const int settle_window = 125;
+const double settle_frequency = 50e-6;
+const double settle_phase = 20e-12;
+Settling settling(const std::vector<PhaseSample>& record, const std::vector<double>& divider_rises,
+                  double reference_frequency);
+
+// Cold start from reset release with the spread on, run until it has stayed settled for 10 us and watched for
+// `observe` after the lock flag. Throws std::runtime_error when the lock flag does not rise by `limit`, the
+// calibration fails or the run never settles.
 struct ColdStart {
-    double lock_time = 0;        // s after reset release
+    double lock_time = 0;        // s after reset release to settled frequency and phase
+    double lock_flag_time = 0;   // s after reset release to the lock flag
     double peak_spread = 0;      // fraction below the channel
-    double observed = 0;         // s after lock
+    double observed = 0;         // s after the lock flag
     long events = 0;
 };
 ColdStart cold_start(const ModelParameters& parameters, Mode mode, double n, double observe, double limit);

@@ -35,6 +35,8 @@ LoopSimulation::LoopSimulation(const ModelParameters& parameters, LoopControl& c
       detector_(parameters.overlap, parameters.phase_error_threshold, 1.0 / parameters.reference_frequency),
       state_(options.start),
       reference_period_(1.0 / parameters.reference_frequency),
+      preset_tau_(thudra::preset_time_constant(parameters.filter, parameters.preset_low_voltage,
+                                               parameters.preset_high_voltage, parameters.preset_settle)),
       rise_target_(unknown),
       fall_target_(unknown),
       lock_time_(unknown)
@@ -93,6 +95,20 @@ void LoopSimulation::update_drive()
     LoopDrive drive;
     drive.current = pump_current();
     drive.held = outputs_.preset;
+    drive.preset_level = outputs_.preset_high  ? parameters_.preset_high_voltage
+                         : outputs_.preset_low ? parameters_.preset_low_voltage
+                                               : parameters_.preset_voltage;
+    drive.preset_rate = 1 / preset_tau_;
+
+    // Leave a rail once the node's own current turns back inward
+    if (pump_clamp_ != 0) {
+        const LoopFilter& f = parameters_.filter;
+        const double inward = drive.current + (state_.zero - state_.pump) / f.r2 + (state_.vctrl - state_.pump) / f.r3;
+        if (outputs_.preset || (pump_clamp_ < 0 && inward > 0) || (pump_clamp_ > 0 && inward < 0))
+            pump_clamp_ = 0;
+    }
+    drive.clamp = pump_clamp_;
+
     if (oscillating_) {
         segment_ = tuning_segment(table(), outputs_.band, state_.vctrl);
         drive.frequency_offset = segment_.offset;
@@ -116,12 +132,6 @@ void LoopSimulation::take_outputs()
 {
     const ControlOutputs& next = control_.outputs();
 
-    // Hold every filter node at the preset voltage while preset is on
-    if (next.preset && !outputs_.preset) {
-        state_.pump = parameters_.preset_voltage;
-        state_.zero = parameters_.preset_voltage;
-        state_.vctrl = parameters_.preset_voltage;
-    }
     if (window_open_ && !options_.hold_code_in_window && next.res != outputs_.res)
         ++window_code_changes_;
 
@@ -179,6 +189,19 @@ double LoopSimulation::crossing_time(double target, double low, double high) con
     return high;
 }
 
+double LoopSimulation::rail_time(double low, double high) const
+{
+    for (int i = 0; i < 60; ++i) {
+        double middle = 0.5 * (low + high);
+        double v = propagator_.advance(state_, middle - time_).pump;
+        if (v < 0 || v > supply_voltage)
+            high = middle;
+        else
+            low = middle;
+    }
+    return high;
+}
+
 double LoopSimulation::segment_exit_time(double low, double high) const
 {
     for (int i = 0; i < 48; ++i) {
@@ -195,7 +218,7 @@ double LoopSimulation::segment_exit_time(double low, double high) const
 void LoopSimulation::step(double end)
 {
     double next = std::min({next_reference_rise_, next_reference_fall_, window_end_, detector_.reset_time(),
-                            correction_end_, end});
+                            detector_.check_time(), correction_end_, end});
     if (!divider_edges_.empty())
         next = std::min(next, divider_edges_.front().first);
     if (tail_waiting_)
@@ -204,8 +227,17 @@ void LoopSimulation::step(double end)
     LoopState moved = propagator_.advance(state_, next - time_);
     bool crossing = false;
 
+    // Stop where the pump node reaches a rail
+    int rail = 0;
+    double rail_reached = infinity;
+    if (!outputs_.preset && pump_clamp_ == 0 && (moved.pump < 0 || moved.pump > supply_voltage)) {
+        rail = moved.pump < 0 ? -1 : 1;
+        next = rail_reached = rail_time(time_, next);
+        moved = propagator_.advance(state_, next - time_);
+    }
+
     // Stop where vctrl leaves the table segment, so the phase stays exact
-    if (oscillating_ && !outputs_.preset && (moved.vctrl < segment_.lower || moved.vctrl >= segment_.upper)) {
+    if (oscillating_ && (moved.vctrl < segment_.lower || moved.vctrl >= segment_.upper)) {
         next = segment_exit_time(time_, next);
         moved = propagator_.advance(state_, next - time_);
     }
@@ -225,6 +257,12 @@ void LoopSimulation::step(double end)
     window_charge_ += propagator_.drive().current * (next - time_);
     time_ = next;
     state_ = moved;
+    if (rail != 0 && next == rail_reached) {
+        pump_clamp_ = rail;
+        state_.pump = rail < 0 ? 0.0 : supply_voltage;
+    }
+    state_.zero = std::clamp(state_.zero, 0.0, supply_voltage);
+    state_.vctrl = std::clamp(state_.vctrl, 0.0, supply_voltage);
     ++events_;
 
     // Events at this time, in a fixed order
@@ -232,6 +270,8 @@ void LoopSimulation::step(double end)
         phase_crossing();
     if (time_ >= detector_.reset_time())
         detector_reset();
+    if (time_ >= detector_.check_time())
+        detector_.check();
     if (time_ >= correction_end_) {
         correction_current_ = 0;
         correction_end_ = infinity;
@@ -281,8 +321,11 @@ void LoopSimulation::phase_crossing()
 void LoopSimulation::divider_edge(bool level)
 {
     divider_level_ = level;
-    if (level)
+    if (level) {
         detector_.divider_edge(time_);
+        if (options_.record_phase)
+            divider_record_.push_back(time_);
+    }
     const int registered = outputs_.p;
     control_.divider_edge(level, inputs());
     take_outputs();
@@ -330,7 +373,7 @@ void LoopSimulation::reference_rise()
     control_.reference_edge(true, inputs());
     take_outputs();
     if (options_.record_phase)
-        phase_record_.push_back(PhaseSample{time_, state_.phase});
+        phase_record_.push_back(PhaseSample{time_, state_.phase, outputs_.ratio, state_.vctrl});
     if (outputs_.lock && std::isnan(lock_time_))
         lock_time_ = time_;
     ++reference_index_;

@@ -28,6 +28,8 @@ struct RunOptions {
 struct PhaseSample {
     double time = 0;   // reference edge
     double phase = 0;  // oscillator cycles
+    double ratio = 0;  // the modulator's word after the profile, as the logic shows it
+    double vctrl = 0;  // V
 };
 
 // The parameters are held by reference, so a change to them between runs (an oscillator table that drifts)
@@ -45,6 +47,10 @@ public:
     long events() const { return events_; }
     const std::vector<DetectorCycle>& detector_record() const { return detector_record_; }
     const std::vector<PhaseSample>& phase_record() const { return phase_record_; }
+    const std::vector<double>& divider_record() const { return divider_record_; }  // rising clk_div, with record_phase
+    const PhaseDetector& detector() const { return detector_; }
+    int pump_clamp() const { return pump_clamp_; }
+    double preset_time_constant() const { return preset_tau_; }
     long window_code_changes() const { return window_code_changes_; }  // DAC code changes while qwin is open
 
 private:
@@ -70,6 +76,10 @@ private:
     bool charge_up_ = false;
     long window_code_changes_ = 0;
 
+    double preset_tau_;
+    int pump_clamp_ = 0;
+    std::vector<double> divider_record_;
+
     bool oscillating_ = false;
     double tail_ready_ = std::numeric_limits<double>::infinity();  // en plus the tail's settling time
     bool tail_waiting_ = false;
@@ -94,6 +104,7 @@ private:
     ControlInputs inputs() const;
     double crossing_time(double target, double low, double high) const;
     double segment_exit_time(double low, double high) const;
+    double rail_time(double low, double high) const;
     void step(double end);
     void phase_crossing();
     void detector_reset();

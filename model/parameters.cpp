@@ -89,6 +89,11 @@ void check_parameters(const ModelParameters& p)
         throw ParameterError("parameters: divider_delay must not be negative and divider_high_cycles lie in 1 to 15");
     if (!(p.phase_error_threshold > 0))
         throw ParameterError("parameters: phase_error_threshold must be positive");
+    if (!(p.preset_low_voltage > 0 && p.preset_low_voltage < p.preset_voltage &&
+          p.preset_voltage < p.preset_high_voltage && p.preset_high_voltage < supply_voltage))
+        throw ParameterError("parameters: the preset levels must rise from low to middle to high inside 0 to 1.2 V");
+    if (!(p.preset_settle > 0 && p.preset_settle < 1e-4))
+        throw ParameterError("parameters: preset_settle must lie in 0 to 100 us");
     if (!(p.tail_settle >= 0 && p.tail_settle < 1e-3))
         throw ParameterError("parameters: tail_settle must lie in 0 to 1 ms");
     if (p.pump_base_low < 8 || p.pump_base_low > 31 || p.pump_base_high < 8 || p.pump_base_high > 31)
@@ -150,6 +155,9 @@ ModelParameters read_parameters(const std::string& path)
         {"dac_unit", &p.dac_unit},
         {"dac_window", &p.dac_window},
         {"preset_voltage", &p.preset_voltage},
+        {"preset_low_voltage", &p.preset_low_voltage},
+        {"preset_high_voltage", &p.preset_high_voltage},
+        {"preset_settle", &p.preset_settle},
         {"divider_delay", &p.divider_delay},
         {"divider_high_cycles", &p.divider_high_cycles},
         {"phase_error_threshold", &p.phase_error_threshold},
@@ -276,6 +284,9 @@ void write_parameters(const std::string& path, const ModelParameters& p, const s
     out << "dac_window" << value(p.dac_window) << "\n";
     out << "dac_source_ratio" << value(p.dac_source_ratio) << "\n";
     out << "preset_voltage" << value(p.preset_voltage) << "\n";
+    out << "preset_low_voltage" << value(p.preset_low_voltage) << "\n";
+    out << "preset_high_voltage" << value(p.preset_high_voltage) << "\n";
+    out << "preset_settle" << value(p.preset_settle) << "\n";
     out << "divider_delay" << value(p.divider_delay) << "\n";
     out << "divider_high_cycles" << value(p.divider_high_cycles) << "\n";
     out << "phase_error_threshold" << value(p.phase_error_threshold) << "\n";

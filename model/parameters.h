@@ -17,6 +17,9 @@ enum class Mode { low, high };
 
 const int band_codes = 16;
 
+// Supply of the pump and filter, the rail that clamps the filter's nodes
+const double supply_voltage = 1.2;
+
 // Oscillator frequency (Hz) against vctrl (V) for every bank code of one mode
 struct OscillatorTable {
     std::vector<double> vctrl;
@@ -49,7 +52,10 @@ struct ModelParameters {
     double dac_unit = 0;               // A per DAC code, sinking
     double dac_source_ratio = 1;       // the source's current a code over the sink's
     double dac_window = 0;             // s, qwin after each reference edge
-    double preset_voltage = 0;         // V
+    double preset_voltage = 0;         // V, middle level
+    double preset_low_voltage = 0.35;  // V
+    double preset_high_voltage = 0.85; // V
+    double preset_settle = 0.5e-6;     // s, vctrl within 2 mV after a step from the low to the high level
     double divider_delay = 0;          // s, from the oscillator's edge to clk_div
     double divider_high_cycles = 0;    // oscillator cycles that clk_div stays high
     double phase_error_threshold = 0;  // s, detector pulse that raises phase_error

@@ -22,8 +22,9 @@ ModelFigures model_figures(const ModelParameters& parameters)
     ColdStart high_start = cold_start(parameters, Mode::high, 27.2, observe, limit);
     std::fprintf(stderr, "loop_model: cold start, low mode at 20.0\n");
     ColdStart low_start = cold_start(parameters, Mode::low, 20.0, observe, limit);
-    std::fprintf(stderr, "loop_model: lock at %.3f us (high) and %.3f us (low), %ld and %ld events\n",
-                 high_start.lock_time * 1e6, low_start.lock_time * 1e6, high_start.events, low_start.events);
+    std::fprintf(stderr, "loop_model: settled to 50 ppm and 20 ps at %.3f us (high) and %.3f us (low), lock flag at "
+                 "%.3f and %.3f us, %ld and %ld events\n", high_start.lock_time * 1e6, low_start.lock_time * 1e6,
+                 high_start.lock_flag_time * 1e6, low_start.lock_flag_time * 1e6, high_start.events, low_start.events);
 
     std::fprintf(stderr, "loop_model: modulator jitter\n");
     double jitter_low = modulator_jitter(parameters, Mode::low, window_channels(Mode::low));

@@ -3,6 +3,7 @@
 #include <limits>
 #include <stdexcept>
 
+#include "model/loop_simulation.h"
 #include "tests/test_main.h"
 #include "tools/bench_logic.h"
 
@@ -31,6 +32,26 @@ OscillatorTable ramp_table(bool rising)
         for (double v : table.vctrl)
             table.frequency[code].push_back(3.4e9 - 30e6 * code + (rising ? 1 : -1) * 100e6 * (v - 0.6));
     return table;
+}
+
+std::string case_file(const char* name)
+{
+    return std::string(THUDRA_SOURCE_DIR) + "/tests/cases/" + name;
+}
+
+// Reference edges at 125 MHz from reset release, the oscillator at N (1 + error(t)) times the reference and each
+// divider edge lagging its reference edge by lag(t)
+template <class E, class L>
+void settle_record(E error, L lag, int count, std::vector<PhaseSample>& record, std::vector<double>& rises)
+{
+    const double n = 27.2;
+    double phase = 0;
+    for (int k = 0; k < count; ++k) {
+        const double t = 4e-9 + k * 8e-9;
+        record.push_back(PhaseSample{t, phase, n, 0.6});
+        rises.push_back(t + lag(t));
+        phase += n * 125e6 * (1 + error(t + 4e-9)) * 8e-9;
+    }
 }
 
 }  // namespace
@@ -124,6 +145,120 @@ TEST(drift_known_answer)
     OscillatorTable other = moved;
     other.vctrl[2] = 0.61;
     CHECK_THROWS(std::invalid_argument, blended_table(table, other, 0.5));
+}
+
+TEST(drift_file_known_answer)
+{
+    DriftData data = read_drift(case_file("vco_drift_tt.txt"));
+    CHECK(data.table_temperature == 27 && data.low_code == 8 && data.high_code == 7);
+    std::vector<double> hot = relative_drift(data, Mode::low, 125);
+    CHECK_NEAR(hot[0], 2453.2 / 2455.4 - 1, 1e-12);
+    CHECK_NEAR(hot[2], 2504.2 / 2514.1 - 1, 1e-12);
+    std::vector<double> cold = relative_drift(data, Mode::high, -40);
+    CHECK_NEAR(cold[1], 3395.6 / 3393.0 - 1, 1e-12);
+    std::vector<double> same = relative_drift(data, Mode::high, 27);
+    CHECK(same[0] == 0 && same[1] == 0 && same[2] == 0);
+    CHECK_THROWS(std::invalid_argument, relative_drift(data, Mode::low, 85));
+}
+
+TEST(drift_file_against_its_table_temperature)
+{
+    // The slow set is at 125 degC, so its own temperature has no drift and -40 degC has the cold one
+    DriftData data = read_drift(case_file("vco_drift_slow.txt"));
+    CHECK(data.table_temperature == 125);
+    std::vector<double> own = relative_drift(data, Mode::low, 125);
+    CHECK(own[0] == 0 && own[2] == 0);
+    std::vector<double> cold = relative_drift(data, Mode::low, -40);
+    CHECK_NEAR(cold[1], data.low.at(-40)[1] / data.low.at(125)[1] - 1, 1e-12);
+    CHECK(cold[1] > 0);
+}
+
+TEST(drift_file_bad_input_fails)
+{
+    CHECK_THROWS(std::runtime_error, read_drift(case_file("vco_drift_none.txt")));
+    CHECK_THROWS(std::runtime_error, read_drift(case_file("vco_drift_garbled.txt")));
+    CHECK_THROWS(std::runtime_error, read_drift(case_file("vco_drift_missing.txt")));
+    CHECK_THROWS(std::runtime_error, read_drift(case_file("vco_drift_two_codes.txt")));
+}
+
+TEST(settling_known_answer_in_both_orders)
+{
+    // Frequency 1000 ppm off until 10 us and the lag 100 ps off until 12 us: settled from the 12 us window
+    for (bool frequency_last : {false, true}) {
+        const double frequency_end = frequency_last ? 15e-6 : 10e-6;
+        std::vector<PhaseSample> record;
+        std::vector<double> rises;
+        settle_record([&](double t) { return t < frequency_end ? 1e-3 : 0.0; },
+                      [](double t) { return t < 12e-6 ? 150e-12 : 50e-12; }, 125 * 40 + 1, record, rises);
+        Settling result = settling(record, rises, 125e6);
+        std::printf("  settled at %.3f us, final lag %.1f ps, end %.3f us\n", result.time * 1e6,
+                    result.final_phase * 1e12, result.end * 1e6);
+        CHECK_NEAR(result.time, (frequency_last ? 15e-6 : 12e-6) + 4e-9, 1e-12);
+        CHECK_NEAR(result.final_phase, 50e-12, 1e-15);
+        CHECK_NEAR(result.end, 40e-6 + 4e-9, 1e-12);
+    }
+}
+
+TEST(settling_bounds_catch_a_factor_of_two)
+{
+    // 40 ppm and 15 ps inside the bounds, 60 ppm or 30 ps outside them
+    auto settled_at = [](double ppm, double ps) {
+        std::vector<PhaseSample> record;
+        std::vector<double> rises;
+        settle_record([&](double t) { return t < 20e-6 ? ppm * 1e-6 : 0.0; },
+                      [&](double t) { return t < 20e-6 ? ps * 1e-12 : 0.0; }, 125 * 30 + 1, record, rises);
+        return settling(record, rises, 125e6).time;
+    };
+    CHECK_NEAR(settled_at(40, 15), 4e-9, 1e-12);
+    CHECK_NEAR(settled_at(-40, -15), 4e-9, 1e-12);
+    CHECK_NEAR(settled_at(60, 0), 20e-6 + 4e-9, 1e-12);
+    CHECK_NEAR(settled_at(-60, 0), 20e-6 + 4e-9, 1e-12);
+    CHECK_NEAR(settled_at(0, 30), 20e-6 + 4e-9, 1e-12);
+}
+
+TEST(settling_bad_input_fails)
+{
+    std::vector<PhaseSample> record;
+    std::vector<double> rises;
+    settle_record([](double) { return 0.0; }, [](double) { return 0.0; }, 200, record, rises);
+    CHECK_THROWS(std::invalid_argument, settling(record, rises, 125e6));
+
+    // A last window still off gives no settling time, and a missing divider edge leaves its window unsettled
+    record.clear();
+    rises.clear();
+    settle_record([](double t) { return t > 9e-6 ? 1e-3 : 0.0; }, [](double) { return 0.0; }, 125 * 10 + 1, record,
+                  rises);
+    CHECK(std::isnan(settling(record, rises, 125e6).time));
+    record.clear();
+    rises.clear();
+    settle_record([](double) { return 0.0; }, [](double) { return 0.0; }, 125 * 10 + 1, record, rises);
+    rises.erase(rises.begin() + 125 * 9 + 3);
+    CHECK(std::isnan(settling(record, rises, 125e6).time));
+
+    // No modulator word (the logic not showing it) is never settled
+    record.clear();
+    rises.clear();
+    settle_record([](double) { return 0.0; }, [](double) { return 0.0; }, 125 * 10 + 1, record, rises);
+    for (auto& sample : record) sample.ratio = 0;
+    CHECK(std::isnan(settling(record, rises, 125e6).time));
+}
+
+TEST(worst_placed_channel_known_answer)
+{
+    // Range middles of 3.4 GHz - 30 MHz a code, so the pair nearest 27.2 is codes 0 and 1 at 3.385 GHz
+    ModelParameters p;
+    p.reference_frequency = 125e6;
+    p.preset_voltage = 0.6;
+    p.high = ramp_table(true);
+    p.low = ramp_table(false);
+    const double depth = 0.005;
+    const double n = worst_placed_channel(p, Mode::high, depth);
+    CHECK_NEAR(n, 3.385e9 / (125e6 * (1 - depth / 2)), 1e-6);
+    p.high = ramp_table(false);
+    CHECK_NEAR(worst_placed_channel(p, Mode::high, depth), n, 1e-6);
+
+    // No low-mode pair reaches the low window from 3.4 GHz
+    CHECK_THROWS(std::runtime_error, worst_placed_channel(p, Mode::low, depth));
 }
 
 TEST_MAIN

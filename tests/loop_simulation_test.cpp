@@ -121,32 +121,76 @@ TEST(detector_edges_and_flags)
 {
     PhaseDetector detector(0.5e-9, 2.5e-9, 8e-9);
 
-    // Reference first: up, then both, then reset after the overlap
+    // Reference first: up, then both, then reset after the overlap, and no check left
     detector.reference_edge(10e-9);
     CHECK(detector.up() && !detector.down());
+    CHECK_NEAR(detector.check_time(), 12.5e-9, 1e-18);
     detector.divider_edge(10.4e-9);
     CHECK(detector.up() && detector.down());
     CHECK_NEAR(detector.reset_time(), 10.9e-9, 1e-18);
     detector.reset();
     CHECK(!detector.up() && !detector.down() && !detector.early() && !detector.phase_error());
+    CHECK(std::isinf(detector.check_time()));
     CHECK_NEAR(detector.last_cycle().lag(), 0.4e-9, 1e-18);
 
-    // Divider first by 3 ns: early, and a pulse long enough to raise phase_error
+    // A 2.4 ns dn pulse (1.9 ns to the later edge and the 0.5 ns overlap) stays under the 2.5 ns timer
+    detector.divider_edge(14.1e-9);
+    detector.reference_edge(16e-9);
+    CHECK_NEAR(detector.reset_time(), 16.5e-9, 1e-18);
+    CHECK(detector.check_time() > detector.reset_time());
+    detector.reset();
+    CHECK(detector.early() && !detector.phase_error() && !detector.held());
+}
+
+TEST(detector_cuts_a_long_dn_pulse_and_holds)
+{
+    PhaseDetector detector(0.5e-9, 2.5e-9, 8e-9);
+
+    // dn alone for 2.5 ns: phase_error rises, dn is cut and the detector held
     detector.divider_edge(15e-9);
     CHECK(detector.down() && !detector.up());
-    detector.reference_edge(18e-9);
-    detector.reset();
-    CHECK(detector.early() && detector.phase_error());
-    CHECK_NEAR(detector.last_cycle().lag(), -3e-9, 1e-18);
+    CHECK_NEAR(detector.check_time(), 17.5e-9, 1e-18);
+    detector.check();
+    CHECK(detector.phase_error() && detector.held() && !detector.down() && !detector.up());
+    CHECK_NEAR(detector.last_hold(), 17.5e-9, 1e-18);
+    CHECK(detector.holds() == 1);
 
-    // The flag holds for a reference cycle, then clears on a short pulse
-    detector.reference_edge(20e-9);
-    detector.divider_edge(20.1e-9);
+    // Divider edges while held start nothing
+    detector.divider_edge(20e-9);
+    CHECK(!detector.down() && std::isinf(detector.check_time()));
+
+    // The next reference edge releases the hold without an up pulse, and phase_error stays
+    detector.reference_edge(24e-9);
+    CHECK(!detector.held() && !detector.up() && !detector.down() && detector.phase_error());
+
+    // The second reference edge after the flag rose clears it and starts a normal cycle
+    detector.reference_edge(32e-9);
+    CHECK(!detector.phase_error() && detector.up());
+    detector.divider_edge(32.2e-9);
     detector.reset();
-    CHECK(detector.phase_error() && !detector.early());
-    detector.reference_edge(28e-9);
-    detector.divider_edge(28.1e-9);
+    CHECK(!detector.phase_error() && !detector.held());
+}
+
+TEST(detector_never_cuts_an_up_pulse)
+{
+    PhaseDetector detector(0.5e-9, 2.5e-9, 8e-9);
+
+    // up alone for 3 ns: phase_error rises at 2.5 ns, up stays on until the late divider edge's reset
+    detector.reference_edge(10e-9);
+    detector.check();
+    CHECK(detector.phase_error() && detector.up() && !detector.held());
+    detector.divider_edge(13e-9);
+    CHECK_NEAR(detector.reset_time(), 13.5e-9, 1e-18);
     detector.reset();
+    CHECK(!detector.early() && detector.phase_error());
+    CHECK_NEAR(detector.last_cycle().lag(), 3e-9, 1e-18);
+
+    // It holds through the next reference edge and falls on the one after
+    detector.reference_edge(18e-9);
+    detector.divider_edge(18.1e-9);
+    detector.reset();
+    CHECK(detector.phase_error());
+    detector.reference_edge(26e-9);
     CHECK(!detector.phase_error());
 }
 
@@ -266,17 +310,20 @@ TEST(charge_curve_sets_the_cycle_charge)
 TEST(dac_charge_follows_its_sign_and_ratio)
 {
     // The oscillator off and the pump at code 0, so only the DAC moves charge: 10 codes a window for 40 windows,
-    // sourcing at 1.2 times the sink's current and sinking at dac_unit
+    // sourcing at 1.2 times the sink's current and sinking at dac_unit, from 0.3 V up or 0.9 V down so that no node reaches a rail
     ModelParameters p = read_parameters(good_case);
     p.dac_source_ratio = 1.2;
     const double t_ref = 1 / p.reference_frequency;
     auto charge_after_40_windows = [&](const ControlOutputs& outputs) {
         FixedControl fixed(outputs);
         RunOptions options;
+        const double start = outputs.dac() > 0 ? 0.3 : 0.9;
+        options.start.pump = options.start.zero = options.start.vctrl = start;
         LoopSimulation loop(p, fixed, options);
         loop.run_until(options.reference_offset + 39.5 * t_ref);
         const LoopState& state = loop.state();
-        return p.filter.c1 * state.pump + p.filter.c2 * state.zero + p.filter.c3 * state.vctrl;
+        return p.filter.c1 * state.pump + p.filter.c2 * state.zero + p.filter.c3 * state.vctrl -
+               (p.filter.c1 + p.filter.c2 + p.filter.c3) * start;
     };
     for (int sign : {1, -1}) {
         ControlOutputs outputs;
@@ -298,6 +345,148 @@ TEST(dac_charge_follows_its_sign_and_ratio)
         const double expected = 40 * units * p.dac_unit * p.dac_window;
         std::printf("     source and sink, code %+d: %.4f pC against %.4f pC\n", code, charge * 1e12, expected * 1e12);
         CHECK_REL(charge, expected, 1e-6);
+    }
+}
+
+TEST(preset_level_settles_through_the_buffer)
+{
+    // The buffer's time constant brings vctrl from the low level to within 2 mV of the high one at preset_settle
+    ModelParameters p = read_parameters(good_case);
+    const double tau = preset_time_constant(p.filter, 0.35, 0.85, 0.5e-6);
+    StatePropagator propagator(p.filter);
+    LoopDrive drive;
+    drive.held = true;
+    drive.preset_level = 0.85;
+    drive.preset_rate = 1 / tau;
+    drive.current = 1e-3;
+    propagator.set_drive(drive);
+    LoopState low;
+    low.pump = low.zero = low.vctrl = 0.35;
+    const LoopState settled = propagator.advance(low, 0.5e-6);
+    const LoopState half = propagator.advance(low, 0.25e-6);
+    std::printf("  tau %.2f ns, vctrl %.3f mV below the high level at 0.5 us and %.3f mV at 0.25 us\n", tau * 1e9,
+                (0.85 - settled.vctrl) * 1e3, (0.85 - half.vctrl) * 1e3);
+    CHECK_NEAR(0.85 - settled.vctrl, 2e-3, 1e-6);
+    CHECK(0.85 - half.vctrl > 10e-3);
+
+    // The pump node settles on its own time constant, whatever the pump's current, and the zero node
+    // follows it through R2
+    const double t = 200e-9;
+    const LoopState moved = propagator.advance(low, t);
+    CHECK_NEAR(moved.pump, 0.85 - 0.5 * std::exp(-t / tau), 1e-9);
+    const double tau2 = p.filter.r2 * p.filter.c2;
+    const double a = -0.5 * tau / (tau - tau2);
+    const double zero = 0.85 + a * std::exp(-t / tau) + (-0.5 - a) * std::exp(-t / tau2);
+    std::printf("  pump %.4f V and zero node %.4f V (%.4f V expected) after 200 ns\n", moved.pump, moved.zero, zero);
+    CHECK_NEAR(moved.zero, zero, 1e-9);
+
+    // A step down settles the same way, from above
+    drive.preset_level = 0.35;
+    propagator.set_drive(drive);
+    LoopState high;
+    high.pump = high.zero = high.vctrl = 0.85;
+    CHECK_NEAR(propagator.advance(high, 0.5e-6).vctrl - 0.35, 2e-3, 1e-6);
+    CHECK_THROWS(std::invalid_argument, preset_time_constant(p.filter, 0.35, 0.351, 0.5e-6));
+}
+
+TEST(preset_follows_the_selected_level)
+{
+    // en and preset on with the low level, then the high one, then the middle, each held 2 us
+    ModelParameters p = read_parameters(good_case);
+    ControlOutputs outputs;
+    outputs.en = true;
+    outputs.preset = true;
+    outputs.preset_low = true;
+    FixedControl low(outputs);
+    RunOptions options;
+    LoopSimulation at_low(p, low, options);
+    at_low.run_until(2e-6);
+    outputs.preset_low = false;
+    outputs.preset_high = true;
+    FixedControl high(outputs);
+    options.start = at_low.state();
+    LoopSimulation at_high(p, high, options);
+    at_high.run_until(2e-6);
+    outputs.preset_high = false;
+    FixedControl middle(outputs);
+    options.start = at_high.state();
+    LoopSimulation at_middle(p, middle, options);
+    at_middle.run_until(2e-6);
+    std::printf("  vctrl %.4f, %.4f and %.4f V\n", at_low.state().vctrl, at_high.state().vctrl,
+                at_middle.state().vctrl);
+    CHECK_NEAR(at_low.state().vctrl, 0.35, 0.5e-3);
+    CHECK_NEAR(at_high.state().vctrl, 0.85, 0.5e-3);
+    CHECK_NEAR(at_middle.state().vctrl, 0.6, 0.5e-3);
+}
+
+TEST(pump_node_clamps_at_the_rails)
+{
+    // No divider, so every reference edge starts an up pulse that nothing ends: the pump node rises to the supply
+    // and stays there while the zero node charges toward it through R2
+    ModelParameters p = read_parameters(good_case);
+    ControlOutputs outputs;
+    outputs.code = 20;
+    FixedControl up(outputs);
+    RunOptions options;
+    options.start.pump = options.start.zero = options.start.vctrl = 0.6;
+    LoopSimulation rising(p, up, options);
+    double clamped_at = -1;
+    while (rising.time() < 5e-6 && clamped_at < 0) {
+        rising.run_until(rising.time() + 0.5e-9);
+        if (rising.pump_clamp() != 0)
+            clamped_at = rising.time();
+    }
+    CHECK(clamped_at > 0 && rising.pump_clamp() > 0);
+    const double zero_at_clamp = rising.state().zero;
+    rising.run_until(clamped_at + 1e-6);
+    const double tau2 = p.filter.r2 * p.filter.c2;
+    const double expected = supply_voltage - (supply_voltage - zero_at_clamp) * std::exp(-1e-6 / tau2);
+    std::printf("  clamped at %.1f ns with the zero node at %.4f V; 1 us later %.4f V (%.4f V expected)\n",
+                clamped_at * 1e9, zero_at_clamp, rising.state().zero, expected);
+    CHECK(rising.state().pump == supply_voltage);
+    CHECK_NEAR(rising.state().zero, expected, 1e-4);
+    CHECK(rising.state().vctrl <= supply_voltage);
+
+    // The DAC sinking 63 units in every window drains the node to ground, never below
+    outputs.code = 0;
+    outputs.res = 63 << 6;
+    FixedControl down(outputs);
+    LoopSimulation falling(p, down, options);
+    double lowest = 1;
+    bool seen = false;
+    while (falling.time() < 20e-6) {
+        falling.run_until(falling.time() + 1e-9);
+        lowest = std::min(lowest, falling.state().pump);
+        seen = seen || falling.pump_clamp() < 0;
+    }
+    std::printf("  sinking: lowest pump node %.6f V, vctrl %.4f V after 20 us\n", lowest, falling.state().vctrl);
+    CHECK(seen && lowest == 0);
+    CHECK(falling.state().vctrl >= 0 && falling.state().vctrl < 0.05);
+}
+
+TEST(oscillator_holds_the_table_ends)
+{
+    // A 0.3 to 0.9 V table held at its ends: the oscillator runs at the end frequency with vctrl beyond them
+    ModelParameters p = read_parameters(std::string(THUDRA_SOURCE_DIR) + "/tests/cases/model_parameters_tt.txt");
+    CHECK(p.high.vctrl.front() == 0.3 || std::fabs(p.high.vctrl.front() - 0.3) < 1e-9);
+    for (double v : {0.1, 1.1}) {
+        const double end = v < 0.6 ? p.high.frequency[7].front() : p.high.frequency[7].back();
+        CHECK(oscillator_frequency(p.high, 7, v) == end);
+        ControlOutputs outputs;
+        outputs.en = true;
+        outputs.mode_b = true;
+        outputs.tail = 7;
+        outputs.band = 7;
+        FixedControl fixed(outputs);
+        RunOptions options;
+        options.start.pump = options.start.zero = options.start.vctrl = v;
+        LoopSimulation loop(p, fixed, options);
+        loop.run_until(1e-6);
+        const double phase_before = loop.state().phase;
+        loop.run_until(2e-6);
+        const double frequency = (loop.state().phase - phase_before) / 1e-6;
+        std::printf("  vctrl %.1f V: %.3f MHz against the end's %.3f MHz\n", v, frequency * 1e-6, end * 1e-6);
+        CHECK_REL(frequency, end, 1e-9);
     }
 }
 

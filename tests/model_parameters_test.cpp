@@ -51,6 +51,18 @@ TEST(good_case_reads)
     CHECK(p.low.vctrl.size() == 25 && p.high.frequency[15].size() == 25);
     CHECK(p.charge_curve.empty() && p.noise.empty());
     CHECK(p.dac_source_ratio == 1);
+    CHECK(p.preset_low_voltage == 0.35 && p.preset_high_voltage == 0.85 && p.preset_settle == 0.5e-6);
+}
+
+TEST(preset_levels_are_required_and_ordered)
+{
+    CHECK_THROWS(ParameterError, read_parameters(variant("missing_low_level", "preset_low_voltage 0.35", "")));
+    CHECK_THROWS(ParameterError, read_parameters(variant("missing_settle", "preset_settle 0.5e-6", "")));
+    CHECK_THROWS(ParameterError,
+                 read_parameters(variant("levels_swapped", "preset_low_voltage 0.35", "preset_low_voltage 0.9")));
+    CHECK_THROWS(ParameterError,
+                 read_parameters(variant("high_above_rail", "preset_high_voltage 0.85", "preset_high_voltage 1.3")));
+    CHECK_THROWS(ParameterError, read_parameters(variant("settle_zero", "preset_settle 0.5e-6", "preset_settle 0")));
 }
 
 TEST(dac_source_ratio_reads_and_is_checked)
@@ -110,6 +122,8 @@ TEST(written_file_reads_back_unchanged)
     CHECK(q.pump_mismatch == p.pump_mismatch && q.overlap == p.overlap && q.divider_delay == p.divider_delay);
     CHECK(q.preset_voltage == p.preset_voltage && q.phase_error_threshold == p.phase_error_threshold);
     CHECK(q.tail_settle == p.tail_settle);
+    CHECK(q.preset_low_voltage == p.preset_low_voltage && q.preset_high_voltage == p.preset_high_voltage &&
+          q.preset_settle == p.preset_settle);
     CHECK(q.pump_base_low == 25 && q.pump_base_high == 17);
     CHECK(q.dac_source_ratio == p.dac_source_ratio);
     CHECK(q.low.vctrl == p.low.vctrl && q.high.vctrl == p.high.vctrl);

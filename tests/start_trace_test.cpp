@@ -94,15 +94,16 @@ TEST(events_missing_or_out_of_order_fail)
 
 TEST(trace_agrees_with_the_cold_start_figure)
 {
-    // The trace's lock time is the model's cold-start figure, and the mean over one triangle after lock is the
-    // middle of the spread
+    // The trace's lock event is the lock flag of the model's cold start, which the settled figure comes before,
+    // and the mean over one triangle after lock is the middle of the spread
     ModelParameters p = read_parameters(committed);
     std::vector<TraceSample> samples = cold_start_trace(p, 32e-6, 40e-6);
     std::vector<TraceEvent> events = start_up_events(samples);
     ColdStart figure = cold_start(p, Mode::high, 27.2, 1e-6, 40e-6);
-    std::printf("  lock at %.3f us in the trace, %.3f us in the figure; %zu samples\n", events[3].time * 1e6,
-                figure.lock_time * 1e6, samples.size());
-    CHECK_NEAR(events[3].time, figure.lock_time, 8e-9);
+    std::printf("  lock at %.3f us in the trace, flag at %.3f us and settled at %.3f us in the figure; %zu samples\n",
+                events[3].time * 1e6, figure.lock_flag_time * 1e6, figure.lock_time * 1e6, samples.size());
+    CHECK_NEAR(events[3].time, figure.lock_flag_time, 8e-9);
+    CHECK(figure.lock_time > events[2].time && figure.lock_time < figure.lock_flag_time);
     CHECK(events[0].time < events[1].time && events[1].time < events[2].time && events[2].time < events[3].time);
 
     double lock = events[3].time;
