@@ -11,7 +11,9 @@ module thudra_sequencer #(
     parameter int GUARD_CYCLES = 4,
     // 1 us after each preset level change, twice the preset's 0.5 us settling to 2 mV
     parameter int LEVEL_GUARD_CYCLES = 125,
-    parameter int LEAD_CYCLES = 12,
+    // 20 cycles give the divider the channel modulus for at least 8 reference cycles, after the
+    // control synchroniser, the settings handshake and the modulator's own reset and pipeline
+    parameter int LEAD_CYCLES = 20,
     parameter int SETTLE_CYCLES = 500,
     parameter int SHORT_WINDOW = 125,
     parameter int LEVEL_WINDOW = 250,

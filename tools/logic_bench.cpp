@@ -22,7 +22,7 @@ using namespace thudra;
 
 namespace {
 
-const char* default_parameters = "tests/cases/model_parameters_tt.txt";
+const char* default_drift = "tests/cases/vco_drift_tt.txt";
 
 // Registers and STATUS bits
 const int control_register = 0x00;
@@ -51,26 +51,10 @@ const double mean_spread_least = 0.0023;
 const double mean_spread_most = 0.0027;
 const double relock_limit = 12e-6;
 const double ref_lost_delay = 0.5e-6;
-
-// Drift of the search codes from 27 degC at vctrl 0.3, 0.6 and 0.9 V, typical, present tail (schematic), from
-// the note on bank code drift over temperature: low mode code 8, high mode code 7
-const std::vector<double> drift_vctrl = {0.3, 0.6, 0.9};
-std::vector<double> drift(Mode mode, int temperature)
-{
-    const std::vector<double> low_27 = {2455.4, 2484.2, 2514.1};
-    const std::vector<double> low_cold = {2455.8, 2487.1, 2518.4};
-    const std::vector<double> low_hot = {2453.2, 2477.8, 2504.2};
-    const std::vector<double> high_27 = {3351.9, 3393.0, 3434.7};
-    const std::vector<double> high_cold = {3351.4, 3395.6, 3440.3};
-    const std::vector<double> high_hot = {3351.0, 3385.8, 3422.8};
-    const auto& at_27 = mode == Mode::low ? low_27 : high_27;
-    const auto& at = temperature < 27 ? (mode == Mode::low ? low_cold : high_cold)
-                                      : (mode == Mode::low ? low_hot : high_hot);
-    std::vector<double> relative;
-    for (std::size_t i = 0; i < at.size(); ++i)
-        relative.push_back(at[i] / at_27[i] - 1);
-    return relative;
-}
+const double settled_span = 10e-6;
+const double stop_shift_limit = 20e-3;
+const double stop_cycles_limit = 2;
+const int release_lead_least = 8;
 
 std::string format(const char* pattern, ...)
 {
@@ -114,11 +98,20 @@ public:
         int band_changes = 0;
     };
 
+    // Release order: reference edges from reset release to the modulator's first modulus and to the preset's fall
+    struct Release {
+        long modulator_edge = -1;
+        long preset_edge = -1;
+        bool level_at_release = false;
+        int clamps_after = 0;
+    };
+
     explicit Probe(ControlLogic& logic) : logic_(logic) { take(); }
 
     void reference_edge(bool level, const ControlInputs& inputs) override
     {
         logic_.reference_edge(level, inputs);
+        reference_edges_ += level;
         take();
     }
     void divider_edge(bool level, const ControlInputs& inputs) override
@@ -131,12 +124,14 @@ public:
     bool pump_off_after_search = false;
     bool high_on_first_try = false;
     Seen seen;
+    Release release;
 
 private:
     ControlLogic& logic_;
     ControlOutputs outputs_;
     bool first_try_started_ = false;
     bool first_try_over_ = false;
+    long reference_edges_ = 0;
 
     void take()
     {
@@ -157,6 +152,12 @@ private:
         seen.lock_falls += !next.lock && outputs_.lock;
         seen.cal_done_falls += !next.cal_done && outputs_.cal_done;
         seen.band_changes += next.band != outputs_.band;
+        if (next.p != 0 && release.modulator_edge < 0)
+            release.modulator_edge = reference_edges_;
+        if (!next.preset && outputs_.preset && release.preset_edge < 0) {
+            release.preset_edge = reference_edges_;
+            release.level_at_release = next.preset_low || next.preset_high;
+        }
         outputs_ = next;
     }
 };
@@ -205,6 +206,20 @@ struct Run {
         return logic.reads().back().second;
     }
 
+    // Run on until the loop has stayed settled for 10 us, from a lock flag, and give the settling
+    Settling settle(double flag)
+    {
+        if (std::isnan(flag))
+            return Settling{std::nan(""), 0, 0, 0, loop->time()};
+        loop->run_until(std::max(loop->time(), flag + 1e-6));
+        Settling settled = settling(loop->phase_record(), loop->divider_record(), parameters.reference_frequency);
+        for (int k = 0; k < 4 && !(settled.end - settled.time >= settled_span); ++k) {
+            loop->run_until(std::isnan(settled.time) ? loop->time() + 12e-6 : settled.time + settled_span + 2e-6);
+            settled = settling(loop->phase_record(), loop->divider_record(), parameters.reference_frequency);
+        }
+        return settled;
+    }
+
     // Phase record from a time on
     void record(double from, std::vector<double>& times, std::vector<double>& phases) const
     {
@@ -216,15 +231,24 @@ struct Run {
     }
 };
 
-// Checks of a cold start that ended in lock
-void check_cold_start(Checks& checks, const Run& run, Mode mode, double n, double depth, double lock_time)
+// Checks of a cold start: settled within the specification's 30 us and stayed so for 10 us, the lock flag
+// raised, the mode and code right, and the modulator run before the preset fell at its middle level
+void check_cold_start(Checks& checks, const Run& run, Mode mode, double n, double depth, double flag,
+                      const Settling& settled)
 {
     const ControlOutputs& out = run.out();
-    if (std::isnan(lock_time))
-        checks.check(false, format("no lock within %.0f us of reset release (at most 30 us)", run.loop->time() * 1e6));
+    if (std::isnan(flag))
+        checks.check(false, format("no lock flag within %.0f us of reset release", run.loop->time() * 1e6));
     else
-        checks.check(lock_time <= cold_start_limit,
-                     format("lock %.2f us after reset release (at most 30 us)", lock_time * 1e6));
+        checks.check(true, format("lock flag %.2f us after reset release", flag * 1e6));
+    if (std::isnan(settled.time))
+        checks.check(false, format("never settled to 50 ppm and 20 ps up to %.1f us (at most 30 us)",
+                                   run.loop->time() * 1e6));
+    else
+        checks.check(settled.time <= cold_start_limit && settled.end - settled.time >= settled_span,
+                     format("settled %.3f us after reset release (at most 30 us), held %.1f us to the run's end, "
+                            "worst %.1f ppm and %.1f ps", settled.time * 1e6, (settled.end - settled.time) * 1e6,
+                            settled.frequency_error * 1e6, settled.phase_deviation * 1e12));
     checks.check(out.cal_done && !out.cal_fail,
                  format("cal_done %d and cal_fail %d (1 and 0)", out.cal_done, out.cal_fail));
     bool right_mode = mode == Mode::low ? out.mode_a && !out.mode_b : out.mode_b && !out.mode_a;
@@ -236,6 +260,26 @@ void check_cold_start(Checks& checks, const Run& run, Mode mode, double n, doubl
                  format("code %d spans %.2f to %.2f MHz over %.2f to %.2f V, holding the target %.2f MHz", out.band,
                         range.least * 1e-6, range.largest * 1e-6, run.parameters.oscillator(mode).vctrl.front(),
                         run.parameters.oscillator(mode).vctrl.back(), target * 1e-6));
+
+    const Probe::Release& release = run.probe.release;
+    const long lead = release.preset_edge - release.modulator_edge;
+    checks.check(release.modulator_edge >= 0 && release.preset_edge >= 0 && lead >= release_lead_least &&
+                     !release.level_at_release,
+                 format("release order: modulator running %ld reference cycles before the preset fell (at least 8), "
+                        "preset at the %s level", lead, release.level_at_release ? "low or high" : "middle"));
+}
+
+// Start a run and take it to lock and 10 us of settling
+struct Start {
+    double flag = 0;
+    Settling settled;
+};
+Start start_run(Run& run)
+{
+    Start result;
+    result.flag = run.lock(cold_start_limit + 10e-6);
+    result.settled = run.settle(result.flag);
+    return result;
 }
 
 void cold_start_case(Checks& checks, const ModelParameters& parameters, Mode mode, double n)
@@ -243,8 +287,8 @@ void cold_start_case(Checks& checks, const ModelParameters& parameters, Mode mod
     Run run(parameters);
     run.channel(mode, n);
     run.start();
-    double lock_time = run.lock(cold_start_limit + 10e-6);
-    check_cold_start(checks, run, mode, n, default_spread_depth, lock_time);
+    Start started = start_run(run);
+    check_cold_start(checks, run, mode, n, default_spread_depth, started.flag, started.settled);
 
     // Watch lock for 5 us more
     run.probe.seen = Probe::Seen();
@@ -258,8 +302,9 @@ void spread_case(Checks& checks, const ModelParameters& parameters, Mode mode, d
     Run run(parameters);
     run.channel(mode, n);
     run.start();
-    double lock_time = run.lock(cold_start_limit + 10e-6);
-    check_cold_start(checks, run, mode, n, default_spread_depth, lock_time);
+    Start started = start_run(run);
+    check_cold_start(checks, run, mode, n, default_spread_depth, started.flag, started.settled);
+    const double lock_time = started.flag;
     if (std::isnan(lock_time))
         return;
 
@@ -331,8 +376,16 @@ int unreachable_case(Checks& checks, const ModelParameters& parameters, Mode mod
     return out.cal_fail && (status & status_unreachable) && run.probe.seen.lock_rises == 0;
 }
 
-void reference_stop_case(Checks& checks, const ModelParameters& parameters)
+// A corner's parameter set with the drift of its search codes over temperature
+struct Corner {
+    std::string name;
+    ModelParameters parameters;
+    DriftData drift;
+};
+
+void reference_stop_case(Checks& checks, const Corner& corner)
 {
+    const ModelParameters& parameters = corner.parameters;
     const double stop = 40e-6;
     const double length = 5e-6;
     Run run(parameters);
@@ -342,15 +395,48 @@ void reference_stop_case(Checks& checks, const ModelParameters& parameters)
     options.reference_stop_length = length;
     run.start(options);
     double lock_time = run.lock(stop);
-    checks.check(lock_time <= cold_start_limit,
-                 std::isnan(lock_time) ? std::string("no lock before the reference stops")
-                                       : format("lock %.2f us after reset release (at most 30 us)", lock_time * 1e6));
+    checks.check(lock_time <= stop - 5e-6,
+                 std::isnan(lock_time) ? std::string("no lock flag before the reference stops")
+                                       : format("lock flag %.2f us after reset release", lock_time * 1e6));
     run.loop->run_until(stop);
     checks.check(run.out().lock, "lock asserted when the reference stops");
     const int band = run.out().band;
 
-    // Stop the reference
+    // Mean vctrl over the microsecond before the stop, and the first missing reference edge
+    double vctrl_mean = 0;
+    int samples = 0;
+    for (const auto& sample : run.loop->phase_record())
+        if (sample.time >= stop - 1e-6 && sample.time < stop) {
+            vctrl_mean += sample.vctrl;
+            ++samples;
+        }
+    if (samples == 0)
+        throw std::runtime_error("no vctrl samples before the stop");
+    vctrl_mean /= samples;
+    const double period = 1 / parameters.reference_frequency;
+    const double missing = options.reference_offset + std::ceil((stop - options.reference_offset) / period) * period;
+
+    // Stop the reference and step finely to ref_lost
     run.probe.seen = Probe::Seen();
+    const long holds_before = run.loop->detector().holds();
+    while (!run.out().ref_lost && run.loop->time() < stop + ref_lost_delay)
+        run.loop->run_until(run.loop->time() + 0.5e-9);
+    const double lost_time = run.loop->time();
+    const double shift = run.loop->state().vctrl - vctrl_mean;
+    const bool held = run.loop->detector().holds() > holds_before;
+    const double stop_cycles = held ? (run.loop->detector().last_hold() - missing) / period : std::nan("");
+    std::fprintf(stderr, "    ref_lost %.1f ns after the first missing edge; vctrl %.4f V against a mean of %.4f V; "
+                 "pump stopped %.2f divider cycles after the missing edge; pump node clamp %d\n",
+                 (lost_time - missing) * 1e9, run.loop->state().vctrl, vctrl_mean, stop_cycles,
+                 run.loop->pump_clamp());
+    checks.check(run.out().ref_lost, format("ref_lost within %.1f us of the stop", ref_lost_delay * 1e6));
+    checks.check(std::fabs(shift) < stop_shift_limit,
+                 format("vctrl moved %+.2f mV from its mean when ref_lost rose (under 20 mV)", shift * 1e3));
+    checks.check(held && stop_cycles <= stop_cycles_limit,
+                 held ? format("pump stopped %.2f divider cycles after the missing reference edge (at most 2)",
+                               stop_cycles)
+                      : std::string("the detector never held the pump after the missing reference edge"));
+
     run.loop->run_until(stop + ref_lost_delay);
     const ControlOutputs& out = run.out();
     checks.check(out.ref_lost && !out.lock && out.code == 0,
@@ -358,8 +444,8 @@ void reference_stop_case(Checks& checks, const ModelParameters& parameters)
                         out.ref_lost, out.lock, out.code));
     run.loop->run_until(stop + length);
     checks.check(run.out().ref_lost && run.probe.seen.lock_rises == 0,
-                 format("at the end of the 5 us stop: ref_lost %d, %d lock rises", run.out().ref_lost,
-                        run.probe.seen.lock_rises));
+                 format("at the end of the 5 us stop: ref_lost %d, %d lock rises, vctrl %.4f V", run.out().ref_lost,
+                        run.probe.seen.lock_rises, run.loop->state().vctrl));
 
     // Wait for relock after the return
     double relock = std::nan("");
@@ -372,7 +458,7 @@ void reference_stop_case(Checks& checks, const ModelParameters& parameters)
     }
     checks.check(relock <= relock_limit,
                  std::isnan(relock) ? std::string("no relock within 17 us of the reference's return (at most 12 us)")
-                                    : format("relock %.2f us after the reference returns (at most 12 us)", relock * 1e6));
+                                    : format("relock %.2f us after the reference's return (at most 12 us)", relock * 1e6));
     checks.check(!run.out().ref_lost && run.out().band == band && run.probe.seen.band_changes == 0 &&
                      run.probe.seen.cal_done_falls == 0,
                  format("ref_lost %d, code %d kept from %d, no new search (%d code changes, %d cal_done falls)",
@@ -380,23 +466,66 @@ void reference_stop_case(Checks& checks, const ModelParameters& parameters)
                         run.probe.seen.cal_done_falls));
 }
 
-void temperature_case(Checks& checks, const ModelParameters& parameters, Mode mode, double n, int picked, int held)
+// Lowest and highest vctrl at the reference edges from a time on
+Extremes vctrl_span(const Run& run, double from)
 {
-    const OscillatorTable& typical = parameters.oscillator(mode);
-    const OscillatorTable at_pick = drifted_table(typical, drift_vctrl, drift(mode, picked));
-    const OscillatorTable at_hold = drifted_table(typical, drift_vctrl, drift(mode, held));
+    std::vector<double> values;
+    for (const auto& sample : run.loop->phase_record())
+        if (sample.time >= from)
+            values.push_back(sample.vctrl);
+    return extremes(values);
+}
+
+void worst_placed_case(Checks& checks, const Corner& corner, Mode mode)
+{
+    const ModelParameters& parameters = corner.parameters;
+    const double n = worst_placed_channel(parameters, mode, default_spread_depth);
+    const double target = n * (1 - default_spread_depth / 2) * parameters.reference_frequency;
+    std::fprintf(stderr, "    N = %.6f, target %.2f MHz halfway between two codes' range middles\n", n, target * 1e-6);
     Run run(parameters);
-    OscillatorTable& table = mode == Mode::low ? run.parameters.low : run.parameters.high;
-    table = at_pick;
     run.channel(mode, n);
     run.start();
-    double lock_time = run.lock(cold_start_limit + 10e-6);
-    check_cold_start(checks, run, mode, n, default_spread_depth, lock_time);
-    if (std::isnan(lock_time))
+    Start started = start_run(run);
+    check_cold_start(checks, run, mode, n, default_spread_depth, started.flag, started.settled);
+    if (std::isnan(started.flag))
+        return;
+
+    // Watch a whole triangle from lock on
+    run.probe.seen = Probe::Seen();
+    run.loop->run_until(std::max(run.loop->time(), started.flag + 40e-6));
+    const OscillatorTable& table = parameters.oscillator(mode);
+    Extremes span = vctrl_span(run, started.flag);
+    checks.check(run.out().lock && run.probe.seen.lock_falls == 0,
+                 format("lock held over a triangle (%d losses)", run.probe.seen.lock_falls));
+    checks.check(span.least > table.vctrl.front() && span.largest < table.vctrl.back(),
+                 format("vctrl %.3f to %.3f V over the triangle, inside the code's %.2f to %.2f V", span.least,
+                        span.largest, table.vctrl.front(), table.vctrl.back()));
+    std::vector<double> times;
+    std::vector<double> phases;
+    run.record(started.flag, times, phases);
+    double peak = peak_down_spread(times, phases, n * parameters.reference_frequency, 64);
+    checks.check(peak >= spread_least && peak <= spread_most,
+                 format("peak down-spread %.4f%% below N (0.45 to 0.55%%)", peak * 100));
+}
+
+void temperature_case(Checks& checks, const Corner& corner, Mode mode, int picked, int held)
+{
+    const OscillatorTable& own = corner.parameters.oscillator(mode);
+    const OscillatorTable at_pick = drifted_table(own, drift_vctrl, relative_drift(corner.drift, mode, picked));
+    const OscillatorTable at_hold = drifted_table(own, drift_vctrl, relative_drift(corner.drift, mode, held));
+    Run run(corner.parameters);
+    OscillatorTable& table = mode == Mode::low ? run.parameters.low : run.parameters.high;
+    table = at_pick;
+    const double n = worst_placed_channel(run.parameters, mode, default_spread_depth);
+    std::fprintf(stderr, "    N = %.6f, worst placed at %d degC\n", n, picked);
+    run.channel(mode, n);
+    run.start();
+    Start started = start_run(run);
+    check_cold_start(checks, run, mode, n, default_spread_depth, started.flag, started.settled);
+    if (std::isnan(started.flag))
         return;
 
     // Sweep the die from one extreme to the other in 200 steps over 40 us, then hold it for 10 us
-    run.loop->run_until(lock_time + 5e-6);
     const int band = run.out().band;
     const double vctrl_before = run.loop->state().vctrl;
     run.probe.seen = Probe::Seen();
@@ -408,8 +537,9 @@ void temperature_case(Checks& checks, const ModelParameters& parameters, Mode mo
     }
     run.loop->run_until(start + 50e-6);
     const double vctrl_after = run.loop->state().vctrl;
-    std::fprintf(stderr, "    code %d, vctrl %.3f V at %d degC and %.3f V at %d degC\n", band, vctrl_before, picked,
-                 vctrl_after, held);
+    Extremes span = vctrl_span(run, start);
+    std::fprintf(stderr, "    code %d, vctrl %.3f V at %d degC and %.3f V at %d degC, %.3f to %.3f V on the way\n", band,
+                 vctrl_before, picked, vctrl_after, held, span.least, span.largest);
 
     const Probe::Seen& seen = run.probe.seen;
     checks.check(run.out().lock && seen.lock_falls == 0,
@@ -419,9 +549,84 @@ void temperature_case(Checks& checks, const ModelParameters& parameters, Mode mo
                         seen.band_changes, seen.cal_done_falls));
     unsigned status = run.read(status_register);
     checks.check((status >> 12) == run_state, format("sequencer state %u (8, run)", status >> 12));
-    checks.check(vctrl_after >= table.vctrl.front() && vctrl_after <= table.vctrl.back(),
-                 format("vctrl %.3f V inside the code's range of %.2f to %.2f V", vctrl_after, table.vctrl.front(),
-                        table.vctrl.back()));
+    checks.check(span.least > table.vctrl.front() && span.largest < table.vctrl.back(),
+                 format("vctrl %.3f to %.3f V through the sweep, inside the code's %.2f to %.2f V", span.least,
+                        span.largest, table.vctrl.front(), table.vctrl.back()));
+}
+
+// A new depth and then spread off while locked, each starting a new search
+void spread_write_case(Checks& checks, const Corner& corner)
+{
+    const ModelParameters& parameters = corner.parameters;
+    const double n = 27.2;
+    Run run(parameters);
+    run.start();
+    Start started = start_run(run);
+    check_cold_start(checks, run, Mode::high, n, default_spread_depth, started.flag, started.settled);
+    if (std::isnan(started.flag))
+        return;
+
+    // Write a depth of 500 (0.763%) in lock
+    const double depth = 500.0 / 65536.0;
+    run.probe.seen = Probe::Seen();
+    run.logic.write(depth_register, 500);
+    const double written = run.loop->time();
+    double relock = std::nan("");
+    while (run.loop->time() < written + 40e-6) {
+        run.loop->run_until(run.loop->time() + 0.1e-6);
+        if (run.out().lock && run.probe.seen.cal_done_falls > 0) {
+            relock = run.loop->time();
+            break;
+        }
+    }
+    checks.check(run.probe.seen.cal_done_falls == 1 && !std::isnan(relock),
+                 std::isnan(relock) ? format("no relock within 40 us of the depth write (%d new searches)",
+                                             run.probe.seen.cal_done_falls)
+                                    : format("new search on the depth write, lock again %.2f us after it",
+                                             (relock - written) * 1e6));
+    if (std::isnan(relock))
+        return;
+    const double target = n * (1 - depth / 2) * parameters.reference_frequency;
+    Extremes range = code_range(parameters.high, run.out().band);
+    checks.check(range.least <= target && target <= range.largest,
+                 format("code %d spans %.2f to %.2f MHz, holding the new target %.2f MHz", run.out().band,
+                        range.least * 1e-6, range.largest * 1e-6, target * 1e-6));
+    run.loop->run_until(relock + 40e-6);
+    std::vector<double> times;
+    std::vector<double> phases;
+    run.record(relock, times, phases);
+    double peak = peak_down_spread(times, phases, n * parameters.reference_frequency, 64);
+    checks.check(peak >= 0.9 * depth && peak <= 1.1 * depth,
+                 format("profile's bottom %.4f%% below N against the new depth of %.4f%% (within 10%%)", peak * 100,
+                        depth * 100));
+
+    // Turn the spread off
+    run.probe.seen = Probe::Seen();
+    run.logic.write(control_register, 0x000D);
+    const double off = run.loop->time();
+    relock = std::nan("");
+    while (run.loop->time() < off + 40e-6) {
+        run.loop->run_until(run.loop->time() + 0.1e-6);
+        if (run.out().lock && run.probe.seen.cal_done_falls > 0) {
+            relock = run.loop->time();
+            break;
+        }
+    }
+    checks.check(run.probe.seen.cal_done_falls == 1 && !std::isnan(relock),
+                 std::isnan(relock) ? format("no relock within 40 us of turning the spread off (%d new searches)",
+                                             run.probe.seen.cal_done_falls)
+                                    : format("new search on turning the spread off, lock again %.2f us after it",
+                                             (relock - off) * 1e6));
+    if (std::isnan(relock))
+        return;
+
+    // The triangle ends within one period, after which the loop sits at N
+    run.loop->run_until(relock + 45e-6);
+    times.clear();
+    phases.clear();
+    run.record(run.loop->time() - 8e-6, times, phases);
+    double mean = mean_down_spread(times, phases, n * parameters.reference_frequency, 0, times.size() - 2);
+    checks.check(std::fabs(mean) < 50e-6, format("mean frequency %.1f ppm from N over the last 8 us", -mean * 1e6));
 }
 
 void mode_retry_case(Checks& checks, const ModelParameters& parameters)
@@ -430,8 +635,8 @@ void mode_retry_case(Checks& checks, const ModelParameters& parameters)
     run.probe.high_on_first_try = true;
     run.channel(Mode::low, 20.0);
     run.start();
-    double lock_time = run.lock(cold_start_limit + 10e-6);
-    check_cold_start(checks, run, Mode::low, 20.0, default_spread_depth, lock_time);
+    Start started = start_run(run);
+    check_cold_start(checks, run, Mode::low, 20.0, default_spread_depth, started.flag, started.settled);
     unsigned calibration = run.read(calibration_register);
     unsigned status = run.read(status_register);
     checks.check(((calibration >> 9) & 3) == 1 && !(status & status_mode_fail),
@@ -445,8 +650,7 @@ void phase_error_case(Checks& checks, const ModelParameters& parameters)
     const int band = lock_point(parameters, Mode::high, 27.2, 0).band;
     const double open_frequency = oscillator_frequency(parameters.high, band, parameters.preset_voltage);
     const double n = std::round(open_frequency / (1.002 * parameters.reference_frequency) * 1048576.0) / 1048576.0;
-    if (n < 26.56 || n > 27.84 || nearest_code(parameters.high, parameters.preset_voltage,
-                                               n * parameters.reference_frequency) != band)
+    if (n < 26.56 || n > 27.84 || search_code(parameters, Mode::high, n * parameters.reference_frequency) != band)
         throw std::runtime_error(format("no channel in the high-mode window puts code %d 0.2%% above it", band));
     std::fprintf(stderr, "    N = %.6f, code %d runs at %.2f MHz with the loop open\n", n, band, open_frequency * 1e-6);
 
@@ -459,8 +663,8 @@ void phase_error_case(Checks& checks, const ModelParameters& parameters)
         run.logic.write(control_register, spread_off);
         run.channel(Mode::high, n);
         run.start();
-        double lock_time = run.lock(cold_start_limit + 10e-6);
-        check_cold_start(checks, run, Mode::high, n, 0, lock_time);
+        Start started = start_run(run);
+        check_cold_start(checks, run, Mode::high, n, 0, started.flag, started.settled);
     }
 
     // Hold the pump off once the search is over
@@ -473,7 +677,7 @@ void phase_error_case(Checks& checks, const ModelParameters& parameters)
     while (run.loop->time() < cold_start_limit + 10e-6) {
         run.loop->run_until(run.loop->time() + 0.1e-6);
         if (run.out().cal_done) {
-            settled = run.loop->time() + 4.1e-6;
+            settled = run.loop->time() + 5.2e-6;
             break;
         }
     }
@@ -548,7 +752,8 @@ void register_case(Checks& checks, const ModelParameters& parameters)
 
     // The search starts only after the bias step, by which time every access is done
     run.start();
-    double lock_time = run.lock(cold_start_limit + 10e-6);
+    Start started = start_run(run);
+    const double lock_time = started.flag;
     const auto& reads = run.logic.reads();
     const std::size_t expected_reads = 3 * (clamps.size() + 2) + 2;
     if (reads.size() != expected_reads)
@@ -579,10 +784,10 @@ void register_case(Checks& checks, const ModelParameters& parameters)
 
     // Check the loop on the clamped channel and depth, 27.84 with a 1% spread
     const double depth = 655.0 / 65536.0;
-    check_cold_start(checks, run, Mode::high, 27.84, depth, lock_time);
+    check_cold_start(checks, run, Mode::high, 27.84, depth, lock_time, started.settled);
     if (std::isnan(lock_time))
         return;
-    run.loop->run_until(lock_time + 40e-6);
+    run.loop->run_until(std::max(run.loop->time(), lock_time + 40e-6));
     std::vector<double> times;
     std::vector<double> phases;
     run.record(lock_time, times, phases);
@@ -601,23 +806,34 @@ struct Case {
 
 int main(int argc, char** argv)
 {
-    if (argc > 2) {
-        std::fprintf(stderr, "usage: logic_bench [PARAMETER_FILE]\n");
+    if (argc > 3) {
+        std::fprintf(stderr, "usage: logic_bench [PARAMETER_FILE [DRIFT_FILE]]\n");
         return 2;
     }
-    const std::string path = argc == 2 ? argv[1] : default_parameters;
     const std::clock_t start = std::clock();
 
-    // Stop on a missing or garbled parameter file
-    ModelParameters parameters;
+    // Stop on a missing or garbled parameter or drift file
+    std::vector<Corner> corners;
     try {
-        parameters = read_parameters(path);
+        if (argc == 1) {
+            for (const char* name : {"tt", "slow", "fast"}) {
+                const std::string stem = std::string("tests/cases/");
+                corners.push_back({name, read_parameters(stem + "model_parameters_" + name + ".txt"),
+                                   read_drift(stem + "vco_drift_" + name + ".txt")});
+            }
+        } else {
+            corners.push_back({"given", read_parameters(argv[1]), read_drift(argc == 3 ? argv[2] : default_drift)});
+        }
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
         return 1;
     }
-    std::fprintf(stderr, "logic_bench: parameters from %s\n", path.c_str());
+    for (const Corner& corner : corners)
+        std::fprintf(stderr, "logic_bench: corner %s, drift from a table at %.0f degC\n", corner.name.c_str(),
+                     corner.drift.table_temperature);
 
+    // The channel cases on the first set, the cases of the calibrated loop on every set
+    const ModelParameters& parameters = corners.front().parameters;
     int unreachable_flagged = 0;
     std::vector<Case> cases;
     for (Mode mode : {Mode::low, Mode::high})
@@ -635,20 +851,29 @@ int main(int argc, char** argv)
                          unreachable_flagged += unreachable_case(c, parameters, Mode::low, 20.0, false);
                      }});
     cases.push_back({"mode_retry_low", [&](Checks& c) { mode_retry_case(c, parameters); }});
-    cases.push_back({"reference_stopped", [&](Checks& c) { reference_stop_case(c, parameters); }});
-    for (Mode mode : {Mode::low, Mode::high}) {
-        double n = mode == Mode::low ? 20.0 : 27.2;
-        cases.push_back({format("code_held_over_temperature_%s_cold_to_hot", mode_name(mode)),
-                         [&parameters, mode, n](Checks& c) { temperature_case(c, parameters, mode, n, -40, 125); }});
-        cases.push_back({format("code_held_over_temperature_%s_hot_to_cold", mode_name(mode)),
-                         [&parameters, mode, n](Checks& c) { temperature_case(c, parameters, mode, n, 125, -40); }});
-    }
     cases.push_back({"lock_needs_phase_error", [&](Checks& c) { phase_error_case(c, parameters); }});
     cases.push_back({"register_clamps", [&](Checks& c) { register_case(c, parameters); }});
+    for (const Corner& corner : corners) {
+        const Corner* at = &corner;
+        for (Mode mode : {Mode::low, Mode::high})
+            cases.push_back({format("worst_placed_%s_%s", mode_name(mode), at->name.c_str()),
+                             [at, mode](Checks& c) { worst_placed_case(c, *at, mode); }});
+        for (Mode mode : {Mode::low, Mode::high}) {
+            cases.push_back({format("code_held_over_temperature_%s_cold_to_hot_%s", mode_name(mode), at->name.c_str()),
+                             [at, mode](Checks& c) { temperature_case(c, *at, mode, -40, 125); }});
+            cases.push_back({format("code_held_over_temperature_%s_hot_to_cold_%s", mode_name(mode), at->name.c_str()),
+                             [at, mode](Checks& c) { temperature_case(c, *at, mode, 125, -40); }});
+        }
+        cases.push_back({format("reference_stopped_%s", at->name.c_str()),
+                         [at](Checks& c) { reference_stop_case(c, *at); }});
+        cases.push_back({format("spread_writes_in_lock_%s", at->name.c_str()),
+                         [at](Checks& c) { spread_write_case(c, *at); }});
+    }
 
     // Run every case, counting one that cannot run as a failure
     Checks checks;
     int failed_cases = 0;
+    std::vector<std::string> failed_names;
     for (const Case& one : cases) {
         std::fprintf(stderr, "case %s\n", one.name.c_str());
         const std::clock_t case_start = std::clock();
@@ -660,12 +885,16 @@ int main(int argc, char** argv)
         }
         const bool passed = checks.failures() == before;
         failed_cases += !passed;
+        if (!passed)
+            failed_names.push_back(one.name);
         std::fprintf(stderr, "  %s, %.1f s\n", passed ? "passed" : "FAILED",
                      static_cast<double>(std::clock() - case_start) / CLOCKS_PER_SEC);
     }
 
     std::fprintf(stderr, "logic_bench: %zu cases, %d failed, %d failed checks, %.1f s of CPU\n", cases.size(),
                  failed_cases, checks.failures(), static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC);
+    for (const std::string& name : failed_names)
+        std::fprintf(stderr, "logic_bench: failed case %s\n", name.c_str());
     std::printf("failures = %d\n", checks.failures());
     std::printf("unreachable_flagged = %d\n", unreachable_flagged);
     return 0;

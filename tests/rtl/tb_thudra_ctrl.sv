@@ -130,10 +130,12 @@ module tb_thudra_ctrl;
     bit  level_at_release = 1'b0;
     always @(posedge clk_div) if (preset && !dut.modulator_run && p !== 4'd0) modulus_errors++;
 
+    // The lead counts from the first divider modulus other than 16
     always @(posedge clk_ref) begin
         middle_cycles = (preset_low || preset_high) ? 0 : middle_cycles + 1;
-        if (!dut.mash_rst_n) lead_cycles = 0;
+        if (!dut.mash_rst_n) lead_cycles = -1;
         else if (lead_cycles >= 0) lead_cycles++;
+        else if (p != 4'd0) lead_cycles = 0;
     end
 
     always @(negedge preset) begin
@@ -198,9 +200,9 @@ module tb_thudra_ctrl;
         check("pair B at full tail", mode_b && !mode_a && tail == 3'd7, "steering");
         check("pump code from the trim, 25 at 27.2", code == 5'd25, $sformatf("code %0d", code));
         check("divide by 16 throughout the search", modulus_errors == 0, $sformatf("%0d edges", modulus_errors));
-        $display("  release order: modulator out of reset %0d reference cycles, middle level %0d cycles before the preset fell",
+        $display("  release order: divider at the channel %0d reference cycles, middle level %0d cycles before the preset fell",
                  lead_at_release, middle_at_release);
-        check("modulator running at least 8 reference cycles before the preset falls", lead_at_release >= 8,
+        check("divider at the channel at least 8 reference cycles before the preset falls", lead_at_release >= 8,
               $sformatf("%0d cycles", lead_at_release));
         check("preset at the middle level for the 1 us guard and the lead before it falls",
               !level_at_release && middle_at_release >= 125 + 8, $sformatf("%0d cycles", middle_at_release));

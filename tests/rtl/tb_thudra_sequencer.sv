@@ -227,8 +227,8 @@ module tb_thudra_sequencer;
         repeat (200) if (preset) @(negedge clk_ref);
         $display("  preset fell after the modulator ran %0d cycles, %0d cycles at the middle level",
                  lead_at_release, level_guard_at_release);
-        check("preset released after the modulator ran 12 cycles at the middle level, itself held 1 us",
-              !preset && modulator_run && lead_at_release == 12 && level_guard_at_release >= 124 + 12,
+        check("preset released after the modulator ran 20 cycles at the middle level, itself held 1 us",
+              !preset && modulator_run && lead_at_release == 20 && level_guard_at_release >= 124 + 20,
               $sformatf("preset %b, lead %0d, middle %0d", preset, lead_at_release, level_guard_at_release));
         check("first try", tries == 2'd0, $sformatf("%0d tries", tries));
         check("mode start order", both_steered == 0 && steered_without_zero == 0 && tail_jumps == 0,
@@ -321,8 +321,8 @@ module tb_thudra_sequencer;
             @(negedge clk_ref);
             cycles++;
         end
-        check("lock detection 637 cycles after cal_done (1 us guard, 12 lead, 500 settle)",
-              lock_enable && cycles >= 635 && cycles <= 639,
+        check("lock detection 645 cycles after cal_done (1 us guard, 20 lead, 500 settle)",
+              lock_enable && cycles >= 643 && cycles <= 647,
               $sformatf("%0d cycles", cycles));
 
         $display("case reference lost in lock");
