@@ -32,10 +32,11 @@ the oscillator starts, and its outputs stay at their reset values.
 | code | out | 5 | mixed | pump code, Icp = 100 µA × code, 8 to 31, 0 while the pump is held off |
 | res | out | 12 | clk_div, falling edge | cancellation DAC in 75 µA units, res[5:0] source and res[11:6] sink |
 | preset | out | 1 | clk_ref | holds the filter at the preset voltage |
+| preset_low, preset_high | out | 1 each | clk_ref | select the preset's low or high level, the middle level when both are low, never both |
 | en | out | 1 | clk_ref | bias enable |
 | early | in | 1 | async | the detector's edge order, 1 when the divider edge came first, read back only |
 | charge_up | in | 1 | async | net-charge comparator at the pump node, 1 when the charge left after qwin is positive |
-| phase_error | in | 1 | async | 1 when the detector's pulse was longer than about 2.5 ns |
+| phase_error | in | 1 | async | the detector's perr, 1 when a pulse outlasted its timer, held to the second reference edge after |
 
 charge_up must hold its decision from the end of its window until the next window closes. phase_error must stay
 high for at least one reference cycle. Each of the three analog inputs goes through a two-flop synchroniser.
@@ -74,9 +75,16 @@ figure. A write of 1 to CONTROL bit 4 restarts the calibration in the same way. 
 everything off, bias included.
 
 A write to CHANNEL, SPREAD_DEPTH, SPREAD_HALF_PERIOD, a pump base or the spread_on bit starts the channel
-arithmetic again. It takes about 95 reference cycles and publishes the search target, the profile step and the
-pump trim together. A new pump base therefore changes the pump code in lock. A new depth or half-period reaches
-the profile at the top of its next triangle, while the search target changes only at the next calibration.
+arithmetic again. It takes about 95 reference cycles and publishes the search target, the pump trim and the
+profile's settings (the channel word, the half-period, spread_on and the step made from them) together, from the
+copy of the registers it took when it started. A new pump base therefore changes the pump code in lock. The
+profile takes its settings at the top of a triangle, so a half-period never runs with a step made for another one.
+
+A write that changes spread_on, or changes the depth while the spread is on, moves the search target, so it also
+starts a new band search. The mode is kept, and the preset holds the filter at its middle level while the search
+runs. A new search was chosen over clamping the depth to what the code's span carries, because the span left
+after placement and drift differs by corner and temperature, which the logic cannot know. A half-period write
+does not move the target and starts no search.
 
 The sequencer states read in STATUS are 0 idle, 1 bias, 2 mode off, 3 mode start, 4 mode check, 5 search,
 6 compare, 7 settle, 8 run and 9 fail.
@@ -91,8 +99,8 @@ The sequencer leaves idle as soon as CONTROL bit 0 is set, which is the reset va
 | Mode off | tail 0, both pairs off, band 8, pump code loaded | 8 cycles |
 | Mode start | mode_a with the tail at TAIL_START (3) and then one code up every 6 cycles to 7 in the low mode, mode_b with tail 7 in the high mode | 8 cycles, plus 24 in the low mode |
 | Mode check | count clk_div over 125 cycles at band 8, after 16 cycles of run-in | about 147 cycles |
-| Search | four 1 µs counts, then two 4 µs counts | about 1560 cycles (12.5 µs) |
-| Settle | preset off, modulator, profile and cancellation started | 500 cycles (4 µs) |
+| Search | four 1 µs counts at the middle level, then four 2 µs counts at the low and high levels, each after a 1 µs guard | about 2070 cycles (16.6 µs) |
+| Settle | preset back at the middle level for 1 µs, modulator, profile and cancellation started 20 cycles before the preset falls, then 500 cycles | 645 cycles (5.2 µs) |
 | Run | lock detector on | |
 
 The pump code is loaded at the mode-off step, long before the preset is released, so that the pump's groups and
@@ -107,8 +115,17 @@ at the ends of the bank. A failed check returns to the mode-off step. After
 the third failure the sequencer sets cal_fail and mode_fail, turns the tail and both pairs off and holds the
 pump off until a restart.
 
-The cold start in the top-level testbench, at 27.2 in the high mode with spread on, reaches lock 24.0 µs after
-reset is released. One mode retry adds 1.5 µs and the low mode adds 0.2 µs.
+The modulator runs before the preset lets go, so the divider already divides by the channel when the loop
+closes. The 20-cycle lead covers the control synchroniser, the settings handshake and the modulator's own reset
+synchroniser and pipeline, which hold the divider at 16 for a few more cycles, and leaves the divider at the
+channel for 10 to 15 reference cycles before the preset falls (14 in tb_thudra_ctrl, 12 to 15 in the logic
+bench). Released from 16 instead, the divider would run ahead by some 4.5 oscillator cycles a reference cycle at
+3.4 GHz and the pump would drain the filter toward ground.
+
+The cold start in the top-level testbench, at 27.2 in the high mode with spread on, raises lock 28.2 µs after
+reset is released. The lock flag comes 4 µs of settle step and two 256-cycle windows after the release. The
+specification's cold-start row is taken on the loop model as the time to a settled frequency and phase (see the
+loop model's document), which the logic bench gives as 21 to 22 µs on the parameter sets of all three corners.
 
 ## Band search
 
@@ -116,19 +133,26 @@ The search aims at the middle of the spread, N_t = N × (1 - depth/2) with N the
 spread off. A 1 µs window at divide-by-16 gives 125 × N_t / 16 counts at the target. Each count is compared with
 the target in units of 2^-12 of a count, from N_t rounded to 8 fraction bits.
 
-The binary part keeps bit k of the code when the trial code counts above the target, from bit 3 down to bit 0,
-so it ends on the highest code c whose frequency is above the target. Codes c and c + 1 (14 and 15 when c is 15)
-are then counted over 4 µs each and the one nearer the target is kept. Its distance from the target must be at
-most 1/128 of the target count (0.78%), which is half a bank step plus the counting error of one count in the
-4 µs window (0.16%, 0.14 step). A larger distance means that no code reaches the channel, and the sequencer sets
-cal_fail and unreachable and turns the oscillator and the pump off.
+The binary part runs at the preset's middle level. It keeps bit k of the code when the trial code counts above
+the target, from bit 3 down to bit 0, so it ends on the highest code c whose frequency at the middle level is above
+the target. Codes c and c + 1 (14 and 15 when c is 15) are then counted at the bias block's low and high preset
+levels (preset_low, preset_high), 2 µs at each, in the order c low, c high, c + 1 high, c + 1 low. The two counts
+of a code add up to a 4 µs count at the middle of its range, and the code whose sum lies nearer four times the
+1 µs target is kept. Its distance from the target must be at most 1/128 of the target count (0.78%), which is
+half a bank step plus the counting error of one count in the 4 µs sum (0.16%, 0.14 step). A larger distance means
+that no code reaches the channel, and the sequencer sets cal_fail and unreachable and turns the oscillator and the
+pump off.
 
-The rule that each code be compared at the middle of its own range (counts at vctrl 0.3 V and 0.9 V, averaged) is
-not met. The logic holds vctrl only through `preset`, and the preset drives a single voltage from the bias block,
-so the search compares codes at the preset voltage. Meeting the rule needs a preset that the logic can switch
-between two levels near 0.3 V and 0.9 V. With it, the compare step would count each candidate at both levels,
-which adds two more 4 µs windows. Until such a preset exists, the code picked at the preset voltage can miss the
-channel at the fast corner, as the note on bank code drift over temperature shows.
+Every level change is followed by a guard of 125 reference cycles (1 µs, parameter LEVEL_GUARD_CYCLES) before a
+count starts, twice the 0.5 µs that the model's preset_settle gives for vctrl to come within 2 mV of a new level
+after a step from the low to the high level. A code change at a fixed level keeps the 4-cycle guard. If the
+preset's bench shows a slower settle at some corner, the guard must grow with it.
+
+The cold start's budget from reset release, with the sequencer's timers, is 2.0 µs of bias, 0.3 µs of mode start
+(0.5 µs in the low mode), 1.2 µs of mode check, 4.1 µs of binary search, 12.0 µs of compare (four 2 µs counts
+and four 1 µs guards), 1.2 µs of return to the middle level and modulator lead, about 21 µs in all to the
+preset's release, and 4 µs of settle step. The loop settles about 1 µs after the release, which leaves some 8 µs
+of the specification's 30 µs, less one mode retry (1.5 µs).
 
 ## Pump trim
 
@@ -173,7 +197,8 @@ is split at bit 16 and its upper part takes the carry a cycle later, which keeps
 the 4 ns clk_div budget. In lock clk_div averages 125 MHz, so 2000 cycles give 31.25 kHz.
 
 Clearing spread_on lets the current triangle finish and stops the profile at N. A new depth or half-period is taken
-at the top of the triangle. While the modulator is held, the profile sits at the top with the latest settings.
+at the top of the triangle, together with the step that the channel arithmetic made from it. While the modulator
+is held, the profile sits at the top with the latest published settings.
 
 ## Cancellation
 
@@ -221,7 +246,7 @@ only after the search, when clk_div stays within a few percent of 125 MHz.
 | Rule | Status in the logic |
 |---|---|
 | The search aims at N × (1 - depth/2) | met |
-| Each code is compared at the middle of its own range | not met, needs a two-level preset (see Band search) |
+| Each code is compared at the middle of its own range | met by counting both neighbours at the preset's low and high levels (see Band search); the levels' settling is the model's default until the preset's bench gives it |
 | Icp = base(mode) × (N0/N)² from the channel word, in 100 µA steps | met, though the check against the Kvco drift over temperature needs the loop model |
 | The triangle is subtracted from the whole N_int.F word | met |
 | A watchdog on clk_div clears lock, holds the pump off and sets ref_lost, and the sequence resumes at the settle step | met |
@@ -237,8 +262,8 @@ only after the search, when clk_div stays within a few percent of 125 MHz.
 | Signal | From | To | Method |
 |---|---|---|---|
 | Reset release | rst_n | clk_ref, clk_div | two-flop reset synchroniser each |
-| Modulator run, cancellation run, spread_on, adapt_on | clk_ref | clk_div | two flops each |
-| Channel word, profile step, half-period, gain start, LMS step (73 bits) | clk_ref | clk_div | toggle handshake |
+| Modulator run, cancellation run, adapt_on | clk_ref | clk_div | two flops each |
+| Channel word, profile step, half-period, spread_on, gain start, LMS step (74 bits) | clk_ref | clk_div | toggle handshake, the first four as the channel arithmetic published them |
 | Adapted gain (13 bits) | clk_div | clk_ref | toggle handshake |
 | Count gate | clk_ref | clk_div | two flops |
 | Count held flag | clk_div | clk_ref | two flops, and the count bus is read only while it is held |
@@ -257,7 +282,7 @@ destination period on the handshake buses and the count bus, and the two-cycle p
 |---|---|---|
 | `thudra_ctrl` | both | top, reset synchronisers, counter sharing, output gating |
 | `thudra_regs` | clk_ref | register block with clamping |
-| `thudra_channel_math` | clk_ref | search target, profile step and pump trim |
+| `thudra_channel_math` | clk_ref | search target, pump trim, and the profile's settings with their step |
 | `thudra_sequencer` | clk_ref | bias, mode start and check, band search, settle |
 | `thudra_cycle_counter` | both | clk_div count over a window of reference cycles |
 | `thudra_lock_detect` | clk_ref | lock and loss of lock |
@@ -286,18 +311,21 @@ cycles.
 | tb_thudra_lock_detect | lock after the second good window and not the first, loss after one bad window, 257 and 258 counts, dead pump 0.3% off with the flag | 14 passed, 0 failed |
 | tb_thudra_regs | reset values (both start gains among them), read-back, channel windows in both modes, every clamp and the sticky flag | 104 passed, 0 failed |
 | tb_thudra_channel_math | pump trim at N = 19.52, 20.0, 20.48, 26.56, 27.2 and 27.84 for five bases against the formula, target and step | 48 passed, 0 failed |
-| tb_thudra_sequencer | search on a behavioural oscillator at three corners in each mode, mode start order, a wrong first start, three failed tries, start at full tail, unreachable targets, settle, ref_lost, restart and mode change | 112 passed, 0 failed |
+| tb_thudra_sequencer | search on a behavioural oscillator at three corners in each mode, four 1 µs windows at the middle level and four 2 µs windows at low, high, high and low, a 1 µs guard after each level change, the preset falling 20 cycles after the modulator starts and 1 µs after the middle level returns, the code kept by its range middle when the levels move a code by 0.9 and 0.1 of a step, mode start order, a wrong first start, three failed tries, start at full tail, unreachable targets, settle, ref_lost, restart, mode change, and a new search on a spread change in lock | 133 passed, 0 failed |
 | tb_thudra_spread_profile | exact triangle on the whole word at N = 20.000, 20.05 and 27.05, mean ratio of each eighth and of the period with the MASH, no wrap, stop and new depth at the top | 29 passed, 0 failed |
+| tb_thudra_spread_writes | `thudra_ctrl` with the modulator forced on and SPREAD_DEPTH, SPREAD_HALF_PERIOD and spread_on written at points spread over a running triangle, from 1 to 400 clk_div cycles before its top and 1 to 300 after it: at 27.2 with the reset depth and the half-period alternating 250 and 2000, and at 27.84 and 19.52 with depths of 200 to 655 and half-periods of 250 to 3000; every bottom within the step's rounding of N (1 − depth) for a register state with that half-period (worst 1.4e-4 of N), every top at N, the modulus inside 16..31 (24..31 and 16..23 seen) | 12 passed, 0 failed |
 | tb_thudra_cancel | code changes only on falling edges and never in a 0.9 ns window (above qwin at slow) at 50% duty and at each mode's shortest divider high time (3.13 ns at 20.48, 2.30 ns at 27.84) with every divider edge moved by its own phase error, and 322 changes in 4000 windows of 2.0 ns seen in the high mode, code against each edge's own phase, error feedback, source and sink adding up to 62 or 63 units in every window, limit at 62, LMS from 6.0 and 24.0 to 13.85 and 13.84 (13.9 expected) with 27.5 dB of cancellation, runaway to 0.02 when fed `early`, 999 changes in 1000 windows seen with the earlier 3.5 ns window, hold | 23 passed, 0 failed |
-| tb_thudra_ctrl | cold start to lock in 24.0 µs, divide-by-16 during the preset, reference stopped for 5 µs and relock 8.3 µs after its return, low-mode channel with the gain started at 950 × 20 / 1024 = 18.555, gain adaptation in lock from 3.0 to 14.09 against the testbench's 13.72, dead pump, unreachable channel, clamped channel | 30 passed, 0 failed |
+| tb_thudra_ctrl | cold start to the lock flag in 28.26 µs, divide-by-16 through the search, the divider at the channel for 14 reference cycles before the preset falls with the middle level held 145 cycles, reference stopped for 5 µs and relock 8.28 µs after its return, low-mode channel with the gain started at 950 × 25 / 1024 = 23.193, gain adaptation in lock from 16.76 to 17.43 against the testbench's 17.10, dead pump, unreachable channel, clamped channel | 32 passed, 0 failed |
 | tb_mash111 | the MASH alone | 40 passed, 0 failed |
 | reset_mash111 | the MASH reset | 10 passed, 0 failed |
 | reset_thudra_ctrl | no unknown output through power-up, release between edges, on an edge, with clk_div stopped and with both clocks stopped, mid-cycle reset, stopped reference | 14 passed, 0 failed, 0 unknown output samples |
 
-Synthesis was checked with `yosys -p "read_slang <every rtl file but the wrapper>; hierarchy -top thudra_ctrl;
-proc; check -assert; synth -top thudra_ctrl"`. It passes with no latch and gives 5921 generic cells, 1148 of
-them flip-flops. `verilator --lint-only -Wall` gives no warning. The logic has not been mapped to the kit's
-cells or timed, because the flow is not set up yet.
+Synthesis was checked with `yosys -p "plugin -i slang; read_slang <every rtl file but the wrapper>; hierarchy
+-top thudra_ctrl; proc; check -assert; synth -top thudra_ctrl; stat"`. At commit 25e9954 it passes with no latch
+and gives 6886 generic cells, 1237 of them flip-flops. `verilator --lint-only -Wall --top-module thudra_ctrl`
+gives five warnings, the same five as before the two-level search (unused low bits of the start-gain product and
+of the DAC's unit sums, and the start-gain product's width), none in the search, the profile's settings or the
+release. The logic has not been mapped to the kit's cells or timed, because the flow is not set up yet.
 
 ## Logic bench
 
@@ -305,98 +333,131 @@ The logic bench closes `thudra_ctrl`, Verilated, around the event-driven loop mo
 what the logic does with a loop that answers it. You run it from the top of the tree:
 
     make logic-bench
-    build/bin/logic_bench [PARAMETER_FILE]
+    build/bin/logic_bench [PARAMETER_FILE [DRIFT_FILE]]
 
-Without an argument it reads `tests/cases/model_parameters_tt.txt`, the parameter set that the blocks bench wrote
-at typical (see Parameter set). It prints each case and each check with its bound on standard error as it runs,
+Without an argument it reads the parameter sets of the three corners, `tests/cases/model_parameters_tt.txt`,
+`_slow.txt` and `_fast.txt`, with the drift data `tests/cases/vco_drift_tt.txt`, `_slow.txt` and `_fast.txt` (see
+Parameter sets). The channel cases run on the typical set and the cases of the calibrated loop on all three. With
+a parameter file it runs every case on that one set, with the typical drift data unless a drift file is given.
+It prints each case and each check with its bound on standard error as it runs, then the failed cases by name,
 then `failures = N` and `unreachable_flagged = M` on standard output. N counts failed checks, and a case that
-throws (no lock where one is needed, a register read that does not return, a table that does not fit the case)
-counts as a failure. M counts the unreachable cases in which the logic set cal_fail and the unreachable flag and
-never asserted lock. A missing or garbled parameter file stops the bench with a message and exit status 1, with
-no figures.
+throws (a register read that does not return, a table that does not fit the case) counts as a failure. M counts
+the unreachable cases in which the logic set cal_fail and the unreachable flag and never asserted lock. A missing
+or garbled parameter or drift file stops the bench with a message and exit status 1, with no figures.
 
 Every case starts from reset with the logic's register defaults (spread on at 0.50%, cancellation and adaptation
-on) and writes its channel during the bias step. The first reference edge comes 4 ns after reset release, and times are counted from the release.
+on) and writes its channel during the bias step. The first reference edge comes 4 ns after reset release, and
+times are counted from the release. The model clamps the pump node at ground and the 1.2 V supply, holds the
+oscillator at a table's end value outside 0.3 to 0.9 V, and cuts a dn pulse at phase_error_threshold.
+
+### Cold-start checks
+
+Every case that starts the loop makes the cold-start checks. The figure is the time from reset release to a
+settled loop, as the loop model's document defines it: every 125-cycle window to the end of the run keeps the
+oscillator within 50 ppm of the modulator's word and the divider's mean lag within 20 ps of its final value, and
+the run goes on for at least 10 µs after that time. It must be at most 30 µs, the specification's cold-start row.
+Windows are counted from reset release, so the figure falls on a whole microsecond (plus the 4 ns offset). The
+lock flag must also rise, and its time is printed. The other checks are cal_done 1 and cal_fail 0, the mode's own
+pair alone, a code whose frequencies over the table's vctrl range include the search target N × (1 − depth/2),
+and the release order: the divider at a modulus other than 16 for at least 8 reference cycles before the preset
+falls, with the preset at its middle level.
+
+### Cases
 
 | Case | Setting | Checks and bounds |
 |---|---|---|
-| cold_start (6) | 19.52, 20.0 and 20.48 in the low mode, 26.56, 27.2 and 27.84 in the high mode | lock within 30 µs; cal_done 1 and cal_fail 0; mode_a alone in the low mode, mode_b alone in the high mode; the picked code's frequencies over the table's vctrl range include the search target N × (1 − depth/2); lock held for 5 µs after it is declared |
-| spread (3) | 20.000 and 20.05 low, 27.05 high | the cold-start checks; lock held for 40 µs; peak down-spread of 64-cycle means 0.45 to 0.55% below N × 125 MHz; mean over 4000 reference cycles (about one triangle) 0.23 to 0.27% below it |
-| unreachable_high_above | 27.2 high, every high-mode code scaled so that the lowest frequency of any code is 2% above the target | cal_fail within 30 µs; STATUS unreachable set and mode_fail clear; no lock and cal_done 0; tail 0, both pairs off and pump code 0 |
-| unreachable_low_below | 20.0 low, every low-mode code scaled so that the highest frequency of any code is 2% below the target | as above |
+| cold_start (6) | 19.52, 20.0 and 20.48 in the low mode, 26.56, 27.2 and 27.84 in the high mode | the cold-start checks; lock held for 5 µs |
+| spread (3) | 20.000 and 20.05 low, 27.05 high | the cold-start checks; lock held for 40 µs; peak down-spread of 64-cycle means 0.45 to 0.55% below N × 125 MHz; mean over 4000 reference cycles 0.23 to 0.27% below it |
+| unreachable_high_above, unreachable_low_below | every code of the mode scaled so that the target lies 2% outside all of them | cal_fail within 30 µs; STATUS unreachable set and mode_fail clear; no lock and cal_done 0; tail 0, both pairs off and pump code 0 |
 | mode_retry_low | 20.0 low, the first start of pair A runs in the high mode | the cold-start checks; CALIBRATION shows one failed try; mode_fail clear |
-| reference_stopped | 27.2 high, the reference stopped for 5 µs at 40 µs | lock before the stop; 0.5 µs into it ref_lost 1, lock 0 and pump code 0; at its end ref_lost still 1 and no lock since; relock within 12 µs of the return; ref_lost clear, the same code and no new search |
-| code_held_over_temperature (4) | 20.0 low and 27.2 high, each picked at −40 °C and swept to 125 °C, and picked at 125 °C and swept to −40 °C | the cold-start checks at the pick temperature; through a 40 µs sweep and 10 µs after it, lock never drops, the code and cal_done hold and the sequencer stays in run (8); vctrl inside the table's range at the end |
-| lock_needs_phase_error | high mode, spread off, N placed 0.2% below the frequency of the 27.2 code at the preset voltage | with the pump on, the cold-start checks; with the pump and DAC codes held at 0 from cal_done on, the same code is picked, every 256-cycle window counts 255 to 257 (the lock detector's count window), and lock is never asserted over 40 µs |
-| register_clamps | out-of-range writes to CHANNEL (18.0 low, 31.0 high), SPREAD_DEPTH, SPREAD_HALF_PERIOD, both pump bases, TAIL_START (0 and 9), GAIN_START_LOW (9000), GAIN_START_HIGH (4096) and ADAPT_STEP during the bias step, and an in-range write after each of them but the depth | each out-of-range value reads back at the nearest end of its range, and both halves of the channel word at the window's edge; each such write sets the clamped flag, an in-range write leaves it clear, and writing 1 to STATUS bit 6 clears it; the loop then runs at 27.84 with the depth clamped to 1.0%, with the cold-start checks and a peak down-spread of 0.90 to 1.10% |
+| lock_needs_phase_error | high mode, spread off, N placed 0.2% below the frequency of its code at the preset voltage | with the pump on, the cold-start checks; with the pump and DAC codes held at 0 from cal_done on, the same code, every 256-cycle window counting 255 to 257, and no lock over 40 µs |
+| register_clamps | out-of-range writes to every register with a range during the bias step, and an in-range write after most | read-back at the range's end, the clamped flag and its clearing; the loop at 27.84 with the depth clamped to 1.0%, with the cold-start checks and a peak down-spread of 0.90 to 1.10% |
+| worst_placed (2 a corner) | each mode at the channel whose target lies halfway between the range middles of two neighbouring codes, the pair nearest the window's middle, spread on | the cold-start checks; lock held over a 40 µs triangle; vctrl inside the table's 0.3 to 0.9 V throughout; peak down-spread 0.45 to 0.55% |
+| code_held_over_temperature (4 a corner) | each mode at its worst-placed channel on the table at −40 °C, swept to 125 °C, and at 125 °C swept to −40 °C | the cold-start checks at the pick temperature; through a 40 µs sweep and 10 µs after it, lock never drops, the code and cal_done hold, the sequencer stays in run (8), and vctrl stays inside 0.3 to 0.9 V |
+| reference_stopped (1 a corner) | 27.2 high, the reference stopped for 5 µs at 40 µs | lock before the stop; vctrl's shift at the moment ref_lost rises against its mean over the microsecond before the stop under 20 mV; the pump stopped at most 2 divider cycles after the first missing reference edge; 0.5 µs into the stop ref_lost 1, lock 0 and pump code 0; no lock during it; relock within 12 µs of the return on the same code with no new search |
+| spread_writes_in_lock (1 a corner) | 27.2 high, SPREAD_DEPTH written to 500 (0.763%) in lock, then spread_on cleared | each write starts one new search and the loop locks again within 40 µs; after the depth write, the code holds the new target and the profile's bottom (peak down-spread) lies within 10% of the new depth; after spread off, the mean frequency over the last 8 µs lies within 50 ppm of N |
 
-The 30 µs bound is the specification's cold-start row. The spread bounds are its 0.50% ±0.05% row, and the
-mean is half the depth with the same relative margin. The 0.5 µs and the relock bound follow the review's case
-for a stopped reference (the Icarus testbench relocks in 8.3 µs).
+The 30 µs bound is the specification's cold-start row. The spread bounds are its 0.50% ±0.05% row, and the mean
+is half the depth with the same relative margin. The 20 mV and two-cycle bounds for the stopped reference, and
+the span that placement, spread and drift need, come from the review of the calibrated loop.
 
 ### How the cases are built
 
-The unreachable and temperature cases derive their tables from the parameter set in code. The temperature cases
-scale every code of a mode by the drift that the note on bank code drift over temperature gives for the search
-code at typical with the present tail (low mode code 8, high mode code 7), as a fraction of the 27 °C frequency at
-vctrl 0.3, 0.6 and 0.9 V, linear between those points and held beyond them. Every code is taken to drift like
-the search code, because only that code was simulated over temperature. The sweep blends the two tables in 200
-steps. It is far faster than a die can change temperature, so it is harder on the loop than the real drift.
+The temperature cases scale every code of a mode by the drift of that corner's search code, from the drift file,
+as a fraction of its frequency at the parameter set's own temperature (27 °C at typical, 125 °C at slow and −40 °C
+at fast) at vctrl 0.3, 0.6 and 0.9 V, linear between those points and held beyond them. Every code is taken to
+drift like the search code, because only that code was simulated over temperature. The channel is placed worst
+on the table at the pick temperature. The sweep blends the two tables in 200 steps over 40 µs, far faster than a
+die can change temperature, so it is harder on the loop than the real drift.
 
-The loop is held open for `lock_needs_phase_error` by the bench, which passes the logic's outputs to the model and
-holds the pump and DAC codes at 0 once cal_done rises. The filter then stays at the preset voltage and the
-oscillator runs 0.2% above the channel. That is close enough for the count to pass, while the phase slips by
-16 ps a reference cycle and raises phase_error. The `mode_retry_low` case uses the same wrapper to show the
-high mode to the model while pair A is started the first time, and `reference_stopped` uses the model's
-reference stop.
+The loop is held open for `lock_needs_phase_error` by a wrapper that holds the pump and DAC codes at 0 once
+cal_done rises, and `mode_retry_low` uses the same wrapper to show the high mode to the model while pair A is
+started the first time. The reference stop is the model's. Its shift is read at the reference edge sample nearest
+ref_lost, after the bench has stepped the loop in 0.5 ns steps, and its stop time is the moment the detector cut
+the dn pulse that the first missing reference edge left on.
 
-A check that cannot be evaluated is a failure, never a pass. Logic slips are caught by at least these cases:
-the profile taken from the fraction alone (planted as `fault_spread_fraction`) fails every spread case and every
-case at 20.0, and a lock detector that ignores phase_error fails `lock_needs_phase_error` (see Results).
+A check that cannot be evaluated is a failure, never a pass. The profile taken from the fraction alone (planted
+as `fault_spread_fraction`) fails the spread cases, the typical worst-placed cases and the spread-write cases,
+which pass without it (see Results).
 
-### Parameter set
+### Parameter sets
 
-The bench has no transistor corner, so it reads a committed parameter file. `tests/cases/model_parameters_tt.txt`
-was written by `characterise blocks` at typical, and its header names the command, the corner and the commit. Its
-figures come from the schematic, with no extracted parasitics. To refresh it, you run the blocks bench at typical
-and copy `model_parameters.txt` from its run folder:
+The bench has no transistor corner, so it reads committed parameter files. The three are copies of the
+`model_parameters.txt` files that `characterise blocks` wrote at typical, slow and fast in run S8 (`.ci/run` at
+commit e403f48), from the schematic with no extracted parasitics. The preset's low and high levels and its
+settling time (preset_low_voltage, preset_high_voltage, preset_settle) were added to each by hand at the model's
+defaults of 0.35 V, 0.85 V and 0.5 µs, because no bench gives them yet, and each file's header says so.
 
-    source tools/dev_env.sh tt build/blocks_tt && build/bin/characterise blocks
-    cp build/blocks_tt/model_parameters.txt tests/cases/model_parameters_tt.txt
+The slow and fast drift files were written by `tools/logic_drift_cases.sh` from the logs of
+`tools/vco_drift.sh build/drift_slow slow` and `tools/vco_drift.sh build/drift_fast fast` at commit 8934d41 (the
+oscillator at the corner's process and supplies, −40, 27 and 125 °C). Each holds the code that the drift script
+picks at 27 °C in each mode (low 3 and high 3 at slow, low 12 and high 12 at fast) at 0.3, 0.6 and 0.9 V. The
+typical file holds the figures of the note on bank code drift over temperature (low code 8 and high code 7).
+To refresh a corner, you run the script and the generator:
+
+    tools/vco_drift.sh build/drift_slow slow
+    tools/logic_drift_cases.sh build/drift_slow.log slow 125 "tools/vco_drift.sh build/drift_slow slow" COMMIT \
+        > tests/cases/vco_drift_slow.txt
 
 ### Results
 
-These are model figures from `build/bin/logic_bench` at commit 3aac0f1, on `tests/cases/model_parameters_tt.txt`
-as written by `characterise blocks` at typical at commit 4509e9e (schematic, run G1 of the README), with both pump
-bases at 25. Every check passed, so the bench printed `failures = 0` and `unreachable_flagged = 2`. The run took
-9.9 s of CPU.
+These are model figures from `build/bin/logic_bench` at commit 25e9954 on the three parameter sets above. It
+printed `failures = 9` and `unreachable_flagged = 2`, from seven failed cases, and took 42.1 s of CPU.
 
 | Case | Result |
 |---|---|
-| cold_start, low mode at 19.52, 20.0 and 20.48 | lock at 24.25, 24.25 and 24.24 µs on codes 10, 8 and 5 |
-| cold_start, high mode at 26.56, 27.2 and 27.84 | lock at 24.04 µs on codes 9, 7 and 5 |
-| spread at 20.000, 20.05 and 27.05 | peak down-spread 0.4995, 0.4997 and 0.5001%, mean 0.2500, 0.2500 and 0.2501% |
-| unreachable_high_above, unreachable_low_below | cal_fail with the unreachable flag at 15.9 and 16.1 µs, no lock |
-| mode_retry_low | lock at 25.75 µs after one failed try |
-| reference_stopped | ref_lost set, lock and pump code cleared within 0.5 µs, relock 8.30 µs after the return on the same code 7 |
-| code_held_over_temperature, low mode | code 8 picked at −40 °C, vctrl 0.628 V there and 0.866 V at 125 °C; code 7 picked at 125 °C, 0.413 V there and 0.474 V at −40 °C |
-| code_held_over_temperature, high mode | code 7 picked at −40 °C, 0.525 V there and 0.716 V at 125 °C; code 7 picked at 125 °C, 0.591 V there and 0.633 V at −40 °C |
-| lock_needs_phase_error | N = 27.090034; closed, lock at 24.04 µs; open, code 7 at 3393.03 MHz counts 256.51 a window and lock never rises |
-| register_clamps | every read-back and flag as expected; peak down-spread 0.9959% at 27.84 with the depth clamped to 1.0% |
+| cold_start, low mode | settled at 22.0, 22.0 and 21.0 µs, lock flag at 28.5 µs |
+| cold_start, high mode | settled at 21.0 µs, lock flag at 28.2 to 28.3 µs |
+| spread at 20.000, 20.05 and 27.05 | peak down-spread 0.5005, 0.5008 and 0.4998%, mean 0.2500, 0.2500 and 0.2501% |
+| unreachable cases | cal_fail with the unreachable flag, no lock |
+| mode_retry_low | settled at 23.0 µs, lock flag at 30.0 µs, one failed try |
+| lock_needs_phase_error, register_clamps | passed; peak down-spread 0.9962% at 27.84 with the depth at 1.0% |
+| worst_placed, typical | low N = 20.0427, vctrl 0.614 to 0.851 V; high N = 27.0669, 0.637 to 0.829 V; both passed |
+| worst_placed, slow | low N = 19.9791, 0.656 to 0.874 V; high N = 27.2069, 0.370 to 0.556 V; both passed |
+| worst_placed, fast | low N = 20.0628, 0.582 to 0.821 V, **fails**: lock dropped once over the triangle; high N = 27.1491, 0.594 to 0.797 V, passed |
+| code_held_over_temperature, typical | low −40 to 125 °C **fails**: vctrl reaches 1.164 V and lock drops; high −40 to 125 °C **fails**: vctrl reaches 0.935 V, lock held; both 125 to −40 °C cases pass (0.557 to 0.814 and 0.567 to 0.785 V) |
+| code_held_over_temperature, slow | all four pass, vctrl within 0.335 to 0.803 V |
+| code_held_over_temperature, fast | low −40 to 125 °C **fails**: vctrl reaches 0.934 V and lock drops; the other three pass (0.312 to 0.884 V) |
+| reference_stopped | **fails** at every corner: vctrl moved −27.2, −30.4 and −26.7 mV (tt, slow, fast) by the time ref_lost rose, 240 ns after the missing edge; the pump stopped 0.31 to 0.32 divider cycles after it; relock 8.30 µs after the return on the same code |
+| spread_writes_in_lock | passed at every corner: lock again 26.0 µs after each write, bottom 0.7608, 0.7604 and 0.7614% against 0.7629% |
 
-The tightest result is the low mode's code 8 picked at −40 °C, which holds the channel at 125 °C with vctrl at
-0.866 V, 34 mV inside the end of the table. It rests on the drift of the search code applied to every code, at
-typical only.
+The temperature failures are the span shortfall of the review's finding 26: at typical and fast the worst-placed
+low-mode channel, picked cold, needs more varactor range than its code has once the die is hot. The reference-stop
+failures come from the parameter sets' phase_error_threshold of 2.5 ns. One such pulse of dn at pump code 25 is
+about 6.3 pC, which moves the filter by some 40 mV once it has spread. The timer must come down toward the
+largest pulse in lock, as the detector's interface asks, and these cases must be run again on the detector's
+measured threshold. The lock drop in worst_placed_low_fast was not traced to its cause.
 
-With `fault_spread_fraction` applied to a copy of the tree, the same command on the parameter set of commit
-d38c958 (pump bases 20) printed `failures = 8`, from seven cases that never locked: the cold start, the spread
-case, the mode retry and both temperature cases at 20.0 in the low mode, and the spread cases at 20.05 and 27.05.
-In another copy with the lock detector's phase-error condition removed by hand, it printed `failures = 1`, from
-`lock_needs_phase_error`. Neither copy has been run on the present parameter set.
+With `fault_spread_fraction` applied to a copy of the tree at commit 25e9954 and built there, the bench printed
+`failures = 42` from 20 failed cases (38.9 s of CPU). Thirteen of them pass without the fault: cold_start at 20.0,
+all three spread cases, mode_retry_low, both typical worst-placed cases, the spread-write case at every corner, and
+three temperature cases (low cold to hot at slow, low and high hot to cold at fast).
 
 ## Open items
 
-- The band search compares codes at the preset voltage, not at the middle of each code's range (see Band search).
+- The preset's levels and settling time in the parameter sets are the model's defaults, not bench figures.
+- The reference-stop cases miss their 20 mV bound until the detector's timer is shortened and measured.
+- The worst-placed low-mode channel picked at −40 °C does not hold at 125 °C at typical and fast.
 - The DAC's charge a code departs from a line by 9% at typical, which the model leaves out.
-- The pump has no net-charge comparator and the detector has no phase-error flag yet, so charge_up and
-  phase_error have no source in the circuits.
+- The pump has no net-charge comparator and the detector in this tree has no phase-error output yet, so charge_up
+  and phase_error have no source in the circuits.

@@ -27,10 +27,11 @@ non-zero with a message when the file is missing or wrong, a lock point cannot b
 | model_bw_high_min_mhz, model_bw_high_max_mhz | the same at 26.56, 27.2 and 27.84 |
 | model_pm_low_min_deg, model_pm_high_min_deg | least phase margin over the same channels |
 | model_spread_low_pct, model_spread_high_pct | peak down-spread at 20.0 (low) and 27.2 (high), spread at its register defaults |
-| model_lock_time_us | cold start from reset release to lock at the register defaults (27.2, high mode, spread on) |
+| model_lock_time_us | cold start from reset release to a settled loop, the later of the two modes (see Cold start) |
+| model_lock_time_low_us, model_lock_time_high_us | the same at 20.0 in the low mode and at 27.2 in the high mode, spread on |
 | model_jitter_mash_low_ps, model_jitter_mash_high_ps | estimate of the uncancelled modulator's jitter at the oscillator, 10 kHz to 60 MHz, spread off, largest over the mode's three channels |
 
-A run of the command takes about 4.3 s of CPU, most of it in the two cold starts of about 64 µs of loop time each, so a cold start of 30 µs takes about 1 s.
+A run of the command takes about 3.5 s of CPU, most of it in the two cold starts of about 70 µs of loop time each.
 
 To watch one cold start instead of taking its figures, you run the trace on a parameter file and plot it:
 
@@ -62,10 +63,12 @@ or a value that does not parse stops the read with the file name and line.
 | overlap | s | time both pump outputs stay on after the later edge |
 | dac_unit, dac_window | A, s | DAC sink current a code step, and the qwin width after each reference edge |
 | dac_source_ratio | | the DAC source's current a code over the sink's; optional, 1 when left out |
-| preset_voltage | V | filter voltage while preset is high |
+| preset_voltage | V | the preset's middle level, while preset is high and preset_low and preset_high are low |
+| preset_low_voltage, preset_high_voltage | V | the preset's low and high levels, selected by preset_low and preset_high |
+| preset_settle | s | time for vctrl to come within 2 mV of the high level after a step from the low level under preset, with the real filter |
 | divider_delay | s | oscillator edge to clk_div edge |
 | divider_high_cycles | cycles | oscillator cycles that clk_div stays high |
-| phase_error_threshold | s | detector pulse that raises phase_error |
+| phase_error_threshold | s | the detector's timer T_pe: a pulse that outlasts it raises phase_error, and a dn pulse is cut there |
 | tail_settle | s | from en rising to the oscillator's tail current within 1% (`bias_tail_settle_us` of the bias bench) |
 | pump_base_low, pump_base_high | code | optional, 25 each |
 | vctrl MODE v0 v1 ... | V | vctrl points of the mode's table, increasing |
@@ -99,8 +102,21 @@ The filter's state is the pump node v1, the C2 voltage v2 and vctrl v3. With a c
 and the oscillator's phase φ in cycles follows dφ/dt = f(v3). The tables are interpolated linearly in vctrl, so on
 one segment f = a + k·v3 and the four states with a constant fifth form a linear system dz/dt = M z. Each step
 uses z(t + h) = exp(M h) z(t), with the exponential by scaling and squaring. When vctrl leaves a table segment the
-step is cut there by bisection, so the phase stays exact. Beyond the table's ends the frequency is held at the end
-value. While preset is high the three nodes are held at the preset voltage.
+step is cut there by bisection, so the phase stays exact. Beyond the table's ends (0.3 and 0.9 V in the corners'
+sets) the frequency is held at the end value, never extrapolated.
+
+The pump node is clamped at ground and at the 1.2 V supply. When a step would carry it past a rail, the step is
+cut where it reaches the rail by bisection, and from then on the node stays there while the zero node and vctrl
+discharge into it through R2 and R3. It leaves the rail at the first event at which the current into it, the
+pump's current plus the currents through R2 and R3, turns back inward. The zero node and vctrl lie between the
+pump node's values, so they never pass a rail.
+
+While preset is high the preset buffer drives the pump node toward the selected level (preset_voltage, or
+preset_low_voltage with preset_low, or preset_high_voltage with preset_high) with a first-order settle,
+dv1/dt = (V_level − v1)/τ, and the pump's current is lost in the buffer. The zero node and vctrl follow through R2
+and R3 as above, so a level change that leaves C2 charged elsewhere takes R2·C2 and more to settle. τ is found by
+bisection, once a run, as the value that brings vctrl from the low level to within 2 mV of the high level at
+exactly preset_settle (90.1 ns for 0.5 µs with the filter of the corners' sets).
 
 The pump current is the sum of Icp(1 + m/2) while up is on, −Icp(1 − m/2) while down is on, the DAC current
 (the source units res[5:0] × dac_unit × dac_source_ratio less the sink units res[11:6] × dac_unit) while qwin is
@@ -110,13 +126,17 @@ overlap time after the reset, so the curve's shape is kept while the bulk of the
 currents put it. Outside the curve's range it is extended along its end segments.
 
 The detector is tri-state. The first edge turns its output on, the second turns the other on, and both fall
-`overlap` after the second edge. An edge that comes while both are on is lost. The logic's inputs come from it:
+`overlap` after the second edge. An edge that comes while both are on is lost. A dn pulse that is still alone
+phase_error_threshold after the divider edge that started it is cut there, and the detector is held with both
+outputs low until the next rising reference edge, which only releases the hold and starts no up pulse. Divider
+edges during the hold are ignored. An up pulse is never cut. This is the pump's fast stop when the reference goes
+missing. The logic's inputs come from the detector:
 
 | Input | Model |
 |---|---|
 | early | 1 when the last cycle's divider edge came before its reference edge |
 | charge_up | sign of the net charge into the pump node from the end of one qwin to the end of the next, set when qwin closes |
-| phase_error | set when a pulse from the first edge to the reset is longer than phase_error_threshold, held for at least one reference cycle |
+| phase_error | set when a pulse (up or dn) is still on phase_error_threshold after its first edge, and cleared on the second rising reference edge after that, so it is high for at least one reference cycle |
 
 The divider counts oscillator cycles from the moment the oscillator starts. When the phase reaches the count,
 clk_div rises `divider_delay` later. The logic is clocked on that edge, and the `p` it shows then sets the next
@@ -130,10 +150,27 @@ The bandwidth and margin use the linear loop of `model/loop_filter.h` at each ch
 is base(mode)·(N0/N)² rounded and limited to 8 to 31, as the channel arithmetic forms it. The pump current a code
 step is the least-squares slope of the whole charge curve when the file has one, and pump_unit when it has none.
 The whole curve is fitted because the modulator's phase steps in lock reach its outer points. The band is the code
-whose frequency at the preset voltage lies nearest N(1 − depth/2)·fref, the search target, and Kvco is the slope
-of that code's table segment at the vctrl where it reaches the target. N in the loop gain is the target ratio.
+whose range middle, the mean of its frequencies at the preset's low and high levels, lies nearest
+N(1 − depth/2)·fref, the search target, as the logic's two-level search picks it. Kvco is the slope of that
+code's table segment at the vctrl where it reaches the target. N in the loop gain is the target ratio.
 
-The peak down-spread is taken from a cold start that is watched for 40 µs after lock, more than one 32 µs triangle.
+### Cold start
+
+The cold-start figure is the time from reset release to a settled loop, not to the lock flag. The run is cut into
+back-to-back windows of 125 reference cycles from reset release. A window is settled when the oscillator's mean
+frequency over it (its phase change over the window's time) lies within 50 ppm of the mean of the modulator's
+word over the window's reference edges times fref, and when the mean lag of the divider's rising edges behind
+their reference edges lies within 20 ps of its final value, which is the mean over the run's last eight windows.
+A window before the modulator runs, or one with a reference edge that no divider edge pairs with, is never
+settled. The figure is the start of the first window from which every window to the end of the run is settled.
+The run starts with the register defaults and the channel written in the bias step, goes on for 40 µs after the
+lock flag rises, and longer if needed, so that it ends at least 10 µs after the figure. The lock flag must rise
+within the run, or the run fails. The word is the profile's output, which the logic shows to the model, so the
+figure holds with the spread on. Because the windows are counted from reset release, the figure falls on a whole
+microsecond plus the 4 ns offset of the first reference edge.
+
+The peak down-spread is taken from a cold start that is watched for 40 µs after the lock flag, more than one
+32 µs triangle.
 The oscillator's frequency is averaged over 64 reference cycles at every reference edge, and the figure is the
 largest fall of that average below N·fref. The average cuts 0.8% of the depth off the triangle's tip.
 
@@ -336,7 +373,10 @@ effect from the next event.
   and the tail code beyond off and on are not modelled, so a mode never fails to start unless the tables make the
   mode check miss.
 - The frequency depends on vctrl, band and mode alone, with no drift, pulling or noise.
-- The pump's currents do not depend on the pump node's voltage except through a measured charge curve.
+- The pump's currents do not depend on the pump node's voltage except through a measured charge curve and the
+  clamp at the rails, where the node stops as if its current source had no headroom left.
+- The preset buffer is a first-order settle with no slew limit and no offset, with the default levels and
+  settling time until the preset's bench gives them.
 - The DAC's charge a code is each sign's mean over the charge run's codes, so its departure from a line (9% at
   typical) is left out, and so is the time its current lags qwin. qwin starts at the reference edge.
 - The divider delay is the same for every modulus, and the reference is noiseless.
@@ -348,22 +388,40 @@ effect from the next event.
 
 | Test | What it checks |
 |---|---|
-| test_model_parameters | the test case reads, a missing, empty or garbled file fails (missing key, bad number, unknown or repeated key, negative part, short or missing table row, bad mode or noise kind, one-point curve), a written file reads back to the same numbers with its header first, a bad set or folder is not written, table interpolation, slope, lock voltage and nearest code by hand |
-| test_loop_simulation | matrix exponential by hand, the state update against Z(1 MHz) within 0.1%, detector edges, early and phase_error, a 100 ps reference step on a straight tuning law against the continuous closed loop (zero crossing within 4%, overshoot within 10%, largest difference under 8 ps), a charge curve on the ideal line changing nothing and one of twice its slope moving the zero crossing earlier, cold start through the logic to lock within 20 to 30 µs, a table that no code reaches, which must fail, exactly 375 of 500 reference edges of each kind in 4 µs with 1 µs stopped, and register reads of the reset values, a write and a clamped write |
+| test_model_parameters | the test case reads with its preset levels, a missing preset key, swapped levels, a level above the supply or a zero settling time fails, a missing, empty or garbled file fails (missing key, bad number, unknown or repeated key, negative part, short or missing table row, bad mode or noise kind, one-point curve), a written file reads back to the same numbers with its header first, a bad set or folder is not written, table interpolation, slope, lock voltage and nearest code by hand |
+| test_loop_simulation | matrix exponential by hand, the state update against Z(1 MHz) within 0.1%, detector edges and early, a 2.4 ns dn pulse that raises nothing, a 2.5 ns dn pulse cut at its timer with phase_error raised and the detector held through a divider edge until the next reference edge, which starts no up pulse, phase_error cleared on the second reference edge after it rose, an up pulse of 3 ns never cut, the preset's time constant bringing vctrl from 0.35 V to exactly 2 mV below 0.85 V at 0.5 µs (more than 10 mV short at 0.25 µs, and the same from above), the pump node on its own exponential and the zero node against its closed form through R2 to 1e-9 V, the three levels reached in 2 µs each, the pump node clamped at 1.2 V by an unended up pulse with the zero node charging toward it on R2·C2 (to 0.1 mV), clamped at ground by the DAC sinking and never below, the oscillator at the table's end frequency (to 1e-9) with vctrl at 0.1 and 1.1 V, a 100 ps reference step on a straight tuning law against the continuous closed loop (zero crossing within 4%, overshoot within 10%, largest difference under 8 ps), a charge curve on the ideal line changing nothing and one of twice its slope moving the zero crossing earlier, cold start through the logic settled within 20 to 30 µs, a table that no code reaches, which must fail, exactly 375 of 500 reference edges of each kind in 4 µs with 1 µs stopped, and register reads of the reset values, a write and a clamped write |
 | test_jitter | a white density through a first-order low-pass against its closed form within 1e-4, the jitter of that density, log-log interpolation of a source and refusal of a backwards, negative or one-point source, each loop transfer far inside and outside the loop (2πN/Icp, 2π f0, Kvco/f, 1), a tone in the phase record against A/√2/f0 within 1%, white phase against its band share within 3%, the sampled timing density, the DAC spread against a known average, a noise file read and a missing, garbled, NaN or backwards file refused, phase steps of a sine with known steps at known phases found within 2e-5 rad, ISF interpolation round the cycle, and the held-code cancellation lowering the modulator's residue on the test case, and DAC code changes inside qwin counted (more than half the windows at 3.5 ns with a 2.35 ns high time, none at 0.5 ns or with the code held) |
 | test_loop_figures | least and largest picked in both orders and over channels in both orders, pump trim by hand, lock point at the local slope, Welch scaling against the variance, L(f) by hand, the uncancelled MASH jitter from the Verilated sequence against the closed form within 8% at 27.2 and 20.48, peak down-spread of a known triangle |
+| test_bench_logic | the settling measure on a synthetic run, frequency 1000 ppm off to 10 µs and the lag 100 ps off to 12 µs settled at 12.004 µs, and at 15.004 µs with the frequency off longer; 40 ppm and 15 ps of either sign settled, 60 ppm or 30 ps not; a run too short, a last window still off, a missing divider edge and no modulator word never settled; the drift file read against its numbers, the slow file taken against its 125 °C table, a missing, garbled, incomplete or two-code file refused; the worst-placed channel by hand in both table orders, and none in a window no pair reaches |
+| test_start_trace | (besides the trace's own checks) the trace's lock event at the cold start's lock flag within 8 ns, and the settled figure after the release and before the flag |
 
 ## Results on the test case
 
 These are model figures on `tests/cases/loop_model_synthetic.txt`, which is not a corner, from
-`build/bin/loop_model tests/cases/loop_model_synthetic.txt` at commit 083a8ab. They show that the model runs, not
-that the design meets its rows.
+`build/bin/loop_model tests/cases/loop_model_synthetic.txt` at commit 405d08d (3.4 s of CPU). They show that the
+model runs, not that the design meets its rows. The bandwidths rose from the earlier run because the band is now
+picked by its range middle, which on this file's wide synthetic tables is another code.
 
 | Figure | Value |
 |---|---|
-| model_bw_low_min_mhz, model_bw_low_max_mhz | 2.1145, 2.5442 |
-| model_bw_high_min_mhz, model_bw_high_max_mhz | 2.3247, 2.5432 |
-| model_pm_low_min_deg, model_pm_high_min_deg | 59.656, 59.944 |
-| model_spread_low_pct, model_spread_high_pct | 0.5000, 0.4992 |
-| model_lock_time_us | 24.036 |
-| model_jitter_mash_low_ps, model_jitter_mash_high_ps | 4.624, 3.382 (estimate, uncancelled) |
+| model_bw_low_min_mhz, model_bw_low_max_mhz | 2.6025, 3.0774 |
+| model_bw_high_min_mhz, model_bw_high_max_mhz | 2.8627, 3.0761 |
+| model_pm_low_min_deg, model_pm_high_min_deg | 59.458, 59.460 |
+| model_spread_low_pct, model_spread_high_pct | 0.5028, 0.4997 |
+| model_lock_time_us (low, high) | 34.004 (34.004, 27.004), lock flag at 28.49 and 28.26 µs |
+| model_jitter_mash_low_ps, model_jitter_mash_high_ps | 5.792, 4.236 (estimate, uncancelled) |
+
+On this file the low mode's mean divider lag creeps toward its final value for about 13 µs after the release, so
+its settled figure lies past the specification's 30 µs. The file has no dac_source_ratio and none of the measured
+curves of a corner, and the cause was not traced further. On the corners' parameter sets of run S8
+(`tests/cases/model_parameters_tt.txt`, `_slow.txt`, `_fast.txt`, with the preset keys at their defaults) the same
+command at commit 405d08d (25e9954 for tt) gives these cold-start figures, which are model figures on schematic parameters:
+
+| Set | model_lock_time_low_us | model_lock_time_high_us | lock flag, low and high |
+|---|---|---|---|
+| tt | 22.004 | 21.004 | 28.48, 28.26 µs |
+| slow | 22.004 | 21.004 | 28.48, 28.26 µs |
+| fast | 21.004 | 21.004 | 28.48, 28.26 µs |
+
+The tt row comes from S8's typical set, run at commit 25e9954. The earlier typical set (blocks at commit 4509e9e, before the
+cancellation's split DAC) gave 33.004 µs in the low mode, for the same slow creep of the lag.
