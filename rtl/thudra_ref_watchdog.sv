@@ -13,19 +13,28 @@ module thudra_ref_watchdog #(
     output logic lost_ref
 );
 
-    // LIMIT plus the synchroniser, the edge detector and the flag register sets the flag 31
-    // clk_div cycles after the last reference edge, or 32 when that edge misses the first
-    // flop's setup time.
+    // LIMIT plus the synchroniser, the edge detector and the flag register sets the flag 30 to 32
+    // clk_div cycles after the last reference edge, by where that edge falls in the toggle's
+    // two-cycle period and whether it misses the first flop's setup time.
+    logic       ref_half;
     logic       ref_toggle;
     logic       toggle_div;
     logic       toggle_last;
     logic       acknowledge_div;
     logic [5:0] quiet_cycles;
 
-    // Toggle on every reference edge
+    // Toggle on every second reference edge
+    // A toggle on every edge aliases in a locked loop. Sampled once a cycle by divider edges that
+    // fall alternately just before and just after the reference edges, as the modulator leaves
+    // them near an integer ratio, it reads the same value for as long as the pattern lasts.
     always_ff @(posedge clk_ref or negedge rst_ref_n) begin
-        if (!rst_ref_n) ref_toggle <= 1'b0;
-        else            ref_toggle <= ~ref_toggle;
+        if (!rst_ref_n) begin
+            ref_half   <= 1'b0;
+            ref_toggle <= 1'b0;
+        end else begin
+            ref_half <= ~ref_half;
+            if (ref_half) ref_toggle <= ~ref_toggle;
+        end
     end
 
     // Return the flag to the reference side, which acknowledges it by echoing it back

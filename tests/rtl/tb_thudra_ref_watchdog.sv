@@ -14,6 +14,7 @@ module tb_thudra_ref_watchdog;
     bit  ref_stuck_high = 1'b0;
     int  false_alarms = 0;
     bit  watching_alarms = 1'b0;
+    bit  straddle = 1'b0;
 
     // Let the reference stop after a rising edge, either low or stuck high
     initial forever begin
@@ -30,10 +31,31 @@ module tb_thudra_ref_watchdog;
     initial begin
         #0.3;
         forever begin
+            if (!straddle) begin
+                clk_div = 1'b1;
+                #(div_period / 2.0);
+                clk_div = 1'b0;
+                #(div_period / 2.0);
+            end else begin
+                #1;
+            end
+        end
+    end
+
+    // A locked divider whose edges come alternately 0.3 ns before and 0.5 ns after the reference
+    // edges, as the modulator leaves them near an integer ratio
+    initial forever begin
+        if (straddle) begin
+            longint n;
+            real    edge_time;
+            n = longint'($ceil(($realtime + 0.31) / 8.0));
+            edge_time = 8.0 * n + ((n % 2 == 0) ? -0.3 : 0.5);
+            #(edge_time - $realtime);
             clk_div = 1'b1;
-            #(div_period / 2.0);
+            #4;
             clk_div = 1'b0;
-            #(div_period / 2.0);
+        end else begin
+            #1;
         end
     end
 
@@ -100,6 +122,17 @@ module tb_thudra_ref_watchdog;
         #1 rst_n = 1'b0;
         #1 check("no flag after reset", lost === 1'b0 && lost_ref === 1'b0, "flag set");
         #20 rst_n = 1'b1;
+
+        $display("case locked divider straddling the reference edges");
+        @(negedge clk_div);
+        straddle = 1'b1;
+        false_alarms = 0;
+        watching_alarms = 1'b1;
+        repeat (2000) @(posedge clk_ref);
+        watching_alarms = 1'b0;
+        check("no flag with divider edges alternately 0.3 ns early and 0.5 ns late", false_alarms == 0 && lost === 1'b0,
+              $sformatf("%0d alarms", false_alarms));
+        straddle = 1'b0;
 
         stop_and_return("locked, 125 MHz divider", 8.0, 1'b0);
         stop_and_return("search, 246 MHz divider", 4.065, 1'b0);
