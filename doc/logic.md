@@ -24,7 +24,7 @@ the oscillator starts, and its outputs stay at their reset values.
 | lock | out | 1 | clk_ref | loop locked, cleared at once by the watchdog |
 | cal_done | out | 1 | clk_ref | band search and pump trim finished |
 | cal_fail | out | 1 | clk_ref | the mode did not start in three tries, or no code reaches the target |
-| ref_lost | out | 1 | clk_div | the reference stopped for 31 clk_div cycles |
+| ref_lost | out | 1 | clk_div | the reference stopped for 30 to 32 clk_div cycles |
 | p | out | 4 | clk_div | N - 16 to the divider, 0 (divide by 16) while the modulator is held |
 | band | out | 4 | clk_ref | bank code, a higher code lowers the frequency |
 | mode_a, mode_b | out | 1 each | clk_ref | steer the tail to pair A (low mode) or pair B (high mode), never both |
@@ -175,9 +175,11 @@ never reports lock.
 
 ## Reference watchdog
 
-A flop on clk_ref toggles every cycle, and the watchdog watches the toggle on clk_div through two flops. When it
-has not moved for 27 cycles, ref_lost is set 31 clk_div cycles after the last reference edge (32 if that edge
-missed the first flop's setup time). ref_lost clears lock and forces the pump code to 0 at once, without
+A flop on clk_ref toggles on every second reference edge, and the watchdog watches the toggle on clk_div through
+two flops. When it has not moved for 27 cycles, ref_lost is set 30 to 32 clk_div cycles after the last reference
+edge. A toggle on every edge would alias in lock, where clk_div samples it once a period and the modulator can
+leave the divider edges alternately just before and just after the reference edges (see the note on the
+watchdog's false flag). ref_lost clears lock and forces the pump code to 0 at once, without
 clk_ref, and holds the cancellation code at 0 with the gain frozen.
 
 When the reference returns, the clk_ref side sees the flag through two flops, puts the sequencer back to the
@@ -307,7 +309,7 @@ cycles.
 | tb_thudra_sync | reset values, two-edge latency, asynchronous reset | 6 passed, 0 failed |
 | tb_thudra_handshake | no mixed word and the last value delivered, at 246, 125.3 and 40 MHz | 11 passed, 0 failed |
 | tb_thudra_cycle_counter | count within one of the ratio from 62.5 to 246 MHz, saturation, stopped and restarted divider, aborted window | 20 passed, 0 failed |
-| tb_thudra_ref_watchdog | no false flag in 2000 cycles, flag within 32 clk_div cycles at 100 to 246 MHz, held for 5 µs, cleared by the acknowledge | 25 passed, 0 failed |
+| tb_thudra_ref_watchdog | no false flag in 2000 cycles of a locked divider whose edges come alternately 0.3 ns before and 0.5 ns after the reference edges, nor at 100 to 246 MHz, flag within 32 clk_div cycles (30 and 31 seen), held for 5 µs, cleared by the acknowledge | 26 passed, 0 failed |
 | tb_thudra_lock_detect | lock after the second good window and not the first, loss after one bad window, 257 and 258 counts, dead pump 0.3% off with the flag | 14 passed, 0 failed |
 | tb_thudra_regs | reset values (both start gains among them), read-back, channel windows in both modes, every clamp and the sticky flag | 104 passed, 0 failed |
 | tb_thudra_channel_math | pump trim at N = 19.52, 20.0, 20.48, 26.56, 27.2 and 27.84 for five bases against the formula, target and step | 48 passed, 0 failed |
@@ -398,7 +400,8 @@ the dn pulse that the first missing reference edge left on.
 
 A check that cannot be evaluated is a failure, never a pass. The profile taken from the fraction alone (planted
 as `fault_spread_fraction`) fails the spread cases, the typical worst-placed cases and the spread-write cases,
-which pass without it (see Results).
+which pass without it (see Results). The bench prints `failures = 7` on the design as it stands, so the fault is
+told by the cases it adds, not by a count above zero.
 
 ### Parameter sets
 
@@ -421,8 +424,8 @@ To refresh a corner, you run the script and the generator:
 
 ### Results
 
-These are model figures from `build/bin/logic_bench` at commit 25e9954 on the three parameter sets above. It
-printed `failures = 9` and `unreachable_flagged = 2`, from seven failed cases, and took 42.1 s of CPU.
+These are model figures from `build/bin/logic_bench` at commit 9f5aada on the three parameter sets above. It
+printed `failures = 7` and `unreachable_flagged = 2`, from six failed cases, and took 34.1 s of CPU.
 
 | Case | Result |
 |---|---|
@@ -434,10 +437,10 @@ printed `failures = 9` and `unreachable_flagged = 2`, from seven failed cases, a
 | lock_needs_phase_error, register_clamps | passed; peak down-spread 0.9962% at 27.84 with the depth at 1.0% |
 | worst_placed, typical | low N = 20.0427, vctrl 0.614 to 0.851 V; high N = 27.0669, 0.637 to 0.829 V; both passed |
 | worst_placed, slow | low N = 19.9791, 0.656 to 0.874 V; high N = 27.2069, 0.370 to 0.556 V; both passed |
-| worst_placed, fast | low N = 20.0628, 0.582 to 0.821 V, **fails**: lock dropped once over the triangle; high N = 27.1491, 0.594 to 0.797 V, passed |
+| worst_placed, fast | low N = 20.0628, 0.582 to 0.821 V; high N = 27.1491, 0.594 to 0.797 V; both passed (the low case lost lock once before the watchdog's fix, see the note on the watchdog's false flag) |
 | code_held_over_temperature, typical | low −40 to 125 °C **fails**: vctrl reaches 1.164 V and lock drops; high −40 to 125 °C **fails**: vctrl reaches 0.935 V, lock held; both 125 to −40 °C cases pass (0.557 to 0.814 and 0.567 to 0.785 V) |
 | code_held_over_temperature, slow | all four pass, vctrl within 0.335 to 0.803 V |
-| code_held_over_temperature, fast | low −40 to 125 °C **fails**: vctrl reaches 0.934 V and lock drops; the other three pass (0.312 to 0.884 V) |
+| code_held_over_temperature, fast | low −40 to 125 °C **fails**: vctrl reaches 0.934 V, past the table's end, though lock holds; the other three pass (0.312 to 0.884 V) |
 | reference_stopped | **fails** at every corner: vctrl moved −27.2, −30.4 and −26.7 mV (tt, slow, fast) by the time ref_lost rose, 240 ns after the missing edge; the pump stopped 0.31 to 0.32 divider cycles after it; relock 8.30 µs after the return on the same code |
 | spread_writes_in_lock | passed at every corner: lock again 26.0 µs after each write, bottom 0.7608, 0.7604 and 0.7614% against 0.7629% |
 
@@ -446,12 +449,11 @@ low-mode channel, picked cold, needs more varactor range than its code has once 
 failures come from the parameter sets' phase_error_threshold of 2.5 ns. One such pulse of dn at pump code 25 is
 about 6.3 pC, which moves the filter by some 40 mV once it has spread. The timer must come down toward the
 largest pulse in lock, as the detector's interface asks, and these cases must be run again on the detector's
-measured threshold. The lock drop in worst_placed_low_fast was not traced to its cause.
-
-With `fault_spread_fraction` applied to a copy of the tree at commit 25e9954 and built there, the bench printed
-`failures = 42` from 20 failed cases (38.9 s of CPU). Thirteen of them pass without the fault: cold_start at 20.0,
-all three spread cases, mode_retry_low, both typical worst-placed cases, the spread-write case at every corner, and
-three temperature cases (low cold to hot at slow, low and high hot to cold at fast).
+measured threshold. 
+With `fault_spread_fraction` applied to a copy of the tree at commit 9f5aada and built there, the bench printed
+`failures = 42` from 20 failed cases (44.1 s of CPU). Fourteen of them pass without the fault: cold_start at 20.0,
+all three spread cases, mode_retry_low, both typical and the fast low-mode worst-placed cases, the spread-write
+case at every corner, and three temperature cases (low cold to hot at slow, low and high hot to cold at fast).
 
 ## Open items
 
