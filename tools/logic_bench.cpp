@@ -398,25 +398,20 @@ void reference_stop_case(Checks& checks, const Corner& corner)
     checks.check(lock_time <= stop - 5e-6,
                  std::isnan(lock_time) ? std::string("no lock flag before the reference stops")
                                        : format("lock flag %.2f us after reset release", lock_time * 1e6));
-    run.loop->run_until(stop);
+    // Time mean of vctrl over the microsecond before the stop, sampled every 0.5 ns through the pulses' ripple
+    run.loop->run_until(stop - 1e-6);
+    double vctrl_mean = 0;
+    const int samples = 2000;
+    for (int k = 1; k <= samples; ++k) {
+        run.loop->run_until(stop - 1e-6 + k * 0.5e-9);
+        vctrl_mean += run.loop->state().vctrl / samples;
+    }
     checks.check(run.out().lock, "lock asserted when the reference stops");
     const int band = run.out().band;
-
-    // Mean vctrl over the microsecond before the stop, and the first missing reference edge
-    double vctrl_mean = 0;
-    int samples = 0;
-    for (const auto& sample : run.loop->phase_record())
-        if (sample.time >= stop - 1e-6 && sample.time < stop) {
-            vctrl_mean += sample.vctrl;
-            ++samples;
-        }
-    if (samples == 0)
-        throw std::runtime_error("no vctrl samples before the stop");
-    vctrl_mean /= samples;
     const double period = 1 / parameters.reference_frequency;
     const double missing = options.reference_offset + std::ceil((stop - options.reference_offset) / period) * period;
 
-    // Stop the reference and step finely to ref_lost
+    // Stop the reference, after the first missing edge, and step finely to ref_lost
     run.probe.seen = Probe::Seen();
     const long holds_before = run.loop->detector().holds();
     while (!run.out().ref_lost && run.loop->time() < stop + ref_lost_delay)

@@ -424,8 +424,10 @@ To refresh a corner, you run the script and the generator:
 
 ### Results
 
-These are model figures from `build/bin/logic_bench` at commit 9f5aada on the three parameter sets above. It
-printed `failures = 7` and `unreachable_flagged = 2`, from six failed cases, and took 34.1 s of CPU.
+These are model figures from `build/bin/logic_bench` at commit 9f5aada on the three parameter sets above, with the
+reference-stop shift from the next commit, which takes vctrl's mean over time rather than at the reference edges.
+It printed `failures = 7` and `unreachable_flagged = 2`, from six failed cases, and took 34.1 s of CPU (38.8 s
+with the time mean).
 
 | Case | Result |
 |---|---|
@@ -441,15 +443,19 @@ printed `failures = 7` and `unreachable_flagged = 2`, from six failed cases, and
 | code_held_over_temperature, typical | low −40 to 125 °C **fails**: vctrl reaches 1.164 V and lock drops; high −40 to 125 °C **fails**: vctrl reaches 0.935 V, lock held; both 125 to −40 °C cases pass (0.557 to 0.814 and 0.567 to 0.785 V) |
 | code_held_over_temperature, slow | all four pass, vctrl within 0.335 to 0.803 V |
 | code_held_over_temperature, fast | low −40 to 125 °C **fails**: vctrl reaches 0.934 V, past the table's end, though lock holds; the other three pass (0.312 to 0.884 V) |
-| reference_stopped | **fails** at every corner: vctrl moved −27.2, −30.4 and −26.7 mV (tt, slow, fast) by the time ref_lost rose, 240 ns after the missing edge; the pump stopped 0.31 to 0.32 divider cycles after it; relock 8.30 µs after the return on the same code |
+| reference_stopped | **fails** at every corner: vctrl moved −27.6, −30.2 and −27.8 mV (tt, slow, fast) by the time ref_lost rose, 240 ns after the missing edge; the pump stopped 0.31 to 0.32 divider cycles after it; relock 8.30 µs after the return on the same code |
 | spread_writes_in_lock | passed at every corner: lock again 26.0 µs after each write, bottom 0.7608, 0.7604 and 0.7614% against 0.7629% |
 
 The temperature failures are the span shortfall of the review's finding 26: at typical and fast the worst-placed
 low-mode channel, picked cold, needs more varactor range than its code has once the die is hot. The reference-stop
-failures come from the parameter sets' phase_error_threshold of 2.5 ns. One such pulse of dn at pump code 25 is
-about 6.3 pC, which moves the filter by some 40 mV once it has spread. The timer must come down toward the
-largest pulse in lock, as the detector's interface asks, and these cases must be run again on the detector's
-measured threshold. 
+failures come from the dn pulse that the detector lets through before it holds. At pump code 25 (2.5 mA) the
+pulse takes 15.8 mV a nanosecond from the filter's 158 pF until the pump node reaches ground, about 1.4 ns in,
+and 3.9 mV a nanosecond after that through R2 and R3. The bound of 20 mV therefore needs a timer of about 1.25 ns
+at this code. The same bench on the typical set with the timer set by hand gave −23.6 mV at 1.5 ns, −20.4 mV at
+1.3 ns (and a worst-placed low-mode case that no longer held lock) and −18.8 mV at 1.2 ns, where the low-mode cold
+starts no longer locked because their pulses in lock outlast the timer. On this filter and pump code no timer
+meets both, so the bound needs a smaller pump current when the reference goes, or a shorter largest pulse in lock,
+and the cases must be run again on the detector's measured threshold. 
 With `fault_spread_fraction` applied to a copy of the tree at commit 9f5aada and built there, the bench printed
 `failures = 42` from 20 failed cases (44.1 s of CPU). Fourteen of them pass without the fault: cold_start at 20.0,
 all three spread cases, mode_retry_low, both typical and the fast low-mode worst-placed cases, the spread-write
