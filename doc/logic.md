@@ -148,11 +148,12 @@ count starts, twice the 0.5 µs that the model's preset_settle gives for vctrl t
 after a step from the low to the high level. A code change at a fixed level keeps the 4-cycle guard. If the
 preset's bench shows a slower settle at some corner, the guard must grow with it.
 
-The cold start's budget from reset release, with the sequencer's timers, is 2.0 µs of bias, 0.3 µs of mode start
-(0.5 µs in the low mode), 1.2 µs of mode check, 4.1 µs of binary search, 12.0 µs of compare (four 2 µs counts
-and four 1 µs guards), 1.2 µs of return to the middle level and modulator lead, about 21 µs in all to the
-preset's release, and 4 µs of settle step. The loop settles about 1 µs after the release, which leaves some 8 µs
-of the specification's 30 µs, less one mode retry (1.5 µs).
+The cold start's budget from reset release, in the loop model's trace at 27.2 on the typical set (`start_trace`
+at commit 26872e9), is 2.2 µs of bias and mode start, 1.2 µs of mode check, 4.3 µs of binary search, 11.2 µs of
+compare (four 2 µs counts, three 1 µs guards and a code guard) and 1.2 µs of return to the middle level and
+modulator lead, so the preset falls at 20.0 µs. The loop is settled from the next whole window, 21.0 µs (22.0 µs
+in the low mode), which leaves 8 µs of the specification's 30 µs, or 6.5 µs after one mode retry. The lock flag
+follows at 28.3 µs, after the 4 µs settle step and two 256-cycle windows.
 
 ## Pump trim
 
