@@ -99,7 +99,7 @@ The sequencer leaves idle as soon as CONTROL bit 0 is set, which is the reset va
 | Mode off | tail 0, both pairs off, band 8, pump code loaded | 8 cycles |
 | Mode start | mode_a with the tail at TAIL_START (3) and then one code up every 6 cycles to 7 in the low mode, mode_b with tail 7 in the high mode | 8 cycles, plus 24 in the low mode |
 | Mode check | count clk_div over 125 cycles at band 8, after 16 cycles of run-in | about 147 cycles |
-| Search | four 1 µs counts at the middle level, then four 2 µs counts at the low and high levels, each after a 1 µs guard | about 2070 cycles (16.6 µs) |
+| Search | four 1 µs counts at the middle level, then four 2 µs counts at the low and high levels, each after a 1 µs guard or, for the code change, a 4-cycle one | about 1940 cycles (15.5 µs) |
 | Settle | preset back at the middle level for 1 µs, modulator, profile and cancellation started 20 cycles before the preset falls, then 500 cycles | 645 cycles (5.2 µs) |
 | Run | lock detector on | |
 
