@@ -413,7 +413,8 @@ picked by its range middle, which on this file's wide synthetic tables is anothe
 
 On this file the low mode's mean divider lag creeps toward its final value for about 13 µs after the release, so
 its settled figure lies past the specification's 30 µs. The file has no dac_source_ratio and none of the measured
-curves of a corner, and the cause was not traced further. On the corners' parameter sets of run S8
+curves of a corner, and its DAC takes 85.7 fC a code (25 µA for 3.5 ns) against about 23 fC in S8's sets, while
+the start gains assume 43.1 fC. That points at the cancellation's gain still adapting, which was not checked. On the corners' parameter sets of run S8
 (`tests/cases/model_parameters_tt.txt`, `_slow.txt`, `_fast.txt`, with the preset keys at their defaults) the same
 command at commit 405d08d (25e9954 for tt) gives these cold-start figures, which are model figures on schematic parameters:
 
