@@ -4,8 +4,11 @@
 #include <cstdio>
 #include <ctime>
 #include <exception>
+#include <fstream>
 #include <functional>
+#include <map>
 #include <memory>
+#include <sstream>
 #include <stdexcept>
 #include <string>
 #include <utility>
@@ -23,6 +26,30 @@ using namespace thudra;
 namespace {
 
 const char* default_drift = "tests/cases/vco_drift_tt.txt";
+const char* listed_misses_file = "tests/cases/logic_bench_misses.txt";
+
+// Listed misses: a case name and the signoff/pending key that carries it, one a line
+std::map<std::string, bool> read_listed_misses(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        throw std::runtime_error("cannot read " + path);
+    std::map<std::string, bool> listed;
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        std::string name, key, extra;
+        if (!(fields >> name >> key) || (fields >> extra))
+            throw std::runtime_error(path + " line " + std::to_string(number) + " is not a case name and a key");
+        if (!listed.emplace(name, true).second)
+            throw std::runtime_error(path + " lists " + name + " twice");
+    }
+    return listed;
+}
 
 // Registers and STATUS bits
 const int control_register = 0x00;
@@ -80,6 +107,7 @@ public:
             ++failures_;
     }
     int failures() const { return failures_; }
+    void forgive(int count) { failures_ -= count; }
 
 private:
     int failures_ = 0;
@@ -865,9 +893,30 @@ int main(int argc, char** argv)
                          [at](Checks& c) { spread_write_case(c, *at); }});
     }
 
+    // Read the listed misses, each a case that fails today and stands in signoff/pending
+    std::map<std::string, bool> listed;
+    try {
+        listed = read_listed_misses(listed_misses_file);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+    for (const auto& entry : listed) {
+        bool known = false;
+        for (const Case& one : cases)
+            known = known || one.name == entry.first;
+        if (!known) {
+            std::fprintf(stderr, "logic_bench: %s lists %s, which is no case\n", listed_misses_file,
+                         entry.first.c_str());
+            return 1;
+        }
+    }
+
     // Run every case, counting one that cannot run as a failure
     Checks checks;
     int failed_cases = 0;
+    int listed_failures = 0;
+    int listed_checks = 0;
     std::vector<std::string> failed_names;
     for (const Case& one : cases) {
         std::fprintf(stderr, "case %s\n", one.name.c_str());
@@ -879,18 +928,33 @@ int main(int argc, char** argv)
             checks.check(false, std::string("the case could not run: ") + error.what());
         }
         const bool passed = checks.failures() == before;
-        failed_cases += !passed;
-        if (!passed)
+        const bool is_listed = listed.count(one.name) > 0;
+        const double seconds = static_cast<double>(std::clock() - case_start) / CLOCKS_PER_SEC;
+
+        // Keep a listed miss out of the count, and fail a listed case that passes so the list stays exact
+        if (is_listed && !passed) {
+            ++listed_failures;
+            listed_checks += checks.failures() - before;
+            checks.forgive(checks.failures() - before);
+            std::fprintf(stderr, "  FAILED as listed in %s, %.1f s\n", listed_misses_file, seconds);
+            continue;
+        }
+        if (is_listed)
+            checks.check(false, std::string("the case passes but is listed as a miss in ") + listed_misses_file);
+        const bool counted = checks.failures() == before;
+        failed_cases += !counted;
+        if (!counted)
             failed_names.push_back(one.name);
-        std::fprintf(stderr, "  %s, %.1f s\n", passed ? "passed" : "FAILED",
-                     static_cast<double>(std::clock() - case_start) / CLOCKS_PER_SEC);
+        std::fprintf(stderr, "  %s, %.1f s\n", counted ? "passed" : "FAILED", seconds);
     }
 
     std::fprintf(stderr, "logic_bench: %zu cases, %d failed, %d failed checks, %.1f s of CPU\n", cases.size(),
                  failed_cases, checks.failures(), static_cast<double>(std::clock() - start) / CLOCKS_PER_SEC);
     for (const std::string& name : failed_names)
         std::fprintf(stderr, "logic_bench: failed case %s\n", name.c_str());
+    std::fprintf(stderr, "logic_bench: %d listed misses failed with %d checks\n", listed_failures, listed_checks);
     std::printf("failures = %d\n", checks.failures());
+    std::printf("listed_misses = %d\n", listed_failures);
     std::printf("unreachable_flagged = %d\n", unreachable_flagged);
     return 0;
 }
