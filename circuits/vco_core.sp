@@ -30,53 +30,66 @@ XCM2 t1n t2n cap_cmim w=9.5u l=9.5u
 
 * Varactors, four slices a tank node, AC-coupled, source and drain on vctrl
 * Each slice has its own gate bias, so the C-V edges are spread over vctrl and their sum tunes evenly from 0.3
-* to 0.9 V. The outer slices are slightly larger (46.8 um against 40.8 um, L = 1 um) because the swing spreads part
-* of their edge outside that range. Each coupler (0.56 or 0.49 pF) is six times its slice's gate capacitance.
-XCC1p1 t1p g1p1 cap_cmim w=19.4u l=19.4u
-XCC1p2 t1p g1p2 cap_cmim w=18u l=18u
-XCC1p3 t1p g1p3 cap_cmim w=18u l=18u
-XCC1p4 t1p g1p4 cap_cmim w=19.4u l=19.4u
-XMV1p1 vctrl g1p1 vctrl vss sg13_hv_nmos w=46.8u l=1u ng=9 as=15.9p ad=15.9p ps=56.8u pd=56.8u
-XMV1p2 vctrl g1p2 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
-XMV1p3 vctrl g1p3 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
-XMV1p4 vctrl g1p4 vctrl vss sg13_hv_nmos w=46.8u l=1u ng=9 as=15.9p ad=15.9p ps=56.8u pd=56.8u
-XCC1n1 t1n g1n1 cap_cmim w=19.4u l=19.4u
-XCC1n2 t1n g1n2 cap_cmim w=18u l=18u
-XCC1n3 t1n g1n3 cap_cmim w=18u l=18u
-XCC1n4 t1n g1n4 cap_cmim w=19.4u l=19.4u
-XMV1n1 vctrl g1n1 vctrl vss sg13_hv_nmos w=46.8u l=1u ng=9 as=15.9p ad=15.9p ps=56.8u pd=56.8u
-XMV1n2 vctrl g1n2 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
-XMV1n3 vctrl g1n3 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
-XMV1n4 vctrl g1n4 vctrl vss sg13_hv_nmos w=46.8u l=1u ng=9 as=15.9p ad=15.9p ps=56.8u pd=56.8u
-XCC2p1 t2p g2p1 cap_cmim w=19.4u l=19.4u
-XCC2p2 t2p g2p2 cap_cmim w=18u l=18u
-XCC2p3 t2p g2p3 cap_cmim w=18u l=18u
-XCC2p4 t2p g2p4 cap_cmim w=19.4u l=19.4u
-XMV2p1 vctrl g2p1 vctrl vss sg13_hv_nmos w=46.8u l=1u ng=9 as=15.9p ad=15.9p ps=56.8u pd=56.8u
-XMV2p2 vctrl g2p2 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
-XMV2p3 vctrl g2p3 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
-XMV2p4 vctrl g2p4 vctrl vss sg13_hv_nmos w=46.8u l=1u ng=9 as=15.9p ad=15.9p ps=56.8u pd=56.8u
-XCC2n1 t2n g2n1 cap_cmim w=19.4u l=19.4u
-XCC2n2 t2n g2n2 cap_cmim w=18u l=18u
-XCC2n3 t2n g2n3 cap_cmim w=18u l=18u
-XCC2n4 t2n g2n4 cap_cmim w=19.4u l=19.4u
-XMV2n1 vctrl g2n1 vctrl vss sg13_hv_nmos w=46.8u l=1u ng=9 as=15.9p ad=15.9p ps=56.8u pd=56.8u
-XMV2n2 vctrl g2n2 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
-XMV2n3 vctrl g2n3 vctrl vss sg13_hv_nmos w=40.8u l=1u ng=8 as=13.9p ad=13.9p ps=49.5u pd=49.5u
-XMV2n4 vctrl g2n4 vctrl vss sg13_hv_nmos w=46.8u l=1u ng=9 as=15.9p ad=15.9p ps=56.8u pd=56.8u
+* to 0.9 V. The outer slices are slightly larger (48.4 um against 42.2 um, L = 1 um) because the swing spreads part
+* of their edge outside that range. Each coupler (0.58 or 0.50 pF) is six times its slice's gate capacitance.
+XCC1p1 t1p g1p1 cap_cmim w=19.75u l=19.75u
+XCC1p2 t1p g1p2 cap_cmim w=18.3u l=18.3u
+XCC1p3 t1p g1p3 cap_cmim w=18.3u l=18.3u
+XCC1p4 t1p g1p4 cap_cmim w=19.75u l=19.75u
+XMV1p1 vctrl g1p1 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=58.5u pd=58.5u
+XMV1p2 vctrl g1p2 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=51u pd=51u
+XMV1p3 vctrl g1p3 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=51u pd=51u
+XMV1p4 vctrl g1p4 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=58.5u pd=58.5u
+XCC1n1 t1n g1n1 cap_cmim w=19.75u l=19.75u
+XCC1n2 t1n g1n2 cap_cmim w=18.3u l=18.3u
+XCC1n3 t1n g1n3 cap_cmim w=18.3u l=18.3u
+XCC1n4 t1n g1n4 cap_cmim w=19.75u l=19.75u
+XMV1n1 vctrl g1n1 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=58.5u pd=58.5u
+XMV1n2 vctrl g1n2 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=51u pd=51u
+XMV1n3 vctrl g1n3 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=51u pd=51u
+XMV1n4 vctrl g1n4 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=58.5u pd=58.5u
+XCC2p1 t2p g2p1 cap_cmim w=19.75u l=19.75u
+XCC2p2 t2p g2p2 cap_cmim w=18.3u l=18.3u
+XCC2p3 t2p g2p3 cap_cmim w=18.3u l=18.3u
+XCC2p4 t2p g2p4 cap_cmim w=19.75u l=19.75u
+XMV2p1 vctrl g2p1 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=58.5u pd=58.5u
+XMV2p2 vctrl g2p2 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=51u pd=51u
+XMV2p3 vctrl g2p3 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=51u pd=51u
+XMV2p4 vctrl g2p4 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=58.5u pd=58.5u
+XCC2n1 t2n g2n1 cap_cmim w=19.75u l=19.75u
+XCC2n2 t2n g2n2 cap_cmim w=18.3u l=18.3u
+XCC2n3 t2n g2n3 cap_cmim w=18.3u l=18.3u
+XCC2n4 t2n g2n4 cap_cmim w=19.75u l=19.75u
+XMV2n1 vctrl g2n1 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=58.5u pd=58.5u
+XMV2n2 vctrl g2n2 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=51u pd=51u
+XMV2n3 vctrl g2n3 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=51u pd=51u
+XMV2n4 vctrl g2n4 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=58.5u pd=58.5u
 
-* Slice gate biases, a diode-connected hv device under an rppd ladder fed from the tail reference
-* The diode puts the ladder on the hv threshold. Taps are 0.29, 0.23, 0.20 and 0.21 V apart from the diode up. The
-* ladder current, 20 uA at 27 C, follows the reference and not vdd25, since a ladder fed from vdd25 moved the upper
-* edges by 0.07 to 0.09 V at the fast and slow corners.
-XMM nref ibias vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPD nref nref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XMPL vb4 nref vdd25 vdd25 sg13_hv_pmos w=3.6u l=1u ng=1 as=1.22p ad=1.22p ps=7.88u pd=7.88u
+* Slice gate biases, an rppd ladder on a diode-connected hv device
+* The diode puts the ladder on the hv threshold. At its density its drop moves with the varactors' C-V edge, 17 mV
+* down at the slow and fast corners against 13 mV. Taps are 0.21, 0.24, 0.21 and 0.22 V apart from the diode up.
+* The ladder current is a threshold over an rppd resistor (MN1, MN2 and RREF), so the tap steps keep their size
+* over corners. A ladder current mirrored from the tail reference grew the steps by 12% at the slow corner, which
+* put the top slice's edge above 0.9 V.
+XMN1 vref xref vss vss sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=26.8u pd=26.8u
+XMN2 pref vref xref vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XRREF xref vss vss rppd w=0.5u l=68.9u
+XMP1 pref pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMP2 vref pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPL vb4 pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XCREF vref vss cap_cmim w=10u l=10u
+
+* Start-up current, about 1.5 uA from the tail reference into the reference loop
+* The loop also holds at zero current, so a small mirrored current pulls it out of that state.
+XMM nref ibias vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMPD nref nref vdd25 vdd25 sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMPS vref nref vdd25 vdd25 sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 XRB43 vb4 vb3 vss rppd w=0.5u l=20.1u
 XRB32 vb3 vb2 vss rppd w=0.5u l=19u
 XRB21 vb2 vb1 vss rppd w=0.5u l=21.9u
-XRB10 vb1 vdiode vss rppd w=0.5u l=27.6u
-XMD vdiode vdiode vss vss sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=26.8u pd=26.8u
+XRB10 vb1 vdiode vss rppd w=0.5u l=19u
+XMD vdiode vdiode vss vss sg13_hv_nmos w=8u l=1u ng=2 as=2.72p ad=2.72p ps=10.7u pd=10.7u
 XCB1 vb1 vss cap_cmim w=20u l=20u
 XCB2 vb2 vss cap_cmim w=20u l=20u
 XCB3 vb3 vss cap_cmim w=20u l=20u
