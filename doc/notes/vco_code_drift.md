@@ -9,6 +9,58 @@ step on counting and 0.215 step on half the spread, so 0.045 step is left for th
 All figures are from the schematic (no extracted parasitics) and come from tools/vco_drift.sh with
 benches/vco_drift.cir.
 
+## Drift with the span fix
+
+The ladder current is now a threshold over rppd and the varactor is 3.5% larger (vco_span_corners.md). The tables
+come from `tools/vco_drift.sh build/drift_CORNER CORNER` at tt, slow and fast on the schematic of commit 6c237f9.
+Each corner took about 4 minutes with two ngspice processes (395 to 424 s of CPU) on a shared machine.
+
+| Corner | Mode | Code | Step (MHz) | vctrl (V) | -40 °C (MHz) | 125 °C (MHz) | Drift (MHz) | Drift (steps) | Local Kvco (MHz/V) | Drift (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | low | 8 | 24.58 | 0.3 | 2456.2 | 2460.0 | +3.8 | +0.153 | 95.6 | +0.039 |
+| | | | | 0.6 | 2486.0 | 2491.5 | +5.6 | +0.226 | 104.1 | +0.053 |
+| | | | | 0.9 | 2516.7 | 2520.9 | +4.3 | +0.175 | 101.4 | +0.042 |
+| tt | high | 7 | 32.25 | 0.3 | 3347.8 | 3355.7 | +7.9 | +0.245 | 148.0 | +0.053 |
+| | | | | 0.6 | 3390.2 | 3400.4 | +10.2 | +0.318 | 144.3 | +0.071 |
+| | | | | 0.9 | 3430.5 | 3443.0 | +12.5 | +0.388 | 143.9 | +0.087 |
+| slow | low | 3 | 27.74 | 0.3 | 2476.3 | 2479.5 | +3.2 | +0.116 | 97.5 | +0.033 |
+| | | | | 0.6 | 2506.3 | 2510.6 | +4.3 | +0.157 | 103.5 | +0.042 |
+| | | | | 0.9 | 2536.3 | 2541.2 | +4.9 | +0.177 | 104.5 | +0.047 |
+| slow | high | 2 | 36.23 | 0.3 | 3368.9 | 3373.8 | +4.9 | +0.136 | 150.8 | +0.033 |
+| | | | | 0.6 | 3411.6 | 3417.9 | +6.3 | +0.174 | 142.6 | +0.044 |
+| | | | | 0.9 | 3450.9 | 3461.7 | +10.8 | +0.298 | 136.9 | +0.079 |
+| fast | low | 13 | 21.99 | 0.3 | 2462.9 | 2466.7 | +3.8 | +0.172 | 95.7 | +0.040 |
+| | | | | 0.6 | 2493.5 | 2499.7 | +6.3 | +0.286 | 108.6 | +0.058 |
+| | | | | 0.9 | 2525.6 | 2528.1 | +2.6 | +0.117 | 92.9 | +0.028 |
+| fast | high | 12 | 29.33 | 0.3 | 3361.1 | 3369.7 | +8.6 | +0.293 | 149.1 | +0.058 |
+| | | | | 0.6 | 3404.6 | 3416.8 | +12.2 | +0.417 | 151.3 | +0.081 |
+| | | | | 0.9 | 3448.3 | 3458.3 | +10.0 | +0.341 | 143.4 | +0.070 |
+
+Every point now rises with temperature, by 0.12 to 0.42 step. The tap steps follow the threshold of MN1, which
+falls as the die warms, so every slice's edge moves down in vctrl and the varactor is more depleted at a given
+vctrl when hot. The former ladder current grew with temperature instead, and the top of the range fell by up to
+0.54 step at typical. The larger drift at the range ends is now 0.39 step (tt, high mode, 0.9 V), against 0.54
+step before, and 0.42 step at the 0.6 V point (fast, high mode).
+
+| Corner | Mode | Picked at (°C) | Code | Channel at pick | Channel after the swing | Reach from 0.6 V, down / up | Reach from the middle, down / up |
+|---|---|---|---|---|---|---|---|
+| tt | low | -40 | 7 | 0.492 V (96 MHz/V) | 0.454 V (113 MHz/V) | 1.061 / 1.418 | 1.082 / 1.397 |
+| tt | low | 125 | 8 | 0.676 V (111 MHz/V) | 0.738 V (100 MHz/V) | 1.436 / 1.022 | 1.393 / 1.065 |
+| tt | high | -40 | 7 | 0.679 V (124 MHz/V) | 0.597 V (154 MHz/V) | 1.069 / 1.640 | 1.038 / 1.671 |
+| tt | high | 125 | 7 | 0.597 V (154 MHz/V) | 0.679 V (124 MHz/V) | 1.632 / 0.934 | 1.599 / 0.967 |
+| slow | low | -40 | 3 | 0.539 V (103 MHz/V) | 0.502 V (109 MHz/V) | 0.964 / 1.258 | 0.964 / 1.258 |
+| slow | low | 125 | 3 | 0.502 V (109 MHz/V) | 0.539 V (103 MHz/V) | 1.237 / 0.924 | 1.227 / 0.934 |
+| slow | high | -40 | 2 | 0.524 V (153 MHz/V) | 0.482 V (148 MHz/V) | 1.042 / 1.383 | 0.995 / 1.429 |
+| slow | high | 125 | 3 | 0.717 V (142 MHz/V) | 0.782 V (157 MHz/V) | 1.382 / 0.877 | 1.377 / 0.881 |
+| fast | low | -40 | 13 | 0.659 V (111 MHz/V) | 0.602 V (115 MHz/V) | 1.216 / 1.577 | 1.251 / 1.541 |
+| fast | low | 125 | 13 | 0.602 V (115 MHz/V) | 0.659 V (111 MHz/V) | 1.674 / 1.174 | 1.569 / 1.279 |
+| fast | high | -40 | 12 | 0.570 V (153 MHz/V) | 0.497 V (162 MHz/V) | 1.189 / 1.830 | 1.192 / 1.826 |
+| fast | high | 125 | 13 | 0.677 V (157 MHz/V) | 0.777 V (138 MHz/V) | 1.916 / 1.053 | 1.818 / 1.151 |
+
+Every code still reaches its channel after the full swing. The least reach from the middle of the range is
+0.877 step (slow, high mode, picked at 125 °C and run at -40 °C), 0.022 step over the 0.855 step that the search,
+the counting and half the spread take.
+
 ## Drift with the present tail (typical only)
 
 With the tail at 5.4 mA (low mode) and 6.9 mA (high mode) at code 7 and the trimmed varactor slices, the low mode

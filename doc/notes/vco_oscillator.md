@@ -63,16 +63,16 @@ differential voltage in the window. A start counts as good (`_ok` = 1) when it e
 than 0.1 V peak-to-peak differential swing. A run with no oscillation, an unclear phase, or periods that differ by
 more than 10% in the window gives 0 and no frequency figure. A failed ngspice run stops the bench.
 
-The figures come from `characterise blocks` on the schematic at commit adfe91e (run folders build/osc_tt, osc_slow
-and osc_fast).
+The figures come from `characterise blocks` on the schematic at commit 6c237f9 (run folders build/blocks_tt,
+blocks_slow and blocks_fast).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| vco_start_low_mhz | 2485.3 | 2373.5 | 2610.7 |
+| vco_start_low_mhz | 2489.0 | 2383.7 | 2612.5 |
 | vco_start_low_ok | 1 | 1 | 1 |
-| vco_start_high_mhz | 3357.2 | 3208.8 | 3525.9 |
+| vco_start_high_mhz | 3362.0 | 3222.3 | 3528.8 |
 | vco_start_high_ok | 1 | 1 | 1 |
-| vco_start_pair_a_from_high_mhz | 2485.3 | 2373.5 | 2610.8 |
+| vco_start_pair_a_from_high_mhz | 2489.0 | 2383.6 | 2612.5 |
 
 Pair A at code 7 ends in the low mode at every corner.
 
@@ -90,32 +90,32 @@ The search code of each mode is the code whose 0.6 V frequency is nearest 2.50 G
 (f(0.9 V) - f(0.3 V)) / 0.6 V, in percent of the mean, and must stay within 30%. The least swing is the smallest
 tank 1 differential peak-to-peak over every code and vctrl point the bench runs in that mode.
 
-The figures come from the same runs as the starts (schematic, commit adfe91e).
+The figures come from the same runs as the starts (schematic, commit 6c237f9).
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| low mode, lowest / highest frequency (MHz) | 2303.8 / 2752.6 | 2204.2 / 2622.8 | 2418.1 / 2894.3 |
-| high mode, lowest / highest frequency (MHz) | 3120.8 / 3701.2 | 2990.5 / 3524.5 | 3274.2 / 3893.3 |
-| least overlap of adjacent codes (% of step), vco_overlap_min_pct | 108 | 69 | 141 |
-| varactor span, least over codes (steps), low / high | 2.08 / 2.26 | 1.69 / 1.85 | 2.41 / 2.58 |
-| local Kvco at the search code, low mode, least / largest (MHz/V) | 90.1 / 104.9 | 72.6 / 95.2 | 89.9 / 112.2 |
-| the same, mean (MHz/V) and spread (%) | 97.6 / 7.6 | 88.7 / 18.1 | 102.6 / 12.4 |
-| local Kvco at the search code, high mode, least / largest (MHz/V) | 123.0 / 149.1 | 94.6 / 130.2 | 119.0 / 161.4 |
-| the same, mean (MHz/V) and spread (%) | 137.9 / 10.8 | 120.7 / 21.7 | 144.8 / 17.9 |
-| Kvco over 0.3 to 0.9 V near 2.50 / 3.40 GHz (MHz/V) | 101.0 / 137.9 | 88.7 / 124.6 | 102.6 / 144.8 |
-| least tank 1 swing, low / high (V), vco_swing_min_* | 0.709 / 0.446 | 0.672 / 0.386 | 0.713 / 0.461 |
-| tank 1 swing at the search code, high mode, over 0.3 to 0.9 V (V) | 0.500 to 0.512 | 0.516 to 0.527 | 0.474 to 0.486 |
-| search code, low / high | 8 / 7 | 3 / 3 | 13 / 12 |
-| vctrl capacitance at 0.6 V (pF) | 2.06 | 2.27 | 2.04 |
-| power at code 8, vctrl 0.6 V, high mode (mW), vco_power_mw | 17.3 | 17.7 | 16.6 |
-| power at code 8, vctrl 0.6 V, low mode (mW) | 13.6 | 14.0 | 13.1 |
+| low mode, lowest / highest frequency (MHz) | 2308.0 / 2750.6 | 2210.7 / 2631.5 | 2421.7 / 2889.3 |
+| high mode, lowest / highest frequency (MHz) | 3126.3 / 3699.0 | 2998.6 / 3538.3 | 3279.2 / 3886.2 |
+| least overlap of adjacent codes (% of step), vco_overlap_min_pct | 146 | 122 | 180 |
+| varactor span, least over codes (steps), low / high | 2.47 / 2.62 | 2.22 / 2.45 | 2.80 / 2.94 |
+| local Kvco at the search code, low mode, least / largest (MHz/V) | 93.6 / 108.1 | 77.7 / 107.8 | 100.0 / 115.4 |
+| the same, mean (MHz/V) and spread (%) | 101.3 / 7.6 | 99.3 / 21.7 | 104.2 / 10.7 |
+| local Kvco at the search code, high mode, least / largest (MHz/V) | 126.1 / 153.8 | 124.6 / 149.9 | 118.2 / 167.9 |
+| the same, mean (MHz/V) and spread (%) | 142.0 / 11.2 | 141.9 / 12.2 | 145.2 / 18.6 |
+| Kvco over 0.3 to 0.9 V near 2.50 / 3.40 GHz (MHz/V) | 101.3 / 142.0 | 102.5 / 141.9 | 104.2 / 145.2 |
+| least tank 1 swing, low / high (V), vco_swing_min_* | 0.710 / 0.446 | 0.677 / 0.389 | 0.713 / 0.461 |
+| tank 1 swing at the search code, high mode, over 0.3 to 0.9 V (V) | 0.498 to 0.512 | 0.514 to 0.527 | 0.474 to 0.487 |
+| search code, low / high | 8 / 7 | 4 / 3 | 13 / 12 |
+| vctrl capacitance at 0.6 V (pF) | 2.13 | 2.05 | 2.15 |
+| power at code 8, vctrl 0.6 V, high mode (mW), vco_power_mw | 17.3 | 17.7 | 16.7 |
+| power at code 8, vctrl 0.6 V, low mode (mW) | 13.7 | 14.0 | 13.2 |
 | pair A Vce in the low mode, least (V) | 0.41 | 0.33 | 0.47 |
 | largest HBT Vce (V) | 0.99 | 0.92 | 1.04 |
 
-Every coverage limit is met by more than one bank step at every corner. The tightest ends are the top of the high
-mode at slow (44.5 MHz above 3480 MHz, 1.15 steps of 38.6 MHz) and the bottom of the low mode at fast (21.8 MHz
-below 2440 MHz, 1.08 steps of 20.2 MHz), with the step taken between the two codes at that end of the bank from the
-bench's tuning files. The least high-mode swing is at code 15 and vctrl 0.3 V at every corner, and it is 3.0 to 3.5
+Every coverage limit is met with at least 0.87 bank step to spare at every corner. The tightest end is the bottom
+of the low mode at fast (18.3 MHz below 2440 MHz, 0.87 steps of 21.1 MHz), then the bottom of the high mode at fast
+(40.8 MHz, 1.48 steps of 27.6 MHz) and the top of the high mode at slow (58.3 MHz above 3480 MHz, 1.55 steps of
+37.6 MHz), with the step taken between the two codes at that end of the bank from the bench's tuning files. The least high-mode swing is at code 15 and vctrl 0.3 V at every corner, and it is 3.0 to 3.5
 times the divider's 0.13 V. The low-mode power and pair A's least Vce are read from the same tuning files.
 
 The bench feeds ibias from an ideal PTAT source, 132.6 µA at the slow corner, while the bias block gives 118.5 µA
@@ -149,6 +149,9 @@ all three corners at once, each with THUDRA_VCO_THREADS=1, so that at most three
 | tt | 526 | 611 | 1186 | 1043 |
 | slow | 557 | 644 | 1188 | 1055 |
 | fast | 575 | 668 | 1385 | 1241 |
+
+In the runs at commit 6c237f9 (tt and slow side by side, then fast, on a shared machine) the oscillator part took
+263, 272 and 283 s of ngspice CPU at tt, slow and fast, and the whole blocks bench 1246, 817 and 818 s of wall time.
 
 The split varactor doubled the cost of a tuning point (about 6.5 s of CPU for a 12 ns low-mode point), so the
 first version of the bench took 802 s of CPU at typical. The fit-only points at 0 and 1.2 V are gone and the runs
