@@ -65,12 +65,9 @@ XMV2n2 vctrl g2n2 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=
 XMV2n3 vctrl g2n3 vctrl vss sg13_hv_nmos w=42.2u l=1u ng=8 as=14.4p ad=14.4p ps=51u pd=51u
 XMV2n4 vctrl g2n4 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=58.5u pd=58.5u
 
-* Slice gate biases, an rppd ladder on a diode-connected hv device
-* The diode puts the ladder on the hv threshold. At its density its drop moves with the varactors' C-V edge, 17 mV
-* down at the slow and fast corners against 13 mV. Taps are 0.21, 0.24, 0.21 and 0.22 V apart from the diode up.
-* The ladder current is a threshold over an rppd resistor (MN1, MN2 and RREF), so the tap steps keep their size
-* over corners. A ladder current mirrored from the tail reference grew the steps by 12% at the slow corner, which
-* put the top slice's edge above 0.9 V.
+* Ladder current, an hv threshold over rppd
+* The tap steps then follow the hv threshold and not rppd or the tail reference. A ladder current mirrored from
+* the tail reference grew the steps by 12% at the slow corner, which put the top slice's edge above 0.9 V.
 XMN1 vref xref vss vss sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=26.8u pd=26.8u
 XMN2 pref vref xref vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XRREF xref vss vss rppd w=0.5u l=69.25u
@@ -79,15 +76,18 @@ XMP2 vref pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u
 XMPL vb4 pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XCREF vref vss cap_cmim w=10u l=10u
 
-* Start-up currents into the reference loop, about 1.5 uA from the tail reference and 1 uA from a long PMOS
+* Start-up currents, 1.4 to 1.8 uA from the tail reference and 0.5 to 1.5 uA from a long PMOS
 * The loop also holds at zero current. With the mirrored current alone, the operating point of the bias block's
-* tail start bench failed to converge at the slow corner, so the always-on PMOS keeps the loop out of that state
-* even with the bias block off. The ladder then draws about 60 uA from vdd25 while the oscillator is off.
+* tail start bench failed to converge at the slow corner, so the always-on PMOS keeps the loop out of that state.
+* The reference and ladder then draw about 63 uA from vdd25 while the bias block is off.
 XMM nref ibias vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMPD nref nref vdd25 vdd25 sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMPS vref nref vdd25 vdd25 sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPK vref vss vdd25 vdd25 sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
+* Slice gate biases, an rppd ladder on a diode-connected hv device
+* Taps are 0.21, 0.24, 0.21 and 0.22 V apart from the diode up. At its density the diode's drop moves with the
+* varactors' C-V edge, 17 mV down at the slow and fast corners against 13 mV.
 XRB43 vb4 vb3 vss rppd w=0.5u l=20.1u
 XRB32 vb3 vb2 vss rppd w=0.5u l=19u
 XRB21 vb2 vb1 vss rppd w=0.5u l=21.9u

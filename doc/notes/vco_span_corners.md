@@ -66,11 +66,13 @@ The circuit at commit 6c237f9 carries four changes.
 - The bank's bits 1 to 3 are 0.9%, 1.9% and 2.8% narrower than binary (17.05, 33.75 and 66.9 µm against 17.2,
   34.4 and 68.8 µm), which makes every step equal within about 1%.
 - The ladder current is the threshold of an hv NMOS (20 µm, L = 1 µm) over a 69.25 µm rppd resistor, in a
-  two-transistor loop with a PMOS mirror. The tap steps then follow that threshold and not rppd, and shrink by
-  about 4.5% at slow. The loop also holds at zero current, so two small currents start it: 1.5 µA mirrored from
-  the tail reference and about 1 µA from a long PMOS whose gate is on vss. With the mirrored current alone, the
+  two-transistor loop with a PMOS mirror. The ladder carries 21.0 µA at tt, 17.9 µA at slow and 23.4 µA at fast,
+  and its steps follow that threshold and not rppd, 4.7% smaller at slow than at tt. The loop also holds at zero
+  current, so two small currents start it: 1.4 to 1.8 µA mirrored from the tail reference and 0.5 to 1.5 µA from
+  a long PMOS whose gate is on vss (operating points at the three corners). With the mirrored current alone, the
   operating point of the bias block's tail start bench (benches/bias_tail_start.cir) failed to converge at slow.
-  The always-on current keeps the ladder at about 60 µA from vdd25 while the bias block is off. From a 200 ns
+  The always-on current keeps the reference and the ladder running, about 63 µA from vdd25 at tt, while the tail
+  reference has no input. From a 200 ns
   supply ramp with every node at zero, the top tap passed 1.5 V after 177 ns (tt), 183 ns (slow) and 171 ns
   (fast) and settled at its operating point.
 - The ladder's diode is 8 µm in two fingers instead of 20 µm in four. At that density its drop moves with the C-V

@@ -3,7 +3,7 @@
 Each tank node carries four AC-coupled sg13_hv_nmos varactors (slices) instead of one. Every slice has its own
 gate bias, so the C-V edges of the four slices are spread over vctrl and their sum tunes evenly from 0.3 to 0.9 V.
 The gate biases come from an rppd ladder on top of a diode-connected sg13_hv_nmos, so the whole ladder moves with
-the hv threshold. The ladder current (20 µA at 27 °C) is the threshold of another hv NMOS over a 68.9 µm rppd
+the hv threshold. The ladder current (21 µA at typical) is the threshold of another hv NMOS over a 69.25 µm rppd
 resistor, so the tap steps do not follow rppd's corners (vco_span_corners.md).
 
 | Slice | Gate bias at typical (V) | Varactor (W x L) | Coupler |
