@@ -171,3 +171,10 @@ follow the hv threshold, which is highest at ss and -40 °C. The taps there lie 
 (0.945 V from the diode to the top tap, against 0.864 V), where the former PTAT current gave cold corners narrower
 steps, and the pairs that switch bit 0 only fell from 2.34 and 2.49 steps to about 2.16 and 2.22. No other
 crossing was run.
+
+## Not run
+
+The loop bench, pfdcp and the crossings other than slow_cold were not run on this circuit. The loop bench's first
+operating point (benches/loop_guess.cir with the modulator replaced by grounded P inputs, by hand in build/) found
+a solution at the tt and slow supplies on commit 6c237f9, with the taps at their blocks-run values. The same hand
+deck found none with the circuit of S8 at the slow supplies, so it is not exactly the bench's deck.
