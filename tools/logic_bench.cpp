@@ -894,9 +894,11 @@ int main(int argc, char** argv)
     }
 
     // Read the listed misses, each a case that fails today and stands in signoff/pending
+    // A set given on the command line has its own corner name, so every failure there counts
     std::map<std::string, bool> listed;
     try {
-        listed = read_listed_misses(listed_misses_file);
+        if (argc == 1)
+            listed = read_listed_misses(listed_misses_file);
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
         return 1;
