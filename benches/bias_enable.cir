@@ -7,7 +7,7 @@
 Vdd vdd 0 {vdd}
 Vdd25 vdd25 0 {vdd25}
 Ven en 0 PWL(0 0 5u 0 5.001u {vdd} 15u {vdd} 15.001u 0)
-X1 vdd vdd25 0 en icp ivco icml iout vpreset bias
+X1 vdd vdd25 0 en icp ivco icml iout vpreset 0 0 bias
 
 * users' input diodes, each behind an ammeter
 Vpump vpump 0 {vdd}

@@ -5,7 +5,7 @@
 * supplies, en tied high
 Vdd vdd 0 {vdd}
 Vdd25 vdd25 0 {vdd25}
-X1 vdd vdd25 0 vdd icp ivco icml iout vpreset bias
+X1 vdd vdd25 0 vdd icp ivco icml iout vpreset 0 0 bias
 
 * users' input diodes, each behind an ammeter
 Vpump vpump 0 {vdd}

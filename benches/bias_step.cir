@@ -6,7 +6,7 @@
 * 50 mV steps on vdd, then on vdd25, with 1 ns edges
 Vdd vdd 0 PWL(0 {vdd} 5u {vdd} 5.001u {vdd+0.05} 10u {vdd+0.05} 10.001u {vdd})
 Vdd25 vdd25 0 PWL(0 {vdd25} 15u {vdd25} 15.001u {vdd25+0.05})
-X1 vdd vdd25 0 vdd icp ivco icml iout vpreset bias
+X1 vdd vdd25 0 vdd icp ivco icml iout vpreset 0 0 bias
 
 * users' input diodes, each behind an ammeter
 Vcp dcp icp 0

@@ -43,7 +43,7 @@ Vcode3 pc3 0 {code3v}
 Vcode4 pc4 0 {code4v}
 
 * Bias, detector, pump and filter on transistors
-Xbias vdd vdd25 0 vdd ibias_cp ibias_vco ibias_cml ibias_out vpreset_ref bias
+Xbias vdd vdd25 0 vdd ibias_cp ibias_vco ibias_cml ibias_out vpreset_ref 0 0 bias
 Xpfd ref div up upb dn dnb qwin early vdd 0 pfd
 Xcp up upb dn dnb qwin cpout pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0 0 0 0 0 0 0 preset vpreset ibias_cp vdd 0 cp
 Xlf cpout vctrl 0 lf

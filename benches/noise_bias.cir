@@ -6,7 +6,7 @@
 * the output noise current is 1/100 of the noise voltage across it.
 Vdd vdd 0 {vdd} ac 1
 Vdd25 vdd25 0 {vdd25}
-X1 vdd vdd25 0 vdd icp ivco icml iout vpreset bias
+X1 vdd vdd25 0 vdd icp ivco icml iout vpreset 0 0 bias
 
 * pump input diode
 Vpump vpump 0 {vdd}

@@ -41,7 +41,7 @@ XM1 mid gate vdd25 vdd25 sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u
 XM2 out casc mid vdd25 sg13_hv_pmos w=16u l=1u ng=2 as=5.44p ad=3.04p ps=33.4u pd=16.8u
 .ends bias_source25
 
-.subckt bias vdd vdd25 vss en ibias_cp ibias_vco ibias_cml ibias_out vpreset
+.subckt bias vdd vdd25 vss en ibias_cp ibias_vco ibias_cml ibias_out vpreset preset_low preset_high
 
 * enable inverter, minimum devices
 XMen1 enb en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -101,9 +101,32 @@ XR0 b q2 vss rppd w=2u l=50.2u
 XR1a a vss vss rppd w=2u l=350.5u
 XR1b b vss vss rppd w=2u l=350.5u
 
-* output resistor, 0.8 V at 23.3 uA, tapped at 0.6 V
-XR3a vbg vpreset vss rppd w=2u l=66.1u
-XR3b vpreset vss vss rppd w=2u l=199u
+* output resistor, 0.9 V at 23.3 uA in three equal segments, tapped at 0.6 and 0.3 V
+* Equal segments match, so the low and high taps lie symmetric about the middle at every corner. The top
+* tap is vbg itself, which leaves the output sources 0.24 V at slow, enough for their 0.1 V of saturation.
+XR3a vbg tapm vss rppd w=2u l=100.3u
+XR3b tapm tapl vss rppd w=2u l=100.3u
+XR3c tapl vss vss rppd w=2u l=100.3u
+
+* preset level select, middle tap unless preset_low or preset_high is high
+* No DC current flows into vpreset, so the switches only set its settling into the pump's buffer gates.
+XMl1 plb preset_low vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMl2 plb preset_low vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMh1 phb preset_high vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMh2 phb preset_high vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMm1 pmx preset_low vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm2 pmb preset_high pmx vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMm3 pmb preset_low vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMm4 pmb preset_high vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMm5 pmbb pmb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMm6 pmbb pmb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* transmission gates, so each tap passes with either device on at every corner
+XSl1 tapl preset_low vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSl2 tapl plb vpreset vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSm1 tapm pmb vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSm2 tapm pmbb vpreset vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XSh1 vbg preset_high vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XSh2 vbg phb vpreset vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * error amplifier
 * The B input drives the diode side, so the loop through the junctions is negative.
@@ -252,6 +275,10 @@ Cw18 pgf vss 20f
 Cw19 tmr vss 5f
 * estimated wire load
 Cw10 vpreset vss 10f
+* estimated wire load
+Cw20 tapm vss 5f
+* estimated wire load
+Cw21 tapl vss 5f
 * estimated wire load
 Cw11 st vss 5f
 * estimated wire load

@@ -293,6 +293,89 @@ TEST(step_check_rejects_unmatched_or_garbled_runs)
     CHECK_THROWS(MeasError, compare_step_runs(charges, charges, 1.4e-12, std::nan(""), 0, 0, 0));
 }
 
+// vctrl stepping from 0.3 to 0.9 V at 50 ns with a 100 ns time constant, sampled every ns, optionally ringing
+Trace preset_step(double ring_v)
+{
+    Trace trace;
+    for (int i = 0; i <= 1500; ++i) {
+        double t = i * 1e-9;
+        double v = 0.3;
+        if (t > 50e-9) {
+            double x = (t - 50e-9) / 100e-9;
+            v = 0.9 - 0.6 * std::exp(-x) + ring_v * std::exp(-x / 4) * std::sin(2 * pi * x / 2);
+        }
+        trace.t.push_back(t);
+        trace.v.push_back(v);
+    }
+    return trace;
+}
+
+TEST(settle_time_reads_a_known_step)
+{
+    // 0.6 V exp(-t / 100 ns) reaches 2 mV after 100 ns ln(300), 570.4 ns
+    double settle = settle_time(preset_step(0), 50e-9, 0.9, 2e-3);
+    std::printf("     %.1f ns for %.1f ns\n", settle * 1e9, 100 * std::log(300.0));
+    CHECK_NEAR(settle, 100e-9 * std::log(300.0), 1e-9);
+
+    // Ringing that leaves the band again counts until its last exit
+    double ringing = settle_time(preset_step(20e-3), 50e-9, 0.9, 2e-3);
+    std::printf("     ringing %.1f ns\n", ringing * 1e9);
+    CHECK(ringing > settle + 200e-9);
+
+    // A trace that never leaves the band has settled at once
+    CHECK_NEAR(settle_time(preset_step(0), 1400e-9, 0.9, 2e-3), 0, 1e-15);
+}
+
+TEST(settle_time_rejects_bad_input)
+{
+    Trace step = preset_step(0);
+    CHECK_THROWS(MeasError, settle_time(Trace{}, 0, 0.9, 2e-3));
+    CHECK_THROWS(MeasError, settle_time(step, 2e-6, 0.9, 2e-3));
+    CHECK_THROWS(MeasError, settle_time(step, 50e-9, 0.9, 0));
+    CHECK_THROWS(MeasError, settle_time(step, 50e-9, 0.95, 2e-3));
+    Trace garbled = step;
+    garbled.v[700] = std::nan("");
+    CHECK_THROWS(MeasError, settle_time(garbled, 50e-9, 0.9, 2e-3));
+    Trace backwards = step;
+    std::swap(backwards.t[10], backwards.t[11]);
+    CHECK_THROWS(MeasError, settle_time(backwards, 50e-9, 0.9, 2e-3));
+    Trace unequal = step;
+    unequal.v.pop_back();
+    CHECK_THROWS(MeasError, settle_time(unequal, 50e-9, 0.9, 2e-3));
+}
+
+TEST(block_means_read_the_dummy_error_with_its_sign)
+{
+    // dmy 10 mV above out over the first 128 ns, 20 mV below it over the next, out rippling at 125 MHz
+    Trace dmy, out;
+    for (int i = 0; i <= 2560; ++i) {
+        double t = i * 0.1e-9;
+        double ripple = 5e-3 * std::sin(2 * pi * 125e6 * t);
+        out.t.push_back(t);
+        out.v.push_back(0.6 + ripple);
+        dmy.t.push_back(t);
+        dmy.v.push_back(0.6 + ripple + (t < 128e-9 ? 10e-3 : -20e-3));
+    }
+    std::vector<double> means = block_means(difference(dmy, out), 0, 128e-9, 2);
+    std::printf("     %+.3f and %+.3f mV\n", means[0] * 1e3, means[1] * 1e3);
+    CHECK_NEAR(means[0], 10e-3, 0.05e-3);
+    CHECK_NEAR(means[1], -20e-3, 0.05e-3);
+    CHECK_NEAR(largest_magnitude(means), -20e-3, 0.05e-3);
+    CHECK_THROWS(MeasError, block_means(difference(dmy, out), 0, 128e-9, 3));
+    CHECK_THROWS(MeasError, block_means(difference(dmy, out), 0, 128e-9, 0));
+    CHECK_THROWS(MeasError, block_means(Trace{}, 0, 128e-9, 1));
+}
+
+TEST(largest_magnitude_is_picked_in_either_order)
+{
+    CHECK_NEAR(largest_magnitude({5e-3, -8e-3}), -8e-3, 1e-15);
+    CHECK_NEAR(largest_magnitude({-8e-3, 5e-3}), -8e-3, 1e-15);
+    CHECK_NEAR(largest_magnitude({8e-3, -5e-3}), 8e-3, 1e-15);
+    CHECK_NEAR(largest_magnitude({-5e-3, 8e-3}), 8e-3, 1e-15);
+    CHECK_THROWS(MeasError, largest_magnitude({}));
+    CHECK_THROWS(MeasError, largest_magnitude({1e-3, std::nan("")}));
+}
+
 TEST_MAIN
 
 TEST(header_seed_reads_the_first_seed)

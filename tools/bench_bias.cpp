@@ -46,7 +46,7 @@ constexpr std::size_t output_count = 4;
 
 std::string block_line()
 {
-    return "X1 vdd vdd25 0 vdd icp ivco icml iout vpreset bias\n";
+    return "X1 vdd vdd25 0 vdd icp ivco icml iout vpreset 0 0 bias\n";
 }
 
 // Copies of the users' input diodes, each behind an ammeter that reads the delivered current

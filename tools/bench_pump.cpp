@@ -12,6 +12,7 @@
 #include <vector>
 
 #include "../meas/meas.h"
+#include "../model/modulator_noise.h"
 #include "bench_vco.h"
 
 namespace thudra {
@@ -60,6 +61,25 @@ constexpr double step_ceiling_s = 100e-12;
 // at vlock, and the window before the judged one shows what drift is left.
 constexpr int lock_cycles = 9;
 constexpr int judged_cycles = 4;
+
+// Preset levels run: the low level from the start, a step to the high level at preset_step_s and to the middle at
+// preset_middle_s. Each level is read over the last preset_read_s before it changes.
+constexpr double preset_step_s = 50e-9;
+constexpr double preset_middle_s = 1.55e-6;
+constexpr double preset_stop_s = 2.55e-6;
+constexpr double preset_read_s = 40e-9;
+constexpr double preset_band_v = 2e-3;
+constexpr double preset_ceiling_s = 2e-9;
+
+// Modulated run: low mode at a channel whose MASH sequence does not repeat within the run, the pump at the low
+// mode's trimmed code for it (PUMP_BASE_LOW 25), judged in 16-cycle blocks from the start. The filter starts 20 mV
+// above the lock point, so the loop is still pulling in and its pulses lean one way, as after a release.
+constexpr double modulated_n = 20.0713;
+constexpr int modulated_code = 25;
+constexpr double modulated_start_offset_v = 20e-3;
+constexpr int modulated_block_cycles = 16;
+constexpr int modulated_blocks = 3;
+constexpr double modulated_ceiling_s = 100e-12;
 
 // One pump with the DAC held at zero and preset low
 std::string pump_line(const std::string& name, const std::string& switches, const std::string& out, int code,
@@ -475,7 +495,173 @@ LockResult run_lock(const Corner& corner, double vlock, double start_offset_s, d
     return result;
 }
 
+struct PresetRun {
+    double low_v = 0, mid_v = 0, high_v = 0;
+    double error_v = 0;  // largest vctrl minus vpreset at the three levels
+    double settle_s = 0;
+};
+
+// Pump and filter held by preset at the bias block's three levels, stepped low, high, middle
+PresetRun run_preset_levels(const Corner& corner, const std::string& name, double ceiling)
+{
+    run_bench_deck(corner, "pfdcp_preset_levels", name,
+                   {{"tstep", spice_number(preset_step_s)},
+                    {"tmid", spice_number(preset_middle_s)},
+                    {"tstop", spice_number(preset_stop_s)},
+                    {"tmax", spice_number(ceiling)}});
+    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_preset_levels.dat"), 5);
+    const Trace& vctrl = trace[0];
+    const Trace& vpreset = trace[1];
+
+    // Read each level and its tap over the last stretch before the level changes
+    const double ends[3] = {preset_step_s, preset_middle_s, preset_stop_s};
+    double level[3], tap[3];
+    std::vector<double> errors;
+    for (int k = 0; k < 3; ++k) {
+        level[k] = mean_over(vctrl, ends[k] - preset_read_s, ends[k]);
+        tap[k] = mean_over(vpreset, ends[k] - preset_read_s, ends[k]);
+        errors.push_back(level[k] - tap[k]);
+    }
+    PresetRun run;
+    run.low_v = level[0];
+    run.high_v = level[1];
+    run.mid_v = level[2];
+    run.error_v = largest_magnitude(errors);
+    if (!(run.low_v < run.mid_v && run.mid_v < run.high_v))
+        throw MeasError(name + ": the preset levels are not in order low, middle, high");
+
+    // Time from the low-to-high step until vctrl stays within 2 mV of the high level
+    run.settle_s = settle_time(window(vctrl, preset_step_s, preset_middle_s), preset_step_s, run.high_v,
+                               preset_band_v);
+    std::fprintf(stderr,
+                 "pump: preset levels low %.4f V (tap %.4f), middle %.4f V (tap %.4f), high %.4f V (tap %.4f), "
+                 "largest error %+.2f mV, low to high within 2 mV in %.3f us\n",
+                 run.low_v, tap[0], run.mid_v, tap[2], run.high_v, tap[1], run.error_v * 1e3, run.settle_s * 1e6);
+    return run;
+}
+
+struct ModulatedRun {
+    std::vector<double> block_error_v;
+    double dummy_error_v = 0;
+    double trim_swing_v = 0;
+    double offset_span_s = 0;
+};
+
+// Detector, pump and filter in lock around a behavioural oscillator, the divider lagging by the modulator's sequence
+ModulatedRun run_modulated(const Corner& corner, double kvco_hz_per_v, const std::string& name, double ceiling)
+{
+    // Write the lag in oscillator cycles, each value set a quarter period before its rising reference edge
+    const int cycles = modulated_blocks * modulated_block_cycles;
+    std::vector<double> lag = quantisation_phase(mash_moduli(modulated_n, cycles + 2), modulated_n);
+    std::ostringstream source;
+    source << "* Divider lag in oscillator cycles, MASH 1-1-1 at N " << spice_number(modulated_n)
+           << ", written by the pump bench\n";
+    source << "vlag lag 0 pwl(0 " << spice_number(lag[0]);
+    for (int k = 1; k <= cycles + 1; ++k) {
+        double change = k * period_s;
+        source << "\n+ " << spice_number(change) << " " << spice_number(lag[k - 1]) << " "
+               << spice_number(change + 100e-12) << " " << spice_number(lag[k]);
+    }
+    source << ")\nrlag lag 0 1k\n";
+    write_run_file(corner, "pfdcp_modulated_lag.inc", source.str());
+
+    const double stop = cycles * period_s + 1e-9;
+    run_bench_deck(corner, "pfdcp_modulated", name,
+                   {{"vstart", spice_number(0.6 + modulated_start_offset_v)},
+                    {"ndiv", spice_number(modulated_n)},
+                    {"kvco", spice_number(kvco_hz_per_v)},
+                    {"pumpcode", std::to_string(modulated_code)},
+                    {"tstop", spice_number(stop)},
+                    {"tmax", spice_number(ceiling)}});
+    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_modulated.dat"), 6);
+
+    // Every reference edge must find its divider edge within the lag's span, or the run has slipped
+    std::vector<double> ref_edges = crossings(trace[0], corner.vdd / 2, Edge::rising);
+    std::vector<double> div_edges = crossings(trace[1], corner.vdd / 2, Edge::rising);
+    if (ref_edges.size() != static_cast<std::size_t>(cycles))
+        throw MeasError(name + ": expected " + std::to_string(cycles) + " reference edges");
+    std::vector<double> offsets = edge_offsets(ref_edges, div_edges);
+    ModulatedRun run;
+    run.offset_span_s = worst_max(offsets) - worst_min(offsets);
+    if (worst_abs(offsets) > 2e-9)
+        throw MeasError(name + ": a divider edge is more than 2 ns from its reference edge");
+
+    // Dummy-node error in 16-cycle blocks, and the trim line's swing
+    Trace error = difference(trace[3], trace[2]);
+    run.block_error_v = block_means(error, 0, modulated_block_cycles * period_s, modulated_blocks);
+    run.dummy_error_v = largest_magnitude(run.block_error_v);
+    run.trim_swing_v = peak_to_peak(trace[4], 0, cycles * period_s);
+    std::fprintf(stderr, "pump: modulated at N %.4f, code %d: dmy - out over 16-cycle blocks (mV):",
+                 modulated_n, modulated_code);
+    for (double value : run.block_error_v)
+        std::fprintf(stderr, " %+.1f", value * 1e3);
+    std::fprintf(stderr, "; trim line swing %.1f mV, divider offsets span %.0f ps\n", run.trim_swing_v * 1e3,
+                 run.offset_span_s * 1e12);
+    return run;
+}
+
 }  // namespace
+
+double settle_time(const Trace& trace, double t_from, double final_v, double band_v)
+{
+    if (trace.t.size() < 2 || trace.t.size() != trace.v.size())
+        throw MeasError("settle_time: trace has fewer than 2 points or unequal lengths");
+    if (!(band_v > 0) || !std::isfinite(final_v) || !std::isfinite(t_from))
+        throw MeasError("settle_time: the band must be positive and the final value a number");
+    if (t_from < trace.t.front() || t_from > trace.t.back())
+        throw MeasError("settle_time: the trace does not reach the start time");
+    for (std::size_t i = 0; i < trace.t.size(); ++i)
+        if (!std::isfinite(trace.t[i]) || !std::isfinite(trace.v[i]) || (i > 0 && !(trace.t[i] > trace.t[i - 1])))
+            throw MeasError("settle_time: a sample is not a number or out of order");
+
+    // Find the last sample outside the band
+    std::size_t last_out = trace.t.size();
+    for (std::size_t i = 0; i < trace.t.size(); ++i)
+        if (trace.t[i] >= t_from && std::fabs(trace.v[i] - final_v) > band_v)
+            last_out = i;
+    if (last_out == trace.t.size())
+        return 0;
+    if (last_out + 1 >= trace.t.size())
+        throw MeasError("settle_time: outside the band at the end of the trace");
+
+    // Interpolate the entry into the band
+    double before = std::fabs(trace.v[last_out] - final_v);
+    double after = std::fabs(trace.v[last_out + 1] - final_v);
+    double fraction = before > after ? (before - band_v) / (before - after) : 0.0;
+    return trace.t[last_out] + fraction * (trace.t[last_out + 1] - trace.t[last_out]) - t_from;
+}
+
+std::vector<double> block_means(const Trace& trace, double t0, double block_s, int count)
+{
+    if (count < 1 || !(block_s > 0))
+        throw MeasError("block_means: need one or more blocks of positive length");
+    if (trace.t.size() < 2 || trace.t.size() != trace.v.size())
+        throw MeasError("block_means: trace has fewer than 2 points or unequal lengths");
+    if (t0 < trace.t.front() || t0 + count * block_s > trace.t.back() * (1 + 1e-12))
+        throw MeasError("block_means: the trace does not cover every block");
+    std::vector<double> means;
+    for (int k = 0; k < count; ++k) {
+        double value = mean_over(trace, t0 + k * block_s, std::min(t0 + (k + 1) * block_s, trace.t.back()));
+        if (!std::isfinite(value))
+            throw MeasError("block_means: a block's mean is not a number");
+        means.push_back(value);
+    }
+    return means;
+}
+
+double largest_magnitude(const std::vector<double>& values)
+{
+    if (values.empty())
+        throw MeasError("largest_magnitude: no values");
+    double largest = 0;
+    for (double value : values) {
+        if (!std::isfinite(value))
+            throw MeasError("largest_magnitude: a value is not a number");
+        if (std::fabs(value) > std::fabs(largest))
+            largest = value;
+    }
+    return largest;
+}
 
 // The tone is fitted together with a line, because a control voltage still settling would otherwise leak into
 // the fundamental, and a line removed on its own takes part of the tone with it
@@ -745,6 +931,24 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
     figures.set("static_phase_error_ps", worst_abs(offsets_ps));
     figures.set("static_phase_drift_ps", worst_abs(drifts_ps));
     figures.set("ref_spur_dbc", worst_max(spurs_dbc));
+
+    // Preset levels from the bias block, and the dummy node through a modulated pulse train
+    if (sample) {
+        std::fprintf(stderr, "pump: mismatch sample: preset and modulated runs left out, so no preset_* or "
+                             "dummy_error_mv\n");
+    } else {
+        std::fprintf(stderr, "pump: preset levels from the bias block\n");
+        PresetRun preset = run_preset_levels(corner, "pump_preset_levels", preset_ceiling_s);
+        figures.set("preset_low_v", preset.low_v);
+        figures.set("preset_mid_v", preset.mid_v);
+        figures.set("preset_high_v", preset.high_v);
+        figures.set("preset_level_error_mv", preset.error_v * 1e3);
+        figures.set("preset_settle_us", preset.settle_s * 1e6);
+        std::fprintf(stderr, "pump: modulated pulse train, low mode\n");
+        ModulatedRun modulated = run_modulated(corner, gain.kvco_hz_per_v, "pump_modulated", modulated_ceiling_s);
+        figures.set("dummy_error_mv", modulated.dummy_error_v * 1e3);
+        figures.set("trim_swing_mv", modulated.trim_swing_v * 1e3);
+    }
     std::fprintf(stderr, "pump: %.1f s of ngspice CPU\n", child_cpu_seconds());
 }
 
@@ -762,6 +966,18 @@ void measure_pump_for_model(const Corner& corner, PumpFit& fit)
     DacRun dac = run_dac(corner, 0.6, guide_spacing_s, step_ceiling_s);
     fit.dac_unit_a = dac.charge.sink_c / fit.qwin_s;
     fit.dac_source_ratio = dac.charge.source_c / dac.charge.sink_c;
+
+    // Take the preset levels and the low-to-high settling
+    measure_preset_levels(corner, fit);
+}
+
+void measure_preset_levels(const Corner& corner, PumpFit& fit)
+{
+    PresetRun run = run_preset_levels(corner, "pump_preset_levels", preset_ceiling_s);
+    fit.preset_low_v = run.low_v;
+    fit.preset_mid_v = run.mid_v;
+    fit.preset_high_v = run.high_v;
+    fit.preset_settle_s = run.settle_s;
 }
 
 std::string header_seed(const std::string& path)
@@ -839,7 +1055,32 @@ void bench_pump_step_check(const Corner& corner, Figures& figures)
     figures.set("step_check_charge_pct", check.charge_pct);
     figures.set("step_check_overlap_ps", check.overlap_s * 1e12);
     figures.set("step_check_offset_ps", check.offset_s * 1e12);
-    figures.set("step_check_pass", check.pass ? 1 : 0);
+    bool pass = check.pass;
+
+    // Preset levels and the modulated run against half their step ceiling
+    std::vector<PresetRun> presets;
+    std::vector<ModulatedRun> modulated;
+    for (double scale : {1.0, 0.5}) {
+        std::string suffix = scale < 1 ? "_half" : "";
+        presets.push_back(run_preset_levels(corner, "pump_preset_levels" + suffix, scale * preset_ceiling_s));
+        modulated.push_back(run_modulated(corner, gain.kvco_hz_per_v, "pump_modulated" + suffix,
+                                          scale * modulated_ceiling_s));
+    }
+    double level_v = std::max({std::fabs(presets[0].low_v - presets[1].low_v),
+                               std::fabs(presets[0].mid_v - presets[1].mid_v),
+                               std::fabs(presets[0].high_v - presets[1].high_v)});
+    double settle_s = std::fabs(presets[0].settle_s - presets[1].settle_s);
+    std::vector<double> block_v;
+    for (std::size_t k = 0; k < modulated[0].block_error_v.size(); ++k)
+        block_v.push_back(modulated[0].block_error_v[k] - modulated[1].block_error_v[k]);
+    double dummy_v = std::fabs(largest_magnitude(block_v));
+    std::fprintf(stderr, "pump: step check: preset levels %.3f mV (at most 0.2), settle %.1f ns (10), dummy-node "
+                         "block means %.2f mV (1)\n", level_v * 1e3, settle_s * 1e9, dummy_v * 1e3);
+    figures.set("step_check_preset_mv", level_v * 1e3);
+    figures.set("step_check_preset_settle_ns", settle_s * 1e9);
+    figures.set("step_check_dummy_mv", dummy_v * 1e3);
+    pass = pass && level_v <= 0.2e-3 && settle_s <= 10e-9 && dummy_v <= 1e-3;
+    figures.set("step_check_pass", pass ? 1 : 0);
 }
 
 }  // namespace thudra

@@ -26,6 +26,11 @@ struct PumpFit {
     double dac_unit_a = 0;         // sink current a DAC code over the window, from the DAC's charge run
     double dac_source_ratio = 0;   // source's charge a code over the sink's
     double static_phase_s = 0;  // mean divider-minus-reference edge offset in lock at vctrl 0.6 V
+
+    double preset_low_v = 0;    // vctrl held at each preset level from the bias block
+    double preset_mid_v = 0;
+    double preset_high_v = 0;
+    double preset_settle_s = 0; // vctrl within 2 mV of the high level after a step from the low level
 };
 
 // Magnitude of the component at f over [t0, t1] of a trace, fitted together with a straight line.
@@ -63,9 +68,24 @@ DacCharge dac_charge(const std::vector<std::pair<int, int>>& units, const std::v
 double mismatch_pct(double up_a, double down_a);
 double dac_ratio_pct(double source_a, double sink_a);
 
+// Time from t_from until the trace last enters the band of final_v +- band_v, interpolated at the entry, or zero
+// when it never leaves the band. Throws MeasError for an empty, unequal or garbled trace, a trace that does not
+// reach t_from, a band that is not positive, or a trace still outside the band at its end.
+double settle_time(const Trace& trace, double t_from, double final_v, double band_v);
+
+// Means of a trace over count consecutive blocks of block_s from t0. Throws MeasError when the trace does not
+// cover every block, a block is not positive or count is below 1.
+std::vector<double> block_means(const Trace& trace, double t0, double block_s, int count);
+
+// The value of largest magnitude, with its sign. Throws MeasError for no values or one that is not a number.
+double largest_magnitude(const std::vector<double>& values);
+
 // DC currents, charge against phase into the filter and integer lock at vctrl 0.3, 0.6 and 0.9 V around a
 // behavioural oscillator
 void bench_pump(const thudra::Corner& corner, thudra::Figures& figures, PumpFit& fit);
+
+// The pump held at each preset level from the bias block, and the settling of a low-to-high step, for the loop model
+void measure_preset_levels(const thudra::Corner& corner, PumpFit& fit);
 
 // The pump currents, overlap and window alone, for the loop model of the blocks bench
 void measure_pump_for_model(const thudra::Corner& corner, PumpFit& fit);

@@ -8,7 +8,7 @@
 + clk_outp clk_outn vctrl t1p t1n t2p t2n vdd vdd25 vss
 
 * Bias
-Xbias vdd vdd25 vss en ibias_cp ibias_vco ibias_cml ibias_out vpreset_ref bias
+Xbias vdd vdd25 vss en ibias_cp ibias_vco ibias_cml ibias_out vpreset_ref vss vss bias
 
 * Detector, pump and filter
 Xpfd ref div up upb dn dnb qwin early vdd vss pfd
