@@ -65,8 +65,8 @@ constexpr int judged_cycles = 4;
 // Preset levels run: the low level from the start, a step to the high level at preset_step_s and to the middle at
 // preset_middle_s. Each level is read over the last preset_read_s before it changes.
 constexpr double preset_step_s = 50e-9;
-constexpr double preset_middle_s = 1.55e-6;
-constexpr double preset_stop_s = 2.55e-6;
+constexpr double preset_middle_s = 3.55e-6;
+constexpr double preset_stop_s = 4.55e-6;
 constexpr double preset_read_s = 40e-9;
 constexpr double preset_band_v = 2e-3;
 constexpr double preset_ceiling_s = 4e-9;
