@@ -6,7 +6,7 @@
 .include cells.spice
 .include sg13g2_stdcell.spice
 .option klu
-.param tstep=50n tmid=3.55u tstop=4.55u tmax=4n
+.param tstep=50n tmid=3.55u tstop=4.55u tmax=8n
 .csparam tstop={tstop} tmax={tmax}
 
 * supplies, preset and the level selects

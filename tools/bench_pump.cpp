@@ -69,7 +69,7 @@ constexpr double preset_middle_s = 3.55e-6;
 constexpr double preset_stop_s = 4.55e-6;
 constexpr double preset_read_s = 40e-9;
 constexpr double preset_band_v = 2e-3;
-constexpr double preset_ceiling_s = 4e-9;
+constexpr double preset_ceiling_s = 8e-9;
 
 // Modulated run: low mode at a channel whose MASH sequence does not repeat within the run, the pump at the low
 // mode's trimmed code for it (PUMP_BASE_LOW 25), judged in 16-cycle blocks from the start. The filter starts 20 mV
