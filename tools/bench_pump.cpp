@@ -547,7 +547,7 @@ struct ModulatedRun {
     double offset_span_s = 0;
 };
 
-// Detector, pump and filter in lock around a behavioural oscillator, the divider lagging by the modulator's sequence
+// Detector, pump and filter pulling in around a behavioural oscillator, the divider lagging by the MASH sequence
 ModulatedRun run_modulated(const Corner& corner, double kvco_hz_per_v, const std::string& name, double ceiling)
 {
     // Write the lag in oscillator cycles, each value set a quarter period before its rising reference edge
