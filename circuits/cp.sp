@@ -203,10 +203,8 @@ XCS2 vgp vdd cap_cmim w=57.7u l=57.7u
 * the pump's own up/down error, which must not reach the DAC's sinks and unbalance the DAC.
 * Like the servo it takes out through bin, so it keeps working while preset ties dmy to out.
 Xtrim dmy bin vbd ibias vbn vdd vss cp_ota_servo
-* integrating capacitor, 2.5 pF
-* The modulator's pulses lean one way while the loop pulls in, and the trim must take the changed mean current
-* off the buffer within a 16-cycle block. With 10 pF the dummy node's 16-cycle mean sat 14 mV above out at slow.
-XCT1 vbd vss cap_cmim w=40.8u l=40.8u
+XCT1 vbd vss cap_cmim w=57.7u l=57.7u
+XCT2 vbd vss cap_cmim w=57.7u l=57.7u
 * trim leg, 1 mA fixed source against a sink of 0 to about 2 mA, for +-1 mA of imbalance
 * Every DAC unit that is not in its window runs into the dummy node, so the leg also takes the
 * DAC's source and sink difference, about 4% of its 4.7 mA at typical.
@@ -214,10 +212,8 @@ XTLP dmy ibias vdd vdd sg13_lv_pmos w=400u l=1u ng=40 as=136p ad=136p ps=827.2u 
 XTLN dmy vbd vss vss sg13_lv_nmos w=200u l=1u ng=40 as=68p ad=68p ps=427.2u pd=427.2u
 
 * dummy-node buffer, also the preset driver
-* Four times the first size, so bin follows the pump node's steps into the buffer's input gates. The narrow
-* gates rectified the steps and left bin 3 mV above out on average.
-XIN1 bin presetb out vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=1.36p ps=9.36u pd=9.36u
-XIP1 bin preset out vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=2.72p ad=2.72p ps=17.36u pd=17.36u
+XIN1 bin presetb out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XIP1 bin preset out vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XIN2 bin preset vpreset vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XIP2 bin presetb vpreset vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 Xbuf bin dmy dmy ibias vbn vdd vss cp_ota_buffer
