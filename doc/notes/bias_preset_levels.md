@@ -36,16 +36,24 @@ preset_settle_us is the time from the low-to-high step until vctrl stays within 
 | Figure | tt | slow | fast |
 |---|---|---|---|
 | preset_low_v (tap) | 0.2976 (0.3006) | 0.2969 (0.2994) | 0.2965 (0.3003) |
-| preset_mid_v (tap) | 0.5997 (0.6012) | 0.5989 (0.5988) | 0.5975 (0.6005) |
-| preset_high_v (tap) | 0.9013 (0.9017) | 0.9010 (0.8981) | 0.8989 (0.9008) |
-| preset_level_error_mv, largest vctrl minus tap | −3.00 | +2.89 | −3.77 |
-| preset_settle_us | 1.016 | 2.693 | 0.430 |
+| preset_mid_v (tap) | 0.5995 (0.6012) | 0.5943 (0.5989) | 0.5975 (0.6005) |
+| preset_high_v (tap) | 0.9014 (0.9017) | 0.9085 (0.8981) | 0.8989 (0.9008) |
+| preset_level_error_mv, largest vctrl minus tap | −3.00 | +10.39 | −3.77 |
+| preset_settle_us | 1.721 | 3.077 | 0.790 |
 
-These come from `source tools/dev_env.sh CORNER DIR; build/bin/characterise pfdcp` on commit 6d7df81 (schematic,
-estimated wire loads). The levels hold within 5 mV of their taps at every corner. The settling meets the 0.5 µs
-aim only at fast. The run costs 8.5 to 8.9 s of CPU a corner at an 8 ns step ceiling. Checked once at tt against a
-run at a 4 ns ceiling (characterise pfdcp-step-check, same commit), the levels agree within 0.002 mV and the
-settling within 0.3 ns.
+These come from `source tools/dev_env.sh CORNER DIR; build/bin/characterise pfdcp` on commit e684e7d (schematic,
+estimated wire loads). The levels hold within 5 mV of their taps at tt and fast. At slow the high level was still
+falling when it was read, because the trim had not recovered after 3.5 µs, so its +10.39 mV is settling rather than
+a static error, and the middle level read 1 µs later carries the same tail (−4.6 mV). The settling misses the 0.5 µs
+aim at every corner. The run costs 8.7 to 11.9 s of CPU a corner at an 8 ns step ceiling. Checked once at tt against
+a run at a 4 ns ceiling (characterise pfdcp-step-check, commit 6d7df81, whose pump had the 2.5 pF trim of the table
+below), the levels agreed within 0.002 mV and the settling within 0.3 ns. The check was not repeated on the landed
+pump.
+
+The blocks bench at tt (commit e6fa248, the final bias block with the 2.5 pF trim in the pump) gives V_BG 0.9018 V
+and bias_vpreset_v 0.6012 V, with ibias_cp 50.20 µA, ibias_vco 100.3 µA and ibias_cml 602.3 µA as before. Every
+output settles within 1.36 µs of the supply ramp, ibias_vco behind its filter being the slowest as before. The bias
+lines' share of the jitter estimate is 0.548 ps (low mode) and 0.511 ps (high mode).
 
 ## Why the step settles slowly
 
@@ -67,7 +75,7 @@ cell file:
 | trim capacitor 5 pF | 1.15 | 0.927 |
 | buffer four times as wide, trim capacitor 5 pF | 1.12 | 0.907 |
 | trim referred to out instead of bin | fails: vctrl 0.43 V at 1.5 µs against a 0.90 V level | |
-| trim capacitor 2.5 pF, bin gates four times as wide (the change in pump_dummy_modulated.md) | 0.96 | 0.928 |
+| trim capacitor 2.5 pF, bin gates four times as wide (tried for the dummy node and taken back, pump_dummy_modulated.md) | 0.96 | 0.928 |
 
 A wider buffer does not help, because its larger input gates slow vpreset (38.7 kΩ at the high tap) and the
 trim still winds up. At slow, with the high level held 3.5 µs, the landed pump took 3.08 µs and the pump with
