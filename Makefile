@@ -10,7 +10,7 @@ CROSSINGS := slow_cold fast_hot_low fast_mos_slow_passives slow_mos_fast_passive
 CROSSING_LANES ?= 2
 CROSSING_VCO_THREADS ?= 1
 
-.PHONY: all cpp quick unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical loop-step-check loop-tencycle-check crossings clean
+.PHONY: all cpp quick unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical loop-step-check loop-tencycle-check loop-low crossings clean
 
 all: cpp
 
@@ -85,6 +85,33 @@ loop-step-check: cpp
 loop-tencycle-check: cpp
 	rm -rf $(BUILD)/tencycle_check_$(CORNER)
 	set -o pipefail; source tools/dev_env.sh $(CORNER) $(BUILD)/tencycle_check_$(CORNER) && $(BIN)/characterise loop-tencycle-check | tee $(BUILD)/tencycle_check_$(CORNER)/figures.txt
+
+# Loop bench in the low mode at a channel whose modulator sequence does not repeat (F = 13631 / 2^20)
+# Slow and fast run side by side, each bench holding two ngspice processes, and typical after them. Each corner gets
+# its own folder with the commit, the figures, the log and the exit status, and a failed corner does not stop the
+# others. LOOP_LOW_CORNERS=NAME reruns one corner.
+LOOP_LOW_CHANNEL ?= 20.013
+LOOP_LOW_CORNERS ?= slow fast tt
+loop-low: cpp
+	@commit="$$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- || echo '+changes')"; \
+	run() { \
+	  dir=$(BUILD)/loop_low/$$1; rm -rf $$dir; mkdir -p $$dir; echo $$commit > $$dir/commit; \
+	  echo "== loop-low: N = $(LOOP_LOW_CHANNEL) at $$1, started $$(date -u +%H:%M:%S)"; \
+	  ( source tools/dev_env.sh $$1 $$dir && THUDRA_LOOP_CHANNEL=$(LOOP_LOW_CHANNEL) exec $(BIN)/characterise loop ) > $$dir/figures.txt 2> $$dir/log.txt; \
+	  status=$$?; echo $$status > $$dir/status; \
+	  echo "== loop-low: $$1, status $$status, ended $$(date -u +%H:%M:%S)"; \
+	}; \
+	first=$$(for c in $(LOOP_LOW_CORNERS); do [ $$c != tt ] && echo $$c; done); \
+	for c in $$first; do run $$c & done; wait; \
+	for c in $(LOOP_LOW_CORNERS); do [ $$c = tt ] && run tt; done; true
+	@for dir in $(BUILD)/loop_low/*/; do \
+	  corner=$$(basename $$dir); status=$$(cat $$dir/status 2>/dev/null || echo missing); \
+	  cpu=$$(awk '/^ngspice .*: [0-9.]+ s CPU$$/ { total += $$(NF - 2) } END { printf "%.0f", total }' $$dir/log.txt); \
+	  printf '%-6s commit %-16s status %-7s %6s s ngspice CPU\n' $$corner $$(cat $$dir/commit 2>/dev/null || echo unknown) $$status $$cpu; \
+	  sed 's/^/   /' $$dir/figures.txt; \
+	  [ "$$status" = 0 ] || echo "   $$(tail -n 1 $$dir/log.txt)"; \
+	done | tee $(BUILD)/loop_low/summary.txt; \
+	! grep -q '^[a-z]* *commit .* status [^0]' $(BUILD)/loop_low/summary.txt
 
 # Shortest benches at every crossing of the corners, outside CI
 # Blocks runs go one after another with the pfdcp runs beside them (CROSSING_LANES=1 runs everything in turn).

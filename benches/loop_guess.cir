@@ -7,13 +7,13 @@
 .include levels/vco.sp
 .include loop_pll_nodiv.sp
 
-.param fref=125e6 tref=2e-9 trelease=1e-6 vpre=0.617 bandcode=7 pumpcode=20
+.param fref=125e6 tref=2e-9 trelease=1e-6 vpre=0.617 bandcode=7 pumpcode=20 lowmode=0
 .include inc/loop_stimulus.cir
 .include inc/mash_cosim.cir
 Xmash div rstn p0 p1 p2 p3 vbench 0 mash_cosim
 
-* Whole loop less its divider: high mode, full tail, preset codes
-Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 0 vdd vdd vdd vdd pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0 0 0 0 0 0 0
+* Whole loop less its divider: the mode of lowmode, full tail, preset codes
+Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 modea modeb vdd vdd vdd pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0 0 0 0 0 0 0
 + preset vpreset vpreset_ref vdd clk_outp clk_outn vctrl t1p t1n t2p t2n vdd vdd25 0 pll_nodiv
 
 * Hold the missing divider's output low, so that no gate floats

@@ -7,8 +7,9 @@
 .include loop_oscillator.inc
 .include loop_divider.inc
 
-* tref is the first reference edge at the source, trelease the end of preset
-.param fref=125e6 tref=13.9e-9 trelease=21.5e-9 vpre=0.667 cvar=2.26e-12 pumpcode=20
+* tref is the first reference edge at the source, trelease the end of preset. The divider's edges run the
+* modulator's sequence from reset, so the modulator runs under preset for as long as the bench places the release.
+.param fref=125e6 tref=13.9e-9 trelease=21.5e-9 vpre=0.6 cvar=2.26e-12 pumpcode=20
 .param tstop=150e-9 tmax=50e-12
 .csparam tstop={tstop} tmax={tmax}
 .param code0v={vdd*(pumpcode-2*floor(pumpcode/2))}

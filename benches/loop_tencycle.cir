@@ -9,18 +9,19 @@
 .include levels/pll.sp
 
 * tplace is the pause at which the reference is placed, tphase the reference edge after the divider edge, and tmax
-* the step ceiling, 59 steps an oscillator cycle
-.param fref=125e6 tref=2e-9 trelease=1e-6 vpre=0.617 bandcode=7 pumpcode=20
-.param tplace=46.5e-9 tphase=0.5e-9 cycles=10 nchannel=27.2 tmax=5e-12 listonly=0
+* the step ceiling. With fitonly 1 the run stops under preset at tfit and writes the tank and vctrl for the
+* oscillator stand-in's fit.
+.param fref=125e6 tref=2e-9 trelease=1e-6 vpre=0.617 bandcode=7 pumpcode=20 lowmode=0
+.param tplace=46.5e-9 tphase=0.5e-9 cycles=10 nchannel=27.2 tmax=5e-12 listonly=0 fitonly=0 tfit=24e-9
 .csparam fref={fref} tplace={tplace} tphase={tphase} cycles={cycles} nchannel={nchannel} tmax={tmax}
-.csparam listonly={listonly}
+.csparam listonly={listonly} fitonly={fitonly} tfit={tfit}
 .csparam vsupply={vdd}
 .include inc/loop_stimulus.cir
 .include inc/mash_cosim.cir
 Xmash div rstn p0 p1 p2 p3 vbench 0 mash_cosim
 
-* Whole loop: high mode, full tail, preset codes
-Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 0 vdd vdd vdd vdd pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0 0 0 0 0 0 0
+* Whole loop: the mode of lowmode, full tail, preset codes
+Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 modea modeb vdd vdd vdd pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0 0 0 0 0 0 0
 + preset vpreset vpreset_ref vdd clk_outp clk_outn vctrl t1p t1n t2p t2n vdd vdd25 0 pll
 
 .include loop_hold.inc
@@ -28,7 +29,9 @@ Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 0 vdd vdd vdd vdd pc0 pc1 pc2 pc3 pc4 0
 * The run pauses once the modulator sends its sequence, predicts the time of the second divider edge from the
 * last period and the moduli in flight, moves the reference and the release to it and resumes, so that the
 * start-up is simulated once. The old reference is low at the pause and the new one is low or gated off there, so
-* the move adds no edge.
+* the move adds no edge. When the last divider edge lies too near the pause, or so early that the predicted edge
+* leaves no reference edge before it after the pause, the run gates the old reference off while it is low and
+* pauses again 0.5 ns after the next divider edge, where both conditions hold in either mode.
 .control
 set num_threads=1
 if listonly > 0.5
@@ -36,46 +39,70 @@ if listonly > 0.5
   quit
 end
 option method=trap
+if fitonly > 0.5
+  tran $&tmax $&tfit 0 $&tmax
+  wrdata loop_standin_fit.txt v(t1p)-v(t1n) v(vctrl)
+  quit
+end
 let level = vsupply / 2
 let period = 1 / fref
-let latest = tplace + 2 * 31 / (nchannel * fref) + (cycles + 2) * period
-stop when time > $&tplace
+let latest = tplace + 3 * 31 / (nchannel * fref) + (cycles + 3) * period
+let pause = tplace
+let tries = 0
+let placed = 0
+stop when time > $&pause
 tran $&tmax $&latest 0 $&tmax
 
-* Read the last two divider edges and the moduli around them
-meas tran ref_source when v(refsrc)=$&level rise=1
-meas tran ref_pfd when v(ref)=$&level rise=1
-meas tran div_last when v(div)=$&level rise=last
-let div_cut = div_last - 1n
-meas tran div_prev when v(div)=$&level rise=last to=$&div_cut
-let at_prev = div_prev - 0.1n
-let at_last = div_last - 0.1n
-let at_next = tplace - 50p
-meas tran p0_prev find v(p0) at=$&at_prev
-meas tran p1_prev find v(p1) at=$&at_prev
-meas tran p2_prev find v(p2) at=$&at_prev
-meas tran p3_prev find v(p3) at=$&at_prev
-meas tran p0_last find v(p0) at=$&at_last
-meas tran p1_last find v(p1) at=$&at_last
-meas tran p2_last find v(p2) at=$&at_last
-meas tran p3_last find v(p3) at=$&at_last
-meas tran p0_next find v(p0) at=$&at_next
-meas tran p1_next find v(p1) at=$&at_next
-meas tran p2_next find v(p2) at=$&at_next
-meas tran p3_next find v(p3) at=$&at_next
-let modulus_prev = 16 + (p0_prev gt level) + 2 * (p1_prev gt level) + 4 * (p2_prev gt level) + 8 * (p3_prev gt level)
-let modulus_last = 16 + (p0_last gt level) + 2 * (p1_last gt level) + 4 * (p2_last gt level) + 8 * (p3_last gt level)
-let modulus_next = 16 + (p0_next gt level) + 2 * (p1_next gt level) + 4 * (p2_next gt level) + 8 * (p3_next gt level)
+while tries < 2
+  * Read the last two divider edges and the moduli around them
+  meas tran ref_source when v(refsrc)=$&level rise=1
+  meas tran ref_pfd when v(ref)=$&level rise=1
+  meas tran div_last when v(div)=$&level rise=last
+  let div_cut = div_last - 1n
+  meas tran div_prev when v(div)=$&level rise=last to=$&div_cut
+  let at_prev = div_prev - 0.1n
+  let at_last = div_last - 0.1n
+  let at_next = pause - 50p
+  meas tran p0_prev find v(p0) at=$&at_prev
+  meas tran p1_prev find v(p1) at=$&at_prev
+  meas tran p2_prev find v(p2) at=$&at_prev
+  meas tran p3_prev find v(p3) at=$&at_prev
+  meas tran p0_last find v(p0) at=$&at_last
+  meas tran p1_last find v(p1) at=$&at_last
+  meas tran p2_last find v(p2) at=$&at_last
+  meas tran p3_last find v(p3) at=$&at_last
+  meas tran p0_next find v(p0) at=$&at_next
+  meas tran p1_next find v(p1) at=$&at_next
+  meas tran p2_next find v(p2) at=$&at_next
+  meas tran p3_next find v(p3) at=$&at_next
+  let modulus_prev = 16 + (p0_prev gt level) + 2 * (p1_prev gt level) + 4 * (p2_prev gt level) + 8 * (p3_prev gt level)
+  let modulus_last = 16 + (p0_last gt level) + 2 * (p1_last gt level) + 4 * (p2_last gt level) + 8 * (p3_last gt level)
+  let modulus_next = 16 + (p0_next gt level) + 2 * (p1_next gt level) + 4 * (p2_next gt level) + 8 * (p3_next gt level)
 
-* Predict the divider edge and place the reference and the release
-let cycle = (div_last - div_prev) / modulus_prev
-let div_edge = div_last + (modulus_last + modulus_next) * cycle
-let ref_first = div_edge - (period - tphase) - (ref_pfd - ref_source)
-let release = div_edge - (period - tphase - 3n)
-let release_end = release + 50p
-let run_end = div_edge + (cycles + 1) * period
-let placed = (ref_first gt (tplace + 0.1n)) * (div_last lt (tplace - 0.3n))
-echo $&div_edge $&release $&ref_first $&placed > loop_tencycle_place.txt
+  * Predict the divider edge and place the reference and the release
+  let cycle = (div_last - div_prev) / modulus_prev
+  let div_edge = div_last + (modulus_last + modulus_next) * cycle
+  let ref_first = div_edge - (period - tphase) - (ref_pfd - ref_source)
+  let release = div_edge - (period - tphase - 3n)
+  let release_end = release + 50p
+  let run_end = div_edge + (cycles + 1) * period
+  let placed = (ref_first gt (pause + 0.1n)) * (div_last lt (pause - 0.3n))
+  if placed > 0.5
+    break
+  end
+  if tries > 0.5
+    break
+  end
+
+  * Gate the old reference off and pause just after the next divider edge
+  let pause = div_last + modulus_last * cycle + 0.5n
+  alter vrefgate dc = 1
+  delete all
+  stop when time > $&pause
+  resume
+  let tries = tries + 1
+end
+echo $&div_edge $&release $&ref_first $&placed $&pause > loop_tencycle_place.txt
 if placed < 0.5
   quit
 end

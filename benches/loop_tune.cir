@@ -1,11 +1,12 @@
-* Oscillator tuning table for the loop, high mode
+* Oscillator tuning table for the loop, either mode
 .include header.spice
 .include cells.spice
 .include levels/vco.sp
 
 * Bank codes cfirst to clast (code alone by default), vctrl from vfirst to vlast in steps of vstep, each
-* point run for tstop. tc must equal the header's .temp, since it sets the PTAT reference.
-.param code=7 cfirst={code} clast={code} vfirst=0.1 vlast=1.1 vstep=0.05 tstop=10n tc=27
+* point run for tstop, in the low mode when lowmode is 1. tc must equal the header's .temp, since it sets the PTAT
+* reference.
+.param code=7 cfirst={code} clast={code} vfirst=0.1 vlast=1.1 vstep=0.05 tstop=10n tc=27 lowmode=0
 .csparam cfirst={cfirst}
 .csparam clast={clast}
 .csparam vfirst={vfirst}
@@ -22,16 +23,16 @@ Vb0 b0 0 0
 Vb1 b1 0 0
 Vb2 b2 0 0
 Vb3 b3 0 0
-Vma ma 0 0
-Vmb mb 0 {vdd25}
+Vma ma 0 {vdd25*lowmode}
+Vmb mb 0 {vdd25*(1-lowmode)}
 Vt0 tail0 0 {vdd25}
 Vt1 tail1 0 {vdd25}
 Vt2 tail2 0 {vdd25}
 X1 t1p t1n t2p t2n vctrl ibias b0 b1 b2 b3 ma mb tail0 tail1 tail2 vdd25 0 vco
 
-* Kick the tanks in opposition to start the high mode
+* Kick the tanks in opposition to start the high mode, in phase for the low mode
 Ik1 t1n t1p pulse(0 10m 20p 10p 10p 150p 1)
-Ik2 t2n t2p pulse(0 -10m 20p 10p 10p 150p 1)
+Ik2 t2n t2p pulse(0 {10m*(2*lowmode-1)} 20p 10p 10p 150p 1)
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 // Oscillator table tests
 #include "meas/meas.h"
 #include "tests/test_main.h"
+#include "tools/bench_loop.h"
 #include "tools/bench_loop_osc.h"
 
 #include <cmath>
@@ -272,6 +273,11 @@ TEST(read_point_from_wrdata)
     CHECK(point.phase == TankPhase::in_phase);
     CHECK(high_mode_fault(point).find("in phase") != std::string::npos);
 
+    // Check both points against the low mode
+    CHECK(mode_fault(point, true).empty());
+    point = read_loop_point(high, 5.5e-9);
+    CHECK(mode_fault(point, true).find("opposed") != std::string::npos);
+
     point = read_loop_point(write_point("dead.txt", 3.4e9, 0.03, pi), 5.5e-9);
     CHECK_NEAR(point.swing_v, 0.03, 1e-3);
     CHECK(std::isnan(point.freq_hz));
@@ -342,6 +348,89 @@ TEST(tuning_splits_by_code_then_by_vctrl)
     CHECK(single.size() == 1 && single[0].first_code == 12 && single[0].last_point == 0);
     CHECK_THROWS(std::logic_error, tuning_parts(7, 7, 0));
     CHECK_THROWS(std::logic_error, tuning_parts(8, 7, 3));
+}
+
+TEST(loaded_oscillation_over_window)
+{
+    // Tank at 2.5 GHz, vctrl 0.55 V before 10 ns and 0.62 V after
+    Trace tank = irregular_sine(2.5e9, 0.4, 0.3, 30e-9, 5);
+    Trace vctrl{{0, 9.99e-9, 10e-9, 30e-9}, {0.55, 0.55, 0.62, 0.62}};
+    LoadedOscillation late = loaded_oscillation(tank, vctrl, 14e-9, 26e-9);
+    std::printf("  %.4f MHz at %.4f V over %d cycles\n", late.freq_hz / 1e6, late.vctrl_v, late.cycles);
+    CHECK_REL(late.freq_hz, 2.5e9, 1e-5);
+    CHECK_NEAR(late.vctrl_v, 0.62, 1e-9);
+    CHECK(late.cycles >= 29 && late.cycles <= 30);
+    LoadedOscillation early = loaded_oscillation(tank, vctrl, 1e-9, 9e-9);
+    CHECK_NEAR(early.vctrl_v, 0.55, 1e-9);
+
+    // Reject a window past the traces, a dead tank and one that jumps in frequency
+    CHECK_THROWS(MeasError, loaded_oscillation(tank, vctrl, 20e-9, 31e-9));
+    CHECK_THROWS(MeasError, loaded_oscillation(tank, vctrl, 14e-9, 14e-9));
+    Trace dead{{0, 30e-9}, {0.01, 0.01}};
+    CHECK_THROWS(MeasError, loaded_oscillation(dead, vctrl, 14e-9, 26e-9));
+    Trace jump = irregular_sine(2.5e9, 0.4, 0.3, 30e-9, 5);
+    for (std::size_t k = 0; k < jump.t.size(); ++k)
+        if (jump.t[k] > 20e-9)
+            jump.v[k] = 0.4 * std::sin(2 * pi * (2.5e9 * 20e-9 + 3.0e9 * (jump.t[k] - 20e-9)) + 0.3);
+    CHECK_THROWS(MeasError, loaded_oscillation(jump, vctrl, 14e-9, 26e-9));
+}
+
+TEST(stand_in_scaled_to_loaded_oscillator)
+{
+    // The loaded oscillator 0.3% below the table at 0.6 V, then 0.3% above it
+    LoopBand band;
+    band.vctrl_v = table_vctrl();
+    band.freq_hz = table_frequencies(band.vctrl_v);
+    solve_band_lock(band, 3.4e9);
+    double unloaded_v = band.lock_v;
+    LoopBand slower = band;
+    LoadedOscillation loaded;
+    loaded.vctrl_v = 0.6;
+    loaded.freq_hz = table_frequency(0.6) * 0.997;
+    double scale = scale_loop_band(slower, loaded, 3.4e9);
+    CHECK_NEAR(scale, 0.997, 1e-12);
+    CHECK_REL(table_frequency(slower, 0.6), loaded.freq_hz, 1e-12);
+    CHECK_REL(slower.freq_hz.back(), table_frequency(1.1) * 0.997, 1e-12);
+
+    // Solve the scaled lock: 3.4 GHz / 0.997 lies on the 290 MHz/V segment
+    double expected = 0.5 + (3.4e9 / 0.997 - table_frequency(0.5)) / 290e6;
+    std::printf("  unloaded lock %.4f V, loaded %.4f V\n", unloaded_v, slower.lock_v);
+    CHECK_NEAR(slower.lock_v, expected, 1e-9);
+    CHECK(slower.lock_v > unloaded_v);
+    CHECK_REL(slower.kvco_lock_hz_per_v, 290e6 * 0.997, 1e-9);
+
+    LoopBand faster = band;
+    loaded.freq_hz = table_frequency(0.6) * 1.003;
+    CHECK_NEAR(scale_loop_band(faster, loaded, 3.4e9), 1.003, 1e-12);
+    CHECK(faster.lock_v < unloaded_v);
+
+    // Reject a loaded run 5% off and a ragged table
+    LoopBand off = band;
+    loaded.freq_hz = table_frequency(0.6) * 0.95;
+    CHECK_THROWS(MeasError, scale_loop_band(off, loaded, 3.4e9));
+    LoopBand ragged = band;
+    ragged.freq_hz.pop_back();
+    CHECK_THROWS(MeasError, table_frequency(ragged, 0.6));
+}
+
+TEST(loop_channel_word_mode_and_pump_code)
+{
+    LoopChannel high = loop_channel("27.2");
+    CHECK(high.integer == 27 && high.fraction == 209715 && !high.low_mode && high.pump_code == 20);
+    CHECK_NEAR(high.n, 27.2, 1e-6);
+    LoopChannel low = loop_channel("20.013");
+    CHECK(low.integer == 20 && low.fraction == 13631 && low.low_mode && low.pump_code == 20);
+    CHECK_NEAR(low.hz(), 20.013 * 125e6, 1e3);
+
+    // Trim the code as the logic does: 20 x (20 / 19.6)^2 = 20.8 and 20 x (27.2 / 27.8)^2 = 19.1
+    CHECK(loop_channel("19.6").pump_code == 21);
+    CHECK(loop_channel("27.8").pump_code == 19);
+
+    // Reject a channel between the modes, outside both and not a number
+    CHECK_THROWS(std::runtime_error, loop_channel("24"));
+    CHECK_THROWS(std::runtime_error, loop_channel("28.5"));
+    CHECK_THROWS(std::runtime_error, loop_channel("20.0x"));
+    CHECK_THROWS(std::runtime_error, loop_channel(""));
 }
 
 TEST_MAIN

@@ -2,6 +2,7 @@
 #include "bench_loop.h"
 
 #include <algorithm>
+#include <cerrno>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
@@ -28,19 +29,54 @@
 #include "bench_vco.h"
 
 namespace thudra {
+
+LoopChannel loop_channel(const std::string& text)
+{
+    errno = 0;
+    char* end = nullptr;
+    double value = std::strtod(text.c_str(), &end);
+    if (text.empty() || end == text.c_str() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+        throw std::runtime_error("loop: channel '" + text + "' is not a number");
+
+    // Take the modulator's word, 20 fraction bits
+    LoopChannel channel;
+    channel.integer = static_cast<int>(std::floor(value));
+    channel.fraction = static_cast<int>(std::lround((value - channel.integer) * 1048576.0));
+    if (channel.fraction == 1048576) {
+        ++channel.integer;
+        channel.fraction = 0;
+    }
+    channel.n = channel.integer + channel.fraction / 1048576.0;
+
+    // Find the mode and the pump code of the logic's trim rule
+    double base_n = 0;
+    if (channel.n >= 19.52 && channel.n <= 20.48) {
+        channel.low_mode = true;
+        base_n = 20.0;
+    } else if (channel.n >= 26.56 && channel.n <= 27.84) {
+        base_n = 27.2;
+    } else {
+        throw std::runtime_error("loop: channel " + text + " lies in neither mode (19.52 to 20.48, 26.56 to 27.84)");
+    }
+    long code = std::lround(loop_pump_base * (base_n / channel.n) * (base_n / channel.n));
+    channel.pump_code = static_cast<int>(std::clamp(code, 8L, 31L));
+    return channel;
+}
+
+LoopChannel loop_channel_from_environment()
+{
+    const char* text = std::getenv("THUDRA_LOOP_CHANNEL");
+    LoopChannel channel = loop_channel(text == nullptr ? "27.2" : text);
+    std::fprintf(stderr, "loop: channel N = %.7f (N_int %d, F %d/2^20), %s mode, pump code %d\n", channel.n,
+                 channel.integer, channel.fraction, channel.low_mode ? "low" : "high", channel.pump_code);
+    return channel;
+}
+
 namespace {
 
-// Channel and start of the loop run
+// Start of the loop run
 constexpr double reference_period_s = 1.0 / reference_hz;
-constexpr int channel_integer = 27;
-constexpr int channel_fraction = 209715;          // 0.2 in 20 bits
-constexpr double channel_n = channel_integer + channel_fraction / 1048576.0;
-constexpr int pump_code = 20;
-constexpr double start_offset_v = 0.05;
 constexpr double start_phase_s = 0.5e-9;          // reference edge after the divider edge
-constexpr int warm_edges = 12;                    // divider edges under preset before release
-constexpr double warm_settle_s = 30e-9;           // settling run: modulator filled
-constexpr double place_transistor_s = 46.5e-9;    // transistor run: modulator filled, first reference low
 constexpr int settle_cycles = 192;
 constexpr int window_cycles = 64;
 constexpr int counted_cycles = 10;
@@ -68,6 +104,26 @@ constexpr double lv_soa_v = 1.6;
 // The divider registers P on its output edge, so the value present at an edge sets the period that edge starts
 constexpr int modulus_latency = 0;
 
+// Release order of the settling run
+// Preset holds vctrl at the bias block's middle level while the modulator runs, and falls release_cycles reference
+// cycles after the divider first divides by the channel, as the sequencer releases the loop.
+constexpr double preset_middle_v = 0.6;
+constexpr int release_cycles = 8;
+constexpr int moduli_before_release = 40;
+
+// Placement of the transistor run: the first pause lies where the old reference is low, the first such time at
+// least place_after_s after the first period that the sequence sets (144 oscillator cycles from reset)
+constexpr double place_reference_s = 2e-9;
+constexpr double place_low_phase_s = 4.5e-9;
+constexpr double place_after_s = 3.5e-9;
+constexpr double placed_cycles = 144;
+
+// Stand-in fit on the transistor loop under preset, and the window of its check in the transistor run
+constexpr double fit_stop_s = 26e-9;
+constexpr double fit_window_s = 12e-9;
+constexpr double check_window_s = 16e-9;
+constexpr double check_end_s = 0.5e-9;
+
 void run_command(const std::string& command)
 {
     std::fprintf(stderr, "loop: %s\n", command.c_str());
@@ -81,9 +137,9 @@ std::string quote(const std::string& text)
 }
 
 // Modulus sequence of the modulator for the channel, from its RTL in Icarus
-std::vector<int> modulus_sequence(const Corner& corner, int count)
+std::vector<int> modulus_sequence(const Corner& corner, const LoopChannel& channel, int count)
 {
-    long word = (static_cast<long>(channel_integer) << 20) + channel_fraction;
+    long word = (static_cast<long>(channel.integer) << 20) + channel.fraction;
     std::string program = run_path(corner, "mash_sequence.vvp");
     std::string listing = run_path(corner, "mash_sequence.txt");
     run_command("iverilog -g2012 -o " + quote(program) + " -P mash_sequence.WORD=" + std::to_string(word) +
@@ -112,13 +168,6 @@ std::vector<double> rising_edges(const Trace& trace, double level, double t_from
     return crossings(trace, level, Edge::rising, t_from);
 }
 
-// Oscillator frequency of the stand-in's table at one control voltage, held at the table's ends as the deck's pwl is
-double table_frequency(const LoopBand& band, double vctrl)
-{
-    Trace table{band.vctrl_v, band.freq_hz};
-    return value_at(table, std::clamp(vctrl, table.t.front(), table.t.back()));
-}
-
 // Phase of each divider stand-in edge, in oscillator cycles from the start
 std::vector<double> divider_edge_phases(const std::vector<int>& moduli, double delay_cycles)
 {
@@ -137,7 +186,8 @@ std::string oscillator_include(const LoopBand& band)
     if (band.vctrl_v.size() < 2 || band.vctrl_v.size() != band.freq_hz.size())
         throw std::runtime_error("loop: the oscillator table is empty or ragged");
     std::ostringstream text;
-    text << "* High-mode code " << band.code << ", tuned every 0.05 V; written by the loop bench\n";
+    text << "* " << (band.low_mode ? "Low" : "High") << "-mode code " << band.code
+         << ", tuned every 0.05 V and scaled to the loaded oscillator; written by the loop bench\n";
     text << ".func oscillator_hz(x) = pwl(x";
     for (std::size_t k = 0; k < band.vctrl_v.size(); ++k)
         text << "\n+ , " << spice_number(band.vctrl_v[k]) << ", " << spice_number(band.freq_hz[k]);
@@ -189,15 +239,15 @@ struct SettleStart {
     double stop_s = 0;
 };
 
-SettleRun run_settle_deck(const Corner& corner, const std::string& name, const LoopBand& band,
-                          const SettleStart& start, double ceiling_s)
+SettleRun run_settle_deck(const Corner& corner, const std::string& name, const LoopChannel& channel,
+                          const LoopBand& band, const SettleStart& start, double ceiling_s)
 {
     double cpu_s = run_bench_deck(corner, "loop_settle", name,
                    {{"tref", spice_number(start.ref_first_s)},
                     {"trelease", spice_number(start.release_s)},
                     {"vpre", spice_number(start.preset_v)},
                     {"cvar", spice_number(band.cvctrl_f)},
-                    {"pumpcode", std::to_string(pump_code)},
+                    {"pumpcode", std::to_string(channel.pump_code)},
                     {"tstop", spice_number(start.stop_s)},
                     {"tmax", spice_number(ceiling_s)}});
     double level = corner.vdd / 2;
@@ -292,36 +342,46 @@ StepCheck step_check(const SettleRun& run, const SettleRun& fine)
 // Reference and release in step with a divider edge under preset
 // Under preset vctrl sits at the preset voltage, so the stand-in's phase grows at the table's frequency there and
 // its edges can be placed without a probe run. The reference and divider buffers are alike and their delays cancel.
-SettleStart settle_start(const LoopBand& band, const std::vector<double>& edge_phases)
+// The release comes 3 ns after the reference edge that leads a divider edge by start_phase_s, the first such at
+// least release_cycles reference cycles after the divider first divides by the channel.
+SettleStart settle_start(const LoopBand& band, const std::vector<double>& edge_phases, const std::vector<int>& moduli)
 {
     SettleStart start;
-    start.preset_v = band.lock_v + start_offset_v;
+    start.preset_v = preset_middle_v;
     double preset_hz = table_frequency(band, start.preset_v);
-    std::size_t index = warm_edges;
-    while (index < edge_phases.size() && edge_phases[index] / preset_hz < warm_settle_s) ++index;
+    std::size_t running = 0;
+    while (running < moduli.size() && moduli[running] == 16) ++running;
+    if (running >= moduli.size() || running >= edge_phases.size())
+        throw std::runtime_error("loop: the modulator's sequence never leaves modulus 16");
+    double running_s = edge_phases[running] / preset_hz;
+    double lead_s = reference_period_s - start_phase_s - 3e-9;
+    std::size_t index = running;
+    while (index < edge_phases.size() && edge_phases[index] / preset_hz - lead_s < running_s + release_cycles * reference_period_s)
+        ++index;
     if (index >= edge_phases.size())
-        throw std::runtime_error("loop: no divider edge after edge " + std::to_string(warm_edges) + " and " +
-                                 spice_number(warm_settle_s) + " s");
+        throw std::runtime_error("loop: no divider edge " + std::to_string(release_cycles) +
+                                 " reference cycles after the modulator starts");
     double divider_edge = edge_phases[index] / preset_hz;
     double first = divider_edge + start_phase_s;
     while (first - reference_period_s > 2e-9) first -= reference_period_s;
     start.ref_first_s = first;
-    start.release_s = divider_edge + start_phase_s - reference_period_s + 3e-9;
+    start.release_s = divider_edge - lead_s;
     start.stop_s = divider_edge + settle_cycles * reference_period_s + 1e-9;
-    std::fprintf(stderr, "loop: divider edge %zu expected at %.4f ns under preset (%.2f MHz at %.4f V), reference "
-                 "from %.4f ns, release at %.4f ns\n", index, divider_edge * 1e9, preset_hz / 1e6, start.preset_v,
-                 start.ref_first_s * 1e9, start.release_s * 1e9);
+    std::fprintf(stderr, "loop: modulator's sequence from divider edge %zu at %.4f ns, divider edge %zu expected at "
+                 "%.4f ns under preset (%.2f MHz at %.4f V), reference from %.4f ns, release at %.4f ns\n", running,
+                 running_s * 1e9, index, divider_edge * 1e9, preset_hz / 1e6, start.preset_v, start.ref_first_s * 1e9,
+                 start.release_s * 1e9);
     return start;
 }
 
-std::vector<double> write_stand_ins(const Corner& corner, const LoopBand& band, const LoopDividerFit& divider)
+std::vector<double> write_stand_ins(const Corner& corner, const LoopChannel& channel, const LoopBand& band,
+                                    const LoopDividerFit& divider, std::vector<int>& moduli)
 {
     if (!(divider.high_cycles > 1 && divider.high_cycles < 15))
         throw std::runtime_error("loop: the divider's high time of " + spice_number(divider.high_cycles) +
                                  " cycles is out of range");
-    double target_hz = channel_n * reference_hz;
-    double delay_cycles = divider.delay_s * target_hz;
-    std::vector<int> moduli = modulus_sequence(corner, warm_edges + settle_cycles + 16);
+    double delay_cycles = divider.delay_s * channel.hz();
+    moduli = modulus_sequence(corner, channel, moduli_before_release + settle_cycles + 16);
     write_run_file(corner, "loop_oscillator.inc", oscillator_include(band));
     write_run_file(corner, "loop_divider.inc", divider_include(moduli, delay_cycles, divider.high_cycles));
     return divider_edge_phases(moduli, delay_cycles);
@@ -385,10 +445,10 @@ std::string node_lines(const std::string& card, const std::vector<std::pair<std:
 // Divider state as .ic lines on the loop's divider
 // Leave the coupling capacitors' inner nodes free, because they sit on the tank, whose common mode differs from the
 // drive of the divider run; holding them would feed the tank a large current through its coil.
-std::string divider_state_lines(const Corner& corner, double& cpu_s)
+std::string divider_state_lines(const Corner& corner, const LoopChannel& channel, double& cpu_s)
 {
     cpu_s += run_bench_deck(corner, "loop_divider_state", "loop_divider_state",
-                   {{"fclock", spice_number(channel_n * reference_hz)}});
+                   {{"fclock", spice_number(channel.hz())}});
     std::vector<std::pair<std::string, double>> held;
     for (const auto& node : last_node_voltages(run_path(corner, "loop_divider_state.raw"))) {
         const std::string& name = node.first;
@@ -455,6 +515,7 @@ std::string guess_lines(const Corner& corner, const Params& params, double& cpu_
 struct TenCycleResult {
     std::vector<double> ref;
     std::vector<double> div;
+    LoadedOscillation preset;     // oscillator under preset before the pause
     int count_errors = 0;
     double correction_mv = 0;
     double start_error_ps = 0;
@@ -475,26 +536,38 @@ int sampled_modulus(const std::vector<Trace>& bits, double t, double level)
 // First guess, HBT list and hold files of the ten-cycle run at one code and preset
 struct TenCyclePlan {
     double preset_v = 0;
+    double place_s = 0;
     Params params;
     std::vector<Hbt> hbts;
     double cpu_s = 0;
 };
 
-TenCyclePlan prepare_ten_cycles(const Corner& corner, int band_code, double preset_v)
+// First pause of the ten-cycle run for the channel
+double place_time(const LoopChannel& channel)
+{
+    double earliest = placed_cycles / channel.hz() + place_after_s;
+    double place = place_reference_s + place_low_phase_s;
+    while (place < earliest) place += reference_period_s;
+    return place;
+}
+
+TenCyclePlan prepare_ten_cycles(const Corner& corner, const LoopChannel& channel, int band_code, double preset_v)
 {
     TenCyclePlan plan;
     plan.preset_v = preset_v;
+    plan.place_s = place_time(channel);
 
     // Compile the modulator for the channel
     char word[32];
-    std::snprintf(word, sizeof word, "%.7f", channel_n);
+    std::snprintf(word, sizeof word, "%.7f", channel.n);
     run_command(quote(corner.root + "/tools/build_cosim.sh") + " " + quote(corner.dir) + " " + word + " >&2");
 
     // Start from an operating point with the divider's state held
     plan.params = {{"vpre", spice_number(preset_v)},
                    {"bandcode", std::to_string(band_code)},
-                   {"pumpcode", std::to_string(pump_code)}};
-    std::string held = divider_state_lines(corner, plan.cpu_s) + guess_lines(corner, plan.params, plan.cpu_s);
+                   {"pumpcode", std::to_string(channel.pump_code)},
+                   {"lowmode", channel.low_mode ? "1" : "0"}};
+    std::string held = divider_state_lines(corner, channel, plan.cpu_s) + guess_lines(corner, plan.params, plan.cpu_s);
 
     // List the HBTs
     write_run_file(corner, "loop_hold.inc", "* no holds for the listing\n");
@@ -511,20 +584,43 @@ TenCyclePlan prepare_ten_cycles(const Corner& corner, int band_code, double pres
     return plan;
 }
 
-TenCycleResult run_ten_cycles(const Corner& corner, const TenCyclePlan& plan, double ceiling_s,
-                              const std::string& name = "loop_tencycle")
+// Move the ten-cycle run's preset to a new voltage
+void set_preset(TenCyclePlan& plan, double preset_v)
+{
+    plan.preset_v = preset_v;
+    for (auto& param : plan.params)
+        if (param.first == "vpre") param.second = spice_number(preset_v);
+}
+
+// The loop on transistors under preset at the plan's preset voltage, up to fit_stop_s: the loaded oscillator
+LoadedOscillation run_loaded_oscillator(const Corner& corner, const TenCyclePlan& plan, double& cpu_s)
+{
+    Params params = plan.params;
+    params.push_back({"fitonly", "1"});
+    params.push_back({"tfit", spice_number(fit_stop_s)});
+    params.push_back({"tmax", spice_number(tencycle_ceiling_s)});
+    cpu_s += run_bench_deck(corner, "loop_tencycle", "loop_standin_fit", params);
+    auto traces = read_wrdata(run_path(corner, "loop_standin_fit.txt"), 2);
+    LoadedOscillation loaded = loaded_oscillation(traces[0], traces[1], fit_stop_s - fit_window_s, fit_stop_s);
+    std::fprintf(stderr, "loop: loaded oscillator under preset %.3f MHz at vctrl %.4f V (%d cycles)\n",
+                 loaded.freq_hz / 1e6, loaded.vctrl_v, loaded.cycles);
+    return loaded;
+}
+
+TenCycleResult run_ten_cycles(const Corner& corner, const LoopChannel& channel, const TenCyclePlan& plan,
+                              double ceiling_s, const std::string& name = "loop_tencycle")
 {
     double level = corner.vdd / 2;
     double preset_v = plan.preset_v;
     const std::vector<Hbt>& hbts = plan.hbts;
 
     // Run under preset, place the reference, release and run ten reference cycles
-    std::fprintf(stderr, "loop: ten-cycle run, placing the reference at %.1f ns\n", place_transistor_s * 1e9);
+    std::fprintf(stderr, "loop: ten-cycle run, first pause at %.1f ns\n", plan.place_s * 1e9);
     Params run_params = plan.params;
-    run_params.push_back({"tplace", spice_number(place_transistor_s)});
+    run_params.push_back({"tplace", spice_number(plan.place_s)});
     run_params.push_back({"tphase", spice_number(start_phase_s)});
     run_params.push_back({"cycles", std::to_string(counted_cycles)});
-    run_params.push_back({"nchannel", spice_number(channel_n)});
+    run_params.push_back({"nchannel", spice_number(channel.n)});
     run_params.push_back({"tmax", spice_number(ceiling_s)});
     double cpu_s = plan.cpu_s + run_bench_deck(corner, "loop_tencycle", name, run_params);
     TenCycleResult result;
@@ -532,14 +628,15 @@ TenCycleResult run_ten_cycles(const Corner& corner, const TenCyclePlan& plan, do
 
     // Read the placement
     std::ifstream placement(run_path(corner, "loop_tencycle_place.txt"));
-    double divider_edge = 0, release = 0, ref_first = 0, placed = 0;
-    if (!(placement >> divider_edge >> release >> ref_first >> placed))
+    double divider_edge = 0, release = 0, ref_first = 0, placed = 0, pause = 0;
+    if (!(placement >> divider_edge >> release >> ref_first >> placed >> pause))
         throw std::runtime_error("loop: no placement in " + run_path(corner, "loop_tencycle_place.txt"));
     if (placed < 0.5)
         throw std::runtime_error("loop: the divider edge at " + spice_number(divider_edge) + " s is too near the pause at " +
-                                 spice_number(place_transistor_s) + " s to place the reference");
-    std::fprintf(stderr, "loop: divider edge %.4f ns, release %.4f ns, reference from %.4f ns\n", divider_edge * 1e9,
-                 release * 1e9, ref_first * 1e9);
+                                 spice_number(pause) + " s to place the reference");
+    std::fprintf(stderr, "loop: divider edge %.4f ns, release %.4f ns, reference from %.4f ns, pause at %.4f ns%s\n",
+                 divider_edge * 1e9, release * 1e9, ref_first * 1e9, pause * 1e9,
+                 pause > plan.place_s + 1e-12 ? " (second pause)" : "");
 
     // Judge Vce from the release on, so that the held divider state does not count
     result.vce_max_v = max_vce(corner, "loop_tencycle_vce.txt", hbts.size(), release);
@@ -550,6 +647,7 @@ TenCycleResult run_ten_cycles(const Corner& corner, const TenCyclePlan& plan, do
     auto ref = rising_edges(edges[1], level, release);
     auto div = rising_edges(edges[2], level, release - reference_period_s / 2);
     auto oscillator = rising_edges(edges[3], 0.0);
+    result.preset = loaded_oscillation(edges[3], edges[4], plan.place_s - check_window_s, plan.place_s - check_end_s);
     if (ref.size() < static_cast<std::size_t>(counted_cycles + 1) || div.size() < static_cast<std::size_t>(counted_cycles + 2))
         throw std::runtime_error("loop: the ten-cycle run gave " + std::to_string(ref.size()) + " reference and " +
                                  std::to_string(div.size()) + " divider edges");
@@ -580,11 +678,13 @@ TenCycleResult run_ten_cycles(const Corner& corner, const TenCyclePlan& plan, do
     return result;
 }
 
-// Oscillator and divider stand-ins of this corner
+// Oscillator and divider stand-ins of this corner, with the ten-cycle run's start
 struct StandIns {
     LoopBand band;
     LoopDividerFit divider;
+    std::vector<int> moduli;
     std::vector<double> edge_phases;
+    TenCyclePlan plan;
 };
 
 // Model comparison as `characterise loop-agreement` in a process of its own, beside the ten-cycle run
@@ -616,35 +716,59 @@ Figures agreement_process()
     return figures;
 }
 
-// Oscillator stand-in: the chosen code tuned every 0.05 V
-LoopBand fit_oscillator(const Corner& corner, Figures& figures)
-{
-    LoopBand band = fit_loop_band(corner, channel_n * reference_hz);
-    figures.set("loop_band_code", band.code);
-    figures.set("loop_lock_table_v", band.lock_v);
-    figures.set("loop_cvctrl_pf", band.cvctrl_f * 1e12);
-    figures.set("loop_kvco_lock_mhz_per_v", band.kvco_lock_hz_per_v / 1e6);
-    figures.set("loop_kvco_wide_mhz_per_v", band.kvco_wide_hz_per_v / 1e6);
-    figures.set("loop_tank_swing_v", band.swing_v);
-    return band;
-}
-
-// Divider stand-in at the tank's own swing, and both include files
-void fit_divider(const Corner& corner, StandIns& fits, Figures& figures)
-{
-    // Drive the divider at a quarter of the tank's differential peak-to-peak a side
-    fits.divider = fit_loop_divider(corner, channel_n * reference_hz, fits.band.swing_v / 4, channel_integer);
-    figures.set("loop_div_delay_ps", fits.divider.delay_s * 1e12);
-    figures.set("loop_div_high_cycles", fits.divider.high_cycles);
-    fits.edge_phases = write_stand_ins(corner, fits.band, fits.divider);
-}
-
-StandIns fit_stand_ins(const Corner& corner, Figures& figures)
+// Both stand-ins and the ten-cycle run's start
+// The chosen code is tuned every 0.05 V on the oscillator alone, and the table is then scaled by the frequency of
+// the whole loop on transistors under preset at the table's lock voltage, where the divider, output buffer and
+// bias block load and bias the oscillator. That run shares the ten-cycle run's start and runs beside the divider
+// fit. The ten-cycle run then starts at the scaled table's lock voltage.
+StandIns fit_stand_ins(const Corner& corner, const LoopChannel& channel, Figures& figures)
 {
     StandIns fits;
-    fits.band = fit_oscillator(corner, figures);
-    fit_divider(corner, fits, figures);
+    fits.band = fit_loop_band(corner, channel.hz(), channel.low_mode);
+    figures.set("loop_lock_unloaded_v", fits.band.lock_v);
+
+    // Run the loaded oscillator beside the divider fit
+    LoadedOscillation loaded;
+    double fit_cpu_s = 0;
+    SideRun transistors([&] {
+        fits.plan = prepare_ten_cycles(corner, channel, fits.band.code, fits.band.lock_v);
+        loaded = run_loaded_oscillator(corner, fits.plan, fit_cpu_s);
+    });
+
+    // Drive the divider at a quarter of the tank's differential peak-to-peak a side
+    fits.divider = fit_loop_divider(corner, channel.hz(), fits.band.swing_v / 4, channel.integer);
+    transistors.join();
+
+    // Scale the table and measure the vctrl capacitance at its new lock voltage
+    double scale = scale_loop_band(fits.band, loaded, channel.hz());
+    measure_band_capacitance(corner, fits.band);
+    set_preset(fits.plan, fits.band.lock_v);
+    fits.edge_phases = write_stand_ins(corner, channel, fits.band, fits.divider, fits.moduli);
+    std::fprintf(stderr, "loop: stand-in scaled by %+.0f ppm to the loaded oscillator, lock at %.4f V\n",
+                 (scale - 1) * 1e6, fits.band.lock_v);
+
+    figures.set("loop_channel_n", channel.n);
+    figures.set("loop_band_code", fits.band.code);
+    figures.set("loop_lock_table_v", fits.band.lock_v);
+    figures.set("loop_cvctrl_pf", fits.band.cvctrl_f * 1e12);
+    figures.set("loop_kvco_lock_mhz_per_v", fits.band.kvco_lock_hz_per_v / 1e6);
+    figures.set("loop_kvco_wide_mhz_per_v", fits.band.kvco_wide_hz_per_v / 1e6);
+    figures.set("loop_tank_swing_v", fits.band.swing_v);
+    figures.set("loop_standin_scale_ppm", (scale - 1) * 1e6);
+    figures.set("loop_standin_fit_cpu_s", fit_cpu_s);
+    figures.set("loop_div_delay_ps", fits.divider.delay_s * 1e12);
+    figures.set("loop_div_high_cycles", fits.divider.high_cycles);
     return fits;
+}
+
+// Stand-in's frequency against the transistor run's under preset, at the vctrl of that run
+double standin_error_pct(const LoopBand& band, const LoadedOscillation& transistor)
+{
+    double error = 100 * (table_frequency(band, transistor.vctrl_v) / transistor.freq_hz - 1);
+    std::fprintf(stderr, "loop: transistor run under preset %.3f MHz at %.4f V (%d cycles), stand-in %.3f MHz: "
+                 "%+.4f%%\n", transistor.freq_hz / 1e6, transistor.vctrl_v, transistor.cycles,
+                 table_frequency(band, transistor.vctrl_v) / 1e6, error);
+    return error;
 }
 
 }  // namespace
@@ -750,22 +874,15 @@ void run_pfdcp(const Corner& corner, Figures& figures)
 }
 void run_loop(const Corner& corner, Figures& figures)
 {
-    double target_hz = channel_n * reference_hz;
+    LoopChannel channel = loop_channel_from_environment();
     prepare_run_folder(corner);
-    StandIns fits;
-    fits.band = fit_oscillator(corner, figures);
+    StandIns fits = fit_stand_ins(corner, channel, figures);
 
-    // Start the ten transistor cycles once the code and its lock point are known
-    // They need neither the divider stand-in nor the settling run's files, so they run beside both.
+    // Run the ten transistor cycles beside the settling run
     TenCycleResult ten;
-    SideRun transistors([&] {
-        ten = run_ten_cycles(corner, prepare_ten_cycles(corner, fits.band.code, fits.band.lock_v), tencycle_ceiling_s);
-    });
-
-    // Fit the divider, then settle on the stand-ins
-    fit_divider(corner, fits, figures);
-    SettleStart start = settle_start(fits.band, fits.edge_phases);
-    SettleRun run = run_settle_deck(corner, "loop_settle", fits.band, start, settle_ceiling_s);
+    SideRun transistors([&] { ten = run_ten_cycles(corner, channel, fits.plan, tencycle_ceiling_s); });
+    SettleStart start = settle_start(fits.band, fits.edge_phases, fits.moduli);
+    SettleRun run = run_settle_deck(corner, "loop_settle", channel, fits.band, start, settle_ceiling_s);
 
     // Run the model on the settling run's conditions while the ten cycles end
     // A comparison that cannot run leaves model_error_pct without a figure, so its row fails, while the rows of
@@ -779,7 +896,7 @@ void run_loop(const Corner& corner, Figures& figures)
     }
     transistors.join();
 
-    SettleResult settle = settle_figures(run, target_hz);
+    SettleResult settle = settle_figures(run, channel.hz());
     figures.set("settle_freq_ppm", settle.freq_ppm);
     figures.set("settle_phase_drift_ps", settle.phase_drift_ps);
     figures.set("settle_start_error_ps", settle.start_error_ps);
@@ -793,6 +910,7 @@ void run_loop(const Corner& corner, Figures& figures)
     figures.set("tencycle_correction_mv", ten.correction_mv);
     figures.set("tencycle_start_error_ps", ten.start_error_ps);
     figures.set("tencycle_cpu_s", ten.cpu_s);
+    figures.set("standin_error_pct", standin_error_pct(fits.band, ten.preset));
     figures.set("power_mw", ten.power_mw);
     figures.set("hbt_vce_max_v", ten.vce_max_v);
     figures.merge(agreement);
@@ -801,32 +919,29 @@ void run_loop(const Corner& corner, Figures& figures)
 void run_loop_fits(const Corner& corner, Figures& figures)
 {
     CpuTally cpu;
+    LoopChannel channel = loop_channel_from_environment();
     prepare_run_folder(corner);
-    StandIns fits;
-    fits.band = fit_oscillator(corner, figures);
-    TenCyclePlan plan;
-    SideRun transistors([&] { plan = prepare_ten_cycles(corner, fits.band.code, fits.band.lock_v); });
-    fit_divider(corner, fits, figures);
-    settle_start(fits.band, fits.edge_phases);
-    transistors.join();
+    StandIns fits = fit_stand_ins(corner, channel, figures);
+    settle_start(fits.band, fits.edge_phases, fits.moduli);
     std::fprintf(stderr, "loop: stand-ins and the ten-cycle run's start, %.1f s CPU in ngspice\n", cpu.seconds());
 }
 
 void run_loop_agreement(const Corner& corner, Figures& figures)
 {
-    loop_agreement(corner, channel_n * reference_hz, figures);
+    loop_agreement(corner, loop_channel_from_environment().hz(), figures);
 }
 
 void run_loop_step_check(const Corner& corner, Figures& figures)
 {
-    StandIns fits = fit_stand_ins(corner, figures);
-    double target_hz = channel_n * reference_hz;
-    SettleStart start = settle_start(fits.band, fits.edge_phases);
+    LoopChannel channel = loop_channel_from_environment();
+    prepare_run_folder(corner);
+    StandIns fits = fit_stand_ins(corner, channel, figures);
+    SettleStart start = settle_start(fits.band, fits.edge_phases, fits.moduli);
     std::vector<SettleRun> runs;
     for (double ceiling : {settle_ceiling_s, settle_ceiling_s / 2}) {
         std::string name = ceiling < settle_ceiling_s ? "loop_settle_half" : "loop_settle";
-        runs.push_back(run_settle_deck(corner, name, fits.band, start, ceiling));
-        SettleResult settle = settle_figures(runs.back(), target_hz);
+        runs.push_back(run_settle_deck(corner, name, channel, fits.band, start, ceiling));
+        SettleResult settle = settle_figures(runs.back(), channel.hz());
         std::string tag = ceiling < settle_ceiling_s ? "half_" : "";
         figures.set(tag + "settle_freq_ppm", settle.freq_ppm);
         figures.set(tag + "settle_phase_drift_ps", settle.phase_drift_ps);
@@ -843,12 +958,13 @@ void run_loop_step_check(const Corner& corner, Figures& figures)
 
 void run_loop_tencycle_check(const Corner& corner, Figures& figures)
 {
-    StandIns fits = fit_stand_ins(corner, figures);
+    LoopChannel channel = loop_channel_from_environment();
+    prepare_run_folder(corner);
+    StandIns fits = fit_stand_ins(corner, channel, figures);
     std::vector<TenCycleResult> runs;
     for (double ceiling : {tencycle_ceiling_s, tencycle_ceiling_s / 2}) {
         bool half = ceiling < tencycle_ceiling_s;
-        runs.push_back(run_ten_cycles(corner, prepare_ten_cycles(corner, fits.band.code, fits.band.lock_v), ceiling,
-                                      half ? "loop_tencycle_half" : "loop_tencycle"));
+        runs.push_back(run_ten_cycles(corner, channel, fits.plan, ceiling, half ? "loop_tencycle_half" : "loop_tencycle"));
         std::string tag = half ? "half_" : "";
         figures.set(tag + "tencycle_count_errors", runs.back().count_errors);
         figures.set(tag + "tencycle_correction_mv", runs.back().correction_mv);

@@ -1,5 +1,7 @@
 // Block, pump and loop benches
 #pragma once
+#include <string>
+
 #include "bench.h"
 
 namespace thudra {
@@ -13,7 +15,27 @@ void run_divider_blocks(const Corner& corner, Figures& figures);
 // Phase detector, pump and filter around the measured oscillator gain
 void run_pfdcp(const Corner& corner, Figures& figures);
 
-// Settling run and ten transistor cycles at channel N = 27.2
+// Channel of the loop bench, its modulator word, mode and pump code
+// The pump code follows the logic's trim rule, base x (N0 / N)^2 with N0 = 20.0 in the low mode and 27.2 in the
+// high mode, on the bench's base of code 20 (2.0 mA).
+constexpr int loop_pump_base = 20;
+
+struct LoopChannel {
+    double n = 0;               // N as the 20-bit word gives it
+    int integer = 0;
+    int fraction = 0;           // in units of 2^-20
+    bool low_mode = false;
+    int pump_code = 0;
+    double hz() const { return n * reference_hz; }
+};
+
+// Channel from its decimal N; throws for text that is not a number or an N in neither mode's range
+LoopChannel loop_channel(const std::string& text);
+
+// Channel from THUDRA_LOOP_CHANNEL, N = 27.2 when it is not set
+LoopChannel loop_channel_from_environment();
+
+// Settling run and ten transistor cycles at the channel of THUDRA_LOOP_CHANNEL (N = 27.2 without it)
 void run_loop(const Corner& corner, Figures& figures);
 
 // Stand-ins and the ten-cycle run's start without the two long runs, to compare the stand-ins between versions

@@ -20,6 +20,9 @@ constexpr double swing_least_v = 0.05;
 constexpr double spread_most = 0.1;
 constexpr double phase_least = 0.5;
 
+// A loaded oscillator further off its table than this is a failed run, not a load
+constexpr double scale_most = 0.03;
+
 // Table of the chosen code
 constexpr double table_first_v = 0.1;
 constexpr double table_last_v = 1.1;
@@ -78,7 +81,7 @@ double product_integral(const Trace& a, const Trace& b, double t0, double t1)
 // Old files are removed first, so that a point ngspice did not write cannot be read from an earlier run. Every
 // point starts from its own operating point, so the split changes no point.
 double run_tuning(const Corner& corner, const std::string& name, int first_code, int last_code,
-                  const std::vector<double>& vctrl_v, double stop_s)
+                  const std::vector<double>& vctrl_v, double stop_s, bool low_mode)
 {
     for (int code = first_code; code <= last_code; ++code)
         for (double vctrl : vctrl_v)
@@ -96,7 +99,8 @@ double run_tuning(const Corner& corner, const std::string& name, int first_code,
                                {"vlast", spice_number(vctrl_v[part.last_point])},
                                {"vstep", spice_number(table_step_v)},
                                {"tstop", spice_number(stop_s)},
-                               {"tc", spice_number(corner.temp)}});
+                               {"tc", spice_number(corner.temp)},
+                               {"lowmode", low_mode ? "1" : "0"}});
     };
 
     // Run the second part beside the first
@@ -274,14 +278,21 @@ LoopPoint read_loop_point(const std::string& path, double measure_s)
 
 std::string high_mode_fault(const LoopPoint& point)
 {
+    return mode_fault(point, false);
+}
+
+std::string mode_fault(const LoopPoint& point, bool low_mode)
+{
     if (point.swing_v < swing_least_v)
         return "swing " + format("%.3f", point.swing_v) + " V is under " + format("%.2f", swing_least_v) + " V";
     if (!std::isfinite(point.freq_hz))
         return "fewer than 3 rising crossings in the window";
     if (point.period_spread > spread_most)
         return "periods spread by " + format("%.0f", 100 * point.period_spread) + "%";
-    if (point.phase == TankPhase::in_phase)
+    if (point.phase == TankPhase::in_phase && !low_mode)
         return "tanks in phase (low mode), correlation " + format("%.2f", point.correlation);
+    if (point.phase == TankPhase::opposed && low_mode)
+        return "tanks opposed (high mode), correlation " + format("%.2f", point.correlation);
     if (point.phase == TankPhase::unclear)
         return "tank phase unclear, correlation " + format("%.2f", point.correlation);
     return "";
@@ -316,29 +327,31 @@ double read_echo_value(const std::string& log_path, const std::string& tag)
     return value;
 }
 
-LoopBand fit_loop_band(const Corner& corner, double target_hz)
+LoopBand fit_loop_band(const Corner& corner, double target_hz, bool low_mode)
 {
     double cpu_s = 0;
-    std::fprintf(stderr, "loop_osc: corner %s, target %.2f MHz\n", corner.name.c_str(), target_hz / 1e6);
+    const char* mode = low_mode ? "low" : "high";
+    std::fprintf(stderr, "loop_osc: corner %s, target %.2f MHz, %s mode\n", corner.name.c_str(), target_hz / 1e6, mode);
 
     // Scan every code at 0.6 V
     std::fprintf(stderr, "loop_osc: codes 0 to %d at %.2f V\n", code_count - 1, scan_vctrl_v);
-    cpu_s += run_tuning(corner, "loop_tune_codes", 0, code_count - 1, {scan_vctrl_v}, scan_stop_s);
+    cpu_s += run_tuning(corner, "loop_tune_codes", 0, code_count - 1, {scan_vctrl_v}, scan_stop_s, low_mode);
     std::vector<double> scan_hz(code_count, not_measured);
     for (int code = 0; code < code_count; ++code) {
         LoopPoint point = read_point(corner, code, scan_vctrl_v, scan_window_s);
-        std::string fault = high_mode_fault(point);
+        std::string fault = mode_fault(point, low_mode);
         if (fault.empty()) {
             scan_hz[code] = point.freq_hz;
             std::fprintf(stderr, "loop_osc: code %2d: %.2f MHz, swing %.3f V, correlation %.2f\n", code,
                          point.freq_hz / 1e6, point.swing_v, point.correlation);
         } else {
-            std::fprintf(stderr, "loop_osc: code %2d: not in the high mode (%s)\n", code, fault.c_str());
+            std::fprintf(stderr, "loop_osc: code %2d: not in the %s mode (%s)\n", code, mode, fault.c_str());
         }
     }
 
     // Pick the code nearest the target
     LoopBand band;
+    band.low_mode = low_mode;
     band.code = nearest_code(scan_hz, target_hz);
     std::fprintf(stderr, "loop_osc: code %d is nearest, %.2f MHz at %.2f V\n", band.code, scan_hz[band.code] / 1e6,
                  scan_vctrl_v);
@@ -348,16 +361,16 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz)
     for (int k = 0; k < count; ++k)
         band.vctrl_v.push_back(table_first_v + k * table_step_v);
     std::fprintf(stderr, "loop_osc: code %d from %.2f to %.2f V\n", band.code, table_first_v, table_last_v);
-    cpu_s += run_tuning(corner, "loop_tune_table", band.code, band.code, band.vctrl_v, table_stop_s);
+    cpu_s += run_tuning(corner, "loop_tune_table", band.code, band.code, band.vctrl_v, table_stop_s, low_mode);
 
-    // Reject any point outside the high mode
+    // Reject any point outside the mode
     std::vector<LoopPoint> points;
     for (double vctrl : band.vctrl_v) {
         LoopPoint point = read_point(corner, band.code, vctrl, table_window_s);
-        std::string fault = high_mode_fault(point);
+        std::string fault = mode_fault(point, low_mode);
         if (!fault.empty())
             throw std::runtime_error("loop_osc: code " + std::to_string(band.code) + " at vctrl " +
-                                     format("%.2f", vctrl) + " V is not in the high mode: " + fault);
+                                     format("%.2f", vctrl) + " V is not in the " + mode + " mode: " + fault);
         std::fprintf(stderr, "loop_osc: %.2f V: %.2f MHz, swing %.3f V, correlation %.2f, supply %.2f mA\n", vctrl,
                      point.freq_hz / 1e6, point.swing_v, point.correlation, point.supply_a * 1e3);
         band.freq_hz.push_back(point.freq_hz);
@@ -376,7 +389,22 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz)
                                  format("%.2f", scan_vctrl_v) + " V: the table and the scan differ by " +
                                  format("%.2f", 100 * disagreement) + "%, so the scan had not settled");
 
-    // Solve the lock point
+    // Solve the lock point and take the swing nearest it
+    solve_band_lock(band, target_hz);
+    std::size_t nearest = 0;
+    for (std::size_t i = 0; i < band.vctrl_v.size(); ++i)
+        if (std::fabs(band.vctrl_v[i] - band.lock_v) < std::fabs(band.vctrl_v[nearest] - band.lock_v))
+            nearest = i;
+    band.swing_v = points[nearest].swing_v;
+
+    // Measure the vctrl capacitance at lock
+    cpu_s += measure_band_capacitance(corner, band);
+    std::fprintf(stderr, "loop_osc: %.1f s CPU in ngspice\n", cpu_s);
+    return band;
+}
+
+void solve_band_lock(LoopBand& band, double target_hz)
+{
     LockPoint lock;
     try {
         lock = solve_lock(band.vctrl_v, band.freq_hz, target_hz);
@@ -386,7 +414,7 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz)
     band.lock_v = lock.vctrl_v;
     band.kvco_lock_hz_per_v = lock.slope_hz_per_v;
 
-    // Take the wide gain and the swing nearest lock
+    // Take the wide gain between the 0.3 and 0.9 V points
     auto index_of = [&](double vctrl) {
         for (std::size_t i = 0; i < band.vctrl_v.size(); ++i)
             if (std::fabs(band.vctrl_v[i] - vctrl) < 1e-6)
@@ -394,26 +422,59 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz)
         throw std::logic_error("loop_osc: no table point at " + format("%.2f", vctrl) + " V");
     };
     band.kvco_wide_hz_per_v = (band.freq_hz[index_of(0.9)] - band.freq_hz[index_of(0.3)]) / 0.6;
-    std::size_t nearest = 0;
-    for (std::size_t i = 0; i < band.vctrl_v.size(); ++i)
-        if (std::fabs(band.vctrl_v[i] - band.lock_v) < std::fabs(band.vctrl_v[nearest] - band.lock_v))
-            nearest = i;
-    band.swing_v = points[nearest].swing_v;
     std::fprintf(stderr, "loop_osc: lock at %.4f V, Kvco %.1f MHz/V there, %.1f MHz/V from 0.3 to 0.9 V\n",
                  band.lock_v, band.kvco_lock_hz_per_v / 1e6, band.kvco_wide_hz_per_v / 1e6);
+}
 
-    // Measure the vctrl capacitance at lock
-    cpu_s += run_bench_deck(corner, "loop_cvctrl", "loop_cvctrl",
+double measure_band_capacitance(const Corner& corner, LoopBand& band)
+{
+    double cpu_s = run_bench_deck(corner, "loop_cvctrl", "loop_cvctrl",
                    {{"code", std::to_string(band.code)},
                     {"vc", spice_number(band.lock_v)},
-                    {"tc", spice_number(corner.temp)}});
+                    {"tc", spice_number(corner.temp)},
+                    {"lowmode", band.low_mode ? "1" : "0"}});
     band.cvctrl_f = read_echo_value(run_path(corner, "loop_cvctrl.log"), "cvctrl_f");
     if (!(band.cvctrl_f > 0))
         throw std::runtime_error("loop_osc: vctrl capacitance " + format("%.6g", band.cvctrl_f) + " F is not positive");
     std::fprintf(stderr, "loop_osc: vctrl capacitance %.3f pF at %.4f V\n", band.cvctrl_f * 1e12, band.lock_v);
+    return cpu_s;
+}
 
-    std::fprintf(stderr, "loop_osc: %.1f s CPU in ngspice\n", cpu_s);
-    return band;
+LoadedOscillation loaded_oscillation(const Trace& tank, const Trace& vctrl, double t0, double t1)
+{
+    if (!(t1 > t0) || tank.t.empty() || vctrl.t.empty() || tank.t.front() > t0 || tank.t.back() < t1 ||
+        vctrl.t.front() > t0 || vctrl.t.back() < t1)
+        throw MeasError("loaded_oscillation: the traces do not cover the window");
+    auto rising = crossings(tank, 0.0, Edge::rising, t0, t1);
+    Oscillation oscillation = oscillation_from_crossings(rising);
+    if (oscillation.period_spread > spread_most)
+        throw MeasError("loaded_oscillation: periods spread by " + format("%.0f", 100 * oscillation.period_spread) +
+                        "% in the window");
+    LoadedOscillation out;
+    out.freq_hz = oscillation.freq_hz;
+    out.vctrl_v = mean_over(vctrl, rising.front(), rising.back());
+    out.cycles = static_cast<int>(rising.size()) - 1;
+    return out;
+}
+
+double table_frequency(const LoopBand& band, double vctrl_v)
+{
+    if (band.vctrl_v.size() < 2 || band.vctrl_v.size() != band.freq_hz.size())
+        throw MeasError("table_frequency: the table is empty or ragged");
+    Trace table{band.vctrl_v, band.freq_hz};
+    return value_at(table, std::clamp(vctrl_v, table.t.front(), table.t.back()));
+}
+
+double scale_loop_band(LoopBand& band, const LoadedOscillation& loaded, double target_hz)
+{
+    double ratio = loaded.freq_hz / table_frequency(band, loaded.vctrl_v);
+    if (!std::isfinite(ratio) || std::fabs(ratio - 1) > scale_most)
+        throw MeasError("scale_loop_band: the loaded oscillator runs " + format("%.3f", 100 * (ratio - 1)) +
+                        "% off the table, more than " + format("%.0f", 100 * scale_most) + "%");
+    for (double& f : band.freq_hz)
+        f *= ratio;
+    solve_band_lock(band, target_hz);
+    return ratio;
 }
 
 }  // namespace thudra

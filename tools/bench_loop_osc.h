@@ -8,9 +8,10 @@
 
 namespace thudra {
 
-// High-mode tuning of one bank code, as the loop's behavioural oscillator takes it
+// Tuning of one bank code in one mode, as the loop's behavioural oscillator takes it
 struct LoopBand {
-    int code = -1;                  // high-mode bank code chosen
+    bool low_mode = false;
+    int code = -1;                  // bank code chosen in that mode
     std::vector<double> vctrl_v;    // table of that code, every 0.05 V
     std::vector<double> freq_hz;
     double lock_v = 0;              // vctrl where the table gives the target, on a rising part
@@ -20,10 +21,34 @@ struct LoopBand {
     double swing_v = 0;             // tank 1 differential peak-to-peak at the point nearest lock
 };
 
-// Pick the high-mode code for target_hz and measure its table, lock point and vctrl capacitance at one corner.
-// Throws when a point of the chosen code's table is not in the high mode or the table never rises through the
-// target.
-LoopBand fit_loop_band(const Corner& corner, double target_hz);
+// Pick the code of the mode for target_hz and measure its table, lock point and vctrl capacitance at one corner.
+// Throws when a point of the chosen code's table is not in the mode or the table never rises through the target.
+LoopBand fit_loop_band(const Corner& corner, double target_hz, bool low_mode);
+
+// Lock point, its slope and the 0.3 to 0.9 V gain of the band's table; throws when the table never rises through
+// the target
+void solve_band_lock(LoopBand& band, double target_hz);
+
+// vctrl capacitance at the band's lock voltage, into band.cvctrl_f; gives the ngspice CPU seconds
+double measure_band_capacitance(const Corner& corner, LoopBand& band);
+
+// Oscillator frequency over the whole tank cycles in [t0, t1] and the mean vctrl over them
+struct LoadedOscillation {
+    double freq_hz = 0;
+    double vctrl_v = 0;
+    int cycles = 0;
+};
+
+// Throws MeasError for traces that do not cover the window, fewer than 3 rising crossings or periods that spread
+// by more than 10%
+LoadedOscillation loaded_oscillation(const Trace& tank, const Trace& vctrl, double t0, double t1);
+
+// Table frequency at vctrl_v, held at the table's ends as the stand-in's pwl is
+double table_frequency(const LoopBand& band, double vctrl_v);
+
+// Scale the table by the loaded oscillator's frequency over the table's at the same vctrl, and solve the lock
+// point again; gives the scale. Throws MeasError for a scale more than 3% from 1.
+double scale_loop_band(LoopBand& band, const LoadedOscillation& loaded, double target_hz);
 
 // Codes first_code to last_code of a tuning run, each at the vctrl points first_point to last_point
 struct TuningPart {
@@ -87,7 +112,8 @@ struct LoopPoint {
 // garbled or short file.
 LoopPoint read_loop_point(const std::string& path, double measure_s);
 
-// Why a point is not a settled high-mode oscillation, or an empty string when it is
+// Why a point is not a settled oscillation in the mode, or an empty string when it is
+std::string mode_fault(const LoopPoint& point, bool low_mode);
 std::string high_mode_fault(const LoopPoint& point);
 
 // Value of the one log line "TAG VALUE"; throws MeasError for a missing log, no such line, more than one, or

@@ -1,5 +1,5 @@
 * Loop transistor runs, bench side
-* The including deck sets fref, tref, trelease, vpre, bandcode and pumpcode.
+* The including deck sets fref, tref, trelease, vpre, bandcode, pumpcode and lowmode.
 
 * Supplies
 Vvdd vdd 0 {vdd}
@@ -31,7 +31,9 @@ Vpreset vpreset 0 {vpre}
 * The operating point can settle with the preset buffer at a rail, so start it at the preset
 .nodeset v(vctrl)={vpre}
 
-* Band and pump codes
+* Mode, band and pump codes
+Vmodea modea 0 {vdd*lowmode}
+Vmodeb modeb 0 {vdd*(1-lowmode)}
 Vband0 bc0 0 {vdd*(bandcode-2*floor(bandcode/2))}
 Vband1 bc1 0 {vdd*(floor(bandcode/2)-2*floor(bandcode/4))}
 Vband2 bc2 0 {vdd*(floor(bandcode/4)-2*floor(bandcode/8))}
@@ -46,7 +48,7 @@ Vcode4 pc4 0 {vdd*floor(pumpcode/16)}
 Cloadp clk_outp 0 150f
 Cloadn clk_outn 0 150f
 
-* Start the tanks in the high mode's phase
+* Start the tanks in the mode's phase, opposed for the high mode and in phase for the low mode
 Ik1 t1n t1p pulse(0 10m 20p 10p 10p 150p 1)
-Ik2 t2p t2n pulse(0 10m 20p 10p 10p 150p 1)
+Ik2 t2p t2n pulse(0 {10m*(1-2*lowmode)} 20p 10p 10p 150p 1)
 
