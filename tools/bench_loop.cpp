@@ -739,8 +739,23 @@ StandIns fit_stand_ins(const Corner& corner, const LoopChannel& channel, Figures
     fits.divider = fit_loop_divider(corner, channel.hz(), fits.band.swing_v / 4, channel.integer);
     transistors.join();
 
-    // Scale the table and measure the vctrl capacitance at its new lock voltage
+    // Scale the table, and tune the code that the loaded scan puts nearest the target when it is another
+    // The search counts codes on the loaded oscillator, so it would pick that code. The scale measured on the first
+    // code is taken for it, and standin_error_pct checks it against the ten-cycle run.
     double scale = scale_loop_band(fits.band, loaded, channel.hz());
+    std::vector<double> loaded_scan = fits.band.scan_hz;
+    for (double& f : loaded_scan) f *= scale;
+    int code = nearest_code(loaded_scan, channel.hz());
+    figures.set("loop_band_code_unloaded", fits.band.code);
+    if (code != fits.band.code) {
+        std::fprintf(stderr, "loop: the loaded scan puts code %d nearest, not %d, so the bench tunes it\n", code,
+                     fits.band.code);
+        fits.band = tune_loop_band(corner, channel.hz(), channel.low_mode, code, fits.band.scan_hz);
+        for (double& f : fits.band.freq_hz) f *= scale;
+        solve_band_lock(fits.band, channel.hz());
+        for (auto& param : fits.plan.params)
+            if (param.first == "bandcode") param.second = std::to_string(code);
+    }
     measure_band_capacitance(corner, fits.band);
     set_preset(fits.plan, fits.band.lock_v);
     fits.edge_phases = write_stand_ins(corner, channel, fits.band, fits.divider, fits.moduli);

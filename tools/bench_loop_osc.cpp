@@ -350,11 +350,25 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz, bool low_mode)
     }
 
     // Pick the code nearest the target
+    int code = nearest_code(scan_hz, target_hz);
+    std::fprintf(stderr, "loop_osc: code %d is nearest, %.2f MHz at %.2f V\n", code, scan_hz[code] / 1e6,
+                 scan_vctrl_v);
+    LoopBand band = tune_loop_band(corner, target_hz, low_mode, code, scan_hz);
+    std::fprintf(stderr, "loop_osc: %.1f s CPU in ngspice\n", cpu_s + band.cpu_s);
+    return band;
+}
+
+LoopBand tune_loop_band(const Corner& corner, double target_hz, bool low_mode, int code,
+                        const std::vector<double>& scan_hz)
+{
+    const char* mode = low_mode ? "low" : "high";
+    if (code < 0 || static_cast<std::size_t>(code) >= scan_hz.size() || !std::isfinite(scan_hz[code]))
+        throw std::runtime_error("loop_osc: code " + std::to_string(code) + " has no scan frequency");
     LoopBand band;
     band.low_mode = low_mode;
-    band.code = nearest_code(scan_hz, target_hz);
-    std::fprintf(stderr, "loop_osc: code %d is nearest, %.2f MHz at %.2f V\n", band.code, scan_hz[band.code] / 1e6,
-                 scan_vctrl_v);
+    band.code = code;
+    band.scan_hz = scan_hz;
+    double cpu_s = 0;
 
     // Tune that code every 0.05 V
     int count = static_cast<int>(std::floor((table_last_v - table_first_v) / table_step_v + 0.5)) + 1;
@@ -399,7 +413,7 @@ LoopBand fit_loop_band(const Corner& corner, double target_hz, bool low_mode)
 
     // Measure the vctrl capacitance at lock
     cpu_s += measure_band_capacitance(corner, band);
-    std::fprintf(stderr, "loop_osc: %.1f s CPU in ngspice\n", cpu_s);
+    band.cpu_s = cpu_s;
     return band;
 }
 

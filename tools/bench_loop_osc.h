@@ -19,11 +19,17 @@ struct LoopBand {
     double kvco_wide_hz_per_v = 0;  // (f(0.9 V) - f(0.3 V)) / 0.6 V, as the oscillator bench prints it
     double cvctrl_f = 0;            // vctrl capacitance at lock_v
     double swing_v = 0;             // tank 1 differential peak-to-peak at the point nearest lock
+    std::vector<double> scan_hz;    // every code at 0.6 V, NaN for a code out of the mode
+    double cpu_s = 0;               // ngspice CPU of the table and capacitance runs
 };
 
 // Pick the code of the mode for target_hz and measure its table, lock point and vctrl capacitance at one corner.
 // Throws when a point of the chosen code's table is not in the mode or the table never rises through the target.
 LoopBand fit_loop_band(const Corner& corner, double target_hz, bool low_mode);
+
+// Table, lock point and vctrl capacitance of one code, checked against its scan frequency at 0.6 V
+LoopBand tune_loop_band(const Corner& corner, double target_hz, bool low_mode, int code,
+                        const std::vector<double>& scan_hz);
 
 // Lock point, its slope and the 0.3 to 0.9 V gain of the band's table; throws when the table never rises through
 // the target
