@@ -19,11 +19,14 @@ Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 modea modeb vdd vdd vdd pc0 pc1 pc2 pc3
 * Hold the missing divider's output low, so that no gate floats
 Vguess div 0 0
 
-* Solve the guess at 27 C at every corner, because at 125 C its own operating point fails
-.temp 27
+* Solve the guess at tguess, 27 C unless the bench asks for the corner's own temperature, because at 125 C its own
+* operating point fails
+.param tguess=27
+.csparam tguess={tguess}
 
 .control
 set num_threads=1
+option temp=$&tguess
 op
 set filetype=ascii
 write loop_guess.raw

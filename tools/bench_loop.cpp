@@ -537,6 +537,8 @@ int sampled_modulus(const std::vector<Trace>& bits, double t, double level)
 struct TenCyclePlan {
     double preset_v = 0;
     double place_s = 0;
+    double guess_temp = 27;
+    std::string divider_lines;
     Params params;
     std::vector<Hbt> hbts;
     double cpu_s = 0;
@@ -567,7 +569,13 @@ TenCyclePlan prepare_ten_cycles(const Corner& corner, const LoopChannel& channel
                    {"bandcode", std::to_string(band_code)},
                    {"pumpcode", std::to_string(channel.pump_code)},
                    {"lowmode", channel.low_mode ? "1" : "0"}};
-    std::string held = divider_state_lines(corner, channel, plan.cpu_s) + guess_lines(corner, plan.params, plan.cpu_s);
+    // Solve the guess at 27 C, or in the low mode at the corner's temperature where that is lower
+    // From the 27 C guess the low mode's loop found no operating point at fast.
+    if (channel.low_mode && corner.temp < 27) plan.guess_temp = corner.temp;
+    plan.divider_lines = divider_state_lines(corner, channel, plan.cpu_s);
+    Params guess_params = plan.params;
+    guess_params.push_back({"tguess", spice_number(plan.guess_temp)});
+    std::string held = plan.divider_lines + guess_lines(corner, guess_params, plan.cpu_s);
 
     // List the HBTs
     write_run_file(corner, "loop_hold.inc", "* no holds for the listing\n");
@@ -582,6 +590,19 @@ TenCyclePlan prepare_ten_cycles(const Corner& corner, const LoopChannel& channel
     write_run_file(corner, "loop_vce.inc", "* Vce of every npn13G2, written by the loop bench\n.control\n" +
                                                vce_save_lines(plan.hbts, "loop_tencycle_vce.txt") + ".endc\n");
     return plan;
+}
+
+// Solve the guess again at the other temperature and write the holds; false when there is no other temperature
+bool guess_again(const Corner& corner, TenCyclePlan& plan)
+{
+    double other = plan.guess_temp == 27 ? corner.temp : 27;
+    if (other == plan.guess_temp) return false;
+    plan.guess_temp = other;
+    Params guess_params = plan.params;
+    guess_params.push_back({"tguess", spice_number(other)});
+    std::string held = plan.divider_lines + guess_lines(corner, guess_params, plan.cpu_s);
+    write_run_file(corner, "loop_hold.inc", "* Divider state and first guess, written by the loop bench\n" + held);
+    return true;
 }
 
 // Move the ten-cycle run's preset to a new voltage
@@ -732,7 +753,16 @@ StandIns fit_stand_ins(const Corner& corner, const LoopChannel& channel, Figures
     double fit_cpu_s = 0;
     SideRun transistors([&] {
         fits.plan = prepare_ten_cycles(corner, channel, fits.band.code, fits.band.lock_v);
-        loaded = run_loaded_oscillator(corner, fits.plan, fit_cpu_s);
+        try {
+            loaded = run_loaded_oscillator(corner, fits.plan, fit_cpu_s);
+        } catch (const std::runtime_error& error) {
+            // Try the guess at the other temperature once when the loop's operating point fails
+            if (std::string(error.what()).find("op failed") == std::string::npos || !guess_again(corner, fits.plan))
+                throw;
+            std::fprintf(stderr, "loop: the loop's operating point failed (%s), so the guess is solved again at %.0f C\n",
+                         error.what(), fits.plan.guess_temp);
+            loaded = run_loaded_oscillator(corner, fits.plan, fit_cpu_s);
+        }
     });
 
     // Drive the divider at a quarter of the tank's differential peak-to-peak a side

@@ -1,8 +1,13 @@
 # Closed loop
 
-The loop runs channel N = 27.2 (3.40 GHz, high mode, spread off). The modulator is `rtl/mash111.sv`, clocked by
-the divider output. The pump runs at code 20 (2.0 mA). The band code is the high-mode code whose frequency at
-vctrl 0.6 V lies nearest the channel, as the band search will choose it.
+The loop bench runs one channel at a time, with spread off. You give the channel as N in the environment variable
+`THUDRA_LOOP_CHANNEL`, and without it the bench runs N = 27.2 (3.40 GHz, high mode), the channel of CI. The mode
+follows from N: 19.52 to 20.48 is the low mode and 26.56 to 27.84 the high mode, and any other N stops the bench.
+The modulator is `rtl/mash111.sv`, clocked by the divider output, with the channel's 20-bit word. The pump code
+follows the logic's trim rule, base × (N0/N)² with N0 = 20.0 in the low mode and 27.2 in the high mode, on the
+bench's base of code 20 (2.0 mA), so both channels that the project runs use code 20. The band code is the code of
+the channel's mode whose frequency at vctrl 0.6 V, loaded as in the loop, lies nearest the channel, as the band
+search will choose it.
 
 ## Filter sizing
 
@@ -43,27 +48,58 @@ uses two runs, each printing its own figures. Every deck is a plain deck in `ben
 
 | Deck | Run |
 |---|---|
-| `loop_tune.cir`, `loop_cvctrl.cir` | High-mode codes at 0.6 V, then the chosen code from 0.1 to 1.1 V every 0.05 V, and its vctrl capacitance at the lock voltage |
-| `loop_divider.cir` | Divider at 3.40 GHz and modulus 27, driven at a quarter of the tank's differential swing a side, for its delay and output high time |
+| `loop_tune.cir`, `loop_cvctrl.cir` | Codes of the channel's mode at 0.6 V, then the chosen code from 0.1 to 1.1 V every 0.05 V, and its vctrl capacitance at the lock voltage |
+| `loop_divider_state.cir`, `loop_guess.cir`, `loop_tencycle.cir` (`fitonly`) | The whole loop on transistors under preset for 26 ns, for the loaded oscillator's frequency |
+| `loop_divider.cir` | Divider at the channel's frequency and its integer modulus, driven at a quarter of the tank's differential swing a side, for its delay and output high time |
 | `loop_settle.cir` | Settling run |
-| `loop_divider_state.cir`, `loop_guess.cir`, `loop_tencycle.cir` | Ten transistor cycles from the table's lock voltage |
+| `loop_tencycle.cir` | Ten transistor cycles from the stand-in's lock voltage |
 
 1. The settling run keeps the bias, detector, pump and filter on transistors. The oscillator is the chosen code's
    table (`loop_oscillator.inc`), integrated into a phase, with the measured vctrl capacitance at vctrl. The
    divider is a set of edges placed where that phase passes the running sum of the modulator's moduli, shifted by
    the measured divider delay (`loop_divider.inc`). The moduli come from `rtl/mash111.sv` in Icarus, so they are
-   the modulator's own sequence. Under preset vctrl sits at the preset voltage, so the bench places the reference
-   0.5 ns after a divider edge from the table's frequency there. The filter starts 50 mV above the table's lock
-   voltage, and the run lasts 192 reference cycles after release, on trap with trtol 1 and a 50 ps step ceiling.
-2. The transistor run starts from the table's lock voltage and runs ten reference cycles with every block on
-   transistors and the modulator in d_cosim, at a 5 ps ceiling. It shares no file with the settling run, so the
-   bench runs the two side by side. It checks the count of every divider period and
-   the sign of the correction, and gives the power and the HBT Vce. `doc/notes/loop_transistor_start.md`
-   describes how it starts.
+   the modulator's own sequence. The run follows the logic's release order. Preset holds the filter at the middle
+   level, which the bench drives at 0.6 V, while the divider divides by 16 for the 8 edges that fill the
+   modulator's pipeline and then by the channel's moduli. Preset falls 3 ns after a reference edge, at least 8
+   reference cycles after the first channel modulus reaches the divider, and the reference is placed so that its
+   next edge comes 0.5 ns after a divider edge. Under preset vctrl sits at the preset voltage, so the bench
+   places these edges from the table's frequency at 0.6 V, and the phase error at the release is the bench's
+   step of about −490 ps. The run lasts 192 reference cycles after the release, on trap with trtol 1 and a 50 ps
+   step ceiling.
+2. The transistor run starts from the stand-in's lock voltage and runs ten reference cycles with every block on
+   transistors, the modulator in d_cosim and the mode pins of the channel's mode, at a 5 ps ceiling. It shares no
+   file with the settling run, so the bench runs the two side by side. It checks the count of every divider
+   period and the sign of the correction, and gives the power and the HBT Vce. `doc/notes/loop_transistor_start.md`
+   describes how it starts. The run first pauses where the old reference is low, at 2 ns + 4.5 ns plus whole
+   reference periods, the first such time 3.5 ns or more after 144 oscillator cycles of the channel (the first
+   period that the sequence sets): 46.5 ns at N = 27.2 and 62.5 ns at N = 20.013. When the last divider edge
+   lies within 0.3 ns before that pause, or so early that the predicted edge leaves no reference edge after the
+   pause, the run gates the old reference off and pauses again 0.5 ns after the next divider edge, and places
+   the reference there. `loop_tencycle_place.txt` gives the pause that was used.
+
+### Oscillator stand-in
+
+The oscillator bench and the tuning runs above simulate the oscillator alone, with an ideal PTAT bias current and
+nothing on the tanks. In the loop, tank 1 also drives the divider's input and the output buffer, and the bias
+block sets the tail. The bench therefore runs the whole loop on transistors under preset at the unloaded table's
+lock voltage for 26 ns (the ten-cycle run's deck and start, stopped early), measures the oscillator's frequency
+over its last 12 ns and the mean vctrl there, and scales the whole table by the ratio of that frequency to the
+table's at the same vctrl. It then solves the lock point again on the scaled table. The loaded frequency can put
+another code nearest the channel at 0.6 V, as the search in the loop would see it. The bench then tunes that code
+and scales it by the same ratio. This run goes beside the divider fit.
+
+The ten-cycle run then checks the stand-in. Over the 16 ns before its first pause, under preset at the scaled
+table's lock voltage, its oscillator's frequency is compared with the stand-in's at the same code and mean vctrl,
+which gives standin_error_pct. The aim is within ±0.05%. The check uses another run and another vctrl than the fit
+(the lock point moves by the scale), but the same code and circuit, unless the code changed.
 
 | Figure | Run | Meaning |
 |---|---|---|
-| loop_band_code, loop_lock_table_v | fit | chosen code and the table's lock voltage |
+| loop_channel_n | fit | N as the modulator's word gives it |
+| loop_band_code, loop_lock_table_v | fit | chosen code and the stand-in's lock voltage |
+| loop_band_code_unloaded, loop_lock_unloaded_v | fit | code picked on the unloaded scan, and its unloaded table's lock voltage |
+| loop_standin_scale_ppm | fit | loaded oscillator against the unloaded table at the same vctrl |
+| loop_standin_fit_cpu_s | fit | ngspice CPU of the loaded run |
 | loop_kvco_lock_mhz_per_v | fit | slope of the table's segment at lock |
 | loop_kvco_wide_mhz_per_v | fit | (f(0.9 V) − f(0.3 V)) / 0.6 V, as the oscillator bench gives it |
 | loop_cvctrl_pf, loop_tank_swing_v | fit | vctrl capacitance at lock, tank 1 differential peak-to-peak |
@@ -73,6 +109,7 @@ uses two runs, each printing its own figures. Every deck is a plain deck in `ben
 | settle_start_error_ps | settling | divider minus reference edge time at release |
 | settle_pump_ripple_mv, settle_vctrl_ripple_mv | settling | peak-to-peak over the last window |
 | tencycle_count_errors | transistor | divider periods whose oscillator cycle count differs from the modulus sent |
+| standin_error_pct | transistor | stand-in's frequency against the transistor oscillator's under preset, at the same code and vctrl, in percent |
 | tencycle_correction_mv | transistor | vctrl change over the ten cycles, positive when it cancels the starting error |
 | power_mw | transistor | both supplies over the last five cycles |
 | hbt_vce_max_v | transistor | largest Vce of every npn13G2 from the release on |
@@ -86,6 +123,15 @@ the transistor oscillator.
 To run the loop at one corner and plot its lock transient to `doc/img/lock_transient_CORNER.png`:
 
     make lock-typical CORNER=tt
+
+To run the loop bench in the low mode at N = 20.013 (F = 13631/2^20, whose modulator sequence does not repeat) at
+slow and fast side by side and then at typical, each in its own folder under `build/loop_low/` with the commit,
+figures, log and exit status:
+
+    make loop-low
+
+`LOOP_LOW_CHANNEL` and `LOOP_LOW_CORNERS` change the channel and the corners, and any other target takes
+`THUDRA_LOOP_CHANNEL` from the environment.
 
 ### Order of the runs
 

@@ -33,8 +33,8 @@ bench goes on without it.
 ## Placing the reference
 
 The modulator holds P at 0 (divide by 16) for the first 8 divider edges while its pipeline fills, so at typical
-the first period with a modulus from the sequence starts at about 40 ns. The run pauses at 46.5 ns, while the
-first reference pulse is low. From the last divider edge, the edge before it, and the moduli present before
+the first period with a modulus from the sequence starts at about 40 ns in the high mode. The run pauses at 46.5 ns
+in the high mode and 62.5 ns in the low mode (the rule is in `doc/loop.md`), while a reference pulse is low. From the last divider edge, the edge before it, and the moduli present before
 these edges and at the pause, the control block predicts the time of the divider edge two edges on. It then
 alters the reference (the two level sources that set its edge time and gate) so that its edge reaches the phase detector 0.5 ns after that divider edge, with
 one reference edge a period earlier, and alters the preset source to release 3 ns after that earlier edge. A
