@@ -425,6 +425,9 @@ TEST(loop_channel_word_mode_and_pump_code)
     // Trim the code as the logic does: 20 x (20 / 19.6)^2 = 20.8 and 20 x (27.2 / 27.8)^2 = 19.1
     CHECK(loop_channel("19.6").pump_code == 21);
     CHECK(loop_channel("27.8").pump_code == 19);
+    CHECK(loop_channel("20.013", 25).pump_code == 25);
+    CHECK(loop_channel("19.6", 25).pump_code == 26);
+    CHECK_THROWS(std::runtime_error, loop_channel("20.013", 7));
 
     // Reject a channel between the modes, outside both and not a number
     CHECK_THROWS(std::runtime_error, loop_channel("24"));

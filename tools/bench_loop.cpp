@@ -30,8 +30,10 @@
 
 namespace thudra {
 
-LoopChannel loop_channel(const std::string& text)
+LoopChannel loop_channel(const std::string& text, int pump_base)
 {
+    if (pump_base < 8 || pump_base > 31)
+        throw std::runtime_error("loop: pump base " + std::to_string(pump_base) + " is outside 8 to 31");
     errno = 0;
     char* end = nullptr;
     double value = std::strtod(text.c_str(), &end);
@@ -58,7 +60,7 @@ LoopChannel loop_channel(const std::string& text)
     } else {
         throw std::runtime_error("loop: channel " + text + " lies in neither mode (19.52 to 20.48, 26.56 to 27.84)");
     }
-    long code = std::lround(loop_pump_base * (base_n / channel.n) * (base_n / channel.n));
+    long code = std::lround(pump_base * (base_n / channel.n) * (base_n / channel.n));
     channel.pump_code = static_cast<int>(std::clamp(code, 8L, 31L));
     return channel;
 }
@@ -66,7 +68,16 @@ LoopChannel loop_channel(const std::string& text)
 LoopChannel loop_channel_from_environment()
 {
     const char* text = std::getenv("THUDRA_LOOP_CHANNEL");
-    LoopChannel channel = loop_channel(text == nullptr ? "27.2" : text);
+    const char* base = std::getenv("THUDRA_LOOP_PUMP_BASE");
+    int pump_base = loop_pump_base;
+    if (base != nullptr) {
+        char* end = nullptr;
+        long value = std::strtol(base, &end, 10);
+        if (*base == '\0' || *end != '\0' || value < 8 || value > 31)
+            throw std::runtime_error(std::string("loop: THUDRA_LOOP_PUMP_BASE must be 8 to 31, not '") + base + "'");
+        pump_base = static_cast<int>(value);
+    }
+    LoopChannel channel = loop_channel(text == nullptr ? "27.2" : text, pump_base);
     std::fprintf(stderr, "loop: channel N = %.7f (N_int %d, F %d/2^20), %s mode, pump code %d\n", channel.n,
                  channel.integer, channel.fraction, channel.low_mode ? "low" : "high", channel.pump_code);
     return channel;

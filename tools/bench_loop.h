@@ -17,7 +17,8 @@ void run_pfdcp(const Corner& corner, Figures& figures);
 
 // Channel of the loop bench, its modulator word, mode and pump code
 // The pump code follows the logic's trim rule, base x (N0 / N)^2 with N0 = 20.0 in the low mode and 27.2 in the
-// high mode, on the bench's base of code 20 (2.0 mA).
+// high mode. The bench's base is code 20 (2.0 mA), which the filter was sized for, where the logic's registers
+// reset to 25.
 constexpr int loop_pump_base = 20;
 
 struct LoopChannel {
@@ -29,10 +30,11 @@ struct LoopChannel {
     double hz() const { return n * reference_hz; }
 };
 
-// Channel from its decimal N; throws for text that is not a number or an N in neither mode's range
-LoopChannel loop_channel(const std::string& text);
+// Channel from its decimal N; throws for text that is not a number, an N in neither mode's range or a base
+// outside 8 to 31
+LoopChannel loop_channel(const std::string& text, int pump_base = loop_pump_base);
 
-// Channel from THUDRA_LOOP_CHANNEL, N = 27.2 when it is not set
+// Channel from THUDRA_LOOP_CHANNEL (N = 27.2 when it is not set) and pump base from THUDRA_LOOP_PUMP_BASE (20)
 LoopChannel loop_channel_from_environment();
 
 // Settling run and ten transistor cycles at the channel of THUDRA_LOOP_CHANNEL (N = 27.2 without it)

@@ -138,12 +138,13 @@ figures, log and exit status:
 The bench keeps at most two ngspice processes running. It scans the codes at 0.6 V in two processes (codes 0 to 7
 and 8 to 15) and then tunes the chosen code in two (0.10 to 0.60 V and 0.65 to 1.10 V). Every tuning point starts
 from its own operating point, so the split changes no point. Once the table gives the code and its lock voltage,
-the ten-cycle run starts on a thread of its own with its divider state, first guess and HBT listing, because it
-needs neither the divider stand-in nor the settling run. Meanwhile the bench fits the divider, runs the settling
-run and then compares the model with it, so the comparison can overlap the end of the ten-cycle run. The comparison
-runs as `characterise loop-agreement` in a process of its own, because its agreement_cpu_s counts every finished
-child of the process that makes it and would otherwise take in the ten-cycle run whenever that ended first.
-`doc/notes/loop_bench_time.md` gives the times.
+a thread of its own prepares the ten-cycle run (divider state, first guess, HBT listing) and runs the loaded
+oscillator, while the bench fits the divider. After the scaling, the ten-cycle run starts on a thread and the
+bench runs the settling run and then compares the model with it, so the comparison can overlap the end of the
+ten-cycle run. Both long runs therefore start after the loaded run, which the earlier order did not have. The
+comparison runs as `characterise loop-agreement` in a process of its own, because its agreement_cpu_s counts every
+finished child of the process that makes it and would otherwise take in the ten-cycle run whenever that ended
+first. `doc/notes/loop_bench_time.md` gives the times.
 
 To fit the stand-ins and prepare the ten-cycle run without the two long runs, for example to compare the
 stand-ins of two versions of the bench, run:
