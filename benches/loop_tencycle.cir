@@ -12,7 +12,7 @@
 * the step ceiling. With fitonly 1 the run stops under preset at tfit and writes the tank and vctrl for the
 * oscillator stand-in's fit.
 .param fref=125e6 tref=2e-9 trelease=1e-6 vpre=0.617 bandcode=7 pumpcode=20 lowmode=0
-.param tplace=46.5e-9 tphase=0.5e-9 cycles=10 nchannel=27.2 tmax=5e-12 listonly=0 fitonly=0 tfit=24e-9
+.param tplace=46.5e-9 tphase=0.5e-9 cycles=10 nchannel=27.2 tmax=5e-12 listonly=0 fitonly=0 tfit=14e-9
 .csparam fref={fref} tplace={tplace} tphase={tphase} cycles={cycles} nchannel={nchannel} tmax={tmax}
 .csparam listonly={listonly} fitonly={fitonly} tfit={tfit}
 .csparam vsupply={vdd}

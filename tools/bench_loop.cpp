@@ -130,8 +130,10 @@ constexpr double place_after_s = 3.5e-9;
 constexpr double placed_cycles = 144;
 
 // Stand-in fit on the transistor loop under preset, and the window of its check in the transistor run
-constexpr double fit_stop_s = 26e-9;
-constexpr double fit_window_s = 12e-9;
+// Over 6 to 14 ns the loaded frequency, taken against the table at the window's own vctrl, lies within 20 ppm of
+// the same over 14 to 26 ns in the runs at both modes, where the check aims at 500 ppm.
+constexpr double fit_stop_s = 14e-9;
+constexpr double fit_window_s = 8e-9;
 constexpr double check_window_s = 16e-9;
 constexpr double check_end_s = 0.5e-9;
 
