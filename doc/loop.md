@@ -49,7 +49,7 @@ uses two runs, each printing its own figures. Every deck is a plain deck in `ben
 | Deck | Run |
 |---|---|
 | `loop_tune.cir`, `loop_cvctrl.cir` | Codes of the channel's mode at 0.6 V, then the chosen code from 0.1 to 1.1 V every 0.05 V, and its vctrl capacitance at the lock voltage |
-| `loop_divider_state.cir`, `loop_guess.cir`, `loop_tencycle.cir` (`fitonly`) | The whole loop on transistors under preset for 26 ns, for the loaded oscillator's frequency |
+| `loop_divider_state.cir`, `loop_guess.cir`, `loop_tencycle.cir` (`fitonly`) | The whole loop on transistors under preset for 14 ns, for the loaded oscillator's frequency |
 | `loop_divider.cir` | Divider at the channel's frequency and its integer modulus, driven at a quarter of the tank's differential swing a side, for its delay and output high time |
 | `loop_settle.cir` | Settling run |
 | `loop_tencycle.cir` | Ten transistor cycles from the stand-in's lock voltage |
@@ -82,8 +82,8 @@ uses two runs, each printing its own figures. Every deck is a plain deck in `ben
 The oscillator bench and the tuning runs above simulate the oscillator alone, with an ideal PTAT bias current and
 nothing on the tanks. In the loop, tank 1 also drives the divider's input and the output buffer, and the bias
 block sets the tail. The bench therefore runs the whole loop on transistors under preset at the unloaded table's
-lock voltage for 26 ns (the ten-cycle run's deck and start, stopped early), measures the oscillator's frequency
-over its last 12 ns and the mean vctrl there, and scales the whole table by the ratio of that frequency to the
+lock voltage for 14 ns (the ten-cycle run's deck and start, stopped early), measures the oscillator's frequency
+over its last 8 ns and the mean vctrl there, and scales the whole table by the ratio of that frequency to the
 table's at the same vctrl. It then solves the lock point again on the scaled table. The loaded frequency can put
 another code nearest the channel at 0.6 V, as the search in the loop would see it. The bench then tunes that code
 and scales it by the same ratio. This run goes beside the divider fit.
@@ -277,6 +277,13 @@ figure is some 17% low and its sign is right. Meeting the check's tolerances tak
 attempts the miss stays on the pending list. By the same estimate the error moves the oscillator tables of the loop bench
 and of the blocks bench, which also run at 5 ps, by about 0.1% (3 MHz at 3.40 GHz).
 
+The settling run's start (the release order and the 0.6 V preset) and the ten-cycle run's placement, mode pins
+and stand-in changed after run C7, at commits 9aa054b to 2427b96. Neither check was repeated on them, in either
+mode, so both still have to be run once on the present bench (`make loop-step-check CORNER=tt` and
+`make loop-tencycle-check CORNER=tt`, and the same with `THUDRA_LOOP_CHANNEL=20.013`). The loaded oscillator run
+is the ten-cycle run's deck under preset before its first pause, with no logic edge reaching the pump, and it was
+not checked at half its ceiling either.
+
 ## Results
 
 Run S7 is `.ci/run` on a clean clone of commit 1d8f463 (schematic, estimated wire loads), on the sliced varactor,
@@ -305,3 +312,108 @@ the re-sized filter and the pump with its enlarged servo and trim amplifiers.
 The stand-in's slope at lock now lies within 6% of its 0.3 to 0.9 V average at every corner, where the first
 loop's was 2.4 to 3.3 times that average. The pump node still ripples 130 to 197 mV
 peak-to-peak with the cancellation DAC at code zero.
+
+Run S7 and the step checks above predate the loaded stand-in and the release order of the settling run.
+
+## CI channel on the present bench
+
+Run T1 is `characterise loop` at typical on commit b0f66eb (N = 27.2, schematic, estimated wire loads), on a
+machine shared with other jobs (load average 6 to 10 on its 8 cores). It is set beside S8, the last CI run on the
+former bench. Two changes move its figures. The stand-in is scaled to the loaded oscillator, which moves the lock
+point from 0.651 to 0.695 V, and the ten-cycle run starts there. The settling run releases from the 0.6 V middle
+level after 8 reference cycles of running modulator, where it started 50 mV above the table's lock voltage with
+about 4 channel moduli sent before the release.
+
+| Figure | T1 | S8 |
+|---|---|---|
+| loop_band_code | 7 | 7 |
+| loop_lock_table_v (V) | 0.6952 (unloaded 0.6514) | 0.6514 |
+| loop_standin_scale_ppm | −1840 | |
+| standin_error_pct | +0.0027 | |
+| settle_freq_ppm | 19.4 | 22.3 |
+| settle_phase_drift_ps | 0.10 | 0.69 |
+| settle_start_error_ps | −483.3 | |
+| settle_lock_v (V) | 0.6952 | |
+| settle_pump_ripple_mv / settle_vctrl_ripple_mv | 140 / 54 | |
+| tencycle_count_errors | 0 | 0 |
+| tencycle_correction_mv | 95.3 | 73.0 |
+| power_mw | 52.38 | 52.3 |
+| hbt_vce_max_v | 1.186 | 1.18 |
+| model_error_pct | 7.05 | 6.7 |
+| loaded run, settling run, ten-cycle run, comparison, CPU (s) | 260, 1258, 1224, 174 | |
+| ngspice CPU of the bench (s) | 3059 | |
+
+Each of these figures stays within the specification's limit at tt. The correction grows from 73.0 to 95.3 mV,
+most likely because the ten-cycle run now starts at the loaded lock point, where its oscillator no longer starts
+0.18% slow. That was not separated by a run. T1 took 30 minutes,
+and its long runs started 5.8 minutes after the bench, after the loaded run. The CPU of T1 was measured on a loaded
+machine and cannot be set against the idle-machine figures of S8 (36 to 42 ngspice CPU minutes a corner). The loaded
+run is the one new run, 260 s of T1's 3059 s, and the settling run's preset lasts about 40 ns longer in 1.6 µs.
+
+After T1 and the low-mode runs, the loaded run was shortened from 26 ns (a 12 ns window) to 14 ns (an 8 ns window),
+at commit db1d091. Computed from the waveforms of T1 and L1 to L3, the scale over 6 to 14 ns lies within +0.7,
++6.7, +18.3 and +6.6 ppm of the scale over 14 to 26 ns (T1, slow, fast, tt), against the 0.05% aim. The shorter run
+should save about 40% of the loaded run's CPU. No run was made on that commit.
+
+## Low mode
+
+Runs L1 (slow), L2 (fast) and L3 (typical) are `make loop-low`, the loop bench at N = 20.013 (F = 13631/2^20,
+2501.62 MHz), low mode, pump code 20, on the schematic with estimated wire loads. The pump, detector and bias block
+are those of the main line at commit 8934d41 (`circuits/cp.sp` last changed at 14cb4ee), before the work on the
+pump's dummy node. L1 ran at commit 1094c4b. L2 and L3 ran at commit 2427b96 (L3's folder records
+2427b96+changes, for uncommitted edits to this document), because the first fast run at 1094c4b found no operating
+point (`doc/notes/loop_low_mode_start.md`). The only change between the two commits on the slow
+path is the guess deck's temperature line, which gives the same guess to the last digit at 27 °C, so L1 stands
+for 2427b96. The model comparison of each run failed inside the run, because the bench's program was rebuilt while
+it ran and the comparison starts that program again by its path. It was repeated in each finished run folder with
+`characterise loop-agreement` at commit b0f66eb (runs A2, A3 and A4 at slow, fast and tt, 165, 193 and 172 s of
+ngspice CPU), whose comparison code is the same.
+
+| Figure | tt (L3) | slow (L1) | fast (L2) | Limit |
+|---|---|---|---|---|
+| loop_band_code (unloaded scan's pick) | 7 (7) | 3 (3) | 12 (13) | |
+| loop_standin_scale_ppm | −3813 | −2520 | −5249 | |
+| loop_lock_unloaded_v / loop_lock_table_v (V) | 0.4781 / 0.5721 | 0.5505 / 0.6200 | 0.6968 / 0.6140 | |
+| loop_kvco_lock_mhz_per_v | 99.9 | 89.9 | 115.9 | |
+| standin_error_pct | +0.0120 | −0.0093 | −0.00005 | aim ±0.05 |
+| settle_freq_ppm | 75.8 | 265.0 | 47.6 | ≤ 50 |
+| settle_phase_drift_ps | 9.50 | 13.9 | 9.35 | ≤ 50 |
+| settle_start_error_ps | −482.8 | −486.8 | −477.8 | |
+| settle_lock_v (V) | 0.5717 | 0.6197 | 0.6133 | |
+| settle_pump_ripple_mv / settle_vctrl_ripple_mv | 289 / 84 | 234 / 70 | 374 / 109 | |
+| tencycle_count_errors | 0 | 0 | 0 | 0 |
+| tencycle_correction_mv | 115.7 | 100.5 | 125.1 | ≥ 1 |
+| power_mw | 48.7 | 41.8 | 57.1 | ≤ 60 |
+| hbt_vce_max_v | 1.182 | 1.103 | 1.233 | ≤ 1.4 |
+| model_error_pct | 5.65 (A4) | 6.64 (A2) | 4.95 (A3) | ≤ 20 |
+| loaded run, settling run, ten-cycle run, CPU (s) | 188, 1116, 1150 | 265, 1064, 1255 | 310, 1243, 1481 | |
+| ngspice CPU of the bench (s) | 2586 | 2730 | 3234 | |
+
+Every ten-cycle run placed its reference at the first pause (62.5 ns), so the second pause was not used. In the
+review's run the ten-cycle run stopped at fast. The loaded oscillator runs 0.25% (slow), 0.38% (tt) and 0.52%
+(fast) below the oscillator alone at the same code and vctrl, as the review found at slow and fast (0.24% and
+0.54%). At fast the loaded scan put code 12 nearest the channel instead of code 13, which moves the lock point from
+0.697 V to 0.614 V. The stand-in then agrees with the transistor loop under preset within 0.012% at every corner,
+with the scale measured on code 13 carried to code 12 at fast. The loaded runs here lasted 26 ns, before the
+change described under the CI channel.
+
+The lock row misses at tt and slow and is met at fast with little margin. The frequency error over 32-cycle windows
+after the release, from the settling run's phase, shows that the loop is still settling from the release's phase
+step in the first of the two 64-cycle windows:
+
+| Cycles after the release | 0 to 32 | 32 to 64 | 64 to 96 | 96 to 128 | 128 to 160 | 160 to 192 |
+|---|---|---|---|---|---|---|
+| tt (ppm) | −4086 | +619 | +100 | +52 | −28 | +0.4 |
+| slow (ppm) | −4404 | +579 | +566 | −36 | −38 | +18 |
+| fast (ppm) | −4332 | +954 | −1 | +96 | −63 | +37 |
+
+At slow the window from cycle 64 to 128 averages +265.0 ppm, nearly all of it from cycles 64 to 96, and the last
+window gives −10.2 ppm. At tt the two windows give +75.8 and −14.0 ppm, and at fast +47.6 and −13.2 ppm. The table
+was computed outside the bench from the runs' waveforms with the bench's own definitions, which reproduce its
+figures. The likely cause of the slow settling is the low mode's loop gain. Its codes' slopes at lock are 89.9,
+99.9 and 115.9 MHz/V at slow, tt and fast, against the 141.6 MHz/V that the filter was sized for, and the bench's
+pump code 20 lies below the 25 that the logic's trim gives at its reset base. The high mode gave 22.3 and 38.1 ppm
+at tt and slow in S8. The pump node ripples 234, 289 and 374 mV peak-to-peak at slow, tt and fast in the last
+window, against 130 to 197 mV in the high mode (S7). The dummy-node swing that the review measured was not
+recorded by these runs, since the settling deck does not save the pump's inner nodes. A rerun on the mended pump,
+and one at the logic's pump base (`THUDRA_LOOP_PUMP_BASE=25`), would separate the two causes. Neither was run.
