@@ -352,8 +352,11 @@ run is the one new run, 260 s of T1's 3059 s, and the settling run's preset last
 
 After T1 and the low-mode runs, the loaded run was shortened from 26 ns (a 12 ns window) to 14 ns (an 8 ns window),
 at commit db1d091. Computed from the waveforms of T1 and L1 to L3, the scale over 6 to 14 ns lies within +0.7,
-+6.7, +18.3 and +6.6 ppm of the scale over 14 to 26 ns (T1, slow, fast, tt), against the 0.05% aim. The shorter run
-should save about 40% of the loaded run's CPU. No run was made on that commit.
++6.7, +18.3 and +6.6 ppm of the scale over 14 to 26 ns (T1, slow, fast, tt), against the 0.05% aim. Runs F1 and F2 are
+`characterise loop-fits` on that commit, the CI channel at tt and N = 20.013 at fast. Their scales are −1839 and
+−5231 ppm, against −1840 ppm in T1 and −5249 ppm in L2, and their loaded runs took 204 and 217 s of ngspice CPU,
+against 260 and 310 s. The operating point and the start take a fixed share, so the saving is smaller than the
+run's length suggests. No whole bench was run on that commit.
 
 ## Low mode
 
