@@ -149,7 +149,7 @@ TEST(drift_known_answer)
 
 TEST(drift_file_known_answer)
 {
-    DriftData data = read_drift(case_file("vco_drift_tt.txt"));
+    DriftData data = read_drift(case_file("vco_drift_note_tt.txt"));
     CHECK(data.table_temperature == 27 && data.low_code == 8 && data.high_code == 7);
     std::vector<double> hot = relative_drift(data, Mode::low, 125);
     CHECK_NEAR(hot[0], 2453.2 / 2455.4 - 1, 1e-12);
@@ -164,7 +164,7 @@ TEST(drift_file_known_answer)
 TEST(drift_file_against_its_table_temperature)
 {
     // The slow set is at 125 degC, so its own temperature has no drift and -40 degC has the cold one
-    DriftData data = read_drift(case_file("vco_drift_slow.txt"));
+    DriftData data = read_drift(case_file("vco_drift_s8_slow.txt"));
     CHECK(data.table_temperature == 125);
     std::vector<double> own = relative_drift(data, Mode::low, 125);
     CHECK(own[0] == 0 && own[2] == 0);

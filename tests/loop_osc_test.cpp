@@ -416,17 +416,17 @@ TEST(stand_in_scaled_to_loaded_oscillator)
 TEST(loop_channel_word_mode_and_pump_code)
 {
     LoopChannel high = loop_channel("27.2");
-    CHECK(high.integer == 27 && high.fraction == 209715 && !high.low_mode && high.pump_code == 20);
+    CHECK(high.integer == 27 && high.fraction == 209715 && !high.low_mode && high.pump_code == 25);
     CHECK_NEAR(high.n, 27.2, 1e-6);
     LoopChannel low = loop_channel("20.013");
-    CHECK(low.integer == 20 && low.fraction == 13631 && low.low_mode && low.pump_code == 20);
+    CHECK(low.integer == 20 && low.fraction == 13631 && low.low_mode && low.pump_code == 25);
     CHECK_NEAR(low.hz(), 20.013 * 125e6, 1e3);
 
-    // Trim the code as the logic does: 20 x (20 / 19.6)^2 = 20.8 and 20 x (27.2 / 27.8)^2 = 19.1
-    CHECK(loop_channel("19.6").pump_code == 21);
-    CHECK(loop_channel("27.8").pump_code == 19);
-    CHECK(loop_channel("20.013", 25).pump_code == 25);
-    CHECK(loop_channel("19.6", 25).pump_code == 26);
+    // Trim the code as the logic does: 25 x (20 / 19.6)^2 = 26.0 and 25 x (27.2 / 27.8)^2 = 23.9
+    CHECK(loop_channel("19.6").pump_code == 26);
+    CHECK(loop_channel("27.8").pump_code == 24);
+    CHECK(loop_channel("19.6", 20).pump_code == 21);
+    CHECK(loop_channel("27.8", 20).pump_code == 19);
     CHECK_THROWS(std::runtime_error, loop_channel("20.013", 7));
 
     // Reject a channel between the modes, outside both and not a number

@@ -17,9 +17,9 @@ void run_pfdcp(const Corner& corner, Figures& figures);
 
 // Channel of the loop bench, its modulator word, mode and pump code
 // The pump code follows the logic's trim rule, base x (N0 / N)^2 with N0 = 20.0 in the low mode and 27.2 in the
-// high mode. The bench's base is code 20 (2.0 mA), which the filter was sized for, where the logic's registers
-// reset to 25.
-constexpr int loop_pump_base = 20;
+// high mode. The bench's base is the logic's reset base, 25, which puts the pump's charge gain back where the
+// filter was sized (finding 23), so the transistor loop runs at the product's loop gain.
+constexpr int loop_pump_base = 25;
 
 struct LoopChannel {
     double n = 0;               // N as the 20-bit word gives it

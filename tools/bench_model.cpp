@@ -134,6 +134,9 @@ ModelParameters model_parameters(const FilterFit& filter, const PumpFit& pump, c
     p.dac_source_ratio = pump.dac_source_ratio;
     p.dac_window = pump.qwin_s;
     p.preset_voltage = setting.preset_v;
+    p.preset_low_voltage = pump.preset_low_v;
+    p.preset_high_voltage = pump.preset_high_v;
+    p.preset_settle = pump.preset_settle_s;
     p.tail_settle = 1e-6 * bias.tail_settle_us;
     p.divider_delay = setting.divider_delay_s;
     p.divider_high_cycles = setting.divider_high_cycles;
