@@ -44,7 +44,7 @@ Vcode4 pc4 0 {code4v}
 
 * Bias, detector, pump and filter on transistors
 Xbias vdd vdd25 0 vdd ibias_cp ibias_vco ibias_cml ibias_out vpreset_ref bias
-Xpfd ref div up upb dn dnb qwin early vdd 0 pfd
+Xpfd ref div up upb dn dnb qwin early perr vdd 0 pfd
 Xcp up upb dn dnb qwin cpout pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0 0 0 0 0 0 0 preset vpreset ibias_cp vdd 0 cp
 Xlf cpout vctrl 0 lf
 * The bias outputs of the transistor oscillator, divider and buffer end in their mirror voltage

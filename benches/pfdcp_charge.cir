@@ -24,12 +24,13 @@ xir ref refs vdd 0 sg13g2_inv_2
 xid div divs vdd 0 sg13g2_inv_2
 
 * detector, pump at code 20 (the filter's 2.0 mA), filter, varactor stand-in for C3
-xpfd ref div up upb dn dnb qwin early vdd 0 pfd
+xpfd ref div up upb dn dnb qwin early perr vdd 0 pfd
 xcp up upb dn dnb qwin out 0 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vpre ib vdd 0 cp
 vm out lfin 0
 xlf lfin vctrl 0 lf
 c3 vctrl 0 2.26p
 xel earlyload early vdd 0 sg13g2_buf_1
+xpl perrload perr vdd 0 sg13g2_buf_1
 .ic v(out)={vlock} v(lfin)={vlock} v(vctrl)={vlock} v(xlf.zero)={vlock}
 
 .control

@@ -24,12 +24,13 @@ xid div refs vdd 0 sg13g2_inv_2
 .include pfdcp_dac_codes.inc
 
 * detector, pump at code 20, filter, varactor stand-in for C3
-xpfd ref div up upb dn dnb qwin early vdd 0 pfd
+xpfd ref div up upb dn dnb qwin early perr vdd 0 pfd
 xcp up upb dn dnb qwin out 0 0 vdd 0 vdd s0 s1 s2 s3 s4 s5 k0 k1 k2 k3 k4 k5 0 vpre ib vdd 0 cp
 vm out lfin 0
 xlf lfin vctrl 0 lf
 c3 vctrl 0 2.26p
 xel earlyload early vdd 0 sg13g2_buf_1
+xpl perrload perr vdd 0 sg13g2_buf_1
 .ic v(out)={vlock} v(lfin)={vlock} v(vctrl)={vlock} v(xlf.zero)={vlock}
 
 .control

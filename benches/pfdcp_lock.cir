@@ -25,11 +25,12 @@ bds divs 0 v={vdd}/2*(1-tanh({sharp}*sin(2*pi*({fref}*time+v(ph)/{ndiv}-0.25))))
 xid div divs vdd 0 sg13g2_inv_2
 
 * blocks, pump at code 20 (the filter's 2.0 mA), varactor stand-in for C3
-xpfd ref div up upb dn dnb qwin early vdd 0 pfd
+xpfd ref div up upb dn dnb qwin early perr vdd 0 pfd
 xcp up upb dn dnb qwin out 0 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vpre ib vdd 0 cp
 xlf out vctrl 0 lf
 c3 vctrl 0 2p
 xel earlyload early vdd 0 sg13g2_buf_1
+xpl perrload perr vdd 0 sg13g2_buf_1
 .ic v(ph)={phase0} v(out)={vlock} v(vctrl)={vlock} v(xlf.zero)={vlock}
 
 .control

@@ -18,11 +18,12 @@ vds divs 0 pulse({vdd} 0 {8n-25p+theta} 50p 50p {4n-50p} 8n)
 xid div divs vdd 0 sg13g2_inv_2
 
 * detector, pump at code 20 with out held
-xpfd ref div up upb dn dnb qwin early vdd 0 pfd
+xpfd ref div up upb dn dnb qwin early perr vdd 0 pfd
 xcp up upb dn dnb qwin out 0 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 vpre ib vdd 0 cp
 vm vo out 0
 vo vo 0 {vout}
 xel earlyload early vdd 0 sg13g2_buf_1
+xpl perrload perr vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1

@@ -310,3 +310,155 @@ TEST(header_seed_fails_on_a_missing_or_empty_seed)
     CHECK_THROWS(MeasError, header_seed(cases + "header_seed_missing.spice"));
     CHECK_THROWS(MeasError, header_seed(cases + "header_seed_empty.spice"));
 }
+
+namespace {
+
+// Logic square wave of 50 ps edges with a rising edge at each time, high for high_s
+void add_pulses(Trace& trace, const std::vector<double>& rises, double high_s, double end_s)
+{
+    trace.t = {0};
+    trace.v = {0};
+    for (double rise : rises) {
+        for (double t : {rise - 25e-12, rise + 25e-12, rise + high_s - 25e-12, rise + high_s + 25e-12})
+            trace.t.push_back(t);
+        for (double v : {0.0, 1.2, 1.2, 0.0})
+            trace.v.push_back(v);
+    }
+    trace.t.push_back(end_s);
+    trace.v.push_back(0);
+}
+
+// Lock with reference edges at 2, 10, 18 and 26 ns, the divider running on every 8 ns, and one dn pulse from 34.5 to
+// 36.8 ns after the missing edge at 34 ns; vctrl leaves 0.6 V by step_v at its peak and settles at 0.75 step_v
+struct StopRun {
+    Trace ref, div, up, dn, vctrl;
+};
+
+StopRun stop_run(double step_v, double end_s)
+{
+    StopRun run;
+    add_pulses(run.ref, {2e-9, 10e-9, 18e-9, 26e-9}, 4e-9, end_s);
+    std::vector<double> div_rises;
+    for (double t = 2.02e-9; t < end_s - 5e-9; t += 8e-9)
+        div_rises.push_back(t);
+    add_pulses(run.div, div_rises, 4e-9, end_s);
+    add_pulses(run.up, {2.45e-9, 10.45e-9, 18.45e-9, 26.45e-9}, 0.45e-9, end_s);
+    add_pulses(run.dn, {2.47e-9, 10.47e-9, 18.47e-9, 26.47e-9, 34.5e-9}, 0.43e-9, end_s);
+    run.dn.t[run.dn.t.size() - 3] = 36.8e-9 - 25e-12;
+    run.dn.t[run.dn.t.size() - 2] = 36.8e-9 + 25e-12;
+    for (double t = 0; t <= end_s; t += 0.1e-9) {
+        double v = 0.6;
+        if (t > 34.5e-9 && t <= 36.8e-9)
+            v += step_v * (t - 34.5e-9) / 2.3e-9;
+        else if (t > 36.8e-9)
+            v += step_v * (0.75 + 0.25 * std::exp(-(t - 36.8e-9) / 10e-9));
+        run.vctrl.t.push_back(t);
+        run.vctrl.v.push_back(v);
+    }
+    return run;
+}
+
+ReferenceStop measure_stop(const StopRun& run)
+{
+    return reference_stop(run.ref, run.div, run.up, run.dn, run.vctrl, 0.6, 200e-9);
+}
+
+}  // namespace
+
+TEST(perr_threshold_brackets_the_first_raise)
+{
+    ThresholdBracket bracket = perr_threshold({1.00e-9, 1.05e-9, 1.10e-9, 1.15e-9}, {false, false, true, true});
+    std::printf("     low %.0f ps, high %.0f ps, T_pe %.1f ps\n", bracket.low_s * 1e12, bracket.high_s * 1e12,
+                bracket.threshold_s * 1e12);
+    CHECK_NEAR(bracket.low_s, 1.05e-9, 1e-15);
+    CHECK_NEAR(bracket.high_s, 1.10e-9, 1e-15);
+    CHECK_NEAR(bracket.threshold_s, 1.075e-9, 1e-15);
+}
+
+TEST(perr_threshold_rejects_a_bad_sweep)
+{
+    CHECK_THROWS(MeasError, perr_threshold({1.0e-9, 1.1e-9}, {true, true}));
+    CHECK_THROWS(MeasError, perr_threshold({1.0e-9, 1.1e-9}, {false, false}));
+    CHECK_THROWS(MeasError, perr_threshold({1.0e-9, 1.1e-9, 1.2e-9}, {false, true}));
+    CHECK_THROWS(MeasError, perr_threshold({1.0e-9, std::nan(""), 1.2e-9}, {false, true, true}));
+    CHECK_THROWS(MeasError, perr_threshold({1.1e-9, 1.0e-9, 1.2e-9}, {false, false, true}));
+    CHECK_THROWS(MeasError, perr_threshold({}, {}));
+}
+
+TEST(lower_threshold_in_either_order)
+{
+    ThresholdBracket up = perr_threshold({1.0e-9, 1.1e-9}, {false, true});
+    ThresholdBracket dn = perr_threshold({1.2e-9, 1.3e-9}, {false, true});
+    CHECK_NEAR(lower_threshold(up, dn).threshold_s, 1.05e-9, 1e-15);
+    CHECK_NEAR(lower_threshold(dn, up).threshold_s, 1.05e-9, 1e-15);
+    CHECK_NEAR(lower_threshold(dn, up).low_s, 1.0e-9, 1e-15);
+}
+
+TEST(reference_stop_reads_the_stop_and_shift)
+{
+    ReferenceStop stop = measure_stop(stop_run(-20e-3, 240e-9));
+    std::printf("     missing edge %.2f ns, stop %.0f ps (%.4f cycles), shift %+.2f mV, peak %+.2f mV, %d pulses\n",
+                stop.missing_edge_s * 1e9, stop.stop_s * 1e12, stop.stop_cycles, stop.shift_v * 1e3,
+                stop.peak_v * 1e3, stop.pulses_after);
+    CHECK_NEAR(stop.missing_edge_s, 34e-9, 1e-12);
+    CHECK_NEAR(stop.stop_s, 2.8e-9, 2e-12);
+    CHECK_NEAR(stop.stop_cycles, 2.8 / 8, 1e-3);
+    CHECK_NEAR(stop.shift_v, -15e-3, 0.05e-3);
+    CHECK_NEAR(stop.peak_v, -20e-3, 0.05e-3);
+    CHECK(stop.pulses_after == 0);
+}
+
+TEST(reference_stop_keeps_the_sign)
+{
+    ReferenceStop stop = measure_stop(stop_run(+20e-3, 240e-9));
+    CHECK_NEAR(stop.shift_v, 15e-3, 0.05e-3);
+    CHECK_NEAR(stop.peak_v, 20e-3, 0.05e-3);
+}
+
+TEST(reference_stop_counts_pulses_after_the_stop)
+{
+    StopRun run = stop_run(-20e-3, 240e-9);
+    add_pulses(run.up, {2.45e-9, 10.45e-9, 18.45e-9, 26.45e-9, 42.45e-9, 50.45e-9}, 0.45e-9, 240e-9);
+    CHECK(measure_stop(run).pulses_after == 2);
+}
+
+TEST(reference_stop_rejects_a_bad_run)
+{
+    // The run ends before the settling time
+    CHECK_THROWS(MeasError, measure_stop(stop_run(-20e-3, 200e-9)));
+
+    // No dn pulse at the missing edge
+    StopRun run = stop_run(-20e-3, 240e-9);
+    add_pulses(run.dn, {2.47e-9, 10.47e-9, 18.47e-9, 26.47e-9}, 0.43e-9, 240e-9);
+    CHECK_THROWS(MeasError, measure_stop(run));
+
+    // Too few reference edges
+    run = stop_run(-20e-3, 240e-9);
+    add_pulses(run.ref, {26e-9}, 4e-9, 240e-9);
+    CHECK_THROWS(MeasError, measure_stop(run));
+}
+
+TEST(stop_step_check_passes_alike_and_fails_apart)
+{
+    ReferenceStop stop = measure_stop(stop_run(-20e-3, 240e-9));
+    std::vector<ThresholdBracket> brackets = {perr_threshold({1.0e-9, 1.05e-9}, {false, true})};
+    CHECK(compare_stop_runs(stop, stop, brackets, brackets).pass);
+
+    ReferenceStop later = stop;
+    later.stop_s += 6e-12;
+    CHECK(!compare_stop_runs(stop, later, brackets, brackets).pass);
+    CHECK(!compare_stop_runs(later, stop, brackets, brackets).pass);
+
+    ReferenceStop shifted = stop;
+    shifted.shift_v += 0.6e-3;
+    CHECK(!compare_stop_runs(shifted, stop, brackets, brackets).pass);
+
+    std::vector<ThresholdBracket> wider = {perr_threshold({1.0e-9, 1.054e-9}, {false, true})};
+    CHECK(!compare_stop_runs(stop, stop, brackets, wider).pass);
+    CHECK(!compare_stop_runs(stop, stop, wider, brackets).pass);
+
+    ReferenceStop broken = stop;
+    broken.shift_v = std::nan("");
+    CHECK_THROWS(MeasError, compare_stop_runs(stop, broken, brackets, brackets));
+    CHECK_THROWS(MeasError, compare_stop_runs(stop, stop, brackets, {}));
+}

@@ -138,7 +138,7 @@ ModelParameters model_parameters(const FilterFit& filter, const PumpFit& pump, c
     p.divider_delay = setting.divider_delay_s;
     p.divider_high_cycles = setting.divider_high_cycles;
     p.reference_frequency = reference_hz;
-    p.phase_error_threshold = phase_error_threshold_s;
+    p.phase_error_threshold = pump.phase_error_threshold_s;
     return p;
 }
 

@@ -14,9 +14,6 @@
 
 namespace thudra {
 
-// Detector pulse that raises phase_error, the logic's design value
-constexpr double phase_error_threshold_s = 2.5e-9;
-
 // One mode's table on the grid: each code's fine tuning where there is one, else its rows interpolated linearly.
 // Throws MeasError when the rows and their points disagree in size, a fine table is not on the grid, or the grid
 // leaves the rows' range.

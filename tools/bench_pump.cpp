@@ -56,6 +56,33 @@ constexpr int dac_run_count = sizeof dac_run_units / sizeof dac_run_units[0];
 constexpr double guide_spacing_s = 15e-12;
 constexpr double step_ceiling_s = 100e-12;
 
+// Phase-error runs on the detector alone at a 4 ns reference period. The probe times perr from the start of a dn
+// pulse and an up pulse whose partner edge comes 2.6 ns after the first, well past the timer at every corner, the dn
+// pulse first so that its hold and flag are over when the up pulse comes. The hold can take the edges of the zero
+// case after the dn pulse, so the probe reads only the first zero case and the two pulses. The guide's points are 30 ps apart, since
+// the runs only need to place a case on either side of the threshold. Each sweep then runs widths from 25 ps below the
+// probe's delay to 225 ps above it in steps of 50 ps, in order, since perr once raised stays up for two reference
+// edges. The threshold lies above the probe's delay by the overlap less the flag's own response, 37 to 89 ps at tt
+// and fast and more than 125 ps at slow, whose overlap is the longest.
+constexpr double perr_period_s = 4e-9;
+constexpr double perr_divider_high_s = 0.6e-9;
+const double perr_probe_phases_s[] = {0, -2.6e-9, 0, 0, 2.6e-9};
+constexpr int perr_probe_dn_case = 1;
+constexpr int perr_probe_up_case = 4;
+constexpr int perr_sweep_cases = 6;
+constexpr double perr_guide_spacing_s = 30e-12;
+constexpr double perr_sweep_first_s = -25e-12;
+constexpr double perr_sweep_step_s = 50e-12;
+
+// Reference stop: pump code, the reference edges in lock before it and the settling time after the missing edge.
+// The code is the logic's trim at N = 27.2 from its reset bases of 25, so the stop costs what it would in lock there.
+// The run's step ceiling is eight times the bench's, since after the stop only the held detector's inputs and the
+// filter move; every edge in lock and the stopping dn pulse are guided.
+constexpr int refstop_code = 25;
+constexpr double refstop_ceiling_scale = 8;
+constexpr int refstop_lock_edges = 3;
+constexpr double refstop_settle_s = 200e-9;
+
 // Lock run length and the cycles it is judged on. The run starts settled, at the zero-charge phase with the filter
 // at vlock, and the window before the judged one shows what drift is left.
 constexpr int lock_cycles = 9;
@@ -394,6 +421,7 @@ struct LockResult {
     double ripple_v1_v = 0;
     double spur_dbc = 0;
     double pump_power_w = 0;
+    double perr_max_v = 0;
 };
 
 // Integer lock around a behavioural oscillator whose free-running point puts lock at vlock
@@ -425,11 +453,12 @@ LockResult run_lock(const Corner& corner, double vlock, double start_offset_s, d
     deck << "xid div divs vdd 0 sg13g2_inv_2\n";
     deck << "* varactor stand-in for C3\n";
     deck << "c3 vctrl 0 2p\n";
-    deck << "xpfd ref div up upb dn dnb qwin early vdd 0 pfd\n";
+    deck << "xpfd ref div up upb dn dnb qwin early perr vdd 0 pfd\n";
     deck << pump_line("xcp", "up upb dn dnb qwin", "out", lock_code, "ib", "vddp");
     deck << "iref ib 0 " << spice_number(pump_bench_ibias_a) << "\n";
     deck << "xlf out vctrl 0 lf\n";
     deck << "xel earlyload early vdd 0 sg13g2_buf_1\n";
+    deck << "xpl perrload perr vdd 0 sg13g2_buf_1\n";
     deck << ".ic v(ph)=" << spice_number(start_phase) << " v(out)=" << spice_number(vlock) << " v(vctrl)=" << spice_number(vlock)
          << " v(xlf.zero)=" << spice_number(vlock) << "\n";
     double stop = (lock_cycles + 0.5) * period_s;
@@ -439,11 +468,11 @@ LockResult run_lock(const Corner& corner, double vlock, double start_offset_s, d
         windows.push_back({t - 150e-12, t + 700e-12});
     deck << step_guide(windows, spacing);
     deck << ".control\nset num_threads=1\ntran 20p " << spice_number(stop) << " 0 " << spice_number(ceiling) << "\n";
-    deck << "wrdata " << name << ".dat v(ref) v(div) v(vctrl) i(vddp)\n.endc\n";
+    deck << "wrdata " << name << ".dat v(ref) v(div) v(vctrl) i(vddp) v(perr)\n.endc\n";
     run_ngspice(corner, name, deck.str());
 
     // Compare the edges of the last cycles
-    std::vector<Trace> trace = read_wrdata(run_path(corner, name + ".dat"), 4);
+    std::vector<Trace> trace = read_wrdata(run_path(corner, name + ".dat"), 5);
     std::vector<double> ref_edges = crossings(trace[0], vdd / 2, Edge::rising);
     std::vector<double> div_edges = crossings(trace[1], vdd / 2, Edge::rising);
     if (ref_edges.size() < 2 * judged_cycles + 1)
@@ -466,12 +495,198 @@ LockResult run_lock(const Corner& corner, double vlock, double start_offset_s, d
     result.pump_power_w = -mean_over(trace[3], t0, t1) * vdd;
     if (!(result.pump_power_w > 0))
         throw MeasError(name + ": no pump supply current");
+    result.perr_max_v = *std::max_element(trace[4].v.begin(), trace[4].v.end());
 
     std::fprintf(stderr,
                  "pump: lock at %.1f V: offset %+.1f ps (%+.1f ps %d cycles before), V1 %.3f mV, "
-                 "spur %.1f dBc, pump %.2f mW\n",
+                 "spur %.1f dBc, pump %.2f mW, perr at most %.3f V\n",
                  vlock, result.offset_s * 1e12, result.offset_before_s * 1e12, judged_cycles, result.ripple_v1_v * 1e3,
-                 result.spur_dbc, result.pump_power_w * 1e3);
+                 result.spur_dbc, result.pump_power_w * 1e3, result.perr_max_v);
+    return result;
+}
+
+struct PerrRun {
+    std::vector<double> rise_s;       // start of each case's leading pulse
+    std::vector<double> width_s;      // its width
+    std::vector<double> perr_rise_s;  // first rise of perr in the case, NaN when it stayed low
+    std::vector<bool> perr_low_at_start;
+    std::size_t read_cases = 0;  // cases read, up to and with the first that raised perr
+};
+
+// Cases a run reads: every case, or only those listed
+bool read_case(const std::vector<int>& listed, std::size_t k)
+{
+    return listed.empty() || std::find(listed.begin(), listed.end(), static_cast<int>(k)) != listed.end();
+}
+
+// Detector alone, one phase case a reference cycle
+PerrRun run_perr(const Corner& corner, const std::string& name, double period, const std::vector<double>& phases,
+                 bool stop_at_raise, const std::vector<int>& listed, double spacing, double ceiling)
+{
+    const double vdd = corner.vdd;
+    const double rise = 50e-12;
+
+    // Write the divider source, low-true like the reference source, and the step guide through every edge
+    std::ostringstream pwl;
+    std::vector<std::pair<double, double>> windows;
+    pwl << "0 " << spice_number(vdd);
+    for (std::size_t k = 0; k < phases.size(); ++k) {
+        double reference = (k + 1) * period;
+        double edge = reference + phases[k] - rise / 2;
+        pwl << "\n+ " << spice_number(edge) << " " << spice_number(vdd) << " " << spice_number(edge + rise) << " 0";
+        pwl << " " << spice_number(edge + perr_divider_high_s) << " 0 " << spice_number(edge + perr_divider_high_s + rise)
+            << " " << spice_number(vdd);
+        std::pair<double, double> first = {reference + std::min(phases[k], 0.0) - 150e-12,
+                                           reference + std::min(phases[k], 0.0) + 700e-12};
+        std::pair<double, double> second = {reference + std::max(phases[k], 0.0) - 150e-12,
+                                            reference + std::max(phases[k], 0.0) + 700e-12};
+        windows.push_back(first);
+        if (second.first > first.second)
+            windows.push_back(second);
+        else
+            windows.back().second = second.second;
+    }
+    std::ostringstream cases;
+    cases << "* Divider and step guide, written by the pump bench\n";
+    cases << "vds divs 0 pwl(" << pwl.str() << ")\n";
+    cases << step_guide(windows, spacing);
+    write_run_file(corner, "pfdcp_perr_cases.inc", cases.str());
+
+    double stop = (phases.size() + 1) * period;
+    run_bench_deck(corner, "pfdcp_perr", name,
+                   {{"period", spice_number(period)}, {"tmax", spice_number(ceiling)}, {"tstop", spice_number(stop)}});
+    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_perr.dat"), 5);
+    const Trace& up = trace[2];
+    const Trace& down = trace[3];
+    const Trace& perr = trace[4];
+
+    // Take each case's leading pulse, and perr's first rise from its start to 0.5 ns after the pulse ends. A sweep needs
+    // no case after the first that raised perr, whose hold can take the next case's edges.
+    PerrRun run;
+    for (std::size_t k = 0; k < phases.size(); ++k) {
+        run.read_cases = k + 1;
+        if (!read_case(listed, k)) {
+            run.rise_s.push_back(std::nan(""));
+            run.width_s.push_back(std::nan(""));
+            run.perr_rise_s.push_back(std::nan(""));
+            run.perr_low_at_start.push_back(true);
+            continue;
+        }
+        double reference = (k + 1) * period;
+        double t0 = reference + std::min(phases[k], 0.0) - 200e-12;
+        double t1 = reference + std::max(phases[k], 0.0) + 1.6e-9;
+        const Trace& lead = phases[k] < 0 ? down : up;
+        std::vector<double> rising = crossings(lead, vdd / 2, Edge::rising, t0, t1);
+        if (rising.empty())
+            throw MeasError(name + ": no pulse in the case at " + std::to_string(phases[k] * 1e12) + " ps");
+        run.rise_s.push_back(rising.front());
+        run.width_s.push_back(pulse_width(lead, vdd / 2, t0, t1, (name + " pulse").c_str()));
+        std::vector<double> flag =
+            crossings(perr, vdd / 2, Edge::rising, t0, rising.front() + run.width_s.back() + 0.5e-9);
+        run.perr_rise_s.push_back(flag.empty() ? std::nan("") : flag.front());
+        run.perr_low_at_start.push_back(value_at(perr, t0) < vdd / 2);
+        if (stop_at_raise && (!flag.empty() || !run.perr_low_at_start.back()))
+            break;
+    }
+    return run;
+}
+
+struct PerrThresholds {
+    double overlap_s = 0;
+    double probe_up_s = 0;
+    double probe_dn_s = 0;
+    ThresholdBracket up;
+    ThresholdBracket dn;
+};
+
+// Probe, then sweep up and dn widths about the probe's delays
+PerrThresholds run_perr_threshold(const Corner& corner, const std::string& suffix, double scale)
+{
+    const double spacing = scale * perr_guide_spacing_s;
+    const double ceiling = scale * step_ceiling_s;
+    PerrThresholds result;
+    std::vector<double> probe_phases(std::begin(perr_probe_phases_s), std::end(perr_probe_phases_s));
+    PerrRun probe =
+        run_perr(corner, "pfd_perr_probe" + suffix, perr_period_s, probe_phases, false,
+                 {0, perr_probe_dn_case, perr_probe_up_case}, spacing, ceiling);
+    result.overlap_s = probe.width_s[0];
+    if (!std::isnan(probe.perr_rise_s[0]))
+        throw MeasError("pfd_perr_probe: perr rose at zero phase");
+    if (!probe.perr_low_at_start[perr_probe_dn_case])
+        throw MeasError("pfd_perr_probe: perr still high when the dn probe starts");
+    for (int k : {perr_probe_up_case, perr_probe_dn_case})
+        if (std::isnan(probe.perr_rise_s[k]))
+            throw MeasError("pfd_perr_probe: a 2.6 ns pulse left perr low");
+    result.probe_up_s = probe.perr_rise_s[perr_probe_up_case] - probe.rise_s[perr_probe_up_case];
+    result.probe_dn_s = probe.perr_rise_s[perr_probe_dn_case] - probe.rise_s[perr_probe_dn_case];
+    std::fprintf(stderr, "pump: perr probe: overlap %.0f ps, perr %.0f ps after an up pulse starts and %.0f ps after a "
+                 "dn pulse starts\n", result.overlap_s * 1e12, result.probe_up_s * 1e12, result.probe_dn_s * 1e12);
+
+    // Sweep each direction in order of width, a zero case first
+    for (int direction : {1, -1}) {
+        double delay = direction > 0 ? result.probe_up_s : result.probe_dn_s;
+        std::vector<double> phases = {0};
+        for (int k = 0; k < perr_sweep_cases; ++k)
+            phases.push_back(direction * (delay + perr_sweep_first_s + k * perr_sweep_step_s - result.overlap_s));
+        std::string name = std::string(direction > 0 ? "pfd_perr_up" : "pfd_perr_dn") + suffix;
+        PerrRun sweep = run_perr(corner, name, perr_period_s, phases, true, {}, spacing, ceiling);
+        std::vector<double> widths(sweep.width_s.begin() + 1, sweep.width_s.end());
+        std::vector<bool> raised;
+        std::fprintf(stderr, "pump: %s: phase(ps)  width(ps)  perr\n", name.c_str());
+        for (std::size_t k = 1; k < sweep.read_cases; ++k) {
+            raised.push_back(!std::isnan(sweep.perr_rise_s[k]) || !sweep.perr_low_at_start[k]);
+            std::fprintf(stderr, "pump: %+16.0f  %9.0f  %4d\n", phases[k] * 1e12, sweep.width_s[k] * 1e12,
+                         raised.back() ? 1 : 0);
+        }
+        if (!std::isnan(sweep.perr_rise_s[0]))
+            throw MeasError(name + ": perr rose at zero phase");
+        ThresholdBracket bracket = perr_threshold(widths, raised);
+        (direction > 0 ? result.up : result.dn) = bracket;
+        std::fprintf(stderr, "pump: %s: perr low up to %.0f ps, raised from %.0f ps, T_pe %.0f ps\n", name.c_str(),
+                     bracket.low_s * 1e12, bracket.high_s * 1e12, bracket.threshold_s * 1e12);
+    }
+    return result;
+}
+
+// Integer lock at vlock with the real filter and the trimmed code, then the reference stops. dn_delay_s is the perr
+// probe's delay after a dn pulse starts, which places the guide through the stopping pulse's end.
+ReferenceStop run_reference_stop(const Corner& corner, double vlock, double start_offset_s, double kvco_hz_per_v,
+                                 double dn_delay_s, const std::string& suffix, double scale)
+{
+    const double spacing = scale * guide_spacing_s;
+    const double ceiling = scale * refstop_ceiling_scale * step_ceiling_s;
+    // Cut the source while ref is low, after the last edge in lock
+    const double first_edge = 0.25 * period_s;
+    const double missing = first_edge + refstop_lock_edges * period_s;
+    const double cut = missing - 0.45 * period_s;
+    const double stop = missing + refstop_settle_s + 2e-9;
+
+    // Guide the steps through every edge in lock and through the missing edge's dn pulse up to its end
+    std::vector<std::pair<double, double>> windows;
+    for (int k = 0; k < refstop_lock_edges; ++k)
+        windows.push_back({first_edge + k * period_s - 150e-12, first_edge + k * period_s + 700e-12});
+    windows.push_back({missing - 300e-12, missing + 800e-12});
+    windows.push_back({missing + dn_delay_s + 200e-12, missing + dn_delay_s + 1.5e-9});
+    write_run_file(corner, "pfdcp_refstop_guide.inc", "* Step guide, written by the pump bench\n" + step_guide(windows, spacing));
+
+    double start_phase = -start_offset_s * divide_ratio * reference_hz;
+    std::string name = "pump_refstop" + suffix;
+    run_bench_deck(corner, "pfdcp_refstop", name,
+                   {{"vlock", spice_number(vlock)}, {"kvco", spice_number(kvco_hz_per_v)},
+                    {"phase0", spice_number(start_phase)}, {"pumpcode", std::to_string(refstop_code)},
+                    {"tcut", spice_number(cut)}, {"tmax", spice_number(ceiling)}, {"tstop", spice_number(stop)}});
+    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_refstop.dat"), 7);
+    ReferenceStop result = reference_stop(trace[0], trace[1], trace[2], trace[3], trace[4], corner.vdd / 2, refstop_settle_s);
+    double perr_end = value_at(trace[5], missing + refstop_settle_s);
+    double out_min = *std::min_element(trace[6].v.begin(), trace[6].v.end());
+    std::fprintf(stderr,
+                 "pump: reference stop at code %d: dn ends %.0f ps after the missing edge (%.3f divider cycles), vctrl "
+                 "moves %+.2f mV by %.0f ns (largest %+.2f mV), pump node down to %.3f V, %d pulses after the stop, "
+                 "perr %.2f V at the end\n",
+                 refstop_code, result.stop_s * 1e12, result.stop_cycles, result.shift_v * 1e3, refstop_settle_s * 1e9,
+                 result.peak_v * 1e3, out_min, result.pulses_after, perr_end);
+    if (!(perr_end > corner.vdd / 2))
+        throw MeasError(name + ": perr is low while the reference is stopped");
     return result;
 }
 
@@ -586,6 +801,79 @@ ChargeLine charge_line(const std::vector<double>& phase_s, const std::vector<dou
     if (!found)
         throw MeasError("charge_line: the charge does not cross zero");
     return line;
+}
+
+ThresholdBracket perr_threshold(const std::vector<double>& width_s, const std::vector<bool>& raised)
+{
+    if (width_s.size() != raised.size() || width_s.size() < 2)
+        throw MeasError("perr_threshold: need 2 or more cases, with a width and a flag each");
+    for (std::size_t k = 0; k < width_s.size(); ++k) {
+        if (!std::isfinite(width_s[k]) || !(width_s[k] > 0))
+            throw MeasError("perr_threshold: a width is not a positive number");
+        if (k > 0 && !(width_s[k] > width_s[k - 1]))
+            throw MeasError("perr_threshold: the widths do not rise");
+    }
+    if (raised.front())
+        throw MeasError("perr_threshold: the narrowest case raised perr, so the sweep starts too wide");
+    for (std::size_t k = 1; k < raised.size(); ++k)
+        if (raised[k]) {
+            ThresholdBracket bracket;
+            bracket.low_s = width_s[k - 1];
+            bracket.high_s = width_s[k];
+            bracket.threshold_s = 0.5 * (bracket.low_s + bracket.high_s);
+            return bracket;
+        }
+    throw MeasError("perr_threshold: no case raised perr, so the sweep ends too narrow");
+}
+
+ThresholdBracket lower_threshold(const ThresholdBracket& a, const ThresholdBracket& b)
+{
+    return b.threshold_s < a.threshold_s ? b : a;
+}
+
+ReferenceStop reference_stop(const Trace& ref, const Trace& div, const Trace& up, const Trace& dn, const Trace& vctrl,
+                             double level, double settle_s)
+{
+    // Missing edge one mean period after the last reference edge
+    std::vector<double> ref_edges = crossings(ref, level, Edge::rising);
+    if (ref_edges.size() < 3)
+        throw MeasError("reference_stop: fewer than 3 reference edges before the stop");
+    const double period = (ref_edges.back() - ref_edges.front()) / (ref_edges.size() - 1);
+    ReferenceStop result;
+    result.missing_edge_s = ref_edges.back() + period;
+    const double end = result.missing_edge_s + settle_s;
+    if (vctrl.t.empty() || vctrl.t.back() < end)
+        throw MeasError("reference_stop: the run ends before the settling time");
+
+    // Divider period from its edges before the missing one
+    std::vector<double> div_edges = crossings(div, level, Edge::rising, -1e300, result.missing_edge_s - period / 2);
+    if (div_edges.size() < 3)
+        throw MeasError("reference_stop: fewer than 3 divider edges before the stop");
+    const double div_period = (div_edges.back() - div_edges.front()) / (div_edges.size() - 1);
+
+    // The dn pulse that the divider starts at the missing edge, and its end
+    std::vector<double> dn_rise = crossings(dn, level, Edge::rising, result.missing_edge_s - period / 2,
+                                            result.missing_edge_s + period / 2);
+    if (dn_rise.empty())
+        throw MeasError("reference_stop: no dn pulse at the missing edge");
+    std::vector<double> dn_fall = crossings(dn, level, Edge::falling, dn_rise.front(), end);
+    if (dn_fall.empty())
+        throw MeasError("reference_stop: the dn pulse at the missing edge never ends");
+    result.stop_s = dn_fall.front() - result.missing_edge_s;
+    result.stop_cycles = result.stop_s / div_period;
+
+    // Pulses that start after it
+    result.pulses_after = static_cast<int>(crossings(dn, level, Edge::rising, dn_fall.front(), end).size() +
+                                           crossings(up, level, Edge::rising, dn_fall.front(), end).size());
+
+    // vctrl against its value just before the missing edge
+    const double before = value_at(vctrl, result.missing_edge_s - 0.1e-9);
+    result.shift_v = value_at(vctrl, end) - before;
+    for (std::size_t i = 0; i < vctrl.t.size(); ++i)
+        if (vctrl.t[i] >= result.missing_edge_s && vctrl.t[i] <= end &&
+            std::fabs(vctrl.v[i] - before) > std::fabs(result.peak_v))
+            result.peak_v = vctrl.v[i] - before;
+    return result;
 }
 
 double mismatch_pct(double up_a, double down_a)
@@ -728,7 +1016,7 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
     }
 
     // Integer lock from the zero-charge phase at each lock point
-    std::vector<double> offsets_ps, drifts_ps, spurs_dbc;
+    std::vector<double> offsets_ps, drifts_ps, spurs_dbc, perr_levels_v;
     for (std::size_t i = 0; i < sizeof out_levels_v / sizeof out_levels_v[0]; ++i) {
         double vlock = out_levels_v[i];
         std::fprintf(stderr, "pump: integer lock at vctrl %.1f V from %+.1f ps\n", vlock, zero_phases[i] * 1e12);
@@ -737,6 +1025,7 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
         offsets_ps.push_back(lock.offset_s * 1e12);
         drifts_ps.push_back((lock.offset_s - lock.offset_before_s) * 1e12);
         spurs_dbc.push_back(lock.spur_dbc);
+        perr_levels_v.push_back(lock.perr_max_v);
         if (vlock == 0.6) {
             fit.static_phase_s = lock.offset_s;
             figures.set("pump_power_mw", lock.pump_power_w * 1e3);
@@ -745,6 +1034,37 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
     figures.set("static_phase_error_ps", worst_abs(offsets_ps));
     figures.set("static_phase_drift_ps", worst_abs(drifts_ps));
     figures.set("ref_spur_dbc", worst_max(spurs_dbc));
+    figures.set("lock_perr_max_v", worst_max(perr_levels_v));
+
+    // Phase-error threshold against the largest pulse in lock, and the stop on a missing reference edge
+    if (sample) {
+        std::fprintf(stderr, "pump: mismatch sample: phase-error and reference-stop runs left out, so no "
+                             "phase_error_*, perr_*, refstop_*\n");
+    } else {
+        double cpu_before = child_cpu_seconds();
+        std::fprintf(stderr, "pump: phase-error threshold on the detector alone\n");
+        PerrThresholds perr = run_perr_threshold(corner, "", 1.0);
+        ThresholdBracket lower = lower_threshold(perr.up, perr.dn);
+        fit.phase_error_threshold_s = lower.threshold_s;
+        const double low_width = std::min(perr.up.low_s, perr.dn.low_s);
+        figures.set("phase_error_threshold_ns", lower.threshold_s * 1e9);
+        figures.set("phase_error_threshold_up_ns", perr.up.threshold_s * 1e9);
+        figures.set("phase_error_threshold_dn_ns", perr.dn.threshold_s * 1e9);
+        figures.set("perr_low_width_max_ns", low_width * 1e9);
+        figures.set("perr_margin_ns", (low_width - lock_lag_max_s - fit.overlap_s) * 1e9);
+        std::fprintf(stderr, "pump: perr low up to %.0f ps against %.0f ps of lag and %.0f ps of overlap in lock\n",
+                     low_width * 1e12, lock_lag_max_s * 1e12, fit.overlap_s * 1e12);
+
+        std::fprintf(stderr, "pump: reference stop in lock at vctrl 0.6 V\n");
+        ReferenceStop stop =
+            run_reference_stop(corner, 0.6, zero_phases[1], gain.kvco_hz_per_v, perr.probe_dn_s, "", 1.0);
+        figures.set("refstop_stop_cycles", stop.stop_cycles);
+        figures.set("refstop_vctrl_shift_mv", stop.shift_v * 1e3);
+        figures.set("refstop_vctrl_peak_mv", stop.peak_v * 1e3);
+        figures.set("refstop_pulses_after", stop.pulses_after);
+        std::fprintf(stderr, "pump: phase-error and reference-stop runs, %.1f s of ngspice CPU\n",
+                     child_cpu_seconds() - cpu_before);
+    }
     std::fprintf(stderr, "pump: %.1f s of ngspice CPU\n", child_cpu_seconds());
 }
 
@@ -762,6 +1082,13 @@ void measure_pump_for_model(const Corner& corner, PumpFit& fit)
     DacRun dac = run_dac(corner, 0.6, guide_spacing_s, step_ceiling_s);
     fit.dac_unit_a = dac.charge.sink_c / fit.qwin_s;
     fit.dac_source_ratio = dac.charge.source_c / dac.charge.sink_c;
+    fit.phase_error_threshold_s = measure_phase_error_threshold(corner);
+}
+
+double measure_phase_error_threshold(const Corner& corner)
+{
+    PerrThresholds perr = run_perr_threshold(corner, "", 1.0);
+    return lower_threshold(perr.up, perr.dn).threshold_s;
 }
 
 std::string header_seed(const std::string& path)
@@ -817,6 +1144,39 @@ PumpStepCheck compare_step_runs(const std::vector<double>& charge_c, const std::
     return check;
 }
 
+StopStepCheck compare_stop_runs(const ReferenceStop& stop, const ReferenceStop& half_stop,
+                                const std::vector<ThresholdBracket>& brackets,
+                                const std::vector<ThresholdBracket>& half_brackets)
+{
+    if (brackets.empty() || brackets.size() != half_brackets.size())
+        throw MeasError("compare_stop_runs: the runs have different sweeps");
+    for (const ReferenceStop* run : {&stop, &half_stop})
+        for (double value : {run->stop_s, run->shift_v, run->peak_v})
+            if (!std::isfinite(value))
+                throw MeasError("compare_stop_runs: a stop figure is not a number");
+
+    // Tolerances against the run at half the guide spacing and step ceiling
+    const double stop_tolerance_s = 5e-12;
+    const double shift_tolerance_v = 0.5e-3;
+    const double peak_tolerance_v = 1e-3;
+    const double width_tolerance_s = 3e-12;
+
+    StopStepCheck check;
+    check.stop_s = std::fabs(stop.stop_s - half_stop.stop_s);
+    check.shift_v = std::fabs(stop.shift_v - half_stop.shift_v);
+    check.peak_v = std::fabs(stop.peak_v - half_stop.peak_v);
+    for (std::size_t k = 0; k < brackets.size(); ++k)
+        for (double difference : {brackets[k].low_s - half_brackets[k].low_s, brackets[k].high_s - half_brackets[k].high_s}) {
+            if (!std::isfinite(difference))
+                throw MeasError("compare_stop_runs: a width is not a number");
+            check.width_s = std::max(check.width_s, std::fabs(difference));
+        }
+    check.pass = check.stop_s <= stop_tolerance_s && check.shift_v <= shift_tolerance_v &&
+                 check.peak_v <= peak_tolerance_v && check.width_s <= width_tolerance_s &&
+                 stop.pulses_after == half_stop.pulses_after;
+    return check;
+}
+
 void bench_pump_step_check(const Corner& corner, Figures& figures)
 {
     VcoGain gain = measure_vco_gain(corner);
@@ -839,7 +1199,27 @@ void bench_pump_step_check(const Corner& corner, Figures& figures)
     figures.set("step_check_charge_pct", check.charge_pct);
     figures.set("step_check_overlap_ps", check.overlap_s * 1e12);
     figures.set("step_check_offset_ps", check.offset_s * 1e12);
-    figures.set("step_check_pass", check.pass ? 1 : 0);
+
+    // The phase-error sweeps and the reference stop against the same at half their step
+    std::vector<ReferenceStop> stops;
+    std::vector<std::vector<ThresholdBracket>> brackets;
+    for (double scale : {1.0, 0.5}) {
+        std::string suffix = scale < 1 ? "_half" : "";
+        PerrThresholds perr = run_perr_threshold(corner, suffix, scale);
+        brackets.push_back({perr.up, perr.dn});
+        stops.push_back(run_reference_stop(corner, 0.6, charges.front().line.zero_phase_s, gain.kvco_hz_per_v,
+                                           perr.probe_dn_s, suffix, scale));
+    }
+    StopStepCheck stop = compare_stop_runs(stops[0], stops[1], brackets[0], brackets[1]);
+    std::fprintf(stderr, "pump: step check: stop %.2f ps (at most 5), vctrl shift %.3f mV (0.5), peak %.3f mV (1), "
+                 "perr bracket widths %.2f ps (3), pulses after the stop %d and %d\n", stop.stop_s * 1e12,
+                 stop.shift_v * 1e3, stop.peak_v * 1e3, stop.width_s * 1e12, stops[0].pulses_after,
+                 stops[1].pulses_after);
+    figures.set("step_check_stop_ps", stop.stop_s * 1e12);
+    figures.set("step_check_refstop_shift_mv", stop.shift_v * 1e3);
+    figures.set("step_check_refstop_peak_mv", stop.peak_v * 1e3);
+    figures.set("step_check_perr_width_ps", stop.width_s * 1e12);
+    figures.set("step_check_pass", check.pass && stop.pass ? 1 : 0);
 }
 
 }  // namespace thudra

@@ -26,7 +26,63 @@ struct PumpFit {
     double dac_unit_a = 0;         // sink current a DAC code over the window, from the DAC's charge run
     double dac_source_ratio = 0;   // source's charge a code over the sink's
     double static_phase_s = 0;  // mean divider-minus-reference edge offset in lock at vctrl 0.6 V
+    double phase_error_threshold_s = 0;  // T_pe: detector pulse width that raises perr, the lower of up and dn
 };
+
+// Largest lag at the low mode's bottom with the modulator running (two oscillator periods at 2.44 GHz), which a
+// detector pulse in lock adds to the overlap
+constexpr double lock_lag_max_s = 0.82e-9;
+
+// Threshold of perr from a sweep of one pulse direction in order of width: the widest case that left perr low, the
+// narrowest that raised it, and their midpoint as T_pe
+struct ThresholdBracket {
+    double low_s = 0;
+    double high_s = 0;
+    double threshold_s = 0;
+};
+
+// Throws MeasError for unequal counts, fewer than 2 cases, a width that is not a positive number, widths that do
+// not rise, a first case that raised perr already or no case that raised it.
+ThresholdBracket perr_threshold(const std::vector<double>& width_s, const std::vector<bool>& raised);
+
+// The lower of two brackets (the one that trips first), whichever order they come in
+ThresholdBracket lower_threshold(const ThresholdBracket& a, const ThresholdBracket& b);
+
+// Reference stopped in lock: the time from the first missing reference edge to the end of the dn pulse it leaves, in
+// divider periods; vctrl's move from just before that edge to settle_s after it and its largest move in between
+// (signed); and the up or dn pulses that start after the stop
+struct ReferenceStop {
+    double missing_edge_s = 0;
+    double stop_s = 0;
+    double stop_cycles = 0;
+    double shift_v = 0;
+    double peak_v = 0;
+    int pulses_after = 0;
+};
+
+// ref, div, up, dn and vctrl of the run, logic level level. The missing edge is one mean reference period after the
+// last reference edge. Throws MeasError for fewer than 3 reference or divider edges before the stop, no dn pulse
+// that starts within half a period of the missing edge or no end to it, or a run that ends before settle_s.
+ReferenceStop reference_stop(const Trace& ref, const Trace& div, const Trace& up, const Trace& dn, const Trace& vctrl,
+                             double level, double settle_s);
+
+// A reference-stop run and a phase-error sweep against the same at half their guide spacing and step ceiling: the
+// stop time, vctrl's shift and peak, and each bracket's widths. pass is false when one differs by more than 5 ps,
+// 0.5 mV, 1 mV or 3 ps, or when the runs left different numbers of pulses after the stop. Throws MeasError for a
+// value that is not a number.
+struct StopStepCheck {
+    double stop_s = 0;
+    double shift_v = 0;
+    double peak_v = 0;
+    double width_s = 0;
+    bool pass = false;
+};
+StopStepCheck compare_stop_runs(const ReferenceStop& stop, const ReferenceStop& half_stop,
+                                const std::vector<ThresholdBracket>& brackets,
+                                const std::vector<ThresholdBracket>& half_brackets);
+
+// T_pe of each direction from a probe run and a sweep of each direction on the detector alone, for the loop model
+double measure_phase_error_threshold(const thudra::Corner& corner);
 
 // Magnitude of the component at f over [t0, t1] of a trace, fitted together with a straight line.
 // The window should hold whole periods. Throws MeasError for an empty or short trace or window.

@@ -11,7 +11,7 @@
 Xbias vdd vdd25 vss en ibias_cp ibias_vco ibias_cml ibias_out vpreset_ref bias
 
 * Detector, pump and filter
-Xpfd ref div up upb dn dnb qwin early vdd vss pfd
+Xpfd ref div up upb dn dnb qwin early perr vdd vss pfd
 Xcp up upb dn dnb qwin cpout code0 code1 code2 code3 code4 src0 src1 src2 src3 src4 src5
 + snk0 snk1 snk2 snk3 snk4 snk5
 + preset vpreset ibias_cp vdd vss cp
