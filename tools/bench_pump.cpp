@@ -661,12 +661,12 @@ ReferenceStop run_reference_stop(const Corner& corner, double vlock, double star
     const double cut = missing - 0.45 * period_s;
     const double stop = missing + refstop_settle_s + 2e-9;
 
-    // Guide the steps through every edge in lock and through the missing edge's dn pulse up to its end
+    // Guide the steps through every edge in lock and through the missing edge's dn pulse up to its end. The timer's
+    // ramp inside that pulse needs the guide too: at the 800 and 400 ps ceilings alone the pulse ended 51 ps apart.
     std::vector<std::pair<double, double>> windows;
     for (int k = 0; k < refstop_lock_edges; ++k)
         windows.push_back({first_edge + k * period_s - 150e-12, first_edge + k * period_s + 700e-12});
-    windows.push_back({missing - 300e-12, missing + 800e-12});
-    windows.push_back({missing + dn_delay_s + 200e-12, missing + dn_delay_s + 1.5e-9});
+    windows.push_back({missing - 300e-12, missing + dn_delay_s + 1.5e-9});
     write_run_file(corner, "pfdcp_refstop_guide.inc", "* Step guide, written by the pump bench\n" + step_guide(windows, spacing));
 
     double start_phase = -start_offset_s * divide_ratio * reference_hz;
