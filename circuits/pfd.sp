@@ -91,7 +91,7 @@ Xthd tdb tdc vdd vss pfd_schmitt
 * A latch set by the dn timer holds both flops in reset. The release flop, freed by the hold,
 * clears it on the next reference edge through its clock-to-Q delay, so the up flop's master
 * has closed on that edge before its reset lets go, and the edge starts no up pulse. A divider
-* edge in the same 0.3 ns is lost too. The release and count flops take ref from a buffer of
+* edge in the same 0.4 ns is lost too. The release and count flops take ref from a buffer of
 * their own, because a gate on qwin or on the window flop's clock moved the window by 10 ps.
 Xhs hold tdb holdq vdd vss sg13g2_nand2_1
 Xhr holdq hold relb vdd vss sg13g2_nand2_1

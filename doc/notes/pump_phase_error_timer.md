@@ -16,9 +16,9 @@ typical) turns the ramp into an edge. The flag and the hold are latches of nand 
 | hold | the dn timer | the next reference edge, through a dfrbp release flop that the hold frees |
 
 While the hold is high an NMOS of the least width pulls the reset line low beside the reset nand2, and a PMOS
-opens the nand2's supply. The release flop lets the hold go one clock-to-Q delay after the reference edge, about
-0.3 ns, so the up flop's master has closed on that edge before its reset ends, and the edge starts no up pulse. A
-divider edge in the same 0.3 ns is lost too. The release and count flops take ref from a buffer of their own, and
+opens the nand2's supply. The release flop lets the hold go one clock-to-Q delay and two gates after the reference
+edge, about 0.4 ns in a hand run at typical, so the up flop's master has closed on that edge before its reset ends, and the edge starts no up pulse. A
+divider edge in the same 0.4 ns is lost too. The release and count flops take ref from a buffer of their own, and
 div carries a second dummy buffer so that both inputs keep the same load. An `.ic` inside the subcircuit starts
 the two latches clear, because the operating point otherwise picks either state.
 
@@ -107,9 +107,11 @@ the overlap by 0.19 ps and the lock offset by 0.10 ps.
 
 ## Failures on the way
 
-- With a plain inv_1 on the timer's ramp, the inverter took about 0.4 ns to swing and the hold as long again to
-  follow, so a missing reference edge left 2.2 ns of dn at typical. The Schmitt inverter with a wide NMOS pair
-  trips lower on the ramp and swings in about 0.12 ns.
+- With a plain inv_1 on the timer's ramp (and a 7 × 7 µm capacitor), a hand run at typical showed the inverter
+  taking about 0.4 ns to swing after the ramp passed half the supply, and the hold as long again to follow, with
+  2.3 ns of dn after a missing reference edge. The Schmitt inverter with a wide NMOS pair swings in about 0.12 ns on
+  such a ramp in a test of the cell alone. The response from the timer's decision to the end of dn is still about
+  1 ns (see the figures).
 - The first hold used an a21oi in place of the reset nand2 (B1 for the hold). Its series PMOS node added 13 ps of
   overlap at typical. The nand2 is back, with the hold's NMOS beside it and a PMOS in its supply. At 0.74 µm the
   NMOS's drain added 2 ps, at 0.15 µm about 1 ps.
