@@ -366,6 +366,61 @@ The calibrated loop (logic, model, lock rows at three corners) was read again as
        holds the oscillator until then, and the cold start stays at 24.25, 24.24 and 24.24 µs
        (``doc/notes/vco_bias_filter.md``). In run S8, with the cancellation's pump at code 25, ibias_cp into the
        pump gives 0.55 and 0.50 ps, so the bias share is still over 0.3 ps. Pending
+   * - 26
+     - The search counts codes at the preset's 0.6 V only, so a channel half a step off its code, with spread on
+       and the drift from -40 to 125 °C, needs about ±1.1 steps of varactor against ±1.04 at typical and ±0.85
+       at slow. A write that turns spread on or deepens it while locked does not search again.
+     - serious
+     - Count each code at two levels and place the target in the middle of its range, search again when spread
+       or depth changes, and give the varactor at least 2.2 steps at every corner.
+     - Logic bench: worst-placed channel of each mode with spread on, and a code picked at -40 °C held at
+       125 °C and the reverse, on the parameter sets of all three corners, with the model's filter clamped at
+       its rails.
+     - partly: the bias block gives three preset levels (0.30, 0.60 and 0.90 V), the compare step counts both
+       neighbours at the low and high levels for 2 µs each and keeps the code whose range middle lies nearer
+       N(1 − depth/2), and a write that turns spread on or off or changes its depth starts a new search. The
+       varactor now spans 2.47/2.62, 2.22/2.45 and 2.80/2.94 steps (low/high) at typical, slow and fast, from
+       2.08/2.26, 1.69/1.85 and 2.41/2.58 (``doc/notes/vco_span_corners.md``, blocks at commit 6c237f9). The
+       worst-placed channels pass on all three sets. The temperature cases that still fail are listed in
+       ``tests/cases/logic_bench_misses.txt`` and pending. The preset settles in 1.72, 3.08 and 0.79 µs
+       against the 0.5 µs aimed at (``doc/notes/bias_preset_levels.md``), pending
+   * - 27
+     - Lock is two 256-cycle windows within ±1 count, and the transistor detector has no phase-error output. The
+       cold-start row (24.3, 24.2 and 24.2 µs) is the sum of the sequencer's timers, not settling.
+     - serious
+     - A phase-error output in the detector joins the count test, and the cold-start row becomes the settled
+       time.
+     - Cold-start row as the time to 50 ppm and settled phase; logic bench open-loop case on the circuit's flag.
+     - yes: the detector raises perr when up or dn outlasts its timer (T_pe 1.67, 2.14 and 1.30 ns at
+       typical, slow and fast, 0.41, 0.69 and 0.15 ns above the largest pulse in lock) and holds it to the
+       second reference edge, and perr stays low through the pump's lock runs (pfdcp at commit 3ee622c). The
+       lock detector needs perr clear through both windows. The model's cold-start figure is the time until
+       every 125-cycle window keeps the oscillator within 50 ppm and the mean lag within 20 ps of its final
+       value, 21.0 to 22.0 µs on the three sets of run S8, with the lock flag at 28.2 to 28.5 µs
+       (``doc/model.md``)
+   * - 28
+     - Preset lets go and the modulator starts on the same reference edge, so the divider still divides by 16
+       for about 11 edges and dn drains the preset filter.
+     - serious
+     - Run the modulator at the channel before preset lets go.
+     - Settling run started from the logic's own release order; model with rail clamps.
+     - yes: the sequencer returns the preset to its middle level, starts the modulator and lets preset go 20
+       reference cycles later, so the divider runs at the channel for 12 to 15 cycles first
+       (``doc/notes/logic_release_lead.md``, Icarus and logic bench cases). The settling run lets preset go
+       only after the first channel modulus has reached the divider (``doc/loop.md``). The model's pump node is
+       clamped at 0 and 1.2 V
+   * - 29
+     - With the reference stopped in lock, dn stays on, the pump node reaches ground in about 2 ns and vctrl
+       within some 10 ns, while the watchdog acts after 31 divider cycles.
+     - serious
+     - Stop the pump within two divider cycles of a missing reference edge.
+     - Logic bench reference-stop case with the rail-clamped model: vctrl moves under 20 mV before the hold.
+     - partly: a dn pulse that outlasts T_pe holds the detector until the next reference edge, so the pump
+       stops 0.34, 0.45 and 0.26 divider cycles after the missing edge with no pulse after it. vctrl still
+       settles 28.0, 30.0 and 25.4 mV low (pfdcp at commit 3ee622c), and the model gives 27.6, 30.2 and
+       27.8 mV on the sets of run S8, against 20 mV. One T_pe of dn at pump code 25 costs that much on the
+       filter's 158 pF, and T_pe cannot be shorter than the largest pulse in lock
+       (``doc/notes/logic_reference_stop_charge.md``, ``doc/notes/pump_phase_error_timer.md``). Pending
    * - 30
      - CI took 109 minutes on a shared machine (S7) and 63.5 minutes and 390 CPU minutes on an idle one, with the
        varactor fault rerunning the whole blocks bench at three corners.
@@ -381,3 +436,39 @@ The calibrated loop (logic, model, lock rows at three corners) was read again as
        faults are already on the shortest bench whose row they trip, since a model row lives only in the blocks
        bench. Run S8 took 42 minutes and 259 CPU minutes, above the 240 that a machine with fewer cores needs.
        Pending
+   * - 31
+     - A legal write of SPREAD_HALF_PERIOD while spread runs can reach the profile before the step computed for
+       it, so the next triangle runs the old step for the new half-period, far below its depth or out of the
+       modulus range.
+     - serious
+     - Publish every profile setting together with the step computed from it, taken at one point of the
+       triangle.
+     - Logic testbench that writes every spread register at many points of a running triangle and checks the
+       profile's bottom against N(1 − depth) and the modulus range.
+     - yes: the channel word, half-period, depth and spread enable cross to clk_div in one handshake with their
+       step, and the profile takes them at its top. ``tb_thudra_spread_writes`` writes each register at many
+       points of a running triangle and checks the bottom and the range (12 checks), and the logic bench's
+       spread-write cases in lock pass on all three sets
+   * - 32
+     - The loop bench runs one channel in the high mode at a fraction that repeats every five cycles. Run in the
+       low mode at a fraction that does not repeat, the settling run at slow misses the lock row (144 ppm),
+       while the pump's dummy node swings with the modulator's one-sided pulses and the trim line rings.
+     - serious
+     - Keep the dummy node on out through the modulator's pulses, and make the loop bench work in either mode.
+     - A make target that runs the loop bench in the low mode at a non-repeating fraction at three corners,
+       recorded; pfdcp prints the dummy-node error through a modulated pulse train.
+     - partly: the loop bench takes its channel from the environment and ``make loop-low`` runs N = 20.013. At
+       the former bench base of code 20 it gave 75.8, 265.0 and 47.6 ppm at typical, slow and fast
+       (``doc/loop.md``). The bench now runs at the logic's base of 25. pfdcp prints the dummy-node error
+       through a modulated train, −13.0, +17.7 and −11.3 mV against 10 mV. A faster trim met it at typical and
+       slow but raised the DAC's charge a unit 7% and the low mode's jitter estimate from 1.32 to 1.51 ps, so
+       it was taken back (``doc/notes/pump_dummy_modulated.md``). Pending
+   * - 33
+     - The loop's transistor oscillator under preset runs 0.24% (slow) and 0.54% (fast) below the stand-in
+       fitted at the same code and vctrl, so the settling run locks 0.06 to 0.13 V low.
+     - moderate
+     - Fit the stand-in with the oscillator loaded and biased as in the loop.
+     - The loop bench prints the stand-in's frequency error against the transistor run (aim within 0.05%).
+     - yes: the bench runs the whole transistor loop under preset, scales the stand-in's table by the measured
+       ratio and solves the lock point again. standin_error_pct was +0.0027% for the CI channel at typical and
+       +0.012, −0.0093 and −0.00005% for the low mode at typical, slow and fast (``doc/loop.md``)

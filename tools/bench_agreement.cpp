@@ -251,9 +251,8 @@ ChargeCurve read_charge_curve(const std::string& path, double level, int pump_co
     return curve;
 }
 
-void loop_agreement(const Corner& corner, double target_hz, Figures& figures)
+void loop_agreement(const Corner& corner, double target_hz, Figures& figures, const std::function<void()>& settled)
 {
-    SettleConditions run = read_conditions(corner, target_hz);
     double level = corner.vdd / 2;
     double cpu_before = child_cpu_seconds();
 
@@ -264,6 +263,10 @@ void loop_agreement(const Corner& corner, double target_hz, Figures& figures)
     measure_pump_for_model(corner, pump);
     BiasFit bias;
     bench_bias(corner, unused, bias);
+
+    // Wait for the settling run, then take its conditions
+    settled();
+    SettleConditions run = read_conditions(corner, target_hz);
 
     // Transistor response, and the filter voltage that the preset holds at the release
     std::vector<double> transistor =

@@ -1,5 +1,7 @@
 // Loop model against the settling run
 #pragma once
+
+#include <functional>
 #include <string>
 #include <utility>
 #include <vector>
@@ -21,6 +23,8 @@ ChargeCurve read_charge_curve(const std::string& path, double level, int pump_co
 // Run the loop model on the settling run's conditions in the run folder and compare the two responses: the
 // divider-minus-reference edge offset each reference cycle from the release. Sets model_error_pct and writes
 // loop_agreement.txt.
-void loop_agreement(const Corner& corner, double target_hz, Figures& figures);
+// The filter, pump and bias are measured first, and settled() is called before the settling run's files are read,
+// so the measurements can run beside the settling run.
+void loop_agreement(const Corner& corner, double target_hz, Figures& figures, const std::function<void()>& settled);
 
 }  // namespace thudra

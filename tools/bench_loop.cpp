@@ -8,12 +8,15 @@
 #include <cstdlib>
 #include <exception>
 #include <fstream>
+#include <iostream>
+#include <memory>
 #include <sstream>
 #include <stdexcept>
 #include <string>
 #include <vector>
 
 #include <limits.h>
+#include <sys/wait.h>
 #include <unistd.h>
 
 #include "../meas/lv.h"
@@ -721,34 +724,101 @@ struct StandIns {
     TenCyclePlan plan;
 };
 
-// Model comparison as `characterise loop-agreement` in a process of its own, beside the ten-cycle run
+// Model comparison as `characterise loop-agreement` in a process of its own, beside both long runs
 // The comparison's CPU figure counts every finished child of the process that makes it, so in this process it
-// would take in the ten-cycle run whenever that ends first.
-Figures agreement_process()
-{
-    char program[PATH_MAX];
-    ssize_t length = ::readlink("/proc/self/exe", program, sizeof program - 1);
-    if (length <= 0)
-        throw std::runtime_error("loop: cannot find this program for the model comparison");
-    program[length] = '\0';
-    std::string command = quote(program) + " loop-agreement";
-    std::fprintf(stderr, "loop: %s\n", command.c_str());
-    std::FILE* pipe = ::popen(command.c_str(), "r");
-    if (pipe == nullptr)
-        throw std::runtime_error("loop: cannot start " + command);
-    std::string text;
-    char buffer[4096];
-    std::size_t count;
-    while ((count = std::fread(buffer, 1, sizeof buffer, pipe)) > 0)
-        text.append(buffer, count);
-    int status = ::pclose(pipe);
-    if (status != 0)
-        throw std::runtime_error(command + " failed with status " + std::to_string(status));
-    Figures figures = Figures::parse(text);
-    if (!figures.has("model_error_pct"))
-        throw std::runtime_error(command + " printed no model_error_pct");
-    return figures;
-}
+// would take in the ten-cycle run whenever that ends first. The child measures the filter, pump and bias while the
+// long runs go on, then reads one line, "settled", on its standard input before it takes the settling run's files.
+// A closed pipe without that line makes it fail, so a loop bench that stops early never leaves it waiting.
+class AgreementProcess {
+public:
+    AgreementProcess()
+    {
+        char program[PATH_MAX];
+        ssize_t length = ::readlink("/proc/self/exe", program, sizeof program - 1);
+        if (length <= 0)
+            throw std::runtime_error("loop: cannot find this program for the model comparison");
+        program[length] = '\0';
+        command_ = quote(program) + " loop-agreement";
+        std::fprintf(stderr, "loop: %s, started beside the long runs\n", command_.c_str());
+
+        int to_child[2];
+        int from_child[2];
+        if (::pipe(to_child) != 0)
+            throw std::runtime_error("loop: cannot make a pipe for " + command_);
+        if (::pipe(from_child) != 0) {
+            ::close(to_child[0]);
+            ::close(to_child[1]);
+            throw std::runtime_error("loop: cannot make a pipe for " + command_);
+        }
+        std::fflush(nullptr);
+        pid_ = ::fork();
+        if (pid_ < 0) {
+            for (int end : {to_child[0], to_child[1], from_child[0], from_child[1]}) ::close(end);
+            throw std::runtime_error("loop: cannot start " + command_);
+        }
+        if (pid_ == 0) {
+            ::dup2(to_child[0], 0);
+            ::dup2(from_child[1], 1);
+            for (int end : {to_child[0], to_child[1], from_child[0], from_child[1]}) ::close(end);
+            ::execl(program, program, "loop-agreement", static_cast<char*>(nullptr));
+            ::_exit(127);
+        }
+        ::close(to_child[0]);
+        ::close(from_child[1]);
+        to_child_ = to_child[1];
+        from_child_ = from_child[0];
+    }
+
+    ~AgreementProcess()
+    {
+        if (to_child_ >= 0)
+            ::close(to_child_);
+        if (from_child_ >= 0)
+            ::close(from_child_);
+        if (pid_ > 0) {
+            int status = 0;
+            ::waitpid(pid_, &status, 0);
+        }
+    }
+
+    AgreementProcess(const AgreementProcess&) = delete;
+    AgreementProcess& operator=(const AgreementProcess&) = delete;
+
+    // Tell the child that the settling run's files are complete, and collect its figures
+    Figures finish()
+    {
+        const char word[] = "settled\n";
+        bool told = ::write(to_child_, word, sizeof word - 1) == static_cast<ssize_t>(sizeof word - 1);
+        ::close(to_child_);
+        to_child_ = -1;
+
+        std::string text;
+        char buffer[4096];
+        ssize_t count;
+        while ((count = ::read(from_child_, buffer, sizeof buffer)) > 0)
+            text.append(buffer, static_cast<std::size_t>(count));
+        ::close(from_child_);
+        from_child_ = -1;
+
+        int status = 0;
+        pid_t waited = ::waitpid(pid_, &status, 0);
+        pid_ = -1;
+        if (!told)
+            throw std::runtime_error("loop: cannot tell " + command_ + " that the settling run ended");
+        if (waited < 0 || !WIFEXITED(status) || WEXITSTATUS(status) != 0)
+            throw std::runtime_error(command_ + " failed with status " + std::to_string(status));
+        Figures figures = Figures::parse(text);
+        if (!figures.has("model_error_pct"))
+            throw std::runtime_error(command_ + " printed no model_error_pct");
+        return figures;
+    }
+
+private:
+    std::string command_;
+    pid_t pid_ = -1;
+    int to_child_ = -1;
+    int from_child_ = -1;
+};
 
 // Both stand-ins and the ten-cycle run's start
 // The chosen code is tuned every 0.05 V on the oscillator alone, and the table is then scaled by the frequency of
@@ -936,18 +1006,29 @@ void run_loop(const Corner& corner, Figures& figures)
     prepare_run_folder(corner);
     StandIns fits = fit_stand_ins(corner, channel, figures);
 
+    // Start the model comparison's own block runs before any thread of this process
+    // A comparison that cannot run leaves model_error_pct without a figure, so its row fails, while the rows of
+    // both runs still count.
+    std::unique_ptr<AgreementProcess> comparison;
+    std::string comparison_error;
+    try {
+        comparison = std::make_unique<AgreementProcess>();
+    } catch (const std::exception& error) {
+        comparison_error = error.what();
+    }
+
     // Run the ten transistor cycles beside the settling run
     TenCycleResult ten;
     SideRun transistors([&] { ten = run_ten_cycles(corner, channel, fits.plan, tencycle_ceiling_s); });
     SettleStart start = settle_start(fits.band, fits.edge_phases, fits.moduli);
     SettleRun run = run_settle_deck(corner, "loop_settle", channel, fits.band, start, settle_ceiling_s);
 
-    // Run the model on the settling run's conditions while the ten cycles end
-    // A comparison that cannot run leaves model_error_pct without a figure, so its row fails, while the rows of
-    // both runs still count.
+    // Let the model run on the settling run's conditions while the ten cycles end
     Figures agreement;
     try {
-        agreement = agreement_process();
+        if (!comparison)
+            throw std::runtime_error(comparison_error);
+        agreement = comparison->finish();
     } catch (const std::exception& error) {
         std::fprintf(stderr, "loop: the model comparison did not run, so model_error_pct has no figure: %s\n",
                      error.what());
@@ -986,7 +1067,12 @@ void run_loop_fits(const Corner& corner, Figures& figures)
 
 void run_loop_agreement(const Corner& corner, Figures& figures)
 {
-    loop_agreement(corner, loop_channel_from_environment().hz(), figures);
+    loop_agreement(corner, loop_channel_from_environment().hz(), figures, [] {
+        std::string line;
+        if (!std::getline(std::cin, line) || line != "settled")
+            throw std::runtime_error("loop-agreement: no line \"settled\" on standard input, so the settling run "
+                                     "did not end");
+    });
 }
 
 void run_loop_step_check(const Corner& corner, Figures& figures)

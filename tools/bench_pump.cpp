@@ -6,6 +6,7 @@
 #include <cmath>
 #include <cstdio>
 #include <fstream>
+#include <memory>
 #include <sstream>
 #include <stdexcept>
 #include <string>
@@ -1183,6 +1184,58 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
         figures.set("cp_linearity_pct", worst_max(departures));
     figures.set("pfd_early_errors", early_errors);
 
+    // Run the preset levels, the dummy node through a modulated pulse train, the phase-error threshold against the
+    // largest pulse in lock and the stop on a missing reference edge beside the DAC and lock runs, since they need
+    // only the gain, the overlap and the zero-charge phase at 0.6 V
+    Figures event_figures;
+    double event_threshold_s = 0;
+    std::unique_ptr<SideRun> events;
+    if (sample) {
+        std::fprintf(stderr, "pump: mismatch sample: preset, modulated, phase-error and reference-stop runs left out, "
+                             "so no preset_*, dummy_error_mv, phase_error_*, perr_*, refstop_*\n");
+    } else {
+        const double kvco = gain.kvco_hz_per_v;
+        const double zero_phase = zero_phases[1];
+        const double overlap = fit.overlap_s;
+        events = std::make_unique<SideRun>([&corner, &event_figures, &event_threshold_s, kvco, zero_phase, overlap] {
+            CpuTally cpu;
+            Figures& figures = event_figures;
+            std::fprintf(stderr, "pump: preset levels from the bias block\n");
+            PresetRun preset = run_preset_levels(corner, "pump_preset_levels", preset_ceiling_s);
+            figures.set("preset_low_v", preset.low_v);
+            figures.set("preset_mid_v", preset.mid_v);
+            figures.set("preset_high_v", preset.high_v);
+            figures.set("preset_level_error_mv", preset.error_v * 1e3);
+            figures.set("preset_settle_us", preset.settle_s * 1e6);
+            std::fprintf(stderr, "pump: modulated pulse train, low mode\n");
+            ModulatedRun modulated = run_modulated(corner, kvco, "pump_modulated", modulated_ceiling_s);
+            figures.set("dummy_error_mv", modulated.dummy_error_v * 1e3);
+            figures.set("trim_swing_mv", modulated.trim_swing_v * 1e3);
+
+            std::fprintf(stderr, "pump: phase-error threshold on the detector alone\n");
+            PerrThresholds perr = run_perr_threshold(corner, "", 1.0);
+            ThresholdBracket lower = lower_threshold(perr.up, perr.dn);
+            event_threshold_s = lower.threshold_s;
+            const double low_width = std::min(perr.up.low_s, perr.dn.low_s);
+            figures.set("phase_error_threshold_ns", lower.threshold_s * 1e9);
+            figures.set("phase_error_threshold_up_ns", perr.up.threshold_s * 1e9);
+            figures.set("phase_error_threshold_dn_ns", perr.dn.threshold_s * 1e9);
+            figures.set("perr_low_width_max_ns", low_width * 1e9);
+            figures.set("perr_margin_ns", (low_width - lock_lag_max_s - overlap) * 1e9);
+            std::fprintf(stderr, "pump: perr low up to %.0f ps against %.0f ps of lag and %.0f ps of overlap in lock\n",
+                         low_width * 1e12, lock_lag_max_s * 1e12, overlap * 1e12);
+
+            std::fprintf(stderr, "pump: reference stop in lock at vctrl 0.6 V\n");
+            ReferenceStop stop = run_reference_stop(corner, 0.6, zero_phase, kvco, perr.probe_dn_s, "", 1.0);
+            figures.set("refstop_stop_cycles", stop.stop_cycles);
+            figures.set("refstop_vctrl_shift_mv", stop.shift_v * 1e3);
+            figures.set("refstop_vctrl_peak_mv", stop.peak_v * 1e3);
+            figures.set("refstop_pulses_after", stop.pulses_after);
+            std::fprintf(stderr, "pump: preset, modulated, phase-error and reference-stop runs, %.1f s of ngspice CPU\n",
+                         cpu.seconds());
+        });
+    }
+
     // DAC charge a code against the design value that the start gains assume, and the source against the sink
     if (sample) {
         std::fprintf(stderr, "pump: mismatch sample: DAC charge run left out, so no cp_dac_*\n");
@@ -1222,47 +1275,11 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
     figures.set("ref_spur_dbc", worst_max(spurs_dbc));
     figures.set("lock_perr_max_v", worst_max(perr_levels_v));
 
-    // Preset levels from the bias block, the dummy node through a modulated pulse train, the phase-error threshold
-    // against the largest pulse in lock, and the stop on a missing reference edge
-    if (sample) {
-        std::fprintf(stderr, "pump: mismatch sample: preset, modulated, phase-error and reference-stop runs left out, "
-                             "so no preset_*, dummy_error_mv, phase_error_*, perr_*, refstop_*\n");
-    } else {
-        std::fprintf(stderr, "pump: preset levels from the bias block\n");
-        PresetRun preset = run_preset_levels(corner, "pump_preset_levels", preset_ceiling_s);
-        figures.set("preset_low_v", preset.low_v);
-        figures.set("preset_mid_v", preset.mid_v);
-        figures.set("preset_high_v", preset.high_v);
-        figures.set("preset_level_error_mv", preset.error_v * 1e3);
-        figures.set("preset_settle_us", preset.settle_s * 1e6);
-        std::fprintf(stderr, "pump: modulated pulse train, low mode\n");
-        ModulatedRun modulated = run_modulated(corner, gain.kvco_hz_per_v, "pump_modulated", modulated_ceiling_s);
-        figures.set("dummy_error_mv", modulated.dummy_error_v * 1e3);
-        figures.set("trim_swing_mv", modulated.trim_swing_v * 1e3);
-
-        double cpu_before = child_cpu_seconds();
-        std::fprintf(stderr, "pump: phase-error threshold on the detector alone\n");
-        PerrThresholds perr = run_perr_threshold(corner, "", 1.0);
-        ThresholdBracket lower = lower_threshold(perr.up, perr.dn);
-        fit.phase_error_threshold_s = lower.threshold_s;
-        const double low_width = std::min(perr.up.low_s, perr.dn.low_s);
-        figures.set("phase_error_threshold_ns", lower.threshold_s * 1e9);
-        figures.set("phase_error_threshold_up_ns", perr.up.threshold_s * 1e9);
-        figures.set("phase_error_threshold_dn_ns", perr.dn.threshold_s * 1e9);
-        figures.set("perr_low_width_max_ns", low_width * 1e9);
-        figures.set("perr_margin_ns", (low_width - lock_lag_max_s - fit.overlap_s) * 1e9);
-        std::fprintf(stderr, "pump: perr low up to %.0f ps against %.0f ps of lag and %.0f ps of overlap in lock\n",
-                     low_width * 1e12, lock_lag_max_s * 1e12, fit.overlap_s * 1e12);
-
-        std::fprintf(stderr, "pump: reference stop in lock at vctrl 0.6 V\n");
-        ReferenceStop stop =
-            run_reference_stop(corner, 0.6, zero_phases[1], gain.kvco_hz_per_v, perr.probe_dn_s, "", 1.0);
-        figures.set("refstop_stop_cycles", stop.stop_cycles);
-        figures.set("refstop_vctrl_shift_mv", stop.shift_v * 1e3);
-        figures.set("refstop_vctrl_peak_mv", stop.peak_v * 1e3);
-        figures.set("refstop_pulses_after", stop.pulses_after);
-        std::fprintf(stderr, "pump: phase-error and reference-stop runs, %.1f s of ngspice CPU\n",
-                     child_cpu_seconds() - cpu_before);
+    // Collect the preset, modulated, phase-error and reference-stop runs
+    if (events) {
+        events->join();
+        figures.merge(event_figures);
+        fit.phase_error_threshold_s = event_threshold_s;
     }
     std::fprintf(stderr, "pump: %.1f s of ngspice CPU\n", child_cpu_seconds());
 }
