@@ -139,12 +139,15 @@ The bench keeps at most two ngspice processes running. It scans the codes at 0.6
 and 8 to 15) and then tunes the chosen code in two (0.10 to 0.60 V and 0.65 to 1.10 V). Every tuning point starts
 from its own operating point, so the split changes no point. Once the table gives the code and its lock voltage,
 a thread of its own prepares the ten-cycle run (divider state, first guess, HBT listing) and runs the loaded
-oscillator, while the bench fits the divider. After the scaling, the ten-cycle run starts on a thread and the
-bench runs the settling run and then compares the model with it, so the comparison can overlap the end of the
-ten-cycle run. Both long runs therefore start after the loaded run, which the earlier order did not have. The
-comparison runs as `characterise loop-agreement` in a process of its own, because its agreement_cpu_s counts every
-finished child of the process that makes it and would otherwise take in the ten-cycle run whenever that ended
-first. `doc/notes/loop_bench_time.md` gives the times.
+oscillator, while the bench fits the divider. After the scaling, the model comparison starts as `characterise loop-agreement` in a process of its own, the
+ten-cycle run starts on a thread and the bench runs the settling run. The comparison measures the filter, pump and
+bias while the long runs go on, then waits for one line, `settled`, on its standard input, which the bench writes
+when the settling run has ended, and only then reads that run's files. If the bench stops before that, the closed
+pipe makes the comparison fail instead of waiting. To run the comparison by hand on a finished run folder, give it
+the line yourself (`echo settled | build/bin/characterise loop-agreement`). It runs in a process of its own because
+its agreement_cpu_s counts every finished child of the process that makes it and would otherwise take in the
+ten-cycle run whenever that ended first. Both long runs start after the loaded run, which the earlier order did
+not have. `doc/notes/loop_bench_time.md` gives the times.
 
 To fit the stand-ins and prepare the ten-cycle run without the two long runs, for example to compare the
 stand-ins of two versions of the bench, run:
