@@ -144,9 +144,12 @@ ModelResponse run_model(const ModelParameters& parameters, const SettleCondition
     held.preset = true;
     SequenceControl control(held, run.moduli);
 
+    // Start every filter node at the held voltage, as the settling run's preset leaves them, because the model's
+    // buffer only settles towards its level
     RunOptions options;
     options.reference_offset = run.ref_first_s + reference_shift_s;
     options.record_detector = true;
+    options.start.pump = options.start.zero = options.start.vctrl = parameters.preset_voltage;
     LoopSimulation loop(parameters, control, options);
 
     // Release, then sample vctrl after each reference edge
