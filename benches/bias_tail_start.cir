@@ -22,9 +22,6 @@ Vt2 tail2 0 {vdd25}
 
 * Bias block with its other users' input diodes
 X1 vdd vdd25 0 en icp ivco icml iout vpreset 0 0 bias
-* Start the op from the bandgap's own level, because at slow, with the tail mirror loading ibias_vco, it
-* finds no operating point from zero
-.nodeset v(x1.vbg)=0.9
 Vpump vpump 0 {vdd}
 XB1 icp icp vpump vpump sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XMC1 icml icml 0 0 sg13_lv_nmos w=12u l=0.5u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u
