@@ -577,6 +577,17 @@ void temperature_case(Checks& checks, const Corner& corner, Mode mode, int picke
                         span.largest, table.vctrl.front(), table.vctrl.back()));
 }
 
+// Time at which lock returns after a new search started at from, or NaN within 40 us
+double relock_time(Run& run, double from)
+{
+    while (run.loop->time() < from + 40e-6) {
+        run.loop->run_until(run.loop->time() + 0.1e-6);
+        if (run.out().lock && run.probe.seen.cal_done_falls > 0)
+            return run.loop->time();
+    }
+    return std::nan("");
+}
+
 // A new depth and then spread off while locked, each starting a new search
 void spread_write_case(Checks& checks, const Corner& corner)
 {
@@ -594,14 +605,7 @@ void spread_write_case(Checks& checks, const Corner& corner)
     run.probe.seen = Probe::Seen();
     run.logic.write(depth_register, 500);
     const double written = run.loop->time();
-    double relock = std::nan("");
-    while (run.loop->time() < written + 40e-6) {
-        run.loop->run_until(run.loop->time() + 0.1e-6);
-        if (run.out().lock && run.probe.seen.cal_done_falls > 0) {
-            relock = run.loop->time();
-            break;
-        }
-    }
+    double relock = relock_time(run, written);
     checks.check(run.probe.seen.cal_done_falls == 1 && !std::isnan(relock),
                  std::isnan(relock) ? format("no relock within 40 us of the depth write (%d new searches)",
                                              run.probe.seen.cal_done_falls)
@@ -627,14 +631,7 @@ void spread_write_case(Checks& checks, const Corner& corner)
     run.probe.seen = Probe::Seen();
     run.logic.write(control_register, 0x000D);
     const double off = run.loop->time();
-    relock = std::nan("");
-    while (run.loop->time() < off + 40e-6) {
-        run.loop->run_until(run.loop->time() + 0.1e-6);
-        if (run.out().lock && run.probe.seen.cal_done_falls > 0) {
-            relock = run.loop->time();
-            break;
-        }
-    }
+    relock = relock_time(run, off);
     checks.check(run.probe.seen.cal_done_falls == 1 && !std::isnan(relock),
                  std::isnan(relock) ? format("no relock within 40 us of turning the spread off (%d new searches)",
                                              run.probe.seen.cal_done_falls)
