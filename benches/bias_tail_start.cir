@@ -34,6 +34,9 @@ Vh2p vdd25 t2p 0
 Vh2n vdd25 t2n 0
 Vb3 b3 0 {vdd25}
 X2 t1p t1n t2p t2n vctrl ivco tail0 tail1 tail2 mb tail_a tail_b tail vdd25 0 vco_core
+* Seed the oscillator's ladder reference, a self-biased loop that also holds at zero current, because at slow
+* the operating point with the tail on converged or failed with the netlist's element order alone
+.nodeset v(x2.vref)=1.8
 X3 t1p t1n t2p t2n 0 0 0 b3 0 mb tail_a tail_b tail vdd25 0 vco_bank
 
 .control

@@ -21,3 +21,11 @@ converges. A nodeset on vbg alone also made it converge, but that would only hid
 V_BG is back at 0.80 V, with R3 as four equal segments (66.3 µm each), so the preset taps are 0.4, 0.6 and
 0.8 V. The low and high levels still lie symmetric about the middle, and the search still takes the middle of
 a code's range from their mean. The step between them is 0.4 V instead of 0.6 V.
+
+That alone was not enough. With a 5 fF wire load on the new joint between the two lower segments the same deck
+failed again, and without it the deck converged, so at slow the operating point turned on the element order
+alone. Hand runs pointed at the oscillator's ladder reference, a self-biased loop that also holds at zero
+current: a nodeset on its vref node (1.8 V) made the deck converge with the wire load, and a nodeset on vbg did
+not. benches/bias_tail_start.cir therefore seeds x2.vref. A nodeset only seeds the first iteration, so the
+en-low operating point of the transient still settles where the circuit puts it. A start-up for the ladder
+reference that makes the zero-current state impossible, rather than unlikely, would remove the need for it.
