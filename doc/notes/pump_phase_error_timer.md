@@ -129,3 +129,12 @@ the overlap by 0.19 ps and the lock offset by 0.10 ps.
 The mismatch samples leave the threshold and reference-stop runs out. The crossings, the loop bench and the blocks
 bench (whose model now takes T_pe from a threshold measurement of its own) were not run on this detector. A single
 missing reference edge with the reference coming back was not simulated on the final circuit.
+
+## Operating point of the loop's first guess
+
+On the merged tree the loop bench's first-guess deck (loop_guess, an `op` of the whole loop less its divider at
+27 °C with the slow models) found no operating point, where it had converged in 6 s in run S8, so the bench went
+on without a guess after about 300 s of CPU. The detector's two new latches are left free in an op analysis,
+since op ignores `.ic`. With `.nodeset v(hold)=0 v(perrq)=0` in the detector the same deck converged (hand run on
+a copy of the V1 run folder at slow with the circuits of commit ae51d72). Swapping in the former detector or the
+former oscillator core also made it converge, so the op was near its edge, and the nodeset takes it off that edge.
