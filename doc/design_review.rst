@@ -376,14 +376,13 @@ The calibrated loop (logic, model, lock rows at three corners) was read again as
      - Logic bench: worst-placed channel of each mode with spread on, and a code picked at -40 °C held at
        125 °C and the reverse, on the parameter sets of all three corners, with the model's filter clamped at
        its rails.
-     - partly: the bias block gives three preset levels (0.30, 0.60 and 0.90 V), the compare step counts both
+     - yes: the bias block gives three preset levels (0.40, 0.60 and 0.80 V), the compare step counts both
        neighbours at the low and high levels for 2 µs each and keeps the code whose range middle lies nearer
        N(1 − depth/2), and a write that turns spread on or off or changes its depth starts a new search. The
        varactor now spans 2.47/2.62, 2.22/2.45 and 2.80/2.94 steps (low/high) at typical, slow and fast, from
-       2.08/2.26, 1.69/1.85 and 2.41/2.58 (``doc/notes/vco_span_corners.md``, blocks at commit 6c237f9). The
-       worst-placed channels pass on all three sets. The temperature cases that still fail are listed in
-       ``tests/cases/logic_bench_misses.txt`` and pending. The preset settles in 1.72, 3.08 and 0.79 µs
-       against the 0.5 µs aimed at (``doc/notes/bias_preset_levels.md``), pending
+       2.08/2.26, 1.69/1.85 and 2.41/2.58 (``doc/notes/vco_span_corners.md``). On the parameter sets of run V2
+       (blocks at the three corners on this tree) the worst-placed channels and every temperature case pass.
+       The preset settles in 0.65, 1.68 and 0.31 µs against the 0.5 µs aimed at, pending
    * - 27
      - Lock is two 256-cycle windows within ±1 count, and the transistor detector has no phase-error output. The
        cold-start row (24.3, 24.2 and 24.2 µs) is the sum of the sequencer's timers, not settling.
@@ -396,8 +395,7 @@ The calibrated loop (logic, model, lock rows at three corners) was read again as
        second reference edge, and perr stays low through the pump's lock runs (pfdcp at commit 3ee622c). The
        lock detector needs perr clear through both windows. The model's cold-start figure is the time until
        every 125-cycle window keeps the oscillator within 50 ppm and the mean lag within 20 ps of its final
-       value, 21.0 to 22.0 µs on the three sets of run S8, with the lock flag at 28.2 to 28.5 µs
-       (``doc/model.md``)
+       value, 21.0 to 23.0 µs on the three sets of run V2, with the lock flag at 28.3 µs (``doc/model.md``)
    * - 28
      - Preset lets go and the modulator starts on the same reference edge, so the divider still divides by 16
        for about 11 edges and dn drains the preset filter.
@@ -417,8 +415,8 @@ The calibrated loop (logic, model, lock rows at three corners) was read again as
      - Logic bench reference-stop case with the rail-clamped model: vctrl moves under 20 mV before the hold.
      - partly: a dn pulse that outlasts T_pe holds the detector until the next reference edge, so the pump
        stops 0.34, 0.45 and 0.26 divider cycles after the missing edge with no pulse after it. vctrl still
-       settles 28.0, 30.0 and 25.4 mV low (pfdcp at commit 3ee622c), and the model gives 27.6, 30.2 and
-       27.8 mV on the sets of run S8, against 20 mV. One T_pe of dn at pump code 25 costs that much on the
+       settles 28.0, 30.0 and 25.4 mV low (pfdcp at commit 3ee622c), and the model gives 24.7, 26.2 and
+       27.8 mV on the sets of run V2, against 20 mV. One T_pe of dn at pump code 25 costs that much on the
        filter's 158 pF, and T_pe cannot be shorter than the largest pulse in lock
        (``doc/notes/logic_reference_stop_charge.md``, ``doc/notes/pump_phase_error_timer.md``). Pending
    * - 30
