@@ -16,7 +16,15 @@ profile and cancellation) is SystemVerilog with its own Icarus testbenches. It r
 event-driven loop model, which takes its parameters from the block benches of each corner and gives the bandwidth,
 margin, spread and cold-start rows, and a random jitter estimate by source from .noise runs and the oscillator's
 impulse sensitivity. The loop bench runs the same model on its settling run's conditions and compares the two, and
-a self-checking logic bench closes the logic around the model. The output divider, the stock flow on the logic and
+a self-checking logic bench closes the logic around the model on the parameter sets of all three corners.
+
+The band search counts each code at two preset levels of the control voltage (0.4 and 0.8 V, from taps of the
+bias block's bandgap resistor) and keeps the code whose range middle lies nearest the middle of the spread, so one
+code holds a spread channel from -40 to 125 °C. The varactor spans at least 2.2 bank steps at every corner. The
+modulator runs at the channel before the preset lets go, a register write that changes the spread searches again,
+and every spread setting reaches the profile together with the step computed from it. The phase detector raises
+perr when a pulse outlasts its timer, which the lock detector needs clear, and a down pulse that outlasts it stops
+the pump until the next reference edge, so a missing reference edge costs one timer's worth of charge. The output divider, the stock flow on the logic and
 the drawn bank are not built yet. Each unmet row and each part not built is listed in `signoff/pending`, which CI
 prints.
 
@@ -246,10 +254,20 @@ and a half, `doc/crossings.md`):
 
     make crossings
 
-To run the logic bench, which closes the control logic around the loop model on the typical parameter set in
-`tests/cases/model_parameters_tt.txt` and prints each case (under a minute):
+To run the logic bench, which closes the control logic around the loop model on the parameter sets in
+`tests/cases/model_parameters_CORNER.txt` with the drift data in `tests/cases/vco_drift_CORNER.txt` and prints
+each case (under a minute):
 
     make logic-bench
+
+A case that fails today and stands on the pending list is named in `tests/cases/logic_bench_misses.txt`. It is
+still run and printed, and it is kept out of the failure count. A listed case that passes fails the bench, so the
+list stays exact.
+
+To run the loop bench in the low mode at N = 20.013, whose modulator sequence does not repeat, at the three
+corners into `build/loop_low/` (about an hour and a half on four cores, `doc/loop.md`):
+
+    make loop-low
 
 To repeat the random jitter estimate on a finished blocks run at typical, or to compare cancellation variants on
 its parameters:
