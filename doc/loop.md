@@ -423,3 +423,29 @@ at tt and slow in S8. The pump node ripples 234, 289 and 374 mV peak-to-peak at 
 window, against 130 to 197 mV in the high mode (S7). The dummy-node swing that the review measured was not
 recorded by these runs, since the settling deck does not save the pump's inner nodes. A rerun on the mended pump,
 and one at the logic's pump base (`THUDRA_LOOP_PUMP_BASE=25`), would separate the two causes. Neither was run.
+
+### At the logic's pump base, on the oscillator with the span fix
+
+Run L4 is `make loop-low LOOP_LOW_CORNERS=slow` at commit d89fb86: the bench at the logic's pump base of 25 (pump
+code 25 at N = 20.013), on the oscillator with the span fix, the detector with its phase-error timer and the first
+version of the preset levels (V_BG at 0.90 V, `doc/notes/bias_tail_start_op.md`). It ran at the lowest priority
+beside other runs, and its model comparison failed because the program was rebuilt during the run, so it has no
+model_error_pct.
+
+| Figure | slow (L4) | slow (L1) | Limit |
+|---|---|---|---|
+| loop_band_code (unloaded scan's pick) | 3 (3) | 3 (3) | |
+| loop_kvco_lock_mhz_per_v | 108.7 | 89.9 | |
+| standin_error_pct | +0.0036 | −0.0093 | aim ±0.05 |
+| settle_freq_ppm | 51.0 | 265.0 | ≤ 50 |
+| settle_phase_drift_ps | 12.2 | 13.9 | ≤ 50 |
+| settle_pump_ripple_mv / settle_vctrl_ripple_mv | 290 / 91 | 234 / 70 | |
+| tencycle_count_errors | 0 | 0 | 0 |
+| tencycle_correction_mv | 105.0 | 100.5 | ≥ 1 |
+| power_mw | 42.4 | 41.8 | ≤ 60 |
+| hbt_vce_max_v | 1.102 | 1.103 | ≤ 1.4 |
+| ngspice CPU of the bench (s) | 3109 | 2730 | |
+
+The larger slope at lock and the pump code of 25 raise the loop gain by about 50% against L1, and the frequency
+error of the two windows falls from 265.0 to 51.0 ppm, still 2% over the lock row. The dummy node's swing, which
+the review named as the other cause, is unchanged, because the pump is the landed one.
