@@ -38,11 +38,12 @@ bds divs 0 v={vdd}/2*(1-tanh({sharp}*sin(2*pi*({fref}*time+(v(ph)-v(lag))/{ndiv}
 xid div divs vdd 0 sg13g2_inv_2
 
 * blocks, pump at the low mode's trimmed code with the DAC off, varactor stand-in for C3
-xpfd ref div up upb dn dnb qwin early vdd 0 pfd
+xpfd ref div up upb dn dnb qwin early perr vdd 0 pfd
 xcp up upb dn dnb qwin out pc0 pc1 pc2 pc3 pc4 0 0 0 0 0 0 0 0 0 0 0 0 0 vpre ib vddp 0 cp
 xlf out vctrl 0 lf
 c3 vctrl 0 2.26p
 xel earlyload early vdd 0 sg13g2_buf_1
+xpl perrload perr vdd 0 sg13g2_buf_1
 .ic v(ph)=0 v(out)={vstart} v(vctrl)={vstart} v(xlf.zero)={vstart}
 
 .control
