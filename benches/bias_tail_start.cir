@@ -22,6 +22,9 @@ Vt2 tail2 0 {vdd25}
 
 * Bias block with its other users' input diodes
 X1 vdd vdd25 0 en icp ivco icml iout vpreset 0 0 bias
+* Seed the bandgap output at its own level, because at slow, with the tail mirror loading ibias_vco, the
+* operating point from zero turned on the netlist's element order alone
+.nodeset v(x1.vbg)=0.9
 Vpump vpump 0 {vdd}
 XB1 icp icp vpump vpump sg13_lv_pmos w=20u l=1u ng=2 as=6.8p ad=6.8p ps=41.36u pd=41.36u
 XMC1 icml icml 0 0 sg13_lv_nmos w=12u l=0.5u ng=6 as=4.08p ad=4.08p ps=28.08u pd=28.08u
@@ -34,9 +37,6 @@ Vh2p vdd25 t2p 0
 Vh2n vdd25 t2n 0
 Vb3 b3 0 {vdd25}
 X2 t1p t1n t2p t2n vctrl ivco tail0 tail1 tail2 mb tail_a tail_b tail vdd25 0 vco_core
-* Seed the oscillator's ladder reference, a self-biased loop that also holds at zero current, because at slow
-* the operating point with the tail on converged or failed with the netlist's element order alone
-.nodeset v(x2.vref)=1.8
 X3 t1p t1n t2p t2n 0 0 0 b3 0 mb tail_a tail_b tail vdd25 0 vco_bank
 
 .control

@@ -101,14 +101,12 @@ XR0 b q2 vss rppd w=2u l=50.2u
 XR1a a vss vss rppd w=2u l=350.5u
 XR1b b vss vss rppd w=2u l=350.5u
 
-* output resistor, 0.8 V at 23.3 uA in four equal segments, tapped at 0.6 and 0.4 V
+* output resistor, 0.9 V at 23.3 uA in three equal segments, tapped at 0.6 and 0.3 V
 * Equal segments match, so the low and high taps lie symmetric about the middle at every corner. The top
-* tap is vbg itself. A 0.9 V top with three segments left the output sources 0.24 V at slow, and the
-* tail-start and loop operating points at slow then failed, so vbg stays at 0.8 V.
-XR3a vbg tapm vss rppd w=2u l=66.3u
-XR3b tapm tapl vss rppd w=2u l=66.3u
-XR3c tapl tapb vss rppd w=2u l=66.3u
-XR3d tapb vss vss rppd w=2u l=66.2u
+* tap is vbg itself, which leaves the output sources 0.24 V at slow, enough for their 0.1 V of saturation.
+XR3a vbg tapm vss rppd w=2u l=100.3u
+XR3b tapm tapl vss rppd w=2u l=100.3u
+XR3c tapl vss vss rppd w=2u l=100.3u
 
 * preset level select, middle tap unless preset_low or preset_high is high
 * No DC current flows into vpreset, so the switches only set its settling into the pump's buffer gates.
@@ -281,8 +279,6 @@ Cw10 vpreset vss 10f
 Cw20 tapm vss 5f
 * estimated wire load
 Cw21 tapl vss 5f
-* estimated wire load
-Cw22 tapb vss 5f
 * estimated wire load
 Cw11 st vss 5f
 * estimated wire load

@@ -376,13 +376,13 @@ The calibrated loop (logic, model, lock rows at three corners) was read again as
      - Logic bench: worst-placed channel of each mode with spread on, and a code picked at -40 °C held at
        125 °C and the reverse, on the parameter sets of all three corners, with the model's filter clamped at
        its rails.
-     - yes: the bias block gives three preset levels (0.40, 0.60 and 0.80 V), the compare step counts both
+     - yes: the bias block gives three preset levels (0.30, 0.60 and 0.90 V), the compare step counts both
        neighbours at the low and high levels for 2 µs each and keeps the code whose range middle lies nearer
        N(1 − depth/2), and a write that turns spread on or off or changes its depth starts a new search. The
        varactor now spans 2.47/2.62, 2.22/2.45 and 2.80/2.94 steps (low/high) at typical, slow and fast, from
        2.08/2.26, 1.69/1.85 and 2.41/2.58 (``doc/notes/vco_span_corners.md``). On the parameter sets of run V2
        (blocks at the three corners on this tree) the worst-placed channels and every temperature case pass.
-       The preset settles in 0.65, 1.68 and 0.31 µs against the 0.5 µs aimed at, pending
+       The preset settles in 1.72, 3.08 and 0.79 µs against the 0.5 µs aimed at (pfdcp at commit e684e7d), pending
    * - 27
      - Lock is two 256-cycle windows within ±1 count, and the transistor detector has no phase-error output. The
        cold-start row (24.3, 24.2 and 24.2 µs) is the sum of the sequencer's timers, not settling.

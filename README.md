@@ -18,7 +18,7 @@ margin, spread and cold-start rows, and a random jitter estimate by source from 
 impulse sensitivity. The loop bench runs the same model on its settling run's conditions and compares the two, and
 a self-checking logic bench closes the logic around the model on the parameter sets of all three corners.
 
-The band search counts each code at two preset levels of the control voltage (0.4 and 0.8 V, from taps of the
+The band search counts each code at two preset levels of the control voltage (0.3 and 0.9 V, from taps of the
 bias block's bandgap resistor) and keeps the code whose range middle lies nearest the middle of the spread, so one
 code holds a spread channel from -40 to 125 °C. The varactor spans at least 2.2 bank steps at every corner. The
 modulator runs at the channel before the preset lets go, a register write that changes the spread searches again,

@@ -7,7 +7,7 @@ The bias block is a current-mode bandgap on the 1.2 V supply. An amplifier holds
     I = Vbe / R1 + Vt ln(8) / R0 = 23.3 uA (typical)
 
 where the first term falls with temperature and the second rises. R1/R0 is set so that V_BG = I x R3 is flat
-from -40 to 125 °C, and R3 is split into four equal segments whose taps give the filter's three preset
+from -40 to 125 °C, and R3 is split into three equal segments whose taps give the filter's three preset
 levels (bias_preset_levels.md). All resistors are rppd, so
 I = V_BG / R3 moves with the rppd sheet resistance, and Icp x R2 (R2 being an rppd in the loop filter) depends on
 V_BG alone. The current through the junctions of node a is Vt ln(8) / R0, which is PTAT, and the oscillator's
@@ -50,7 +50,7 @@ the filter keeps the PTAT reference's noise off it above the loop bandwidth (vco
 | ibias_vco | 2.5 V | sources a PTAT current, 100 uA at typical, into the oscillator's NMOS input diode |
 | ibias_cml | 2.5 V | sources 600 uA into the divider's six NMOS input diodes |
 | ibias_out | 2.5 V | sources 100 uA into the output buffer's NMOS input diode |
-| vpreset | 1.2 V | the selected R3 tap (0.40, 0.60 or 0.80 V), a source of some 10 to 30 kOhm, so it must drive a gate only |
+| vpreset | 1.2 V | the selected R3 tap (0.30, 0.60 or 0.90 V), an 8.6 to 38 kOhm source, so it must drive a gate only |
 | preset_low | 1.2 V CMOS | high selects the low tap |
 | preset_high | 1.2 V CMOS | high selects the high tap (V_BG itself); with both selects low vpreset is the middle tap |
 
@@ -76,8 +76,8 @@ then carry no current, and the outputs pass only the leakage of their PMOS units
 ## Results
 
 The figures below are from the schematic with estimated wire loads, made by `bench_bias` (decks bias_dc,
-bias_pins and bias_start) at each corner, before R3 was split for the preset levels. Its total length, and so
-V_BG at about 0.80 V, is unchanged (bias_preset_levels.md). Every output is loaded by a copy of its user's input diode, so each
+bias_pins and bias_start) at each corner, before R3 was lengthened for the high preset level. V_BG is now about
+0.90 V and the middle tap 0.60 V (bias_preset_levels.md has the new figures). Every output is loaded by a copy of its user's input diode, so each
 current is measured at the voltage that its user gives it. Start-up ramps both supplies from zero in 1 us with
 en tied to vdd, and the start time runs from the beginning of the ramp until V_BG, vpreset and every output
 current stay within 1% of their final values. Power counts the block's own supply current. The output currents

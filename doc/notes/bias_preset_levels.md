@@ -1,35 +1,31 @@
 # Preset levels
 
 The bias block gives the filter three preset levels, so the band search can count each code at a low and a high
-control voltage and place the target in the middle of the code's range. R3 is split into four equal rppd
-segments of 66.3 µm between V_BG and ground, and the core's 23.3 µA through them sets V_BG at about 0.80 V, as
-before the split, with taps at 0.60 V and 0.40 V. Equal segments match, so the low and high levels lie symmetric
-about the middle at every corner whatever the sheet resistance. vpreset is one of the three taps, chosen by two
-1.2 V logic inputs:
+control voltage and place the target in the middle of the code's range. R3 is split into three equal rppd
+segments of 100.3 µm between V_BG and ground, and the core's 23.3 µA through them sets V_BG at about 0.90 V with
+taps at 0.60 V and 0.30 V. Equal segments match, so the low and high levels lie symmetric about the middle at
+every corner whatever the sheet resistance. vpreset is one of the three taps, chosen by two 1.2 V logic inputs:
 
 | preset_low | preset_high | vpreset |
 |---|---|---|
 | low | low | middle tap, about 0.60 V |
-| high | low | low tap, about 0.40 V |
-| low | high | high tap (V_BG), about 0.80 V |
+| high | low | low tap, about 0.30 V |
+| low | high | high tap (V_BG), about 0.90 V |
 
 The logic must never raise both inputs. Each tap reaches vpreset through a transmission gate of minimum devices
 (1 µm NMOS, 2 µm PMOS), and a NOR of the two inputs selects the middle tap. No DC current flows into vpreset,
-which drives only the pump's buffer gates, so the switch resistance sets no error.
+which drives only the pump's buffer gates, so the switch resistance sets no error. The Thevenin resistance is
+8.6 kΩ at the two lower taps and 38.7 kΩ at V_BG, which the mirror drives as a current source.
 
-The first version put V_BG at 0.90 V with three segments, for levels of 0.30 and 0.90 V at the ends of the pump's
-range. That left the output branch's PMOS sources 0.24 V at slow, and on the merged tree the bias tail-start
-bench and the loop's first-guess deck lost their operating points at slow (`bias_tail_start_op.md`). V_BG went
-back to 0.80 V. The search only needs two levels symmetric about the middle, since it takes a code's range
-middle from their mean, so 0.40 and 0.80 V serve, and the step between them is 0.4 V instead of 0.6 V.
+Raising V_BG from 0.80 V to 0.90 V leaves the PMOS sources of the output branch 0.24 V of drain voltage at slow
+(vdd 1.14 V). V_BG at slow then sits 2.7 mV below typical, where it sat 2.4 mV above before, which is the
+sources' channel-length modulation. The junctions and the core branches are unchanged.
 
-Every deck in benches/ that instantiates the bias block ties both inputs to ground. The pll level
-(circuits/levels/pll.sp) brings them out as ports, and the loop decks tie them to ground.
+Every deck in benches/ that instantiates the bias block ties both inputs to ground, and so does the pll level
+(circuits/levels/pll.sp). The control logic's preset_low and preset_high outputs are not yet wired to the pll
+level, whose ports are unchanged.
 
 ## Levels through the pump
-
-The figures in this section and the next were made with the first version (V_BG at 0.90 V, levels of 0.30 and
-0.90 V). The runs of the final version are named in the README.
 
 The pump bench runs benches/pfdcp_preset_levels.cir at each corner: the bias block and the pump at code 20 with
 the detector idle and preset high, into the filter of circuits/lf.sp and a 2.26 pF varactor stand-in. The

@@ -1,31 +1,36 @@
-# Bias: operating points at slow with a 0.9 V bandgap output
+# Bias and loop: operating points at their edge
 
 ## What failed
 
-The preset levels first raised V_BG from 0.80 to 0.90 V, with R3 as three equal segments tapped at 0.6 and
-0.3 V. On the merged tree the blocks bench then stopped at slow in benches/bias_tail_start.cir. Neither the
-operating point with en high nor the transient's own operating point with en low was found (gmin and source
-stepping failed, "Transient op failed, timestep too small" on the bias block's junctions). The loop bench's
-first-guess deck (loop_guess) failed at slow in the same way, where it had converged in 6 s in run S8.
+With the preset levels, V_BG rose from 0.80 to 0.90 V (R3 in three equal segments). On the merged tree the blocks
+bench then stopped at slow in benches/bias_tail_start.cir: neither the operating point with en high nor the
+transient's own operating point with en low was found (gmin and source stepping failed, "Transient op failed,
+timestep too small" on the bias block's junctions). The loop bench's first-guess deck (loop_guess) also failed at
+slow, where it had converged in 6 s in run S8, and the bench then went on without a guess.
 
-## Cause
+## What was tried
 
-At 0.90 V the output branch's PMOS sources keep only 0.24 V at slow. With the oscillator's tail mirror loading
-ibias_vco, the Newton iteration from zero no longer finds the bandgap core's operating point. Hand runs of the
-failing deck at slow showed that the bias block alone converges, the same deck with the tail codes low
-converges, the deck with the former bias block converges, and the deck with a four-segment R3 at 0.80 V
-converges. A nodeset on vbg alone also made it converge, but that would only hide the smaller headroom.
+Hand runs of the failing decks, each a copy of a run folder with one change:
+
+| Change | bias_tail_start at slow | loop_tencycle operating point at fast |
+|---|---|---|
+| V_BG 0.90 V, three segments, no seed | fails | converges |
+| V_BG 0.90 V, `.nodeset v(x1.vbg)=0.9` | converges (also at tt and fast) | |
+| V_BG 0.90 V, nodesets on vbg and on the oscillator's ladder reference | fails | |
+| V_BG 0.80 V, four segments of 66.3 µm, no seed | converges without a 5 fF wire load on the lowest joint, fails with it | fails |
+| V_BG 0.80 V, four segments, nodeset on the ladder reference (vref) | converges | fails |
+| V_BG 0.80 V, four segments, nodeset on vbg | fails | fails |
+| The former bias block | converges | |
+
+The four-segment version ran as CI run S9 (commit b7cfd79), whose loop bench at fast lost the ten-cycle run's
+operating point, so S9 was stopped. The table shows that at slow and fast these operating points sit at the edge
+of what Newton iteration finds from the guesses it is given: a 5 fF load or the element order decides. The bias
+block's bandgap core and the oscillator's ladder reference both have a zero-current state.
 
 ## Fix
 
-V_BG is back at 0.80 V, with R3 as four equal segments (66.3 µm each), so the preset taps are 0.4, 0.6 and
-0.8 V. The low and high levels still lie symmetric about the middle, and the search still takes the middle of
-a code's range from their mean. The step between them is 0.4 V instead of 0.6 V.
-
-That alone was not enough. With a 5 fF wire load on the new joint between the two lower segments the same deck
-failed again, and without it the deck converged, so at slow the operating point turned on the element order
-alone. Hand runs pointed at the oscillator's ladder reference, a self-biased loop that also holds at zero
-current: a nodeset on its vref node (1.8 V) made the deck converge with the wire load, and a nodeset on vbg did
-not. benches/bias_tail_start.cir therefore seeds x2.vref. A nodeset only seeds the first iteration, so the
-en-low operating point of the transient still settles where the circuit puts it. A start-up for the ladder
-reference that makes the zero-current state impossible, rather than unlikely, would remove the need for it.
+The bias block is back at 0.90 V with three segments, which converged in every loop deck of the hand runs and in
+run V1. The tail-start bench seeds vbg at 0.9 V, and the detector seeds its two latches
+(`pump_phase_error_timer.md`). Seeds only start the first iteration, so each operating point still settles where
+the circuit puts it. Start-up circuits that make the zero-current states of the bandgap core and of the ladder
+reference impossible, rather than unlikely, would remove the need for seeds. They were not designed.
