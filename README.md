@@ -36,14 +36,15 @@ Every figure below is from the schematic (estimated wire loads, no extracted lay
 the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1.14/2.375 V) and fast (ff, -40 °C,
 1.26/2.625 V). Runs:
 
-- **S8** is `.ci/run` on a clean clone of commit e403f48 with an empty HOME and the locked limits beside
-  it, so that the lock check ran (`make test`: the C++ and logic tests, then `signoff run` on every configuration). It ended
-  `SIGNOFF OPEN` after 42 minutes on an idle 8-core machine, with 33 of 40 specification items passed, every
-  failing item on the pending list, and all three planted faults caught. The commits after it change documents
-  and the pending list, add the step check C7, and fold two repeated blocks of the C++ unit tests into helpers
-  (`make unit` passes on them; no `.ci/run` was repeated).
-- **S7** is the same on commit 1d8f463, before the cancellation, the bias line's filter and the pump's charge
-  gain in the model. It took 109 minutes on a shared machine.
+- **S10** is `.ci/run` on a clean clone of commit 74fcd40 with an empty HOME and the locked limits beside it, so
+  that the lock check ran (`make test`: the C++ and logic tests, then `signoff run` on every configuration). Its
+  outcome and time are given under Run times. The commits after it change documents and the pending list only.
+- **S9** was the same on commit b7cfd79, with the bias block's preset taps at 0.4 and 0.8 V. Its loop bench lost the
+  ten-cycle run's operating point at fast and a new deck left the detector's new pin off, so it was stopped after
+  39 minutes (`doc/notes/bias_tail_start_op.md`). **S8** is the same on commit e403f48, before the calibration work.
+- **V1** and **V2** are the blocks and loop benches run by hand on the merged tree (V1 at commit d89fb86, V2 at
+  commits 3a16b66 and ae51d72). V2's parameter sets feed the logic bench (`tests/cases/`). **L1** to **L4** are
+  `make loop-low` runs (`doc/loop.md`).
 - **C1** to **C7** are the loop's step checks (`doc/loop.md`), **X1** is `make crossings` at commit 363a295
   (`doc/crossings.md`), and **G1** is the blocks bench at the three corners on commit 4509e9e, when the model
   took the pump's charge gain (`doc/notes/loop_model_pump_gain.md`).
@@ -82,9 +83,9 @@ ibias_cp, the detector's overlap and window, the DAC's charge a unit of source a
 voltage and the time the oscillator's tail current takes to settle after en (the model holds the oscillator until
 then, so the cold-start row includes it), the divider's delay and high time, and each mode's tuning table with
 every code that a lock point picks tuned every 0.05 V. The bandwidth and margin take the pump's charge gain, and
-both pump bases are 25. The cancellation's pump gives about 8% less charge a ps than the pump that the bases were
-set on (1.439 against 1.564 fC/ps at tt), so the least bandwidth at slow now sits only 0.6% inside its limit. A
-base of 27 would leave about 8% at both ends. It has not been set, and the slim margin is on the pending list.
+both pump bases are 25. The varactor now spans at least 2.2 bank steps at every corner (`doc/notes/vco_span_corners.md`),
+which also raised the oscillator's slope at slow, so the least bandwidth there rose from 1.89 MHz (S8) to about
+2.2 MHz.
 
 The random jitter is a model estimate from .noise runs of the pump, filter, bias and divider and from the
 oscillator's impulse sensitivity, plus the modulator's residue from an event-driven run through the logic
@@ -150,12 +151,16 @@ the pending list).
 The closed loop uses the two-run form (`doc/loop.md`). A 2 µs settling run with every block on transistors would
 take about two hours of CPU at typical, extrapolated from the transistor run's rate, not run. The settling run
 keeps the bias, detector, pump and filter on transistors around an oscillator and a divider fitted at the same
-corner, and the ten reference cycles with every block on transistors start from the stand-in table's lock
-voltage. The two runs share no file, so the bench runs them side by side. The oscillator stand-in is the chosen
-code's table tuned every 0.05 V, and its slope at the lock point lies within 6% of its 0.3 to 0.9 V average.
-After both runs the bench runs the loop model on the settling run's own conditions and compares the divider
-edge's offset from the reference over the first 64 cycles after the release (`model_error_pct`). The DAC is
-held off in both runs.
+corner, and the ten reference cycles with every block on transistors start from the stand-in's lock voltage. The
+oscillator stand-in is the chosen code's table tuned every 0.05 V, scaled by the frequency of the whole transistor
+loop under preset, where the divider, buffer and bias block load the oscillator, and it agrees with the ten-cycle
+run within 0.01% (standin_error_pct). The settling run lets preset go only after the modulator has run at the
+channel, as the logic does, and both runs use the logic's pump base of 25. The bench runs the loop model on the
+settling run's own conditions and compares the divider edge's offset from the reference over the first 64 cycles
+after the release (`model_error_pct`). The comparison measures its blocks beside the two long runs. The DAC is
+held off in both runs. The bench takes any channel (`THUDRA_LOOP_CHANNEL`), and `make loop-low` runs it in the low
+mode at N = 20.013, whose modulator sequence does not repeat. At slow it gave 51.0 ppm (run L4), 2% over the lock
+row, which stands on the pending list with the earlier low-mode runs.
 
 The plot shows S8's settling run at typical (schematic), drawn with `tools/plot_lock.sh` from its run folder. The
 spikes every 40 ns are the modulator's sequence at a fraction of 0.2, which repeats every five reference cycles.
@@ -169,8 +174,8 @@ pump (C7 at commit 8f19e46: every edge within 5.14 ps, mean vctrl within 0.066 m
 missed its tolerances (5 ps and 2 mV) in three attempts: by 81.6 ps and 13.2 mV on the first loop (C2), by 78.9 ps
 and 11.3 mV on the repaired circuits (C5), and by 20.5 ps and 2.7 mV at 2.5 against 1.25 ps (C6). Trap's
 frequency error for the oscillator, (ωh)²/12, sets it, so the correction converges as the square of the ceiling
-(71.4, 82.7 and 85.3 mV), and its counts, sign and power agree in every attempt. The transistor run's check has
-not been repeated on the cancellation's pump. The pump bench's charge runs differ from their half-ceiling runs by 0.50% of
+(71.4, 82.7 and 85.3 mV), and its counts, sign and power agree in every attempt. Neither loop check has been
+repeated since the bench changed its start (the release order, the loaded stand-in and the pump base of 25). The pump bench's charge runs differ from their half-ceiling runs by 0.50% of
 full scale against the bench's 0.2% (`doc/notes/pump_step_check.md`), the divider's swing search agreed with its
 half-ceiling run (`doc/notes/div_tank_swing.md`), and the jitter estimate's divider run agreed within 0.10 ps
 (`doc/notes/jitter_benches.md`). The misses are on the pending list.

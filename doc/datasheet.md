@@ -51,9 +51,14 @@ leaves in every window (228 fC at typical) has not been simulated in the loop.
 - Phase noise and random jitter in a transient. ngspice's devices are silent there, so the jitter is a model
   estimate from .noise runs and the oscillator's impulse sensitivity, at typical only. Flicker upconversion in the
   oscillator and the detector's own noise are left out.
-- The spread profile, the band search, the calibration and lock detection, and the cancellation DAC in the
-  transistor loop, where the DAC is held off. The logic that does them runs in its Icarus testbenches and, Verilated,
-  in the loop model and the logic bench.
+- The spread profile, the band search at its two preset levels, the calibration and lock detection, and the
+  cancellation DAC in the transistor loop, where the DAC is held off. The logic that does them runs in its Icarus
+  testbenches and, Verilated, in the loop model and the logic bench on the parameter sets of all three corners. The
+  preset levels and their settling, the detector's phase-error timer and its stop on a missing reference edge are
+  simulated on transistors in the pump bench, with the real filter but without the oscillator and divider.
+- The loop in the low mode at every corner on the present circuits. `make loop-low` ran at slow on the oscillator
+  with the span fix (run L4, 51.0 ppm against the 50 ppm lock row), and at all three corners on the earlier
+  oscillator at the former pump base (`doc/loop.md`).
 - The output divider (divide by 1, 2 and 4) and its six clock windows.
 - The drawn bank, so no bank Q over the tuning range from an extracted layout. The bank switches are simulated
   from the schematic only.
