@@ -36,9 +36,18 @@ Every figure below is from the schematic (estimated wire loads, no extracted lay
 the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1.14/2.375 V) and fast (ff, -40 °C,
 1.26/2.625 V). Runs:
 
-- **S10** is `.ci/run` on a clean clone of commit 74fcd40 with an empty HOME and the locked limits beside it, so
-  that the lock check ran (`make test`: the C++ and logic tests, then `signoff run` on every configuration). Its
-  outcome and time are given under Run times. The commits after it change documents and the pending list only.
+- **S10** is `.ci/run` on a clean clone of commit 74fcd40 with an empty HOME and the locked limits beside it
+  (`make test`: the C++ and logic tests, then `signoff run` on every configuration). It did not pass. The loop
+  bench at fast lost the ten-cycle run's operating point ("Transient op failed, timestep too small"), so the fast
+  figures of the lock, ten-cycle, loop Vce and model rows are missing, and the specification stage gave 27 of 40
+  items in 2361 s, already over the 45 minutes that CI must keep. A hand run of the fast loop bench with a retry of
+  the ten-cycle run at the guess's other temperature failed the same way, and the retry was not kept. The table
+  below is still S8's. S10's figures at the other corners and in the blocks and pump benches: coverage 2308/2751
+  and 3126/3699 MHz at tt (2211/2631 and 2999/3538 at slow, 2422/2889 and 3279/3886 at fast), least overlap 122%,
+  static phase error 23.5/12.8/39.9 ps (mismatch samples 11.7 to 42.4 ps), spur −77.5/−72.6/−79.8 dBc, bandwidth
+  2.21 to 2.67 MHz in both modes, least margin 58.0°, cold start settled at 21.0/22.0/21.0 µs, jitter 1.27 and
+  1.60 ps (model estimate), lock 21.8 and 12.9 ppm at tt and slow, ten-cycle correction 104.4 and 97.5 mV, power
+  53.1 mW, model error 6.1 and 7.5% (schematic, model rows from the model).
 - **S9** was the same on commit b7cfd79, with the bias block's preset taps at 0.4 and 0.8 V. Its loop bench lost the
   ten-cycle run's operating point at fast and a new deck left the detector's new pin off, so it was stopped after
   39 minutes (`doc/notes/bias_tail_start_op.md`). **S8** is the same on commit e403f48, before the calibration work.
