@@ -34,3 +34,12 @@ run V1. The tail-start bench seeds vbg at 0.9 V, and the detector seeds its two 
 (`pump_phase_error_timer.md`). Seeds only start the first iteration, so each operating point still settles where
 the circuit puts it. Start-up circuits that make the zero-current states of the bandgap core and of the ladder
 reference impossible, rather than unlikely, would remove the need for seeds. They were not designed.
+
+## Run S10
+
+With V_BG back at 0.90 V and both seeds in place, CI run S10 (commit 74fcd40) lost the ten-cycle run's operating
+point at fast once more (the guess at 27 °C and the loaded run both converged). A hand run at fast that retried the
+ten-cycle run with the guess solved at −40 °C failed the same way, so the retry was not kept. The hand run of
+the same deck on S9's holds had converged, so the ten-cycle operating point at fast is still at its edge. This
+is open: the fast loop rows have no figures until the operating point holds, and the start-ups named above are
+the fix to try first.
