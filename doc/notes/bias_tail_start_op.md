@@ -43,3 +43,25 @@ ten-cycle run with the guess solved at −40 °C failed the same way, so the ret
 the same deck on S9's holds had converged, so the ten-cycle operating point at fast is still at its edge. This
 is open: the fast loop rows have no figures until the operating point holds, and the start-ups named above are
 the fix to try first.
+
+## Shunt on every node
+
+The failing operating point was taken from run S10's fast run folder and solved again in hand runs, each a copy
+of the folder whose ten-cycle deck stops after 20 ps:
+
+| Change | Operating point at fast |
+|---|---|
+| None | fails (as in S10: singular matrix at a bandgap junction's inner collector, then NaN in the stepping) |
+| `.option itl1=500 gminsteps=50 srcsteps=50` | no result after 5 minutes in gmin stepping, stopped |
+| The guess's nodesets on the bias block left out | dynamic gmin stepping failed, stopped in true gmin stepping |
+| The same deck at 27 °C | dynamic gmin stepping failed, stopped in true gmin stepping |
+| Every nodeset left out | converges in 90 s |
+| `.option rshunt=1e10` | converges |
+| `.option rshunt=1e12` | converges in 78 s |
+| `.option rshunt=1e12` and KLU | converges in 55 s |
+
+With `rshunt=1e12` and KLU the same deck also converged at typical (12 s) and slow (62 s). A node that only
+junctions reach has no conductance while those junctions are off, and the guess's nodesets, solved on the loop
+without its divider, start some of them there. The ten-cycle deck now carries the 1 TΩ shunt, which leaks
+0.6 pA from vctrl. It does not remove the zero-current states, so the start-up circuits named above remain the
+proper fix.
