@@ -31,9 +31,6 @@ Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 modea modeb vdd vdd vdd pc0 pc1 pc2 pc3
 * converged at every corner in hand runs (doc/notes/bias_tail_start_op.md). It leaks 0.6 pA from vctrl.
 .option rshunt=1e12
 
-* KLU took a fifth off the transistor run's CPU in hand runs at typical
-.option klu
-
 * The run pauses once the modulator sends its sequence, predicts the time of the second divider edge from the
 * last period and the moduli in flight, moves the reference and the release to it and resumes, so that the
 * start-up is simulated once. The old reference is low at the pause and the new one is low or gated off there, so
