@@ -5,6 +5,7 @@
 
 #include <algorithm>
 #include <cerrno>
+#include <condition_variable>
 #include <cmath>
 #include <cstdlib>
 #include <cstring>
@@ -161,9 +162,51 @@ struct RunResult {
     double cpu_seconds = 0;
 };
 
+// Hold a bench to three ngspice processes at once, whatever its threads do, since signoff runs several bench
+// runs side by side on a shared machine
+constexpr int ngspice_slots = 3;
+
+class RunSlot {
+public:
+    RunSlot()
+    {
+        std::unique_lock<std::mutex> lock(guard());
+        freed().wait(lock, [] { return busy() < ngspice_slots; });
+        ++busy();
+    }
+    ~RunSlot()
+    {
+        {
+            std::lock_guard<std::mutex> lock(guard());
+            --busy();
+        }
+        freed().notify_one();
+    }
+    RunSlot(const RunSlot&) = delete;
+    RunSlot& operator=(const RunSlot&) = delete;
+
+private:
+    static std::mutex& guard()
+    {
+        static std::mutex mutex;
+        return mutex;
+    }
+    static std::condition_variable& freed()
+    {
+        static std::condition_variable condition;
+        return condition;
+    }
+    static int& busy()
+    {
+        static int count = 0;
+        return count;
+    }
+};
+
 // Run ngspice -b in the run folder with stdout and stderr into the log
 RunResult spawn_ngspice(const std::string& dir, const std::string& deck, const std::string& log)
 {
+    RunSlot slot;
     pid_t child = ::fork();
     if (child < 0)
         throw std::runtime_error(std::string("bench: fork failed: ") + std::strerror(errno));
