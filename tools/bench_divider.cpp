@@ -25,8 +25,6 @@ const std::vector<int> sequence = {16, 16, 17, 18, 19, 20, 21, 22, 23, 24, 25, 2
 // Out edges before this are start-up glitches. The P sequence starts at the first edge after it.
 const double startup_s = 4e-9;
 const double p_lag_cycles = 12;
-const double tank_amplitude = 1.0;
-const double tank_resistance = 100;
 
 // Swing search: a start-up entry, then the end ratios and a middle one
 const std::vector<int> swing_sequence = {16, 16, 31, 23};
@@ -154,56 +152,27 @@ RatioResult run_ratio(const Corner& corner, double fin)
     const double stop = start + 8e-9 + (total_cycles + 2) * period;
 
     write_state_file(corner, "div_pseq.txt");
+    Params params = {{"fin", num(fin)}, {"tstep", num(step)}, {"tstop", num(stop)}, {"lag", num(p_lag_cycles)}};
 
-    // Build the circuit
-    std::ostringstream circuit;
-    circuit << "* supplies, ibias from its own source so the divider power excludes it\n"
-            << "Vdd25 vdd25 0 pwl(0 0 0.5n " << num(corner.vdd25) << ")\n"
-            << "Vdd vdd 0 pwl(0 0 0.5n " << num(corner.vdd) << ")\n"
-            << "Vbias vb 0 pwl(0 0 0.5n " << num(corner.vdd25) << ")\n"
-            << "Ib vb ib 600u\n"
-            << "* tank drive through the tank's resistance\n"
-            << "Vcm cm 0 1.8\n"
-            << "Vi ip0 cm sin(0 " << num(tank_amplitude) << " " << num(fin) << " " << num(start) << ")\n"
-            << "Ei in0 cm cm ip0 1\n"
-            << "R1 ip0 inp " << num(tank_resistance) << "\n"
-            << "R2 in0 inn " << num(tank_resistance) << "\n"
-            << "* P sequence, one step per out edge, late by the logic's allowance\n"
-            << "Vz zero 0 0\n"
-            << "Ven enable 0 pwl(0 0 " << num(startup_s - 50e-12) << " 0 " << num(startup_s) << " " << num(corner.vdd) << ")\n"
-            << "abr [out zero enable] [dout dzero denable] div_adc\n"
-            << "aclk [dout denable] dclock div_and\n"
-            << ".model div_and d_and(rise_delay=1p fall_delay=1p)\n"
-            << ".model div_adc adc_bridge(in_low=" << num(corner.vdd / 2) << " in_high=" << num(corner.vdd / 2)
-            << " rise_delay=1p fall_delay=1p)\n"
-            << "aseq [dzero] dclock dzero [q3 q2 q1 q0] div_seq\n"
-            << ".model div_seq d_state(clk_delay=" << num(p_lag_cycles * period)
-            << " reset_delay=1p state_file=\"div_pseq.txt\" reset_state=0)\n"
-            << "adac [q3 q2 q1 q0] [s3 s2 s1 s0] div_dac\n"
-            << ".model div_dac dac_bridge(out_low=0 out_high=" << num(corner.vdd) << " t_rise=50p t_fall=50p)\n";
-    for (int bit = 0; bit < 4; ++bit)
-        circuit << "RP" << bit << " s" << bit << " p" << bit << " 1k\n";
-    circuit << "XD inp inn p0 p1 p2 p3 out ib vdd25 vdd 0 divider\n"
-            << "* next stage, a gate input and its wire\n"
-            << "XL lq out vdd 0 sg13g2_inv_2\n"
-            << "* estimated wire load\n"
-            << "CW out 0 10f\n";
-
+    // List the devices with empty save and check files
     std::fprintf(stderr, "bench_divider: listing HBTs of the ratio run\n");
-    std::vector<Hbt> hbts = list_hbts(corner, "div_ratio", circuit.str());
-    std::vector<LvMos> lv_devices = read_lv_listing(run_path(corner, "div_ratio.list.txt"), "xd.");
+    write_run_file(corner, "div_ratio_save.inc", "* no lines for the listing\n");
+    write_run_file(corner, "div_ratio_check.inc", "* no lines for the listing\n");
+    Params listing = params;
+    listing.push_back({"listonly", "1"});
+    run_bench_deck(corner, "div_ratio", "div_ratio_list", listing);
+    std::vector<Hbt> hbts = read_hbt_listing(run_path(corner, "div_ratio_list.txt"));
+    std::vector<LvMos> lv_devices = read_lv_listing(run_path(corner, "div_ratio_list.txt"), "xd.");
 
-    std::ostringstream deck;
-    deck << circuit.str() << ".control\nset num_threads=1\n"
-         << "save inp inn out p0 p1 p2 p3 xd.o1p xd.o1n xd.o2p xd.o2n xd.ck3 xd.ck4 xd.mo4 vdd25#branch vdd#branch"
-         << hbt_nodes(hbts) << "\n" << lv_save_lines(lv_devices)
-         << "tran " << num(step) << " " << num(stop) << " 0 " << num(step) << " uic\n"
-         << "wrdata div_ratio.dat v(inp)-v(inn) v(out) v(p0) v(p1) v(p2) v(p3) v(xd.o1p)-v(xd.o1n) "
-            "v(xd.o2p)-v(xd.o2n) v(xd.ck3) v(xd.ck4) v(xd.mo4) i(vdd25) i(vdd)\n"
-         << vce_save_lines(hbts, "div_ratio_vce.txt")
-         << lv_maxima_lines(lv_devices, "div_ratio_lv.txt", lv_settle_s) << ".endc\n";
+    // Save the HBT and lv nodes, and read their maxima after the run
+    write_run_file(corner, "div_ratio_save.inc", "* HBT and lv node saves, written by the blocks bench\n.control\nsave" +
+                                                     hbt_nodes(hbts) + "\n" + lv_save_lines(lv_devices) + ".endc\n");
+    write_run_file(corner, "div_ratio_check.inc", "* Vce and lv terminal lines, written by the blocks bench\n.control\n" +
+                                                      vce_save_lines(hbts, "div_ratio_vce.txt") +
+                                                      lv_maxima_lines(lv_devices, "div_ratio_lv.txt", lv_settle_s) +
+                                                      ".endc\n");
     std::fprintf(stderr, "bench_divider: ratio run, %zu periods at %.3f GHz\n", sequence.size(), fin / 1e9);
-    run_ngspice(corner, "div_ratio", deck.str());
+    run_bench_deck(corner, "div_ratio", "div_ratio", params);
 
     auto traces = read_wrdata(run_path(corner, "div_ratio.dat"), 13);
     const Trace& input = traces[0];
@@ -293,36 +262,27 @@ CellResult run_cell(const Corner& corner)
 {
     const double step = 1 / (50 * chirp_stop_hz);
     const double slope = (chirp_stop_hz - chirp_start_hz) / chirp_time_s;
+    Params params = {{"fstart", num(chirp_start_hz)},
+                     {"fstop", num(chirp_stop_hz)},
+                     {"tchirp", num(chirp_time_s)},
+                     {"tstep", num(step)}};
 
-    // Cell 1 in divide-by-3, loaded by cell 2, driven at CML level by a 50 Ohm source
-    std::ostringstream circuit;
-    circuit << "Vdd25 vdd25 0 pwl(0 0 0.3n " << num(corner.vdd25) << ")\n"
-            << "Vcm cm 0 pwl(0 0 0.3n " << num(corner.vdd25 - 0.15) << ")\n"
-            << "Bi ip0 cm V=0.15*sin(2*3.141592653589793*(" << num(chirp_start_hz) << "*time+0.5*" << num(slope)
-            << "*time*time))\n"
-            << "Ei in0 cm cm ip0 1\n"
-            << "R1 ip0 inp 50\n"
-            << "R2 in0 inn 50\n"
-            << "Vhi hi 0 pwl(0 0 0.3n " << num(corner.vdd25) << ")\n"
-            << "Vlo lo 0 pwl(0 0 0.3n " << num(corner.vdd25 - 0.3) << ")\n"
-            << "Vbias vb 0 pwl(0 0 0.3n " << num(corner.vdd25) << ")\n"
-            << "Ib1 vb ib1 100u\n"
-            << "Ib2 vb ib2 100u\n"
-            << "X1 inp inn o1p o1n hi lo m1p m1n hi lo ib1 vdd25 0 div_cml23\n"
-            << "X2 o1p o1n o2p o2n hi lo m2p m2n lo hi ib2 vdd25 0 div_cml23\n";
-
+    // List the devices with an empty check file
     std::fprintf(stderr, "bench_divider: listing HBTs of the cell 1 run\n");
-    std::vector<Hbt> hbts = list_hbts(corner, "div_cell1", circuit.str());
-    std::vector<LvMos> lv_devices = read_lv_listing(run_path(corner, "div_cell1.list.txt"));
+    write_run_file(corner, "div_cell1_check.inc", "* no lines for the listing\n");
+    Params listing = params;
+    listing.push_back({"listonly", "1"});
+    run_bench_deck(corner, "div_cell", "div_cell1_list", listing);
+    std::vector<Hbt> hbts = read_hbt_listing(run_path(corner, "div_cell1_list.txt"));
+    std::vector<LvMos> lv_devices = read_lv_listing(run_path(corner, "div_cell1_list.txt"));
 
-    std::ostringstream deck;
-    deck << circuit.str() << ".control\nset num_threads=1\n"
-         << "tran " << num(step) << " " << num(chirp_time_s) << " 0 " << num(step) << " uic\n"
-         << "wrdata div_cell1.dat v(inp)-v(inn) v(o1p)-v(o1n)\n"
-         << vce_save_lines(hbts, "div_cell1_vce.txt")
-         << lv_maxima_lines(lv_devices, "div_cell1_lv.txt", cell_settle_s) << ".endc\n";
+    // Read the Vce and lv maxima after the run
+    write_run_file(corner, "div_cell1_check.inc", "* Vce and lv terminal lines, written by the blocks bench\n.control\n" +
+                                                      vce_save_lines(hbts, "div_cell1_vce.txt") +
+                                                      lv_maxima_lines(lv_devices, "div_cell1_lv.txt", cell_settle_s) +
+                                                      ".endc\n");
     std::fprintf(stderr, "bench_divider: cell 1 chirp %.1f to %.1f GHz\n", chirp_start_hz / 1e9, chirp_stop_hz / 1e9);
-    run_ngspice(corner, "div_cell1", deck.str());
+    run_bench_deck(corner, "div_cell", "div_cell1", params);
 
     auto traces = read_wrdata(run_path(corner, "div_cell1.dat"), 2);
     auto in_edges = crossings(traces[0], 0, Edge::rising);

@@ -213,8 +213,8 @@ time (from its log's start to its end) and the ngspice CPU that its log counts, 
 
 ngspice took 202 CPU minutes of the specification's benches and 51 of the faults. The loop bench is the longest
 path: its settling run and its ten transistor cycles (944 and 1013 s of CPU at tt) run side by side after about
-two minutes of stand-in fitting. The blocks bench runs up to six ngspice processes at once, which slows the loop
-runs while both run, and the faults' blocks runs are shorter at slow and fast, where the halved varactor leaves
+two minutes of stand-in fitting. In that run the blocks bench ran up to six ngspice processes at once, which slowed the loop
+runs while both ran (it now runs at most three), and the faults' blocks runs are shorter at slow and fast, where the halved varactor leaves
 the model no code to lock on, so no code is tuned finely for it. The blocks and pump benches leave out runs that only repeated a result, and the loop
 bench runs its fitting in two processes and starts the transistor run beside the divider fit
 (`doc/notes/ci_time.md`, `doc/notes/loop_bench_time.md`). The CPU total is above the 240 minutes that a machine

@@ -113,3 +113,36 @@ The faults' stage reruns the blocks bench at three corners beside the pump bench
 by about a quarter, from about 4500 s to about 3300 s of ngspice CPU (the blocks and pump runs of this note), so
 on eight cores its wall time should fall from 16 to about 12 minutes. That stage has not been
 rerun.
+
+## Three processes, KLU and the divider decks
+
+The blocks bench ran up to six ngspice processes at once, since the divider's swing searches, its count runs and
+the oscillator's three workers each held one. Every bench run now waits for one of three slots before it starts
+ngspice (`RunSlot` in tools/bench.cpp), so a bench run never holds more than three processes, whatever its
+threads do. The order of the runs and their decks are unchanged.
+
+KLU was tried by hand on copies of the decks of a blocks run at tt (commit 209ccf8), each with `.option klu`
+after its title line, beside other jobs. No deck gained the 10% that would justify a change of numerics, so none
+uses it. Where a deck and its KLU copy ran in turn, both CPU figures come from that pair. The others are set
+against the bench run.
+
+| Deck (run) | Without KLU (s) | With KLU (s) | How compared |
+|---|---|---|---|
+| div_ratio | 231.0 | 237.5 | bench run |
+| vco_tune (low, 0.6 V) | 26.0 | 31.5 | bench run |
+| vco_tune (high, 0.6 V) | 29.6 | 39.0 | bench run |
+| noise_vco_isf (high) | 128.3 | 128.2 | in turn |
+| div_swing (high) | 32.9 | 30.5 | in turn |
+| vco_tune (kvco, low, lower) | 9.3 and 9.9 | 8.9 and 9.3 | in turn, twice |
+| vco_start (high) | 8.2 and 8.0 | 6.6 and 6.9 | in turn, twice |
+| vco_start (low) | 12.0 | 12.2 | in turn |
+
+The ratio run and the cell 1 run are now the plain decks benches/div_ratio.cir and benches/div_cell.cir with the
+same circuits. A blocks run at tt before the move (commit 209ccf8) and after it (the same commit with the decks)
+printed the same 95 figures, digit for digit. The cell 1 run's waveforms came out byte for byte the same. The
+ratio run's waveforms differ from the sixth digit on, because its P lag is now computed in the deck (12/fin)
+where the driver had written it rounded to six digits. The bench's total ngspice CPU was 1419 s before and 1197 s
+after under a changing load. Neither run's steps changed, so no step check had to be repeated.
+
+The varactor fault had stopped applying when the slices were widened by 3.5%. It was remade against the current
+core, and its header carries the figures of a blocks run at tt on a patched copy of commit 209ccf8.

@@ -54,15 +54,18 @@ the converter, converter to cell 3, cell 3 to cell 4 and the output buffer.
 
 | Deck | Written by | What it checks |
 |---|---|---|
-| div_ratio | bench_divider | the level at the corner's top input frequency with P stepped on every edge through every N from 16 to 31 and 27, 28, 27, 28; counts, delay, power and Vce |
-| div_cell1 | bench_divider | cell 1 in divide-by-3 loaded by a second cell, driven by a 2 to 14 GHz chirp; highest frequency with correct counts |
+| benches/div_ratio.cir | bench_divider | the level at the corner's top input frequency with P stepped on every edge through every N from 16 to 31 and 27, 28, 27, 28; counts, delay, power and Vce |
+| benches/div_cell.cir | bench_divider | cell 1 in divide-by-3 loaded by a second cell, driven by a 2 to 14 GHz chirp; highest frequency with correct counts |
 | benches/div_swing.cir | bench_divider | the level from the tank at the top of each mode, for the least swing that counts 16, 31 and 23 (see div_tank_swing.md) |
 | benches/div_lvl_up.cir | blocks bench | lvl_up switching both ways with a 10 fF load; lv terminal voltages |
 | benches/div_outbuf.cir | blocks bench | outbuf from the tank at 3.48 GHz into 150 fF a side; swing, power, Vce and lv terminal voltages |
 
-You can run the plain decks by hand in a folder prepared by `source tools/dev_env.sh CORNER DIR`, which holds the
-kit's OSDI lines in its .spiceinit. div_swing.cir needs the P sequence file that the bench writes, and
-div_outbuf.cir and div_lvl_up.cir include a file of check lines (`*_check.inc`), for which an empty file will do.
+You can run every deck by hand in a folder prepared by `source tools/dev_env.sh CORNER DIR`, which holds the
+kit's OSDI lines in its .spiceinit. div_swing.cir and div_ratio.cir need the P sequence file that the bench
+writes (div_swing_pseq.txt and div_pseq.txt). div_ratio.cir, div_cell.cir, div_outbuf.cir and div_lvl_up.cir
+include a file of check lines (`*_check.inc`), and div_ratio.cir also a file of save lines (div_ratio_save.inc),
+for which empty files will do. The bench first runs each of these with `listonly=1`, which writes the expanded
+netlist and stops, and reads the HBTs and lv devices from it.
 
 ## Results
 
