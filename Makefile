@@ -10,7 +10,7 @@ CROSSINGS := slow_cold fast_hot_low fast_mos_slow_passives slow_mos_fast_passive
 CROSSING_LANES ?= 2
 CROSSING_VCO_THREADS ?= 1
 
-.PHONY: all cpp quick unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical loop-step-check loop-tencycle-check loop-low crossings clean
+.PHONY: all cpp quick unit rtl-test test signoff pending logic-reset logic-bench flow lock-typical pump-review loop-step-check loop-tencycle-check loop-low crossings clean
 
 all: cpp
 
@@ -75,6 +75,12 @@ lock-typical: cpp
 	rm -rf $(BUILD)/lock_$(CORNER)
 	set -o pipefail; source tools/dev_env.sh $(CORNER) $(BUILD)/lock_$(CORNER) && $(BIN)/characterise loop | tee $(BUILD)/lock_$(CORNER)/figures.txt
 	tools/plot_lock.sh $(BUILD)/lock_$(CORNER) doc/img/lock_transient_$(CORNER).png
+
+# Pump runs that no row judges, at every corner and on the mismatch samples, outside CI
+# Two runs go side by side, each with one ngspice process. A failed run is recorded in the results file and the
+# others go on, and the target fails after writing it.
+pump-review: cpp
+	tools/pump_review.sh $(BUILD)/pump_review doc/pump_review.md
 
 # Settling run against a run at half its step ceiling, at one corner; exits non-zero when they differ
 loop-step-check: cpp

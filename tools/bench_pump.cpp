@@ -21,8 +21,6 @@ namespace {
 
 constexpr double period_s = 1.0 / reference_hz;
 constexpr int divide_ratio = 27;
-constexpr int lock_code = 20;
-constexpr double preset_v = 0.6;
 
 // Source edge of 50 ps (10 to 90%) for tanh(k sin(2 pi f t))
 constexpr double edge_sharpness = 56;
@@ -109,18 +107,6 @@ constexpr int modulated_block_cycles = 16;
 constexpr int modulated_blocks = 3;
 constexpr double modulated_ceiling_s = 100e-12;
 
-// One pump with the DAC held at zero and preset low
-std::string pump_line(const std::string& name, const std::string& switches, const std::string& out, int code,
-                      const std::string& ibias, const std::string& supply)
-{
-    std::ostringstream line;
-    line << name << " " << switches << " " << out;
-    for (int bit = 0; bit < 5; ++bit)
-        line << " " << bit_node(code, bit);
-    line << " 0 0 0 0 0 0 0 0 0 0 0 0 0 vpre " << ibias << " " << supply << " 0 cp\n";
-    return line.str();
-}
-
 // Unloaded zig-zag source whose corners force time points through each edge window. Without it
 // ngspice steps straight over a 50 ps source edge at the step ceiling.
 std::string step_guide(const std::vector<std::pair<double, double>>& windows, double spacing)
@@ -145,20 +131,6 @@ std::string lower_case(std::string text)
     for (char& c : text)
         c = char(std::tolower(static_cast<unsigned char>(c)));
     return text;
-}
-
-std::string supplies(const Corner& corner)
-{
-    std::ostringstream deck;
-
-    // Seed the mismatch sample. ngspice keeps the first seed option it reads, so this line only acts when
-    // the header sets none.
-    if (!corner.seed.empty())
-        deck << ".option seed=" << corner.seed << "\n";
-    deck << ".option klu\n";
-    deck << "vdd vdd 0 " << spice_number(corner.vdd) << "\n";
-    deck << "vpr vpre 0 " << spice_number(preset_v) << "\n";
-    return deck.str();
 }
 
 double pulse_width(const Trace& trace, double level, double t0, double t1, const char* what)
@@ -456,44 +428,24 @@ LockResult run_lock(const Corner& corner, double vlock, double start_offset_s, d
     std::string name = std::string("pump_lock_") + tag + suffix;
 
     // Oscillator phase deviation in cycles; the divider edge moves by -phase / (N fref)
+    require_header_seed(corner);
     double start_phase = -start_offset_s * divide_ratio * reference_hz;
-
-    std::ostringstream deck;
-    deck << supplies(corner);
-    deck << "vddp vddp 0 " << spice_number(vdd) << "\n";
-    deck << "* reference, 50 ps edges, through a kit inverter\n";
-    deck << "brs refs 0 v=" << spice_number(vdd / 2) << "*(1-tanh(" << spice_number(edge_sharpness) << "*sin(2*pi*("
-         << spice_number(reference_hz) << "*time-" << spice_number(quarter) << "))))\n";
-    deck << "xir ref refs vdd 0 sg13g2_inv_2\n";
-    deck << "* bench stand-in for the oscillator and divider: phase integrator, Kvco "
-         << spice_number(kvco_hz_per_v * 1e-6) << " MHz/V, divide by " << divide_ratio << "\n";
-    deck << "cph ph 0 1n\n";
-    deck << "bph 0 ph i=1n*" << spice_number(kvco_hz_per_v) << "*(v(vctrl)-" << spice_number(vlock) << ")\n";
-    deck << "bds divs 0 v=" << spice_number(vdd / 2) << "*(1-tanh(" << spice_number(edge_sharpness) << "*sin(2*pi*("
-         << spice_number(reference_hz) << "*time+v(ph)/" << divide_ratio << "-" << spice_number(quarter) << "))))\n";
-    deck << "xid div divs vdd 0 sg13g2_inv_2\n";
-    deck << "* varactor stand-in for C3\n";
-    deck << "c3 vctrl 0 2p\n";
-    deck << "xpfd ref div up upb dn dnb qwin early perr vdd 0 pfd\n";
-    deck << pump_line("xcp", "up upb dn dnb qwin", "out", lock_code, "ib", "vddp");
-    deck << "iref ib 0 " << spice_number(pump_bench_ibias_a) << "\n";
-    deck << "xlf out vctrl 0 lf\n";
-    deck << "xel earlyload early vdd 0 sg13g2_buf_1\n";
-    deck << "xpl perrload perr vdd 0 sg13g2_buf_1\n";
-    deck << ".ic v(ph)=" << spice_number(start_phase) << " v(out)=" << spice_number(vlock) << " v(vctrl)=" << spice_number(vlock)
-         << " v(xlf.zero)=" << spice_number(vlock) << "\n";
     double stop = (lock_cycles + 0.5) * period_s;
+
     // Force time points through every reference edge and the pulses after it
     std::vector<std::pair<double, double>> windows;
     for (double t = quarter * period_s; t < stop; t += period_s)
         windows.push_back({t - 150e-12, t + 700e-12});
-    deck << step_guide(windows, spacing);
-    deck << ".control\nset num_threads=1\ntran 20p " << spice_number(stop) << " 0 " << spice_number(ceiling) << "\n";
-    deck << "wrdata " << name << ".dat v(ref) v(div) v(vctrl) i(vddp) v(perr)\n.endc\n";
-    run_ngspice(corner, name, deck.str());
+    write_run_file(corner, "pfdcp_lock_guide.inc", "* Step guide, written by the pump bench\n" + step_guide(windows, spacing));
+
+    run_bench_deck(corner, "pfdcp_lock", name,
+                   {{"vlock", spice_number(vlock)}, {"fref", spice_number(reference_hz)},
+                    {"ndiv", std::to_string(divide_ratio)}, {"kvco", spice_number(kvco_hz_per_v)},
+                    {"sharp", spice_number(edge_sharpness)}, {"phase0", spice_number(start_phase)},
+                    {"tmax", spice_number(ceiling)}, {"tstop", spice_number(stop)}});
 
     // Compare the edges of the last cycles
-    std::vector<Trace> trace = read_wrdata(run_path(corner, name + ".dat"), 5);
+    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_lock.dat"), 5);
     std::vector<double> ref_edges = crossings(trace[0], vdd / 2, Edge::rising);
     std::vector<double> div_edges = crossings(trace[1], vdd / 2, Edge::rising);
     if (ref_edges.size() < 2 * judged_cycles + 1)
@@ -620,8 +572,8 @@ struct PerrThresholds {
     ThresholdBracket dn;
 };
 
-// Probe, then sweep up and dn widths about the probe's delays
-PerrThresholds run_perr_threshold(const Corner& corner, const std::string& suffix, double scale)
+// Overlap and perr's delay after a long up pulse and a long dn pulse starts
+PerrThresholds run_perr_probe(const Corner& corner, const std::string& suffix, double scale)
 {
     const double spacing = scale * perr_guide_spacing_s;
     const double ceiling = scale * step_ceiling_s;
@@ -642,6 +594,15 @@ PerrThresholds run_perr_threshold(const Corner& corner, const std::string& suffi
     result.probe_dn_s = probe.perr_rise_s[perr_probe_dn_case] - probe.rise_s[perr_probe_dn_case];
     std::fprintf(stderr, "pump: perr probe: overlap %.0f ps, perr %.0f ps after an up pulse starts and %.0f ps after a "
                  "dn pulse starts\n", result.overlap_s * 1e12, result.probe_up_s * 1e12, result.probe_dn_s * 1e12);
+    return result;
+}
+
+// Probe, then sweep up and dn widths about the probe's delays
+PerrThresholds run_perr_threshold(const Corner& corner, const std::string& suffix, double scale)
+{
+    const double spacing = scale * perr_guide_spacing_s;
+    const double ceiling = scale * step_ceiling_s;
+    PerrThresholds result = run_perr_probe(corner, suffix, scale);
 
     // Sweep each direction in order of width, a zero case first
     for (int direction : {1, -1}) {
@@ -1142,15 +1103,21 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
         throw MeasError("pump: the oscillator's gain is not positive");
     figures.set("pfdcp_kvco_mhz_per_v", gain.kvco_hz_per_v * 1e-6);
 
-    // DC currents
-    std::fprintf(stderr, "pump: DC currents\n");
-    DcResult dc = run_dc(corner, fit, figures);
-    figures.set("cp_mismatch_max_pct", dc.mismatch_max_pct);
-    figures.set("cp_dac_ratio_pct", dc.dac_ratio_pct);
+    // DC currents, which a mismatch sample leaves to the review runs since its static phase does not use them
+    const bool sample = !corner.seed.empty();
+    require_header_seed(corner);
+    if (sample) {
+        std::fprintf(stderr, "pump: mismatch sample: DC run left out, so no cp_mismatch_max_pct, cp_dac_ratio_pct, "
+                             "cp_iup_ua, cp_idn_ua (make pump-review runs it on every sample)\n");
+    } else {
+        std::fprintf(stderr, "pump: DC currents\n");
+        DcResult dc = run_dc(corner, fit, figures);
+        figures.set("cp_mismatch_max_pct", dc.mismatch_max_pct);
+        figures.set("cp_dac_ratio_pct", dc.dac_ratio_pct);
+    }
 
     // Cut a mismatch sample's charge runs to the cases that start its lock runs, since signoff judges only the
     // static phase error there
-    const bool sample = !corner.seed.empty();
     const int case_count = sample ? start_case_count : charge_case_count;
     if (sample)
         std::fprintf(stderr,
@@ -1184,56 +1151,22 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
         figures.set("cp_linearity_pct", worst_max(departures));
     figures.set("pfd_early_errors", early_errors);
 
-    // Run the preset levels, the dummy node through a modulated pulse train, the phase-error threshold against the
-    // largest pulse in lock and the stop on a missing reference edge beside the DAC and lock runs, since they need
-    // only the gain, the overlap and the zero-charge phase at 0.6 V
-    Figures event_figures;
-    double event_threshold_s = 0;
-    std::unique_ptr<SideRun> events;
+    // Phase-error threshold on the detector alone, against the largest pulse in lock
     if (sample) {
-        std::fprintf(stderr, "pump: mismatch sample: preset, modulated, phase-error and reference-stop runs left out, "
-                             "so no preset_*, dummy_error_mv, phase_error_*, perr_*, refstop_*\n");
+        std::fprintf(stderr, "pump: mismatch sample: phase-error runs left out, so no phase_error_*, perr_*\n");
     } else {
-        const double kvco = gain.kvco_hz_per_v;
-        const double zero_phase = zero_phases[1];
-        const double overlap = fit.overlap_s;
-        events = std::make_unique<SideRun>([&corner, &event_figures, &event_threshold_s, kvco, zero_phase, overlap] {
-            CpuTally cpu;
-            Figures& figures = event_figures;
-            std::fprintf(stderr, "pump: preset levels from the bias block\n");
-            PresetRun preset = run_preset_levels(corner, "pump_preset_levels", preset_ceiling_s);
-            figures.set("preset_low_v", preset.low_v);
-            figures.set("preset_mid_v", preset.mid_v);
-            figures.set("preset_high_v", preset.high_v);
-            figures.set("preset_level_error_mv", preset.error_v * 1e3);
-            figures.set("preset_settle_us", preset.settle_s * 1e6);
-            std::fprintf(stderr, "pump: modulated pulse train, low mode\n");
-            ModulatedRun modulated = run_modulated(corner, kvco, "pump_modulated", modulated_ceiling_s);
-            figures.set("dummy_error_mv", modulated.dummy_error_v * 1e3);
-            figures.set("trim_swing_mv", modulated.trim_swing_v * 1e3);
-
-            std::fprintf(stderr, "pump: phase-error threshold on the detector alone\n");
-            PerrThresholds perr = run_perr_threshold(corner, "", 1.0);
-            ThresholdBracket lower = lower_threshold(perr.up, perr.dn);
-            event_threshold_s = lower.threshold_s;
-            const double low_width = std::min(perr.up.low_s, perr.dn.low_s);
-            figures.set("phase_error_threshold_ns", lower.threshold_s * 1e9);
-            figures.set("phase_error_threshold_up_ns", perr.up.threshold_s * 1e9);
-            figures.set("phase_error_threshold_dn_ns", perr.dn.threshold_s * 1e9);
-            figures.set("perr_low_width_max_ns", low_width * 1e9);
-            figures.set("perr_margin_ns", (low_width - lock_lag_max_s - overlap) * 1e9);
-            std::fprintf(stderr, "pump: perr low up to %.0f ps against %.0f ps of lag and %.0f ps of overlap in lock\n",
-                         low_width * 1e12, lock_lag_max_s * 1e12, overlap * 1e12);
-
-            std::fprintf(stderr, "pump: reference stop in lock at vctrl 0.6 V\n");
-            ReferenceStop stop = run_reference_stop(corner, 0.6, zero_phase, kvco, perr.probe_dn_s, "", 1.0);
-            figures.set("refstop_stop_cycles", stop.stop_cycles);
-            figures.set("refstop_vctrl_shift_mv", stop.shift_v * 1e3);
-            figures.set("refstop_vctrl_peak_mv", stop.peak_v * 1e3);
-            figures.set("refstop_pulses_after", stop.pulses_after);
-            std::fprintf(stderr, "pump: preset, modulated, phase-error and reference-stop runs, %.1f s of ngspice CPU\n",
-                         cpu.seconds());
-        });
+        std::fprintf(stderr, "pump: phase-error threshold on the detector alone\n");
+        PerrThresholds perr = run_perr_threshold(corner, "", 1.0);
+        ThresholdBracket lower = lower_threshold(perr.up, perr.dn);
+        fit.phase_error_threshold_s = lower.threshold_s;
+        const double low_width = std::min(perr.up.low_s, perr.dn.low_s);
+        figures.set("phase_error_threshold_ns", lower.threshold_s * 1e9);
+        figures.set("phase_error_threshold_up_ns", perr.up.threshold_s * 1e9);
+        figures.set("phase_error_threshold_dn_ns", perr.dn.threshold_s * 1e9);
+        figures.set("perr_low_width_max_ns", low_width * 1e9);
+        figures.set("perr_margin_ns", (low_width - lock_lag_max_s - fit.overlap_s) * 1e9);
+        std::fprintf(stderr, "pump: perr low up to %.0f ps against %.0f ps of lag and %.0f ps of overlap in lock\n",
+                     low_width * 1e12, lock_lag_max_s * 1e12, fit.overlap_s * 1e12);
     }
 
     // DAC charge a code against the design value that the start gains assume, and the source against the sink
@@ -1275,13 +1208,60 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
     figures.set("ref_spur_dbc", worst_max(spurs_dbc));
     figures.set("lock_perr_max_v", worst_max(perr_levels_v));
 
-    // Collect the preset, modulated, phase-error and reference-stop runs
-    if (events) {
-        events->join();
-        figures.merge(event_figures);
-        fit.phase_error_threshold_s = event_threshold_s;
-    }
     std::fprintf(stderr, "pump: %.1f s of ngspice CPU\n", child_cpu_seconds());
+}
+
+void bench_pump_review(const Corner& corner, Figures& figures)
+{
+    // Take a mismatch sample's DC currents alone
+    if (!corner.seed.empty()) {
+        std::fprintf(stderr, "pump review: corner %s, mismatch seed %s, DC currents\n", corner.name.c_str(),
+                     corner.seed.c_str());
+        PumpFit unused;
+        DcResult dc = run_dc(corner, unused, figures);
+        figures.set("cp_mismatch_max_pct", dc.mismatch_max_pct);
+        figures.set("cp_dac_ratio_pct", dc.dac_ratio_pct);
+        std::fprintf(stderr, "pump review: %.1f s of ngspice CPU\n", child_cpu_seconds());
+        return;
+    }
+
+    std::fprintf(stderr, "pump review: corner %s, oscillator gain\n", corner.name.c_str());
+    VcoGain gain = measure_vco_gain(corner);
+    if (!(gain.kvco_hz_per_v > 0))
+        throw MeasError("pump review: the oscillator's gain is not positive");
+    figures.set("pfdcp_kvco_mhz_per_v", gain.kvco_hz_per_v * 1e-6);
+
+    // Find the zero-charge phase at 0.6 V that starts the reference stop in lock
+    std::fprintf(stderr, "pump review: zero-charge phase at vctrl 0.6 V\n");
+    ChargeRun charge =
+        run_charge(corner, 0.6, "pump_charge_06", guide_spacing_s, step_ceiling_s, start_case_count);
+    figures.set("zero_charge_phase_06_ps", charge.line.zero_phase_s * 1e12);
+
+    // Hold the pump at each preset level and step it from low to high
+    std::fprintf(stderr, "pump review: preset levels from the bias block\n");
+    PresetRun preset = run_preset_levels(corner, "pump_preset_levels", preset_ceiling_s);
+    figures.set("preset_low_v", preset.low_v);
+    figures.set("preset_mid_v", preset.mid_v);
+    figures.set("preset_high_v", preset.high_v);
+    figures.set("preset_level_error_mv", preset.error_v * 1e3);
+    figures.set("preset_settle_us", preset.settle_s * 1e6);
+
+    // Drive the dummy node through a modulated pulse train
+    std::fprintf(stderr, "pump review: modulated pulse train, low mode\n");
+    ModulatedRun modulated = run_modulated(corner, gain.kvco_hz_per_v, "pump_modulated", modulated_ceiling_s);
+    figures.set("dummy_error_mv", modulated.dummy_error_v * 1e3);
+    figures.set("trim_swing_mv", modulated.trim_swing_v * 1e3);
+
+    // Stop the reference in lock, the guide placed by the perr probe's dn delay
+    std::fprintf(stderr, "pump review: perr probe, then the reference stop in lock at vctrl 0.6 V\n");
+    PerrThresholds probe = run_perr_probe(corner, "", 1.0);
+    ReferenceStop stop =
+        run_reference_stop(corner, 0.6, charge.line.zero_phase_s, gain.kvco_hz_per_v, probe.probe_dn_s, "", 1.0);
+    figures.set("refstop_stop_cycles", stop.stop_cycles);
+    figures.set("refstop_vctrl_shift_mv", stop.shift_v * 1e3);
+    figures.set("refstop_vctrl_peak_mv", stop.peak_v * 1e3);
+    figures.set("refstop_pulses_after", stop.pulses_after);
+    std::fprintf(stderr, "pump review: %.1f s of ngspice CPU\n", child_cpu_seconds());
 }
 
 void measure_pump_for_model(const Corner& corner, PumpFit& fit)

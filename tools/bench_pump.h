@@ -140,6 +140,10 @@ double largest_magnitude(const std::vector<double>& values);
 // behavioural oscillator
 void bench_pump(const thudra::Corner& corner, thudra::Figures& figures, PumpFit& fit);
 
+// Review runs outside CI: the preset levels and their settling, the dummy node through a modulated pulse train and a
+// reference stop in lock
+void bench_pump_review(const thudra::Corner& corner, thudra::Figures& figures);
+
 // The pump held at each preset level from the bias block, and the settling of a low-to-high step, for the loop model
 void measure_preset_levels(const thudra::Corner& corner, PumpFit& fit);
 

@@ -13,7 +13,7 @@
 namespace {
 
 int usage() {
-    std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pfdcp-step-check|loop|loop-fits|"
+    std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pump-review|pfdcp-step-check|loop|loop-fits|"
                  "loop-agreement|loop-step-check|loop-tencycle-check|jitter\n");
     return 2;
 }
@@ -33,6 +33,8 @@ int main(int argc, char** argv) {
             thudra::run_divider_blocks(corner, figures);
         else if (what == "pfdcp")
             thudra::run_pfdcp(corner, figures);
+        else if (what == "pump-review")
+            thudra::bench_pump_review(corner, figures);
         else if (what == "pfdcp-step-check")
             thudra::bench_pump_step_check(corner, figures);
         else if (what == "loop")

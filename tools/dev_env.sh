@@ -1,8 +1,10 @@
 #!/usr/bin/env bash
 # Corner environment for bench work outside signoff
-# Usage: source tools/dev_env.sh CORNER DIR   (CORNER: tt, slow, fast or a crossing below)
+# Usage: source tools/dev_env.sh CORNER DIR [SEED]   (CORNER: tt, slow, fast or a crossing below)
+# A SEED makes a mismatch sample at tt, with the header that signoff writes for its samples.
 corner=${1:?corner}
 dir=${2:?run folder}
+seed=${3:-}
 mkdir -p "$dir"
 name=$corner rc=
 case $corner in
@@ -21,8 +23,14 @@ models=$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models
 if [ -n "$rc" ]; then
   res=res_$rc; cap=cap_$rc
 fi
+title=$corner
+if [ -n "$seed" ]; then
+  [ "$corner" = tt ] || { echo "dev_env: mismatch samples run at tt only" >&2; return 1; }
+  mos=mos_tt_mismatch; res=res_typ_mismatch; cap=cap_typ_mismatch; hbt=hbt_typ_mismatch
+  title="tt sample $seed"
+fi
 cat > "$dir/header.spice" <<HDR
-* $corner
+* $title
 .lib $models/cornerMOSlv.lib $mos
 .lib $models/cornerMOShv.lib $mos
 .lib $models/cornerRES.lib $res
@@ -30,7 +38,7 @@ cat > "$dir/header.spice" <<HDR
 .lib $models/cornerHBT.lib $hbt
 .lib $models/cornerDIO.lib $dio
 .include $models/sg13g2_bondpad.lib
-.option seed=1
+.option seed=${seed:-1}
 .temp $temp
 .param vdd=$vdd
 .param vdd25=$vdd25
@@ -38,7 +46,7 @@ HDR
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")/.." && pwd)
 cat "$root"/circuits/*.sp > "$dir/cells.spice"
 export SIGNOFF_CORNER=$name SIGNOFF_PROCESS=$proc SIGNOFF_VDD=$vdd SIGNOFF_VDD25=$vdd25 SIGNOFF_TEMP=$temp
-export SIGNOFF_SEED= SIGNOFF_DIR=$(cd "$dir" && pwd)
+export SIGNOFF_SEED=$seed SIGNOFF_DIR=$(cd "$dir" && pwd)
 export SIGNOFF_HEADER=$SIGNOFF_DIR/header.spice SIGNOFF_NETLIST=$SIGNOFF_DIR/cells.spice
 
 # Links that the plain decks of benches/ include, for runs by hand in this folder

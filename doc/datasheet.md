@@ -55,7 +55,8 @@ leaves in every window (228 fC at typical) has not been simulated in the loop.
   cancellation DAC in the transistor loop, where the DAC is held off. The logic that does them runs in its Icarus
   testbenches and, Verilated, in the loop model and the logic bench on the parameter sets of all three corners. The
   preset levels and their settling, the detector's phase-error timer and its stop on a missing reference edge are
-  simulated on transistors in the pump bench, with the real filter but without the oscillator and divider.
+  simulated on transistors with the real filter but without the oscillator and divider, the timer in the pump
+  bench and the rest in the pump review runs outside CI (`make pump-review`, doc/pump_review.md).
 - The loop in the low mode at every corner on the present circuits. `make loop-low` ran at slow on the oscillator
   with the span fix (run L4, 51.0 ppm against the 50 ppm lock row), and at all three corners on the earlier
   oscillator at the former pump base (`doc/loop.md`).

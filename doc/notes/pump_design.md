@@ -76,7 +76,14 @@ tools/bench_pump.cpp runs these decks at the corner it is given, one ngspice pro
 | pump_dc | benches/pfdcp_dc.cir: Iup and Idn with out held at 0.3 to 0.9 V in 0.1 V steps, codes 8, 16, 20 and 31, up and down on the same instance; on a fifth instance the DAC at full scale with its window held open, sourcing and then sinking |
 | pump_charge_03, _06, _09 | benches/pfdcp_charge.cir: detector and pump at code 20 into the filter, settled at vctrl 0.3, 0.6 or 0.9 V, with one phase case a 16 ns cycle (0, ±100, ±400 and ±700 ps, signs alternating); the charge of each case, up and dn widths, early and the qwin width |
 | pump_dac | benches/pfdcp_dac.cir: detector and pump at code 20 into the filter at vctrl 0.6 V with reference and divider edges together, one DAC code a 16 ns cycle (0, 0, +16, −16, +48, −48, +4, −4), a positive code on the sources alone and a negative one on the sinks alone, each set halfway between two windows; the charge of each cycle, the qwin width, and the source and sink bits checked at every window (mismatch samples leave it out) |
-| pump_lock_03, _06, _09 | integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at that point's zero-charge phase with the filter at vctrl; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
+| pump_lock_03, _06, _09 | benches/pfdcp_lock.cir: integer lock at code 20 around a behavioural phase integrator (the measured Kvco, ÷27) with lock placed at vctrl 0.3, 0.6 and 0.9 V, started at that point's zero-charge phase with the filter at vctrl; the mean reference-to-divider offset, the 125 MHz component of vctrl and the pump's supply power |
+
+The phase-error threshold runs (pfd_perr_probe, pfd_perr_up and pfd_perr_dn) follow the charge runs at each
+corner. The preset levels, the modulated pulse train and the reference stop are not part of the CI bench, because
+no row of the specification judges them. `make pump-review` runs them at tt, slow and fast (`characterise
+pump-review`, with the oscillator's gain, a charge run at 0.6 V cut to its first four cases for the zero-charge
+phase, and the perr probe that places the stop's step guide), runs the DC deck on mismatch samples 1 to 8, and
+writes the figures to doc/pump_review.md.
 
 The DC deck used to be written by the bench program. As a plain deck it gives the same currents, within
 6·10⁻⁷ of their value at typical and 10⁻⁸ in mismatch sample 1, run by hand against the decks that S6 wrote at
@@ -122,8 +129,8 @@ half the step ceilings, and compares them (see pump_step_check.md).
 For a mismatch sample, signoff gives the same command a header that loads the kit's mismatch libraries
 (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch) with `.option seed=N`, and sets
 SIGNOFF_SEED to N. ngspice keeps the first seed option it reads, so the header's seed holds in every deck. The
-DC and charge decks take the seed from the header alone, and the bench stops with an error when SIGNOFF_SEED is
-set and the header sets no seed or a different one. The lock deck repeats the seed. Because every instance is a
+decks take the seed from the header alone, and the bench stops with an error when SIGNOFF_SEED is set and the
+header sets no seed or a different one. Because every instance is a
 different pump under mismatch, the DC deck measures up and down on one instance for each code.
 
 The draws follow the order of the kit instances in a deck, so a change of a device's size keeps a sample's draws,
@@ -131,7 +138,8 @@ while an added or removed device moves every draw after it. The charge and lock 
 divider inverters, pfd, cp and lf in the same order, so both see the same detector and pump. The DC deck's
 instances are other pumps.
 
-In a mismatch sample signoff judges only static_phase_error_ps. The bench then cuts each charge run to its
+In a mismatch sample signoff judges only static_phase_error_ps. The bench then leaves out the DC deck, whose
+currents no later run uses, and cuts each charge run to its
 first four cases (the warm-up, zero and ±100 ps) and prints a line that names what it left out. Those cases
 bracket the zero-charge phase that starts the lock run, and a case's charge does not depend on the cases after
 it, so the lock runs start from the same phase as with the full charge runs and give the same offsets. The
