@@ -268,6 +268,12 @@ and a half, `doc/crossings.md`):
 
     make crossings
 
+To run the pump's review runs, which no row of the specification judges, into `build/pump_review/` and
+`doc/pump_review.md` (the preset levels and their settling, the dummy node through a modulated pulse train and a
+reference stop in lock at tt, slow and fast, and the DC currents of the 8 mismatch samples, two runs at a time):
+
+    make pump-review
+
 To run the logic bench, which closes the control logic around the loop model on the parameter sets in
 `tests/cases/model_parameters_CORNER.txt` with the drift data in `tests/cases/vco_drift_CORNER.txt` and prints
 each case (under a minute):

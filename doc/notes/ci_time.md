@@ -113,3 +113,34 @@ The faults' stage reruns the blocks bench at three corners beside the pump bench
 by about a quarter, from about 4500 s to about 3300 s of ngspice CPU (the blocks and pump runs of this note), so
 on eight cores its wall time should fall from 16 to about 12 minutes. That stage has not been
 rerun.
+
+## Pump review runs out of CI
+
+Run S10 spent about 140 s of ngspice CPU in each pump bench run at a corner on three runs that no row judges: the
+preset levels, the dummy node through a modulated pulse train and the reference stop. They back the pending items
+dummy_error, case_reference_stop_shift and preset_settle. Those runs now belong to `make pump-review`
+(`characterise pump-review` at tt, slow and fast), which writes doc/pump_review.md. The phase-error threshold runs
+stay in the bench and now run after the charge runs instead of beside the DAC and lock runs, so the bench holds
+one ngspice process at a time, as every bench run under CI should.
+
+A mismatch sample no longer runs the DC deck, whose currents no later run of a sample uses. The review target
+runs it on samples 1 to 8 instead, since the pending items on the pump's mismatch budget and DAC ratio quote the
+samples' figures.
+
+Runs on the schematic, `source tools/dev_env.sh tt DIR [SEED]` then `build/bin/characterise pfdcp`, before at
+commit f848001 and after at commit 3d0a8b6, with up to six other ngspice processes on the machine. Runs that both
+versions made took 10 to 40% more CPU in the later runs at tt, under a heavier load.
+
+| Run | ngspice CPU before (s) | after (s) | Runs left out, at their CPU before (s) |
+|---|---|---|---|
+| pfdcp, tt | 710.5 | 596.6 | 173.4 (modulated 123.3, reference stop 37.7, preset levels 12.4) |
+| pfdcp, mismatch sample 1 | 246.7 | 219.1 | 18.1 (DC) |
+| pfdcp, mismatch sample 7 | 330.0 | 263.4 | 26.6 (DC) |
+
+Every figure that both runs printed was the same to its six printed digits, apart from static_phase_drift_ps at
+tt and in sample 7, which moved in its last digit (10⁻⁶ and 10⁻⁵ ps). The static phase error was 23.5048 ps at tt,
+42.3509 ps in sample 1 and 22.4347 ps in sample 7, before and after. The lock runs of these runs also came from the
+plain lock deck after the change (pump_design.md).
+
+Counted at S10's CPU, the six pump runs at a corner (three in the specification's stage and three in
+fault_pump_mirror) save about 840 s, and the eight samples about 140 s, together about 16 CPU minutes of CI.

@@ -89,6 +89,12 @@ The DC deck used to be written by the bench program. As a plain deck it gives th
 6·10⁻⁷ of their value at typical and 10⁻⁸ in mismatch sample 1, run by hand against the decks that S6 wrote at
 commit 24b89ea.
 
+The lock deck was written by the bench program too. benches/pfdcp_lock.cir keeps that deck's order of elements,
+so a mismatch sample draws the same devices, and the bench writes the step guide into pfdcp_lock_guide.inc. At
+typical the bench printed the same static phase error, spur, pump power and perr level to their six digits as with
+the written deck (commit 3d0a8b6 against f848001), and static_phase_drift_ps moved by 10⁻⁶ ps. Mismatch samples 1
+and 7 gave the same figures, apart from a 10⁻⁵ ps change of the drift in sample 7.
+
 The charge deck leaves the pump node free, so each pulse moves it through C1 as in the loop. The bench writes
 the divider source and the step guide into pfdcp_charge_cases.inc in the run folder before each run. The
 charge of a case is the current from the pump into the filter, integrated over the case's own 16 ns. A line is
@@ -128,7 +134,7 @@ half the step ceilings, and compares them (see pump_step_check.md).
 
 For a mismatch sample, signoff gives the same command a header that loads the kit's mismatch libraries
 (mos_tt_mismatch, res_typ_mismatch, cap_typ_mismatch, hbt_typ_mismatch) with `.option seed=N`, and sets
-SIGNOFF_SEED to N. ngspice keeps the first seed option it reads, so the header's seed holds in every deck. The
+SIGNOFF_SEED to N. `source tools/dev_env.sh tt DIR N` writes the same header for a run by hand. ngspice keeps the first seed option it reads, so the header's seed holds in every deck. The
 decks take the seed from the header alone, and the bench stops with an error when SIGNOFF_SEED is set and the
 header sets no seed or a different one. Because every instance is a
 different pump under mismatch, the DC deck measures up and down on one instance for each code.
