@@ -36,6 +36,10 @@ Every figure below is from the schematic (estimated wire loads, no extracted lay
 the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1.14/2.375 V) and fast (ff, -40 °C,
 1.26/2.625 V). Runs:
 
+- **S11** is the landing's `.ci/run` on a clean clone of commit 1ed0f30. It passed (SIGNOFF OPEN) in 2666 s
+  (44.4 minutes). The landing reported neither its CPU nor its figures, so the tables below do not use it.
+  **P1** is `characterise loop` at tt on the same commit, run by hand beside the blocks and pump benches at tt
+  (the same commit, P2 and P3), to find where CI's time goes.
 - **S10** is `.ci/run` on a clean clone of commit 74fcd40 with an empty HOME and the locked limits beside it
   (`make test`: the C++ and logic tests, then `signoff run` on every configuration). It did not pass. The loop
   bench at fast lost the ten-cycle run's operating point ("Transient op failed, timestep too small"), so the fast
