@@ -177,3 +177,41 @@ plain lock deck after the change (pump_design.md).
 
 Counted at S10's CPU, the six pump runs at a corner (three in the specification's stage and three in
 fault_pump_mirror) save about 840 s, and the eight samples about 140 s, together about 16 CPU minutes of CI.
+
+## Where the time goes at commit 1ed0f30
+
+The landing's `.ci/run` of commit 1ed0f30 (run S11) passed in 44.4 minutes, too near the 45 that CI must keep. Runs
+P1 to P3 are the loop, blocks and pump benches at tt on that commit, started together by hand on an otherwise idle
+machine (`source tools/dev_env.sh tt DIR`, then `/usr/bin/time -v build/bin/characterise BENCH`).
+
+| Run | Wall (min) | User CPU (s) | Largest ngspice runs (s of CPU) |
+|---|---|---|---|
+| P1, loop | 29.1 | 3358 | settling 1428, ten cycles 1245, comparison 285, stand-in fit 227 |
+| P2, blocks | 11.5 | 1549 | divider ratio 211, ISF 146 and 148, pump DAC 85, charge 60 |
+| P3, pfdcp | 9.0 | 539 | lock 53 to 57 at each vctrl, charge 69 to 70 at each, DAC 78 |
+| P3, mismatch sample 1 | 4.8 | 286 | lock 56 to 57, charge 33 to 34 |
+
+The loop bench's longest path is its preparation (314 s) and then the settling run (1428 s). Every other bench of
+the specification's stage ends long before it, but under sign-off they all start at once, some 27 ngspice
+processes on 8 cores, and slow the loop's runs by the share of the cores that they take.
+
+## Tried and not kept
+
+**A larger step ceiling in the settling run.** The settling run at typical (P1's run folder and inputs) was run by
+hand at ceilings of 100 and 200 ps beside each other. After 457 s of CPU both had reached 504 and 516 ns, where P1's
+run at 50 ps, at its own mean rate, would have reached 528 ns. Its 56,935 steps (29 ps on average) are set by the
+reference and divider edges and the pump pulses, not by the ceiling, so the ceiling stays at 50 ps and no step
+check was needed. Both runs were stopped there.
+
+**The pump's model runs beside the divider in the blocks bench.** Starting the pump's DC, charge, DAC, preset and
+phase-error runs on their own thread at the start of the blocks bench (instead of after the oscillator, bias and
+filter runs) printed the same 95 figures at tt but took 728 s instead of 691 s, because the divider's ratio run, on
+the bench's longest path, then waited for a free process slot. The change was taken back.
+
+## Block and pump benches at a lower priority
+
+The blocks and pfdcp benches now lower their own priority (nice 10) before they start, and their ngspice runs
+inherit it. Where the loop bench's runs and theirs want more cores than there are, the loop's settling run, the
+stage's longest path, gets its cores first, and the others take what it leaves. Nothing else changes: the decks, the
+order of the runs and the figures are the same. A designer who runs these benches by hand on an idle machine sees
+no difference.
