@@ -181,7 +181,7 @@ fault_pump_mirror) save about 840 s, and the eight samples about 140 s, together
 ## Where the time goes at commit 1ed0f30
 
 The landing's `.ci/run` of commit 1ed0f30 (run S11) passed in 44.4 minutes, too near the 45 that CI must keep. Runs
-P1 to P3 are the loop, blocks and pump benches at tt on that commit, started together by hand on an otherwise idle
+P1 to P3 are the loop, blocks and pump benches at tt on that commit, run by hand beside each other (P3 from the middle of P1) on an otherwise idle
 machine (`source tools/dev_env.sh tt DIR`, then `/usr/bin/time -v build/bin/characterise BENCH`).
 
 | Run | Wall (min) | User CPU (s) | Largest ngspice runs (s of CPU) |
