@@ -1,6 +1,4 @@
 // Thudra bench driver
-#include <sys/resource.h>
-
 #include <cstdio>
 #include <exception>
 #include <string>
@@ -13,8 +11,6 @@
 #include "bench_pump.h"
 
 namespace {
-
-constexpr int block_niceness = 10;
 
 int usage() {
     std::fprintf(stderr, "usage: characterise blocks|divider|div-swing-check|pfdcp|pump-review|pfdcp-step-check|loop|loop-fits|"
@@ -31,15 +27,6 @@ int main(int argc, char** argv) {
         const thudra::Corner corner = thudra::corner_from_env();
         std::fprintf(stderr, "characterise %s at %s\n", what.c_str(), corner.name.c_str());
         thudra::Figures figures;
-
-        // Yield the cores to the loop bench
-        // Sign-off starts every bench at once, and the loop bench's settling run is its longest path, so the block
-        // and pump benches, and their ngspice runs, take the cores that it leaves.
-        if (what == "blocks" || what == "pfdcp") {
-            if (::setpriority(PRIO_PROCESS, 0, block_niceness) != 0)
-                std::fprintf(stderr, "characterise: could not lower this bench's priority, so it runs at the loop's\n");
-        }
-
         if (what == "blocks")
             thudra::run_blocks(corner, figures);
         else if (what == "divider")

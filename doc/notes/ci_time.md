@@ -208,10 +208,11 @@ phase-error runs on their own thread at the start of the blocks bench (instead o
 filter runs) printed the same 95 figures at tt but took 728 s instead of 691 s, because the divider's ratio run, on
 the bench's longest path, then waited for a free process slot. The change was taken back.
 
-## Block and pump benches at a lower priority
-
-The blocks and pfdcp benches now lower their own priority (nice 10) before they start, and their ngspice runs
-inherit it. Where the loop bench's runs and theirs want more cores than there are, the loop's settling run, the
-stage's longest path, gets its cores first, and the others take what it leaves. Nothing else changes: the decks, the
-order of the runs and the figures are the same. A designer who runs these benches by hand on an idle machine sees
-no difference.
+**The block and pump benches at a lower priority.** The blocks and pfdcp benches lowered their own priority
+(nice 10) before they started, so that the loop bench's settling run, the stage's longest path, would get its cores
+first. A clean-clone `.ci/run` of that version (commit 634ebf0, run S12) showed why it cannot work: sign-off runs at
+most eight bench runs at once, and it started the three loop runs, the three blocks runs and the pump bench at tt
+and slow. After 28 minutes the loop runs (eleven ngspice processes at normal priority) had taken almost every core,
+the blocks and pump runs were still holding their slots, and the pump bench at fast and the eight mismatch samples
+had not started, so the stage would have ended well after the loops. The run was stopped there and the change taken
+back. Under sign-off's limit on bench runs, a bench that holds its slot longer delays the runs queued behind it.
