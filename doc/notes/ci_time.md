@@ -216,3 +216,11 @@ and slow. After 28 minutes the loop runs (eleven ngspice processes at normal pri
 the blocks and pump runs were still holding their slots, and the pump bench at fast and the eight mismatch samples
 had not started, so the stage would have ended well after the loops. The run was stopped there and the change taken
 back. Under sign-off's limit on bench runs, a bench that holds its slot longer delays the runs queued behind it.
+
+## Run S14
+
+Run S14 is `.ci/run` on a clean clone of commit e59f8d1, whose code is that of commit 1ed0f30, on this machine
+with an empty HOME. After 49 minutes its three loop runs were still in their settling runs, at 0.75 to 0.81 of
+1.65 µs, so on this machine CI takes well over the 45 minutes that the landing's run of the same code kept (S11,
+44.4 minutes). Under CI's load every ngspice run here takes about twice its CPU time on an idle machine (the loop's
+stand-in fit took 442 to 483 s of CPU in run S13 and 247 s by hand on an idle machine).
