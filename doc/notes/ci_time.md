@@ -223,4 +223,4 @@ Run S14 is `.ci/run` on a clean clone of commit e59f8d1, whose code is that of c
 with an empty HOME. After 49 minutes its three loop runs were still in their settling runs, at 0.75 to 0.81 of
 1.65 µs, so on this machine CI takes well over the 45 minutes that the landing's run of the same code kept (S11,
 44.4 minutes). Under CI's load every ngspice run here takes about twice its CPU time on an idle machine (the loop's
-stand-in fit took 442 to 483 s of CPU in run S13 and 247 s by hand on an idle machine).
+stand-in fit took 442 to 483 s of CPU in run S13, a clean-clone `.ci/run` of a version with the drawn bank that was stopped after 40 minutes, and 247 s by hand on an idle machine).
