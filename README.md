@@ -38,8 +38,8 @@ the row says otherwise. Corners are tt (27 °C, 1.2/2.5 V), slow (ss, 125 °C, 1
 
 - **S11** is the landing's `.ci/run` on a clean clone of commit 1ed0f30. It passed (SIGNOFF OPEN) in 2666 s
   (44.4 minutes). The landing reported neither its CPU nor its figures, so the tables below do not use it.
-  **S14** was `.ci/run` on a clean clone of the same code on this machine, which was still in the loop bench after
-  49 minutes (`doc/notes/ci_time.md`).
+  **S14** was `.ci/run` on a clean clone of the same code on this machine, which was still in the loop bench after 49 minutes
+  and was stopped at 57 (`doc/notes/ci_time.md`).
   **P1** is `characterise loop` at tt on the same commit, run by hand beside the blocks and pump benches at tt
   (the same commit, P2 and P3), to find where CI's time goes.
 - **S10** is `.ci/run` on a clean clone of commit 74fcd40 with an empty HOME and the locked limits beside it

@@ -221,6 +221,6 @@ back. Under sign-off's limit on bench runs, a bench that holds its slot longer d
 
 Run S14 is `.ci/run` on a clean clone of commit e59f8d1, whose code is that of commit 1ed0f30, on this machine
 with an empty HOME. After 49 minutes its three loop runs were still in their settling runs, at 0.75 to 0.81 of
-1.65 µs, so on this machine CI takes well over the 45 minutes that the landing's run of the same code kept (S11,
+1.65 µs, and the run was stopped at 57 minutes when the session ended. On this machine, then, CI takes well over the 45 minutes that the landing's run of the same code kept (S11,
 44.4 minutes). Under CI's load every ngspice run here takes about twice its CPU time on an idle machine (the loop's
 stand-in fit took 442 to 483 s of CPU in run S13, a clean-clone `.ci/run` of a version with the drawn bank that was stopped after 40 minutes, and 247 s by hand on an idle machine).
