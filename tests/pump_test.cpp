@@ -545,3 +545,102 @@ TEST(stop_step_check_passes_alike_and_fails_apart)
     CHECK_THROWS(MeasError, compare_stop_runs(stop, broken, brackets, brackets));
     CHECK_THROWS(MeasError, compare_stop_runs(stop, stop, brackets, {}));
 }
+
+namespace {
+
+// Reference with 50 ps rising edges at 2, 10, 18, 26 and 34 ns, sampled every 10 ps to 36 ns
+Trace latch_reference()
+{
+    Trace trace;
+    for (int i = 0; i <= 3600; ++i) {
+        double t = i * 10e-12;
+        double phase = std::fmod(t - 2e-9 + 8e-9, 8e-9);
+        double v = phase < 50e-12 ? 1.2 * phase / 50e-12 : (phase < 4e-9 ? 1.2 : (phase < 4.05e-9 ? 1.2 * (4.05e-9 - phase) / 50e-12 : 0));
+        trace.t.push_back(t);
+        trace.v.push_back(t < 1.9e-9 ? 0 : v);
+    }
+    return trace;
+}
+
+// A latch on the reference's time points, high over each listed span with 50 ps edges
+Trace latch_node(const Trace& reference, const std::vector<std::pair<double, double>>& high)
+{
+    Trace trace;
+    for (double t : reference.t) {
+        double v = 0;
+        for (const auto& span : high) {
+            double rise = span.first <= 0 ? 1.0 : std::clamp((t - span.first) / 50e-12, 0.0, 1.0);
+            double fall = std::clamp((span.second - t) / 50e-12, 0.0, 1.0);
+            v = std::max(v, 1.2 * std::min(rise, fall));
+        }
+        trace.t.push_back(t);
+        trace.v.push_back(v);
+    }
+    return trace;
+}
+
+}  // namespace
+
+TEST(latch_clear_counts_edges_before_the_fall)
+{
+    Trace ref = latch_reference();
+
+    // Set from the start, falling 0.4 ns after the first edge, then 0.5 ns after the second
+    LatchClear first = latch_clear(ref, latch_node(ref, {{0, 2.45e-9}}), 0.6, true);
+    std::printf("     hold: %d edges, %.0f ps\n", first.edges, first.delay_s * 1e12);
+    CHECK(first.edges == 1);
+    CHECK_NEAR(first.delay_s, 0.4e-9, 2e-12);
+    LatchClear second = latch_clear(ref, latch_node(ref, {{0, 10.55e-9}}), 0.6, true);
+    CHECK(second.edges == 2);
+    CHECK_NEAR(second.delay_s, 0.5e-9, 2e-12);
+
+    // Falling before the first edge takes no edge
+    LatchClear early = latch_clear(ref, latch_node(ref, {{0, 1e-9}}), 0.6, true);
+    CHECK(early.edges == 0);
+    CHECK(early.delay_s == 0);
+
+    // Clear throughout, and clear but set for a while after the second edge
+    CHECK(latch_clear(ref, latch_node(ref, {}), 0.6, false).edges == 0);
+    LatchClear spurious = latch_clear(ref, latch_node(ref, {{12e-9, 18.35e-9}}), 0.6, false);
+    CHECK(spurious.edges == 3);
+    CHECK_NEAR(spurious.delay_s, 0.3e-9, 2e-12);
+}
+
+TEST(latch_clear_fails_a_wrong_start_or_a_latch_that_stays_set)
+{
+    Trace ref = latch_reference();
+    Trace cleared = latch_node(ref, {{0, 2.45e-9}});
+    CHECK_THROWS(MeasError, latch_clear(ref, cleared, 0.6, false));
+    CHECK_THROWS(MeasError, latch_clear(ref, latch_node(ref, {}), 0.6, true));
+    CHECK_THROWS(MeasError, latch_clear(ref, latch_node(ref, {{0, 40e-9}}), 0.6, true));
+    CHECK_THROWS(MeasError, latch_clear(ref, latch_node(ref, {{30e-9, 40e-9}}), 0.6, false));
+}
+
+TEST(latch_clear_fails_garbled_traces)
+{
+    Trace ref = latch_reference();
+    Trace latch = latch_node(ref, {{0, 2.45e-9}});
+    CHECK_THROWS(MeasError, latch_clear(Trace{}, latch, 0.6, true));
+    CHECK_THROWS(MeasError, latch_clear(ref, Trace{}, 0.6, true));
+    Trace nan = latch;
+    nan.v[100] = std::nan("");
+    CHECK_THROWS(MeasError, latch_clear(ref, nan, 0.6, true));
+    Trace unequal = latch;
+    unequal.v.pop_back();
+    CHECK_THROWS(MeasError, latch_clear(ref, unequal, 0.6, true));
+    Trace shorter = latch;
+    shorter.t.resize(shorter.t.size() / 2);
+    shorter.v.resize(shorter.v.size() / 2);
+    CHECK_THROWS(MeasError, latch_clear(ref, shorter, 0.6, true));
+}
+
+TEST(worst_clear_picks_most_edges_then_longest_delay)
+{
+    LatchClear none, one{1, 0.4e-9}, slower{1, 0.5e-9}, two{2, 0.3e-9};
+    CHECK(worst_clear({one, two}).edges == 2);
+    CHECK(worst_clear({two, one}).edges == 2);
+    CHECK(worst_clear({none, one, none}).edges == 1);
+    CHECK_NEAR(worst_clear({one, slower}).delay_s, 0.5e-9, 1e-15);
+    CHECK_NEAR(worst_clear({slower, one}).delay_s, 0.5e-9, 1e-15);
+    CHECK_THROWS(MeasError, worst_clear({}));
+}

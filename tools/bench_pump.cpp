@@ -97,6 +97,13 @@ constexpr double preset_read_s = 40e-9;
 constexpr double preset_band_v = 2e-3;
 constexpr double preset_ceiling_s = 8e-9;
 
+// Latch start run: the first reference edge, the edges in the run, and the deck's copies in its order, both latches
+// clear and both set
+constexpr double latch_first_edge_s = 2e-9;
+constexpr int latch_run_edges = 3;
+const bool latch_starts_set[] = {false, true};
+constexpr int latch_state_count = 2;
+
 // Modulated run: low mode at a channel whose MASH sequence does not repeat within the run, the pump at the low
 // mode's trimmed code for it (PUMP_BASE_LOW 25), judged in 16-cycle blocks from the start. The filter starts 20 mV
 // above the lock point, so the loop is still pulling in and its pulses lean one way, as after a release.
@@ -777,6 +784,46 @@ ModulatedRun run_modulated(const Corner& corner, double kvco_hz_per_v, const std
     return run;
 }
 
+struct LatchStart {
+    LatchClear hold;
+    LatchClear flag;
+};
+
+// Detector, pump and filter in lock with the hold and flag latches started clear and set
+LatchStart run_latch_start(const Corner& corner, const std::string& name, double spacing, double ceiling)
+{
+    const double vdd = corner.vdd;
+    const double stop = latch_first_edge_s + (latch_run_edges - 1) * period_s + 2e-9;
+
+    // Force time points through every reference edge and the pulses after it
+    std::vector<std::pair<double, double>> windows;
+    for (int k = 0; k < latch_run_edges; ++k) {
+        double edge = latch_first_edge_s + k * period_s;
+        windows.push_back({edge - 150e-12, edge + 700e-12});
+    }
+    write_run_file(corner, "pfdcp_latch_guide.inc", "* Step guide, written by the pump bench\n" + step_guide(windows, spacing));
+    run_bench_deck(corner, "pfdcp_latch", name,
+                   {{"vlock", spice_number(0.6)}, {"tfirst", spice_number(latch_first_edge_s)},
+                    {"tmax", spice_number(ceiling)}, {"tstop", spice_number(stop)}});
+    std::vector<Trace> trace = read_wrdata(run_path(corner, "pfdcp_latch.dat"), 1 + 2 * latch_state_count);
+    if (crossings(trace[0], vdd / 2, Edge::rising).size() != static_cast<std::size_t>(latch_run_edges))
+        throw MeasError(name + ": expected " + std::to_string(latch_run_edges) + " reference edges");
+
+    // Count the edges each latch takes from each start state
+    std::vector<LatchClear> holds, flags;
+    std::fprintf(stderr, "pump: latch start: latches  hold clear edges (delay ps)  flag clear edges (delay ps)\n");
+    for (int k = 0; k < latch_state_count; ++k) {
+        holds.push_back(latch_clear(trace[0], trace[1 + 2 * k], vdd / 2, latch_starts_set[k]));
+        flags.push_back(latch_clear(trace[0], trace[2 + 2 * k], vdd / 2, latch_starts_set[k]));
+        std::fprintf(stderr, "pump: %20s  %11d (%5.0f)  %22d (%5.0f)\n", latch_starts_set[k] ? "set" : "clear",
+                     holds.back().edges, holds.back().delay_s * 1e12, flags.back().edges, flags.back().delay_s * 1e12);
+    }
+    LatchStart result;
+    result.hold = worst_clear(holds);
+    result.flag = worst_clear(flags);
+    return result;
+}
+
 }  // namespace
 
 double settle_time(const Trace& trace, double t_from, double final_v, double band_v)
@@ -1024,6 +1071,46 @@ ReferenceStop reference_stop(const Trace& ref, const Trace& div, const Trace& up
     return result;
 }
 
+LatchClear latch_clear(const Trace& ref, const Trace& latch, double level, bool start_set)
+{
+    for (const Trace* trace : {&ref, &latch}) {
+        if (trace->t.size() < 2 || trace->t.size() != trace->v.size())
+            throw MeasError("latch_clear: a trace has fewer than 2 points or unequal lengths");
+        for (std::size_t i = 0; i < trace->t.size(); ++i)
+            if (!std::isfinite(trace->t[i]) || !std::isfinite(trace->v[i]) ||
+                (i > 0 && !(trace->t[i] > trace->t[i - 1])))
+                throw MeasError("latch_clear: a sample is not a number or out of order");
+    }
+    if (ref.t.front() != latch.t.front() || ref.t.back() != latch.t.back())
+        throw MeasError("latch_clear: the reference and the latch cover different times");
+    if ((latch.v.front() > level) != start_set)
+        throw MeasError(std::string("latch_clear: the latch does not start ") + (start_set ? "set" : "clear"));
+    if (latch.v.back() > level)
+        throw MeasError("latch_clear: the latch is still set at the end of the run");
+
+    // Count the reference edges before the latch's last fall
+    LatchClear clear;
+    std::vector<double> falls = crossings(latch, level, Edge::falling);
+    if (falls.empty())
+        return clear;
+    std::vector<double> edges = crossings(ref, level, Edge::rising, ref.t.front(), falls.back());
+    clear.edges = static_cast<int>(edges.size());
+    if (clear.edges > 0)
+        clear.delay_s = falls.back() - edges.back();
+    return clear;
+}
+
+LatchClear worst_clear(const std::vector<LatchClear>& states)
+{
+    if (states.empty())
+        throw MeasError("worst_clear: no states");
+    LatchClear worst = states.front();
+    for (const LatchClear& state : states)
+        if (state.edges > worst.edges || (state.edges == worst.edges && state.delay_s > worst.delay_s))
+            worst = state;
+    return worst;
+}
+
 double mismatch_pct(double up_a, double down_a)
 {
     if (!std::isfinite(up_a) || !std::isfinite(down_a) || !(up_a > 0) || !(down_a > 0))
@@ -1150,6 +1237,16 @@ void bench_pump(const Corner& corner, Figures& figures, PumpFit& fit)
     if (!sample)
         figures.set("cp_linearity_pct", worst_max(departures));
     figures.set("pfd_early_errors", early_errors);
+
+    // Hold and flag latches from each start state, in lock
+    if (sample) {
+        std::fprintf(stderr, "pump: mismatch sample: latch start run left out, so no latch_*\n");
+    } else {
+        std::fprintf(stderr, "pump: hold and flag latches from each start state\n");
+        LatchStart latch = run_latch_start(corner, "pump_latch", guide_spacing_s, step_ceiling_s);
+        figures.set("latch_hold_clear_edges", latch.hold.edges);
+        figures.set("latch_flag_clear_edges", latch.flag.edges);
+    }
 
     // Phase-error threshold on the detector alone, against the largest pulse in lock
     if (sample) {

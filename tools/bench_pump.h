@@ -136,6 +136,19 @@ std::vector<double> block_means(const Trace& trace, double t0, double block_s, i
 // The value of largest magnitude, with its sign. Throws MeasError for no values or one that is not a number.
 double largest_magnitude(const std::vector<double>& values);
 
+// A latch that a run started in one state: the rising reference edges before it last fell through the level (0
+// when it stayed low), and the time from the last of those edges to its fall (0 when it took no edge). Throws
+// MeasError when the latch does not start in the state given, is still set at the end of the run, or a trace is
+// empty, garbled or does not start with the other.
+struct LatchClear {
+    int edges = 0;
+    double delay_s = 0;
+};
+LatchClear latch_clear(const Trace& ref, const Trace& latch, double level, bool start_set);
+
+// The worst of the latch's start states: most edges, and of those the longest delay
+LatchClear worst_clear(const std::vector<LatchClear>& states);
+
 // DC currents, charge against phase into the filter and integer lock at vctrl 0.3, 0.6 and 0.9 V around a
 // behavioural oscillator
 void bench_pump(const thudra::Corner& corner, thudra::Figures& figures, PumpFit& fit);
