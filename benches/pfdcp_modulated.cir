@@ -46,6 +46,10 @@ xel earlyload early vdd 0 sg13g2_buf_1
 xpl perrload perr vdd 0 sg13g2_buf_1
 .ic v(ph)=0 v(out)={vstart} v(vctrl)={vstart} v(xlf.zero)={vstart}
 
+* Start the detector's hold and flag latches clear, as in lock. The operating point otherwise settles the hold
+* half-way, and it falls set and takes the first reference edge (pfdcp_latch.cir starts both set).
+.ic v(xpfd.hold)=0 v(xpfd.perrq)=0
+
 .control
 set num_threads=1
 option method=trap
