@@ -1484,6 +1484,21 @@ StopStepCheck compare_stop_runs(const ReferenceStop& stop, const ReferenceStop& 
 
 void bench_pump_step_check(const Corner& corner, Figures& figures)
 {
+    // Latch start run against half its guide spacing and step ceiling
+    std::vector<LatchStart> latches;
+    for (double scale : {1.0, 0.5}) {
+        std::string suffix = scale < 1 ? "_half" : "";
+        latches.push_back(run_latch_start(corner, "pump_latch" + suffix, scale * guide_spacing_s, scale * step_ceiling_s));
+    }
+    const bool latch_edges_agree =
+        latches[0].hold.edges == latches[1].hold.edges && latches[0].flag.edges == latches[1].flag.edges;
+    const double latch_delay_s = std::max(std::fabs(latches[0].hold.delay_s - latches[1].hold.delay_s),
+                                          std::fabs(latches[0].flag.delay_s - latches[1].flag.delay_s));
+    std::fprintf(stderr, "pump: step check: latch clear edges %s, delays %.2f ps (at most 5)\n",
+                 latch_edges_agree ? "agree" : "differ", latch_delay_s * 1e12);
+    figures.set("step_check_latch_delay_ps", latch_delay_s * 1e12);
+    const bool latch_pass = latch_edges_agree && latch_delay_s <= 5e-12;
+
     VcoGain gain = measure_vco_gain(corner);
     std::vector<ChargeRun> charges;
     std::vector<LockResult> locks;
@@ -1549,7 +1564,7 @@ void bench_pump_step_check(const Corner& corner, Figures& figures)
     figures.set("step_check_refstop_shift_mv", stop.shift_v * 1e3);
     figures.set("step_check_refstop_peak_mv", stop.peak_v * 1e3);
     figures.set("step_check_perr_width_ps", stop.width_s * 1e12);
-    figures.set("step_check_pass", pass && stop.pass ? 1 : 0);
+    figures.set("step_check_pass", pass && stop.pass && latch_pass ? 1 : 0);
 }
 
 }  // namespace thudra

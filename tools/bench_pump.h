@@ -181,7 +181,8 @@ PumpStepCheck compare_step_runs(const std::vector<double>& charge_c, const std::
                             double full_scale_c, double overlap_s, double half_overlap_s, double offset_s,
                             double half_offset_s);
 
-// The charge and lock runs at vctrl 0.6 V against runs at half their guide spacing and step ceiling
+// The latch start run, the charge and lock runs at vctrl 0.6 V and the review runs against runs at half their guide
+// spacing and step ceiling
 void bench_pump_step_check(const thudra::Corner& corner, thudra::Figures& figures);
 
 }  // namespace thudra
