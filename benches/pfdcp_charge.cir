@@ -40,6 +40,8 @@ xpl perrload perr vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 option method=trap
+* Skip the direct Newton try, which fails on the detector and pump, and go straight to gmin stepping
+option noopiter
 tran 10p $&tstop 0 $&tmax
 wrdata pfdcp_charge.dat v(ref) v(div) v(up) v(dn) v(qwin) v(early) i(vm) v(out)
 .endc

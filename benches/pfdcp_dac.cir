@@ -40,6 +40,8 @@ xpl perrload perr vdd 0 sg13g2_buf_1
 .control
 set num_threads=1
 option method=trap
+* Skip the direct Newton try, which fails on the detector and pump, and go straight to gmin stepping
+option noopiter
 tran 10p $&tstop 0 $&tmax
 wrdata pfdcp_dac.dat v(ref) v(qwin) i(vm) v(s2) v(s4) v(s5) v(k2) v(k4) v(k5)
 .endc

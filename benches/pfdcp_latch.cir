@@ -47,6 +47,8 @@ xset refs divs vdd vpre latchstart
 .control
 set num_threads=1
 option method=trap
+* Skip the direct Newton try, which fails on the detector and pump, and go straight to gmin stepping
+option noopiter
 tran 10p $&tstop 0 $&tmax
 wrdata pfdcp_latch.dat v(xclr.ref) v(xclr.xpfd.hold) v(xclr.xpfd.perrq) v(xset.xpfd.hold) v(xset.xpfd.perrq)
 .endc

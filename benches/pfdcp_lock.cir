@@ -47,6 +47,8 @@ xpl perrload perr vdd 0 sg13g2_buf_1
 
 .control
 set num_threads=1
+* Skip the direct Newton try, which fails on the detector and pump, and go straight to gmin stepping
+option noopiter
 tran 20p $&tstop 0 $&tmax
 wrdata pfdcp_lock.dat v(ref) v(div) v(vctrl) i(vddp) v(perr)
 .endc
