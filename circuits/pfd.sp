@@ -93,6 +93,7 @@ Xthd tdb tdc vdd vss pfd_schmitt
 * has closed on that edge before its reset lets go, and the edge starts no up pulse. A divider
 * edge in the same 0.4 ns is lost too. The release and count flops take ref from a buffer of
 * their own, because a gate on qwin or on the window flop's clock moved the window by 10 ps.
+* A hold that powers up set clears the same way on the first reference edge, so it needs no reset.
 Xhs hold tdb holdq vdd vss sg13g2_nand2_1
 Xhr holdq hold relb vdd vss sg13g2_nand2_1
 Xfr relq relb relc vdd hold vdd vss sg13g2_dfrbp_1
@@ -100,7 +101,8 @@ Xfr relq relb relc vdd hold vdd vss sg13g2_dfrbp_1
 * phase-error flag
 * A latch set by either timer and cleared by the second reference edge after it rose, which
 * reaches the second count flop. The count flops sit in reset while the flag is low. A timer
-* still tripped holds the flag up until its pulse ends.
+* still tripped holds the flag up until its pulse ends. A flag that powers up set clears on the
+* second reference edge.
 Xps perrq tub tdb perrqb vdd vss sg13g2_nand3_1
 Xpr perrqb perrq clrb vdd vss sg13g2_nand2_1
 Xc1 cnt1 cnt1b relc vdd perrq vdd vss sg13g2_dfrbp_1
