@@ -1,7 +1,7 @@
 * Pump and filter under preset and across its release
 * Run in a folder made by tools/dev_env.sh.
-* Change the nodeset of dmy (0, 0.6 or 1.2 V) and drop the method option to check that every
-* start finds the same point, with dmy and vctrl at vpreset. Set vpre to 0.3, 0.6 or 0.9 V.
+* Add a nodeset of dmy (0, 0.6 or 1.2 V) and drop the method option to check that every start
+* finds the same point, with dmy and vctrl at vpreset. Set vpre to 0.3, 0.6 or 0.9 V.
 .include header.spice
 .include cells.spice
 .include sg13g2_stdcell.spice
@@ -13,11 +13,10 @@ vpre vpreset 0 {vpre}
 ib ibias_cp 0 50u
 * preset falls at 50 ns
 vps preset 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
-xcp 0 vdd 0 vdd 0 cpout 0 0 vdd 0 vdd 0 0 0 0 0 0 preset vpreset ibias_cp vdd 0 cp
+xcp 0 vdd 0 vdd 0 cpout 0 0 vdd 0 vdd 0 0 0 0 0 0 0 0 0 0 0 0 preset vpreset ibias_cp vdd 0 cp
 xlf cpout vctrl 0 lf
 * varactor stand-in for C3
 cv vctrl 0 2.26p
-.nodeset v(xcp.dmy)=1.2
 
 .control
 set num_threads=1
