@@ -51,8 +51,6 @@ irefdac ibdac 0 50u
 
 .control
 set num_threads=1
-* Skip the direct Newton try, which fails on the pumps, and go straight to gmin stepping
-option noopiter
 dc vout $&vout_lo $&vout_hi $&vout_step
 wrdata pump_dc_up.dat i(vm0) i(vm1) i(vm2) i(vm3) i(vmdac)
 
