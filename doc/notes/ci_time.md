@@ -224,3 +224,86 @@ with an empty HOME. After 49 minutes its three loop runs were still in their set
 1.65 µs, and the run was stopped at 57 minutes when the session ended. On this machine, then, CI takes well over the 45 minutes that the landing's run of the same code kept (S11,
 44.4 minutes). Under CI's load every ngspice run here takes about twice its CPU time on an idle machine (the loop's
 stand-in fit took 442 to 483 s of CPU in run S13, a clean-clone `.ci/run` of a version with the drawn bank that was stopped after 40 minutes, and 247 s by hand on an idle machine).
+
+## Pump bench
+
+The profile below is that of the pump bench at typical and of mismatch sample 1 before the changes of this section
+(runs H1 and H2, commit 951a796, schematic, `source tools/dev_env.sh tt DIR [1]` then `build/bin/characterise
+pfdcp`), beside other benches' runs with a load average of 8 to 11 on the eight cores. Each figure is the
+"ngspice NAME: X s CPU" line of its run.
+
+| Part | Corner run (s) | Mismatch sample (s) |
+|---|---|---|
+| Oscillator gain, 5 runs | 16.6 | 17.4 |
+| DC currents | 30.0 | left out |
+| Charge runs at 0.3, 0.6 and 0.9 V | 80.3, 84.1, 82.1 | 45.9, 45.6, 37.8 |
+| Phase-error probe and both sweeps | 15.6, 23.3, 22.5 | left out |
+| DAC charge run | 95.1 | left out |
+| Lock runs at 0.3, 0.6 and 0.9 V | 70.4, 70.1, 66.1 | 66.6, 66.7, 65.3 |
+| Total | 656.3 | 345.2 |
+
+Every run of the detector and pump also pays a fixed cost before its first time step. ngspice's own account
+(`rusage all`) of the charge deck at 0.6 V cut to a 20 ps transient gave 4.8 s of elapsed time to read and expand
+the netlist (of which 2.6 s for the subcircuits and parameters of the kit's devices) and 633 Newton iterations
+for the operating point, 4.2 s, in 5.6 s of CPU. The direct Newton solve fails in every deck of the detector and
+pump, at every corner and in the sample (each log says "Starting dynamic gmin stepping"), and only then does
+dynamic gmin stepping find the point. In the transients most time points fall on the edges. In a lock cycle of
+run H1, 281 of 340 points lie between 0.5 ns before and 1 ns after the reference edge, and the remaining 6.5 ns run
+at the 100 ps step ceiling.
+
+### Cuts tried
+
+**No direct Newton try for the operating point (kept).** `option noopiter` in the charge, DAC, lock, phase-error
+and latch decks starts the operating point with gmin stepping at once. Dynamic gmin stepping clears the node
+voltages and states before it starts, so the failed direct try carried nothing over. Each deck, cut to a 20 ps
+transient with `rusage all` and run with and without the option on the folder of run H9 (tt, beside other jobs):
+
+| Deck | Newton iterations without / with | Analysis time without / with (s) |
+|---|---|---|
+| charge | 625 / 524 | 3.03 / 2.82 |
+| DAC | 625 / 524 | 3.64 / 2.83 |
+| lock | 607 / 506 | 3.20 / 2.95 |
+| phase-error | 352 / 251 | 0.96 / 0.65 |
+| latch (two copies) | 607 / 506 | 7.13 / 5.62 |
+| DC, both sweeps | 2000 / 1998 | not kept |
+
+Each run saves 101 iterations, a fraction of a second, about 5 s of a corner run's eleven such runs and 3 s of a
+sample's six. In the DC deck the direct try stops at its first iteration on a singular matrix, so the option saves
+nothing there and was taken back. Run H13 (commit f48badf, without the option) and run H9 (commit f1baf99, with
+it), both at typical, printed the same 31 figures to the digit, and the operating points printed in the logs of the
+0.9 V charge, 0.3 V lock, DAC and up-sweep runs are the same. Under the machine's load the whole runs' CPU moved by
+more than the saving (766.6 s for H13, 797.4 s for H9).
+
+**Runs repeated with the same inputs.** None were found. In a corner run every deck runs once with its own
+inputs, and the mismatch sample's gain, charge and lock runs each differ from the others in vctrl or phase.
+
+**Runs whose results nothing in a sample uses.** None are left. The sample's gain sets the lock runs' oscillator,
+its charge runs give each lock run its starting phase (and the overlap, the window and the early-flag check), and
+the lock runs give the judged static phase error. The DC, phase-error and DAC runs were already left out.
+
+**Transients longer than what they measure (not cut).**
+
+- The lock runs go on for 2 ns after the last reference edge. The offsets and the spur are judged up to that edge,
+  but lock_perr_max_v covers the whole run, and perr answers a pulse only T_pe after it starts (1.67 ns at
+  typical, 2.14 ns at slow). A shorter tail would leave the last pulse unwatched, so it stays.
+- The charge and DAC runs idle for 16 ns before their first edge. In the 0.9 V charge run of H1 that is 168 of
+  4441 time points, all at the step ceiling, so at most a few per cent of the run. Moving the cases earlier would
+  move every charge figure a little, so it was not done.
+- Each phase-error sweep runs seven 4 ns cases, and only those up to the first that raised perr are read (in run
+  H1 both sweeps raised perr in their fifth case, so two cases were left over). The case that raises perr is read
+  on after perr rises, since its pulse width is taken there, so the run would have to stop at a time found during
+  the run, which one `tran` cannot do. Not tried.
+
+**Moving runs that no row judges into `make pump-review` (not done).** The DC, phase-error and DAC runs took
+186 s of run H1 (28%) and feed no row of the specification. They were kept, because their figures back open items
+of the pending list and the detector's own checks (perr at zero phase, the threshold brackets), and moving them
+would change what CI prints rather than cut a repeat.
+
+### What was added
+
+The latch start run (benches/pfdcp_latch.cir, see "Start of the detector's latches") costs 50 to 54 s of CPU in
+each corner run (H9, H11, H12) and is left out of the samples. With six pump runs at a corner in CI (three in the
+specification's stage and three for fault_pump_mirror) it adds about 5 CPU minutes, against about 1 CPU minute
+that the operating-point cut saves over the whole of CI (six corner runs and eight samples). This section's
+changes therefore do not bring the pump bench's share of CI down. The bench holds one ngspice process at a time, as
+before.
