@@ -42,7 +42,8 @@ the flag clear, and the flag set with the hold clear, gave the same falls as bot
 The run was checked at typical against the same deck at half its guide spacing (7.5 ps) and step ceiling (50 ps),
 run L2 against run H3 (commit 124d53b): the same edge counts, the hold's fall 428.95 against 428.81 ps after its
 edge and the flag's 462.91 against 463.22 ps. `characterise pfdcp-step-check` now makes the same comparison (equal
-counts and falls within 5 ps), but the whole step check has not been run.
+counts and falls within 5 ps). It was run at typical up to that comparison and then stopped (run S1, commit
+67361f9): the counts agreed and the falls within 0.31 ps. The rest of the step check was not run.
 
 ## The bench's other decks
 
