@@ -38,11 +38,17 @@ xel earlyload early vdd 0 sg13g2_buf_1
 xpl perrload perr vdd 0 sg13g2_buf_1
 .ic v(ph)={phase0} v(out)={vlock} v(vctrl)={vlock} v(xlf.zero)={vlock}
 
+* Start the detector's hold and flag latches clear, as in lock. The operating point otherwise settles the hold
+* half-way, and it falls set and takes the first reference edge (pfdcp_latch.cir starts both set).
+.ic v(xpfd.hold)=0 v(xpfd.perrq)=0
+
 * step guide
 .include pfdcp_lock_guide.inc
 
 .control
 set num_threads=1
+* Skip the direct Newton try, which fails on the detector and pump, and go straight to gmin stepping
+option noopiter
 tran 20p $&tstop 0 $&tmax
 wrdata pfdcp_lock.dat v(ref) v(div) v(vctrl) i(vddp) v(perr)
 .endc
