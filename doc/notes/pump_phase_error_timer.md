@@ -19,8 +19,9 @@ While the hold is high an NMOS of the least width pulls the reset line low besid
 opens the nand2's supply. The release flop lets the hold go one clock-to-Q delay and two gates after the reference
 edge, about 0.4 ns in a hand run at typical, so the up flop's master has closed on that edge before its reset ends, and the edge starts no up pulse. A
 divider edge in the same 0.4 ns is lost too. The release and count flops take ref from a buffer of their own, and
-div carries a second dummy buffer so that both inputs keep the same load. An `.ic` inside the subcircuit starts
-the two latches clear, because the operating point otherwise picks either state.
+div carries a second dummy buffer so that both inputs keep the same load. Neither latch has a seed. Either
+can power up set, and it clears on the first (hold) or second (flag) reference edge (see "Start of the
+detector's latches").
 
 An up pulse is never cut, since only the dn timer sets the hold.
 
@@ -131,6 +132,8 @@ bench (whose model now takes T_pe from a threshold measurement of its own) were 
 missing reference edge with the reference coming back was not simulated on the final circuit.
 
 ## Operating point of the loop's first guess
+
+This section describes the former netlist, whose detector seeded both latches.
 
 On the merged tree the loop bench's first-guess deck (loop_guess, an `op` of the whole loop less its divider at
 27 °C with the slow models) found no operating point, where it had converged in 6 s in run S8, so the bench went
