@@ -41,11 +41,14 @@ set num_threads=1
 option method=trap
 set modetag = "$&mode"
 alter ib dc = $&ilow
+* Keep only the written nodes, since storing every node costs time at each step; reset drops the list
+save t1p t1n
 tran $&tstep 20n 10n $&tstep
 wrdata noise_vco_bias_m{$modetag}_low.txt v(t1p) v(t1n)
 destroy all
 reset
 alter ib dc = $&ihigh
+save t1p t1n
 tran $&tstep 20n 10n $&tstep
 wrdata noise_vco_bias_m{$modetag}_high.txt v(t1p) v(t1n)
 .endc

@@ -50,6 +50,8 @@ Ik2 t2n t2p pulse(0 {ik} {t2} 2p 2p 6p {period} {kicks})
 .control
 set num_threads=1
 option method=trap
+* Keep only the vectors that wrdata writes, since storing every node costs time at each step
+save t1p t1n t2p t2n
 tran $&tstep $&tend $&tsave $&tstep
 set modetag = "$&mode"
 wrdata noise_vco_isf_m{$modetag}.txt v(t1p) v(t1n) v(t2p) v(t2n)

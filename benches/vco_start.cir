@@ -37,6 +37,8 @@ Ik2 t2n t2p pulse(0 {kick2} 20p 10p 10p 150p 1)
 .control
 set num_threads=1
 option method=trap
+* Keep only the vectors that wrdata writes, since storing every node costs time at each step
+save t1p t1n t2p t2n vdd#branch
 tran $&tstep $&tstop 0 $&tstep
 
 * Save both tanks and the supply current

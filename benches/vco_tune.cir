@@ -56,6 +56,10 @@ while code <= clast
     alter vb2 dc = $&bit2
     alter vb3 dc = $&bit3
     alter vc dc = $&vpoint
+
+    * Keep only the vectors written below, since storing every node costs time at each step. reset drops
+    * the list, so it is set for every point.
+    save t1p t1n t2p t2n x1.tail_a x1.tail_b vdd#branch
     tran $&tstep $&tstop 0 $&tstep
 
     * Save both tanks, the supply current and the Vce of pairs A and B
