@@ -224,3 +224,97 @@ with an empty HOME. After 49 minutes its three loop runs were still in their set
 1.65 µs, and the run was stopped at 57 minutes when the session ended. On this machine, then, CI takes well over the 45 minutes that the landing's run of the same code kept (S11,
 44.4 minutes). Under CI's load every ngspice run here takes about twice its CPU time on an idle machine (the loop's
 stand-in fit took 442 to 483 s of CPU in run S13, a clean-clone `.ci/run` of a version with the drawn bank that was stopped after 40 minutes, and 247 s by hand on an idle machine).
+
+## Blocks bench
+
+### Where the CPU goes at commit 951a796
+
+Run M2 is the blocks bench at tt on the schematic at commit 951a796 (`source tools/dev_env.sh tt DIR`, then
+`build/bin/characterise blocks` with `THUDRA_VCO_THREADS=1` and a build that held one ngspice process at a time),
+on this machine beside run M3 and other jobs, which kept the load near 10. Its ngspice runs took 1950 s of CPU, about 40% more than
+the same runs on a lighter load earlier in this note, and the bench took 38 minutes of wall time.
+
+| Part of the blocks bench at tt (run M2) | Runs | CPU (s) |
+|---|---|---|
+| Oscillator rows, every code at 0.3, 0.6 and 0.9 V in both modes | 6 | 280 |
+| Search codes every 0.05 V | 4 | 53 |
+| Mode starts and vctrl capacitance | 5 | 34 |
+| Divider swing searches, both modes | 4 | 218 |
+| Divider ratio run | 1 | 312 |
+| Divider cell 1, listings, output buffer, level shifter | 8 | 16 |
+| Bias and filter | 6 | 43 |
+| Pump for the model: DC, charge at 0.6 V, DAC, preset levels, phase-error threshold | 7 | 321 |
+| Model: lock codes tuned every 0.05 V (two low-mode and four high-mode codes) | 12 | 174 |
+| Jitter estimate: oscillator bias and ISF runs | 4 | 462 |
+| Jitter estimate: .noise runs | 26 | 37 |
+| Total | 83 | 1950 |
+
+The jitter estimate runs at tt only, so the bench at slow and fast takes about a quarter less.
+
+### Kept: each deck saves only what it writes
+
+The tuning, start, bias and ISF decks of the oscillator had no `save` line, so ngspice stored every node of the
+oscillator (about 180 vectors) at every step. The ISF run alone held 606 MB. Each of these decks now saves the
+nodes that its `wrdata` lines write (the tanks, the supply current and, in the tuning deck, the two tail nodes for
+Vce). Note that `reset` drops the list, so the tuning and bias decks set it again before every `tran`. A first
+version without that saved every node from the second point on, as a `display` after each run showed.
+
+The saves leave the numerics alone. Each deck was run by hand before and after the change, one run after the
+other, and every file that it wrote came out byte for byte the same:
+
+| Run | Deck | Corner | CPU before (s) | CPU after (s) | Memory before / after (MB) |
+|---|---|---|---|---|---|
+| M7 | noise_vco_isf, high mode, inputs of a blocks run | tt | 181.8 | 176.8 | 606 / 30 |
+| M8 | vco_tune, search code 7, high mode, 0.35 to 0.55 V | tt | 16.33 | 14.93 | 28 / 21 |
+| M9 | vco_tune as M8 / vco_start high / noise_vco_bias high | slow | 15.60 / 9.67 / 43.24 | 14.63 / 8.54 / 39.03 | 28, 51, 81 / 21 |
+| M10 | the same three | fast | 16.21 / 11.60 / 47.27 | 16.87 / 10.11 / 47.70 | 28, 51, 81 / 21 |
+
+Run M3 is run M2 at commit 13b6a61, which has the saves. It printed the same 95 figures as M2, digit for digit,
+and wrote the same model parameters and jitter source table. Its ngspice runs took 1870 s of CPU, 80 s less than
+M2's. The decks with the saves account for all of it: the oscillator rows took 29 s less, the lock codes 16 s
+less and the bias and ISF runs 38 s less, while the groups that did not change moved by up to 6 s either way
+under the changing load. The bench's largest resident size fell from 606 MB to 214 MB.
+
+| Run | Commit | Corner | Figures | ngspice CPU (s) | Wall (min) |
+|---|---|---|---|---|---|
+| M2 | 951a796 | tt | 95 | 1950 | 38.3 |
+| M3 | 13b6a61 | tt | 95, the same | 1870 | 38.2 |
+
+The pump's decks also save every node. On the charge deck at 0.6 V (run M11, tt, by hand in turn) a save line
+took the CPU from 92.4 to 91.9 s and the memory from 148 to 68 MB, so those decks, which belong to the pump bench,
+were left as they are.
+
+### Tried and not kept
+
+**Tails after the last edge.** The divider's ratio run (M2) went on 3.2 ns after its last counted out edge, 2.7%
+of its 118.5 ns, and the swing runs 3.6 to 4.0 ns, about 10% of their 34 to 44 ns. Both stop times allow for
+the first out edge after the 4 ns start-up to come as late as 16 input cycles, and where it comes depends on how
+the chain started. The deck has no signal that marks the end in time: the P bits change 12 input cycles after
+the last edge, as late as the stop time already is. A counter in the deck would add nodes and change the
+numerics, and a stop and resume in ngspice can change its breakpoints. The stop times stay.
+
+**Repeated runs.** None of M2's runs repeats another's inputs. Its 81 deck files, compared without their
+comments, differ in their parameters, apart from the pump's two phase-error runs, whose case files differ. The
+model's fine tables already leave out the row points, and the search codes are not tuned again.
+
+**Fewer points.** The capacitance decks compute 0.3, 0.6 and 0.9 V, of which only 0.6 V is a figure, but each
+run takes 1 s. Every other deck's points each feed a figure, a model parameter or the model's tables.
+
+**Shorter settling.** The bias runs of the jitter estimate settle 10 ns before their 10 ns count, and the ISF
+run settles 20 ns before its kicks. Their mean frequency places the kicks, so a shorter settling would move the
+ISF and every jitter figure in its last digits. They were not shortened.
+
+**KLU.** It was not tried again. The trials earlier in this note found no deck of this bench that gained 10%.
+
+**One process at a time.** Runs M2 and M3 ran side by side, each holding one ngspice process at a time, and each
+took 38 minutes of wall time under a load near 10, longer than the loop bench's 29 minutes on an idle machine, which is CI's longest path. The
+bench therefore keeps its three process slots.
+
+### What it leaves for CI
+
+Counted at M3's saving, the saves take about 80 s of ngspice CPU from the bench at tt and about 45 s at slow and
+fast, where the jitter estimate does not run, so about 6 CPU minutes from CI's six blocks runs. That is far from
+what CI needs. What is left is measured work: the divider's ratio and swing runs (530 s in M2), the oscillator's
+rows, starts, search codes and lock codes (541 s), the jitter estimate at tt (499 s) and the pump's runs for the
+model (321 s, in the pump bench's code). The varactor fault reruns the whole bench at three corners for one model
+row, `bandwidth_low_min`, which is half of the bench's CPU in CI and is set in the sign-off configuration.
