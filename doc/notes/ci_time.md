@@ -279,6 +279,13 @@ under the changing load. The bench's largest resident size fell from 606 MB to 2
 |---|---|---|---|---|---|
 | M2 | 951a796 | tt | 95 | 1950 | 38.3 |
 | M3 | 13b6a61 | tt | 95, the same | 1870 | 38.2 |
+| M5 | 951a796 | slow | 74 | 1414 | 17.5 |
+| M6 | 13b6a61 | slow | 74, the same | 1635 | 18.6 |
+
+Runs M5 and M6 ran one after the other with two ngspice processes each, and M6 printed the same 74 figures and
+model parameters as M5, digit for digit. Their CPU cannot show the saving, because the load rose between them:
+the runs that did not change took 17% more CPU in M6 and those with the saves 13% more. The bench was not run at
+fast, where runs M10 showed the same files with and without the saves.
 
 The pump's decks also save every node. On the charge deck at 0.6 V (run M11, tt, by hand in turn) a save line
 took the CPU from 92.4 to 91.9 s and the memory from 148 to 68 MB, so those decks, which belong to the pump bench,
