@@ -230,9 +230,10 @@ stand-in fit took 442 to 483 s of CPU in run S13, a clean-clone `.ci/run` of a v
 ### Where the CPU goes at commit 951a796
 
 Run M2 is the blocks bench at tt on the schematic at commit 951a796 (`source tools/dev_env.sh tt DIR`, then
-`build/bin/characterise blocks` with `THUDRA_VCO_THREADS=1` and a build that held one ngspice process at a time),
-on this machine beside run M3 and other jobs, which kept the load near 10. Its ngspice runs took 1950 s of CPU, about 40% more than
-the same runs on a lighter load earlier in this note, and the bench took 38 minutes of wall time.
+`build/bin/characterise blocks` with `THUDRA_VCO_THREADS=1` and a local build whose process slots were set to one),
+on this machine beside run M3 and other jobs, which kept the load near 10. Its ngspice runs took 1950 s of CPU and
+the bench 38 minutes of wall time. The load shows in single runs: the divider's ratio run took 312 s, where it
+took 211 s in run P2.
 
 | Part of the blocks bench at tt (run M2) | Runs | CPU (s) |
 |---|---|---|
@@ -260,11 +261,13 @@ Vce). Note that `reset` drops the list, so the tuning and bias decks set it agai
 version without that saved every node from the second point on, as a `display` after each run showed.
 
 The saves leave the numerics alone. Each deck was run by hand before and after the change, one run after the
-other, and every file that it wrote came out byte for byte the same:
+other, and every file that it wrote came out byte for byte the same. The decks of M7 and M8 are those that a blocks
+run at tt wrote (M1, a first run at commit 951a796 whose log was lost, and M2), and M9 and M10 are the same decks
+with the header and temperature of slow and fast:
 
 | Run | Deck | Corner | CPU before (s) | CPU after (s) | Memory before / after (MB) |
 |---|---|---|---|---|---|
-| M7 | noise_vco_isf, high mode, inputs of a blocks run | tt | 181.8 | 176.8 | 606 / 30 |
+| M7 | noise_vco_isf, high mode, inputs of run M1 | tt | 181.8 | 176.8 | 606 / 30 |
 | M8 | vco_tune, search code 7, high mode, 0.35 to 0.55 V | tt | 16.33 | 14.93 | 28 / 21 |
 | M9 | vco_tune as M8 / vco_start high / noise_vco_bias high | slow | 15.60 / 9.67 / 43.24 | 14.63 / 8.54 / 39.03 | 28, 51, 81 / 21 |
 | M10 | the same three | fast | 16.21 / 11.60 / 47.27 | 16.87 / 10.11 / 47.70 | 28, 51, 81 / 21 |
@@ -297,7 +300,7 @@ were left as they are.
 of its 118.5 ns, and the swing runs 3.6 to 4.0 ns, about 10% of their 34 to 44 ns. Both stop times allow for
 the first out edge after the 4 ns start-up to come as late as 16 input cycles, and where it comes depends on how
 the chain started. The deck has no signal that marks the end in time: the P bits change 12 input cycles after
-the last edge, as late as the stop time already is. A counter in the deck would add nodes and change the
+the last edge, about as late as the stop time already is. A counter in the deck would add nodes and change the
 numerics, and a stop and resume in ngspice can change its breakpoints. The stop times stay.
 
 **Repeated runs.** None of M2's runs repeats another's inputs. Its 81 deck files, compared without their
@@ -314,8 +317,8 @@ ISF and every jitter figure in its last digits. They were not shortened.
 **KLU.** It was not tried again. The trials earlier in this note found no deck of this bench that gained 10%.
 
 **One process at a time.** Runs M2 and M3 ran side by side, each holding one ngspice process at a time, and each
-took 38 minutes of wall time under a load near 10, longer than the loop bench's 29 minutes on an idle machine, which is CI's longest path. The
-bench therefore keeps its three process slots.
+took 38 minutes of wall time under a load near 10. That is longer than the loop bench's 29 minutes on an idle
+machine, which is CI's longest path, so the bench keeps its three process slots.
 
 ### What it leaves for CI
 
