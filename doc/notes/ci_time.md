@@ -261,8 +261,8 @@ Vce). Note that `reset` drops the list, so the tuning and bias decks set it agai
 version without that saved every node from the second point on, as a `display` after each run showed.
 
 The saves leave the numerics alone. Each deck was run by hand before and after the change, one run after the
-other, and every file that it wrote came out byte for byte the same. The decks of M7 and M8 are those that a blocks
-run at tt wrote (M1, a first run at commit 951a796 whose log was lost, and M2), and M9 and M10 are the same decks
+other, and every file that it wrote came out byte for byte the same. The decks of M7 and M8 are those that run M1
+wrote (a first blocks run at tt at commit 951a796, whose log was lost), and M9 and M10 ran the decks of M2 and M3
 with the header and temperature of slow and fast:
 
 | Run | Deck | Corner | CPU before (s) | CPU after (s) | Memory before / after (MB) |
