@@ -70,20 +70,25 @@ XMV2n4 vctrl g2n4 vctrl vss sg13_hv_nmos w=48.4u l=1u ng=9 as=16.5p ad=16.5p ps=
 * the tail reference grew the steps by 12% at the slow corner, which put the top slice's edge above 0.9 V.
 XMN1 vref xref vss vss sg13_hv_nmos w=20u l=1u ng=4 as=6.8p ad=6.8p ps=26.8u pd=26.8u
 XMN2 pref vref xref vss sg13_hv_nmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
-XRREF xref vss vss rppd w=0.5u l=69.25u
+* 68.3 um rather than 69.25 um, because MN1 no longer carries a start-up current on top of the mirrored one
+XRREF xref vss vss rppd w=0.5u l=68.3u
 XMP1 pref pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMP2 vref pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMPL vb4 pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XCREF vref vss cap_cmim w=10u l=10u
 
-* Start-up currents, 1.4 to 1.8 uA from the tail reference and 0.5 to 1.5 uA from a long PMOS
-* The loop also holds at zero current. With the mirrored current alone, the operating point of the bias block's
-* tail start bench failed to converge at the slow corner, so the always-on PMOS keeps the loop out of that state.
-* The reference and ladder then draw about 63 uA from vdd25 while the bias block is off.
-XMM nref ibias vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMPD nref nref vdd25 vdd25 sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMPS vref nref vdd25 vdd25 sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMPK vref vss vdd25 vdd25 sg13_hv_pmos w=0.5u l=20u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Start-up, released once the reference runs
+* The loop also holds at zero current. A copy of the tail reference pulls kick up while vref is low, and kick
+* pulls pref down until vref turns XMK on. Once the reference runs, kick sits at vss and nothing is injected,
+* so the reference carries no start-up current and, with ibias off, the reference and ladder stay off.
+* long, about 1 uA from the tail reference (1/130 of XMR)
+XMM su ibias vss vss sg13_hv_nmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPD su su vdd25 vdd25 sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMPS kick su vdd25 vdd25 sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* sense, sinks far more than the pull-up once vref is a threshold up
+XMK kick vref vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* kick, long so that it only tips the loop out of zero
+XMST pref kick vss vss sg13_hv_nmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * Slice gate biases, an rppd ladder on a diode-connected hv device
 * Taps are 0.21, 0.24, 0.21 and 0.22 V apart from the diode up. At its density the diode's drop moves with the
