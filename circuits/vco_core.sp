@@ -80,7 +80,8 @@ XCREF vref vss cap_cmim w=10u l=10u
 * Start-up, released once the reference runs
 * The loop also holds at zero current. A copy of the tail reference pulls kick up while vref is low, and kick
 * pulls pref down until vref turns XMK on. Once the reference runs, kick sits at vss and nothing is injected,
-* so the reference carries no start-up current and, with ibias off, the reference and ladder stay off.
+* so the reference carries no start-up current. With no current in ibias the reference and ladder stay off, but
+* note that XRR feeds ibias from vdd25 even while the bias block is off.
 * long, about 1 uA from the tail reference (1/130 of XMR)
 XMM su ibias vss vss sg13_hv_nmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD su su vdd25 vdd25 sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -19,11 +19,35 @@ constexpr double ramp_s = 1e-6;
 constexpr double start_stop_s = 10e-6;
 constexpr double final_window_s = 1e-6;
 constexpr double settle_band = 0.01;
-constexpr double tail_enable_s = 1e-6;  // en edge of benches/bias_tail_start.cir
 constexpr double vce_limit_v = 1.4;
 constexpr double compliance_band = 0.02;
 constexpr double compliance_margin_v = 0.05;
 constexpr double pin_step_v = 0.01;
+
+// Cases of benches/bias_start.cir
+struct StartCase {
+    int order;        // 0: vdd first, 1: vdd25 first
+    double ramp_s;    // rise of each supply
+    int en_mode;      // 0: en tied to vdd, 1: en raised start_hold_s after the ramps
+    double settle_s;  // run after the ramps, or after en
+};
+
+// The 10 us ramps with en tied to vdd run longest, because the filter's fast start ends before the second
+// supply is up, and ibias_vco then settles through the 10 us filter.
+const StartCase start_cases[] = {
+    {0, 10e-6, 0, 50e-6}, {0, 10e-6, 1, 6e-6}, {0, 100e-9, 0, 6e-6}, {0, 100e-9, 1, 6e-6},
+    {1, 10e-6, 0, 50e-6}, {1, 10e-6, 1, 6e-6}, {1, 100e-9, 0, 6e-6}, {1, 100e-9, 1, 6e-6},
+};
+constexpr double start_hold_s = 2e-6;      // hold of the deck
+constexpr double start_off_s = 1e-6;       // last part of the hold, where the off currents are read
+constexpr double start_end_s = 0.5e-6;     // last part of each case, its end value
+constexpr double start_sweep_step_v = 0.01;   // vdd step of the operating point sweep
+
+// Columns of bias_start.txt
+const char* const start_names[] = {"vbg", "tail", "ibias_cp", "ibias_vco", "ibias_cml", "ibias_out", "vdd", "vdd25"};
+const char* const start_units[] = {"V", "mA", "uA", "uA", "uA", "uA", "uA", "uA"};
+constexpr std::size_t start_columns = 8;
+constexpr std::size_t start_compared = 6;  // vbg, the tail and the four outputs
 
 // One output and the user input diode that loads it
 struct Output {
@@ -243,15 +267,8 @@ void bench_bias(const Corner& corner, Figures& figures, BiasFit& fit)
     if (vce > vce_limit_v)
         throw std::runtime_error("bench_bias: an HBT reaches Vce " + spice_number(vce) + " V");
 
-    // Settle the oscillator's tail current from en, against its operating point with en high
-    run_bench_deck(corner, "bias_tail_start", "bias_tail_start", {});
-    std::vector<Trace> tail = read_wrdata(run_path(corner, "bias_tail_start.txt"), 4);
-    double tail_final = tail[1].v.front();
-    double tail_settle = bias_settle_time(tail[0], tail_final, settle_band) - tail_enable_s;
-    if (!(tail_settle > 0))
-        throw MeasError("bench_bias: the tail current is within 1% before en rises");
-    std::fprintf(stderr, "bench_bias %s: tail current %.3f mA, within 1%% %.3f us after en\n", corner.name.c_str(),
-                 tail_final, 1e6 * tail_settle);
+    // Start from the supplies with the users as loads
+    bench_bias_start(corner, figures, fit);
 
     fit.vbg_v = vbg;
     fit.icp_ua = 1e6 * current[0];
@@ -260,7 +277,6 @@ void bench_bias(const Corner& corner, Figures& figures, BiasFit& fit)
     fit.iout_ua = 1e6 * current[3];
     fit.vpreset_v = vpreset;
     fit.start_us = 1e6 * start_time;
-    fit.tail_settle_us = 1e6 * tail_settle;
     fit.power_mw = 1e3 * power;
 
     figures.set("bias_vbg_v", fit.vbg_v);
@@ -272,6 +288,107 @@ void bench_bias(const Corner& corner, Figures& figures, BiasFit& fit)
     figures.set("bias_start_us", fit.start_us);
     figures.set("bias_tail_settle_us", fit.tail_settle_us);
     figures.set("bias_power_mw", fit.power_mw);
+}
+
+Departure worst_departure(const std::vector<double>& values, const std::vector<double>& reference)
+{
+    if (values.empty() || values.size() != reference.size())
+        throw MeasError("worst_departure: no items, or values and references of unequal length");
+    Departure worst;
+    for (std::size_t i = 0; i < values.size(); ++i) {
+        if (!std::isfinite(values[i]) || !std::isfinite(reference[i]) || reference[i] == 0)
+            throw MeasError("worst_departure: item " + std::to_string(i) + " is not finite or has a zero reference");
+        double pct = 100 * std::fabs(values[i] / reference[i] - 1);
+        if (i == 0 || pct > worst.pct)
+            worst = {pct, i};
+    }
+    return worst;
+}
+
+void bench_bias_start(const Corner& corner, Figures& figures, BiasFit& fit)
+{
+    // Solve the operating point by sweeping both supplies up together at DC
+    std::fprintf(stderr, "bench_bias %s: start bench operating point\n", corner.name.c_str());
+    std::string file = run_path(corner, "bias_start.txt");
+    std::remove(file.c_str());
+    run_bench_deck(corner, "bias_start", "bias_start_op", {{"opmode", "1"}});
+    std::vector<Trace> sweep = read_wrdata(file, start_columns);
+    if (std::fabs(sweep[0].t.back() - corner.vdd) > 0.5 * start_sweep_step_v)
+        throw MeasError("bench_bias_start: the supply sweep ends at vdd " + spice_number(sweep[0].t.back()) + " V");
+    std::vector<double> op(start_compared);
+    for (std::size_t i = 0; i < start_compared; ++i)
+        op[i] = sweep[i].v.back();
+    std::fprintf(stderr, "bench_bias %s: operating point vbg %.4f V, tail %.3f mA, ibias_cp %.2f, ibias_vco %.2f, "
+                 "ibias_cml %.2f, ibias_out %.2f uA\n", corner.name.c_str(), op[0], op[1], op[2], op[3], op[4], op[5]);
+    if (!(op[0] > 0.5 && op[1] > 0))
+        throw MeasError("bench_bias_start: the operating point has the bias block off");
+
+    // Run every case and compare its end with the operating point
+    double vbg_error = 0;
+    double vbg_worst = op[0];
+    double tail_error = 0;
+    double bias_error = 0;
+    double off_vdd = 0;
+    double off_vdd25 = 0;
+    double tail_settle = 0;
+    for (const StartCase& start : start_cases) {
+        std::string name = std::string("bias_start_") + (start.order == 0 ? "vdd" : "vdd25") + "_first_" +
+                           (start.ramp_s > 1e-6 ? "10us" : "100ns") + (start.en_mode == 0 ? "_tied" : "_raised");
+        std::remove(file.c_str());
+        run_bench_deck(corner, "bias_start", name,
+                       {{"order", std::to_string(start.order)},
+                        {"ramp", spice_number(start.ramp_s)},
+                        {"enmode", std::to_string(start.en_mode)},
+                        {"hold", spice_number(start_hold_s)},
+                        {"settle", spice_number(start.settle_s)}});
+        std::vector<Trace> traces = read_wrdata(file, start_columns);
+        double en_s = 2 * start.ramp_s + start_hold_s;
+        double stop_s = 2 * start.ramp_s + start.en_mode * start_hold_s + start.settle_s;
+        if (std::fabs(traces[0].t.back() - stop_s) > 1e-6 * stop_s)
+            throw MeasError("bench_bias_start: " + name + " ends at " + spice_number(traces[0].t.back()) + " s");
+        stop_s = traces[0].t.back();
+
+        std::vector<double> end(start_compared);
+        for (std::size_t i = 0; i < start_compared; ++i)
+            end[i] = mean_over(traces[i], stop_s - start_end_s, stop_s);
+        Departure vbg = worst_departure({end[0]}, {op[0]});
+        Departure tail = worst_departure({end[1]}, {op[1]});
+        Departure bias = worst_departure({end.begin() + 2, end.end()}, {op.begin() + 2, op.end()});
+        std::fprintf(stderr, "bench_bias %s: %s ends at", corner.name.c_str(), name.c_str());
+        for (std::size_t i = 0; i < start_compared; ++i)
+            std::fprintf(stderr, " %s %.4g %s (%+.2f%%)", start_names[i], end[i], start_units[i],
+                         100 * (end[i] / op[i] - 1));
+        std::fprintf(stderr, "\n");
+        if (vbg.pct > vbg_error) {
+            vbg_error = vbg.pct;
+            vbg_worst = end[0];
+        }
+        tail_error = std::max(tail_error, tail.pct);
+        bias_error = std::max(bias_error, bias.pct);
+
+        // Read the supply currents with en low, and the tail's settling from en, against the operating point
+        if (start.en_mode == 1) {
+            double vdd_ua = mean_over(traces[6], en_s - start_off_s, en_s);
+            double vdd25_ua = mean_over(traces[7], en_s - start_off_s, en_s);
+            double settle = bias_settle_time(traces[1], op[1], 0.01) - en_s;
+            if (!(settle > 0))
+                throw MeasError("bench_bias_start: " + name + " has the tail within 1% before en rises");
+            std::fprintf(stderr, "bench_bias %s: %s with en low draws %.4g uA from vdd and %.4g uA from vdd25; "
+                         "tail within 1%% %.3f us after en\n", corner.name.c_str(), name.c_str(), vdd_ua, vdd25_ua,
+                         1e6 * settle);
+            off_vdd = std::max(off_vdd, vdd_ua);
+            off_vdd25 = std::max(off_vdd25, vdd25_ua);
+            tail_settle = std::max(tail_settle, settle);
+        }
+    }
+
+    fit.tail_settle_us = 1e6 * tail_settle;
+    figures.set("start_vbg_v", vbg_worst);
+    figures.set("start_vbg_error_pct", vbg_error);
+    figures.set("start_tail_error_pct", tail_error);
+    figures.set("start_bias_error_pct", bias_error);
+    figures.set("start_off_ua_vdd", off_vdd);
+    figures.set("start_off_ua_vdd25", off_vdd25);
 }
 
 }  // namespace thudra
