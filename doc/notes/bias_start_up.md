@@ -73,10 +73,10 @@ of four cases). The other bias decks (bias_op, bias_temp, bias_enable, bias_step
 run at tt, slow and fast (run U13).
 
 The start bench needs its own operating point as the reference. A plain op of that circuit fails at slow as
-above, and a DC sweep of vdd25 alone failed at tt and fast (hand runs U16). The deck therefore sweeps vdd from zero at DC with
-vdd25 following it in proportion (a controlled source in series with the vdd25 supply, active only in that mode)
-and en and the codes high. The last point of the sweep is the operating point, found with no seed at all three
-corners.
+above, and a DC sweep of vdd25 alone failed at tt and fast (hand runs U16). The deck therefore sweeps vdd from
+zero at DC with vdd25 following it in proportion (a controlled source in series with the vdd25 supply, active
+only in that mode) and en and the codes high. The last point of the sweep is the operating point, found with no
+seed at all three corners.
 
 ## Start bench
 
