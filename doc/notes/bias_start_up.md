@@ -99,7 +99,9 @@ cases and compares the mean over the last 0.5 us of each case with the operating
 | bias_tail_settle_us | 0.618 | 0.806 | 0.520 |
 | ngspice CPU (s) | 74.0 | 73.8 | 86.5 |
 
-The runs are U20 (tt), U18 (slow) and U19 (fast), commit 4c23728, schematic. The operating points are vbg 0.9019,
+The runs are U20 (tt), U18 (slow) and U19 (fast), commit 4c23728, schematic, each made by a scratch program
+that calls `bench_bias_start` alone. The whole blocks bench at tt on the same commit (run U24, 2076 s of CPU)
+printed the same start figures, and its oscillator figures match U12. The operating points are vbg 0.9019,
 0.8981 and 0.9010 V with tails of 6.694, 6.728 and 6.482 mA. At tt and slow the worst tail and bias errors come
 from the 10 us vdd-first ramp with en tied (ibias_vco 0.52 and 0.60% low at its end), and the other cases end
 with ibias_vco 0.01 to 0.29% low. At fast every case ends with ibias_vco 0.43 to 0.46% low and the tail 0.22 to
