@@ -123,4 +123,7 @@ half the point spacing at tt (run U21, 121 s) agrees with U20: bias_tail_settle_
 error figures within 0.0001 points and the off currents within 0.01 uA.
 
 At 74 to 87 s of ngspice CPU a corner, the bench is above the 60 s it was meant to cost. The op sweep takes 8 to
-12 s at tt and fast, where its first point at zero supply falls back to ngspice's transient operating point.
+12 s at tt and fast, where its first point at zero supply falls back to ngspice's transient operating point, and
+each case that raises en spends most of its 8 to 13 s in the bias core's start. The removed tail-start deck took
+22 s at tt (run U27, commit 951a796), so each call of `bench_bias` costs about 55 to 65 s more than before. The
+blocks bench and the loop bench's agreement run both call it.
