@@ -110,10 +110,11 @@ with ibias_vco 0.01 to 0.29% low. At fast every case ends with ibias_vco 0.43 to
 towards the ramps' value, so departures below about 0.5% are at the solver's tolerance.
 
 The 10 us ramps with en tied settle slowly. The filter's fast start on ibias_vco shorts the 1 MOhm resistor for
-1.3 to 2 us once the 2.5 V reference runs, which is while vdd25 is still ramping, and ibias_vco then settles
-through the 10 us filter. In hand runs (U14 at tt, U15 at slow) the tail came within 1% of its final value 32 and
-33 us after the second ramp had ended, so those two cases run 50 us after the ramps. The same holds wherever en
-rises before vdd25 has settled.
+1.3 to 2 us once en is high and the 2.5 V reference runs, which is while a supply is still ramping, and ibias_vco
+then settles through the 10 us filter. In hand runs (U14 at tt, U15 at slow) the tail came within 1% of its final
+value 32 and 33 us after the ramps had ended with vdd first, and 8 us after them at slow with vdd25 first, so
+both cases run 50 us after the ramps. The same holds in the product whenever en rises before both supplies have
+settled.
 
 The bench uses gear, because trap stopped on an oscillator HBT's thermal node in the vdd25-first ramp at tt. At
 slow the bias core's start after en stopped ngspice with timestep too small at a Q1 junction with 10 and 20 ns
