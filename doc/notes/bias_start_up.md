@@ -112,7 +112,7 @@ towards the ramps' value, so departures below about 0.5% are at the solver's tol
 The 10 us ramps with en tied settle slowly. The filter's fast start on ibias_vco shorts the 1 MOhm resistor for
 1.3 to 2 us once en is high and the 2.5 V reference runs, which is while a supply is still ramping, and ibias_vco
 then settles through the 10 us filter. In hand runs (U14 at tt, U15 at slow) the tail came within 1% of its final
-value 32 and 33 us after the ramps had ended with vdd first, and 8 us after them at slow with vdd25 first, so
+value 32 and 33 us after the ramps had ended with vdd first, and 3 us after them at slow with vdd25 first, so
 both cases run 50 us after the ramps. The same holds in the product whenever en rises before both supplies have
 settled.
 
