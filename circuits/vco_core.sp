@@ -80,8 +80,7 @@ XCREF vref vss cap_cmim w=10u l=10u
 * Start-up, released once the reference runs
 * The loop also holds at zero current. A copy of the tail reference pulls kick up while vref is low, and kick
 * pulls pref down until vref turns XMK on. Once the reference runs, kick sits at vss and nothing is injected,
-* so the reference carries no start-up current. With no current in ibias the reference and ladder stay off, but
-* note that XRR feeds ibias from vdd25 even while the bias block is off.
+* so the reference carries no start-up current. With no current in ibias the reference and ladder stay off.
 * long, about 1 uA from the tail reference (1/130 of XMR)
 XMM su ibias vss vss sg13_hv_nmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD su su vdd25 vdd25 sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -127,8 +126,22 @@ XRG2n4 g2n4 vb4 vss rppd w=0.5u l=38u
 * input alone would leave the cold fast corner 22% short of current, and the mix gives the tail about the same
 * margin on swing at every corner.
 XMR ibias ibias vss vss sg13_hv_nmos w=5.5u l=1u ng=4 as=1.9p ad=1.9p ps=10.9u pd=10.9u
-XRR vdd25 ibias vss rppd w=0.5u l=42.8u
+* 42.65 um rather than 42.8 um, to take up the switch's 80 Ohm at typical
+XRR rtop ibias vss rppd w=0.5u l=42.65u
 XCR ibias vss cap_cmim w=20u l=20u
+
+* XRR switch, off while every tail code is low
+* The sequencer holds the codes at zero whenever en is low, so XRR stops with the bias block and the tail
+* reference, the ladder and its start-up carry no current. Wide for 80 Ohm at typical (120 at slow, 57 at fast),
+* so the spread in its on-resistance moves the tail by less than 0.1%.
+XMRS rtop rr_off vdd25 vdd25 sg13_hv_pmos w=80u l=0.45u ng=16 as=27.2p ad=27.2p ps=106.9u pd=106.9u
+* code NOR, minimum devices, since only the switch's gate hangs on it
+XMRN0 rr_off tail0 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRN1 rr_off tail1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRN2 rr_off tail2 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMRP0 rr_p1 tail0 vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP1 rr_p2 tail1 rr_p1 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMRP2 rr_off tail2 rr_p2 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * Tail legs: tail0 and tail1 binary, tail2 the full-current leg
 * Codes 1 to 3 give 0.6, 1.2 and 1.8 mA at 27 C, so the low mode still starts at code 3 inside its gm window.
