@@ -35,6 +35,9 @@ run V1. The tail-start bench seeds vbg at 0.9 V, and the detector seeds its two 
 the circuit puts it. Start-up circuits that make the zero-current states of the bandgap core and of the ladder
 reference impossible, rather than unlikely, would remove the need for seeds. They were not designed.
 
+The vbg seed is gone, because the tail-start run is now part of the start bench, whose operating point comes
+from a supply sweep (see "Bias and oscillator start-up from the supplies").
+
 ## Run S10
 
 With V_BG back at 0.90 V and both seeds in place, CI run S10 (commit 74fcd40) lost the ten-cycle run's operating

@@ -46,9 +46,9 @@ operating point with en high the timer sits at vdd25 and the switch is off, so d
 
 ## Settling from en
 
-`benches/bias_tail_start.cir` runs the bias block with the oscillator core and bank (code 7, high mode, band 8)
-with the four tank nodes held at vdd25 through ammeters, so the tanks carry the whole tail current and nothing
-oscillates. en rises at 1 µs with a 1 ns edge, the tail current is compared with the deck's own operating point
+The en-raised cases of `benches/bias_start.cir` (see "Bias and oscillator start-up from the supplies") run the
+bias block with the oscillator core and bank (code 7, high mode, band 8) with the four tank nodes held at vdd25
+through ammeters, so the tanks carry the whole tail current and nothing oscillates. en rises at 1 µs with a 1 ns edge, the tail current is compared with the deck's own operating point
 with en high, and `bench_bias` gives the time after en at which it stays within 1% (`bias_tail_settle_us`).
 The table is from runs of the deck by hand in `tools/dev_env.sh` folders on the committed circuit. The blocks
 bench's own figures (below) differ from them by at most 1 ns.
@@ -127,8 +127,9 @@ instead (degenerated sinks or a larger reference), which this change does not ma
 - Operating point with source stepping alone (`.options noopiter gminsteps=0`), bias into its users' diodes:
   converges at tt, slow and fast. pgf differs from pgv by under 0.001, +0.011 and -0.060 mV (leakage into 1 MΩ), which
   moves ibias_vco by at most 0.05%.
-- `benches/bias_tail_start.cir` at tt against a run at half its 2 ns ceiling: the settling time agrees within
-  1 ns, the switch time within 1 ns and the steps within 0.001% (tolerance 10 ns and 0.01%).
+- The en-raised cases of `benches/bias_start.cir` (see "Bias and oscillator start-up from the supplies") at tt
+  against a run at half its 2 ns ceiling: the settling time agrees within 1 ns, the switch time within 1 ns and
+  the steps within 0.001% (tolerance 10 ns and 0.01%).
 - `benches/bias_enable.cir` at tt, by hand: the off state is unchanged (ibias_vco 0.06 nA, own supply 8 nA).
   4 to 5 µs after en falls, ibias_vco still carries 0.24 µA against 0.014 µA before, because the 10 pF on pgf
   discharges through the reference diode alone. ibias_cml, at 0.55 µA, is still the slowest output to turn off.
