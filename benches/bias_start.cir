@@ -8,7 +8,7 @@
 * order 1. With enmode 0, en is tied to vdd. With enmode 1, en and the codes stay low for hold after the
 * ramps and rise at ten. The tanks are held at vdd25 through ammeters, so the tail current is read there and
 * nothing oscillates. Every source starts at zero, so no operating point is solved. With opmode 1 the deck
-* instead sweeps vdd from zero at DC with vdd25 following it in proportion and en and the codes high, and the
+* instead sweeps vdd from zero at DC with vdd25 and the codes following it in proportion and en high, and the
 * last point is the operating point. A plain op failed at slow in gmin stepping, source stepping and the
 * transient op, and a sweep of vdd25 alone failed at tt and fast.
 .param order=0 ramp=10u enmode=0 hold=2u settle=6u ceiling=50n pace=2n opmode=0
@@ -28,14 +28,18 @@ Vdd25 vdd25s 0 dc 0 PWL(0 0 {ramp} {vdd25}) td={tvdd25}
 * vdd25 follows vdd in the operating point sweep only
 Etrack vdd25 vdd25s vdd 0 {opmode*vdd25/vdd}
 Ven en 0 dc {vdd} PWL(0 0 {enmode*1n+(1-enmode)*ramp} {vdd}) td={enmode*ten+(1-enmode)*tvdd}
-Vcode code 0 dc {vdd25} PWL(0 0 {tcoderise} {vdd25}) td={tcode}
+Vcode codes 0 dc {(1-opmode)*vdd25} PWL(0 0 {tcoderise} {vdd25}) td={tcode}
+* The codes follow vdd25 in the operating point sweep. Held at full vdd25 from zero, they stopped the sweep at
+* fast at 0.04 V of vdd (timestep too small at x1.xq1a) once the tail reference's XRR got its switch.
+Ecode code codes vdd25 0 {opmode}
 Vc vctrl 0 dc 0.6 PWL(0 0 {ramp} 0.6) td={tvdd25}
 
-* Time points every pace for 400 ns after en rises
+* Time points every pace for 400 ns after en rises, or after vdd starts with en tied
 * At slow the bias core's start after en stopped ngspice (timestep too small at a Q1 junction) with 10 and 20 ns
-* ceilings, where these points carry it through at 2 ns. A 200 ns ceiling stopped the en-tied ramps at slow and
-* fast. The source drives only its own load.
-Vpace pace 0 PULSE(0 1m {enmode*ten+(1-enmode)*(tstop+1u)} {pace} {pace} {pace} {4*pace} {100n/pace})
+* ceilings, where these points carry it through at 2 ns. The 100 ns vdd25-first ramp with en tied stopped the
+* same way at slow without them. A 200 ns ceiling stopped the en-tied ramps at slow and fast. The source drives
+* only its own load.
+Vpace pace 0 PULSE(0 1m {enmode*ten+(1-enmode)*tvdd} {pace} {pace} {pace} {4*pace} {100n/pace})
 Rpace pace 0 1k
 
 * Bias block
