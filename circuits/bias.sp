@@ -227,10 +227,15 @@ XRf pgv pgf vss rppd w=0.5u l=1900u
 * 10.8 um fingers keep its channel resistance well below the resistor's
 XCf vdd25 pgf vdd25 vdd25 sg13_hv_pmos w=200u l=10.8u ng=20 as=34p ad=34p ps=240u pd=240u
 
-* Fast start, the filter shorted for 1.3 to 2 us after en
+* Fast start, the filter shorted for 1.3 to 2 us after en and vdd25
 * A 1/64 copy of the 2.5 V reference charges 0.5 pF, so the window follows the bias core's own start and ends
 * inside the sequencer's 2 us bias step. en low discharges it, so the filter is shorted again for the next start.
-XMt1 tmr pgn vdd25 vdd25 sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMt1 tmr pgn tsrc vdd25 sg13_hv_pmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* timer supply, gate at vdd, so the window only counts once vdd25 is a threshold above vdd
+* With en tied to vdd and vdd up first, the 2.5 V reference runs from about 1.3 V of vdd25, and a window counted
+* from there ended at slow with vdd25 still at 1.34 V of a 10 us ramp. Wide, so it drops a few mV at 0.4 uA with
+* the least Vsg of 1.1 V.
+XMt0 tsrc vdd vdd25 vdd25 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 XCt tmr vss cap_cmim w=18u l=18u
 XMt2 tmr enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * long first stage, to limit the shoot-through while tmr ramps
@@ -239,7 +244,10 @@ XMt4 tsw1 tmr vss vss sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u p
 XMt5 tsw tsw1 vdd25 vdd25 sg13_hv_pmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMt6 tsw tsw1 vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * switch, gate at vdd25 when off, so it stays off with pgv at 1.4 to 1.7 V
-XMf pgv tsw pgf vdd25 sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Its well is on pgv, not vdd25. With the well at vdd25 the body effect left it nearly off while vdd25 ramped
+* (Vsg is only pgv, 0.9 V at 1.9 V of vdd25), so pgf lagged pgv by up to 0.4 V. Off, both junctions sit at
+* zero bias across the 1 MOhm.
+XMf pgv tsw pgf pgv sg13_hv_pmos w=4u l=0.45u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * estimated wire load
 Cw1 vg vss 20f
