@@ -32,11 +32,9 @@ struct StartCase {
     double settle_s;  // run after the ramps, or after en
 };
 
-// The 10 us ramps with en tied to vdd run longest, because the filter's fast start ends before the second
-// supply is up, and ibias_vco then settles through the 10 us filter.
 const StartCase start_cases[] = {
-    {0, 10e-6, 0, 50e-6}, {0, 10e-6, 1, 6e-6}, {0, 100e-9, 0, 6e-6}, {0, 100e-9, 1, 6e-6},
-    {1, 10e-6, 0, 50e-6}, {1, 10e-6, 1, 6e-6}, {1, 100e-9, 0, 6e-6}, {1, 100e-9, 1, 6e-6},
+    {0, 10e-6, 0, 6e-6}, {0, 10e-6, 1, 6e-6}, {0, 100e-9, 0, 6e-6}, {0, 100e-9, 1, 6e-6},
+    {1, 10e-6, 0, 6e-6}, {1, 10e-6, 1, 6e-6}, {1, 100e-9, 0, 6e-6}, {1, 100e-9, 1, 6e-6},
 };
 constexpr double start_hold_s = 2e-6;      // hold of the deck
 constexpr double start_off_s = 1e-6;       // last part of the hold, where the off currents are read
