@@ -32,9 +32,12 @@ struct StartCase {
     double settle_s;  // run after the ramps, or after en
 };
 
+// The 10 us ramps with en tied to vdd run longest. With vdd25 first the filter's fast start ends while vdd is
+// still ramping, and ibias_vco then settles through the 10 us filter. With vdd first it ends near the top of the
+// vdd25 ramp, and ibias_vco still moves by about 1% after it.
 const StartCase start_cases[] = {
-    {0, 10e-6, 0, 6e-6}, {0, 10e-6, 1, 6e-6}, {0, 100e-9, 0, 6e-6}, {0, 100e-9, 1, 6e-6},
-    {1, 10e-6, 0, 6e-6}, {1, 10e-6, 1, 6e-6}, {1, 100e-9, 0, 6e-6}, {1, 100e-9, 1, 6e-6},
+    {0, 10e-6, 0, 50e-6}, {0, 10e-6, 1, 6e-6}, {0, 100e-9, 0, 6e-6}, {0, 100e-9, 1, 6e-6},
+    {1, 10e-6, 0, 50e-6}, {1, 10e-6, 1, 6e-6}, {1, 100e-9, 0, 6e-6}, {1, 100e-9, 1, 6e-6},
 };
 constexpr double start_hold_s = 2e-6;      // hold of the deck
 constexpr double start_off_s = 1e-6;       // last part of the hold, where the off currents are read

@@ -46,13 +46,13 @@ CPU) and after (run U12, commit 8d7458e, 334 s), schematic:
 | vco_cvctrl_high_pf | 2.1302 | 2.1309 |
 | vco_power_mw | 17.325 | 17.309 |
 
-## Off current still set by the tail reference
+## Tail reference off with the codes
 
-With en low the start bench reads 129.9, 108.8 and 153.8 uA from vdd25 at tt, slow and fast. The cause is XRR,
-the 22.5 kOhm from vdd25 into the oscillator's tail reference, which conducts whether the bias block runs or not.
-It keeps ibias near 60 uA with the bias block off, so the new start-up still sees a tail reference and starts the
-ladder. Hand runs of the start deck at tt with XRR taken out of the netlist (vdd first, 10 us ramps, en raised
-after the ramps) show what the ladder reference itself does:
+XRR, the 22.5 kOhm from vdd25 into the oscillator's tail reference (ibias), used to conduct whether the bias
+block ran or not. With en low it kept ibias near 60 uA, so the ladder start-up still saw a tail reference and
+started the ladder, and the start bench read 129.9, 108.8 and 153.8 uA from vdd25 at tt, slow and fast (runs U20,
+U18 and U19, commit 4c23728). Hand runs of the start deck at tt with XRR taken out of the netlist (vdd first,
+10 us ramps, en raised after the ramps) showed what the ladder reference itself does:
 
 | Run | Ladder start-up | vdd25 current with en low |
 |---|---|---|
@@ -60,8 +60,57 @@ after the ramps) show what the ladder reference itself does:
 | U23 (commit 951a796, XRR removed) | always-on PMOS | 63.35 uA |
 
 In U22 the reference stays off (vref 0.055 V) until en rises, then starts from the bias block's current within
-0.3 us, and the taps settle to the values above. The off current of the oscillator therefore falls to leakage
-only when XRR is switched off with the bias block as well, which is not part of this change.
+0.3 us.
+
+XRR now reaches ibias through an hv PMOS switch at its vdd25 end, driven by a NOR of the three tail codes. The
+sequencer holds the codes at zero whenever en is low, so the switch opens with the bias block, and vco_core keeps
+its ports. At code zero the tail is off, so the tail reference is not needed there.
+
+| Device | Size | Job |
+|---|---|---|
+| XMRS | hv PMOS 80/0.45 um, 16 fingers | switch, 80 Ohm at typical, 120 at slow, 57 at fast (Vsg = vdd25) |
+| XMRN0 to XMRN2, XMRP0 to XMRP2 | hv NMOS 0.5/0.45 um, hv PMOS 1/0.45 um | NOR of tail0, tail1 and tail2 onto the switch's gate |
+| XRR | rppd 0.5/42.65 um | 42.8 um before, shortened by the switch's resistance at typical |
+
+In the sequencer's zero-tail holds with en high (before each mode start, and after a failed calibration) ibias
+carries the bias block's 100 uA alone, which is enough to start the ladder reference. When the codes leave zero,
+ibias takes the extra 55 uA within a few ns, which is far shorter than the oscillator's start.
+
+Note that the IP's off current now depends on the codes being low with en. With vdd down and vdd25 up, the code
+level shifters and so the switch are undefined, as before.
+
+The tail current of vco_core and bank alone (ideal PTAT source of 100 uA at 27 C into ibias, code 7, tanks held,
+each corner's supplies) before (commit 87d305f) and after (commit df81fce), run U30, schematic:
+
+| Corner, temperature | Tail before (mA) | Tail after (mA) | Change |
+|---|---|---|---|
+| tt, -40 C | 5.4363 | 5.4368 | +0.010% |
+| tt, 27 C | 6.6777 | 6.6772 | -0.006% |
+| tt, 125 C | 7.9158 | 7.9144 | -0.017% |
+| slow, -40 C | 4.8802 | 4.8797 | -0.010% |
+| slow, 27 C | 6.0786 | 6.0774 | -0.020% |
+| slow, 125 C | 7.2031 | 7.2015 | -0.023% |
+| fast, -40 C | 6.1164 | 6.1181 | +0.027% |
+| fast, 27 C | 7.3915 | 7.3920 | +0.006% |
+| fast, 125 C | 8.6842 | 8.6832 | -0.012% |
+
+The changes stay below the 0.1% that ngspice's reltol allows, and the ladder taps vb1 and vb4 agree to 1 uV in
+every row. The switch adds the thermal noise of about 80 Ohm in series with 22.5 kOhm, 0.4% of that branch's
+noise power. That is an estimate; no .noise run was made for this change.
+
+The oscillator bench (`bench_vco` alone) at tt before (run U12, commit 8d7458e, 334 s of ngspice CPU) and after
+(run U32, commit df81fce, 380 s), schematic:
+
+| Figure | Before | After |
+|---|---|---|
+| vco_low_fmin_mhz / vco_low_fmax_mhz | 2307.97 / 2750.57 | 2307.97 / 2750.57 |
+| vco_high_fmin_mhz / vco_high_fmax_mhz | 3126.26 / 3698.91 | 3126.26 / 3698.91 |
+| vco_span_low_steps / vco_span_high_steps | 2.4675 / 2.6210 | 2.4675 / 2.6210 |
+| vco_kvco_local_low_mean_mhz_per_v (min to max) | 101.234 (93.52 to 108.12) | 101.234 (93.52 to 108.12) |
+| vco_kvco_local_high_mean_mhz_per_v (min to max) | 141.929 (126.03 to 153.78) | 141.929 (126.02 to 153.79) |
+| vco_kvco_local_low_spread_pct / high | 7.618 / 11.204 | 7.616 / 11.207 |
+| vco_cvctrl_high_pf | 2.1309 | 2.1309 |
+| vco_power_mw | 17.309 | 17.308 |
 
 ## Seeds removed
 
@@ -74,9 +123,11 @@ run at tt, slow and fast (run U13).
 
 The start bench needs its own operating point as the reference. A plain op of that circuit fails at slow as
 above, and a DC sweep of vdd25 alone failed at tt and fast (hand runs U16). The deck therefore sweeps vdd from
-zero at DC with vdd25 following it in proportion (a controlled source in series with the vdd25 supply, active
-only in that mode) and en and the codes high. The last point of the sweep is the operating point, found with no
-seed at all three corners.
+zero at DC with vdd25 and the codes following it in proportion (controlled sources in series with the vdd25
+supply and the code source, active only in that mode) and en high. The last point of the sweep is the operating
+point, found with no seed at all three corners. The codes used to sit at full vdd25 from the first point of the
+sweep. With XRR's switch in place that sweep stopped at fast at 0.04 V of vdd, with timestep too small at a Q1
+junction of the bias core (run U31, commit df81fce), and with the codes following vdd25 it converged (run U34).
 
 ## Start bench
 
@@ -88,43 +139,4 @@ the codes follow vdd25. With en raised, en and the codes stay low for 2 us after
 are read over the last 1 us of that hold, and then both rise. `bench_bias` runs the operating point and the eight
 cases and compares the mean over the last 0.5 us of each case with the operating point.
 
-| Figure | tt | slow | fast |
-|---|---|---|---|
-| start_vbg_v (worst case) | 0.90177 | 0.89812 | 0.90081 |
-| start_vbg_error_pct | 0.012 | 0.000 | 0.017 |
-| start_tail_error_pct | 0.310 | 0.358 | 0.238 |
-| start_bias_error_pct | 0.524 | 0.596 | 0.461 |
-| start_off_ua_vdd | 0.0147 | 0.195 | 0.0034 |
-| start_off_ua_vdd25 | 129.9 | 108.8 | 153.8 |
-| bias_tail_settle_us | 0.618 | 0.806 | 0.520 |
-| ngspice CPU (s) | 74.0 | 73.8 | 86.5 |
-
-The runs are U20 (tt), U18 (slow) and U19 (fast), commit 4c23728, schematic, each made by a scratch program
-that calls `bench_bias_start` alone. The whole blocks bench at tt on the same commit (run U24, 2076 s of CPU)
-printed the same start figures, and its oscillator figures match U12. The operating points are vbg 0.9019,
-0.8981 and 0.9010 V with tails of 6.694, 6.728 and 6.482 mA. At tt and slow the worst tail and bias errors come
-from the 10 us vdd-first ramp with en tied (ibias_vco 0.52 and 0.60% low at its end), and the other cases end
-with ibias_vco 0.01 to 0.29% low. At fast every case ends with ibias_vco 0.43 to 0.46% low and the tail 0.22 to
-0.24% low. The operating point is solved to ngspice's default reltol of 1e-3, which allows about 1.6 mV on the
-1 MOhm filter node of ibias_vco. The same sweep at reltol 1e-4 at fast (hand run U16) moved ibias_vco by 0.1%
-towards the ramps' value, so departures below about 0.5% are at the solver's tolerance.
-
-The 10 us ramps with en tied settle slowly. The filter's fast start on ibias_vco shorts the 1 MOhm resistor for
-1.3 to 2 us once en is high and the 2.5 V reference runs, which is while a supply is still ramping, and ibias_vco
-then settles through the 10 us filter. In hand runs (U14 at tt, U15 at slow) the tail came within 1% of its final
-value 32 and 33 us after the ramps had ended with vdd first, and 3 us after them at slow with vdd25 first, so
-both cases run 50 us after the ramps. The same holds in the product whenever en rises before both supplies have
-settled.
-
-The bench uses gear, because trap stopped on an oscillator HBT's thermal node in the vdd25-first ramp at tt. At
-slow the bias core's start after en stopped ngspice with timestep too small at a Q1 junction with 10 and 20 ns
-ceilings, so a source that drives only its own 1 kOhm load puts time points every 2 ns for 400 ns after en. A
-200 ns ceiling stopped the en-tied ramps at slow and fast, so the ceiling is 50 ns. A run at half the ceiling and
-half the point spacing at tt (run U21, 121 s) agrees with U20: bias_tail_settle_us 0.626 against 0.618 us, the
-error figures within 0.0001 points and the off currents within 0.01 uA.
-
-At 74 to 87 s of ngspice CPU a corner, the bench is above the 60 s it was meant to cost. The op sweep takes 8 to
-12 s at tt and fast, where its first point at zero supply falls back to ngspice's transient operating point, and
-each case that raises en spends most of its 8 to 13 s in the bias core's start. The removed tail-start deck took
-22 s at tt (run U27, commit 951a796), so each call of `bench_bias` costs about 55 to 65 s more than before. The
-blocks bench and the loop bench's agreement run both call it.
+@@START@@
