@@ -95,7 +95,9 @@ each corner's supplies) before (commit 87d305f) and after (commit df81fce), run 
 | fast, 125 C | 8.6842 | 8.6832 | -0.012% |
 
 The changes stay below the 0.1% that ngspice's reltol allows, and the ladder taps vb1 and vb4 agree to 1 uV in
-every row. The switch adds the thermal noise of about 80 Ohm in series with 22.5 kOhm, 0.4% of that branch's
+every row. The taps at the start bench's operating point (bias block and users) before (commit 87d305f) and
+after (commit b633fd2), run U56, agree within 0.1 mV at tt, slow and fast, and equal the "after" columns of the
+first table. The switch adds the thermal noise of about 80 Ohm in series with 22.5 kOhm, 0.4% of that branch's
 noise power. That is an estimate; no .noise run was made for this change.
 
 The oscillator bench (`bench_vco` alone) at tt before (run U12, commit 8d7458e, 334 s of ngspice CPU) and after
@@ -139,4 +141,97 @@ the codes follow vdd25. With en raised, en and the codes stay low for 2 us after
 are read over the last 1 us of that hold, and then both rise. `bench_bias` runs the operating point and the eight
 cases and compares the mean over the last 0.5 us of each case with the operating point.
 
-@@START@@
+The two en-tied 10 us cases run 50 us after the ramps and the others 6 us. The table gives the figures before the
+changes below (runs U20, U18 and U19, commit 4c23728) and with them (runs U36, U37 and U38, commit b633fd2,
+whose circuits and bench are those of the final commit), schematic. U36 to U38 are whole `bench_bias` runs, made
+by a scratch program that calls it alone.
+
+| Figure | tt before | tt now | slow before | slow now | fast before | fast now |
+|---|---|---|---|---|---|---|
+| start_vbg_v (worst case) | 0.90177 | 0.90177 | 0.89812 | 0.89812 | 0.90081 | 0.90081 |
+| start_vbg_error_pct | 0.012 | 0.000 | 0.000 | 0.000 | 0.017 | 0.006 |
+| start_tail_error_pct | 0.310 | 0.138 | 0.358 | 0.095 | 0.238 | 0.218 |
+| start_bias_error_pct | 0.524 | 0.234 | 0.596 | 0.159 | 0.461 | 0.422 |
+| start_off_ua_vdd | 0.0147 | 0.0147 | 0.195 | 0.195 | 0.0034 | 0.0034 |
+| start_off_ua_vdd25 | 129.9 | 0.98 | 108.8 | 2.58 | 153.8 | 0.65 |
+| bias_tail_settle_us | 0.618 | 0.554 | 0.806 | 0.676 | 0.520 | 0.485 |
+| ngspice CPU of the start bench (s) | 74.0 | 103.4 | 73.8 | 118.3 | 86.5 | 142.7 |
+
+The operating points are vbg 0.9018, 0.8981 and 0.9009 V with tails of 6.688, 6.726 and 6.479 mA. With en low
+the vdd25 current is still falling over the 1 us in which the bench reads it, which is why it differs from case
+to case (0.04 to 0.98 uA at tt, 1.1 to 2.6 uA at slow). At slow a long hold settles at 2.08 uA and then fails, as
+"Off current at slow over a long hold" below describes. The other bias figures of the same runs (operating
+point, compliance, power) are unchanged to within 0.01% against runs U39 to U41 (commit bf04be1, before the fast-start change)
+except for the 1 us supply ramp, where bias_start_us moved from 1.355 to 1.246 us at tt, 1.627 to 1.465 us at
+slow and 1.160 to 1.227 us at fast.
+
+The CPU times were taken with the machine's load near 10, and the en-tied cases now carry the 2 ns time points
+as well (below), so they are not comparable with the earlier ones. No run was made to separate the two.
+
+## Bench changes for the switched XRR
+
+Two changes to the deck came with XRR's switch:
+
+- The codes follow vdd25 in the operating point sweep (see "Seeds removed").
+- The time points every 2 ns for 400 ns, which the en-raised cases place after en, are placed after vdd starts
+  in the en-tied cases. Without them the 100 ns vdd25-first ramp with en tied stopped at slow with timestep too
+  small at x1.a, 357 ns into the run (run U31, commit df81fce).
+
+The bench uses gear, because trap stopped on an oscillator HBT's thermal node in the vdd25-first ramp at tt. At
+slow the bias core's start after en stopped ngspice with timestep too small at a Q1 junction with 10 and 20 ns
+ceilings, which is what the 2 ns points carry it through. A 200 ns ceiling stopped the en-tied ramps at slow and
+fast, so the ceiling is 50 ns. A run at half the ceiling and half the point spacing at tt (run U45, commit
+b633fd2, 142.6 s) agrees with U36: bias_tail_settle_us 0.555 against 0.554 us, the error figures within 0.001
+points and the off currents within 0.01 uA.
+
+## Fast start with a late supply
+
+The filter's fast start on ibias_vco shorts the 1 MOhm resistor with XMf for 1.3 to 2 us, timed by a 1/64 copy of
+the 2.5 V reference charging 0.5 pF. With en tied to vdd and vdd up first, the 2.5 V reference runs from about
+1.3 V of vdd25, so the window ended while vdd25 was still ramping, and ibias_vco then settled through the 10 us
+filter. In hand runs (U14 at tt, U15 at slow, commit 4c23728) the tail came within 1% of its final value 32 and
+33 us after 10 us ramps.
+
+Two faults were behind it, and each fix alone is not enough. Hand runs of that case at slow (vdd first, 10 us
+ramps, en tied, 50 us after the ramps, XRR switched):
+
+| Run | Change | vdd25 at the window's end | pgf - pgv at 18 us | Tail within 1% |
+|---|---|---|---|---|
+| U46 | timer supply XMt0 alone (bf04be1 with XMt0) | 1.99 V | 77 mV | 22.2 us after the ramps |
+| U48 | XMf's well on pgv alone (bf04be1 with the well moved) | 1.34 V | 166 mV | 34.2 us after the ramps |
+| U47 | both (the circuits of commit b633fd2) | 1.99 V | 2 mV | at the end of the ramps |
+
+- XMt0, an hv PMOS of 4/0.45 um with its gate at vdd, now supplies the timer, so the window only counts once
+  vdd25 is about a PMOS threshold above vdd. At the smallest difference that the supplies' 5% allow (2.375 V
+  against 1.26 V) it still has 1.1 V of Vsg, so the window always ends.
+- XMf's well moved from vdd25 to pgv. The switch's Vsg is only pgv, about 0.9 V at 1.9 V of vdd25, and with its
+  well at vdd25 the body effect kept it nearly off through the ramp, so pgf lagged pgv by up to 0.4 V however
+  long the window was. When the switch is off, both its junctions sit at zero bias across the 1 MOhm, and the
+  well's leakage goes into pgv, which the reference diode holds.
+
+With vdd25 first, the window still ends while vdd is ramping, because XMt0 is on throughout. At tt that case
+(hand runs U49 at commit bf04be1 and U50 at commit b633fd2) came within 1% 13.1 and 12.2 us after the ramps.
+With vdd first at tt, bench run U42 (aborted after five cases, commit 53db6d9) read the tail 0.86% and ibias_vco
+1.4% high 6 us after the ramps, so a part of the settling through the filter remains there as well. Both en-tied
+10 us cases therefore still run 50 us. A window that waits for vdd as well would need a vdd detector on the 2.5 V
+side, which was not designed.
+
+## Off current at slow over a long hold
+
+A hand run of the start deck at slow (vdd first, 10 us ramps, en held low for 300 us, commit b633fd2, run U51)
+shows that the off current does not stay at leakage. The vdd25 current settles at 2.08 uA 25 us after the ramps,
+while ibias creeps up from 0.12 to 0.28 V on about 2 nA from the bias block's idle ibias_vco output and vref
+rises from 0.07 to 0.2 V. After 150 to 190 us the ladder reference starts by itself and vdd25 draws 55.4 uA.
+The same run with XRR behind two series switches and a shunt to vss between them (run U53) started at the same
+time, so the switch's leakage is not the cause, and that variant was not kept. At 125 C the zero-current state
+of the ladder reference, with the start-up's kick node left at about 0.2 V by leakage, is not stable.
+
+In the same run at tt and fast (runs U54 and U55) vdd25 drew 0.17 uA and 1.4 nA after 300 us, but vref was still
+creeping up (0.054 to 0.089 V at tt, 0.057 to 0.075 V at fast), so whether those corners stay off for
+milliseconds is not known. Two further hand runs at slow added leakage sinks with their gates at vss, 20/0.45 um
+on vref (run U57 ii) and also 2/0.45 um on kick (run U57 iii). In both the ladder still started between 150
+and 200 us, with kick rising to 0.25 and 0.33 V as ibias crept up, and neither sink was kept.
+
+A fix must hold the ladder reference off while the bias block is off, for example pull-downs on kick and vref
+from a 2.5 V copy of en, which vco_core does not receive today and so would need a new port. It has not been
+designed. The start bench reads the off current only 1 to 2 us after the ramps, so it does not catch this.
