@@ -214,6 +214,8 @@ Xvco1 ibias_vco pgf pcv vdd25 bias_source25
 Xvco2 ibias_vco pgf pcv vdd25 bias_source25
 Xvco3 ibias_vco pgf pcv vdd25 bias_source25
 Xvco4 ibias_vco pgf pcv vdd25 bias_source25
+* off clamp, so the idle outputs' leakage cannot creep up the oscillator's tail reference and start its ladder
+XMvo ibias_vco enb vss vss sg13_hv_nmos w=0.5u l=0.45u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * ibias_vco noise filter, 1 MOhm into 10 pF, about 17 kHz
 * The oscillator moves by 0.24 to 0.44 MHz a uA of this line, so the PTAT reference's noise must be cut well

@@ -76,6 +76,10 @@ XMP1 pref pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u
 XMP2 vref pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XMPL vb4 pref vdd25 vdd25 sg13_hv_pmos w=5u l=1u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 XCREF vref vss cap_cmim w=10u l=10u
+* vref leakage sink, gate at vss, so the zero-current state holds with the bias block off
+* At slow (125 C) the loop's own leakage raised vref until the reference started by itself some 150 us after en
+* fell. Wide so that its leakage beats XMP2's at zero current; with the reference running it takes a few nA.
+XMVL vref vss vss vss sg13_hv_nmos w=200u l=0.45u ng=40 as=68p ad=68p ps=280u pd=280u
 
 * Start-up, released once the reference runs
 * The loop also holds at zero current. A copy of the tail reference pulls kick up while vref is low, and kick
