@@ -142,28 +142,29 @@ are read over the last 1 us of that hold, and then both rise. `bench_bias` runs 
 cases and compares the mean over the last 0.5 us of each case with the operating point.
 
 The two en-tied 10 us cases run 50 us after the ramps and the others 6 us. The table gives the figures before the
-changes below (runs U20, U18 and U19, commit 4c23728) and with them (runs U36, U37 and U38, commit b633fd2,
-whose circuits and bench are those of the final commit), schematic. U36 to U38 are whole `bench_bias` runs, made
-by a scratch program that calls it alone.
+changes below (runs U20, U18 and U19, commit 4c23728) and with them (run U62 at tt, slow and fast, commit
+47c11cc), schematic. U62 is made of whole `bench_bias` runs, by a scratch program that calls it alone.
 
 | Figure | tt before | tt now | slow before | slow now | fast before | fast now |
 |---|---|---|---|---|---|---|
 | start_vbg_v (worst case) | 0.90177 | 0.90177 | 0.89812 | 0.89812 | 0.90081 | 0.90081 |
-| start_vbg_error_pct | 0.012 | 0.000 | 0.000 | 0.000 | 0.017 | 0.006 |
-| start_tail_error_pct | 0.310 | 0.138 | 0.358 | 0.095 | 0.238 | 0.218 |
-| start_bias_error_pct | 0.524 | 0.234 | 0.596 | 0.159 | 0.461 | 0.422 |
+| start_vbg_error_pct | 0.012 | 0.000 | 0.000 | 0.000 | 0.017 | 0.005 |
+| start_tail_error_pct | 0.310 | 0.126 | 0.358 | 0.087 | 0.238 | 0.177 |
+| start_bias_error_pct | 0.524 | 0.214 | 0.596 | 0.146 | 0.461 | 0.343 |
 | start_off_ua_vdd | 0.0147 | 0.0147 | 0.195 | 0.195 | 0.0034 | 0.0034 |
 | start_off_ua_vdd25 | 129.9 | 0.98 | 108.8 | 2.58 | 153.8 | 0.65 |
-| bias_tail_settle_us | 0.618 | 0.554 | 0.806 | 0.676 | 0.520 | 0.485 |
-| ngspice CPU of the start bench (s) | 74.0 | 103.4 | 73.8 | 118.3 | 86.5 | 142.7 |
+| bias_tail_settle_us | 0.618 | 0.553 | 0.806 | 0.676 | 0.520 | 0.484 |
+| ngspice CPU of the start bench (s) | 74.0 | 94.2 | 73.8 | 96.5 | 86.5 | 117.0 |
 
 The operating points are vbg 0.9018, 0.8981 and 0.9009 V with tails of 6.688, 6.726 and 6.479 mA. With en low
 the vdd25 current is still falling over the 1 us in which the bench reads it, which is why it differs from case
-to case (0.04 to 0.98 uA at tt, 1.1 to 2.6 uA at slow). At slow a long hold settles at 2.08 uA and then fails, as
-"Off current at slow over a long hold" below describes. The other bias figures of the same runs (operating
-point, compliance, power) are unchanged to within 0.01% against runs U39 to U41 (commit bf04be1, before the fast-start change)
-except for the 1 us supply ramp, where bias_start_us moved from 1.355 to 1.246 us at tt, 1.627 to 1.465 us at
-slow and 1.160 to 1.227 us at fast.
+to case (0.04 to 0.98 uA at tt, 1.1 to 2.6 uA at slow, 0.02 to 0.65 uA at fast). How it goes on over a long hold
+is described under "Off state at slow over a long hold". The other bias figures of the same runs (operating
+point, compliance, power) are unchanged to within 0.01% against runs U39 to U41 (commit bf04be1, before the
+fast-start change), except for the 1 us supply ramp, where bias_start_us moved from 1.355 to 1.246 us at tt,
+1.627 to 1.465 us at slow and 1.160 to 1.227 us at fast. Runs U36 to U38 (commit b633fd2, before the off-state
+fix) gave the same figures as U62 within 0.02 points, except start_tail_error_pct and start_bias_error_pct at
+fast (0.218 and 0.422).
 
 The CPU times were taken with the machine's load near 10, and the en-tied cases now carry the 2 ns time points
 as well (below), so they are not comparable with the earlier ones. No run was made to separate the two.
@@ -216,22 +217,46 @@ With vdd first at tt, bench run U42 (aborted after five cases, commit 53db6d9) r
 10 us cases therefore still run 50 us. A window that waits for vdd as well would need a vdd detector on the 2.5 V
 side, which was not designed.
 
-## Off current at slow over a long hold
+## Off state at slow over a long hold
 
-A hand run of the start deck at slow (vdd first, 10 us ramps, en held low for 300 us, commit b633fd2, run U51)
-shows that the off current does not stay at leakage. The vdd25 current settles at 2.08 uA 25 us after the ramps,
-while ibias creeps up from 0.12 to 0.28 V on about 2 nA from the bias block's idle ibias_vco output and vref
-rises from 0.07 to 0.2 V. After 150 to 190 us the ladder reference starts by itself and vdd25 draws 55.4 uA.
-The same run with XRR behind two series switches and a shunt to vss between them (run U53) started at the same
-time, so the switch's leakage is not the cause, and that variant was not kept. At 125 C the zero-current state
-of the ladder reference, with the start-up's kick node left at about 0.2 V by leakage, is not stable.
+The start bench reads the off current only 1 to 2 us after the ramps. Hand runs of the start deck at slow (vdd
+first, 10 us ramps, en held low for 300 us) showed that the ladder reference did not stay off. At commit b633fd2
+(run U51) vdd25 drew 2.08 uA from 25 us after the ramps, while ibias crept from 0.12 to 0.28 V on about 2 nA from
+the bias block's idle ibias_vco output, kick sat near 0.2 V and vref rose from 0.07 to 0.2 V. After 150 to 190 us
+the ladder reference started by itself and vdd25 drew 55.4 uA. At 125 C the reference's own leakage loop has no
+stable zero-current state, and the creeping ibias feeds its start-up as well. Each fix alone failed:
 
-In the same run at tt and fast (runs U54 and U55) vdd25 drew 0.17 uA and 1.4 nA after 300 us, but vref was still
-creeping up (0.054 to 0.089 V at tt, 0.057 to 0.075 V at fast), so whether those corners stay off for
-milliseconds is not known. Two further hand runs at slow added leakage sinks with their gates at vss, 20/0.45 um
-on vref (run U57 ii) and also 2/0.45 um on kick (run U57 iii). In both the ladder still started between 150
-and 200 us, with kick rising to 0.25 and 0.33 V as ibias crept up, and neither sink was kept.
+| Run | Change on top of commit b633fd2 | vdd25 after 300 us with en low |
+|---|---|---|
+| U51 | none | 55.4 uA, started at 150 to 190 us |
+| U53 | XRR behind two series switches with a shunt to vss between them | 55.4 uA |
+| U57 ii | leakage sink of 20/0.45 um (gate at vss) on vref | 55.4 uA |
+| U57 iii | that and a 2/0.45 um sink on kick | 55.4 uA |
+| U58 a | ibias_vco clamped to vss while en is low | 55.4 uA |
+| U58 b | the clamp and the kick sink | 55.4 uA |
+| U59 c | sink of 200/0.45 um on vref | 55.4 uA, started by 150 us |
+| U59 d | that sink and the clamp (commit 47c11cc) | 2.08 uA, vref falling to 8 mV |
 
-A fix must hold the ladder reference off while the bias block is off, for example pull-downs on kick and vref
-from a 2.5 V copy of en, which vco_core does not receive today and so would need a new port. It has not been
-designed. The start bench reads the off current only 1 to 2 us after the ramps, so it does not catch this.
+Commit 47c11cc therefore adds both:
+
+| Device | Block | Size | Job |
+|---|---|---|---|
+| XMVL | vco_core | hv NMOS 200/0.45 um, 40 fingers, gate at vss | leakage on vref beats XMP2's at zero current |
+| XMvo | bias | hv NMOS 0.5/0.45 um, gate at enb | holds ibias_vco at vss while en is low |
+
+With the reference running, XMVL takes a few nA from vref. In the vco_core check of run U30 repeated on commit
+47c11cc (run U60) the tail is unchanged and the taps move by at most 0.12 mV (vb4 at fast and 125 C), and the taps
+at the start bench's operating point (run U61) equal those of U56 at every corner. XMvo is off with en high.
+
+The same 300 us hold on commit 47c11cc (run U63, 37 to 40 s of CPU each):
+
+| Corner | vdd25 at 25 us | vdd25 at 300 us | vref at 300 us | Trend of vref |
+|---|---|---|---|---|
+| tt | 0.081 uA | 0.168 uA | 51 mV | rising, 33 to 51 mV |
+| slow | 2.20 uA | 2.08 uA | 8 mV | falling |
+| fast | 0.052 uA | 0.0014 uA | 45 mV | rising, 34 to 45 mV |
+
+At slow the reference now stays off. At tt and fast vref still creeps up, more slowly than at slow before the fix
+(at tt it went from 54 to 89 mV over the same time at commit b633fd2, run U54), so whether they stay off for
+milliseconds was not simulated. The 2.08 uA at slow and 0.17 uA at tt were not broken down by device. At tt the
+vdd25 current rises from 0.02 uA at 50 us to 0.17 uA at 200 us, as it did before the fix.
