@@ -97,8 +97,9 @@ each corner's supplies) before (commit 87d305f) and after (commit df81fce), run 
 The changes stay below the 0.1% that ngspice's reltol allows, and the ladder taps vb1 and vb4 agree to 1 uV in
 every row. The taps at the start bench's operating point (bias block and users) before (commit 87d305f) and
 after (commit b633fd2), run U56, agree within 0.1 mV at tt, slow and fast, and equal the "after" columns of the
-first table. The switch adds the thermal noise of about 80 Ohm in series with 22.5 kOhm, 0.4% of that branch's
-noise power. That is an estimate; no .noise run was made for this change.
+first table. In triode the switch's channel noise is that of its 80 Ohm, and XRR was shortened by as much, so the
+branch's thermal noise stays that of 22.5 kOhm to first order. That is an estimate; no .noise run was made for
+this change.
 
 The oscillator bench (`bench_vco` alone) at tt before (run U12, commit 8d7458e, 334 s of ngspice CPU) and after
 (run U32, commit df81fce, 380 s), schematic:
@@ -113,6 +114,10 @@ The oscillator bench (`bench_vco` alone) at tt before (run U12, commit 8d7458e, 
 | vco_kvco_local_low_spread_pct / high | 7.618 / 11.204 | 7.616 / 11.207 |
 | vco_cvctrl_high_pf | 2.1309 | 2.1309 |
 | vco_power_mw | 17.309 | 17.308 |
+
+Run U64 (commit 47c11cc, with the vref sink of "Off state at slow over a long hold", 387 s) printed the same
+figures as U32 to the digits shown, and the same start figures (vco_start_low_mhz 2488.96, vco_start_high_mhz
+3362.02, both starts in the wanted mode).
 
 ## Seeds removed
 
