@@ -249,7 +249,11 @@ Commit 47c11cc therefore adds both:
 | XMVL | vco_core | hv NMOS 200/0.45 um, 40 fingers, gate at vss | leakage on vref beats XMP2's at zero current |
 | XMvo | bias | hv NMOS 0.5/0.45 um, gate at enb | holds ibias_vco at vss while en is low |
 
-With the reference running, XMVL takes a few nA from vref. In the vco_core check of run U30 repeated on commit
+With the reference running, XMVL takes a few nA from vref. The start bench raises the codes with en, so the
+sequencer's zero-tail hold, where the ladder reference must start on the bias block's 100 uA alone against the
+sink, was run by hand at slow and fast (run U65, commit 47c11cc, the en-raised vdd-first 10 us case with the
+codes held low). vref ran 0.5 and 0.3 us after en, and vb4 reached its operating point (1.6372 and 1.6799 V)
+within 4 us. In the vco_core check of run U30 repeated on commit
 47c11cc (run U60) the tail is unchanged and the taps move by at most 0.12 mV (vb4 at fast and 125 C), and the taps
 at the start bench's operating point (run U61) equal those of U56 at every corner. XMvo is off with en high.
 
