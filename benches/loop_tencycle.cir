@@ -44,6 +44,10 @@ if listonly > 0.5
   quit
 end
 option method=trap
+
+* Solve with KLU. At typical it found the held operating point without gmin stepping (9 s of CPU instead of about
+* 200 s) and took 6% less CPU a time point.
+option klu
 if fitonly > 0.5
   tran $&tmax $&tfit 0 $&tmax
   wrdata loop_standin_fit.txt v(t1p)-v(t1n) v(vctrl)

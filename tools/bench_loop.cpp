@@ -460,7 +460,8 @@ std::string node_lines(const std::string& card, const std::vector<std::pair<std:
 
 // Divider state as .ic lines on the loop's divider
 // Leave the coupling capacitors' inner nodes free, because they sit on the tank, whose common mode differs from the
-// drive of the divider run; holding them would feed the tank a large current through its coil.
+// drive of the divider run; holding them would feed the tank a large current through its coil. Leave ckbias free
+// as well, because KLU refuses an initial condition on a node that only resistors reach.
 std::string divider_state_lines(const Corner& corner, const LoopChannel& channel, double& cpu_s)
 {
     cpu_s += run_bench_deck(corner, "loop_divider_state", "loop_divider_state",
@@ -468,7 +469,8 @@ std::string divider_state_lines(const Corner& corner, const LoopChannel& channel
     std::vector<std::pair<std::string, double>> held;
     for (const auto& node : last_node_voltages(run_path(corner, "loop_divider_state.raw"))) {
         const std::string& name = node.first;
-        if (name.rfind("xdiv.", 0) != 0 || name.rfind("xdiv.xcc1.", 0) == 0 || name.rfind("xdiv.xcc2.", 0) == 0)
+        if (name.rfind("xdiv.", 0) != 0 || name.rfind("xdiv.xcc1.", 0) == 0 || name.rfind("xdiv.xcc2.", 0) == 0 ||
+            name == "xdiv.ckbias")
             continue;
         held.emplace_back("xpll." + name, node.second);
     }
