@@ -63,7 +63,8 @@ of the folder whose ten-cycle deck stops after 20 ps:
 With `rshunt=1e12` the same deck also converged at typical (12 s) and slow (91 s). KLU was then tried in the
 loop bench at fast and lost the stand-in fit's operating point (gmin and source stepping failed with a singular
 matrix at the oscillator's tail), and a hand run of that deck with KLU was still in gmin stepping after three
-minutes, where the deck with the shunt alone converged in 113 s. The loop decks keep the default solver. A node that only
+minutes, where the deck with the shunt alone converged in 113 s. The loop decks kept the default solver then. The ten-cycle deck and the stand-in fit later moved to KLU, with the
+divider's ckbias no longer held ("CI time of the blocks and pump benches", section "Ten-cycle run"). A node that only
 junctions reach has no conductance while those junctions are off, and the guess's nodesets, solved on the loop
 without its divider, start some of them there. The ten-cycle deck now carries the 1 TΩ shunt, which leaks
 0.6 pA from vctrl. It does not remove the zero-current states, so the start-up circuits named above remain the

@@ -224,3 +224,51 @@ with an empty HOME. After 49 minutes its three loop runs were still in their set
 1.65 µs, and the run was stopped at 57 minutes when the session ended. On this machine, then, CI takes well over the 45 minutes that the landing's run of the same code kept (S11,
 44.4 minutes). Under CI's load every ngspice run here takes about twice its CPU time on an idle machine (the loop's
 stand-in fit took 442 to 483 s of CPU in run S13, a clean-clone `.ci/run` of a version with the drawn bank that was stopped after 40 minutes, and 247 s by hand on an idle machine).
+
+## Ten-cycle run
+
+The ten-cycle run and the stand-in fit are the loop bench's transistor runs. Each starts from an operating point
+held by seeds (the divider's state as `.ic`, the first guess as `.nodeset`, a 1 TΩ shunt on every node) and runs
+at a 5 ps ceiling. Runs K1 and K15 to K17 below were made on this machine while other benches ran, with a load
+average of 8 to 11 on its 8 cores, so their CPU times are longer than on an idle machine. Each compares versions
+under the same load, not against the figures of earlier sections.
+
+Run K1 is the loop bench's transistor part at typical on commit 951a796 (schematic): the fits, the preparation
+and the ten-cycle run, without the settling run and the comparison. It spent 299.1 s in the stand-in fit, 43.9 s
+in the preparation (divider state 27.6 s, guess 12.4 s, HBT listing 3.9 s) and 1642.3 s in the ten-cycle run.
+
+### Where the time goes
+
+Runs K15 and K16 repeat K1's stand-in fit deck by hand in a copy of its run folder, with KLU and with ngspice's
+default solver (Sparse 1.3). ngspice's own account (`rusage all`) splits them:
+
+| Part | KLU, K15 (s) | Sparse, K16 (s) |
+|---|---|---|
+| Operating point | 9.2, no stepping | 207.9, dynamic gmin stepping |
+| Transient, 14 ns, 2,834 points | 153.7 | 163.3 |
+| of which device evaluation | 132.1 | 135.1 |
+| of which matrix factor and solve | 10.4 | 18.1 |
+| Whole run, user CPU | 144.6 | 339.7 |
+| Loaded oscillator, 6 to 14 ns | 3393.535 MHz at 0.6449 V | 3393.534 MHz at 0.6449 V |
+
+The transient's time goes into evaluating the devices, 86% of it, so no solver can gain much there. KLU's
+transient is 6% faster, below the 10% that a solver change has to gain. The operating point is another matter.
+With the seeds of K1 and the detector's own latch seeds, KLU solved it directly in 9.2 s, where the default
+solver needed dynamic gmin stepping for 208 s. The same 208 s is spent again in the ten-cycle run, which solves
+the same operating point. In K15 the divider's ckbias carried no `.ic`, since KLU refuses one there. Run K17, the
+default solver with that hold left out as well, went into dynamic gmin stepping again and was stopped after
+119 s, so the gain is KLU's and not the missing hold's.
+
+### Cuts tried
+
+| Cut | Runs | Result | Kept |
+|---|---|---|---|
+| Start without seeds, from the supplies or from en, to drop the guess deck, the divider-state run and the guess retry | K7 to K14 | no start got past 149 ns or found an operating point ("Start of the ten-cycle transistor run", section "Starts without seeds") | no |
+| KLU for the stand-in fit and the ten-cycle run | K15 to K17, K1 against K21 | see below | yes |
+| An earlier first pause | none | the pause waits for the modulator's first 8 divider edges at P = 0 (144 oscillator cycles and 3.5 ns), which a deck cannot shorten | no |
+| Block cost, one block at a time replaced by its stand-in | none | not run for lack of time | |
+| Larger step ceiling | none | not tried, as required | |
+
+Moving the first pause earlier needs a modulator that starts with its pipeline filled (the MASH in d_cosim and its
+wrapper), which this work did not change. At typical the 46.5 ns before the pause are about a third of the run's
+143.7 ns.

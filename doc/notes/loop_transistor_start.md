@@ -14,6 +14,10 @@ ngspice run.
 | loop_guess | whole loop from a copy of the pll level without its divider line (loop_pll_nodiv.sp in the run folder), `op` | node voltages as a first guess |
 | loop_tencycle | whole loop, `.ic` on the divider's nodes, `.nodeset` on the rest, transient without `uic` | the ten-cycle run |
 
+The detector's two latches (hold and the phase-error flag) carry no `.ic` or `.nodeset` of their own any more. The
+ten-cycle deck and the stand-in fit solve with KLU, and the divider's ckbias is left out of the `.ic` lines,
+because KLU refuses an initial condition on a node that only resistors reach.
+
 The `.ic` values hold the divider's nodes only while ngspice solves the operating point. The transient
 therefore starts from a solution of the whole circuit, device-internal nodes included, and no element is added
 to the IP. At typical the bias starts at its operating point (vbg 0.802 V), the oscillator swings from the first
@@ -52,13 +56,63 @@ would start before the pause, ngspice quits and the bench stops with a message. 
 | whole-loop operating point | gmin stepping, source stepping and the transient operating point fail |
 | operating point without the divider, `.ic` on every node, `uic` | stops at the first time point, "temperature limiting function received NaN" |
 | power-up from zero, supplies ramped over 1 ns, `uic` | runs, but needs more than 200 ns before the loop can be released |
-| KLU with the `.ic` holds | refuses `.ic` on a node that only resistors reach (the divider's ckbias) |
+| KLU with the `.ic` holds | refuses `.ic` on a node that only resistors reach (the divider's ckbias), so ckbias is not held |
 
 The divider has no stable DC state. With the tank at rest, the capacitive coupling gives both clock inputs the
 same bias, and the CML stages then oscillate on their own. The divider run shows this after its drive stops.
 
 With `uic`, every node without an `.ic` starts at zero, and so do the internal nodes of the HBT and PSP models.
 The first time point then sees junctions forward biased by volts.
+
+## Starts without seeds
+
+The aim was a start with no `.nodeset`, no divider `.ic` and no `rshunt`, either from the supplies (a ramp from
+zero, where the first point needs no operating point) or from en after an all-off operating point. Every trial
+below used the stand-in fit's deck and parameters of run K1 at typical (code 7, vpre 0.6474 V), the detector
+without its latch seeds, and no `rshunt`. None of them reached a state that the ten-cycle run could start from, so
+the bench still starts from the held operating point above. A start without seeds needs the start-ups of the
+bias block and of the detector's latches, and the operating point must then be shown at typical, slow and fast
+again.
+
+| Run | Start | Result | CPU (s) |
+|---|---|---|---|
+| K7 | operating point, no seed | dynamic and true gmin stepping, source stepping and the transient operating point fail | 55 |
+| K14 | the same with KLU | the same, with singular matrices at a cascode node of the bias block's 2.5 V mirrors (xcml23.mid) and in the detector's count flops | 37 |
+| K13 | operating point with en low, en rising at 1 ns | the same three methods fail | 68 |
+| K12 | ngspice's transient operating point (`optran 0 0 0 1n 3u 1u`, supplies ramped over 1 µs) | "Transient op failed, timestep too small" | 21 |
+| K8 | supplies ramped from zero over 1 ns with `uic`, oscillator tails off, quiet ceiling 6.4 ns | stops at 148.8 ns, "Timestep too small" at the output buffer's cascode HBT (xout.xq6) | 38 |
+| K9 | as K8, quiet ceiling 400 ps | stops at 148.9 ns at the same HBT | 48 |
+| K10 | as K8, Gear for the quiet part | stops at 148.4 ns at the same HBT | 46 |
+| K11 | as K8, every npn13G2 with `selft=0` (a trial only) | stops at 148.8 ns at the bias block's xq1a, without the NaN message | 49 |
+
+In K8 to K11 the quiet part is cheap (268 time points for the first 149 ns). The bias block stays off until about
+90 ns, as its weak start-up intends, and vbg then rises to 1.08 to 1.11 V within 15 ns. Meanwhile vctrl falls from
+1.16 V to 0.05 V, because the preset buffer has no current, and it is still moving (0.39 V at 137 ns, then falling)
+when the run stops. The divider's output stays high, so the divider does not oscillate on its own while its bias
+comes up. The stop at 148 to 149 ns did not move with the ceiling, the integration method or the HBTs'
+self-heating, so it comes from the circuit's own start and not from the step. Its cause was not found. Even
+without the stop, the bias block's fast start keeps its filter shorted for 1.3 to 2 µs, and vctrl must settle
+at the preset again, so the start would have to run well past 300 ns.
+
+## Changing the step ceiling during a run
+
+A transient without its own tmax takes (tstop − tstart)/50 as its ceiling when the variable nostepsizelimit is
+set, and tstep when it is not. ngspice repeats this rule each time a paused run resumes, so a run can start at a
+large ceiling and go on at tstep:
+
+    set nostepsizelimit
+    stop when time > 5n
+    tran 5p 10n
+    unset nostepsizelimit
+    delete all
+    resume
+
+Run K18 (a 1 GHz RLC deck) shows it. Before the pause the steps grew to 162 ps (ceiling 200 ps), and after it
+every step but the first (13.3 ps) stayed at or under 5 ps, 999 steps over the last 5 ns. The quiet ceiling then
+follows the run's length and cannot be set on its own (for the ten-cycle run it would be 3 ns or more). A snapshot (`snsave`, then `snload` of a deck with another tmax) does not help,
+because the resumed run keeps the saved ceiling (run K19: 141 ps steps after the load where 5 ps was asked),
+and snsave does not handle XSPICE devices such as the modulator, by ngspice's own warning text. The switch was not needed in the end, because no
+start without seeds got past 149 ns.
 
 In a power-up from zero the bias block starts slowly by design. Its start-up pull-up carries 0.2 to 0.5 uA,
 and its kick must pull the mirror gates against the 40 um by 40 um compensation capacitor. The block was off
