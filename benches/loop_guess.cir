@@ -19,6 +19,9 @@ Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 modea modeb vdd vdd vdd pc0 pc1 pc2 pc3
 * Hold the missing divider's output low, so that no gate floats
 Vguess div 0 0
 
+* Start the detector's two latches clear, because at slow this operating point is not found with both left free
+.nodeset v(xpll.xpfd.hold)=0 v(xpll.xpfd.perrq)=0
+
 * Solve the guess at tguess, 27 C unless the bench asks for the corner's own temperature, because at 125 C its own
 * operating point fails
 .param tguess=27

@@ -26,6 +26,11 @@ Xpll ref div p0 p1 p2 p3 bc0 bc1 bc2 bc3 modea modeb vdd vdd vdd pc0 pc1 pc2 pc3
 
 .include loop_hold.inc
 
+* Hold the detector's two latches clear while the operating point is solved
+* The detector's netlist no longer seeds them. Without this hold the operating point needed dynamic and then true
+* gmin stepping at typical, where with it KLU solves it directly.
+.ic v(xpll.xpfd.hold)=0 v(xpll.xpfd.perrq)=0
+
 * 1 Tohm from every node to ground, so that no node that only junctions reach is singular in the first Newton
 * steps. Without it the operating point at fast failed in CI run S10. With it the same deck's operating point
 * converged at every corner in hand runs (doc/notes/bias_tail_start_op.md). It leaks 0.6 pA from vctrl.
