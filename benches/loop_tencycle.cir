@@ -12,9 +12,9 @@
 * the step ceiling. With fitonly 1 the run stops under preset at tfit and writes the tank and vctrl for the
 * oscillator stand-in's fit.
 .param fref=125e6 tref=2e-9 trelease=1e-6 vpre=0.617 bandcode=7 pumpcode=20 lowmode=0
-.param tplace=46.5e-9 tphase=0.5e-9 cycles=10 nchannel=27.2 tmax=5e-12 listonly=0 fitonly=0 tfit=14e-9
+.param tplace=46.5e-9 tphase=0.5e-9 cycles=10 nchannel=27.2 tmax=5e-12 listonly=0 fitonly=0 tfit=14e-9 klu=1
 .csparam fref={fref} tplace={tplace} tphase={tphase} cycles={cycles} nchannel={nchannel} tmax={tmax}
-.csparam listonly={listonly} fitonly={fitonly} tfit={tfit}
+.csparam listonly={listonly} fitonly={fitonly} tfit={tfit} klu={klu}
 .csparam vsupply={vdd}
 .include inc/loop_stimulus.cir
 .include inc/mash_cosim.cir
@@ -50,9 +50,12 @@ if listonly > 0.5
 end
 option method=trap
 
-* Solve with KLU. At typical it found the held operating point without gmin stepping (9 s of CPU instead of about
-* 200 s) and took 6% less CPU a time point.
-option klu
+* Solve with KLU where klu is 1. At typical it found the held operating point without gmin stepping (9 s of CPU
+* instead of about 200 s) and took 6% less CPU a time point. At fast its gmin stepping failed with a singular
+* matrix at the oscillator's tail, so the bench keeps the default solver there.
+if klu > 0.5
+  option klu
+end
 if fitonly > 0.5
   tran $&tmax $&tfit 0 $&tmax
   wrdata loop_standin_fit.txt v(t1p)-v(t1n) v(vctrl)
