@@ -264,7 +264,7 @@ default solver with that hold left out as well, went into dynamic gmin stepping 
 | Cut | Runs | Result | Kept |
 |---|---|---|---|
 | Start without seeds, from the supplies or from en, to drop the guess deck, the divider-state run and the guess retry | K7 to K14 | no start got past 149 ns or found an operating point ("Start of the ten-cycle transistor run", section "Starts without seeds") | no |
-| KLU for the stand-in fit and the ten-cycle run | K15 to K17, K1 against K21 | see below | yes |
+| KLU for the stand-in fit and the ten-cycle run | K15 to K17, K1 against K22, K23 | 20% less CPU at typical with the same figures, failed at fast | yes, but on fast transistors |
 | An earlier first pause | none | the pause waits for the modulator's first 8 divider edges at P = 0 (144 oscillator cycles and 3.5 ns), which a deck cannot shorten | no |
 | Block cost, one block at a time replaced by its stand-in | none | not run for lack of time | |
 | Larger step ceiling | none | not tried, as required | |
@@ -272,3 +272,25 @@ default solver with that hold left out as well, went into dynamic gmin stepping 
 Moving the first pause earlier needs a modulator that starts with its pipeline filled (the MASH in d_cosim and its
 wrapper), which this work did not change. At typical the 46.5 ns before the pause are about a third of the run's
 143.7 ns.
+
+### KLU, checked against the run it replaces
+
+Run K22 (commit 721a110) is K1 again with KLU, the divider's ckbias not held, and the detector's two latches held
+clear by the ten-cycle deck instead of the detector's netlist ("Start of the ten-cycle transistor run"). The
+latch hold is needed, because without it the loop's operating point at typical went through dynamic and then true
+gmin stepping with KLU and had not converged after 8 minutes (run K2), and the guess at slow failed (run K3).
+
+| Figure | K1, before | K22, KLU |
+|---|---|---|
+| tencycle_count_errors | 0 | 0 |
+| tencycle_correction_mv | 104.403 | 104.404 |
+| power_mw | 53.0834 | 53.0834 |
+| hbt_vce_max_v | 1.18497 | 1.18496 |
+| loaded oscillator under preset | 3393.534 MHz at 0.6449 V | 3393.535 MHz at 0.6449 V |
+| standin_error_pct | 0.00258265 | 0.00258259 |
+| stand-in fit, CPU (s) | 299.1 | 144.0 |
+| ten-cycle deck, CPU (s) | 1642.3 | 1403.0 |
+
+The figures agree, and the two runs together took 394 s (20%) less CPU at typical, most of it from operating
+points solved without gmin stepping. At fast KLU's gmin stepping failed at the oscillator's tail (run K23), as in
+an earlier trial, so the deck keeps the default solver on fast transistors (commit 8f4a010).

@@ -14,7 +14,12 @@ ngspice run.
 | loop_guess | whole loop from a copy of the pll level without its divider line (loop_pll_nodiv.sp in the run folder), `op` | node voltages as a first guess |
 | loop_tencycle | whole loop, `.ic` on the divider's nodes, `.nodeset` on the rest, transient without `uic` | the ten-cycle run |
 
-The detector's two latches (hold and the phase-error flag) carry no `.ic` or `.nodeset` of their own any more. The
+The detector's two latches (hold and the phase-error flag) carry no `.ic` or `.nodeset` in the detector's netlist
+any more. The ten-cycle deck holds both clear with an `.ic` of its own, and the guess deck seeds them with a
+`.nodeset`, so that this bench starts as it did before. Without them the guess at slow found no operating point
+(run K3, "Transient op failed" after 320 s of CPU), and at typical the loop's operating point went through
+dynamic and then true gmin stepping and had not converged when runs K2 and K21 were stopped, after 8 and 4
+minutes. The
 ten-cycle deck and the stand-in fit solve with KLU, and the divider's ckbias is left out of the `.ic` lines,
 because KLU refuses an initial condition on a node that only resistors reach.
 
@@ -143,3 +148,39 @@ The fast row was run with the guess solved at −40 C, before the guess was move
 Every counted divider period holds the modulus sent to within 0.025 oscillator cycles at every corner. The moduli of
 the ten periods are 27, 29, 25, 28, 27, 27, 29, 25, 28 and 27. vctrl falls from 0.617 V at the release to
 0.546 V over the ten cycles, which slows the oscillator whose divider edge leads the reference by 0.53 ns.
+
+## Runs with KLU and without the detector's own seeds
+
+The runs below are `characterise loop` at each corner, limited to its transistor part (the fits, the preparation
+and the ten-cycle run; the settling run and the model comparison were left out) and with the bench's side runs
+made one after another, so that each run held one ngspice process. They ran on the schematic while other benches
+kept the machine at a load average of 8 to 11 on its 8 cores, so their CPU times are longer than on an idle
+machine. K1 is commit 951a796, before these changes. K22 is commit 721a110, the current start. K3 is commit
+90b46b1: KLU, but without the latch hold and seed, where the guess at slow failed and the bench went on without it.
+
+| Figure | K1, typical, before | K22, typical | K3, slow, commit 90b46b1 |
+|---|---|---|---|
+| loop_band_code | 7 | 7 | 2 |
+| loop_lock_table_v (V) | 0.689154 | 0.689154 | 0.521951 |
+| loaded oscillator under preset, 6 to 14 ns | 3393.534 MHz at 0.6449 V | 3393.535 MHz at 0.6449 V | 3393.761 MHz at 0.7144 V |
+| loop_standin_scale_ppm | −1800.97 | −1800.98 | −1754.41 |
+| standin_error_pct | 0.00258265 | 0.00258259 | 0.00100653 |
+| tencycle_count_errors | 0 | 0 | 0 |
+| tencycle_correction_mv | 104.403 | 104.404 | 97.4976 |
+| tencycle_start_error_ps | −525.927 | −525.929 | −526.109 |
+| power_mw | 53.0834 | 53.0834 | 45.6374 |
+| hbt_vce_max_v | 1.18497 | 1.18496 | 1.0556 |
+| stand-in fit, CPU (s) | 299.1 | 144.0 | 203.4 |
+| divider state, guess, HBT listing, CPU (s) | 27.6, 12.4, 3.9 | 26.3, 11.0, 5.1 | 25.3, 320.4 (failed), 4.9 |
+| ten-cycle deck, CPU (s) | 1642.3 | 1403.0 | 1378.5 |
+
+At typical every figure agrees to its fifth or sixth digit, so KLU and the moved latch hold leave the run where it
+was. Both operating points of K22 were solved directly, where K1 needed dynamic gmin stepping in each. The
+ten-cycle deck took 239 s (15%) less CPU and the stand-in fit 155 s (52%) less. The step ceiling did not change,
+so the check at half the ceiling was not repeated. In K3 both operating points needed dynamic gmin stepping, and
+it took no latch hold, so its slow row stands for the transient and not for the current start.
+
+At fast, KLU lost the stand-in fit's operating point once more (run K23 on commit 721a110: dynamic gmin stepping
+failed with a singular matrix at the oscillator's tail_b, and true gmin stepping had not converged when the run was
+stopped), as it had before the latch hold. The deck therefore takes the default solver on fast transistors (commit
+8f4a010).
