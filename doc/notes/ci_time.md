@@ -230,11 +230,11 @@ stand-in fit took 442 to 483 s of CPU in run S13, a clean-clone `.ci/run` of a v
 The ten-cycle run and the stand-in fit are the loop bench's transistor runs. Each starts from an operating point
 held by seeds (the divider's state as `.ic`, the first guess as `.nodeset`, a 1 TΩ shunt on every node) and runs
 at a 5 ps ceiling. Runs K1 and K15 to K17 below were made on this machine while other benches ran, with a load
-average of 8 to 11 on its 8 cores, so their CPU times are longer than on an idle machine. Each compares versions
-under the same load, not against the figures of earlier sections.
+average of 8 to 11 on its 8 cores, so their CPU times are longer than on an idle machine and compare with each
+other, not with the figures of earlier sections.
 
 Run K1 is the loop bench's transistor part at typical on commit 951a796 (schematic): the fits, the preparation
-and the ten-cycle run, without the settling run and the comparison. It spent 299.1 s in the stand-in fit, 43.9 s
+and the ten-cycle run, from a copy of the bench that left out the settling run and the comparison (not committed). It spent 299.1 s in the stand-in fit, 43.9 s
 in the preparation (divider state 27.6 s, guess 12.4 s, HBT listing 3.9 s) and 1642.3 s in the ten-cycle run.
 
 ### Where the time goes
@@ -264,7 +264,7 @@ default solver with that hold left out as well, went into dynamic gmin stepping 
 | Cut | Runs | Result | Kept |
 |---|---|---|---|
 | Start without seeds, from the supplies or from en, to drop the guess deck, the divider-state run and the guess retry | K7 to K14 | no start got past 149 ns or found an operating point ("Start of the ten-cycle transistor run", section "Starts without seeds") | no |
-| KLU for the stand-in fit and the ten-cycle run | K15 to K17, K1 against K22, K23 | 20% less CPU at typical with the same figures, failed at fast | yes, but on fast transistors |
+| KLU for the stand-in fit and the ten-cycle run | K15 to K17, K1 against K22, K23 | 20% less CPU at typical with the same figures, failed at fast | yes, except on fast transistors |
 | An earlier first pause | none | the pause waits for the modulator's first 8 divider edges at P = 0 (144 oscillator cycles and 3.5 ns), which a deck cannot shorten | no |
 | Block cost, one block at a time replaced by its stand-in | none | not run for lack of time | |
 | Larger step ceiling | none | not tried, as required | |

@@ -152,8 +152,9 @@ the ten periods are 27, 29, 25, 28, 27, 27, 29, 25, 28 and 27. vctrl falls from 
 ## Runs with KLU and without the detector's own seeds
 
 The runs below are `characterise loop` at each corner, limited to its transistor part (the fits, the preparation
-and the ten-cycle run; the settling run and the model comparison were left out) and with the bench's side runs
-made one after another, so that each run held one ngspice process. They ran on the schematic while other benches
+and the ten-cycle run) by a copy of the bench that left out the settling run and the model comparison and was not
+committed. In every run but K1 that copy also made the bench's side runs one after another, so that each run held
+one ngspice process. They ran on the schematic while other benches
 kept the machine at a load average of 8 to 11 on its 8 cores, so their CPU times are longer than on an idle
 machine. K1 is commit 951a796, before these changes. K22 is commit 721a110, the current start. K3 is commit
 90b46b1: KLU, but without the latch hold and seed, where the guess at slow failed and the bench went on without it.
