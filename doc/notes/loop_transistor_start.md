@@ -19,9 +19,9 @@ any more. The ten-cycle deck holds both clear with an `.ic` of its own, and the 
 `.nodeset`, so that this bench starts as it did before. Without them the guess at slow found no operating point
 (run K3, "Transient op failed" after 320 s of CPU), and at typical the loop's operating point went through
 dynamic and then true gmin stepping and had not converged when runs K2 and K21 were stopped, after 8 and 4
-minutes. The
-ten-cycle deck and the stand-in fit solve with KLU, and the divider's ckbias is left out of the `.ic` lines,
-because KLU refuses an initial condition on a node that only resistors reach.
+minutes. The ten-cycle deck and the stand-in fit solve with KLU, except on fast transistors, and the divider's
+ckbias is left out of the `.ic` lines, because KLU refuses an initial condition on a node that only resistors
+reach.
 
 The `.ic` values hold the divider's nodes only while ngspice solves the operating point. The transient
 therefore starts from a solution of the whole circuit, device-internal nodes included, and no element is added
@@ -114,9 +114,10 @@ large ceiling and go on at tstep:
 
 Run K18 (a 1 GHz RLC deck) shows it. Before the pause the steps grew to 162 ps (ceiling 200 ps), and after it
 every step but the first (13.3 ps) stayed at or under 5 ps, 999 steps over the last 5 ns. The quiet ceiling then
-follows the run's length and cannot be set on its own (for the ten-cycle run it would be 3 ns or more). A snapshot (`snsave`, then `snload` of a deck with another tmax) does not help,
-because the resumed run keeps the saved ceiling (run K19: 141 ps steps after the load where 5 ps was asked),
-and snsave does not handle XSPICE devices such as the modulator, by ngspice's own warning text. The switch was not needed in the end, because no
+follows the run's length and cannot be set on its own (for the ten-cycle run it would be 3 ns or more). A
+snapshot (`snsave`, then `snload` of a deck with another tmax) does not help, because the resumed run keeps the
+saved ceiling (run K19: 141 ps steps after the load where 5 ps was asked), and snsave does not handle XSPICE
+devices such as the modulator, by ngspice's own warning text. The switch was not needed in the end, because no
 start without seeds got past 149 ns.
 
 In a power-up from zero the bias block starts slowly by design. Its start-up pull-up carries 0.2 to 0.5 uA,
@@ -154,9 +155,8 @@ the ten periods are 27, 29, 25, 28, 27, 27, 29, 25, 28 and 27. vctrl falls from 
 The runs below are `characterise loop` at each corner, limited to its transistor part (the fits, the preparation
 and the ten-cycle run) by a copy of the bench that left out the settling run and the model comparison and was not
 committed. In every run but K1 that copy also made the bench's side runs one after another, so that each run held
-one ngspice process. They ran on the schematic while other benches
-kept the machine at a load average of 8 to 11 on its 8 cores, so their CPU times are longer than on an idle
-machine. K1 is commit 951a796, before these changes. K22 is commit 721a110, the current start. K3 is commit
+one ngspice process. They ran on the schematic while other benches kept the machine at a load average of 8 to
+11 on its 8 cores, so their CPU times are longer than on an idle machine. K1 is commit 951a796, before these changes. K22 is commit 721a110, the current start. K3 is commit
 90b46b1: KLU, but without the latch hold and seed, where the guess at slow failed and the bench went on without it.
 
 | Figure | K1, typical, before | K22, typical | K3, slow, commit 90b46b1 |
