@@ -588,8 +588,6 @@ TenCyclePlan prepare_ten_cycles(const Corner& corner, const LoopChannel& channel
                    {"pumpcode", std::to_string(channel.pump_code)},
                    {"lowmode", channel.low_mode ? "1" : "0"}};
 
-    // Solve with KLU but on fast transistors, where its operating point needed true gmin stepping
-    plan.params.push_back({"klu", corner.process == "ff" ? "0" : "1"});
     // Solve the guess at 27 C, or in the low mode at the corner's temperature where that is lower
     // From the 27 C guess the low mode's loop found no operating point at fast.
     if (channel.low_mode && corner.temp < 27) plan.guess_temp = corner.temp;
@@ -626,6 +624,12 @@ bool guess_again(const Corner& corner, TenCyclePlan& plan)
     return true;
 }
 
+// Solver of the ten-cycle deck: KLU, but on fast transistors, where its operating point needed true gmin stepping
+std::string klu_flag(const Corner& corner)
+{
+    return corner.process == "ff" ? "0" : "1";
+}
+
 // Move the ten-cycle run's preset to a new voltage
 void set_preset(TenCyclePlan& plan, double preset_v)
 {
@@ -639,6 +643,7 @@ LoadedOscillation run_loaded_oscillator(const Corner& corner, const TenCyclePlan
 {
     Params params = plan.params;
     params.push_back({"fitonly", "1"});
+    params.push_back({"klu", klu_flag(corner)});
     params.push_back({"tfit", spice_number(fit_stop_s)});
     params.push_back({"tmax", spice_number(tencycle_ceiling_s)});
     cpu_s += run_bench_deck(corner, "loop_tencycle", "loop_standin_fit", params);
@@ -664,6 +669,7 @@ TenCycleResult run_ten_cycles(const Corner& corner, const LoopChannel& channel, 
     run_params.push_back({"cycles", std::to_string(counted_cycles)});
     run_params.push_back({"nchannel", spice_number(channel.n)});
     run_params.push_back({"tmax", spice_number(ceiling_s)});
+    run_params.push_back({"klu", klu_flag(corner)});
     double cpu_s = plan.cpu_s + run_bench_deck(corner, "loop_tencycle", name, run_params);
     TenCycleResult result;
     result.cpu_s = cpu_s;
