@@ -293,4 +293,4 @@ gmin stepping with KLU and had not converged after 8 minutes (run K2), and the g
 
 The figures agree, and the two runs together took 394 s (20%) less CPU at typical, most of it from operating
 points solved without gmin stepping. At fast KLU's gmin stepping failed at the oscillator's tail (run K23), as in
-an earlier trial, so the deck keeps the default solver on fast transistors (commit 8f4a010).
+an earlier trial, so the deck keeps the default solver on fast transistors (commit 11ee8dd).

@@ -156,8 +156,10 @@ The runs below are `characterise loop` at each corner, limited to its transistor
 and the ten-cycle run) by a copy of the bench that left out the settling run and the model comparison and was not
 committed. In every run but K1 that copy also made the bench's side runs one after another, so that each run held
 one ngspice process. They ran on the schematic while other benches kept the machine at a load average of 8 to
-11 on its 8 cores, so their CPU times are longer than on an idle machine. K1 is commit 951a796, before these changes. K22 is commit 721a110, the current start. K3 is commit
-90b46b1: KLU, but without the latch hold and seed, where the guess at slow failed and the bench went on without it.
+11 on its 8 cores, so their CPU times are longer than on an idle machine. K1 is commit 951a796, before these
+changes. K22 is commit 721a110, whose deck and parameters at typical are those of the current commit. K3 is
+commit 90b46b1: KLU, but without the latch hold and seed, where the guess at slow failed and the bench went on
+without it.
 
 | Figure | K1, typical, before | K22, typical | K3, slow, commit 90b46b1 |
 |---|---|---|---|
@@ -184,4 +186,4 @@ it took no latch hold, so its slow row stands for the transient and not for the 
 At fast, KLU lost the stand-in fit's operating point once more (run K23 on commit 721a110: dynamic gmin stepping
 failed with a singular matrix at the oscillator's tail_b, and true gmin stepping had not converged when the run was
 stopped), as it had before the latch hold. The deck therefore takes the default solver on fast transistors (commit
-8f4a010).
+11ee8dd).
