@@ -187,3 +187,21 @@ At fast, KLU lost the stand-in fit's operating point once more (run K23 on commi
 failed with a singular matrix at the oscillator's tail_b, and true gmin stepping had not converged when the run was
 stopped), as it had before the latch hold. The deck therefore takes the default solver on fast transistors (commit
 11ee8dd).
+
+Runs K24 and K25 are `characterise loop-fits` at slow and fast on commit 11ee8dd, the same copy of the bench
+making its side runs one after another. They show the current start at both corners up to the stand-in fit. The
+guess converged with the latch seed, and the stand-in fit's operating point needed dynamic gmin stepping at both
+corners (KLU at slow, the default solver at fast). The ten-cycle run itself was not run at slow or fast on the
+current commit, for lack of time.
+
+| Figure | K24, slow | K25, fast |
+|---|---|---|
+| loop_band_code | 2 | 12 |
+| loop_lock_table_v (V) | 0.521951 | 0.616868 |
+| loaded oscillator under preset, 6 to 14 ns | 3393.761 MHz at 0.7144 V | 3392.751 MHz at 0.5661 V |
+| loop_standin_scale_ppm | −1754.41 | −1996.33 |
+| stand-in fit, CPU (s) | 218.7 | 309.7 |
+| divider state, guess, HBT listing, CPU (s) | 26.5, 8.4, 4.2 | 32.4, 9.4, 4.2 |
+
+At slow the loaded oscillator is the same as in K3 to its last printed digit, so the latch hold and the guess do
+not move the stand-in.
