@@ -254,8 +254,8 @@ default solver (Sparse 1.3). ngspice's own account (`rusage all`) splits them:
 The transient's time goes into evaluating the devices, 86% of it, so no solver can gain much there. KLU's
 transient is 6% faster, below the 10% that a solver change has to gain. The operating point is another matter.
 With the seeds of K1 and the detector's own latch seeds, KLU solved it directly in 9.2 s, where the default
-solver needed dynamic gmin stepping for 208 s. The same 208 s is spent again in the ten-cycle run, which solves
-the same operating point. In K15 the divider's ckbias carried no `.ic`, since KLU refuses one there. Run K17, the
+solver needed dynamic gmin stepping for 208 s. The ten-cycle run solves the same operating point, and in K1 it
+went through the same dynamic gmin stepping. In K15 the divider's ckbias carried no `.ic`, since KLU refuses one there. Run K17, the
 default solver with that hold left out as well, went into dynamic gmin stepping again and was stopped after
 119 s, so the gain is KLU's and not the missing hold's.
 
