@@ -587,7 +587,6 @@ TenCyclePlan prepare_ten_cycles(const Corner& corner, const LoopChannel& channel
                    {"bandcode", std::to_string(band_code)},
                    {"pumpcode", std::to_string(channel.pump_code)},
                    {"lowmode", channel.low_mode ? "1" : "0"}};
-
     // Solve the guess at 27 C, or in the low mode at the corner's temperature where that is lower
     // From the 27 C guess the low mode's loop found no operating point at fast.
     if (channel.low_mode && corner.temp < 27) plan.guess_temp = corner.temp;
