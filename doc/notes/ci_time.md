@@ -294,3 +294,9 @@ gmin stepping with KLU and had not converged after 8 minutes (run K2), and the g
 The figures agree, and the two runs together took 394 s (20%) less CPU at typical, most of it from operating
 points solved without gmin stepping. At fast KLU's gmin stepping failed at the oscillator's tail (run K23), as in
 an earlier trial, so the deck keeps the default solver on fast transistors (commit 11ee8dd).
+
+At slow and fast the stand-in fit was run before and after (runs K26 and K24 at slow, K27 and K25 at fast): 276.5
+and 218.7 s at slow, with the same loaded oscillator, and 303.8 and 309.7 s at fast, where the solver did not
+change. The ten-cycle run was not repeated at slow or fast on the final commit. Counted at these runs' CPU, the
+change saves about 6.5 CPU minutes of the loop bench at typical and 1 minute at slow, and nothing at fast. The
+guess deck, the divider-state run and the guess retry stay, because no start without seeds was found.

@@ -203,5 +203,8 @@ current commit, for lack of time.
 | stand-in fit, CPU (s) | 218.7 | 309.7 |
 | divider state, guess, HBT listing, CPU (s) | 26.5, 8.4, 4.2 | 32.4, 9.4, 4.2 |
 
-At slow the loaded oscillator is the same as in K3 to its last printed digit, so the latch hold and the guess do
-not move the stand-in.
+Runs K26 and K27 are the same at slow and fast on commit 951a796, before these changes. Their loaded oscillators
+agree with K24 and K25 to the last printed digit (3393.761 MHz at 0.7144 V and 3392.751 MHz at 0.5661 V), and
+their stand-in fits took 276.5 s and 303.8 s of CPU. At slow KLU therefore saved 58 s (21%) of the fit, and at
+fast, with the same solver, the two runs differ by 2%, within the spread of the machine's load. At slow the loaded
+oscillator is also the same as in K3, so the latch hold and the guess do not move the stand-in.
