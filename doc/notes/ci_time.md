@@ -299,5 +299,5 @@ At slow and fast the stand-in fit was run before and after (runs K26 and K24 at 
 and 218.7 s at slow, with the same loaded oscillator, and 303.8 and 309.7 s at fast, where the solver did not
 change. The ten-cycle run was not repeated at slow or fast on the final commit. Counted at these runs' CPU, the
 change saves about 6.5 CPU minutes of the loop bench at typical, 1 minute in the stand-in fit at slow (the
-ten-cycle run there was not measured), and nothing at fast. The
-guess deck, the divider-state run and the guess retry stay, because no start without seeds was found.
+ten-cycle run there was not measured), and nothing at fast. The guess deck, the divider-state run and the guess
+retry stay, because no start without seeds was found.
