@@ -460,7 +460,8 @@ std::string node_lines(const std::string& card, const std::vector<std::pair<std:
 
 // Divider state as .ic lines on the loop's divider
 // Leave the coupling capacitors' inner nodes free, because they sit on the tank, whose common mode differs from the
-// drive of the divider run; holding them would feed the tank a large current through its coil.
+// drive of the divider run; holding them would feed the tank a large current through its coil. Leave ckbias free
+// as well, because KLU refuses an initial condition on a node that only resistors reach.
 std::string divider_state_lines(const Corner& corner, const LoopChannel& channel, double& cpu_s)
 {
     cpu_s += run_bench_deck(corner, "loop_divider_state", "loop_divider_state",
@@ -468,7 +469,8 @@ std::string divider_state_lines(const Corner& corner, const LoopChannel& channel
     std::vector<std::pair<std::string, double>> held;
     for (const auto& node : last_node_voltages(run_path(corner, "loop_divider_state.raw"))) {
         const std::string& name = node.first;
-        if (name.rfind("xdiv.", 0) != 0 || name.rfind("xdiv.xcc1.", 0) == 0 || name.rfind("xdiv.xcc2.", 0) == 0)
+        if (name.rfind("xdiv.", 0) != 0 || name.rfind("xdiv.xcc1.", 0) == 0 || name.rfind("xdiv.xcc2.", 0) == 0 ||
+            name == "xdiv.ckbias")
             continue;
         held.emplace_back("xpll." + name, node.second);
     }
@@ -621,6 +623,12 @@ bool guess_again(const Corner& corner, TenCyclePlan& plan)
     return true;
 }
 
+// Solver of the ten-cycle deck: KLU, but on fast transistors, where its operating point needed true gmin stepping
+std::string klu_flag(const Corner& corner)
+{
+    return corner.process == "ff" ? "0" : "1";
+}
+
 // Move the ten-cycle run's preset to a new voltage
 void set_preset(TenCyclePlan& plan, double preset_v)
 {
@@ -634,6 +642,7 @@ LoadedOscillation run_loaded_oscillator(const Corner& corner, const TenCyclePlan
 {
     Params params = plan.params;
     params.push_back({"fitonly", "1"});
+    params.push_back({"klu", klu_flag(corner)});
     params.push_back({"tfit", spice_number(fit_stop_s)});
     params.push_back({"tmax", spice_number(tencycle_ceiling_s)});
     cpu_s += run_bench_deck(corner, "loop_tencycle", "loop_standin_fit", params);
@@ -659,6 +668,7 @@ TenCycleResult run_ten_cycles(const Corner& corner, const LoopChannel& channel, 
     run_params.push_back({"cycles", std::to_string(counted_cycles)});
     run_params.push_back({"nchannel", spice_number(channel.n)});
     run_params.push_back({"tmax", spice_number(ceiling_s)});
+    run_params.push_back({"klu", klu_flag(corner)});
     double cpu_s = plan.cpu_s + run_bench_deck(corner, "loop_tencycle", name, run_params);
     TenCycleResult result;
     result.cpu_s = cpu_s;

@@ -411,3 +411,80 @@ what CI needs. What is left is measured work: the divider's ratio and swing runs
 rows, starts, search codes and lock codes (541 s), the jitter estimate at tt (499 s) and the pump's runs for the
 model (321 s, in the pump bench's code). The varactor fault reruns the whole bench at three corners for one model
 row, `bandwidth_low_min`, which is half of the bench's CPU in CI and is set in the sign-off configuration.
+
+## Ten-cycle run
+
+The ten-cycle run and the stand-in fit are the loop bench's transistor runs. Each starts from an operating point
+held by seeds (the divider's state as `.ic`, the first guess as `.nodeset`, a 1 TΩ shunt on every node) and runs
+at a 5 ps ceiling. Runs K1 and K15 to K17 below were made on this machine while other benches ran, with a load
+average of 8 to 11 on its 8 cores, so their CPU times are longer than on an idle machine and compare with each
+other, not with the figures of earlier sections.
+
+Run K1 is the loop bench's transistor part at typical on commit 951a796 (schematic): the fits, the preparation
+and the ten-cycle run, from a copy of the bench that left out the settling run and the comparison (not committed). It spent 299.1 s in the stand-in fit, 43.9 s
+in the preparation (divider state 27.6 s, guess 12.4 s, HBT listing 3.9 s) and 1642.3 s in the ten-cycle run.
+
+### Where the time goes
+
+Runs K15 and K16 repeat K1's stand-in fit deck by hand in a copy of its run folder, with KLU and with ngspice's
+default solver (Sparse 1.3). ngspice's own account (`rusage all`) splits them:
+
+| Part | KLU, K15 (s) | Sparse, K16 (s) |
+|---|---|---|
+| Operating point | 9.2, no stepping | 207.9, dynamic gmin stepping |
+| Transient, 14 ns, 2,834 points | 153.7 | 163.3 |
+| of which device evaluation | 132.1 | 135.1 |
+| of which matrix factor and solve | 10.4 | 18.1 |
+| Whole run, user CPU | 144.6 | 339.7 |
+| Loaded oscillator, 6 to 14 ns | 3393.535 MHz at 0.6449 V | 3393.534 MHz at 0.6449 V |
+
+The transient's time goes into evaluating the devices, 86% of it, so no solver can gain much there. KLU's
+transient is 6% faster, below the 10% that a solver change has to gain. The operating point is another matter.
+With the seeds of K1 and the detector's own latch seeds, KLU solved it directly in 9.2 s, where the default
+solver needed dynamic gmin stepping for 208 s. The ten-cycle run solves the same operating point, and in K1 it
+went through the same dynamic gmin stepping. In K15 the divider's ckbias carried no `.ic`, since KLU refuses one there. Run K17, the
+default solver with that hold left out as well, went into dynamic gmin stepping again and was stopped after
+119 s, so the gain is KLU's and not the missing hold's.
+
+### Cuts tried
+
+| Cut | Runs | Result | Kept |
+|---|---|---|---|
+| Start without seeds, from the supplies or from en, to drop the guess deck, the divider-state run and the guess retry | K7 to K14 | no start got past 149 ns or found an operating point ("Start of the ten-cycle transistor run", section "Starts without seeds") | no |
+| KLU for the stand-in fit and the ten-cycle run | K15 to K17, K1 against K22, K23 | 20% less CPU at typical with the same figures, failed at fast | yes, except on fast transistors |
+| An earlier first pause | none | the pause waits for the modulator's first 8 divider edges at P = 0 (144 oscillator cycles and 3.5 ns), which a deck cannot shorten | no |
+| Block cost, one block at a time replaced by its stand-in | none | not run for lack of time | |
+| Larger step ceiling | none | not tried, as required | |
+
+Moving the first pause earlier needs a modulator that starts with its pipeline filled (the MASH in d_cosim and its
+wrapper), which this work did not change. At typical the 46.5 ns before the pause are about a third of the run's
+143.7 ns.
+
+### KLU, checked against the run it replaces
+
+Run K22 (commit 721a110) is K1 again with KLU, the divider's ckbias not held, and the detector's two latches held
+clear by the ten-cycle deck instead of the detector's netlist ("Start of the ten-cycle transistor run"). The
+latch hold is needed, because without it the loop's operating point at typical went through dynamic and then true
+gmin stepping with KLU and had not converged after 8 minutes (run K2), and the guess at slow failed (run K3).
+
+| Figure | K1, before | K22, KLU |
+|---|---|---|
+| tencycle_count_errors | 0 | 0 |
+| tencycle_correction_mv | 104.403 | 104.404 |
+| power_mw | 53.0834 | 53.0834 |
+| hbt_vce_max_v | 1.18497 | 1.18496 |
+| loaded oscillator under preset | 3393.534 MHz at 0.6449 V | 3393.535 MHz at 0.6449 V |
+| standin_error_pct | 0.00258265 | 0.00258259 |
+| stand-in fit, CPU (s) | 299.1 | 144.0 |
+| ten-cycle deck, CPU (s) | 1642.3 | 1403.0 |
+
+The figures agree, and the two runs together took 394 s (20%) less CPU at typical, most of it from operating
+points solved without gmin stepping. At fast KLU's gmin stepping failed at the oscillator's tail (run K23), as in
+an earlier trial, so the deck keeps the default solver on fast transistors (commit 11ee8dd).
+
+At slow and fast the stand-in fit was run before and after (runs K26 and K24 at slow, K27 and K25 at fast): 276.5
+and 218.7 s at slow, with the same loaded oscillator, and 303.8 and 309.7 s at fast, where the solver did not
+change. The ten-cycle run was not repeated at slow or fast on the final commit. Counted at these runs' CPU, the
+change saves about 6.5 CPU minutes of the loop bench at typical, 1 minute in the stand-in fit at slow (the
+ten-cycle run there was not measured), and nothing at fast. The guess deck, the divider-state run and the guess
+retry stay, because no start without seeds was found.
