@@ -106,11 +106,6 @@ Xpr perrqb perrq clrb vdd vss sg13g2_nand2_1
 Xc1 cnt1 cnt1b relc vdd perrq vdd vss sg13g2_dfrbp_1
 Xc2 cnt2 clrb relc cnt1 perrq vdd vss sg13g2_dfrbp_1
 Xpb perr perrq vdd vss sg13g2_buf_1
-* Start with the hold and the flag clear, which the operating point would otherwise pick at will
-* The nodeset seeds an op analysis the same way, since op ignores .ic and the loop's first-guess deck at slow
-* found no operating point with both latches left free.
-.ic v(hold)=0 v(perrq)=0
-.nodeset v(hold)=0 v(perrq)=0
 
 * estimated wire loads
 Cw1 refc vss 5f
