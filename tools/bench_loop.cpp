@@ -95,6 +95,11 @@ constexpr int settle_cycles = 192;
 constexpr int window_cycles = 64;
 constexpr int counted_cycles = 10;
 
+// Start of the settling run from its supplies, before the modulator starts
+// The supplies ramp from zero over settle_ramp_s, and preset holds the pump and filter while the bias block starts.
+constexpr double settle_power_s = 9e-6;
+constexpr double settle_ramp_s = 0.1e-6;
+
 // Step ceiling of the settling run, and the tolerances of its check against half the ceiling
 constexpr double settle_ceiling_s = 50e-12;
 constexpr double step_check_edge_s = 10e-12;
@@ -264,6 +269,8 @@ SettleRun run_settle_deck(const Corner& corner, const std::string& name, const L
                     {"vpre", spice_number(start.preset_v)},
                     {"cvar", spice_number(band.cvctrl_f)},
                     {"pumpcode", std::to_string(channel.pump_code)},
+                    {"tpower", spice_number(settle_power_s)},
+                    {"tramp", spice_number(settle_ramp_s)},
                     {"tstop", spice_number(start.stop_s)},
                     {"tmax", spice_number(ceiling_s)}});
     double level = corner.vdd / 2;
@@ -1081,12 +1088,26 @@ void run_loop_step_check(const Corner& corner, Figures& figures)
     prepare_run_folder(corner);
     StandIns fits = fit_stand_ins(corner, channel, figures);
     SettleStart start = settle_start(fits.band, fits.edge_phases, fits.moduli);
-    std::vector<SettleRun> runs;
-    for (double ceiling : {settle_ceiling_s, settle_ceiling_s / 2}) {
-        std::string name = ceiling < settle_ceiling_s ? "loop_settle_half" : "loop_settle";
-        runs.push_back(run_settle_deck(corner, name, channel, fits.band, start, ceiling));
-        SettleResult settle = settle_figures(runs.back(), channel.hz());
-        std::string tag = ceiling < settle_ceiling_s ? "half_" : "";
+
+    // Run the half-ceiling run beside the other in a folder of its own, since both decks write the same files
+    Corner half = corner;
+    half.dir = run_path(corner, "half_ceiling");
+    prepare_run_folder(half);
+    for (const char* file : {"loop_oscillator.inc", "loop_divider.inc"}) {
+        std::ifstream in(run_path(corner, file));
+        if (!in)
+            throw std::runtime_error("loop: missing " + run_path(corner, file));
+        std::ostringstream text;
+        text << in.rdbuf();
+        write_run_file(half, file, text.str());
+    }
+    std::vector<SettleRun> runs(2);
+    SideRun fine([&] { runs[1] = run_settle_deck(half, "loop_settle_half", channel, fits.band, start, settle_ceiling_s / 2); });
+    runs[0] = run_settle_deck(corner, "loop_settle", channel, fits.band, start, settle_ceiling_s);
+    fine.join();
+    for (std::size_t k = 0; k < runs.size(); ++k) {
+        SettleResult settle = settle_figures(runs[k], channel.hz());
+        std::string tag = k > 0 ? "half_" : "";
         figures.set(tag + "settle_freq_ppm", settle.freq_ppm);
         figures.set(tag + "settle_phase_drift_ps", settle.phase_drift_ps);
         figures.set(tag + "settle_lock_v", settle.lock_v);
