@@ -27,8 +27,10 @@ Vbench vbench 0 pwl(0 0 {tramp} {vdd})
 
 * Reference through 100 ohm and kit inverters
 * A smooth source sets no breakpoints, which the pulse source's corners did. tanh(56 sin) rises 10 to 90% in
-* 50 ps, and the gate opens at the sine's low peak, so the source starts without a step.
-Bref refdrive 0 v = {vdd/2} * (1 + tanh(56 * sin(2 * pi * {fref} * (time - {tpower+tref+25e-12})))) *
+* 50 ps, and the gate opens near the sine's low peak, so the source starts without a step.
+* ngspice writes each parameter of a braced sum into a B-source without grouping the sum, so the phase is spelt
+* out term by term. The edge is centred 25 ps before tref, where the bench's placement has always had it.
+Bref refdrive 0 v = {vdd/2} * (1 + tanh(56 * sin(2 * pi * {fref} * (time - {tpower} - {tref} + 25e-12)))) *
 + (time > {tpower+tref+25e-12-0.25/fref} ? 1 : 0)
 Rref refdrive refsrc 100
 Xrefa refb refsrc vbench 0 sg13g2_inv_2
@@ -56,10 +58,11 @@ Vload_cml ibias_cml 0 pwl(0 0 {tramp} 0.8)
 Vload_out ibias_out 0 pwl(0 0 {tramp} 0.8)
 
 * Oscillator, its table as a phase in cycles on a capacitor
-* The phase holds at zero until tpower, so the divider's first edges come as they did from reset. The shunt
-* leaks 2e-12 of the phase over the run.
+* The phase holds at zero until tpower, so the divider's first edges come as they did from reset. The gate
+* opens 1 fs after tpower, because the point that the stop lands on already counts as later than tpower, and trap
+* would then add half the start's last step of phase. The shunt leaks 2e-12 of the phase over the run.
 Bfreq freq 0 v = 1e-9 * oscillator_hz(v(vctrl))
-Bphase 0 phase i = v(freq) * (time > {tpower} ? 1 : 0)
+Bphase 0 phase i = v(freq) * (time > {tpower+1e-15} ? 1 : 0)
 Cphase phase 0 1n
 Rphase phase 0 1e15
 Cvar vctrl 0 {cvar}

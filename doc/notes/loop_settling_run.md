@@ -37,3 +37,44 @@ The settling run now uses a 50 ps ceiling with trtol 1 and is never repeated wit
 The transient's operating point settled with the preset buffer's output at 1.15 V while its input was at 0.65 V.
 The pump's servo had latched against a node that preset ties to the filter. The pump now compares against the
 buffer's input instead, and the operating point is unique.
+
+## Start from the supplies
+
+The settling run started from an operating point that two seeds steered: `.nodeset v(vctrl)` at the preset
+voltage, because the operating point could settle with the preset buffer at a rail, and the detector's `.ic` and
+`.nodeset` on its hold and flag latches. Both are gone. Every source of the deck (supplies, preset, code lines,
+the preset level and the oscillator's bias loads) now starts at 0 V and ramps to its level over 0.1 µs, and the
+transient runs with `uic`, so its first point is all nodes at zero and no operating point is solved. The bias
+block's en is tied to vdd, so the block starts as the supply comes up. Preset is high from the start, the
+modulator's phase is held at zero and the reference is gated off until `tpower`, 9 µs, and the release order after
+`tpower` is the one the bench placed before. The deck shifts the time axis of its output files by `tpower`, so
+`tref`, `trelease`, `tstop` and the waveforms still count from the modulator's start and the bench and the model
+comparison read them as before.
+
+Runs G6 to G8 are the deck's start alone (10 µs, no reference) at slow, fast and tt on the stand-ins of the tt
+fit, which the start does not use. The bias block is quick: ibias_cp is within 0.2% of its final value after 0.41
+to 0.58 µs. The pump under preset is slow. The servo's integrating capacitor sits between vgp and vdd, so the
+supply ramp carries vgp to the rail and turns the up sources off, and cpout stays near 20 mV while the servo's
+5 µA tails slew vgp down. Only then can the preset buffer lift the filter, after which the dummy-node trim
+integrates to its level.
+
+| Settled within 0.1 mV of its end value (µs) | fast | tt | slow |
+|---|---|---|---|
+| vctrl | 3.33 | 4.93 | 7.27 |
+| filter's zero node | 3.73 | 5.33 | 7.67 |
+| servo gate vgp | 3.04 | 4.33 | 6.47 |
+| trim gate vbd | 3.16 | 4.93 | 7.47 |
+| vctrl at 10 µs (V) | 0.59672 | 0.59744 | 0.59801 |
+
+A tenth of a millivolt on vctrl is 15 kHz on the oscillator's 147 MHz/V slope at tt, 4 ppm before the loop
+takes it up in the first cycles after the release, well under what the lock figures resolve. The 9 µs of `tpower`
+leave 1.3 µs over the slowest corner. The preset path from cold therefore needs up to about 8 µs, four times
+the sequencer's 2 µs bias step. In the chip the release follows the band calibration, which is longer, but that
+order was not simulated here.
+
+The start has no edges, and at the settling run's 50 ps ceiling it cost as much CPU a nanosecond as the edges
+did (run G4, stopped after 558 ns: 182 s of CPU). ngspice takes its step ceiling from the `tran` line when an
+analysis starts or resumes, so the deck stops at `tpower` (a `stop when time =` breakpoint lands on it exactly),
+runs the start with `set nostepsizelimit`, where the truncation test alone sets the step under a ceiling of
+(tend - tpower)/50, about 33 ns, and unsets it before `resume`, which then takes the `tran` line's step, 50 ps, as
+its ceiling for the rest. A step check at half the ceiling halves only that second ceiling.
