@@ -224,3 +224,93 @@ with an empty HOME. After 49 minutes its three loop runs were still in their set
 1.65 µs, and the run was stopped at 57 minutes when the session ended. On this machine, then, CI takes well over the 45 minutes that the landing's run of the same code kept (S11,
 44.4 minutes). Under CI's load every ngspice run here takes about twice its CPU time on an idle machine (the loop's
 stand-in fit took 442 to 483 s of CPU in run S13, a clean-clone `.ci/run` of a version with the drawn bank that was stopped after 40 minutes, and 247 s by hand on an idle machine).
+
+## Settling run
+
+The settling run now starts from its supplies, with no operating point (`loop_settling_run.md`, "Start from the
+supplies"). The runs below were made by hand, `ngspice -b loop_settle.cir` in run folders made by
+`source tools/dev_env.sh CORNER DIR`, on the stand-ins of a `characterise loop-fits` run at tt (commit 7510843,
+schematic), with the deck's parameters taken from that run's log. G1 is the deck and circuits of commit 951a796,
+with its operating point and seeds. The machine carried 8 to 10 other ngspice processes throughout, so every CPU
+figure here is 1.6 to 1.9 times what the same run takes on an idle machine (1054 to 1229 s at 1.65 µs).
+
+| Run | Deck | Ceiling | ngspice CPU (s) | settle_freq_ppm | settle_phase_drift_ps | settle_start_error_ps | settle_lock_v (V) | pump / vctrl ripple (mV) |
+|---|---|---|---|---|---|---|---|---|
+| G1 | operating point and seeds (commit 951a796) | 50 ps | 1976.6 | 23.5678 | 4.60894 | −481.888 | 0.68913 | 176.47 / 66.24 |
+| G2 | from the supplies, reference 225 ps late (commit 6b9e051) | 50 ps | 2038.6 | 22.2579 | 4.69069 | −710.815 | 0.689112 | 176.40 / 66.04 |
+| G3 | as G2 | 25 ps | 2315.1 | 27.6532 | 4.53349 | −1143.41 | 0.689196 | 177.25 / 66.45 |
+| G9 | from the supplies (commit d000399) | 50 ps | 2002.3 | 21.1081 | 4.2842 | −482.681 | 0.689132 | 176.72 / 66.40 |
+| G11 | as G9 | 25 ps | 2230.8 | 21.3542 | 4.29073 | −482.467 | 0.689132 | 176.98 / 66.25 |
+
+The figures are computed from each run's two output files with the bench's own definitions (`settle_figures` in
+`tools/bench_loop.cpp`, compiled against the project's measurement library), because the runs were not made by the
+bench. The start at 9 µs costs 19.0 s of CPU in G9's deck (run G12, the deck stopped at `tpower`, 16.6 s of it in the analysis). At the
+settling run's 50 ps ceiling the same 9 µs would have cost about 2900 s (run G4: 182 s for 558 ns).
+
+### Run length
+
+The lock figures come from cycles 64 to 128 and 128 to 192 after the release, so the run is only longer than it
+needs to be if the loop has settled well before cycle 64. It has not. The frequency error over 32-cycle windows,
+from the same files:
+
+| Cycles after the release | 0 to 32 | 32 to 64 | 64 to 96 | 96 to 128 | 128 to 160 | 160 to 192 |
+|---|---|---|---|---|---|---|
+| G1 (ppm) | −1675.0 | +639.0 | +40.8 | +6.3 | +3.4 | −4.7 |
+| G9 (ppm) | −1675.1 | +642.3 | +41.3 | +0.9 | +5.0 | −6.2 |
+
+G9 against G1 shows what the start changes. Both hold vctrl at 0.597147 V at the release, every reference edge of
+the two runs lies within 1.3 ps and every divider edge within 6.1 ps over all 192 cycles, about what a run at half
+the ceiling moves them, and the lock figures move as little (21.1 against 23.6 ppm, 4.28 against 4.61 ps).
+G9 took 1.3% more CPU than G1 under the same load, which is within the load's spread.
+
+A run of 160 cycles would put its first window over cycles 32 to 96, about 340 ppm at tt against the lock row's
+50 ppm, so the length was not cut. The 111 ns under preset before the release and the release order stay as they
+were. The slow and fast corners were not run on the final deck (see below), so their windows are not known here.
+
+### Step check
+
+Runs G9 and G11 are the final deck at 50 and 25 ps, the pair that `make loop-step-check CORNER=tt` runs, here by
+hand on the same stand-ins and compared with the bench's `step_check` definitions. Over 192 cycles every reference and divider edge agreed
+within 5.86 ps (tolerance 10 ps), the last window's mean vctrl within 0.0005 mV (1 mV) and its mean offset within
+0.039 ps (2 ps), so the two agree. The make target
+itself was not run, because its own stand-in fit would have added some 15 minutes before its two runs.
+
+### KLU
+
+KLU was tried again on the final deck now that no operating point is solved, with `option klu` in the control
+block, on a short copy at tt that stops 69 ns after the release (runs G13 without and G14 with KLU, one after the
+other). G14 took 244.6 s against G13's 282.1 s, 13% less, and its edges lay within 1.4 ps (reference) and 3.9 ps
+(divider) of G13's and vctrl within 0.40 mV. One pair under a load that moves a run's CPU by up to 30% does not
+show a 10% gain, and a whole run with KLU was not made to compare its lock figures, so the deck keeps the default
+solver. A full settling run with and without KLU, side by side under the same load, would settle it.
+
+### Where the CPU goes
+
+Short copies of G13 with one block at a time replaced show what each block costs in the run (the same 180 ns,
+start included, one after another on the loaded machine). Neither stand-in can stay in the deck, since the run
+must keep the IP's blocks on transistors, so these only say where the time goes.
+
+| Run | Replaced | ngspice CPU (s) | Against G13 |
+|---|---|---|---|
+| G13 | nothing | 282.1 | |
+| G15 | bias block by an ideal 50.2 µA sink on ibias_cp | 207.0 | −27% |
+| G16 | the pump's cancellation DAC (units, bit steering and window switches) removed | 193.6 | −31% |
+| G17 | filter by ideal R and C of the same values | 231.3 | −18% |
+
+The bias block carries the junctions and large devices of its core and output mirrors, and the DAC, held at code
+zero, still switches its window steering in every reference cycle and evaluates its 12 large source and sink
+devices at every step. The detector's stand-in (pulses from the reference and divider through ideal delays) was
+not run.
+
+### What was not done
+
+The settling run was not run at slow or fast on the final deck. A slow run on the stand-ins of a slow fit (commit
+7510843, built with one ngspice process) was started and stopped after a minute, because the half-ceiling run had
+to be repeated once the start's phase fault showed (G3 above), and the two runs of the check left no time for the
+two corners. The start alone did run at both corners (G6 and G7 in `loop_settling_run.md`). In that slow fit the
+ten-cycle run's first-guess deck (`loop_guess`) found no operating point ("Transient op failed, timestep too
+small") without the detector's seeds, and the fit carried on without a first guess. The model comparison (`characterise
+loop-agreement`) was not rerun on G1 or G9. Since both runs hold the same vctrl at the release and their edges
+agree within 6.1 ps, its figures should not move, but that was not measured. No cut of the settling run
+was kept, so the loop bench's CPU does not come down by this work: the start adds about 19 s a corner and the
+operating point it replaces is gone.
