@@ -247,6 +247,11 @@ The figures are computed from each run's two output files with the bench's own d
 bench. The start at 9 µs costs 19.0 s of CPU in G9's deck (run G12, the deck stopped at `tpower`, 16.6 s of it in the analysis). At the
 settling run's 50 ps ceiling the same 9 µs would have cost about 2900 s (run G4: 182 s for 558 ns).
 
+The model comparison depends on the settling run's files, so it was rerun on both (`echo settled |
+characterise loop-agreement` in copies of the two run folders with the present circuits, runs A1 and A2, 292 and
+320 s of ngspice CPU). G1 gives model_error_pct 6.14783 at cycle 54 and model_start_shift_ps −7.18857, G9 gives
+6.22149 at cycle 55 and −6.39768.
+
 ### Run length
 
 The lock figures come from cycles 64 to 128 and 128 to 192 after the release, so the run is only longer than it
@@ -309,8 +314,6 @@ The settling run was not run at slow or fast on the final deck. A slow run on th
 to be repeated once the start's phase fault showed (G3 above), and the two runs of the check left no time for the
 two corners. The start alone did run at both corners (G6 and G7 in `loop_settling_run.md`). In that slow fit the
 ten-cycle run's first-guess deck (`loop_guess`) found no operating point ("Transient op failed, timestep too
-small") without the detector's seeds, and the fit carried on without a first guess. The model comparison (`characterise
-loop-agreement`) was not rerun on G1 or G9. Since both runs hold the same vctrl at the release and their edges
-agree within 6.1 ps, its figures should not move, but that was not measured. No cut of the settling run
+small") without the detector's seeds, and the fit carried on without a first guess. No cut of the settling run
 was kept, so the loop bench's CPU does not come down by this work: the start adds about 19 s a corner and the
 operating point it replaces is gone.
