@@ -65,9 +65,15 @@ uses two runs, each printing its own figures. Every deck is a plain deck in `ben
    next edge comes 0.5 ns after a divider edge. Under preset vctrl sits at the preset voltage, so the bench
    places these edges from the table's frequency at 0.6 V, and the phase error at the release is the bench's
    step of about −490 ps. The run lasts 192 reference cycles after the release, on trap with trtol 1 and a 50 ps
-   step ceiling.
+   step ceiling. The run starts from its supplies. Every source ramps from 0 V over 0.1 µs with no
+   operating point, preset holds the filter while the bias block and the pump's servo and trim settle, and the
+   modulator and the reference start at 9 µs, from which time the deck's parameters and output files count. The
+   start runs with the step set by the truncation test alone, and the 50 ps ceiling applies from 9 µs on
+   (`doc/notes/loop_settling_run.md`).
 2. The transistor run starts from the stand-in's lock voltage and runs ten reference cycles with every block on
-   transistors, the modulator in d_cosim and the mode pins of the channel's mode, at a 5 ps ceiling. It shares no
+   transistors, the modulator in d_cosim and the mode pins of the channel's mode, at a 5 ps ceiling. Its
+   operating point is still steered by seeds (the first guess, the divider's state and the detector's latches),
+   and it is solved with KLU except at fast, where KLU found no operating point. It shares no
    file with the settling run, so the bench runs the two side by side. It checks the count of every divider
    period and the sign of the correction, and gives the power and the HBT Vce. `doc/notes/loop_transistor_start.md`
    describes how it starts. The run first pauses where the old reference is low, at 2 ns + 4.5 ns plus whole
@@ -279,6 +285,13 @@ figure is some 17% low and its sign is right. Meeting the check's tolerances tak
 200 steps a cycle and some 3600 s of CPU a corner, which CI cannot hold at three corners. After these three
 attempts the miss stays on the pending list. By the same estimate the error moves the oscillator tables of the loop bench
 and of the blocks bench, which also run at 5 ps, by about 0.1% (3 MHz at 3.40 GHz).
+
+On the settling run that starts from its supplies (commit d000399, tt, schematic, stand-ins of one tt fit), the
+run at 50 ps (G9) and the same deck at 25 ps (G11) agreed: every edge within 5.86 ps against 10 ps, the last
+window's mean vctrl within 0.0005 mV against 1 mV and its mean offset within 0.039 ps against 2 ps. The two decks
+were run by hand on the same stand-ins, so the target's own stand-in fit was not part of that check. G9 gave
+21.1 ppm and 4.28 ps, and the same stand-ins with the former seeded start (G1, commit 951a796) 23.6 ppm and 4.61
+ps, with vctrl at the release 0.597147 V in both.
 
 The settling run's start (the release order and the 0.6 V preset) and the ten-cycle run's placement, mode pins
 and stand-in changed after run C7, at commits 9aa054b to 2427b96. Neither check was repeated on them, in either
