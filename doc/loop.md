@@ -287,10 +287,10 @@ attempts the miss stays on the pending list. By the same estimate the error move
 and of the blocks bench, which also run at 5 ps, by about 0.1% (3 MHz at 3.40 GHz).
 
 On the settling run that starts from its supplies (commit d000399, tt, schematic, stand-ins of one tt fit), the
-run at 50 ps (G9) and the same deck at 25 ps (G11) agreed: every edge within 5.86 ps against 10 ps, the last
+run at 50 ps (SR9) and the same deck at 25 ps (SR11) agreed: every edge within 5.86 ps against 10 ps, the last
 window's mean vctrl within 0.0005 mV against 1 mV and its mean offset within 0.039 ps against 2 ps. The two decks
-were run by hand on the same stand-ins, so the target's own stand-in fit was not part of that check. G9 gave
-21.1 ppm and 4.28 ps, and the same stand-ins with the former seeded start (G1, commit 951a796) 23.6 ppm and 4.61
+were run by hand on the same stand-ins, so the target's own stand-in fit was not part of that check. SR9 gave
+21.1 ppm and 4.28 ps, and the same stand-ins with the former seeded start (SR1, commit 951a796) 23.6 ppm and 4.61
 ps, with vctrl at the release 0.597147 V in both.
 
 The settling run's start (the release order and the 0.6 V preset) and the ten-cycle run's placement, mode pins

@@ -494,26 +494,26 @@ retry stay, because no start without seeds was found.
 The settling run now starts from its supplies, with no operating point (`loop_settling_run.md`, "Start from the
 supplies"). The runs below were made by hand, `ngspice -b loop_settle.cir` in run folders made by
 `source tools/dev_env.sh CORNER DIR`, on the stand-ins of a `characterise loop-fits` run at tt (commit 7510843,
-schematic), with the deck's parameters taken from that run's log. G1 is the deck and circuits of commit 951a796,
+schematic), with the deck's parameters taken from that run's log. SR1 is the deck and circuits of commit 951a796,
 with its operating point and seeds. The machine carried 8 to 10 other ngspice processes throughout, so every CPU
 figure here is 1.6 to 1.9 times what the same run takes on an idle machine (1054 to 1229 s at 1.65 µs).
 
 | Run | Deck | Ceiling | ngspice CPU (s) | settle_freq_ppm | settle_phase_drift_ps | settle_start_error_ps | settle_lock_v (V) | pump / vctrl ripple (mV) |
 |---|---|---|---|---|---|---|---|---|
-| G1 | operating point and seeds (commit 951a796) | 50 ps | 1976.6 | 23.5678 | 4.60894 | −481.888 | 0.68913 | 176.47 / 66.24 |
-| G2 | from the supplies, reference 225 ps late (commit 6b9e051) | 50 ps | 2038.6 | 22.2579 | 4.69069 | −710.815 | 0.689112 | 176.40 / 66.04 |
-| G3 | as G2 | 25 ps | 2315.1 | 27.6532 | 4.53349 | −1143.41 | 0.689196 | 177.25 / 66.45 |
-| G9 | from the supplies (commit d000399) | 50 ps | 2002.3 | 21.1081 | 4.2842 | −482.681 | 0.689132 | 176.72 / 66.40 |
-| G11 | as G9 | 25 ps | 2230.8 | 21.3542 | 4.29073 | −482.467 | 0.689132 | 176.98 / 66.25 |
+| SR1 | operating point and seeds (commit 951a796) | 50 ps | 1976.6 | 23.5678 | 4.60894 | −481.888 | 0.68913 | 176.47 / 66.24 |
+| SR2 | from the supplies, reference 225 ps late (commit 6b9e051) | 50 ps | 2038.6 | 22.2579 | 4.69069 | −710.815 | 0.689112 | 176.40 / 66.04 |
+| SR3 | as SR2 | 25 ps | 2315.1 | 27.6532 | 4.53349 | −1143.41 | 0.689196 | 177.25 / 66.45 |
+| SR9 | from the supplies (commit d000399) | 50 ps | 2002.3 | 21.1081 | 4.2842 | −482.681 | 0.689132 | 176.72 / 66.40 |
+| SR11 | as SR9 | 25 ps | 2230.8 | 21.3542 | 4.29073 | −482.467 | 0.689132 | 176.98 / 66.25 |
 
 The figures are computed from each run's two output files with the bench's own definitions (`settle_figures` in
 `tools/bench_loop.cpp`, compiled against the project's measurement library), because the runs were not made by the
-bench. The start at 9 µs costs 19.0 s of CPU in G9's deck (run G12, the deck stopped at `tpower`, 16.6 s of it in the analysis). At the
-settling run's 50 ps ceiling the same 9 µs would have cost about 2900 s (run G4: 182 s for 558 ns).
+bench. The start at 9 µs costs 19.0 s of CPU in SR9's deck (run SR12, the deck stopped at `tpower`, 16.6 s of it in the analysis). At the
+settling run's 50 ps ceiling the same 9 µs would have cost about 2900 s (run SR4: 182 s for 558 ns).
 
 The model comparison depends on the settling run's files, so it was rerun on both (`echo settled |
 characterise loop-agreement` in copies of the two run folders with the present circuits, runs A1 and A2, 292 and
-320 s of ngspice CPU). G1 gives model_error_pct 6.14783 at cycle 54 and model_start_shift_ps −7.18857, G9 gives
+320 s of ngspice CPU). SR1 gives model_error_pct 6.14783 at cycle 54 and model_start_shift_ps −7.18857, SR9 gives
 6.22149 at cycle 55 and −6.39768.
 
 ### Run length
@@ -524,13 +524,13 @@ from the same files:
 
 | Cycles after the release | 0 to 32 | 32 to 64 | 64 to 96 | 96 to 128 | 128 to 160 | 160 to 192 |
 |---|---|---|---|---|---|---|
-| G1 (ppm) | −1675.0 | +639.0 | +40.8 | +6.3 | +3.4 | −4.7 |
-| G9 (ppm) | −1675.1 | +642.3 | +41.3 | +0.9 | +5.0 | −6.2 |
+| SR1 (ppm) | −1675.0 | +639.0 | +40.8 | +6.3 | +3.4 | −4.7 |
+| SR9 (ppm) | −1675.1 | +642.3 | +41.3 | +0.9 | +5.0 | −6.2 |
 
-G9 against G1 shows what the start changes. Both hold vctrl at 0.597147 V at the release, every reference edge of
+SR9 against SR1 shows what the start changes. Both hold vctrl at 0.597147 V at the release, every reference edge of
 the two runs lies within 1.3 ps and every divider edge within 6.1 ps over all 192 cycles, about what a run at half
 the ceiling moves them, and the lock figures move as little (21.1 against 23.6 ppm, 4.28 against 4.61 ps).
-G9 took 1.3% more CPU than G1 under the same load, which is within the load's spread.
+SR9 took 1.3% more CPU than SR1 under the same load, which is within the load's spread.
 
 A run of 160 cycles would put its first window over cycles 32 to 96, about 340 ppm at tt against the lock row's
 50 ppm, so the length was not cut. The 111 ns under preset before the release and the release order stay as they
@@ -538,7 +538,7 @@ were. The slow and fast corners were not run on the final deck (see below), so t
 
 ### Step check
 
-Runs G9 and G11 are the final deck at 50 and 25 ps, the pair that `make loop-step-check CORNER=tt` runs, here by
+Runs SR9 and SR11 are the final deck at 50 and 25 ps, the pair that `make loop-step-check CORNER=tt` runs, here by
 hand on the same stand-ins and compared with the bench's `step_check` definitions. Over 192 cycles every reference and divider edge agreed
 within 5.86 ps (tolerance 10 ps), the last window's mean vctrl within 0.0005 mV (1 mV) and its mean offset within
 0.039 ps (2 ps), so the two agree. The make target
@@ -547,24 +547,24 @@ itself was not run, because its own stand-in fit would have added some 15 minute
 ### KLU
 
 KLU was tried again on the final deck now that no operating point is solved, with `option klu` in the control
-block, on a short copy at tt that stops 69 ns after the release (runs G13 without and G14 with KLU, one after the
-other). G14 took 244.6 s against G13's 282.1 s, 13% less, and its edges lay within 1.4 ps (reference) and 3.9 ps
-(divider) of G13's and vctrl within 0.40 mV. One pair under a load that moves a run's CPU by up to 30% does not
+block, on a short copy at tt that stops 69 ns after the release (runs SR13 without and SR14 with KLU, one after the
+other). SR14 took 244.6 s against SR13's 282.1 s, 13% less, and its edges lay within 1.4 ps (reference) and 3.9 ps
+(divider) of SR13's and vctrl within 0.40 mV. One pair under a load that moves a run's CPU by up to 30% does not
 show a 10% gain, and a whole run with KLU was not made to compare its lock figures, so the deck keeps the default
 solver. A full settling run with and without KLU, side by side under the same load, would settle it.
 
 ### Where the CPU goes
 
-Short copies of G13 with one block at a time replaced show what each block costs in the run (the same 180 ns,
+Short copies of SR13 with one block at a time replaced show what each block costs in the run (the same 180 ns,
 start included, one after another on the loaded machine). Neither stand-in can stay in the deck, since the run
 must keep the IP's blocks on transistors, so these only say where the time goes.
 
-| Run | Replaced | ngspice CPU (s) | Against G13 |
+| Run | Replaced | ngspice CPU (s) | Against SR13 |
 |---|---|---|---|
-| G13 | nothing | 282.1 | |
-| G15 | bias block by an ideal 50.2 µA sink on ibias_cp | 207.0 | −27% |
-| G16 | the pump's cancellation DAC (units, bit steering and window switches) removed | 193.6 | −31% |
-| G17 | filter by ideal R and C of the same values | 231.3 | −18% |
+| SR13 | nothing | 282.1 | |
+| SR15 | bias block by an ideal 50.2 µA sink on ibias_cp | 207.0 | −27% |
+| SR16 | the pump's cancellation DAC (units, bit steering and window switches) removed | 193.6 | −31% |
+| SR17 | filter by ideal R and C of the same values | 231.3 | −18% |
 
 The bias block carries the junctions and large devices of its core and output mirrors, and the DAC, held at code
 zero, still switches its window steering in every reference cycle and evaluates its 12 large source and sink
@@ -575,8 +575,8 @@ not run.
 
 The settling run was not run at slow or fast on the final deck. A slow run on the stand-ins of a slow fit (commit
 7510843, built with one ngspice process) was started and stopped after a minute, because the half-ceiling run had
-to be repeated once the start's phase fault showed (G3 above), and the two runs of the check left no time for the
-two corners. The start alone did run at both corners (G6 and G7 in `loop_settling_run.md`). In that slow fit the
+to be repeated once the start's phase fault showed (SR3 above), and the two runs of the check left no time for the
+two corners. The start alone did run at both corners (SR6 and SR7 in `loop_settling_run.md`). In that slow fit the
 ten-cycle run's first-guess deck (`loop_guess`) found no operating point ("Transient op failed, timestep too
 small") without the detector's seeds, and the fit carried on without a first guess. No cut of the settling run
 was kept, so the loop bench's CPU does not come down by this work: the start adds about 19 s a corner and the

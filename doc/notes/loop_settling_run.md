@@ -51,7 +51,7 @@ modulator's phase is held at zero and the reference is gated off until `tpower`,
 `tref`, `trelease`, `tstop` and the waveforms still count from the modulator's start and the bench and the model
 comparison read them as before.
 
-Runs G6 to G8 are the deck's start alone (10 µs, no reference, the step set by the truncation test under a 200 ns
+Runs SR6 to SR8 are the deck's start alone (10 µs, no reference, the step set by the truncation test under a 200 ns
 ceiling) at slow, fast and tt on the stand-ins of the tt fit, which the start does not use. The bias block is quick: ibias_cp is within 0.2% of its final value after 0.41
 to 0.58 µs. The pump under preset is slow. The servo's integrating capacitor sits between vgp and vdd, so the
 supply ramp carries vgp to the rail and turns the up sources off, and cpout stays near 20 mV while the servo's
@@ -73,27 +73,27 @@ the sequencer's 2 µs bias step. In the chip the release follows the band calibr
 order was not simulated here.
 
 The start has no edges, and at the settling run's 50 ps ceiling it cost as much CPU a nanosecond as the edges
-did (run G4, stopped after 558 ns: 182 s of CPU). ngspice takes its step ceiling from the `tran` line when an
+did (run SR4, stopped after 558 ns: 182 s of CPU). ngspice takes its step ceiling from the `tran` line when an
 analysis starts or resumes, so the deck stops at `tpower` (a `stop when time =` breakpoint lands on it exactly),
 runs the start with `set nostepsizelimit`, where the truncation test alone sets the step under a ceiling of
 (tend - tpower)/50, about 33 ns, and unsets it before `resume`, which then takes the `tran` line's step, 50 ps, as
 its ceiling for the rest. A step check at half the ceiling halves only that second ceiling.
 
-On the stand-ins of the same tt fit, the present deck (run G9, commit d000399) holds vctrl at 0.597147 V at the
-release, as the old deck's operating point did (run G1, commit 951a796), and its reference and divider edges lie
-within 1.3 and 6.1 ps of G1's over all 192 cycles. The lock figures are 21.1 ppm and 4.28 ps against 23.6 ppm and
+On the stand-ins of the same tt fit, the present deck (run SR9, commit d000399) holds vctrl at 0.597147 V at the
+release, as the old deck's operating point did (run SR1, commit 951a796), and its reference and divider edges lie
+within 1.3 and 6.1 ps of SR1's over all 192 cycles. The lock figures are 21.1 ppm and 4.28 ps against 23.6 ppm and
 4.61 ps, and the start error −482.7 against −481.9 ps. The runs and their CPU are in `ci_time.md`, "Settling run".
 
-Two faults of the first version of this deck (runs G2 and G3) are mended in the present one:
+Two faults of the first version of this deck (runs SR2 and SR3) are mended in the present one:
 
 - ngspice writes each parameter of a braced expression into a B-source as its own bracketed number, without
   grouping the whole expression, so `time - {tpower+tref+25e-12}` became time - tpower + tref + 25 ps. The
-  reference of G2 came 225 ps later than the bench placed it (a start error of -711 ps instead of -482 ps). The
+  reference of SR2 came 225 ps later than the bench placed it (a start error of -711 ps instead of -482 ps). The
   old deck had the same expansion for `{tref+25e-12}`, which puts the edge's centre 25 ps before tref, and the
   present deck spells out that phase term by term.
 - The stop at `tpower` lands on a point that already counts as later than `tpower`, so a phase gate that opened
-  at `tpower` let trap add half of the start's last step of phase. That step depends on the ceiling, so G2 (50 ps)
-  and its half-ceiling run G3 started with divider edges 431 ps apart, and G3 failed the step check on its edges
+  at `tpower` let trap add half of the start's last step of phase. That step depends on the ceiling, so SR2 (50 ps)
+  and its half-ceiling run SR3 started with divider edges 431 ps apart, and SR3 failed the step check on its edges
   (434.6 ps against 10 ps) while the last window's mean vctrl (0.083 mV) and mean offset (0.27 ps) agreed. The
   gate now opens 1 fs after `tpower`, and a test deck with a constant frequency then gives a phase within 1e-10
   cycles of zero at the start.

@@ -42,7 +42,7 @@ the flag clear, and the flag set with the hold clear, gave the same falls as bot
 The run was checked at typical against the same deck at half its guide spacing (7.5 ps) and step ceiling (50 ps),
 run L2 against run H3 (commit 124d53b): the same edge counts, the hold's fall 428.95 against 428.81 ps after its
 edge and the flag's 462.91 against 463.22 ps. `characterise pfdcp-step-check` now makes the same comparison (equal
-counts and falls within 5 ps). It was run at typical up to that comparison and then stopped (run S1, commit
+counts and falls within 5 ps). It was run at typical up to that comparison and then stopped (run H14, commit
 67361f9): the counts agreed and the falls within 0.31 ps. The rest of the step check was not run.
 
 ## The bench's other decks
@@ -104,5 +104,5 @@ on commit f1baf99's netlists), so the nodeset is gone. Its header says how to ad
 The loop bench's decks (not changed here) include the detector too and now start it without the seed. Their
 first-guess deck (loop_guess) needed the `.nodeset` to converge at slow (see "Phase-error timer and dn hold"). A
 hand run of that deck at slow with the deck's default channel parameters, rather than the bench's, found no
-operating point even with the seed (run G1, killed after 261 s of CPU), so it says nothing about the seed, and the
+operating point even with the seed (run H15, killed after 261 s of CPU), so it says nothing about the seed, and the
 loop bench was not run on this detector.
