@@ -470,3 +470,71 @@ The calibrated loop (logic, model, lock rows at three corners) was read again as
      - yes: the bench runs the whole transistor loop under preset, scales the stand-in's table by the measured
        ratio and solves the lock point again. standin_error_pct was +0.0027% for the CI channel at typical and
        +0.012, −0.0093 and −0.00005% for the low mode at typical, slow and fast (``doc/loop.md``)
+
+Findings on the self-calibrating loop
+-------------------------------------
+
+The loop after the calibration work (commit 951a796) was read again as at a design review, with a clean clone's
+CI run on that commit. Findings 34, 35, 37, 38 and 41 of that review are not in this table yet, because their
+work has not started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 22 8
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Exists
+   * - 36
+     - The loop and bias benches found their state by seeds: .ic and .nodeset on the detector's latches inside
+       its subcircuit, nodesets on vbg and vctrl, a 1 TΩ shunt on every node, and element order. When the bank's
+       tank trim moved the slow corner, two benches lost their operating point. The oscillator's ladder
+       reference was held off its zero-current state by an always-on PMOS, so the IP drew about 63 µA from vdd25
+       while off.
+     - serious
+     - Start every transient that needs the loop's state from a supply ramp or from en, with no seed in
+       ``circuits/``. A latch that can power up either way clears itself. The ladder reference gets a start-up
+       that lets go once it runs.
+     - A start bench at three corners (both supply orders, 10 µs and 100 ns ramps, en tied or raised later),
+       printing vbg, the bias and tail currents against the operating point and the supply current with en low;
+       pfdcp prints how many reference edges each latch takes to clear from its set state.
+     - partly: ``circuits/`` holds no .ic or .nodeset. The start bench (``benches/bias_start.cir``) runs in the
+       blocks bench at three corners, and the tail and bias currents end within 0.13 to 0.34% of the operating
+       point, which a supply sweep from zero finds with no seed (run U62 and CI run S15, schematic). The ladder reference's
+       start-up injects only while the reference is at zero, and the resistor into the oscillator's tail
+       reference is switched off with the tail codes, so the current from vdd25 with en low fell from 129.9,
+       108.8 and 153.8 µA to 0.98, 2.58 and 0.65 µA at tt, slow and fast (``doc/notes/bias_start_up.md``). The
+       hold latch clears on the first reference edge and the flag on the second at every corner (runs H9, H11
+       and H12, ``doc/notes/pump_latch_start.md``). The settling run starts from its supplies with no operating
+       point and agrees with the seeded start (``doc/notes/loop_settling_run.md``). The ten-cycle run and the
+       stand-in fit still start from a seeded operating point, since every start without seeds failed (runs K7
+       to K14), and the pump's lock decks start the latches clear as a bench stimulus. Pending
+   * - 39
+     - CI took 49.3 minutes and 308 CPU minutes in the review's CI run, over the 45 minutes, with the drawn bank,
+       the output divider, the flow and the fourth fault still to come. On a 2-core machine 308 CPU minutes
+       cannot finish inside the 120 minutes that CI allows.
+     - serious
+     - Make the loop bench's two long transients cheaper without a coarser step, and aim each fault at the
+       shortest bench whose row it trips. No row, corner, sample or check dropped.
+     - Clean-clone ``.ci/run`` on an idle 8-core machine: at most 45 minutes and at most 240 CPU minutes, with
+       each bench's CPU and wall time in the README.
+     - no: run S15 (``.ci/run`` on a clean clone of commit 4427228, on this machine with nothing beside it) took
+       87 minutes and 566 CPU minutes, with every bench at 1.7 to 2.2 times its CPU in the review's run. The
+       ten-cycle run's operating point with KLU (9 s where gmin stepping took about 200 s, and 20% less CPU for
+       the whole run at tt in run K22) and leaner saves in the oscillator decks (about 80 s a blocks run, run M3)
+       were kept. Every other cut tried moved a figure or gained less than 10%, and the settling run, whose length
+       the lock windows need, was not shortened (``doc/notes/ci_time.md``). The block cost trials put 27% of the
+       settling run in the bias block, 31% in the DAC and 18% in the filter. Pending
+   * - 40
+     - The README had lost its block diagram, and its results table was run S8's, from before the two-level
+       search, the phase flag and the release order.
+     - moderate
+     - Open the README with the IP, its block diagram and the table from the latest clean-clone run, and redraw
+       the plots from it.
+     - Reading the README against the latest CI run.
+     - yes: the README opens with the IP, a block diagram and the results and CI time of run S15, each row naming
+       its source, and the lock transient is redrawn from S15's settling run at typical. The phase noise plot is
+       still run S8's
