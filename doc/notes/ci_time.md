@@ -581,3 +581,27 @@ ten-cycle run's first-guess deck (`loop_guess`) found no operating point ("Trans
 small") without the detector's seeds, and the fit carried on without a first guess. No cut of the settling run
 was kept, so the loop bench's CPU does not come down by this work: the start adds about 19 s a corner and the
 operating point it replaces is gone.
+
+## Run S15
+
+Run S15 is `.ci/run` on a clean clone of commit 4427228, with an empty HOME and nothing else on this 8-core
+machine. It passed (`SIGNOFF OPEN`, 33 of 40 rows, 3 of 3 faults) in 87 minutes with 566 minutes of user CPU.
+The specification's benches took 3741 s and the faults 1394 s. Its bench runs took 1.7 to 2.2 times the ngspice
+CPU of the same benches in the review's CI run at commit 951a796 on another machine, so the machines are not
+compared figure for figure. The previous landing on this machine (commit 1ed0f30) also took 87 minutes.
+
+| Bench run | ngspice CPU in S15 (s) | In the review's run (s) |
+|---|---|---|
+| loop, a corner | 4660 to 5410 | 2663 to 3104 |
+| settling run, a corner | 1847 to 2056 | 1054 to 1229 |
+| ten-cycle run, a corner | 1499 to 2032 | 1012 to 1297 |
+| blocks, a corner | 1745 to 2417 | 844 to 1114 |
+| pfdcp, a corner | 798 to 841 | about 400 |
+| pfdcp, a mismatch sample | 365 to 436 | about 205 |
+
+The cuts of this round (KLU in the ten-cycle run and the stand-in fit at tt and slow, the oscillator decks'
+saves) took about 5 to 8% off the loop and blocks benches where they were measured, and the new runs (the start
+bench, about 100 s a blocks run, and the latch run, about 52 s a pfdcp corner) added about as much. CI is
+therefore still over both of its limits, and `ci_cpu_time` stays on the pending list. The first-guess deck still
+fails at slow (365 s of CPU in S15) before the bench goes on without it, which is the cheapest cut left in the
+loop bench.
