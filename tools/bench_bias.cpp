@@ -371,7 +371,7 @@ void bench_bias_start(const Corner& corner, Figures& figures, BiasFit& fit)
         if (start.en_mode == 1) {
             double vdd_ua = mean_over(traces[6], en_s - start_off_s, en_s);
             double vdd25_ua = mean_over(traces[7], en_s - start_off_s, en_s);
-            double settle = bias_settle_time(traces[1], op[1], 0.01) - en_s;
+            double settle = bias_settle_time(traces[1], op[1], settle_band) - en_s;
             if (!(settle > 0))
                 throw MeasError("bench_bias_start: " + name + " has the tail within 1% before en rises");
             std::fprintf(stderr, "bench_bias %s: %s with en low draws %.4g uA from vdd and %.4g uA from vdd25; "

@@ -824,19 +824,25 @@ LatchStart run_latch_start(const Corner& corner, const std::string& name, double
     return result;
 }
 
+// Throw unless a trace has two or more finite samples in increasing time
+void check_trace(const Trace& trace, const std::string& what)
+{
+    if (trace.t.size() < 2 || trace.t.size() != trace.v.size())
+        throw MeasError(what + ": a trace has fewer than 2 points or unequal lengths");
+    for (std::size_t i = 0; i < trace.t.size(); ++i)
+        if (!std::isfinite(trace.t[i]) || !std::isfinite(trace.v[i]) || (i > 0 && !(trace.t[i] > trace.t[i - 1])))
+            throw MeasError(what + ": a sample is not a number or out of order");
+}
+
 }  // namespace
 
 double settle_time(const Trace& trace, double t_from, double final_v, double band_v)
 {
-    if (trace.t.size() < 2 || trace.t.size() != trace.v.size())
-        throw MeasError("settle_time: trace has fewer than 2 points or unequal lengths");
+    check_trace(trace, "settle_time");
     if (!(band_v > 0) || !std::isfinite(final_v) || !std::isfinite(t_from))
         throw MeasError("settle_time: the band must be positive and the final value a number");
     if (t_from < trace.t.front() || t_from > trace.t.back())
         throw MeasError("settle_time: the trace does not reach the start time");
-    for (std::size_t i = 0; i < trace.t.size(); ++i)
-        if (!std::isfinite(trace.t[i]) || !std::isfinite(trace.v[i]) || (i > 0 && !(trace.t[i] > trace.t[i - 1])))
-            throw MeasError("settle_time: a sample is not a number or out of order");
 
     // Find the last sample outside the band
     std::size_t last_out = trace.t.size();
@@ -1073,14 +1079,8 @@ ReferenceStop reference_stop(const Trace& ref, const Trace& div, const Trace& up
 
 LatchClear latch_clear(const Trace& ref, const Trace& latch, double level, bool start_set)
 {
-    for (const Trace* trace : {&ref, &latch}) {
-        if (trace->t.size() < 2 || trace->t.size() != trace->v.size())
-            throw MeasError("latch_clear: a trace has fewer than 2 points or unequal lengths");
-        for (std::size_t i = 0; i < trace->t.size(); ++i)
-            if (!std::isfinite(trace->t[i]) || !std::isfinite(trace->v[i]) ||
-                (i > 0 && !(trace->t[i] > trace->t[i - 1])))
-                throw MeasError("latch_clear: a sample is not a number or out of order");
-    }
+    check_trace(ref, "latch_clear");
+    check_trace(latch, "latch_clear");
     if (ref.t.front() != latch.t.front() || ref.t.back() != latch.t.back())
         throw MeasError("latch_clear: the reference and the latch cover different times");
     if ((latch.v.front() > level) != start_set)
