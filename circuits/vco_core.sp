@@ -84,7 +84,8 @@ XMVL vref vss vss vss sg13_hv_nmos w=200u l=0.45u ng=40 as=68p ad=68p ps=280u pd
 * Start-up, released once the reference runs
 * The loop also holds at zero current. A copy of the tail reference pulls kick up while vref is low, and kick
 * pulls pref down until vref turns XMK on. Once the reference runs, kick sits at vss and nothing is injected,
-* so the reference carries no start-up current. With no current in ibias the reference and ladder stay off.
+* so the reference carries no start-up current. With no current in ibias the reference and ladder stay off only
+* until they first start. Once running, the loop holds itself, so en low after an enable leaves them on.
 * long, about 1 uA from the tail reference (1/130 of XMR)
 XMM su ibias vss vss sg13_hv_nmos w=0.5u l=12u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMPD su su vdd25 vdd25 sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -136,7 +137,7 @@ XCR ibias vss cap_cmim w=20u l=20u
 
 * XRR switch, off while every tail code is low
 * The sequencer holds the codes at zero whenever en is low, so XRR stops with the bias block and the tail
-* reference, the ladder and its start-up carry no current. Wide for 80 Ohm at typical (120 at slow, 57 at fast),
+* reference carries no current. Wide for 80 Ohm at typical (120 at slow, 57 at fast),
 * so the spread in its on-resistance moves the tail by less than 0.1%.
 XMRS rtop rr_off vdd25 vdd25 sg13_hv_pmos w=80u l=0.45u ng=16 as=27.2p ad=27.2p ps=106.9u pd=106.9u
 * code NOR, minimum devices, since only the switch's gate hangs on it

@@ -475,8 +475,8 @@ Findings on the self-calibrating loop
 -------------------------------------
 
 The loop after the calibration work (commit 951a796) was read again as at a design review, with a clean clone's
-CI run on that commit. Findings 34, 35, 37, 38 and 41 of that review are not in this table yet, because their
-work has not started.
+CI run on that commit. Findings 34, 37, 38 and 41 of that review are not in this table yet, because their work
+has not started.
 
 .. list-table::
    :header-rows: 1
@@ -488,6 +488,13 @@ work has not started.
      - Fix
      - Test or run
      - Exists
+   * - 35
+     - The static phase rows hold the DAC off. Running, it leaves 228 fC a window at typical (commit 212958a),
+       about 160 ps by estimate.
+     - serious
+     - Run and balance the DAC.
+     - pfdcp with the DAC running
+     - no, pending
    * - 36
      - The loop and bias benches found their state by seeds: .ic and .nodeset on the detector's latches inside
        its subcircuit, nodesets on vbg and vctrl, a 1 TΩ shunt on every node, and element order. When the bank's

@@ -53,8 +53,9 @@ missing reference edge costs one timer's worth of charge.
 
 The chip starts from its supplies. No circuit carries an initial condition or a nodeset, the detector's hold and
 phase-flag latches clear themselves within two reference edges whichever way they power up, and the oscillator's
-ladder reference has a start-up that lets go once the reference runs. With en low the IP draws about a microamp
-from each supply (`doc/notes/bias_start_up.md`).
+ladder reference has a start-up that lets go once the reference runs. Before en first rises, the IP draws about
+a microamp from each supply. Once en has been high, en low leaves the ladder reference running, so the current
+from vdd25 does not fall back to that figure (`doc/notes/bias_start_up.md`).
 
 Every analog block is a transistor netlist on the kit's devices, simulated with junction areas and estimated
 wire loads. The closed loop is judged in two runs at each corner, as a full transistor settling run would take
@@ -86,15 +87,15 @@ not built.
 | High mode, lowest / highest frequency (MHz) | ≤ 3320 / ≥ 3480 | 3126 / 3699 | 2999 / 3539 | 3279 / 3886 | blocks |
 | Least overlap of adjacent codes (% of step) | ≥ 30 | 146 | 123 | 180 | blocks |
 | Largest HBT Vce, block benches / whole loop (V) | ≤ 1.4 | 1.28 / 1.18 | 1.20 / 1.06 | 1.33 / 1.21 | blocks, loop |
-| Static phase error (ps) | ≤ 50 | 23.5 | 12.8 | 39.9 | pfdcp |
-| Static phase error, 8 mismatch samples (ps) | ≤ 50 | 11.7 to 42.3 | | | pfdcp |
+| Static phase error, DAC held off (ps) | ≤ 50 | 23.5 | 12.8 | 39.9 | pfdcp |
+| Static phase error, DAC held off, 8 mismatch samples (ps) | ≤ 50 | 11.7 to 42.3 | | | pfdcp |
 | Reference spur (dBc) | ≤ −42 | −77.5 | −72.5 | −79.8 | pfdcp |
 | Bandwidth, low mode, least / largest (MHz) | 1.875 to 3.125 | 2.23 / 2.39 | 2.21 / 2.31 | 2.35 / 2.60 | model |
 | Bandwidth, high mode, least / largest (MHz) | 1.875 to 3.125 | 2.33 / 2.37 | 2.22 / 2.30 | 2.27 / 2.66 | model |
 | Phase margin, low / high mode, least (°) | ≥ 55 | 59.6 / 59.7 | 60.5 / 60.5 | 58.3 / 58.0 | model |
 | Peak down-spread over both modes (%) | 0.45 to 0.55 | 0.499 to 0.501 | | | model, all corners |
 | Cold-start lock, settled, later mode (µs) | ≤ 30 | 21.0 | 22.0 | 22.0 | model |
-| Random jitter, low / high mode (ps) | ≤ 1.8 | 1.27 / 1.60 | | | model estimate |
+| Random jitter, low / high mode, ideal net-charge comparator (ps) | ≤ 1.8 | 1.27 / 1.60 | | | model estimate |
 | Lock, frequency error of the last two 64-cycle windows (ppm) | ≤ 50 | 24.1 | 9.2 | 18.3 | loop, settling run |
 | Lock, phase drift between those windows (ps) | ≤ 50 | 4.71 | 2.55 | 3.28 | loop, settling run |
 | Ten transistor cycles, count errors | 0 | 0 | 0 | 0 | loop, transistor run |
@@ -109,6 +110,14 @@ not built.
 The power row is measured without the output divider, with the divide-by-one buffer on tank 1. The cold-start
 row gives the settled time. The lock flag rises later, and that difference is not in the figure yet.
 
+The static phase error rows are measured with the cancellation DAC held off. With the DAC running, as the logic
+runs it, the row fails. The sources' surplus over the sinks leaves a fixed 228 fC in every window at typical
+(schematic, `characterise pfdcp` at commit 212958a), which moves the static phase by about 160 ps by the
+project's estimate at the pump's 1.44 fC/ps (`signoff/pending`, pump_dac_balance).
+
+The random jitter row assumes the model's ideal net-charge comparator, which no circuit provides. The
+cancellation's gain adapts from that comparator's decision (charge_up in `doc/logic.md`).
+
 The start figures of the same run, from the blocks bench's start bench (`benches/bias_start.cir`) and the pump
 bench's latch run (`benches/pfdcp_latch.cir`):
 
@@ -116,7 +125,7 @@ bench's latch run (`benches/pfdcp_latch.cir`):
 |---|---|---|---|
 | vbg after the supply ramps (V) | 0.902 | 0.898 | 0.901 |
 | Worst tail / bias current against the operating point, over 8 ramp cases (%) | 0.13 / 0.21 | 0.09 / 0.15 | 0.18 / 0.34 |
-| Current with en low, vdd / vdd25 (µA) | 0.015 / 0.98 | 0.20 / 2.58 | 0.003 / 0.65 |
+| Current with en low, before en first rises, vdd / vdd25 (µA) | 0.015 / 0.98 | 0.20 / 2.58 | 0.003 / 0.65 |
 | Tail within 1% after en (µs) | 0.55 | 0.68 | 0.48 |
 | Reference edges for the hold / flag latch to clear from set | 1 / 2 | 1 / 2 | 1 / 2 |
 

@@ -35,7 +35,7 @@ the oscillator starts, and its outputs stay at their reset values.
 | preset_low, preset_high | out | 1 each | clk_ref | select the preset's low or high level, the middle level when both are low, never both |
 | en | out | 1 | clk_ref | bias enable |
 | early | in | 1 | async | the detector's edge order, 1 when the divider edge came first, read back only |
-| charge_up | in | 1 | async | net-charge comparator at the pump node, 1 when the charge left after qwin is positive |
+| charge_up | in | 1 | async | net-charge comparator at the pump node, 1 when the charge left after qwin is positive. No circuit drives it yet. Tie it low and clear adapt_on (CONTROL bit 3), so that the gain keeps its start value. With adapt_on set and charge_up tied, the gain does not converge |
 | phase_error | in | 1 | async | the detector's perr, 1 when a pulse outlasted its timer, held to the second reference edge after |
 
 charge_up must hold its decision from the end of its window until the next window closes. phase_error must stay
@@ -52,7 +52,7 @@ the flag by writing 1 to STATUS bit 6. A value wider than its field counts as ou
 
 | Address | Name | Access | Bits | Reset | Range |
 |---|---|---|---|---|---|
-| 0x00 | CONTROL | read/write | 0 enable, 1 spread_on, 2 cancel_on, 3 adapt_on, 4 restart (write only, reads 0) | 0x000F | |
+| 0x00 | CONTROL | read/write | 0 enable, 1 spread_on, 2 cancel_on, 3 adapt_on (clear it while charge_up is tied, since no circuit drives charge_up yet and the gain then does not converge), 4 restart (write only, reads 0) | 0x000F | |
 | 0x01 | CHANNEL_FRACTION | read/write | F[15:0], held until CHANNEL is written, reads back the committed word | 0x3333 | |
 | 0x02 | CHANNEL | read/write | 3:0 F[19:16], 8:4 N_int, 12 mode (0 low, 1 high) | 0x11B3 (27.2, high) | low 19.52 to 20.48, high 26.56 to 27.84 |
 | 0x03 | SPREAD_DEPTH | read/write | 9:0 depth in units of 2^-16 | 328 (0.50%) | 0 to 655 (1.0%) |
