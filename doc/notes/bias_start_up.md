@@ -18,12 +18,12 @@ The new start-up acts only while the reference is at zero:
 | XMST | hv NMOS 0.5/4 um, gate on kick | pulls pref down while kick is high, which starts the loop |
 
 Once the reference runs, kick sits within 5 mV of vss, so XMST passes only leakage and the reference carries no
-start-up current. The sense chain keeps about 2 uA while ibias carries current.
+start-up current. The sense chain keeps about 2 uA while ibias carries current. Because MN1 no longer takes the
+injected current on top of its mirrored one, XRREF was shortened from 69.25 to 68.3 um to keep the ladder current.
 
 The reference stays off with no current in ibias only until it first starts. Once running, it holds itself even
 with ibias at zero, so after en has been high, taking en low leaves the reference and the ladder on and drawing
-from vdd25. The off currents in this note hold before en first rises. Because MN1 no longer takes the
-injected current on top of its mirrored one, XRREF was shortened from 69.25 to 68.3 um to keep the ladder current.
+from vdd25. The off currents in this note hold before en first rises.
 
 The taps from a hand operating point of the former tail-start circuit (bias block with the oscillator core and
 bank, solved with that deck's seed on vbg) before (commit 951a796) and after (commit 8d7458e), run U4, schematic:
