@@ -44,8 +44,9 @@ of them at slow sits 0.6% inside its limit. The jitter is a model estimate from 
 impulse sensitivity. In S8 the modulator's residue after cancellation gives 1.11 and 1.49 ps, the bias lines 0.55
 and 0.50 ps (almost all of it ibias_cp into the pump) and the pump 0.42 and 0.39 ps. The cancellation DAC holds its
 code through a 0.59 ns window and runs its sources and sinks together in every window. The fixed charge that this
-leaves in every window (228 fC at typical) moves the static phase error past the specification's 50 ps, to about
-160 ps by the project's estimate, so that row fails with the DAC running.
+leaves in every window (228 fC at typical, schematic, characterise pfdcp at commit 212958a) moves the static phase
+error past the specification's 50 ps, to about 160 ps by the project's hand estimate at the pump's 1.44 fC/ps, so
+that row fails with the DAC running.
 
 ## What was not simulated
 
